@@ -1,0 +1,27 @@
+# KASRO
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG := signoff/kasro.toml
+
+.PHONY: test unit signoff loop ring tb-%
+
+# pytest, then the whole sign-off run, then the open items
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "--- open items (signoff/pending)"; cat signoff/pending; exit $$status
+
+# the closed loop on transistors at one corner, printing lock and power
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+ring:
+	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+# a block's own short bench, for example make tb-ring
+tb-%:
+	$(PYTHON) -m kasro.bench tb_$* --corner $(CORNER)

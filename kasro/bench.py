@@ -1,0 +1,80 @@
+"""Bench runner"""
+
+import argparse
+import importlib
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+from . import spice
+from .measure import MeasureError
+
+COMMAND_BENCHES = ("ring", "loop")
+
+
+def run_folder(name, corner_name):
+    given = os.environ.get("SIGNOFF_DIR")
+    if given:
+        return Path(given)
+    return spice.ROOT / "build" / "runs" / name / corner_name
+
+
+def stop_time(deck):
+    """The stop time of the deck's .tran line, in seconds."""
+    found = re.search(r"(?im)^\.tran\s+\S+\s+(\S+)", deck)
+    if not found:
+        raise spice.SpiceError("the deck has no .tran line")
+    return spice_number(found[1])
+
+
+def spice_number(text):
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not found:
+        raise spice.SpiceError(f"{text!r} is not a number")
+    return float(found[1]) * scale.get(found[2] or "", 1.0)
+
+
+def plain(name, corner_name, path=None):
+    """Run benches/NAME.sp, a plain deck, and print its figures."""
+    path = path or spice.ROOT / "benches" / f"{name}.sp"
+    if not path.exists():
+        raise spice.SpiceError(f"no bench {path}")
+    lines = path.read_text().split("\n")
+    kept = [line for line in lines[1:] if not re.match(r"(?i)\s*\.(include\s+(header|cells)\.spice|end)\s*$", line)]
+    body = "\n".join(kept)
+    folder = run_folder(name, corner_name)
+    print(f"running {name} at {corner_name} in {folder}", flush=True)
+    result = spice.simulate(body, folder, name, stop_time(body), corner_name=corner_name)
+    figures = {key: value for key, value in result.values.items() if key != "run_end_s"}
+    if not figures:
+        raise spice.SpiceError(f"{name} printed no figure")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kasro.bench", description="Run one of the project's benches.")
+    parser.add_argument("name", help="a command bench (ring, loop) or a plain deck in benches/ (tb_ring, ...)")
+    parser.add_argument("--corner", default=None, help="corner of the limits file; signoff sets it by itself")
+    args = parser.parse_args(argv)
+    corner_name = spice.corner(args.corner).name
+    started = time.process_time()
+    try:
+        if args.name in COMMAND_BENCHES:
+            module = importlib.import_module(f"kasro.benches.{args.name}")
+            module.main(corner_name)
+        else:
+            plain(args.name, corner_name)
+    except (spice.SpiceError, MeasureError) as error:
+        print(f"bench {args.name} failed: {error}", file=sys.stderr)
+        return 1
+    print(f"bench {args.name} done at {corner_name}, {(time.process_time() - started) / 60:.2f} CPU-minutes in Python", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

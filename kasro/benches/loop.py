@@ -1,0 +1,198 @@
+"""Closed-loop lock bench"""
+
+import math
+import re
+import resource
+
+import numpy as np
+
+from .. import measure, spice
+from ..bench import run_folder
+from . import ring
+
+REFERENCE_HZ = 250e6
+RATIO = 32
+TARGET_HZ = REFERENCE_HZ * RATIO
+WINDOW = (0.20, 0.50)
+STEP_DEG = 10.0
+HOLD_CYCLES = 4
+RUN_CYCLES = 84
+SETTLE_SHARE = 0.05
+SETTLE_CYCLES = 20
+TIME_STEP = 2.5e-12
+DRIVE_OHMS = 1e3
+
+PROBES = ["v(xdut.refi)", "v(xdut.divi)", "v(xdut.vt)", "v(xdut.vc)", "i(vdd)"]
+
+
+def centre():
+    return 0.5 * (WINDOW[0] + WINDOW[1])
+
+
+def choose_band(folder, vmid):
+    """The band whose frequency at vmid lies nearest the target, and its gain there.
+
+    The search starts from band 16 and walks the bank's monotonic law one band at a time.
+    """
+    points = [vmid - 0.05, vmid, vmid + 0.05]
+    seen = {}
+
+    def at(band):
+        if band not in seen:
+            print(f"measuring band {band} at {', '.join(f'{v:.3f}' for v in points)} V", flush=True)
+            seen[band] = ring.curve(folder, band, points)
+        return seen[band]
+
+    band = 16
+    for _ in range(32):
+        frequency = at(band)[1]
+        step = 1 if frequency > TARGET_HZ else -1
+        neighbour = band + step
+        if not 0 <= neighbour <= 31:
+            break
+        if abs(at(neighbour)[1] - TARGET_HZ) >= abs(frequency - TARGET_HZ):
+            break
+        band = neighbour
+    low, middle, high = at(band)
+    gain = (high - low) / (points[2] - points[0])
+    return band, middle, gain
+
+
+def stimulus(corner, band, phase_deg, hold_release, stop):
+    """Sources and loads around the closed loop; logic inputs are driven through 1 kOhm with 20 ps edges."""
+    bits = {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
+    static = {"hsel0": 0, "hsel1": 0, "nsel0": 0, "nsel1": 1, "trim0": 1, "trim1": 1, "trim2": 0, "trim3": 0,
+              "fd_en": 1, "ed_en": 0, "dac0": 0, "dac1": 0, "dac2": 0, "dac3": 0, "q_clk": 0} | bits
+    lines = ["* supply and reference",
+             "Vdd vdd 0 {vdd}",
+             f"Vref ref_source 0 SIN({{vdd/2}} 0.25 {REFERENCE_HZ:g} 0 0 {phase_deg:.6f})",
+             "Rref ref_source ref 50",
+             "",
+             "* control inputs",
+             "Ven en_drive 0 PWL(0 0 20p {vdd})",
+             f"Ren en_drive en {DRIVE_OHMS:g}",
+             f"Vhold hold_drive 0 PWL(0 {{vdd}} {hold_release:.6g} {{vdd}} {hold_release + 20e-12:.6g} 0)",
+             f"Rhold hold_drive hold {DRIVE_OHMS:g}"]
+    for name, level in static.items():
+        lines += [f"V{name} {name}_drive 0 {'{vdd}' if level else '0'}", f"R{name} {name}_drive {name} {DRIVE_OHMS:g}"]
+    lines += ["",
+              "* the closed loop",
+              "Xdut ref en hold hsel0 hsel1 nsel0 nsel1 band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3",
+              "+ fd_en ed_en dac0 dac1 dac2 dac3 q_clk ckp ckn clk divi beat qout vdd 0 kasro",
+              "",
+              "* sampler clock inputs and logic inputs",
+              "Cckp ckp 0 30f", "Cckn ckn 0 30f", "Cclk clk 0 3f", "Cdivi divi 0 1f", "Cbeat beat 0 1f", "Cqout qout 0 1f",
+              "",
+              "* filter preset at the hold level",
+              ".ic v(xdut.vc)={vmid} v(xdut.vt)={vmid} v(xdut.xlpf.vc1)={vmid}".replace("{vmid}", f"{corner.vdd / 2:.6g}"),
+              ".save " + " ".join(PROBES),
+              f".tran {TIME_STEP:g} {stop:.6g}"]
+    return "\n".join(lines)
+
+
+def finfets(netlist_text):
+    """FinFET instances in the closed loop: each leaf block's count times its instances in the top level."""
+    blocks, current = {}, None
+    for line in netlist_text.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            blocks[current] = {"devices": 0, "calls": []}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0] in "Nn":
+            blocks[current]["devices"] += 1
+        elif current and words[0][0] in "Xx":
+            call = [word for word in words[1:] if "=" not in word][-1].lower()
+            blocks[current]["calls"].append(call)
+
+    def count(name, depth=0):
+        if name not in blocks or depth > 20:
+            raise spice.SpiceError(f"the netlist has no .subckt {name}")
+        return blocks[name]["devices"] + sum(count(call, depth + 1) for call in blocks[name]["calls"])
+
+    return count("kasro")
+
+
+def edges(waves, name, vdd, after):
+    found = measure.crossings(waves["time"], waves[name], vdd / 2, "rise")
+    return found[found > after]
+
+
+def phase_now(waves, vdd, after):
+    """Phase of divi against refi at the first refi edge after a time, in degrees."""
+    reference = edges(waves, "v(xdut.refi)", vdd, after)
+    feedback = edges(waves, "v(xdut.divi)", vdd, after - 1 / REFERENCE_HZ)
+    if reference.size == 0:
+        raise spice.SpiceError("refi has no rising edge after the hold")
+    return float(measure.phase_error_deg(reference[:1], feedback, 1 / REFERENCE_HZ)[0])
+
+
+def main(corner_name=None):
+    corner = spice.corner(corner_name)
+    folder = run_folder("loop", corner.name)
+    header, netlist = spice.prepare(folder, corner.name)
+    top = spice.ROOT / "blocks" / "kasro.sp"
+    devices = finfets(netlist.read_text() + "\n" + top.read_text())
+    print(f"closed loop at {corner.name}: {devices} FinFETs", flush=True)
+
+    # pick the band from the ring's own curve at this corner
+    vmid = corner.vdd / 2
+    band, free_hz, kvco = choose_band(folder, vmid)
+    print(f"band {band}: {free_hz / 1e9:.4f} GHz at {vmid:.3f} V, {kvco / 1e9:.3f} GHz/V", flush=True)
+    v_lock = vmid + (TARGET_HZ - free_hz) / kvco
+    print(f"sch_band = {band}")
+    print(f"sch_kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"sch_vt_preset_v = {vmid:.4f}")
+    print(f"sch_vt_lock_estimate_v = {v_lock:.4f}")
+    if abs(v_lock - centre()) > 0.05:
+        raise spice.SpiceError(f"the chosen band locks at {v_lock:.3f} V, more than 50 mV from the window's centre")
+
+    # find the phase of divi at the end of the hold
+    period = 1 / REFERENCE_HZ
+    release = HOLD_CYCLES * period + 0.25 * period
+    first = spice.simulate(stimulus(corner, band, 0.0, release, release + 0.5 * period), folder, "loop_preset",
+                           release + 0.5 * period, save=PROBES, includes=[top])
+    start = phase_now(first.waves, corner.vdd, release)
+
+    # shift the reference so that the loop starts 10 degrees off, pulling vt the same way as the frequency error
+    sign = 1.0 if TARGET_HZ > free_hz else -1.0
+    wanted = sign * STEP_DEG
+    shift_deg = start - wanted
+    stop = RUN_CYCLES * period
+    print(f"phase at release {start:.2f} deg; shifting the reference by {shift_deg:.2f} deg for {wanted:+.0f} deg", flush=True)
+    run = spice.simulate(stimulus(corner, band, shift_deg, release, stop), folder, "loop_run", stop, save=PROBES,
+                         includes=[top])
+
+    # read the phase error cycle by cycle after the release
+    waves = run.waves
+    reference = edges(waves, "v(xdut.refi)", corner.vdd, release)
+    feedback = edges(waves, "v(xdut.divi)", corner.vdd, release - period)
+    errors = measure.phase_error_deg(reference, feedback, period)
+    if errors.size < SETTLE_CYCLES + 5:
+        raise spice.SpiceError(f"only {errors.size} reference cycles with a divider edge after the release")
+    final = float(np.mean(errors[-SETTLE_CYCLES:]))
+    tolerance = SETTLE_SHARE * STEP_DEG
+    settled = measure.settled_at(errors, final, tolerance, SETTLE_CYCLES)
+    locked = settled is not None and abs(final) < 45
+    tail = (waves["time"] >= stop - SETTLE_CYCLES * period)
+    power = measure.average_power(waves["time"], waves["i(vdd)"], corner.vdd, stop - SETTLE_CYCLES * period, stop)
+    np.savetxt(folder / "phase_error.csv", np.column_stack([reference[:errors.size], errors]), delimiter=",",
+               header="refi_edge_s,phase_error_deg", comments="")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"phase_start_deg = {errors[0]:.3f}")
+    print(f"phase_final_deg = {final:.3f}")
+    print(f"phase_spread_last20_deg = {float(np.ptp(errors[-SETTLE_CYCLES:])):.3f}")
+    print(f"settle_ns = {((reference[settled] - release) * 1e9) if locked else float('nan'):.1f}")
+    print(f"vt_final_v = {float(np.mean(waves['v(xdut.vt)'][tail])):.4f}")
+    print(f"sch_locked = {int(locked)}")
+    print(f"locked = {int(locked)}")
+    print(f"sch_power_mw = {power * 1e3:.4f}")
+    print(f"finfets = {devices}")
+    print(f"sim_steps = {waves['time'].size}")
+    print(f"reference_cycles = {RUN_CYCLES}")
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    return 0

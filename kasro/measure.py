@@ -1,0 +1,144 @@
+"""Waveform measurements"""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform that can't give the figure asked of it."""
+
+
+def _checked(time, wave):
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape:
+        raise MeasureError(f"time and wave differ in shape ({time.shape} and {wave.shape})")
+    if time.size < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise MeasureError("the waveform holds a value that is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    return time, wave
+
+
+def crossings(time, wave, level, edge="rise"):
+    """Times at which wave crosses level, by linear interpolation."""
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    time, wave = _checked(time, wave)
+    above = wave >= level
+    before, after = above[:-1], above[1:]
+    if edge == "rise":
+        index = np.nonzero(~before & after)[0]
+    elif edge == "fall":
+        index = np.nonzero(before & ~after)[0]
+    else:
+        index = np.nonzero(before != after)[0]
+    span = wave[index + 1] - wave[index]
+    share = np.where(span != 0, (level - wave[index]) / np.where(span != 0, span, 1), 0.0)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def frequency(time, wave, level, start=None, stop=None):
+    """Mean frequency in Hz over the whole cycles between start and stop."""
+    edges = crossings(time, wave, level, "rise")
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} rising crossings of {level} V in the window")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty(time, wave, level, start=None, stop=None):
+    """Share of each period spent above level, averaged over whole cycles, in percent."""
+    rises = crossings(time, wave, level, "rise")
+    falls = crossings(time, wave, level, "fall")
+    if start is not None:
+        rises, falls = rises[rises >= start], falls[falls >= start]
+    if stop is not None:
+        rises, falls = rises[rises <= stop], falls[falls <= stop]
+    if rises.size < 2:
+        raise MeasureError("fewer than two rising crossings in the window")
+    high = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > first) & (falls < second)]
+        if fall.size != 1:
+            raise MeasureError("a period without exactly one falling crossing")
+        high.append((fall[0] - first) / (second - first))
+    return 100.0 * float(np.mean(high))
+
+
+def band_figures(low, high):
+    """Range and overlap of a band bank from each band's frequency at the window's two ends.
+
+    low[k] and high[k] are band k's frequencies at the low and the high end of the control
+    window, band 0 the fastest. The overlap of two adjacent bands is the frequency range they
+    share, as a share of the narrower band's span, and is negative where a gap lies between them.
+    """
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if low.ndim != 1 or low.shape != high.shape or low.size < 2:
+        raise MeasureError("band_figures needs two equal lists of at least two bands")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise MeasureError("a band frequency is not a number")
+    if np.any(high <= low):
+        raise MeasureError("a band does not rise in frequency across the window")
+    span = high - low
+    overlaps = []
+    for band in range(low.size - 1):
+        faster, slower = band, band + 1
+        shared = min(high[faster], high[slower]) - max(low[faster], low[slower])
+        overlaps.append(100.0 * shared / min(span[faster], span[slower]))
+    worst = int(np.argmin(overlaps))
+    return {"fmin": float(low.min()), "fmax": float(high.max()), "overlap_min_pct": float(overlaps[worst]),
+            "worst_pair": (worst, worst + 1), "overlaps_pct": overlaps}
+
+
+def average_power(time, current, vdd, start, stop):
+    """Mean power in W drawn from a supply whose source current is given (ngspice's sign: negative when it delivers)."""
+    time, current = _checked(time, current)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    charge = np.trapezoid(values, grid)
+    return -vdd * charge / (stop - start)
+
+
+def phase_error_deg(reference_edges, feedback_edges, period):
+    """Phase of each reference edge against the nearest feedback edge, in degrees of the period.
+
+    Positive means the feedback edge comes late, so the loop must speed the ring up.
+    """
+    reference = np.asarray(reference_edges, dtype=float)
+    feedback = np.asarray(feedback_edges, dtype=float)
+    if period <= 0 or not math.isfinite(period):
+        raise MeasureError("the period must be a positive number")
+    if reference.size == 0 or feedback.size == 0:
+        raise MeasureError("phase_error_deg needs edges on both inputs")
+    errors = []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) > period / 2:
+            continue
+        errors.append(360.0 * (nearest - edge) / period)
+    if not errors:
+        raise MeasureError("no feedback edge lies within half a period of a reference edge")
+    return np.asarray(errors)
+
+
+def settled_at(errors, final, tolerance, cycles):
+    """First index from which every later error stays within tolerance of final, if that lasts cycles samples; else None."""
+    errors = np.asarray(errors, dtype=float)
+    if cycles < 1:
+        raise MeasureError("cycles must be at least 1")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a phase error is not a number")
+    outside = np.nonzero(np.abs(errors - final) > tolerance)[0]
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    return first if errors.size - first >= cycles else None

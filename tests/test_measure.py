@@ -1,0 +1,188 @@
+"""Waveform measurement cases"""
+
+import math
+
+import numpy as np
+import pytest
+
+from kasro import measure
+
+
+def square(frequency, duty=0.5, delay=0.0, stop=40e-9, step=1e-12, high=0.7):
+    time = np.arange(0, stop, step)
+    phase = ((time - delay) * frequency) % 1.0
+    return time, np.where(phase < duty, high, 0.0)
+
+
+def sine(frequency, stop=40e-9, step=1e-12, delay=0.0):
+    time = np.arange(0, stop, step)
+    return time, 0.35 + 0.3 * np.sin(2 * math.pi * frequency * (time - delay))
+
+
+# frequency from crossings
+
+def test_frequency_of_a_sine():
+    time, wave = sine(250e6)
+    assert measure.frequency(time, wave, 0.35) == pytest.approx(250e6, rel=1e-4)
+
+
+def test_frequency_of_a_fast_square_is_not_halved_or_doubled():
+    time, wave = square(8e9, stop=5e-9, step=0.5e-12)
+    assert measure.frequency(time, wave, 0.35) == pytest.approx(8e9, rel=1e-3)
+
+
+def test_frequency_window():
+    time, first = square(5e9, stop=4e-9, step=0.25e-12)
+    _, second = square(7e9, stop=4e-9, step=0.25e-12)
+    wave = np.where(time < 2e-9, first, second)
+    assert measure.frequency(time, wave, 0.35, start=2.1e-9) == pytest.approx(7e9, rel=5e-3)
+    assert measure.frequency(time, wave, 0.35, stop=1.9e-9) == pytest.approx(5e9, rel=5e-3)
+
+
+def test_crossings_interpolate_and_keep_the_edge():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 1.0, 1.0, 0.0])
+    assert measure.crossings(time, wave, 0.25, "rise") == pytest.approx([0.25])
+    assert measure.crossings(time, wave, 0.25, "fall") == pytest.approx([2.75])
+    assert measure.crossings(time, wave, 0.25, "both") == pytest.approx([0.25, 2.75])
+
+
+def test_frequency_needs_cycles():
+    time, wave = square(1e9, stop=1.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, wave, 0.35)
+
+
+def test_garbled_waveforms_fail():
+    time, wave = sine(250e6, stop=10e-9)
+    wave[100] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, wave, 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time[:-1], wave, 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time[::-1], wave, 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time, wave, 0.35, edge="up")
+
+
+def test_duty():
+    time, wave = square(1e9, duty=0.3, stop=20e-9)
+    assert measure.duty(time, wave, 0.35) == pytest.approx(30.0, abs=0.1)
+
+
+# band overlap
+
+def test_band_overlap_known_answer():
+    # band 0 spans 10 to 11, band 1 spans 9.5 to 10.4: 0.4 shared over the narrower span 0.9
+    figures = measure.band_figures([10.0, 9.5], [11.0, 10.4])
+    assert figures["overlap_min_pct"] == pytest.approx(100 * 0.4 / 0.9)
+    assert figures["fmin"] == 9.5 and figures["fmax"] == 11.0
+
+
+def test_band_gap_is_negative():
+    figures = measure.band_figures([10.0, 9.0], [11.0, 9.8])
+    assert figures["overlap_min_pct"] == pytest.approx(100 * -0.2 / 0.8)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_band_overlap_picks_the_worst_in_either_order(worst_first):
+    # one pair shares 0.1 of a 0.5 span (20 %), the other at least half the narrower span
+    low = [12.0, 11.6, 11.0]
+    high = [12.6, 12.1, 11.9]
+    if not worst_first:
+        low = [12.0, 11.5, 11.1]
+        high = [12.6, 12.3, 11.6]
+    figures = measure.band_figures(low, high)
+    assert figures["worst_pair"] == ((0, 1) if worst_first else (1, 2))
+    assert figures["overlap_min_pct"] == pytest.approx(20.0)
+
+
+def test_band_figures_refuse_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.band_figures([10.0], [11.0])
+    with pytest.raises(measure.MeasureError):
+        measure.band_figures([10.0, 9.0], [11.0])
+    with pytest.raises(measure.MeasureError):
+        measure.band_figures([10.0, math.nan], [11.0, 9.5])
+    with pytest.raises(measure.MeasureError):
+        measure.band_figures([10.0, 9.0], [9.0, 9.5])
+
+
+# supply power
+
+def test_average_power_of_a_constant_draw():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.full_like(time, -2e-3)
+    assert measure.average_power(time, current, 0.7, 1e-9, 9e-9) == pytest.approx(1.4e-3)
+
+
+def test_average_power_weights_by_time_not_by_sample():
+    # dense samples during a short pulse must not inflate the mean
+    time = np.concatenate([np.linspace(0, 1e-9, 1001), np.linspace(1.00001e-9, 10e-9, 10)])
+    current = np.where(time <= 1e-9, -10e-3, -1e-3)
+    expected = 0.7 * (10e-3 * 1e-9 + 1e-3 * 9e-9) / 10e-9
+    assert measure.average_power(time, current, 0.7, 0.0, 10e-9) == pytest.approx(expected, rel=2e-3)
+
+
+def test_average_power_window_outside_the_run_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, -np.ones_like(time), 0.7, 5e-9, 12e-9)
+
+
+# phase between refi and divi
+
+def test_phase_error_sign_and_size():
+    period = 4e-9
+    reference = np.arange(10) * period
+    late = reference + period * 10 / 360
+    early = reference - period * 25 / 360
+    assert measure.phase_error_deg(reference, late, period) == pytest.approx(np.full(10, 10.0))
+    assert measure.phase_error_deg(reference, early, period) == pytest.approx(np.full(10, -25.0))
+
+
+def test_phase_error_from_waveforms():
+    period = 4e-9
+    time, refi = square(250e6, stop=40e-9, step=2e-12)
+    _, divi = square(250e6, stop=40e-9, step=2e-12, delay=period * 30 / 360)
+    errors = measure.phase_error_deg(measure.crossings(time, refi, 0.35), measure.crossings(time, divi, 0.35), period)
+    assert np.median(errors) == pytest.approx(30.0, abs=0.5)
+
+
+def test_phase_error_needs_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_error_deg([], [1e-9], 4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_error_deg([0.0], [1e-9], -4e-9)
+
+
+# the lock criterion on edge times
+
+def settling(start=10.0, decay=0.8, cycles=60):
+    return start * decay ** np.arange(cycles)
+
+
+def test_settled_at_known_cycle():
+    errors = settling()
+    index = measure.settled_at(errors, 0.0, 0.5, 20)
+    assert index == int(np.ceil(math.log(0.05) / math.log(0.8)))
+
+
+def test_not_settled_when_the_tail_is_short():
+    errors = settling(cycles=25)
+    assert measure.settled_at(errors, 0.0, 0.5, 20) is None
+
+
+def test_a_late_slip_breaks_lock():
+    errors = settling(cycles=80)
+    errors[50] = 3.0
+    assert measure.settled_at(errors, 0.0, 0.5, 20) == 51
+    errors[70] = -3.0
+    assert measure.settled_at(errors, 0.0, 0.5, 20) is None
+
+
+def test_settled_tracks_a_signed_offset():
+    errors = -5.0 + settling()
+    assert measure.settled_at(errors, -5.0, 0.5, 20) is not None
+    assert measure.settled_at(errors, 5.0, 0.5, 20) is None
