@@ -7,14 +7,16 @@ Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * ring output stand-in
-* An 8 GHz pulse with 12 ps edges goes through 100 ohm into two 4-fin inverters,
-* the size of the ring's own output stage, so ck has a transistor edge.
+* An 8 GHz pulse with 12 ps edges goes through 100 ohm and a 4-fin inverter into
+* a copy of the ring's output inverter (6 P, 4 N fins), which also drives 3.5 fF
+* standing in for the divider and retimer clock inputs.
 Vclk src 0 pulse(0 {vdd} 0 12p 12p 50.5p 125p)
 Rsrc src sin 100
 Npr ckb sin vdrv vdrv pmos_lvt l=20n nfin=4
 Nnr ckb sin 0 0 nmos_lvt l=20n nfin=4
-Npr2 ck ckb vdrv vdrv pmos_lvt l=20n nfin=4
+Npr2 ck ckb vdrv vdrv pmos_lvt l=20n nfin=6
 Nnr2 ck ckb 0 0 nmos_lvt l=20n nfin=4
+Cdiv ck 0 3.5f
 Cw_ck ck 0 {cw}
 
 * buffer under test
@@ -33,6 +35,8 @@ Cldn ckn 0 30f
 .meas tran t_high trig v(ckp) val='vdd/2' rise=9 targ v(ckp) val='vdd/2' fall=9
 .meas tran t_period trig v(ckp) val='vdd/2' rise=9 targ v(ckp) val='vdd/2' rise=10
 .meas tran duty_pct param='100*t_high/t_period'
+.meas tran t_high_in trig v(ck) val='vdd/2' rise=9 targ v(ck) val='vdd/2' fall=9
+.meas tran ck_duty_pct param='100*t_high_in/t_period'
 
 * skew and edges
 .meas tran t_skew trig v(ckp) val='vdd/2' rise=9 targ v(ckn) val='vdd/2' fall=9

@@ -1,14 +1,15 @@
 * Loop filter
 .subckt lpf vc vt vss
 
-* zero at an eighth of the 8.5 MHz crossover
-R1 vc vc1 {7.56k*rfac}
-C1 vc1 vss {19.8p*cfac}
+* R1 sets the 8.5 MHz crossover from Kpd 0.163 V/rad, gm 189 uS and Kvco 1.76 GHz/V at tt
+* C1 puts the zero at an eighth of the crossover
+R1 vc vc1 {5.02k*rfac}
+C1 vc1 vss {29.9p*cfac}
 
-* ripple pole at sixteen times the crossover
-C2 vc vss {155f*cfac}
+* C2 adds a ripple pole at sixteen times the crossover
+C2 vc vss {233f*cfac}
 
-* third pole at eight times the crossover
+* R3 and C3 give the third pole at eight times the crossover
 R3 vc vt {10k*rfac}
 C3 vt vss {234f*cfac}
 

@@ -3,9 +3,10 @@
 .subckt outbuf ck ckp ckn vdd vss
 
 * isolating inverter
-* 4 fins each: about 1 fF on the ring output, fanout near 6 into the next stage
+* 4 P, 3 N fins: under 1 fF on the ring output, and a trip point that keeps the
+* output duty within about 1 % of 50 % when the ring's own output stage drives ck
 Npi x ck vdd vdd pmos_lvt l=20n nfin=4
-Nni x ck vss vss nmos_lvt l=20n nfin=4
+Nni x ck vss vss nmos_lvt l=20n nfin=3
 Cw_x x vss {cw}
 
 * true side

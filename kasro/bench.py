@@ -60,13 +60,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kasro.bench", description="Run one of the project's benches.")
     parser.add_argument("name", help="a command bench (ring, loop) or a plain deck in benches/ (tb_ring, ...)")
     parser.add_argument("--corner", default=None, help="corner of the limits file; signoff sets it by itself")
+    parser.add_argument("--behav", default="", help="loop only: blocks to run on their behavioural views, comma-separated")
     args = parser.parse_args(argv)
     corner_name = spice.corner(args.corner).name
     started = time.process_time()
     try:
         if args.name in COMMAND_BENCHES:
             module = importlib.import_module(f"kasro.benches.{args.name}")
-            module.main(corner_name)
+            options = {"behavioural": [name for name in args.behav.split(",") if name]} if args.name == "loop" else {}
+            module.main(corner_name, **options)
         else:
             plain(args.name, corner_name)
     except (spice.SpiceError, MeasureError) as error:

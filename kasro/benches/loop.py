@@ -22,7 +22,11 @@ SETTLE_CYCLES = 20
 TIME_STEP = 2.5e-12
 DRIVE_OHMS = 1e3
 
-PROBES = ["v(xdut.refi)", "v(xdut.divi)", "v(xdut.vt)", "v(xdut.vc)", "i(vdd)"]
+BEHAVIOURAL = {"refiq": "analog.sp", "rcpd": "analog.sp", "tia": "analog.sp", "bias": "analog.sp", "fd": "analog.sp",
+               "envdet": "analog.sp", "quant": "analog.sp", "outbuf": "analog.sp", "ring": "ring.sp",
+               "div_tspc2": "dividers.sp", "div_678": "dividers.sp", "div_ms2": "dividers.sp", "retimer": "dividers.sp"}
+
+PROBES = ["v(xdut.refi)", "v(divi)", "v(xdut.vt)", "v(xdut.vc)", "i(vdd)"]
 
 
 def centre():
@@ -32,7 +36,8 @@ def centre():
 def choose_band(folder, vmid):
     """The band whose frequency at vmid lies nearest the target, and its gain there.
 
-    The search starts from band 16 and walks the bank's monotonic law one band at a time.
+    Frequency falls as the band code rises, so a binary search finds the slowest band still
+    above the target, and the faster of its neighbours below is compared with it.
     """
     points = [vmid - 0.05, vmid, vmid + 0.05]
     seen = {}
@@ -43,18 +48,17 @@ def choose_band(folder, vmid):
             seen[band] = ring.curve(folder, band, points)
         return seen[band]
 
-    band = 16
-    for _ in range(32):
-        frequency = at(band)[1]
-        step = 1 if frequency > TARGET_HZ else -1
-        neighbour = band + step
-        if not 0 <= neighbour <= 31:
-            break
-        if abs(at(neighbour)[1] - TARGET_HZ) >= abs(frequency - TARGET_HZ):
-            break
-        band = neighbour
-    low, middle, high = at(band)
-    gain = (high - low) / (points[2] - points[0])
+    low, high = 0, 31
+    while low < high:
+        middle = (low + high + 1) // 2
+        if at(middle)[1] >= TARGET_HZ:
+            low = middle
+        else:
+            high = middle - 1
+    candidates = [band for band in (low, low + 1) if band <= 31]
+    band = min(candidates, key=lambda band: abs(at(band)[1] - TARGET_HZ))
+    below, middle, above = at(band)
+    gain = (above - below) / (points[2] - points[0])
     return band, middle, gain
 
 
@@ -90,7 +94,7 @@ def stimulus(corner, band, phase_deg, hold_release, stop):
     return "\n".join(lines)
 
 
-def finfets(netlist_text):
+def finfets(netlist_text, behavioural=frozenset()):
     """FinFET instances in the closed loop: each leaf block's count times its instances in the top level."""
     blocks, current = {}, None
     for line in netlist_text.split("\n"):
@@ -106,7 +110,8 @@ def finfets(netlist_text):
             blocks[current]["devices"] += 1
         elif current and words[0][0] in "Xx":
             call = [word for word in words[1:] if "=" not in word][-1].lower()
-            blocks[current]["calls"].append(call)
+            if call.removesuffix("_behav") not in behavioural:
+                blocks[current]["calls"].append(call)
 
     def count(name, depth=0):
         if name not in blocks or depth > 20:
@@ -124,18 +129,37 @@ def edges(waves, name, vdd, after):
 def phase_now(waves, vdd, after):
     """Phase of divi against refi at the first refi edge after a time, in degrees."""
     reference = edges(waves, "v(xdut.refi)", vdd, after)
-    feedback = edges(waves, "v(xdut.divi)", vdd, after - 1 / REFERENCE_HZ)
+    feedback = edges(waves, "v(divi)", vdd, after - 1 / REFERENCE_HZ)
     if reference.size == 0:
         raise spice.SpiceError("refi has no rising edge after the hold")
     return float(measure.phase_error_deg(reference[:1], feedback, 1 / REFERENCE_HZ)[0])
 
 
-def main(corner_name=None):
+def top_level(folder, behavioural):
+    """The closed loop's top level, with the named blocks on their behavioural views."""
+    text = (spice.ROOT / "blocks" / "kasro.sp").read_text()
+    if not behavioural:
+        return spice.ROOT / "blocks" / "kasro.sp", []
+    for name in behavioural:
+        if name not in BEHAVIOURAL:
+            raise spice.SpiceError(f"{name} has no behavioural view; choose from {', '.join(BEHAVIOURAL)}")
+        text, count = re.subn(rf"(?m)^(X\S+ .* ){name}$", rf"\g<1>{name}_behav", text)
+        if count != 1:
+            raise spice.SpiceError(f"the top level instantiates {name} {count} times, not once")
+    path = folder / "kasro_behav.sp"
+    path.write_text(text)
+    views = sorted({spice.ROOT / "behav" / BEHAVIOURAL[name] for name in behavioural})
+    return path, views
+
+
+def main(corner_name=None, behavioural=()):
     corner = spice.corner(corner_name)
     folder = run_folder("loop", corner.name)
     header, netlist = spice.prepare(folder, corner.name)
-    top = spice.ROOT / "blocks" / "kasro.sp"
-    devices = finfets(netlist.read_text() + "\n" + top.read_text())
+    top, views = top_level(folder, behavioural)
+    if behavioural:
+        print(f"behavioural views: {', '.join(behavioural)}; no figure of this run is a schematic figure", flush=True)
+    devices = finfets(netlist.read_text() + "\n" + top.read_text(), set(behavioural))
     print(f"closed loop at {corner.name}: {devices} FinFETs", flush=True)
 
     # pick the band from the ring's own curve at this corner
@@ -153,23 +177,24 @@ def main(corner_name=None):
     # find the phase of divi at the end of the hold
     period = 1 / REFERENCE_HZ
     release = HOLD_CYCLES * period + 0.25 * period
-    first = spice.simulate(stimulus(corner, band, 0.0, release, release + 0.5 * period), folder, "loop_preset",
-                           release + 0.5 * period, save=PROBES, includes=[top])
+    first = spice.simulate(stimulus(corner, band, 0.0, release, release + 1.5 * period), folder, "loop_preset",
+                           release + 1.5 * period, save=PROBES, includes=[top, *views])
     start = phase_now(first.waves, corner.vdd, release)
 
     # shift the reference so that the loop starts 10 degrees off, pulling vt the same way as the frequency error
     sign = 1.0 if TARGET_HZ > free_hz else -1.0
     wanted = sign * STEP_DEG
-    shift_deg = start - wanted
+    # a positive SIN phase advances refi, which raises the error by the same angle
+    shift_deg = wanted - start
     stop = RUN_CYCLES * period
-    print(f"phase at release {start:.2f} deg; shifting the reference by {shift_deg:.2f} deg for {wanted:+.0f} deg", flush=True)
+    print(f"phase at release {start:.2f} deg; advancing the reference by {shift_deg:.2f} deg for {wanted:+.0f} deg", flush=True)
     run = spice.simulate(stimulus(corner, band, shift_deg, release, stop), folder, "loop_run", stop, save=PROBES,
-                         includes=[top])
+                         includes=[top, *views])
 
     # read the phase error cycle by cycle after the release
     waves = run.waves
     reference = edges(waves, "v(xdut.refi)", corner.vdd, release)
-    feedback = edges(waves, "v(xdut.divi)", corner.vdd, release - period)
+    feedback = edges(waves, "v(divi)", corner.vdd, release - period)
     errors = measure.phase_error_deg(reference, feedback, period)
     if errors.size < SETTLE_CYCLES + 5:
         raise spice.SpiceError(f"only {errors.size} reference cycles with a divider edge after the release")
@@ -177,8 +202,9 @@ def main(corner_name=None):
     tolerance = SETTLE_SHARE * STEP_DEG
     settled = measure.settled_at(errors, final, tolerance, SETTLE_CYCLES)
     locked = settled is not None and abs(final) < 45
-    tail = (waves["time"] >= stop - SETTLE_CYCLES * period)
-    power = measure.average_power(waves["time"], waves["i(vdd)"], corner.vdd, stop - SETTLE_CYCLES * period, stop)
+    end = float(waves["time"][-1])
+    tail = (waves["time"] >= end - SETTLE_CYCLES * period)
+    power = measure.average_power(waves["time"], waves["i(vdd)"], corner.vdd, end - SETTLE_CYCLES * period, end)
     np.savetxt(folder / "phase_error.csv", np.column_stack([reference[:errors.size], errors]), delimiter=",",
                header="refi_edge_s,phase_error_deg", comments="")
 
@@ -188,9 +214,13 @@ def main(corner_name=None):
     print(f"phase_spread_last20_deg = {float(np.ptp(errors[-SETTLE_CYCLES:])):.3f}")
     print(f"settle_ns = {((reference[settled] - release) * 1e9) if locked else float('nan'):.1f}")
     print(f"vt_final_v = {float(np.mean(waves['v(xdut.vt)'][tail])):.4f}")
-    print(f"sch_locked = {int(locked)}")
-    print(f"locked = {int(locked)}")
-    print(f"sch_power_mw = {power * 1e3:.4f}")
+    if behavioural:
+        print(f"behav_locked = {int(locked)}")
+        print(f"behav_power_mw = {power * 1e3:.4f}")
+    else:
+        print(f"sch_locked = {int(locked)}")
+        print(f"locked = {int(locked)}")
+        print(f"sch_power_mw = {power * 1e3:.4f}")
     print(f"finfets = {devices}")
     print(f"sim_steps = {waves['time'].size}")
     print(f"reference_cycles = {RUN_CYCLES}")

@@ -1,0 +1,318 @@
+"""Ring oscillator bench"""
+
+import csv
+import re
+import resource
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .. import measure, spice
+from ..bench import run_folder
+
+BANDS = 32
+WINDOW = (0.20, 0.50)
+SWEEP = (0.10, 0.60)
+TARGET_HZ = 8e9
+START = 0.6e-9
+RAMP = 4e-9
+HOLD = 2e-9
+TIME_STEP = 2e-12
+RETRY_STEP = 1.6e-12
+FIT_ORDER = 4
+LAG_LIMIT_PCT = 0.2
+GRID = np.round(np.arange(SWEEP[0], SWEEP[1] + 1e-9, 0.01), 3)
+PROBES = ["v(ck)", "i(vdd)"]
+
+
+def deck(band, fixed=None, step=None):
+    """The band's deck with the up and down ramp, or held at a fixed tuning voltage for 2 ns."""
+    bits = "\n".join(f"Vb{bit} band{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(5))
+    low, high = SWEEP
+    stop = START + 2 * RAMP if fixed is None else START + HOLD
+    step = step or TIME_STEP
+    tuning = f"pwl(0 {low} {START:g} {low} {START + RAMP:g} {high} {stop:g} {low})" if fixed is None else f"{fixed:.6f}"
+    return f"""
+.option method=trap
+
+* supplies
+Vdd vdd 0 {{vdd}}
+Vld vld 0 {{vdd}}
+
+* controls
+Ven en 0 pwl(0 0 20p {{vdd}})
+{bits}
+
+* tuning voltage
+Vt vt 0 {tuning}
+
+* ring under test
+Xring vt en band0 band1 band2 band3 band4 ck vdd 0 ring
+
+* divider on its own supply, output buffer and retimer as gate loads
+Xdiv ck vld ck2 vld 0 div_tspc2
+Cck2 ck2 0 2f
+Cobuf ck 0 1f
+Cretime ck 0 2f
+
+.tran {step:g} {stop:g} 0 {step:g}
+""", stop
+
+
+def tuning_voltage(when):
+    """The ramp's voltage at the given times."""
+    low, high = SWEEP
+    rising = np.clip((when - START) / RAMP, 0, 1)
+    falling = np.clip((when - START - RAMP) / RAMP, 0, 1)
+    return low + (high - low) * (rising - falling)
+
+
+class Sweep:
+    """One band's transient: its up and down fits, and the waveforms behind them."""
+
+    def __init__(self, band, waves, level, steps):
+        self.band = band
+        self.waves = waves
+        self.steps = steps
+        # Spans of two cycles, because the divider's load makes alternate periods differ by about 1 %.
+        edges = measure.crossings(waves["time"], waves["v(ck)"], level, "rise")
+        first, last = edges[:-2], edges[2:]
+        rate = 2.0 / (last - first)
+        voltage = tuning_voltage(edges[1:-1])
+        up = (first >= START) & (last <= START + RAMP)
+        down = (first >= START + RAMP) & (last <= START + 2 * RAMP)
+        if up.sum() < 3 * FIT_ORDER or down.sum() < 3 * FIT_ORDER:
+            raise measure.MeasureError(f"band {band}: only {up.sum()} and {down.sum()} cycles on the two ramps")
+        self.up = np.polynomial.Polynomial.fit(voltage[up], rate[up], FIT_ORDER)
+        self.down = np.polynomial.Polynomial.fit(voltage[down], rate[down], FIT_ORDER)
+        residual = np.concatenate([rate[up] - self.up(voltage[up]), rate[down] - self.down(voltage[down])])
+        self.residual_pct = 100 * float(np.sqrt(np.mean(residual ** 2)) / np.mean(rate[up]))
+        inside = np.linspace(*WINDOW, 61)
+        self.lag_pct = 100 * float(np.max(np.abs(self.up(inside) - self.down(inside)) / (self.up(inside) + self.down(inside))))
+
+    def frequency(self, voltage):
+        """Mean of the up and down fits, which cancels the ramp's first-order lag."""
+        return 0.5 * (self.up(voltage) + self.down(voltage))
+
+    def gain(self, voltage):
+        return 0.5 * (self.up.deriv()(voltage) + self.down.deriv()(voltage))
+
+    def power(self, voltage, vdd):
+        """Supply power where the ramp passes voltage, over two cycles either way, both ramps averaged."""
+        low, high = SWEEP
+        share = (voltage - low) / (high - low)
+        period = 1.0 / self.frequency(voltage)
+        values = []
+        for when in (START + share * RAMP, START + (2 - share) * RAMP):
+            values.append(measure.average_power(self.waves["time"], self.waves["i(vdd)"], vdd,
+                                                when - 2 * period, when + 2 * period))
+        return float(np.mean(values))
+
+
+def simulate(folder, name, band, fixed, corner_name):
+    """Run a band's deck, and once more with shorter steps if the solver gives up.
+
+    At ff_cold, 2.5 ps steps ended in 'Timestep too small' in every band that was given them.
+    """
+    for step in (TIME_STEP, RETRY_STEP):
+        body, stop = deck(band, fixed, step)
+        try:
+            return spice.simulate(body, folder, name, stop, save=PROBES, corner_name=corner_name)
+        except spice.SpiceError as error:
+            if "Timestep too small" not in str(error) or step == RETRY_STEP:
+                raise
+            print(f"{name}: the solver gave up at {step * 1e12:g} ps steps, running again at "
+                  f"{RETRY_STEP * 1e12:g} ps", flush=True)
+
+
+def sweep(folder, band, corner_name=None):
+    found = spice.corner(corner_name)
+    result = simulate(folder, f"ring_band{band:02d}", band, None, found.name)
+    return Sweep(band, result.waves, found.vdd / 2, len(result.waves["time"]))
+
+
+def held_frequency(folder, band, voltage, corner_name=None):
+    """Frequency in Hz with the tuning voltage held, over an even number of cycles after settling."""
+    found = spice.corner(corner_name)
+    result = simulate(folder, f"ring_band{band:02d}_held", band, voltage, found.name)
+    edges = measure.crossings(result.waves["time"], result.waves["v(ck)"], found.vdd / 2, "rise")
+    edges = edges[edges >= START + 0.2e-9]
+    if edges.size < 9:
+        raise measure.MeasureError(f"band {band} held at {voltage:.3f} V gave only {edges.size} cycles")
+    cycles = 2 * ((edges.size - 1) // 2)
+    return cycles / (edges[cycles] - edges[0]), len(result.waves["time"])
+
+
+def curve(folder, band, vt_points, corner_name=None):
+    """Frequencies in Hz of one band at the given tuning voltages."""
+    low, high = SWEEP
+    points = np.asarray(vt_points, dtype=float)
+    if np.any(points < low) or np.any(points > high):
+        raise measure.MeasureError(f"tuning voltages must lie within {low} to {high} V")
+    return [float(value) for value in sweep(Path(folder), band, corner_name).frequency(points)]
+
+
+def subcircuits(text):
+    """Body lines of every subcircuit in a netlist, by name."""
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", text):
+        found[match[1].lower()] = [line.strip() for line in match[2].splitlines()]
+    return found
+
+
+def count_parts(text, name="ring"):
+    """FinFET instances and ideal capacitance other than {cw} in a subcircuit and its helpers, in F."""
+    bodies = subcircuits(text)
+
+    def walk(cell):
+        if cell not in bodies:
+            raise spice.SpiceError(f"the netlist defines no subcircuit {cell}")
+        devices, capacitance = 0, 0.0
+        for line in bodies[cell]:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            kind = words[0][0].upper()
+            if kind in "NM":
+                devices += 1
+            elif kind == "C" and len(words) >= 4 and words[3].lower() != "{cw}":
+                value = words[3].strip("{}'").lower().replace("*cfac", "")
+                capacitance += spice_value(value)
+            elif kind == "X":
+                inner, more = walk(words[-1].lower())
+                devices += inner
+                capacitance += more
+        return devices, capacitance
+
+    return walk(name)
+
+
+def spice_value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnu])?", text)
+    if not found:
+        raise spice.SpiceError(f"can't read the capacitor value {text!r} in the ring")
+    return float(found[1]) * scale.get(found[2] or "", 1.0)
+
+
+def eight_gigahertz(sweeps):
+    """The band holding 8 GHz inside the window whose 8 GHz point is nearest the window's centre."""
+    centre = 0.5 * sum(WINDOW)
+    best = None
+    for each in sweeps:
+        low, high = each.frequency(np.array(WINDOW))
+        if not low <= TARGET_HZ <= high:
+            continue
+        voltages = np.linspace(*WINDOW, 301)
+        rates = each.frequency(voltages)
+        voltage = float(np.interp(TARGET_HZ, rates, voltages))
+        if best is None or abs(voltage - centre) < abs(best[1] - centre):
+            best = (each, voltage)
+    if best is None:
+        raise measure.MeasureError("no band holds 8 GHz inside the control window")
+    return best
+
+
+def write_curves(path, sweeps):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vt_v", "freq_ghz"])
+        for each in sweeps:
+            for voltage, rate in zip(GRID, each.frequency(GRID)):
+                writer.writerow([each.band, f"{voltage:.3f}", f"{rate / 1e9:.5f}"])
+
+
+def read_curves(path):
+    curves = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            curves.setdefault(int(row["band"]), []).append((float(row["vt_v"]), float(row["freq_ghz"])))
+    return {band: np.array(points) for band, points in sorted(curves.items())}
+
+
+def write_behav_params(curves_path, params_path, order=3):
+    """Per-band polynomial fits in vt (GHz) as .param lines for ring_behav, over the sweep."""
+    curves = read_curves(curves_path)
+    if sorted(curves) != list(range(BANDS)):
+        raise measure.MeasureError(f"{curves_path} does not hold all {BANDS} bands")
+    lines = [f"* ring_behav fit of {Path(curves_path).name}, frequency in GHz against vt - 0.35 V"]
+    worst = 0.0
+    for band, points in curves.items():
+        offset = points[:, 0] - 0.35
+        fit = np.polynomial.polynomial.polyfit(offset, points[:, 1], order)
+        error = np.max(np.abs(np.polynomial.polynomial.polyval(offset, fit) / points[:, 1] - 1))
+        worst = max(worst, float(error))
+        lines.append(".param " + " ".join(f"ring_k{power}_b{band}={value:.6g}" for power, value in enumerate(fit)))
+    Path(params_path).write_text("\n".join(lines) + "\n")
+    return 100 * worst
+
+
+def main(corner_name=None):
+    found = spice.corner(corner_name)
+    folder = run_folder("ring", found.name)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"ring bench at {found.name} in {folder}", flush=True)
+
+    # count parts in the netlist that is simulated
+    _, netlist = spice.prepare(folder, found.name)
+    finfets, ideal = count_parts(netlist.read_text())
+    print(f"ring netlist: {finfets} FinFETs, {ideal * 1e15:.3g} fF of ideal capacitance besides wire loads", flush=True)
+
+    # sweep every band
+    sweeps = []
+    for band in range(BANDS):
+        each = sweep(folder, band, found.name)
+        low, high = each.frequency(np.array(WINDOW))
+        print(f"band {band:2d}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz, fit {each.residual_pct:.3f} % rms, "
+              f"ramp lag {each.lag_pct:.3f} %", flush=True)
+        sweeps.append(each)
+    write_curves(folder / "ring_curves.csv", sweeps)
+
+    # One ramp lags by up to 0.5 % because of the bias lines' settling; the mean of the two is used.
+    lag = max(each.lag_pct for each in sweeps)
+
+    # range and overlap
+    voltages = np.linspace(*WINDOW, 61)
+    ends = [each.frequency(np.array(WINDOW)) for each in sweeps]
+    figures = measure.band_figures([end[0] for end in ends], [end[1] for end in ends])
+    fmin = float(np.min(sweeps[-1].frequency(voltages)))
+    fmax = float(np.max(sweeps[0].frequency(voltages)))
+    for pair, share in enumerate(figures["overlaps_pct"]):
+        print(f"overlap of bands {pair} and {pair + 1}: {share:.1f} %")
+
+    # the 8 GHz band
+    chosen, voltage = eight_gigahertz(sweeps)
+    gains = chosen.gain(voltages)
+    if np.any(gains <= 0):
+        raise measure.MeasureError(f"band {chosen.band} does not rise across the window")
+    power = chosen.power(voltage, found.vdd)
+
+    # check the mean of the two ramps against a held point
+    held, held_steps = held_frequency(folder, chosen.band, voltage, found.name)
+    bias = 100 * float(chosen.frequency(voltage) / held - 1)
+    print(f"band {chosen.band} held at {voltage:.3f} V: {held / 1e9:.4f} GHz, ramp curve off by {bias:+.3f} %", flush=True)
+    if abs(bias) > LAG_LIMIT_PCT:
+        raise measure.MeasureError(f"the ramp curve is {bias:+.3f} % off the held frequency, over {LAG_LIMIT_PCT} %")
+    params = folder / "ring_behav_params.sp"
+    fit_error = write_behav_params(folder / "ring_curves.csv", params)
+    print(f"behavioural fit written to {params}, worst error {fit_error:.3f} %", flush=True)
+
+    steps = sum(each.steps for each in sweeps) + held_steps
+    cpu = (time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started) / 60
+    print(f"sch_fmin_ghz = {fmin / 1e9:.4f}")
+    print(f"sch_fmax_ghz = {fmax / 1e9:.4f}")
+    print(f"sch_overlap_min_pct = {figures['overlap_min_pct']:.2f}")
+    print(f"sch_band_8ghz = {chosen.band}")
+    print(f"sch_vt_8ghz_v = {voltage:.4f}")
+    print(f"sch_kvco_ghz_per_v = {chosen.gain(voltage) / 1e9:.4f}")
+    print(f"sch_kvco_spread = {gains.max() / gains.min():.4f}")
+    print(f"sch_ring_power_mw = {power * 1e3:.4f}")
+    print(f"ramp_lag_pct = {lag:.4f}")
+    print(f"ramp_bias_pct = {bias:.4f}")
+    print(f"ideal_cap_ff = {ideal * 1e15:.4g}")
+    print(f"finfets = {finfets}")
+    print(f"sim_steps = {steps}")
+    print(f"cpu_minutes = {cpu:.3f}")
+    return 0
