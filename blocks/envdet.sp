@@ -41,6 +41,7 @@ Cw_t2 t2 vss {cw}
 Nf vdd o2 vp vss nmos_lvt l=20n nfin=1
 Ns vp nb vss vss nmos_lvt l=40n nfin=2
 Ch vp vss {300f*cfac}
+Cw_vp vp vss {cw}
 Rl vp ved {100k*rfac}
 Cl ved vss {300f*cfac}
 

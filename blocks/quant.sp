@@ -53,6 +53,7 @@ Rtop vdd lvl {400k*rfac}
 Rbot lvl vgl {44.44k*rfac}
 * 20 fF with the 23 kohm ladder output: 0.5 ns time constant, and it absorbs the kickback
 Clvl lvl vss {20f*cfac}
+Cw_lvl lvl vss {cw}
 
 * comparator
 * PMOS-input StrongARM, because ved and the levels sit between 40 and 350 mV.

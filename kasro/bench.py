@@ -4,8 +4,8 @@ import argparse
 import importlib
 import os
 import re
+import resource
 import sys
-import time
 from pathlib import Path
 
 from . import spice
@@ -21,22 +21,6 @@ def run_folder(name, corner_name):
     return spice.ROOT / "build" / "runs" / name / corner_name
 
 
-def stop_time(deck):
-    """The stop time of the deck's .tran line, in seconds."""
-    found = re.search(r"(?im)^\.tran\s+\S+\s+(\S+)", deck)
-    if not found:
-        raise spice.SpiceError("the deck has no .tran line")
-    return spice_number(found[1])
-
-
-def spice_number(text):
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not found:
-        raise spice.SpiceError(f"{text!r} is not a number")
-    return float(found[1]) * scale.get(found[2] or "", 1.0)
-
-
 def plain(name, corner_name, path=None):
     """Run benches/NAME.sp, a plain deck, and print its figures."""
     path = path or spice.ROOT / "benches" / f"{name}.sp"
@@ -47,8 +31,8 @@ def plain(name, corner_name, path=None):
     body = "\n".join(kept)
     folder = run_folder(name, corner_name)
     print(f"running {name} at {corner_name} in {folder}", flush=True)
-    result = spice.simulate(body, folder, name, stop_time(body), corner_name=corner_name)
-    figures = {key: value for key, value in result.values.items() if key != "run_end_s"}
+    result = spice.simulate(body, folder, name, None, corner_name=corner_name)
+    figures = {key: value for key, value in result.values.items() if key not in ("run_end_s", "run_stop_s")}
     if not figures:
         raise spice.SpiceError(f"{name} printed no figure")
     for key, value in figures.items():
@@ -63,7 +47,6 @@ def main(argv=None):
     parser.add_argument("--behav", default="", help="loop only: blocks to run on their behavioural views, comma-separated")
     args = parser.parse_args(argv)
     corner_name = spice.corner(args.corner).name
-    started = time.process_time()
     try:
         if args.name in COMMAND_BENCHES:
             module = importlib.import_module(f"kasro.benches.{args.name}")
@@ -74,7 +57,8 @@ def main(argv=None):
     except (spice.SpiceError, MeasureError) as error:
         print(f"bench {args.name} failed: {error}", file=sys.stderr)
         return 1
-    print(f"bench {args.name} done at {corner_name}, {(time.process_time() - started) / 60:.2f} CPU-minutes in Python", flush=True)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench {args.name} done at {corner_name} in {(used.ru_utime + used.ru_stime) / 60:.2f} CPU-minutes of simulation", flush=True)
     return 0
 
 

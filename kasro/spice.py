@@ -111,7 +111,14 @@ def simulate(body, folder, name, stop, save=(), corner_name=None, includes=()):
     header, netlist = prepare(folder, corner_name)
     lines = [f"* {name}", f".include {header}", f".include {netlist}"]
     lines += [f".include {Path(path).resolve()}" for path in includes]
-    lines += [body.strip(), ".control", "run", "let run_end = time[length(time)-1]", 'echo "run_end_s = $&run_end"']
+    lines += [body.strip()]
+    if stop is None:
+        # let ngspice evaluate a stop time written as an expression
+        found = re.search(r"(?im)^\.tran\s+\S+\s+(\{[^}]*\}|\S+)", body)
+        if not found:
+            raise SpiceError(f"{name}: the deck has no .tran line")
+        lines += [f".param run_stop={found[1]}", ".meas tran run_stop_s param='run_stop'"]
+    lines += [".control", "run", "let run_end = time[length(time)-1]", 'echo "run_end_s = $&run_end"']
     if save:
         lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat " + " ".join(save)]
     lines += ["quit", ".endc", ".end"]
@@ -128,6 +135,10 @@ def simulate(body, folder, name, stop, save=(), corner_name=None, includes=()):
     if done.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited with code {done.returncode}; see {folder / (name + '.log')}")
     values = parse_values(log)
+    if stop is None:
+        stop = values.get("run_stop_s")
+        if stop is None or not np.isfinite(stop) or stop <= 0:
+            raise SpiceError(f"{name}: ngspice printed no stop time for the deck")
     end = values.get("run_end_s")
     if end is None or not np.isfinite(end):
         raise SpiceError(f"{name}: the run printed no end time, so it did not finish")

@@ -43,10 +43,11 @@ def test_corners_come_from_the_limits():
     assert spice.corner("ss_cold").vdd == pytest.approx(0.665)
 
 
-def test_the_stop_time_is_read_from_the_deck():
-    assert bench.stop_time(".tran 2.5p 320n") == pytest.approx(320e-9)
-    with pytest.raises(spice.SpiceError):
-        bench.stop_time("* no analysis")
+def test_a_stop_time_written_as_an_expression_is_checked(tmp_path):
+    text = body("rc_step.sp").replace(".tran 1p 200p", ".param half=100p\n.tran 1p {2*half}")
+    result = spice.simulate(text, tmp_path, "rc", None)
+    assert result.values["run_stop_s"] == pytest.approx(200e-12)
+    assert result.end == pytest.approx(200e-12)
 
 
 def test_garbled_printed_values_are_left_out():
