@@ -107,5 +107,6 @@ names the test or run that covers the finding, and says so plainly where none do
      - high
      - ``refiq`` has an always-on squaring path from ``ref`` to a new port ``clk``, which
        ``en`` does not gate.
-     - ``benches/tb_refiq.sp`` runs a case with ``en`` low and prints the ``clk`` frequency.
-       The logic's start-up from reset is not built yet.
+     - The ``refclk`` bench and its rows ``clock_from_reset`` and ``clock_from_reset_duty``
+       at every corner (``en`` low, 0.2 V peak-to-peak sine). The logic's start-up from reset
+       is not built yet.
