@@ -54,7 +54,7 @@ Clk3 k3 0 3f
 .meas tran rk_small when v(k1)={vdd/2} rise=last
 .meas tran fk_small when v(k1)={vdd/2} fall=last
 .meas tran fib_small when v(ib1)={vdd/2} fall=last
-.meas tran iq_deg_200mv param='360*((ri_small-rq_small)/(per_small/4)+(1-sgn(ri_small-rq_small))/2)'
+.meas tran iq_deg_200mv param='360*((rq_small-ri_small)/(per_small/4)+(1-sgn(rq_small-ri_small))/2)'
 .meas tran duty_i_200mv param='100*((fi_small-ri_small)/(per_small/4)+(1-sgn(fi_small-ri_small))/2)'
 .meas tran duty_q_200mv param='100*((fq_small-rq_small)/(per_small/4)+(1-sgn(fq_small-rq_small))/2)'
 .meas tran clk_duty_pct param='100*((fk_small-rk_small)/(per_small/4)+(1-sgn(fk_small-rk_small))/2)'
@@ -71,7 +71,7 @@ Clk3 k3 0 3f
 .meas tran fq_large when v(q2)={vdd/2} fall=last
 .meas tran rk_large when v(k2)={vdd/2} rise=last
 .meas tran fk_large when v(k2)={vdd/2} fall=last
-.meas tran iq_deg_700mv param='360*((ri_large-rq_large)/(per_large/4)+(1-sgn(ri_large-rq_large))/2)'
+.meas tran iq_deg_700mv param='360*((rq_large-ri_large)/(per_large/4)+(1-sgn(rq_large-ri_large))/2)'
 .meas tran duty_i_700mv param='100*((fi_large-ri_large)/(per_large/4)+(1-sgn(fi_large-ri_large))/2)'
 .meas tran duty_q_700mv param='100*((fq_large-rq_large)/(per_large/4)+(1-sgn(fq_large-rq_large))/2)'
 .meas tran clk_duty_pct_700mv param='100*((fk_large-rk_large)/(per_large/4)+(1-sgn(fk_large-rk_large))/2)'

@@ -3,10 +3,11 @@
 
 * Split the sine into I and Q
 * 3.18k with 200f puts the equal-amplitude point at 250 MHz and keeps the squarer loads small
-Rsi ref ni {3.18k*rfac}
-Csi ni vss {200f*cfac}
-Csq ref nq {200f*cfac}
-Rsq nq vss {3.18k*rfac}
+* I takes the high-pass output and Q the low-pass one, so Q lags I by 90 degrees as divq lags divi
+Csi ref ni {200f*cfac}
+Rsi ni vss {3.18k*rfac}
+Rsq ref nq {3.18k*rfac}
+Csq nq vss {200f*cfac}
 
 * Couple each input onto the replica bias
 * 40k with 200f settles in 8 ns, and the 20 MHz corner is common to I and Q

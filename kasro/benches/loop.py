@@ -64,12 +64,14 @@ def choose_band(folder, vmid):
 
 def stimulus(corner, band, phase_deg, hold_release, stop, step):
     """Sources and loads around the closed loop; logic inputs are driven through 1 kOhm with 20 ps edges."""
+    # advance the reference by delaying its start, so that the input coupling starts from the same charge
+    delay = ((-phase_deg) % 360.0) / 360.0 / REFERENCE_HZ
     bits = {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
     static = {"hsel0": 0, "hsel1": 0, "nsel0": 0, "nsel1": 1, "trim0": 1, "trim1": 1, "trim2": 0, "trim3": 0,
               "fd_en": 1, "ed_en": 0, "dac0": 0, "dac1": 0, "dac2": 0, "dac3": 0, "q_clk": 0} | bits
     lines = ["* supply and reference",
              "Vdd vdd 0 {vdd}",
-             f"Vref ref_source 0 SIN({{vdd/2}} 0.25 {REFERENCE_HZ:g} 0 0 {phase_deg:.6f})",
+             f"Vref ref_source 0 SIN({{vdd/2}} 0.25 {REFERENCE_HZ:g} {delay:.6g} 0 0)",
              "Rref ref_source ref 50",
              "",
              "* control inputs",
@@ -163,7 +165,7 @@ def preset_and_run(corner, band, free_hz, folder, top, views, step):
     # shift the reference so that the loop starts 10 degrees off, pulling vt the same way as the frequency error
     sign = 1.0 if TARGET_HZ > free_hz else -1.0
     wanted = sign * STEP_DEG
-    # a positive SIN phase advances refi, which raises the error by the same angle
+    # advancing refi raises the error by the same angle
     shift_deg = wanted - start
     stop = RUN_CYCLES * period
     print(f"phase at release {start:.2f} deg; advancing the reference by {shift_deg:.2f} deg for {wanted:+.0f} deg", flush=True)
