@@ -46,8 +46,8 @@ binary search for the band whose frequency at ``vmid`` lies nearest 8 GHz, and r
 ring's gain there. The loop then starts with ``hold`` asserted, so ``vc`` and ``vt`` sit at
 ``vmid`` (the filter capacitors are preset there) while the reference splitter, the detector
 and the divider settle for four reference cycles. A first run of those cycles gives the
-phase of ``divi`` at the end of the hold. The second run shifts the reference so that the
-loop starts exactly 10 degrees off when ``hold`` is released, with the sign that pulls ``vt``
+phase of ``divi`` at the end of the hold. The second run delays the reference's start so
+that the loop starts 10 degrees off when ``hold`` is released, with the sign that pulls ``vt``
 the same way as the ring's own frequency error, and runs 84 reference cycles in all. The
 loop counts as locked when the phase error of every later cycle stays within 0.5 degree
 (5 % of the step) of its mean over the last 20 cycles, for at least 20 cycles.
@@ -55,6 +55,56 @@ loop counts as locked when the phase error of every later cycle stays within 0.5
 Logic inputs are driven through 1 kOhm with 20 ps edges, the sampler's clock inputs load
 ``ckp`` and ``ckn`` with 30 fF each, and the envelope detector and quantizer are disabled, as
 they are after calibration. The frequency detector is enabled, as the logic leaves it.
+
+Results
+-------
+
+These figures come from the ``loop`` bench in the ``signoff run`` of this tree, on the
+schematic. Each corner ran the whole transistor deck (440 FinFETs) for 84 reference cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Error at release (degrees)
+     - Final mean (degrees)
+     - Spread of the last 20 cycles (degrees)
+     - Locked
+     - Power (mW)
+     - CPU-minutes
+   * - tt
+     - 8
+     - -14.9
+     - -1.0
+     - 0.49
+     - yes, settled 218 ns after release
+     - 3.36
+     - 47.0
+   * - ss_hot
+     - 2
+     - 3.9
+     - 6.4
+     - 2.7
+     - no
+     - 2.34
+     - 47.3
+   * - ss_cold
+     - 5
+     - 7.0
+     - 4.3
+     - 5.2
+     - no
+     - 2.41
+     - 48.7
+
+The ff corners had not finished when this table was written; CI prints their figures.
+The error at release is 4.9 degrees larger than the 10 degrees asked for at tt, because the
+two runs do not agree exactly on the phase of ``divi`` at the end of the hold. At ss_hot and
+ss_cold the preset ``vt`` (``vmid``) lies 55 and 67 mV below the locked point, so the loop
+must also pull in a frequency error of about 100 MHz, and the tail that the filter zero sets
+has not decayed within 84 cycles. A longer run, or a preset nearer the locked point, is the
+next step there.
 
 Bringing the loop up
 --------------------
@@ -79,9 +129,22 @@ failure met on the way is listed below with its cause and fix.
      - The bench probes ``v(divi)``.
    * - The first closed-loop run started 106 degrees off, not 10.
      - The bench took a positive SIN phase as a delay. It advances the reference.
-     - The shift is the wanted error less the measured one. The run still locked, after
-       about 60 cycles, which shows the detector's pull-in from far outside the step.
+     - The shift is the wanted error less the measured one. That run, with ``refiq`` and
+       ``fd`` on behavioural views, still locked after about 60 cycles.
    * - The power reading failed at the end of the run.
      - The averaging window ended at the nominal stop time, a rounding step past the last
        time point.
      - The window ends at the last time point.
+   * - With ``refiq`` on transistors the loop did not lock. The phase error ran away at
+       1.5 degrees a cycle and ``vc`` drifted as if the detector had no gain.
+     - ``refiq`` gave Q from the high-pass branch, 90 degrees ahead of I, while the divider's
+       Q lags its I. The complementary mixer then cancelled the primary mixer's average
+       output. The behavioural ``refiq`` had Q lagging, which hid the slip.
+     - ``refiq`` takes I from the high-pass and Q from the low-pass branch (see the
+       reference splitter's note).
+   * - The loop started 19 degrees off, not 10.
+     - The reference was shifted by its SIN phase, so the input coupling started from a
+       charge that depended on the shift, and ``refi`` moved by several degrees between the
+       two runs.
+     - The reference is shifted by delaying its start, so both runs start from the same
+       charge.

@@ -1,7 +1,7 @@
 Reference splitter
 ==================
 
-The reference splitter (``refiq``) turns the 250 MHz sine reference into rail-to-rail quadrature clocks for the phase detector and into the 250 MHz clock of the logic. The sine on ``ref`` feeds an RC-CR split. The RC branch gives the I phase and the CR branch gives the Q phase, which leads I by 90 degrees. Each branch is AC-coupled onto the gate of an inverter whose DC level comes through a resistor from a replica of that inverter, so the gate sits exactly at the trip point and the sine crosses it symmetrically. The inverter output drives ``refi`` through a 4-fin inverter, and ``refib`` through a 1-fin inverter and a 4-fin inverter. A pair of cross-coupled 1-fin inverters between ``refi`` and ``refib`` pulls the two crossings together. The Q side is an exact copy.
+The reference splitter (``refiq``) turns the 250 MHz sine reference into rail-to-rail quadrature clocks for the phase detector and into the 250 MHz clock of the logic. The sine on ``ref`` feeds an RC-CR split. The CR branch gives the I phase and the RC branch gives the Q phase, which lags I by 90 degrees, as ``divq`` lags ``divi``. Each branch is AC-coupled onto the gate of an inverter whose DC level comes through a resistor from a replica of that inverter, so the gate sits exactly at the trip point and the sine crosses it symmetrically. The inverter output drives ``refi`` through a 4-fin inverter, and ``refib`` through a 1-fin inverter and a 4-fin inverter. A pair of cross-coupled 1-fin inverters between ``refi`` and ``refib`` pulls the two crossings together. The Q side is an exact copy.
 
 The quadrature comes from the split alone. Because the RC and CR branches share the input node and carry identical loads, their outputs are 90 degrees apart at any frequency and source impedance, and only the amplitudes depend on RC. The product RC sets the frequency at which the two amplitudes are equal. You must drive ``ref`` with a sine, because a square wave crosses the CR output at mid-level only on its edges.
 
@@ -49,7 +49,7 @@ Every input inverter has a series NMOS (P / N / series fins above). In the repli
 Results
 -------
 
-The testbench ``benches/tb_refiq.sp`` runs three copies of the block for 80 ns (20 reference cycles) and reads the last cycle. Each ``ref`` is a sine behind 50 ohm, at 0.2 V peak to peak for the first copy and 0.7 V for the second. The third copy has ``en`` held low. The loads are 3 fF on ``refi`` (phase detector and frequency detector), 2 fF on each other phase output and 3 fF on ``clk``. Crossings are taken at ``vdd/2``. ``iq_deg`` is the time from the ``refq`` rise to the ``refi`` rise, in degrees, at the amplitude that is farther from 90. ``duty_err_pct`` is the largest distance of the ``refi`` or ``refq`` duty cycle from 50 % over both amplitudes. ``pair_skew_ps`` is the time from the ``refi`` rise to the ``refib`` fall, negative when ``refib`` falls first. The clock duty cycle is given at 0.2 V. Power is the block supply power with its loads.
+The testbench ``benches/tb_refiq.sp`` runs three copies of the block for 80 ns (20 reference cycles) and reads the last cycle. Each ``ref`` is a sine behind 50 ohm, at 0.2 V peak to peak for the first copy and 0.7 V for the second. The third copy has ``en`` held low. The loads are 3 fF on ``refi`` (phase detector and frequency detector), 2 fF on each other phase output and 3 fF on ``clk``. Crossings are taken at ``vdd/2``. ``iq_deg`` is the time from the ``refi`` rise to the ``refq`` rise, in degrees, at the amplitude that is farther from 90. ``duty_err_pct`` is the largest distance of the ``refi`` or ``refq`` duty cycle from 50 % over both amplitudes. ``pair_skew_ps`` is the time from the ``refi`` rise to the ``refib`` fall, negative when ``refib`` falls first. The clock duty cycle is given at 0.2 V. Power is the block supply power with its loads.
 
 The figures come from ngspice 45 runs of that deck on the schematic, with the header that ``python3 -m kasro.spice FOLDER --corner CORNER`` writes.
 
@@ -60,6 +60,11 @@ tt      90.45            90.45            0.26           49.8         -7.1      
 ss_cold 90.31            90.36            0.23           49.8         -7.3           8.3               5.6               3.8                250.0
 ff_hot  90.27            90.31            0.65           49.6         -7.2           48.0              26.2              20.8               250.0
 ======= ================ ================ ============== ============ ============== ================= ================= ================== =================
+
+The table was made while I still took the low-pass output, so the spacing there is Q ahead
+of I. With the split swapped, ``python3 -m kasro.bench tb_refiq --corner tt`` gives 89.90 and
+89.92 degrees (Q after I) and a duty error of 0.26 % (schematic). The ss_cold and ff_hot rows
+were not run again.
 
 With ``en`` low, ``refi`` moved by less than 1 uV at every corner while ``clk`` kept running.
 
@@ -75,3 +80,8 @@ The first output stage drove ``refi`` from the input inverter and made ``refib``
 With 500 fF on the replica output, the ripple there was 11 mV peak to peak at 0.2 V input. The three bias resistors return that ripple to each gate through the coupling divider, at a different phase for I and Q. Raising the capacitor to 2 pF moved the spacing from 91.14 to 90.73 degrees.
 
 With 2-fin output drivers, equalizing the loads moved the spacing by 0.5 degrees. The drivers went to 4 fins and the split to 200 fF and 3.18 kohm in one step, after which the same load difference was worth 0.33 degrees.
+
+The first closed loop on transistors did not lock, because ``refq`` led ``refi`` while the
+phase detector, like the divider, expects Q to lag I. The complementary mixer then cancelled
+the primary mixer's average output and doubled its ripple. I now takes the high-pass (CR)
+output and Q the low-pass (RC) one.

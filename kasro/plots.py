@@ -42,7 +42,7 @@ def lock(phase_csv, output):
     axes.axhline(0, color="k", lw=0.5)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("phase error (degrees)")
-    axes.set_title("Lock from a 10 degree error at tt, 8 GHz (schematic)")
+    axes.set_title("Phase error after the hold is released, tt, 8 GHz (schematic)")
     figure.text(0.01, 0.01, NOTE.format(source=Path(phase_csv).name), fontsize=6, color="0.5")
     figure.tight_layout()
     figure.savefig(output)

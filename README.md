@@ -23,7 +23,32 @@ every figure below comes from the schematic.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic, in the `signoff run` of this tree (`make test`), one
+ngspice run per bench and corner. The limits are the specification's.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency, band 31 at 0.20 V (GHz) | at most 6.0 | 4.81 | 4.13 | 4.48 | 5.33 | 4.95 | `ring` bench |
+| Highest frequency, band 0 at 0.50 V (GHz) | at least 8.0 | 10.45 | 8.67 | 9.45 | 12.13 | 11.04 | `ring` bench |
+| Smallest overlap of 31 band pairs (%) | at least 10 | 52.3 | 51.5 | 49.0 | 54.5 | 52.7 | `ring` bench |
+| Band holding 8 GHz nearest 0.35 V | | 8 | 2 | 5 | 13 | 10 | `ring` bench |
+| Ring gain at 8 GHz (GHz/V) | | 1.78 | 1.61 | 1.57 | 2.08 | 1.91 | `ring` bench |
+| Ring gain spread in the window | | 1.26 | 1.15 | 1.34 | 1.55 | 1.32 | `ring` bench |
+| Ring power at 8 GHz (mW) | | 2.90 | 1.94 | 2.02 | 4.48 | 4.33 | `ring` bench |
+| Logic clock with `en` low, 0.2 V sine (MHz) | 249 to 251 | 250.08 | 250.08 | 250.07 | 250.06 | 250.08 | `refclk` bench |
+| Closed loop locked at 8 GHz (1 = yes) | 1 | 1 | 0 | 0 | see `signoff/pending` | see `signoff/pending` | `loop` bench |
+| Supply power, locked at 8 GHz (mW) | at most 20 | 3.36 | | | | | `loop` bench |
+| Phase error at release, then its final mean (degrees) | | -14.9, -1.0 | 3.9, 6.4 | 7.0, 4.3 | | | `loop` bench |
+
+The `loop` bench at tt runs the whole transistor deck (440 FinFETs, every leaf block) for
+84 reference cycles: 134,417 time steps of at most 2.5 ps, in 47.0 CPU-minutes on one core,
+against the 25 minutes that the plan budgets. At ss_hot and ss_cold the 84 cycles end before
+the phase error has settled (the last 20 cycles still spread 2.7 and 5.2 degrees), so those
+corners stay open. `doc/plots/lock_tt.png` shows the tt run's phase error cycle by cycle, and
+`doc/plots/ring_tuning_tt.png` the ring's 32 bands at tt.
+
+The rows of the specification that no bench measures yet are listed, with their reasons, in
+`signoff/pending`, which the test command prints.
 
 ## Running it
 
