@@ -80,7 +80,7 @@ schematic. Each corner ran the whole transistor deck (440 FinFETs) for 84 refere
      - 0.49
      - yes, settled 218 ns after release
      - 3.36
-     - 47.0
+     - 45.7
    * - ss_hot
      - 2
      - 3.9
@@ -88,7 +88,7 @@ schematic. Each corner ran the whole transistor deck (440 FinFETs) for 84 refere
      - 2.7
      - no
      - 2.34
-     - 47.3
+     - 45.5
    * - ss_cold
      - 5
      - 7.0
@@ -96,10 +96,25 @@ schematic. Each corner ran the whole transistor deck (440 FinFETs) for 84 refere
      - 5.2
      - no
      - 2.41
-     - 48.7
+     - 47.1
+   * - ff_cold
+     - 13
+     - -14.3
+     - -1.3
+     - 0.66
+     - yes, settled 238 ns after release (2 ps steps)
+     - 5.02
+     - 59.9
+   * - ff_hot
+     - 10
+     - -18.4
+     - 0.0
+     - 0.13
+     - yes, settled 122 ns after release
+     - 4.91
+     - 48.6
 
-The ff corners had not finished when this table was written; CI prints their figures.
-The error at release is 4.9 degrees larger than the 10 degrees asked for at tt, because the
+The error at release differs by 3 to 8 degrees from the 10 degrees asked for, because the
 two runs do not agree exactly on the phase of ``divi`` at the end of the hold. At ss_hot and
 ss_cold the preset ``vt`` (``vmid``) lies 55 and 67 mV below the locked point, so the loop
 must also pull in a frequency error of about 100 MHz, and the tail that the filter zero sets

@@ -1,6 +1,5 @@
 """Closed-loop lock bench"""
 
-import math
 import re
 import resource
 

@@ -36,13 +36,16 @@ ngspice run per bench and corner. The limits are the specification's.
 | Ring gain spread in the window | | 1.26 | 1.15 | 1.34 | 1.55 | 1.32 | `ring` bench |
 | Ring power at 8 GHz (mW) | | 2.90 | 1.94 | 2.02 | 4.48 | 4.33 | `ring` bench |
 | Logic clock with `en` low, 0.2 V sine (MHz) | 249 to 251 | 250.08 | 250.08 | 250.07 | 250.06 | 250.08 | `refclk` bench |
-| Closed loop locked at 8 GHz (1 = yes) | 1 | 1 | 0 | 0 | see `signoff/pending` | see `signoff/pending` | `loop` bench |
-| Supply power, locked at 8 GHz (mW) | at most 20 | 3.36 | | | | | `loop` bench |
-| Phase error at release, then its final mean (degrees) | | -14.9, -1.0 | 3.9, 6.4 | 7.0, 4.3 | | | `loop` bench |
+| Closed loop locked at 8 GHz (1 = yes) | 1 | 1 | 0 | 0 | 1 | 1 | `loop` bench |
+| Supply power, locked at 8 GHz (mW) | at most 20 at tt | 3.36 | 2.34 | 2.41 | 5.02 | 4.91 | `loop` bench |
+| Phase error at release, then its final mean (degrees) | | -14.9, -1.0 | 3.9, 6.4 | 7.0, 4.3 | -14.3, -1.3 | -18.4, 0.0 | `loop` bench |
+| Loop run, CPU-minutes on one core | | 45.7 | 45.5 | 47.1 | 59.9 | 48.6 | `loop` bench |
 
 The `loop` bench at tt runs the whole transistor deck (440 FinFETs, every leaf block) for
-84 reference cycles: 134,417 time steps of at most 2.5 ps, in 47.0 CPU-minutes on one core,
-against the 25 minutes that the plan budgets. At ss_hot and ss_cold the 84 cycles end before
+84 reference cycles: 134,417 time steps of at most 2.5 ps, in 45.7 CPU-minutes on one core,
+against the 25 minutes that the plan budgets. At ff_cold ngspice gave up at 2.5 ps, and the
+bench ran again with 2 ps steps. The whole CI run took 67 minutes on eight cores, against the
+30 minutes aimed at, because the five loop runs take 46 to 60 minutes each. At ss_hot and ss_cold the 84 cycles end before
 the phase error has settled (the last 20 cycles still spread 2.7 and 5.2 degrees), so those
 corners stay open. `doc/plots/lock_tt.png` shows the tt run's phase error cycle by cycle, and
 `doc/plots/ring_tuning_tt.png` the ring's 32 bands at tt.
