@@ -95,31 +95,9 @@ def stimulus(corner, band, phase_deg, hold_release, stop, step):
     return "\n".join(lines)
 
 
-def finfets(netlist_text, behavioural=frozenset()):
-    """FinFET instances in the closed loop: each leaf block's count times its instances in the top level."""
-    blocks, current = {}, None
-    for line in netlist_text.split("\n"):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            current = words[1].lower()
-            blocks[current] = {"devices": 0, "calls": []}
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current and words[0][0] in "Nn":
-            blocks[current]["devices"] += 1
-        elif current and words[0][0] in "Xx":
-            call = [word for word in words[1:] if "=" not in word][-1].lower()
-            if call.removesuffix("_behav") not in behavioural:
-                blocks[current]["calls"].append(call)
-
-    def count(name, depth=0):
-        if name not in blocks or depth > 20:
-            raise spice.SpiceError(f"the netlist has no .subckt {name}")
-        return blocks[name]["devices"] + sum(count(call, depth + 1) for call in blocks[name]["calls"])
-
-    return count("kasro")
+def finfets(netlist_text, behavioural=()):
+    """FinFET instances in the closed loop, less those of the blocks on behavioural views."""
+    return ring.count_parts(netlist_text, "kasro")[0] - sum(ring.count_parts(netlist_text, name)[0] for name in behavioural)
 
 
 def edges(waves, name, vdd, after):
@@ -180,7 +158,7 @@ def main(corner_name=None, behavioural=()):
     top, views = top_level(folder, behavioural)
     if behavioural:
         print(f"behavioural views: {', '.join(behavioural)}; no figure of this run is a schematic figure", flush=True)
-    devices = finfets(netlist.read_text() + "\n" + top.read_text(), set(behavioural))
+    devices = finfets(netlist.read_text() + "\n" + (spice.ROOT / "blocks" / "kasro.sp").read_text(), behavioural)
     print(f"closed loop at {corner.name}: {devices} FinFETs", flush=True)
 
     # pick the band from the ring's own curve at this corner
