@@ -1,0 +1,256 @@
+"""Sampled loop model cases"""
+
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from kasro import model
+from kasro.loopfilter import Filter, Loop
+from kasro.model import LoopParams, ModelError, SampledLoop
+
+PLACEMENT = LoopParams(kpd=0.163, pd_pole_hz=290e6, gm=189e-6, rout=1e6, r1=5.02e3, c1=29.9e-12, c2=233e-15,
+                       r3=10e3, c3=234e-15, kvco=1.76e9, n=32)
+
+
+def type_two(zeta, natural_hz, kpd=0.1, gm=100e-6, n=32, kvco=1.5e9):
+    """A type-II second-order loop: R1 and C1 only, with C2 far too small to matter."""
+    omega = 2 * math.pi * natural_hz
+    gain = kpd * gm * 2 * math.pi * kvco / n
+    c1 = gain / omega ** 2
+    r1 = 2 * zeta * omega / gain
+    return LoopParams(kpd=kpd, pd_pole_hz=math.inf, gm=gm, rout=math.inf, r1=r1, c1=c1, c2=c1 * 1e-6,
+                      r3=0.0, c3=0.0, kvco=kvco, n=n)
+
+
+def first_order(gain_hz, fref=250e6):
+    """A first-order loop: the transconductor into its own resistance, with a negligible C2."""
+    kpd, gm, rout, n = 0.1, 100e-6, 1e6, 32
+    return LoopParams(kpd=kpd, pd_pole_hz=math.inf, gm=gm, rout=rout, r1=0.0, c1=0.0, c2=1e-18, r3=0.0, c3=0.0,
+                      kvco=gain_hz * n / (kpd * gm * rout), n=n, fref=fref)
+
+
+def analytic_type_two(zeta, natural_hz, frequency):
+    s = 2j * math.pi * frequency
+    omega = 2 * math.pi * natural_hz
+    return np.abs((2 * zeta * omega * s + omega ** 2) / (s ** 2 + 2 * zeta * omega * s + omega ** 2))
+
+
+GRID = np.logspace(4, 8, 4000)
+
+
+# readers on known responses
+
+def test_reader_damped_type_two_peaks_2_1_db():
+    peaking = model.peaking_db(GRID, analytic_type_two(1 / math.sqrt(2), 1e6, GRID))
+    print(f"peaking {peaking:.3f} dB")
+    assert peaking == pytest.approx(2.10, abs=0.03)
+
+
+def test_reader_takes_minus_3_db_from_dc_not_from_the_peak():
+    # a reader that measures 3 dB below the peak, or where the peak falls back through 0 dB, misses 2.058 fn
+    bandwidth = model.bandwidth_hz(GRID, analytic_type_two(1 / math.sqrt(2), 1e6, GRID))
+    print(f"bandwidth {bandwidth / 1e6:.4f} MHz")
+    assert bandwidth == pytest.approx(2.058e6, rel=0.005)
+
+
+def test_reader_first_order_corner_equals_its_gain():
+    response = 1 / np.sqrt(1 + (GRID / 3e6) ** 2)
+    assert model.bandwidth_hz(GRID, response) == pytest.approx(3e6, rel=0.002)
+    assert model.peaking_db(GRID, response) == 0.0
+
+
+def test_reader_takes_the_first_fall_going_up():
+    # a notch dips below -3 dB near 2 MHz and the response recovers before its real roll-off at 30 MHz
+    response = 1 / np.sqrt(1 + (GRID / 30e6) ** 2)
+    notch = np.exp(-((np.log10(GRID) - math.log10(2e6)) / 0.05) ** 2)
+    response = response * (1 - 0.6 * notch)
+    bandwidth = model.bandwidth_hz(GRID, response)
+    print(f"first fall at {bandwidth / 1e6:.3f} MHz")
+    assert 1.7e6 < bandwidth < 2e6
+
+
+def test_reader_peaking_is_in_voltage_decibels():
+    response = np.where(GRID < 5e6, 1.0, 0.1)
+    response[1000] = 2.0
+    assert model.peaking_db(GRID, response) == pytest.approx(6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("frequency, magnitude", [
+    ([1e6, 2e6, 3e6], [1.0, 0.5]),
+    ([1e6, 2e6, 3e6], [1.0, math.nan, 0.5]),
+    ([3e6, 2e6, 1e6], [1.0, 0.9, 0.5]),
+    ([1e6, 2e6, 3e6], [1.0, 0.9, 0.8]),
+    ([1e6, 2e6, 3e6], [0.5, 0.4, 0.3]),
+    ([1e6, 2e6, 3e6], ["one", 0.9, 0.5]),
+    ([], []),
+])
+def test_reader_refuses_garbled_responses(frequency, magnitude):
+    with pytest.raises(ModelError):
+        model.bandwidth_hz(frequency, magnitude)
+
+
+# the sampled loop against known loops
+
+def test_model_damped_type_two_peaks_2_1_db():
+    loop = SampledLoop(type_two(1 / math.sqrt(2), 1e6))
+    print(f"peaking {loop.peaking_db():.3f} dB, bandwidth {loop.bandwidth_hz() / 1e6:.4f} MHz")
+    assert loop.peaking_db() == pytest.approx(2.1, abs=0.1)
+    assert loop.bandwidth_hz() == pytest.approx(2.058e6, rel=0.02)
+
+
+def test_model_first_order_bandwidth_is_its_gain():
+    params = first_order(1e6)
+    loop = SampledLoop(params)
+    gain = 2 * math.pi * 1e6 / params.fref
+    exact = math.acos((1 + (1 - gain) ** 2 - 2 * gain ** 2) / (2 * (1 - gain))) * params.fref / (2 * math.pi)
+    print(f"bandwidth {loop.bandwidth_hz() / 1e6:.4f} MHz, exact sampled {exact / 1e6:.4f} MHz")
+    assert loop.bandwidth_hz() == pytest.approx(exact, rel=0.002)
+    assert loop.bandwidth_hz() == pytest.approx(1e6, rel=0.02)
+    assert loop.peaking_db() == 0.0
+
+
+def test_model_first_order_step_and_time_constant():
+    params = first_order(1e6)
+    loop = SampledLoop(params)
+    gain = 2 * math.pi * 1e6 / params.fref
+    errors = loop.step_errors(10.0, 50)
+    assert errors == pytest.approx(10.0 * (1 - gain) ** np.arange(50), rel=1e-4)
+    assert loop.slowest_tau_s() == pytest.approx(-1 / (params.fref * math.log(1 - gain)), rel=1e-4)
+
+
+def test_model_at_the_placement_converges_to_the_continuous_loop():
+    # with a fast reference the held input costs nothing, so the continuous-time loop must agree
+    fast = SampledLoop(dataclasses.replace(PLACEMENT, fref=20e9))
+    loop = Loop(0.163, 189e-6, 1.76e9, 32, Filter(5.02e3, 29.9e-12, 233e-15, 10e3, 234e-15), 290e6, 1e6)
+    figures = loop.figures()
+    print(f"sampled {fast.bandwidth_hz() / 1e6:.3f} MHz, continuous {figures['bandwidth_hz'] / 1e6:.3f} MHz")
+    assert fast.bandwidth_hz() == pytest.approx(figures["bandwidth_hz"], rel=0.01)
+    assert fast.peaking_db() == pytest.approx(figures["peaking_db"], abs=0.05)
+
+
+def test_model_at_the_placement_agrees_with_the_delayed_continuous_loop():
+    # At 250 MHz the hold adds half a period of delay, which the continuous-time loop lacks.
+    sampled = SampledLoop(PLACEMENT)
+    loop = Loop(0.163, 189e-6, 1.76e9, 32, Filter(5.02e3, 29.9e-12, 233e-15, 10e3, 234e-15), 290e6, 1e6)
+    gain = loop.open_loop(GRID) * np.exp(-1j * math.pi * GRID / PLACEMENT.fref)
+    delayed = model.bandwidth_hz(GRID, np.abs(gain / (1 + gain)))
+    plain = loop.figures()["bandwidth_hz"]
+    print(f"sampled {sampled.bandwidth_hz() / 1e6:.3f} MHz, delayed {delayed / 1e6:.3f} MHz, plain {plain / 1e6:.3f} MHz")
+    assert sampled.bandwidth_hz() == pytest.approx(delayed, rel=0.03)
+    assert 1.05 < sampled.bandwidth_hz() / plain < 1.25
+
+
+def test_model_loop_gain_of_the_placement():
+    assert SampledLoop(PLACEMENT).loop_gain() == pytest.approx(8.5e6, rel=0.005)
+
+
+def test_model_step_sign_and_linearity():
+    loop = SampledLoop(PLACEMENT)
+    up = loop.step_errors(10.0, 200)
+    down = loop.step_errors(-5.0, 200)
+    assert up[0] == pytest.approx(10.0)
+    assert 0 < up[1] < 10.0
+    assert abs(up[-1]) < 0.01
+    assert down == pytest.approx(-0.5 * up)
+
+
+def test_model_complex_pair_counts_both_halves():
+    # the error envelope of a type-II loop with zeta = 0.3 starts at 1/sqrt(1 - zeta^2) of the step
+    loop = SampledLoop(type_two(0.3, 1e6))
+    slow = [share for tau, share in loop.modes() if tau > 1e-8]
+    assert len(slow) == 1
+    assert slow[0] == pytest.approx(1 / math.sqrt(1 - 0.3 ** 2), rel=0.03)
+
+
+def test_model_centring_pole_only_counts_above_its_share():
+    params = dataclasses.replace(PLACEMENT, kvtr=1.0e9, track_gm=0.8e-6, track_c=30e-12)
+    loop = SampledLoop(params)
+    expected = params.track_c * params.kvco / (params.track_gm * params.kvtr)
+    slowest, weight = max(loop.modes())
+    print(f"centring pole {slowest * 1e6:.2f} us with {weight:.3g} of a step")
+    assert slowest == pytest.approx(expected, rel=0.03)
+    assert loop.slowest_tau_s(0.01) < 200e-9
+    assert loop.slowest_tau_s(weight / 2) == pytest.approx(expected, rel=0.03)
+
+
+def test_model_centring_path_leaves_the_bandwidth():
+    plain = SampledLoop(PLACEMENT)
+    tracked = SampledLoop(dataclasses.replace(PLACEMENT, kvtr=1.0e9, track_gm=0.8e-6, track_c=30e-12))
+    assert tracked.bandwidth_hz() == pytest.approx(plain.bandwidth_hz(), rel=0.01)
+
+
+@pytest.mark.parametrize("change", [
+    {"kpd": -0.163}, {"gm": math.nan}, {"c2": 0.0}, {"n": 0}, {"n": 32.5}, {"kvco": "fast"},
+    {"kvtr": 1e9}, {"kvtr": -1e9, "track_gm": 1e-6, "track_c": 30e-12},
+])
+def test_model_refuses_bad_parameters(change):
+    with pytest.raises(ModelError):
+        SampledLoop(dataclasses.replace(PLACEMENT, **change))
+
+
+def test_model_refuses_an_unstable_loop():
+    with pytest.raises(ModelError):
+        SampledLoop(dataclasses.replace(PLACEMENT, kvco=1.76e12))
+
+
+# step-response fit
+
+def test_compare_steps_known_answer():
+    model_errors = 10.0 * 0.8 ** np.arange(60)
+    run_errors = model_errors.copy()
+    run_errors[3] += 0.7
+    assert model.compare_steps(model_errors, run_errors, 10.0) == pytest.approx(7.0, rel=1e-3)
+
+
+def test_compare_steps_removes_each_settled_value():
+    model_errors = 10.0 * 0.8 ** np.arange(60)
+    assert model.compare_steps(model_errors, model_errors + 1.5, 10.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_compare_steps_largest_difference_in_both_orders():
+    base = 10.0 * 0.8 ** np.arange(60)
+    other = base.copy()
+    other[2] += 0.3
+    other[5] -= 0.9
+    assert model.compare_steps(base, other, 10.0) == pytest.approx(9.0, rel=1e-3)
+    assert model.compare_steps(other, base, 10.0) == pytest.approx(9.0, rel=1e-3)
+    assert model.compare_steps(base, other, -10.0) == pytest.approx(9.0, rel=1e-3)
+
+
+def test_compare_steps_aligns_at_the_release():
+    base = 10.0 * 0.8 ** np.arange(60)
+    early = np.concatenate([[10.0, 10.0, 10.0], base])
+    assert model.compare_steps(base, early, 10.0, release=(0, 3)) == pytest.approx(0.0, abs=1e-9)
+    assert model.compare_steps(base, early[:-3], 10.0, release=(0, 0)) > 10
+
+
+@pytest.mark.parametrize("first, second, step", [
+    ([], [], 10.0),
+    (np.ones(40), np.ones(41), 10.0),
+    (np.ones(40), np.r_[np.ones(39), math.nan], 10.0),
+    (np.ones(40), ["late"] * 40, 10.0),
+    (np.ones((2, 40)), np.ones((2, 40)), 10.0),
+    (np.ones(40), np.ones(40), 0.0),
+    (np.ones(40), np.ones(40), "ten"),
+    (np.ones(15), np.ones(15), 10.0),
+])
+def test_compare_steps_refuses_garbled_input(first, second, step):
+    with pytest.raises(ModelError):
+        model.compare_steps(first, second, step)
+
+
+# operating-point flags
+
+def test_flags_name_a_point_outside_the_data():
+    measured = {"vt": (0.10, 0.60), "phase_deg": (-10.0, 10.0)}
+    assert model.flags({"vt": 0.35, "phase_deg": 9.0}, measured) == []
+    found = model.flags({"vt": 0.62, "phase_deg": -9.0}, measured)
+    assert len(found) == 1 and found[0].startswith("vt")
+    assert len(model.flags({"vt": 0.05, "phase_deg": 12.0}, measured)) == 2
+
+
+def test_flags_need_a_range_for_every_figure():
+    with pytest.raises(ModelError):
+        model.flags({"vc": 0.3}, {"vt": (0.1, 0.6)})
