@@ -81,8 +81,7 @@ class SampledLoop:
         self.out = np.zeros(size)
         self.out[self.states["theta"]] = 1.0
         self.acl = self.ad - np.outer(self.bd, self.out)
-        if np.max(np.abs(np.linalg.eigvals(self.acl))) >= 1.0:
-            raise ModelError("the sampled loop is unstable with these parameters")
+        self.stable = bool(np.max(np.abs(np.linalg.eigvals(self.acl))) < 1.0)
 
     def _check(self):
         p = self.params
@@ -163,7 +162,10 @@ class SampledLoop:
         return index, a, b
 
     def closed_loop(self, frequency):
-        """Feedback phase over reference phase on the unit circle at the given frequencies."""
+        """Feedback phase over reference phase on the unit circle at the given frequencies.
+
+        An unstable loop still gives its response on the unit circle, so check stable before you read it.
+        """
         frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
         z = np.exp(2j * math.pi * frequency * self.period)
         size = len(self.acl)
@@ -217,7 +219,11 @@ class SampledLoop:
             if value.imag < -1e-12 * abs(value):
                 continue
             share = abs(weight) * (2 if value.imag > 1e-12 * abs(value) else 1)
-            tau = math.inf if abs(value) == 0 else -self.period / math.log(abs(value))
+            # a mode that never decays gets an infinite time constant
+            if abs(value) >= 1.0:
+                tau = math.inf
+            else:
+                tau = 0.0 if abs(value) == 0 else -self.period / math.log(abs(value))
             found.append((tau, float(share)))
         return found
 

@@ -6,7 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from kasro import model
+from kasro import model, spice
+from kasro.benches import model as bench
 from kasro.loopfilter import Filter, Loop
 from kasro.model import LoopParams, ModelError, SampledLoop
 
@@ -190,9 +191,11 @@ def test_model_refuses_bad_parameters(change):
         SampledLoop(dataclasses.replace(PLACEMENT, **change))
 
 
-def test_model_refuses_an_unstable_loop():
-    with pytest.raises(ModelError):
-        SampledLoop(dataclasses.replace(PLACEMENT, kvco=1.76e12))
+def test_model_reports_an_unstable_loop():
+    loop = SampledLoop(dataclasses.replace(PLACEMENT, kvco=1.76e11))
+    assert not loop.stable
+    assert loop.slowest_tau_s() == math.inf
+    assert SampledLoop(PLACEMENT).stable
 
 
 # step-response fit
@@ -254,3 +257,181 @@ def test_flags_name_a_point_outside_the_data():
 def test_flags_need_a_range_for_every_figure():
     with pytest.raises(ModelError):
         model.flags({"vc": 0.3}, {"vt": (0.1, 0.6)})
+
+
+# bench readers
+
+FILTER = """.subckt lpf vc vt vss
+R1 vc vc1 {5.02k*rfac}
+C1 vc1 vss {29.9p*cfac}
+C2 vc vss {233f*cfac}
+R3 vc vt {10k*rfac}
+C3 vt vss {234f*cfac}
+Cw_vc1 vc1 vss {cw}
+.ends
+"""
+
+
+def test_filter_is_read_as_wired_and_scaled():
+    part = bench.read_filter(FILTER, spice.corner("ss_cold"))
+    print(part)
+    assert part["r1"] == pytest.approx(5.02e3 * 0.8)
+    assert part["c1"] == pytest.approx(29.9e-12 * 1.2 + 0.15e-15)
+    assert part["c2"] == pytest.approx(233e-15 * 1.2)
+    assert part["r3"] == pytest.approx(10e3 * 0.8)
+    assert part["c3"] == pytest.approx(234e-15 * 1.2)
+
+
+def test_filter_with_c1_and_c2_exchanged_moves_the_rows():
+    swapped = FILTER.replace("{29.9p*cfac}", "{C1}").replace("{233f*cfac}", "{29.9p*cfac}").replace("{C1}", "{233f*cfac}")
+    part = bench.read_filter(swapped, spice.corner("tt"))
+    assert part["c1"] == pytest.approx(233e-15 + 0.15e-15)
+    assert part["c2"] == pytest.approx(29.9e-12)
+    good = SampledLoop(dataclasses.replace(PLACEMENT, **bench.read_filter(FILTER, spice.corner("tt"))))
+    bad = SampledLoop(dataclasses.replace(PLACEMENT, **part))
+    print(f"peaking {good.peaking_db():.2f} dB as placed, {bad.peaking_db():.2f} dB with C1 and C2 exchanged")
+    assert good.stable and not bad.stable
+    assert bad.peaking_db() > good.peaking_db() + 2
+
+
+@pytest.mark.parametrize("text", [
+    FILTER.replace("C3 vt vss {234f*cfac}\n", ""),
+    FILTER.replace("{10k*rfac}", "{10k*rfactor}"),
+    FILTER.replace("R3 vc vt", "R3 vc1 vt"),
+    FILTER.replace(".subckt lpf", ".subckt lpf2"),
+    FILTER.replace("C2 vc vss {233f*cfac}", "L2 vc vss 1n"),
+])
+def test_filter_refuses_a_garbled_netlist(text):
+    with pytest.raises(spice.SpiceError):
+        bench.read_filter(text, spice.corner("tt"))
+
+
+def test_instance_connects_ports_by_name():
+    text = ".subckt bias en ibn ibr vdd vss\n.ends\n"
+    line = bench.instance(text, "bias", "b", {"vss": "0", "en": "en", "ibn": "n1", "ibr": "r1", "vdd": "vdd"})
+    assert line == "Xb en n1 r1 vdd 0 bias"
+    with pytest.raises(spice.SpiceError):
+        bench.instance(text, "bias", "b", {"en": "en", "ibn": "n1", "vdd": "vdd", "vss": "0"})
+    with pytest.raises(spice.SpiceError):
+        bench.instance(text, "ring", "r", {})
+
+
+def detector_values(late_p, late_m, early_p=None, early_m=None):
+    return {"vpd_p_late": late_p, "vpd_m_late": late_m, "vpd_p_early": early_p if early_p is not None else late_p,
+            "vpd_m_early": early_m if early_m is not None else late_m, "vcm_p": 0.34, "vcm_m": 0.36,
+            "ivc_p": 5e-6, "ivc_m": -5e-6}
+
+
+def test_detector_gain_and_zero_phase():
+    # 0.16 V/rad with zero output 2 degrees early
+    kpd = 0.16
+    figures = bench.detector_figures(detector_values(kpd * math.radians(12), kpd * math.radians(-8)), "test")
+    assert figures["kpd"] == pytest.approx(kpd)
+    assert figures["zero_deg"] == pytest.approx(-2.0)
+    assert figures["vcm"] == pytest.approx(0.35)
+
+
+def test_detector_with_a_swapped_sign_or_unsettled_output_fails():
+    with pytest.raises(bench.measure.MeasureError):
+        bench.detector_figures(detector_values(-0.03, 0.03), "test")
+    with pytest.raises(bench.measure.MeasureError):
+        bench.detector_figures(detector_values(0.03, -0.03, 0.032, -0.032), "test")
+    values = detector_values(0.03, -0.03)
+    del values["ivc_m"]
+    with pytest.raises(spice.SpiceError):
+        bench.detector_figures(values, "test")
+
+
+def test_pole_from_a_known_step():
+    when = np.arange(0, 10e-9, 2e-12)
+    tau = 1 / (2 * math.pi * 290e6)
+    output = np.where(when < 5e-9, 0.0, 0.028 * (1 - np.exp(-(when - 5e-9) / tau)))
+    pole, resistance = bench.pole_from_step(when, output, 5e-9, 2e-6)
+    assert pole == pytest.approx(290e6, rel=0.01)
+    assert resistance == pytest.approx(14e3, rel=0.01)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.pole_from_step(when, -output, 5e-9, 2e-6)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.pole_from_step(when, output + 3e-3 * when / 1e-9, 5e-9, 2e-6)
+
+
+def test_transconductor_figures():
+    # 190 uS at vdd/2, 180 and 200 uS at the window ends, 1 MOhm
+    currents = [1.9e-6, -1.9e-6, 1.8e-6, -1.8e-6, 2.0e-6, -2.0e-6, 50e-9, -50e-9]
+    found = bench.tia_figures(currents)
+    assert found["gm"] == pytest.approx(190e-6)
+    assert found["gm_spread"] == pytest.approx(200 / 180)
+    assert found["rout"] == pytest.approx(1e6)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.tia_figures([-value for value in currents[:6]] + currents[6:])
+    with pytest.raises(bench.measure.MeasureError):
+        bench.tia_figures(currents[:7])
+
+
+class FakeSweep:
+    """A binary bank: each band 4 % slower than the one below it, 6 % of tuning across the window."""
+
+    def __init__(self, band):
+        self.band = band
+        self.top = 10e9 / (1 + 0.04 * band)
+
+    def frequency(self, voltage):
+        return self.top * (1 + 0.2 * (np.asarray(voltage) - 0.35))
+
+    def gain(self, voltage):
+        return self.top * 0.2 + 0 * np.asarray(voltage)
+
+
+def test_band_search_finds_the_band_nearest_the_centre():
+    seen = []
+
+    def bands(band):
+        seen.append(band)
+        return FakeSweep(band)
+
+    for target in (6e9, 7e9, 8e9):
+        band, voltage = bench.choose_band(bands, target)
+        best = min(range(32), key=lambda k: abs((target / (10e9 / (1 + 0.04 * k)) - 1) / 0.2))
+        print(f"{target / 1e9:.0f} GHz: band {band} at {voltage:.3f} V")
+        assert band == best
+        assert FakeSweep(band).frequency(voltage) == pytest.approx(target, rel=1e-4)
+    assert len(set(seen)) < 20
+
+
+def test_band_search_with_no_band_in_reach_fails():
+    with pytest.raises(bench.measure.MeasureError):
+        bench.choose_band(FakeSweep, 20e9)
+
+
+def test_lock_points_span_the_middle_of_the_band():
+    sweep = FakeSweep(5)
+    points = bench.lock_points(sweep)
+    low, high = sweep.frequency(np.array(bench.WINDOW))
+    assert points[0] == pytest.approx(0.26, abs=1e-3)
+    assert points[-1] == pytest.approx(0.44, abs=1e-3)
+    assert sweep.frequency(points[2]) == pytest.approx(0.5 * (low + high), rel=1e-5)
+
+
+def test_worst_kpd_in_both_orders():
+    assert bench.worst_kpd({"200mv": {"kpd": 0.150}, "700mv": {"kpd": 0.170}}) == "200mv"
+    assert bench.worst_kpd({"200mv": {"kpd": 0.170}, "700mv": {"kpd": 0.150}}) == "700mv"
+    assert bench.worst_kpd({"200mv": {"kpd": 0.163}, "700mv": {"kpd": 0.190}}) == "700mv"
+
+
+def test_bench_without_the_track_deck_fails_before_any_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "TRACK_DECK", tmp_path / "track.sp")
+    with pytest.raises(spice.SpiceError, match="track.sp is missing"):
+        bench.check_track_inputs(".subckt ring vt vtr en ibr ck vdd vss\n.ends\n")
+
+
+def test_bench_with_a_ring_without_vtr_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "track.sp"
+    deck.write_text("track deck\n")
+    monkeypatch.setattr(bench, "TRACK_DECK", deck)
+    with pytest.raises(spice.SpiceError, match="no vtr port"):
+        bench.check_track_inputs(".subckt ring vt en band0 ck vdd vss\n.ends\n")
+
+
+def test_bench_at_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="nokit"):
+        bench.model_inputs(tmp_path, "nokit")

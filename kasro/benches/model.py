@@ -1,0 +1,672 @@
+"""Loop model bench"""
+
+import dataclasses
+import inspect
+import math
+import re
+import resource
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .. import measure, model, spice
+from ..bench import run_folder
+from . import ring
+
+REFERENCE_HZ = 250e6
+PERIOD = 1 / REFERENCE_HZ
+RATIOS = (24, 28, 32)
+WINDOW = (0.20, 0.50)
+SWEEP = (0.10, 0.60)
+LOCK_SHARES = (0.2, 0.35, 0.5, 0.65, 0.8)
+AMPLITUDES = {"200mv": 0.1, "700mv": 0.35}
+DETECTOR_DEG = 10.0
+DETECTOR_CYCLES = 8
+# 4 ps gave the same Kpd as 2 ps within 0.1 % at tt in 60 % of the time. Shorter steps are the fallback.
+DETECTOR_STEPS = (4e-12, 2e-12, 1e-12)
+STEP_DEG = 10.0
+STEP_CYCLES = 200
+CALWAIT_CYCLES = 544
+PLACED_KPD = 0.163
+PLACED_GAIN_HZ = 8.5e6
+VTR_STEP = 0.05
+TRACK_DECK = spice.ROOT / "benches" / "track.sp"
+TRACK_FIGURES = ("sch_track_gm_ns", "sch_track_c_pf", "sch_track_offset_mv")
+
+DRIVERS = """
+.param period=4n tr=20p high={2n-20p}
+
+* Bench drivers, each source inverted by a resistor-fed inverter
+.subckt tb_driver in out vdd vss
+Rs in g 100
+Nn out g vss vss nmos_lvt l=20n nfin=4
+Np out g vdd vdd pmos_lvt l=20n nfin=6
+.ends
+
+.subckt tb_divider divi divib divq divqb vdd vss delay=0
+Vsi si vss PULSE(0 {vdd} {delay} {tr} {tr} {high} {period})
+Vsib sib vss PULSE(0 {vdd} {delay+2n} {tr} {tr} {high} {period})
+Vsq sq vss PULSE(0 {vdd} {delay+1n} {tr} {tr} {high} {period})
+Vsqb sqb vss PULSE(0 {vdd} {delay+3n} {tr} {tr} {high} {period})
+Xi si divi vdd vss tb_driver
+Xib sib divib vdd vss tb_driver
+Xq sq divq vdd vss tb_driver
+Xqb sqb divqb vdd vss tb_driver
+.ends
+"""
+
+
+def ports(netlist_text, cell):
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*(?:\n\+[^\n]*)*)", netlist_text)
+    if not found:
+        raise spice.SpiceError(f"the netlist defines no subcircuit {cell}")
+    words = found[1].replace("\n+", " ").split()
+    return [word.lower() for word in words if "=" not in word]
+
+
+def instance(netlist_text, cell, name, nets):
+    """An instance line that connects each port of cell by name, so new ports can't shift the others."""
+    names = ports(netlist_text, cell)
+    missing = [port for port in names if port not in nets]
+    if missing:
+        raise spice.SpiceError(f"{cell} has port {', '.join(missing)}, which the model bench does not connect")
+    return f"X{name} " + " ".join(nets[port] for port in names) + f" {cell}"
+
+
+def bias_block(netlist_text, suffix):
+    """A bias block of its own, with its unused outputs left open and ibr sunk from a resistor."""
+    nets = {port: f"{port}_{suffix}" for port in ("ibn", "ibp", "ib_tia", "ib_fd", "ib_ed", "ibr", "vlo", "vmid", "vhi")}
+    nets |= {"en": "en", "vdd": "vdd", "vss": "0"}
+    lines = [instance(netlist_text, "bias", f"bias_{suffix}", nets)]
+    if "ibr" in ports(netlist_text, "bias"):
+        lines.append(f"Ribr_{suffix} vdd ibr_{suffix} 300")
+    return lines, nets
+
+
+# detector gain
+
+def detector_deck(netlist_text, amplitude, base_delay, step):
+    """refiq from a 50 Ohm sine, and two detectors loaded by their transconductors at +/-10 degrees."""
+    lines = [DRIVERS, "* supplies, enable and reference",
+             "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", "Vone one 0 {vdd}", "Voff off 0 0",
+             "Ven en_drive 0 PWL(0 0 20p {vdd})", "Ren en_drive en 100",
+             f"Vref ref_source 0 SIN(0 {amplitude} {REFERENCE_HZ:g})", "Rref ref_source ref 50",
+             instance(netlist_text, "refiq", "refiq", {"ref": "ref", "en": "en", "refi": "refi", "refib": "refib",
+                                                        "refq": "refq", "refqb": "refqb", "clk": "clk",
+                                                        "vdd": "vdd", "vss": "0"}),
+             "Cclk clk 0 3f", ""]
+    for sign, label in ((1, "p"), (-1, "m")):
+        delay = (base_delay + sign * DETECTOR_DEG / 360 * PERIOD) % PERIOD
+        bias, nets = bias_block(netlist_text, label)
+        lines += [f"* detector at {sign * DETECTOR_DEG:+.0f} degrees",
+                  f"Xdiv_{label} di_{label} dib_{label} dq_{label} dqb_{label} vdrv 0 tb_divider delay={delay:.6g}"]
+        lines += bias
+        lines.append(instance(netlist_text, "rcpd", f"rcpd_{label}", {
+            "refi": "refi", "refib": "refib", "refq": "refq", "refqb": "refqb", "divi": f"di_{label}",
+            "divib": f"dib_{label}", "divq": f"dq_{label}", "divqb": f"dqb_{label}", "trim0": "one", "trim1": "one",
+            "trim2": "off", "trim3": "off", "ibn": nets["ibn"], "ibp": nets["ibp"], "v0": f"v0_{label}",
+            "v0b": f"v0b_{label}", "vdd": "vdd", "vss": "0"}))
+        lines.append(instance(netlist_text, "tia", f"tia_{label}", {
+            "v0": f"v0_{label}", "v0b": f"v0b_{label}", "hold": "off", "vlo": nets["vlo"], "vmid": nets["vmid"],
+            "vhi": nets["vhi"], "hsel0": "off", "hsel1": "off", "ib": nets["ib_tia"], "vc": f"vc_{label}",
+            "vdd": "vdd", "vss": "0"}))
+        lines += [f"Vvc_{label} vc_{label} 0 {{vdd/2}}", ""]
+    stop = DETECTOR_CYCLES * PERIOD
+    late, early = (stop - 2 * PERIOD, stop), (stop - 4 * PERIOD, stop - 2 * PERIOD)
+    lines += [".option method=trap", f".tran {step:g} {stop:g} 0 {step:g}"]
+    for label in ("p", "m"):
+        for window, (start, end) in (("late", late), ("early", early)):
+            lines.append(f".meas tran vpd_{label}_{window} avg par('v(v0_{label})-v(v0b_{label})') from={start:g} to={end:g}")
+        lines.append(f".meas tran vcm_{label} avg par('(v(v0_{label})+v(v0b_{label}))/2') from={late[0]:g} to={late[1]:g}")
+        lines.append(f".meas tran ivc_{label} avg i(Vvc_{label}) from={late[0]:g} to={late[1]:g}")
+    return "\n".join(lines), stop
+
+
+def reference_delay(folder, netlist_text, amplitude, corner):
+    """Source delay that puts the bench divider's divi on refi's rising edge, from a short run of refiq alone."""
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}", "Ven en_drive 0 PWL(0 0 20p {vdd})", "Ren en_drive en 100",
+        f"Vref ref_source 0 SIN(0 {amplitude} {REFERENCE_HZ:g})", "Rref ref_source ref 50",
+        instance(netlist_text, "refiq", "refiq", {"ref": "ref", "en": "en", "refi": "refi", "refib": "refib",
+                                                   "refq": "refq", "refqb": "refqb", "clk": "clk",
+                                                   "vdd": "vdd", "vss": "0"}),
+        "* two detectors' switch gates on each phase",
+        "Cli refi 0 2f", "Clib refib 0 2f", "Clq refq 0 2f", "Clqb refqb 0 2f", "Cclk clk 0 3f",
+        ".option method=trap", f".tran 4p {DETECTOR_CYCLES * PERIOD:g} 0 4p"])
+    stop = DETECTOR_CYCLES * PERIOD
+    return spice.simulate(body, folder, "refiq_edge", stop, save=["v(refi)"], corner_name=corner.name)
+
+
+def detector_figures(values, label):
+    """Kpd, the phase of zero output and the output common mode from the detector run's averages."""
+    names = [f"vpd_{side}_{window}" for side in "pm" for window in ("late", "early")]
+    names += ["vcm_p", "vcm_m", "ivc_p", "ivc_m"]
+    lost = [name for name in names if name not in values]
+    if lost:
+        raise spice.SpiceError(f"the detector run at {label} printed no {', '.join(lost)}")
+    span = math.radians(2 * DETECTOR_DEG)
+    late, early = values["vpd_p_late"] - values["vpd_m_late"], values["vpd_p_early"] - values["vpd_m_early"]
+    kpd = late / span
+    if kpd <= 0:
+        raise measure.MeasureError(f"Kpd at {label} is {kpd:.4g} V/rad: a late divider must raise v0 - v0b")
+    if abs(early / late - 1) > 0.02:
+        raise measure.MeasureError(f"Kpd at {label} moved {100 * (early / late - 1):+.1f} % over the last "
+                                   f"{DETECTOR_CYCLES // 2} cycles, so the detector had not settled")
+
+    # phase of zero output, between the two points measured
+    zero_deg = -DETECTOR_DEG * (values["vpd_p_late"] + values["vpd_m_late"]) / late
+    return {"kpd": kpd, "zero_deg": zero_deg, "vcm": 0.5 * (values["vcm_p"] + values["vcm_m"]),
+            "gm_in_place": (values["ivc_p"] - values["ivc_m"]) / late}
+
+
+def measure_detector(folder, netlist_text, corner):
+    """Kpd at both reference amplitudes, with the divider phases placed about refi's measured edge."""
+    figures = {}
+    for label, amplitude in AMPLITUDES.items():
+        place = Path(folder) / f"detector_{label}"
+
+        # place the divider on refi's edge
+        edge_run = reference_delay(place, netlist_text, amplitude, corner)
+        edges = measure.crossings(edge_run.waves["time"], edge_run.waves["v(refi)"], corner.vdd / 2, "rise")
+        edges = edges[edges > (DETECTOR_CYCLES - 3) * PERIOD]
+        if edges.size < 2:
+            raise measure.MeasureError(f"refi gave only {edges.size} rising edges in the last cycles at {label}")
+        # divi rises when the source falls, half a period after its delay
+        base = (edges[-1] - PERIOD / 2) % PERIOD
+
+        # detectors at +/-10 degrees, with shorter steps where the solver gives up
+        for step in DETECTOR_STEPS:
+            body, stop = detector_deck(netlist_text, amplitude, base, step)
+            try:
+                run = spice.simulate(body, place, "detector", stop, corner_name=corner.name)
+                break
+            except spice.SpiceError as error:
+                if "timestep too small" not in str(error).lower() or step == DETECTOR_STEPS[-1]:
+                    raise
+                print(f"detector at {label}: the solver gave up at {step * 1e12:g} ps steps, running again", flush=True)
+        figures[label] = detector_figures(run.values, label)
+        kpd, zero_deg = figures[label]["kpd"], figures[label]["zero_deg"]
+        print(f"detector at {label}: Kpd {kpd:.4f} V/rad, zero crossing at {zero_deg:+.2f} degrees, "
+              f"output common mode {figures[label]['vcm']:.3f} V", flush=True)
+    return figures
+
+
+# detector pole
+
+# The output common mode settles from start-up with a time constant near 1.5 ns, so the step waits 15 ns.
+POLE_STEP = 15e-9
+POLE_STOP = 20e-9
+
+
+def pole_deck(netlist_text):
+    """Detector with its switches held, its bias, and its transconductor, under a differential current step."""
+    bias, nets = bias_block(netlist_text, "a")
+    lines = ["Vdd vdd 0 {vdd}", "Vone one 0 {vdd}", "Voff off 0 0",
+             "Ven en_drive 0 PWL(0 0 20p {vdd})", "Ren en_drive en 100"] + bias
+    lines.append(instance(netlist_text, "rcpd", "rcpd", {
+        "refi": "one", "refib": "off", "refq": "one", "refqb": "off", "divi": "one", "divib": "off", "divq": "one",
+        "divqb": "off", "trim0": "one", "trim1": "one", "trim2": "off", "trim3": "off", "ibn": nets["ibn"],
+        "ibp": nets["ibp"], "v0": "v0", "v0b": "v0b", "vdd": "vdd", "vss": "0"}))
+    lines.append(instance(netlist_text, "tia", "tia", {
+        "v0": "v0", "v0b": "v0b", "hold": "off", "vlo": nets["vlo"], "vmid": nets["vmid"], "vhi": nets["vhi"],
+        "hsel0": "off", "hsel1": "off", "ib": nets["ib_tia"], "vc": "vc", "vdd": "vdd", "vss": "0"}))
+    lines += ["Vvc vc 0 {vdd/2}",
+              "* 2 uA into v0 and out of v0b",
+              f"Istep v0b v0 PWL(0 0 {POLE_STEP:g} 0 {POLE_STEP + 10e-12:g} 2u)",
+              ".option method=trap", f".tran 2p {POLE_STOP:g} 0 2p"]
+    return "\n".join(lines), POLE_STOP
+
+
+def measure_pole(folder, netlist_text, corner):
+    body, stop = pole_deck(netlist_text)
+    run = spice.simulate(body, Path(folder) / "pole", "pole", stop, save=["v(v0)", "v(v0b)"], corner_name=corner.name)
+    pole, resistance = pole_from_step(run.waves["time"], run.waves["v(v0)"] - run.waves["v(v0b)"], POLE_STEP + 5e-12,
+                                      2e-6)
+    print(f"detector pole {pole / 1e6:.1f} MHz, differential load {resistance / 1e3:.2f} kOhm", flush=True)
+    return pole
+
+
+def pole_from_step(when, output, start, current):
+    """Pole in Hz from the time to 63 % of a current step's response, and the resistance it settles to."""
+    when, output = np.asarray(when, dtype=float), np.asarray(output, dtype=float)
+    before = output[(when > start - 0.5e-9) & (when < start)]
+    after = output[when > when[-1] - 0.5e-9]
+    if before.size < 5 or after.size < 5:
+        raise measure.MeasureError("the pole run saved too few points around the step")
+    rise = after.mean() - before.mean()
+    if rise * current <= 0:
+        raise measure.MeasureError(f"a current step of {current:.3g} A moved the output by {rise:.3g} V")
+    if np.ptp(before) > 0.02 * abs(rise) or np.ptp(after) > 0.02 * abs(rise):
+        raise measure.MeasureError("the detector output was not settled before or after the step")
+    level = before.mean() + (1 - math.exp(-1)) * rise
+    crossing = measure.crossings(when[when >= start], output[when >= start], level, "both")
+    if crossing.size == 0:
+        raise measure.MeasureError("the detector output never reached 63 % of its step")
+    tau = crossing[0] - start
+    return 1 / (2 * math.pi * tau), rise / current
+
+
+# transconductor
+
+SEGMENT = 15e-9
+
+
+def gm_segments(vdd):
+    """(figure, input difference, forced vc) of each segment: gm at vdd/2 and at the window ends, then rout."""
+    mid = vdd / 2
+    return [("gm_mid", 0.01, mid), ("gm_mid", -0.01, mid), ("gm_low", 0.01, WINDOW[0]), ("gm_low", -0.01, WINDOW[0]),
+            ("gm_high", 0.01, WINDOW[1]), ("gm_high", -0.01, WINDOW[1]), ("rout", 0.0, mid - 0.05), ("rout", 0.0, mid + 0.05)]
+
+
+GM_SEGMENTS = gm_segments(0.7)
+
+
+def tia_deck(netlist_text, common_mode, vdd):
+    bias, nets = bias_block(netlist_text, "a")
+    difference, forced = ["0 0"], [f"0 {vdd / 2:.6g}"]
+    for index, (_, step, level) in enumerate(gm_segments(vdd)):
+        start = index * SEGMENT + 0.5e-9
+        difference.append(f"{start:.6g} {step:g}")
+        forced.append(f"{start:.6g} {level:.6g}")
+        difference.append(f"{start + SEGMENT - 0.5e-9:.6g} {step:g}")
+        forced.append(f"{start + SEGMENT - 0.5e-9:.6g} {level:.6g}")
+    lines = ["Vdd vdd 0 {vdd}", "Voff off 0 0", "Ven en_drive 0 PWL(0 0 20p {vdd})", "Ren en_drive en 100"] + bias
+    lines += [f"Vcm cm 0 {common_mode:.6g}",
+              f"Vdiff dp 0 PWL({' '.join(difference)})",
+              "* the input pair's gates draw no current, so ideal halves of the difference drive them",
+              "Ep v0 cm dp 0 0.5", "En v0b cm dp 0 -0.5",
+              instance(netlist_text, "tia", "tia", {
+                  "v0": "v0", "v0b": "v0b", "hold": "off", "vlo": nets["vlo"], "vmid": nets["vmid"], "vhi": nets["vhi"],
+                  "hsel0": "off", "hsel1": "off", "ib": nets["ib_tia"], "vc": "vc", "vdd": "vdd", "vss": "0"}),
+              f"Vforce vc 0 PWL({' '.join(forced)})",
+              ".option method=trap", f".tran 10p {len(GM_SEGMENTS) * SEGMENT:g} 0 10p"]
+    for index in range(len(GM_SEGMENTS)):
+        end = (index + 1) * SEGMENT
+        lines.append(f".meas tran iforce_{index} avg i(Vforce) from={end - SEGMENT / 2:g} to={end:g}")
+    return "\n".join(lines), len(GM_SEGMENTS) * SEGMENT
+
+
+def measure_tia(folder, netlist_text, common_mode, corner):
+    body, stop = tia_deck(netlist_text, common_mode, corner.vdd)
+    run = spice.simulate(body, Path(folder) / "tia", "tia", stop, corner_name=corner.name)
+    current = []
+    for index in range(len(GM_SEGMENTS)):
+        if f"iforce_{index}" not in run.values:
+            raise spice.SpiceError(f"the transconductor run printed no iforce_{index}")
+        current.append(run.values[f"iforce_{index}"])
+    found = tia_figures(current)
+    print(f"transconductor: gm {found['gm'] * 1e6:.2f} uS at vdd/2, gm spread {found['gm_spread']:.3f} from "
+          f"{WINDOW[0]} to {WINDOW[1]} V, rout {found['rout'] / 1e3:.0f} kOhm", flush=True)
+    return found
+
+
+def tia_figures(current):
+    """gm at vdd/2, its spread over the window and rout, from the forced source's current in each segment."""
+    if len(current) != len(GM_SEGMENTS) or not all(math.isfinite(value) for value in current):
+        raise measure.MeasureError(f"the transconductor run gave {len(current)} usable currents, not {len(GM_SEGMENTS)}")
+    gains = {name: (current[index] - current[index + 1]) / (2 * step) for index, (name, step, _) in enumerate(GM_SEGMENTS)
+             if index % 2 == 0 and name.startswith("gm")}
+    rout = -0.1 / (current[7] - current[6])
+    if min(gains.values()) <= 0:
+        raise measure.MeasureError(f"gm reads {min(gains.values()) * 1e6:.4g} uS: a positive input must drive current out of vc")
+    if rout <= 0:
+        raise measure.MeasureError(f"the transconductor's output resistance reads {rout:.4g} Ohm")
+    return {"gm": gains["gm_mid"], "rout": rout, "gm_spread": max(gains.values()) / min(gains.values())}
+
+
+# filter
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def value(text, params):
+    """A passive's value written as a product of numbers and corner parameters, such as {5.02k*rfac}."""
+    total = 1.0
+    for word in text.strip("{}'\"").lower().split("*"):
+        word = word.strip()
+        found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", word)
+        if found:
+            total *= float(found[1]) * SCALE.get(found[2] or "", 1.0)
+        elif word in params:
+            total *= float(params[word])
+        else:
+            raise spice.SpiceError(f"can't read {word!r} in the filter value {text!r}")
+    return total
+
+
+def read_filter(netlist_text, corner):
+    """R1, C1, C2, R3 and C3 of the lpf subcircuit as wired, scaled to the corner."""
+    found = re.search(r"(?ims)^\.subckt\s+lpf\s+([^\n]*)\n(.*?)^\.ends", netlist_text)
+    if not found:
+        raise spice.SpiceError("the netlist defines no subcircuit lpf")
+    vc, vt, ground = found[1].lower().split()[:3]
+    params = dict(corner.params)
+    resistors, capacitors = [], []
+    for line in found[2].splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*") or len(words) < 4:
+            continue
+        kind = words[0][0].upper()
+        ends = {words[1].lower(), words[2].lower()}
+        if kind == "R":
+            resistors.append((ends, value(words[3], params)))
+        elif kind == "C":
+            capacitors.append((ends, value(words[3], params)))
+        else:
+            raise spice.SpiceError(f"the filter holds {words[0]}, which the model does not know")
+
+    def capacitance(node):
+        return sum(amount for ends, amount in capacitors if ends == {node, ground})
+
+    series = [(ends, amount) for ends, amount in resistors if vc in ends and ends != {vc, vt}]
+    third = [amount for ends, amount in resistors if ends == {vc, vt}]
+    if len(series) != 1 or len(third) != 1:
+        raise spice.SpiceError("the filter is not R1-C1 from vc with R3 from vc to vt")
+    inner = (series[0][0] - {vc}).pop()
+    part = {"r1": series[0][1], "c1": capacitance(inner), "c2": capacitance(vc), "r3": third[0], "c3": capacitance(vt)}
+    if min(part.values()) <= 0:
+        raise spice.SpiceError(f"the filter reads as {part}, with a missing part")
+    return part
+
+
+# ring
+
+class Bands:
+    """Ring sweeps by band, each made once."""
+
+    def __init__(self, folder, corner_name):
+        self.folder = Path(folder)
+        self.corner_name = corner_name
+        self.seen = {}
+
+    def __call__(self, band):
+        if band not in self.seen:
+            self.seen[band] = ring.sweep(self.folder, band, self.corner_name)
+            low, high = self.seen[band].frequency(np.array(WINDOW))
+            print(f"ring band {band}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz across the window", flush=True)
+        return self.seen[band]
+
+
+def vt_at(sweep, target):
+    """Tuning voltage inside the window where the band runs at target, or None."""
+    voltages = np.linspace(*WINDOW, 601)
+    rates = sweep.frequency(voltages)
+    if np.any(np.diff(rates) <= 0) or not rates[0] <= target <= rates[-1]:
+        return None
+    return float(np.interp(target, rates, voltages))
+
+
+def choose_band(bands, target):
+    """The band holding target nearest the window centre; frequency falls as the band code rises."""
+    centre = 0.5 * sum(WINDOW)
+    low, high = 0, ring.BANDS - 1
+    while low < high:
+        middle = (low + high + 1) // 2
+        if bands(middle).frequency(centre) >= target:
+            low = middle
+        else:
+            high = middle - 1
+    found = []
+    for band in (low, low + 1):
+        if band < ring.BANDS:
+            voltage = vt_at(bands(band), target)
+            if voltage is not None:
+                found.append((abs(voltage - centre), band, voltage))
+    if not found:
+        raise measure.MeasureError(f"no band holds {target / 1e9:.3f} GHz inside the control window")
+    _, band, voltage = min(found)
+    return band, voltage
+
+
+def lock_points(sweep):
+    """Tuning voltages where the band sits at 20 to 80 % of its span across the window."""
+    low, high = sweep.frequency(np.array(WINDOW))
+    voltages = np.linspace(*WINDOW, 601)
+    rates = sweep.frequency(voltages)
+    return [float(np.interp(low + share * (high - low), rates, voltages)) for share in LOCK_SHARES]
+
+
+def vtr_gain(folder, band, voltage, corner):
+    """Hz per V of vtr in a band, from two sweeps with vtr 50 mV either side of vdd/2."""
+    if "vtr" not in inspect.signature(ring.sweep).parameters:
+        raise spice.SpiceError("kasro.benches.ring.sweep takes no vtr, so the ring's vtr gain can't be measured")
+    rates = []
+    for sign, label in ((-1, "low"), (1, "high")):
+        sweep = ring.sweep(Path(folder) / f"ring_vtr_{label}", band, corner.name, vtr=corner.vdd / 2 + sign * VTR_STEP)
+        rates.append(float(sweep.frequency(voltage)))
+    gain = (rates[1] - rates[0]) / (2 * VTR_STEP)
+    if gain <= 0:
+        raise measure.MeasureError(f"the ring's vtr gain reads {gain / 1e9:.4g} GHz/V: a higher vtr must make it faster")
+    return gain
+
+
+# centring path
+
+def deck_body(path):
+    lines = Path(path).read_text().split("\n")
+    kept = [line for line in lines[1:] if not re.match(r"(?i)\s*\.(include\s+(header|cells)\.spice|end)\s*$", line)]
+    return "\n".join(kept)
+
+
+def vtr_leakage(folder, netlist_text, corner):
+    """Current that the ring draws from vtr at the top of its range, with the ring stopped."""
+    bias, nets = bias_block(netlist_text, "a")
+    ring_nets = {"vt": "vt", "vtr": "vtr", "en": "off", "ibr": nets["ibr"], "ck": "ck", "vdd": "vdd", "vss": "0"}
+    ring_nets |= {f"band{bit}": "off" for bit in range(5)}
+    body = "\n".join(["Vdd vdd 0 {vdd}", "Voff off 0 0", "Ven en_drive 0 PWL(0 0 20p {vdd})", "Ren en_drive en 100"]
+                     + [line for line in bias if not line.startswith("Ribr")]
+                     + [instance(netlist_text, "ring", "ring", ring_nets),
+                        "Vvt vt 0 {vdd/2}", "Vvtr vtr 0 {vdd-0.15}", "Cck ck 0 1f",
+                        ".tran 10p 4n 0 10p", ".meas tran ileak avg i(Vvtr) from=3n to=4n"])
+    run = spice.simulate(body, Path(folder) / "vtr_leak", "vtr_leak", 4e-9, corner_name=corner.name)
+    if "ileak" not in run.values:
+        raise spice.SpiceError("the vtr leakage run printed no ileak")
+    # ngspice's source current is negative when the source delivers it
+    return -run.values["ileak"]
+
+
+def measure_track(folder, netlist_text, corner, band, voltage):
+    if not TRACK_DECK.exists():
+        raise spice.SpiceError(f"the centring path's deck {shown(TRACK_DECK)} is missing")
+    run = spice.simulate(deck_body(TRACK_DECK), Path(folder) / "track", "track", None, corner_name=corner.name)
+    lost = [name for name in TRACK_FIGURES if name not in run.values]
+    if lost:
+        raise spice.SpiceError(f"the track deck printed no {', '.join(lost)}")
+    found = {"track_gm": run.values["sch_track_gm_ns"] * 1e-9, "track_c": run.values["sch_track_c_pf"] * 1e-12,
+             "track_offset_mv": run.values["sch_track_offset_mv"]}
+    if found["track_gm"] <= 0 or found["track_c"] <= 0:
+        raise measure.MeasureError(f"the track deck gave gm {found['track_gm']:.4g} S and C {found['track_c']:.4g} F")
+    found["kvtr"] = vtr_gain(folder, band, voltage, corner)
+    found["leak_a"] = vtr_leakage(folder, netlist_text, corner)
+    print(f"centring path: gm {found['track_gm'] * 1e9:.3f} nS, C {found['track_c'] * 1e12:.2f} pF, offset "
+          f"{found['track_offset_mv']:.2f} mV, ring vtr gain {found['kvtr'] / 1e9:.3f} GHz/V, vtr leakage "
+          f"{found['leak_a'] * 1e12:.3g} pA", flush=True)
+    return found
+
+
+def shown(path):
+    path = Path(path)
+    return path.relative_to(spice.ROOT) if path.is_relative_to(spice.ROOT) else path
+
+
+def check_track_inputs(netlist_text):
+    """Fail before any run when the centring path can't be measured."""
+    if not TRACK_DECK.exists():
+        raise spice.SpiceError(f"the centring path's deck {shown(TRACK_DECK)} is missing")
+    if "vtr" not in ports(netlist_text, "ring"):
+        raise spice.SpiceError("the ring in the netlist has no vtr port, so the centring path can't be measured")
+    if "vtr" not in inspect.signature(ring.sweep).parameters:
+        raise spice.SpiceError("kasro.benches.ring.sweep takes no vtr, so the ring's vtr gain can't be measured")
+
+
+# model inputs
+
+def worst_kpd(detector):
+    """The amplitude whose Kpd lies furthest from the value the filter was placed for."""
+    return max(detector, key=lambda label: abs(math.log(detector[label]["kpd"] / PLACED_KPD)))
+
+
+def model_inputs(folder, corner_name, band=None, track=None, bands=None):
+    """Measured figures at a corner and the LoopParams of the 8 GHz lock.
+
+    track, when given, holds track_gm, track_c, track_offset_mv, kvtr and leak_a in place of the
+    centring path's runs.
+    """
+    corner = spice.corner(corner_name)
+    folder = Path(folder).resolve()
+    _, netlist = spice.prepare(folder, corner.name)
+    text = netlist.read_text()
+    if track is None:
+        check_track_inputs(text)
+
+    # filter as wired
+    part = read_filter(text, corner)
+    print("filter: " + ", ".join(f"{name} {amount:.4g}" for name, amount in part.items()), flush=True)
+
+    # detector, its pole and the transconductor
+    detector = measure_detector(folder, text, corner)
+    pole = measure_pole(folder, text, corner)
+    worst = worst_kpd(detector)
+    tia = measure_tia(folder, text, detector[worst]["vcm"], corner)
+
+    # ring in the 8 GHz band
+    bands = bands or Bands(folder / "ring", corner.name)
+    target = 32 * REFERENCE_HZ
+    if band is None:
+        band, voltage = choose_band(bands, target)
+    else:
+        voltage = vt_at(bands(band), target)
+        if voltage is None:
+            raise measure.MeasureError(f"band {band} does not hold {target / 1e9:.3f} GHz inside the control window")
+    sweep = bands(band)
+    print(f"8 GHz in band {band} at {voltage:.4f} V, {sweep.gain(voltage) / 1e9:.4f} GHz/V there", flush=True)
+
+    # centring path
+    if track is None:
+        track = measure_track(folder, text, corner, band, voltage)
+    else:
+        print("centring path figures given by hand: " + ", ".join(f"{key} {amount:.4g}" for key, amount in track.items()),
+              flush=True)
+
+    params = model.LoopParams(kpd=detector[worst]["kpd"], pd_pole_hz=pole, gm=tia["gm"], rout=tia["rout"],
+                              kvco=float(sweep.gain(voltage)), n=32, fref=REFERENCE_HZ, kvtr=track["kvtr"],
+                              track_gm=track["track_gm"], track_c=track["track_c"], **part)
+    return {"corner": corner, "filter": part, "detector": detector, "worst_amplitude": worst, "pd_pole_hz": pole,
+            "tia": tia, "band": band, "vt_lock_v": voltage, "sweep": sweep, "bands": bands, "track": track,
+            "params": params}
+
+
+# model over the lock points
+
+def evaluate(params, vt, sweep_range):
+    """Bandwidth, peaking, slowest time constant and the flags of one lock point."""
+    loop = model.SampledLoop(params)
+    grid = loop.frequencies()
+    response = np.abs(loop.closed_loop(grid))
+    step = loop.step_response(STEP_DEG, STEP_CYCLES)
+    found = model.flags({"vt": vt + step["vt"].min(), "vt_peak": vt + step["vt"].max()},
+                        {"vt": sweep_range, "vt_peak": sweep_range})
+    return {"bw": model.bandwidth_hz(grid, response), "peaking": model.peaking_db(grid, response),
+            "tau": loop.slowest_tau_s(0.01), "gain": loop.loop_gain(), "flags": found, "stable": loop.stable}
+
+
+def run(corner_name=None, track=None):
+    corner = spice.corner(corner_name)
+    folder = run_folder("model", corner.name).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"model bench at {corner.name} in {folder}", flush=True)
+    inputs = model_inputs(folder, corner.name, track=track)
+    bands = inputs["bands"]
+    base = inputs["params"]
+    detector = inputs["detector"]
+    vmid = corner.vdd / 2
+
+    # bands for every ratio and their lock points
+    chosen = {32: (inputs["band"], inputs["vt_lock_v"])}
+    for ratio in RATIOS:
+        if ratio not in chosen:
+            chosen[ratio] = choose_band(bands, ratio * REFERENCE_HZ)
+        print(f"N = {ratio}: band {chosen[ratio][0]}, {ratio * REFERENCE_HZ / 1e9:.1f} GHz at {chosen[ratio][1]:.4f} V",
+              flush=True)
+
+    # every ratio, lock point and amplitude
+    results, flagged = [], []
+    for ratio in RATIOS:
+        sweep = bands(chosen[ratio][0])
+        for vt in lock_points(sweep):
+            for label in AMPLITUDES:
+                params = dataclasses.replace(base, n=ratio, kvco=float(sweep.gain(vt)), kpd=detector[label]["kpd"])
+                found = evaluate(params, vt, SWEEP)
+                found |= {"ratio": ratio, "vt": vt, "amplitude": label}
+                results.append(found)
+                flagged += [f"N = {ratio}, vt {vt:.3f} V, {label}: {line}" for line in found["flags"]]
+                if not found["stable"]:
+                    print(f"N = {ratio}, vt {vt:.3f} V, {label}: the sampled loop is unstable, so its response on "
+                          f"the unit circle is not a physical bandwidth or peaking", flush=True)
+                print(f"N = {ratio}, vt {vt:.3f} V, {label}: bandwidth {found['bw'] / 1e6:.2f} MHz, peaking "
+                      f"{found['peaking']:.2f} dB, slowest tau {found['tau'] * 1e9:.1f} ns", flush=True)
+
+    # detector lock phase inside the measured points
+    for label, figures in detector.items():
+        flagged += [f"detector at {label}: {line}" for line in
+                    model.flags({"zero_deg": figures["zero_deg"]}, {"zero_deg": (-DETECTOR_DEG, DETECTOR_DEG)})]
+    for line in flagged:
+        print(f"outside the measured data: {line}", flush=True)
+
+    # spread factors
+    sweep32 = inputs["sweep"]
+    kvco_vmid = float(sweep32.gain(vmid))
+    lock_gains = [float(sweep32.gain(vt)) for vt in lock_points(sweep32)]
+    per_ratio = [float(bands(chosen[ratio][0]).gain(vmid)) / ratio for ratio in RATIOS]
+    worst = inputs["worst_amplitude"]
+    r1 = inputs["filter"]["r1"]
+    gm = inputs["tia"]["gm"]
+    ratio_vmid = detector[worst]["kpd"] * gm * r1 * kvco_vmid / 32 / PLACED_GAIN_HZ
+    gains = [found["gain"] / PLACED_GAIN_HZ for found in results]
+
+    # centring offset: the worst sign of track's own offset and of the vtr leakage
+    track = inputs["track"]
+    offset = abs(track["track_offset_mv"]) + 1e3 * abs(track["leak_a"]) / track["track_gm"]
+
+    cpu = (time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started) / 60
+    print(f"kpd_v_per_rad_200mv = {detector['200mv']['kpd']:.4f}")
+    print(f"kpd_v_per_rad_700mv = {detector['700mv']['kpd']:.4f}")
+    print(f"kpd_v_per_rad = {detector[worst]['kpd']:.4f}")
+    print(f"pd_pole_mhz = {inputs['pd_pole_hz'] / 1e6:.1f}")
+    print(f"gm_us = {gm * 1e6:.2f}")
+    print(f"gm_vc_spread = {inputs['tia']['gm_spread']:.4f}")
+    print(f"rout_kohm = {inputs['tia']['rout'] / 1e3:.0f}")
+    print(f"gm_r1 = {gm * r1:.4f}")
+    print(f"kpd_gm_r1 = {detector[worst]['kpd'] * gm * r1:.4f}")
+    print(f"r1_kohm = {r1 / 1e3:.4f}")
+    print(f"c1_pf = {inputs['filter']['c1'] * 1e12:.4f}")
+    print(f"c2_ff = {inputs['filter']['c2'] * 1e15:.2f}")
+    print(f"r3_kohm = {inputs['filter']['r3'] / 1e3:.4f}")
+    print(f"c3_ff = {inputs['filter']['c3'] * 1e15:.2f}")
+    for ratio in RATIOS:
+        print(f"band_n{ratio} = {chosen[ratio][0]}")
+    print(f"vt_8ghz_v = {inputs['vt_lock_v']:.4f}")
+    print(f"kvco_8g_vmid_ghz_per_v = {kvco_vmid / 1e9:.4f}")
+    print(f"kvco_spread_lockpoints = {max(lock_gains) / min(lock_gains):.4f}")
+    print(f"kvco_over_n_spread = {max(per_ratio) / min(per_ratio):.4f}")
+    print(f"kvtr_ghz_per_v = {track['kvtr'] / 1e9:.4f}")
+    print(f"loop_gain_ratio = {ratio_vmid:.4f}")
+    print(f"loop_gain_ratio_min = {min(gains):.4f}")
+    print(f"loop_gain_ratio_max = {max(gains):.4f}")
+    print(f"bw_min_mhz = {min(found['bw'] for found in results) / 1e6:.3f}")
+    print(f"bw_max_mhz = {max(found['bw'] for found in results) / 1e6:.3f}")
+    print(f"peaking_db = {max(found['peaking'] for found in results):.3f}")
+    print(f"slowest_tau_ns = {max(found['tau'] for found in results) * 1e9:.2f}")
+    print(f"calwait_tau_ratio = {min(CALWAIT_CYCLES * PERIOD / found['tau'] for found in results):.3f}")
+    print(f"track_offset_mv = {offset:.3f}")
+    print(f"unstable_points = {sum(not found['stable'] for found in results)}")
+    print(f"outside_data_flags = {len(flagged)}")
+    print(f"lock_points = {len(results)}")
+    print(f"cpu_minutes = {cpu:.3f}")
+    return 0
+
+
+def main(corner_name=None):
+    return run(corner_name)
