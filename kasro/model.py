@@ -125,7 +125,7 @@ class SampledLoop:
         vc = index["vc"]
         vt = index.get("vt", vc)
 
-        # detector and its output pole
+        # add the detector and its output pole
         if "vpd" in index:
             pole = 2 * math.pi * p.pd_pole_hz
             a[index["vpd"], index["vpd"]] = -pole
@@ -134,11 +134,11 @@ class SampledLoop:
         else:
             b[vc] = p.gm * p.kpd / p.c2
 
-        # node vc: transconductor resistance and C2
+        # load vc with rout and C2
         if math.isfinite(p.rout):
             a[vc, vc] -= 1 / (p.rout * p.c2)
 
-        # R1-C1 branch
+        # add the R1-C1 branch
         if "v1" in index:
             v1 = index["v1"]
             a[vc, vc] -= 1 / (p.r1 * p.c2)
@@ -146,14 +146,14 @@ class SampledLoop:
             a[v1, vc] = 1 / (p.r1 * p.c1)
             a[v1, v1] = -1 / (p.r1 * p.c1)
 
-        # third pole R3-C3
+        # add the third pole R3-C3
         if "vt" in index:
             a[vc, vc] -= 1 / (p.r3 * p.c2)
             a[vc, vt] += 1 / (p.r3 * p.c2)
             a[vt, vc] = 1 / (p.r3 * p.c3)
             a[vt, vt] = -1 / (p.r3 * p.c3)
 
-        # centring path and ring phase, in radians of the reference
+        # drive the ring phase from vt and vtr
         theta = index["theta"]
         a[theta, vt] = 2 * math.pi * p.kvco / p.n
         if "vtr" in index:

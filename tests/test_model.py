@@ -398,6 +398,19 @@ def test_band_search_finds_the_band_nearest_the_centre():
     assert len(set(seen)) < 20
 
 
+def test_band_search_from_a_faster_band_gives_the_same_band_sooner():
+    seen = []
+
+    def bands(band):
+        seen.append(band)
+        return FakeSweep(band)
+
+    whole = bench.choose_band(FakeSweep, 6e9)
+    eight, _ = bench.choose_band(FakeSweep, 8e9)
+    assert bench.choose_band(bands, 6e9, eight) == whole
+    assert len(set(seen)) <= 6
+
+
 def test_band_search_with_no_band_in_reach_fails():
     with pytest.raises(bench.measure.MeasureError):
         bench.choose_band(FakeSweep, 20e9)

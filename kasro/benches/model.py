@@ -23,6 +23,7 @@ LOCK_SHARES = (0.2, 0.35, 0.5, 0.65, 0.8)
 AMPLITUDES = {"200mv": 0.1, "700mv": 0.35}
 DETECTOR_DEG = 10.0
 DETECTOR_CYCLES = 8
+EDGE_CYCLES = 6
 # 4 ps gave the same Kpd as 2 ps within 0.1 % at tt in 60 % of the time. Shorter steps are the fallback.
 DETECTOR_STEPS = (4e-12, 2e-12, 1e-12)
 STEP_DEG = 10.0
@@ -33,6 +34,9 @@ PLACED_GAIN_HZ = 8.5e6
 VTR_STEP = 0.05
 TRACK_DECK = spice.ROOT / "benches" / "track.sp"
 TRACK_FIGURES = ("sch_track_gm_ns", "sch_track_c_pf", "sch_track_offset_mv")
+
+# A 20 ps enable edge stopped the transconductor run at ss_cold with "Timestep too small", and 100 ps did not.
+ENABLE = "Ven en_drive 0 PWL(0 0 0.1n 0 0.2n {vdd})"
 
 DRIVERS = """
 .param period=4n tr=20p high={2n-20p}
@@ -90,7 +94,7 @@ def detector_deck(netlist_text, amplitude, base_delay, step):
     """refiq from a 50 Ohm sine, and two detectors loaded by their transconductors at +/-10 degrees."""
     lines = [DRIVERS, "* supplies, enable and reference",
              "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", "Vone one 0 {vdd}", "Voff off 0 0",
-             "Ven en_drive 0 PWL(0 0 20p {vdd})", "Ren en_drive en 100",
+             ENABLE, "Ren en_drive en 100",
              f"Vref ref_source 0 SIN(0 {amplitude} {REFERENCE_HZ:g})", "Rref ref_source ref 50",
              instance(netlist_text, "refiq", "refiq", {"ref": "ref", "en": "en", "refi": "refi", "refib": "refib",
                                                         "refq": "refq", "refqb": "refqb", "clk": "clk",
@@ -126,15 +130,15 @@ def detector_deck(netlist_text, amplitude, base_delay, step):
 def reference_delay(folder, netlist_text, amplitude, corner):
     """Source delay that puts the bench divider's divi on refi's rising edge, from a short run of refiq alone."""
     body = "\n".join([
-        "Vdd vdd 0 {vdd}", "Ven en_drive 0 PWL(0 0 20p {vdd})", "Ren en_drive en 100",
+        "Vdd vdd 0 {vdd}", ENABLE, "Ren en_drive en 100",
         f"Vref ref_source 0 SIN(0 {amplitude} {REFERENCE_HZ:g})", "Rref ref_source ref 50",
         instance(netlist_text, "refiq", "refiq", {"ref": "ref", "en": "en", "refi": "refi", "refib": "refib",
                                                    "refq": "refq", "refqb": "refqb", "clk": "clk",
                                                    "vdd": "vdd", "vss": "0"}),
         "* two detectors' switch gates on each phase",
         "Cli refi 0 2f", "Clib refib 0 2f", "Clq refq 0 2f", "Clqb refqb 0 2f", "Cclk clk 0 3f",
-        ".option method=trap", f".tran 4p {DETECTOR_CYCLES * PERIOD:g} 0 4p"])
-    stop = DETECTOR_CYCLES * PERIOD
+        ".option method=trap", f".tran 4p {EDGE_CYCLES * PERIOD:g} 0 4p"])
+    stop = EDGE_CYCLES * PERIOD
     return spice.simulate(body, folder, "refiq_edge", stop, save=["v(refi)"], corner_name=corner.name)
 
 
@@ -154,7 +158,7 @@ def detector_figures(values, label):
         raise measure.MeasureError(f"Kpd at {label} moved {100 * (early / late - 1):+.1f} % over the last "
                                    f"{DETECTOR_CYCLES // 2} cycles, so the detector had not settled")
 
-    # phase of zero output, between the two points measured
+    # find the phase of zero output between the two points
     zero_deg = -DETECTOR_DEG * (values["vpd_p_late"] + values["vpd_m_late"]) / late
     return {"kpd": kpd, "zero_deg": zero_deg, "vcm": 0.5 * (values["vcm_p"] + values["vcm_m"]),
             "gm_in_place": (values["ivc_p"] - values["ivc_m"]) / late}
@@ -169,13 +173,13 @@ def measure_detector(folder, netlist_text, corner):
         # place the divider on refi's edge
         edge_run = reference_delay(place, netlist_text, amplitude, corner)
         edges = measure.crossings(edge_run.waves["time"], edge_run.waves["v(refi)"], corner.vdd / 2, "rise")
-        edges = edges[edges > (DETECTOR_CYCLES - 3) * PERIOD]
+        edges = edges[edges > (EDGE_CYCLES - 3) * PERIOD]
         if edges.size < 2:
             raise measure.MeasureError(f"refi gave only {edges.size} rising edges in the last cycles at {label}")
-        # divi rises when the source falls, half a period after its delay
+        # Each bench divi rises when its source falls, half a period after the source's delay.
         base = (edges[-1] - PERIOD / 2) % PERIOD
 
-        # detectors at +/-10 degrees, with shorter steps where the solver gives up
+        # run the detectors at +/-10 degrees, with shorter steps where the solver gives up
         for step in DETECTOR_STEPS:
             body, stop = detector_deck(netlist_text, amplitude, base, step)
             try:
@@ -203,7 +207,7 @@ def pole_deck(netlist_text):
     """Detector with its switches held, its bias, and its transconductor, under a differential current step."""
     bias, nets = bias_block(netlist_text, "a")
     lines = ["Vdd vdd 0 {vdd}", "Vone one 0 {vdd}", "Voff off 0 0",
-             "Ven en_drive 0 PWL(0 0 20p {vdd})", "Ren en_drive en 100"] + bias
+             ENABLE, "Ren en_drive en 100"] + bias
     lines.append(instance(netlist_text, "rcpd", "rcpd", {
         "refi": "one", "refib": "off", "refq": "one", "refqb": "off", "divi": "one", "divib": "off", "divq": "one",
         "divqb": "off", "trim0": "one", "trim1": "one", "trim2": "off", "trim3": "off", "ibn": nets["ibn"],
@@ -271,7 +275,7 @@ def tia_deck(netlist_text, common_mode, vdd):
         forced.append(f"{start:.6g} {level:.6g}")
         difference.append(f"{start + SEGMENT - 0.5e-9:.6g} {step:g}")
         forced.append(f"{start + SEGMENT - 0.5e-9:.6g} {level:.6g}")
-    lines = ["Vdd vdd 0 {vdd}", "Voff off 0 0", "Ven en_drive 0 PWL(0 0 20p {vdd})", "Ren en_drive en 100"] + bias
+    lines = ["Vdd vdd 0 {vdd}", "Voff off 0 0", ENABLE, "Ren en_drive en 100"] + bias
     lines += [f"Vcm cm 0 {common_mode:.6g}",
               f"Vdiff dp 0 PWL({' '.join(difference)})",
               "* the input pair's gates draw no current, so ideal halves of the difference drive them",
@@ -397,10 +401,13 @@ def vt_at(sweep, target):
     return float(np.interp(target, rates, voltages))
 
 
-def choose_band(bands, target):
-    """The band holding target nearest the window centre; frequency falls as the band code rises."""
+def choose_band(bands, target, first=0):
+    """The band holding target nearest the window centre, searched from band first up.
+
+    Frequency falls as the band code rises, so a slower target never needs a lower code.
+    """
     centre = 0.5 * sum(WINDOW)
-    low, high = 0, ring.BANDS - 1
+    low, high = first, ring.BANDS - 1
     while low < high:
         middle = (low + high + 1) // 2
         if bands(middle).frequency(centre) >= target:
@@ -454,7 +461,7 @@ def vtr_leakage(folder, netlist_text, corner):
     bias, nets = bias_block(netlist_text, "a")
     ring_nets = {"vt": "vt", "vtr": "vtr", "en": "off", "ibr": nets["ibr"], "ck": "ck", "vdd": "vdd", "vss": "0"}
     ring_nets |= {f"band{bit}": "off" for bit in range(5)}
-    body = "\n".join(["Vdd vdd 0 {vdd}", "Voff off 0 0", "Ven en_drive 0 PWL(0 0 20p {vdd})", "Ren en_drive en 100"]
+    body = "\n".join(["Vdd vdd 0 {vdd}", "Voff off 0 0", ENABLE, "Ren en_drive en 100"]
                      + [line for line in bias if not line.startswith("Ribr")]
                      + [instance(netlist_text, "ring", "ring", ring_nets),
                         "Vvt vt 0 {vdd/2}", "Vvtr vtr 0 {vdd-0.15}", "Cck ck 0 1f",
@@ -507,11 +514,11 @@ def worst_kpd(detector):
     return max(detector, key=lambda label: abs(math.log(detector[label]["kpd"] / PLACED_KPD)))
 
 
-def model_inputs(folder, corner_name, band=None, track=None, bands=None):
-    """Measured figures at a corner and the LoopParams of the 8 GHz lock.
+def model_inputs(folder, corner_name, band=None, track=None):
+    """Measured figures at a corner and the LoopParams of the 8 GHz lock, with Kvco at its 8 GHz point.
 
-    track, when given, holds track_gm, track_c, track_offset_mv, kvtr and leak_a in place of the
-    centring path's runs.
+    band, when given, is used in place of the search. track, when given, holds track_gm, track_c,
+    track_offset_mv, kvtr and leak_a in place of the centring path's runs.
     """
     corner = spice.corner(corner_name)
     folder = Path(folder).resolve()
@@ -520,18 +527,18 @@ def model_inputs(folder, corner_name, band=None, track=None, bands=None):
     if track is None:
         check_track_inputs(text)
 
-    # filter as wired
+    # read the filter as wired
     part = read_filter(text, corner)
     print("filter: " + ", ".join(f"{name} {amount:.4g}" for name, amount in part.items()), flush=True)
 
-    # detector, its pole and the transconductor
+    # measure the detector, its pole and the transconductor
     detector = measure_detector(folder, text, corner)
     pole = measure_pole(folder, text, corner)
     worst = worst_kpd(detector)
     tia = measure_tia(folder, text, detector[worst]["vcm"], corner)
 
-    # ring in the 8 GHz band
-    bands = bands or Bands(folder / "ring", corner.name)
+    # find the 8 GHz band
+    bands = Bands(folder / "ring", corner.name)
     target = 32 * REFERENCE_HZ
     if band is None:
         band, voltage = choose_band(bands, target)
@@ -542,7 +549,7 @@ def model_inputs(folder, corner_name, band=None, track=None, bands=None):
     sweep = bands(band)
     print(f"8 GHz in band {band} at {voltage:.4f} V, {sweep.gain(voltage) / 1e9:.4f} GHz/V there", flush=True)
 
-    # centring path
+    # measure the centring path
     if track is None:
         track = measure_track(folder, text, corner, band, voltage)
     else:
@@ -583,15 +590,16 @@ def run(corner_name=None, track=None):
     detector = inputs["detector"]
     vmid = corner.vdd / 2
 
-    # bands for every ratio and their lock points
+    # choose a band for every ratio
     chosen = {32: (inputs["band"], inputs["vt_lock_v"])}
-    for ratio in RATIOS:
+    for ratio in sorted(RATIOS, reverse=True):
         if ratio not in chosen:
-            chosen[ratio] = choose_band(bands, ratio * REFERENCE_HZ)
+            start = max(chosen[other][0] for other in chosen if other > ratio)
+            chosen[ratio] = choose_band(bands, ratio * REFERENCE_HZ, start)
         print(f"N = {ratio}: band {chosen[ratio][0]}, {ratio * REFERENCE_HZ / 1e9:.1f} GHz at {chosen[ratio][1]:.4f} V",
               flush=True)
 
-    # every ratio, lock point and amplitude
+    # run the model at every ratio, lock point and amplitude
     results, flagged = [], []
     for ratio in RATIOS:
         sweep = bands(chosen[ratio][0])
@@ -608,14 +616,14 @@ def run(corner_name=None, track=None):
                 print(f"N = {ratio}, vt {vt:.3f} V, {label}: bandwidth {found['bw'] / 1e6:.2f} MHz, peaking "
                       f"{found['peaking']:.2f} dB, slowest tau {found['tau'] * 1e9:.1f} ns", flush=True)
 
-    # detector lock phase inside the measured points
+    # check each detector's zero against its measured phases
     for label, figures in detector.items():
         flagged += [f"detector at {label}: {line}" for line in
                     model.flags({"zero_deg": figures["zero_deg"]}, {"zero_deg": (-DETECTOR_DEG, DETECTOR_DEG)})]
     for line in flagged:
         print(f"outside the measured data: {line}", flush=True)
 
-    # spread factors
+    # collect the spread factors
     sweep32 = inputs["sweep"]
     kvco_vmid = float(sweep32.gain(vmid))
     lock_gains = [float(sweep32.gain(vt)) for vt in lock_points(sweep32)]
@@ -626,7 +634,7 @@ def run(corner_name=None, track=None):
     ratio_vmid = detector[worst]["kpd"] * gm * r1 * kvco_vmid / 32 / PLACED_GAIN_HZ
     gains = [found["gain"] / PLACED_GAIN_HZ for found in results]
 
-    # centring offset: the worst sign of track's own offset and of the vtr leakage
+    # add track's offset and the vtr leakage with the worse sign
     track = inputs["track"]
     offset = abs(track["track_offset_mv"]) + 1e3 * abs(track["leak_a"]) / track["track_gm"]
 
