@@ -36,7 +36,7 @@ Written as dx/dt = A x + b θe, one period with θe held gives x[k+1] = Ad x[k] 
 where the matrix exponential of [[A, b], [0, 0]] T is [[Ad, bd], [0, 1]]. The loop closes at
 the edges with θe[k] = θref[k] − θ[k], so the closed loop is x[k+1] = Acl x[k] + bd θref[k]
 with Acl = Ad − bd c, and H(z) = c (zI − Acl)⁻¹ bd, where c picks θ. A state whose part is
-absent is dropped: an infinite detector pole feeds Kpd θe straight into ``vc``, C1 = 0 removes
+absent is dropped. An infinite detector pole feeds Kpd θe straight into ``vc``, C1 = 0 removes
 the zero branch, C3 = 0 ties ``vt`` to ``vc``, and Kvtr = 0 removes the centring path.
 
 A positive phase error means the feedback edge is late, as in the ``loop`` bench. It raises
