@@ -21,6 +21,7 @@ PORTS = {
     "envdet": "vc en ib ved vdd vss",
     "quant": "ved dac0 dac1 dac2 dac3 clk en qout vdd vss",
     "outbuf": "ck ckp ckn vdd vss",
+    "track": "vt vmid hold en vtr vdd vss",
 }
 DEVICE_MODELS = re.compile(r"^[np]mos_(lvt|rvt|slvt|sram)$")
 
