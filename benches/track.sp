@@ -56,11 +56,24 @@ Ntrim trimd vtr 0 0 nmos_lvt l=40n nfin=48
 .meas tran vtr_lo_early find v(vtr) at=1950u
 .meas tran sch_vtr_min_v find v(vtr) at=2000u
 
+* Slope lost near each end of the range, referred to vt
+.meas tran t_up_a when v(vtr)='mid+0.02' rise=1 td=100u
+.meas tran t_up_b when v(vtr)='mid+0.03' rise=1 td=100u
+.meas tran t_hi_a when v(vtr)='vdd-0.155' rise=1 td=100u
+.meas tran t_hi_b when v(vtr)='vdd-0.145' rise=1 td=100u
+.meas tran t_down_a when v(vtr)='mid+0.005' fall=1 td=800u
+.meas tran t_down_b when v(vtr)='mid-0.005' fall=1 td=800u
+.meas tran t_lo_a when v(vtr)=0.155 fall=1 td=800u
+.meas tran t_lo_b when v(vtr)=0.145 fall=1 td=800u
+.meas tran sch_track_end_hi_mv param='sch_track_c_pf*(0.01/(t_up_b-t_up_a)-0.01/(t_hi_b-t_hi_a))/sch_track_gm_ns'
+.meas tran sch_track_end_lo_mv param='sch_track_c_pf*(0.01/(t_down_b-t_down_a)-0.01/(t_lo_b-t_lo_a))/sch_track_gm_ns'
+
 * Hold from the low end, to within 1 mV of vmid
 .meas tran t_hold_in when v(vtr)='mid-0.001' rise=1 td=2000u
 .meas tran sch_hold_settle_ns param='(t_hold_in-2000u)*1e9'
 .meas tran vtr_held_v find v(vtr) at=2010u
 
-* Supply power while integrating
+* Supply power while integrating, and with en low
 .meas tran sch_track_power_uw avg par('-1e6*vdd*i(Vdd)') from=30u to=100u
+.meas tran sch_track_off_power_nw avg par('-1e9*vdd*i(Vdd)') from=0.2u to=0.9u
 .end
