@@ -36,16 +36,16 @@ Ntail tn ng vss vss nmos_rvt l=100n nfin=1
 Ntsw tail holdb tn vss nmos_lvt l=20n nfin=1
 
 * Input pair and loads
-Nina da vt tail vss nmos_lvt l=40n nfin=4
-Ninb db vmid tail vss nmos_lvt l=40n nfin=4
-Nla da da vdd vdd pmos_rvt l=200n nfin=1
-Nlb db db vdd vdd pmos_rvt l=200n nfin=1
-Nmb nd db vdd vdd pmos_rvt l=200n nfin=1
-Nnd nd nd vss vss nmos_rvt l=200n nfin=1
+Nina da vt tail vss nmos_lvt l=40n nfin=16
+Ninb db vmid tail vss nmos_lvt l=40n nfin=16
+Nla da da vdd vdd pmos_rvt l=200n nfin=16
+Nlb db db vdd vdd pmos_rvt l=200n nfin=16
+Nmb nd db vdd vdd pmos_rvt l=200n nfin=15
+Nnd nd nd vss vss nmos_rvt l=200n nfin=18
 
 * Output
-Npo vtr da vdd vdd pmos_rvt l=200n nfin=1
-Nno vtr nd vss vss nmos_rvt l=200n nfin=1
+Npo vtr da vdd vdd pmos_rvt l=200n nfin=16
+Nno vtr nd vss vss nmos_rvt l=200n nfin=16
 Cint vtr vss {30p*cfac}
 
 * Park switch
