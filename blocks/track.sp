@@ -1,58 +1,61 @@
 * Centring integrator
 .subckt track vt vmid hold en vtr vdd vss
 
-* Control logic
+* Invert en and hold
 Npeb enb en vdd vdd pmos_lvt l=20n nfin=1
 Nneb enb en vss vss nmos_lvt l=20n nfin=1
 Nphb holdb hold vdd vdd pmos_lvt l=20n nfin=1
 Nnhb holdb hold vss vss nmos_lvt l=20n nfin=1
 
-* Subthreshold constant-gm core
-* In weak inversion the 8:1 pair gives a current of n*kT/q*ln(8)/Rc, so a device run from
-* it has a gm that follows 1/Rc and does not move with temperature or process.
+* Set the core current
+* In weak inversion the 8:1 pair gives n*kT/q*ln(8)/Rc, about 66 nA at tt. A device run from
+* it has a gm of ln(8)/Rc times its share of the current, which follows 1/Rc and not temperature.
 Nc1 ng ng vss vss nmos_rvt l=100n nfin=4
 Nc2 pg ng ns vss nmos_rvt l=100n nfin=32
 Rc ns vss {870k*rfac}
 Npc1 ng pg vdd vdd pmos_rvt l=100n nfin=4
 Npc2 pg pg vdd vdd pmos_rvt l=100n nfin=4
 
-* Enable and start-up
-* rvt keeps the off-state leakage of the enable devices far below the core current.
+* Stop the core while en is low
 Npen pg en vdd vdd pmos_rvt l=40n nfin=1
 Nnen ng enb vss vss nmos_rvt l=40n nfin=1
 
-* su is precharged while en is low and kicks the core when en rises. Once the core runs,
-* a quarter-size copy of the core PMOS loses to a full copy of the core NMOS, so su sits a
-* few mV above vss at every corner, unlike a fixed weak pull-up.
+* Start the core
+* su is precharged while en is low and kicks the core when en rises. Once the core runs, a
+* quarter-size copy of the core PMOS loses to a full copy of the core NMOS and su sits a few
+* mV above vss. A fixed weak pull-up held su at 0.2 V at ff_hot and doubled the current.
 Npre su en vdd vdd pmos_lvt l=20n nfin=1
 Npsu su pg vdd vdd pmos_rvt l=100n nfin=1
 Nnsu su ng vss vss nmos_rvt l=100n nfin=4
 Nst pg su sk vss nmos_rvt l=40n nfin=1
 Nsk sk en vss vss nmos_lvt l=20n nfin=1
 
-* Tail
-* 1 fin against the 4-fin diode gives a quarter of the core current
+* Mirror the tail
+* 1 fin against the 4-fin diode gives a quarter of the core current, and hold opens it
 Ntail tn ng vss vss nmos_rvt l=100n nfin=1
 Ntsw tail holdb tn vss nmos_lvt l=20n nfin=1
 
-* Input pair and loads
+* Compare vt with vmid
 Nina da vt tail vss nmos_lvt l=40n nfin=16
 Ninb db vmid tail vss nmos_lvt l=40n nfin=16
 Nla da da vdd vdd pmos_rvt l=200n nfin=16
 Nlb db db vdd vdd pmos_rvt l=200n nfin=16
+* Nmb and Nnd are 15 and 18 fins to cancel a systematic offset. Each mirror output gains
+* about 6 % at tt per 0.2 V of drain voltage above its diode, and the sink path passes two
+* mirrors, one of them with its drain 0.5 V from the diode's.
 Nmb nd db vdd vdd pmos_rvt l=200n nfin=15
 Nnd nd nd vss vss nmos_rvt l=200n nfin=18
 
-* Output
+* Integrate onto vtr
 Npo vtr da vdd vdd pmos_rvt l=200n nfin=16
 Nno vtr nd vss vss nmos_rvt l=200n nfin=16
 Cint vtr vss {30p*cfac}
 
-* Park switch
+* Park vtr at vmid
 Nhn vtr hold vmid vss nmos_lvt l=20n nfin=2
 Nhp vtr holdb vmid vdd pmos_lvt l=20n nfin=2
 
-* Wire load
+* Load every local net
 Cw_enb enb vss {cw}
 Cw_holdb holdb vss {cw}
 Cw_ng ng vss {cw}
