@@ -40,9 +40,9 @@ Nina da vt tail vss nmos_lvt l=40n nfin=16
 Ninb db vmid tail vss nmos_lvt l=40n nfin=16
 Nla da da vdd vdd pmos_rvt l=200n nfin=16
 Nlb db db vdd vdd pmos_rvt l=200n nfin=16
-* Nmb and Nnd are 15 and 18 fins to cancel a systematic offset. Each mirror output gains
-* about 6 % at tt per 0.2 V of drain voltage above its diode, and the sink path passes two
-* mirrors, one of them with its drain 0.5 V from the diode's.
+* Nmb and Nnd are 15 and 18 fins to cancel a systematic offset. At tt a mirror output carries
+* about 6 % more than its diode for 0.2 V more drain voltage, and the sink path passes two
+* mirrors, one of them with a drain 0.35 V away from its diode's.
 Nmb nd db vdd vdd pmos_rvt l=200n nfin=15
 Nnd nd nd vss vss nmos_rvt l=200n nfin=18
 
