@@ -36,19 +36,19 @@ Ntail tn ng vss vss nmos_rvt l=100n nfin=1
 Ntsw tail holdb tn vss nmos_lvt l=20n nfin=1
 
 * Compare vt with vmid
-Nina da vt tail vss nmos_lvt l=40n nfin=16
-Ninb db vmid tail vss nmos_lvt l=40n nfin=16
-Nla da da vdd vdd pmos_rvt l=200n nfin=16
-Nlb db db vdd vdd pmos_rvt l=200n nfin=16
-* Nmb and Nnd are 15 and 18 fins to cancel a systematic offset. At tt a mirror output carries
+Nina da vt tail vss nmos_lvt l=40n nfin=32
+Ninb db vmid tail vss nmos_lvt l=40n nfin=32
+Nla da da vdd vdd pmos_rvt l=200n nfin=32
+Nlb db db vdd vdd pmos_rvt l=200n nfin=32
+* Nmb and Nnd are 30 and 36 fins to cancel a systematic offset. At tt a mirror output carries
 * about 6 % more than its diode for 0.2 V more drain voltage, and the sink path passes two
 * mirrors, one of them with a drain 0.35 V away from its diode's.
-Nmb nd db vdd vdd pmos_rvt l=200n nfin=15
-Nnd nd nd vss vss nmos_rvt l=200n nfin=18
+Nmb nd db vdd vdd pmos_rvt l=200n nfin=30
+Nnd nd nd vss vss nmos_rvt l=200n nfin=36
 
 * Integrate onto vtr
-Npo vtr da vdd vdd pmos_rvt l=200n nfin=16
-Nno vtr nd vss vss nmos_rvt l=200n nfin=16
+Npo vtr da vdd vdd pmos_rvt l=200n nfin=32
+Nno vtr nd vss vss nmos_rvt l=200n nfin=32
 Cint vtr vss {30p*cfac}
 
 * Park vtr at vmid

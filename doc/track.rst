@@ -15,8 +15,9 @@ A MOS capacitor would have been smaller, but its gate tunnelling at 125 °C woul
 Operation
 ---------
 
-The transconductor is a symmetric OTA running on about 16 nA. An NMOS pair takes ``vt`` and
-``vmid``, each side has a PMOS diode load, and the load currents are mirrored onto ``vtr``.
+The transconductor is a symmetric OTA with a tail of about 18 nA at tt. An NMOS pair takes
+``vt`` and ``vmid``, each side has a PMOS diode load, and the load currents are mirrored onto
+``vtr``. The pair's gate adds about 0.7 fF to ``vt`` at tt.
 The ``vt`` side sources current into ``vtr`` through one PMOS mirror, and the ``vmid`` side
 sinks current from ``vtr`` through a PMOS mirror and then an NMOS mirror. Every mirror
 output runs in weak inversion, so ``vtr`` swings to within 0.05 V of either rail.
@@ -25,7 +26,7 @@ The block has no bias port and makes its own current. An 8:1 pair of rvt devices
 resistor of the filter's kind (870 kohm times ``rfac``) forms a constant-gm core in weak
 inversion. Its current is n·kT/q·ln(8)/Rc, about 66 nA at tt, and the tail takes a quarter of
 it. Because every device in the path runs in weak inversion, gm is set by ln(8)/Rc and the
-tail share alone. It follows 1/``rfac`` and stays within 338 to 451 nS over the five corners,
+tail share alone. It follows 1/``rfac`` and stays within 350 to 460 nS over the five corners,
 while the capacitor follows ``cfac``.
 
 When ``hold`` is high, a transmission gate ties ``vtr`` to ``vmid`` and the tail switch opens,
@@ -69,14 +70,15 @@ Core PMOS mirror        4 and 4, 100 nm   rvt, 1:1
 Start-up sense          1 PMOS, 4 NMOS    Copies of the core devices, so the sense is a current
                                           ratio and holds at every corner
 Tail                    1, 100 nm         A quarter of the core current, about 16 to 24 nA
-Input pair              16, 40 nm         lvt keeps the tail node above 0.19 V at ss_cold.
-                                          16 fins keep the random offset down
-Loads and mirrors       16, 200 nm        rvt at 200 nm for output resistance, 16 fins for
+Input pair              32, 40 nm         lvt keeps the tail node above 0.2 V at ss_cold.
+                                          32 fins keep the random offset down
+Loads and mirrors       32, 200 nm        rvt at 200 nm for output resistance, 32 fins for
                                           matching
-Sink path ratio         15 and 18 fins    Cancels the systematic offset from the mirrors'
+Sink path ratio         30 and 36 fins    Cancels the systematic offset from the mirrors'
                                           drain voltages
-Park switch             2 and 2, 20 nm    Settles ``vtr`` within 2 us, and leaks little enough
-                                          at 125 °C to keep the range ends within 10 mV
+Park switch             2 and 2, 20 nm    lvt settles ``vtr`` within 2 us. An rvt switch lowered
+                                          the end figures by only 0.2 mV at ff_hot and took
+                                          2.7 us to settle at ss_hot
 ======================= ================= =======================================================
 
 Results
@@ -111,21 +113,21 @@ corner. Each run takes about 0.4 CPU-minutes.
 Corner  gm (nS)   C (pF) C/gm     Offset (mV)  End low    End high   vtr min   vtr max   Hold settle Power      Power,
                          (us)                  (mV)       (mV)       (V)       (V)       (ns)        (uW)       en low (nW)
 ======= ========= ====== ======== ============ ========== ========== ========= ========= =========== ========== ==========
-tt      377.4     30     79.5     0.87         6.6        6.3        0.010     0.685     1170        0.154      20.6
-ss_hot  343.8     36     104.7    1.84         8.1        7.5        0.024     0.622     1856        0.177      30.0
-ss_cold 393.7     36     91.4     -0.29        5.2        5.1        0.008     0.648     1662        0.132      16.7
-ff_cold 451.0     24     53.2     0.69         5.8        5.9        0.005     0.726     700         0.156      21.2
-ff_hot  387.2     24     62.0     4.21         9.5        8.8        0.029     0.691     878         0.219      47.6
+tt      386.3     30     77.7     1.31         6.6        6.3        0.010     0.685     1170        0.155      20.9
+ss_hot  350.0     36     102.9    3.09         8.6        7.8        0.026     0.617     1855        0.179      32.1
+ss_cold 402.2     36     89.5     -0.03        5.2        5.2        0.007     0.649     1661        0.133      16.9
+ff_cold 459.7     24     52.2     0.96         5.8        6.0        0.005     0.726     700         0.157      21.4
+ff_hot  390.3     24     61.5     6.52         10.4       9.5        0.030     0.686     879         0.222      51.0
 ======= ========= ====== ======== ============ ========== ========== ========= ========= =========== ========== ==========
 
 In lock, ``vt`` - ``vmid`` is the offset plus the end figure for wherever ``vtr`` has moved
-to, so it is at most 13.7 mV (ff_hot, ``vtr`` at 0.15 V) against the limit of 40 mV.
+to, so it is at most 16.9 mV (ff_hot, ``vtr`` at 0.15 V) against the limit of 40 mV.
 
-Mismatch was not simulated. From the kit's threshold spread of 15 mV/sqrt(nfin), the pair
-and the three mirror pairs each add about 5.3 mV at the input, for a sigma of about 11 mV.
-The offset figures above are systematic only. A 3-sigma die (about 32 mV) stays within the
-40 mV limit with ``vtr`` near ``vmid``, but at ff_hot with ``vtr`` at an end of its range it
-would reach about 46 mV.
+Mismatch was not simulated, so the offset figures above are systematic only. From the kit's
+threshold spread of 15 mV/sqrt(nfin), the pair and the three mirror pairs each add about
+3.75 mV at the input, for a sigma of about 7.5 mV. A 3-sigma offset (22.5 mV) added to the
+worst systematic figure gives 39.4 mV, just inside the 40 mV limit. With 16 fins in place of
+32 the same sum was about 46 mV.
 
 Design failures
 ---------------
@@ -157,8 +159,8 @@ Design failures
      - A mirror output carries more than its diode when its drain sits further from the
        rail. The sink path passes two mirrors, one of them 0.35 V away from its diode's
        drain voltage, so ``vtr`` lost about 5 nA at ff_hot.
-     - The sink path's PMOS output went to 15 fins and its NMOS diode to 18 fins. The
-       offset is now -0.3 to 4.2 mV.
+     - The sink path's PMOS mirror output was made 15/16 of the others and its NMOS diode
+       18/16 (now 30 and 36 fins against 32). The offset is now -0.03 to 6.5 mV.
    * - The low end of the range read 0.128 V at ss_cold.
      - The -50 mV phase ended while ``vtr`` was still slewing at about 0.3 mV/us.
      - The 50 mV phases were lengthened to 1 ms and 1.9 ms. ``vtr`` now moves less than
