@@ -6,8 +6,9 @@ while the die drifts in temperature and supply. It compares the filter output ``
 ``vmid`` and integrates the difference onto a 30 pF capacitor, ideal and scaled by ``cfac``
 like the filter's own capacitors. The capacitor voltage ``vtr`` trims the ring's fixed share.
 When ``vt`` sits above ``vmid``, ``vtr`` rises, the ring speeds up and the loop brings ``vt``
-back down. The time constant C/gm is at least 39 us at every corner, which keeps the path
-100 times slower than the loop, so the loop follows the drift without a visible phase step.
+back down. The time constant C/gm must be at least 39 us at every corner (it is 52 to
+103 us), which keeps the path 100 times slower than the loop. The loop then follows the
+drift without a visible phase step.
 
 A MOS capacitor would have been smaller, but its gate tunnelling at 125 °C would hold ``vt``
 55 to 170 mV away from ``vmid``, so you should not replace the capacitor by a FinFET.
@@ -17,10 +18,10 @@ Operation
 
 The transconductor is a symmetric OTA with a tail of about 18 nA at tt. An NMOS pair takes
 ``vt`` and ``vmid``, each side has a PMOS diode load, and the load currents are mirrored onto
-``vtr``. The pair's gate adds about 0.7 fF to ``vt`` at tt.
-The ``vt`` side sources current into ``vtr`` through one PMOS mirror, and the ``vmid`` side
-sinks current from ``vtr`` through a PMOS mirror and then an NMOS mirror. Every mirror
-output runs in weak inversion, so ``vtr`` swings to within 0.05 V of either rail.
+``vtr``. The ``vt`` side sources current into ``vtr`` through one PMOS mirror, and the
+``vmid`` side sinks current from ``vtr`` through a PMOS mirror and then an NMOS mirror. Every
+mirror output runs in weak inversion, so ``vtr`` swings to within 0.05 V of either rail. The
+pair's gate adds about 0.7 fF to ``vt`` at tt.
 
 The block has no bias port and makes its own current. An 8:1 pair of rvt devices with a
 resistor of the filter's kind (870 kohm times ``rfac``) forms a constant-gm core in weak
@@ -31,7 +32,7 @@ while the capacitor follows ``cfac``.
 
 When ``hold`` is high, a transmission gate ties ``vtr`` to ``vmid`` and the tail switch opens,
 so the integration stops and ``vtr`` settles to the middle of its range. When ``en`` is low,
-the core is held off, the tail carries no current and the block draws 17 to 48 nW of
+the core is held off, the tail carries no current and the block draws 17 to 51 nW of
 leakage. ``vtr`` then keeps its charge unless ``hold`` is also high. Settling from an end of
 the range to within 1 mV of ``vmid`` takes up to 1.9 us, and the testbench releases ``hold``
 19 us after ``en`` rises. A shorter wait was not simulated.
@@ -153,7 +154,7 @@ Design failures
        200 nm). At ff_hot it carried about 2.5 uA, held ``su`` at 0.12 to 0.21 V and kept
        the start-up device injecting into the core.
      - The pull-up became a quarter-size copy of the core PMOS against a full copy of the
-       core NMOS, with ``su`` precharged while ``en`` is low. ``su`` now sits 8 to 18 mV
+       core NMOS, with ``su`` precharged while ``en`` is low. ``su`` now sits 7 to 18 mV
        above ground.
    * - With 16-fin mirrors the offset was 9.2 mV at ss_hot and 11.7 mV at ff_hot.
      - A mirror output carries more than its diode when its drain sits further from the
