@@ -1,14 +1,22 @@
 * Bias generator
-.subckt bias en ibn ibp ib_tia ib_fd ib_ed vlo vmid vhi vdd vss
+.subckt bias en ibn ibp ib_tia ib_fd ib_ed ibr vlo vmid vhi vdd vss
 
-* Constant-gm core
-* 12 fins slvt at 10 uA: the same device and density as the transconductor's input pair,
-* so that its gm follows 1/Rc. 48 fins give the 4:1 density step across Rc.
-Nc1 ng ng vss vss nmos_slvt l=20n nfin=12
-Nc2 pg ng ns vss nmos_slvt l=20n nfin=48
-Rc ns vss {4.7k*rfac}
-Npc1 ng pg vdd vdd pmos_lvt l=40n nfin=4
-Npc2 pg pg vdd vdd pmos_lvt l=40n nfin=4
+* Reference core
+* The diode is lvt and the degenerated device slvt at nearly equal density, so I*Rc is their
+* threshold difference, which moves under 2 % over temperature and process. 14 fins against
+* 12 add the small PTAT share that flattens it.
+Nc1 ng ng vss vss nmos_lvt l=20n nfin=12
+Nc2 d2 ng ns vss nmos_slvt l=20n nfin=14
+Rc ns vss {4.8k*rfac}
+
+* Core cascode and mirror
+* Ncas holds the drain of Nc2 near 0.09 V whatever the supply. Every PMOS mirror is a
+* self-cascode of two equal devices to keep the copies within 1 % over the supply range.
+Ncas pg ng d2 vss nmos_slvt l=20n nfin=24
+Npc1 pc1 pg vdd vdd pmos_lvt l=40n nfin=4
+Npc1c ng pg pc1 vdd pmos_lvt l=40n nfin=12
+Npc2 pc2 pg vdd vdd pmos_lvt l=40n nfin=4
+Npc2c pg pg pc2 vdd pmos_lvt l=40n nfin=12
 
 * Start-up
 * 1 fin rvt, 200 nm, against 16 fins slvt: the trip point sits far below the running ng,
@@ -21,16 +29,61 @@ Nsk sk en vss vss nmos_lvt l=20n nfin=1
 
 * Enable
 Npen pg en vdd vdd pmos_lvt l=20n nfin=2
+Npeb enb en vdd vdd pmos_lvt l=20n nfin=1
+Nneb enb en vss vss nmos_lvt l=20n nfin=1
 
-* Output mirrors
-* 4 fins: 1:1 with the core diode
-Npo1 ibn pg vdd vdd pmos_lvt l=40n nfin=4
-Npo2 ib_tia pg vdd vdd pmos_lvt l=40n nfin=4
-Npo3 ib_fd pg vdd vdd pmos_lvt l=40n nfin=4
-Npo4 ib_ed pg vdd vdd pmos_lvt l=40n nfin=4
-* 10 fins: Nc1 runs about 15 % above Nc2, because Npc1 sits at a higher drain voltage
-* than the diode, and the outputs copy Nc2.
-No5 ibp ng vss vss nmos_slvt l=20n nfin=10
+* Source mirrors
+Npo1 po1 pg vdd vdd pmos_lvt l=40n nfin=4
+Npo1c ibn pg po1 vdd pmos_lvt l=40n nfin=12
+Npo3 po3 pg vdd vdd pmos_lvt l=40n nfin=4
+Npo3c ib_fd pg po3 vdd pmos_lvt l=40n nfin=12
+Npo4 po4 pg vdd vdd pmos_lvt l=40n nfin=4
+Npo4c ib_ed pg po4 vdd pmos_lvt l=40n nfin=12
+
+* Sink mirrors
+Npr pr pg vdd vdd pmos_lvt l=40n nfin=4
+Nprc ibd pg pr vdd pmos_lvt l=40n nfin=12
+Nrd ibd ibd vss vss nmos_lvt l=40n nfin=8
+No5 ibp ibd vss vss nmos_lvt l=40n nfin=8
+
+* Ring share
+* 500 kOhm and 1 pF put the gate filter's corner at 318 kHz, and below 500 kHz at every corner.
+Rf ibd ibrg {500k*rfac}
+Cf ibrg vss {1p*cfac}
+Nro ibr ibrg vss vss nmos_lvt l=40n nfin=245
+Noff ibrg enb vss vss nmos_lvt l=20n nfin=1
+
+* Filter bypass at start-up
+* Two switches in series short Rf from the rise of en until dly crosses the inverter's
+* threshold, about 170 ns at tt, which charges Cf in a few tens of ns.
+Rd en dly {500k*rfac}
+Cd dly vss {0.5p*cfac}
+Npdl dlyb dly vdd vdd pmos_lvt l=20n nfin=1
+Nndl dlyb dly vss vss nmos_lvt l=20n nfin=1
+Nby1 ibd en byp vss nmos_lvt l=20n nfin=2
+Nby2 byp dlyb ibrg vss nmos_lvt l=20n nfin=2
+
+* Transconductor servo
+* A half-size replica of the transconductor's pair sees dV = I*Rga across its gates, and its
+* current difference is held at 1/8 of I, so the replica's gm is 1/(8*Rga) whatever I is.
+* Rga is trimmed for 190 uS at tt, because the transconductor's output mirrors pass only
+* about 0.7 of its pair's gm.
+Npg pga pg vdd vdd pmos_lvt l=40n nfin=4
+Npgc ga pg pga vdd pmos_lvt l=40n nfin=12
+Rga ga gb {0.98k*rfac}
+Rgb gb vss {33k*rfac}
+Nra ra ga rt vss nmos_slvt l=20n nfin=6
+Nrb x gb rt vss nmos_slvt l=20n nfin=6
+Npa ra ra vdd vdd pmos_lvt l=40n nfin=2
+Npb x ra vdd vdd pmos_lvt l=40n nfin=2
+Ntg x ibd vss vss nmos_lvt l=40n nfin=1
+Cx x vss {0.5p*cfac}
+
+* Servo tail and transconductor bias
+Nps tg x vdd vdd pmos_lvt l=40n nfin=4
+Ntd tg tg vss vss nmos_lvt l=40n nfin=4
+Nrt rt tg vss vss nmos_lvt l=40n nfin=4
+Npt ib_tia x vdd vdd pmos_lvt l=40n nfin=4
 
 * Hold levels
 * The ladder draws 50 uA at 0.7 V, and the bottom resistor is short by the switch's 0.3 kOhm.
@@ -43,8 +96,28 @@ Nlsw lb en vss vss nmos_lvt l=20n nfin=16
 * Wire load
 Cw_ng ng vss {cw}
 Cw_ns ns vss {cw}
+Cw_d2 d2 vss {cw}
+Cw_pc1 pc1 vss {cw}
+Cw_pc2 pc2 vss {cw}
+Cw_po1 po1 vss {cw}
+Cw_po3 po3 vss {cw}
+Cw_po4 po4 vss {cw}
+Cw_pr pr vss {cw}
+Cw_pga pga vss {cw}
 Cw_pg pg vss {cw}
 Cw_su su vss {cw}
 Cw_sk sk vss {cw}
+Cw_enb enb vss {cw}
+Cw_ibd ibd vss {cw}
+Cw_ibrg ibrg vss {cw}
+Cw_dly dly vss {cw}
+Cw_dlyb dlyb vss {cw}
+Cw_byp byp vss {cw}
+Cw_ga ga vss {cw}
+Cw_gb gb vss {cw}
+Cw_ra ra vss {cw}
+Cw_rt rt vss {cw}
+Cw_x x vss {cw}
+Cw_tg tg vss {cw}
 Cw_lb lb vss {cw}
 .ends bias
