@@ -63,27 +63,51 @@ Nndl dlyb dly vss vss nmos_lvt l=20n nfin=1
 Nby1 ibd en byp vss nmos_lvt l=20n nfin=2
 Nby2 byp dlyb ibrg vss nmos_lvt l=20n nfin=2
 
-* Transconductor servo
-* A half-size replica of the transconductor's pair sees dV = I*Rga across its gates, and its
-* current difference is held at 1/8 of I, so the replica's gm is 1/(8*Rga) whatever I is.
-* Rga is trimmed for 190 uS at tt, because the transconductor's output mirrors pass only
-* about 0.7 of its pair's gm.
+* Transconductor replica
+* A half-size copy of the transconductor, output stage included, sees dV = I*Rga across its
+* inputs. A second output stage takes the two drain currents the other way round, so the
+* difference of the two outputs is twice the replica's gm times dV and free of the output
+* stage's own offset.
 Npg pga pg vdd vdd pmos_lvt l=40n nfin=4
 Npgc ga pg pga vdd pmos_lvt l=40n nfin=12
-Rga ga gb {0.98k*rfac}
+Rga ga gb {1.34k*rfac}
 Rgb gb vss {33k*rfac}
 Nra ra ga rt vss nmos_slvt l=20n nfin=6
-Nrb x gb rt vss nmos_slvt l=20n nfin=6
+Nrb rb gb rt vss nmos_slvt l=20n nfin=6
 Npa ra ra vdd vdd pmos_lvt l=40n nfin=2
-Npb x ra vdd vdd pmos_lvt l=40n nfin=2
-Ntg x ibd vss vss nmos_lvt l=40n nfin=1
+Npb rb rb vdd vdd pmos_lvt l=40n nfin=2
+
+* Replica outputs
+Npxa pxa ra vdd vdd pmos_lvt l=40n nfin=2
+Npxac xo ra pxa vdd pmos_lvt l=40n nfin=12
+Npma rma rb vdd vdd pmos_lvt l=40n nfin=2
+Nnma rma rma vss vss nmos_lvt l=40n nfin=1
+Nnxa nxa rma vss vss nmos_lvt l=40n nfin=1
+Nnxac xo rma nxa vss nmos_lvt l=40n nfin=6
+Npxb pxb rb vdd vdd pmos_lvt l=40n nfin=2
+Npxbc y rb pxb vdd pmos_lvt l=40n nfin=12
+Npmb rmb ra vdd vdd pmos_lvt l=40n nfin=2
+Nnmb rmb rmb vss vss nmos_lvt l=40n nfin=1
+Nnxb nxb rmb vss vss nmos_lvt l=40n nfin=1
+Nnxbc y rmb nxb vss nmos_lvt l=40n nfin=6
+
+* Servo comparison
+* The second output sinks about I/8 into a PMOS diode at y, which is copied into x, so x
+* sums the two outputs' difference. Ntg takes I/4 from x, and x settles when the replica's
+* gm is 1/(8*Rga), which makes the transconductor's 1/(4*Rga).
+Npy py y vdd vdd pmos_lvt l=40n nfin=1
+Npyc y y py vdd pmos_lvt l=40n nfin=6
+Npz pz y vdd vdd pmos_lvt l=40n nfin=1
+Npzc x y pz vdd pmos_lvt l=40n nfin=6
+Ntg xo ibd vss vss nmos_lvt l=40n nfin=2
+Ncg x vhi xo vss nmos_slvt l=20n nfin=4
 Cx x vss {0.5p*cfac}
 
 * Servo tail and transconductor bias
-Nps tg x vdd vdd pmos_lvt l=40n nfin=4
+Nps tg x vdd vdd pmos_lvt l=40n nfin=6
 Ntd tg tg vss vss nmos_lvt l=40n nfin=4
 Nrt rt tg vss vss nmos_lvt l=40n nfin=4
-Npt ib_tia x vdd vdd pmos_lvt l=40n nfin=4
+Npt ib_tia x vdd vdd pmos_lvt l=40n nfin=6
 
 * Hold levels
 * The ladder draws 50 uA at 0.7 V, and the bottom resistor is short by the switch's 0.3 kOhm.
@@ -116,8 +140,19 @@ Cw_byp byp vss {cw}
 Cw_ga ga vss {cw}
 Cw_gb gb vss {cw}
 Cw_ra ra vss {cw}
-Cw_rt rt vss {cw}
+Cw_rb rb vss {cw}
+Cw_pxa pxa vss {cw}
+Cw_rma rma vss {cw}
+Cw_nxa nxa vss {cw}
+Cw_pxb pxb vss {cw}
+Cw_rmb rmb vss {cw}
+Cw_nxb nxb vss {cw}
 Cw_x x vss {cw}
+Cw_xo xo vss {cw}
+Cw_y y vss {cw}
+Cw_py py vss {cw}
+Cw_pz pz vss {cw}
+Cw_rt rt vss {cw}
 Cw_tg tg vss {cw}
 Cw_lb lb vss {cw}
 .ends bias
