@@ -8,7 +8,7 @@ Vload vload 0 {vdd}
 * Enable from a 100 Ohm source, rising at 20 ns
 Ven sen 0 PWL(0 0 20n 0 20.1n {vdd})
 Ren sen en 100
-Xb en ibn ibp ibt ibf ibe vlo vmid vhi vdd 0 bias
+Xb en ibn ibp ibt ibf ibe ibr vlo vmid vhi vdd 0 bias
 
 * Receiving diodes, each behind a current probe
 Vm_ibn ibn ibn_d 0
@@ -20,39 +20,56 @@ Nd_ibe ibe_d ibe_d 0 0 nmos_lvt l=40n nfin=4
 Vm_ibp ibp_d ibp 0
 Nd_ibp ibp_d ibp_d vload vload pmos_lvt l=40n nfin=4
 
-* Transconductor on ib_tia, for gm against the resistor
+* Ring share into a mirror diode like the ring's
+Vm_ibr ibr_d ibr 0
+Nd_ibr ibr_d ibr_d vload vload pmos_slvt l=40n nfin=288
+
+* Unfiltered copy of the ring share, for its settling
+* This device must match Nro in bias. Its gate sits on the filter's input, so the ratio of
+* the two currents is 1 once the filter has settled.
+Nref ibr_u xb.ibd 0 0 nmos_lvt l=40n nfin=235
+Vm_ibr_u ibr_u_d ibr_u 0
+Nd_ibr_u ibr_u_d ibr_u_d vload vload pmos_slvt l=40n nfin=288
+
+* Transconductor on ib_tia, its inputs at the detector's common mode
 Vm_ibt ibt ibt_d 0
-Vcm cm 0 0.35
-Vdiff dp cm PWL(0 0 400n 0 401n 10m 450n 10m 451n -10m 500n -10m)
+Vcm cm 0 {vdd/2}
+Vdiff dp cm PWL(0 0 600n 0 601n 10m 650n 10m 651n -10m 700n -10m)
 Epos v0 cm dp cm 0.5
 Eneg v0b cm dp cm -0.5
-Vvc vc 0 0.35
+Vvc vc 0 {vdd/2}
 Xt v0 v0b 0 vlo vmid vhi 0 0 ibt_d vc vload 0 tia
 
 * A 1 GOhm shunt on every node, a tighter truncation tolerance and a 10 ps step limit let
 * the operating point and the enable edges converge at every corner run.
 .option rshunt=1e9 trtol=1
-.tran 10p 500n 0 10p
+.tran 10p 700n 0 10p
 
 * Off state and start-up
 .meas tran ioff_na avg par('-1e9*i(Vdd)') from=10n to=19n
 .meas tran t_start when i(Vm_ibf)=5e-6 rise=1
 .meas tran startup_ns param='(t_start-20n)*1e9'
-.meas tran ib_fd_120n_ua find par('1e6*i(Vm_ibf)') at=120n
 
 * Currents and levels after settling
-.meas tran ibn_ua avg par('1e6*i(Vm_ibn)') from=350n to=390n
-.meas tran ibp_ua avg par('1e6*i(Vm_ibp)') from=350n to=390n
-.meas tran ib_tia_ua avg par('1e6*i(Vm_ibt)') from=350n to=390n
-.meas tran ib_fd_ua avg par('1e6*i(Vm_ibf)') from=350n to=390n
-.meas tran ib_ed_ua avg par('1e6*i(Vm_ibe)') from=350n to=390n
-.meas tran vlo_v avg v(vlo) from=350n to=390n
-.meas tran vmid_v avg v(vmid) from=350n to=390n
-.meas tran vhi_v avg v(vhi) from=350n to=390n
-.meas tran power_uw avg par('-1e6*vdd*i(Vdd)') from=350n to=390n
+.meas tran ibn_ua avg par('1e6*i(Vm_ibn)') from=500n to=600n
+.meas tran ibp_ua avg par('1e6*i(Vm_ibp)') from=500n to=600n
+.meas tran ib_tia_ua avg par('1e6*i(Vm_ibt)') from=500n to=600n
+.meas tran ib_fd_ua avg par('1e6*i(Vm_ibf)') from=500n to=600n
+.meas tran ib_ed_ua avg par('1e6*i(Vm_ibe)') from=500n to=600n
+.meas tran vlo_v avg v(vlo) from=500n to=600n
+.meas tran vmid_v avg v(vmid) from=500n to=600n
+.meas tran vhi_v avg v(vhi) from=500n to=600n
+.meas tran power_uw avg par('-1e6*vdd*i(Vdd)') from=500n to=600n
 
-* Transconductance on the bias current, and gm times a 10 kOhm resistor of the filter's kind
-.meas tran it_p10_ua avg par('1e6*i(Vvc)') from=430n to=450n
-.meas tran it_m10_ua avg par('1e6*i(Vvc)') from=480n to=500n
+* Ring share and its settling to within 1 %
+.meas tran ibr_ua avg par('1e6*i(Vm_ibr)') from=500n to=600n
+.meas tran ibr_drain_v avg v(ibr) from=500n to=600n
+.meas tran ibr_ratio avg par('i(Vm_ibr)/i(Vm_ibr_u)') from=500n to=600n
+.meas tran t_ibr when par('abs(i(Vm_ibr)/(i(Vm_ibr_u)+1e-9)-1)')=0.01 cross=last
+.meas tran ibr_settle_ns param='(t_ibr-20n)*1e9'
+
+* Transconductance on the bias current, and gm times R1 of the filter
+.meas tran it_p10_ua avg par('1e6*i(Vvc)') from=630n to=650n
+.meas tran it_m10_ua avg par('1e6*i(Vvc)') from=680n to=700n
 .meas tran gm_us param='(it_p10_ua-it_m10_ua)/0.02'
-.meas tran gm_r10k param='gm_us*1e-6*1e4*rfac'
+.meas tran gm_r param='gm_us*1e-6*5.02e3*rfac'

@@ -6,17 +6,17 @@
 * threshold difference, which moves under 2 % over temperature and process. 14 fins against
 * 12 add the small PTAT share that flattens it.
 Nc1 ng ng vss vss nmos_lvt l=20n nfin=12
-Nc2 d2 ng ns vss nmos_slvt l=20n nfin=14
+Nc2 d2 ng ns vss nmos_slvt l=20n nfin=12
 Rc ns vss {4.8k*rfac}
 
 * Core cascode and mirror
 * Ncas holds the drain of Nc2 near 0.09 V whatever the supply. Every PMOS mirror is a
 * self-cascode of two equal devices to keep the copies within 1 % over the supply range.
-Ncas pg ng d2 vss nmos_slvt l=20n nfin=24
+Ncas pg ng d2 vss nmos_slvt l=20n nfin=48
 Npc1 pc1 pg vdd vdd pmos_lvt l=40n nfin=4
-Npc1c ng pg pc1 vdd pmos_lvt l=40n nfin=12
+Npc1c ng pg pc1 vdd pmos_lvt l=40n nfin=24
 Npc2 pc2 pg vdd vdd pmos_lvt l=40n nfin=4
-Npc2c pg pg pc2 vdd pmos_lvt l=40n nfin=12
+Npc2c pg pg pc2 vdd pmos_lvt l=40n nfin=24
 
 * Start-up
 * 1 fin rvt, 200 nm, against 16 fins slvt: the trip point sits far below the running ng,
@@ -34,15 +34,15 @@ Nneb enb en vss vss nmos_lvt l=20n nfin=1
 
 * Source mirrors
 Npo1 po1 pg vdd vdd pmos_lvt l=40n nfin=4
-Npo1c ibn pg po1 vdd pmos_lvt l=40n nfin=12
+Npo1c ibn pg po1 vdd pmos_lvt l=40n nfin=24
 Npo3 po3 pg vdd vdd pmos_lvt l=40n nfin=4
-Npo3c ib_fd pg po3 vdd pmos_lvt l=40n nfin=12
+Npo3c ib_fd pg po3 vdd pmos_lvt l=40n nfin=24
 Npo4 po4 pg vdd vdd pmos_lvt l=40n nfin=4
-Npo4c ib_ed pg po4 vdd pmos_lvt l=40n nfin=12
+Npo4c ib_ed pg po4 vdd pmos_lvt l=40n nfin=24
 
 * Sink mirrors
 Npr pr pg vdd vdd pmos_lvt l=40n nfin=4
-Nprc ibd pg pr vdd pmos_lvt l=40n nfin=12
+Nprc ibd pg pr vdd pmos_lvt l=40n nfin=24
 Nrd ibd ibd vss vss nmos_lvt l=40n nfin=8
 No5 ibp ibd vss vss nmos_lvt l=40n nfin=8
 
@@ -50,8 +50,8 @@ No5 ibp ibd vss vss nmos_lvt l=40n nfin=8
 * 500 kOhm and 1 pF put the gate filter's corner at 318 kHz, and below 500 kHz at every corner.
 Rf ibd ibrg {500k*rfac}
 Cf ibrg vss {1p*cfac}
-Nro ibr ibrg vss vss nmos_lvt l=40n nfin=245
-Noff ibrg enb vss vss nmos_lvt l=20n nfin=1
+Nro ibr ibrg vss vss nmos_lvt l=40n nfin=235
+Noff ibrg enb vss vss nmos_rvt l=200n nfin=1
 
 * Filter bypass at start-up
 * Two switches in series short Rf from the rise of en until dly crosses the inverter's
@@ -69,7 +69,7 @@ Nby2 byp dlyb ibrg vss nmos_lvt l=20n nfin=2
 * difference of the two outputs is twice the replica's gm times dV and free of the output
 * stage's own offset.
 Npg pga pg vdd vdd pmos_lvt l=40n nfin=4
-Npgc ga pg pga vdd pmos_lvt l=40n nfin=12
+Npgc ga pg pga vdd pmos_lvt l=40n nfin=24
 Rga ga gb {1.34k*rfac}
 Rgb gb vss {33k*rfac}
 Nra ra ga rt vss nmos_slvt l=20n nfin=6
@@ -100,6 +100,7 @@ Npyc y y py vdd pmos_lvt l=40n nfin=6
 Npz pz y vdd vdd pmos_lvt l=40n nfin=1
 Npzc x y pz vdd pmos_lvt l=40n nfin=6
 Ntg xo ibd vss vss nmos_lvt l=40n nfin=2
+Npex x en vdd vdd pmos_lvt l=20n nfin=1
 Ncg x vhi xo vss nmos_slvt l=20n nfin=4
 Cx x vss {0.5p*cfac}
 
