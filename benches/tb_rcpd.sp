@@ -23,10 +23,10 @@ Xq sq divq vdd vss tb_driver
 Xqb sqb divqb vdd vss tb_driver
 .ends
 
-* Detector with its own supply, ideal bias and a transconductor as load
+* Detector with its own supply, tails from a bias block and a transconductor as load
+* The bias runs from the shared supply, so power_uw stays the detector's own.
 .subckt tb_detector refi refib refq refqb divi divib divq divqb trim0 trim1 trim2 trim3 v0 v0b vc vlo vmid vhi vdd vload vss
-Ibn vdd ibn 10u
-Ibp ibp vss 10u
+Xbias vload ibn ibp ibt_b ibf_b ibe_b ibr_b vlo_b vmid_b vhi_b vload vss bias
 Xpd refi refib refq refqb divi divib divq divqb trim0 trim1 trim2 trim3 ibn ibp v0 v0b vdd vss rcpd
 Ibt vload ibt 10u
 Xtia v0 v0b vss vlo vmid vhi vss vss ibt vc vload vss tia

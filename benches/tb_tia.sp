@@ -54,6 +54,27 @@ Xb cm cm holdb vlo vmid vhi hsel0b hsel1b ibb vcb vddb 0 tia
 Cload vcb 0 10p
 .ic v(vcb)={mid}
 
+* Transconductance and output resistance over the detector's output common mode
+.subckt tb_common_mode vdd vlo vmid vhi iout vss cm=0.35
+Vcm cm vss {cm}
+Vdiff dp cm PWL(0 0 20n 0 21n 10m 40n 10m 41n -10m 60n -10m 61n 0)
+Ep v0s cm dp cm 0.5
+En v0bs cm dp cm -0.5
+Rp v0s v0 7k
+Rn v0bs v0b 7k
+Iib vdd ib 10u
+Xt v0 v0b vss vlo vmid vhi vss vss ib iout vdd vss tia
+.ends
+* vc of each copy is forced from the top, so its source carries the output current
+Xcm30 vdd vlo vmid vhi io30 0 tb_common_mode cm=0.30
+Vf30 io30 0 PWL(0 0.35 60n 0.35 61n 0.3 80n 0.3 81n 0.4 100n 0.4)
+Xcm33 vdd vlo vmid vhi io33 0 tb_common_mode cm=0.33
+Vf33 io33 0 PWL(0 0.35 60n 0.35 61n 0.3 80n 0.3 81n 0.4 100n 0.4)
+Xcm36 vdd vlo vmid vhi io36 0 tb_common_mode cm=0.36
+Vf36 io36 0 PWL(0 0.35 60n 0.35 61n 0.3 80n 0.3 81n 0.4 100n 0.4)
+Xcm39 vdd vlo vmid vhi io39 0 tb_common_mode cm=0.39
+Vf39 io39 0 PWL(0 0.35 60n 0.35 61n 0.3 80n 0.3 81n 0.4 100n 0.4)
+
 * A 1 GOhm shunt on every node, a tighter truncation tolerance and a 10 ps step limit let
 * the operating point and the enable edges converge at every corner run.
 .option rshunt=1e9 trtol=1
@@ -101,3 +122,29 @@ Cload vcb 0 10p
 .meas tran t_mid00 when v(vcb)='mid+0.001' fall=1 td=380n
 .meas tran settle_mid00_ns param='(t_mid00-380n)*1e9'
 .meas tran vc_release_v find v(vcb) at=550n
+
+* Common-mode sweep, 0.30 to 0.39 V
+.meas tran cm30_p10_ua avg par('1e6*i(Vf30)') from=30n to=40n
+.meas tran cm30_m10_ua avg par('1e6*i(Vf30)') from=50n to=60n
+.meas tran gm_cm30_us param='(cm30_p10_ua-cm30_m10_ua)/0.02'
+.meas tran cm30_v30_ua avg par('1e6*i(Vf30)') from=70n to=80n
+.meas tran cm30_v40_ua avg par('1e6*i(Vf30)') from=90n to=100n
+.meas tran rout_cm30_kohm param='-100/(cm30_v40_ua-cm30_v30_ua)'
+.meas tran cm33_p10_ua avg par('1e6*i(Vf33)') from=30n to=40n
+.meas tran cm33_m10_ua avg par('1e6*i(Vf33)') from=50n to=60n
+.meas tran gm_cm33_us param='(cm33_p10_ua-cm33_m10_ua)/0.02'
+.meas tran cm33_v30_ua avg par('1e6*i(Vf33)') from=70n to=80n
+.meas tran cm33_v40_ua avg par('1e6*i(Vf33)') from=90n to=100n
+.meas tran rout_cm33_kohm param='-100/(cm33_v40_ua-cm33_v30_ua)'
+.meas tran cm36_p10_ua avg par('1e6*i(Vf36)') from=30n to=40n
+.meas tran cm36_m10_ua avg par('1e6*i(Vf36)') from=50n to=60n
+.meas tran gm_cm36_us param='(cm36_p10_ua-cm36_m10_ua)/0.02'
+.meas tran cm36_v30_ua avg par('1e6*i(Vf36)') from=70n to=80n
+.meas tran cm36_v40_ua avg par('1e6*i(Vf36)') from=90n to=100n
+.meas tran rout_cm36_kohm param='-100/(cm36_v40_ua-cm36_v30_ua)'
+.meas tran cm39_p10_ua avg par('1e6*i(Vf39)') from=30n to=40n
+.meas tran cm39_m10_ua avg par('1e6*i(Vf39)') from=50n to=60n
+.meas tran gm_cm39_us param='(cm39_p10_ua-cm39_m10_ua)/0.02'
+.meas tran cm39_v30_ua avg par('1e6*i(Vf39)') from=70n to=80n
+.meas tran cm39_v40_ua avg par('1e6*i(Vf39)') from=90n to=100n
+.meas tran rout_cm39_kohm param='-100/(cm39_v40_ua-cm39_v30_ua)'

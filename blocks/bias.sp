@@ -2,16 +2,16 @@
 .subckt bias en ibn ibp ib_tia ib_fd ib_ed ibr vlo vmid vhi vdd vss
 
 * Reference core
-* The diode is lvt and the degenerated device slvt at nearly equal density, so I*Rc is their
-* threshold difference, which moves under 2 % over temperature and process. 14 fins against
-* 12 add the small PTAT share that flattens it.
+* An lvt diode against a degenerated slvt device at equal density, so I*Rc is the threshold
+* difference of the two flavours (about 50 mV), which hardly moves with temperature.
 Nc1 ng ng vss vss nmos_lvt l=20n nfin=12
 Nc2 d2 ng ns vss nmos_slvt l=20n nfin=12
 Rc ns vss {4.8k*rfac}
 
 * Core cascode and mirror
-* Ncas holds the drain of Nc2 near 0.09 V whatever the supply. Every PMOS mirror is a
-* self-cascode of two equal devices to keep the copies within 1 % over the supply range.
+* Ncas holds the drain of Nc2 near 0.1 V whatever the supply, because Nc2 runs with only
+* 50 mV across it and its current followed the supply by 1.4 %. Every PMOS mirror is a
+* self-cascode (4 fins under 24) for the same reason.
 Ncas pg ng d2 vss nmos_slvt l=20n nfin=48
 Npc1 pc1 pg vdd vdd pmos_lvt l=40n nfin=4
 Npc1c ng pg pc1 vdd pmos_lvt l=40n nfin=24
@@ -55,7 +55,7 @@ Noff ibrg enb vss vss nmos_rvt l=200n nfin=1
 
 * Filter bypass at start-up
 * Two switches in series short Rf from the rise of en until dly crosses the inverter's
-* threshold, about 170 ns at tt, which charges Cf in a few tens of ns.
+* threshold, about 170 ns at tt. Cf charges from ibd in a few tens of ns meanwhile.
 Rd en dly {500k*rfac}
 Cd dly vss {0.5p*cfac}
 Npdl dlyb dly vdd vdd pmos_lvt l=20n nfin=1
@@ -92,16 +92,17 @@ Nnxb nxb rmb vss vss nmos_lvt l=40n nfin=1
 Nnxbc y rmb nxb vss nmos_lvt l=40n nfin=6
 
 * Servo comparison
-* The second output sinks about I/8 into a PMOS diode at y, which is copied into x, so x
-* sums the two outputs' difference. Ntg takes I/4 from x, and x settles when the replica's
-* gm is 1/(8*Rga), which makes the transconductor's 1/(4*Rga).
+* The second output sinks about I/8 into the diode at y, which is copied into x, so x sums
+* the two outputs' difference. Ntg takes I/4, and x settles when the replica's gm is
+* 1/(8*Rga) and the transconductor's 1/(4*Rga). Ncg holds the first output near vc's own
+* level, because the composite devices lost 10 % of gain when it sat at 0.2 V.
 Npy py y vdd vdd pmos_lvt l=40n nfin=1
 Npyc y y py vdd pmos_lvt l=40n nfin=6
 Npz pz y vdd vdd pmos_lvt l=40n nfin=1
 Npzc x y pz vdd pmos_lvt l=40n nfin=6
 Ntg xo ibd vss vss nmos_lvt l=40n nfin=2
-Npex x en vdd vdd pmos_lvt l=20n nfin=1
 Ncg x vhi xo vss nmos_slvt l=20n nfin=4
+Npex x en vdd vdd pmos_lvt l=20n nfin=1
 Cx x vss {0.5p*cfac}
 
 * Servo tail and transconductor bias
