@@ -200,79 +200,137 @@ the small-signal gm.
 Bias
 ----
 
-A beta-multiplier core sets the currents. Its diode device is the same nmos_slvt at the same
-density as the transconductor's input pair (12 fins at 10 uA), and its degeneration resistor
-is written like the filter's resistors, so that the pair's gm follows the resistor. PMOS
-mirrors source ``ibn``, ``ib_tia``, ``ib_fd`` and ``ib_ed``, and an NMOS mirror sinks
-``ibp``. An inverter on the core's NMOS gate fires a weak rvt kicker, gated by ``en``, until
-the core runs. With ``en`` low, a PMOS pulls the core's PMOS gate to ``vdd`` and an NMOS
-opens the level ladder (4, 3, 3 and 3.7 kOhm, 50 uA at tt).
+The bias block makes one reference current, about 10 uA at tt, that is flat over temperature
+and inverse to a resistor of the filter's kind. Every current output except ``ib_tia`` is a
+copy of it. The transconductor's bias comes from a servo that holds the transconductor's gm
+at the inverse of a resistor of the same kind.
 
-The bench ``tb_bias`` raises ``en`` at 20 ns from a 100 Ohm source, loads every current
-output with a diode like its receiver's (``ib_tia`` with a ``tia``), and takes ``gm_us``
-from that ``tia``. ``gm_r10k`` is that gm times a 10 kOhm resistor scaled by ``rfac``.
-
-.. list-table:: ``tb_bias``
+.. list-table:: Ports of ``bias``
    :header-rows: 1
 
-   * - Figure
-     - ss_cold
-     - tt
-     - ff_hot
-   * - ``ibn_ua``
-     - 10.04
-     - 10.41
-     - 12.29
-   * - ``ibp_ua``
-     - 8.89
-     - 9.76
-     - 12.42
-   * - ``ib_tia_ua``, ``ib_fd_ua``, ``ib_ed_ua``
-     - 9.93
-     - 10.31
-     - 12.17
-   * - ``vlo_v``, ``vmid_v``, ``vhi_v``
-     - 0.195, 0.336, 0.477
-     - 0.201, 0.351, 0.500
-     - 0.208, 0.366, 0.524
-   * - ``startup_ns`` (to 5 uA)
-     - 0.11
-     - 0.10
-     - 0.08
-   * - ``ioff_na`` (``en`` low)
-     - 32
-     - 210
-     - 3920
-   * - ``power_uw``
-     - 79.5
-     - 79.7
-     - 88.9
-   * - ``gm_us`` on ``ib_tia``
-     - 197
-     - 189
-     - 191
-   * - ``gm_r10k``
-     - 1.57
-     - 1.89
-     - 2.29
+   * - Port
+     - Direction
+     - Function
+   * - ``en``
+     - in
+     - Enable. While it is low, every current is off and the ladder is open.
+   * - ``ibn``, ``ib_fd``, ``ib_ed``
+     - out, sourced
+     - 10.5 uA at tt, the reference current
+   * - ``ibp``
+     - out, sunk
+     - 10.7 uA at tt, the reference current
+   * - ``ib_tia``
+     - out, sourced
+     - Current that gives the transconductor 190 uS times 5.02 kOhm over R1
+   * - ``ibr``
+     - out, sunk
+     - The ring's fixed share, 320 uA at tt, sunk from the ring's PMOS mirror diode
+   * - ``vlo``, ``vmid``, ``vhi``
+     - out
+     - Hold levels, 2/7, 1/2 and 5/7 of ``vdd``
+   * - ``vdd``, ``vss``
+     - supply
+     -
+
+Reference core
+~~~~~~~~~~~~~~
+
+The core is a beta multiplier whose two NMOS devices are of different flavours at the same
+density: an nmos_lvt diode (12 fins) and a degenerated nmos_slvt device (12 fins over
+``Rc`` = 4.8 kOhm). The current is then the threshold difference of the two flavours over
+``Rc``, about 48 mV. At equal density that difference moved under 1 % from -40 to 125 C and
+between the ss, tt and ff cards (61.2, 60.9 and 60.6 mV for diodes at 5 uA on 6 fins), so
+the current is flat over temperature and follows 1/``rfac``. An nmos_slvt cascode of 48
+fins on the same gate holds the slvt device's drain near 0.1 V, and every PMOS mirror is a
+self-cascode (4 fins under 24 fins on one gate), because the core and its copies otherwise
+followed the supply by 3 to 5 % over 0.665 to 0.735 V. The start-up inverter and its
+``en``-gated kicker are kept from the first core.
+
+Ring share
+~~~~~~~~~~
+
+A copy of the reference current feeds an nmos_lvt diode of 8 fins (``ibd``). Its gate
+voltage reaches the output device ``Nro`` (nmos_lvt, 40 nm) through ``Rf`` = 500 kOhm and
+``Cf`` = 1 pF, both scaled by the corner. The filtered gate node is ``ibrg``, so a deck
+presets it as ``.ic v(xbias.ibrg)=...``. The filter's corner is 318 kHz at tt and at most
+497 kHz (ff_cold). The output current is set by the ``nfin`` of ``Nro`` alone, 235 fins for
+320 uA at tt, about 1.36 uA a fin. ``Nro`` works with its drain at 0.25 V or more at ss_cold.
+
+The filter's time constant is 0.5 us at tt and up to 0.72 us, so on its own it would take
+about 2.3 to 3.3 us to bring ``ibr`` within 1 % after ``en`` rises (calculated, not run).
+Two series NMOS switches therefore short ``Rf`` from the rise of ``en`` until an RC delay
+(``Rd`` = 500 kOhm, ``Cd`` = 0.5 pF) crosses an inverter's threshold, about 170 ns at tt
+and 110 to 250 ns over the corners. While ``en`` is low, an rvt device of 200 nm discharges
+``ibrg``. A short device leaked 1 nA there, which through ``Rf`` put ``ibr`` 1 % low.
+
+Transconductor servo
+~~~~~~~~~~~~~~~~~~~~
+
+The servo contains a half-size replica of the transconductor: the input pair (nmos_slvt, 6
+fins a side), the two PMOS diodes and both output paths (PMOS self-cascode from one diode,
+PMOS-to-NMOS mirror and NMOS self-cascode from the other). A second set of output paths
+takes the two drain currents the other way round. The replica's gates sit on ``ga`` and
+``gb``, where a copy of the reference current ``I`` flows through ``Rga`` = 1.34 kOhm and
+``Rgb`` = 33 kOhm, so its input is ``dV = I*Rga`` (13 mV at tt) at about 0.33 V of common
+mode. The difference of the two outputs is twice the replica's gm times ``dV`` and carries
+no offset of the output paths. It is compared with ``I/4`` (a 2-fin copy on the 8-fin
+``ibd`` diode) at node ``x``, which drives the PMOS that sets the replica's tail and
+``ib_tia``. The loop settles when the replica's gm is ``1/(8*Rga)``, which makes the
+transconductor's gm ``1/(4*Rga)`` and independent of ``I``. An nmos_slvt common-gate device
+on ``vhi`` holds the first output near 0.3 V, as ``vc`` is held in the loop.
+
+Why the first core did not hold gm·R
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first core was a 4:1 beta multiplier on nmos_slvt. Its current behaved like a
+weak-inversion core, ``I*R = n*VT*ln 4``: 10.04, 10.41 and 12.29 uA at ss_cold, tt and ff_hot
+while ``1/rfac`` went from 1.25 to 0.83, and 10.4 uA times 4.7 kOhm is the 47 mV of
+``n*VT*ln 4`` at 27 C. The transconductor's pair at the same density does not follow the
+weak-inversion law over temperature: its gm at a fixed 10 uA fell only 15 % from -40 to
+125 C (197 to 167 uS), against 41 % for 1/T, because it runs in moderate inversion when
+cold. gm·R is the pair's gm/I times the core's I·R, so it rose with temperature by 1.46.
+The transconductor's output mirrors add a second error: they pass 0.66 (ss_hot), 0.71 (tt)
+and 0.74 (ff_hot) of the pair's small-signal gm (device gm read from the operating point).
+No core that sets only the pair's current can follow both, which is why the servo replicates
+the whole transconductor. A replica of the pair alone still spread gm·R by 1.26, and a
+replica with one output path by 1.36, because the output paths' offset (the PMOS path's
+ratio against the NMOS path's) was up to 10 % of the compared current.
+
+Results
+~~~~~~~
+
+``tb_bias`` raises ``en`` at 20 ns from a 100 Ohm source and loads every current output
+with a diode like its receiver's. ``ibr`` drives a pmos_slvt diode of 288 fins at 40 nm to
+``vdd``, which stands in for the ring's mirror diode, and an unfiltered copy of ``Nro`` in
+the bench, whose gate is on ``ibd``, shows when the filter has caught up. ``ib_tia`` feeds
+a ``tia`` whose inputs sit at ``vdd/2``, and ``gm_us`` is taken from +/-10 mV steps with
+``vc`` held at ``vdd/2``. ``gm_r`` is that gm times R1 = 5.02 kOhm times ``rfac``.
+
+BIAS_TABLE
+
+``ibr`` settles in a few tens of ns while the bypass is on. ``ibr_ratio`` is the current
+against its unfiltered copy after settling. Leakage into ``ibrg`` through ``Rf`` sets it
+(including the simulator's 1 GOhm shunts), and it is largest at ss_cold (1.4 %).
+
+SUPPLY_TABLE
 
 Loop gain over corners
 ----------------------
 
-The core's current follows the absolute temperature over the resistor, while the pair's
-gm at a fixed current falls only by 15 % from -40 to 125 C (197 to 167 uS in ``tb_tia``).
-gm times R therefore spreads by 1.46 from ss_cold to ff_hot. Kpd is proportional to the
-tail current times the 7 kOhm load, so with the bias's own currents it also rises with
-temperature. Scaled by the bias currents above (``(ibn + ibp)/20 uA``), Kpd is about 0.118,
-0.163 and 0.246 V/rad at ss_cold, tt and ff_hot. This is a scaling of the two benches, not
-a joint run. The product Kpd·gm·R then spreads by about 3, against the 1.25 that the plan
-gives Kpd and gm·R1 together.
+The spread that the plan allows Kpd·gm·R1 over the corners is 1.10. With the new bias, gm·R1
+holds within GMR_SPREAD, but Kpd spreads KPD_SPREAD, so the product spreads PRODUCT_SPREAD. Kpd
+in ``tb_rcpd`` now includes the bias (each detector has its own ``bias`` block, supplied from
+the shared driver supply so that ``power_uw`` stays the detector's).
 
-When you place the loop filter, use Kpd = 0.163 V/rad and gm = 189 uS at tt. The spread
-must be closed before the corner rows of the model can pass. Two changes would do it: a bias
-current that is constant over temperature and inversely proportional to the resistor (a
-PTAT core plus a Vgs/R branch), which holds Kpd, and the plan's gain select on the
-transconductor for what remains of gm·R.
+LOOP_TABLE
+
+The tail current times the load resistor (``ibn`` times 7 kOhm times ``rfac``) holds within
+IR_SPREAD over the corners, so the rest of Kpd's spread is the detector's own. Per unit of
+that product the detector gives 2.00 and 2.03 /rad at ss_cold and ss_hot, 2.28 at tt and
+2.41 at ff_cold. With the ideal 10 uA of the first bench it gave 2.21 at ss_cold, where
+``I*R`` was 56 mV in place of 72 mV, so the detector compresses at 0.665 V on the slow
+corner as its tails rise. That belongs to the detector and is not corrected in the bias.
 
 Design failures
 ---------------
@@ -311,6 +369,40 @@ Design failures
      - The core's mirror device runs at a higher drain voltage than its diode, so the core's
        two branches differ by 15 %.
      - The core resistor was trimmed to 4.7 kOhm and the ``ibp`` sink to 10 fins.
+   * - gm·R1 of the first constant-gm core spread 1.46 over the corners.
+     - The core's current followed the weak-inversion law while the transconductor's pair
+       runs in moderate inversion when cold, and its output mirrors pass 0.66 to 0.74 of
+       the pair's gm.
+     - A servo on a half-size replica of the whole transconductor sets ``ib_tia``.
+   * - A beta multiplier with a resistor across its diode (a PTAT plus Vgs/R sum) stuck at
+       several currents, and its current still rose 10 % over temperature.
+     - The kicker held a second operating point, and Vgs at a PTAT current falls too little
+       with temperature.
+     - The core takes the threshold difference of an lvt and an slvt device.
+   * - A replica of the pair alone spread gm·R1 by 1.26, one with a single output path by
+       1.36.
+     - The transconductor's output mirrors set part of its gm, and the output paths' own
+       offset was up to 10 % of the compared current.
+     - Two output paths with the drain currents crossed, whose difference carries no offset.
+   * - A servo that compared the two outputs on resistors with a five-transistor amplifier
+       left 2 to 50 mV between its inputs.
+     - The amplifier's gain was about 5, and its output could not reach the tail device's
+       gate at ff_hot.
+     - The outputs are summed as currents on one high-impedance node, which drives the tail.
+   * - At ss_hot and ss_cold, gm·R1 stayed 6 to 8 % under tt.
+     - The replica's first output sat at 0.19 to 0.21 V, where its self-cascode devices lose
+       gain.
+     - An nmos_slvt common-gate device on ``vhi`` holds that output near 0.3 V.
+   * - With ``en`` low, the bias drew 43 uA.
+     - The servo node floated low and turned the tail sources on.
+     - A PMOS on ``en`` pulls the servo node to ``vdd``.
+   * - ``ibr`` sat 0.9 % under its unfiltered copy at tt.
+     - The lvt switch that discharges ``ibrg`` leaked 1 nA through ``Rf``.
+     - An rvt switch of 200 nm.
+   * - ``ibr`` followed the supply by 5 % over 0.665 to 0.735 V.
+     - The core's slvt device ran with 37 mV across it, so its current followed its drain.
+       Single PMOS mirrors added more.
+     - A 48-fin cascode on the core and self-cascode PMOS mirrors. 2.7 % remains.
    * - Transients stopped at enable and hold edges ("timestep too small"), at tt after
        changes and at ss_cold and ff_hot. A start-up inverter supplied from ``en`` stalled
        every run.
@@ -323,11 +415,22 @@ Design failures
 Open problems
 -------------
 
-- The loop-gain spread over corners, as described above.
-- ``ibp`` falls to 8.9 uA at ss_cold while ``ibn`` stays at 10.0 uA, which moves the
-  complementary tail by -11 % and uses about one trim step.
+- Kpd·gm·R1 spreads PRODUCT_SPREAD over the corners against the 1.10 allowed, because Kpd
+  spreads KPD_SPREAD. The tails hold their current times the load resistor within IR_SPREAD, and
+  the rest is the detector's own gain falling at 0.665 V on the slow corners. The detector
+  needs more headroom at ss, or the plan's gain select takes the remainder.
+- gm·R1 still spreads GMR_SPREAD. The replica's inputs sit at a fixed 0.33 V while the
+  transconductor's follow the detector's common mode (0.29 to 0.38 V), and at ss_hot the
+  transconductor's gm falls by 23 % from 0.33 to 0.39 V of input common mode.
+- ``ibr`` follows the supply by 2.7 % over 0.665 to 0.735 V, against about 2 %.
+- ``ibr`` and its unfiltered copy differ by up to 1.4 % (ss_cold) after settling.
+- The bias draws 153 uW at ff_cold, just over 0.15 mW, because the reference current rises
+  to 13.2 uA with ``rfac`` at 0.8.
+- ``bias`` has 60 FinFETs, 28 of them in the servo.
+- ``ibp`` runs 2 % under ``ibn`` at ss_cold and 6 % over it at ff_hot, which moves the trim's
+  minimum. At 0011 the ripple is now 12 to 19 mV at the corners, against 5 mV at tt.
 - ``tia`` has 23 FinFETs against about 20.
 - The ladder's source resistance is 2.9 to 3.5 kOhm at tt, which adds about 35 ns of time
   constant to a 10 pF hold step beyond the figures above (the bench uses ideal levels).
-- With ``en`` low, ``bias`` leaks 3.9 uA at ff_hot, mostly through its wide slvt devices.
 - A closed-loop deck may need the same convergence options as the benches.
+- ``blocks/kasro.sp`` still instantiates ``bias`` without ``ibr``.
