@@ -65,14 +65,16 @@ Rn v0bs v0b 7k
 Iib vdd ib 10u
 Xt v0 v0b vss vlo vmid vhi vss vss ib iout vdd vss tia
 .ends
-* vc of each copy is forced from the top, so its source carries the output current
-Xcm30 vdd vlo vmid vhi io30 0 tb_common_mode cm=0.30
+* vc of each copy is forced from the top, so its source carries the output current.
+* The copies have their own supply to keep power_uw the first copy's.
+Vddc vddc 0 {vdd}
+Xcm30 vddc vlo vmid vhi io30 0 tb_common_mode cm=0.30
 Vf30 io30 0 PWL(0 0.35 60n 0.35 61n 0.3 80n 0.3 81n 0.4 100n 0.4)
-Xcm33 vdd vlo vmid vhi io33 0 tb_common_mode cm=0.33
+Xcm33 vddc vlo vmid vhi io33 0 tb_common_mode cm=0.33
 Vf33 io33 0 PWL(0 0.35 60n 0.35 61n 0.3 80n 0.3 81n 0.4 100n 0.4)
-Xcm36 vdd vlo vmid vhi io36 0 tb_common_mode cm=0.36
+Xcm36 vddc vlo vmid vhi io36 0 tb_common_mode cm=0.36
 Vf36 io36 0 PWL(0 0.35 60n 0.35 61n 0.3 80n 0.3 81n 0.4 100n 0.4)
-Xcm39 vdd vlo vmid vhi io39 0 tb_common_mode cm=0.39
+Xcm39 vddc vlo vmid vhi io39 0 tb_common_mode cm=0.39
 Vf39 io39 0 PWL(0 0.35 60n 0.35 61n 0.3 80n 0.3 81n 0.4 100n 0.4)
 
 * A 1 GOhm shunt on every node, a tighter truncation tolerance and a 10 ps step limit let

@@ -197,6 +197,19 @@ The output current range is the current at +/-150 mV of input, the least of the 
 at ``vc`` = 0.15 and 0.55 V. A DC sweep at tt gave 5.39 uA at 30 mV of input, 3 % below
 the small-signal gm.
 
+The detector's output common mode runs from 0.29 V (``0000`` at ss_hot) to about 0.38 V
+(``0011`` at ff_hot), and higher trim codes raise it further. ``tb_tia`` therefore also
+runs four copies whose inputs sit at 0.30, 0.33, 0.36 and 0.39 V, each on its own ideal
+10 uA and its own supply. It prints ``gm_cmNN_us`` from +/-10 mV steps at ``vc`` = 0.35 V
+and ``rout_cmNN_kohm`` from ``vc`` = 0.3 and 0.4 V.
+
+CM_TABLE
+
+From 0.30 to 0.36 V the gm moves by at most 7 % at every corner run, and ``tia`` was left
+unchanged. At 0.39 V and 0.665 V it falls by 11 % at ss_hot, where the detector reaches
+0.39 V only at the highest trim codes. With the servo's larger ``ib_tia`` at ss_hot (15 uA)
+the tail has less headroom, and a hand run gave 23 % less gm at 0.39 V than at 0.33 V.
+
 Bias
 ----
 
@@ -222,7 +235,7 @@ at the inverse of a resistor of the same kind.
      - 10.7 uA at tt, the reference current
    * - ``ib_tia``
      - out, sourced
-     - Current that gives the transconductor 190 uS times 5.02 kOhm over R1
+     - Tail bias of the transconductor, set by the servo for 189 uS at tt, inverse to ``rfac``
    * - ``ibr``
      - out, sunk
      - The ring's fixed share, 320 uA at tt, sunk from the ring's PMOS mirror diode
@@ -262,7 +275,7 @@ about 2.3 to 3.3 us to bring ``ibr`` within 1 % after ``en`` rises (calculated, 
 Two series NMOS switches therefore short ``Rf`` from the rise of ``en`` until an RC delay
 (``Rd`` = 500 kOhm, ``Cd`` = 0.5 pF) crosses an inverter's threshold, about 170 ns at tt
 and 110 to 250 ns over the corners. While ``en`` is low, an rvt device of 200 nm discharges
-``ibrg``. A short device leaked 1 nA there, which through ``Rf`` put ``ibr`` 1 % low.
+``ibrg``. A short device leaked 1 nA there, which through ``Rf`` put ``ibr`` 0.9 % low.
 
 Transconductor servo
 ~~~~~~~~~~~~~~~~~~~~
@@ -278,7 +291,7 @@ no offset of the output paths. It is compared with ``I/4`` (a 2-fin copy on the 
 ``ibd`` diode) at node ``x``, which drives the PMOS that sets the replica's tail and
 ``ib_tia``. The loop settles when the replica's gm is ``1/(8*Rga)``, which makes the
 transconductor's gm ``1/(4*Rga)`` and independent of ``I``. An nmos_slvt common-gate device
-on ``vhi`` holds the first output near 0.3 V, as ``vc`` is held in the loop.
+on ``vhi`` holds the first output near 0.3 V, close to where ``vc`` sits in lock.
 
 Why the first core did not hold gm·R
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -328,9 +341,11 @@ LOOP_TABLE
 The tail current times the load resistor (``ibn`` times 7 kOhm times ``rfac``) holds within
 IR_SPREAD over the corners, so the rest of Kpd's spread is the detector's own. Per unit of
 that product the detector gives 2.00 and 2.03 /rad at ss_cold and ss_hot, 2.28 at tt and
-2.41 at ff_cold. With the ideal 10 uA of the first bench it gave 2.21 at ss_cold, where
+2.41 and 2.46 at ff_cold and ff_hot. With the ideal 10 uA of the first bench it gave 2.21 at ss_cold, where
 ``I*R`` was 56 mV in place of 72 mV, so the detector compresses at 0.665 V on the slow
 corner as its tails rise. That belongs to the detector and is not corrected in the bias.
+
+When you place the loop filter, use Kpd = 0.168 V/rad and gm = 189 uS at tt.
 
 Design failures
 ---------------
