@@ -16,7 +16,10 @@ holds the three levels that ``tia`` ties ``vc`` to while ``hold`` is asserted.
 Every figure below comes from the benches in ``benches/`` run by hand. The header and
 ``.spiceinit`` were written by ``python3 -m kasro.spice FOLDER --corner C``, ``cells.spice``
 held the three block files, and the bench was run with a control block that prints the end
-time, on one core (``taskset -c 4 ngspice -b``). Each run reached its stop time.
+time, on one core (``taskset -c 4 ngspice -b``). Each run reached its stop time. The
+figures of ``tb_bias``, ``tb_rcpd`` and the common-mode rows of ``tb_tia`` come from the
+current benches, run with ``python3 -m kasro.bench NAME --corner C`` on one core, and
+``cells.spice`` held every leaf block. The other ``tb_tia`` rows are from the first bench.
 
 Phase detector
 --------------
@@ -60,45 +63,61 @@ ground and need no inverse.
 
 The bench ``tb_rcpd`` drives the reference and divider phases from pulse sources through
 100 Ohm into inverters, at 250 MHz with 20 ps edges, and loads each detector with a
-``tia`` whose ``vc`` is held at 0.35 V. Figures are averages over the last two of six
-reference cycles. A positive phase error delays the divider, and it gives a positive
+``tia`` whose ``vc`` is held at 0.35 V. Each detector's tails come from its own ``bias``
+block. Figures are averages over the last two of six reference cycles. A positive phase error delays the divider, and it gives a positive
 ``v0 - v0b`` and a current out of ``vc`` from the transconductor.
 
-.. list-table:: ``tb_rcpd`` (ideal 10 uA on ``ibn`` and ``ibp``)
+.. list-table:: ``tb_rcpd`` (tails from ``bias``)
    :header-rows: 1
 
    * - Figure
-     - ss_cold
      - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
      - ff_hot
    * - ``kpd_v_per_rad``
-     - 0.124
-     - 0.162
-     - 0.199
+     - 0.168
+     - 0.149
+     - 0.143
+     - 0.179
+     - 0.187
    * - ``vpd_0_mv``
-     - -0.75
-     - -1.00
-     - -1.26
-   * - ``vcm_v`` (``0011``)
-     - 0.336
+     - -1.02
+     - -1.03
+     - -0.80
+     - -0.89
+     - -1.21
+   * - ``vcm_v``
      - 0.352
-     - 0.371
+     - 0.324
+     - 0.329
+     - 0.376
+     - 0.383
    * - ``vcm_0000_v``
-     - 0.301
-     - 0.307
-     - 0.318
-   * - ``ripple_mv`` (``0011``, peak to peak)
-     - 2.5
-     - 5.4
+     - 0.310
+     - 0.290
+     - 0.299
+     - 0.331
+     - 0.332
+   * - ``ripple_mv``
+     - 5.3
+     - 7.3
      - 12.0
+     - 16.4
+     - 19.2
    * - ``ripple_0000_mv``
-     - 20.3
-     - 23.8
-     - 26.6
+     - 23.1
+     - 17.3
+     - 26.9
+     - 27.7
+     - 16.5
    * - ``power_uw``
-     - 43.8
-     - 48.5
-     - 52.9
+     - 43.5
+     - 33.4
+     - 44.6
+     - 58.4
+     - 42.2
 
 A hand run at tt with five detectors at 0 degrees (one per trim code, 1 fF loads) gave
 23.3, 9.7, 5.2, 15.4 and 23.6 mV of ripple for ``0000`` to ``1111``. The output common mode
@@ -203,7 +222,63 @@ runs four copies whose inputs sit at 0.30, 0.33, 0.36 and 0.39 V, each on its ow
 10 uA and its own supply. It prints ``gm_cmNN_us`` from +/-10 mV steps at ``vc`` = 0.35 V
 and ``rout_cmNN_kohm`` from ``vc`` = 0.3 and 0.4 V.
 
-CM_TABLE
+.. list-table:: ``tb_tia`` over input common mode (ideal 10 uA on ``ib``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - ``gm_cm30_us``
+     - 178.8
+     - 132.4
+     - 185.5
+     - 228.5
+     - 163.9
+   * - ``gm_cm33_us``
+     - 183.6
+     - 132.9
+     - 194.8
+     - 235.1
+     - 166.1
+   * - ``gm_cm36_us``
+     - 185.6
+     - 129.0
+     - 198.1
+     - 238.8
+     - 167.1
+   * - ``gm_cm39_us``
+     - 185.1
+     - 118.1
+     - 196.3
+     - 240.8
+     - 166.8
+   * - ``rout_cm30_kohm``
+     - 1527
+     - 859
+     - 1817
+     - 1573
+     - 1190
+   * - ``rout_cm33_kohm``
+     - 1455
+     - 800
+     - 1663
+     - 1515
+     - 1156
+   * - ``rout_cm36_kohm``
+     - 1410
+     - 762
+     - 1583
+     - 1479
+     - 1132
+   * - ``rout_cm39_kohm``
+     - 1379
+     - 736
+     - 1534
+     - 1454
+     - 1114
 
 From 0.30 to 0.36 V the gm moves by at most 7 % at every corner run, and ``tia`` was left
 unchanged. At 0.39 V and 0.665 V it falls by 11 % at ss_hot, where the detector reaches
@@ -318,32 +393,253 @@ with a diode like its receiver's. ``ibr`` drives a pmos_slvt diode of 288 fins a
 ``vdd``, which stands in for the ring's mirror diode, and an unfiltered copy of ``Nro`` in
 the bench, whose gate is on ``ibd``, shows when the filter has caught up. ``ib_tia`` feeds
 a ``tia`` whose inputs sit at ``vdd/2``, and ``gm_us`` is taken from +/-10 mV steps with
-``vc`` held at ``vdd/2``. ``gm_r`` is that gm times R1 = 5.02 kOhm times ``rfac``.
+``vc`` held at ``vdd/2``. ``gm_r`` is that gm times R1 = 5.02 kOhm times ``rfac``. The corner columns come from
+``python3 -m kasro.bench tb_bias --corner C``, and the two temperature columns from the same
+bench at tt process with the header's ``.temp`` set to -40 and 125.
 
-BIAS_TABLE
+.. list-table:: ``tb_bias``
+   :header-rows: 1
 
-``ibr`` settles in a few tens of ns while the bypass is on. ``ibr_ratio`` is the current
-against its unfiltered copy after settling. Leakage into ``ibrg`` through ``Rf`` sets it
-(including the simulator's 1 GOhm shunts), and it is largest at ss_cold (1.4 %).
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - tt, -40 C
+     - tt, 125 C
+   * - ``ibn_ua``
+     - 10.51
+     - 8.74
+     - 12.77
+     - 13.22
+     - 9.08
+     - 10.58
+     - 10.57
+   * - ``ibp_ua``
+     - 10.68
+     - 8.91
+     - 12.49
+     - 13.47
+     - 9.63
+     - 10.64
+     - 10.93
+   * - ``ib_fd_ua``
+     - 10.49
+     - 8.71
+     - 12.74
+     - 13.20
+     - 9.06
+     - 10.57
+     - 10.55
+   * - ``ib_tia_ua``
+     - 10.32
+     - 15.15
+     - 13.27
+     - 9.93
+     - 9.69
+     - 7.90
+     - 15.08
+   * - ``ibr_ua``
+     - 321.4
+     - 269.2
+     - 374.7
+     - 404.1
+     - 288.4
+     - 320.2
+     - 329.3
+   * - ``ibr_drain_v``
+     - 0.460
+     - 0.465
+     - 0.381
+     - 0.469
+     - 0.560
+     - 0.434
+     - 0.502
+   * - ``ibr_ratio``
+     - 0.9960
+     - 0.9974
+     - 0.9861
+     - 0.9942
+     - 0.9962
+     - 0.9951
+     - 0.9969
+   * - ``ibr_err50n_pct``
+     - -20.40
+     - -51.87
+     - -54.20
+     - -1.00
+     - -4.70
+     - -21.67
+     - -17.46
+   * - ``ibr_err100n_pct``
+     - -0.17
+     - -7.16
+     - -7.72
+     - 0.53
+     - 0.33
+     - -0.01
+     - -0.29
+   * - ``ibr_err200n_pct``
+     - 0.24
+     - 0.09
+     - -0.23
+     - 0.26
+     - 0.24
+     - 0.30
+     - 0.19
+   * - ``gm_us``
+     - 189.0
+     - 154.5
+     - 225.8
+     - 238.3
+     - 163.5
+     - 187.3
+     - 190.0
+   * - ``gm_r``
+     - 0.949
+     - 0.931
+     - 0.907
+     - 0.957
+     - 0.985
+     - 0.940
+     - 0.954
+   * - ``power_uw``
+     - 122.0
+     - 113.5
+     - 138.3
+     - 153.1
+     - 117.6
+     - 114.3
+     - 137.9
+   * - ``ioff_na``
+     - 196
+     - 1865
+     - 69
+     - 83
+     - 3106
+     - 75
+     - 2500
 
-SUPPLY_TABLE
+``ibr_errNNn_pct`` is the error of ``ibr`` NN ns after ``en`` rises, against its value
+360 to 400 ns after. ``ibr`` is within 1 % of its settled value 100 ns after ``en`` at tt,
+at the ff corners and at -40 and 125 C. At ss_hot and ss_cold it is about 7 % low at 100 ns
+and within 0.3 % at 200 ns. It therefore settles well inside the 0.5 us that the logic
+waits, and while the bypass is still on.
+The bench also prints ``ibr_settle_ns``, the last time ``ibr`` is 1 % away from its
+unfiltered copy: 87 ns at tt, 139 ns at ss_hot and 51 and 60 ns at ff_cold and ff_hot.
+``ibr_ratio`` is ``ibr`` against that copy after settling. Leakage into ``ibrg`` through
+``Rf`` (including the simulator's 1 GOhm shunts) sets it, and at ss_cold it reaches 1.4 %,
+which leaves ``ibr_settle_ns`` meaningless there (3.6 ns).
+
+The supply pushing was taken from a DC sweep of the block alone (``en`` tied to ``vdd``,
+``ibr`` into the same 288-fin diode, ``ibn`` into an 8-fin diode) at each corner's models,
+temperature and ``rfac``, with the supply at 0.665, 0.700 and 0.735 V.
+
+.. list-table:: ``ibr`` and ``ibn`` against supply (DC sweep)
+   :header-rows: 1
+
+   * - Corner
+     - ``ibr`` at 0.665 / 0.700 / 0.735 V (uA)
+     - ``ibr`` change (%)
+     - ``ibn`` change (%)
+   * - tt
+     - 315.3 / 319.6 / 323.6
+     - 2.6
+     - 1.1
+   * - ss_hot
+     - 267.5 / 271.1 / 274.4
+     - 2.5
+     - 1.3
+   * - ss_cold
+     - 376.7 / 382.3 / 387.4
+     - 2.8
+     - 1.1
+   * - ff_cold
+     - 391.5 / 397.2 / 402.6
+     - 2.8
+     - 1.1
+   * - ff_hot
+     - 280.0 / 283.5 / 286.9
+     - 2.4
+     - 1.1
 
 Loop gain over corners
 ----------------------
 
 The spread that the plan allows Kpd·gm·R1 over the corners is 1.10. With the new bias, gm·R1
-holds within GMR_SPREAD, but Kpd spreads KPD_SPREAD, so the product spreads PRODUCT_SPREAD. Kpd
-in ``tb_rcpd`` now includes the bias (each detector has its own ``bias`` block, supplied from
-the shared driver supply so that ``power_uw`` stays the detector's).
+holds within 1.09, but Kpd spreads 1.31, so the product spreads 1.42 (0.81 to 1.16 of tt).
+The first bias spread it by about 3. Kpd in ``tb_rcpd`` now includes the bias: each detector
+has its own ``bias`` block, supplied from the shared driver supply so that ``power_uw``
+stays the detector's.
 
-LOOP_TABLE
+.. list-table:: Loop-gain factors (``tb_rcpd`` and ``tb_bias``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - tt, -40 C
+     - tt, 125 C
+   * - Kpd (V/rad)
+     - 0.168
+     - 0.149
+     - 0.143
+     - 0.179
+     - 0.187
+     - 0.174
+     - 0.161
+   * - gm (uS)
+     - 189.0
+     - 154.5
+     - 225.8
+     - 238.3
+     - 163.5
+     - 187.3
+     - 190.0
+   * - gm·R1
+     - 0.949
+     - 0.931
+     - 0.907
+     - 0.957
+     - 0.985
+     - 0.940
+     - 0.954
+   * - Kpd·gm·R1 (V/rad)
+     - 0.1594
+     - 0.1388
+     - 0.1298
+     - 0.1708
+     - 0.1845
+     - 0.1637
+     - 0.1533
+   * - Kpd·gm·R1 over tt
+     - 1.000
+     - 0.870
+     - 0.814
+     - 1.071
+     - 1.157
+     - 1.027
+     - 0.961
+   * - ``ibn`` times 7 kOhm times ``rfac`` (mV)
+     - 73.6
+     - 73.4
+     - 71.5
+     - 74.0
+     - 76.2
+     - 74.0
+     - 74.0
 
 The tail current times the load resistor (``ibn`` times 7 kOhm times ``rfac``) holds within
-IR_SPREAD over the corners, so the rest of Kpd's spread is the detector's own. Per unit of
-that product the detector gives 2.00 and 2.03 /rad at ss_cold and ss_hot, 2.28 at tt and
-2.41 and 2.46 at ff_cold and ff_hot. With the ideal 10 uA of the first bench it gave 2.21 at ss_cold, where
-``I*R`` was 56 mV in place of 72 mV, so the detector compresses at 0.665 V on the slow
-corner as its tails rise. That belongs to the detector and is not corrected in the bias.
+1.07 over the corners, so the rest of Kpd's spread is the detector's own. Per unit of
+that product the detector gives 2.00 and 2.03 /rad at ss_cold and ss_hot, 2.28 at tt, and
+2.41 and 2.46 at ff_cold and ff_hot. With the ideal 10 uA of the first bench it gave 2.21
+at ss_cold, where ``I*R`` was 56 mV in place of 72 mV, so the detector compresses at
+0.665 V on the slow corners as its tails rise. At tt process Kpd also falls from 0.174 to
+0.161 V/rad between -40 and 125 C while ``ibn`` stays within 0.7 %. That belongs to the detector and is not corrected in the bias.
 
 When you place the loop filter, use Kpd = 0.168 V/rad and gm = 189 uS at tt.
 
@@ -430,11 +726,11 @@ Design failures
 Open problems
 -------------
 
-- Kpd·gm·R1 spreads PRODUCT_SPREAD over the corners against the 1.10 allowed, because Kpd
-  spreads KPD_SPREAD. The tails hold their current times the load resistor within IR_SPREAD, and
+- Kpd·gm·R1 spreads 1.42 over the corners against the 1.10 allowed, because Kpd
+  spreads 1.31. The tails hold their current times the load resistor within 1.07, and
   the rest is the detector's own gain falling at 0.665 V on the slow corners. The detector
   needs more headroom at ss, or the plan's gain select takes the remainder.
-- gm·R1 still spreads GMR_SPREAD. The replica's inputs sit at a fixed 0.33 V while the
+- gm·R1 still spreads 1.09. The replica's inputs sit at a fixed 0.33 V while the
   transconductor's follow the detector's common mode (0.29 to 0.38 V), and at ss_hot the
   transconductor's gm falls by 23 % from 0.33 to 0.39 V of input common mode.
 - ``ibr`` follows the supply by 2.7 % over 0.665 to 0.735 V, against about 2 %.
