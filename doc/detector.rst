@@ -741,6 +741,8 @@ Open problems
 - ``ibp`` runs 2 % under ``ibn`` at ss_cold and 6 % over it at ff_hot, which moves the trim's
   minimum. At 0011 the ripple is now 12 to 19 mV at the corners, against 5 mV at tt.
 - ``tia`` has 23 FinFETs against about 20.
+- At ss_hot, ``tb_tia`` gives an output resistance of only 120 kOhm at ``vc`` = 0.45 to
+  0.50 V (20 times R1 there), against 773 kOhm at 0.3 to 0.4 V.
 - The ladder's source resistance is 2.9 to 3.5 kOhm at tt, which adds about 35 ns of time
   constant to a 10 pF hold step beyond the figures above (the bench uses ideal levels).
 - A closed-loop deck may need the same convergence options as the benches.
