@@ -16,7 +16,10 @@ holds the three levels that ``tia`` ties ``vc`` to while ``hold`` is asserted.
 Every figure below comes from the benches in ``benches/`` run by hand. The header and
 ``.spiceinit`` were written by ``python3 -m kasro.spice FOLDER --corner C``, ``cells.spice``
 held the three block files, and the bench was run with a control block that prints the end
-time, on one core (``taskset -c 4 ngspice -b``). Each run reached its stop time.
+time, on one core (``taskset -c 4 ngspice -b``). Each run reached its stop time. The
+figures of ``tb_bias``, ``tb_rcpd`` and the common-mode rows of ``tb_tia`` come from the
+current benches, run with ``python3 -m kasro.bench NAME --corner C`` on one core, and
+``cells.spice`` held every leaf block. The other ``tb_tia`` rows are from the first bench.
 
 Phase detector
 --------------
@@ -60,45 +63,61 @@ ground and need no inverse.
 
 The bench ``tb_rcpd`` drives the reference and divider phases from pulse sources through
 100 Ohm into inverters, at 250 MHz with 20 ps edges, and loads each detector with a
-``tia`` whose ``vc`` is held at 0.35 V. Figures are averages over the last two of six
-reference cycles. A positive phase error delays the divider, and it gives a positive
+``tia`` whose ``vc`` is held at 0.35 V. Each detector's tails come from its own ``bias``
+block. Figures are averages over the last two of six reference cycles. A positive phase error delays the divider, and it gives a positive
 ``v0 - v0b`` and a current out of ``vc`` from the transconductor.
 
-.. list-table:: ``tb_rcpd`` (ideal 10 uA on ``ibn`` and ``ibp``)
+.. list-table:: ``tb_rcpd`` (tails from ``bias``)
    :header-rows: 1
 
    * - Figure
-     - ss_cold
      - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
      - ff_hot
    * - ``kpd_v_per_rad``
-     - 0.124
-     - 0.162
-     - 0.199
+     - 0.168
+     - 0.149
+     - 0.143
+     - 0.179
+     - 0.187
    * - ``vpd_0_mv``
-     - -0.75
-     - -1.00
-     - -1.26
-   * - ``vcm_v`` (``0011``)
-     - 0.336
+     - -1.02
+     - -1.03
+     - -0.80
+     - -0.89
+     - -1.21
+   * - ``vcm_v``
      - 0.352
-     - 0.371
+     - 0.324
+     - 0.329
+     - 0.376
+     - 0.383
    * - ``vcm_0000_v``
-     - 0.301
-     - 0.307
-     - 0.318
-   * - ``ripple_mv`` (``0011``, peak to peak)
-     - 2.5
-     - 5.4
+     - 0.310
+     - 0.290
+     - 0.299
+     - 0.331
+     - 0.332
+   * - ``ripple_mv``
+     - 5.3
+     - 7.3
      - 12.0
+     - 16.4
+     - 19.2
    * - ``ripple_0000_mv``
-     - 20.3
-     - 23.8
-     - 26.6
+     - 23.1
+     - 17.3
+     - 26.9
+     - 27.7
+     - 16.5
    * - ``power_uw``
-     - 43.8
-     - 48.5
-     - 52.9
+     - 43.5
+     - 33.4
+     - 44.6
+     - 58.4
+     - 42.2
 
 A hand run at tt with five detectors at 0 degrees (one per trim code, 1 fF loads) gave
 23.3, 9.7, 5.2, 15.4 and 23.6 mV of ripple for ``0000`` to ``1111``. The output common mode
@@ -197,82 +216,432 @@ The output current range is the current at +/-150 mV of input, the least of the 
 at ``vc`` = 0.15 and 0.55 V. A DC sweep at tt gave 5.39 uA at 30 mV of input, 3 % below
 the small-signal gm.
 
+The detector's output common mode runs from 0.29 V (``0000`` at ss_hot) to about 0.38 V
+(``0011`` at ff_hot), and higher trim codes raise it further. ``tb_tia`` therefore also
+runs four copies whose inputs sit at 0.30, 0.33, 0.36 and 0.39 V, each on its own ideal
+10 uA and its own supply. It prints ``gm_cmNN_us`` from +/-10 mV steps at ``vc`` = 0.35 V
+and ``rout_cmNN_kohm`` from ``vc`` = 0.3 and 0.4 V.
+
+.. list-table:: ``tb_tia`` over input common mode (ideal 10 uA on ``ib``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - ``gm_cm30_us``
+     - 178.8
+     - 132.4
+     - 185.5
+     - 228.5
+     - 163.9
+   * - ``gm_cm33_us``
+     - 183.6
+     - 132.9
+     - 194.8
+     - 235.1
+     - 166.1
+   * - ``gm_cm36_us``
+     - 185.6
+     - 129.0
+     - 198.1
+     - 238.8
+     - 167.1
+   * - ``gm_cm39_us``
+     - 185.1
+     - 118.1
+     - 196.3
+     - 240.8
+     - 166.8
+   * - ``rout_cm30_kohm``
+     - 1527
+     - 859
+     - 1817
+     - 1573
+     - 1190
+   * - ``rout_cm33_kohm``
+     - 1455
+     - 800
+     - 1663
+     - 1515
+     - 1156
+   * - ``rout_cm36_kohm``
+     - 1410
+     - 762
+     - 1583
+     - 1479
+     - 1132
+   * - ``rout_cm39_kohm``
+     - 1379
+     - 736
+     - 1534
+     - 1454
+     - 1114
+
+From 0.30 to 0.36 V the gm moves by at most 7 % at every corner run, and ``tia`` was left
+unchanged. At 0.39 V and 0.665 V it falls by 11 % at ss_hot, where the detector reaches
+0.39 V only at the highest trim codes. With the servo's larger ``ib_tia`` at ss_hot (15 uA)
+the tail has less headroom, and a hand run gave 23 % less gm at 0.39 V than at 0.33 V.
+
 Bias
 ----
 
-A beta-multiplier core sets the currents. Its diode device is the same nmos_slvt at the same
-density as the transconductor's input pair (12 fins at 10 uA), and its degeneration resistor
-is written like the filter's resistors, so that the pair's gm follows the resistor. PMOS
-mirrors source ``ibn``, ``ib_tia``, ``ib_fd`` and ``ib_ed``, and an NMOS mirror sinks
-``ibp``. An inverter on the core's NMOS gate fires a weak rvt kicker, gated by ``en``, until
-the core runs. With ``en`` low, a PMOS pulls the core's PMOS gate to ``vdd`` and an NMOS
-opens the level ladder (4, 3, 3 and 3.7 kOhm, 50 uA at tt).
+The bias block makes one reference current, about 10 uA at tt, that is flat over temperature
+and inverse to a resistor of the filter's kind. Every current output except ``ib_tia`` is a
+copy of it. The transconductor's bias comes from a servo that holds the transconductor's gm
+at the inverse of a resistor of the same kind.
 
-The bench ``tb_bias`` raises ``en`` at 20 ns from a 100 Ohm source, loads every current
-output with a diode like its receiver's (``ib_tia`` with a ``tia``), and takes ``gm_us``
-from that ``tia``. ``gm_r10k`` is that gm times a 10 kOhm resistor scaled by ``rfac``.
+.. list-table:: Ports of ``bias``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``en``
+     - in
+     - Enable. While it is low, every current is off and the ladder is open.
+   * - ``ibn``, ``ib_fd``, ``ib_ed``
+     - out, sourced
+     - 10.5 uA at tt, the reference current
+   * - ``ibp``
+     - out, sunk
+     - 10.7 uA at tt, the reference current
+   * - ``ib_tia``
+     - out, sourced
+     - Tail bias of the transconductor, set by the servo for 189 uS at tt, inverse to ``rfac``
+   * - ``ibr``
+     - out, sunk
+     - The ring's fixed share, 320 uA at tt, sunk from the ring's PMOS mirror diode
+   * - ``vlo``, ``vmid``, ``vhi``
+     - out
+     - Hold levels, 2/7, 1/2 and 5/7 of ``vdd``
+   * - ``vdd``, ``vss``
+     - supply
+     -
+
+Reference core
+~~~~~~~~~~~~~~
+
+The core is a beta multiplier whose two NMOS devices are of different flavours at the same
+density: an nmos_lvt diode (12 fins) and a degenerated nmos_slvt device (12 fins over
+``Rc`` = 4.8 kOhm). The current is then the threshold difference of the two flavours over
+``Rc``, about 48 mV. At equal density that difference moved under 1 % from -40 to 125 C and
+between the ss, tt and ff cards (61.2, 60.9 and 60.6 mV for diodes at 5 uA on 6 fins), so
+the current is flat over temperature and follows 1/``rfac``. An nmos_slvt cascode of 48
+fins on the same gate holds the slvt device's drain near 0.1 V, and every PMOS mirror is a
+self-cascode (4 fins under 24 fins on one gate), because the core and its copies otherwise
+followed the supply by 3 to 5 % over 0.665 to 0.735 V. The start-up inverter and its
+``en``-gated kicker are kept from the first core.
+
+Ring share
+~~~~~~~~~~
+
+A copy of the reference current feeds an nmos_lvt diode of 8 fins (``ibd``). Its gate
+voltage reaches the output device ``Nro`` (nmos_lvt, 40 nm) through ``Rf`` = 500 kOhm and
+``Cf`` = 1 pF, both scaled by the corner. The filtered gate node is ``ibrg``, so a deck
+presets it as ``.ic v(xbias.ibrg)=...``. The filter's corner is 318 kHz at tt and at most
+497 kHz (ff_cold). The output current is set by the ``nfin`` of ``Nro`` alone, 235 fins for
+320 uA at tt, about 1.36 uA a fin. ``Nro`` works with its drain at 0.25 V or more at ss_cold.
+
+The filter's time constant is 0.5 us at tt and up to 0.72 us, so on its own it would take
+about 2.3 to 3.3 us to bring ``ibr`` within 1 % after ``en`` rises (calculated, not run).
+Two series NMOS switches therefore short ``Rf`` from the rise of ``en`` until an RC delay
+(``Rd`` = 500 kOhm, ``Cd`` = 0.5 pF) crosses an inverter's threshold, about 170 ns at tt
+and 110 to 250 ns over the corners. While ``en`` is low, an rvt device of 200 nm discharges
+``ibrg``. A short device leaked 1 nA there, which through ``Rf`` put ``ibr`` 0.9 % low.
+
+Transconductor servo
+~~~~~~~~~~~~~~~~~~~~
+
+The servo contains a half-size replica of the transconductor: the input pair (nmos_slvt, 6
+fins a side), the two PMOS diodes and both output paths (PMOS self-cascode from one diode,
+PMOS-to-NMOS mirror and NMOS self-cascode from the other). A second set of output paths
+takes the two drain currents the other way round. The replica's gates sit on ``ga`` and
+``gb``, where a copy of the reference current ``I`` flows through ``Rga`` = 1.34 kOhm and
+``Rgb`` = 33 kOhm, so its input is ``dV = I*Rga`` (13 mV at tt) at about 0.33 V of common
+mode. The difference of the two outputs is twice the replica's gm times ``dV`` and carries
+no offset of the output paths. It is compared with ``I/4`` (a 2-fin copy on the 8-fin
+``ibd`` diode) at node ``x``, which drives the PMOS that sets the replica's tail and
+``ib_tia``. The loop settles when the replica's gm is ``1/(8*Rga)``, which makes the
+transconductor's gm ``1/(4*Rga)`` and independent of ``I``. An nmos_slvt common-gate device
+on ``vhi`` holds the first output near 0.3 V, close to where ``vc`` sits in lock.
+
+Why the first core did not hold gm·R
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first core was a 4:1 beta multiplier on nmos_slvt. Its current behaved like a
+weak-inversion core, ``I*R = n*VT*ln 4``: 10.04, 10.41 and 12.29 uA at ss_cold, tt and ff_hot
+while ``1/rfac`` went from 1.25 to 0.83, and 10.4 uA times 4.7 kOhm is the 47 mV of
+``n*VT*ln 4`` at 27 C. The transconductor's pair at the same density does not follow the
+weak-inversion law over temperature: its gm at a fixed 10 uA fell only 15 % from -40 to
+125 C (197 to 167 uS), against 41 % for 1/T, because it runs in moderate inversion when
+cold. gm·R is the pair's gm/I times the core's I·R, so it rose with temperature by 1.46.
+The transconductor's output mirrors add a second error: they pass 0.66 (ss_hot), 0.71 (tt)
+and 0.74 (ff_hot) of the pair's small-signal gm (device gm read from the operating point).
+No core that sets only the pair's current can follow both, which is why the servo replicates
+the whole transconductor. A replica of the pair alone still spread gm·R by 1.26, and a
+replica with one output path by 1.36, because the output paths' offset (the PMOS path's
+ratio against the NMOS path's) was up to 10 % of the compared current.
+
+Results
+~~~~~~~
+
+``tb_bias`` raises ``en`` at 20 ns from a 100 Ohm source and loads every current output
+with a diode like its receiver's. ``ibr`` drives a pmos_slvt diode of 288 fins at 40 nm to
+``vdd``, which stands in for the ring's mirror diode, and an unfiltered copy of ``Nro`` in
+the bench, whose gate is on ``ibd``, shows when the filter has caught up. ``ib_tia`` feeds
+a ``tia`` whose inputs sit at ``vdd/2``, and ``gm_us`` is taken from +/-10 mV steps with
+``vc`` held at ``vdd/2``. ``gm_r`` is that gm times R1 = 5.02 kOhm times ``rfac``. The corner columns come from
+``python3 -m kasro.bench tb_bias --corner C``, and the two temperature columns from the same
+bench at tt process with the header's ``.temp`` set to -40 and 125.
 
 .. list-table:: ``tb_bias``
    :header-rows: 1
 
    * - Figure
-     - ss_cold
      - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
      - ff_hot
+     - tt, -40 C
+     - tt, 125 C
    * - ``ibn_ua``
-     - 10.04
-     - 10.41
-     - 12.29
+     - 10.51
+     - 8.74
+     - 12.77
+     - 13.22
+     - 9.08
+     - 10.58
+     - 10.57
    * - ``ibp_ua``
-     - 8.89
-     - 9.76
-     - 12.42
-   * - ``ib_tia_ua``, ``ib_fd_ua``, ``ib_ed_ua``
+     - 10.68
+     - 8.91
+     - 12.49
+     - 13.47
+     - 9.63
+     - 10.64
+     - 10.93
+   * - ``ib_fd_ua``
+     - 10.49
+     - 8.71
+     - 12.74
+     - 13.20
+     - 9.06
+     - 10.57
+     - 10.55
+   * - ``ib_tia_ua``
+     - 10.32
+     - 15.15
+     - 13.27
      - 9.93
-     - 10.31
-     - 12.17
-   * - ``vlo_v``, ``vmid_v``, ``vhi_v``
-     - 0.195, 0.336, 0.477
-     - 0.201, 0.351, 0.500
-     - 0.208, 0.366, 0.524
-   * - ``startup_ns`` (to 5 uA)
-     - 0.11
-     - 0.10
-     - 0.08
-   * - ``ioff_na`` (``en`` low)
-     - 32
-     - 210
-     - 3920
+     - 9.69
+     - 7.90
+     - 15.08
+   * - ``ibr_ua``
+     - 321.4
+     - 269.2
+     - 374.7
+     - 404.1
+     - 288.4
+     - 320.2
+     - 329.3
+   * - ``ibr_drain_v``
+     - 0.460
+     - 0.465
+     - 0.381
+     - 0.469
+     - 0.560
+     - 0.434
+     - 0.502
+   * - ``ibr_ratio``
+     - 0.9960
+     - 0.9974
+     - 0.9861
+     - 0.9942
+     - 0.9962
+     - 0.9951
+     - 0.9969
+   * - ``ibr_err50n_pct``
+     - -20.40
+     - -51.87
+     - -54.20
+     - -1.00
+     - -4.70
+     - -21.67
+     - -17.46
+   * - ``ibr_err100n_pct``
+     - -0.17
+     - -7.16
+     - -7.72
+     - 0.53
+     - 0.33
+     - -0.01
+     - -0.29
+   * - ``ibr_err200n_pct``
+     - 0.24
+     - 0.09
+     - -0.23
+     - 0.26
+     - 0.24
+     - 0.30
+     - 0.19
+   * - ``gm_us``
+     - 189.0
+     - 154.5
+     - 225.8
+     - 238.3
+     - 163.5
+     - 187.3
+     - 190.0
+   * - ``gm_r``
+     - 0.949
+     - 0.931
+     - 0.907
+     - 0.957
+     - 0.985
+     - 0.940
+     - 0.954
    * - ``power_uw``
-     - 79.5
-     - 79.7
-     - 88.9
-   * - ``gm_us`` on ``ib_tia``
-     - 197
-     - 189
-     - 191
-   * - ``gm_r10k``
-     - 1.57
-     - 1.89
-     - 2.29
+     - 122.0
+     - 113.5
+     - 138.3
+     - 153.1
+     - 117.6
+     - 114.3
+     - 137.9
+   * - ``ioff_na``
+     - 196
+     - 1865
+     - 69
+     - 83
+     - 3106
+     - 75
+     - 2500
+
+``ibr_errNNn_pct`` is the error of ``ibr`` NN ns after ``en`` rises, against its value
+360 to 400 ns after. ``ibr`` is within 1 % of its settled value 100 ns after ``en`` at tt,
+at the ff corners and at -40 and 125 C. At ss_hot and ss_cold it is about 7 % low at 100 ns
+and within 0.3 % at 200 ns. It therefore settles well inside the 0.5 us that the logic
+waits, and while the bypass is still on.
+The bench also prints ``ibr_settle_ns``, the last time ``ibr`` is 1 % away from its
+unfiltered copy: 87 ns at tt, 139 ns at ss_hot and 51 and 60 ns at ff_cold and ff_hot.
+``ibr_ratio`` is ``ibr`` against that copy after settling. Leakage into ``ibrg`` through
+``Rf`` (including the simulator's 1 GOhm shunts) sets it, and at ss_cold it reaches 1.4 %,
+which leaves ``ibr_settle_ns`` meaningless there (3.6 ns).
+
+The supply pushing was taken from a DC sweep of the block alone (``en`` tied to ``vdd``,
+``ibr`` into the same 288-fin diode, ``ibn`` into an 8-fin diode) at each corner's models,
+temperature and ``rfac``, with the supply at 0.665, 0.700 and 0.735 V.
+
+.. list-table:: ``ibr`` and ``ibn`` against supply (DC sweep)
+   :header-rows: 1
+
+   * - Corner
+     - ``ibr`` at 0.665 / 0.700 / 0.735 V (uA)
+     - ``ibr`` change (%)
+     - ``ibn`` change (%)
+   * - tt
+     - 315.3 / 319.6 / 323.6
+     - 2.6
+     - 1.1
+   * - ss_hot
+     - 267.5 / 271.1 / 274.4
+     - 2.5
+     - 1.3
+   * - ss_cold
+     - 376.7 / 382.3 / 387.4
+     - 2.8
+     - 1.1
+   * - ff_cold
+     - 391.5 / 397.2 / 402.6
+     - 2.8
+     - 1.1
+   * - ff_hot
+     - 280.0 / 283.5 / 286.9
+     - 2.4
+     - 1.1
 
 Loop gain over corners
 ----------------------
 
-The core's current follows the absolute temperature over the resistor, while the pair's
-gm at a fixed current falls only by 15 % from -40 to 125 C (197 to 167 uS in ``tb_tia``).
-gm times R therefore spreads by 1.46 from ss_cold to ff_hot. Kpd is proportional to the
-tail current times the 7 kOhm load, so with the bias's own currents it also rises with
-temperature. Scaled by the bias currents above (``(ibn + ibp)/20 uA``), Kpd is about 0.118,
-0.163 and 0.246 V/rad at ss_cold, tt and ff_hot. This is a scaling of the two benches, not
-a joint run. The product Kpd·gm·R then spreads by about 3, against the 1.25 that the plan
-gives Kpd and gm·R1 together.
+The spread that the plan allows Kpd·gm·R1 over the corners is 1.10. With the new bias, gm·R1
+holds within 1.09, but Kpd spreads 1.31, so the product spreads 1.42 (0.81 to 1.16 of tt).
+The first bias spread it by about 3. Kpd in ``tb_rcpd`` now includes the bias: each detector
+has its own ``bias`` block, supplied from the shared driver supply so that ``power_uw``
+stays the detector's.
 
-When you place the loop filter, use Kpd = 0.163 V/rad and gm = 189 uS at tt. The spread
-must be closed before the corner rows of the model can pass. Two changes would do it: a bias
-current that is constant over temperature and inversely proportional to the resistor (a
-PTAT core plus a Vgs/R branch), which holds Kpd, and the plan's gain select on the
-transconductor for what remains of gm·R.
+.. list-table:: Loop-gain factors (``tb_rcpd`` and ``tb_bias``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - tt, -40 C
+     - tt, 125 C
+   * - Kpd (V/rad)
+     - 0.168
+     - 0.149
+     - 0.143
+     - 0.179
+     - 0.187
+     - 0.174
+     - 0.161
+   * - gm (uS)
+     - 189.0
+     - 154.5
+     - 225.8
+     - 238.3
+     - 163.5
+     - 187.3
+     - 190.0
+   * - gm·R1
+     - 0.949
+     - 0.931
+     - 0.907
+     - 0.957
+     - 0.985
+     - 0.940
+     - 0.954
+   * - Kpd·gm·R1 (V/rad)
+     - 0.1594
+     - 0.1388
+     - 0.1298
+     - 0.1708
+     - 0.1845
+     - 0.1637
+     - 0.1533
+   * - Kpd·gm·R1 over tt
+     - 1.000
+     - 0.870
+     - 0.814
+     - 1.071
+     - 1.157
+     - 1.027
+     - 0.961
+   * - ``ibn`` times 7 kOhm times ``rfac`` (mV)
+     - 73.6
+     - 73.4
+     - 71.5
+     - 74.0
+     - 76.2
+     - 74.0
+     - 74.0
+
+The tail current times the load resistor (``ibn`` times 7 kOhm times ``rfac``) holds within
+1.07 over the corners, so the rest of Kpd's spread is the detector's own. Per unit of
+that product the detector gives 2.00 and 2.03 /rad at ss_cold and ss_hot, 2.28 at tt, and
+2.41 and 2.46 at ff_cold and ff_hot. With the ideal 10 uA of the first bench it gave 2.21
+at ss_cold, where ``I*R`` was 56 mV in place of 72 mV, so the detector compresses at
+0.665 V on the slow corners as its tails rise. At tt process Kpd also falls from 0.174 to
+0.161 V/rad between -40 and 125 C while ``ibn`` stays within 0.7 %. That belongs to the detector and is not corrected in the bias.
+
+When you place the loop filter, use Kpd = 0.168 V/rad and gm = 189 uS at tt.
 
 Design failures
 ---------------
@@ -311,6 +680,40 @@ Design failures
      - The core's mirror device runs at a higher drain voltage than its diode, so the core's
        two branches differ by 15 %.
      - The core resistor was trimmed to 4.7 kOhm and the ``ibp`` sink to 10 fins.
+   * - gm·R1 of the first constant-gm core spread 1.46 over the corners.
+     - The core's current followed the weak-inversion law while the transconductor's pair
+       runs in moderate inversion when cold, and its output mirrors pass 0.66 to 0.74 of
+       the pair's gm.
+     - A servo on a half-size replica of the whole transconductor sets ``ib_tia``.
+   * - A beta multiplier with a resistor across its diode (a PTAT plus Vgs/R sum) stuck at
+       several currents, and its current still rose 10 % over temperature.
+     - The kicker held a second operating point, and Vgs at a PTAT current falls too little
+       with temperature.
+     - The core takes the threshold difference of an lvt and an slvt device.
+   * - A replica of the pair alone spread gm·R1 by 1.26, one with a single output path by
+       1.36.
+     - The transconductor's output mirrors set part of its gm, and the output paths' own
+       offset was up to 10 % of the compared current.
+     - Two output paths with the drain currents crossed, whose difference carries no offset.
+   * - A servo that compared the two outputs on resistors with a five-transistor amplifier
+       left 2 to 50 mV between its inputs.
+     - The amplifier's gain was about 5, and its output could not reach the tail device's
+       gate at ff_hot.
+     - The outputs are summed as currents on one high-impedance node, which drives the tail.
+   * - At ss_hot and ss_cold, gm·R1 stayed 6 to 8 % under tt.
+     - The replica's first output sat at 0.19 to 0.21 V, where its self-cascode devices lose
+       gain.
+     - An nmos_slvt common-gate device on ``vhi`` holds that output near 0.3 V.
+   * - With ``en`` low, the bias drew 43 uA.
+     - The servo node floated low and turned the tail sources on.
+     - A PMOS on ``en`` pulls the servo node to ``vdd``.
+   * - ``ibr`` sat 0.9 % under its unfiltered copy at tt.
+     - The lvt switch that discharges ``ibrg`` leaked 1 nA through ``Rf``.
+     - An rvt switch of 200 nm.
+   * - ``ibr`` followed the supply by 5 % over 0.665 to 0.735 V.
+     - The core's slvt device ran with 37 mV across it, so its current followed its drain.
+       Single PMOS mirrors added more.
+     - A 48-fin cascode on the core and self-cascode PMOS mirrors. 2.7 % remains.
    * - Transients stopped at enable and hold edges ("timestep too small"), at tt after
        changes and at ss_cold and ff_hot. A start-up inverter supplied from ``en`` stalled
        every run.
@@ -323,11 +726,24 @@ Design failures
 Open problems
 -------------
 
-- The loop-gain spread over corners, as described above.
-- ``ibp`` falls to 8.9 uA at ss_cold while ``ibn`` stays at 10.0 uA, which moves the
-  complementary tail by -11 % and uses about one trim step.
+- Kpd·gm·R1 spreads 1.42 over the corners against the 1.10 allowed, because Kpd
+  spreads 1.31. The tails hold their current times the load resistor within 1.07, and
+  the rest is the detector's own gain falling at 0.665 V on the slow corners. The detector
+  needs more headroom at ss, or the plan's gain select takes the remainder.
+- gm·R1 still spreads 1.09. The replica's inputs sit at a fixed 0.33 V while the
+  transconductor's follow the detector's common mode (0.29 to 0.38 V), and at ss_hot the
+  transconductor's gm falls by 23 % from 0.33 to 0.39 V of input common mode.
+- ``ibr`` follows the supply by 2.7 % over 0.665 to 0.735 V, against about 2 %.
+- ``ibr`` and its unfiltered copy differ by up to 1.4 % (ss_cold) after settling.
+- The bias draws 153 uW at ff_cold, just over 0.15 mW, because the reference current rises
+  to 13.2 uA with ``rfac`` at 0.8.
+- ``bias`` has 60 FinFETs, 28 of them in the servo.
+- ``ibp`` runs 2 % under ``ibn`` at ss_cold and 6 % over it at ff_hot, which moves the trim's
+  minimum. At 0011 the ripple is now 12 to 19 mV at the corners, against 5 mV at tt.
 - ``tia`` has 23 FinFETs against about 20.
+- At ss_hot, ``tb_tia`` gives an output resistance of only 120 kOhm at ``vc`` = 0.45 to
+  0.50 V (20 times R1 there), against 773 kOhm at 0.3 to 0.4 V.
 - The ladder's source resistance is 2.9 to 3.5 kOhm at tt, which adds about 35 ns of time
   constant to a 10 pF hold step beyond the figures above (the bench uses ideal levels).
-- With ``en`` low, ``bias`` leaks 3.9 uA at ff_hot, mostly through its wide slvt devices.
 - A closed-loop deck may need the same convergence options as the benches.
+- ``blocks/kasro.sp`` still instantiates ``bias`` without ``ibr``.
