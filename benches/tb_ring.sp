@@ -15,11 +15,16 @@ Vb2 band2 0 0
 Vb3 band3 0 {vdd}
 Vb4 band4 0 0
 
-* tuning voltage steps
+* tuning voltage steps, trim at mid-range
 Vt vt 0 pwl(0 0.30 1.4n 0.30 1.41n 0.35 2.8n 0.35 2.81n 0.40 4.2n 0.40)
+Vtr vtr 0 {vdd/2}
+
+* fixed share
+* Bench stand-in for the bias block's ibr sink. Swap this line for the bias block once it is merged.
+Ibr ibr 0 {220u/rfac}
 
 * ring under test
-Xring vt en band0 band1 band2 band3 band4 ck vdd 0 ring
+Xring vt vtr en ibr band0 band1 band2 band3 band4 ck vdd 0 ring
 
 * loads on ck
 * The TSPC divider is placed as its own load on a separate supply. The output buffer

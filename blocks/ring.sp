@@ -1,41 +1,41 @@
 * Three-stage banded ring oscillator
 
-.subckt ring vt en band0 band1 band2 band3 band4 ck vdd vss
+.subckt ring vt vtr en ibr band0 band1 band2 band3 band4 ck vdd vss
 
 * enable inverter
 Nenp enb en vdd vdd pmos_lvt l=20n nfin=1
 Nenn enb en vss vss nmos_lvt l=20n nfin=1
 
-* fixed bias share
-* 36 fins: carries most of the mirror current, and with the stage ratios below it places 8 GHz in band 8 near 0.33 V at tt
-Nfix pb en vss vss nmos_lvt l=40n nfin=36
+* fixed share
+* The bias block sinks ibr straight from the mirror node, so the fixed share follows neither en nor vdd.
+
+* centring trim
+Nvtr ibr vtr st vss nmos_slvt l=40n nfin=16
+Ntsw st en vss vss nmos_lvt l=20n nfin=16
 
 * vt-controlled share
-* An lvt NMOS turning on and an rvt PMOS turning off across 0.2 to 0.5 V keep the summed transconductance nearly flat over the window.
-* 6 and 8 fins give about 6.7 % of tuning per band at tt (1.8 GHz/V at 8 GHz), about twice the largest bank step at every corner
-Nvn pb vt sn vss nmos_lvt l=40n nfin=6
-Nvp pb vt vdd vdd pmos_rvt l=40n nfin=8
-* 8 fins: enable switch, wide so that it adds little degeneration
-Nvsw sn en vss vss nmos_lvt l=20n nfin=8
+Nvn ibr vt sv vss nmos_slvt l=40n nfin=64
+Rvn sv sn {7k*rfac}
+Nvsw sn en vss vss nmos_lvt l=20n nfin=16
 
 * mirror input and NMOS-side copy
-* 288 fins slvt: a low diode drop keeps pb high, so both control devices stay saturated
-Ndio pb pb vdd vdd pmos_slvt l=40n nfin=288
+* 288 fins slvt: a low diode drop keeps ibr high, so both control devices stay saturated
+Ndio ibr ibr vdd vdd pmos_slvt l=40n nfin=80
 * 72 into 64 fins: NMOS starver gate at the same current density as the PMOS side
-Nmir nb pb vdd vdd pmos_slvt l=40n nfin=72
-Nndio nb nb vss vss nmos_lvt l=40n nfin=64
+Nmir nb ibr vdd vdd pmos_slvt l=40n nfin=20
+Nndio nb nb vss vss nmos_lvt l=40n nfin=18
 
 * shutdown clamps
 * 2 fins: only have to hold the bias lines at the rails when en is low
-Npoff pb en vdd vdd pmos_lvt l=20n nfin=2
+Npoff ibr en vdd vdd pmos_lvt l=20n nfin=2
 Nnoff nb enb vss vss nmos_lvt l=20n nfin=2
 * 1 fin: parks n3 high so the buffer draws no current and the ring restarts from a known state
 Nhold n3 en vdd vdd pmos_lvt l=20n nfin=1
 
 * ring
-Xst1 n3 n1 pb nb band0 band1 band2 band3 band4 vdd vss ring_stage
-Xst2 n1 n2 pb nb band0 band1 band2 band3 band4 vdd vss ring_stage
-Xst3 n2 n3 pb nb band0 band1 band2 band3 band4 vdd vss ring_stage
+Xst1 n3 n1 ibr nb band0 band1 band2 band3 band4 vdd vss ring_stage
+Xst2 n1 n2 ibr nb band0 band1 band2 band3 band4 vdd vss ring_stage
+Xst3 n2 n3 ibr nb band0 band1 band2 band3 band4 vdd vss ring_stage
 
 * output buffer
 * 6/4 fins: 13 to 16 ps edges (20 to 80 %) into the divider, buffer and retimer at tt, and a small load on n3
@@ -44,9 +44,11 @@ Nckn ck n3 vss vss nmos_lvt l=20n nfin=4
 
 * wire loads
 Cw_enb enb vss {cw}
-Cw_pb pb vss {cw}
+Cw_pb ibr vss {cw}
 Cw_nb nb vss {cw}
+Cw_sv sv vss {cw}
 Cw_sn sn vss {cw}
+Cw_st st vss {cw}
 Cw_n1 n1 vss {cw}
 Cw_n2 n2 vss {cw}
 Cw_n3 n3 vss {cw}

@@ -25,16 +25,41 @@ LAG_LIMIT_PCT = 0.2
 GRID = np.round(np.arange(SWEEP[0], SWEEP[1] + 1e-9, 0.01), 3)
 PROBES = ["v(ck)", "i(vdd)"]
 
+# temperature and supply box
+BOX_TEMPS = (-40.0, 125.0)
+BOX_SUPPLIES = (0.665, 0.735)
 
-def deck(band, fixed=None, step=None):
-    """The band's deck with the up and down ramp, or held at a fixed tuning voltage for 2 ns."""
+# centring trim
+TRIM_HEADROOM = 0.15
+TRACK_OFFSET_MV = 40.0
+PLACEMENT_SHARE = 0.3
+LOCK_SHARE = (0.2, 0.8)
+LADDER = (2 / 7, 5 / 7)
+TARGETS_HZ = (6e9, 7e9, 8e9)
+
+# Bench stand-in for the bias block's ibr sink. Swap this one line for the bias block once it is merged.
+IBR_SINK = "Ibr ibr 0 {220u/rfac}"
+
+
+def deck(band, fixed=None, step=None, vtr=None, temp=None, vdd=None):
+    """The band's deck with the up and down ramp, or held at a fixed tuning voltage for 2 ns.
+
+    vtr, temp and vdd replace the trim's vdd/2, the corner's temperature and its supply.
+    """
     bits = "\n".join(f"Vb{bit} band{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(5))
     low, high = SWEEP
     stop = START + 2 * RAMP if fixed is None else START + HOLD
     step = step or TIME_STEP
     tuning = f"pwl(0 {low} {START:g} {low} {START + RAMP:g} {high} {stop:g} {low})" if fixed is None else f"{fixed:.6f}"
+    trim = "{vdd/2}" if vtr is None else f"{vtr:.6f}"
+    overrides = []
+    if temp is not None:
+        overrides.append(f".temp {temp:g}")
+    if vdd is not None:
+        overrides.append(f".param vdd={vdd:g}")
     return f"""
 .option method=trap
+{chr(10).join(overrides)}
 
 * supplies
 Vdd vdd 0 {{vdd}}
@@ -44,11 +69,15 @@ Vld vld 0 {{vdd}}
 Ven en 0 pwl(0 0 20p {{vdd}})
 {bits}
 
-* tuning voltage
+* tuning voltage and centring trim
 Vt vt 0 {tuning}
+Vtr vtr 0 {trim}
+
+* fixed share
+{IBR_SINK}
 
 * ring under test
-Xring vt en band0 band1 band2 band3 band4 ck vdd 0 ring
+Xring vt vtr en ibr band0 band1 band2 band3 band4 ck vdd 0 ring
 
 * divider on its own supply, output buffer and retimer as gate loads
 Xdiv ck vld ck2 vld 0 div_tspc2
@@ -110,13 +139,13 @@ class Sweep:
         return float(np.mean(values))
 
 
-def simulate(folder, name, band, fixed, corner_name):
+def simulate(folder, name, band, fixed, corner_name, **changes):
     """Run a band's deck, and once more with shorter steps if the solver gives up.
 
     At ff_cold, 2.5 ps steps ended in 'Timestep too small' in every band that was given them.
     """
     for step in (TIME_STEP, RETRY_STEP):
-        body, stop = deck(band, fixed, step)
+        body, stop = deck(band, fixed, step, **changes)
         try:
             return spice.simulate(body, folder, name, stop, save=PROBES, corner_name=corner_name)
         except spice.SpiceError as error:
@@ -126,17 +155,19 @@ def simulate(folder, name, band, fixed, corner_name):
                   f"{RETRY_STEP * 1e12:g} ps", flush=True)
 
 
-def sweep(folder, band, corner_name=None):
+def sweep(folder, band, corner_name=None, vtr=None):
     found = spice.corner(corner_name)
-    result = simulate(folder, f"ring_band{band:02d}", band, None, found.name)
+    result = simulate(folder, f"ring_band{band:02d}", band, None, found.name, vtr=vtr)
     return Sweep(band, result.waves, found.vdd / 2, len(result.waves["time"]))
 
 
-def held_frequency(folder, band, voltage, corner_name=None):
+def held_frequency(folder, band, voltage, corner_name=None, name=None, vtr=None, temp=None, vdd=None):
     """Frequency in Hz with the tuning voltage held, over an even number of cycles after settling."""
     found = spice.corner(corner_name)
-    result = simulate(folder, f"ring_band{band:02d}_held", band, voltage, found.name)
-    edges = measure.crossings(result.waves["time"], result.waves["v(ck)"], found.vdd / 2, "rise")
+    name = name or f"ring_band{band:02d}_held"
+    result = simulate(folder, name, band, voltage, found.name, vtr=vtr, temp=temp, vdd=vdd)
+    level = (found.vdd if vdd is None else vdd) / 2
+    edges = measure.crossings(result.waves["time"], result.waves["v(ck)"], level, "rise")
     edges = edges[edges >= START + 0.2e-9]
     if edges.size < 9:
         raise measure.MeasureError(f"band {band} held at {voltage:.3f} V gave only {edges.size} cycles")
@@ -196,22 +227,84 @@ def spice_value(text):
     return float(found[1]) * scale.get(found[2] or "", 1.0)
 
 
-def eight_gigahertz(sweeps):
-    """The band holding 8 GHz inside the window whose 8 GHz point is nearest the window's centre."""
+def eight_gigahertz(sweeps, target=TARGET_HZ):
+    """The band holding the target inside the window whose target point is nearest the window's centre."""
     centre = 0.5 * sum(WINDOW)
     best = None
     for each in sweeps:
         low, high = each.frequency(np.array(WINDOW))
-        if not low <= TARGET_HZ <= high:
+        if not low <= target <= high:
             continue
         voltages = np.linspace(*WINDOW, 301)
         rates = each.frequency(voltages)
-        voltage = float(np.interp(TARGET_HZ, rates, voltages))
+        voltage = float(np.interp(target, rates, voltages))
         if best is None or abs(voltage - centre) < abs(best[1] - centre):
             best = (each, voltage)
     if best is None:
-        raise measure.MeasureError("no band holds 8 GHz inside the control window")
+        raise measure.MeasureError(f"no band holds {target / 1e9:g} GHz inside the control window")
     return best
+
+
+def lock_window(frequency, vdd, points=181):
+    """Tuning voltages of the middle 60 % of a band, as the reach check's counts at vlo and vhi bound it.
+
+    frequency maps tuning voltages to Hz and must rise between the two ladder levels.
+    """
+    low, high = (share * vdd for share in LADDER)
+    voltages = np.linspace(low, high, points)
+    rates = np.asarray(frequency(voltages), dtype=float)
+    if not np.all(np.isfinite(rates)) or np.any(np.diff(rates) <= 0):
+        raise measure.MeasureError("the band does not rise steadily between vlo and vhi")
+    wanted = rates[0] + np.array(LOCK_SHARE) * (rates[-1] - rates[0])
+    return tuple(float(value) for value in np.interp(wanted, rates, voltages))
+
+
+def gain_spread(gain, window, points=61):
+    """Largest over smallest gain across a window of tuning voltages."""
+    gains = np.asarray(gain(np.linspace(*window, points)), dtype=float)
+    if not np.all(np.isfinite(gains)) or np.any(gains <= 0):
+        raise measure.MeasureError(f"the gain is not positive across {window[0]:.3f} to {window[1]:.3f} V")
+    return float(gains.max() / gains.min())
+
+
+def drift_figures(held, temp, vdd, target=TARGET_HZ):
+    """Drift spans in % of the target from held frequencies keyed by (temperature, supply).
+
+    The temperature term is read at the corner's supply and the supply term at the corner's
+    temperature. The box figure is the largest minus the smallest of every point given.
+    """
+    needed = [(each, vdd) for each in BOX_TEMPS] + [(temp, each) for each in BOX_SUPPLIES]
+    needed += [(hot, supply) for hot in BOX_TEMPS for supply in BOX_SUPPLIES]
+    missing = [point for point in needed if point not in held]
+    if missing:
+        raise measure.MeasureError(f"no held frequency at {missing[0][0]:g} C and {missing[0][1]:g} V")
+    values = np.array(list(held.values()), dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise measure.MeasureError("a held frequency is not a positive number")
+
+    def span(points):
+        rates = [held[point] for point in points if point in held]
+        return 100 * (max(rates) - min(rates)) / target
+
+    temperature = span([(each, vdd) for each in (BOX_TEMPS[0], temp, BOX_TEMPS[1])])
+    supply = span([(temp, each) for each in (BOX_SUPPLIES[0], vdd, BOX_SUPPLIES[1])])
+    return {"temp_pct": temperature, "vdd_pct": supply, "box_pct": 100 * float(values.max() - values.min()) / target}
+
+
+def supply_gain_ratio(held, temp, kvco):
+    """Supply gain df/dvdd across the box's two supplies at the corner's temperature, over the vt gain."""
+    low, high = ((temp, each) for each in BOX_SUPPLIES)
+    if low not in held or high not in held:
+        raise measure.MeasureError(f"no held frequency at both supplies at {temp:g} C")
+    if not np.isfinite(kvco) or kvco <= 0:
+        raise measure.MeasureError(f"the vt gain {kvco!r} is not positive")
+    return (held[high] - held[low]) / (BOX_SUPPLIES[1] - BOX_SUPPLIES[0]) / kvco
+
+
+def track_margin(range_pct, box_pct, span_pct, kvco, offset_mv=TRACK_OFFSET_MV, target=TARGET_HZ):
+    """Trim range left in % of the target after the box drift, the lock point's place and track's offset."""
+    offset_pct = 100 * offset_mv * 1e-3 * kvco / target
+    return range_pct - box_pct - PLACEMENT_SHARE * span_pct - offset_pct
 
 
 def write_curves(path, sweeps):
@@ -295,6 +388,44 @@ def main(corner_name=None):
     print(f"band {chosen.band} held at {voltage:.3f} V: {held / 1e9:.4f} GHz, ramp curve off by {bias:+.3f} %", flush=True)
     if abs(bias) > LAG_LIMIT_PCT:
         raise measure.MeasureError(f"the ramp curve is {bias:+.3f} % off the held frequency, over {LAG_LIMIT_PCT} %")
+
+    # gain over the lock points of the 6, 7 and 8 GHz bands
+    middle = {}
+    for target in TARGETS_HZ:
+        band_found, _ = eight_gigahertz(sweeps, target)
+        window = lock_window(band_found.frequency, found.vdd)
+        middle[target] = gain_spread(band_found.gain, window)
+        print(f"band {band_found.band} holds {target / 1e9:g} GHz: lock points {window[0]:.3f} to {window[1]:.3f} V, "
+              f"gain spread {middle[target]:.4f}", flush=True)
+
+    # hold the 8 GHz point over the temperature and supply box
+    trim = found.vdd / 2
+    held_points = {(found.temp, found.vdd): held}
+    points = [(each, found.vdd) for each in BOX_TEMPS] + [(found.temp, each) for each in BOX_SUPPLIES]
+    points += [(hot, supply) for hot in BOX_TEMPS for supply in BOX_SUPPLIES]
+    for temp, vdd in points:
+        if (temp, vdd) in held_points:
+            continue
+        rate, more = held_frequency(folder, chosen.band, voltage, found.name, name=f"ring_drift_{temp:g}c_{vdd * 1e3:.0f}mv",
+                                    vtr=trim, temp=temp, vdd=vdd)
+        held_points[(temp, vdd)] = rate
+        held_steps += more
+        print(f"band {chosen.band} at {temp:g} C and {vdd:g} V: {rate / 1e9:.4f} GHz ({100 * (rate / held - 1):+.2f} %)", flush=True)
+    drift = drift_figures(held_points, found.temp, found.vdd)
+    kvco = chosen.gain(voltage)
+    supply_ratio = supply_gain_ratio(held_points, found.temp, kvco)
+
+    # move the trim across its range
+    trim_rates = []
+    for level in (TRIM_HEADROOM, found.vdd - TRIM_HEADROOM):
+        rate, more = held_frequency(folder, chosen.band, voltage, found.name, name=f"ring_trim_{level * 1e3:.0f}mv", vtr=level)
+        trim_rates.append(rate)
+        held_steps += more
+        print(f"band {chosen.band} with vtr at {level:.3f} V: {rate / 1e9:.4f} GHz", flush=True)
+    track_range = 100 * (trim_rates[1] - trim_rates[0]) / TARGET_HZ
+    band_span = 100 * float(np.diff(chosen.frequency(np.array(WINDOW)))[0]) / TARGET_HZ
+    margin = track_margin(track_range, drift["box_pct"], band_span, kvco)
+
     params = folder / "ring_behav_params.sp"
     fit_error = write_behav_params(folder / "ring_curves.csv", params)
     print(f"behavioural fit written to {params}, worst error {fit_error:.3f} %", flush=True)
@@ -306,8 +437,19 @@ def main(corner_name=None):
     print(f"sch_overlap_min_pct = {figures['overlap_min_pct']:.2f}")
     print(f"sch_band_8ghz = {chosen.band}")
     print(f"sch_vt_8ghz_v = {voltage:.4f}")
-    print(f"sch_kvco_ghz_per_v = {chosen.gain(voltage) / 1e9:.4f}")
+    print(f"sch_kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"sch_kvco_spread = {gains.max() / gains.min():.4f}")
+    print(f"sch_kvco_spread_mid = {middle[TARGET_HZ]:.4f}")
+    print(f"kvco_spread_mid_6ghz = {middle[6e9]:.4f}")
+    print(f"kvco_spread_mid_7ghz = {middle[7e9]:.4f}")
+    print(f"sch_drift_temp_pct = {drift['temp_pct']:.4f}")
+    print(f"sch_drift_vdd_pct = {drift['vdd_pct']:.4f}")
+    print(f"sch_drift_box_pct = {drift['box_pct']:.4f}")
+    print(f"sch_kvdd_ratio = {supply_ratio:.4f}")
+    print(f"sch_track_range_pct = {track_range:.4f}")
+    print(f"band_span_pct = {band_span:.4f}")
+    print(f"track_offset_mv = {TRACK_OFFSET_MV:g}")
+    print(f"sch_track_margin_pct = {margin:.4f}")
     print(f"sch_ring_power_mw = {power * 1e3:.4f}")
     print(f"ramp_lag_pct = {lag:.4f}")
     print(f"ramp_bias_pct = {bias:.4f}")

@@ -1,0 +1,161 @@
+"""Ring bench measurements"""
+
+import numpy as np
+import pytest
+
+from kasro import measure, spice
+from kasro.benches import ring
+
+CORNER_TEMP, CORNER_VDD = 27.0, 0.7
+
+
+def held_box(temp_coefficient=0.0, supply_gain=0.0, rate=8e9):
+    """Held frequencies over the box from a linear temperature and supply law."""
+    points = [(CORNER_TEMP, CORNER_VDD)] + [(each, CORNER_VDD) for each in ring.BOX_TEMPS]
+    points += [(CORNER_TEMP, each) for each in ring.BOX_SUPPLIES]
+    points += [(hot, supply) for hot in ring.BOX_TEMPS for supply in ring.BOX_SUPPLIES]
+    return {(temp, vdd): rate * (1 + temp_coefficient * (temp - CORNER_TEMP)) + supply_gain * (vdd - CORNER_VDD)
+            for temp, vdd in points}
+
+
+class Band:
+    """A band with a linear law, standing in for a Sweep."""
+
+    def __init__(self, band, centre_hz, slope):
+        self.band, self.centre_hz, self.slope = band, centre_hz, slope
+
+    def frequency(self, voltage):
+        return self.centre_hz + self.slope * (np.asarray(voltage, dtype=float) - 0.35)
+
+    def gain(self, voltage):
+        return np.full_like(np.asarray(voltage, dtype=float), self.slope)
+
+
+# temperature and supply overrides in a deck
+
+def drain_current(tmp_path, extra):
+    body = f"""
+{extra}
+Vd d 0 {{vdd}}
+Vg g 0 0.3
+Nm1 d g 0 0 nmos_lvt l=20n nfin=1
+.tran 1p 10p
+.meas tran drain_a avg i(Vd)
+.meas tran drain_v avg v(d)
+"""
+    values = spice.simulate(body, tmp_path, "override", 10e-12, corner_name="tt").values
+    return -values["drain_a"], values["drain_v"]
+
+
+def test_a_temp_line_after_the_header_changes_the_temperature(tmp_path):
+    print("running one FinFET at -40, 27 and 125 C")
+    cold, _ = drain_current(tmp_path, ".temp -40")
+    room, _ = drain_current(tmp_path, "")
+    hot, _ = drain_current(tmp_path, ".temp 125")
+    # near threshold an lvt NMOS carries clearly more current when hot
+    assert cold < 0.85 * room and room < 0.85 * hot
+
+
+def test_a_vdd_param_after_the_header_changes_the_supply(tmp_path):
+    _, supply = drain_current(tmp_path, ".param vdd=0.735")
+    assert supply == pytest.approx(0.735, abs=1e-6)
+
+
+def test_the_deck_places_its_overrides_and_one_ibr_stand_in():
+    body, _ = ring.deck(8, fixed=0.33, vtr=0.2, temp=125, vdd=0.735)
+    assert ".temp 125" in body and ".param vdd=0.735" in body
+    assert "Vtr vtr 0 0.200000" in body
+    assert body.count(ring.IBR_SINK) == 1
+    assert "Xring vt vtr en ibr band0 band1 band2 band3 band4 ck vdd 0 ring" in body
+    plain, _ = ring.deck(8, fixed=0.33)
+    assert "Vtr vtr 0 {vdd/2}" in plain and ".temp" not in plain
+
+
+# drift over the box
+
+def test_a_temperature_law_shows_in_the_temperature_term_only():
+    drift = ring.drift_figures(held_box(temp_coefficient=1e-4), CORNER_TEMP, CORNER_VDD)
+    assert drift["temp_pct"] == pytest.approx(100 * 1e-4 * 165, rel=1e-9)
+    assert drift["vdd_pct"] == pytest.approx(0.0, abs=1e-12)
+    assert drift["box_pct"] == pytest.approx(drift["temp_pct"], rel=1e-9)
+
+
+def test_a_supply_law_shows_in_the_supply_term_only():
+    drift = ring.drift_figures(held_box(supply_gain=-4e9), CORNER_TEMP, CORNER_VDD)
+    assert drift["vdd_pct"] == pytest.approx(100 * 4e9 * 0.07 / 8e9, rel=1e-9)
+    assert drift["temp_pct"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_the_box_adds_both_terms_in_either_order_of_sign():
+    for temp_coefficient, supply_gain in ((1e-4, 4e9), (-1e-4, -4e9), (1e-4, -4e9)):
+        drift = ring.drift_figures(held_box(temp_coefficient, supply_gain), CORNER_TEMP, CORNER_VDD)
+        expected = 100 * (8e9 * 1e-4 * 165 + 4e9 * 0.07) / 8e9
+        assert drift["box_pct"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_a_corner_at_the_box_edge_needs_no_extra_point():
+    held = held_box(temp_coefficient=2e-4)
+    held = {point: rate for point, rate in held.items() if point[0] != CORNER_TEMP}
+    drift = ring.drift_figures({**held, (125.0, 0.665): held[(125.0, 0.665)]}, 125.0, 0.665)
+    assert drift["temp_pct"] == pytest.approx(100 * 2e-4 * 165, rel=1e-9)
+
+
+def test_a_missing_or_garbled_held_point_fails():
+    held = held_box(temp_coefficient=1e-4)
+    del held[(125.0, 0.735)]
+    with pytest.raises(measure.MeasureError):
+        ring.drift_figures(held, CORNER_TEMP, CORNER_VDD)
+    held = held_box(temp_coefficient=1e-4)
+    held[(-40.0, 0.665)] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        ring.drift_figures(held, CORNER_TEMP, CORNER_VDD)
+
+
+# supply gain and tracking margin
+
+def test_the_supply_ratio_keeps_its_sign():
+    kvco = 2e9
+    assert ring.supply_gain_ratio(held_box(supply_gain=-4e9), CORNER_TEMP, kvco) == pytest.approx(-2.0)
+    assert ring.supply_gain_ratio(held_box(supply_gain=3e9), CORNER_TEMP, kvco) == pytest.approx(1.5)
+    with pytest.raises(measure.MeasureError):
+        ring.supply_gain_ratio(held_box(), CORNER_TEMP, 0.0)
+    with pytest.raises(measure.MeasureError):
+        ring.supply_gain_ratio({}, CORNER_TEMP, kvco)
+
+
+def test_the_tracking_margin_subtracts_each_term():
+    # 40 mV at 2 GHz/V is 80 MHz, or 1 % of 8 GHz
+    assert ring.track_margin(10.0, 4.0, 8.0, 2e9) == pytest.approx(10.0 - 4.0 - 2.4 - 1.0)
+    assert ring.track_margin(10.0, 4.0, 8.0, 2e9, offset_mv=0.0) == pytest.approx(3.6)
+
+
+# lock points and gain spread
+
+def test_the_lock_window_is_the_middle_of_a_linear_band():
+    window = ring.lock_window(Band(8, 8e9, 2e9).frequency, 0.7)
+    assert window == pytest.approx((0.26, 0.44), abs=1e-4)
+
+
+def test_a_falling_band_has_no_lock_window():
+    with pytest.raises(measure.MeasureError):
+        ring.lock_window(Band(8, 8e9, -2e9).frequency, 0.7)
+
+
+def test_the_gain_spread_is_largest_over_smallest():
+    assert ring.gain_spread(lambda voltage: 1 + voltage, (0.26, 0.44)) == pytest.approx(1.44 / 1.26)
+    assert ring.gain_spread(lambda voltage: 2 - voltage, (0.26, 0.44)) == pytest.approx(1.74 / 1.56)
+    with pytest.raises(measure.MeasureError):
+        ring.gain_spread(lambda voltage: voltage - 0.3, (0.26, 0.44))
+
+
+def test_the_band_nearest_the_centre_is_chosen_in_either_order():
+    early = Band(7, 8.1e9, 2e9)
+    central = Band(8, 8.0e9, 2e9)
+    for order in ([early, central], [central, early]):
+        chosen, voltage = ring.eight_gigahertz(order)
+        assert chosen.band == 8 and voltage == pytest.approx(0.35, abs=2e-3)
+
+
+def test_a_target_outside_every_band_fails():
+    with pytest.raises(measure.MeasureError, match="6 GHz"):
+        ring.eight_gigahertz([Band(8, 8e9, 2e9)], 6e9)
