@@ -10,18 +10,22 @@ Nenn enb en vss vss nmos_lvt l=20n nfin=1
 * The bias block sinks ibr straight from the mirror node, so the fixed share follows neither en nor vdd.
 
 * centring trim
-Nvtr ibr vtr st vss nmos_slvt l=40n nfin=16
+* slvt, so that the trim still moves the band by over 10 % at ss_cold, where the gate sees only 0.15 to 0.515 V
+Nvtr ibr vtr st vss nmos_slvt l=40n nfin=8
 Ntsw st en vss vss nmos_lvt l=20n nfin=16
 
 * vt-controlled share
-Nvn ibr vt sv vss nmos_slvt l=40n nfin=64
+* The source resistor sets most of the transconductance, so the share's gain follows 1/rfac as ibr does and
+* Kvco holds over corners. 48 slvt fins keep the gate drop low at ss_cold without pushing the device into
+* triode at the top of the window at ss_hot.
+Nvn ibr vt sv vss nmos_slvt l=40n nfin=48
 Rvn sv sn {7k*rfac}
 Nvsw sn en vss vss nmos_lvt l=20n nfin=16
 
 * mirror input and NMOS-side copy
-* 288 fins slvt: a low diode drop keeps ibr high, so both control devices stay saturated
+* slvt: a low diode drop keeps ibr high, so the control devices stay saturated
 Ndio ibr ibr vdd vdd pmos_slvt l=40n nfin=80
-* 72 into 64 fins: NMOS starver gate at the same current density as the PMOS side
+* 20 into 18 fins: NMOS starver gate at the same current density as the PMOS side
 Nmir nb ibr vdd vdd pmos_slvt l=40n nfin=20
 Nndio nb nb vss vss nmos_lvt l=40n nfin=18
 
@@ -44,7 +48,6 @@ Nckn ck n3 vss vss nmos_lvt l=20n nfin=4
 
 * wire loads
 Cw_enb enb vss {cw}
-Cw_pb ibr vss {cw}
 Cw_nb nb vss {cw}
 Cw_sv sv vss {cw}
 Cw_sn sn vss {cw}

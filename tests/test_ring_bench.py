@@ -31,7 +31,7 @@ class Band:
         return np.full_like(np.asarray(voltage, dtype=float), self.slope)
 
 
-# temperature and supply overrides in a deck
+# check the overrides in a deck
 
 def drain_current(tmp_path, extra):
     body = f"""
@@ -71,7 +71,7 @@ def test_the_deck_places_its_overrides_and_one_ibr_stand_in():
     assert "Vtr vtr 0 {vdd/2}" in plain and ".temp" not in plain
 
 
-# drift over the box
+# read the drift over the box
 
 def test_a_temperature_law_shows_in_the_temperature_term_only():
     drift = ring.drift_figures(held_box(temp_coefficient=1e-4), CORNER_TEMP, CORNER_VDD)
@@ -111,7 +111,7 @@ def test_a_missing_or_garbled_held_point_fails():
         ring.drift_figures(held, CORNER_TEMP, CORNER_VDD)
 
 
-# supply gain and tracking margin
+# check the supply gain and the tracking margin
 
 def test_the_supply_ratio_keeps_its_sign():
     kvco = 2e9
@@ -129,7 +129,7 @@ def test_the_tracking_margin_subtracts_each_term():
     assert ring.track_margin(10.0, 4.0, 8.0, 2e9, offset_mv=0.0) == pytest.approx(3.6)
 
 
-# lock points and gain spread
+# find the lock points and the gain spread
 
 def test_the_lock_window_is_the_middle_of_a_linear_band():
     window = ring.lock_window(Band(8, 8e9, 2e9).frequency, 0.7)

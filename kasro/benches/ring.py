@@ -15,9 +15,11 @@ BANDS = 32
 WINDOW = (0.20, 0.50)
 SWEEP = (0.10, 0.60)
 TARGET_HZ = 8e9
-START = 0.6e-9
+# The ring's bias node settles with a time constant of about 0.25 ns at ss_hot, so every run waits 1 ns after en.
+START = 1.0e-9
 RAMP = 4e-9
-HOLD = 2e-9
+HOLD = 2.2e-9
+HELD_SETTLE = 0.6e-9
 TIME_STEP = 2e-12
 RETRY_STEP = 1.6e-12
 FIT_ORDER = 4
@@ -31,6 +33,7 @@ BOX_SUPPLIES = (0.665, 0.735)
 
 # centring trim
 TRIM_HEADROOM = 0.15
+# Track's allowed offset on vt stands in until its own bench gives the measured one.
 TRACK_OFFSET_MV = 40.0
 PLACEMENT_SHARE = 0.3
 LOCK_SHARE = (0.2, 0.8)
@@ -42,7 +45,7 @@ IBR_SINK = "Ibr ibr 0 {220u/rfac}"
 
 
 def deck(band, fixed=None, step=None, vtr=None, temp=None, vdd=None):
-    """The band's deck with the up and down ramp, or held at a fixed tuning voltage for 2 ns.
+    """The band's deck with the up and down ramp, or held at a fixed tuning voltage.
 
     vtr, temp and vdd replace the trim's vdd/2, the corner's temperature and its supply.
     """
@@ -168,7 +171,7 @@ def held_frequency(folder, band, voltage, corner_name=None, name=None, vtr=None,
     result = simulate(folder, name, band, voltage, found.name, vtr=vtr, temp=temp, vdd=vdd)
     level = (found.vdd if vdd is None else vdd) / 2
     edges = measure.crossings(result.waves["time"], result.waves["v(ck)"], level, "rise")
-    edges = edges[edges >= START + 0.2e-9]
+    edges = edges[edges >= START + HELD_SETTLE]
     if edges.size < 9:
         raise measure.MeasureError(f"band {band} held at {voltage:.3f} V gave only {edges.size} cycles")
     cycles = 2 * ((edges.size - 1) // 2)
@@ -389,7 +392,7 @@ def main(corner_name=None):
     if abs(bias) > LAG_LIMIT_PCT:
         raise measure.MeasureError(f"the ramp curve is {bias:+.3f} % off the held frequency, over {LAG_LIMIT_PCT} %")
 
-    # gain over the lock points of the 6, 7 and 8 GHz bands
+    # measure the gain over the lock points of the 6, 7 and 8 GHz bands
     middle = {}
     for target in TARGETS_HZ:
         band_found, _ = eight_gigahertz(sweeps, target)
