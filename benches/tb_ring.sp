@@ -7,21 +7,21 @@ Vdd vdd 0 {vdd}
 Vld vld 0 {vdd}
 
 * controls
-* Band 8 holds 8 GHz near the window centre at tt. The enable edge starts the ring from its parked state.
+* Band 6 holds 8 GHz near the window centre at tt. The enable edge starts the ring from its parked state.
 Ven en 0 pwl(0 0 20p {vdd})
 Vb0 band0 0 0
-Vb1 band1 0 0
-Vb2 band2 0 0
-Vb3 band3 0 {vdd}
+Vb1 band1 0 {vdd}
+Vb2 band2 0 {vdd}
+Vb3 band3 0 0
 Vb4 band4 0 0
 
 * tuning voltage steps, trim at mid-range
-Vt vt 0 pwl(0 0.30 1.4n 0.30 1.41n 0.35 2.8n 0.35 2.81n 0.40 4.2n 0.40)
+Vt vt 0 pwl(0 0.30 2.0n 0.30 2.01n 0.35 3.6n 0.35 3.61n 0.40 5.2n 0.40)
 Vtr vtr 0 {vdd/2}
 
 * fixed share
 * Bench stand-in for the bias block's ibr sink. Swap this line for the bias block once it is merged.
-Ibr ibr 0 {220u/rfac}
+Ibr ibr 0 {180u/rfac}
 
 * ring under test
 Xring vt vtr en ibr band0 band1 band2 band3 band4 ck vdd 0 ring
@@ -34,21 +34,22 @@ Cck2 ck2 0 2f
 Cobuf ck 0 1f
 Cretime ck 0 2f
 
-.tran 2p 4.2n 0 2p
+.tran 2p 5.2n 0 2p
 
-* frequency at each step, eight periods after 0.25 ns of settling
-.meas tran ta1 when v(ck)='vdd/2' rise=1 td=0.25n
-.meas tran tb1 when v(ck)='vdd/2' rise=9 td=0.25n
-.meas tran ta2 when v(ck)='vdd/2' rise=1 td=1.65n
-.meas tran tb2 when v(ck)='vdd/2' rise=9 td=1.65n
-.meas tran ta3 when v(ck)='vdd/2' rise=1 td=3.05n
-.meas tran tb3 when v(ck)='vdd/2' rise=9 td=3.05n
+* frequency at each step, eight periods after the bias node settles
+* The mirror node settles with a time constant of about 0.25 ns, so the first step waits 0.9 ns and the others 0.4 ns.
+.meas tran ta1 when v(ck)='vdd/2' rise=1 td=0.9n
+.meas tran tb1 when v(ck)='vdd/2' rise=9 td=0.9n
+.meas tran ta2 when v(ck)='vdd/2' rise=1 td=2.4n
+.meas tran tb2 when v(ck)='vdd/2' rise=9 td=2.4n
+.meas tran ta3 when v(ck)='vdd/2' rise=1 td=4.0n
+.meas tran tb3 when v(ck)='vdd/2' rise=9 td=4.0n
 .meas tran f_low_ghz param='8/(tb1-ta1)/1e9'
 .meas tran freq_ghz param='8/(tb2-ta2)/1e9'
 .meas tran f_high_ghz param='8/(tb3-ta3)/1e9'
 .meas tran kvco_ghz_per_v param='(f_high_ghz-f_low_ghz)/0.1'
 
 * ring power at vt = 0.35 V
-.meas tran i_ring avg i(Vdd) from=1.65n to=2.65n
+.meas tran i_ring avg i(Vdd) from=2.4n to=3.4n
 .meas tran power_mw param='-i_ring*vdd*1e3'
 .end

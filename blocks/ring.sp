@@ -10,15 +10,16 @@ Nenn enb en vss vss nmos_lvt l=20n nfin=1
 * The bias block sinks ibr straight from the mirror node, so the fixed share follows neither en nor vdd.
 
 * centring trim
-* slvt, so that the trim still moves the band by over 10 % at ss_cold, where the gate sees only 0.15 to 0.515 V
-Nvtr ibr vtr st vss nmos_slvt l=40n nfin=8
+* slvt, so that the trim still moves the band by over 10 % at ss_cold, where the gate sees only 0.15 to 0.515 V.
+* Its share also tracks the transistor corner, which narrows the spread of Kvco over corners.
+Nvtr ibr vtr st vss nmos_slvt l=40n nfin=16
 Ntsw st en vss vss nmos_lvt l=20n nfin=16
 
 * vt-controlled share
 * The source resistor sets most of the transconductance, so the share's gain follows 1/rfac as ibr does and
-* Kvco holds over corners. 48 slvt fins keep the gate drop low at ss_cold without pushing the device into
-* triode at the top of the window at ss_hot.
-Nvn ibr vt sv vss nmos_slvt l=40n nfin=48
+* Kvco holds over corners. 64 slvt fins keep the gate drop low at ss_cold without pushing the device into
+* triode at the top of the lock range at ss_hot.
+Nvn ibr vt sv vss nmos_slvt l=40n nfin=64
 Rvn sv sn {7k*rfac}
 Nvsw sn en vss vss nmos_lvt l=20n nfin=16
 

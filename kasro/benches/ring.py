@@ -41,7 +41,7 @@ LADDER = (2 / 7, 5 / 7)
 TARGETS_HZ = (6e9, 7e9, 8e9)
 
 # Bench stand-in for the bias block's ibr sink. Swap this one line for the bias block once it is merged.
-IBR_SINK = "Ibr ibr 0 {220u/rfac}"
+IBR_SINK = "Ibr ibr 0 {180u/rfac}"
 
 
 def deck(band, fixed=None, step=None, vtr=None, temp=None, vdd=None):
