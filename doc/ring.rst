@@ -3,10 +3,12 @@ Ring oscillator
 
 The ring is three current-starved inverters in a loop. Each stage output carries a fixed
 FinFET load and a 5-bit binary bank of switched FinFET capacitors, and one inverter buffers
-the third stage onto ``ck``. A shared bias generator sets the starving current as a fixed
-share plus a share controlled by ``vt``, and mirrors it into a PMOS starver above and an NMOS
-starver below every stage. At tt the ring covers 4.81 to 10.44 GHz over the 32 bands, and band
-8 holds 8 GHz at ``vt`` = 0.33 V with a gain of 1.78 GHz/V, and the ring draws 2.9 mW there.
+the third stage onto ``ck``. The starving current is set at one mirror node, ``ibr``, and is
+copied into a PMOS starver above and an NMOS starver below every stage. Three currents meet at
+that node: the fixed share ``ibr``, which the bias block sinks, a tuning share controlled by
+``vt``, and a centring share controlled by ``vtr``. In the schematic ring bench at tt the ring covers 4.57 to 10.06 GHz
+over the 32 bands, band 6 holds 8 GHz at ``vt`` = 0.308 V with a gain of 2.14 GHz/V, and the
+ring draws 2.07 mW there.
 
 Ports
 -----
@@ -20,10 +22,19 @@ Ports
      - Function
    * - ``vt``
      - in
-     - Tuning voltage from the loop filter. It drives two gates only, so it sees no DC load.
+     - Tuning voltage from the loop filter. It drives one gate only, so it sees no DC load.
+   * - ``vtr``
+     - in
+     - Centring trim from ``track``, usable from 0.15 V to ``vdd`` - 0.15 V. A higher ``vtr``
+       makes the ring faster. It drives one gate only.
    * - ``en``
      - in
-     - High enables the ring. Low stops it and its current.
+     - High enables the ring. Low stops it and its current. It only switches, and no share of
+       the current depends on its level.
+   * - ``ibr``
+     - in
+     - Mirror node. The bias block sinks the fixed share from it, 180 µA/``rfac`` nominal. In a
+       DC sweep of the schematic the node sits at 0.28 V or more at ss_cold.
    * - ``band0`` to ``band4``
      - in
      - Band code, binary, ``band4`` the most significant bit. A 1 switches that bank element in,
@@ -39,28 +50,43 @@ Operation
 ---------
 
 You set the band first and then let the loop move ``vt`` inside the control window of 0.20 to
-0.50 V. The mirror input current is the sum of a large fixed share from a FinFET with its gate on
-``en`` and a smaller share controlled by ``vt``. The controlled share comes from an lvt NMOS,
-whose current rises with ``vt``, and an rvt PMOS from ``vdd`` into the mirror node, whose current
-falls with ``vt``. The NMOS turns on across the window as the PMOS turns off, so their summed
-transconductance stays nearly flat, and the local gain of the 8 GHz band varies by 1.26 times
-inside the window at tt. A large slvt diode keeps the mirror node high, so both control
-devices stay in saturation.
+0.50 V, with ``vtr`` held at ``vdd``/2 by ``track``. Once the loop is locked, ``track`` moves
+``vtr`` slowly until ``vt`` sits at ``vmid`` again, which takes up the drift of the die with
+temperature and supply.
 
-Each band tunes by about 6.7 % across the window at tt, and the bank's largest step (band 0 to
-band 1) is 3.1 %. Adjacent bands therefore overlap by at least 49 % of the narrower span at every
-corner, well above the 25 % aimed for.
+The fixed share comes from the bias block, which makes it flat over temperature and supply and
+inverse to ``rfac``. The ring passes it straight into its slvt mirror diode, so nothing in the
+ring adds a dependence on ``en`` or ``vdd`` to it. The first ring drew its fixed share through a
+36-fin FinFET with its gate on ``en``, which carried 1.12 mA in a DC operating point of that
+schematic at tt, band 8 and ``vt`` = 0.333 V (its 8 GHz point). The
+mirror was then scaled down 3.6 times (diode 288 to 80 fins), so that share corresponds to
+311 µA now. With the tuning and centring shares added, 180 µA of ``ibr`` puts 8 GHz in band 6
+at tt.
+
+The tuning share is an slvt NMOS of 64 fins with a 7 kΩ resistor (scaled by ``rfac``) in its
+source. Most of its transconductance is set by the resistor, so the tuning gain scales with
+1/``rfac`` as ``ibr`` does, and Kvco at 8 GHz stays within 1.76 to 2.34 GHz/V over corners.
+The device works in moderate inversion across the window, which keeps the gain inside the lock
+points within 1.12 at every corner but ss_cold.
+
+The centring share is an slvt NMOS of 16 fins with its gate on ``vtr`` and no degeneration.
+Together with the tuning share it carries 118 µA at tt with both gates at mid-range (DC sweep
+of the schematic). Because that current follows the transistor corner, it narrows the spread of
+Kvco over corners. It must still move the 8 GHz band by more than the box drift at ss_cold,
+where its gate sees only 0.15 to 0.515 V. Its gain over ``vtr`` is therefore strongly nonlinear, which changes
+only the speed of the centring loop.
+
+When ``en`` is low, a PMOS clamp pulls the mirror node to ``vdd``, an NMOS clamp, driven
+through a small inverter, pulls the NMOS starver gates to ``vss``, and the switches under the
+tuning and centring devices open. No stage conducts, and a small PMOS parks the third stage
+output high so that the buffer draws no current. The ring restarts from this state when ``en``
+rises, so a testbench needs no initial condition. The bias block must stop sinking ``ibr`` while
+``en`` is low, because the clamp holds the node at ``vdd``.
 
 A bank element is an NMOS capacitor with its gate on the stage output and its channel returned
 to ``vss`` through a band switch. With the switch off, the channel floats and the element adds
 only about a sixth of its on-state load. Because the bank is made of FinFETs, it follows the
 transistor corner and not ``cfac``, and the ring holds no ideal capacitor besides the wire loads.
-
-When ``en`` is low, a PMOS clamp pulls the mirror node to ``vdd`` and an NMOS clamp, driven
-through a small inverter, pulls the NMOS starver gates to ``vss``. No stage conducts, and a
-small PMOS parks the third stage output high so that the buffer draws no current. The ring restarts from this state when ``en``
-rises, so a bench needs no initial condition. The supply current with ``en`` low is about
-0.15 µA at tt.
 
 Sizes
 -----
@@ -72,19 +98,26 @@ Sizes
    * - Device
      - Size
      - Reason
-   * - Fixed share (``Nfix``)
-     - lvt, 36 fins, 40 nm
-     - Carries most of the mirror current and, with the stage ratios, puts 8 GHz in band 8 at tt
-   * - Control pair (``Nvn``, ``Nvp``)
-     - lvt NMOS 6 fins, rvt PMOS 8 fins, 40 nm
-     - Nearly flat summed transconductance over 0.20 to 0.50 V, and about 6.7 % of tuning per
-       band
+   * - Tuning share (``Nvn``, ``Rvn``)
+     - slvt, 64 fins, 40 nm, 7 kΩ
+     - Gain set mostly by the resistor. Fewer fins lose gain at the bottom of the window at
+       ss_cold, and more fins push the device into triode at the top at ss_hot.
+   * - Centring share (``Nvtr``)
+     - slvt, 16 fins, 40 nm
+     - Over 10 % of trim range at ss_cold, and a share that narrows the spread of Kvco over
+       corners
+   * - Enable switches (``Nvsw``, ``Ntsw``)
+     - lvt, 16 fins, 20 nm
+     - Little drop in series with the shares
    * - Mirror diode (``Ndio``)
-     - slvt, 288 fins, 40 nm
-     - A low diode drop keeps the mirror node high
+     - slvt, 80 fins, 40 nm
+     - A low diode drop keeps the mirror node high, so the shares stay saturated
+   * - Mirror copy (``Nmir``, ``Nndio``)
+     - slvt PMOS 20 fins, lvt NMOS 18 fins, 40 nm
+     - NMOS starver gate at the same current density as the PMOS side
    * - Stage starvers (``Npst``, ``Nnst``)
      - slvt PMOS 960 fins, lvt NMOS 640 fins, 40 nm
-     - 3.3 times the mirror input. The longer channel lowers flicker noise.
+     - 12 times the mirror input. The longer channel lowers flicker noise.
    * - Stage inverter (``Npinv``, ``Nninv``)
      - 384 and 256 fins, 20 nm
      - Strong enough that the starvers set the current
@@ -96,21 +129,27 @@ Sizes
      - Sets the bank's step, with a switch RC of a few ps
    * - Output buffer
      - 6 and 4 fins, 20 nm
-     - 13 to 16 ps edges (20 to 80 %) into the clock loads at tt
+     - Fast edges into the clock loads with a small load on the third stage
 
-The ring holds 59 FinFET instances.
+The ring holds 59 FinFET instances and one resistor.
 
 Results
 -------
 
-The figures below come from ``python3 -m kasro.bench ring --corner CORNER``. The bench sweeps
-each band from 0.10 to 0.60 V with a 4 ns ramp up and a 4 ns ramp back down, with ``ck``
-loaded by the TSPC divider, 1 fF for the output buffer and 2 fF for the retimer. It measures
-the frequency over pairs of cycles, because the divider load makes alternate periods differ
-by about 1 %. Each band's curve is the mean of a fit to the up ramp and a fit to the down
-ramp, which cancels the lag of the bias lines (up to 0.32 % on one ramp). A run held at the
+The figures below come from the schematic, in ``python3 -m kasro.bench ring --corner CORNER``.
+The bench sweeps each band from 0.10 to 0.60 V with a 4 ns ramp up and a 4 ns ramp back down,
+with ``ck`` loaded by the TSPC divider, 1 fF for the output buffer and 2 fF for the retimer,
+``vtr`` at ``vdd``/2, and ``ibr`` from an ideal sink of 180 µA/``rfac`` that stands in for the
+bias block. It measures the frequency over pairs of cycles, because the divider load makes
+alternate periods differ by about 1 %. Each band's curve is the mean of a fit to the up ramp
+and a fit to the down ramp, which cancels the lag of the bias node, and a run held at the
 8 GHz point of the chosen band checks the mean within 0.2 %. The curves are written to
 ``ring_curves.csv`` in the run folder.
+
+The gain spread at the lock points is taken between the tuning voltages where the band
+reaches 20 % and 80 % of its span between ``vlo`` and ``vhi`` (2/7 and 5/7 of ``vdd``), which
+is where the reach check lets the loop lock. For each of 6, 7 and 8 GHz the band is the one
+whose point lies nearest the window's centre.
 
 .. list-table::
    :header-rows: 1
@@ -123,132 +162,200 @@ ramp, which cancels the lag of the bias lines (up to 0.32 % on one ramp). A run 
      - ff_cold
      - ff_hot
    * - Lowest frequency (GHz)
-     - 4.81
+     - 4.57
+     - 4.41
+     - 5.16
+     - 4.64
      - 4.13
-     - 4.48
-     - 5.33
-     - 4.95
    * - Highest frequency (GHz)
-     - 10.45
-     - 8.67
-     - 9.45
-     - 12.13
-     - 11.04
+     - 10.06
+     - 9.22
+     - 10.95
+     - 10.71
+     - 9.29
    * - Smallest overlap (%)
+     - 58.8
      - 52.3
-     - 51.5
-     - 49.0
-     - 54.5
-     - 52.7
+     - 61.0
+     - 58.3
+     - 50.1
    * - 8 GHz band
-     - 8
-     - 2
-     - 5
-     - 13
+     - 6
+     - 4
      - 10
+     - 8
+     - 4
    * - vt at 8 GHz (V)
-     - 0.333
-     - 0.388
-     - 0.397
-     - 0.320
-     - 0.367
+     - 0.308
+     - 0.358
+     - 0.322
+     - 0.353
+     - 0.411
    * - Kvco at 8 GHz (GHz/V)
-     - 1.78
-     - 1.61
-     - 1.57
-     - 2.08
-     - 1.91
+     - 2.14
+     - 1.76
+     - 2.25
+     - 2.34
+     - 1.84
    * - Kvco spread in window
-     - 1.26
-     - 1.15
-     - 1.33
+     - 1.31
      - 1.55
-     - 1.32
-   * - Power at 8 GHz (mW)
-     - 2.90
-     - 1.94
-     - 2.02
-     - 4.48
-     - 4.33
-   * - One-ramp lag (%)
-     - 0.32
-     - 0.24
-     - 0.28
-     - 0.28
+     - 1.62
+     - 1.42
+     - 1.16
+   * - Kvco spread at the lock points, 8 GHz band
+     - 1.117
+     - 1.064
+     - 1.191
+     - 1.101
+     - 1.075
+   * - Same, 7 GHz band
+     - 1.114
+     - 1.059
+     - 1.189
+     - 1.103
+     - 1.083
+   * - Same, 6 GHz band
+     - 1.115
+     - 1.065
+     - 1.191
+     - 1.098
+     - 1.063
+   * - Temperature drift (%)
+     - 4.66
+     - 4.09
      - 0.22
+     - 4.33
+     - 5.22
+   * - Supply drift (%)
+     - 3.88
+     - 2.42
+     - 1.93
+     - 5.15
+     - 5.65
+   * - Box drift (%)
+     - 8.33
+     - 7.33
+     - 1.93
+     - 8.40
+     - 10.87
+   * - Kvdd over Kvco
+     - -2.08
+     - -1.57
+     - -0.98
+     - -2.51
+     - -3.51
+   * - Band span (%)
+     - 7.74
+     - 6.12
+     - 7.65
+     - 8.24
+     - 6.59
+   * - Trim range (%)
+     - 57.1
+     - 36.8
+     - 34.4
+     - 72.4
+     - 73.0
+   * - Tracking margin (%)
+     - 45.3
+     - 26.7
+     - 29.0
+     - 60.4
+     - 59.3
+   * - Power at 8 GHz (mW)
+     - 2.07
+     - 1.56
+     - 1.71
+     - 2.98
+     - 2.88
+   * - One-ramp lag (%)
+     - 0.73
+     - 0.73
+     - 0.66
+     - 0.67
+     - 0.70
    * - Mean against held point (%)
-     - +0.08
-     - +0.03
-     - +0.11
-     - +0.04
-     - -0.00
+     - 0.01
+     - 0.01
+     - 0.01
+     - 0.05
+     - 0.01
    * - CPU-minutes
-     - 4.37
-     - 5.10
-     - 7.19
-     - 4.02
-     - 6.57
+     - 5.18
+     - 4.76
+     - 5.25
+     - 4.54
+     - 4.92
 
-CPU-minutes include every ngspice run and were measured while other runs shared the machine,
-so they vary from 4.0 to 7.2 with the same 139,455 time steps. The Kvco spread exceeds the
-1.3 aimed for at ss_cold, ff_cold and ff_hot.
+The range rows hold at every corner with more than 5 % margin. The lowest frequency is at most
+5.16 GHz (at ss_cold) against 6.0, the highest at least 9.22 GHz (at ss_hot) against 8.0, and
+adjacent bands overlap by at least 50.1 % of the narrower span. Two aims are missed. The gain
+spread at the lock points is 1.19 at ss_cold against 1.15, in the 6, 7 and 8 GHz bands alike,
+because the tuning device is near weak inversion at the bottom of the window there. Kvco at
+8 GHz spreads 1.33 over corners (1.76 GHz/V at ss_hot to 2.34 GHz/V at ff_cold) against 1.32.
+Kvco is taken at each corner's 8 GHz point with ``vtr`` at mid-range, which lies 0.31 to 0.41 V
+rather than at ``vmid``.
 
-The plain bench ``python3 -m kasro.bench tb_ring --corner tt`` steps band 8 through 0.30,
-0.35 and 0.40 V and prints 8.03 GHz, 1.85 GHz/V and 2.91 mW at 0.35 V.
+CPU-minutes include every ngspice run and were measured while other runs shared the machine.
+
+The plain testbench ``python3 -m kasro.bench tb_ring --corner tt`` steps band 6 through 0.30,
+0.35 and 0.40 V and prints 8.09 GHz, 2.27 GHz/V and 2.09 mW at 0.35 V.
+``doc/plots/ring_tuning_tt.png`` shows the 32 bands of the tt run.
+
+Drift and tracking
+------------------
+
+With the 8 GHz band and ``vt`` at its 8 GHz point, and ``vtr`` frozen at the corner's
+``vdd``/2, the bench holds the ring at -40 and 125 °C at the corner's supply, at 0.665 and
+0.735 V at the corner's temperature, and at the four corners of that box. Each point is a
+held run of 3.6 ns, measured over its last 2.0 ns. The figures are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - ``sch_drift_temp_pct``
+     - Span of the frequency over -40 °C, the corner's temperature and 125 °C, in % of 8 GHz
+   * - ``sch_drift_vdd_pct``
+     - Span over 0.665 V, the corner's supply and 0.735 V, in % of 8 GHz
+   * - ``sch_drift_box_pct``
+     - Largest minus smallest frequency over all nine held points, in % of 8 GHz
+   * - ``sch_kvdd_ratio``
+     - df/dvdd between 0.665 and 0.735 V at the corner's temperature, over Kvco at the 8 GHz
+       point
+   * - ``sch_track_range_pct``
+     - Frequency moved by ``vtr`` from 0.15 V to ``vdd`` - 0.15 V, in % of 8 GHz
+   * - ``sch_track_margin_pct``
+     - Trim range less the box drift, 0.3 of the band's span over the window, and 40 mV of
+       ``vt`` converted with Kvco for ``track``'s offset. It must be at least 0.
+
+The box drift runs from 1.9 % at ss_cold to 10.9 % at ff_hot. The temperature term is largest
+at the ff corners, because the tuning and centring shares are referred to ground and carry more
+current when hot, and they are largest at ff. The supply gain is negative at every corner
+(Kvdd/Kvco from -0.98 at ss_cold to -3.5 at ff_hot), because with a fixed current a higher
+supply means a larger swing to charge. The trim still leaves a margin of at least 26.7 % (at
+ss_hot), so ``track`` can hold 8 GHz over the whole box at every corner.
+
+The held runs put a ``.temp`` line and a ``.param vdd`` line after the header. A pytest case
+runs one FinFET with such lines and checks that the temperature and the supply really change.
+
+The stand-in for ``ibr`` is ideal, so these drifts leave out the bias block's own drift, which
+may add up to 3 % over temperature and 2 % over supply to the current, or about 2 % and 1.3 %
+to the frequency. The margin covers that with room at every corner.
 
 Behavioural view
 ----------------
 
-``behav/ring.sp`` holds ``ring_behav`` with the same ports. It integrates the frequency into a
-phase on a 1 F capacitor and shapes the phase into a rail-to-rail clock with 15 ps edges
-through 100 Ω. The frequency is a cubic in ``vt`` for each band, with coefficients given as
-``.param`` lines. The file carries the tt fit. The ring bench writes a corner's own fit to
-``ring_behav_params.sp`` in its run folder, and you include that file after
-``behav/ring.sp`` to use it.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 16 24 24 20
-
-   * - Band
-     - vt (V)
-     - Transistor (GHz)
-     - Behavioural (GHz)
-     - Difference (%)
-   * - 16
-     - 0.20
-     - 6.3927
-     - 6.3939
-     - +0.02
-   * - 16
-     - 0.35
-     - 6.6256
-     - 6.6265
-     - +0.01
-   * - 16
-     - 0.50
-     - 6.8336
-     - 6.8353
-     - +0.02
-   * - 8
-     - 0.20
-     - 7.7488
-     - 7.7511
-     - +0.03
-   * - 8
-     - 0.35
-     - 8.0268
-     - 8.0299
-     - +0.04
-   * - 8
-     - 0.50
-     - 8.2751
-     - 8.2794
-     - +0.05
-
-The check holds each point for 2.3 ns at tt with 1 ps steps and the same loads as the ring
-bench. The behavioural edges measured 15.0 to 15.7 ps (20 to 80 %), and the output swings
-from 0 to 0.70 V.
+``behav/ring.sp`` holds ``ring_behav``. It integrates the frequency into a phase on a 1 F
+capacitor and shapes the phase into a rail-to-rail clock with 15 ps edges through 100 Ω. The
+frequency is a cubic in ``vt`` for each band, with coefficients given as ``.param`` lines. Its
+ports and its built-in tt fit still belong to the first ring, without ``vtr`` and ``ibr``, and
+must be brought to the new ports before the loop uses it. The ring bench writes a corner's own
+fit (``vtr`` at ``vdd``/2) to ``ring_behav_params.sp`` in its run folder, and you include that
+file after ``behav/ring.sp`` to use it.
 
 Design issues
 -------------
@@ -268,27 +375,65 @@ files.
      - The ``vt``-controlled devices carried most of the current, and the frequency grows only
        as about the 0.6 power of the current.
      - A fixed share carries most of the mirror current, so the law stays nearly linear.
-   * - The control transconductance fell at the top of the window.
-     - A small lvt mirror diode let the mirror node sink to 0.25 to 0.3 V, which pushed the NMOS
-       control device into triode. An slvt pair also gave a peaked sum.
-     - A 288-fin slvt diode keeps the node higher. An lvt NMOS with an rvt PMOS gave a
-       transconductance flat within 5 % at tt in a DC sweep.
    * - Band 0 ran 4.6 times faster than band 31.
      - The bank unit was too large against the node load.
      - A smaller unit and a fixed FinFET load set the unit to about 3.2 % of the band-0 load.
    * - The first sized ring drew 0.4 mW at tt.
      - Too little current and capacitance for the jitter budget.
-     - The stages were scaled 16 times and the bias generator 4 times, for 2.9 mW at tt.
+     - The stages were scaled 16 times and the bias generator 4 times.
    * - Alternate periods differ by about 1 %.
      - The divider loads the buffer on alternate edges.
      - The bench measures frequency over pairs of cycles.
-   * - At ss_hot, the fits of the fast bands wandered and the bench stopped because band 2 did
-       not rise across the window.
-     - The ramp began 0.3 ns after ``en``, before the bias lines had settled.
-     - The ramp begins 0.6 ns after ``en``. The fit residual fell to about 0.01 %.
-   * - One ramp reads up to 0.4 % low or high.
-     - The bias lines settle with a time constant of about 0.1 ns.
+   * - One ramp reads up to 0.7 % low or high.
+     - The bias node settles with a time constant of about 0.25 ns.
      - The curve is the mean of the up and down ramps, checked against a held point.
    * - At ff_cold, every band run with 2.5 ps steps stopped with 'Timestep too small'.
      - Not found. Neither ``rshunt``, ``gmin`` nor ``chgtol`` cured it, and 2 ps steps did.
      - The bench runs 2 ps steps, and runs a band again at 1.6 ps if the solver gives up.
+   * - With its fixed share on ``en``, the ring moved by about 7.5 GHz/V with the supply and
+       10 GHz/V with ``en``, and temperature moved the band ends by about 8 %.
+     - The fixed share was a FinFET whose gate was ``en``.
+     - The fixed share is ``ibr`` from the bias block, and ``en`` only switches.
+   * - With ``ibr`` in place, the ring ran at about half its frequency.
+     - The NMOS-side diode kept its 64 fins while the mirror was scaled down 3.6 times, so the
+       NMOS starvers got about a third of their current.
+     - The NMOS-side diode has 18 fins.
+   * - With a fixed ``ibr``, the first tuning pair (lvt NMOS and rvt PMOS) gave a gain that
+       spread 3.3 times over corners in a DC sweep of the mirror current.
+     - The pair's transconductance follows the transistor corner and the temperature, while
+       ``ibr`` follows only ``rfac``.
+     - A source-degenerated slvt device, whose gain is set mostly by a resistor of the
+       filter's kind.
+   * - A trim device of 2 or 4 lvt fins moved the band by only 3 % at ss_cold, less than the
+       drift there.
+     - At ss_cold the lvt threshold lies near the top of ``vtr``'s range.
+     - The trim device is slvt with 16 fins.
+   * - At ss_hot the tuning gain fell at the top of the window with 64 fins or more, and at
+       ss_cold it rose steeply from the bottom with 32.
+     - With many fins the source rises so close to the mirror node that the device leaves
+       saturation at the top. With few fins the bottom of the window is in weak inversion.
+     - 64 fins, a balance between the two corners. The gain spread at ss_cold stays above
+       1.15.
+   * - Kvco at 8 GHz spread 1.36 over corners with 48 tuning fins, 8 trim fins and 220 µA
+       of ``ibr``.
+     - The frequency follows the current as about its 0.6 power at ss and its 0.8 power at ff,
+       so a tuning share that scales with ``ibr`` still leaves ff_cold's gain the highest.
+     - A larger trim share, whose current follows the transistor corner, and 180 µA of
+       ``ibr``. The spread fell to 1.33.
+   * - At ss_hot the held check read 0.29 % below the ramp curve, and the bench stopped.
+     - With a third of the first ring's mirror current, the bias node settles more slowly,
+       and the held run was measured from 0.8 ns after ``en``, before it had settled.
+     - Every run starts its ramp or hold 1.0 ns after ``en``, and a held run is measured from
+       0.6 ns after that.
+   * - At ff_hot a held run with ``vtr`` at 0.15 V gave too few edges, and the bench stopped.
+     - The larger trim moves the ring down to about 5 GHz there, which leaves 8 rising edges in a
+       1.6 ns window.
+     - Held runs last 2.6 ns after the start and are measured over 2.0 ns.
+   * - Two corner runs showed a 14 % step between bands 6 and 7.
+     - The block file was edited while those runs went on, and every band's run builds its
+       netlist from ``blocks/`` again.
+     - The runs were repeated with the file unchanged. Never edit a block while its bench runs.
+   * - ``.option temp=125`` in a deck left the run at the header's temperature.
+     - The header's ``.temp`` line takes precedence over the option.
+     - Drift runs put a ``.temp`` line after the header, and a pytest case checks that it
+       takes effect.

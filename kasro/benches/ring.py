@@ -18,7 +18,7 @@ TARGET_HZ = 8e9
 # The ring's bias node settles with a time constant of about 0.25 ns at ss_hot, so every run waits 1 ns after en.
 START = 1.0e-9
 RAMP = 4e-9
-HOLD = 2.2e-9
+HOLD = 2.6e-9
 HELD_SETTLE = 0.6e-9
 TIME_STEP = 2e-12
 RETRY_STEP = 1.6e-12
@@ -173,7 +173,7 @@ def held_frequency(folder, band, voltage, corner_name=None, name=None, vtr=None,
     edges = measure.crossings(result.waves["time"], result.waves["v(ck)"], level, "rise")
     edges = edges[edges >= START + HELD_SETTLE]
     if edges.size < 9:
-        raise measure.MeasureError(f"band {band} held at {voltage:.3f} V gave only {edges.size} cycles")
+        raise measure.MeasureError(f"band {band} held at {voltage:.3f} V gave only {edges.size} rising edges")
     cycles = 2 * ((edges.size - 1) // 2)
     return cycles / (edges[cycles] - edges[0]), len(result.waves["time"])
 
@@ -366,7 +366,7 @@ def main(corner_name=None):
         sweeps.append(each)
     write_curves(folder / "ring_curves.csv", sweeps)
 
-    # One ramp lags by up to 0.5 % because of the bias lines' settling; the mean of the two is used.
+    # One ramp lags by up to 0.8 % because of the bias node's settling, so the mean of the two is used.
     lag = max(each.lag_pct for each in sweeps)
 
     # range and overlap
