@@ -1,5 +1,6 @@
 """Waveform measurements"""
 
+import dataclasses
 import math
 
 import numpy as np
@@ -113,23 +114,24 @@ def average_power(time, current, vdd, start, stop):
 def phase_error_deg(reference_edges, feedback_edges, period):
     """Phase of each reference edge against the nearest feedback edge, in degrees of the period.
 
-    Positive means the feedback edge comes late, so the loop must speed the ring up.
+    Returns the reference edge times and their errors. Positive means the feedback edge comes
+    late, so the loop must speed the ring up.
     """
     reference = np.asarray(reference_edges, dtype=float)
     feedback = np.asarray(feedback_edges, dtype=float)
-    if period <= 0 or not math.isfinite(period):
+    if not (math.isfinite(period) and period > 0):
         raise MeasureError("the period must be a positive number")
-    if reference.size == 0 or feedback.size == 0:
+    if reference.ndim != 1 or feedback.ndim != 1 or reference.size == 0 or feedback.size == 0:
         raise MeasureError("phase_error_deg needs edges on both inputs")
-    errors = []
-    for edge in reference:
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(feedback))):
+        raise MeasureError("an edge time is not a number")
+    errors = np.empty(reference.size)
+    for index, edge in enumerate(reference):
         nearest = feedback[np.argmin(np.abs(feedback - edge))]
         if abs(nearest - edge) > period / 2:
-            continue
-        errors.append(360.0 * (nearest - edge) / period)
-    if not errors:
-        raise MeasureError("no feedback edge lies within half a period of a reference edge")
-    return np.asarray(errors)
+            raise MeasureError(f"the reference edge at {edge * 1e9:.3f} ns has no feedback edge within half a period")
+        errors[index] = 360.0 * (nearest - edge) / period
+    return reference.copy(), errors
 
 
 def settled_at(errors, final, tolerance, cycles):
@@ -142,3 +144,78 @@ def settled_at(errors, final, tolerance, cycles):
     outside = np.nonzero(np.abs(errors - final) > tolerance)[0]
     first = 0 if outside.size == 0 else int(outside[-1]) + 1
     return first if errors.size - first >= cycles else None
+
+
+@dataclasses.dataclass
+class Settling:
+    """Parts of the settled test, with the figures behind each."""
+
+    final: bool
+    drift: bool
+    count: bool
+    window: bool
+    final_deg: float
+    deviation_deg: float
+    drift_deg: float
+    counts: list
+    vt_low: float
+    vt_high: float
+
+    @property
+    def locked(self):
+        return self.final and self.drift and self.count and self.window
+
+    def parts(self):
+        return {"final": self.final, "drift": self.drift, "count": self.count, "window": self.window}
+
+
+def settled(reference_edges, feedback_edges, ring_edges, time, vt, step_deg, ratio, start,
+            cycles=20, share=0.05, drift_share=0.01, window=(0.20, 0.50)):
+    """The settled test over the last reference cycles of a run.
+
+    The error must stay within share of the step about its final value (the mean of the last
+    cycles errors), the line fitted to those errors must move less than drift_share of the step
+    across them, the ring must make exactly ratio rising edges in each of those reference cycles,
+    and vt must stay inside the window from start to the end of the run.
+    """
+    reference = np.asarray(reference_edges, dtype=float)
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    time, vt = _checked(time, vt)
+    if not (math.isfinite(step_deg) and step_deg != 0):
+        raise MeasureError("the step must be a non-zero number of degrees")
+    if int(ratio) != ratio or ratio < 1 or cycles < 2:
+        raise MeasureError("the ratio and the number of cycles must be whole and positive")
+    if reference.ndim != 1 or ring_edges.ndim != 1 or not np.all(np.isfinite(reference)) or not np.all(np.isfinite(ring_edges)):
+        raise MeasureError("the edge times must be lists of numbers")
+    if np.any(np.diff(reference) <= 0):
+        raise MeasureError("the reference edges do not rise in time")
+    reference = reference[reference >= start]
+    if reference.size < cycles + 1:
+        raise MeasureError(f"only {reference.size} reference edges after {start * 1e9:.3f} ns, not {cycles + 1}")
+    judged = reference[-cycles - 1:]
+    if judged[-1] > time[-1]:
+        raise MeasureError("the reference edges run past the end of the waveform")
+
+    # ring cycles in each judged reference cycle
+    counts = [int(np.count_nonzero((ring_edges >= first) & (ring_edges < second)))
+              for first, second in zip(judged[:-1], judged[1:])]
+    count = all(each == ratio for each in counts)
+
+    # tuning voltage over the run
+    after = time >= start
+    vt_low, vt_high = float(np.min(vt[after])), float(np.max(vt[after]))
+    inside = window[0] <= vt_low and vt_high <= window[1]
+
+    # error about its final value, and its drift
+    # A wrong count leaves the feedback edges unpaired, so the phase parts fail without being read.
+    if not count:
+        nan = float("nan")
+        return Settling(False, False, False, inside, nan, nan, nan, counts, vt_low, vt_high)
+    edges, errors = phase_error_deg(judged[:-1], feedback_edges, (judged[-1] - judged[0]) / cycles)
+    final = float(np.mean(errors))
+    deviation = float(np.max(np.abs(errors - final)))
+    slope = np.polynomial.polynomial.polyfit(edges - edges[0], errors, 1)[1]
+    drift = float(slope * (edges[-1] - edges[0]))
+    step = abs(step_deg)
+    return Settling(deviation <= share * step, abs(drift) < drift_share * step, True, inside,
+                    final, deviation, drift, counts, vt_low, vt_high)

@@ -138,15 +138,17 @@ def test_phase_error_sign_and_size():
     reference = np.arange(10) * period
     late = reference + period * 10 / 360
     early = reference - period * 25 / 360
-    assert measure.phase_error_deg(reference, late, period) == pytest.approx(np.full(10, 10.0))
-    assert measure.phase_error_deg(reference, early, period) == pytest.approx(np.full(10, -25.0))
+    times, errors = measure.phase_error_deg(reference, late, period)
+    assert times == pytest.approx(reference)
+    assert errors == pytest.approx(np.full(10, 10.0))
+    assert measure.phase_error_deg(reference, early, period)[1] == pytest.approx(np.full(10, -25.0))
 
 
 def test_phase_error_from_waveforms():
     period = 4e-9
     time, refi = square(250e6, stop=40e-9, step=2e-12)
     _, divi = square(250e6, stop=40e-9, step=2e-12, delay=period * 30 / 360)
-    errors = measure.phase_error_deg(measure.crossings(time, refi, 0.35), measure.crossings(time, divi, 0.35), period)
+    _, errors = measure.phase_error_deg(measure.crossings(time, refi, 0.35), measure.crossings(time, divi, 0.35), period)
     assert np.median(errors) == pytest.approx(30.0, abs=0.5)
 
 
@@ -155,6 +157,33 @@ def test_phase_error_needs_edges():
         measure.phase_error_deg([], [1e-9], 4e-9)
     with pytest.raises(measure.MeasureError):
         measure.phase_error_deg([0.0], [1e-9], -4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_error_deg([0.0, 4e-9], [math.nan, 4e-9], 4e-9)
+
+
+def test_phase_error_raises_on_a_dropped_feedback_edge():
+    period = 4e-9
+    reference = np.arange(20) * period
+    feedback = np.delete(reference + 0.1e-9, 12)
+    with pytest.raises(measure.MeasureError, match="no feedback edge"):
+        measure.phase_error_deg(reference, feedback, period)
+
+
+def test_phase_error_raises_on_a_halving_divider():
+    # every other reference edge sits a whole period from the nearest feedback edge
+    period = 4e-9
+    reference = np.arange(20) * period
+    with pytest.raises(measure.MeasureError):
+        measure.phase_error_deg(reference, reference[::2], period)
+
+
+def test_phase_error_pairs_each_error_with_its_own_edge():
+    period = 4e-9
+    reference = np.arange(5) * period
+    offsets = np.array([1.0, -2.0, 3.0, -4.0, 5.0])
+    times, errors = measure.phase_error_deg(reference, reference + offsets / 360 * period, period)
+    assert times == pytest.approx(reference)
+    assert errors == pytest.approx(offsets)
 
 
 # the lock criterion on edge times
@@ -186,3 +215,141 @@ def test_settled_tracks_a_signed_offset():
     errors = -5.0 + settling()
     assert measure.settled_at(errors, -5.0, 0.5, 20) is not None
     assert measure.settled_at(errors, 5.0, 0.5, 20) is None
+
+
+# the settled test on a synthetic loop
+
+PERIOD = 4e-9
+RATIO = 32
+RELEASE = 2e-9
+
+
+def run(errors, ring_per_cycle=RATIO, ring_ppm=0.0, feedback_every=1, vt=None):
+    """Edges and vt of a loop whose phase error at each reference edge is given."""
+    errors = np.asarray(errors, dtype=float)
+    reference = RELEASE + 0.5e-9 + np.arange(errors.size + 1) * PERIOD
+    feedback = (reference[:-1] + errors / 360 * PERIOD)[::feedback_every]
+    ring_period = PERIOD / ring_per_cycle / (1 + ring_ppm * 1e-6)
+    ring = reference[0] + (np.arange(int((reference[-1] - reference[0]) / ring_period) + 2) + 0.5) * ring_period
+    ring = ring[ring < reference[-1]]
+    time = np.linspace(0, reference[-1] + PERIOD, 4001)
+    wave = np.full_like(time, 0.35) if vt is None else vt(time)
+    return reference, feedback, ring, time, wave
+
+
+def judge(errors, step=10.0, **options):
+    reference, feedback, ring, time, wave = run(errors, **options)
+    return measure.settled(reference, feedback, ring, time, wave, step, RATIO, RELEASE)
+
+
+def decaying(cycles=80, start=10.0, decay=0.8):
+    # a fixed pattern of +-0.05 degree stands in for the detector's ripple
+    return start * decay ** np.arange(cycles) + 0.05 * np.where(np.arange(cycles) % 3 == 0, 1.0, -0.5)
+
+
+def test_a_settled_run_reads_as_locked():
+    print("settled test: a settled run")
+    result = judge(decaying())
+    assert result.locked
+    assert result.parts() == {"final": True, "drift": True, "count": True, "window": True}
+    assert result.counts == [RATIO] * 20
+    assert abs(result.final_deg) < 0.05
+
+
+def test_a_slow_exponential_tail_is_not_locked():
+    # 2 degrees left on a 32-cycle pole, as the filter zero leaves it, spreads only 0.07 degree
+    print("settled test: a slow tail")
+    cycles = np.arange(80)
+    result = judge(decaying() + 2.0 * np.exp(-cycles / 32))
+    assert result.final and result.count and result.window
+    assert not result.drift and not result.locked
+    assert result.drift_deg == pytest.approx(-0.14, abs=0.02)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_ramp_of_0_045_degree_a_cycle_is_not_locked(sign):
+    # a ring 125 ppm off slips one cycle in 250, so none falls in the judged 20 here
+    print(f"settled test: a ramp of {sign * 0.045:+.3f} degree a cycle")
+    cycles = np.arange(80)
+    result = judge(decaying() + sign * 0.045 * (cycles - 70), ring_ppm=sign * 125)
+    assert result.final and result.count
+    assert not result.drift and not result.locked
+    assert result.drift_deg == pytest.approx(sign * 0.045 * 19, rel=0.05)
+
+
+def test_a_halving_divider_is_not_locked():
+    print("settled test: a halving divider")
+    result = judge(np.zeros(80), ring_per_cycle=RATIO // 2, feedback_every=2)
+    assert not result.count and not result.locked
+    assert result.counts == [RATIO // 2] * 20
+
+
+def test_a_dropped_feedback_edge_raises():
+    print("settled test: a dropped feedback edge")
+    reference, feedback, ring, time, wave = run(decaying())
+    feedback = np.delete(feedback, 70)
+    with pytest.raises(measure.MeasureError, match="no feedback edge"):
+        measure.settled(reference, feedback, ring, time, wave, 10.0, RATIO, RELEASE)
+
+
+def test_one_extra_ring_cycle_fails_the_count():
+    print("settled test: a ring slip of one cycle")
+    reference, feedback, ring, time, wave = run(decaying())
+    ring = np.sort(np.append(ring, reference[70] + 0.01 * PERIOD))
+    result = measure.settled(reference, feedback, ring, time, wave, 10.0, RATIO, RELEASE)
+    assert not result.count and not result.locked
+    assert result.counts.count(RATIO + 1) == 1
+
+
+@pytest.mark.parametrize("deviation, passes", [(0.45, True), (0.55, False), (-0.55, False)])
+def test_the_final_band_is_5_percent_of_the_step(deviation, passes):
+    print(f"settled test: one cycle {deviation:+.2f} degree off")
+    errors = 10.0 * 0.7 ** np.arange(80)
+    errors[70] += deviation * 20 / 19
+    result = judge(errors)
+    assert result.final == passes
+    assert result.drift
+
+
+def test_the_band_scales_with_the_step():
+    print("settled test: the same run against a 20 degree step")
+    errors = 10.0 * 0.7 ** np.arange(80)
+    errors[70] += 0.8
+    assert not judge(errors, step=10.0).final
+    assert judge(errors, step=-20.0).final
+
+
+@pytest.mark.parametrize("high, low", [(0.52, 0.30), (0.40, 0.18)])
+def test_vt_outside_the_window_is_not_locked(high, low):
+    print(f"settled test: vt from {low} to {high} V")
+    # the excursion comes early in the run, long before the judged cycles
+    result = judge(decaying(), vt=lambda time: np.where(time < 40e-9, np.where(time < 20e-9, high, low), 0.35))
+    assert not result.window and not result.locked
+    assert result.final and result.drift and result.count
+    assert result.vt_high == pytest.approx(high) and result.vt_low == pytest.approx(low)
+
+
+def test_vt_before_the_release_is_not_judged():
+    result = judge(decaying(), vt=lambda time: np.where(time < RELEASE, 0.1, 0.35))
+    assert result.window
+
+
+def test_the_settled_test_refuses_garbled_input():
+    print("settled test: garbled input")
+    reference, feedback, ring, time, wave = run(decaying())
+    bad = wave.copy()
+    bad[10] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.settled(reference, feedback, ring, time, bad, 10.0, RATIO, RELEASE)
+    with pytest.raises(measure.MeasureError):
+        measure.settled(reference, feedback, ring, time[:-1], wave, 10.0, RATIO, RELEASE)
+    with pytest.raises(measure.MeasureError):
+        measure.settled(reference[:15], feedback, ring, time, wave, 10.0, RATIO, RELEASE)
+    with pytest.raises(measure.MeasureError):
+        measure.settled(reference, feedback, ring, time, wave, 0.0, RATIO, RELEASE)
+    with pytest.raises(measure.MeasureError):
+        measure.settled(reference[::-1], feedback, ring, time, wave, 10.0, RATIO, RELEASE)
+    with pytest.raises(measure.MeasureError):
+        measure.settled(reference, feedback, [math.nan], time, wave, 10.0, RATIO, RELEASE)
+    with pytest.raises(measure.MeasureError):
+        measure.settled(reference, feedback, ring, time[:100], wave[:100], 10.0, RATIO, RELEASE)

@@ -111,7 +111,7 @@ def phase_now(waves, vdd, after):
     feedback = edges(waves, "v(divi)", vdd, after - 1 / REFERENCE_HZ)
     if reference.size == 0:
         raise spice.SpiceError("refi has no rising edge after the hold")
-    return float(measure.phase_error_deg(reference[:1], feedback, 1 / REFERENCE_HZ)[0])
+    return float(measure.phase_error_deg(reference[:1], feedback, 1 / REFERENCE_HZ)[1][0])
 
 
 def top_level(folder, behavioural):
@@ -190,7 +190,8 @@ def main(corner_name=None, behavioural=()):
     waves = run.waves
     reference = edges(waves, "v(xdut.refi)", corner.vdd, release)
     feedback = edges(waves, "v(divi)", corner.vdd, release - period)
-    errors = measure.phase_error_deg(reference, feedback, period)
+    reference = reference[reference < float(waves['time'][-1]) - period / 2]
+    reference, errors = measure.phase_error_deg(reference, feedback, period)
     if errors.size < SETTLE_CYCLES + 5:
         raise spice.SpiceError(f"only {errors.size} reference cycles with a divider edge after the release")
     final = float(np.mean(errors[-SETTLE_CYCLES:]))
