@@ -1,6 +1,7 @@
 * Behavioural divider chain
 
 * delays from the clock edge, fitted to the transistor chain at tt
+* The loop bench fits a corner's own in its run and includes them after this file.
 * tspc2_delay is the mean of the rising (10.1 ps) and falling (16.0 ps) ck2 edges.
 * div678_delay is counted from that mean, so ck8 rises 29.8 ps after the ring edge as in the transistors.
 .param tspc2_delay=13.0p

@@ -1,8 +1,9 @@
 * Behavioural banded ring
 
 * Per-band fit of the transistor ring, frequency in GHz against vt - 0.35 V.
-* The values below are the tt fit. A corner's own fit is written by the ring bench as
-* ring_behav_params.sp in its run folder and must be included after this file.
+* The values below are the tt fit. Include a corner's own fit after this file, because the
+* last .param wins: the ring bench writes every band's as ring_behav_params.sp, and the loop
+* bench fits the band it runs in.
 .param ring_k0_b0=10.1428 ring_k1_b0=2.16822 ring_k2_b0=-0.894302 ring_k3_b0=0.520761
 .param ring_k0_b1=9.82951 ring_k1_b1=2.11105 ring_k2_b1=-0.871812 ring_k3_b1=0.463319
 .param ring_k0_b2=9.52665 ring_k1_b2=2.05403 ring_k2_b2=-0.834523 ring_k3_b2=0.432758
@@ -36,13 +37,26 @@
 .param ring_k0_b30=5.06967 ring_k1_b30=1.14026 ring_k2_b30=-0.424645 ring_k3_b30=0.112671
 .param ring_k0_b31=4.98716 ring_k1_b31=1.12218 ring_k2_b31=-0.406992 ring_k3_b31=0.114742
 
+* trim gain in GHz per volt of vtr about vdd/2
+.param ring_kvtr=0
+
 .subckt ring_behav vt en band0 band1 band2 band3 band4 ck vdd vss
+
+* park the trim input
+* While vtr and ibr are not ports, these are internal nets: vtr floats to vdd/2 and ibr to vdd.
+* Once they are ports (vt vtr en ibr band0 ... on the line above), the pair draws no current at
+* vdd/2 and the 1 kOhm stands in for the mirror diode that the bias block's ibr sinks through.
+Rvtr_up vdd vtr 2e12
+Rvtr_down vtr vss 2e12
+Ribr vdd ibr 1k
 
 * decode the band code
 Bcode code vss V=0.5*(1+tanh(40*(v(band0)/vdd-0.5))) + (1+tanh(40*(v(band1)/vdd-0.5))) + 2*(1+tanh(40*(v(band2)/vdd-0.5))) + 4*(1+tanh(40*(v(band3)/vdd-0.5))) + 8*(1+tanh(40*(v(band4)/vdd-0.5)))
 
 * frequency in GHz
-Bfreq freq vss V=pwl(v(code), 0, ring_k0_b0, 1, ring_k0_b1, 2, ring_k0_b2, 3, ring_k0_b3, 4, ring_k0_b4, 5, ring_k0_b5, 6, ring_k0_b6, 7, ring_k0_b7, 8, ring_k0_b8, 9, ring_k0_b9, 10, ring_k0_b10, 11, ring_k0_b11, 12, ring_k0_b12, 13, ring_k0_b13, 14, ring_k0_b14, 15, ring_k0_b15, 16, ring_k0_b16, 17, ring_k0_b17, 18, ring_k0_b18, 19, ring_k0_b19, 20, ring_k0_b20, 21, ring_k0_b21, 22, ring_k0_b22, 23, ring_k0_b23, 24, ring_k0_b24, 25, ring_k0_b25, 26, ring_k0_b26, 27, ring_k0_b27, 28, ring_k0_b28, 29, ring_k0_b29, 30, ring_k0_b30, 31, ring_k0_b31) + (pwl(v(code), 0, ring_k1_b0, 1, ring_k1_b1, 2, ring_k1_b2, 3, ring_k1_b3, 4, ring_k1_b4, 5, ring_k1_b5, 6, ring_k1_b6, 7, ring_k1_b7, 8, ring_k1_b8, 9, ring_k1_b9, 10, ring_k1_b10, 11, ring_k1_b11, 12, ring_k1_b12, 13, ring_k1_b13, 14, ring_k1_b14, 15, ring_k1_b15, 16, ring_k1_b16, 17, ring_k1_b17, 18, ring_k1_b18, 19, ring_k1_b19, 20, ring_k1_b20, 21, ring_k1_b21, 22, ring_k1_b22, 23, ring_k1_b23, 24, ring_k1_b24, 25, ring_k1_b25, 26, ring_k1_b26, 27, ring_k1_b27, 28, ring_k1_b28, 29, ring_k1_b29, 30, ring_k1_b30, 31, ring_k1_b31))*(v(vt)-0.35) + (pwl(v(code), 0, ring_k2_b0, 1, ring_k2_b1, 2, ring_k2_b2, 3, ring_k2_b3, 4, ring_k2_b4, 5, ring_k2_b5, 6, ring_k2_b6, 7, ring_k2_b7, 8, ring_k2_b8, 9, ring_k2_b9, 10, ring_k2_b10, 11, ring_k2_b11, 12, ring_k2_b12, 13, ring_k2_b13, 14, ring_k2_b14, 15, ring_k2_b15, 16, ring_k2_b16, 17, ring_k2_b17, 18, ring_k2_b18, 19, ring_k2_b19, 20, ring_k2_b20, 21, ring_k2_b21, 22, ring_k2_b22, 23, ring_k2_b23, 24, ring_k2_b24, 25, ring_k2_b25, 26, ring_k2_b26, 27, ring_k2_b27, 28, ring_k2_b28, 29, ring_k2_b29, 30, ring_k2_b30, 31, ring_k2_b31))*(v(vt)-0.35)**2 + (pwl(v(code), 0, ring_k3_b0, 1, ring_k3_b1, 2, ring_k3_b2, 3, ring_k3_b3, 4, ring_k3_b4, 5, ring_k3_b5, 6, ring_k3_b6, 7, ring_k3_b7, 8, ring_k3_b8, 9, ring_k3_b9, 10, ring_k3_b10, 11, ring_k3_b11, 12, ring_k3_b12, 13, ring_k3_b13, 14, ring_k3_b14, 15, ring_k3_b15, 16, ring_k3_b16, 17, ring_k3_b17, 18, ring_k3_b18, 19, ring_k3_b19, 20, ring_k3_b20, 21, ring_k3_b21, 22, ring_k3_b22, 23, ring_k3_b23, 24, ring_k3_b24, 25, ring_k3_b25, 26, ring_k3_b26, 27, ring_k3_b27, 28, ring_k3_b28, 29, ring_k3_b29, 30, ring_k3_b30, 31, ring_k3_b31))*(v(vt)-0.35)**3
+Bband fband vss V=pwl(v(code), 0, ring_k0_b0, 1, ring_k0_b1, 2, ring_k0_b2, 3, ring_k0_b3, 4, ring_k0_b4, 5, ring_k0_b5, 6, ring_k0_b6, 7, ring_k0_b7, 8, ring_k0_b8, 9, ring_k0_b9, 10, ring_k0_b10, 11, ring_k0_b11, 12, ring_k0_b12, 13, ring_k0_b13, 14, ring_k0_b14, 15, ring_k0_b15, 16, ring_k0_b16, 17, ring_k0_b17, 18, ring_k0_b18, 19, ring_k0_b19, 20, ring_k0_b20, 21, ring_k0_b21, 22, ring_k0_b22, 23, ring_k0_b23, 24, ring_k0_b24, 25, ring_k0_b25, 26, ring_k0_b26, 27, ring_k0_b27, 28, ring_k0_b28, 29, ring_k0_b29, 30, ring_k0_b30, 31, ring_k0_b31) + (pwl(v(code), 0, ring_k1_b0, 1, ring_k1_b1, 2, ring_k1_b2, 3, ring_k1_b3, 4, ring_k1_b4, 5, ring_k1_b5, 6, ring_k1_b6, 7, ring_k1_b7, 8, ring_k1_b8, 9, ring_k1_b9, 10, ring_k1_b10, 11, ring_k1_b11, 12, ring_k1_b12, 13, ring_k1_b13, 14, ring_k1_b14, 15, ring_k1_b15, 16, ring_k1_b16, 17, ring_k1_b17, 18, ring_k1_b18, 19, ring_k1_b19, 20, ring_k1_b20, 21, ring_k1_b21, 22, ring_k1_b22, 23, ring_k1_b23, 24, ring_k1_b24, 25, ring_k1_b25, 26, ring_k1_b26, 27, ring_k1_b27, 28, ring_k1_b28, 29, ring_k1_b29, 30, ring_k1_b30, 31, ring_k1_b31))*(v(vt)-0.35) + (pwl(v(code), 0, ring_k2_b0, 1, ring_k2_b1, 2, ring_k2_b2, 3, ring_k2_b3, 4, ring_k2_b4, 5, ring_k2_b5, 6, ring_k2_b6, 7, ring_k2_b7, 8, ring_k2_b8, 9, ring_k2_b9, 10, ring_k2_b10, 11, ring_k2_b11, 12, ring_k2_b12, 13, ring_k2_b13, 14, ring_k2_b14, 15, ring_k2_b15, 16, ring_k2_b16, 17, ring_k2_b17, 18, ring_k2_b18, 19, ring_k2_b19, 20, ring_k2_b20, 21, ring_k2_b21, 22, ring_k2_b22, 23, ring_k2_b23, 24, ring_k2_b24, 25, ring_k2_b25, 26, ring_k2_b26, 27, ring_k2_b27, 28, ring_k2_b28, 29, ring_k2_b29, 30, ring_k2_b30, 31, ring_k2_b31))*(v(vt)-0.35)**2 + (pwl(v(code), 0, ring_k3_b0, 1, ring_k3_b1, 2, ring_k3_b2, 3, ring_k3_b3, 4, ring_k3_b4, 5, ring_k3_b5, 6, ring_k3_b6, 7, ring_k3_b7, 8, ring_k3_b8, 9, ring_k3_b9, 10, ring_k3_b10, 11, ring_k3_b11, 12, ring_k3_b12, 13, ring_k3_b13, 14, ring_k3_b14, 15, ring_k3_b15, 16, ring_k3_b16, 17, ring_k3_b17, 18, ring_k3_b18, 19, ring_k3_b19, 20, ring_k3_b20, 21, ring_k3_b21, 22, ring_k3_b22, 23, ring_k3_b23, 24, ring_k3_b24, 25, ring_k3_b25, 26, ring_k3_b26, 27, ring_k3_b27, 28, ring_k3_b28, 29, ring_k3_b29, 30, ring_k3_b30, 31, ring_k3_b31))*(v(vt)-0.35)**3
+* The trim term has its own source, because ngspice 45 rejects the band expression's parse tree with it appended.
+Bfreq freq vss V=v(fband) + ring_kvtr*(v(vtr)-vdd/2)
 
 * integrate the phase in cycles
 * The source is faded in over the first picosecond, so the operating point sees no current into the 1 F integrator.

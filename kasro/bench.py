@@ -45,12 +45,18 @@ def main(argv=None):
     parser.add_argument("name", help="a command bench (ring, loop) or a plain deck in benches/ (tb_ring, ...)")
     parser.add_argument("--corner", default=None, help="corner of the limits file; signoff sets it by itself")
     parser.add_argument("--behav", default="", help="loop only: blocks to run on their behavioural views, comma-separated")
+    parser.add_argument("--step", type=float, default=None,
+                        help="loop only: reference phase step in degrees, sign included (default 10 toward the window's centre)")
     args = parser.parse_args(argv)
     corner_name = spice.corner(args.corner).name
     try:
         if args.name in COMMAND_BENCHES:
             module = importlib.import_module(f"kasro.benches.{args.name}")
-            options = {"behavioural": [name for name in args.behav.split(",") if name]} if args.name == "loop" else {}
+            options = {}
+            if args.name == "loop":
+                options = {"behavioural": [name for name in args.behav.split(",") if name], "step_deg": args.step}
+            elif args.behav or args.step is not None:
+                raise spice.SpiceError(f"--behav and --step apply to the loop bench only, not {args.name}")
             module.main(corner_name, **options)
         else:
             plain(args.name, corner_name)

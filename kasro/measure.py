@@ -197,7 +197,18 @@ def settled(reference_edges, feedback_edges, ring_edges, time, vt, step_deg, rat
         raise MeasureError("the reference edges run past the end of the waveform")
 
     # ring cycles in each judged reference cycle
-    counts = [int(np.count_nonzero((ring_edges >= first) & (ring_edges < second)))
+    # The boundaries move to half a ring period from the ring's mean edge, because in lock a ring
+    # edge can sit within picoseconds of the reference edge and jitter would trade cycles between neighbours.
+    ring_period = (judged[-1] - judged[0]) / cycles / ratio
+    inside = ring_edges[(ring_edges >= judged[0]) & (ring_edges < judged[-1])]
+    turn = np.exp(2j * np.pi * (inside - judged[0]) / ring_period)
+    shift = 0.0
+    if inside.size and abs(np.mean(turn)) > 0.5:
+        shift = ((np.angle(np.mean(turn)) / (2 * np.pi) + 0.5) % 1.0 - 0.5) * ring_period
+        shift += ring_period / 2 if shift <= 0 else -ring_period / 2
+    if ring_edges.size and ring_edges[-1] < judged[-1] + shift:
+        raise MeasureError("the ring edges end before the last judged reference cycle")
+    counts = [int(np.count_nonzero((ring_edges >= first + shift) & (ring_edges < second + shift)))
               for first, second in zip(judged[:-1], judged[1:])]
     count = all(each == ratio for each in counts)
 

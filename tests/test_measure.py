@@ -224,14 +224,14 @@ RATIO = 32
 RELEASE = 2e-9
 
 
-def run(errors, ring_per_cycle=RATIO, ring_ppm=0.0, feedback_every=1, vt=None):
+def run(errors, ring_per_cycle=RATIO, ring_ppm=0.0, feedback_every=1, vt=None, offset=0.5):
     """Edges and vt of a loop whose phase error at each reference edge is given."""
     errors = np.asarray(errors, dtype=float)
     reference = RELEASE + 0.5e-9 + np.arange(errors.size + 1) * PERIOD
     feedback = (reference[:-1] + errors / 360 * PERIOD)[::feedback_every]
     ring_period = PERIOD / ring_per_cycle / (1 + ring_ppm * 1e-6)
-    ring = reference[0] + (np.arange(int((reference[-1] - reference[0]) / ring_period) + 2) + 0.5) * ring_period
-    ring = ring[ring < reference[-1]]
+    ring = reference[0] + (np.arange(int((reference[-1] - reference[0]) / ring_period) + ring_per_cycle) + offset) * ring_period
+    ring = ring[ring < reference[-1] + PERIOD / 2]
     time = np.linspace(0, reference[-1] + PERIOD, 4001)
     wave = np.full_like(time, 0.35) if vt is None else vt(time)
     return reference, feedback, ring, time, wave
@@ -268,7 +268,7 @@ def test_a_slow_exponential_tail_is_not_locked():
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_a_ramp_of_0_045_degree_a_cycle_is_not_locked(sign):
-    # a ring 125 ppm off slips one cycle in 250, so none falls in the judged 20 here
+    # a ring 125 ppm off slips one cycle in 250 reference cycles, so the count can't see it
     print(f"settled test: a ramp of {sign * 0.045:+.3f} degree a cycle")
     cycles = np.arange(80)
     result = judge(decaying() + sign * 0.045 * (cycles - 70), ring_ppm=sign * 125)
@@ -292,10 +292,20 @@ def test_a_dropped_feedback_edge_raises():
         measure.settled(reference, feedback, ring, time, wave, 10.0, RATIO, RELEASE)
 
 
+@pytest.mark.parametrize("offset", [0.0, 0.02, 0.98, 0.5])
+def test_a_ring_edge_on_the_reference_edge_still_counts(offset):
+    # in lock a ring edge can sit on the reference edge, with a picosecond of jitter either way
+    print(f"settled test: ring edges {offset} of a ring period after the reference edges")
+    reference, feedback, ring, time, wave = run(decaying(), offset=offset)
+    jitter = 1e-12 * np.where(np.arange(ring.size) % 2 == 0, 1.0, -1.0)
+    result = measure.settled(reference, feedback, ring + jitter, time, wave, 10.0, RATIO, RELEASE)
+    assert result.count and result.counts == [RATIO] * 20
+
+
 def test_one_extra_ring_cycle_fails_the_count():
     print("settled test: a ring slip of one cycle")
     reference, feedback, ring, time, wave = run(decaying())
-    ring = np.sort(np.append(ring, reference[70] + 0.01 * PERIOD))
+    ring = np.sort(np.append(ring, reference[70] + 0.01 * PERIOD + 0.5 * PERIOD / RATIO))
     result = measure.settled(reference, feedback, ring, time, wave, 10.0, RATIO, RELEASE)
     assert not result.count and not result.locked
     assert result.counts.count(RATIO + 1) == 1

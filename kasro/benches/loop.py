@@ -1,5 +1,6 @@
 """Closed-loop lock bench"""
 
+import math
 import re
 import resource
 
@@ -10,61 +11,140 @@ from ..bench import run_folder
 from . import ring
 
 REFERENCE_HZ = 250e6
+PERIOD = 1 / REFERENCE_HZ
 RATIO = 32
 TARGET_HZ = REFERENCE_HZ * RATIO
 WINDOW = (0.20, 0.50)
 STEP_DEG = 10.0
+CHECK_STEP_DEG = 4.0
 HOLD_CYCLES = 4
-RUN_CYCLES = 84
-SETTLE_SHARE = 0.05
+RELEASE = (HOLD_CYCLES + 0.25) * PERIOD
+SETTLE_RUN_CYCLES = 110
+CHECK_RUN_CYCLES = 10
 SETTLE_CYCLES = 20
 TIME_STEPS = (2.5e-12, 2e-12, 1.6e-12)
+BEHAV_TIME_STEPS = (5e-12, 4e-12)
 DRIVE_OHMS = 1e3
+FIT_ORDER = 3
 
 BEHAVIOURAL = {"refiq": "analog.sp", "rcpd": "analog.sp", "tia": "analog.sp", "bias": "analog.sp", "fd": "analog.sp",
                "envdet": "analog.sp", "quant": "analog.sp", "outbuf": "analog.sp", "ring": "ring.sp",
                "div_tspc2": "dividers.sp", "div_678": "dividers.sp", "div_ms2": "dividers.sp", "retimer": "dividers.sp"}
+DIVIDERS = ("div_tspc2", "div_678", "div_ms2", "retimer")
+STAND_IN = ("ring", *DIVIDERS)
+FILTER_PARTS = ("R1", "C1", "C2", "R3", "C3")
 
-PROBES = ["v(xdut.refi)", "v(divi)", "v(xdut.vt)", "v(xdut.vc)", "i(vdd)"]
+PROBES = ["v(xdut.refi)", "v(divi)", "v(xdut.ck)", "v(xdut.vt)", "v(xdut.vc)", "v(xdut.xlpf.vc1)", "i(vdd)"]
 
 
 def centre():
     return 0.5 * (WINDOW[0] + WINDOW[1])
 
 
-def choose_band(folder, vmid):
-    """The band whose frequency at vmid lies nearest the target, and its gain there.
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
+
+
+def lock_point(sweep):
+    """Tuning voltage at which a band's curve gives the target, or None outside the sweep."""
+    grid = np.linspace(*ring.SWEEP, 501)
+    rates = sweep.frequency(grid)
+    if np.any(np.diff(rates) <= 0):
+        raise measure.MeasureError(f"band {sweep.band} does not rise in frequency across the sweep")
+    if not rates[0] <= TARGET_HZ <= rates[-1]:
+        return None
+    return float(np.interp(TARGET_HZ, rates, grid))
+
+
+def choose_band(folder, corner_name):
+    """The band whose 8 GHz point lies nearest the window's centre, with its sweep and that point.
 
     Frequency falls as the band code rises, so a binary search finds the slowest band still
-    above the target, and the faster of its neighbours below is compared with it.
+    above the target at the centre, and its slower neighbour is compared with it.
     """
-    points = [vmid - 0.05, vmid, vmid + 0.05]
     seen = {}
 
     def at(band):
         if band not in seen:
-            print(f"measuring band {band} at {', '.join(f'{v:.3f}' for v in points)} V", flush=True)
-            seen[band] = ring.curve(folder, band, points)
+            print(f"sweeping band {band} at {corner_name}", flush=True)
+            seen[band] = ring.sweep(folder, band, corner_name)
         return seen[band]
 
     low, high = 0, 31
     while low < high:
         middle = (low + high + 1) // 2
-        if at(middle)[1] >= TARGET_HZ:
+        if at(middle).frequency(centre()) >= TARGET_HZ:
             low = middle
         else:
             high = middle - 1
-    candidates = [band for band in (low, low + 1) if band <= 31]
-    band = min(candidates, key=lambda band: abs(at(band)[1] - TARGET_HZ))
-    below, middle, above = at(band)
-    gain = (above - below) / (points[2] - points[0])
-    return band, middle, gain
+    best = None
+    for band in (low, low + 1):
+        if band > 31:
+            continue
+        point = lock_point(at(band))
+        if point is not None and (best is None or abs(point - centre()) < abs(best[1] - centre())):
+            best = (at(band), point)
+    if best is None:
+        raise measure.MeasureError(f"neither band {low} nor {low + 1} reaches 8 GHz within {ring.SWEEP} V")
+    return best[0], best[1], sum(each.steps for each in seen.values())
 
 
-def stimulus(corner, band, phase_deg, hold_release, stop, step):
-    """Sources and loads around the closed loop; logic inputs are driven through 1 kOhm with 20 ps edges."""
+def part_value(text, corner):
+    """A filter part's value, such as {5.02k*rfac}, at the corner."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    words = text.strip("{}'").lower().split("*")
+    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", words[0])
+    if not found:
+        raise spice.SpiceError(f"can't read the filter value {text!r}")
+    value = float(found[1]) * scale.get(found[2] or "", 1.0)
+    for factor in words[1:]:
+        if factor not in corner.params:
+            raise spice.SpiceError(f"the filter value {text!r} names {factor}, which the corner does not set")
+        value *= float(corner.params[factor])
+    return value
+
+
+def filter_values(netlist_text, corner):
+    """R1, C1, C2, R3 and C3 of the lpf block in the netlist, scaled to the corner."""
+    bodies = ring.subcircuits(netlist_text)
+    if "lpf" not in bodies:
+        raise spice.SpiceError("the netlist defines no lpf subcircuit")
+    values = {}
+    for line in bodies["lpf"]:
+        words = line.split()
+        if len(words) >= 4 and words[0].upper() in FILTER_PARTS:
+            values[words[0].upper()] = part_value(words[3], corner)
+    missing = [name for name in FILTER_PARTS if name not in values]
+    if missing:
+        raise spice.SpiceError(f"the lpf block has no {', '.join(missing)}")
+    return values
+
+
+def vc1_preset(parts, vmid, target):
+    """C1's start voltage, so that vt settles at target after the hold.
+
+    The hold ties vc to vmid, so C1 decays toward vmid through R1 until the release, and then
+    shares its charge with C2 and C3, which the hold left at vmid.
+    """
+    total = parts["C1"] + parts["C2"] + parts["C3"]
+    landing = vmid + (target - vmid) * total / parts["C1"]
+    return vmid + (landing - vmid) * math.exp(RELEASE / (parts["R1"] * parts["C1"])), landing
+
+
+def filter_mean(waves, parts, when):
+    """Charge-weighted mean of the filter's capacitor voltages at the given times."""
+    total = parts["C1"] + parts["C2"] + parts["C3"]
+    charge = (parts["C1"] * waves["v(xdut.xlpf.vc1)"] + parts["C2"] * waves["v(xdut.vc)"]
+              + parts["C3"] * waves["v(xdut.vt)"]) / total
+    return np.interp(when, waves["time"], charge)
+
+
+def stimulus(corner, band, phase_deg, vc1, stop, step):
+    """Sources, loads and presets around the closed loop; logic inputs are driven through 1 kOhm with 20 ps edges."""
     # advance the reference by delaying its start, so that the input coupling starts from the same charge
     delay = ((-phase_deg) % 360.0) / 360.0 / REFERENCE_HZ
+    vmid = f"{corner.vdd / 2:.6g}"
     bits = {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
     static = {"hsel0": 0, "hsel1": 0, "nsel0": 0, "nsel1": 1, "trim0": 1, "trim1": 1, "trim2": 0, "trim3": 0,
               "fd_en": 1, "ed_en": 0, "dac0": 0, "dac1": 0, "dac2": 0, "dac3": 0, "q_clk": 0} | bits
@@ -76,7 +156,7 @@ def stimulus(corner, band, phase_deg, hold_release, stop, step):
              "* control inputs",
              "Ven en_drive 0 PWL(0 0 20p {vdd})",
              f"Ren en_drive en {DRIVE_OHMS:g}",
-             f"Vhold hold_drive 0 PWL(0 {{vdd}} {hold_release:.6g} {{vdd}} {hold_release + 20e-12:.6g} 0)",
+             f"Vhold hold_drive 0 PWL(0 {{vdd}} {RELEASE:.6g} {{vdd}} {RELEASE + 20e-12:.6g} 0)",
              f"Rhold hold_drive hold {DRIVE_OHMS:g}"]
     for name, level in static.items():
         lines += [f"V{name} {name}_drive 0 {'{vdd}' if level else '0'}", f"R{name} {name}_drive {name} {DRIVE_OHMS:g}"]
@@ -88,8 +168,8 @@ def stimulus(corner, band, phase_deg, hold_release, stop, step):
               "* sampler clock inputs and logic inputs",
               "Cckp ckp 0 30f", "Cckn ckn 0 30f", "Cclk clk 0 3f", "Cdivi divi 0 1f", "Cbeat beat 0 1f", "Cqout qout 0 1f",
               "",
-              "* filter preset at the hold level",
-              ".ic v(xdut.vc)={vmid} v(xdut.vt)={vmid} v(xdut.xlpf.vc1)={vmid}".replace("{vmid}", f"{corner.vdd / 2:.6g}"),
+              "* filter at the hold level, C1 charged for the lock point",
+              f".ic v(xdut.vc)={vmid} v(xdut.vt)={vmid} v(xdut.xlpf.vc1)={vc1:.6g}",
               ".save " + " ".join(PROBES),
               f".tran {step:g} {stop:.6g}"]
     return "\n".join(lines)
@@ -105,13 +185,14 @@ def edges(waves, name, vdd, after):
     return found[found > after]
 
 
-def phase_now(waves, vdd, after):
-    """Phase of divi against refi at the first refi edge after a time, in degrees."""
-    reference = edges(waves, "v(xdut.refi)", vdd, after)
-    feedback = edges(waves, "v(divi)", vdd, after - 1 / REFERENCE_HZ)
+def phase_errors(waves, vdd):
+    """Reference edges after the release that have a whole half period of run after them, and their errors."""
+    end = float(waves["time"][-1])
+    reference = edges(waves, "v(xdut.refi)", vdd, RELEASE)
+    reference = reference[reference < end - PERIOD / 2]
     if reference.size == 0:
         raise spice.SpiceError("refi has no rising edge after the hold")
-    return float(measure.phase_error_deg(reference[:1], feedback, 1 / REFERENCE_HZ)[1][0])
+    return measure.phase_error_deg(reference, edges(waves, "v(divi)", vdd, RELEASE - PERIOD), PERIOD)
 
 
 def top_level(folder, behavioural):
@@ -131,95 +212,309 @@ def top_level(folder, behavioural):
     return path, views
 
 
-def preset_and_run(corner, band, free_hz, folder, top, views, step):
-    """Find divi's phase at the end of the hold, then run the loop from a 10 degree error."""
-    period = 1 / REFERENCE_HZ
-    release = HOLD_CYCLES * period + 0.25 * period
-    first = spice.simulate(stimulus(corner, band, 0.0, release, release + 1.5 * period, step), folder, "loop_preset",
-                           release + 1.5 * period, save=PROBES, includes=[top, *views])
-    start = phase_now(first.waves, corner.vdd, release)
-
-    # shift the reference so that the loop starts 10 degrees off, pulling vt the same way as the frequency error
-    sign = 1.0 if TARGET_HZ > free_hz else -1.0
-    wanted = sign * STEP_DEG
-    # advancing refi raises the error by the same angle
-    shift_deg = wanted - start
-    stop = RUN_CYCLES * period
-    print(f"phase at release {start:.2f} deg; advancing the reference by {shift_deg:.2f} deg for {wanted:+.0f} deg", flush=True)
-    run = spice.simulate(stimulus(corner, band, shift_deg, release, stop, step), folder, "loop_run", stop, save=PROBES,
-                         includes=[top, *views])
-    return run, shift_deg
+def fit_ring(sweep, target, folder):
+    """Fit the chosen band of the behavioural ring to its sweep over the control window."""
+    grid = np.linspace(*WINDOW, 61)
+    rates = sweep.frequency(grid) / 1e9
+    fit = np.polynomial.polynomial.polyfit(grid - 0.35, rates, FIT_ORDER)
+    error = 100 * float(np.max(np.abs(np.polynomial.polynomial.polyval(grid - 0.35, fit) / rates - 1)))
+    slope = np.polynomial.polynomial.polyval(target - 0.35, np.polynomial.polynomial.polyder(fit)) * 1e9
+    gain_error = 100 * float(slope / sweep.gain(target) - 1)
+    path = folder / "ring_fit.sp"
+    path.write_text(f"* band {sweep.band} of the ring sweep in this run, GHz against vt - 0.35 V\n.param "
+                    + " ".join(f"ring_k{power}_b{sweep.band}={value:.8g}" for power, value in enumerate(fit)) + "\n")
+    return path, error, gain_error
 
 
-def main(corner_name=None, behavioural=()):
-    corner = spice.corner(corner_name)
-    folder = run_folder("loop", corner.name)
-    header, netlist = spice.prepare(folder, corner.name)
-    top, views = top_level(folder, behavioural)
-    if behavioural:
-        print(f"behavioural views: {', '.join(behavioural)}; no figure of this run is a schematic figure", flush=True)
-    devices = finfets(netlist.read_text() + "\n" + (spice.ROOT / "blocks" / "kasro.sp").read_text(), behavioural)
-    print(f"closed loop at {corner.name}: {devices} FinFETs", flush=True)
+def chain_deck(suffix, band, vt, step, stop):
+    """The divider chain clocked by the fitted behavioural ring at the lock point."""
+    bits = "\n".join(f"Vband{bit} band{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(5))
+    return f"""
+* supply, controls and the ring as clock
+Vdd vdd 0 {{vdd}}
+Ven en 0 pwl(0 0 20p {{vdd}})
+Vnsel0 nsel0 0 0
+Vnsel1 nsel1 0 {{vdd}}
+{bits}
+Vt vt 0 {vt:.6f}
+Xclock vt en band0 band1 band2 band3 band4 ck vdd 0 ring_behav
 
-    # pick the band from the ring's own curve at this corner
+* divider chain, with the detector's and the frequency detector's gate loads
+Xtspc ck en ck2 vdd 0 div_tspc2{suffix}
+Xdiv678 ck2 nsel0 nsel1 ck8 vdd 0 div_678{suffix}
+Xms2 ck8 di dq vdd 0 div_ms2{suffix}
+Xretimer ck ck2 di dq divi divib divq divqb vdd 0 retimer{suffix}
+Cck ck 0 1f
+Cdivi divi 0 4f
+Cdivib divib 0 2f
+Cdivq divq 0 3f
+Cdivqb divqb 0 2f
+
+* start without an operating point, because the latches leave it undefined
+.tran {step:g} {stop:g} uic
+"""
+
+
+CHAIN_PROBES = ["v(ck)", "v(ck2)", "v(ck8)", "v(di)", "v(dq)", "v(divi)"]
+CHAIN_START = 6e-9
+CHAIN_STOP = 14e-9
+
+
+def chain_delays(waves, vdd):
+    """Stage delays of a divider chain run, each from the clock edge that launched it, in seconds."""
+
+    def cross(name, edge):
+        found = measure.crossings(waves["time"], waves[name], vdd / 2, edge)
+        return found[found > CHAIN_START]
+
+    def lag(events, clocks):
+        index = np.searchsorted(clocks, events) - 1
+        if events.size == 0 or np.any(index < 0):
+            raise measure.MeasureError("a divider output edge has no clock edge before it")
+        return float(np.mean(events - clocks[index]))
+
+    ck = measure.crossings(waves["time"], waves["v(ck)"], vdd / 2, "rise")
+    ck8_rise = measure.crossings(waves["time"], waves["v(ck8)"], vdd / 2, "rise")
+    ck8_fall = measure.crossings(waves["time"], waves["v(ck8)"], vdd / 2, "fall")
+    divi = cross("v(divi)", "rise")
+    if divi.size < 2:
+        raise measure.MeasureError("the divider chain gave fewer than two divi edges")
+    tspc2 = 0.5 * (lag(cross("v(ck2)", "rise"), ck) + lag(cross("v(ck2)", "fall"), ck))
+    return {"tspc2_delay": tspc2,
+            "div678_delay": lag(cross("v(ck8)", "rise"), ck) - tspc2,
+            "ms2_delay": 0.5 * (lag(cross("v(di)", "both"), ck8_rise) + lag(cross("v(dq)", "both"), ck8_fall)),
+            "retimer_delay": lag(divi, ck),
+            "ratio": float((divi[-1] - divi[0]) / (divi.size - 1) * TARGET_HZ)}
+
+
+def fit_dividers(folder, sweep, target, ring_fit, step, corner_name):
+    """Fit the behavioural dividers' delays to a transistor run of the chain at this corner."""
+    views = [spice.ROOT / "behav" / "ring.sp", ring_fit]
+    found = spice.simulate(chain_deck("", sweep.band, target, TIME_STEPS[0], CHAIN_STOP), folder, "chain_sch",
+                           CHAIN_STOP, save=CHAIN_PROBES, corner_name=corner_name, includes=views)
+    wanted = chain_delays(found.waves, spice.corner(corner_name).vdd)
+    if round(wanted["ratio"]) != RATIO:
+        raise measure.MeasureError(f"the transistor chain divides by {wanted['ratio']:.2f}, not {RATIO}")
+    print("transistor chain: " + ", ".join(f"{key} {value * 1e12:.2f} ps" for key, value in wanted.items() if key != "ratio"),
+          flush=True)
+
+    # take out the bridges' own lag at the loop run's step, one stage at a time
+    delays = {key: value for key, value in wanted.items() if key != "ratio"}
+    path = folder / "divider_fit.sp"
+    steps = found.waves["time"].size
+    for attempt in range(2):
+        path.write_text("* divider delays fitted to chain_sch in this run\n"
+                        + "".join(f".param {key}={value * 1e12:.4f}p\n" for key, value in delays.items()))
+        behav = spice.simulate(chain_deck("_behav", sweep.band, target, step, CHAIN_STOP), folder, f"chain_behav{attempt}",
+                               CHAIN_STOP, save=CHAIN_PROBES, corner_name=corner_name,
+                               includes=[*views, spice.ROOT / "behav" / "dividers.sp", path])
+        seen = chain_delays(behav.waves, spice.corner(corner_name).vdd)
+        steps += behav.waves["time"].size
+        if round(seen["ratio"]) != RATIO:
+            raise measure.MeasureError(f"the behavioural chain divides by {seen['ratio']:.2f}, not {RATIO}")
+        residual = seen["retimer_delay"] - wanted["retimer_delay"]
+        print(f"behavioural chain, pass {attempt + 1}: ck to divi {seen['retimer_delay'] * 1e12:.2f} ps, "
+              f"{residual * 1e12:+.2f} ps off", flush=True)
+        if attempt == 0:
+            delays = {key: value + wanted[key] - seen[key] for key, value in delays.items()}
+    return path, residual, steps
+
+
+def preset_and_run(corner, band, wanted, target, parts, folder, includes, steps, cycles, presets):
+    """Find divi's phase and C1's voltage at the end of the hold, then run the loop from the wanted error.
+
+    A second preset run, already shifted, takes out the phase that the ring gains while vt moves
+    from vmid to the lock point after the release, which the first run can't see at its own error.
+    """
     vmid = corner.vdd / 2
-    band, free_hz, kvco = choose_band(folder, vmid)
-    print(f"band {band}: {free_hz / 1e9:.4f} GHz at {vmid:.3f} V, {kvco / 1e9:.3f} GHz/V", flush=True)
-    v_lock = vmid + (TARGET_HZ - free_hz) / kvco
-    print(f"sch_band = {band}")
-    print(f"sch_kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    print(f"sch_vt_preset_v = {vmid:.4f}")
-    print(f"sch_vt_lock_estimate_v = {v_lock:.4f}")
-    if abs(v_lock - centre()) > 0.05:
-        print(f"note: the chosen band locks near {v_lock:.3f} V, more than 50 mV from the window's centre", flush=True)
-
-    # shorten the largest step where ngspice gives up, as it can at the fast corners
-    for step in TIME_STEPS:
+    vc1, landing = vc1_preset(parts, vmid, target)
+    for step in steps:
         try:
-            run, shift_deg = preset_and_run(corner, band, free_hz, folder, top, views, step)
-            break
+            shift, preset_steps = 0.0, 0
+            for attempt in range(presets):
+                stop = RELEASE + 1.5 * PERIOD
+                first = spice.simulate(stimulus(corner, band, shift, vc1, stop, step), folder, f"loop_preset{attempt}",
+                                       stop, save=PROBES, corner_name=corner.name, includes=includes)
+                preset_steps += first.waves["time"].size
+                start = float(phase_errors(first.waves, corner.vdd)[1][0])
+
+                # scale C1's preset by how far the run landed from where it was aimed
+                landed = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.xlpf.vc1)"]))
+                if abs(landed - vmid) > 1e-3 and abs(landing - vmid) > 1e-3:
+                    vc1 = vmid + (vc1 - vmid) * (landing - vmid) / (landed - vmid)
+
+                # advancing refi raises the error by the same angle
+                shift += wanted - start
+                print(f"preset {attempt + 1}: phase at release {start:.2f} deg, C1 at release {landed:.4f} V against "
+                      f"{landing:.4f} V; advancing the reference by {shift:.2f} deg, C1 preset {vc1:.4f} V", flush=True)
+            stop = RELEASE + cycles * PERIOD
+            run = spice.simulate(stimulus(corner, band, shift, vc1, stop, step), folder, "loop_run", stop,
+                                 save=PROBES, corner_name=corner.name, includes=includes)
+            return run, step, preset_steps
         except spice.SpiceError as error:
-            if "timestep too small" not in str(error).lower() or step == TIME_STEPS[-1]:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
                 raise
             print(f"ngspice stopped at a {step * 1e12:g} ps largest step; retrying with a shorter one", flush=True)
-    period = 1 / REFERENCE_HZ
-    release = HOLD_CYCLES * period + 0.25 * period
-    stop = RUN_CYCLES * period
 
-    # read the phase error cycle by cycle after the release
+
+def settle_figures(prefix, run, corner, step_deg, folder):
+    """Print the settled test's parts and figures of a settling run; return the errors and whether it settled."""
     waves = run.waves
-    reference = edges(waves, "v(xdut.refi)", corner.vdd, release)
-    feedback = edges(waves, "v(divi)", corner.vdd, release - period)
-    reference = reference[reference < float(waves['time'][-1]) - period / 2]
-    reference, errors = measure.phase_error_deg(reference, feedback, period)
-    if errors.size < SETTLE_CYCLES + 5:
-        raise spice.SpiceError(f"only {errors.size} reference cycles with a divider edge after the release")
-    final = float(np.mean(errors[-SETTLE_CYCLES:]))
-    tolerance = SETTLE_SHARE * STEP_DEG
-    settled = measure.settled_at(errors, final, tolerance, SETTLE_CYCLES)
-    locked = settled is not None and abs(final) < 45
-    end = float(waves["time"][-1])
-    tail = (waves["time"] >= end - SETTLE_CYCLES * period)
-    power = measure.average_power(waves["time"], waves["i(vdd)"], corner.vdd, end - SETTLE_CYCLES * period, end)
-    np.savetxt(folder / "phase_error.csv", np.column_stack([reference[:errors.size], errors]), delimiter=",",
+    reference, errors = phase_errors(waves, corner.vdd)
+    feedback = edges(waves, "v(divi)", corner.vdd, RELEASE - PERIOD)
+    ring_edges = edges(waves, "v(xdut.ck)", corner.vdd, RELEASE)
+    result = measure.settled(reference, feedback, ring_edges, waves["time"], waves["v(xdut.vt)"], step_deg, RATIO,
+                             RELEASE, cycles=SETTLE_CYCLES, window=WINDOW)
+    np.savetxt(folder / "phase_error.csv", np.column_stack([reference, errors]), delimiter=",",
                header="refi_edge_s,phase_error_deg", comments="")
+    end = float(waves["time"][-1])
+    power = measure.average_power(waves["time"], waves["i(vdd)"], corner.vdd, end - SETTLE_CYCLES * PERIOD, end)
+    first = measure.settled_at(errors, result.final_deg, 0.05 * abs(step_deg), SETTLE_CYCLES) if result.count else None
+    print(f"{prefix}_phase_start_deg = {errors[0]:.3f}")
+    print(f"{prefix}_phase_final_deg = {result.final_deg:.3f}")
+    print(f"{prefix}_deviation_deg = {result.deviation_deg:.3f}")
+    print(f"{prefix}_drift_deg = {result.drift_deg:.4f}")
+    print(f"{prefix}_settle_ns = {((reference[first] - RELEASE) * 1e9) if first is not None else float('nan'):.1f}")
+    print(f"{prefix}_vt_min_v = {result.vt_low:.4f}")
+    print(f"{prefix}_vt_max_v = {result.vt_high:.4f}")
+    for part, passed in result.parts().items():
+        print(f"{prefix}_{part}_ok = {int(passed)}")
+    print(f"{prefix}_locked = {int(result.locked)}")
+    print(f"{prefix}_power_mw = {power * 1e3:.4f}")
+    return errors, result.locked
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"phase_start_deg = {errors[0]:.3f}")
-    print(f"phase_final_deg = {final:.3f}")
-    print(f"phase_spread_last20_deg = {float(np.ptp(errors[-SETTLE_CYCLES:])):.3f}")
-    print(f"settle_ns = {((reference[settled] - release) * 1e9) if locked else float('nan'):.1f}")
-    print(f"vt_final_v = {float(np.mean(waves['v(xdut.vt)'][tail])):.4f}")
-    if behavioural:
-        print(f"behav_locked = {int(locked)}")
-        print(f"behav_power_mw = {power * 1e3:.4f}")
-    else:
-        print(f"sch_locked = {int(locked)}")
-        print(f"locked = {int(locked)}")
-        print(f"sch_power_mw = {power * 1e3:.4f}")
-    print(f"finfets = {devices}")
-    print(f"sim_steps = {waves['time'].size}")
-    print(f"reference_cycles = {RUN_CYCLES}")
-    print(f"largest_step_ps = {step * 1e12:g}")
-    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+
+def check_figures(run, corner, parts):
+    """Print the count and the correction of the ten cycles started in lock; return whether both hold."""
+    waves = run.waves
+    reference, errors = phase_errors(waves, corner.vdd)
+    if errors.size < CHECK_RUN_CYCLES + 1:
+        raise spice.SpiceError(f"only {errors.size} reference edges after the release, not {CHECK_RUN_CYCLES + 1}")
+    reference, errors = reference[:CHECK_RUN_CYCLES + 1], errors[:CHECK_RUN_CYCLES + 1]
+    ring_edges = edges(waves, "v(xdut.ck)", corner.vdd, RELEASE)
+    counts = [int(np.count_nonzero((ring_edges >= first) & (ring_edges < second)))
+              for first, second in zip(reference[:-1], reference[1:])]
+    count_ok = all(each == RATIO for each in counts)
+
+    # The filter's charge moves only by the transconductor's and the pump's current, so its sign is the correction's.
+    moved = float(filter_mean(waves, parts, reference[-1]) - filter_mean(waves, parts, RELEASE))
+    shrank = float(np.mean(np.abs(errors[-3:]))) < 0.5 * abs(errors[0])
+    correction_ok = np.sign(moved) == np.sign(errors[0]) and shrank
+    power = measure.average_power(waves["time"], waves["i(vdd)"], corner.vdd, reference[0], reference[-1])
+    print(f"ring cycles in each reference cycle: {' '.join(str(each) for each in counts)}", flush=True)
+    print(f"sch_check_start_deg = {errors[0]:.3f}")
+    print(f"sch_check_end_deg = {float(np.mean(errors[-3:])):.3f}")
+    print(f"sch_check_filter_move_mv = {moved * 1e3:.4f}")
+    print(f"sch_count_ok = {int(count_ok)}")
+    print(f"sch_correction_ok = {int(correction_ok)}")
+    print(f"sch_power_mw = {power * 1e3:.4f}")
+    return count_ok and correction_ok
+
+
+def loop_params(found):
+    """The LoopParams among what model_inputs returned."""
+    from .. import model
+    values = found.values() if isinstance(found, dict) else found if isinstance(found, (tuple, list)) else [found]
+    for value in values:
+        if isinstance(value, model.LoopParams):
+            return value
+    raise spice.SpiceError("model_inputs returned no LoopParams")
+
+
+def step_error(prefix, folder, corner_name, band, errors):
+    """Print the model's response to the run's step against the run's, as a share of the step."""
+    try:
+        from .. import model
+        from . import model as model_bench
+    except ImportError as error:
+        raise spice.SpiceError(f"step_error_pct needs the loop model, which this tree lacks ({error})")
+    before = cpu_minutes()
+    params = loop_params(model_bench.model_inputs(folder / "model", corner_name, band=band))
+
+    # The run settles to the detector's static offset, and the model to zero, so the offset is taken out first.
+    final = float(np.mean(errors[-SETTLE_CYCLES:]))
+    response = np.asarray(errors) - final
+    expected = model.SampledLoop(params).step_errors(float(response[0]), response.size)
+    share = float(model.compare_steps(expected, response, float(response[0])))
+    print(f"model inputs took {cpu_minutes() - before:.2f} CPU-minutes", flush=True)
+    print(f"{prefix}_step_error_pct = {share:.3f}")
+    print(f"step_error_pct = {share:.3f}")
+
+
+def main(corner_name=None, behavioural=(), step_deg=None):
+    corner = spice.corner(corner_name)
+    folder = run_folder("loop", corner.name)
+    _, netlist = spice.prepare(folder, corner.name)
+    cells = netlist.read_text() + "\n" + (spice.ROOT / "blocks" / "kasro.sp").read_text()
+    stand_in = corner.name != "tt" and not behavioural
+    views = STAND_IN if stand_in else tuple(behavioural)
+    parts = filter_values(cells, corner)
+    print(f"closed loop at {corner.name}: {finfets(cells)} FinFETs; R1 {parts['R1'] / 1e3:.3f} kOhm, "
+          f"C1 {parts['C1'] * 1e12:.2f} pF", flush=True)
+
+    # pick the band and the lock point from the ring's own curve at this corner
+    before = cpu_minutes()
+    sweep, target, sweep_steps = choose_band(folder, corner.name)
+    kvco = float(sweep.gain(target))
+    if step_deg is None:
+        step_deg = STEP_DEG if target <= centre() else -STEP_DEG
+    print(f"band {sweep.band} reaches 8 GHz at {target:.4f} V with {kvco / 1e9:.3f} GHz/V; "
+          f"ring sweeps {sweep_steps} steps, {cpu_minutes() - before:.2f} CPU-minutes", flush=True)
+    print(f"sch_band = {sweep.band}")
+    print(f"sch_vt_lock_v = {target:.4f}")
+    print(f"sch_kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    if abs(target - centre()) > 0.05:
+        print(f"note: band {sweep.band} locks at {target:.3f} V, more than 50 mV from the window's centre", flush=True)
+
+    # fit the behavioural ring and dividers in this run
+    top, files = top_level(folder, views)
+    prefix = "behav" if views else "sch"
+    if views:
+        before = cpu_minutes()
+        fit_steps = 0
+        if "ring" in views:
+            ring_fit, error, gain_error = fit_ring(sweep, target, folder)
+            files.append(ring_fit)
+            print(f"behav_ring_fit_pct = {error:.4f}")
+            print(f"behav_ring_gain_fit_pct = {gain_error:.3f}")
+        if any(name in views for name in DIVIDERS):
+            if "ring" not in views:
+                raise spice.SpiceError("the dividers are fitted against the behavioural ring, so it must be behavioural too")
+            divider_fit, residual, fit_steps = fit_dividers(folder, sweep, target, ring_fit, BEHAV_TIME_STEPS[0], corner.name)
+            files.append(divider_fit)
+            print(f"behav_divider_fit_ps = {residual * 1e12:.3f}")
+        print(f"behav_fit_steps = {fit_steps}")
+        print(f"behav_fit_cpu_minutes = {cpu_minutes() - before:.2f}")
+
+    # settle from the step
+    print(f"{prefix} settling run: {', '.join(views) or 'every block'} "
+          f"{'on behavioural views' if views else 'on transistors'}, {finfets(cells, views)} FinFETs, "
+          f"{step_deg:+.1f} deg, {SETTLE_RUN_CYCLES} reference cycles after the release", flush=True)
+    before = cpu_minutes()
+    run, step, preset_steps = preset_and_run(corner, sweep.band, step_deg, target, parts, folder, [top, *files],
+                                             BEHAV_TIME_STEPS if views else TIME_STEPS, SETTLE_RUN_CYCLES, 2)
+    errors, settled = settle_figures(prefix, run, corner, step_deg, folder)
+    print(f"{prefix}_largest_step_ps = {step * 1e12:g}")
+    print(f"{prefix}_steps = {preset_steps + run.waves['time'].size}")
+    print(f"{prefix}_cpu_minutes = {cpu_minutes() - before:.2f}")
+
+    # ten cycles on transistors, started in lock
+    if stand_in:
+        check_deg = math.copysign(CHECK_STEP_DEG, step_deg)
+        print(f"sch check run: every block on transistors, {finfets(cells)} FinFETs, {check_deg:+.1f} deg, "
+              f"{CHECK_RUN_CYCLES} reference cycles after the release", flush=True)
+        before = cpu_minutes()
+        check, step, preset_steps = preset_and_run(corner, sweep.band, check_deg, target, parts, folder / "check",
+                                                   [spice.ROOT / "blocks" / "kasro.sp"], TIME_STEPS,
+                                                   CHECK_RUN_CYCLES + 1.5, 1)
+        checked = check_figures(check, corner, parts)
+        print(f"sch_check_largest_step_ps = {step * 1e12:g}")
+        print(f"sch_check_steps = {preset_steps + check.waves['time'].size}")
+        print(f"sch_check_cpu_minutes = {cpu_minutes() - before:.2f}")
+        print(f"locked = {int(settled and checked)}")
+    elif not views:
+        print(f"locked = {int(settled)}")
+
+    step_error(prefix, folder, corner.name, sweep.band, errors)
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
