@@ -41,93 +41,144 @@ which come with the sampled loop model.
 Lock bench
 ----------
 
-The ``loop`` bench runs the whole deck at one corner. It first measures the ring alone in a
-binary search for the band whose frequency at ``vmid`` lies nearest 8 GHz, and reads the
-ring's gain there. The loop then starts with ``hold`` asserted, so ``vc`` and ``vt`` sit at
-``vmid`` (the filter capacitors are preset there) while the reference splitter, the detector
-and the divider settle for four reference cycles. A first run of those cycles gives the
-phase of ``divi`` at the end of the hold. The second run delays the reference's start so
-that the loop starts 10 degrees off when ``hold`` is released, with the sign that pulls ``vt``
-the same way as the ring's own frequency error, and runs 84 reference cycles in all. The
-loop counts as locked when the phase error of every later cycle stays within 0.5 degree
-(5 % of the step) of its mean over the last 20 cycles, for at least 20 cycles.
+The ``loop`` bench closes the loop at one corner from a known reference phase step and judges
+whether the phase error has settled. Sign-off runs it as ``signoff sim signoff/kasro.toml loop
+--corner C``, and you can run it by hand with ``python3 -m kasro.bench loop --corner C``.
 
-Logic inputs are driven through 1 kOhm with 20 ps edges, the sampler's clock inputs load
-``ckp`` and ``ckn`` with 30 fF each, and the envelope detector and quantizer are disabled, as
-they are after calibration. The frequency detector is enabled, as the logic leaves it.
+The bench first sweeps the ring alone, with the ring bench's deck, in a binary search for the
+slowest band still above 8 GHz at the window's centre (0.35 V). Of that band and the next slower
+one, it keeps the band whose 8 GHz point lies nearer the centre, and that point is the lock
+point. A lock point more than 50 mV from the centre is printed as a note.
+
+The loop starts with ``hold`` asserted for 4.25 reference cycles, so ``vc`` and ``vt`` sit at
+``vmid`` while the reference splitter, the detector and the dividers settle. C1 is preset so
+that ``vt`` lands on the lock point when ``hold`` is released. During the hold C1 decays toward
+``vmid`` through R1, and at the release it shares its charge with C2 and C3. The bench reads R1,
+C1, C2, R3 and C3 from the ``lpf`` block in the netlist and scales them by the corner's ``rfac``
+and ``cfac``. Two preset runs, each ending 1.5 cycles after the release, then find the phase of
+``divi`` and the voltage on C1 at the release. The reference is delayed so that the error at
+the first reference edge after the release equals the step, and the C1 preset is scaled by how
+far the last preset run landed from its aim. The second preset run is already shifted, so it
+includes the phase that the ring gains while ``vt`` moves from ``vmid`` to the lock point.
+
+The step defaults to 10 degrees toward the window's centre. A positive error (``divi`` late)
+speeds the ring and first raises ``vt``, so the step is +10 degrees when the lock point lies
+below 0.35 V and -10 degrees otherwise. You set another with ``--step`` (degrees, sign included),
+for example ``python3 -m kasro.bench loop --corner tt --step -20``.
+
+Settled test
+------------
+
+The test is made over the last 20 reference cycles of the run. The bench prints each part as a
+figure (``sch_`` or ``behav_`` after the run, then the part).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Part
+     - Passes when
+   * - ``final_ok``
+     - Every error of the last 20 cycles lies within 5 % of the step of their mean.
+   * - ``drift_ok``
+     - A line fitted to those 20 errors moves by less than 1 % of the step across them.
+   * - ``count_ok``
+     - The ring makes exactly 32 cycles in each of those 20 reference cycles.
+   * - ``window_ok``
+     - ``vt`` stays within 0.20 to 0.50 V from the release to the end of the run.
+
+The loop counts as settled (``locked``) only when all four pass. The drift part catches a slow
+tail that the 5 % band misses. For example, 2 degrees left on a pole of 32 reference cycles
+spreads only 0.07 degree over the last 20 cycles, but drifts by 0.14 degree. In lock a ring
+edge can sit within a few picoseconds of a ``refi`` edge, so the ring cycles are counted between
+boundaries moved half a ring period away from the ring's mean edge position. When the count
+fails, the phase parts are not read and fail too, because a ring at the wrong rate leaves the
+``divi`` edges unpaired. A reference edge with no ``divi`` edge within half a period stops the
+bench with an error, because a skipped edge would pair the later errors with the wrong edges.
+
+Runs at each corner
+-------------------
+
+At tt the whole transistor deck is run. The 84 reference cycles of the first loop took 45.7
+CPU-minutes there, which leaves no room for a second such run at every corner, so at the other
+four corners two shorter runs stand in for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 40 30
+
+   * - Corner
+     - Run
+     - Blocks and length
+     - Figures
+   * - tt
+     - Settling run
+     - Every block on transistors (440 FinFETs), 110 reference cycles after the release, steps
+       of at most 2.5 ps
+     - ``sch_locked``, ``locked``, ``sch_power_mw``, ``sch_step_error_pct``, the four parts
+   * - Others
+     - Settling run
+     - Ring and the four divider blocks on behavioural views fitted in the same run, every other
+       block on transistors (209 FinFETs), 110 reference cycles, steps of at most 5 ps
+     - ``behav_locked``, ``behav_step_error_pct``, the four parts
+   * - Others
+     - Check run
+     - Every block on transistors, started at the lock point 4 degrees off (with the sign of
+       the step), 10 reference cycles after the release
+     - ``sch_count_ok``, ``sch_correction_ok``, ``sch_power_mw``
+
+At the other corners ``locked`` is 1 only when ``behav_locked``, ``sch_count_ok`` and
+``sch_correction_ok`` are all 1. The check run's correction is judged on the filter's charge.
+The charge-weighted mean of the three capacitor voltages, (C1·vc1 + C2·vc + C3·vt)/(C1 + C2 +
+C3), moves only by the current of the transconductor and the frequency detector's pump, so
+``sch_correction_ok`` asks that it moves with the sign of the first error over the ten cycles,
+and that the mean size of the last three errors is less than half the first.
+
+``step_error_pct`` compares the settling run's error with the model's response to the same
+step (the first error less the final mean), from the model's inputs measured at the same
+corner and band. Both responses are taken from their own final value. At tt it is the
+transistor run's figure and at the other corners the behavioural run's, and the bench prints it
+under that name too. While the top level has no centring path, the model is run without one.
+The bench also writes ``phase_error.csv`` and ``step_response.csv`` into its run folder.
+
+Behavioural views
+-----------------
+
+The behavioural ring (``ring_behav``) integrates its frequency into a phase and shapes the
+output with 15 ps edges. Its frequency is a cubic in ``vt`` - 0.35 V for each band. The loop
+bench fits the chosen band's cubic to that band's sweep from the same run, over the control
+window, and includes the fit after ``behav/ring.sp``. It prints the worst frequency error of the
+fit (``behav_ring_fit_pct``) and the error of its gain at the lock point
+(``behav_ring_gain_fit_pct``).
+
+The behavioural dividers are XSPICE gates with one delay per stage. The bench runs the
+transistor divider chain for 14 ns, clocked by the fitted behavioural ring at the lock point
+(``chain_sch``), and reads each stage's delay at ``vdd``/2. It then runs the behavioural chain at
+the settling run's 5 ps step and corrects every delay once by its error, which removes the lag
+of the XSPICE input bridges at that step. ``behav_divider_fit_ps`` is what remains of the
+delay from ``ck`` to ``divi``, the only delay that sets the loop's phase.
+
+When the ring gets its ``vtr`` and ``ibr`` ports, only the ``.subckt`` line of ``ring_behav``
+changes. The trim then adds ``ring_kvtr`` (GHz per volt) times ``vtr`` - ``vdd``/2 to the
+frequency, and ``ibr`` sinks through 1 kOhm to ``vdd``.
+
+Step sweep
+----------
+
+Review finding DR-9 asks how ``step_error_pct`` moves with the step. You run the bench with
+``--step`` at 5, 10 and 20 degrees each way at one corner. These six runs are kept out of CI.
 
 Results
 -------
 
-These figures come from the ``loop`` bench in the ``signoff run`` of this tree, on the
-schematic. Each corner ran the whole transistor deck (440 FinFETs) for 84 reference cycles.
+RESULTS_PLACEHOLDER
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Band
-     - Error at release (degrees)
-     - Final mean (degrees)
-     - Spread of the last 20 cycles (degrees)
-     - Locked
-     - Power (mW)
-     - CPU-minutes
-   * - tt
-     - 8
-     - -14.9
-     - -1.0
-     - 0.49
-     - yes, settled 218 ns after release
-     - 3.36
-     - 45.7
-   * - ss_hot
-     - 2
-     - 3.9
-     - 6.4
-     - 2.7
-     - no
-     - 2.34
-     - 45.5
-   * - ss_cold
-     - 5
-     - 7.0
-     - 4.3
-     - 5.2
-     - no
-     - 2.41
-     - 47.1
-   * - ff_cold
-     - 13
-     - -14.3
-     - -1.3
-     - 0.66
-     - yes, settled 238 ns after release (2 ps steps)
-     - 5.02
-     - 59.9
-   * - ff_hot
-     - 10
-     - -18.4
-     - 0.0
-     - 0.13
-     - yes, settled 122 ns after release
-     - 4.91
-     - 48.6
-
-The error at release differs by 3 to 8 degrees from the 10 degrees asked for, because the
-two runs do not agree exactly on the phase of ``divi`` at the end of the hold. At ss_hot and
-ss_cold the preset ``vt`` (``vmid``) lies 55 and 67 mV below the locked point, so the loop
-must also pull in a frequency error of about 100 MHz, and the tail that the filter zero sets
-has not decayed within 84 cycles. A longer run, or a preset nearer the locked point, is the
-next step there.
-
-Bringing the loop up
---------------------
+Design failures
+---------------
 
 The loop was first closed with every block on transistors except ``refiq`` and ``fd``, whose
-files did not exist yet, on the behavioural views in ``behav/analog.sp``. A loop built only
-of behavioural views was not run, because the transistor blocks arrived together. Each
-failure met on the way is listed below with its cause and fix.
+files did not exist yet, on the behavioural views in ``behav/analog.sp``. Each failure met on
+the way is listed below with its cause and fix.
 
 .. list-table::
    :header-rows: 1
@@ -144,22 +195,46 @@ failure met on the way is listed below with its cause and fix.
      - The bench probes ``v(divi)``.
    * - The first closed-loop run started 106 degrees off, not 10.
      - The bench took a positive SIN phase as a delay. It advances the reference.
-     - The shift is the wanted error less the measured one. That run, with ``refiq`` and
-       ``fd`` on behavioural views, still locked after about 60 cycles.
+     - The shift is the wanted error less the measured one.
    * - The power reading failed at the end of the run.
      - The averaging window ended at the nominal stop time, a rounding step past the last
        time point.
      - The window ends at the last time point.
    * - With ``refiq`` on transistors the loop did not lock. The phase error ran away at
-       1.5 degrees a cycle and ``vc`` drifted as if the detector had no gain.
+       1.5 degrees a cycle.
      - ``refiq`` gave Q from the high-pass branch, 90 degrees ahead of I, while the divider's
-       Q lags its I. The complementary mixer then cancelled the primary mixer's average
-       output. The behavioural ``refiq`` had Q lagging, which hid the slip.
-     - ``refiq`` takes I from the high-pass and Q from the low-pass branch (see the
-       reference splitter's note).
+       Q lags its I, so the complementary mixer cancelled the primary mixer's output.
+     - ``refiq`` takes I from the high-pass and Q from the low-pass branch.
    * - The loop started 19 degrees off, not 10.
      - The reference was shifted by its SIN phase, so the input coupling started from a
-       charge that depended on the shift, and ``refi`` moved by several degrees between the
-       two runs.
-     - The reference is shifted by delaying its start, so both runs start from the same
-       charge.
+       charge that depended on the shift.
+     - The reference is shifted by delaying its start.
+   * - The first loop's bench read runs as locked that had not settled. An error ramping
+       0.045 degree a cycle passed, and the tt run was called settled 218 ns after the release,
+       near 310 ns by the slow pole (review finding R3-1).
+     - Lock only asked that the last 20 errors stay within 0.5 degree of their mean. Count and
+       ``vt`` were not checked.
+     - The settled test above, with its pytest cases (slow tail, ramp, halving divider).
+   * - A divider at half rate read as locked (R3-5).
+     - The phase reader skipped reference edges with no ``divi`` edge near them, and paired
+       the later errors with the wrong edges.
+     - The reader raises on such an edge and returns the edge times with the errors.
+   * - At ss_hot and ss_cold 84 cycles ended before the error settled.
+     - ``vt`` was preset at ``vmid``, 55 and 67 mV below the lock point, so the loop also had to
+       pull in about 100 MHz.
+     - C1 is preset for the lock point that the ring's curve gives.
+   * - Hand runs of the bench at corners other than tt ran the loop with the tt models.
+     - The loop runs did not pass the corner to the runner, which then wrote a tt header.
+       Sign-off sets the header itself, so its runs were not affected.
+     - Every run of the bench names its corner.
+   * - ngspice 45 rejected the behavioural ring (internal check of the parse tree) once the
+       trim term was added.
+     - The term was appended to the long band expression.
+     - The trim term has its own source.
+   * - The count read 31 ring cycles in the first cycle after the release.
+     - With the error near 10 degrees a ring edge sat on the ``refi`` edge.
+     - The count's boundaries are moved half a ring period from the ring's edges.
+   * - The behavioural run at ss_hot started 8.5 degrees off, not 10.
+     - The ring gains phase while ``vt`` moves from ``vmid`` to the lock point after the
+       release, and the first preset run's own error (77 degrees) drove the transconductor.
+     - A second preset run, already shifted, measures the phase again.

@@ -146,6 +146,25 @@ def settled_at(errors, final, tolerance, cycles):
     return first if errors.size - first >= cycles else None
 
 
+def ring_cycles(reference_edges, ring_edges):
+    """Ring cycles in each reference cycle, the fractions read between ring edges.
+
+    In lock a ring edge can sit on a reference edge, where a whole count would trade a cycle
+    between neighbours on a picosecond of jitter, so the ring's phase is interpolated instead.
+    A reference edge that the ring edges do not bracket gives NaN, as a stopped ring does.
+    """
+    reference = np.asarray(reference_edges, dtype=float)
+    ring = np.asarray(ring_edges, dtype=float)
+    if reference.ndim != 1 or ring.ndim != 1 or not (np.all(np.isfinite(reference)) and np.all(np.isfinite(ring))):
+        raise MeasureError("the edge times must be lists of numbers")
+    if ring.size < 2:
+        return np.full(max(reference.size - 1, 0), np.nan)
+    if np.any(np.diff(ring) <= 0):
+        raise MeasureError("the ring edges do not rise in time")
+    phase = np.interp(reference, ring, np.arange(ring.size, dtype=float), left=np.nan, right=np.nan)
+    return np.diff(phase)
+
+
 @dataclasses.dataclass
 class Settling:
     """Parts of the settled test, with the figures behind each."""
@@ -175,8 +194,8 @@ def settled(reference_edges, feedback_edges, ring_edges, time, vt, step_deg, rat
 
     The error must stay within share of the step about its final value (the mean of the last
     cycles errors), the line fitted to those errors must move less than drift_share of the step
-    across them, the ring must make exactly ratio rising edges in each of those reference cycles,
-    and vt must stay inside the window from start to the end of the run.
+    across them, the ring must make ratio cycles, to the nearest whole cycle, in each of those
+    reference cycles, and vt must stay inside the window from start to the end of the run.
     """
     reference = np.asarray(reference_edges, dtype=float)
     ring_edges = np.asarray(ring_edges, dtype=float)
@@ -185,8 +204,8 @@ def settled(reference_edges, feedback_edges, ring_edges, time, vt, step_deg, rat
         raise MeasureError("the step must be a non-zero number of degrees")
     if int(ratio) != ratio or ratio < 1 or cycles < 2:
         raise MeasureError("the ratio and the number of cycles must be whole and positive")
-    if reference.ndim != 1 or ring_edges.ndim != 1 or not np.all(np.isfinite(reference)) or not np.all(np.isfinite(ring_edges)):
-        raise MeasureError("the edge times must be lists of numbers")
+    if reference.ndim != 1 or not np.all(np.isfinite(reference)):
+        raise MeasureError("the reference edge times must be a list of numbers")
     if np.any(np.diff(reference) <= 0):
         raise MeasureError("the reference edges do not rise in time")
     reference = reference[reference >= start]
@@ -197,20 +216,8 @@ def settled(reference_edges, feedback_edges, ring_edges, time, vt, step_deg, rat
         raise MeasureError("the reference edges run past the end of the waveform")
 
     # ring cycles in each judged reference cycle
-    # The boundaries move to half a ring period from the ring's mean edge, because in lock a ring
-    # edge can sit within picoseconds of the reference edge and jitter would trade cycles between neighbours.
-    ring_period = (judged[-1] - judged[0]) / cycles / ratio
-    inside = ring_edges[(ring_edges >= judged[0]) & (ring_edges < judged[-1])]
-    turn = np.exp(2j * np.pi * (inside - judged[0]) / ring_period)
-    shift = 0.0
-    if inside.size and abs(np.mean(turn)) > 0.5:
-        shift = ((np.angle(np.mean(turn)) / (2 * np.pi) + 0.5) % 1.0 - 0.5) * ring_period
-        shift += ring_period / 2 if shift <= 0 else -ring_period / 2
-    if ring_edges.size and ring_edges[-1] < judged[-1] + shift:
-        raise MeasureError("the ring edges end before the last judged reference cycle")
-    counts = [int(np.count_nonzero((ring_edges >= first + shift) & (ring_edges < second + shift)))
-              for first, second in zip(judged[:-1], judged[1:])]
-    count = all(each == ratio for each in counts)
+    counts = ring_cycles(judged, ring_edges)
+    count = bool(np.all(np.abs(counts - ratio) < 0.5))
 
     # tuning voltage over the run
     after = time >= start
@@ -221,7 +228,7 @@ def settled(reference_edges, feedback_edges, ring_edges, time, vt, step_deg, rat
     # A wrong count leaves the feedback edges unpaired, so the phase parts fail without being read.
     if not count:
         nan = float("nan")
-        return Settling(False, False, False, inside, nan, nan, nan, counts, vt_low, vt_high)
+        return Settling(False, False, False, inside, nan, nan, nan, list(counts), vt_low, vt_high)
     edges, errors = phase_error_deg(judged[:-1], feedback_edges, (judged[-1] - judged[0]) / cycles)
     final = float(np.mean(errors))
     deviation = float(np.max(np.abs(errors - final)))
@@ -229,4 +236,4 @@ def settled(reference_edges, feedback_edges, ring_edges, time, vt, step_deg, rat
     drift = float(slope * (edges[-1] - edges[0]))
     step = abs(step_deg)
     return Settling(deviation <= share * step, abs(drift) < drift_share * step, True, inside,
-                    final, deviation, drift, counts, vt_low, vt_high)
+                    final, deviation, drift, list(counts), vt_low, vt_high)

@@ -34,7 +34,7 @@ def tuning(curves, output):
     figure.savefig(output)
 
 
-def lock(phase_csv, output):
+def lock(phase_csv, output, label):
     """Phase error of divi against refi, cycle by cycle, from a loop bench's phase_error.csv."""
     data = np.loadtxt(phase_csv, delimiter=",", skiprows=1, ndmin=2)
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
@@ -42,7 +42,7 @@ def lock(phase_csv, output):
     axes.axhline(0, color="k", lw=0.5)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("phase error (degrees)")
-    axes.set_title("Phase error after the hold is released, tt, 8 GHz (schematic)")
+    axes.set_title(f"Phase error after the hold is released, {label}")
     figure.text(0.01, 0.01, NOTE.format(source=Path(phase_csv).name), fontsize=6, color="0.5")
     figure.tight_layout()
     figure.savefig(output)
@@ -52,6 +52,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from bench run folders.")
     parser.add_argument("--curves", help="ring_curves.csv of a ring bench run")
     parser.add_argument("--phase", help="phase_error.csv of a loop bench run")
+    parser.add_argument("--label", default="tt, 8 GHz (schematic)", help="corner and view of the loop run, for the title")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
     out = Path(args.out)
@@ -60,7 +61,7 @@ def main(argv=None):
         tuning(args.curves, out / "ring_tuning_tt.png")
         print(f"wrote {out / 'ring_tuning_tt.png'}")
     if args.phase:
-        lock(args.phase, out / "lock_tt.png")
+        lock(args.phase, out / "lock_tt.png", args.label)
         print(f"wrote {out / 'lock_tt.png'}")
     return 0
 

@@ -252,7 +252,7 @@ def test_a_settled_run_reads_as_locked():
     result = judge(decaying())
     assert result.locked
     assert result.parts() == {"final": True, "drift": True, "count": True, "window": True}
-    assert result.counts == [RATIO] * 20
+    assert result.counts == pytest.approx([RATIO] * 20)
     assert abs(result.final_deg) < 0.05
 
 
@@ -281,7 +281,7 @@ def test_a_halving_divider_is_not_locked():
     print("settled test: a halving divider")
     result = judge(np.zeros(80), ring_per_cycle=RATIO // 2, feedback_every=2)
     assert not result.count and not result.locked
-    assert result.counts == [RATIO // 2] * 20
+    assert result.counts == pytest.approx([RATIO // 2] * 20)
 
 
 def test_a_dropped_feedback_edge_raises():
@@ -299,7 +299,24 @@ def test_a_ring_edge_on_the_reference_edge_still_counts(offset):
     reference, feedback, ring, time, wave = run(decaying(), offset=offset)
     jitter = 1e-12 * np.where(np.arange(ring.size) % 2 == 0, 1.0, -1.0)
     result = measure.settled(reference, feedback, ring + jitter, time, wave, 10.0, RATIO, RELEASE)
-    assert result.count and result.counts == [RATIO] * 20
+    assert result.count and result.counts == pytest.approx([RATIO] * 20, abs=0.01)
+
+
+def test_ring_cycles_read_the_fraction_between_edges():
+    # a ring 1 % slow makes 31.68 cycles in each reference cycle
+    reference = np.arange(6) * PERIOD
+    ring = -0.2e-9 + np.arange(200) * PERIOD / RATIO * 1.01
+    assert measure.ring_cycles(reference, ring) == pytest.approx(np.full(5, RATIO / 1.01))
+    assert np.all(np.isnan(measure.ring_cycles(reference, ring[:40])[1:]))
+
+
+def test_a_correcting_ring_still_counts_32():
+    # the ring's edges slide by 0.3 of a ring cycle across the judged cycles, past a reference edge
+    print("settled test: ring edges sliding across a reference edge")
+    reference, feedback, ring, time, wave = run(decaying(), offset=0.1)
+    ring = ring - 0.3 * PERIOD / RATIO * np.clip((ring - reference[60]) / (reference[-1] - reference[60]), 0, 1)
+    result = measure.settled(reference, feedback, ring, time, wave, 10.0, RATIO, RELEASE)
+    assert result.count
 
 
 def test_one_extra_ring_cycle_fails_the_count():
@@ -308,7 +325,7 @@ def test_one_extra_ring_cycle_fails_the_count():
     ring = np.sort(np.append(ring, reference[70] + 0.01 * PERIOD + 0.5 * PERIOD / RATIO))
     result = measure.settled(reference, feedback, ring, time, wave, 10.0, RATIO, RELEASE)
     assert not result.count and not result.locked
-    assert result.counts.count(RATIO + 1) == 1
+    assert list(np.round(result.counts)).count(RATIO + 1) == 1
 
 
 @pytest.mark.parametrize("deviation, passes", [(0.45, True), (0.55, False), (-0.55, False)])
@@ -363,3 +380,39 @@ def test_the_settled_test_refuses_garbled_input():
         measure.settled(reference, feedback, [math.nan], time, wave, 10.0, RATIO, RELEASE)
     with pytest.raises(measure.MeasureError):
         measure.settled(reference, feedback, ring, time[:100], wave[:100], 10.0, RATIO, RELEASE)
+
+
+# loop bench presets
+
+def test_filter_values_scale_by_the_corner():
+    from kasro import spice
+    from kasro.benches import loop
+    print("loop preset: filter values at ss_hot")
+    corner = spice.corner("ss_hot")
+    text = ".subckt lpf vc vt vss\nR1 vc vc1 {5.02k*rfac}\nC1 vc1 vss {29.9p*cfac}\nC2 vc vss {233f*cfac}\n" \
+           "R3 vc vt {10k*rfac}\nC3 vt vss {234f*cfac}\n.ends\n"
+    parts = loop.filter_values(text, corner)
+    assert parts["R1"] == pytest.approx(5.02e3 * 1.2)
+    assert parts["C1"] == pytest.approx(29.9e-12 * 1.2)
+    assert parts["R3"] == pytest.approx(10e3 * 1.2)
+    with pytest.raises(spice.SpiceError):
+        loop.filter_values(text.replace("C3 vt vss {234f*cfac}\n", ""), corner)
+    with pytest.raises(spice.SpiceError):
+        loop.part_value("{5.02k*wfac}", corner)
+    with pytest.raises(spice.SpiceError):
+        loop.part_value("{five*rfac}", corner)
+
+
+def test_c1_preset_undoes_the_hold_decay_and_the_charge_sharing():
+    from kasro.benches import loop
+    print("loop preset: C1 for the lock point")
+    # R1*C1 equal to the hold, so the offset must start e times larger
+    parts = {"R1": loop.RELEASE / 1e-12, "C1": 1e-12, "C2": 0.0, "C3": 0.0}
+    vc1, landing = loop.vc1_preset(parts, 0.35, 0.40)
+    assert landing == pytest.approx(0.40)
+    assert vc1 - 0.35 == pytest.approx(0.05 * math.e)
+    # C2 and C3 as large as C1 halve the offset when they share its charge
+    parts = {"R1": loop.RELEASE / 1e-12, "C1": 1e-12, "C2": 0.5e-12, "C3": 0.5e-12}
+    vc1, landing = loop.vc1_preset(parts, 0.35, 0.30)
+    assert landing == pytest.approx(0.25)
+    assert vc1 - 0.35 == pytest.approx(-0.10 * math.e)

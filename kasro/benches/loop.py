@@ -370,6 +370,8 @@ def settle_figures(prefix, run, corner, step_deg, folder):
     end = float(waves["time"][-1])
     power = measure.average_power(waves["time"], waves["i(vdd)"], corner.vdd, end - SETTLE_CYCLES * PERIOD, end)
     first = measure.settled_at(errors, result.final_deg, 0.05 * abs(step_deg), SETTLE_CYCLES) if result.count else None
+    print(f"ring cycles in the last {SETTLE_CYCLES} reference cycles: {np.nanmin(result.counts):.3f} to "
+          f"{np.nanmax(result.counts):.3f}", flush=True)
     print(f"{prefix}_phase_start_deg = {errors[0]:.3f}")
     print(f"{prefix}_phase_final_deg = {result.final_deg:.3f}")
     print(f"{prefix}_deviation_deg = {result.deviation_deg:.3f}")
@@ -391,17 +393,15 @@ def check_figures(run, corner, parts):
     if errors.size < CHECK_RUN_CYCLES + 1:
         raise spice.SpiceError(f"only {errors.size} reference edges after the release, not {CHECK_RUN_CYCLES + 1}")
     reference, errors = reference[:CHECK_RUN_CYCLES + 1], errors[:CHECK_RUN_CYCLES + 1]
-    ring_edges = edges(waves, "v(xdut.ck)", corner.vdd, RELEASE)
-    counts = [int(np.count_nonzero((ring_edges >= first) & (ring_edges < second)))
-              for first, second in zip(reference[:-1], reference[1:])]
-    count_ok = all(each == RATIO for each in counts)
+    counts = measure.ring_cycles(reference, edges(waves, "v(xdut.ck)", corner.vdd, RELEASE))
+    count_ok = bool(np.all(np.abs(counts - RATIO) < 0.5))
 
     # The filter's charge moves only by the transconductor's and the pump's current, so its sign is the correction's.
     moved = float(filter_mean(waves, parts, reference[-1]) - filter_mean(waves, parts, RELEASE))
     shrank = float(np.mean(np.abs(errors[-3:]))) < 0.5 * abs(errors[0])
     correction_ok = np.sign(moved) == np.sign(errors[0]) and shrank
     power = measure.average_power(waves["time"], waves["i(vdd)"], corner.vdd, reference[0], reference[-1])
-    print(f"ring cycles in each reference cycle: {' '.join(str(each) for each in counts)}", flush=True)
+    print(f"ring cycles in each reference cycle: {' '.join(f'{each:.2f}' for each in counts)}", flush=True)
     print(f"sch_check_start_deg = {errors[0]:.3f}")
     print(f"sch_check_end_deg = {float(np.mean(errors[-3:])):.3f}")
     print(f"sch_check_filter_move_mv = {moved * 1e3:.4f}")
@@ -411,32 +411,53 @@ def check_figures(run, corner, parts):
     return count_ok and correction_ok
 
 
-def loop_params(found):
-    """The LoopParams among what model_inputs returned."""
-    from .. import model
-    values = found.values() if isinstance(found, dict) else found if isinstance(found, (tuple, list)) else [found]
-    for value in values:
-        if isinstance(value, model.LoopParams):
-            return value
-    raise spice.SpiceError("model_inputs returned no LoopParams")
+def model_params(folder, corner_name, band, cells):
+    """The model's LoopParams at this corner and band, from its own measured inputs."""
+    from . import model as model_bench
 
-
-def step_error(prefix, folder, corner_name, band, errors):
-    """Print the model's response to the run's step against the run's, as a share of the step."""
-    try:
-        from .. import model
-        from . import model as model_bench
-    except ImportError as error:
-        raise spice.SpiceError(f"step_error_pct needs the loop model, which this tree lacks ({error})")
+    # A top level without the centring path gets a model without it.
+    track = None if "track" in ring.subcircuits(cells) else {"kvtr": 0.0, "track_gm": 0.0, "track_c": 0.0}
     before = cpu_minutes()
-    params = loop_params(model_bench.model_inputs(folder / "model", corner_name, band=band))
-
-    # The run settles to the detector's static offset, and the model to zero, so the offset is taken out first.
-    final = float(np.mean(errors[-SETTLE_CYCLES:]))
-    response = np.asarray(errors) - final
-    expected = model.SampledLoop(params).step_errors(float(response[0]), response.size)
-    share = float(model.compare_steps(expected, response, float(response[0])))
+    params = model_bench.model_inputs(folder / "model", corner_name, band=band, track=track)["params"]
     print(f"model inputs took {cpu_minutes() - before:.2f} CPU-minutes", flush=True)
+    return params
+
+
+def run_cycles(params, step_deg):
+    """Reference cycles after the release that the model needs to pass the settled test, with 10 to spare."""
+    from .. import model
+
+    longest = SETTLE_RUN_CYCLES + 20
+    try:
+        errors = model.SampledLoop(params).step_errors(step_deg, longest)
+    except model.ModelError as error:
+        raise spice.SpiceError(f"the model can't size the run: {error}") from None
+    passing = []
+    for end in range(SETTLE_CYCLES + 1, longest + 1):
+        last = errors[end - SETTLE_CYCLES:end]
+        slope = np.polynomial.polynomial.polyfit(np.arange(SETTLE_CYCLES), last, 1)[1]
+        passing.append(np.max(np.abs(last - last.mean())) <= 0.05 * abs(step_deg)
+                       and abs(slope * (SETTLE_CYCLES - 1)) < 0.01 * abs(step_deg))
+    # the first end from which every later end passes
+    failing = [index for index, passed in enumerate(passing) if not passed]
+    first = SETTLE_CYCLES + 1 + (failing[-1] + 1 if failing else 0)
+    return min(first + 10, SETTLE_RUN_CYCLES), first
+
+
+def step_error(prefix, folder, params, errors):
+    """Print the model's response to the run's step against the run's, as a share of the step."""
+    from .. import model
+
+    # The run settles to the detector's static offset and the model to zero, so the step is taken from the final value.
+    errors = np.asarray(errors, dtype=float)
+    step = float(errors[0] - np.mean(errors[-SETTLE_CYCLES:]))
+    try:
+        expected = model.SampledLoop(params).step_errors(step, errors.size)
+        share = float(model.compare_steps(expected, errors, step, settle_cycles=SETTLE_CYCLES))
+    except model.ModelError as error:
+        raise spice.SpiceError(f"the model can't give step_error_pct: {error}") from None
+    np.savetxt(folder / "step_response.csv", np.column_stack([errors, expected]), delimiter=",",
+               header=f"{prefix}_error_deg,model_error_deg", comments="")
     print(f"{prefix}_step_error_pct = {share:.3f}")
     print(f"step_error_pct = {share:.3f}")
 
@@ -466,6 +487,12 @@ def main(corner_name=None, behavioural=(), step_deg=None):
     if abs(target - centre()) > 0.05:
         print(f"note: band {sweep.band} locks at {target:.3f} V, more than 50 mV from the window's centre", flush=True)
 
+    # size the settling run from the model at this corner
+    params = model_params(folder, corner.name, sweep.band, cells)
+    cycles, model_first = run_cycles(params, step_deg)
+    print(f"the model passes the settled test from {model_first} cycles after the release; running {cycles}", flush=True)
+    print(f"model_settle_cycles = {model_first}")
+
     # fit the behavioural ring and dividers in this run
     top, files = top_level(folder, views)
     prefix = "behav" if views else "sch"
@@ -489,10 +516,10 @@ def main(corner_name=None, behavioural=(), step_deg=None):
     # settle from the step
     print(f"{prefix} settling run: {', '.join(views) or 'every block'} "
           f"{'on behavioural views' if views else 'on transistors'}, {finfets(cells, views)} FinFETs, "
-          f"{step_deg:+.1f} deg, {SETTLE_RUN_CYCLES} reference cycles after the release", flush=True)
+          f"{step_deg:+.1f} deg, {cycles} reference cycles after the release", flush=True)
     before = cpu_minutes()
     run, step, preset_steps = preset_and_run(corner, sweep.band, step_deg, target, parts, folder, [top, *files],
-                                             BEHAV_TIME_STEPS if views else TIME_STEPS, SETTLE_RUN_CYCLES, 2)
+                                             BEHAV_TIME_STEPS if views else TIME_STEPS, cycles, 2)
     errors, settled = settle_figures(prefix, run, corner, step_deg, folder)
     print(f"{prefix}_largest_step_ps = {step * 1e12:g}")
     print(f"{prefix}_steps = {preset_steps + run.waves['time'].size}")
@@ -506,7 +533,7 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         before = cpu_minutes()
         check, step, preset_steps = preset_and_run(corner, sweep.band, check_deg, target, parts, folder / "check",
                                                    [spice.ROOT / "blocks" / "kasro.sp"], TIME_STEPS,
-                                                   CHECK_RUN_CYCLES + 1.5, 1)
+                                                   CHECK_RUN_CYCLES + 1.5, 2)
         checked = check_figures(check, corner, parts)
         print(f"sch_check_largest_step_ps = {step * 1e12:g}")
         print(f"sch_check_steps = {preset_steps + check.waves['time'].size}")
@@ -515,6 +542,6 @@ def main(corner_name=None, behavioural=(), step_deg=None):
     elif not views:
         print(f"locked = {int(settled)}")
 
-    step_error(prefix, folder, corner.name, sweep.band, errors)
+    step_error(prefix, folder, params, errors)
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
