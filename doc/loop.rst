@@ -83,16 +83,18 @@ figure (``sch_`` or ``behav_`` after the run, then the part).
    * - ``drift_ok``
      - A line fitted to those 20 errors moves by less than 1 % of the step across them.
    * - ``count_ok``
-     - The ring makes exactly 32 cycles in each of those 20 reference cycles.
+     - The ring makes 32 cycles, to the nearest whole cycle, in each of those 20 reference
+       cycles.
    * - ``window_ok``
      - ``vt`` stays within 0.20 to 0.50 V from the release to the end of the run.
 
 The loop counts as settled (``locked``) only when all four pass. The drift part catches a slow
 tail that the 5 % band misses. For example, 2 degrees left on a pole of 32 reference cycles
 spreads only 0.07 degree over the last 20 cycles, but drifts by 0.14 degree. In lock a ring
-edge can sit within a few picoseconds of a ``refi`` edge, so the ring cycles are counted between
-boundaries moved half a ring period away from the ring's mean edge position. When the count
-fails, the phase parts are not read and fail too, because a ring at the wrong rate leaves the
+edge can sit within a few picoseconds of a ``refi`` edge, where a whole count would trade a
+cycle between neighbouring reference cycles on a picosecond of jitter. The ring's phase is
+therefore interpolated between its edges at every ``refi`` edge, and the count is the
+difference. A ring at half rate reads 16, and an extra edge reads 33. When the count fails, the phase parts are not read and fail too, because a ring at the wrong rate leaves the
 ``divi`` edges unpaired. A reference edge with no ``divi`` edge within half a period stops the
 bench with an error, because a skipped edge would pair the later errors with the wrong edges.
 
@@ -113,19 +115,24 @@ four corners two shorter runs stand in for it.
      - Figures
    * - tt
      - Settling run
-     - Every block on transistors (440 FinFETs), 110 reference cycles after the release, steps
-       of at most 2.5 ps
+     - Every block on transistors (440 FinFETs), steps of at most 2.5 ps
      - ``sch_locked``, ``locked``, ``sch_power_mw``, ``sch_step_error_pct``, the four parts
    * - Others
      - Settling run
      - Ring and the four divider blocks on behavioural views fitted in the same run, every other
-       block on transistors (209 FinFETs), 110 reference cycles, steps of at most 5 ps
+       block on transistors (209 FinFETs), steps of at most 5 ps
      - ``behav_locked``, ``behav_step_error_pct``, the four parts
    * - Others
      - Check run
      - Every block on transistors, started at the lock point 4 degrees off (with the sign of
        the step), 10 reference cycles after the release
      - ``sch_count_ok``, ``sch_correction_ok``, ``sch_power_mw``
+
+The settling run lasts 10 reference cycles beyond the point from which the model's response
+at that corner passes the settled test (``model_settle_cycles``), and at most 110 cycles after
+the release. A model that is too optimistic therefore ends the run early and fails the test,
+and never passes a run that has not settled. The check run uses two preset runs as well,
+because the count over ten cycles holds only if the start error is close to its aim.
 
 At the other corners ``locked`` is 1 only when ``behav_locked``, ``sch_count_ok`` and
 ``sch_correction_ok`` are all 1. The check run's correction is judged on the filter's charge.
@@ -135,8 +142,8 @@ C3), moves only by the current of the transconductor and the frequency detector'
 and that the mean size of the last three errors is less than half the first.
 
 ``step_error_pct`` compares the settling run's error with the model's response to the same
-step (the first error less the final mean), from the model's inputs measured at the same
-corner and band. Both responses are taken from their own final value. At tt it is the
+step (the first error less the final mean), from the model's inputs (``model_inputs`` of the
+model bench) measured at the same corner and band. They took 1.6 CPU-minutes at ss_hot. Both responses are taken from their own final value. At tt it is the
 transistor run's figure and at the other corners the behavioural run's, and the bench prints it
 under that name too. While the top level has no centring path, the model is run without one.
 The bench also writes ``phase_error.csv`` and ``step_response.csv`` into its run folder.
@@ -231,10 +238,14 @@ the way is listed below with its cause and fix.
        trim term was added.
      - The term was appended to the long band expression.
      - The trim term has its own source.
-   * - The count read 31 ring cycles in the first cycle after the release.
-     - With the error near 10 degrees a ring edge sat on the ``refi`` edge.
-     - The count's boundaries are moved half a ring period from the ring's edges.
-   * - The behavioural run at ss_hot started 8.5 degrees off, not 10.
+   * - The count read 31 ring cycles in the first cycle after the release, in the settling
+       run and in the check run.
+     - With the error near 10 degrees a ring edge sat on the ``refi`` edge, and while the loop
+       corrects, the ring's edges slide across it.
+     - The ring's phase is interpolated between its edges, and the count is its difference
+       from one ``refi`` edge to the next.
+   * - The behavioural run at ss_hot started 8.5 degrees off, not 10, and the check run 9.8
+       degrees off, not 4.
      - The ring gains phase while ``vt`` moves from ``vmid`` to the lock point after the
        release, and the first preset run's own error (77 degrees) drove the transconductor.
      - A second preset run, already shifted, measures the phase again.

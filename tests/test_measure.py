@@ -416,3 +416,22 @@ def test_c1_preset_undoes_the_hold_decay_and_the_charge_sharing():
     vc1, landing = loop.vc1_preset(parts, 0.35, 0.30)
     assert landing == pytest.approx(0.25)
     assert vc1 - 0.35 == pytest.approx(-0.10 * math.e)
+
+
+def test_step_error_reads_the_model_at_the_run_edges(tmp_path, capsys):
+    from kasro import model
+    from kasro.benches import loop
+    print("model agreement: a run that is the model itself, 0.4 cycle after the release")
+    params = model.LoopParams(kpd=0.164, pd_pole_hz=213e6, gm=140e-6, rout=767e3, r1=6024.0, c1=35.9e-12,
+                              c2=280e-15, r3=12e3, c3=281e-15, kvco=1.61e9, n=32)
+    cycles = np.arange(100)
+    response = np.interp(cycles + 0.4, np.arange(102), model.SampledLoop(params).step_errors(-10.0, 102))
+    reference = loop.RELEASE + (cycles + 0.4) * loop.PERIOD
+    loop.step_error("behav", tmp_path, params, reference, response + 0.5)
+    shown = capsys.readouterr().out
+    assert "model step -10.000 deg" in shown
+    assert float(shown.split("step_error_pct = ")[-1]) < 0.1
+
+    # the same run read as if its first edge came a whole cycle later than it did
+    loop.step_error("behav", tmp_path, params, reference + loop.PERIOD, response + 0.5)
+    assert float(capsys.readouterr().out.split("step_error_pct = ")[-1]) > 5

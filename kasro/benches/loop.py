@@ -383,7 +383,7 @@ def settle_figures(prefix, run, corner, step_deg, folder):
         print(f"{prefix}_{part}_ok = {int(passed)}")
     print(f"{prefix}_locked = {int(result.locked)}")
     print(f"{prefix}_power_mw = {power * 1e3:.4f}")
-    return errors, result.locked
+    return reference, errors, result.locked
 
 
 def check_figures(run, corner, parts):
@@ -444,20 +444,32 @@ def run_cycles(params, step_deg):
     return min(first + 10, SETTLE_RUN_CYCLES), first
 
 
-def step_error(prefix, folder, params, errors):
-    """Print the model's response to the run's step against the run's, as a share of the step."""
+def step_error(prefix, folder, params, reference, errors):
+    """Print the model's response to the run's step against the run's, as a share of the step.
+
+    The model's step falls on its cycle 0 and the loop's on the release, which comes a fraction
+    of a cycle before the first refi edge. The model's response is therefore read between its
+    cycles at the run's edge times, and its step is sized to give the run's first error there.
+    """
     from .. import model
 
-    # The run settles to the detector's static offset and the model to zero, so the step is taken from the final value.
     errors = np.asarray(errors, dtype=float)
-    step = float(errors[0] - np.mean(errors[-SETTLE_CYCLES:]))
+    offset = float(reference[0] - RELEASE) / PERIOD
+    cycles = np.arange(errors.size + 2)
     try:
-        expected = model.SampledLoop(params).step_errors(step, errors.size)
+        loop_model = model.SampledLoop(params)
+        unit = np.interp(np.arange(errors.size) + offset, cycles, loop_model.step_errors(1.0, cycles.size))
+
+        # Both responses are taken from their own final value, as compare_steps takes them, because the run settles
+        # to the detector's static offset.
+        step = float(errors[0] - np.mean(errors[-SETTLE_CYCLES:])) / float(unit[0] - np.mean(unit[-SETTLE_CYCLES:]))
+        expected = np.interp(np.arange(errors.size) + offset, cycles, loop_model.step_errors(step, cycles.size))
         share = float(model.compare_steps(expected, errors, step, settle_cycles=SETTLE_CYCLES))
     except model.ModelError as error:
         raise spice.SpiceError(f"the model can't give step_error_pct: {error}") from None
-    np.savetxt(folder / "step_response.csv", np.column_stack([errors, expected]), delimiter=",",
-               header=f"{prefix}_error_deg,model_error_deg", comments="")
+    np.savetxt(folder / "step_response.csv", np.column_stack([reference, errors, expected]), delimiter=",",
+               header=f"refi_edge_s,{prefix}_error_deg,model_error_deg", comments="")
+    print(f"first refi edge {offset:.3f} cycles after the release; model step {step:+.3f} deg", flush=True)
     print(f"{prefix}_step_error_pct = {share:.3f}")
     print(f"step_error_pct = {share:.3f}")
 
@@ -520,7 +532,7 @@ def main(corner_name=None, behavioural=(), step_deg=None):
     before = cpu_minutes()
     run, step, preset_steps = preset_and_run(corner, sweep.band, step_deg, target, parts, folder, [top, *files],
                                              BEHAV_TIME_STEPS if views else TIME_STEPS, cycles, 2)
-    errors, settled = settle_figures(prefix, run, corner, step_deg, folder)
+    reference, errors, settled = settle_figures(prefix, run, corner, step_deg, folder)
     print(f"{prefix}_largest_step_ps = {step * 1e12:g}")
     print(f"{prefix}_steps = {preset_steps + run.waves['time'].size}")
     print(f"{prefix}_cpu_minutes = {cpu_minutes() - before:.2f}")
@@ -542,6 +554,6 @@ def main(corner_name=None, behavioural=(), step_deg=None):
     elif not views:
         print(f"locked = {int(settled)}")
 
-    step_error(prefix, folder, params, errors)
+    step_error(prefix, folder, params, reference, errors)
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
