@@ -143,7 +143,7 @@ and that the mean size of the last three errors is less than half the first.
 
 ``step_error_pct`` compares the settling run's error with the model's response to the same
 step (the first error less the final mean), from the model's inputs (``model_inputs`` of the
-model bench) measured at the same corner and band. They took 1.6 CPU-minutes at ss_hot. Both responses are taken from their own final value. At tt it is the
+model bench) measured at the same corner and band. They took 1.7 CPU-minutes at ss_hot. Both responses are taken from their own final value. At tt it is the
 transistor run's figure and at the other corners the behavioural run's, and the bench prints it
 under that name too. While the top level has no centring path, the model is run without one.
 The bench also writes ``phase_error.csv`` and ``step_response.csv`` into its run folder.
@@ -178,7 +178,98 @@ Review finding DR-9 asks how ``step_error_pct`` moves with the step. You run the
 Results
 -------
 
-RESULTS_PLACEHOLDER
+These figures come from one hand run of the ``loop`` bench at ss_hot on the schematic
+(``python3 -m kasro.bench loop --corner ss_hot``, one core), with the blocks of this tree and
+their old ring ports. The settling run used behavioural views of the ring and the dividers,
+and the check run used transistors only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - ss_hot
+     - Run
+   * - Band, lock point
+     - 2, 0.388 V
+     - ring sweeps (schematic), 38 mV above the window's centre
+   * - Ring gain at the lock point
+     - 1.61 GHz/V
+     - ring sweeps (schematic)
+   * - ``model_settle_cycles``
+     - 96
+     - model, from inputs measured at ss_hot
+   * - ``behav_ring_fit_pct``, ``behav_ring_gain_fit_pct``
+     - 0.002, 0.13
+     - ring fit (behavioural against schematic)
+   * - ``behav_divider_fit_ps``
+     - 0.52
+     - divider fit (behavioural against schematic)
+   * - ``behav_phase_start_deg``, ``behav_phase_final_deg``
+     - -10.01, 0.40
+     - settling run (behavioural), 106 cycles after the release
+   * - ``behav_deviation_deg``, ``behav_drift_deg``
+     - 0.22, -0.036
+     - settling run (behavioural)
+   * - ``behav_locked``
+     - 1 (all four parts)
+     - settling run (behavioural)
+   * - ``behav_step_error_pct``
+     - 17.9
+     - settling run (behavioural) against the model
+   * - ``sch_check_start_deg``, ``sch_check_end_deg``
+     - -3.85, -0.34
+     - check run (schematic)
+   * - ``sch_count_ok``, ``sch_correction_ok``
+     - 1, 1 (ring cycles 31.87 rising to 32.00, filter moved -0.50 mV)
+     - check run (schematic)
+   * - ``sch_power_mw``
+     - 2.34 mW
+     - check run (schematic)
+   * - ``locked``
+     - 1
+     - both runs
+
+The bench that made these figures printed ``step_error_pct`` = 30.7, because it still read
+the model at whole cycles from the first ``refi`` edge. The 17.9 above is the same run's
+``phase_error.csv`` read by the bench's present comparison, which puts the model's step on the
+release, 0.887 cycle before that edge.
+
+The behavioural run's error carries a sawtooth of about 0.35 degree, one 5 ps time step at
+the ``divi`` edge, because the XSPICE input bridges see each ``ck`` crossing at the next time
+point. It takes up most of the 0.22 degree deviation and part of the step error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Part of the bench at ss_hot
+     - Time steps
+     - CPU-minutes
+   * - Ring sweeps for the band and the lock point (5 bands)
+     - 21,585
+     - 0.69
+   * - Model inputs (detector, pole, transconductor, one band)
+     -
+     - 1.73
+   * - Ring fit and divider fit (``chain_sch`` and two behavioural chains)
+     - 12,283
+     - 0.43
+   * - Settling run, two presets and 106 cycles (behavioural)
+     - 112,386
+     - 10.63
+   * - Check run, two presets and 10 cycles (schematic)
+     - 43,651
+     - 9.31
+   * - Whole bench
+     -
+     - 22.7
+
+At tt the model asks for 88 cycles after the release, so the transistor run lasts 98 cycles
+after two presets and the hold, about 114 reference cycles of the whole deck in all, against
+the first loop's 84. At the first loop's rate (45.7 CPU-minutes for 84 cycles) that is about
+62 CPU-minutes. ``doc/plots/lock_tt.png`` still shows the first loop's tt run, which started
+from ``vmid``.
 
 Design failures
 ---------------
@@ -249,3 +340,8 @@ the way is listed below with its cause and fix.
      - The ring gains phase while ``vt`` moves from ``vmid`` to the lock point after the
        release, and the first preset run's own error (77 degrees) drove the transconductor.
      - A second preset run, already shifted, measures the phase again.
+   * - ``step_error_pct`` read 30.7 % at ss_hot, with the run ahead of the model by about two
+       cycles.
+     - The model's step was placed on the first ``refi`` edge, while the loop starts to
+       correct at the release, 0.887 cycle earlier.
+     - The model is read at the run's edge times counted from the release (17.9 %).
