@@ -48,8 +48,8 @@ def main(argv=None):
     parser.add_argument("--step", type=float, default=None,
                         help="loop only: reference phase step in degrees, sign included (default 10 toward the window's centre)")
     args = parser.parse_args(argv)
-    corner_name = spice.corner(args.corner).name
     try:
+        corner_name = spice.corner(args.corner).name
         if args.name in COMMAND_BENCHES:
             module = importlib.import_module(f"kasro.benches.{args.name}")
             options = {}

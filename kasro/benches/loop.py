@@ -476,6 +476,8 @@ def step_error(prefix, folder, params, reference, errors):
 
 def main(corner_name=None, behavioural=(), step_deg=None):
     corner = spice.corner(corner_name)
+    if step_deg is not None and not (math.isfinite(step_deg) and 0 < abs(step_deg) <= 45):
+        raise spice.SpiceError(f"the step must be a non-zero number of degrees up to 45 either way, not {step_deg}")
     folder = run_folder("loop", corner.name)
     _, netlist = spice.prepare(folder, corner.name)
     cells = netlist.read_text() + "\n" + (spice.ROOT / "blocks" / "kasro.sp").read_text()
