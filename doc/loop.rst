@@ -94,7 +94,8 @@ spreads only 0.07 degree over the last 20 cycles, but drifts by 0.14 degree. In 
 edge can sit within a few picoseconds of a ``refi`` edge, where a whole count would trade a
 cycle between neighbouring reference cycles on a picosecond of jitter. The ring's phase is
 therefore interpolated between its edges at every ``refi`` edge, and the count is the
-difference. A ring at half rate reads 16, and an extra edge reads 33. When the count fails, the phase parts are not read and fail too, because a ring at the wrong rate leaves the
+difference. A ring at half rate reads 16, and an extra edge reads 33. When the count fails,
+the phase parts are not read and fail too, because a ring at the wrong rate leaves the
 ``divi`` edges unpaired. A reference edge with no ``divi`` edge within half a period stops the
 bench with an error, because a skipped edge would pair the later errors with the wrong edges.
 
@@ -142,9 +143,13 @@ C3), moves only by the current of the transconductor and the frequency detector'
 and that the mean size of the last three errors is less than half the first.
 
 ``step_error_pct`` compares the settling run's error with the model's response to the same
-step (the first error less the final mean), from the model's inputs (``model_inputs`` of the
-model bench) measured at the same corner and band. They took 1.7 CPU-minutes at ss_hot. Both responses are taken from their own final value. At tt it is the
-transistor run's figure and at the other corners the behavioural run's, and the bench prints it
+step, from the model's inputs (``model_inputs`` of the model bench) measured at the same corner
+and band, which took 1.7 CPU-minutes at ss_hot. The loop starts to correct at the release, a
+fraction of a cycle before the first ``refi`` edge, so the model's step is placed on the
+release and its response is read between its cycles at the run's edge times. The model's step
+is sized so that it gives the run's first error there, and both responses are taken from their
+own final value, because the run settles to the detector's static offset. At tt the figure is
+the transistor run's and at the other corners the behavioural run's, and the bench prints it
 under that name too. While the top level has no centring path, the model is run without one.
 The bench also writes ``phase_error.csv`` and ``step_response.csv`` into its run folder.
 
@@ -167,7 +172,7 @@ delay from ``ck`` to ``divi``, the only delay that sets the loop's phase.
 
 When the ring gets its ``vtr`` and ``ibr`` ports, only the ``.subckt`` line of ``ring_behav``
 changes. The trim then adds ``ring_kvtr`` (GHz per volt) times ``vtr`` - ``vdd``/2 to the
-frequency, and ``ibr`` sinks through 1 kOhm to ``vdd``.
+frequency, and ``ibr`` is loaded by 1 kOhm to ``vdd`` in place of the ring's mirror diode.
 
 Step sweep
 ----------
