@@ -171,8 +171,9 @@ of the XSPICE input bridges at that step. ``behav_divider_fit_ps`` is what remai
 delay from ``ck`` to ``divi``, the only delay that sets the loop's phase.
 
 When the ring gets its ``vtr`` and ``ibr`` ports, only the ``.subckt`` line of ``ring_behav``
-changes. The trim then adds ``ring_kvtr`` (GHz per volt) times ``vtr`` - ``vdd``/2 to the
-frequency, and ``ibr`` is loaded by 1 kOhm to ``vdd`` in place of the ring's mirror diode.
+changes, and the divider chain's deck follows its port order by itself. The trim then adds
+``ring_kvtr`` (GHz per volt) times ``vtr`` - ``vdd``/2 to the frequency, with the gain that the
+model's inputs give (``kvtr``, zero while the top level has no centring path), and ``ibr`` is loaded by 1 kOhm to ``vdd`` in place of the ring's mirror diode.
 
 Step sweep
 ----------

@@ -212,8 +212,8 @@ def top_level(folder, behavioural):
     return path, views
 
 
-def fit_ring(sweep, target, folder):
-    """Fit the chosen band of the behavioural ring to its sweep over the control window."""
+def fit_ring(sweep, target, folder, kvtr=0.0):
+    """Fit the chosen band of the behavioural ring to its sweep over the control window, and set its trim gain (Hz/V)."""
     grid = np.linspace(*WINDOW, 61)
     rates = sweep.frequency(grid) / 1e9
     fit = np.polynomial.polynomial.polyfit(grid - 0.35, rates, FIT_ORDER)
@@ -222,8 +222,18 @@ def fit_ring(sweep, target, folder):
     gain_error = 100 * float(slope / sweep.gain(target) - 1)
     path = folder / "ring_fit.sp"
     path.write_text(f"* band {sweep.band} of the ring sweep in this run, GHz against vt - 0.35 V\n.param "
-                    + " ".join(f"ring_k{power}_b{sweep.band}={value:.8g}" for power, value in enumerate(fit)) + "\n")
+                    + " ".join(f"ring_k{power}_b{sweep.band}={value:.8g}" for power, value in enumerate(fit))
+                    + f"\n.param ring_kvtr={kvtr / 1e9:.6g}\n")
     return path, error, gain_error
+
+
+def clock_ports():
+    """Nets for the behavioural ring's ports in the divider chain's deck, in its own port order."""
+    found = re.search(r"(?im)^\.subckt\s+ring_behav\s+(.*)$", (spice.ROOT / "behav" / "ring.sp").read_text())
+    if not found:
+        raise spice.SpiceError("behav/ring.sp defines no ring_behav")
+    nets = {"vss": "0", "vtr": "vmid"}
+    return " ".join(nets.get(port.lower(), port.lower()) for port in found[1].split())
 
 
 def chain_deck(suffix, band, vt, step, stop):
@@ -237,7 +247,8 @@ Vnsel0 nsel0 0 0
 Vnsel1 nsel1 0 {{vdd}}
 {bits}
 Vt vt 0 {vt:.6f}
-Xclock vt en band0 band1 band2 band3 band4 ck vdd 0 ring_behav
+Vmid vmid 0 {{vdd/2}}
+Xclock {clock_ports()} ring_behav
 
 * divider chain, with the detector's and the frequency detector's gate loads
 Xtspc ck en ck2 vdd 0 div_tspc2{suffix}
@@ -514,7 +525,7 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         before = cpu_minutes()
         fit_steps = 0
         if "ring" in views:
-            ring_fit, error, gain_error = fit_ring(sweep, target, folder)
+            ring_fit, error, gain_error = fit_ring(sweep, target, folder, params.kvtr)
             files.append(ring_fit)
             print(f"behav_ring_fit_pct = {error:.4f}")
             print(f"behav_ring_gain_fit_pct = {gain_error:.3f}")
