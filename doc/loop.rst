@@ -236,10 +236,9 @@ and the check run used transistors only.
      - 1
      - both runs
 
-The bench that made these figures printed ``step_error_pct`` = 30.7, because it still read
-the model at whole cycles from the first ``refi`` edge. The 17.9 above is the same run's
-``phase_error.csv`` read by the bench's present comparison, which puts the model's step on the
-release, 0.887 cycle before that edge.
+The same bench without the alignment at the release printed 30.7 for this run. The CPU-minutes
+below are those of the last run. The check run took 9.3 CPU-minutes in an earlier run of the
+same deck, so its time varies with the load on the machine.
 
 The behavioural run's error carries a sawtooth of about 0.35 degree, one 5 ps time step at
 the ``divi`` edge, because the XSPICE input bridges see each ``ck`` crossing at the next time
@@ -254,22 +253,22 @@ point. It takes up most of the 0.22 degree deviation and part of the step error.
      - CPU-minutes
    * - Ring sweeps for the band and the lock point (5 bands)
      - 21,585
-     - 0.69
+     - 0.63
    * - Model inputs (detector, pole, transconductor, one band)
      -
-     - 1.73
+     - 1.68
    * - Ring fit and divider fit (``chain_sch`` and two behavioural chains)
      - 12,283
      - 0.43
    * - Settling run, two presets and 106 cycles (behavioural)
      - 112,386
-     - 10.63
+     - 10.07
    * - Check run, two presets and 10 cycles (schematic)
      - 43,651
-     - 9.31
+     - 11.86
    * - Whole bench
      -
-     - 22.7
+     - 24.7
 
 At tt the model asks for 88 cycles after the release, so the transistor run lasts 98 cycles
 after two presets and the hold, about 114 reference cycles of the whole deck in all, against
