@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/kasro.toml
 
-.PHONY: test unit signoff loop ring tb-%
+.PHONY: test unit signoff loop ring model track model-sweep tb-%
 
 # pytest, then the whole sign-off run, then the open items
 test: unit signoff
@@ -21,6 +21,16 @@ loop:
 
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+track:
+	signoff sim $(CONFIG) track --corner $(CORNER)
+
+# outside CI: the tt transistor loop at 5, 10 and 20 degree steps each way, recorded in doc/model_sweep.rst
+model-sweep:
+	$(PYTHON) -m kasro.sweep --corner tt
 
 # a block's own short bench, for example make tb-ring
 tb-%:

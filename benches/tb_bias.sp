@@ -22,14 +22,14 @@ Nd_ibp ibp_d ibp_d vload vload pmos_lvt l=40n nfin=4
 
 * Ring share into a mirror diode like the ring's
 Vm_ibr ibr_d ibr 0
-Nd_ibr ibr_d ibr_d vload vload pmos_slvt l=40n nfin=288
+Nd_ibr ibr_d ibr_d vload vload pmos_slvt l=40n nfin=80
 
 * Unfiltered copy of the ring share, for its settling
 * This device must match Nro in bias. Its gate sits on the filter's input, so the ratio of
 * the two currents is 1 once the filter has settled.
-Nref ibr_u xb.ibd 0 0 nmos_lvt l=40n nfin=235
+Nref ibr_u xb.ibd 0 0 nmos_lvt l=40n nfin=132
 Vm_ibr_u ibr_u_d ibr_u 0
-Nd_ibr_u ibr_u_d ibr_u_d vload vload pmos_slvt l=40n nfin=288
+Nd_ibr_u ibr_u_d ibr_u_d vload vload pmos_slvt l=40n nfin=80
 
 * Transconductor on ib_tia, its inputs at the detector's common mode
 Vm_ibt ibt ibt_d 0

@@ -19,9 +19,10 @@ Vb4 band4 0 0
 Vt vt 0 pwl(0 0.30 2.0n 0.30 2.01n 0.35 3.6n 0.35 3.61n 0.40 5.2n 0.40)
 Vtr vtr 0 {vdd/2}
 
-* fixed share
-* Bench stand-in for the bias block's ibr sink. Swap this line for the bias block once it is merged.
-Ibr ibr 0 {180u/rfac}
+* fixed share from the bias block, enabled from the start so that its filtered gate is settled
+Vbias vbias 0 {vdd}
+Vben ben 0 {vdd}
+Xbias ben ibn ibp ib_tia ib_fd ib_ed ibr vlo vmid vhi vbias 0 bias
 
 * ring under test
 Xring vt vtr en ibr band0 band1 band2 band3 band4 ck vdd 0 ring

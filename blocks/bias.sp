@@ -50,7 +50,7 @@ No5 ibp ibd vss vss nmos_lvt l=40n nfin=8
 * 500 kOhm and 1 pF put the gate filter's corner at 318 kHz, and below 500 kHz at every corner.
 Rf ibd ibrg {500k*rfac}
 Cf ibrg vss {1p*cfac}
-Nro ibr ibrg vss vss nmos_lvt l=40n nfin=235
+Nro ibr ibrg vss vss nmos_lvt l=40n nfin=132
 Noff ibrg enb vss vss nmos_rvt l=200n nfin=1
 
 * Filter bypass at start-up

@@ -9,8 +9,9 @@ Xrcpd refi refib refq refqb divi divib divq divqb trim0 trim1 trim2 trim3 ibn ib
 Xtia v0 v0b hold vlo vmid vhi hsel0 hsel1 ib_tia vc vdd vss tia
 Xlpf vc vt vss lpf
 
-* oscillator and output
-Xring vt en band0 band1 band2 band3 band4 ck vdd vss ring
+* oscillator, centring path and output
+Xring vt vtr en ibr band0 band1 band2 band3 band4 ck vdd vss ring
+Xtrack vt vmid hold en vtr vdd vss track
 Xoutbuf ck ckp ckn vdd vss outbuf
 
 * feedback divider
@@ -21,7 +22,7 @@ Xretimer ck ck2 di dq divi divib divq divqb vdd vss retimer
 
 * acquisition, bias and calibration
 Xfd refi divi divq fd_en ib_fd vc beat vdd vss fd
-Xbias en ibn ibp ib_tia ib_fd ib_ed vlo vmid vhi vdd vss bias
+Xbias en ibn ibp ib_tia ib_fd ib_ed ibr vlo vmid vhi vdd vss bias
 Xenvdet vc ed_en ib_ed ved vdd vss envdet
 Xquant ved dac0 dac1 dac2 dac3 q_clk ed_en qout vdd vss quant
 
@@ -43,6 +44,8 @@ Cw_vhi vhi vss {cw}
 Cw_ib_tia ib_tia vss {cw}
 Cw_vc vc vss {cw}
 Cw_vt vt vss {cw}
+Cw_vtr vtr vss {cw}
+Cw_ibr ibr vss {cw}
 Cw_ck ck vss {cw}
 Cw_ck2 ck2 vss {cw}
 Cw_ck8 ck8 vss {cw}

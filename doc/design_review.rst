@@ -110,3 +110,145 @@ names the test or run that covers the finding, and says so plainly where none do
      - The ``refclk`` bench and its rows ``clock_from_reset`` and ``clock_from_reset_duty``
        at every corner (``en`` low, 0.2 V peak-to-peak sine). The logic's start-up from reset
        is not built yet.
+   * - R2-2
+     - With its band frozen the first ring moved about 640 MHz over temperature and 525 MHz
+       over supply, so a band chosen at one end of the box loses 8 GHz at the other.
+     - high
+     - The fixed share comes from ``ibr`` and the centring path ``track`` trims it through
+       ``vtr`` (see R3-3 and R4-4).
+     - The ``ring`` bench's drift by term and ``sch_track_margin_pct`` at every corner, and
+       the ``track`` bench.
+   * - R2-3
+     - At N = 28 a single-edge ``ck2`` retiming pair rounds the quarter period of 7 ring
+       cycles to 6 or 8 (12.9°).
+     - high
+     - Already handled: the first retiming pair samples on both ``ck2`` edges.
+     - ``benches/tb_divider.sp`` at tt for N = 28. The ``divider`` bench at every corner is
+       not built yet.
+   * - R2-4
+     - The reference may be 0.2 to 0.7 V peak to peak, so a linear path moves Kpd by up to
+       3.5 and a limiting one squares the wave ahead of the split.
+     - medium
+     - Limiting only after the split. The model takes Kpd at both amplitudes and judges on
+       the worst.
+     - The ``model`` bench (Kpd at 0.2 and 0.7 V peak to peak through ``refiq``). The
+       ``refiq`` seeds and ``spur`` benches are not built yet.
+   * - R2-5
+     - A 128-cycle calibration wait is 4.0 time constants of the slow closed-loop pole at tt
+       and 2.7 at the slow end.
+     - medium
+     - ``CALWAIT`` defaults to 544 cycles.
+     - The ``model`` bench's ``calwait_tau_ratio`` (at least 10) at every corner. The logic
+       that uses it is not built yet.
+   * - R3-1
+     - The first lock test passed a run whose error ramped 0.045° a cycle, and never checked
+       the count or ``vt``.
+     - high
+     - The settled test: final value within 5 % of the step for 20 cycles, fitted drift under
+       1 % of the step, exactly N ring cycles in each cycle, ``vt`` in the window, with ``vt``
+       preset at the lock point.
+     - ``tests/test_measure.py`` (slow tail, ramp and halving divider read as not locked, a
+       settled run as locked) and the ``loop`` bench at every corner.
+   * - R3-2
+     - With the tails and the transconductor on the PTAT core, the filter placed at tt gives
+       6.4 MHz at ss_cold and 26.8 MHz at ff_hot.
+     - high
+     - Detector tails from a current flat over temperature and inverse to a resistor, and the
+       transconductor's gm following 1/R.
+     - The ``model`` bench's ``bw_min_mhz``, ``bw_max_mhz``, ``peaking_db`` and
+       ``loop_gain_ratio`` at every corner.
+   * - R3-3
+     - The ring's fixed share was a FinFET on ``en``, so the frequency followed the supply at
+       7.5 GHz/V and ``en`` at 10 GHz/V.
+     - high
+     - The fixed share is ``ibr`` from ``bias``, ``en`` only switches, and ``track`` centres
+       ``vt``.
+     - The ``ring`` bench's ``sch_kvdd_ratio``, drift by term and ``sch_track_margin_pct`` at
+       every corner.
+   * - R3-4
+     - refiq's 2-fin squarers give 4.4 % of duty error at one sigma and 0.2 V peak to peak.
+     - high
+     - Duty correction on each squarer (see R4-5).
+     - Not covered yet: the duty correction and the ``refiq`` seeds bench are not built.
+   * - R3-5
+     - The phase reader skipped a reference edge with no feedback edge, so a divider at half
+       rate read as locked.
+     - medium
+     - ``phase_error_deg`` raises on such an edge and returns the edge times with the errors.
+     - ``tests/test_measure.py`` (a halving divider and a dropped edge).
+   * - R3-6
+     - Five whole-deck loop runs of 46 to 60 CPU-minutes put CI at 67 minutes.
+     - medium
+     - The whole transistor deck at tt, and at the other corners the behavioural settling run
+       with ten transistor cycles started in lock.
+     - The ``loop`` bench's CPU-minutes and the whole run's time, printed in the CI log and
+       given in the README.
+   * - R4-1
+     - Held Kpd alone leaves gm·R1 spreading 1.46, so the loop gain is 0.70 of nominal at
+       ss_cold.
+     - high
+     - The transconductor's bias makes gm follow 1/R, and ``track`` keeps the lock point near
+       ``vmid``.
+     - The ``model`` bench's ``gm_r1``, ``loop_gain_ratio`` and bandwidth rows at every corner.
+   * - R4-2
+     - Counts of 128 cycles at ``vlo`` and ``vhi`` can't set a gain select.
+     - high
+     - The gain select stays a fallback, built only after another review.
+     - None: the gain select is not built.
+   * - R4-3
+     - 480 cycles of calibration wait is 9.7 time constants at ss_hot.
+     - high
+     - ``CALWAIT`` defaults to 544 cycles.
+     - The ``model`` bench's ``calwait_tau_ratio`` at every corner.
+   * - R4-4
+     - A frozen band leaves about 100 MHz against 640 MHz of temperature drift and 525 MHz of
+       supply drift.
+     - high
+     - A supply-independent ``ibr`` and the centring path ``track``.
+     - The ``ring`` bench's ``sch_track_margin_pct`` and drift by term at every corner.
+   * - R4-5
+     - A squarer biased from its own output average is a proportional loop and leaves 3.4 % of
+       duty error at 0.2 V.
+     - high
+     - An integrating amplifier against ``vdd/2`` on each squarer.
+     - Not covered yet: the integrating amplifiers and the ``refiq`` seeds bench are not built.
+   * - R4-6
+     - A test waiting three slow time constants needs about 100 cycles at tt, and the CPU
+       table added wrongly.
+     - low
+     - The settled test bounds the fitted drift instead.
+     - The ``loop`` bench's settled test and its CPU-minutes in the README.
+   * - R5-1
+     - Right after lock ``vt`` may sit anywhere in the middle 60 % of a band, where the first
+       ring's gain reached 1.47 times the placement value at ff_cold.
+     - high
+     - The ring's control law is flattened over the middle 60 % of a band, and the bandwidth
+       rows are judged over those lock points.
+     - The ``model`` bench's bandwidth and peaking rows over N and the lock points, at every
+       corner.
+   * - R5-2
+     - A MOS capacitor in ``track`` leaks enough at 125 °C to hold ``vt`` 55 to 170 mV off
+       ``vmid``.
+     - high
+     - ``track`` integrates on a capacitor of the filter's kind with a transconductor under
+       1 µS.
+     - The ``model`` bench's ``track_offset_mv`` (at most 40) and the ``track`` bench.
+   * - R5-3
+     - A mirrored 10 µA reference as the ring's fixed share adds about 6 ps above the loop's
+       bandwidth.
+     - high
+     - The gate of ``ibr``'s output mirror is filtered by an RC of the filter's kind with its
+       corner below 1 MHz.
+     - Not covered yet: the noise runs and the jitter estimate are not built.
+   * - R5-4
+     - The slowest closed-loop pole is now the centring path's, which would make the
+       calibration-wait ratio 0.1.
+     - high
+     - The wait is rated against the slowest pole that carries more than 1 % of a step.
+     - The ``model`` bench's ``calwait_tau_ratio`` at every corner, and the model's pytest
+       cases of the slowest time constant.
+   * - R5-5
+     - The tracking margin ignored the 0.3 of the band span that the lock point's place can use.
+     - medium
+     - ``sch_track_margin_pct`` subtracts 0.3 of the span and ``track``'s own offset.
+     - The ``ring`` bench at every corner.

@@ -154,7 +154,9 @@ def stimulus(corner, band, phase_deg, vc1, stop, step):
              "Rref ref_source ref 50",
              "",
              "* control inputs",
-             "Ven en_drive 0 PWL(0 0 20p {vdd})",
+             "* en is high in the operating point, because the bias block's servo and filtered ring share",
+             "* take 100 to 200 ns to settle from an enable edge, far longer than the hold.",
+             "Ven en_drive 0 {vdd}",
              f"Ren en_drive en {DRIVE_OHMS:g}",
              f"Vhold hold_drive 0 PWL(0 {{vdd}} {RELEASE:.6g} {{vdd}} {RELEASE + 20e-12:.6g} 0)",
              f"Rhold hold_drive hold {DRIVE_OHMS:g}"]
@@ -168,8 +170,8 @@ def stimulus(corner, band, phase_deg, vc1, stop, step):
               "* sampler clock inputs and logic inputs",
               "Cckp ckp 0 30f", "Cckn ckn 0 30f", "Cclk clk 0 3f", "Cdivi divi 0 1f", "Cbeat beat 0 1f", "Cqout qout 0 1f",
               "",
-              "* filter at the hold level, C1 charged for the lock point",
-              f".ic v(xdut.vc)={vmid} v(xdut.vt)={vmid} v(xdut.xlpf.vc1)={vc1:.6g}",
+              "* filter at the hold level, C1 charged for the lock point, vtr parked at mid-range",
+              f".ic v(xdut.vc)={vmid} v(xdut.vt)={vmid} v(xdut.xlpf.vc1)={vc1:.6g} v(xdut.vtr)={vmid}",
               ".save " + " ".join(PROBES),
               f".tran {step:g} {stop:.6g}"]
     return "\n".join(lines)

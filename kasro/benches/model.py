@@ -29,14 +29,15 @@ DETECTOR_STEPS = (4e-12, 2e-12, 1e-12)
 STEP_DEG = 10.0
 STEP_CYCLES = 200
 CALWAIT_CYCLES = 544
-PLACED_KPD = 0.163
+PLACED_KPD = 0.168
 PLACED_GAIN_HZ = 8.5e6
 VTR_STEP = 0.05
 TRACK_DECK = spice.ROOT / "benches" / "track.sp"
 TRACK_FIGURES = ("sch_track_gm_ns", "sch_track_c_pf", "sch_track_offset_mv")
 
-# A 20 ps enable edge stopped the transconductor run at ss_cold with "Timestep too small", and 100 ps did not.
-ENABLE = "Ven en_drive 0 PWL(0 0 0.1n 0 0.2n {vdd})"
+# The blocks are enabled in the operating point, because the bias block's servo and filtered ring
+# share take 100 to 200 ns to settle from an enable edge, far longer than these runs.
+ENABLE = "Ven en_drive 0 {vdd}"
 
 DRIVERS = """
 .param period=4n tr=20p high={2n-20p}

@@ -40,8 +40,11 @@ LOCK_SHARE = (0.2, 0.8)
 LADDER = (2 / 7, 5 / 7)
 TARGETS_HZ = (6e9, 7e9, 8e9)
 
-# Bench stand-in for the bias block's ibr sink. Swap this one line for the bias block once it is merged.
-IBR_SINK = "Ibr ibr 0 {180u/rfac}"
+# The bias block runs from the start on its own supply, so its filtered ibr gate is settled in the
+# operating point. Its other outputs are left open.
+IBR_SINK = """Vbias vbias 0 {vdd}
+Vben ben 0 {vdd}
+Xbias ben ibn ibp ib_tia ib_fd ib_ed ibr vlo vmid vhi vbias 0 bias"""
 
 
 def deck(band, fixed=None, step=None, vtr=None, temp=None, vdd=None):
@@ -76,7 +79,7 @@ Ven en 0 pwl(0 0 20p {{vdd}})
 Vt vt 0 {tuning}
 Vtr vtr 0 {trim}
 
-* fixed share
+* fixed share from the bias block
 {IBR_SINK}
 
 * ring under test
