@@ -1,6 +1,4 @@
 Centring integrator testbench
-.include header.spice
-.include cells.spice
 
 Vdd vdd 0 {vdd}
 .param mid={vdd/2}

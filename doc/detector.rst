@@ -313,7 +313,7 @@ at the inverse of a resistor of the same kind.
      - Tail bias of the transconductor, set by the servo for 189 uS at tt, inverse to ``rfac``
    * - ``ibr``
      - out, sunk
-     - The ring's fixed share, 320 uA at tt, sunk from the ring's PMOS mirror diode
+     - The ring's fixed share, 180 uA at tt, sunk from the ring's PMOS mirror diode
    * - ``vlo``, ``vmid``, ``vhi``
      - out
      - Hold levels, 2/7, 1/2 and 5/7 of ``vdd``
@@ -342,8 +342,9 @@ A copy of the reference current feeds an nmos_lvt diode of 8 fins (``ibd``). Its
 voltage reaches the output device ``Nro`` (nmos_lvt, 40 nm) through ``Rf`` = 500 kOhm and
 ``Cf`` = 1 pF, both scaled by the corner. The filtered gate node is ``ibrg``, so a deck
 presets it as ``.ic v(xbias.ibrg)=...``. The filter's corner is 318 kHz at tt and at most
-497 kHz (ff_cold). The output current is set by the ``nfin`` of ``Nro`` alone, 235 fins for
-320 uA at tt, about 1.36 uA a fin. ``Nro`` works with its drain at 0.25 V or more at ss_cold.
+497 kHz (ff_cold). The output current is set by the ``nfin`` of ``Nro`` alone, about 1.36 uA a
+fin. It was first 235 fins for 320 uA at tt, and is now 132 fins for the 180 uA that the ring
+takes. ``Nro`` works with its drain at 0.25 V or more at ss_cold.
 
 The filter's time constant is 0.5 us at tt and up to 0.72 us, so on its own it would take
 about 2.3 to 3.3 us to bring ``ibr`` within 1 % after ``en`` rises (calculated, not run).
@@ -395,7 +396,9 @@ the bench, whose gate is on ``ibd``, shows when the filter has caught up. ``ib_t
 a ``tia`` whose inputs sit at ``vdd/2``, and ``gm_us`` is taken from +/-10 mV steps with
 ``vc`` held at ``vdd/2``. ``gm_r`` is that gm times R1 = 5.02 kOhm times ``rfac``. The corner columns come from
 ``python3 -m kasro.bench tb_bias --corner C``, and the two temperature columns from the same
-bench at tt process with the header's ``.temp`` set to -40 and 125.
+bench at tt process with the header's ``.temp`` set to -40 and 125. These runs were made with
+``Nro`` at 235 fins (320 uA at tt). With the 132 fins of the final block, ``ibr_ua`` scales by
+132/235 and the other figures are unchanged, because ``Nro`` loads nothing but its own gate.
 
 .. list-table:: ``tb_bias``
    :header-rows: 1

@@ -9,9 +9,10 @@ A later reference edge (``divi`` early) gives a negative phase error and slows t
 Loop filter
 -----------
 
-The filter was placed from the gains that the block benches measured at tt, after review
-finding DR-1. The crossover is 8.5 MHz, the zero sits at an eighth of it and the third pole
-at eight times it. C2 adds a ripple pole at sixteen times the crossover.
+The filter is placed from the gains that the ``model`` bench measures at tt, by the rule of
+review finding DR-1. The crossover is 8.5 MHz, the zero sits at an eighth of it and the third
+pole at eight times it. C2 adds a ripple pole at sixteen times the crossover. It was placed
+again when the new bias block and ring moved the tt gains.
 
 .. list-table::
    :header-rows: 1
@@ -19,24 +20,27 @@ at eight times it. C2 adds a ripple pole at sixteen times the crossover.
    * - Input
      - Value at tt
      - Run
-   * - Kpd
-     - 0.163 V/rad
-     - ``benches/tb_rcpd.sp``, scaled to the bias block's currents (schematic)
+   * - Kpd, with the bias block's tails and the ``tia`` load
+     - 0.168 V/rad
+     - ``model`` bench at tt (schematic)
    * - gm
      - 189 uS
-     - ``benches/tb_bias.sp`` (schematic)
-   * - Kvco, 8 GHz band
-     - 1.76 GHz/V
-     - ``loop`` bench, band 8 (schematic)
-   * - RCPD output pole
-     - 290 MHz
-     - small-signal run of ``rcpd`` (schematic)
+     - ``model`` bench at tt (schematic)
+   * - Kvco, 8 GHz band (band 6) at 0.345 V
+     - 2.20 GHz/V
+     - ``model`` bench at tt (schematic)
+   * - Detector output pole
+     - 293 MHz
+     - ``model`` bench at tt (schematic)
+   * - Transconductor output resistance
+     - 1.375 MOhm
+     - ``model`` bench at tt (schematic)
 
-``python3 -m kasro.loopfilter --kpd 0.163 --gm 189e-6 --kvco 1.76e9 --pd-pole 290e6
---rout 1e6`` gives R1 = 5.02 kOhm, C1 = 29.9 pF, C2 = 233 fF, R3 = 10 kOhm and
-C3 = 234 fF, and with them a closed-loop bandwidth of 12.5 MHz and 0.86 dB of peaking in the
-continuous-time model. These two figures are the model's, not the specification's rows,
-which come with the sampled loop model.
+``python3 -m kasro.loopfilter --kpd 0.1679 --gm 189.14e-6 --kvco 2.198e9 --pd-pole 293e6
+--rout 1.375e6`` gives R1 = 3.90 kOhm, C1 = 38.4 pF, C2 = 300 fF, R3 = 10 kOhm and
+C3 = 234 fF, and with them 12.4 MHz and 0.85 dB of peaking in the continuous-time loop. The
+sampled model, which the specification's rows use, gives 12.7 to 14.8 MHz and 1.01 dB at tt
+over N and the lock points (see the model's note).
 
 Lock bench
 ----------

@@ -6,9 +6,16 @@ while the die drifts in temperature and supply. It compares the filter output ``
 ``vmid`` and integrates the difference onto a 30 pF capacitor, ideal and scaled by ``cfac``
 like the filter's own capacitors. The capacitor voltage ``vtr`` trims the ring's fixed share.
 When ``vt`` sits above ``vmid``, ``vtr`` rises, the ring speeds up and the loop brings ``vt``
-back down. The time constant C/gm must be at least 39 us at every corner (it is 52 to
-103 us), which keeps the path 100 times slower than the loop. The loop then follows the
-drift without a visible phase step.
+back down. The time constant C/gm must be at least 39 us at every corner, and it is 52 to
+103 us.
+
+The tracking loop itself is faster than C/gm, because the ring's gain from ``vtr`` is 4.5 to 9.2
+times its gain from ``vt`` (``model`` bench, schematic inputs). It closes with a time constant of
+C/gm times Kvco/Kvtr, 6.7 us (ff_hot) to 20 us (ss_cold), which is 55 to 164 times the loop's
+slowest time constant. That is short of the 100 times aimed at, at tt (90), ss_hot (99),
+ff_cold (88) and ff_hot (55). The sampled model, which includes the path, still finds that its
+pole carries far less than 1 % of a phase step, so the loop follows the drift without a visible
+phase step. A smaller trim device in the ring would restore the factor and is listed as open.
 
 A MOS capacitor would have been smaller, but its gate tunnelling at 125 °C would hold ``vt``
 55 to 170 mV away from ``vmid``, so you should not replace the capacitor by a FinFET.

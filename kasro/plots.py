@@ -35,10 +35,19 @@ def tuning(curves, output):
 
 
 def lock(phase_csv, output, label):
-    """Phase error of divi against refi, cycle by cycle, from a loop bench's phase_error.csv."""
+    """Phase error of divi against refi, cycle by cycle, from a loop bench's phase_error.csv.
+
+    A step_response.csv beside it adds the model's response to the same step.
+    """
     data = np.loadtxt(phase_csv, delimiter=",", skiprows=1, ndmin=2)
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
-    axes.plot(data[:, 0] * 1e9, data[:, 1], ".-", lw=0.8, ms=3)
+    axes.plot(data[:, 0] * 1e9, data[:, 1], ".-", lw=0.8, ms=3, label="loop run")
+    step = Path(phase_csv).with_name("step_response.csv")
+    if step.exists():
+        model = np.loadtxt(step, delimiter=",", skiprows=1, ndmin=2)
+        final = np.mean(data[-20:, 1]) if len(data) >= 20 else 0.0
+        axes.plot(model[:, 0] * 1e9, model[:, 2] + final, lw=1.0, color="C3", label="sampled model, same step")
+        axes.legend(fontsize=7)
     axes.axhline(0, color="k", lw=0.5)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("phase error (degrees)")

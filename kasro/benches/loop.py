@@ -3,6 +3,7 @@
 import math
 import re
 import resource
+from pathlib import Path
 
 import numpy as np
 
@@ -47,11 +48,15 @@ def cpu_minutes():
 
 
 def lock_point(sweep):
-    """Tuning voltage at which a band's curve gives the target, or None outside the sweep."""
-    grid = np.linspace(*ring.SWEEP, 501)
+    """Tuning voltage at which a band's curve gives the target, or None outside the control window.
+
+    Only the window is read, because at ss_hot a band's curve can bend over near 0.6 V, where
+    the tuning device leaves saturation.
+    """
+    grid = np.linspace(*WINDOW, 501)
     rates = sweep.frequency(grid)
     if np.any(np.diff(rates) <= 0):
-        raise measure.MeasureError(f"band {sweep.band} does not rise in frequency across the sweep")
+        raise measure.MeasureError(f"band {sweep.band} does not rise in frequency across the control window")
     if not rates[0] <= TARGET_HZ <= rates[-1]:
         return None
     return float(np.interp(TARGET_HZ, rates, grid))
@@ -140,7 +145,7 @@ def filter_mean(waves, parts, when):
     return np.interp(when, waves["time"], charge)
 
 
-def stimulus(corner, band, phase_deg, vc1, stop, step):
+def stimulus(corner, band, phase_deg, vc1, stop, step, behavioural_ring=False):
     """Sources, loads and presets around the closed loop; logic inputs are driven through 1 kOhm with 20 ps edges."""
     # advance the reference by delaying its start, so that the input coupling starts from the same charge
     delay = ((-phase_deg) % 360.0) / 360.0 / REFERENCE_HZ
@@ -172,8 +177,12 @@ def stimulus(corner, band, phase_deg, vc1, stop, step):
               "",
               "* filter at the hold level, C1 charged for the lock point, vtr parked at mid-range",
               f".ic v(xdut.vc)={vmid} v(xdut.vt)={vmid} v(xdut.xlpf.vc1)={vc1:.6g} v(xdut.vtr)={vmid}",
-              ".save " + " ".join(PROBES),
-              f".tran {step:g} {stop:.6g}"]
+              ".save " + " ".join(PROBES)]
+    if behavioural_ring:
+        # The behavioural ring's output has no unique operating point, and at ff_cold the solver
+        # found none at all, so ck starts low.
+        lines.append(".nodeset v(xdut.ck)=0")
+    lines.append(f".tran {step:g} {stop:.6g}")
     return "\n".join(lines)
 
 
@@ -341,12 +350,13 @@ def preset_and_run(corner, band, wanted, target, parts, folder, includes, steps,
     """
     vmid = corner.vdd / 2
     vc1, landing = vc1_preset(parts, vmid, target)
+    behavioural_ring = any(Path(path).name == "kasro_behav.sp" for path in includes)
     for step in steps:
         try:
             shift, preset_steps = 0.0, 0
             for attempt in range(presets):
                 stop = RELEASE + 1.5 * PERIOD
-                first = spice.simulate(stimulus(corner, band, shift, vc1, stop, step), folder, f"loop_preset{attempt}",
+                first = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, behavioural_ring), folder, f"loop_preset{attempt}",
                                        stop, save=PROBES, corner_name=corner.name, includes=includes)
                 preset_steps += first.waves["time"].size
                 start = float(phase_errors(first.waves, corner.vdd)[1][0])
@@ -361,7 +371,7 @@ def preset_and_run(corner, band, wanted, target, parts, folder, includes, steps,
                 print(f"preset {attempt + 1}: phase at release {start:.2f} deg, C1 at release {landed:.4f} V against "
                       f"{landing:.4f} V; advancing the reference by {shift:.2f} deg, C1 preset {vc1:.4f} V", flush=True)
             stop = RELEASE + cycles * PERIOD
-            run = spice.simulate(stimulus(corner, band, shift, vc1, stop, step), folder, "loop_run", stop,
+            run = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, behavioural_ring), folder, "loop_run", stop,
                                  save=PROBES, corner_name=corner.name, includes=includes)
             return run, step, preset_steps
         except spice.SpiceError as error:
