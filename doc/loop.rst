@@ -354,3 +354,26 @@ the way is listed below with its cause and fix.
      - The model's step was placed on the first ``refi`` edge, while the loop starts to
        correct at the release, 0.887 cycle earlier.
      - The model is read at the run's edge times counted from the release (17.9 %).
+   * - With the new bias block, the loop would have started with ``ibr`` and the
+       transconductor's bias still settling.
+     - The bias block's gm servo and its filtered ring share take 100 to 200 ns to settle after
+       ``en`` rises, and the hold lasts 17 ns.
+     - ``en`` is high in the operating point of every loop run.
+   * - At ss_hot the bench stopped with "band 3 does not rise in frequency across the sweep".
+     - The lock point was read over the whole sweep, 0.10 to 0.60 V, and at ss_hot the band
+       bends over near 0.6 V, where the tuning device leaves saturation.
+     - The lock point is read inside the control window only.
+   * - At ff_cold the behavioural settling run stopped in its operating point ("Transient op
+       failed, timestep too small", singular matrix at ``ck``).
+     - The behavioural ring's shaped output has no unique operating point once ``en`` is high
+       from the start.
+     - Runs with the behavioural ring start with ``ck`` low (``.nodeset``).
+   * - The behavioural runs at ss_hot and ff_hot failed the drift part (0.21 and -0.26
+       degree over 20 cycles), the ss_cold check run's error grew from -4.1 to -4.5 degrees,
+       and ``vt`` settled 10 mV from the lock point.
+     - While ``hold`` ties ``vc`` to ``vmid``, the current from the preset C1 lifts the bias
+       ladder's ``vmid`` by up to 20 mV, and track's hold switch carries 1.5 mV of it onto
+       ``vtr``. The ring's gain from ``vtr`` is 4.5 to 9 times its gain from ``vt``, so the
+       ring ran about 15 MHz fast, and the loop ended on a slow tail toward another lock point.
+     - The preset runs save ``vtr``, and C1 is aimed at the lock point where the band reaches
+       8 GHz with ``vtr`` as the hold leaves it.

@@ -35,7 +35,7 @@ DIVIDERS = ("div_tspc2", "div_678", "div_ms2", "retimer")
 STAND_IN = ("ring", *DIVIDERS)
 FILTER_PARTS = ("R1", "C1", "C2", "R3", "C3")
 
-PROBES = ["v(xdut.refi)", "v(divi)", "v(xdut.ck)", "v(xdut.vt)", "v(xdut.vc)", "v(xdut.xlpf.vc1)", "i(vdd)"]
+PROBES = ["v(xdut.refi)", "v(divi)", "v(xdut.ck)", "v(xdut.vt)", "v(xdut.vc)", "v(xdut.xlpf.vc1)", "v(xdut.vtr)", "i(vdd)"]
 
 
 def centre():
@@ -145,7 +145,7 @@ def filter_mean(waves, parts, when):
     return np.interp(when, waves["time"], charge)
 
 
-def stimulus(corner, band, phase_deg, vc1, stop, step, behavioural_ring=False):
+def stimulus(corner, band, phase_deg, vc1, stop, step, behavioural_ring=False, vtr=None):
     """Sources, loads and presets around the closed loop; logic inputs are driven through 1 kOhm with 20 ps edges."""
     # advance the reference by delaying its start, so that the input coupling starts from the same charge
     delay = ((-phase_deg) % 360.0) / 360.0 / REFERENCE_HZ
@@ -175,8 +175,9 @@ def stimulus(corner, band, phase_deg, vc1, stop, step, behavioural_ring=False):
               "* sampler clock inputs and logic inputs",
               "Cckp ckp 0 30f", "Cckn ckn 0 30f", "Cclk clk 0 3f", "Cdivi divi 0 1f", "Cbeat beat 0 1f", "Cqout qout 0 1f",
               "",
-              "* filter at the hold level, C1 charged for the lock point, vtr parked at mid-range",
-              f".ic v(xdut.vc)={vmid} v(xdut.vt)={vmid} v(xdut.xlpf.vc1)={vc1:.6g} v(xdut.vtr)={vmid}",
+              "* filter at the hold level, C1 charged for the lock point, vtr near mid-range",
+              f".ic v(xdut.vc)={vmid} v(xdut.vt)={vmid} v(xdut.xlpf.vc1)={vc1:.6g} "
+              f"v(xdut.vtr)={vmid if vtr is None else f'{vtr:.6g}'}",
               ".save " + " ".join(PROBES)]
     if behavioural_ring:
         # The behavioural ring's output has no unique operating point, and at ff_cold the solver
@@ -347,19 +348,31 @@ def preset_and_run(corner, band, wanted, target, parts, folder, includes, steps,
 
     A second preset run, already shifted, takes out the phase that the ring gains while vt moves
     from vmid to the lock point after the release, which the first run can't see at its own error.
+
+    While hold ties vc to vmid, the current from the preset C1 lifts the bias ladder's vmid by up
+    to 20 mV, and track's hold switch carries part of that onto vtr. The ring's gain from vtr is
+    several times its gain from vt, and the lock point was read with vtr at vdd/2, so vtr's start
+    is moved by what each preset run saw it gain during the hold.
     """
     vmid = corner.vdd / 2
     vc1, landing = vc1_preset(parts, vmid, target)
+    vtr = vmid
     behavioural_ring = any(Path(path).name == "kasro_behav.sp" for path in includes)
     for step in steps:
         try:
             shift, preset_steps = 0.0, 0
             for attempt in range(presets):
                 stop = RELEASE + 1.5 * PERIOD
-                first = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, behavioural_ring), folder, f"loop_preset{attempt}",
+                first = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, behavioural_ring, vtr), folder, f"loop_preset{attempt}",
                                        stop, save=PROBES, corner_name=corner.name, includes=includes)
                 preset_steps += first.waves["time"].size
                 start = float(phase_errors(first.waves, corner.vdd)[1][0])
+
+                # start vtr so that it reaches vdd/2 at the release
+                released = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.vtr)"]))
+                vtr -= released - vmid
+                print(f"preset {attempt + 1}: vtr {1e3 * (released - vmid):+.2f} mV from vdd/2 at the release, "
+                      f"next start {vtr:.5f} V", flush=True)
 
                 # scale C1's preset by how far the run landed from where it was aimed
                 landed = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.xlpf.vc1)"]))
@@ -371,7 +384,7 @@ def preset_and_run(corner, band, wanted, target, parts, folder, includes, steps,
                 print(f"preset {attempt + 1}: phase at release {start:.2f} deg, C1 at release {landed:.4f} V against "
                       f"{landing:.4f} V; advancing the reference by {shift:.2f} deg, C1 preset {vc1:.4f} V", flush=True)
             stop = RELEASE + cycles * PERIOD
-            run = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, behavioural_ring), folder, "loop_run", stop,
+            run = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, behavioural_ring, vtr), folder, "loop_run", stop,
                                  save=PROBES, corner_name=corner.name, includes=includes)
             return run, step, preset_steps
         except spice.SpiceError as error:
