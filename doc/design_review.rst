@@ -23,8 +23,10 @@ names the test or run that covers the finding, and says so plainly where none do
      - Bandwidth is the closed-loop -3 dB figure. The filter is placed from the ring gain
        measured at tt: crossover 8.5 MHz, zero at an eighth of it, third pole at eight times
        it. CALWAIT defaults to 128 cycles.
-     - ``tests/test_loopfilter.py`` (a type-II loop with ζ = 0.707 peaks 2.1 dB, its -3 dB
-       point and the placement). The model's bandwidth and peaking rows are not built yet.
+     - ``tests/test_loopfilter.py`` and ``tests/test_model.py`` (a type-II loop with
+       ζ = 0.707 peaks 2.1 dB, a first-order loop's -3 dB point, readers off by 2 or on the
+       wrong edge), the ``model`` bench's bandwidth and peaking rows at every corner, and the
+       planted fault that exchanges C1 and C2. ``CALWAIT`` is now 544 cycles (R4-3).
    * - DR-2
      - Ideal bank capacitors scale with cfac, so at both ff corners the lowest band runs
        about 12 % fast and the range row fails near 6.7 GHz.
@@ -80,21 +82,24 @@ names the test or run that covers the finding, and says so plainly where none do
      - Separate ``ring``, ``divider``, ``spur``, ``model`` and ``loop`` benches, a reduced
        deck for the mismatch seeds, faults aimed at short benches, and the tt loop run always
        on transistors.
-     - The ``ring`` and ``loop`` benches print their CPU-minutes in the CI log. The other
-       benches are not built yet.
+     - The ``ring``, ``model`` and ``loop`` benches print their CPU-minutes in the CI log,
+       and CI prints the whole run's time. The ``divider`` and ``spur`` benches are not built
+       yet.
    * - DR-9
      - A locked ``vt`` 13 mV from the window's edge leaves the window after a step of 2 to
        3°, so the agreement row would compare with an extrapolated model.
      - medium
      - The loop run presets the band and ``vt`` within 50 mV of the window's centre and
        starts 10° off. The ring is characterised from 0.10 to 0.60 V.
-     - The ``loop`` bench's preset. The sweep of 5°, 10° and 20° steps is not built yet.
+     - The ``loop`` bench's preset at the lock point. ``make model-sweep`` runs the steps of
+       5°, 10° and 20° each way, and has not been run yet.
    * - DR-10
      - At 125 °C, 0.665 V and an 8 MHz bandwidth the ring's jitter share is 1.9 ps, or
        2.5 ps with a 3 MHz flicker corner, not the 1.0 ps budgeted.
      - medium
      - The ring gets 5 mW at tt, and its noise is measured at ss_hot and ss_cold.
-     - Not covered yet: the ring's noise runs and the model come later.
+     - Not covered yet: the model is built, but the ring's noise runs and the jitter estimate
+       are not.
    * - DR-11
      - The power table added to 5.5 mW where its lines give 5.7 mW.
      - low
