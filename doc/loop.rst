@@ -188,97 +188,89 @@ Review finding DR-9 asks how ``step_error_pct`` moves with the step. You run the
 Results
 -------
 
-These figures come from one hand run of the ``loop`` bench at ss_hot on the schematic
-(``python3 -m kasro.bench loop --corner ss_hot``, one core), with the blocks of this tree and
-their old ring ports. The settling run used behavioural views of the ring and the dividers,
-and the check run used transistors only.
+These figures come from the ``loop`` bench in the last whole ``signoff run`` of this tree (CI
+on a clean clone), with every leaf block of the integrated design (512 FinFETs). At tt the
+settling run is the whole transistor deck. At the other corners it is the behavioural settling
+run (ring and dividers fitted in the run, 281 FinFETs on transistors), and the count and
+correction come from the ten-cycle transistor run. ``step_error_pct`` compares each settling run
+with the model's response to the same step, with that corner's measured inputs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
 
    * - Figure
+     - tt
      - ss_hot
-     - Run
-   * - Band, lock point
-     - 2, 0.388 V
-     - ring sweeps (schematic), 38 mV above the window's centre
-   * - Ring gain at the lock point
-     - 1.61 GHz/V
-     - ring sweeps (schematic)
-   * - ``model_settle_cycles``
-     - 96
-     - model, from inputs measured at ss_hot
-   * - ``behav_ring_fit_pct``, ``behav_ring_gain_fit_pct``
-     - 0.002, 0.13
-     - ring fit (behavioural against schematic)
-   * - ``behav_divider_fit_ps``
-     - 0.52
-     - divider fit (behavioural against schematic)
-   * - ``behav_phase_start_deg``, ``behav_phase_final_deg``
-     - -10.01, 0.40
-     - settling run (behavioural), 106 cycles after the release
-   * - ``behav_deviation_deg``, ``behav_drift_deg``
-     - 0.22, -0.036
-     - settling run (behavioural)
-   * - ``behav_locked``
-     - 1 (all four parts)
-     - settling run (behavioural)
-   * - ``behav_step_error_pct``
-     - 17.9
-     - settling run (behavioural) against the model
-   * - ``sch_check_start_deg``, ``sch_check_end_deg``
-     - -3.85, -0.34
-     - check run (schematic)
-   * - ``sch_count_ok``, ``sch_correction_ok``
-     - 1, 1 (ring cycles 31.87 rising to 32.00, filter moved -0.50 mV)
-     - check run (schematic)
-   * - ``sch_power_mw``
-     - 2.34 mW
-     - check run (schematic)
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Band, lock point (V)
+     - 6, 0.345
+     - 4, 0.395
+     - 9, 0.366
+     - 8, 0.377
+     - 4, 0.337
+   * - Model's settling, cycles after the release
+     - 89
+     - 107
+     - 93
+     - 78
+     - 93
+   * - Start and final error (degrees)
+     - 17.0, -0.54
+     - -10.0, -0.62
+     - -10.0, -0.29
+     - -9.2, -0.15
+     - 9.3, 0.40
+   * - Fitted drift over the last 20 cycles (degrees, at most 0.1)
+     - 0.290
+     - -0.142
+     - -0.115
+     - -0.007
+     - 0.056
+   * - Settling run locked
+     - 0 (schematic)
+     - 0 (behavioural)
+     - 0 (behavioural)
+     - 1 (behavioural)
+     - 1 (behavioural)
+   * - Ten transistor cycles: count, correction
+     -
+     - 1, 1
+     - 1, 0 (error -3.83 to -2.39 degrees)
+     - did not run (operating point)
+     - 1, 1
    * - ``locked``
+     - 0
+     - 0
+     - 0
+     - no figure
      - 1
-     - both runs
-
-The same bench without the alignment at the release printed 30.7 for this run. The CPU-minutes
-below are those of the last run. The check run took 9.3 CPU-minutes in an earlier run of the
-same deck, so its time varies with the load on the machine.
-
-The behavioural run's error carries a sawtooth of about 0.35 degree, one 5 ps time step at
-the ``divi`` edge, because the XSPICE input bridges see each ``ck`` crossing at the next time
-point. It takes up most of the 0.22 degree deviation and part of the step error.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20
-
-   * - Part of the bench at ss_hot
-     - Time steps
-     - CPU-minutes
-   * - Ring sweeps for the band and the lock point (5 bands)
-     - 21,585
-     - 0.63
-   * - Model inputs (detector, pole, transconductor, one band)
+   * - ``step_error_pct``
+     - 8.73
+     - 22.97
+     - 6.71
+     - no figure
+     - 10.17
+   * - Supply power (mW)
+     - 2.58
+     - 2.00
+     - 2.13
      -
-     - 1.68
-   * - Ring fit and divider fit (``chain_sch`` and two behavioural chains)
-     - 12,283
-     - 0.43
-   * - Settling run, two presets and 106 cycles (behavioural)
-     - 112,386
-     - 10.07
-   * - Check run, two presets and 10 cycles (schematic)
-     - 43,651
-     - 11.86
-   * - Whole bench
+     - 3.48
+   * - CPU-minutes of the bench
+     - 74.6
+     - 44.7
+     - 44.1
      -
-     - 24.7
+     - 47.6
 
-At tt the model asks for 88 cycles after the release, so the transistor run lasts 98 cycles
-after two presets and the hold, about 114 reference cycles of the whole deck in all, against
-the first loop's 84. At the first loop's rate (45.7 CPU-minutes for 84 cycles) that is about
-62 CPU-minutes. ``doc/plots/lock_tt.png`` still shows the first loop's tt run, which started
-from ``vmid``.
+The model agrees with the loop within 20 % of the step at tt (the transistor run), ss_cold and
+ff_hot, and misses at ss_hot by 3 %. The settling runs that fail do so on the drift part alone:
+the error has reached its final value within 5 % of the step, the count holds and ``vt`` stays
+in the window, but a slow tail still moves it by 0.11 to 0.29 degree over the last 20 cycles.
+At tt the run started 17 degrees off rather than 10, which doubles that tail. The tt run took
+183,642 time steps of at most 2.5 ps.
 
 Design failures
 ---------------
@@ -377,3 +369,15 @@ the way is listed below with its cause and fix.
        ring ran about 15 MHz fast, and the loop ended on a slow tail toward another lock point.
      - The preset runs save ``vtr``, and C1 is aimed at the lock point where the band reaches
        8 GHz with ``vtr`` as the hold leaves it.
+   * - The tt transistor run started 17 degrees off, not 10, and failed the drift part
+       (0.29 degree over 20 cycles).
+     - The settling run starts ``vtr`` from the value corrected after the second preset run,
+       0.9 mV from the one that run used, and the ring's phase during the hold moved with it.
+     - Open. A third preset run, or the second run's ``vtr`` start kept for the settling run,
+       is the next step. The run cannot be lengthened within the CI time.
+   * - At ff_cold the ten-cycle transistor run stopped in its operating point ("Transient op
+       failed, timestep too small").
+     - With ``en`` high from the start, the transistor ring has no operating point that the
+       solver finds at ff_cold either.
+     - A run whose operating point fails is run again with ``ck`` started low. A hand run of
+       that check at ff_cold then got past the operating point.

@@ -145,7 +145,7 @@ def filter_mean(waves, parts, when):
     return np.interp(when, waves["time"], charge)
 
 
-def stimulus(corner, band, phase_deg, vc1, stop, step, behavioural_ring=False, vtr=None):
+def stimulus(corner, band, phase_deg, vc1, stop, step, start_low=False, vtr=None):
     """Sources, loads and presets around the closed loop; logic inputs are driven through 1 kOhm with 20 ps edges."""
     # advance the reference by delaying its start, so that the input coupling starts from the same charge
     delay = ((-phase_deg) % 360.0) / 360.0 / REFERENCE_HZ
@@ -179,9 +179,9 @@ def stimulus(corner, band, phase_deg, vc1, stop, step, behavioural_ring=False, v
               f".ic v(xdut.vc)={vmid} v(xdut.vt)={vmid} v(xdut.xlpf.vc1)={vc1:.6g} "
               f"v(xdut.vtr)={vmid if vtr is None else f'{vtr:.6g}'}",
               ".save " + " ".join(PROBES)]
-    if behavioural_ring:
+    if start_low:
         # The behavioural ring's output has no unique operating point, and at ff_cold the solver
-        # found none at all, so ck starts low.
+        # found none for either ring, so ck starts low.
         lines.append(".nodeset v(xdut.ck)=0")
     lines.append(f".tran {step:g} {stop:.6g}")
     return "\n".join(lines)
@@ -357,40 +357,55 @@ def preset_and_run(corner, band, wanted, target, parts, folder, includes, steps,
     vmid = corner.vdd / 2
     vc1, landing = vc1_preset(parts, vmid, target)
     vtr = vmid
-    behavioural_ring = any(Path(path).name == "kasro_behav.sp" for path in includes)
+
+    def attempt(step, start_low):
+        nonlocal vc1, vtr
+        shift, preset_steps = 0.0, 0
+        for number in range(presets):
+            stop = RELEASE + 1.5 * PERIOD
+            first = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, start_low, vtr), folder,
+                                   f"loop_preset{number}", stop, save=PROBES, corner_name=corner.name, includes=includes)
+            preset_steps += first.waves["time"].size
+            start = float(phase_errors(first.waves, corner.vdd)[1][0])
+
+            # start vtr so that it reaches vdd/2 at the release
+            released = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.vtr)"]))
+            vtr -= released - vmid
+            print(f"preset {number + 1}: vtr {1e3 * (released - vmid):+.2f} mV from vdd/2 at the release, "
+                  f"next start {vtr:.5f} V", flush=True)
+
+            # scale C1's preset by how far the run landed from where it was aimed
+            landed = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.xlpf.vc1)"]))
+            if abs(landed - vmid) > 1e-3 and abs(landing - vmid) > 1e-3:
+                vc1 = vmid + (vc1 - vmid) * (landing - vmid) / (landed - vmid)
+
+            # advancing refi raises the error by the same angle
+            shift += wanted - start
+            print(f"preset {number + 1}: phase at release {start:.2f} deg, C1 at release {landed:.4f} V against "
+                  f"{landing:.4f} V; advancing the reference by {shift:.2f} deg, C1 preset {vc1:.4f} V", flush=True)
+        stop = RELEASE + cycles * PERIOD
+        run = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, start_low, vtr), folder, "loop_run", stop,
+                             save=PROBES, corner_name=corner.name, includes=includes)
+        return run, step, preset_steps
+
+    # The behavioural ring always starts with ck low. The transistor deck does so only where the
+    # solver finds no operating point without it, as at ff_cold.
+    start_low = any(Path(path).name == "kasro_behav.sp" for path in includes)
     for step in steps:
         try:
-            shift, preset_steps = 0.0, 0
-            for attempt in range(presets):
-                stop = RELEASE + 1.5 * PERIOD
-                first = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, behavioural_ring, vtr), folder, f"loop_preset{attempt}",
-                                       stop, save=PROBES, corner_name=corner.name, includes=includes)
-                preset_steps += first.waves["time"].size
-                start = float(phase_errors(first.waves, corner.vdd)[1][0])
-
-                # start vtr so that it reaches vdd/2 at the release
-                released = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.vtr)"]))
-                vtr -= released - vmid
-                print(f"preset {attempt + 1}: vtr {1e3 * (released - vmid):+.2f} mV from vdd/2 at the release, "
-                      f"next start {vtr:.5f} V", flush=True)
-
-                # scale C1's preset by how far the run landed from where it was aimed
-                landed = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.xlpf.vc1)"]))
-                if abs(landed - vmid) > 1e-3 and abs(landing - vmid) > 1e-3:
-                    vc1 = vmid + (vc1 - vmid) * (landing - vmid) / (landed - vmid)
-
-                # advancing refi raises the error by the same angle
-                shift += wanted - start
-                print(f"preset {attempt + 1}: phase at release {start:.2f} deg, C1 at release {landed:.4f} V against "
-                      f"{landing:.4f} V; advancing the reference by {shift:.2f} deg, C1 preset {vc1:.4f} V", flush=True)
-            stop = RELEASE + cycles * PERIOD
-            run = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, behavioural_ring, vtr), folder, "loop_run", stop,
-                                 save=PROBES, corner_name=corner.name, includes=includes)
-            return run, step, preset_steps
+            return attempt(step, start_low)
         except spice.SpiceError as error:
-            if "timestep too small" not in str(error).lower() or step == steps[-1]:
-                raise
-            print(f"ngspice stopped at a {step * 1e12:g} ps largest step; retrying with a shorter one", flush=True)
+            failed = error
+        if "transient op failed" in str(failed).lower() and not start_low:
+            print("the operating point failed; starting ck low and running again", flush=True)
+            start_low = True
+            try:
+                return attempt(step, start_low)
+            except spice.SpiceError as error:
+                failed = error
+        if "timestep too small" not in str(failed).lower() or step == steps[-1]:
+            raise failed
+        print(f"ngspice stopped at a {step * 1e12:g} ps largest step; retrying with a shorter one", flush=True)
 
 
 def settle_figures(prefix, run, corner, step_deg, folder):

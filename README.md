@@ -35,9 +35,54 @@ The limits are the specification's, and the rows marked "own" are the project's 
 configuration. Every figure comes from the `signoff run` of this tree (`make test`), one
 command bench per corner, unless the run column says otherwise.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency, band 31 (GHz) | at most 6.0 | 4.52 | 4.37 | 4.96 | 4.61 | 4.21 | schematic, `ring` |
+| Highest frequency, band 0 (GHz) | at least 8.0 | 9.97 | 9.15 | 10.60 | 10.64 | 9.43 | schematic, `ring` |
+| Smallest overlap of 31 band pairs (%) | at least 10 | 58.8 | 52.7 | 63.9 | 58.2 | 47.8 | schematic, `ring` |
+| Band holding 8 GHz nearest 0.35 V | | 6 | 4 | 9 | 8 | 4 | schematic, `ring` |
+| Ring gain at 8 GHz (GHz/V) | | 2.20 | 1.71 | 2.46 | 2.35 | 1.75 | schematic, `ring` |
+| Ring gain spread over the lock points | aim 1.15 | 1.11 | 1.06 | 1.19 | 1.10 | 1.08 | schematic, `ring` |
+| Drift over the temperature and supply box, band and `vtr` frozen (%) | | 8.14 | 7.00 | 2.18 | 8.25 | 11.52 | schematic, `ring` |
+| Supply gain over `vt` gain, `sch_kvdd_ratio` | printed | -1.40 | -0.84 | -0.29 | -1.90 | -3.12 | schematic, `ring` |
+| Tracking range left, `sch_track_margin_pct` (%) | own, at least 0 | 44.8 | 26.4 | 30.1 | 59.7 | 57.9 | schematic, `ring` |
+| Ring power at 8 GHz (mW) | | 2.07 | 1.56 | 1.66 | 2.98 | 2.89 | schematic, `ring` |
+| Logic clock with `en` low, 0.2 V sine (MHz) | own, 249 to 251 | 250.08 | 250.08 | 250.07 | 250.06 | 250.08 | schematic, `refclk` |
+| Its duty (%) | own, 45 to 55 | 49.8 | 49.7 | 49.8 | 49.8 | 49.5 | schematic, `refclk` |
+| Kpd (V/rad), same at 0.2 and 0.7 V peak to peak | | 0.168 | 0.149 | 0.143 | 0.178 | 0.187 | schematic, `model` |
+| gm·R1 | | 0.738 | 0.742 | 0.702 | 0.745 | 0.764 | schematic, `model` |
+| `loop_gain_ratio`, Kpd·gm·R1·Kvco/N over 8.5 MHz | own, 0.75 to 1.33 | 1.004 | **0.715** | 0.893 | 1.144 | 0.939 | model, schematic inputs |
+| `bw_min_mhz`, over N, lock points and amplitudes | at least 8 | 12.69 | 8.69 | 10.58 | 13.98 | 11.93 | model, schematic inputs |
+| `bw_max_mhz` | at most 20 | 14.79 | 10.05 | 13.07 | 16.89 | 13.43 | model, schematic inputs |
+| `peaking_db` | at most 2 | 1.01 | 0.96 | 1.13 | 1.31 | 1.08 | model, schematic inputs |
+| `calwait_tau_ratio` | own, at least 10 | 16.9 | 11.7 | 18.0 | 28.3 | 18.0 | model, schematic inputs |
+| `track_offset_mv` | own, at most 40 | 2.7 | 4.6 | 1.3 | 2.2 | 8.0 | model, schematic inputs |
+| `loop`: locked at 8 GHz, `lock_typical` (1 = yes) | 1 at tt | **0** | | | | | schematic, whole deck (512 FinFETs) |
+| `loop`: locked, `lock_corners` (1 = yes) | 1 | **0** | **0** | **0** | not run | 1 | tt: schematic; others: behavioural settling run and ten transistor cycles |
+| Settling run: start, final (degrees) | | 17.0, -0.54 | -10.0, -0.62 | -10.0, -0.29 | -9.2, -0.15 | 9.3, 0.40 | tt: schematic; others: behavioural |
+| Settling run: fitted drift over the last 20 cycles (degrees) | at most 0.1 | **0.290** | **-0.142** | **-0.115** | -0.007 | 0.056 | tt: schematic; others: behavioural |
+| Ten transistor cycles: count and correction | | | 1, 1 | 1, **0** | not run | 1, 1 | schematic |
+| `step_error_pct` against the model | at most 20 | 8.73 | **22.97** | 6.71 | not run | 10.17 | tt: schematic; others: behavioural, against the model |
+| Supply power, locked at 8 GHz (mW) | at most 20 at tt | 2.58 | 2.00 | 2.13 | | 3.48 | schematic |
+| Loop bench, CPU-minutes on one core | | 74.6 | 44.7 | 44.1 | | 47.6 | whole bench |
 
-LOOP_NOTES
+Figures in bold miss their limit and are listed in `signoff/pending`, except `lock_typical`,
+which the first loop met under a lock test that review finding R3-1 showed to pass unsettled
+runs. Under the settled test of the Verification section the tt transistor run (103 reference
+cycles after a 17-degree start) ends with its error still drifting 0.29 degree over the last 20
+cycles, three times the bound, so `lock_typical` fails and the sign-off run ends SIGNOFF FAIL.
+The start was 17 degrees rather than 10 because the last preset of `vtr` changed between the
+second preset run and the settling run, and a third preset run, or keeping the second run's
+`vtr`, is the next step. At ff_cold the behavioural settling run locks, and the ten-cycle
+transistor run stopped in its operating point in that CI run. The bench now retries such a run
+with `ck` started low, which a hand run of that check at ff_cold got past the operating point.
+
+The last whole CI run (`.ci/run` on a clean clone with an empty HOME) took about 105 minutes
+against the 30 aimed at and the 70 allowed for this work. signoff starts the loop benches after
+the ring and model benches, the tt transistor loop took 75 CPU-minutes, and the planted fault
+(C1 and C2 exchanged in the filter) reruns the model bench at every corner after the loops. The
+fault was caught: the model bench printed 20.8 dB of peaking and 4.4 MHz of bandwidth at tt in
+a hand run of the patched copy.
 
 The rows of the specification that no bench measures yet, and the rows not met, are listed
 with their reasons in `signoff/pending`, which the test command prints. The model's note
