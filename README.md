@@ -77,12 +77,13 @@ second preset run and the settling run, and a third preset run, or keeping the s
 transistor run stopped in its operating point in that CI run. The bench now retries such a run
 with `ck` started low, which a hand run of that check at ff_cold got past the operating point.
 
-The last whole CI run (`.ci/run` on a clean clone with an empty HOME) took about 105 minutes
+The last whole CI run (`.ci/run` on a clean clone with an empty HOME) took 95 minutes
 against the 30 aimed at and the 70 allowed for this work. signoff starts the loop benches after
 the ring and model benches, the tt transistor loop took 75 CPU-minutes, and the planted fault
-(C1 and C2 exchanged in the filter) reruns the model bench at every corner after the loops. The
-fault was caught: the model bench printed 20.8 dB of peaking and 4.4 MHz of bandwidth at tt in
-a hand run of the patched copy.
+(C1 and C2 exchanged in the filter) reruns the model bench at every corner after the loops. That
+CI run ended SIGNOFF FAIL on `lock_typical` and on the rows that the pending list did not yet
+name. The fault check passed (the patched copy failed the peaking row), and by hand the patched
+model bench printed 20.8 dB of peaking and 4.4 MHz of bandwidth at tt.
 
 The rows of the specification that no bench measures yet, and the rows not met, are listed
 with their reasons in `signoff/pending`, which the test command prints. The model's note
