@@ -380,4 +380,7 @@ the way is listed below with its cause and fix.
      - With ``en`` high from the start, the transistor ring has no operating point that the
        solver finds at ff_cold either.
      - A run whose operating point fails is run again with ``ck`` started low. A hand run of
-       that check at ff_cold then got past the operating point.
+       that check at ff_cold then ran, counted 32 ring cycles in each reference cycle, and read
+       no correction: it started +4.06 degrees where -4 was aimed, ended at -3.60 degrees, and
+       the filter moved -0.29 mV. The ``vtr`` start moved from -0.81 to +1.51 mV off at the
+       release between the two preset runs, so its correction does not converge yet.

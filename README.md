@@ -75,7 +75,9 @@ The start was 17 degrees rather than 10 because the last preset of `vtr` changed
 second preset run and the settling run, and a third preset run, or keeping the second run's
 `vtr`, is the next step. At ff_cold the behavioural settling run locks, and the ten-cycle
 transistor run stopped in its operating point in that CI run. The bench now retries such a run
-with `ck` started low, which a hand run of that check at ff_cold got past the operating point.
+with `ck` started low. A hand run of that check at ff_cold then counted 32 ring cycles in every
+reference cycle but read no correction, because it started 4.1 degrees off on the wrong side
+and ended at -3.6 degrees: the `vtr` preset does not converge between the two preset runs.
 
 The last whole CI run (`.ci/run` on a clean clone with an empty HOME) took 95 minutes
 against the 30 aimed at and the 70 allowed for this work. signoff starts the loop benches after
