@@ -9,6 +9,7 @@ import numpy as np
 
 from .. import measure, spice
 from ..bench import run_folder
+from . import model as model_bench
 from . import ring
 
 REFERENCE_HZ = 250e6
@@ -33,7 +34,6 @@ BEHAVIOURAL = {"refiq": "analog.sp", "rcpd": "analog.sp", "tia": "analog.sp", "b
                "div_tspc2": "dividers.sp", "div_678": "dividers.sp", "div_ms2": "dividers.sp", "retimer": "dividers.sp"}
 DIVIDERS = ("div_tspc2", "div_678", "div_ms2", "retimer")
 STAND_IN = ("ring", *DIVIDERS)
-FILTER_PARTS = ("R1", "C1", "C2", "R3", "C3")
 
 PROBES = ["v(xdut.refi)", "v(divi)", "v(xdut.ck)", "v(xdut.vt)", "v(xdut.vc)", "v(xdut.xlpf.vc1)", "v(xdut.vtr)", "i(vdd)"]
 
@@ -97,33 +97,12 @@ def choose_band(folder, corner_name):
 
 def part_value(text, corner):
     """A filter part's value, such as {5.02k*rfac}, at the corner."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    words = text.strip("{}'").lower().split("*")
-    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", words[0])
-    if not found:
-        raise spice.SpiceError(f"can't read the filter value {text!r}")
-    value = float(found[1]) * scale.get(found[2] or "", 1.0)
-    for factor in words[1:]:
-        if factor not in corner.params:
-            raise spice.SpiceError(f"the filter value {text!r} names {factor}, which the corner does not set")
-        value *= float(corner.params[factor])
-    return value
+    return model_bench.value(text, corner.params)
 
 
 def filter_values(netlist_text, corner):
     """R1, C1, C2, R3 and C3 of the lpf block in the netlist, scaled to the corner."""
-    bodies = ring.subcircuits(netlist_text)
-    if "lpf" not in bodies:
-        raise spice.SpiceError("the netlist defines no lpf subcircuit")
-    values = {}
-    for line in bodies["lpf"]:
-        words = line.split()
-        if len(words) >= 4 and words[0].upper() in FILTER_PARTS:
-            values[words[0].upper()] = part_value(words[3], corner)
-    missing = [name for name in FILTER_PARTS if name not in values]
-    if missing:
-        raise spice.SpiceError(f"the lpf block has no {', '.join(missing)}")
-    return values
+    return {name.upper(): amount for name, amount in model_bench.read_filter(netlist_text, corner).items()}
 
 
 def vc1_preset(parts, vmid, target):
@@ -464,7 +443,6 @@ def check_figures(run, corner, parts):
 
 def model_params(folder, corner_name, band, cells):
     """The model's LoopParams at this corner and band, from its own measured inputs."""
-    from . import model as model_bench
 
     # A top level without the centring path gets a model without it.
     track = None if "track" in ring.subcircuits(cells) else {"kvtr": 0.0, "track_gm": 0.0, "track_c": 0.0}
