@@ -3,7 +3,6 @@
 import argparse
 import concurrent.futures
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -22,14 +21,12 @@ def run_step(step, corner_name):
     print(f"starting the {step:+g} degree step in {folder}", flush=True)
     done = subprocess.run(command, cwd=spice.ROOT, env=environment, capture_output=True, text=True)
     (folder / "sweep.log").write_text(done.stdout + done.stderr)
-    values = {key: float(text) for key, text in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)
-              if re.fullmatch(r"[-+0-9.eE]+|nan|inf", text)}
+    values = spice.parse_values(done.stdout)
     if done.returncode != 0:
         reason = (done.stderr.strip().splitlines() or ["no message"])[-1]
         return step, values, f"failed: {reason}"
-    missing = [name for name in ("step_error_pct",) if name not in values]
-    if missing:
-        return step, values, f"printed no {', '.join(missing)}"
+    if "step_error_pct" not in values:
+        return step, values, "printed no step_error_pct"
     return step, values, "ran"
 
 
@@ -45,7 +42,7 @@ def write_record(results, corner_name):
              "     - CPU-minutes", "     - Outcome"]
     for step, values, outcome in sorted(results):
         cells = [f"{step:+g}"] + [f"{values[name]:.4g}" if name in values else "not printed"
-                                  for name in ("step_error_pct", "sch_locked", "phase_final_deg", "cpu_minutes")]
+                                  for name in ("step_error_pct", "sch_locked", "sch_phase_final_deg", "cpu_minutes")]
         cells.append(outcome)
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
