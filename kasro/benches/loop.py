@@ -322,50 +322,75 @@ def fit_dividers(folder, sweep, target, ring_fit, step, corner_name):
     return path, residual, steps
 
 
-def preset_and_run(corner, band, wanted, target, parts, folder, includes, steps, cycles, presets):
-    """Find divi's phase and C1's voltage at the end of the hold, then run the loop from the wanted error.
+def held_lock_point(waves, vdd, kvco):
+    """The tuning voltage at which the ring, as it runs in this deck, makes the target.
 
-    A second preset run, already shifted, takes out the phase that the ring gains while vt moves
-    from vmid to the lock point after the release, which the first run can't see at its own error.
+    During the last reference cycle of the hold, vt and vtr are still and the ring runs open
+    at the rate it has in the loop, with the whole deck's loads and vtr where the hold left it.
+    That rate, moved to the target along the sweep's gain, gives the lock point in the loop; the
+    sweep alone put it 5 mV high at tt, because the ring's rate from vtr is 7 to 16 times its
+    rate from vt and vtr sits a little off vdd/2 at the release.
+    """
+    ring_edges = edges(waves, "v(xdut.ck)", vdd, RELEASE - PERIOD)
+    ring_edges = ring_edges[ring_edges <= RELEASE]
+    if ring_edges.size < 9:
+        raise spice.SpiceError(f"the ring made only {ring_edges.size} edges in the last cycle of the hold")
+    rate = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0])
+    window = (waves["time"] >= ring_edges[0]) & (waves["time"] <= ring_edges[-1])
+    held = float(np.mean(waves["v(xdut.vt)"][window]))
+    return held + (TARGET_HZ - rate) / kvco, rate, held
 
-    While hold ties vc to vmid, the current from the preset C1 lifts the bias ladder's vmid by up
-    to 20 mV, and track's hold switch carries part of that onto vtr. The ring's gain from vtr is
-    several times its gain from vt, and the lock point was read with vtr at vdd/2, so vtr's start
-    is moved by what each preset run saw it gain during the hold.
+
+def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, steps, cycles, presets):
+    """Find divi's phase, the loop's lock point and C1's voltage at the end of the hold, then run the loop from the wanted error.
+
+    vtr starts at vdd/2 in every run, as the hold parks it, so that every preset run and the
+    settling run pass through the same hold. Each preset run gives the phase at the release and,
+    from the ring's rate in the last cycle of the hold, the lock point in this deck
+    (held_lock_point); C1's start is moved so that the filter lands there. A second preset run,
+    already shifted, takes out the phase that the ring gains while vt moves from the hold level
+    to the lock point after the release, which the first run can't see at its own error. C1's
+    start moves a little after the last preset run, which moves the phase at the release by
+    under 0.1 degree.
     """
     vmid = corner.vdd / 2
-    vc1, landing = vc1_preset(parts, vmid, target)
-    vtr = vmid
+    decay = math.exp(RELEASE / (parts["R1"] * parts["C1"]))
 
     def attempt(step, start_low):
-        nonlocal vc1, vtr
-        shift, preset_steps = 0.0, 0
+        shift, preset_steps, lock = 0.0, 0, target
+        vc1, landing = vc1_preset(parts, vmid, lock)
+        seen = []
         for number in range(presets):
             stop = RELEASE + 1.5 * PERIOD
-            first = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, start_low, vtr), folder,
+            first = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, start_low, vmid), folder,
                                    f"loop_preset{number}", stop, save=PROBES, corner_name=corner.name, includes=includes)
             preset_steps += first.waves["time"].size
             start = float(phase_errors(first.waves, corner.vdd)[1][0])
-
-            # start vtr so that it reaches vdd/2 at the release
-            released = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.vtr)"]))
-            vtr -= released - vmid
-            print(f"preset {number + 1}: vtr {1e3 * (released - vmid):+.2f} mV from vdd/2 at the release, "
-                  f"next start {vtr:.5f} V", flush=True)
-
-            # scale C1's preset by how far the run landed from where it was aimed
+            lock, rate, held = held_lock_point(first.waves, corner.vdd, kvco)
             landed = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.xlpf.vc1)"]))
-            if abs(landed - vmid) > 1e-3 and abs(landing - vmid) > 1e-3:
-                vc1 = vmid + (vc1 - vmid) * (landing - vmid) / (landed - vmid)
+            vtr = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.vtr)"]))
+            landing = vc1_preset(parts, vmid, lock)[1]
+
+            # move C1's start by the gap at the release, through the slope that two runs show,
+            # or through R1's decay over the hold when only one has run
+            seen.append((vc1, landed))
+            slope = 1 / decay
+            if len(seen) > 1 and abs(seen[-1][0] - seen[-2][0]) > 2e-4:
+                found = (seen[-1][1] - seen[-2][1]) / (seen[-1][0] - seen[-2][0])
+                if 0.3 / decay < found < 3 / decay:
+                    slope = found
+            vc1 += (landing - landed) / slope
 
             # advancing refi raises the error by the same angle
             shift += wanted - start
+            print(f"preset {number + 1}: ring {rate / 1e9:.4f} GHz at vt {held:.4f} V and vtr {vtr:.5f} V in the "
+                  f"hold, so the loop locks at vt {lock:.4f} V (the sweep gave {target:.4f} V)", flush=True)
             print(f"preset {number + 1}: phase at release {start:.2f} deg, C1 at release {landed:.4f} V against "
                   f"{landing:.4f} V; advancing the reference by {shift:.2f} deg, C1 preset {vc1:.4f} V", flush=True)
         stop = RELEASE + cycles * PERIOD
-        run = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, start_low, vtr), folder, "loop_run", stop,
+        run = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, start_low, vmid), folder, "loop_run", stop,
                              save=PROBES, corner_name=corner.name, includes=includes)
-        return run, step, preset_steps
+        return run, step, preset_steps, lock
 
     # The behavioural ring always starts with ck low. The transistor deck does so only where the
     # solver finds no operating point without it, as at ff_cold.
@@ -561,8 +586,9 @@ def main(corner_name=None, behavioural=(), step_deg=None):
           f"{'on behavioural views' if views else 'on transistors'}, {finfets(cells, views)} FinFETs, "
           f"{step_deg:+.1f} deg, {cycles} reference cycles after the release", flush=True)
     before = cpu_minutes()
-    run, step, preset_steps = preset_and_run(corner, sweep.band, step_deg, target, parts, folder, [top, *files],
-                                             BEHAV_TIME_STEPS if views else TIME_STEPS, cycles, 2)
+    run, step, preset_steps, lock = preset_and_run(corner, sweep.band, step_deg, target, kvco, parts, folder,
+                                                   [top, *files], BEHAV_TIME_STEPS if views else TIME_STEPS, cycles, 2)
+    print(f"{prefix}_vt_hold_lock_v = {lock:.4f}")
     reference, errors, settled = settle_figures(prefix, run, corner, step_deg, folder)
     print(f"{prefix}_largest_step_ps = {step * 1e12:g}")
     print(f"{prefix}_steps = {preset_steps + run.waves['time'].size}")
@@ -574,9 +600,10 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         print(f"sch check run: every block on transistors, {finfets(cells)} FinFETs, {check_deg:+.1f} deg, "
               f"{CHECK_RUN_CYCLES} reference cycles after the release", flush=True)
         before = cpu_minutes()
-        check, step, preset_steps = preset_and_run(corner, sweep.band, check_deg, target, parts, folder / "check",
-                                                   [spice.ROOT / "blocks" / "kasro.sp"], TIME_STEPS,
-                                                   CHECK_RUN_CYCLES + 1.5, 2)
+        check, step, preset_steps, lock = preset_and_run(corner, sweep.band, check_deg, target, kvco, parts,
+                                                         folder / "check", [spice.ROOT / "blocks" / "kasro.sp"],
+                                                         TIME_STEPS, CHECK_RUN_CYCLES + 1.5, 2)
+        print(f"sch_check_vt_hold_lock_v = {lock:.4f}")
         checked = check_figures(check, corner, parts)
         print(f"sch_check_largest_step_ps = {step * 1e12:g}")
         print(f"sch_check_steps = {preset_steps + check.waves['time'].size}")
