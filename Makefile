@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/kasro.toml
 
-.PHONY: test unit signoff loop ring model track model-sweep tb-%
+.PHONY: test unit signoff loop ring model track spur model-sweep tb-%
 
 # pytest, then the whole sign-off run, then the open items
 test: unit signoff
@@ -35,3 +35,7 @@ model-sweep:
 # a block's own short bench, for example make tb-ring
 tb-%:
 	$(PYTHON) -m kasro.bench tb_$* --corner $(CORNER)
+
+# the reference spur over the trim codes and the mismatch seeds, at one corner
+spur:
+	$(PYTHON) -m kasro.bench spur --corner $(CORNER)

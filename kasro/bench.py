@@ -11,7 +11,7 @@ from pathlib import Path
 from . import spice
 from .measure import MeasureError
 
-COMMAND_BENCHES = ("ring", "loop", "model")
+COMMAND_BENCHES = ("ring", "loop", "model", "spur")
 
 
 def run_folder(name, corner_name):

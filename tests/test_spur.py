@@ -1,0 +1,207 @@
+"""Spur reader and spur bench cases"""
+
+import math
+
+import numpy as np
+import pytest
+
+from kasro import measure, mismatch, spice, spur
+from kasro.benches import spur as spur_bench
+
+FREF = 250e6
+
+
+def ripple(tones, stop=24e-9, step=5e-12, drift=0.0, jitter=False):
+    """0.35 V with the given {frequency: (amplitude, phase)} tones, an optional ramp and uneven steps."""
+    time = np.arange(0, stop + step / 2, step)
+    if jitter:
+        time = time + np.random.default_rng(7).uniform(-0.3, 0.3, time.size) * step
+        time[0], time[-1] = 0.0, stop
+    wave = 0.35 + drift * time
+    for frequency, (amplitude, phase) in tones.items():
+        wave = wave + amplitude * np.sin(2 * math.pi * frequency * time + phase)
+    return time, wave
+
+
+# tone amplitude
+
+def test_tone_of_a_pure_sine():
+    time, wave = ripple({FREF: (2e-3, 0.4)})
+    assert spur.tone_amplitude(time, wave, FREF, 2) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_tone_ignores_its_harmonics_and_a_drift():
+    print("reading 1 mV at fref under 5 mV at 2 fref, 3 mV at 3 fref and a 2 mV/ns ramp")
+    time, wave = ripple({FREF: (1e-3, 1.0), 2 * FREF: (5e-3, 0.2), 3 * FREF: (3e-3, 2.0)}, drift=2e6, jitter=True)
+    assert spur.tone_amplitude(time, wave, FREF, 3) == pytest.approx(1e-3, rel=0.01)
+    assert spur.tone_amplitude(time, wave, FREF, 3, harmonic=2) == pytest.approx(5e-3, rel=0.01)
+    assert spur.tone_amplitude(time, wave, FREF, 3, harmonic=3) == pytest.approx(3e-3, rel=0.01)
+
+
+def test_tone_of_a_twice_as_large_sine_is_twice_as_large():
+    time, small = ripple({FREF: (1e-3, 0.0)})
+    _, large = ripple({FREF: (2e-3, 0.0)})
+    ratio = spur.tone_amplitude(time, large, FREF, 2) / spur.tone_amplitude(time, small, FREF, 2)
+    assert ratio == pytest.approx(2.0, rel=1e-3)
+
+
+def test_tone_at_the_wrong_frequency_reads_nothing():
+    print("a 2 mV tone at 2 fref must read near zero at fref, and the other way round")
+    time, wave = ripple({2 * FREF: (2e-3, 0.3)})
+    assert spur.tone_amplitude(time, wave, FREF, 2) < 2e-5
+    time, wave = ripple({FREF: (2e-3, 0.3)})
+    assert spur.tone_amplitude(time, wave, FREF, 2, harmonic=2) < 2e-5
+
+
+def test_tone_reads_only_the_last_cycles():
+    time, first = ripple({FREF: (1e-3, 0.0)})
+    _, second = ripple({FREF: (3e-3, 0.0)})
+    wave = np.where(time < 12e-9, first, second)
+    assert spur.tone_amplitude(time, wave, FREF, 2) == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_tone_of_a_flat_wave_is_zero():
+    time = np.linspace(0, 16e-9, 3201)
+    assert spur.tone_amplitude(time, np.full(time.size, 0.35), FREF, 2) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("case", ["short", "sparse", "nan", "backwards", "lengths", "one_cycle", "no_frequency",
+                                  "repeated_time", "half_harmonic"])
+def test_tone_refuses_a_bad_input(case):
+    time, wave = ripple({FREF: (1e-3, 0.0)})
+    frequency, cycles = FREF, 2
+    if case == "short":
+        cycles = 7
+    elif case == "sparse":
+        time, wave = time[::200], wave[::200]
+    elif case == "nan":
+        wave = wave.copy()
+        wave[100] = np.nan
+    elif case == "backwards":
+        time = time[::-1]
+    elif case == "lengths":
+        wave = wave[:-1]
+    elif case == "one_cycle":
+        cycles = 1
+    elif case == "no_frequency":
+        frequency = 0.0
+    elif case == "half_harmonic":
+        cycles = 2.5
+    elif case == "repeated_time":
+        time = time.copy()
+        time[50] = time[49]
+    with pytest.raises(measure.MeasureError):
+        spur.tone_amplitude(time, wave, frequency, cycles)
+
+
+# sideband level
+
+def test_spur_of_the_architecture_example():
+    print("1.4 GHz/V with 6.4 mV at 250 MHz gives about -35 dBc")
+    assert spur.spur_dbc(1.4e9, 6.4e-3, FREF) == pytest.approx(-34.93, abs=0.02)
+
+
+def test_spur_doubles_with_the_ripple_and_halves_with_the_offset():
+    base = spur.spur_dbc(2.2e9, 1e-3, FREF)
+    assert spur.spur_dbc(2.2e9, 2e-3, FREF) - base == pytest.approx(6.02, abs=0.01)
+    assert spur.spur_dbc(2.2e9, 1e-3, 2 * FREF) - base == pytest.approx(-6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("kvco, amplitude, offset", [(0.0, 1e-3, FREF), (2e9, -1e-3, FREF), (2e9, 1e-3, 0.0),
+                                                      (float("nan"), 1e-3, FREF)])
+def test_spur_refuses_a_bad_input(kvco, amplitude, offset):
+    with pytest.raises(measure.MeasureError):
+        spur.spur_dbc(kvco, amplitude, offset)
+
+
+def test_bench_takes_the_worst_harmonic_in_either_order():
+    print("the largest sideband over the harmonics, whichever harmonic carries it")
+    level, order = spur_bench.spur_of(2e9, [1e-3, 4e-3])
+    assert order == 2 and level == pytest.approx(spur.spur_dbc(2e9, 4e-3, 2 * FREF))
+    level, order = spur_bench.spur_of(2e9, [4e-3, 1e-3])
+    assert order == 1 and level == pytest.approx(spur.spur_dbc(2e9, 4e-3, FREF))
+
+
+# code choice as calibration makes it
+
+def test_calibration_keeps_the_smallest_reading_in_either_order():
+    assert spur_bench.choose(dict(zip(spur_bench.CODES, [9, 7, 5, 6, 8]))) == ("0011", False)
+    assert spur_bench.choose(dict(zip(spur_bench.CODES, [5, 7, 9, 8, 6]))) == ("0000", False)
+    assert spur_bench.choose(dict(zip(spur_bench.CODES, [8, 6, 9, 7, 4]))) == ("1111", False)
+
+
+def test_calibration_keeps_the_first_of_equal_minima():
+    assert spur_bench.choose(dict(zip(spur_bench.CODES, [9, 4, 6, 4, 8]))) == ("0001", False)
+
+
+def test_flat_readings_leave_0011():
+    assert spur_bench.choose(dict(zip(spur_bench.CODES, [12] * 5))) == ("0011", True)
+
+
+def test_readings_decode_the_held_bits():
+    values = {}
+    for index, reading in enumerate([12, 0, 15, 5, 10]):
+        for bit in range(4):
+            values[f"bit_{index}_{bit}"] = 0.7 * ((reading >> bit) & 1)
+    assert spur_bench.readings(values, 0.7, "case") == dict(zip(spur_bench.CODES, [12, 0, 15, 5, 10]))
+
+
+@pytest.mark.parametrize("change", ["missing", "half"])
+def test_readings_refuse_a_missing_or_undecided_bit(change):
+    values = {f"bit_{index}_{bit}": 0.0 for index in range(5) for bit in range(4)}
+    if change == "missing":
+        del values["bit_2_3"]
+    else:
+        values["bit_2_3"] = 0.35
+    with pytest.raises(measure.MeasureError):
+        spur_bench.readings(values, 0.7, "case")
+
+
+def test_trim_bits_follow_the_thermometer_code():
+    assert spur_bench.code_bits("0011") == [1, 1, 0, 0]
+    assert spur_bench.code_bits("0000") == [0, 0, 0, 0]
+    with pytest.raises(measure.MeasureError):
+        spur_bench.code_bits("0101")
+
+
+# mismatch seeds
+
+NETLIST = """* two blocks
+.subckt one a b vdd vss
+Nm1 a b vss vss nmos_lvt l=20n nfin=4
+Nm2 b a vdd vdd pmos_lvt l=20n nfin=1
+R1 a b {1k*rfac}
+.ends one
+.subckt two a vdd vss
+Nm3 a a vss vss nmos_lvt l=20n nfin=16
+.ends two
+"""
+
+
+def test_seed_shifts_every_finfet_of_the_named_blocks_only():
+    text, count = mismatch.apply(NETLIST, 5, ["one"])
+    assert count == 2
+    assert text.count("delvtrand=") == 2
+    assert "nfin=16 delvtrand" not in text
+
+
+def test_seed_sigma_follows_the_fin_count():
+    print("10000 draws at 1 and at 16 fins: sigma 15 mV and 3.75 mV")
+    wide = mismatch.threshold_shift(3, 10000, [16] * 10000)
+    narrow = mismatch.threshold_shift(3, 10000, [1] * 10000)
+    assert np.std(narrow) == pytest.approx(0.015, rel=0.03)
+    assert np.std(wide) == pytest.approx(0.00375, rel=0.03)
+
+
+def test_same_seed_same_shifts_and_another_seed_others():
+    first, _ = mismatch.apply(NETLIST, 5, ["one", "two"])
+    again, _ = mismatch.apply(NETLIST, 5, ["one", "two"])
+    other, _ = mismatch.apply(NETLIST, 6, ["one", "two"])
+    assert first == again and first != other
+
+
+@pytest.mark.parametrize("cells", [["three"], ["one"]])
+def test_seed_refuses_an_unknown_block_or_a_second_shift(cells):
+    text = NETLIST if cells == ["three"] else mismatch.apply(NETLIST, 5, ["one"])[0]
+    with pytest.raises(spice.SpiceError):
+        mismatch.apply(text, 5, cells)
