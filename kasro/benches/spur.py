@@ -32,7 +32,7 @@ SETTLED_UV = 50.0
 
 # reading: the replayed ripple of each code for a wait, then four strobes in a short run of its own,
 # because the comparator needs 5 ps steps that the envelope's slow settling can't afford
-REPLAY_POINTS = 64
+REPLAY_POINTS = 32
 FIRST_WAIT = 200e-9
 CODE_WAIT = 120e-9
 SETTLE_CHECK = 20e-9
@@ -118,12 +118,16 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop
                   f"Ctrim{bit} trim{bit} 0 1f"]
 
     # divider phases on refi's edge, pulled by the charge on C1 as the loop's integral path would
-    shift = f"({delay:.6g} - {SERVO_S_PER_V:g}*v(servo_on)*(v(xlpf.vc1) - {target:.6g}))"
+    shift = f"({delay:.6g} - {SERVO_S_PER_V:g}*v(servo))"
     angle = f"{2 * math.pi * REFERENCE_HZ:.8g}*(time - {shift})"
     lines += ["",
               "* divider phases: divi on refi's rising edge, divq a quarter period later",
-              "* The servo engages after the operating point, which it would otherwise leave without a solution.",
+              "* The servo engages after the operating point, which it would otherwise leave without a solution,",
+              "* and reaches the sources through a 0.5 ns low-pass, because the steep edges' direct dependence",
+              "* on C1 stalled the solver.",
               "Vservo servo_on 0 PWL(0 0 1n 1)",
+              f"Bservo servo_drive 0 V=v(servo_on)*(v(xlpf.vc1) - {target:.6g})",
+              "Rservo servo_drive servo 1k", "Cservo servo 0 0.5p",
               f"Bri ri_source 0 V={vdd / 2:g}*(1 - tanh({EDGE_SHARPNESS}*sin({angle})))",
               f"Brq rq_source 0 V={vdd / 2:g}*(1 + tanh({EDGE_SHARPNESS}*cos({angle})))",
               "Rri ri_source ri 1k", "Rrq rq_source rq 1k", "Cri ri 0 1f", "Crq rq 0 1f",
@@ -384,14 +388,19 @@ def spur_of(kvco, tones):
     return levels[worst], worst + 1
 
 
-def main(corner_name=None):
+def main(corner_name=None, seeds=SEEDS, amplitudes=None):
+    """The whole bench; a shorter list of seeds or amplitudes serves a quick check that a corner starts."""
+    amplitudes = amplitudes or list(AMPLITUDES)
+    unknown = [label for label in amplitudes if label not in AMPLITUDES]
+    if unknown or not seeds:
+        raise spice.SpiceError(f"unknown amplitude {', '.join(unknown)}" if unknown else "no seed given")
     corner = spice.corner(corner_name)
     folder = run_folder("spur", corner.name)
     _, netlist = spice.prepare(folder, corner.name)
     text = netlist.read_text()
-    print(f"spur bench at {corner.name}: codes {', '.join(CODES)}, seeds {', '.join(map(str, SEEDS))} "
+    print(f"spur bench at {corner.name}: codes {', '.join(CODES)}, seeds {', '.join(map(str, seeds))} "
           f"(delvtrand, sigma {1e3 * mismatch.SIGMA_V:g} mV/sqrt(nfin)), "
-          f"{', '.join(AMPLITUDES)} peak to peak", flush=True)
+          f"{', '.join(amplitudes)} peak to peak", flush=True)
 
     # take the ring's gain at the 8 GHz lock point, as the loop bench picks it
     sweep, target, _ = loop.choose_band(folder / "ring", corner.name)
@@ -402,9 +411,10 @@ def main(corner_name=None):
     print(f"sch_kvco_ghz_per_v = {kvco / 1e9:.4f}")
 
     trimmed, untrimmed, best = [], [], []
-    for label, amplitude in AMPLITUDES.items():
+    for label in amplitudes:
+        amplitude = AMPLITUDES[label]
         delay = lock_delay(folder / f"edge_{label}", text, amplitude, corner)
-        for seed in SEEDS:
+        for seed in seeds:
             case = folder / f"{label}_s{seed}"
             case.mkdir(parents=True, exist_ok=True)
             cells, count = seeded_cells(text, seed)
