@@ -92,8 +92,9 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop
     vdd = corner.vdd
     nets = {"vdd": "vdd", "vss": "0"}
     lines = ["* supplies, enable and reference",
-             "Vdd vdd 0 {vdd}", "Vone one 0 {vdd}", "Voff off 0 0",
-             model_bench.ENABLE, "Ren en_drive en 100",
+             "* Every bench control is an ideal source on its pin. Behind 100 ohm to 1 kohm, the pins'",
+             "* picosecond time constants made the trapezoidal solver give up at random points.",
+             "Vdd vdd 0 {vdd}", "Vone one 0 {vdd}", "Voff off 0 0", "Ven en 0 {vdd}",
              f"Vref ref_source 0 SIN(0 {amplitude} {REFERENCE_HZ:g})", "Rref ref_source ref 50",
              "",
              "* reference split and bias",
@@ -107,15 +108,14 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop
              ""]
 
     # step the trim upward as calibration does
-    lines.append("* trim code, stepped every few cycles through 1 kOhm")
+    lines.append("* trim code, stepped upward every few cycles")
     starts = code_starts()
     for bit in range(4):
         levels = [vdd * code_bits(code)[bit] for code in CODES]
         points = [f"0 {levels[0]:g}"]
         for when, before, after in zip(starts[1:], levels, levels[1:]):
             points.append(f"{when:.6g} {before:g} {when + 20e-12:.6g} {after:g}")
-        lines += [f"Vtrim{bit} trim{bit}_drive 0 PWL({' '.join(points)})", f"Rtrim{bit} trim{bit}_drive trim{bit} 1k",
-                  f"Ctrim{bit} trim{bit} 0 1f"]
+        lines.append(f"Vtrim{bit} trim{bit} 0 PWL({' '.join(points)})")
 
     # divider phases on refi's edge, pulled by the charge on C1 as the loop's integral path would
     shift = f"({delay:.6g} - {SERVO_S_PER_V:g}*v(servo))"
@@ -128,9 +128,8 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop
               "Vservo servo_on 0 PWL(0 0 1n 1)",
               f"Bservo servo_drive 0 V=v(servo_on)*(v(xlpf.vc1) - {target:.6g})",
               "Rservo servo_drive servo 1k", "Cservo servo 0 0.5p",
-              f"Bri ri_source 0 V={vdd / 2:g}*(1 - tanh({EDGE_SHARPNESS}*sin({angle})))",
-              f"Brq rq_source 0 V={vdd / 2:g}*(1 + tanh({EDGE_SHARPNESS}*cos({angle})))",
-              "Rri ri_source ri 1k", "Rrq rq_source rq 1k", "Cri ri 0 1f", "Crq rq 0 1f",
+              f"Bri ri 0 V={vdd / 2:g}*(1 - tanh({EDGE_SHARPNESS}*sin({angle})))",
+              f"Brq rq 0 V={vdd / 2:g}*(1 + tanh({EDGE_SHARPNESS}*cos({angle})))",
               place(netlist_text, "phase_drive", seed, "phases", nets | {port: port for port in
                                                                          ("ri", "rq", "divi", "divib", "divq", "divqb")}),
               "* frequency detector and logic inputs",
