@@ -369,10 +369,12 @@ def lock_delay(folder, netlist_text, amplitude, corner):
 
 def ripple_run(folder, netlist_text, corner, seed, amplitude, delay, target, seeded):
     stop = ripple_stop()
-    for step in RIPPLE_STEPS:
+    for attempt, step in enumerate(RIPPLE_STEPS):
         body = ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop)
+        # a retry gets its own name, so the log of the run that gave up is kept
+        name = "ripple" if attempt == 0 else f"ripple_retry{attempt}"
         try:
-            return spice.simulate(body, folder, "ripple", stop, save=["v(vt)", "v(vc)"], corner_name=corner.name,
+            return spice.simulate(body, folder, name, stop, save=["v(vt)", "v(vc)"], corner_name=corner.name,
                                   includes=[seeded])
         except spice.SpiceError as error:
             if "timestep too small" not in str(error).lower() or step == RIPPLE_STEPS[-1]:
