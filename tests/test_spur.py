@@ -205,3 +205,12 @@ def test_seed_refuses_an_unknown_block_or_a_second_shift(cells):
     text = NETLIST if cells == ["three"] else mismatch.apply(NETLIST, 5, ["one"])[0]
     with pytest.raises(spice.SpiceError):
         mismatch.apply(text, 5, cells)
+
+
+def test_lock_phase_wraps_to_half_a_period_in_either_direction():
+    late = {"refi_rise_s": 40e-9, "divi_rise_s": 40.1e-9}
+    early = {"refi_rise_s": 40e-9, "divi_rise_s": 39.9e-9 + 4e-9}
+    assert spur_bench.lock_phase(late, "case") == pytest.approx(9.0)
+    assert spur_bench.lock_phase(early, "case") == pytest.approx(-9.0)
+    with pytest.raises(measure.MeasureError):
+        spur_bench.lock_phase({"refi_rise_s": 40e-9}, "case")

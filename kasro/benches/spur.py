@@ -162,7 +162,9 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop
               f".ic v(vc)={target:.6g} v(vt)={target:.6g} v(xlpf.vc1)={target:.6g}",
               ".option method=trap",
               f".tran {step:g} {stop:.6g} 0 {step:g}",
-              f".meas tran ib_ed_a avg i(Vib_ed) from={PERIOD:g} to={stop:.6g}"]
+              f".meas tran ib_ed_a avg i(Vib_ed) from={PERIOD:g} to={stop:.6g}",
+              f".meas tran refi_rise_s when v(refi)={vdd / 2:g} rise=last",
+              f".meas tran divi_rise_s when v(divi)={vdd / 2:g} rise=last"]
     return "\n".join(lines)
 
 
@@ -382,6 +384,14 @@ def ripple_run(folder, netlist_text, corner, seed, amplitude, delay, target, see
             print(f"{folder.name}: the solver gave up at {step * 1e12:g} ps steps, running again", flush=True)
 
 
+def lock_phase(values, name):
+    """Degrees by which the last divi edge follows the last refi edge, within half a period."""
+    if "refi_rise_s" not in values or "divi_rise_s" not in values:
+        raise measure.MeasureError(f"{name} printed no refi or divi edge")
+    lag = (values["divi_rise_s"] - values["refi_rise_s"]) / PERIOD
+    return 360.0 * (lag - round(lag))
+
+
 def spur_of(kvco, tones):
     """Largest sideband over the reference harmonics, with the harmonic that gives it."""
     levels = [spur.spur_dbc(kvco, amplitude, order * REFERENCE_HZ) for order, amplitude in enumerate(tones, 1)]
@@ -411,7 +421,7 @@ def main(corner_name=None, seeds=SEEDS, amplitudes=None):
     print(f"sch_band = {sweep.band}")
     print(f"sch_kvco_ghz_per_v = {kvco / 1e9:.4f}")
 
-    trimmed, untrimmed, best = [], [], []
+    trimmed, untrimmed, best, phases = [], [], [], []
     for label in amplitudes:
         amplitude = AMPLITUDES[label]
         delay = lock_delay(folder / f"edge_{label}", text, amplitude, corner)
@@ -426,6 +436,7 @@ def main(corner_name=None, seeds=SEEDS, amplitudes=None):
             # ripple on vt at every code
             run = ripple_run(case, text, corner, seed, amplitude, delay, target, seeded)
             figures = ripple_figures(run.waves, case.name)
+            phase = lock_phase(run.values, case.name)
             current = run.values.get("ib_ed_a")
             if current is None or not 1e-6 < abs(current) < 100e-6:
                 raise measure.MeasureError(f"{case.name}: the envelope detector's bias read {current!r} A")
@@ -446,9 +457,11 @@ def main(corner_name=None, seeds=SEEDS, amplitudes=None):
                 tones = ", ".join(f"{1e3 * value:.3f}" for value in figures[code]["tones"])
                 print(f"  {code}: vt tones {tones} mV at 1 to {HARMONICS} x fref, spur {level:.2f} dBc "
                       f"(harmonic {order}), ved {1e3 * ved[CODES.index(code)]:.1f} mV, reading {found[code]}", flush=True)
+            print(f"  divi lags refi by {phase:+.2f} degrees at lock")
             print(f"  calibration keeps {chosen}{' (every reading equal, cal_flat)' if flat else ''}: "
                   f"{levels[chosen]:.2f} dBc; {loop.cpu_minutes():.2f} CPU-minutes so far", flush=True)
             print(f"sch_code_{label}_s{seed} = {CODES.index(chosen)}")
+            phases.append(phase)
             trimmed.append(levels[chosen])
             untrimmed.append(levels[UNTRIMMED])
             best.append(min(levels.values()))
@@ -456,4 +469,5 @@ def main(corner_name=None, seeds=SEEDS, amplitudes=None):
     print(f"sch_trimmed_dbc = {max(trimmed):.3f}")
     print(f"sch_untrimmed_dbc = {max(untrimmed):.3f}")
     print(f"sch_best_code_dbc = {max(best):.3f}")
+    print(f"sch_lock_phase_max_deg = {max(phases, key=abs):.3f}")
     print(f"sch_cpu_minutes = {loop.cpu_minutes():.2f}")
