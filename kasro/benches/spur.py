@@ -2,7 +2,6 @@
 
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 
@@ -117,7 +116,7 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop
             points.append(f"{when:.6g} {before:g} {when + 20e-12:.6g} {after:g}")
         lines.append(f"Vtrim{bit} trim{bit} 0 PWL({' '.join(points)})")
 
-    # divider phases on refi's edge, pulled by the charge on C1 as the loop's integral path would
+    # place the divider phases on refi's edge, pulled by the charge on C1 as the loop's integral path would
     shift = f"({delay:.6g} - {SERVO_S_PER_V:g}*v(servo))"
     angle = f"{2 * math.pi * REFERENCE_HZ:.8g}*(time - {shift})"
     lines += ["",
@@ -191,7 +190,7 @@ def ripple_figures(waves, name):
         tones = [spur.tone_amplitude(time[inside], waves["v(vt)"][inside], REFERENCE_HZ, READ_CYCLES, order)
                  for order in range(1, HARMONICS + 1)]
 
-        # the read window and the one a cycle earlier must give the same fundamental
+        # check that the read window and the one a cycle earlier give the same fundamental
         last = tones[0]
         earlier = time <= end - PERIOD + 1e-15
         previous = spur.tone_amplitude(time[earlier], waves["v(vt)"][earlier], REFERENCE_HZ, READ_CYCLES)
@@ -247,7 +246,7 @@ def envelope_deck(netlist_text, seed, periods, bias_current):
              ".option method=trap",
              f".tran {ENVELOPE_STEP:g} {reads[-1]:.8g} 0 {ENVELOPE_STEP:g}"]
 
-    # ved where each reading starts, and a while before, to show it has settled
+    # read ved where each reading starts, and a while before, to show it has settled
     for index, when in enumerate(reads):
         lines.append(f".meas tran ved_{index}_v avg v(ved) from={when - 4e-9:.8g} to={when:.8g}")
         lines.append(f".meas tran ved_{index}_early_v avg v(ved) from={when - SETTLE_CHECK - 4e-9:.8g} "
@@ -433,7 +432,7 @@ def main(corner_name=None, seeds=SEEDS, amplitudes=None):
             seeded.write_text(cells)
             print(f"{label}, seed {seed}: {count} seeded FinFETs, ripple run over five codes", flush=True)
 
-            # ripple on vt at every code
+            # read the ripple on vt at every code
             run = ripple_run(case, text, corner, seed, amplitude, delay, target, seeded)
             figures = ripple_figures(run.waves, case.name)
             phase = lock_phase(run.values, case.name)

@@ -1,0 +1,199 @@
+Reference spur bench
+====================
+
+The ``spur`` bench measures the reference spur that the ripple on ``vt`` leaves at 8 GHz, before
+and after the ripple calibration, with mismatch. It runs ``refiq``, ``bias``, ``rcpd``, ``tia``,
+``lpf`` and ``envdet`` at lock, steps the trim through its five codes as calibration does, and
+lets ``envdet`` and ``quant`` read each code with the logic's four-strobe successive
+approximation. The code with the smallest reading is kept, and the spur at that code is the
+row's figure. Every transistor figure below comes from the schematic.
+
+You run it at one corner with::
+
+    make spur CORNER=tt
+
+which calls ``python3 -m kasro.bench spur --corner tt``. Pin it to a core with ``taskset`` as
+every other run. The bench writes its decks and logs under ``build/runs/spur/CORNER``, one
+folder for each amplitude and seed.
+
+The ripple run
+--------------
+
+A 250 MHz sine from a 50 ohm source drives ``refiq`` at 0.2 and at 0.7 V peak to peak. The
+bias block supplies the detector tails, the transconductor and the envelope detector, and
+``ibr`` is sunk through 300 ohm as in the ``model`` bench. The transconductor drives the
+filter, and ``vt`` carries copies of the ring's tuning device (64 fins with its 7 kohm source
+resistor) and of the centring path's input device, so that the third pole sees its real load.
+
+The divider phases come from sources through real edges. Two behavioural sources give 25 ps
+edges on the inputs of a copy of the retimer's output stage (4 fins to ``divi``, 3 fins to
+``divq``, and 2-fin inverters from those to ``divib`` and ``divqb``), so the detector sees the
+retimer's own drive strength and the skew of the inverted phases. Running ``div_ms2`` and the
+retimer instead would need the ring's 8 GHz clock and 2.5 ps steps through the whole run, with
+about 150 more FinFETs, which is about three times the cost. The detector only sees the
+retimer's output edges, and the divider's own I/Q error is the ``divider`` bench's row.
+
+The sources keep the loop in lock with a phase servo. Their delay is pulled by the voltage on
+C1, as the loop's integral path would pull the ring's phase, so the run settles where the
+transconductor's mean output current is zero, whatever the offsets of the seed. The servo
+gain is 300 ns/V, which settles the lock phase in about 3 ns at tt and moves C1 by well under
+1 mV. It engages 1 ns after the operating point and acts through a 0.5 ns low-pass. The
+filter's nodes start at the lock point that the ring's curve gives at the corner.
+
+The trim starts at ``0000`` and steps upward every three reference cycles after seven cycles
+of warm-up. The last two cycles of each code are read. A code whose fundamental on ``vt``
+moves by more than 10 % between that window and the one a cycle earlier stops the bench.
+
+The reading
+-----------
+
+One period of ``vc`` at each code, with its drift taken out, is replayed into ``envdet`` for
+200 ns at the first code and 120 ns at each later one. The detector's bias is the current that
+the bias block delivered in the ripple run, through a PMOS mirror. ``ved`` must move by less
+than 4 mV over the last 20 ns before each reading, or the bench stops.
+
+The quantizer then runs on each code's ``ved`` in a short run of its own, because its
+comparator needs 5 ps steps. The trial bit is set half a period before each strobe, and the
+answer is held and kept from half a period after it, so every bit has the 2 ns of ladder
+settling that the quantizer's note asks for. Calibration keeps the first code with the
+smallest reading, and equal readings at every code give ``cal_flat`` and code ``0011``.
+
+Spur and figures
+----------------
+
+The ring's gain is taken at the 8 GHz lock point that the ``loop`` bench picks (the band whose
+8 GHz point lies nearest the window's centre), from the ring's own sweep at the corner. Each
+harmonic of the reference on ``vt`` gives a pair of FM sidebands, so a ripple of amplitude
+A at k times the reference is read as
+
+    spur = 20 log10(Kvco A / (2 k fref))
+
+and the spur of a code is the largest over the first four harmonics. The tone reader
+(``kasro/spur.py``) takes a harmonic over whole reference cycles after removing the drift
+between the first and the last cycle.
+
+======================== ==============================================================
+Figure                   Meaning
+======================== ==============================================================
+``sch_trimmed_dbc``      Largest spur over seeds and amplitudes at the code that the
+                         reading picks (row ``spur``, at most -35 dBc)
+``sch_untrimmed_dbc``    Largest spur over seeds and amplitudes at ``0011``
+``sch_best_code_dbc``    Largest over seeds and amplitudes of the smallest spur over the
+                         codes, which a perfect calibration would reach
+``sch_code_A_sS``        Code index (0 to 4, ``0000`` to ``1111``) that the reading picks
+                         at amplitude A and seed S
+``sch_kvco_ghz_per_v``   Ring gain at the lock point
+======================== ==============================================================
+
+Mismatch is a ``delvtrand`` on every FinFET of ``refiq``, ``bias``, ``rcpd``, ``tia``,
+``envdet``, ``quant`` and the phase drivers, drawn with sigma 15 mV/sqrt(nfin). The seeds are
+101, 202, 303 and 404. The filter is ideal and carries no mismatch.
+
+Results at tt
+-------------
+
+The figures come from one run of the bench at tt (``python3 -m kasro.bench spur --corner tt``
+at commit 92fc181), on the schematic. The ring's 8 GHz point lies in band 6 at 0.345 V,
+with a gain of 2.198 GHz/V. The run took 20.7 CPU-minutes, of which 1.6 went to the ring
+sweeps and about 4 to two ripple runs that were repeated at 2.5 ps steps.
+
+========== ====== ========================= ======== ============ =========== ==========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)
+                                                                  (dBc)
+========== ====== ========================= ======== ============ =========== ==========
+0.2 V      101    12 12 12 12 12 (flat)     ``0011`` -38.17       -38.17      -39.43
+0.2 V      202    6 6 6 5 5                 ``0111`` -63.23       -63.28      -64.10
+0.2 V      303    13 13 13 13 13 (flat)     ``0011`` -39.07       -39.07      -39.50
+0.2 V      404    10 10 10 10 10 (flat)     ``0011`` -50.69       -50.69      -52.20
+0.7 V      101    11 11 11 11 11 (flat)     ``0011`` -47.81       -47.81      -49.28
+0.7 V      202    5 5 4 3 3                 ``0111`` -77.91       -75.21      -78.13
+0.7 V      303    12 12 12 12 12 (flat)     ``0011`` -47.92       -47.92      -48.19
+0.7 V      404    9 8 8 8 10                ``0001`` -58.54       -57.56      -59.91
+========== ====== ========================= ======== ============ =========== ==========
+
+========================= ==========
+Figure                    tt
+========================= ==========
+``sch_trimmed_dbc``       -38.17
+``sch_untrimmed_dbc``     -38.17
+``sch_best_code_dbc``     -39.43
+========================= ==========
+
+The row is met at tt, 3.2 dB inside -35 dBc, but the design's aim of -50 dBc after trim is
+missed by 12 dB, and the trim does not improve the worst case. In every case but one the
+largest sideband is the fundamental of the reference, which the trim cannot cancel. At
+0.2 V the fundamental on ``vt`` is 2.4 to 3.1 mV for seeds 101 and 303, against 0.14 mV for
+seed 202. It grows with the trim code, because it comes partly through the complementary
+mixer, so ``0000`` gives the smallest spur for those seeds. The second harmonic, which the trim
+is there for, has its minimum between ``0011`` and ``1111`` depending on the seed, and it lies
+0.02 to 0.4 mV on ``vt``.
+
+Cost and other corners
+----------------------
+
+A seed at one amplitude costs 1.3 to 2.2 CPU-minutes when its ripple run is not repeated,
+most of it in the ripple run (199 seeded FinFETs, about 15,000 steps of 5 ps). With the ring
+sweeps a corner needs about 16 CPU-minutes, above the 15 aimed at, and each repeated ripple
+run adds about 1.5.
+
+At ss_hot one seed (101) at 0.2 V was run to show that the bench starts there, on the
+schematic. The 8 GHz point lies in band 4 at 0.395 V with 1.708 GHz/V. The fundamental on
+``vt`` was 1.36 to 1.55 mV, every reading was 11 (``cal_flat``), the spur at ``0011`` was
+-45.69 dBc and the lock phase +0.18 degrees. That run took 3.7 CPU-minutes. The whole bench
+has not been run at any corner but tt.
+
+Design failures
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Calibration reads equal values at every code in 5 of 8 cases at tt (``cal_flat``), so
+       the trim stays at ``0011``.
+     - The fundamental of the reference on ``vc`` (up to 9 mV at 0.2 V, seed 101) saturates
+       the envelope detector, whose response flattens above about 5 mV, and hides the second
+       harmonic that the trim moves.
+     - Open. The envelope detector must reject the fundamental (a band-pass at twice the
+       reference, for example), or the fundamental must fall well below the second harmonic.
+   * - The fundamental sets the spur (-38.2 dBc at 0.2 V, seed 101), 12 dB short of the
+       -50 dBc aim.
+     - Mismatch. Without mismatch it is 0.14 mV on ``vt``, and with seeds 101 and 303 it is
+       2.4 to 3.1 mV. It rises with the complementary tail, so part of it enters through the
+       quadrature reference and its switches. Runs of seed 101 at 0.2 V with
+       the shifts kept in one block only gave 3.1 to 3.9 mV with ``refiq`` alone, and 0.12 mV,
+       the value without mismatch, with ``rcpd`` alone or the phase drivers alone, so the
+       reference split's mismatch is the source.
+     - Open. The duty correction on each ``refiq`` squarer (review findings R3-4 and R4-5) is
+       the first candidate, and the bench must be run again once it is in place.
+   * - The ripple run gave up at 5 ps steps at random points.
+     - Bench controls behind 100 ohm to 1 kohm with femtofarad loads, and the servo's steep
+       edges hung directly on C1, gave the trapezoidal solver picosecond modes.
+     - Every control is an ideal source on its pin, the servo acts through a 0.5 ns low-pass,
+       and a run that gives up is repeated at 2.5 ps. Two of the eight tt runs still needed
+       the repeat.
+   * - The quantizer run stopped at its first strobe.
+     - Trapezoidal steps of 20 ps through the comparator's regeneration.
+     - The quantizer reads in a short run of its own at 5 ps, apart from the slow envelope run.
+
+Planted fault
+-------------
+
+``tests/faults/complementary_phase.patch`` feeds the complementary mixer's reference switches
+with ``refi`` and ``refib`` in place of ``refqb`` and ``refq``. The spur row does not catch it
+by its figure. One run of the bench at tt on a patched copy gave, at 0.2 V, -51.5 dBc (seed
+101, ``cal_flat``), -65.4 dBc (seed 202) and -40.7 dBc (seed 303), all inside -35 dBc, and
+then stopped at seed 404 because the fundamental at ``0000`` had not settled (0.73 then
+0.57 mV), so that run printed no figure and the row failed only through the bench's own check.
+
+The faulted detector still cancels its mean at a lock phase, and the filter's third pole
+leaves only about 1.2 mV of the uncancelled second harmonic on ``vt``, which is -51 dBc at
+500 MHz. What the fault does move is the lock phase. A second run on the patched copy
+(seeds 101 and 404 at 0.2 V) printed ``divi`` leading ``refi`` by 49.7 degrees at seed 101,
+against +1.3 degrees in a run of the unpatched bench at the same seed and amplitude, and stopped at seed 404 as before. ``sch_lock_phase_max_deg``
+is printed for that reason, and a row on it, or a fault aimed at another bench, is for the
+sign-off configuration to decide.
