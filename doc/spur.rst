@@ -72,18 +72,21 @@ and the spur of a code is the largest over the first four harmonics. The tone re
 (``kasro/spur.py``) takes a harmonic over whole reference cycles after removing the drift
 between the first and the last cycle.
 
-======================== ==============================================================
-Figure                   Meaning
-======================== ==============================================================
-``sch_trimmed_dbc``      Largest spur over seeds and amplitudes at the code that the
-                         reading picks (row ``spur``, at most -35 dBc)
-``sch_untrimmed_dbc``    Largest spur over seeds and amplitudes at ``0011``
-``sch_best_code_dbc``    Largest over seeds and amplitudes of the smallest spur over the
-                         codes, which a perfect calibration would reach
-``sch_code_A_sS``        Code index (0 to 4, ``0000`` to ``1111``) that the reading picks
-                         at amplitude A and seed S
-``sch_kvco_ghz_per_v``   Ring gain at the lock point
-======================== ==============================================================
+========================== ============================================================
+Figure                     Meaning
+========================== ============================================================
+``sch_trimmed_dbc``        Largest spur over seeds and amplitudes at the code that the
+                           reading picks (row ``spur``, at most -35 dBc)
+``sch_untrimmed_dbc``      Largest spur over seeds and amplitudes at ``0011``
+``sch_best_code_dbc``      Largest over seeds and amplitudes of the smallest spur over
+                           the codes, which a perfect calibration would reach
+``sch_code_A_sS``          Code index (0 to 4, ``0000`` to ``1111``) that the reading
+                           picks at amplitude A and seed S
+``sch_lock_phase_max_deg`` Lock phase of largest size over seeds and amplitudes, as the
+                           degrees by which ``divi`` follows ``refi``
+``sch_band``               Band that holds the 8 GHz lock point
+``sch_kvco_ghz_per_v``     Ring gain at the lock point
+========================== ============================================================
 
 Mismatch is a ``delvtrand`` on every FinFET of ``refiq``, ``bias``, ``rcpd``, ``tia``,
 ``envdet``, ``quant`` and the phase drivers, drawn with sigma 15 mV/sqrt(nfin). The seeds are
@@ -164,10 +167,10 @@ Design failures
        -50 dBc aim.
      - Mismatch. Without mismatch it is 0.14 mV on ``vt``, and with seeds 101 and 303 it is
        2.4 to 3.1 mV. It rises with the complementary tail, so part of it enters through the
-       quadrature reference and its switches. Runs of seed 101 at 0.2 V with
-       the shifts kept in one block only gave 3.1 to 3.9 mV with ``refiq`` alone, and 0.12 mV,
-       the value without mismatch, with ``rcpd`` alone or the phase drivers alone, so the
-       reference split's mismatch is the source.
+       quadrature reference and its switches. Runs of seed 101 at 0.2 V with the shifts kept
+       in one block only gave 3.1 to 3.9 mV with ``refiq`` alone, and 0.12 mV, the value
+       without mismatch, with ``rcpd`` alone or the phase drivers alone, so the reference
+       split's mismatch is the source.
      - Open. The duty correction on each ``refiq`` squarer (review findings R3-4 and R4-5) is
        the first candidate, and the bench must be run again once it is in place.
    * - The ripple run gave up at 5 ps steps at random points.
@@ -194,6 +197,6 @@ The faulted detector still cancels its mean at a lock phase, and the filter's th
 leaves only about 1.2 mV of the uncancelled second harmonic on ``vt``, which is -51 dBc at
 500 MHz. What the fault does move is the lock phase. A second run on the patched copy
 (seeds 101 and 404 at 0.2 V) printed ``divi`` leading ``refi`` by 49.7 degrees at seed 101,
-against +1.3 degrees in a run of the unpatched bench at the same seed and amplitude, and stopped at seed 404 as before. ``sch_lock_phase_max_deg``
-is printed for that reason, and a row on it, or a fault aimed at another bench, is for the
-sign-off configuration to decide.
+against +1.3 degrees in a run of the unpatched bench at the same seed and amplitude, and
+stopped at seed 404 as before. ``sch_lock_phase_max_deg`` is printed for that reason, and a
+row on it, or a fault aimed at another bench, is for the sign-off configuration to decide.
