@@ -53,6 +53,12 @@ def test_tone_at_the_wrong_frequency_reads_nothing():
     assert spur.tone_amplitude(time, wave, FREF, 2, harmonic=2) < 2e-5
 
 
+def test_tone_between_harmonics_reads_little_over_many_cycles():
+    print("a 2 mV tone at 1.5 fref read at fref over ten cycles")
+    time, wave = ripple({1.5 * FREF: (2e-3, 0.0)}, stop=48e-9)
+    assert spur.tone_amplitude(time, wave, FREF, 10) < 0.2e-3
+
+
 def test_tone_reads_only_the_last_cycles():
     time, first = ripple({FREF: (1e-3, 0.0)})
     _, second = ripple({FREF: (3e-3, 0.0)})
