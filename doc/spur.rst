@@ -96,32 +96,35 @@ Results at tt
 -------------
 
 The figures come from one run of the bench at tt (``python3 -m kasro.bench spur --corner tt``
-at commit 92fc181), on the schematic. The ring's 8 GHz point lies in band 6 at 0.345 V,
-with a gain of 2.198 GHz/V. The run took 20.7 CPU-minutes, of which 1.6 went to the ring
-sweeps and about 4 to two ripple runs that were repeated at 2.5 ps steps.
+at commit f3b0d20), on the schematic. The ring's 8 GHz point lies in band 6 at 0.345 V, with
+a gain of 2.198 GHz/V. The run took 18.9 CPU-minutes, of which 1.9 went to the ring sweeps.
+The ripple runs at 0.7 V of seeds 101 and 303 gave up at 5 ps steps (at seed 101 with
+trouble at ``ref`` after 16.6 ns) and were repeated at 2.5 ps. An earlier run of the same
+decks gave the same figure at every code.
 
-========== ====== ========================= ======== ============ =========== ==========
-Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code
-                  ``1111``                  code     code (dBc)   ``0011``    (dBc)
-                                                                  (dBc)
-========== ====== ========================= ======== ============ =========== ==========
-0.2 V      101    12 12 12 12 12 (flat)     ``0011`` -38.17       -38.17      -39.43
-0.2 V      202    6 6 6 5 5                 ``0111`` -63.23       -63.28      -64.10
-0.2 V      303    13 13 13 13 13 (flat)     ``0011`` -39.07       -39.07      -39.50
-0.2 V      404    10 10 10 10 10 (flat)     ``0011`` -50.69       -50.69      -52.20
-0.7 V      101    11 11 11 11 11 (flat)     ``0011`` -47.81       -47.81      -49.28
-0.7 V      202    5 5 4 3 3                 ``0111`` -77.91       -75.21      -78.13
-0.7 V      303    12 12 12 12 12 (flat)     ``0011`` -47.92       -47.92      -48.19
-0.7 V      404    9 8 8 8 10                ``0001`` -58.54       -57.56      -59.91
-========== ====== ========================= ======== ============ =========== ==========
+========== ====== ========================= ======== ============ =========== ========== =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      phase
+                                                                  (dBc)                  (deg)
+========== ====== ========================= ======== ============ =========== ========== =========
+0.2 V      101    12 12 12 12 12 (flat)     ``0011`` -38.17       -38.17      -39.43     +1.31
+0.2 V      202    6 6 6 5 5                 ``0111`` -63.23       -63.28      -64.10     +19.64
+0.2 V      303    13 13 13 13 13 (flat)     ``0011`` -39.07       -39.07      -39.50     -16.48
+0.2 V      404    10 10 10 10 10 (flat)     ``0011`` -50.69       -50.69      -52.20     -1.37
+0.7 V      101    11 11 11 11 11 (flat)     ``0011`` -47.81       -47.81      -49.28     +2.25
+0.7 V      202    5 5 4 3 3                 ``0111`` -77.91       -75.21      -78.13     +15.39
+0.7 V      303    12 12 12 12 12 (flat)     ``0011`` -47.92       -47.92      -48.19     -5.23
+0.7 V      404    9 8 8 8 10                ``0001`` -58.54       -57.56      -59.91     +0.33
+========== ====== ========================= ======== ============ =========== ========== =========
 
-========================= ==========
-Figure                    tt
-========================= ==========
-``sch_trimmed_dbc``       -38.17
-``sch_untrimmed_dbc``     -38.17
-``sch_best_code_dbc``     -39.43
-========================= ==========
+========================== ==========
+Figure                     tt
+========================== ==========
+``sch_trimmed_dbc``        -38.17
+``sch_untrimmed_dbc``      -38.17
+``sch_best_code_dbc``      -39.43
+``sch_lock_phase_max_deg`` 19.64
+========================== ==========
 
 The row is met at tt, 3.2 dB inside -35 dBc, but the design's aim of -50 dBc after trim is
 missed by 12 dB, and the trim does not improve the worst case. In every case but one the
@@ -130,7 +133,9 @@ largest sideband is the fundamental of the reference, which the trim cannot canc
 seed 202. It grows with the trim code, because it comes partly through the complementary
 mixer, so ``0000`` gives the smallest spur for those seeds. The second harmonic, which the trim
 is there for, has its minimum between ``0011`` and ``1111`` depending on the seed, and it lies
-0.02 to 0.4 mV on ``vt``.
+0.02 to 0.4 mV on ``vt``. The lock phase spreads from -16.5 to +19.6 degrees over the seeds
+at 0.2 V, which is an offset of up to about 58 mV at the detector output for the Kpd of the
+model bench, and it is far smaller at 0.7 V.
 
 Cost and other corners
 ----------------------
@@ -138,7 +143,7 @@ Cost and other corners
 A seed at one amplitude costs 1.3 to 2.2 CPU-minutes when its ripple run is not repeated,
 most of it in the ripple run (199 seeded FinFETs, about 15,000 steps of 5 ps). With the ring
 sweeps a corner needs about 16 CPU-minutes, above the 15 aimed at, and each repeated ripple
-run adds about 1.5.
+run adds about 1.5 (18.9 at tt with two repeats).
 
 At ss_hot one seed (101) at 0.2 V was run to show that the bench starts there, on the
 schematic. The 8 GHz point lies in band 4 at 0.395 V with 1.708 GHz/V. The fundamental on
@@ -177,8 +182,8 @@ Design failures
      - Bench controls behind 100 ohm to 1 kohm with femtofarad loads, and the servo's steep
        edges hung directly on C1, gave the trapezoidal solver picosecond modes.
      - Every control is an ideal source on its pin, the servo acts through a 0.5 ns low-pass,
-       and a run that gives up is repeated at 2.5 ps. Two of the eight tt runs still needed
-       the repeat.
+       and a run that gives up is repeated at 2.5 ps. Two of the eight tt runs, both at 0.7 V,
+       still needed the repeat, and the cause at ``ref`` is not found.
    * - The quantizer run stopped at its first strobe.
      - Trapezoidal steps of 20 ps through the comparator's regeneration.
      - The quantizer reads in a short run of its own at 5 ps, apart from the slow envelope run.
@@ -197,6 +202,8 @@ The faulted detector still cancels its mean at a lock phase, and the filter's th
 leaves only about 1.2 mV of the uncancelled second harmonic on ``vt``, which is -51 dBc at
 500 MHz. What the fault does move is the lock phase. A second run on the patched copy
 (seeds 101 and 404 at 0.2 V) printed ``divi`` leading ``refi`` by 49.7 degrees at seed 101,
-against +1.3 degrees in a run of the unpatched bench at the same seed and amplitude, and
-stopped at seed 404 as before. ``sch_lock_phase_max_deg`` is printed for that reason, and a
-row on it, or a fault aimed at another bench, is for the sign-off configuration to decide.
+against +1.3 degrees in the tt run above, and stopped at seed 404 as before. The product
+itself spreads from -16.5 to +19.6 degrees over the seeds at 0.2 V, so a bound on
+``sch_lock_phase_max_deg`` between those and 50 degrees would catch the fault with little
+margin. Such a row, or a fault aimed at another bench, is for the sign-off configuration to
+decide.
