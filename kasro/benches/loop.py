@@ -20,6 +20,7 @@ WINDOW = (0.20, 0.50)
 STEP_DEG = 10.0
 CHECK_STEP_DEG = 4.0
 HOLD_CYCLES = 4
+PRESETS = 3
 RELEASE = (HOLD_CYCLES + 0.25) * PERIOD
 SETTLE_RUN_CYCLES = 110
 CHECK_RUN_CYCLES = 10
@@ -342,24 +343,24 @@ def held_lock_point(waves, vdd, kvco):
 
 
 def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, steps, cycles, presets):
-    """Find divi's phase, the loop's lock point and C1's voltage at the end of the hold, then run the loop from the wanted error.
+    """Find divi's phase, the loop's lock point and C1's start, then run the loop from the wanted error.
 
-    vtr starts at vdd/2 in every run, as the hold parks it, so that every preset run and the
-    settling run pass through the same hold. Each preset run gives the phase at the release and,
-    from the ring's rate in the last cycle of the hold, the lock point in this deck
-    (held_lock_point); C1's start is moved so that the filter lands there. A second preset run,
-    already shifted, takes out the phase that the ring gains while vt moves from the hold level
-    to the lock point after the release, which the first run can't see at its own error. C1's
-    start moves a little after the last preset run, which moves the phase at the release by
-    under 0.1 degree.
+    vtr starts at vdd/2 in every run, as the hold parks it. Each preset run gives the phase at the
+    release, C1's voltage there, and the lock point in this deck from the ring's rate in the last
+    cycle of the hold (held_lock_point). While hold ties vc to vmid, the current from the preset
+    C1 moves the bias ladder's vmid and, through track's hold switch, vtr, and the ring's gain
+    from vtr is 7 to 16 times its gain from vt. The lock point therefore moves with C1's start
+    (by -1.5 mV per mV at tt), so C1's start is found by the secant method on the gap between
+    where C1 lands and where the lock point needs it. The settling run keeps the last preset
+    run's C1 start, so that it passes through the same hold, and only the reference moves.
     """
     vmid = corner.vdd / 2
     decay = math.exp(RELEASE / (parts["R1"] * parts["C1"]))
 
     def attempt(step, start_low):
-        shift, preset_steps, lock = 0.0, 0, target
-        vc1, landing = vc1_preset(parts, vmid, lock)
-        seen = []
+        shift, preset_steps = 0.0, 0
+        vc1 = vc1_preset(parts, vmid, target)[0]
+        tried = []
         for number in range(presets):
             stop = RELEASE + 1.5 * PERIOD
             first = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, start_low, vmid), folder,
@@ -370,23 +371,27 @@ def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, 
             landed = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.xlpf.vc1)"]))
             vtr = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.vtr)"]))
             landing = vc1_preset(parts, vmid, lock)[1]
-
-            # move C1's start by the gap at the release, through the slope that two runs show,
-            # or through R1's decay over the hold when only one has run
-            seen.append((vc1, landed))
-            slope = 1 / decay
-            if len(seen) > 1 and abs(seen[-1][0] - seen[-2][0]) > 2e-4:
-                found = (seen[-1][1] - seen[-2][1]) / (seen[-1][0] - seen[-2][0])
-                if 0.3 / decay < found < 3 / decay:
-                    slope = found
-            vc1 += (landing - landed) / slope
+            gap = landed - landing
+            print(f"preset {number + 1}: ring {rate / 1e9:.4f} GHz at vt {held:.4f} V and vtr {vtr:.5f} V in the "
+                  f"hold, so the loop locks at vt {lock:.4f} V (the sweep gave {target:.4f} V)", flush=True)
 
             # advancing refi raises the error by the same angle
             shift += wanted - start
-            print(f"preset {number + 1}: ring {rate / 1e9:.4f} GHz at vt {held:.4f} V and vtr {vtr:.5f} V in the "
-                  f"hold, so the loop locks at vt {lock:.4f} V (the sweep gave {target:.4f} V)", flush=True)
-            print(f"preset {number + 1}: phase at release {start:.2f} deg, C1 at release {landed:.4f} V against "
-                  f"{landing:.4f} V; advancing the reference by {shift:.2f} deg, C1 preset {vc1:.4f} V", flush=True)
+            message = (f"preset {number + 1}: phase at release {start:.2f} deg, C1 at release {landed:.4f} V "
+                       f"against {landing:.4f} V from a start of {vc1:.4f} V; advancing the reference by {shift:.2f} deg")
+            if number == presets - 1:
+                print(message, flush=True)
+                break
+
+            # move C1's start along the secant of the last two runs, or by R1's decay after one
+            tried.append((vc1, gap))
+            slope = 1 / decay
+            if len(tried) > 1 and abs(tried[-1][0] - tried[-2][0]) > 2e-4:
+                found = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+                if 0.2 / decay < found < 5 / decay:
+                    slope = found
+            vc1 -= gap / slope
+            print(f"{message}, next C1 start {vc1:.4f} V", flush=True)
         stop = RELEASE + cycles * PERIOD
         run = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, start_low, vmid), folder, "loop_run", stop,
                              save=PROBES, corner_name=corner.name, includes=includes)
@@ -587,7 +592,7 @@ def main(corner_name=None, behavioural=(), step_deg=None):
           f"{step_deg:+.1f} deg, {cycles} reference cycles after the release", flush=True)
     before = cpu_minutes()
     run, step, preset_steps, lock = preset_and_run(corner, sweep.band, step_deg, target, kvco, parts, folder,
-                                                   [top, *files], BEHAV_TIME_STEPS if views else TIME_STEPS, cycles, 2)
+                                                   [top, *files], BEHAV_TIME_STEPS if views else TIME_STEPS, cycles, PRESETS)
     print(f"{prefix}_vt_hold_lock_v = {lock:.4f}")
     reference, errors, settled = settle_figures(prefix, run, corner, step_deg, folder)
     print(f"{prefix}_largest_step_ps = {step * 1e12:g}")
@@ -602,7 +607,7 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         before = cpu_minutes()
         check, step, preset_steps, lock = preset_and_run(corner, sweep.band, check_deg, target, kvco, parts,
                                                          folder / "check", [spice.ROOT / "blocks" / "kasro.sp"],
-                                                         TIME_STEPS, CHECK_RUN_CYCLES + 1.5, 2)
+                                                         TIME_STEPS, CHECK_RUN_CYCLES + 1.5, PRESETS)
         print(f"sch_check_vt_hold_lock_v = {lock:.4f}")
         checked = check_figures(check, corner, parts)
         print(f"sch_check_largest_step_ps = {step * 1e12:g}")
