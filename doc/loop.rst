@@ -59,11 +59,18 @@ The loop starts with ``hold`` asserted for 4.25 reference cycles, so ``vc`` and 
 that ``vt`` lands on the lock point when ``hold`` is released. During the hold C1 decays toward
 ``vmid`` through R1, and at the release it shares its charge with C2 and C3. The bench reads R1,
 C1, C2, R3 and C3 from the ``lpf`` block in the netlist and scales them by the corner's ``rfac``
-and ``cfac``. Two preset runs, each ending 1.5 cycles after the release, then find the phase of
-``divi`` and the voltage on C1 at the release. The reference is delayed so that the error at
-the first reference edge after the release equals the step, and the C1 preset is scaled by how
-far the last preset run landed from its aim. The second preset run is already shifted, so it
-includes the phase that the ring gains while ``vt`` moves from ``vmid`` to the lock point.
+and ``cfac``. ``vtr`` starts at ``vdd``/2, where the hold parks it.
+
+Three preset runs, each ending 1.5 cycles after the release, then find the phase of ``divi``,
+the voltage on C1 at the release, and the lock point as the loop sees it. The lock point comes
+from the ring's rate in the last cycle of the hold, moved to 8 GHz along the sweep's gain,
+because the whole deck's loads and ``vtr`` put it a few mV from the sweep's. ``vtr`` at the
+release moves with C1's start, through the bias ladder that the hold ties both to, so C1's
+start is found by the secant method on the gap between where C1 lands and where the lock
+point needs it. The reference is delayed so that the error at the first reference edge after
+the release equals the step. Each preset run after the first is already shifted, so it
+includes the phase that the ring gains while ``vt`` moves to the lock point, and the settling
+run keeps the last preset run's C1 start, so its hold is the one that was measured.
 
 The step defaults to 10 degrees toward the window's centre. A positive error (``divi`` late)
 speeds the ring and first raises ``vt``, so the step is +10 degrees when the lock point lies
@@ -371,10 +378,15 @@ the way is listed below with its cause and fix.
        8 GHz with ``vtr`` as the hold leaves it.
    * - The tt transistor run started 17 degrees off, not 10, and failed the drift part
        (0.29 degree over 20 cycles).
-     - The settling run starts ``vtr`` from the value corrected after the second preset run,
-       0.9 mV from the one that run used, and the ring's phase during the hold moved with it.
-     - Open. A third preset run, or the second run's ``vtr`` start kept for the settling run,
-       is the next step. The run cannot be lengthened within the CI time.
+     - The settling run started ``vtr`` from a value corrected after the second preset run, so
+       its hold differed from the one that was measured. The loop also locked at ``vt`` 0.340 V,
+       5 mV below the sweep's lock point, so C1 started 8 mV off and left a slow tail twice the
+       model's. The ring's rate in the hold showed why: with ``vtr`` 1 mV off ``vdd``/2 the lock
+       point moves 7.6 mV, and ``vtr`` at the release moves 0.19 mV per mV of C1's start,
+       because the hold switch ties ``vtr`` to a ladder that C1's current pulls.
+     - ``vtr`` starts at ``vdd``/2 in every run. Each preset run reads the lock point from the
+       ring's rate in the last cycle of the hold, three preset runs find C1's start by the
+       secant method, and the settling run keeps the last preset run's start.
    * - At ff_cold the ten-cycle transistor run stopped in its operating point ("Transient op
        failed, timestep too small").
      - With ``en`` high from the start, the transistor ring has no operating point that the

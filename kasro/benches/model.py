@@ -322,22 +322,9 @@ def tia_figures(current):
 
 # filter
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-
-
 def value(text, params):
     """A passive's value written as a product of numbers and corner parameters, such as {5.02k*rfac}."""
-    total = 1.0
-    for word in text.strip("{}'\"").lower().split("*"):
-        word = word.strip()
-        found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", word)
-        if found:
-            total *= float(found[1]) * SCALE.get(found[2] or "", 1.0)
-        elif word in params:
-            total *= float(params[word])
-        else:
-            raise spice.SpiceError(f"can't read {word!r} in the filter value {text!r}")
-    return total
+    return spice.passive_value(text, params)
 
 
 def read_filter(netlist_text, corner):

@@ -214,8 +214,7 @@ def count_parts(text, name="ring"):
             if kind in "NM":
                 devices += 1
             elif kind == "C" and len(words) >= 4 and words[3].lower() != "{cw}":
-                value = words[3].strip("{}'").lower().replace("*cfac", "")
-                capacitance += spice_value(value)
+                capacitance += spice.passive_value(words[3], {"cfac": 1.0})
             elif kind == "X":
                 inner, more = walk(words[-1].lower())
                 devices += inner
@@ -223,14 +222,6 @@ def count_parts(text, name="ring"):
         return devices, capacitance
 
     return walk(name)
-
-
-def spice_value(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnu])?", text)
-    if not found:
-        raise spice.SpiceError(f"can't read the capacitor value {text!r} in the ring")
-    return float(found[1]) * scale.get(found[2] or "", 1.0)
 
 
 def eight_gigahertz(sweeps, target=TARGET_HZ):
