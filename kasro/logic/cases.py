@@ -26,8 +26,9 @@ SEARCH_START = 16
 SEARCH_STEP = 8
 # The plant counts as locked when the ring sits within 100 ppm of N fref and inside the FD's dead zone.
 LOCKED_OFFSET = 1e-4
-# A 5 % slower ring lies outside the reach of the locked band at every corner, so the loop must lose lock.
-LOSS_SCALE = 0.95
+LOSS_SCALE = 0.90
+# The band-31 case places the target at this share of band 31's span, so band 30 falls outside the middle 60 %.
+BAND31_SHARE = 0.35
 
 
 def thermometer(code):
@@ -401,10 +402,12 @@ async def dr7_loss_in_band31_ss_cold(dut):
     bench = Bench(dut, parameter_set("ss_cold"), "dr7_loss_in_band31_ss_cold")
     plant = bench.plant
 
-    # speed the ring up until band 31 holds 6 GHz at vmid
-    plant.scale = ratio * REFERENCE_HZ / plant.ring.frequency(BANDS - 1, plant.vmid)
-    bench.say(f"ring scaled by {plant.scale:.3f} so that band 31 holds N = {ratio}, then set back to 1: "
-              f"loss of lock in band 31, auto_relock searches again from band 16")
+    # speed the ring up until band 31 holds 6 GHz
+    low = plant.count(BANDS - 1, plant.levels[1], ratio)
+    high = plant.count(BANDS - 1, plant.levels[2], ratio)
+    plant.scale = 128 / (low + BAND31_SHARE * (high - low))
+    bench.say(f"ring scaled by {plant.scale:.3f} so that N = {ratio} lies at {100 * BAND31_SHARE:.0f} % of band 31, "
+              "then set back to 1: loss of lock in band 31, and auto_relock searches again from band 16")
     await bench.start()
     time_us = await bench.enable(ratio, auto_relock=True)
     if not await bench.check_lock(ratio, time_us, label="band31"):
@@ -426,13 +429,16 @@ async def dr7_loss_in_band31_ss_cold(dut):
 async def forced_loss_of_lock(dut):
     ratio = 32
     bench = Bench(dut, parameter_set("tt"), "forced_loss_of_lock")
-    bench.say(f"lock at N = {ratio} with auto_relock, then slow the ring by {100 * (1 - LOSS_SCALE):.0f} %: "
-              "lol, then lock again")
+    bench.say(f"lock at N = {ratio} with auto_relock, then slow the ring by {100 * (1 - LOSS_SCALE):.0f} %, "
+              "out of the band's reach: lol, then lock again")
     await bench.start()
     time_us = await bench.enable(ratio, auto_relock=True)
     if not await bench.check_lock(ratio, time_us, label="first"):
         bench.finish()
         return
+    band = value(dut.band)
+    reach = LOSS_SCALE * bench.plant.ring.frequency(band, bench.plant.levels[2] + 0.1)
+    bench.check(reach < ratio * REFERENCE_HZ, f"band {band} reaches only {reach / 1e9:.3f} GHz after the step")
     bench.plant.scale = LOSS_SCALE
     started = bench.now_us()
     lost = await bench.wait_for(bench.high("lol"), RUN_LIMIT_CYCLES)
