@@ -27,7 +27,7 @@ module kasro_band #(
     localparam logic [1:0] LEVEL_HIGH = 2'd2;
 
     typedef enum logic [1:0] {IDLE, SETTLE, MEASURE} state_t;
-    typedef enum logic [1:0] {BINARY, REACH_LOW, REACH_HIGH} phase_t;
+    typedef enum logic [1:0] {BINARY, REACH_LOW, REACH_HIGH, PARK} phase_t;
 
     state_t                 state;
     phase_t                 phase;
@@ -97,7 +97,11 @@ module kasro_band #(
             end else begin
                 case (state)
                     SETTLE: begin
-                        if (settle_count == SETTLE_LAST) begin
+                        if (settle_count == SETTLE_LAST && phase == PARK) begin
+                            settle_count <= '0;
+                            state        <= IDLE;
+                            done         <= 1'b1;
+                        end else if (settle_count == SETTLE_LAST) begin
                             settle_count <= '0;
                             state        <= MEASURE;
                         end else begin
@@ -123,25 +127,26 @@ module kasro_band #(
                                 phase     <= REACH_HIGH;
                             end
 
-                            default: begin
+                            REACH_HIGH: begin
                                 if (better) begin
                                     best_band   <= band;
                                     best_offset <= offset_magnitude;
                                 end
 
+                                // Return to vmid before the hold is released
                                 if (centred) begin
-                                    state <= IDLE;
-                                    done  <= 1'b1;
+                                    phase <= PARK;
                                 end else if (checks == 2'd2 || blocked) begin
                                     if (!better) band <= best_band;
-                                    state <= IDLE;
-                                    done  <= 1'b1;
+                                    phase <= PARK;
                                 end else begin
                                     band   <= slower ? band + 5'd1 : band - 5'd1;
                                     checks <= checks + 2'd1;
                                     phase  <= REACH_LOW;
                                 end
                             end
+
+                            default: ;
                         endcase
                     end
 
@@ -152,7 +157,7 @@ module kasro_band #(
     end
 
     // Ask for a fresh count once settled
-    assign count_restart = state == SETTLE && settle_count == SETTLE_LAST;
+    assign count_restart = state == SETTLE && settle_count == SETTLE_LAST && phase != PARK;
 
     // Hold level for the reach check
     always_comb begin
