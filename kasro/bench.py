@@ -11,7 +11,9 @@ from pathlib import Path
 from . import spice
 from .measure import MeasureError
 
-COMMAND_BENCHES = ("ring", "loop", "model")
+COMMAND_BENCHES = ("ring", "loop", "model", "logic")
+# The logic runs on the reference clock alone, so it takes no corner.
+CORNER_FREE = ("logic",)
 
 
 def run_folder(name, corner_name):
@@ -42,14 +44,19 @@ def plain(name, corner_name, path=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kasro.bench", description="Run one of the project's benches.")
-    parser.add_argument("name", help="a command bench (ring, loop) or a plain deck in benches/ (tb_ring, ...)")
+    parser.add_argument("name", help="a command bench (ring, loop, model, logic) or a plain deck in benches/ (tb_ring, ...)")
     parser.add_argument("--corner", default=None, help="corner of the limits file; signoff sets it by itself")
     parser.add_argument("--behav", default="", help="loop only: blocks to run on their behavioural views, comma-separated")
     parser.add_argument("--step", type=float, default=None,
                         help="loop only: reference phase step in degrees, sign included (default 10 toward the window's centre)")
     args = parser.parse_args(argv)
     try:
-        corner_name = spice.corner(args.corner).name
+        if args.name in CORNER_FREE:
+            if args.corner or args.behav or args.step is not None:
+                raise spice.SpiceError(f"{args.name} takes no corner, --behav or --step")
+            corner_name = None
+        else:
+            corner_name = spice.corner(args.corner).name
         if args.name in COMMAND_BENCHES:
             module = importlib.import_module(f"kasro.benches.{args.name}")
             options = {}
@@ -64,7 +71,8 @@ def main(argv=None):
         print(f"bench {args.name} failed: {error}", file=sys.stderr)
         return 1
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench {args.name} done at {corner_name} in {(used.ru_utime + used.ru_stime) / 60:.2f} CPU-minutes of simulation", flush=True)
+    where = f"at {corner_name}" if corner_name else "without a corner"
+    print(f"bench {args.name} done {where} in {(used.ru_utime + used.ru_stime) / 60:.2f} CPU-minutes of simulation", flush=True)
     return 0
 
 

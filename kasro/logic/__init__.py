@@ -108,6 +108,8 @@ def run_cases(folder, rtl=RTL, cases=(), parameters=None, echo=True):
 def read_results(results, figures):
     found = {}
     for case in ElementTree.parse(results).getroot().iter("testcase"):
+        if case.find("skipped") is not None:
+            continue
         failed = case.find("failure") is not None or case.find("error") is not None
         found[case.get("name")] = [not failed, {}]
     if Path(figures).exists():
