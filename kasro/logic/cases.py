@@ -328,8 +328,8 @@ async def target_sweep(dut, corner_name, points=5, ratio=32):
         bench.plant = Plant(parameters)
         bench.plant.scale = step ** -share
         bench.bands = []
-        bench.say(f"target at {100 * share:.0f} % of the step from band {band} to {band + 1} "
-                  f"({100 * (step - 1):.2f} %), N fref {100 * (step ** share - 1):+.2f} % against the ring")
+        bench.say(f"target raised by {100 * share:.0f} % of one band step ({100 * (step - 1):.2f} % between bands "
+                  f"{band} and {band + 1} at vmid)")
         await bench.reset()
         time_us = await bench.enable(ratio)
         if await bench.check_lock(ratio, time_us, label=f"point{point}"):
