@@ -272,7 +272,9 @@ The reach check then holds ``vc`` at ``vlo`` and at ``vhi`` and counts at each. 
 when the target lies in the middle 60 % of the span between the two counts. Otherwise the check
 moves one band toward centring the target (up when the target sits near the ``vlo`` count) and
 checks again, at most twice, and keeps the band whose span is centred best on the target. Band
-arithmetic saturates at 0 and 31. Last, ``vc`` is held at ``vmid`` for 64 cycles, so
+arithmetic saturates at 0 and 31. The two counts differ by only about 10 in a band, and each can
+be one count off, so a kept band can put the lock point up to about a tenth of the window
+outside the middle 60 % (``vt`` from about 0.23 to 0.47 V in place of 0.26 to 0.44 V). Last, ``vc`` is held at ``vmid`` for 64 cycles, so
 acquisition starts from the middle of the window.
 
 Acquisition and lock
@@ -426,6 +428,19 @@ bench. From the ``python3 -m kasro.rtl`` run of this tree:
    * - N = 28 with every reading equal (``cal_flat``, ``0011``)
      - 19.74 µs
      - 15
+   * - N = 32, quantizer stuck at 1 (reading 15, ``cal_flat``, ``0011``)
+     - 18.19 µs
+     - 10
+   * - N = 24, quantizer stuck at 0 (reading 0, ``cal_flat``, ``0011``)
+     - 18.19 µs
+     - 20
+   * - Cold starts at N = 32 with the ring 0 to 4 quarters of a band faster (``vt`` in lock
+       0.259 to 0.341 V)
+     - 18.72 to 20.26 µs
+     - 10, 10, 11, 11, 11
+   * - Band 31 forced at N = 32
+     - ``acq_fail`` after 4096 cycles
+     - 31
 
 The planted fault ``tests/faults/cal_keeps_last.patch`` keeps the code of the last reading. On
 the start testbench it keeps code 4 in the cold start and fails that check, and the patched copy

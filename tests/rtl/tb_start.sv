@@ -8,7 +8,6 @@ module tb_start;
     localparam real STEP_S       = 4.0e-9;
     localparam real BAND_RATIO   = 0.03;
     localparam real GAIN_PER_V   = 0.27;
-    localparam real BAND16_HZ    = 6.8e9;
     localparam real PULL_V_PER_S = 8.0e6;
     localparam real DEAD_ZONE    = 0.004;
     localparam int  LIMIT_CYCLES = 7500;
@@ -37,6 +36,7 @@ module tb_start;
     logic       lol;
 
     real vt = 0.35;
+    real band16_hz = 6.8e9;
     real ring_hz = 0.0;
     real beat_phase = 0.0;
     real envelope [5] = '{9.5, 6.5, 4.5, 2.5, 7.5};
@@ -60,7 +60,7 @@ module tb_start;
         real level;
         real error;
         level = hsel == 2'd1 ? 0.2 : hsel == 2'd2 ? 0.5 : 0.35;
-        ring_hz = en ? BAND16_HZ * $exp(-BAND_RATIO * (real'(band) - 16.0)) * (1.0 + GAIN_PER_V * (vt - 0.35)) : 0.0;
+        ring_hz = en ? band16_hz * $exp(-BAND_RATIO * (real'(band) - 16.0)) * (1.0 + GAIN_PER_V * (vt - 0.35)) : 0.0;
         error = ring_hz / ratio(nsel) / REFERENCE_HZ - 1.0;
 
         if (hold) vt = vt + (level - vt) * 0.2;
@@ -169,6 +169,42 @@ module tb_start;
         wait_lock("N = 28");
         read_register(4'd4, value);
         expect_true(value[4] && trim == 4'b0011, $sformatf("flat readings: cal_flat %b, trim %b", value[4], trim));
+
+        // Stuck quantizer
+        $display("start test: quantizer stuck at 1, then at 0");
+        envelope = '{99.0, 99.0, 99.0, 99.0, 99.0};
+        write_register(4'd0, 8'h17);
+        repeat (4) @(posedge clk);
+        wait_lock("stuck at 1");
+        read_register(4'd6, value);
+        expect_true(value == 8'd15 && dut.cal_flat && trim == 4'b0011, $sformatf("stuck at 1: reading %0d, cal_flat, trim %b", value, trim));
+        envelope = '{-1.0, -1.0, -1.0, -1.0, -1.0};
+        write_register(4'd0, 8'h07);
+        repeat (4) @(posedge clk);
+        wait_lock("stuck at 0");
+        read_register(4'd6, value);
+        expect_true(value == 8'd0 && dut.cal_flat && trim == 4'b0011, $sformatf("stuck at 0: reading %0d, cal_flat, trim %b", value, trim));
+
+        // Target swept across one band step
+        $display("start test: target swept across one band step at N = 32");
+        envelope = '{9.5, 6.5, 4.5, 2.5, 7.5};
+        for (int quarter = 0; quarter <= 4; quarter++) begin
+            write_register(4'd0, 8'h00);
+            band16_hz = 6.8e9 * $exp(BAND_RATIO * quarter / 4.0);
+            write_register(4'd0, 8'h15);
+            wait_lock($sformatf("ring %0d/4 of a band faster", quarter));
+            // Allow one count at each level, about a tenth of the span, beyond the middle 60 %
+            expect_true(vt > 0.23 && vt < 0.47, $sformatf("ring %0d/4 of a band faster: vt %0.3f V in the middle 60 %% of the window within a count", quarter, vt));
+        end
+
+        // Band override that can't reach
+        $display("start test: band 31 forced at N = 32");
+        write_register(4'd1, 8'h9f);
+        write_register(4'd0, 8'h00);
+        write_register(4'd0, 8'h15);
+        repeat (5000) @(posedge clk);
+        read_register(4'd4, value);
+        expect_true(value[5] && !locked && band == 5'd31, $sformatf("band 31 forced: STATUS %b shows acq_fail, band %0d", value, band));
 
         if (failures == 0) $display("PASS start test");
         else               $display("FAIL start test: %0d checks failed", failures);
