@@ -42,6 +42,8 @@ module kasro_fbcount (
     end
 
     // Synchronise the Gray count into clk
+    // Only one bit moves per fb_clk edge, so a sample reads the old or the new count. The flow
+    // must keep the bus skew under one fb_clk period and treat the crossing as asynchronous.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gray_meta <= '0;
