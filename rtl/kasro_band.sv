@@ -159,7 +159,7 @@ module kasro_band #(
     // Ask for a fresh count once settled
     assign count_restart = state == SETTLE && settle_count == SETTLE_LAST && phase != PARK;
 
-    // Hold level for the reach check
+    // Pick the hold level for the reach check
     always_comb begin
         hsel = LEVEL_MID;
         if (state != IDLE && phase == REACH_LOW)  hsel = LEVEL_LOW;

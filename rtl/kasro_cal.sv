@@ -81,7 +81,7 @@ module kasro_cal (
                         end
                     end
 
-                    // Successive approximation, four cycles a bit
+                    // Resolve one bit every four cycles
                     CONVERT: begin
                         step  <= step + 2'd1;
                         q_clk <= step == 2'd0;

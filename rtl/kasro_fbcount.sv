@@ -60,7 +60,7 @@ module kasro_fbcount (
             binary_now[position] = ^(gray_sync >> position);
     end
 
-    // Difference over 128 reference cycles
+    // Count over 128 reference cycles
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window_cycles <= '0;

@@ -43,7 +43,7 @@ module kasro_regs (
     // Refuse a CTRL write that asks for N select 3
     assign ctrl_write = reg_we && reg_addr == ADDR_CTRL && reg_wdata[4:3] != NSEL_REFUSED;
 
-    // Write port
+    // Write the registers
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             enable        <= 1'b0;
@@ -81,7 +81,7 @@ module kasro_regs (
         end
     end
 
-    // Read port
+    // Read the registers
     always_comb begin
         case (reg_addr)
             ADDR_CTRL:    reg_rdata = {3'b000, nsel, cal_enable, auto_relock, enable};

@@ -82,7 +82,7 @@ module kasro_seq #(
             else             next_state = LOST;
         end
 
-        // An accepted change of N always starts the search again
+        // Restart the search on a change of N
         if (restart && state != OFF && state != BIAS) enter_search = 1'b1;
 
         if (enter_search && band_override) next_state = ACQUIRE;
@@ -117,20 +117,20 @@ module kasro_seq #(
             if (next_state == ACQUIRE && (state != ACQUIRE || enter_search)) timed_out <= 1'b0;
             else if (retry)                                                  timed_out <= 1'b1;
 
-            // Pulses to the band search, calibration and lock detector
+            // Pulse the band search, calibration and lock detector
             band_start <= enable && enter_search && !band_override;
             band_up    <= retry && !band_override && count > TARGET;
             band_down  <= retry && !band_override && count <= TARGET;
             cal_start  <= next_state == CALIBRATE && state != CALIBRATE;
             lock_clear <= retry || enter_search;
 
-            // Outputs
+            // Register the outputs
             en     <= next_state != OFF;
             hold   <= next_state == OFF || next_state == BIAS || next_state == SEARCH || next_state == FAILED;
             fd_en  <= next_state == ACQUIRE || next_state == CALIBRATE || next_state == LOCKED || next_state == LOST;
             locked <= next_state == LOCKED;
 
-            // Status
+            // Update the status flags
             if (!enable || (restart && enter_search) || (state == ACQUIRE && lock_found)) lol <= 1'b0;
             else if (loss)                                                             lol <= 1'b1;
 

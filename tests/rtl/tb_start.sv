@@ -8,7 +8,7 @@ module tb_start;
     localparam real STEP_S       = 4.0e-9;
     localparam real BAND_RATIO   = 0.03;
     localparam real GAIN_PER_V   = 0.27;
-    localparam real PULL_V_PER_S = 8.0e6;
+    localparam real PULL_SHARE   = 0.32;
     localparam real DEAD_ZONE    = 0.004;
     localparam int  LIMIT_CYCLES = 7500;
 
@@ -64,7 +64,7 @@ module tb_start;
         error = ring_hz / ratio(nsel) / REFERENCE_HZ - 1.0;
 
         if (hold) vt = vt + (level - vt) * 0.2;
-        else if (fd_en) vt = vt - PULL_V_PER_S * STEP_S * error / GAIN_PER_V * 10.0;
+        else if (fd_en) vt = vt - PULL_SHARE * error / GAIN_PER_V;
         if (kick) vt = vt + 0.05;
         if (vt < 0.1) vt = 0.1;
         if (vt > 0.6) vt = 0.6;
@@ -127,7 +127,7 @@ module tb_start;
         #1000 rst_n = 1'b1;
         repeat (4) @(posedge clk);
 
-        // Cold start at N = 32
+        // Start cold at N = 32
         $display("start test: cold start at N = 32, smallest ripple at code 3");
         write_register(4'd0, 8'h17);
         wait_lock("cold start");
@@ -143,7 +143,7 @@ module tb_start;
         expect_true(!locked && hold, "N = 24: search started again with hold set");
         wait_lock("N = 24");
 
-        // Refuse N select 3
+        // Try N select 3
         $display("start test: N select 3 refused");
         read_register(4'd0, previous);
         write_register(4'd0, 8'h1f);
@@ -161,7 +161,7 @@ module tb_start;
         wait_lock("relock");
         expect_true(!lol, "relock: lol cleared");
 
-        // Flat readings at N = 28
+        // Calibrate with flat readings at N = 28
         $display("start test: every reading equal at N = 28");
         envelope = '{5.5, 5.5, 5.5, 5.5, 5.5};
         write_register(4'd0, 8'h0f);
@@ -170,7 +170,7 @@ module tb_start;
         read_register(4'd4, value);
         expect_true(value[4] && trim == 4'b0011, $sformatf("flat readings: cal_flat %b, trim %b", value[4], trim));
 
-        // Stuck quantizer
+        // Stick the quantizer
         $display("start test: quantizer stuck at 1, then at 0");
         envelope = '{99.0, 99.0, 99.0, 99.0, 99.0};
         write_register(4'd0, 8'h17);
@@ -185,7 +185,7 @@ module tb_start;
         read_register(4'd6, value);
         expect_true(value == 8'd0 && dut.cal_flat && trim == 4'b0011, $sformatf("stuck at 0: reading %0d, cal_flat, trim %b", value, trim));
 
-        // Target swept across one band step
+        // Sweep the target across one band step
         $display("start test: target swept across one band step at N = 32");
         envelope = '{9.5, 6.5, 4.5, 2.5, 7.5};
         for (int quarter = 0; quarter <= 4; quarter++) begin
@@ -197,7 +197,7 @@ module tb_start;
             expect_true(vt > 0.23 && vt < 0.47, $sformatf("ring %0d/4 of a band faster: vt %0.3f V in the middle 60 %% of the window within a count", quarter, vt));
         end
 
-        // Band override that can't reach
+        // Force a band that can't reach
         $display("start test: band 31 forced at N = 32");
         write_register(4'd1, 8'h9f);
         write_register(4'd0, 8'h00);
