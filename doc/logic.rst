@@ -192,7 +192,7 @@ Release ``rst_n`` with ``clk`` running, and write any register that you need to 
 you set ``en``: ``CALWAIT``, and ``BAND`` or ``TRIM`` if you want to force a band or a code.
 Then write ``CTRL`` with ``en`` set and the ratio you want, for example 0x15 for N = 32 with
 calibration, or 0x17 to add ``auto_relock``. Poll ``STATUS`` until ``locked`` or ``acq_fail``
-is set. A cold start takes about 19 µs, of which calibration is 11.2 µs.
+is set. The duration of each step is listed under Timing.
 
 The sequence is:
 
