@@ -369,7 +369,8 @@ Reset and clock crossing
 ``clk``. The ``fb_clk`` domain has its own two-flop release, so the Gray counter leaves reset
 two ``fb_clk`` edges after ``rst_n`` is released and needs no ``fb_clk`` during reset. Two flops on
 ``clk`` take the Gray count across, and each window reads the count at both of its ends, so one
-window can be one count off. The lock rules allow for this. In the layout flow you should
+window can be one count off. In lock the ``fb_clk`` edges sit close to the ``clk`` edges, so
+this is frequent there, and the lock rules allow for it. In the layout flow you should
 declare ``clk`` and ``fb_clk`` as asynchronous clock groups and hold the skew of the Gray bus
 into ``gray_meta`` under one ``fb_clk`` period (about 4 ns), so that a sample never sees two
 bits move. Every output but ``reg_rdata``,
