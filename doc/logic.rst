@@ -192,7 +192,7 @@ Release ``rst_n`` with ``clk`` running, and write any register that you need to 
 you set ``en``: ``CALWAIT``, and ``BAND`` or ``TRIM`` if you want to force a band or a code.
 Then write ``CTRL`` with ``en`` set and the ratio you want, for example 0x15 for N = 32 with
 calibration, or 0x17 to add ``auto_relock``. Poll ``STATUS`` until ``locked`` or ``acq_fail``
-is set. A cold start takes about 19 µs, of which calibration is 11.2 µs.
+is set. The duration of each step is listed under Timing.
 
 The sequence is:
 
@@ -272,7 +272,9 @@ The reach check then holds ``vc`` at ``vlo`` and at ``vhi`` and counts at each. 
 when the target lies in the middle 60 % of the span between the two counts. Otherwise the check
 moves one band toward centring the target (up when the target sits near the ``vlo`` count) and
 checks again, at most twice, and keeps the band whose span is centred best on the target. Band
-arithmetic saturates at 0 and 31. Last, ``vc`` is held at ``vmid`` for 64 cycles, so
+arithmetic saturates at 0 and 31. The two counts differ by only about 10 in a band, and each can
+be one count off, so a kept band can put the lock point up to about a tenth of the window
+outside the middle 60 % (``vt`` from about 0.23 to 0.47 V in place of 0.26 to 0.44 V). Last, ``vc`` is held at ``vmid`` for 64 cycles, so
 acquisition starts from the middle of the window.
 
 Acquisition and lock
@@ -367,7 +369,11 @@ Reset and clock crossing
 ``clk``. The ``fb_clk`` domain has its own two-flop release, so the Gray counter leaves reset
 two ``fb_clk`` edges after ``rst_n`` is released and needs no ``fb_clk`` during reset. Two flops on
 ``clk`` take the Gray count across, and each window reads the count at both of its ends, so one
-window can be one count off. The lock rules allow for this. Every output but ``reg_rdata``,
+window can be one count off. In lock the ``fb_clk`` edges sit close to the ``clk`` edges, so
+this is frequent there, and the lock rules allow for it. In the layout flow you should
+declare ``clk`` and ``fb_clk`` as asynchronous clock groups and hold the skew of the Gray bus
+into ``gray_meta`` under one ``fb_clk`` period (about 4 ns), so that a sample never sees two
+bits move. Every output but ``reg_rdata``,
 ``hsel`` and ``ed_en`` comes straight from a flop.
 
 Checks
@@ -426,6 +432,19 @@ bench. From the ``python3 -m kasro.rtl`` run of this tree:
    * - N = 28 with every reading equal (``cal_flat``, ``0011``)
      - 19.74 µs
      - 15
+   * - N = 32, quantizer stuck at 1 (reading 15, ``cal_flat``, ``0011``)
+     - 18.19 µs
+     - 10
+   * - N = 24, quantizer stuck at 0 (reading 0, ``cal_flat``, ``0011``)
+     - 18.19 µs
+     - 20
+   * - Cold starts at N = 32 with the ring 0 to 4 quarters of a band faster (``vt`` in lock
+       0.259 to 0.341 V)
+     - 18.72 to 20.26 µs
+     - 10, 10, 11, 11, 11
+   * - Band 31 forced at N = 32
+     - ``acq_fail`` after 4096 cycles
+     - 31
 
 The planted fault ``tests/faults/cal_keeps_last.patch`` keeps the code of the last reading. On
 the start testbench it keeps code 4 in the cold start and fails that check, and the patched copy
