@@ -42,8 +42,8 @@ names the test or run that covers the finding, and says so plainly where none do
      - high
      - Each band tunes by at least 1.35 times the bank's largest step at every corner, and
        the overlap row covers all 31 pairs.
-     - The ``ring`` bench printing the smallest of all 31 overlaps at every corner. The band
-       search case in the logic bench is not built yet.
+     - The ``ring`` bench printing the smallest of all 31 overlaps at every corner. The cold
+       starts of the ``logic`` bench run the band search at ss_cold, tt and ff_hot.
    * - DR-4
      - A square reference through the RC-CR split gives 38.5° of spacing in place of 90°, so
        ripple no longer cancels.
@@ -67,14 +67,18 @@ names the test or run that covers the finding, and says so plainly where none do
      - high
      - A reach check at ``vlo`` and ``vhi`` moves at most twice toward the target, and
        acquisition times out after 2048 cycles and then sets ``acq_fail``.
-     - Not covered yet: the cocotb cases come with the logic.
+     - The ``logic`` bench: ``dr6_target_sweep_ss_cold`` and ``dr6_target_sweep_ff_hot`` raise
+       the target across one band step in five cold starts, and ``dr6_override_out_of_reach``
+       must time out twice and set ``acq_fail``.
    * - DR-7
      - A restarted band search starts from the current band and wraps past band 0 to
        band 31 (13.3 GHz), so the loop never locks.
      - high
      - Every entry to the band search sets ``hold`` and band 16, and the band arithmetic
        saturates at 0 and 31.
-     - Not covered yet: the three cocotb cases come with the logic.
+     - The ``logic`` bench: ``dr7_n32_to_n24_ff_hot``, ``dr7_n24_to_n32_ss_cold`` and
+       ``dr7_loss_in_band31_ss_cold``, each locking within 30 µs with the search starting at
+       band 16 and no band step larger than a binary step.
    * - DR-8
      - One bench holding the mismatch sweep, the ring map and the impulse sensitivity needs
        about 48 CPU-minutes a corner, and every planted fault reruns it.
