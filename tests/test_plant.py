@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from kasro import model, plant
-from kasro.plant import PERIOD, Plant, PlantError, Ring
+from kasro.plant import PERIOD, Plant, PlantError
 
 CASES = Path(__file__).parent / "cases"
 VT = [0.10, 0.35, 0.60]

@@ -10,7 +10,7 @@ from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Time
 from cocotb.utils import get_sim_time
 
 from .. import spice
-from ..plant import BANDS, PERIOD, REFERENCE_HZ, RATIOS, Plant, load
+from ..plant import BANDS, CLAMP, PERIOD, REFERENCE_HZ, Plant, load
 
 CASES = spice.ROOT / "tests" / "cases"
 PERIOD_PS = round(PERIOD * 1e12)
@@ -419,6 +419,7 @@ async def dr7_loss_in_band31_ss_cold(dut):
     time_us = await bench.relock(started)
     bench.check(bench.lol_seen, "lol seen after the ring moved")
     if await bench.check_lock(ratio, time_us, label="relock"):
+        await bench.check_calibration()
         bench.check_search(since, "after the loss")
     bench.finish()
 
@@ -437,14 +438,16 @@ async def forced_loss_of_lock(dut):
         bench.finish()
         return
     band = value(dut.band)
-    reach = LOSS_SCALE * bench.plant.ring.frequency(band, bench.plant.levels[2] + 0.1)
+    reach = LOSS_SCALE * bench.plant.ring.frequency(band, CLAMP[1])
     bench.check(reach < ratio * REFERENCE_HZ, f"band {band} reaches only {reach / 1e9:.3f} GHz after the step")
     bench.plant.scale = LOSS_SCALE
-    started = bench.now_us()
+    started, since = bench.now_us(), bench.plant.cycle
     lost = await bench.wait_for(bench.high("lol"), RUN_LIMIT_CYCLES)
     bench.check(lost is not None, "lol set " + (f"{lost} cycles after the step" if lost is not None else "never"))
     time_us = await bench.relock(started)
-    await bench.check_lock(ratio, time_us, label="relock")
+    if await bench.check_lock(ratio, time_us, label="relock"):
+        await bench.check_calibration()
+        bench.check_search(since, "after the loss")
     bench.finish()
 
 
