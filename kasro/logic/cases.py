@@ -62,7 +62,6 @@ class Bench:
         self.figures = {}
         self.bands = []
         self.lol_seen = False
-        self.beat_edges = 0
 
     def say(self, text):
         self.dut._log.info(f"{self.name}: {text}")
@@ -109,7 +108,6 @@ class Bench:
     async def drive(self):
         """Step the plant once a reference cycle and play fb_clk's edges into the logic."""
         dut = self.dut
-        beat = 0
         while True:
             await RisingEdge(dut.clk)
             inputs = {name: value(getattr(dut, name)) for name in PLANT_INPUTS}
@@ -117,8 +115,6 @@ class Bench:
             if not self.bands or self.bands[-1][1] != inputs["band"]:
                 self.bands.append((self.plant.cycle, inputs["band"]))
             self.lol_seen |= bool(value(dut.lol))
-            self.beat_edges += cycle.beat != beat
-            beat = cycle.beat
             dut.beat.value = cycle.beat
             elapsed = 0
             for when, level in cycle.edges:
