@@ -121,14 +121,14 @@ Every case starts from reset and first checks that no output is unknown two cycl
 reset is released. A lock is judged by all of these:
 
 - ``locked`` rises within 30 µs of the write, and STATUS reads ``locked`` and ``cal_done``
-  without ``lol`` or ``acq_fail``;
-- the band driven reaches N·fref between ``vlo`` and ``vhi`` in the plant, and the target lies
-  in the middle 60 % of its span within one count;
-- the plant is within 100 ppm of N·fref with its phase error inside ±90°;
-- after calibration, RESULT0 and ``trim`` give the code with the smallest reading (``0011``
+  without ``lol`` or ``acq_fail``.
+- The band driven reaches N·fref between ``vlo`` and ``vhi`` in the plant, and the target lies
+  in the middle 60 % of its span within one count.
+- The plant is within 100 ppm of N·fref, with its phase error inside ±90°.
+- After calibration, RESULT0 and ``trim`` give the code with the smallest reading (``0011``
   when every reading is equal), RESULT1 holds the reading of code 4, ``ed_en`` is low, and
-  ``cal_flat`` is set only when every reading is equal;
-- a band search starts at band 16 and never steps by more than 8 bands, so it can't wrap.
+  ``cal_flat`` is set only when every reading is equal.
+- A band search starts at band 16 and never steps by more than 8 bands, so it can't wrap.
 
 .. list-table::
    :header-rows: 1
@@ -165,10 +165,10 @@ reset is released. A lock is judged by all of these:
 Results
 -------
 
-These figures come from ``python3 -m kasro.bench logic`` on commit bf30b44, with the RTL in
+These figures come from ``python3 -m kasro.bench logic`` on commit 0feef40, with the RTL in
 Icarus 13 and cocotb 1.9.2 around the plant, a behavioural view built from schematic figures.
 Lint, synthesis (1518 cells, no latch) and the reset test were clean, and ``failures`` was 0.
-The bench took 1.84 CPU-minutes on one core. A lock time runs from the write of ``en`` (or of
+The bench took 2.23 CPU-minutes on one core. A lock time runs from the write of ``en`` (or of
 the new N, or of the ring's step) to ``locked``, which rises after calibration.
 
 .. list-table::
@@ -288,11 +288,12 @@ budget.
 Planted fault
 -------------
 
-With ``tests/faults/cal_keeps_last.patch`` applied to a copy of commit 6dedad7 (calibration
-keeps the code of the last reading), the bench printed ``failures = 13``. Every case that checks
+With ``tests/faults/cal_keeps_last.patch`` applied to a copy of commit 0feef40 (calibration
+keeps the code of the last reading), the bench printed ``failures = 15``. Every case that checks
 the chosen code against unequal readings failed with trim code 4 and ``trim`` at ``1111``: the
-nine cold starts, both DR-6 target sweeps and both DR-7 changes of N. The flat and stuck
-calibration cases still passed, because they expect code 2 whatever the readings.
+nine cold starts, both DR-6 target sweeps, both DR-7 changes of N, the loss in band 31 and the
+forced loss of lock. The flat and stuck calibration cases still passed, because they expect
+code 2 whatever the readings.
 
 Bench history
 -------------
