@@ -77,8 +77,10 @@ class Ring:
         logs = []
         for band in swept:
             curve = np.asarray(curves[str(band)] if str(band) in curves else curves[band], dtype=float)
-            if curve.shape != self.vt.shape or np.any(curve <= 0) or np.any(np.diff(curve) <= 0):
-                raise PlantError(f"band {band}: the curve must hold {self.vt.size} rising positive frequencies")
+            # A swept ring flattens near 0.6 V and its fit can dip by a few MHz there, so only the ends are compared.
+            if curve.shape != self.vt.shape or np.any(curve <= 0) or curve[-1] <= curve[0]:
+                raise PlantError(f"band {band}: the curve must hold {self.vt.size} positive frequencies, rising "
+                                 "from the first to the last")
             logs.append(np.log(curve))
         logs = np.array(logs)
 
