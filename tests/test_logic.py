@@ -1,7 +1,6 @@
 """Logic bench tests"""
 
 import json
-import shutil
 
 import pytest
 
@@ -15,10 +14,6 @@ RESULTS = """<testsuites><testsuite name="all">
 <testcase name="lock_time" classname="kasro.logic.cases"><skipped/></testcase>
 </testsuite></testsuites>
 """
-
-needs_tools = pytest.mark.skipif(not all(shutil.which(name) for name in ("iverilog", "vvp", "cocotb-config")),
-                                 reason="iverilog or cocotb is not installed")
-
 
 def test_results_and_figures_are_read(tmp_path):
     (tmp_path / "results.xml").write_text(RESULTS)
@@ -57,14 +52,12 @@ def test_logic_bench_takes_no_corner(capsys):
     assert "takes no corner" in capsys.readouterr().err
 
 
-@needs_tools
 def test_lock_time_of_the_tt_set(tmp_path):
     found = logic.lock_time_us(plant.load(cases.CASES / "plant_tt.json"), tmp_path)
     # Five binary steps, the reach check, acquisition and five calibration steps at tt.
     assert 15.0 < found < 25.0
 
 
-@needs_tools
 def test_lock_time_refuses_a_garbled_set(tmp_path):
     broken = plant.load(cases.CASES / "plant_tt.json")
     del broken["ring"]

@@ -4,6 +4,7 @@ import json
 import os
 import shutil
 import subprocess
+import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -34,12 +35,11 @@ def cocotb_paths():
         import cocotb  # noqa: F401
     except ImportError:
         raise LogicError("cocotb is not installed (pip install -r requirements.txt)") from None
-    config = tool("cocotb-config")
     found = {}
     for key, option in (("libs", "--lib-dir"), ("libpython", "--libpython"), ("python", "--python-bin")):
-        run = subprocess.run([config, option], capture_output=True, text=True)
+        run = subprocess.run([sys.executable, "-m", "cocotb.config", option], capture_output=True, text=True)
         if run.returncode != 0 or not run.stdout.strip():
-            raise LogicError(f"cocotb-config {option} failed: {run.stderr.strip() or 'no output'}")
+            raise LogicError(f"python3 -m cocotb.config {option} failed: {run.stderr.strip() or 'no output'}")
         found[key] = run.stdout.strip()
     return found
 
