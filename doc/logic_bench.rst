@@ -112,7 +112,9 @@ that ``model_inputs`` returns (once the bands of every ratio are swept), runs th
 ``locked`` in µs. ``locked`` rises only after calibration, so this is the lock time of the
 specification. It raises ``LogicError`` when the RTL does not lock within 40 µs or the case
 fails. ``kasro.logic.lock_time_us(parameters, folder)`` does the same for a set you give. One
-call takes about 6 s of CPU time.
+call takes about 6 s of CPU time. A hand run of ``model_lock_time`` on the ``model`` bench's
+figures from the CI run of commit a398947 gave 18.72 µs at ss_hot and 20.26 µs at ff_cold
+(RTL with the plant, commit 59808b2).
 
 Cases
 -----
@@ -316,3 +318,8 @@ Bench history
        ``vt`` covers 0.4 GHz at 2.2 GHz/V, so the loop followed the step without a beat edge.
      - The ring is slowed by 10 %, and the case first checks that the band can't reach the
        target any more.
+   * - The plant refused the ss_hot set built from the ``model`` run
+     - The fitted curves of bands 2 and 3 flatten near 0.6 V and fall by 2 MHz over the last
+       step, and the plant required every step to rise.
+     - The plant requires only that each curve ends above where it starts. A fall at the top
+       of the sweep is kept as measured.
