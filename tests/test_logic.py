@@ -42,6 +42,14 @@ def test_missing_simulator_is_one_error(monkeypatch):
         logic.compile_rtl("unused")
 
 
+def test_rtl_that_does_not_compile_fails(tmp_path):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "kasro_ctrl.sv").write_text("module kasro_ctrl(input logic clk;\nendmodule\n")
+    with pytest.raises(logic.LogicError, match="iverilog failed"):
+        logic.compile_rtl(tmp_path / "build", rtl)
+
+
 def test_missing_sources_fail(tmp_path):
     with pytest.raises(logic.LogicError, match="no SystemVerilog sources"):
         logic.sources(tmp_path)

@@ -64,7 +64,8 @@ def compile_rtl(folder, rtl=RTL):
     run = subprocess.run([tool("iverilog"), "-g2012", "-s", TOP, "-c", str(commands), "-o", str(image),
                           *map(str, sources(rtl))], capture_output=True, text=True)
     if run.returncode != 0:
-        raise LogicError(f"iverilog failed on {rtl}: {(run.stderr or run.stdout).strip().splitlines()[0]}")
+        lines = (run.stderr + run.stdout).strip().splitlines() or [f"exit {run.returncode}"]
+        raise LogicError(f"iverilog failed on {rtl}: {lines[0]}")
     return image
 
 
