@@ -167,10 +167,10 @@ reset is released. A lock is judged by all of these:
 Results
 -------
 
-These figures come from ``python3 -m kasro.bench logic`` on commit 0feef40, with the RTL in
+These figures come from ``python3 -m kasro.bench logic`` on commit 1166dd8, with the RTL in
 Icarus 13 and cocotb 1.9.2 around the plant, a behavioural view built from schematic figures.
 Lint, synthesis (1518 cells, no latch) and the reset test were clean, and ``failures`` was 0.
-The bench took 2.23 CPU-minutes on one core. A lock time runs from the write of ``en`` (or of
+The bench took 2.09 CPU-minutes on one core. A lock time runs from the write of ``en`` (or of
 the new N, or of the ring's step) to ``locked``, which rises after calibration.
 
 .. list-table::
