@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import measure, model, spice
+from .. import logic, measure, model, plant, spice
 from ..bench import run_folder
 from . import ring
 
@@ -587,6 +587,14 @@ def run(corner_name=None, track=None):
         print(f"N = {ratio}: band {chosen[ratio][0]}, {ratio * REFERENCE_HZ / 1e9:.1f} GHz at {chosen[ratio][1]:.4f} V",
               flush=True)
 
+    # start the RTL around the plant built from these figures
+    lock_time = None
+    try:
+        lock_time = logic.model_lock_time(inputs, folder / "logic")
+        print(f"the RTL's cold start at N = 32 locked {lock_time:.2f} us after en, calibration included", flush=True)
+    except (logic.LogicError, plant.PlantError, spice.SpiceError) as error:
+        print(f"the RTL's cold start gave no lock time: {error}", flush=True)
+
     # run the model at every ratio, lock point and amplitude
     results, flagged = [], []
     for ratio in RATIOS:
@@ -657,6 +665,8 @@ def run(corner_name=None, track=None):
     print(f"slowest_tau_ns = {max(found['tau'] for found in results) * 1e9:.2f}")
     print(f"calwait_tau_ratio = {min(CALWAIT_CYCLES * PERIOD / found['tau'] for found in results):.3f}")
     print(f"track_offset_mv = {offset:.3f}")
+    if lock_time is not None:
+        print(f"lock_time_us = {lock_time:.3f}")
     print(f"unstable_points = {sum(not found['stable'] for found in results)}")
     print(f"outside_data_flags = {len(flagged)}")
     print(f"lock_points = {len(results)}")
