@@ -64,12 +64,14 @@ and ``cfac``. ``vtr`` starts at ``vdd``/2, where the hold parks it.
 Three preset runs, each ending 1.5 cycles after the release, then find the phase of ``divi``,
 the voltage on C1 at the release, and the lock point as the loop sees it. The lock point comes
 from the ring's rate in the last cycle of the hold, moved to 8 GHz along the sweep's gain,
-because the whole deck's loads and ``vtr`` put it a few mV from the sweep's. ``vtr`` at the
-release moves with C1's start, through the bias ladder that the hold ties both to, so C1's
-start is found by the secant method on the gap between where C1 lands and where the lock
-point needs it. The reference is delayed so that the error at the first reference edge after
-the release equals the step. Each preset run after the first is already shifted, so it
-includes the phase that the ring gains while ``vt`` moves to the lock point, and the settling
+because the whole deck's loads and ``vtr`` put it a few mV from the sweep's. While ``hold`` ties
+``vc`` to ``vmid``, the transconductor's current for the phase error in the hold flows into the
+bias ladder, and the hold switch of ``track`` carries part of the ladder's shift onto ``vtr``, so
+a run started far from the step reads a lock point several mV off. The first preset run starts
+with no shift and the later ones already shifted, and each moves C1's start by the gap between
+where C1 landed and where the lock point needs it. The reference is delayed so that the error
+at the first reference edge after the release equals the step, and each preset run after the
+first includes the phase that the ring gains while ``vt`` moves to the lock point. The settling
 run keeps the last preset run's C1 start, so its hold is the one that was measured.
 
 The step defaults to 10 degrees toward the window's centre. A positive error (``divi`` late)
@@ -382,11 +384,13 @@ the way is listed below with its cause and fix.
        its hold differed from the one that was measured. The loop also locked at ``vt`` 0.340 V,
        5 mV below the sweep's lock point, so C1 started 8 mV off and left a slow tail twice the
        model's. The ring's rate in the hold showed why: with ``vtr`` 1 mV off ``vdd``/2 the lock
-       point moves 7.6 mV, and ``vtr`` at the release moves 0.19 mV per mV of C1's start,
-       because the hold switch ties ``vtr`` to a ladder that C1's current pulls.
+       point moves 7.6 mV, and the hold switch ties ``vtr`` to a ladder that the
+       transconductor's current for the error in the hold pulls.
      - ``vtr`` starts at ``vdd``/2 in every run. Each preset run reads the lock point from the
-       ring's rate in the last cycle of the hold, three preset runs find C1's start by the
-       secant method, and the settling run keeps the last preset run's start.
+       ring's rate in the last cycle of the hold, three preset runs move C1's start to it, and
+       the settling run keeps the last preset run's start. A secant on C1's start was tried
+       first and misled: ``vtr`` in the hold follows the phase error in the hold (-1.1 mV at
+       -67 degrees, within 0.1 mV near the step), not C1's start.
    * - At ff_cold the ten-cycle transistor run stopped in its operating point ("Transient op
        failed, timestep too small").
      - With ``en`` high from the start, the transistor ring has no operating point that the

@@ -347,12 +347,13 @@ def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, 
 
     vtr starts at vdd/2 in every run, as the hold parks it. Each preset run gives the phase at the
     release, C1's voltage there, and the lock point in this deck from the ring's rate in the last
-    cycle of the hold (held_lock_point). While hold ties vc to vmid, the current from the preset
-    C1 moves the bias ladder's vmid and, through track's hold switch, vtr, and the ring's gain
-    from vtr is 7 to 16 times its gain from vt. The lock point therefore moves with C1's start
-    (by -1.5 mV per mV at tt), so C1's start is found by the secant method on the gap between
-    where C1 lands and where the lock point needs it. The settling run keeps the last preset
-    run's C1 start, so that it passes through the same hold, and only the reference moves.
+    cycle of the hold (held_lock_point). While hold ties vc to vmid, the transconductor's current
+    for the phase error in the hold flows into the bias ladder and, through track's hold switch,
+    moves vtr, and the ring's gain from vtr is 7 to 16 times its gain from vt. The first run's
+    error is far from the step, so its lock point is off by several mV; the later runs, already
+    shifted, read it within 1 mV. C1's start moves by the gap at the release through R1's decay
+    over the hold. The settling run keeps the last preset run's C1 start, so that it passes
+    through the hold that was measured, and only the reference moves.
     """
     vmid = corner.vdd / 2
     decay = math.exp(RELEASE / (parts["R1"] * parts["C1"]))
@@ -360,7 +361,6 @@ def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, 
     def attempt(step, start_low):
         shift, preset_steps = 0.0, 0
         vc1 = vc1_preset(parts, vmid, target)[0]
-        tried = []
         for number in range(presets):
             stop = RELEASE + 1.5 * PERIOD
             first = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, start_low, vmid), folder,
@@ -383,14 +383,8 @@ def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, 
                 print(message, flush=True)
                 break
 
-            # move C1's start along the secant of the last two runs, or by R1's decay after one
-            tried.append((vc1, gap))
-            slope = 1 / decay
-            if len(tried) > 1 and abs(tried[-1][0] - tried[-2][0]) > 2e-4:
-                found = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
-                if 0.2 / decay < found < 5 / decay:
-                    slope = found
-            vc1 -= gap / slope
+            # move C1's start by the gap, through R1's decay over the hold
+            vc1 -= gap * decay
             print(f"{message}, next C1 start {vc1:.4f} V", flush=True)
         stop = RELEASE + cycles * PERIOD
         run = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, start_low, vmid), folder, "loop_run", stop,
