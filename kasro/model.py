@@ -31,6 +31,7 @@ class LoopParams:
     kvtr: float = 0.0       # Hz/V of vtr, 0 without the centring path
     track_gm: float = 0.0   # S
     track_c: float = 0.0    # F
+    track_drive_v: float = 0.0  # vt at lock less vmid and track's offset, which track integrates
 
 
 def expm(matrix):
@@ -77,6 +78,14 @@ class SampledLoop:
         self.ad = exact[:size, :size]
         self.bd = exact[:size, size]
 
+        # discretise track's constant drive, with vt away from vmid at the lock point
+        self.ed = np.zeros(size)
+        if "vtr" in self.states and params.track_drive_v:
+            augmented = np.zeros((size + 1, size + 1))
+            augmented[:size, :size] = a
+            augmented[self.states["vtr"], size] = params.track_gm * params.track_drive_v / params.track_c
+            self.ed = expm(augmented * self.period)[:size, size]
+
         # close the loop on the sampled feedback phase
         self.out = np.zeros(size)
         self.out[self.states["theta"]] = 1.0
@@ -104,6 +113,9 @@ class SampledLoop:
         if p.kvtr > 0:
             _positive("track_gm", p.track_gm)
             _positive("track_c", p.track_c)
+        drive = p.track_drive_v
+        if isinstance(drive, bool) or not isinstance(drive, (int, float, np.floating, np.integer)) or not math.isfinite(drive):
+            raise ModelError(f"track_drive_v must be a finite number of volts, not {drive!r}")
 
     def _continuous(self):
         """State matrix and input vector, with the phase error in radians as the input."""
@@ -199,7 +211,7 @@ class SampledLoop:
         for cycle in range(cycles):
             trace[cycle] = state
             errors[cycle] = step - self.out @ state
-            state = self.acl @ state + self.bd * step
+            state = self.acl @ state + self.bd * step + self.ed
         found = {name: trace[:, position] for name, position in self.states.items()}
         if "vt" not in found:
             found["vt"] = found["vc"]

@@ -1,5 +1,6 @@
 """Waveform measurement cases"""
 
+import dataclasses
 import math
 
 import numpy as np
@@ -435,3 +436,23 @@ def test_step_error_reads_the_model_at_the_run_edges(tmp_path, capsys):
     # the same run read as if its first edge came a whole cycle later than it did
     loop.step_error("behav", tmp_path, params, reference + loop.PERIOD, response + 0.5)
     assert float(capsys.readouterr().out.split("step_error_pct = ")[-1]) > 5
+
+
+def test_step_error_keeps_track_drive_apart_from_the_step(tmp_path, capsys):
+    from kasro import model
+    from kasro.benches import loop
+    print("model agreement: a run with track driven 30 mV off vmid, read with and without the drive")
+    params = model.LoopParams(kpd=0.143, pd_pole_hz=307e6, gm=225e-6, rout=1286e3, r1=3120.0, c1=46.1e-12,
+                              c2=360e-15, r3=8e3, c3=281e-15, kvco=2.46e9, n=32, kvtr=10.9e9, track_gm=402e-9,
+                              track_c=36e-12, track_drive_v=0.03)
+    cycles = np.arange(100)
+    response = np.interp(cycles + 0.4, np.arange(102), model.SampledLoop(params).step_errors(-10.0, 102))
+    reference = loop.RELEASE + (cycles + 0.4) * loop.PERIOD
+    loop.step_error("behav", tmp_path, params, reference, response)
+    shown = capsys.readouterr().out
+    assert "model step -10.000 deg" in shown
+    assert float(shown.split("step_error_pct = ")[-1]) < 0.1
+
+    # the drive reversed must not match
+    loop.step_error("behav", tmp_path, dataclasses.replace(params, track_drive_v=-0.03), reference, response)
+    assert float(capsys.readouterr().out.split("step_error_pct = ")[-1]) > 1

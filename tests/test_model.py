@@ -182,9 +182,25 @@ def test_model_centring_path_leaves_the_bandwidth():
     assert tracked.bandwidth_hz() == pytest.approx(plain.bandwidth_hz(), rel=0.01)
 
 
+def test_model_track_drive_holds_its_phase_error():
+    # vtr ramps at gm*drive/C, so the filter's capacitors must ramp vt by Kvtr/Kvco as fast,
+    # and the detector must carry that current: error = -Ctotal*(Kvtr/Kvco)*ramp/(Kpd*gm)
+    params = dataclasses.replace(PLACEMENT, kvtr=10e9, track_gm=0.4e-6, track_c=36e-12, track_drive_v=0.03)
+    ramp = params.track_gm * params.track_drive_v / params.track_c
+    total = params.c1 + params.c2 + params.c3
+    expected = -math.degrees(total * params.kvtr / params.kvco * ramp / (params.kpd * params.gm))
+    errors = SampledLoop(params).step_errors(1e-9, 400)
+    print(f"track drive: {errors[300]:.4f} deg held against {expected:.4f} deg")
+    assert errors[300] == pytest.approx(expected, rel=0.1)
+    opposite = SampledLoop(dataclasses.replace(params, track_drive_v=-0.03)).step_errors(1e-9, 400)
+    assert opposite[300] == pytest.approx(-errors[300], rel=1e-6)
+    assert SampledLoop(dataclasses.replace(params, track_drive_v=0.0)).step_errors(1e-9, 400)[300] == pytest.approx(0, abs=1e-6)
+
+
 @pytest.mark.parametrize("change", [
     {"kpd": -0.163}, {"gm": math.nan}, {"c2": 0.0}, {"n": 0}, {"n": 32.5}, {"kvco": "fast"},
-    {"kvtr": 1e9}, {"kvtr": -1e9, "track_gm": 1e-6, "track_c": 30e-12},
+    {"kvtr": 1e9}, {"kvtr": -1e9, "track_gm": 1e-6, "track_c": 30e-12}, {"track_drive_v": math.inf},
+    {"track_drive_v": "high"},
 ])
 def test_model_refuses_bad_parameters(change):
     with pytest.raises(ModelError):

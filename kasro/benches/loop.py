@@ -1,5 +1,6 @@
 """Closed-loop lock bench"""
 
+import dataclasses
 import math
 import re
 import resource
@@ -466,14 +467,14 @@ def check_figures(run, corner, parts):
 
 
 def model_params(folder, corner_name, band, cells):
-    """The model's LoopParams at this corner and band, from its own measured inputs."""
+    """The model's LoopParams at this corner and band, from its own measured inputs, and track's offset in V."""
 
     # A top level without the centring path gets a model without it.
     track = None if "track" in ring.subcircuits(cells) else {"kvtr": 0.0, "track_gm": 0.0, "track_c": 0.0}
     before = cpu_minutes()
-    params = model_bench.model_inputs(folder / "model", corner_name, band=band, track=track)["params"]
+    inputs = model_bench.model_inputs(folder / "model", corner_name, band=band, track=track)
     print(f"model inputs took {cpu_minutes() - before:.2f} CPU-minutes", flush=True)
-    return params
+    return inputs["params"], 1e-3 * inputs["track"].get("track_offset_mv", 0.0)
 
 
 def run_cycles(params, step_deg):
@@ -510,13 +511,19 @@ def step_error(prefix, folder, params, reference, errors):
     offset = float(reference[0] - RELEASE) / PERIOD
     cycles = np.arange(errors.size + 2)
     try:
-        loop_model = model.SampledLoop(params)
-        unit = np.interp(np.arange(errors.size) + offset, cycles, loop_model.step_errors(1.0, cycles.size))
+        # split the response into the step's part and track's drive, which does not scale with the step
+        driven = model.SampledLoop(params).step_errors(1.0, cycles.size)
+        still = model.SampledLoop(dataclasses.replace(params, track_drive_v=0.0)).step_errors(1.0, cycles.size)
+        unit = np.interp(np.arange(errors.size) + offset, cycles, still)
+        drive = np.interp(np.arange(errors.size) + offset, cycles, driven - still)
 
         # Both responses are taken from their own final value, as compare_steps takes them, because the run settles
         # to the detector's static offset.
-        step = float(errors[0] - np.mean(errors[-SETTLE_CYCLES:])) / float(unit[0] - np.mean(unit[-SETTLE_CYCLES:]))
-        expected = np.interp(np.arange(errors.size) + offset, cycles, loop_model.step_errors(step, cycles.size))
+        def settled(values):
+            return float(values[0] - np.mean(values[-SETTLE_CYCLES:]))
+
+        step = (settled(errors) - settled(drive)) / settled(unit)
+        expected = step * unit + drive
         share = float(model.compare_steps(expected, errors, step, settle_cycles=SETTLE_CYCLES))
     except model.ModelError as error:
         raise spice.SpiceError(f"the model can't give step_error_pct: {error}") from None
@@ -555,7 +562,9 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         print(f"note: band {sweep.band} locks at {target:.3f} V, more than 50 mV from the window's centre", flush=True)
 
     # size the settling run from the model at this corner
-    params = model_params(folder, corner.name, sweep.band, cells)
+    params, offset = model_params(folder, corner.name, sweep.band, cells)
+    params = dataclasses.replace(params, track_drive_v=target - corner.vdd / 2 - offset)
+    print(f"model_track_drive_mv = {1e3 * params.track_drive_v:.2f}")
     cycles, model_first = run_cycles(params, step_deg)
     print(f"the model passes the settled test from {model_first} cycles after the release; running {cycles}", flush=True)
     print(f"model_settle_cycles = {model_first}")
@@ -599,10 +608,10 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         print(f"sch check run: every block on transistors, {finfets(cells)} FinFETs, {check_deg:+.1f} deg, "
               f"{CHECK_RUN_CYCLES} reference cycles after the release", flush=True)
         before = cpu_minutes()
-        check, step, preset_steps, lock = preset_and_run(corner, sweep.band, check_deg, target, kvco, parts,
+        check, step, preset_steps, check_lock = preset_and_run(corner, sweep.band, check_deg, target, kvco, parts,
                                                          folder / "check", [spice.ROOT / "blocks" / "kasro.sp"],
                                                          TIME_STEPS, CHECK_RUN_CYCLES + 1.5, PRESETS)
-        print(f"sch_check_vt_hold_lock_v = {lock:.4f}")
+        print(f"sch_check_vt_hold_lock_v = {check_lock:.4f}")
         checked = check_figures(check, corner, parts)
         print(f"sch_check_largest_step_ps = {step * 1e12:g}")
         print(f"sch_check_steps = {preset_steps + check.waves['time'].size}")
@@ -611,6 +620,7 @@ def main(corner_name=None, behavioural=(), step_deg=None):
     elif not views:
         print(f"locked = {int(settled)}")
 
-    step_error(prefix, folder, params, reference, errors)
+    # compare with the model driven from the lock point that the preset runs read
+    step_error(prefix, folder, dataclasses.replace(params, track_drive_v=lock - corner.vdd / 2 - offset), reference, errors)
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
