@@ -21,7 +21,8 @@ WINDOW = (0.20, 0.50)
 STEP_DEG = 10.0
 CHECK_STEP_DEG = 4.0
 HOLD_CYCLES = 4
-PRESETS = 3
+PRESETS = 4
+NEAR_DEG = 30.0
 RELEASE = (HOLD_CYCLES + 0.25) * PERIOD
 SETTLE_RUN_CYCLES = 110
 CHECK_RUN_CYCLES = 10
@@ -350,11 +351,12 @@ def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, 
     release, C1's voltage there, and the lock point in this deck from the ring's rate in the last
     cycle of the hold (held_lock_point). While hold ties vc to vmid, the transconductor's current
     for the phase error in the hold flows into the bias ladder and, through track's hold switch,
-    moves vtr, and the ring's gain from vtr is 7 to 16 times its gain from vt. The first run's
-    error is far from the step, so its lock point is off by several mV; the later runs, already
-    shifted, read it within 1 mV. C1's start moves by the gap at the release through R1's decay
-    over the hold. The settling run keeps the last preset run's C1 start, so that it passes
-    through the hold that was measured, and only the reference moves.
+    moves vtr, and the ring's gain from vtr is 7 to 16 times its gain from vt. The lock point
+    therefore moves with the phase in the hold (0.1 mV a degree at tt) and with C1's start (-0.4
+    mV a mV), and the first run's error is far from the step. C1's start moves by the gap at the
+    release through R1's decay over the hold, and along the secant of the last two runs once both
+    started within NEAR_DEG of the step. The settling run keeps the last preset run's C1 start,
+    so that it passes through the hold that was measured, and only the reference moves.
     """
     vmid = corner.vdd / 2
     decay = math.exp(RELEASE / (parts["R1"] * parts["C1"]))
@@ -362,6 +364,7 @@ def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, 
     def attempt(step, start_low):
         shift, preset_steps = 0.0, 0
         vc1 = vc1_preset(parts, vmid, target)[0]
+        tried = []
         for number in range(presets):
             stop = RELEASE + 1.5 * PERIOD
             first = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, start_low, vmid), folder,
@@ -384,8 +387,15 @@ def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, 
                 print(message, flush=True)
                 break
 
-            # move C1's start by the gap, through R1's decay over the hold
-            vc1 -= gap * decay
+            # move C1's start along the secant of the last two runs that started near the step,
+            # or through R1's decay over the hold
+            tried.append((vc1, gap, abs(start - wanted) < NEAR_DEG))
+            slope = 1 / decay
+            if len(tried) > 1 and tried[-1][2] and tried[-2][2] and abs(tried[-1][0] - tried[-2][0]) > 2e-4:
+                found = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+                if 0.3 / decay < found < 3 / decay:
+                    slope = found
+            vc1 -= gap / slope
             print(f"{message}, next C1 start {vc1:.4f} V", flush=True)
         stop = RELEASE + cycles * PERIOD
         run = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, start_low, vmid), folder, "loop_run", stop,
