@@ -61,15 +61,17 @@ that ``vt`` lands on the lock point when ``hold`` is released. During the hold C
 C1, C2, R3 and C3 from the ``lpf`` block in the netlist and scales them by the corner's ``rfac``
 and ``cfac``. ``vtr`` starts at ``vdd``/2, where the hold parks it.
 
-Three preset runs, each ending 1.5 cycles after the release, then find the phase of ``divi``,
+Four preset runs, each ending 1.5 cycles after the release, then find the phase of ``divi``,
 the voltage on C1 at the release, and the lock point as the loop sees it. The lock point comes
 from the ring's rate in the last cycle of the hold, moved to 8 GHz along the sweep's gain,
 because the whole deck's loads and ``vtr`` put it a few mV from the sweep's. While ``hold`` ties
 ``vc`` to ``vmid``, the transconductor's current for the phase error in the hold flows into the
 bias ladder, and the hold switch of ``track`` carries part of the ladder's shift onto ``vtr``, so
-a run started far from the step reads a lock point several mV off. The first preset run starts
-with no shift and the later ones already shifted, and each moves C1's start by the gap between
-where C1 landed and where the lock point needs it. The reference is delayed so that the error
+a run started far from the step reads a lock point several mV off, and C1's start moves it by
+-0.4 mV a mV at tt. The first preset run starts with no shift and the later ones already
+shifted. Each moves C1's start by the gap between where C1 landed and where the lock point
+needs it, through R1's decay over the hold, or along the secant of the last two runs once both
+started within 30 degrees of the step. The reference is delayed so that the error
 at the first reference edge after the release equals the step, and each preset run after the
 first includes the phase that the ring gains while ``vt`` moves to the lock point. The settling
 run keeps the last preset run's C1 start, so its hold is the one that was measured.
@@ -387,10 +389,12 @@ the way is listed below with its cause and fix.
        point moves 7.6 mV, and the hold switch ties ``vtr`` to a ladder that the
        transconductor's current for the error in the hold pulls.
      - ``vtr`` starts at ``vdd``/2 in every run. Each preset run reads the lock point from the
-       ring's rate in the last cycle of the hold, three preset runs move C1's start to it, and
-       the settling run keeps the last preset run's start. A secant on C1's start was tried
-       first and misled: ``vtr`` in the hold follows the phase error in the hold (-1.1 mV at
-       -67 degrees, within 0.1 mV near the step), not C1's start.
+       ring's rate in the last cycle of the hold, four preset runs move C1's start to it, and
+       the settling run keeps the last preset run's start. A secant over every preset run was
+       tried first and was misled by the first run, whose error in the hold (-67 degrees) moved
+       ``vtr`` by 1.1 mV. A plain step through R1's decay then left C1 3 mV from the lock point
+       after three runs, because C1's start moves the lock point too (-0.4 mV a mV at tt). The
+       secant now uses only runs started within 30 degrees of the step.
    * - At ff_cold the ten-cycle transistor run stopped in its operating point ("Transient op
        failed, timestep too small").
      - With ``en`` high from the start, the transistor ring has no operating point that the
