@@ -117,8 +117,8 @@ names the test or run that covers the finding, and says so plainly where none do
      - ``refiq`` has an always-on squaring path from ``ref`` to a new port ``clk``, which
        ``en`` does not gate.
      - The ``refclk`` bench and its rows ``clock_from_reset`` and ``clock_from_reset_duty``
-       at every corner (``en`` low, 0.2 V peak-to-peak sine). The logic's start-up from reset
-       is not built yet.
+       at every corner (``en`` low, 0.2 V peak-to-peak sine), and the ``logic`` bench's reset
+       test and cold starts from reset.
    * - R2-2
      - With its band frozen the first ring moved about 640 MHz over temperature and 525 MHz
        over supply, so a band chosen at one end of the box loses 8 GHz at the other.
@@ -147,8 +147,9 @@ names the test or run that covers the finding, and says so plainly where none do
        and 2.7 at the slow end.
      - medium
      - ``CALWAIT`` defaults to 544 cycles.
-     - The ``model`` bench's ``calwait_tau_ratio`` (at least 10) at every corner. The logic
-       that uses it is not built yet.
+     - The ``model`` bench's ``calwait_tau_ratio`` (at least 10) at every corner. ``CALWAIT``
+       resets to 68 units of 8 cycles in ``kasro_regs``, and the ``logic`` bench's cold starts
+       calibrate with it.
    * - R3-1
      - The first lock test passed a run whose error ramped 0.045° a cycle, and never checked
        the count or ``vt``.
