@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/kasro.toml
 
-.PHONY: test unit signoff loop ring model track model-sweep tb-%
+.PHONY: test unit signoff loop ring model track divider model-sweep tb-%
 
 # pytest, then the whole sign-off run, then the open items
 test: unit signoff
@@ -27,6 +27,10 @@ model:
 
 track:
 	signoff sim $(CONFIG) track --corner $(CORNER)
+
+# not yet a sign-off bench, so it runs through the bench runner
+divider:
+	$(PYTHON) -m kasro.bench divider --corner $(CORNER)
 
 # outside CI: the tt transistor loop at 5, 10 and 20 degree steps each way, recorded in doc/model_sweep.rst
 model-sweep:

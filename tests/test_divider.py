@@ -1,0 +1,234 @@
+"""Divider bench cases"""
+
+import math
+
+import numpy as np
+import pytest
+
+from kasro import measure, mismatch, quadrature
+from kasro.benches import divider
+
+PERIOD = 4e-9
+
+
+def pair(count=4, skew=0.0, start=1e-9):
+    in_phase = start + PERIOD * np.arange(count)
+    return in_phase, in_phase + PERIOD / 4 + skew
+
+
+# I/Q error reader
+
+def test_quadrature_pair_reads_zero():
+    in_phase, quad = pair()
+    assert quadrature.iq_error_deg(in_phase, quad, PERIOD) == pytest.approx([0.0] * 3, abs=1e-9)
+
+
+@pytest.mark.parametrize("skew_ps, angle", [(5.0, 0.45), (-10.0, -0.9), (1e12 * PERIOD / 36, 10.0)])
+def test_known_skew_reads_its_angle_and_sign(skew_ps, angle):
+    in_phase, quad = pair(skew=skew_ps * 1e-12)
+    assert quadrature.iq_error_deg(in_phase, quad, PERIOD) == pytest.approx([angle] * 3, abs=1e-3)
+
+
+def test_error_scales_with_the_period_given():
+    in_phase, quad = pair(skew=20e-12)
+    assert np.mean(quadrature.iq_error_deg(in_phase, quad, PERIOD)) == pytest.approx(1.8, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        quadrature.iq_error_deg(in_phase, quad, PERIOD / 2)
+
+
+def test_swapped_pair_fails():
+    in_phase, quad = pair()
+    with pytest.raises(measure.MeasureError, match="swapped or inverted"):
+        quadrature.iq_error_deg(quad, in_phase, PERIOD)
+
+
+def test_inverted_quadrature_fails():
+    in_phase, quad = pair()
+    with pytest.raises(measure.MeasureError, match="swapped or inverted"):
+        quadrature.iq_error_deg(in_phase, quad + PERIOD / 2, PERIOD)
+
+
+def test_missing_in_phase_edge_fails():
+    in_phase, quad = pair(count=5)
+    with pytest.raises(measure.MeasureError, match="missing or extra"):
+        quadrature.iq_error_deg(np.delete(in_phase, 2), quad, PERIOD)
+
+
+def test_missing_quadrature_edge_fails():
+    in_phase, quad = pair(count=5)
+    with pytest.raises(measure.MeasureError, match="0 quadrature edges"):
+        quadrature.iq_error_deg(in_phase, np.delete(quad, 1), PERIOD)
+
+
+def test_extra_quadrature_edge_fails():
+    in_phase, quad = pair(count=5)
+    with pytest.raises(measure.MeasureError, match="2 quadrature edges"):
+        quadrature.iq_error_deg(in_phase, np.sort(np.append(quad, quad[1] + 1e-9)), PERIOD)
+
+
+@pytest.mark.parametrize("garble", ["nan", "backwards", "nested", "one edge"])
+def test_garbled_edges_fail(garble):
+    in_phase, quad = pair()
+    if garble == "nan":
+        quad[1] = math.nan
+    elif garble == "backwards":
+        in_phase = in_phase[::-1]
+    elif garble == "nested":
+        in_phase = in_phase.reshape(2, 2)
+    else:
+        in_phase = in_phase[:1]
+    with pytest.raises(measure.MeasureError):
+        quadrature.iq_error_deg(in_phase, quad, PERIOD)
+
+
+@pytest.mark.parametrize("period", [0.0, -PERIOD, math.nan])
+def test_bad_period_fails(period):
+    in_phase, quad = pair()
+    with pytest.raises(measure.MeasureError):
+        quadrature.iq_error_deg(in_phase, quad, period)
+
+
+# retiming margins
+
+def test_margins_of_a_fixed_offset():
+    clock = 125e-12 * np.arange(40)
+    data = clock[5:30:4] + 40e-12
+    setup, hold = quadrature.retiming_margins(data, clock)
+    assert setup == pytest.approx(85e-12)
+    assert hold == pytest.approx(40e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margins_pick_the_worst_change_in_either_order(order):
+    clock = 125e-12 * np.arange(40)
+    offsets = [100e-12, 30e-12][::order]
+    data = np.array([clock[10] + offsets[0], clock[20] + offsets[1]])
+    setup, hold = quadrature.retiming_margins(data, clock)
+    assert setup == pytest.approx(25e-12)
+    assert hold == pytest.approx(30e-12)
+
+
+def test_margins_need_a_change_between_clock_edges():
+    clock = 125e-12 * np.arange(10)
+    with pytest.raises(measure.MeasureError):
+        quadrature.retiming_margins([2e-9], clock)
+    with pytest.raises(measure.MeasureError):
+        quadrature.retiming_margins([100e-12], [50e-12])
+
+
+# seeded mismatch
+
+NETLIST = """* flop and its user
+.subckt inner d q vdd vss
+Nn1 q d vss vss nmos_lvt l=20n nfin=1
+Np1 q d vdd vdd pmos_lvt l=20n
++ nfin=4
+Cw_q q vss {cw}
+.ends inner
+
+.subckt outer a b vdd vss
+Xone a m vdd vss inner
+Xtwo m b vdd vss inner
+Nn2 b a vss vss nmos_lvt l=20n nfin=2
+.ends outer
+"""
+
+
+def test_every_finfet_gets_its_own_draw():
+    text, draws = mismatch.seeded(NETLIST, ["outer"], 3)
+    assert [draw.path for draw in draws] == ["outer.xone.nn1", "outer.xone.np1", "outer.xtwo.nn1", "outer.xtwo.np1",
+                                             "outer.nn2"]
+    assert len({draw.delvtrand for draw in draws}) == 5
+    assert text.count("delvtrand=") == 5
+    assert ".subckt outer_seed3 a b vdd vss" in text
+    assert "Xone a m vdd vss outer_seed3_xone" in text
+    assert ".subckt outer_seed3_xtwo d q vdd vss" in text
+    assert "Cw_q q vss {cw}" in text
+
+
+def test_draws_repeat_by_seed_and_differ_between_seeds():
+    _, first = mismatch.seeded(NETLIST, ["outer"], 7)
+    _, again = mismatch.seeded(NETLIST, ["outer"], 7)
+    _, other = mismatch.seeded(NETLIST, ["outer"], 8)
+    assert [draw.delvtrand for draw in first] == [draw.delvtrand for draw in again]
+    assert [draw.delvtrand for draw in first] != [draw.delvtrand for draw in other]
+
+
+@pytest.mark.parametrize("fins", [1, 4])
+def test_sigma_falls_with_the_root_of_the_fins(fins):
+    lines = [f"Nn{index} d g s b nmos_lvt l=20n nfin={fins}" for index in range(4000)]
+    text = ".subckt wide d g s b\n" + "\n".join(lines) + "\n.ends wide\n"
+    _, draws = mismatch.seeded(text, ["wide"], 1)
+    shifts = np.array([draw.delvtrand for draw in draws])
+    assert np.std(shifts) == pytest.approx(0.015 / math.sqrt(fins), rel=0.05)
+    assert abs(np.mean(shifts)) < 0.1 * 0.015 / math.sqrt(fins)
+
+
+@pytest.mark.parametrize("text, cell", [
+    (NETLIST, "missing"),
+    (".subckt bad d\nNn1 d d 0 0 nmos_lvt l=20n\n.ends bad\n", "bad"),
+    (".subckt bad d\nNn1 d d 0 0 nmos_lvt l=20n nfin=1 delvtrand=0.01\n.ends bad\n", "bad"),
+    (".subckt bad d\nNn1 d d 0 0 nmos_lvt l=20n nfin=1\n", "bad"),
+    (".subckt bad d\nXone d\n.ends bad\n", "bad"),
+])
+def test_bad_netlists_fail(text, cell):
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.seeded(text, [cell], 1)
+
+
+# combined figure
+
+SYSTEMATIC = {24: {"i_rise": -0.3, "i_fall": 0.1, "ib_rise": 0.0, "ib_fall": 0.0},
+              28: {"i_rise": 0.2, "i_fall": -0.5, "ib_rise": 0.0, "ib_fall": 0.0}}
+
+
+def seeds_with(spread_deg):
+    return [{"i_rise": sign * spread_deg, "i_fall": 0.0, "ib_rise": 0.0, "ib_fall": 0.0} for sign in (1, -1) * 8]
+
+
+def test_figure_adds_three_sigma_to_the_worst_systematic_error():
+    figure, by_view = divider.iq_figure(SYSTEMATIC, seeds_with(0.2))
+    sigma = np.std([0.2, -0.2] * 8, ddof=1)
+    assert by_view["i_rise"] == pytest.approx(0.3 + 3 * sigma)
+    assert by_view["i_fall"] == pytest.approx(0.5)
+    assert figure == pytest.approx(0.3 + 3 * sigma)
+
+
+def test_figure_picks_the_worst_ratio_in_either_order():
+    reordered = {28: SYSTEMATIC[28], 24: SYSTEMATIC[24]}
+    assert divider.iq_figure(reordered, seeds_with(0.0))[0] == pytest.approx(0.5)
+    assert divider.iq_figure(SYSTEMATIC, seeds_with(0.0))[0] == pytest.approx(0.5)
+
+
+def test_figure_needs_runs_and_seeds():
+    with pytest.raises(measure.MeasureError):
+        divider.iq_figure({}, seeds_with(0.1))
+    with pytest.raises(measure.MeasureError):
+        divider.iq_figure(SYSTEMATIC, seeds_with(0.1)[:1])
+
+
+# decks and the seed window
+
+@pytest.mark.parametrize("ratio, bits", [(24, (0, 0)), (28, (1, 0)), (32, (0, 1))])
+def test_deck_selects_the_ratio(ratio, bits):
+    text = divider.deck(ratio, 1e-9)
+    assert f"Vsel0 nsel0 0 {{vdd*{bits[0]}}}" in text
+    assert f"Vsel1 nsel1 0 {{vdd*{bits[1]}}}" in text
+    assert f"{1 / (ratio * 250e6):g})" in text
+
+
+def test_reduced_deck_drives_ck2_from_a_source():
+    whole = divider.deck(32, 1e-9)
+    reduced = divider.deck(32, 1e-9, (10e-12, 16e-12), suffix="_seed4")
+    assert "div_tspc2" in whole and "Vck2" not in whole
+    assert "div_tspc2" not in reduced and "Vck2 ck2_src 0 pulse(0 {vdd} 1e-11" in reduced
+    assert "retimer_seed4" in reduced and "Xrcpd" in reduced
+
+
+def test_seed_window_folds_back_to_the_first_settled_period():
+    time = np.arange(0, 14e-9, 1e-12)
+    wave = np.where(((time - 1.035e-9) % PERIOD) < PERIOD / 2, 0.7, 0.0)
+    wave[time < 1.035e-9] = 0.0
+    start, stop = divider.seed_window({"time": time, "v(divi)": wave}, 0.35)
+    assert start == pytest.approx(1.035e-9 - 0.4e-9, abs=2e-12)
+    assert stop == pytest.approx(1.035e-9 + divider.SEED_SPAN * PERIOD, abs=2e-12)
