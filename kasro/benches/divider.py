@@ -18,14 +18,14 @@ SOURCE_OHMS = 100
 
 # The latches have no operating point, so every run starts from uic, and the Johnson counter
 # corrects any start state within five ck2 cycles.
-SETTLE_PERIODS = 1.5
+SETTLE_PERIODS = 1.0
 MEASURE_PERIODS = 2.0
 
 # A seed run starts from the same state as the whole chain, so it is cut to the first settled
 # output period and a half that the whole chain shows at that corner. This halves its cost.
 SEED_EARLIEST = 0.2
 SEED_LEAD = 0.1
-SEED_SPAN = 1.6
+SEED_SPAN = 1.53
 
 # mismatch seeds
 SEED_RATIO = 32
