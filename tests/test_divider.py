@@ -225,10 +225,12 @@ def test_reduced_deck_drives_ck2_from_a_source():
     assert "retimer_seed4" in reduced and "Xrcpd" in reduced
 
 
-def test_seed_window_folds_back_to_the_first_settled_period():
+def test_seed_runs_are_timed_from_the_first_divi_edge_after_correction():
     time = np.arange(0, 14e-9, 1e-12)
     wave = np.where(((time - 1.035e-9) % PERIOD) < PERIOD / 2, 0.7, 0.0)
-    wave[time < 1.035e-9] = 0.0
-    start, stop = divider.seed_window({"time": time, "v(divi)": wave}, 0.35)
-    assert start == pytest.approx(1.035e-9 - 0.4e-9, abs=2e-12)
-    assert stop == pytest.approx(1.035e-9 + divider.SEED_SPAN * PERIOD, abs=2e-12)
+    wave[time < 0.3e-9] = 0.7
+    wave[(time > 0.3e-9) & (time < 0.5e-9)] = 0.0
+    waves = {"time": time, "v(divi)": wave}
+    assert divider.first_divi_edge(waves, 0.35) == pytest.approx(1.035e-9, abs=2e-12)
+    with pytest.raises(measure.MeasureError):
+        divider.first_divi_edge({"time": time, "v(divi)": np.zeros_like(time)}, 0.35)

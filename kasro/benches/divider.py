@@ -21,11 +21,13 @@ SOURCE_OHMS = 100
 SETTLE_PERIODS = 1.0
 MEASURE_PERIODS = 2.0
 
-# A seed run starts from the same state as the whole chain, so it is cut to the first settled
-# output period and a half that the whole chain shows at that corner. This halves its cost.
+# A seed run needs an output period and a half after its first divi edge, and is cut there to halve
+# its cost. Mismatch can settle the start state one ck2 cycle later (3 of 32 seeds at tt), so the
+# run keeps 0.07 of a period in hand, and a seed that starts later still is run again to its own span.
 SEED_EARLIEST = 0.2
 SEED_LEAD = 0.1
-SEED_SPAN = 1.53
+SEED_NEED = 1.53
+SEED_SPAN = 1.6
 
 # mismatch seeds
 SEED_RATIO = 32
@@ -116,13 +118,12 @@ def run_stop():
     return (SETTLE_PERIODS + MEASURE_PERIODS) * OUTPUT_PERIOD
 
 
-def seed_window(waves, level):
-    """Start and stop of the seed runs, from the settled divi edges of the whole chain."""
-    settled = edges(waves, "v(divi)", level, "rise", SETTLE_PERIODS * OUTPUT_PERIOD)
-    if settled.size == 0:
-        raise measure.MeasureError("the whole chain gave no settled divi edge to time the seed runs")
-    first = settled[0] - OUTPUT_PERIOD * np.floor((settled[0] - SEED_EARLIEST * OUTPUT_PERIOD) / OUTPUT_PERIOD)
-    return first - SEED_LEAD * OUTPUT_PERIOD, first + SEED_SPAN * OUTPUT_PERIOD
+def first_divi_edge(waves, level):
+    """The first divi edge after the counter has had time to correct, which times a seed run."""
+    found = edges(waves, "v(divi)", level, "rise", SEED_EARLIEST * OUTPUT_PERIOD)
+    if found.size == 0:
+        raise measure.MeasureError(f"no divi edge after {SEED_EARLIEST * OUTPUT_PERIOD * 1e9:.2f} ns to time the seed runs")
+    return float(found[0])
 
 
 def edges(waves, probe, level, edge, start):
@@ -220,6 +221,7 @@ def main(corner_name=None):
     margins = []
     steps = 0
     ck2_delays = None
+    seed_stop = None
     for ratio in RATIOS:
         waves, count = simulate(folder, f"divider_n{ratio}", deck(ratio, run_stop()), run_stop(), found.name)
         steps += count
@@ -228,7 +230,7 @@ def main(corner_name=None):
         margins += [figures[key] for key in ("setup_ps", "hold_ps", "setup2_ps", "hold2_ps")]
         if ratio == SEED_RATIO:
             ck2_delays = figures["ck2_delays"]
-            window = seed_window(waves, level)
+            seed_stop = first_divi_edge(waves, level) + SEED_SPAN * OUTPUT_PERIOD
         errors = ", ".join(f"{view} {value:+.3f}" for view, value in figures["errors"].items())
         print(f"N = {ratio}: I/Q error (degrees) {errors}; ring pair setup {figures['setup_ps']:.1f} ps, "
               f"hold {figures['hold_ps']:.1f} ps; ck2 pair setup {figures['setup2_ps']:.1f} ps, "
@@ -240,17 +242,28 @@ def main(corner_name=None):
     # mismatch seeds on the reduced deck
     print(f"seeds at N = {SEED_RATIO}: delvtrand on every FinFET of {', '.join(SEEDED)}, "
           f"sigma {mismatch.SIGMA_V * 1e3:g} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]}", flush=True)
-    print(f"seed runs measure from {window[0] * 1e9:.3f} to {window[1] * 1e9:.3f} ns", flush=True)
+    print(f"seed runs end at {seed_stop * 1e9:.3f} ns, {SEED_SPAN:g} output periods after the whole chain's first divi edge",
+          flush=True)
     seeds = []
     seed_margins = []
     for seed in SEEDS:
         cells, _ = mismatch.seeded(text, SEEDED, seed)
         path = folder / f"seed{seed:02d}.spice"
         path.write_text(cells)
-        body = deck(SEED_RATIO, window[1], ck2_delays, suffix=f"_seed{seed}")
-        waves, count = simulate(folder, f"divider_seed{seed:02d}", body, window[1], found.name, includes=[path])
-        steps += count
-        figures = read_run(waves, level, found.vdd, window[0])
+        stop = seed_stop
+        for attempt in range(2):
+            body = deck(SEED_RATIO, stop, ck2_delays, suffix=f"_seed{seed}")
+            waves, count = simulate(folder, f"divider_seed{seed:02d}", body, stop, found.name, includes=[path])
+            steps += count
+            first = first_divi_edge(waves, level)
+            if first + SEED_NEED * OUTPUT_PERIOD <= stop:
+                break
+            if attempt:
+                raise measure.MeasureError(f"seed {seed}: divi starts at {first * 1e9:.3f} ns, too late for its run")
+            stop = first + SEED_SPAN * OUTPUT_PERIOD
+            print(f"seed {seed}: divi starts at {first * 1e9:.3f} ns, so the seed runs again to {stop * 1e9:.3f} ns", flush=True)
+        start = first - SEED_LEAD * OUTPUT_PERIOD
+        figures = read_run(waves, level, found.vdd, start)
         seeds.append(figures["errors"])
         margin = min(figures[key] for key in ("setup_ps", "hold_ps", "setup2_ps", "hold2_ps"))
         seed_margins.append(margin)
