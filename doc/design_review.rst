@@ -59,8 +59,9 @@ names the test or run that covers the finding, and says so plainly where none do
      - medium
      - A pair clocked by ``ck2`` retimes first, so the ring-clocked pair sees one TSPC delay
        and one clock-to-output, with 20 ps of setup and hold margin.
-     - ``benches/tb_divider.sp`` prints the margins at tt for N = 24, 28 and 32. The
-       ``divider`` bench at every corner is not built yet.
+     - The ``divider`` bench prints the setup and hold of both retiming pairs for N = 24, 28
+       and 32 and ``sch_retimer_margin_ps``, the smallest. It has run at tt only, because it
+       is not yet a sign-off bench.
    * - DR-6
      - The band chosen at ``vmid`` can leave the target 13 mV inside the window, and an
        acquisition that never locks has no time-out, so ``locked`` and ``lol`` both stay low.
@@ -128,8 +129,8 @@ names the test or run that covers the finding, and says so plainly where none do
        cycles to 6 or 8 (12.9°).
      - high
      - Already handled: the first retiming pair samples on both ``ck2`` edges.
-     - ``benches/tb_divider.sp`` at tt for N = 28. The ``divider`` bench at every corner is
-       not built yet.
+     - The ``divider`` bench's whole-chain run at N = 28 (I/Q error and the ``ck2`` pair's
+       margins), at tt only so far.
    * - R2-4
      - The reference may be 0.2 to 0.7 V peak to peak, so a linear path moves Kpd by up to
        3.5 and a limiting one squares the wave ahead of the split.

@@ -367,6 +367,197 @@ two inverters and loaded by its real next stage (``div_678`` and the retimer for
 The spacing of ``di`` and ``dq`` follows the duty and edges of ``ck8``, and the retimer removes
 it. In the whole chain the retimed spacing is within 0.13° of 90°.
 
+I/Q and retiming bench
+----------------------
+
+The ``divider`` command bench runs the chain as the closed loop wires it and prints the I/Q
+error with mismatch and the margins of both retiming pairs. You run it at one corner with
+``make divider CORNER=tt``. It is not yet a sign-off bench, so CI does not run it.
+
+The ring clock is a trapezoid with 15 % edges at 6, 7 or 8 GHz, driven through 100 Ω and
+two inverters (4 and 8 fins). The RCPD is the load on the four outputs. Its tails are biased
+with 10 µA on ``ibn`` and ``ibp``, the trim is ``0011`` and a 250 MHz reference in quadrature
+switches it. A further 2 fF on ``divi`` and 1 fF on ``divq`` stand for the FD and the logic
+clock. Every run starts from ``uic`` with 50 time steps a ring cycle.
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Run
+     - Deck
+     - N
+     - Mismatch
+     - Length
+   * - Whole chain
+     - ``div_tspc2``, ``div_678``, ``div_ms2``, ``retimer`` and the RCPD (204 FinFETs with
+       the clock buffer)
+     - 24, 28, 32
+     - none
+     - 12 ns, read from 4 ns
+   * - Seeds
+     - ``div_678``, ``div_ms2``, ``retimer`` and the RCPD, with ``ck2`` from its own source
+       (196 FinFETs with both buffers)
+     - 32
+     - seeds 1 to 32
+     - 1.6 output periods after the first ``divi`` edge
+
+Each seed gives every FinFET of ``div_678``, ``div_ms2`` and the ``retimer`` its own
+``delvtrand``, drawn from a normal distribution with a sigma of 15 mV/sqrt(nfin) by NumPy's
+default generator seeded with the seed number. A subcircuit that is used twice gets one copy
+per instance, so no two devices share a draw. The RCPD and the clock buffers have no mismatch.
+
+The reduced deck of the plan holds only the last ÷6-8 stage. The blocks are fixed, so the
+whole ``div_678`` is in it and only ``div_tspc2`` is taken out. ``ck2`` then comes from its
+own source and buffer, delayed by the ``ck2`` edge delays that the whole chain shows at
+N = 32 at that corner. At tt the reduced deck's ``ck2`` follows ``ck`` about 1 ps later than
+the whole chain's on each edge, which moves the ``ck2`` pair's margins by about as much.
+
+A seed run is cut 1.6 output periods after its first ``divi`` edge, which halves its cost.
+Mismatch can settle the start state one ``ck2`` cycle later than in the whole chain, so a seed
+whose first edge comes too late for its run is run again to its own span, and the bench says
+so.
+
+Reading the figures
+~~~~~~~~~~~~~~~~~~~
+
+The I/Q error is the time from each in-phase edge to the next quadrature edge, less 90°, in
+degrees of the 4 ns output period. It is read on rising and on falling edges of both the true
+pair (``divi``, ``divq``) and the complementary pair (``divib``, ``divqb``), which gives four
+views (``i_rise``, ``i_fall``, ``ib_rise``, ``ib_fall``). A negative error means that the
+quadrature output comes early. The reader fails, rather than giving a figure, when an edge is
+missing or extra, or when the spacing is more than 45° from 90° (a swapped or inverted pair).
+A slip of one ring cycle at either pair reads as 11 to 15° in that run.
+
+Setup is the time from a data change at a pair's input to the next sampling edge, and hold the
+time from the sampling edge before it. The ring-clocked pair samples ``xret.sid`` and
+``xret.sqd`` on the rising edges of ``ck``, and the ``ck2`` pair samples ``di`` and ``dq`` on
+both edges of ``ck2``.
+
+.. list-table:: Printed figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Limit
+   * - ``sch_iq_err_3sigma_deg``
+     - For each view, the largest error of the three whole-chain runs plus three standard
+       deviations of the 32 seeds, and the worst view of the four
+     - at most 2 (``iq_error``)
+   * - ``sch_retimer_margin_ps``
+     - The smallest setup or hold of both pairs over the three whole-chain runs
+     - at least 20 (own row)
+   * - ``nNN_setup_ps``, ``nNN_hold_ps``
+     - Ring-clocked pair at N = NN
+     -
+   * - ``nNN_setup2_ps``, ``nNN_hold2_ps``
+     - ``ck2`` pair at N = NN
+     -
+   * - ``iq_sys_deg``, ``iq_sigma_deg``
+     - Largest whole-chain error of any view, and the seeds' sigma in the worst view
+     -
+   * - ``seed_margin_min_ps``
+     - Smallest setup or hold of any seed
+     -
+
+Results at tt
+~~~~~~~~~~~~~
+
+The figures below come from the schematic, in the run ``make divider CORNER=tt`` of commit
+0fe0929.
+
+.. list-table:: Whole chain at tt, no mismatch (I/Q error in degrees)
+   :header-rows: 1
+
+   * - N
+     - ``i_rise``
+     - ``i_fall``
+     - ``ib_rise``
+     - ``ib_fall``
+     - Ring pair setup, hold (ps)
+     - ``ck2`` pair setup, hold (ps)
+     - Chain power (µW)
+   * - 24
+     - -0.276
+     - -0.176
+     - -0.273
+     - -0.299
+     - 125.1, 40.6
+     - 115.5, 36.1
+     - 17.6
+   * - 28
+     - -0.224
+     - -0.133
+     - -0.245
+     - -0.250
+     - 101.4, 34.0
+     - 81.5, 39.1
+     - 19.6
+   * - 32
+     - -0.280
+     - -0.174
+     - -0.279
+     - -0.292
+     - 83.3, 40.6
+     - 73.7, 35.9
+     - 21.4
+
+.. list-table:: Seeds 1 to 32 at tt, N = 32 (degrees)
+   :header-rows: 1
+
+   * - View
+     - Largest whole-chain error
+     - Seeds' mean
+     - Seeds' sigma
+     - Largest error plus 3 sigma
+   * - ``i_rise``
+     - 0.280
+     - -0.255
+     - 0.024
+     - 0.353
+   * - ``i_fall``
+     - 0.176
+     - -0.192
+     - 0.035
+     - 0.282
+   * - ``ib_rise``
+     - 0.279
+     - -0.302
+     - 0.046
+     - 0.418
+   * - ``ib_fall``
+     - 0.299
+     - -0.271
+     - 0.039
+     - 0.416
+
+.. list-table:: Rows at tt
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - ``sch_iq_err_3sigma_deg``
+     - 0.418 (``ib_rise``)
+     - at most 2
+   * - ``sch_retimer_margin_ps``
+     - 34.0 (ring pair hold at N = 28)
+     - at least 20
+   * - ``seed_margin_min_ps``
+     - 33.1
+     -
+
+The I/Q error holds under a quarter of its limit, and the mismatch adds less than the
+systematic part. The complementary views spread more than the true pair because their own
+inverters add mismatch. Every whole-chain run reads ``divq`` 1.5 to 3.3 ps early. The block bench, with
+fixed capacitors in place of the RCPD, read 0.05 to 0.13° there, and the difference was not
+traced further. No seed slipped a ring cycle, and no seed had to be run again, although three
+of them (4, 12 and 15) started one ``ck2`` cycle later than the whole chain.
+
+The run took 16.1 CPU-minutes on one core (150,312 time steps), about 27 s for each seed and
+36 s for each whole-chain run. A hand run of seeds 1 to 8 with 25 steps a ring cycle moved
+single seeds by up to 0.03° and took as long, because the solver then needs more iterations a
+step, so the bench keeps 50.
+
 Behavioural views
 -----------------
 
@@ -460,7 +651,9 @@ Open points
   has 172 against 170. The extra devices are the self-correcting gate and the hold delay.
 - The ring sees about 1.1 fF from ``div_tspc2`` and 7 fins of clock gates in each flop of the
   ring-clocked pair, which the ring bench should include.
-- The mismatch seeds of the ``divider`` bench and the doubled-wire study have not been run.
+- The ``divider`` bench has run whole at tt only. At ss_hot its N = 32 whole-chain run and
+  the first seed were run to check that they start. The doubled-wire study has not been run.
+- The ``divider`` bench takes 16.1 CPU-minutes at tt against the 6 of the plan's CPU table.
 - The behavioural delays are fitted at tt only.
 - The ``div_tspc2`` block bench at ss_cold and 3 GHz still stops with a too-small time step at
   the buffer input, even with the tighter charge tolerance, so the low end of the ss range is

@@ -35,7 +35,7 @@ SEEDS = tuple(range(1, 33))
 SEEDED = ("div_678", "div_ms2", "retimer")
 
 # detector and logic loads
-# The RCPD is in the deck; these stand for the FD and the logic clock, which load divi and divq only.
+# The RCPD itself is in the deck. These stand for the FD and the logic clock, which load only divi and divq.
 EXTRA_LOAD_F = {"divi": 2e-15, "divq": 1e-15}
 RCPD_BIAS_A = 10e-6
 TRIM_BITS = (1, 1, 0, 0)
@@ -135,7 +135,7 @@ def read_run(waves, level, vdd, start):
     """I/Q errors by view, retiming margins and ck2 delays of one run, from start on."""
     period = OUTPUT_PERIOD
 
-    # I/Q error of both pairs on both edges
+    # read the I/Q error of both pairs on both edges
     errors = {}
     for pair, (first, second) in PAIRS.items():
         for polarity in POLARITIES:
@@ -143,17 +143,17 @@ def read_run(waves, level, vdd, start):
                                              edges(waves, second, level, polarity, start), period)
             errors[f"{pair}_{polarity}"] = float(np.mean(values))
 
-    # ring-clocked pair against the rising ring edges
+    # time the ring-clocked pair against the rising ring edges
     ring_edges = edges(waves, "v(ck)", level, "rise", start - period / 4)
     ring_margins = [quadrature.retiming_margins(edges(waves, probe, level, "both", start), ring_edges)
                     for probe in ("v(xret.sid)", "v(xret.sqd)")]
 
-    # ck2 pair against both ck2 edges
+    # time the ck2 pair against both ck2 edges
     ck2_edges = edges(waves, "v(ck2)", level, "both", start - period / 4)
     ck2_margins = [quadrature.retiming_margins(edges(waves, probe, level, "both", start), ck2_edges)
                    for probe in ("v(di)", "v(dq)")]
 
-    # ck2 edges after the ring edge before them
+    # measure the ck2 edges after the ring edge before them
     delays = []
     for polarity in POLARITIES:
         moments = edges(waves, "v(ck2)", level, polarity, start)
@@ -216,7 +216,7 @@ def main(corner_name=None):
     reduced = sum(count_parts(text, cell)[0] for cell in (*SEEDED, "rcpd")) + 8
     print(f"whole chain {whole} FinFETs, {run_stop() * 1e9:.1f} ns a run; reduced deck {reduced} FinFETs", flush=True)
 
-    # whole chain at every ratio, no mismatch
+    # run the whole chain at every ratio without mismatch
     systematic = {}
     margins = []
     steps = 0
@@ -239,7 +239,7 @@ def main(corner_name=None):
         for key in ("setup_ps", "hold_ps", "setup2_ps", "hold2_ps"):
             print(f"n{ratio}_{key} = {figures[key]:.2f}")
 
-    # mismatch seeds on the reduced deck
+    # run the mismatch seeds on the reduced deck
     print(f"seeds at N = {SEED_RATIO}: delvtrand on every FinFET of {', '.join(SEEDED)}, "
           f"sigma {mismatch.SIGMA_V * 1e3:g} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]}", flush=True)
     print(f"seed runs end at {seed_stop * 1e9:.3f} ns, {SEED_SPAN:g} output periods after the whole chain's first divi edge",
@@ -270,7 +270,7 @@ def main(corner_name=None):
         errors = ", ".join(f"{view} {value:+.3f}" for view, value in figures["errors"].items())
         print(f"seed {seed:2d}: I/Q error (degrees) {errors}; smallest retiming margin {margin:.1f} ps", flush=True)
 
-    # combine
+    # combine the runs
     figure, by_view = iq_figure(systematic, seeds)
     for view in views():
         mean, sigma = spread([errors[view] for errors in seeds])
