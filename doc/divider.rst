@@ -548,15 +548,17 @@ The figures below come from the schematic, in the run ``make divider CORNER=tt``
 
 The I/Q error holds under a quarter of its limit, and the mismatch adds less than the
 systematic part. The complementary views spread more than the true pair because their own
-inverters add mismatch. Every whole-chain run reads ``divq`` 1.5 to 3.3 ps early. The block bench, with
-fixed capacitors in place of the RCPD, read 0.05 to 0.13° there, and the difference was not
-traced further. No seed slipped a ring cycle, and no seed had to be run again, although three
-of them (4, 12 and 15) started one ``ck2`` cycle later than the whole chain.
+inverters add mismatch. Every whole-chain run reads ``divq`` 1.5 to 3.3 ps early. The block
+bench, with fixed capacitors in place of the RCPD, read 0.05 to 0.13° there, and the difference
+was not traced further. No seed slipped a ring cycle, and no seed had to be run again, although
+three of them (4, 12 and 15) started one ``ck2`` cycle later than the whole chain.
 
-The run took 16.1 CPU-minutes on one core (150,312 time steps), about 27 s for each seed and
-36 s for each whole-chain run. A hand run of seeds 1 to 8 with 25 steps a ring cycle moved
-single seeds by up to 0.03° and took as long, because the solver then needs more iterations a
-step, so the bench keeps 50.
+The run took 16.1 CPU-minutes on one core (150,312 time steps), about 27 s for each seed and 36
+s for each whole-chain run. A hand run of seeds 1 to 8 with 25 steps a ring cycle moved single
+seeds by up to 0.03° and took as long, because the solver then needs more iterations a step, so
+the bench keeps 50. A check at ss_hot, run by hand with the bench's own functions, gave -0.26
+to -0.44° at N = 32 in the whole chain, at least 43 ps of setup and hold, and a first seed that
+ran to its end.
 
 Behavioural views
 -----------------
