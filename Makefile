@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/kasro.toml
 
-.PHONY: test unit signoff loop ring model track divider model-sweep tb-%
+.PHONY: test unit signoff loop ring model track logic divider model-sweep tb-%
 
 # pytest, then the whole sign-off run, then the open items
 test: unit signoff
@@ -27,6 +27,10 @@ model:
 
 track:
 	signoff sim $(CONFIG) track --corner $(CORNER)
+
+# the RTL's lint, synthesis, reset test and cocotb cases around the plant
+logic:
+	signoff sim $(CONFIG) logic
 
 # not yet a sign-off bench, so it runs through the bench runner
 divider:
