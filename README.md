@@ -16,6 +16,13 @@ temperature and supply box still holds at the other. The detector's tail current
 transconductor's gm are both referred to a resistor of the filter's kind, so the loop gain holds
 over the spread of the passives.
 
+The control logic in `rtl/` runs on the reference clock. After `en` is written it lets the bias
+settle, searches the band by counting the feedback clock against the reference, checks that the
+band reaches the target from both ends of the control window, acquires with the frequency
+detector, trims the ripple with the envelope detector and quantizer, and watches for loss of
+lock. `doc/logic.rst` gives its registers and state sequence, and `doc/logic_bench.rst` its
+cocotb bench around a plant built from the sampled loop model.
+
 This is a pre-layout design. Circuits are hand-written ngspice subcircuits in `blocks/`. Each
 figure below says whether it comes from the schematic, from the sampled loop model with inputs
 measured on the schematic at that corner, or from a run with behavioural views.
@@ -96,8 +103,9 @@ the same step, and `doc/plots/ring_tuning_tt.png` the ring's 32 bands at tt.
 
 ## Running it
 
-You need ngspice 45 with the ASAP7 models under `$PDK_ROOT`, Python 3.11 with NumPy and
-Matplotlib, and `signoff`, the sign-off command installed on the design machines. Only a run
+You need ngspice 45 with the ASAP7 models under `$PDK_ROOT`, Python 3.11 with NumPy,
+Matplotlib and cocotb, Icarus Verilog 13, Verilator 5 and Yosys with `read_slang`, and
+`signoff`, the sign-off command installed on the design machines. Only a run
 that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 in `signoff/pending`.
 
@@ -114,7 +122,8 @@ CI runs `.ci/run`, which installs the Python packages, calls `make test` and pri
 run's time.
 
 Other targets: `make ring CORNER=ss_cold`, `make model CORNER=ff_hot` and `make track` run one
-command bench at one corner, `make tb-rcpd` runs one block's own bench (`benches/tb_rcpd.sp`)
+command bench at one corner, `make logic` runs the RTL's lint, synthesis, reset test and cocotb
+cases, `make divider CORNER=tt` runs the divider bench (not yet in the sign-off run), `make tb-rcpd` runs one block's own bench (`benches/tb_rcpd.sp`)
 at tt, and `make model-sweep` runs the tt transistor loop at steps of 5, 10 and 20 degrees each
 way (about six CPU-hours, kept out of CI) and records `step_error_pct` in `doc/model_sweep.rst`.
 
@@ -125,7 +134,8 @@ way (about six CPU-hours, kept out of CI) and records `step_error_pct` in `doc/m
 | `blocks/` | one leaf subcircuit a file, and `kasro.sp`, the closed loop |
 | `benches/` | plain ngspice benches of single blocks |
 | `behav/` | behavioural views of the ring, the dividers and the detector path |
-| `kasro/` | the bench runner, the measurements, the sampled loop model, the filter placement and the command benches |
-| `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted fault in `tests/faults/` |
+| `rtl/` | the control logic in SystemVerilog, one module a file, with `kasro_ctrl` on top |
+| `kasro/` | the bench runner, the measurements, the sampled loop model, the plant that the logic drives, the cocotb cases (`kasro/logic/`), the filter placement and the command benches |
+| `tests/` | pytest cases, the RTL's own testbenches in `tests/rtl/`, the plant's parameter sets and other inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | block notes, the model and closed-loop notes and the design review |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
