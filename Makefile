@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/kasro.toml
 
-.PHONY: test unit signoff loop ring model track spur model-sweep tb-%
+.PHONY: test unit signoff loop ring model track logic divider spur model-sweep tb-%
 
 # pytest, then the whole sign-off run, then the open items
 test: unit signoff
@@ -27,6 +27,14 @@ model:
 
 track:
 	signoff sim $(CONFIG) track --corner $(CORNER)
+
+# the RTL's lint, synthesis, reset test and cocotb cases around the plant
+logic:
+	signoff sim $(CONFIG) logic
+
+# not yet a sign-off bench, so it runs through the bench runner
+divider:
+	$(PYTHON) -m kasro.bench divider --corner $(CORNER)
 
 # outside CI: the tt transistor loop at 5, 10 and 20 degree steps each way, recorded in doc/model_sweep.rst
 model-sweep:

@@ -42,8 +42,8 @@ names the test or run that covers the finding, and says so plainly where none do
      - high
      - Each band tunes by at least 1.35 times the bank's largest step at every corner, and
        the overlap row covers all 31 pairs.
-     - The ``ring`` bench printing the smallest of all 31 overlaps at every corner. The band
-       search case in the logic bench is not built yet.
+     - The ``ring`` bench printing the smallest of all 31 overlaps at every corner. The cold
+       starts of the ``logic`` bench run the band search at ss_cold, tt and ff_hot.
    * - DR-4
      - A square reference through the RC-CR split gives 38.5° of spacing in place of 90°, so
        ripple no longer cancels.
@@ -59,22 +59,27 @@ names the test or run that covers the finding, and says so plainly where none do
      - medium
      - A pair clocked by ``ck2`` retimes first, so the ring-clocked pair sees one TSPC delay
        and one clock-to-output, with 20 ps of setup and hold margin.
-     - ``benches/tb_divider.sp`` prints the margins at tt for N = 24, 28 and 32. The
-       ``divider`` bench at every corner is not built yet.
+     - The ``divider`` bench prints the setup and hold of both retiming pairs for N = 24, 28
+       and 32 and ``sch_retimer_margin_ps``, the smallest. It has run at tt only, because it
+       is not yet a sign-off bench.
    * - DR-6
      - The band chosen at ``vmid`` can leave the target 13 mV inside the window, and an
        acquisition that never locks has no time-out, so ``locked`` and ``lol`` both stay low.
      - high
      - A reach check at ``vlo`` and ``vhi`` moves at most twice toward the target, and
        acquisition times out after 2048 cycles and then sets ``acq_fail``.
-     - Not covered yet: the cocotb cases come with the logic.
+     - The ``logic`` bench: ``dr6_target_sweep_ss_cold`` and ``dr6_target_sweep_ff_hot`` raise
+       the target across one band step in five cold starts, and ``dr6_override_out_of_reach``
+       must time out twice and set ``acq_fail``.
    * - DR-7
      - A restarted band search starts from the current band and wraps past band 0 to
        band 31 (13.3 GHz), so the loop never locks.
      - high
      - Every entry to the band search sets ``hold`` and band 16, and the band arithmetic
        saturates at 0 and 31.
-     - Not covered yet: the three cocotb cases come with the logic.
+     - The ``logic`` bench: ``dr7_n32_to_n24_ff_hot``, ``dr7_n24_to_n32_ss_cold`` and
+       ``dr7_loss_in_band31_ss_cold``, each locking within 30 µs with the search starting at
+       band 16 and no band step larger than a binary step.
    * - DR-8
      - One bench holding the mismatch sweep, the ring map and the impulse sensitivity needs
        about 48 CPU-minutes a corner, and every planted fault reruns it.
@@ -113,8 +118,8 @@ names the test or run that covers the finding, and says so plainly where none do
      - ``refiq`` has an always-on squaring path from ``ref`` to a new port ``clk``, which
        ``en`` does not gate.
      - The ``refclk`` bench and its rows ``clock_from_reset`` and ``clock_from_reset_duty``
-       at every corner (``en`` low, 0.2 V peak-to-peak sine). The logic's start-up from reset
-       is not built yet.
+       at every corner (``en`` low, 0.2 V peak-to-peak sine), and the ``logic`` bench's reset
+       test and cold starts from reset.
    * - R2-2
      - With its band frozen the first ring moved about 640 MHz over temperature and 525 MHz
        over supply, so a band chosen at one end of the box loses 8 GHz at the other.
@@ -128,8 +133,8 @@ names the test or run that covers the finding, and says so plainly where none do
        cycles to 6 or 8 (12.9°).
      - high
      - Already handled: the first retiming pair samples on both ``ck2`` edges.
-     - ``benches/tb_divider.sp`` at tt for N = 28. The ``divider`` bench at every corner is
-       not built yet.
+     - The ``divider`` bench's whole-chain run at N = 28 (I/Q error and the ``ck2`` pair's
+       margins), at tt only so far.
    * - R2-4
      - The reference may be 0.2 to 0.7 V peak to peak, so a linear path moves Kpd by up to
        3.5 and a limiting one squares the wave ahead of the split.
@@ -143,8 +148,9 @@ names the test or run that covers the finding, and says so plainly where none do
        and 2.7 at the slow end.
      - medium
      - ``CALWAIT`` defaults to 544 cycles.
-     - The ``model`` bench's ``calwait_tau_ratio`` (at least 10) at every corner. The logic
-       that uses it is not built yet.
+     - The ``model`` bench's ``calwait_tau_ratio`` (at least 10) at every corner. ``CALWAIT``
+       resets to 68 units of 8 cycles in ``kasro_regs``, and the ``logic`` bench's cold starts
+       calibrate with it.
    * - R3-1
      - The first lock test passed a run whose error ramped 0.045° a cycle, and never checked
        the count or ``vt``.

@@ -59,11 +59,22 @@ The loop starts with ``hold`` asserted for 4.25 reference cycles, so ``vc`` and 
 that ``vt`` lands on the lock point when ``hold`` is released. During the hold C1 decays toward
 ``vmid`` through R1, and at the release it shares its charge with C2 and C3. The bench reads R1,
 C1, C2, R3 and C3 from the ``lpf`` block in the netlist and scales them by the corner's ``rfac``
-and ``cfac``. Two preset runs, each ending 1.5 cycles after the release, then find the phase of
-``divi`` and the voltage on C1 at the release. The reference is delayed so that the error at
-the first reference edge after the release equals the step, and the C1 preset is scaled by how
-far the last preset run landed from its aim. The second preset run is already shifted, so it
-includes the phase that the ring gains while ``vt`` moves from ``vmid`` to the lock point.
+and ``cfac``. ``vtr`` starts at ``vdd``/2, where the hold parks it.
+
+Four preset runs, each ending 1.5 cycles after the release, then find the phase of ``divi``,
+the voltage on C1 at the release, and the lock point as the loop sees it. The lock point comes
+from the ring's rate in the last cycle of the hold, moved to 8 GHz along the sweep's gain,
+because the whole deck's loads and ``vtr`` put it a few mV from the sweep's. While ``hold`` ties
+``vc`` to ``vmid``, the transconductor's current for the phase error in the hold flows into the
+bias ladder, and the hold switch of ``track`` carries part of the ladder's shift onto ``vtr``, so
+a run started far from the step reads a lock point several mV off, and C1's start moves it by
+-0.4 mV a mV at tt. The first preset run starts with no shift and the later ones already
+shifted. Each moves C1's start by the gap between where C1 landed and where the lock point
+needs it, through R1's decay over the hold, or along the secant of the last two runs once both
+started within 30 degrees of the step. The reference is delayed so that the error
+at the first reference edge after the release equals the step, and each preset run after the
+first includes the phase that the ring gains while ``vt`` moves to the lock point. The settling
+run keeps the last preset run's C1 start, so its hold is the one that was measured.
 
 The step defaults to 10 degrees toward the window's centre. A positive error (``divi`` late)
 speeds the ring and first raises ``vt``, so the step is +10 degrees when the lock point lies
@@ -371,10 +382,19 @@ the way is listed below with its cause and fix.
        8 GHz with ``vtr`` as the hold leaves it.
    * - The tt transistor run started 17 degrees off, not 10, and failed the drift part
        (0.29 degree over 20 cycles).
-     - The settling run starts ``vtr`` from the value corrected after the second preset run,
-       0.9 mV from the one that run used, and the ring's phase during the hold moved with it.
-     - Open. A third preset run, or the second run's ``vtr`` start kept for the settling run,
-       is the next step. The run cannot be lengthened within the CI time.
+     - The settling run started ``vtr`` from a value corrected after the second preset run, so
+       its hold differed from the one that was measured. The loop also locked at ``vt`` 0.340 V,
+       5 mV below the sweep's lock point, so C1 started 8 mV off and left a slow tail twice the
+       model's. The ring's rate in the hold showed why: with ``vtr`` 1 mV off ``vdd``/2 the lock
+       point moves 7.6 mV, and the hold switch ties ``vtr`` to a ladder that the
+       transconductor's current for the error in the hold pulls.
+     - ``vtr`` starts at ``vdd``/2 in every run. Each preset run reads the lock point from the
+       ring's rate in the last cycle of the hold, four preset runs move C1's start to it, and
+       the settling run keeps the last preset run's start. A secant over every preset run was
+       tried first and was misled by the first run, whose error in the hold (-67 degrees) moved
+       ``vtr`` by 1.1 mV. A plain step through R1's decay then left C1 3 mV from the lock point
+       after three runs, because C1's start moves the lock point too (-0.4 mV a mV at tt). The
+       secant now uses only runs started within 30 degrees of the step.
    * - At ff_cold the ten-cycle transistor run stopped in its operating point ("Transient op
        failed, timestep too small").
      - With ``en`` high from the start, the transistor ring has no operating point that the

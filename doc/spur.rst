@@ -90,13 +90,18 @@ Figure                     Meaning
 
 Mismatch is a ``delvtrand`` on every FinFET of ``refiq``, ``bias``, ``rcpd``, ``tia``,
 ``envdet``, ``quant`` and the phase drivers, drawn with sigma 15 mV/sqrt(nfin). The seeds are
-101, 202, 303 and 404. The filter is ideal and carries no mismatch.
+101, 202, 303 and 404. Each seed gets its own copy of these blocks (``CELL_seedN``), made by
+the divider bench's seeding in ``kasro/mismatch.py``, which also seeds every subcircuit under
+them. The filter is ideal and carries no mismatch.
 
 Results at tt
 -------------
 
 The figures come from one run of the bench at tt (``python3 -m kasro.bench spur --corner tt``
-at commit f3b0d20), on the schematic. The ring's 8 GHz point lies in band 6 at 0.345 V, with
+at commit f3b0d20), on the schematic. That run drew its seeds with the bench's own seeding,
+which shifted only the devices placed directly in the named blocks, so the same seed numbers
+now give other draws. The bench has not run whole since it moved to the shared seeding, and
+only a short deck of seed 101 at tt was run to check that the seeded copies load. The ring's 8 GHz point lies in band 6 at 0.345 V, with
 a gain of 2.198 GHz/V. The run took 18.9 CPU-minutes, of which 1.9 went to the ring sweeps.
 The ripple runs at 0.7 V of seeds 101 and 303 gave up at 5 ps steps (at seed 101 with
 trouble at ``ref`` after 16.6 ns) and were repeated at 2.5 ps. An earlier run of the same

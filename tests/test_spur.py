@@ -172,45 +172,26 @@ def test_trim_bits_follow_the_thermometer_code():
 
 # mismatch seeds
 
-NETLIST = """* two blocks
-.subckt one a b vdd vss
-Nm1 a b vss vss nmos_lvt l=20n nfin=4
-Nm2 b a vdd vdd pmos_lvt l=20n nfin=1
-R1 a b {1k*rfac}
-.ends one
-.subckt two a vdd vss
-Nm3 a a vss vss nmos_lvt l=20n nfin=16
-.ends two
-"""
+def block_netlist():
+    return "\n".join(path.read_text() for path in sorted((spice.ROOT / "blocks").glob("*.sp")))
 
 
-def test_seed_shifts_every_finfet_of_the_named_blocks_only():
-    text, count = mismatch.apply(NETLIST, 5, ["one"])
-    assert count == 2
-    assert text.count("delvtrand=") == 2
-    assert "nfin=16 delvtrand" not in text
+def test_seeded_copies_of_every_spur_block():
+    print("spur seeds: a renamed, seeded copy of each block, and the same draws for the same seed")
+    text, count = spur_bench.seeded_cells(block_netlist(), 5)
+    for cell in spur_bench.SEEDED:
+        assert f".subckt {cell}_seed5 " in text
+    assert count == text.count("delvtrand=") > 50
+    nets = {port: port for port in "v0 v0b hold vlo vmid vhi hsel0 hsel1 ib vc vdd vss".split()}
+    assert spur_bench.place(block_netlist(), "tia", 5, "tia", nets).endswith(" tia_seed5")
+    again, _ = spur_bench.seeded_cells(block_netlist(), 5)
+    other, _ = spur_bench.seeded_cells(block_netlist(), 6)
+    assert text == again and text != other
 
 
-def test_seed_sigma_follows_the_fin_count():
-    print("10000 draws at 1 and at 16 fins: sigma 15 mV and 3.75 mV")
-    wide = mismatch.threshold_shift(3, 10000, [16] * 10000)
-    narrow = mismatch.threshold_shift(3, 10000, [1] * 10000)
-    assert np.std(narrow) == pytest.approx(0.015, rel=0.03)
-    assert np.std(wide) == pytest.approx(0.00375, rel=0.03)
-
-
-def test_same_seed_same_shifts_and_another_seed_others():
-    first, _ = mismatch.apply(NETLIST, 5, ["one", "two"])
-    again, _ = mismatch.apply(NETLIST, 5, ["one", "two"])
-    other, _ = mismatch.apply(NETLIST, 6, ["one", "two"])
-    assert first == again and first != other
-
-
-@pytest.mark.parametrize("cells", [["three"], ["one"]])
-def test_seed_refuses_an_unknown_block_or_a_second_shift(cells):
-    text = NETLIST if cells == ["three"] else mismatch.apply(NETLIST, 5, ["one"])[0]
+def test_seeding_refuses_a_netlist_without_the_blocks():
     with pytest.raises(spice.SpiceError):
-        mismatch.apply(text, 5, cells)
+        spur_bench.seeded_cells("* nothing\n", 5)
 
 
 def test_lock_phase_wraps_to_half_a_period_in_either_direction():

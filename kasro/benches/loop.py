@@ -1,5 +1,6 @@
 """Closed-loop lock bench"""
 
+import dataclasses
 import math
 import re
 import resource
@@ -20,6 +21,8 @@ WINDOW = (0.20, 0.50)
 STEP_DEG = 10.0
 CHECK_STEP_DEG = 4.0
 HOLD_CYCLES = 4
+PRESETS = 4
+NEAR_DEG = 30.0
 RELEASE = (HOLD_CYCLES + 0.25) * PERIOD
 SETTLE_RUN_CYCLES = 110
 CHECK_RUN_CYCLES = 10
@@ -342,24 +345,26 @@ def held_lock_point(waves, vdd, kvco):
 
 
 def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, steps, cycles, presets):
-    """Find divi's phase, the loop's lock point and C1's voltage at the end of the hold, then run the loop from the wanted error.
+    """Find divi's phase, the loop's lock point and C1's start, then run the loop from the wanted error.
 
-    vtr starts at vdd/2 in every run, as the hold parks it, so that every preset run and the
-    settling run pass through the same hold. Each preset run gives the phase at the release and,
-    from the ring's rate in the last cycle of the hold, the lock point in this deck
-    (held_lock_point); C1's start is moved so that the filter lands there. A second preset run,
-    already shifted, takes out the phase that the ring gains while vt moves from the hold level
-    to the lock point after the release, which the first run can't see at its own error. C1's
-    start moves a little after the last preset run, which moves the phase at the release by
-    under 0.1 degree.
+    vtr starts at vdd/2 in every run, as the hold parks it. Each preset run gives the phase at the
+    release, C1's voltage there, and the lock point in this deck from the ring's rate in the last
+    cycle of the hold (held_lock_point). While hold ties vc to vmid, the transconductor's current
+    for the phase error in the hold flows into the bias ladder and, through track's hold switch,
+    moves vtr, and the ring's gain from vtr is 7 to 16 times its gain from vt. The lock point
+    therefore moves with the phase in the hold (0.1 mV a degree at tt) and with C1's start (-0.4
+    mV a mV), and the first run's error is far from the step. C1's start moves by the gap at the
+    release through R1's decay over the hold, and along the secant of the last two runs once both
+    started within NEAR_DEG of the step. The settling run keeps the last preset run's C1 start,
+    so that it passes through the hold that was measured, and only the reference moves.
     """
     vmid = corner.vdd / 2
     decay = math.exp(RELEASE / (parts["R1"] * parts["C1"]))
 
     def attempt(step, start_low):
-        shift, preset_steps, lock = 0.0, 0, target
-        vc1, landing = vc1_preset(parts, vmid, lock)
-        seen = []
+        shift, preset_steps = 0.0, 0
+        vc1 = vc1_preset(parts, vmid, target)[0]
+        tried = []
         for number in range(presets):
             stop = RELEASE + 1.5 * PERIOD
             first = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, start_low, vmid), folder,
@@ -370,23 +375,28 @@ def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, 
             landed = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.xlpf.vc1)"]))
             vtr = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.vtr)"]))
             landing = vc1_preset(parts, vmid, lock)[1]
-
-            # move C1's start by the gap at the release, through the slope that two runs show,
-            # or through R1's decay over the hold when only one has run
-            seen.append((vc1, landed))
-            slope = 1 / decay
-            if len(seen) > 1 and abs(seen[-1][0] - seen[-2][0]) > 2e-4:
-                found = (seen[-1][1] - seen[-2][1]) / (seen[-1][0] - seen[-2][0])
-                if 0.3 / decay < found < 3 / decay:
-                    slope = found
-            vc1 += (landing - landed) / slope
+            gap = landed - landing
+            print(f"preset {number + 1}: ring {rate / 1e9:.4f} GHz at vt {held:.4f} V and vtr {vtr:.5f} V in the "
+                  f"hold, so the loop locks at vt {lock:.4f} V (the sweep gave {target:.4f} V)", flush=True)
 
             # advancing refi raises the error by the same angle
             shift += wanted - start
-            print(f"preset {number + 1}: ring {rate / 1e9:.4f} GHz at vt {held:.4f} V and vtr {vtr:.5f} V in the "
-                  f"hold, so the loop locks at vt {lock:.4f} V (the sweep gave {target:.4f} V)", flush=True)
-            print(f"preset {number + 1}: phase at release {start:.2f} deg, C1 at release {landed:.4f} V against "
-                  f"{landing:.4f} V; advancing the reference by {shift:.2f} deg, C1 preset {vc1:.4f} V", flush=True)
+            message = (f"preset {number + 1}: phase at release {start:.2f} deg, C1 at release {landed:.4f} V "
+                       f"against {landing:.4f} V from a start of {vc1:.4f} V; advancing the reference by {shift:.2f} deg")
+            if number == presets - 1:
+                print(message, flush=True)
+                break
+
+            # move C1's start along the secant of the last two runs that started near the step,
+            # or through R1's decay over the hold
+            tried.append((vc1, gap, abs(start - wanted) < NEAR_DEG))
+            slope = 1 / decay
+            if len(tried) > 1 and tried[-1][2] and tried[-2][2] and abs(tried[-1][0] - tried[-2][0]) > 2e-4:
+                found = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+                if 0.3 / decay < found < 3 / decay:
+                    slope = found
+            vc1 -= gap / slope
+            print(f"{message}, next C1 start {vc1:.4f} V", flush=True)
         stop = RELEASE + cycles * PERIOD
         run = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, start_low, vmid), folder, "loop_run", stop,
                              save=PROBES, corner_name=corner.name, includes=includes)
@@ -467,14 +477,14 @@ def check_figures(run, corner, parts):
 
 
 def model_params(folder, corner_name, band, cells):
-    """The model's LoopParams at this corner and band, from its own measured inputs."""
+    """The model's LoopParams at this corner and band, from its own measured inputs, and track's offset in V."""
 
     # A top level without the centring path gets a model without it.
     track = None if "track" in ring.subcircuits(cells) else {"kvtr": 0.0, "track_gm": 0.0, "track_c": 0.0}
     before = cpu_minutes()
-    params = model_bench.model_inputs(folder / "model", corner_name, band=band, track=track)["params"]
+    inputs = model_bench.model_inputs(folder / "model", corner_name, band=band, track=track)
     print(f"model inputs took {cpu_minutes() - before:.2f} CPU-minutes", flush=True)
-    return params
+    return inputs["params"], 1e-3 * inputs["track"].get("track_offset_mv", 0.0)
 
 
 def run_cycles(params, step_deg):
@@ -511,13 +521,19 @@ def step_error(prefix, folder, params, reference, errors):
     offset = float(reference[0] - RELEASE) / PERIOD
     cycles = np.arange(errors.size + 2)
     try:
-        loop_model = model.SampledLoop(params)
-        unit = np.interp(np.arange(errors.size) + offset, cycles, loop_model.step_errors(1.0, cycles.size))
+        # split the response into the step's part and track's drive, which does not scale with the step
+        driven = model.SampledLoop(params).step_errors(1.0, cycles.size)
+        still = model.SampledLoop(dataclasses.replace(params, track_drive_v=0.0)).step_errors(1.0, cycles.size)
+        unit = np.interp(np.arange(errors.size) + offset, cycles, still)
+        drive = np.interp(np.arange(errors.size) + offset, cycles, driven - still)
 
         # Both responses are taken from their own final value, as compare_steps takes them, because the run settles
         # to the detector's static offset.
-        step = float(errors[0] - np.mean(errors[-SETTLE_CYCLES:])) / float(unit[0] - np.mean(unit[-SETTLE_CYCLES:]))
-        expected = np.interp(np.arange(errors.size) + offset, cycles, loop_model.step_errors(step, cycles.size))
+        def settled(values):
+            return float(values[0] - np.mean(values[-SETTLE_CYCLES:]))
+
+        step = (settled(errors) - settled(drive)) / settled(unit)
+        expected = step * unit + drive
         share = float(model.compare_steps(expected, errors, step, settle_cycles=SETTLE_CYCLES))
     except model.ModelError as error:
         raise spice.SpiceError(f"the model can't give step_error_pct: {error}") from None
@@ -556,7 +572,9 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         print(f"note: band {sweep.band} locks at {target:.3f} V, more than 50 mV from the window's centre", flush=True)
 
     # size the settling run from the model at this corner
-    params = model_params(folder, corner.name, sweep.band, cells)
+    params, offset = model_params(folder, corner.name, sweep.band, cells)
+    params = dataclasses.replace(params, track_drive_v=target - corner.vdd / 2 - offset)
+    print(f"model_track_drive_mv = {1e3 * params.track_drive_v:.2f}")
     cycles, model_first = run_cycles(params, step_deg)
     print(f"the model passes the settled test from {model_first} cycles after the release; running {cycles}", flush=True)
     print(f"model_settle_cycles = {model_first}")
@@ -587,7 +605,7 @@ def main(corner_name=None, behavioural=(), step_deg=None):
           f"{step_deg:+.1f} deg, {cycles} reference cycles after the release", flush=True)
     before = cpu_minutes()
     run, step, preset_steps, lock = preset_and_run(corner, sweep.band, step_deg, target, kvco, parts, folder,
-                                                   [top, *files], BEHAV_TIME_STEPS if views else TIME_STEPS, cycles, 2)
+                                                   [top, *files], BEHAV_TIME_STEPS if views else TIME_STEPS, cycles, PRESETS)
     print(f"{prefix}_vt_hold_lock_v = {lock:.4f}")
     reference, errors, settled = settle_figures(prefix, run, corner, step_deg, folder)
     print(f"{prefix}_largest_step_ps = {step * 1e12:g}")
@@ -600,10 +618,10 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         print(f"sch check run: every block on transistors, {finfets(cells)} FinFETs, {check_deg:+.1f} deg, "
               f"{CHECK_RUN_CYCLES} reference cycles after the release", flush=True)
         before = cpu_minutes()
-        check, step, preset_steps, lock = preset_and_run(corner, sweep.band, check_deg, target, kvco, parts,
+        check, step, preset_steps, check_lock = preset_and_run(corner, sweep.band, check_deg, target, kvco, parts,
                                                          folder / "check", [spice.ROOT / "blocks" / "kasro.sp"],
-                                                         TIME_STEPS, CHECK_RUN_CYCLES + 1.5, 2)
-        print(f"sch_check_vt_hold_lock_v = {lock:.4f}")
+                                                         TIME_STEPS, CHECK_RUN_CYCLES + 1.5, PRESETS)
+        print(f"sch_check_vt_hold_lock_v = {check_lock:.4f}")
         checked = check_figures(check, corner, parts)
         print(f"sch_check_largest_step_ps = {step * 1e12:g}")
         print(f"sch_check_steps = {preset_steps + check.waves['time'].size}")
@@ -612,6 +630,7 @@ def main(corner_name=None, behavioural=(), step_deg=None):
     elif not views:
         print(f"locked = {int(settled)}")
 
-    step_error(prefix, folder, params, reference, errors)
+    # compare with the model driven from the lock point that the preset runs read
+    step_error(prefix, folder, dataclasses.replace(params, track_drive_v=lock - corner.vdd / 2 - offset), reference, errors)
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import measure, model, spice
+from .. import logic, measure, model, plant, spice
 from ..bench import run_folder
 from . import ring
 
@@ -322,22 +322,9 @@ def tia_figures(current):
 
 # filter
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-
-
 def value(text, params):
     """A passive's value written as a product of numbers and corner parameters, such as {5.02k*rfac}."""
-    total = 1.0
-    for word in text.strip("{}'\"").lower().split("*"):
-        word = word.strip()
-        found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", word)
-        if found:
-            total *= float(found[1]) * SCALE.get(found[2] or "", 1.0)
-        elif word in params:
-            total *= float(params[word])
-        else:
-            raise spice.SpiceError(f"can't read {word!r} in the filter value {text!r}")
-    return total
+    return spice.passive_value(text, params)
 
 
 def read_filter(netlist_text, corner):
@@ -600,6 +587,14 @@ def run(corner_name=None, track=None):
         print(f"N = {ratio}: band {chosen[ratio][0]}, {ratio * REFERENCE_HZ / 1e9:.1f} GHz at {chosen[ratio][1]:.4f} V",
               flush=True)
 
+    # start the RTL around the plant built from these figures
+    lock_time = None
+    try:
+        lock_time = logic.model_lock_time(inputs, folder / "logic")
+        print(f"the RTL's cold start at N = 32 locked {lock_time:.2f} us after en, calibration included", flush=True)
+    except (logic.LogicError, plant.PlantError, spice.SpiceError) as error:
+        print(f"the RTL's cold start gave no lock time: {error}", flush=True)
+
     # run the model at every ratio, lock point and amplitude
     results, flagged = [], []
     for ratio in RATIOS:
@@ -670,6 +665,8 @@ def run(corner_name=None, track=None):
     print(f"slowest_tau_ns = {max(found['tau'] for found in results) * 1e9:.2f}")
     print(f"calwait_tau_ratio = {min(CALWAIT_CYCLES * PERIOD / found['tau'] for found in results):.3f}")
     print(f"track_offset_mv = {offset:.3f}")
+    if lock_time is not None:
+        print(f"lock_time_us = {lock_time:.3f}")
     print(f"unstable_points = {sum(not found['stable'] for found in results)}")
     print(f"outside_data_flags = {len(flagged)}")
     print(f"lock_points = {len(results)}")

@@ -69,21 +69,17 @@ def code_bits(code):
 
 
 def seeded_cells(netlist_text, seed):
-    """The seeded blocks, renamed with the seed, so they sit beside the clean netlist."""
-    text = netlist_text + "\n" + PHASE_DRIVE
-    blocks = []
-    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*$", text):
-        if match[1].lower() in SEEDED:
-            blocks.append(match[0])
-    found, count = mismatch.apply("\n".join(blocks), seed, SEEDED)
-    for cell in SEEDED:
-        found = re.sub(rf"(?im)^(\.subckt|\.ends)\s+{cell}\b", rf"\1 {cell}_s{seed}", found)
-    return found + "\n", count
+    """Seeded copies of the blocks, named CELL_seedN, to sit beside the clean netlist, and their FinFET count."""
+    try:
+        found, draws = mismatch.seeded(netlist_text + "\n" + PHASE_DRIVE, SEEDED, seed)
+    except mismatch.MismatchError as error:
+        raise spice.SpiceError(f"can't seed the spur deck: {error}") from None
+    return found, len(draws)
 
 
 def place(netlist_text, cell, seed, name, nets):
     line = model_bench.instance(netlist_text + PHASE_DRIVE, cell, name, nets)
-    return line[: line.rfind(" ")] + f" {cell}_s{seed}"
+    return line[: line.rfind(" ")] + f" {cell}_seed{seed}"
 
 
 def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop):
