@@ -26,7 +26,7 @@ from the lock point:
      - C3 dvt/dt = (vc − vt)/R3
      - ``lpf``, the third pole
    * - ``vtr``
-     - Ctr dvtr/dt = gtr (vt − vmid)
+     - Ctr dvtr/dt = gtr (vt + Vd), with Vd = ``track_drive_v``
      - ``track``
    * - θ
      - dθ/dt = 2π (Kvco vt + Kvtr vtr)/N, in radians of the reference
@@ -41,6 +41,15 @@ the zero branch, C3 = 0 ties ``vt`` to ``vc``, and Kvtr = 0 removes the centring
 
 A positive phase error means the feedback edge is late, as in the ``loop`` bench. It raises
 ``vt`` and speeds the ring up.
+
+``track`` integrates ``vt`` - ``vmid`` less its own offset, and the lock point seldom sits at
+``vmid`` (30 mV above it at ss_cold, 57 mV at ss_hot). That constant part, Vd, is the only
+input besides θe. It ramps ``vtr`` at gtr Vd/Ctr, so the filter must ramp ``vt`` against it, and
+the loop holds a phase error of about -(C1 + C2 + C3) (Kvtr/Kvco) gtr Vd / (Ctr Kpd gm) for the
+thousands of cycles that ``track`` takes to centre ``vt``. Vd is discretised like θe, as a
+column ed of the same matrix exponential, and only the step response carries it: the
+bandwidth, peaking and modes come from Acl and do not depend on it. The ``loop`` bench sets Vd
+from the lock point it presets, so its run is sized and compared with the drive included.
 
 Using the model
 ---------------
