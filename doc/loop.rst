@@ -199,12 +199,13 @@ Review finding DR-9 asks how ``step_error_pct`` moves with the step. You run the
 Results
 -------
 
-These figures come from the ``loop`` bench in the last whole ``signoff run`` of this tree (CI
-on a clean clone), with every leaf block of the integrated design (512 FinFETs). At tt the
-settling run is the whole transistor deck. At the other corners it is the behavioural settling
-run (ring and dividers fitted in the run, 281 FinFETs on transistors), and the count and
-correction come from the ten-cycle transistor run. ``step_error_pct`` compares each settling run
-with the model's response to the same step, with that corner's measured inputs.
+These figures come from the ``loop`` bench in the whole ``signoff run`` of commit c9add43
+(``.ci/run`` on a clean clone), with every leaf block of the integrated design (512 FinFETs).
+At tt the settling run is the whole transistor deck. At the other corners it is the behavioural
+settling run (ring and dividers fitted in the run, 281 FinFETs on transistors), and the count
+and correction come from the ten-cycle transistor run. ``step_error_pct`` compares each
+settling run with the model's response to the same step, with that corner's measured inputs
+and ``track`` driven from the lock point that the preset runs read.
 
 .. list-table::
    :header-rows: 1
@@ -215,73 +216,81 @@ with the model's response to the same step, with that corner's measured inputs.
      - ss_cold
      - ff_cold
      - ff_hot
-   * - Band, lock point (V)
+   * - Band, lock point from the sweep (V)
      - 6, 0.345
      - 4, 0.395
      - 9, 0.366
      - 8, 0.377
      - 4, 0.337
-   * - Model's settling, cycles after the release
-     - 89
-     - 107
-     - 93
-     - 78
-     - 93
+   * - Lock point read in the hold (V)
+     - 0.342
+     - 0.389
+     - 0.362
+     - 0.374
+     - 0.347
+   * - Model's settling, and the run, in cycles after the release
+     - 90, 100
+     - 117, 110
+     - 95, 105
+     - 78, 88
+     - 96, 106
    * - Start and final error (degrees)
-     - 17.0, -0.54
-     - -10.0, -0.62
-     - -10.0, -0.29
-     - -9.2, -0.15
-     - 9.3, 0.40
+     - 10.0, -0.20
+     - -10.0, -0.80
+     - -10.0, -0.31
+     - -9.7, -0.14
+     - 10.0, 0.38
    * - Fitted drift over the last 20 cycles (degrees, at most 0.1)
-     - 0.290
-     - -0.142
-     - -0.115
-     - -0.007
-     - 0.056
+     - 0.087
+     - -0.069
+     - **-0.103**
+     - -0.012
+     - 0.034
    * - Settling run locked
-     - 0 (schematic)
-     - 0 (behavioural)
-     - 0 (behavioural)
+     - 1 (schematic)
+     - 1 (behavioural)
+     - **0** (behavioural)
      - 1 (behavioural)
      - 1 (behavioural)
-   * - Ten transistor cycles: count, correction
+   * - Ten transistor cycles: start and end error (degrees)
      -
-     - 1, 1
-     - 1, 0 (error -3.83 to -2.39 degrees)
-     - did not run (operating point)
-     - 1, 1
+     - -4.00, -1.06
+     - -4.00, -1.78
+     - -4.05, -1.13
+     - 3.99, 0.26
    * - ``locked``
-     - 0
-     - 0
-     - 0
-     - no figure
+     - 1
+     - 1
+     - **0**
+     - 1
      - 1
    * - ``step_error_pct``
-     - 8.73
-     - 22.97
-     - 6.71
-     - no figure
-     - 10.17
-   * - Supply power (mW)
+     - 5.96
+     - 17.85
+     - 7.61
+     - 12.21
+     - 8.86
+   * - Supply power, transistor run (mW)
      - 2.58
      - 2.00
      - 2.13
-     -
-     - 3.48
+     - 3.58
+     - 3.47
    * - CPU-minutes of the bench
-     - 74.6
-     - 44.7
-     - 44.1
-     -
-     - 47.6
+     - 76.5
+     - 52.3
+     - 52.5
+     - 61.6
+     - 56.6
 
-The model agrees with the loop within 20 % of the step at tt (the transistor run), ss_cold and
-ff_hot, and misses at ss_hot by 3 %. The settling runs that fail do so on the drift part alone:
-the error has reached its final value within 5 % of the step, the count holds and ``vt`` stays
-in the window, but a slow tail still moves it by 0.11 to 0.29 degree over the last 20 cycles.
-At tt the run started 17 degrees off rather than 10, which doubles that tail. The tt run took
-183,642 time steps of at most 2.5 ps.
+The model agrees with the loop within 20 % of the step at every corner. ss_cold misses only the
+drift part of the settled test, by 3 %: its error sits inside 5 % of the step, the count holds
+and ``vt`` stays in the window, but a slow ramp, which ``track`` sets as it pulls ``vtr`` with
+``vt`` 30 mV above ``vmid``, moves the error by 0.103 degree over the last 20 cycles. The model
+with ``track``'s drive, read at the same edges, drifts -0.070 degree over those cycles. At ss_hot the
+model needs 117 cycles and the run stops at its limit of 110, and it still passes. The tt run
+took 203,670 time steps of at most 2.5 ps, and at ff_cold the transistor check's operating
+point needed ``ck`` started low.
 
 Design failures
 ---------------
@@ -395,6 +404,16 @@ the way is listed below with its cause and fix.
        ``vtr`` by 1.1 mV. A plain step through R1's decay then left C1 3 mV from the lock point
        after three runs, because C1's start moves the lock point too (-0.4 mV a mV at tt). The
        secant now uses only runs started within 30 degrees of the step.
+   * - The behavioural run at ss_cold kept failing the drift part by a few per cent (-0.115,
+       then -0.106 and -0.103 degree over 20 cycles against 0.1).
+     - ``track`` integrates ``vt`` - ``vmid`` from the release, and at ss_cold the lock point
+       sits 30 mV above ``vmid``, so ``vtr`` ramps, the filter ramps ``vt`` against it, and the
+       error moves toward the phase that carries that current. The model without that drive
+       sized the run too short.
+     - Three attempts are recorded: the sweep's lock point, the lock point read in the hold,
+       and four preset runs with the model driven by ``track``. The row stays open with the
+       last figure. A slower ``track`` or a ``track`` held until lock is declared is the next
+       step, and either changes a block or the logic.
    * - At ff_cold the ten-cycle transistor run stopped in its operating point ("Transient op
        failed, timestep too small").
      - With ``en`` high from the start, the transistor ring has no operating point that the
