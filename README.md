@@ -64,41 +64,52 @@ command bench per corner, unless the run column says otherwise.
 | `peaking_db` | at most 2 | 1.01 | 0.96 | 1.13 | 1.31 | 1.08 | model, schematic inputs |
 | `calwait_tau_ratio` | own, at least 10 | 16.9 | 11.7 | 18.0 | 28.3 | 18.0 | model, schematic inputs |
 | `track_offset_mv` | own, at most 40 | 2.7 | 4.6 | 1.3 | 2.2 | 8.0 | model, schematic inputs |
-| `loop`: locked at 8 GHz, `lock_typical` (1 = yes) | 1 at tt | **0** | | | | | schematic, whole deck (512 FinFETs) |
-| `loop`: locked, `lock_corners` (1 = yes) | 1 | **0** | **0** | **0** | not run | 1 | tt: schematic; others: behavioural settling run and ten transistor cycles |
-| Settling run: start, final (degrees) | | 17.0, -0.54 | -10.0, -0.62 | -10.0, -0.29 | -9.2, -0.15 | 9.3, 0.40 | tt: schematic; others: behavioural |
-| Settling run: fitted drift over the last 20 cycles (degrees) | at most 0.1 | **0.290** | **-0.142** | **-0.115** | -0.007 | 0.056 | tt: schematic; others: behavioural |
-| Ten transistor cycles: count and correction | | | 1, 1 | 1, **0** | not run | 1, 1 | schematic |
-| `step_error_pct` against the model | at most 20 | 8.73 | **22.97** | 6.71 | not run | 10.17 | tt: schematic; others: behavioural, against the model |
-| Supply power, locked at 8 GHz (mW) | at most 20 at tt | 2.58 | 2.00 | 2.13 | | 3.48 | schematic |
-| Loop bench, CPU-minutes on one core | | 74.6 | 44.7 | 44.1 | | 47.6 | whole bench |
+| `track`'s C/gm, `sch_track_tau_us` (µs) | own, at least 39 | 77.7 | 102.9 | 89.5 | 52.2 | 61.5 | schematic, `track` |
+| `track`'s gm, `sch_track_gm_ns` (nS) | own, at most 1000 | 386 | 350 | 402 | 460 | 390 | schematic, `track` |
+| `lock_time_us`, enable to lock after calibration | at most 30 | 20.26 | 18.72 | 18.72 | 20.26 | 18.72 | RTL in Icarus around the plant, schematic inputs, `model` |
+| `logic`: failed cases, lint, synthesis and reset test | 0 | 0 | | | | | RTL, `logic` (20 cocotb cases) |
+| `loop`: locked at 8 GHz, `lock_typical` (1 = yes) | 1 at tt | 1 | | | | | schematic, whole deck (512 FinFETs) |
+| `loop`: locked, `lock_corners` (1 = yes) | 1 | 1 | 1 | **0** | 1 | 1 | tt: schematic; others: behavioural settling run and ten transistor cycles |
+| Settling run: start, final (degrees) | | 10.0, -0.20 | -10.0, -0.80 | -10.0, -0.31 | -9.7, -0.14 | 10.0, 0.38 | tt: schematic; others: behavioural |
+| Settling run: fitted drift over the last 20 cycles (degrees) | at most 0.1 | 0.087 | -0.069 | **-0.103** | -0.012 | 0.034 | tt: schematic; others: behavioural |
+| Ten transistor cycles: start, end (degrees) | | | -4.00, -1.06 | -4.00, -1.78 | -4.05, -1.13 | 3.99, 0.26 | schematic |
+| `step_error_pct` against the model | at most 20 | 5.96 | 17.85 | 7.61 | 12.21 | 8.86 | tt: schematic; others: behavioural, against the model |
+| Supply power, locked at 8 GHz (mW) | at most 20 at tt | 2.58 | 2.00 | 2.13 | 3.58 | 3.47 | schematic |
+| Loop bench, CPU-minutes on one core | | 76.5 | 52.3 | 52.5 | 61.6 | 56.6 | whole bench |
+| Divider I/Q error, `sch_iq_err_3sigma_deg` (degrees) | at most 2 | 0.418 | | | | | schematic, `divider` by hand at commit 0fe0929, not in CI |
+| Retimer margin, `sch_retimer_margin_ps` (ps) | own, at least 20 | 34.0 | | | | | schematic, `divider` by hand at commit 0fe0929, not in CI |
+| Reference spur after trim, `sch_trimmed_dbc` (dBc) | at most -35 | -38.2 | | | | | schematic, `spur` by hand at commit f3b0d20, not in CI |
 
-Figures in bold miss their limit and are listed in `signoff/pending`, except `lock_typical`,
-which the first loop met under a lock test that review finding R3-1 showed to pass unsettled
-runs. Under the settled test of the Verification section the tt transistor run (103 reference
-cycles after a 17-degree start) ends with its error still drifting 0.29 degree over the last 20
-cycles, three times the bound, so `lock_typical` fails and the sign-off run ends SIGNOFF FAIL.
-The start was 17 degrees rather than 10 because the last preset of `vtr` changed between the
-second preset run and the settling run, and a third preset run, or keeping the second run's
-`vtr`, is the next step. At ff_cold the behavioural settling run locks, and the ten-cycle
-transistor run stopped in its operating point in that CI run. The bench now retries such a run
-with `ck` started low. A hand run of that check at ff_cold then counted 32 ring cycles in every
-reference cycle but read no correction, because it started 4.1 degrees off on the wrong side
-and ended at -3.6 degrees: the `vtr` preset does not converge between the two preset runs.
+Figures in bold miss their limit and are listed in `signoff/pending`. Every figure of the table
+without a run named in its last column comes from the whole CI run of commit c9add43
+(`.ci/run` on a clean clone with an empty HOME).
 
-The last whole CI run (`.ci/run` on a clean clone with an empty HOME) took 95 minutes
-against the 30 aimed at and the 70 allowed for this work. signoff starts the loop benches after
-the ring and model benches, the tt transistor loop took 75 CPU-minutes, and the planted fault
-(C1 and C2 exchanged in the filter) reruns the model bench at every corner after the loops. That
-CI run ended SIGNOFF FAIL on `lock_typical` and on the rows that the pending list did not yet
-name. The fault check passed (the patched copy failed the peaking row), and by hand the patched
-model bench printed 20.8 dB of peaking and 4.4 MHz of bandwidth at tt.
+The loop now locks at tt on transistors under the settled test of the Verification section:
+the run starts 10.0 degrees off, settles 162 ns after the release and drifts 0.087 degree over
+its last 20 cycles. Four preset runs read the lock point from the ring's rate in the hold and
+move C1's start to it (the loop note gives the reason). At ss_cold the behavioural settling
+run misses the drift part by 3 % (-0.103 degree), because `track` pulls `vtr` with the lock
+point 30 mV above `vmid`. Three attempts are recorded in the loop note, and the row stays open.
+`loop_gain_ratio` still misses at ss_hot (0.715 against 0.75), with two attempts recorded in
+the model note, while the bandwidth rows hold there.
+
+The divider and spur benches are built and have run whole at tt only, by hand. They are not
+in the sign-off configuration yet, because signoff starts their rows' benches ahead of the loop
+benches, and their five corners (about 80 CPU-minutes each bench) would push the CI run past
+its time. The spur run found that `refiq`'s mismatch leaves a 250 MHz ripple of 2.4 to 3.9 mV
+on `vt` at 0.2 V, which sets the spur 12 dB above the design's aim and saturates the envelope
+detector, so calibration reads every code the same in 5 of 8 cases (`doc/spur.rst`).
+
+The whole CI run of commit c9add43 took CI_MINUTES minutes. It ended SIGNOFF FAIL on one item: the
+pending list still named `model_agreement`, which that run met at every corner, and the row was
+then taken off the list. Both planted faults were caught (C1 and C2 exchanged in the filter
+fails the peaking row, and calibration that keeps the last reading fails the logic bench).
 
 The rows of the specification that no bench measures yet, and the rows not met, are listed
 with their reasons in `signoff/pending`, which the test command prints. The model's note
 (`doc/model.rst`) gives every loop-gain factor at every corner, the ring's note
 (`doc/ring.rst`) the drift by term, and each block note its design failures with cause and fix.
-`doc/plots/lock_tt.png` shows the tt transistor run's phase error with the model's response to
+`doc/plots/lock_tt.png` shows a tt transistor run's phase error with the model's response to
 the same step, and `doc/plots/ring_tuning_tt.png` the ring's 32 bands at tt.
 
 ## Running it
