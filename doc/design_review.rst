@@ -51,7 +51,8 @@ names the test or run that covers the finding, and says so plainly where none do
      - The reference is a sine (0.2 to 0.7 V peak to peak from 50 Ω), and a square clock
        needs an external low-pass. The reference duty error is held under 2 %.
      - ``benches/tb_refiq.sp`` at tt prints the I/Q spacing and duty error. The ``spur``
-       bench is not built yet.
+       bench, built and run at tt only, reads the ripple that a sine through the split leaves
+       on ``vt``.
    * - DR-5
      - The path from a ring edge to the retimer (90 to 145 ps) falls into the setup and hold
        zones of 125 to 167 ps ring periods at some ratio and corner, and one slip is 11 to
@@ -141,8 +142,9 @@ names the test or run that covers the finding, and says so plainly where none do
      - medium
      - Limiting only after the split. The model takes Kpd at both amplitudes and judges on
        the worst.
-     - The ``model`` bench (Kpd at 0.2 and 0.7 V peak to peak through ``refiq``). The
-       ``refiq`` seeds and ``spur`` benches are not built yet.
+     - The ``model`` bench (Kpd at 0.2 and 0.7 V peak to peak through ``refiq``) at every
+       corner, and the ``spur`` bench at both amplitudes, built and run at tt only. The
+       ``refiq`` seeds bench is not built yet.
    * - R2-5
      - A 128-cycle calibration wait is 4.0 time constants of the slow closed-loop pole at tt
        and 2.7 at the slow end.
