@@ -100,7 +100,8 @@ its time. The spur run found that `refiq`'s mismatch leaves a 250 MHz ripple of 
 on `vt` at 0.2 V, which sets the spur 12 dB above the design's aim and saturates the envelope
 detector, so calibration reads every code the same in 5 of 8 cases (`doc/spur.rst`).
 
-The whole CI run of commit c9add43 took CI_MINUTES minutes. It ended SIGNOFF FAIL on one item: the
+The whole CI run of commit c9add43 took 103 minutes, against the 75 asked for (`ci_time` in the
+pending list). It ended SIGNOFF FAIL on one item: the
 pending list still named `model_agreement`, which that run met at every corner, and the row was
 then taken off the list. Both planted faults were caught (C1 and C2 exchanged in the filter
 fails the peaking row, and calibration that keeps the last reading fails the logic bench).
