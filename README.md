@@ -94,16 +94,15 @@ point 30 mV above `vmid`. Three attempts are recorded in the loop note, and the 
 the model note, while the bandwidth rows hold there.
 
 The divider and spur benches are built and have run whole at tt only, by hand. They are not
-in the sign-off configuration yet, because signoff starts their rows' benches ahead of the loop
-benches, and their five corners (about 80 CPU-minutes each bench) would push the CI run past
-its time. The spur run found that `refiq`'s mismatch leaves a 250 MHz ripple of 2.4 to 3.9 mV
+in the sign-off configuration yet, because their five corners (about 80 CPU-minutes for each
+bench) would be added to a CI run that already takes 103 minutes of the 120 it may take. The spur run found that `refiq`'s mismatch leaves a 250 MHz ripple of 2.4 to 3.9 mV
 on `vt` at 0.2 V, which sets the spur 12 dB above the design's aim and saturates the envelope
 detector, so calibration reads every code the same in 5 of 8 cases (`doc/spur.rst`).
 
-The whole CI run of commit c9add43 took 103 minutes, against the 75 asked for (`ci_time` in the
-pending list). It ended SIGNOFF FAIL on one item: the
-pending list still named `model_agreement`, which that run met at every corner, and the row was
-then taken off the list. Both planted faults were caught (C1 and C2 exchanged in the filter
+The whole CI run of commit c9add43 took 103 minutes, against the 75 asked for (`ci_time` in
+the pending list). It ended SIGNOFF FAIL on one item: the pending list still named
+`model_agreement`, which that run met at every corner, and the row was then taken off the
+list. Both planted faults were caught (C1 and C2 exchanged in the filter
 fails the peaking row, and calibration that keeps the last reading fails the logic bench).
 
 The rows of the specification that no bench measures yet, and the rows not met, are listed
