@@ -412,8 +412,11 @@ the way is listed below with its cause and fix.
        sized the run too short.
      - Three attempts are recorded: the sweep's lock point, the lock point read in the hold,
        and four preset runs with the model driven by ``track``. The row stays open with the
-       last figure. A slower ``track`` or a ``track`` held until lock is declared is the next
-       step, and either changes a block or the logic.
+       last figure. A hand run at ss_cold with ``track``'s core resistor doubled (``Rc``
+       1740k, gm 228.5 nS, C/gm 158 us, offset 1.9 mV), on commit 9d71429 with that one change
+       and not committed, locked: behavioural drift -0.089 degree, transistor check from -4.00
+       to -1.79 degrees, ``step_error_pct`` 6.15. The change moves every corner and the model's
+       slowest mode, so it waits for a whole CI run.
    * - At ff_cold the ten-cycle transistor run stopped in its operating point ("Transient op
        failed, timestep too small").
      - With ``en`` high from the start, the transistor ring has no operating point that the
