@@ -36,10 +36,11 @@ def test_ctrl_fields():
     assert [cases.thermometer(code) for code in range(5)] == [0, 1, 3, 7, 15]
 
 
-def test_missing_simulator_is_one_error(monkeypatch):
+def test_missing_simulator_is_one_error(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", "")
     with pytest.raises(logic.LogicError, match="iverilog is not on PATH"):
-        logic.compile_rtl("unused")
+        logic.compile_rtl(tmp_path / "unused")
+    assert not (tmp_path / "unused").exists()
 
 
 def test_rtl_that_does_not_compile_fails(tmp_path):

@@ -56,12 +56,13 @@ def sources(rtl=RTL):
 
 def compile_rtl(folder, rtl=RTL):
     """Build the Icarus image of kasro_ctrl."""
+    compiler = tool("iverilog")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     commands = folder / "iverilog.cmd"
     commands.write_text(f"+timescale+{TIMESCALE}\n")
     image = folder / f"{TOP}.vvp"
-    run = subprocess.run([tool("iverilog"), "-g2012", "-s", TOP, "-c", str(commands), "-o", str(image),
+    run = subprocess.run([compiler, "-g2012", "-s", TOP, "-c", str(commands), "-o", str(image),
                           *map(str, sources(rtl))], capture_output=True, text=True)
     if run.returncode != 0:
         lines = (run.stderr + run.stdout).strip().splitlines() or [f"exit {run.returncode}"]

@@ -1,1 +1,0 @@
-+timescale+1ns/1ps
