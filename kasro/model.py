@@ -200,12 +200,53 @@ class SampledLoop:
         p = self.params
         return p.kpd * p.gm * p.r1 * p.kvco / p.n
 
-    def step_response(self, step_deg, cycles):
-        """Phase error in degrees and every state at each reference edge after a reference step at edge 0."""
+    def start_state(self, filter_v=0.0):
+        """State at the step with every filter capacitor filter_v from the lock point."""
+        try:
+            offset = float(filter_v)
+        except (TypeError, ValueError):
+            raise ModelError(f"the filter's start must be a number of volts, not {filter_v!r}") from None
+        if not math.isfinite(offset):
+            raise ModelError(f"the filter's start must be a finite number of volts, not {filter_v!r}")
+        state = np.zeros(len(self.acl))
+        for name in ("vc", "v1", "vt"):
+            if name in self.states:
+                state[self.states[name]] = offset
+        return state
+
+    def quiet_start_v(self, step_deg):
+        """Filter start, from the lock point, at which the step leaves the slowest carried mode still.
+
+        That mode is the R1-C1 one, with a time constant near R1*C1, and a plain step puts a
+        tenth or more of itself there, so the loop then takes several of those time constants to
+        settle. Started on the other modes alone, it settles in a few bandwidth periods.
+        """
+        step = math.radians(_finite_step(step_deg))
+        size = len(self.acl)
+        final = np.linalg.solve(np.eye(size) - self.acl, self.bd * step + self.ed)
+        values, vectors = np.linalg.eig(self.acl)
+        left = np.linalg.inv(vectors)
+        weights = (self.out @ vectors) * (left @ self.bd) / (1 - values)
+        carried = [index for index in range(size) if abs(weights[index]) > 0.01 and abs(values[index]) < 1.0]
+        if not carried:
+            raise ModelError("no decaying mode carries more than 0.01 of a step")
+        slowest = max(carried, key=lambda index: abs(values[index]))
+        if abs(values[slowest].imag) > 1e-9:
+            raise ModelError("the slowest carried mode rings, and no single filter voltage stills it")
+        along = left[slowest] @ self.start_state(1.0)
+        if abs(along) < 1e-12:
+            raise ModelError("the filter's voltage does not reach the slowest carried mode")
+        return float(((left[slowest] @ final) / along).real)
+
+    def step_response(self, step_deg, cycles, filter_v=0.0):
+        """Phase error in degrees and every state at each reference edge after a reference step at edge 0.
+
+        filter_v starts the filter's capacitors that far from the lock point.
+        """
         step = math.radians(_finite_step(step_deg))
         if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
             raise ModelError(f"cycles must be a whole number of at least 1, not {cycles!r}")
-        state = np.zeros(len(self.acl))
+        state = self.start_state(filter_v)
         trace = np.zeros((cycles, len(self.acl)))
         errors = np.zeros(cycles)
         for cycle in range(cycles):
@@ -218,9 +259,9 @@ class SampledLoop:
         found["error_deg"] = np.degrees(errors)
         return found
 
-    def step_errors(self, step_deg, cycles):
+    def step_errors(self, step_deg, cycles, filter_v=0.0):
         """Phase error in degrees, positive with the feedback late, at each cycle after a reference step."""
-        return self.step_response(step_deg, cycles)["error_deg"]
+        return self.step_response(step_deg, cycles, filter_v)["error_deg"]
 
     def modes(self):
         """(time constant in s, share of a phase-error step) of each closed-loop mode, a complex pair once."""

@@ -428,13 +428,13 @@ def test_step_error_reads_the_model_at_the_run_edges(tmp_path, capsys):
     cycles = np.arange(100)
     response = np.interp(cycles + 0.4, np.arange(102), model.SampledLoop(params).step_errors(-10.0, 102))
     reference = loop.RELEASE + (cycles + 0.4) * loop.PERIOD
-    loop.step_error("behav", tmp_path, params, reference, response + 0.5)
+    loop.step_error("behav", tmp_path, params, reference, response + 0.5, 0.0)
     shown = capsys.readouterr().out
     assert "model step -10.000 deg" in shown
     assert float(shown.split("step_error_pct = ")[-1]) < 0.1
 
     # the same run read as if its first edge came a whole cycle later than it did
-    loop.step_error("behav", tmp_path, params, reference + loop.PERIOD, response + 0.5)
+    loop.step_error("behav", tmp_path, params, reference + loop.PERIOD, response + 0.5, 0.0)
     assert float(capsys.readouterr().out.split("step_error_pct = ")[-1]) > 5
 
 
@@ -448,11 +448,33 @@ def test_step_error_keeps_track_drive_apart_from_the_step(tmp_path, capsys):
     cycles = np.arange(100)
     response = np.interp(cycles + 0.4, np.arange(102), model.SampledLoop(params).step_errors(-10.0, 102))
     reference = loop.RELEASE + (cycles + 0.4) * loop.PERIOD
-    loop.step_error("behav", tmp_path, params, reference, response)
+    loop.step_error("behav", tmp_path, params, reference, response, 0.0)
     shown = capsys.readouterr().out
     assert "model step -10.000 deg" in shown
     assert float(shown.split("step_error_pct = ")[-1]) < 0.1
 
     # the drive reversed must not match
-    loop.step_error("behav", tmp_path, dataclasses.replace(params, track_drive_v=-0.03), reference, response)
+    loop.step_error("behav", tmp_path, dataclasses.replace(params, track_drive_v=-0.03), reference, response, 0.0)
     assert float(capsys.readouterr().out.split("step_error_pct = ")[-1]) > 1
+
+
+def test_step_error_starts_the_model_where_the_run_started(tmp_path, capsys):
+    from kasro import model
+    from kasro.benches import loop
+    print("model agreement: a run started at the quiet start, read from that start and from the lock point")
+    params = model.LoopParams(kpd=0.168, pd_pole_hz=293e6, gm=189e-6, rout=1375e3, r1=3900.0, c1=38.4e-12,
+                              c2=300e-15, r3=10e3, c3=234e-15, kvco=2.2e9, n=32, kvtr=14.8e9, track_gm=386e-9,
+                              track_c=30e-12, track_drive_v=-0.006)
+    sampled = model.SampledLoop(params)
+    start = sampled.quiet_start_v(10.0)
+    cycles = np.arange(60)
+    response = np.interp(cycles + 0.4, np.arange(62), sampled.step_errors(10.0, 62, start))
+    reference = loop.RELEASE + (cycles + 0.4) * loop.PERIOD
+    loop.step_error("sch", tmp_path, params, reference, response, start)
+    shown = capsys.readouterr().out
+    assert "model step +10.000 deg" in shown
+    assert float(shown.split("step_error_pct = ")[-1]) < 0.1
+
+    # read as if C1 had started at the lock point
+    loop.step_error("sch", tmp_path, params, reference, response, 0.0)
+    assert float(capsys.readouterr().out.split("step_error_pct = ")[-1]) > 5

@@ -197,6 +197,40 @@ def test_model_track_drive_holds_its_phase_error():
     assert SampledLoop(dataclasses.replace(params, track_drive_v=0.0)).step_errors(1e-9, 400)[300] == pytest.approx(0, abs=1e-6)
 
 
+def test_quiet_start_of_a_type_two_loop():
+    # started on the fast mode, e = step*exp(-p1*t), so vt must make the ring run at p1*step at
+    # the release, and C1 sits -step*N*p2/(2*pi*Kvco) from the lock point (p2 the slow root)
+    zeta, natural = 2.0, 1e6
+    params = type_two(zeta, natural)
+    omega = 2 * math.pi * natural
+    slow = omega * (zeta - math.sqrt(zeta ** 2 - 1))
+    expected = -math.radians(10.0) * params.n * slow / (2 * math.pi * params.kvco)
+    loop = SampledLoop(params)
+    start = loop.quiet_start_v(10.0)
+    print(f"quiet start {start * 1e3:.4f} mV against {expected * 1e3:.4f} mV")
+    assert start == pytest.approx(expected, rel=0.03)
+    assert loop.quiet_start_v(-10.0) == pytest.approx(-start, rel=1e-9)
+
+
+def test_quiet_start_leaves_no_slow_tail():
+    params = dataclasses.replace(PLACEMENT, kvtr=10e9, track_gm=0.4e-6, track_c=36e-12, track_drive_v=0.03)
+    loop = SampledLoop(params)
+    tau_cycles = loop.slowest_tau_s() * params.fref
+    late = int(3 * tau_cycles)
+    plain = loop.step_errors(10.0, late + 30)
+    quiet = loop.step_errors(10.0, late + 30, loop.quiet_start_v(10.0))
+    tail = np.ptp(quiet[late // 3:late])
+    print(f"over cycles {late // 3} to {late}: quiet start moves {tail:.4f} deg, plain start {np.ptp(plain[late // 3:late]):.4f}")
+    assert tail < 0.02 * np.ptp(plain[late // 3:late])
+    assert quiet[late + 29] == pytest.approx(quiet[late], abs=0.01)
+
+
+@pytest.mark.parametrize("start", [math.nan, math.inf, "low"])
+def test_model_refuses_a_garbled_filter_start(start):
+    with pytest.raises(ModelError):
+        SampledLoop(PLACEMENT).step_errors(10.0, 10, start)
+
+
 @pytest.mark.parametrize("change", [
     {"kpd": -0.163}, {"gm": math.nan}, {"c2": 0.0}, {"n": 0}, {"n": 32.5}, {"kvco": "fast"},
     {"kvtr": 1e9}, {"kvtr": -1e9, "track_gm": 1e-6, "track_c": 30e-12}, {"track_drive_v": math.inf},
@@ -425,6 +459,34 @@ def test_band_search_from_a_faster_band_gives_the_same_band_sooner():
     eight, _ = bench.choose_band(FakeSweep, 8e9)
     assert bench.choose_band(bands, 6e9, eight) == whole
     assert len(set(seen)) <= 6
+
+
+class CurvedSweep(FakeSweep):
+    """A bank whose period bends away from a straight line in the code, as wiring adds to the top codes."""
+
+    def __init__(self, band):
+        super().__init__(band)
+        self.top = 10e9 / (1 + 0.03 * band + 0.0006 * band ** 2)
+
+
+def test_band_search_interpolates_to_the_scanned_band_in_few_sweeps():
+    # a binary search takes 13 sweeps for the three ratios
+    for kind, most in ((FakeSweep, 8), (CurvedSweep, 12)):
+        seen = set()
+
+        def bands(band):
+            seen.add(band)
+            return kind(band)
+
+        start = 0
+        for target in (8e9, 7e9, 6e9):
+            band, _ = bench.choose_band(bands, target, start)
+            scanned = [k for k in range(32) if bench.vt_at(kind(k), target) is not None]
+            best = min(scanned, key=lambda k: abs(bench.vt_at(kind(k), target) - 0.35))
+            print(f"{kind.__name__} {target / 1e9:.0f} GHz: band {band}, scan gives {best}; {len(seen)} bands swept so far")
+            assert band == best
+            start = band
+        assert len(seen) <= most
 
 
 def test_band_search_with_no_band_in_reach_fails():

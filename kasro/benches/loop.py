@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import measure, spice
+from .. import measure, model, spice
 from ..bench import run_folder
 from . import model as model_bench
 from . import ring
@@ -23,6 +23,7 @@ CHECK_STEP_DEG = 4.0
 HOLD_CYCLES = 4
 PRESETS = 4
 NEAR_DEG = 30.0
+PRESET_ERROR_V = 0.5e-3
 RELEASE = (HOLD_CYCLES + 0.25) * PERIOD
 SETTLE_RUN_CYCLES = 110
 CHECK_RUN_CYCLES = 10
@@ -66,11 +67,7 @@ def lock_point(sweep):
 
 
 def choose_band(folder, corner_name):
-    """The band whose 8 GHz point lies nearest the window's centre, with its sweep and that point.
-
-    Frequency falls as the band code rises, so a binary search finds the slowest band still
-    above the target at the centre, and its slower neighbour is compared with it.
-    """
+    """The band whose 8 GHz point lies nearest the window's centre, with its sweep and that point."""
     seen = {}
 
     def at(band):
@@ -79,23 +76,14 @@ def choose_band(folder, corner_name):
             seen[band] = ring.sweep(folder, band, corner_name)
         return seen[band]
 
-    low, high = 0, 31
-    while low < high:
-        middle = (low + high + 1) // 2
-        if at(middle).frequency(centre()) >= TARGET_HZ:
-            low = middle
-        else:
-            high = middle - 1
-    best = None
-    for band in (low, low + 1):
-        if band > 31:
-            continue
-        point = lock_point(at(band))
-        if point is not None and (best is None or abs(point - centre()) < abs(best[1] - centre())):
-            best = (at(band), point)
-    if best is None:
-        raise measure.MeasureError(f"neither band {low} nor {low + 1} reaches 8 GHz within {ring.SWEEP} V")
-    return best[0], best[1], sum(each.steps for each in seen.values())
+    try:
+        band, _ = model_bench.choose_band(at, TARGET_HZ)
+    except measure.MeasureError:
+        raise measure.MeasureError(f"no band reaches 8 GHz within {WINDOW} V") from None
+    point = lock_point(at(band))
+    if point is None:
+        raise measure.MeasureError(f"band {band} does not reach 8 GHz within {WINDOW} V")
+    return at(band), point, sum(each.steps for each in seen.values())
 
 
 def part_value(text, corner):
@@ -344,7 +332,7 @@ def held_lock_point(waves, vdd, kvco):
     return held + (TARGET_HZ - rate) / kvco, rate, held
 
 
-def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, steps, cycles, presets):
+def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, steps, cycles, presets, start_v=0.0):
     """Find divi's phase, the loop's lock point and C1's start, then run the loop from the wanted error.
 
     vtr starts at vdd/2 in every run, as the hold parks it. Each preset run gives the phase at the
@@ -356,14 +344,15 @@ def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, 
     mV a mV), and the first run's error is far from the step. C1's start moves by the gap at the
     release through R1's decay over the hold, and along the secant of the last two runs once both
     started within NEAR_DEG of the step. The settling run keeps the last preset run's C1 start,
-    so that it passes through the hold that was measured, and only the reference moves.
+    so that it passes through the hold that was measured, and only the reference moves. The
+    filter lands start_v from the lock point.
     """
     vmid = corner.vdd / 2
     decay = math.exp(RELEASE / (parts["R1"] * parts["C1"]))
 
     def attempt(step, start_low):
         shift, preset_steps = 0.0, 0
-        vc1 = vc1_preset(parts, vmid, target)[0]
+        vc1 = vc1_preset(parts, vmid, target + start_v)[0]
         tried = []
         for number in range(presets):
             stop = RELEASE + 1.5 * PERIOD
@@ -374,7 +363,7 @@ def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, 
             lock, rate, held = held_lock_point(first.waves, corner.vdd, kvco)
             landed = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.xlpf.vc1)"]))
             vtr = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.vtr)"]))
-            landing = vc1_preset(parts, vmid, lock)[1]
+            landing = vc1_preset(parts, vmid, lock + start_v)[1]
             gap = landed - landing
             print(f"preset {number + 1}: ring {rate / 1e9:.4f} GHz at vt {held:.4f} V and vtr {vtr:.5f} V in the "
                   f"hold, so the loop locks at vt {lock:.4f} V (the sweep gave {target:.4f} V)", flush=True)
@@ -487,35 +476,41 @@ def model_params(folder, corner_name, band, cells):
     return inputs["params"], 1e-3 * inputs["track"].get("track_offset_mv", 0.0)
 
 
-def run_cycles(params, step_deg):
-    """Reference cycles after the release that the model needs to pass the settled test, with 10 to spare."""
-    from .. import model
+def run_cycles(params, step_deg, start_v):
+    """Reference cycles after the release that the model needs to pass the settled test, with 10 to spare.
+
+    The run starts its filter start_v from the lock point, and the presets land C1 within about
+    PRESET_ERROR_V of where they aim, so the run is sized for the slower of the two ends.
+    """
 
     longest = SETTLE_RUN_CYCLES + 20
-    try:
-        errors = model.SampledLoop(params).step_errors(step_deg, longest)
-    except model.ModelError as error:
-        raise spice.SpiceError(f"the model can't size the run: {error}") from None
-    passing = []
-    for end in range(SETTLE_CYCLES + 1, longest + 1):
-        last = errors[end - SETTLE_CYCLES:end]
-        slope = np.polynomial.polynomial.polyfit(np.arange(SETTLE_CYCLES), last, 1)[1]
-        passing.append(np.max(np.abs(last - last.mean())) <= 0.05 * abs(step_deg)
-                       and abs(slope * (SETTLE_CYCLES - 1)) < 0.01 * abs(step_deg))
-    # the first end from which every later end passes
-    failing = [index for index, passed in enumerate(passing) if not passed]
-    first = SETTLE_CYCLES + 1 + (failing[-1] + 1 if failing else 0)
-    return min(first + 10, SETTLE_RUN_CYCLES), first
+    firsts = []
+    for start in (start_v - PRESET_ERROR_V, start_v, start_v + PRESET_ERROR_V):
+        try:
+            errors = model.SampledLoop(params).step_errors(step_deg, longest, start)
+        except model.ModelError as error:
+            raise spice.SpiceError(f"the model can't size the run: {error}") from None
+        passing = []
+        for end in range(SETTLE_CYCLES + 1, longest + 1):
+            last = errors[end - SETTLE_CYCLES:end]
+            slope = np.polynomial.polynomial.polyfit(np.arange(SETTLE_CYCLES), last, 1)[1]
+            passing.append(np.max(np.abs(last - last.mean())) <= 0.05 * abs(step_deg)
+                           and abs(slope * (SETTLE_CYCLES - 1)) < 0.01 * abs(step_deg))
+
+        # the first end from which every later end passes
+        failing = [index for index, passed in enumerate(passing) if not passed]
+        firsts.append(SETTLE_CYCLES + 1 + (failing[-1] + 1 if failing else 0))
+    return min(max(firsts) + 10, SETTLE_RUN_CYCLES), firsts[1]
 
 
-def step_error(prefix, folder, params, reference, errors):
+def step_error(prefix, folder, params, reference, errors, start_v):
     """Print the model's response to the run's step against the run's, as a share of the step.
 
     The model's step falls on its cycle 0 and the loop's on the release, which comes a fraction
     of a cycle before the first refi edge. The model's response is therefore read between its
     cycles at the run's edge times, and its step is sized to give the run's first error there.
+    The model's filter starts start_v from the lock point, as the run's did.
     """
-    from .. import model
 
     errors = np.asarray(errors, dtype=float)
     offset = float(reference[0] - RELEASE) / PERIOD
@@ -523,9 +518,11 @@ def step_error(prefix, folder, params, reference, errors):
     try:
         # split the response into the step's part and track's drive, which does not scale with the step
         driven = model.SampledLoop(params).step_errors(1.0, cycles.size)
-        still = model.SampledLoop(dataclasses.replace(params, track_drive_v=0.0)).step_errors(1.0, cycles.size)
-        unit = np.interp(np.arange(errors.size) + offset, cycles, still)
-        drive = np.interp(np.arange(errors.size) + offset, cycles, driven - still)
+        still = model.SampledLoop(dataclasses.replace(params, track_drive_v=0.0))
+        plain = still.step_errors(1.0, cycles.size)
+        started = still.step_errors(1.0, cycles.size, start_v)
+        unit = np.interp(np.arange(errors.size) + offset, cycles, plain)
+        drive = np.interp(np.arange(errors.size) + offset, cycles, driven - plain + started - plain)
 
         # Both responses are taken from their own final value, as compare_steps takes them, because the run settles
         # to the detector's static offset.
@@ -575,7 +572,14 @@ def main(corner_name=None, behavioural=(), step_deg=None):
     params, offset = model_params(folder, corner.name, sweep.band, cells)
     params = dataclasses.replace(params, track_drive_v=target - corner.vdd / 2 - offset)
     print(f"model_track_drive_mv = {1e3 * params.track_drive_v:.2f}")
-    cycles, model_first = run_cycles(params, step_deg)
+    try:
+        start_v = model.SampledLoop(params).quiet_start_v(step_deg)
+    except model.ModelError as error:
+        raise spice.SpiceError(f"the model can't place the filter's start: {error}") from None
+    cycles, model_first = run_cycles(params, step_deg, start_v)
+    print(f"the filter starts {start_v * 1e3:+.2f} mV from the lock point, where the step leaves the slowest mode still",
+          flush=True)
+    print(f"model_start_mv = {start_v * 1e3:.3f}")
     print(f"the model passes the settled test from {model_first} cycles after the release; running {cycles}", flush=True)
     print(f"model_settle_cycles = {model_first}")
 
@@ -605,8 +609,11 @@ def main(corner_name=None, behavioural=(), step_deg=None):
           f"{step_deg:+.1f} deg, {cycles} reference cycles after the release", flush=True)
     before = cpu_minutes()
     run, step, preset_steps, lock = preset_and_run(corner, sweep.band, step_deg, target, kvco, parts, folder,
-                                                   [top, *files], BEHAV_TIME_STEPS if views else TIME_STEPS, cycles, PRESETS)
+                                                   [top, *files], BEHAV_TIME_STEPS if views else TIME_STEPS, cycles, PRESETS,
+                                                   start_v)
+    landed = float(filter_mean(run.waves, parts, RELEASE)) - lock
     print(f"{prefix}_vt_hold_lock_v = {lock:.4f}")
+    print(f"{prefix}_start_mv = {landed * 1e3:.3f}")
     reference, errors, settled = settle_figures(prefix, run, corner, step_deg, folder)
     print(f"{prefix}_largest_step_ps = {step * 1e12:g}")
     print(f"{prefix}_steps = {preset_steps + run.waves['time'].size}")
@@ -631,6 +638,7 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         print(f"locked = {int(settled)}")
 
     # compare with the model driven from the lock point that the preset runs read
-    step_error(prefix, folder, dataclasses.replace(params, track_drive_v=lock - corner.vdd / 2 - offset), reference, errors)
+    step_error(prefix, folder, dataclasses.replace(params, track_drive_v=lock - corner.vdd / 2 - offset), reference, errors,
+               landed)
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0

@@ -392,16 +392,29 @@ def vt_at(sweep, target):
 def choose_band(bands, target, first=0):
     """The band holding target nearest the window centre, searched from band first up.
 
-    Frequency falls as the band code rises, so a slower target never needs a lower code.
+    Frequency falls as the band code rises, so a slower target never needs a lower code. The
+    bank adds equal capacitors, so the period at the centre is close to linear in the code, and
+    the search interpolates on it between the codes that still bracket the target.
     """
     centre = 0.5 * sum(WINDOW)
+
+    def period(band):
+        return 1.0 / float(bands(band).frequency(centre))
+
+    # find the slowest band still at or above the target at the centre
+    wanted = 1.0 / target
     low, high = first, ring.BANDS - 1
-    while low < high:
-        middle = (low + high + 1) // 2
-        if bands(middle).frequency(centre) >= target:
+    if period(low) > wanted:
+        high = low
+    elif period(high) <= wanted:
+        low = high
+    while high - low > 1:
+        share = (wanted - period(low)) / (period(high) - period(low))
+        middle = min(max(low + math.floor(share * (high - low)), low + 1), high - 1)
+        if period(middle) <= wanted:
             low = middle
         else:
-            high = middle - 1
+            high = middle
     found = []
     for band in (low, low + 1):
         if band < ring.BANDS:
