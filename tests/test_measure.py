@@ -478,3 +478,27 @@ def test_step_error_starts_the_model_where_the_run_started(tmp_path, capsys):
     # read as if C1 had started at the lock point
     loop.step_error("sch", tmp_path, params, reference, response, 0.0)
     assert float(capsys.readouterr().out.split("step_error_pct = ")[-1]) > 5
+
+
+def test_lock_point_read_in_the_hold_follows_vtr_to_the_release():
+    from kasro.benches import loop
+    print("lock point from the hold: ring at 7.97 GHz, vt still at 0.3497 V, vtr creeping 0.2 mV in the last cycle")
+    kvco, kvtr, vdd = 2.46e9, 10.9e9, 0.665
+    time = np.arange(0, loop.RELEASE + 2e-9, 0.5e-12)
+    rate = 7.97e9
+    waves = {"time": time,
+             "v(xdut.ck)": vdd / 2 + 0.3 * np.sin(2 * math.pi * rate * time),
+             "v(xdut.vt)": np.full(time.size, 0.3497),
+             "v(xdut.vtr)": 0.3330 + 0.2e-3 * np.clip((time - (loop.RELEASE - loop.PERIOD)) / loop.PERIOD, 0, 1)}
+    lock, read, held = loop.held_lock_point(waves, vdd, kvco, kvtr)
+    moved = rate + kvtr * 0.1e-3
+    print(f"lock point {lock:.5f} V at {read / 1e9:.5f} GHz")
+    assert held == pytest.approx(0.3497)
+    assert read == pytest.approx(moved, rel=2e-5)
+    assert lock == pytest.approx(0.3497 + (8e9 - moved) / kvco, abs=2e-5)
+
+    # without the vtr gain the read is 0.44 mV high, and the sign of the creep matters
+    plain = loop.held_lock_point(waves, vdd, kvco)[0]
+    assert plain - lock == pytest.approx(kvtr * 0.1e-3 / kvco, rel=0.05)
+    waves["v(xdut.vtr)"] = 2 * 0.3330 - waves["v(xdut.vtr)"]
+    assert loop.held_lock_point(waves, vdd, kvco, kvtr)[0] > plain

@@ -313,14 +313,15 @@ def fit_dividers(folder, sweep, target, ring_fit, step, corner_name):
     return path, residual, steps
 
 
-def held_lock_point(waves, vdd, kvco):
+def held_lock_point(waves, vdd, kvco, kvtr=0.0):
     """The tuning voltage at which the ring, as it runs in this deck, makes the target.
 
-    During the last reference cycle of the hold, vt and vtr are still and the ring runs open
-    at the rate it has in the loop, with the whole deck's loads and vtr where the hold left it.
-    That rate, moved to the target along the sweep's gain, gives the lock point in the loop; the
-    sweep alone put it 5 mV high at tt, because the ring's rate from vtr is 7 to 16 times its
-    rate from vt and vtr sits a little off vdd/2 at the release.
+    During the last reference cycle of the hold, vt is still and the ring runs open at the rate
+    it has in the loop, with the whole deck's loads and vtr where the hold leaves it. That rate,
+    moved to the target along the sweep's gain, gives the lock point in the loop; the sweep alone
+    put it 5 mV high at tt, because the ring's rate from vtr is 7 to 16 times its rate from vt
+    and vtr sits a little off vdd/2 at the release. vtr still creeps in that cycle (0.2 mV at
+    ss_cold), so the rate is first moved to vtr's value at the release along the ring's vtr gain.
     """
     ring_edges = edges(waves, "v(xdut.ck)", vdd, RELEASE - PERIOD)
     ring_edges = ring_edges[ring_edges <= RELEASE]
@@ -329,10 +330,13 @@ def held_lock_point(waves, vdd, kvco):
     rate = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0])
     window = (waves["time"] >= ring_edges[0]) & (waves["time"] <= ring_edges[-1])
     held = float(np.mean(waves["v(xdut.vt)"][window]))
+    creep = float(np.interp(RELEASE, waves["time"], waves["v(xdut.vtr)"]) - np.mean(waves["v(xdut.vtr)"][window]))
+    rate += kvtr * creep
     return held + (TARGET_HZ - rate) / kvco, rate, held
 
 
-def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, steps, cycles, presets, start_v=0.0):
+def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, steps, cycles, presets, start_v=0.0,
+                   kvtr=0.0):
     """Find divi's phase, the loop's lock point and C1's start, then run the loop from the wanted error.
 
     vtr starts at vdd/2 in every run, as the hold parks it. Each preset run gives the phase at the
@@ -360,13 +364,13 @@ def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, 
                                    f"loop_preset{number}", stop, save=PROBES, corner_name=corner.name, includes=includes)
             preset_steps += first.waves["time"].size
             start = float(phase_errors(first.waves, corner.vdd)[1][0])
-            lock, rate, held = held_lock_point(first.waves, corner.vdd, kvco)
+            lock, rate, held = held_lock_point(first.waves, corner.vdd, kvco, kvtr)
             landed = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.xlpf.vc1)"]))
             vtr = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.vtr)"]))
             landing = vc1_preset(parts, vmid, lock + start_v)[1]
             gap = landed - landing
-            print(f"preset {number + 1}: ring {rate / 1e9:.4f} GHz at vt {held:.4f} V and vtr {vtr:.5f} V in the "
-                  f"hold, so the loop locks at vt {lock:.4f} V (the sweep gave {target:.4f} V)", flush=True)
+            print(f"preset {number + 1}: ring {rate / 1e9:.4f} GHz at vt {held:.4f} V in the hold and vtr {vtr:.5f} V at "
+                  f"the release, so the loop locks at vt {lock:.4f} V (the sweep gave {target:.4f} V)", flush=True)
 
             # advancing refi raises the error by the same angle
             shift += wanted - start
@@ -610,7 +614,7 @@ def main(corner_name=None, behavioural=(), step_deg=None):
     before = cpu_minutes()
     run, step, preset_steps, lock = preset_and_run(corner, sweep.band, step_deg, target, kvco, parts, folder,
                                                    [top, *files], BEHAV_TIME_STEPS if views else TIME_STEPS, cycles, PRESETS,
-                                                   start_v)
+                                                   start_v, params.kvtr)
     landed = float(filter_mean(run.waves, parts, RELEASE)) - lock
     print(f"{prefix}_vt_hold_lock_v = {lock:.4f}")
     print(f"{prefix}_start_mv = {landed * 1e3:.3f}")
@@ -627,7 +631,7 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         before = cpu_minutes()
         check, step, preset_steps, check_lock = preset_and_run(corner, sweep.band, check_deg, target, kvco, parts,
                                                          folder / "check", [spice.ROOT / "blocks" / "kasro.sp"],
-                                                         TIME_STEPS, CHECK_RUN_CYCLES + 1.5, PRESETS)
+                                                         TIME_STEPS, CHECK_RUN_CYCLES + 1.5, PRESETS, 0.0, params.kvtr)
         print(f"sch_check_vt_hold_lock_v = {check_lock:.4f}")
         checked = check_figures(check, corner, parts)
         print(f"sch_check_largest_step_ps = {step * 1e12:g}")
