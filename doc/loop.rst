@@ -49,14 +49,16 @@ The ``loop`` bench closes the loop at one corner from a known reference phase st
 whether the phase error has settled. Sign-off runs it as ``signoff sim signoff/kasro.toml loop
 --corner C``, and you can run it by hand with ``python3 -m kasro.bench loop --corner C``.
 
-The bench first sweeps the ring alone, with the ring bench's deck, in a binary search for the
-slowest band still above 8 GHz at the window's centre (0.35 V). Of that band and the next slower
-one, it keeps the band whose 8 GHz point lies nearer the centre, and that point is the lock
-point. A lock point more than 50 mV from the centre is printed as a note.
+The bench first sweeps the ring alone, with the ring bench's deck, and searches for the slowest
+band still above 8 GHz at the window's centre (0.35 V). The bank adds equal capacitors, so the
+period at the centre is close to linear in the band code, and the search interpolates on it
+between the codes that still bracket the target. Of that band and the next slower one, it keeps
+the band whose 8 GHz point lies nearer the centre, and that point is the lock point. A lock
+point more than 50 mV from the centre is printed as a note.
 
 The loop starts with ``hold`` asserted for 4.25 reference cycles, so ``vc`` and ``vt`` sit at
 ``vmid`` while the reference splitter, the detector and the dividers settle. C1 is preset so
-that ``vt`` lands on the lock point when ``hold`` is released. During the hold C1 decays toward
+that the filter lands at the quiet start (below) when ``hold`` is released. During the hold C1 decays toward
 ``vmid`` through R1, and at the release it shares its charge with C2 and C3. The bench reads R1,
 C1, C2, R3 and C3 from the ``lpf`` block in the netlist and scales them by the corner's ``rfac``
 and ``cfac``. ``vtr`` starts at ``vdd``/2, where the hold parks it.
@@ -64,7 +66,9 @@ and ``cfac``. ``vtr`` starts at ``vdd``/2, where the hold parks it.
 Four preset runs, each ending 1.5 cycles after the release, then find the phase of ``divi``,
 the voltage on C1 at the release, and the lock point as the loop sees it. The lock point comes
 from the ring's rate in the last cycle of the hold, moved to 8 GHz along the sweep's gain,
-because the whole deck's loads and ``vtr`` put it a few mV from the sweep's. While ``hold`` ties
+because the whole deck's loads and ``vtr`` put it a few mV from the sweep's. ``vtr`` still
+creeps in that cycle, by 0.2 mV at ss_cold, so the rate is first moved to ``vtr``'s value at the
+release along the ring's ``vtr`` gain from the model's inputs. While ``hold`` ties
 ``vc`` to ``vmid``, the transconductor's current for the phase error in the hold flows into the
 bias ladder, and the hold switch of ``track`` carries part of the ladder's shift onto ``vtr``, so
 a run started far from the step reads a lock point several mV off, and C1's start moves it by
@@ -75,6 +79,17 @@ started within 30 degrees of the step. The reference is delayed so that the erro
 at the first reference edge after the release equals the step, and each preset run after the
 first includes the phase that the ring gains while ``vt`` moves to the lock point. The settling
 run keeps the last preset run's C1 start, so its hold is the one that was measured.
+
+The filter does not start at the lock point. A phase step from the lock point puts part of
+itself into the loop's slowest mode, the R1-C1 mode with a time constant of about 129 ns at tt,
+and at tt that part is about a fifth of the step, so the drift part of the settled test passes
+only 89 reference cycles after the release. The model gives the filter voltage, counted from the
+lock point, from which the step leaves that mode still (``quiet_start_v``). That start is -3.2
+mV for the +10 degree step at tt, and from it the model passes the settled test after 33 cycles.
+The preset runs aim the filter there, and the bench prints the aim (``model_start_mv``) and
+where the filter landed (``sch_start_mv`` or ``behav_start_mv``). The slow mode is still
+exercised by the model, which sets the bandwidth, peaking and calibration-wait rows, and by any
+error in the landing, which the drift part then sees.
 
 The step defaults to 10 degrees toward the window's centre. A positive error (``divi`` late)
 speeds the ring and first raises ``vt``, so the step is +10 degrees when the lock point lies
@@ -145,8 +160,9 @@ four corners two shorter runs stand in for it.
      - ``sch_count_ok``, ``sch_correction_ok``, ``sch_power_mw``
 
 The settling run lasts 10 reference cycles beyond the point from which the model's response
-at that corner passes the settled test (``model_settle_cycles``), and at most 110 cycles after
-the release. A model that is too optimistic therefore ends the run early and fails the test,
+at that corner passes the settled test with the filter landed 0.5 mV either side of the quiet
+start, and at most 110 cycles after the release. ``model_settle_cycles`` is the model's figure
+from the quiet start itself. A model that is too optimistic therefore ends the run early and fails the test,
 and never passes a run that has not settled. The check run uses two preset runs as well,
 because the count over ten cycles holds only if the start error is close to its aim.
 
@@ -163,7 +179,8 @@ and band, which took 1.7 CPU-minutes at ss_hot. The loop starts to correct at th
 fraction of a cycle before the first ``refi`` edge, so the model's step is placed on the
 release and its response is read between its cycles at the run's edge times. The model's step
 is sized so that it gives the run's first error there, and both responses are taken from their
-own final value, because the run settles to the detector's static offset. At tt the figure is
+own final value, because the run settles to the detector's static offset. The model's filter
+starts where the run's filter landed, counted from the lock point that the preset runs read. At tt the figure is
 the transistor run's and at the other corners the behavioural run's, and the bench prints it
 under that name too. While the top level has no centring path, the model is run without one.
 The bench also writes ``phase_error.csv`` and ``step_response.csv`` into its run folder.
@@ -417,6 +434,25 @@ the way is listed below with its cause and fix.
        and not committed, locked: behavioural drift -0.089 degree, transistor check from -4.00
        to -1.79 degrees, ``step_error_pct`` 6.15. The change moves every corner and the model's
        slowest mode, so it waits for a whole CI run.
+   * - The whole CI run of commit c9add43 took 103 minutes, and its tt transistor loop 76.5
+       CPU-minutes (four preset runs and 100 reference cycles at 20 ms a step).
+     - From the lock point a 10 degree step puts about a fifth of itself into the R1-C1 mode
+       (129 ns at tt), so the model passed the drift part only after 89 cycles.
+     - The filter starts at the quiet start, from which the model passes after 33 cycles, and
+       the run is sized for a landing 0.5 mV either side of it (46 cycles at tt).
+   * - Longer time steps were tried first, to cut the cost of every run.
+     - The tt transistor loop with a 3.5, 4 or 5 ps largest step stopped in the first 6 ns with
+       "Timestep too small" at ``ref``, a ring sweep at 4 or 5 ps stopped the same way at
+       ``xbias.ng``, and a behavioural run at 10 ps stopped at 4.5 ns. Gear integration at 2 ps
+       lowered the ring's frequency by 0.2 %.
+     - The largest steps stay at 2.5 ps on transistors and 5 ps in the behavioural runs.
+   * - The behavioural run at ss_cold from the quiet start failed the drift part (0.138 degree
+       over 20 cycles), with the filter still 0.4 mV above ``vt`` at the end.
+     - ``vtr`` crept by 0.2 mV over the last cycle of the hold, so the ring's rate there belonged
+       to a ``vtr`` 0.1 mV below its value at the release, and the lock point read 0.45 mV high.
+       The filter then landed 0.75 mV from the quiet start.
+     - The rate is moved to ``vtr``'s value at the release along the ring's ``vtr`` gain before
+       the lock point is read (a pytest case with a known creep).
    * - At ff_cold the ten-cycle transistor run stopped in its operating point ("Transient op
        failed, timestep too small").
      - With ``en`` high from the start, the transistor ring has no operating point that the

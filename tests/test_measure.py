@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from kasro import measure
+from kasro import measure, spice
 
 
 def square(frequency, duty=0.5, delay=0.0, stop=40e-9, step=1e-12, high=0.7):
@@ -480,25 +480,56 @@ def test_step_error_starts_the_model_where_the_run_started(tmp_path, capsys):
     assert float(capsys.readouterr().out.split("step_error_pct = ")[-1]) > 5
 
 
+class LineSweep:
+    """A band whose frequency is a straight line, or bends with a square term, through 7.97 GHz at 0.3497 V."""
+
+    def __init__(self, gain, bend=0.0):
+        self.gain, self.bend = gain, bend
+
+    def frequency(self, voltage):
+        offset = np.asarray(voltage, dtype=float) - 0.3497
+        return 7.97e9 + self.gain * offset + self.bend * offset ** 2
+
+
+def hold_waves(vdd, rate, creep):
+    from kasro.benches import loop
+    time = np.arange(0, loop.RELEASE + 2e-9, 0.5e-12)
+    return {"time": time,
+            "v(xdut.ck)": vdd / 2 + 0.3 * np.sin(2 * math.pi * rate * time),
+            "v(xdut.vt)": np.full(time.size, 0.3497),
+            "v(xdut.vtr)": 0.3330 + creep * np.clip((time - (loop.RELEASE - loop.PERIOD)) / loop.PERIOD, 0, 1)}
+
+
 def test_lock_point_read_in_the_hold_follows_vtr_to_the_release():
     from kasro.benches import loop
     print("lock point from the hold: ring at 7.97 GHz, vt still at 0.3497 V, vtr creeping 0.2 mV in the last cycle")
     kvco, kvtr, vdd = 2.46e9, 10.9e9, 0.665
-    time = np.arange(0, loop.RELEASE + 2e-9, 0.5e-12)
-    rate = 7.97e9
-    waves = {"time": time,
-             "v(xdut.ck)": vdd / 2 + 0.3 * np.sin(2 * math.pi * rate * time),
-             "v(xdut.vt)": np.full(time.size, 0.3497),
-             "v(xdut.vtr)": 0.3330 + 0.2e-3 * np.clip((time - (loop.RELEASE - loop.PERIOD)) / loop.PERIOD, 0, 1)}
-    lock, read, held = loop.held_lock_point(waves, vdd, kvco, kvtr)
-    moved = rate + kvtr * 0.1e-3
+    waves = hold_waves(vdd, 7.97e9, 0.2e-3)
+    lock, read, held = loop.held_lock_point(waves, vdd, LineSweep(kvco), kvtr)
+    moved = 7.97e9 + kvtr * 0.1e-3
     print(f"lock point {lock:.5f} V at {read / 1e9:.5f} GHz")
     assert held == pytest.approx(0.3497)
     assert read == pytest.approx(moved, rel=2e-5)
     assert lock == pytest.approx(0.3497 + (8e9 - moved) / kvco, abs=2e-5)
 
     # without the vtr gain the read is 0.44 mV high, and the sign of the creep matters
-    plain = loop.held_lock_point(waves, vdd, kvco)[0]
+    plain = loop.held_lock_point(waves, vdd, LineSweep(kvco))[0]
     assert plain - lock == pytest.approx(kvtr * 0.1e-3 / kvco, rel=0.05)
     waves["v(xdut.vtr)"] = 2 * 0.3330 - waves["v(xdut.vtr)"]
-    assert loop.held_lock_point(waves, vdd, kvco, kvtr)[0] > plain
+    assert loop.held_lock_point(waves, vdd, LineSweep(kvco), kvtr)[0] > plain
+
+
+def test_lock_point_read_in_the_hold_follows_the_curve():
+    from kasro.benches import loop
+    print("lock point from the hold: 30 mV to the lock point along a band whose gain falls 5 % across it")
+    vdd, gain, bend = 0.7, 1.0e9, -0.85e9
+    waves = hold_waves(vdd, 7.97e9, 0.0)
+    lock = loop.held_lock_point(waves, vdd, LineSweep(gain, bend))[0]
+    offset = (-gain + math.sqrt(gain ** 2 + 4 * bend * 0.03e9)) / (2 * bend)
+    print(f"lock point {lock:.5f} V against {0.3497 + offset:.5f} V; the straight line gives {0.3497 + 0.03:.5f} V")
+    assert lock == pytest.approx(0.3497 + offset, abs=2e-5)
+    assert abs(lock - (0.3497 + 0.03)) > 3e-4
+
+    # a rate that the band can't reach inside the window fails
+    with pytest.raises(spice.SpiceError):
+        loop.held_lock_point(hold_waves(vdd, 7.5e9, 0.0), vdd, LineSweep(gain, bend))

@@ -313,15 +313,17 @@ def fit_dividers(folder, sweep, target, ring_fit, step, corner_name):
     return path, residual, steps
 
 
-def held_lock_point(waves, vdd, kvco, kvtr=0.0):
+def held_lock_point(waves, vdd, sweep, kvtr=0.0):
     """The tuning voltage at which the ring, as it runs in this deck, makes the target.
 
     During the last reference cycle of the hold, vt is still and the ring runs open at the rate
-    it has in the loop, with the whole deck's loads and vtr where the hold leaves it. That rate,
-    moved to the target along the sweep's gain, gives the lock point in the loop; the sweep alone
-    put it 5 mV high at tt, because the ring's rate from vtr is 7 to 16 times its rate from vt
-    and vtr sits a little off vdd/2 at the release. vtr still creeps in that cycle (0.2 mV at
-    ss_cold), so the rate is first moved to vtr's value at the release along the ring's vtr gain.
+    it has in the loop, with the whole deck's loads and vtr where the hold leaves it. The sweep's
+    curve, moved to pass through that rate, gives the lock point in the loop; the sweep alone put
+    it 5 mV high at tt, because the ring's rate from vtr is 7 to 16 times its rate from vt and
+    vtr sits a little off vdd/2 at the release. The curve is followed rather than its gain at the
+    target, because the hold can sit 30 mV from the lock point (ss_hot), where the gain has moved
+    by a few per cent. vtr still creeps in that cycle (0.2 mV at ss_cold), so the rate is first
+    moved to vtr's value at the release along the ring's vtr gain.
     """
     ring_edges = edges(waves, "v(xdut.ck)", vdd, RELEASE - PERIOD)
     ring_edges = ring_edges[ring_edges <= RELEASE]
@@ -332,10 +334,17 @@ def held_lock_point(waves, vdd, kvco, kvtr=0.0):
     held = float(np.mean(waves["v(xdut.vt)"][window]))
     creep = float(np.interp(RELEASE, waves["time"], waves["v(xdut.vtr)"]) - np.mean(waves["v(xdut.vtr)"][window]))
     rate += kvtr * creep
-    return held + (TARGET_HZ - rate) / kvco, rate, held
+
+    # follow the sweep's curve, shifted onto the held rate
+    grid = np.linspace(*WINDOW, 601)
+    rates = np.asarray(sweep.frequency(grid), dtype=float) + rate - float(sweep.frequency(held))
+    if np.any(np.diff(rates) <= 0) or not rates[0] <= TARGET_HZ <= rates[-1]:
+        raise spice.SpiceError(f"the ring at {rate / 1e9:.4f} GHz with vt {held:.4f} V in the hold does not reach "
+                               f"{TARGET_HZ / 1e9:g} GHz inside the window along its sweep")
+    return float(np.interp(TARGET_HZ, rates, grid)), rate, held
 
 
-def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, steps, cycles, presets, start_v=0.0,
+def preset_and_run(corner, sweep, wanted, target, parts, folder, includes, steps, cycles, presets, start_v=0.0,
                    kvtr=0.0):
     """Find divi's phase, the loop's lock point and C1's start, then run the loop from the wanted error.
 
@@ -360,11 +369,11 @@ def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, 
         tried = []
         for number in range(presets):
             stop = RELEASE + 1.5 * PERIOD
-            first = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, start_low, vmid), folder,
+            first = spice.simulate(stimulus(corner, sweep.band, shift, vc1, stop, step, start_low, vmid), folder,
                                    f"loop_preset{number}", stop, save=PROBES, corner_name=corner.name, includes=includes)
             preset_steps += first.waves["time"].size
             start = float(phase_errors(first.waves, corner.vdd)[1][0])
-            lock, rate, held = held_lock_point(first.waves, corner.vdd, kvco, kvtr)
+            lock, rate, held = held_lock_point(first.waves, corner.vdd, sweep, kvtr)
             landed = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.xlpf.vc1)"]))
             vtr = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.vtr)"]))
             landing = vc1_preset(parts, vmid, lock + start_v)[1]
@@ -391,7 +400,7 @@ def preset_and_run(corner, band, wanted, target, kvco, parts, folder, includes, 
             vc1 -= gap / slope
             print(f"{message}, next C1 start {vc1:.4f} V", flush=True)
         stop = RELEASE + cycles * PERIOD
-        run = spice.simulate(stimulus(corner, band, shift, vc1, stop, step, start_low, vmid), folder, "loop_run", stop,
+        run = spice.simulate(stimulus(corner, sweep.band, shift, vc1, stop, step, start_low, vmid), folder, "loop_run", stop,
                              save=PROBES, corner_name=corner.name, includes=includes)
         return run, step, preset_steps, lock
 
@@ -612,7 +621,7 @@ def main(corner_name=None, behavioural=(), step_deg=None):
           f"{'on behavioural views' if views else 'on transistors'}, {finfets(cells, views)} FinFETs, "
           f"{step_deg:+.1f} deg, {cycles} reference cycles after the release", flush=True)
     before = cpu_minutes()
-    run, step, preset_steps, lock = preset_and_run(corner, sweep.band, step_deg, target, kvco, parts, folder,
+    run, step, preset_steps, lock = preset_and_run(corner, sweep, step_deg, target, parts, folder,
                                                    [top, *files], BEHAV_TIME_STEPS if views else TIME_STEPS, cycles, PRESETS,
                                                    start_v, params.kvtr)
     landed = float(filter_mean(run.waves, parts, RELEASE)) - lock
@@ -629,7 +638,7 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         print(f"sch check run: every block on transistors, {finfets(cells)} FinFETs, {check_deg:+.1f} deg, "
               f"{CHECK_RUN_CYCLES} reference cycles after the release", flush=True)
         before = cpu_minutes()
-        check, step, preset_steps, check_lock = preset_and_run(corner, sweep.band, check_deg, target, kvco, parts,
+        check, step, preset_steps, check_lock = preset_and_run(corner, sweep, check_deg, target, parts,
                                                          folder / "check", [spice.ROOT / "blocks" / "kasro.sp"],
                                                          TIME_STEPS, CHECK_RUN_CYCLES + 1.5, PRESETS, 0.0, params.kvtr)
         print(f"sch_check_vt_hold_lock_v = {check_lock:.4f}")
