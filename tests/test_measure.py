@@ -533,3 +533,18 @@ def test_lock_point_read_in_the_hold_follows_the_curve():
     # a rate that the band can't reach inside the window fails
     with pytest.raises(spice.SpiceError):
         loop.held_lock_point(hold_waves(vdd, 7.5e9, 0.0), vdd, LineSweep(gain, bend))
+
+
+def test_c1_landing_counts_c2_and_c3_at_their_hold_level():
+    from kasro.benches import loop
+    print("C1's landing: C2 and C3 held at 0.358 V, the filter's mean aimed at 0.390 V")
+    parts = {"R1": 4.68e3, "C1": 46.08e-12, "C2": 0.36e-12, "C3": 0.2808e-12}
+    time = np.array([0.0, loop.RELEASE, loop.RELEASE + 1e-9])
+    waves = {"time": time, "v(xdut.vc)": np.full(3, 0.358), "v(xdut.vt)": np.full(3, 0.3576)}
+    landing = loop.c1_landing(parts, waves, 0.390)
+    waves["v(xdut.xlpf.vc1)"] = np.full(3, landing)
+    print(f"C1 lands at {landing:.5f} V")
+    assert float(loop.filter_mean(waves, parts, loop.RELEASE)) == pytest.approx(0.390, abs=1e-9)
+
+    # C2 and C3 taken at vdd/2 would put C1 0.35 mV high
+    assert loop.vc1_preset(parts, 0.3325, 0.390)[1] - landing == pytest.approx(0.352e-3, rel=0.02)

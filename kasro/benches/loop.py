@@ -24,6 +24,7 @@ HOLD_CYCLES = 4
 PRESETS = 4
 NEAR_DEG = 30.0
 PRESET_ERROR_V = 0.5e-3
+BEHAV_PRESET_ERROR_V = 1.0e-3
 RELEASE = (HOLD_CYCLES + 0.25) * PERIOD
 SETTLE_RUN_CYCLES = 110
 CHECK_RUN_CYCLES = 10
@@ -105,6 +106,18 @@ def vc1_preset(parts, vmid, target):
     total = parts["C1"] + parts["C2"] + parts["C3"]
     landing = vmid + (target - vmid) * total / parts["C1"]
     return vmid + (landing - vmid) * math.exp(RELEASE / (parts["R1"] * parts["C1"])), landing
+
+
+def c1_landing(parts, waves, target):
+    """C1's voltage at the release that puts the filter's charge-weighted mean at target.
+
+    C2 and C3 are read at the release, because the hold leaves them at the tuning stage's hold
+    level, up to 25 mV from vdd/2 (ss_hot), not at vdd/2.
+    """
+    vc = float(np.interp(RELEASE, waves["time"], waves["v(xdut.vc)"]))
+    vt = float(np.interp(RELEASE, waves["time"], waves["v(xdut.vt)"]))
+    total = parts["C1"] + parts["C2"] + parts["C3"]
+    return (total * target - parts["C2"] * vc - parts["C3"] * vt) / parts["C1"]
 
 
 def filter_mean(waves, parts, when):
@@ -376,7 +389,7 @@ def preset_and_run(corner, sweep, wanted, target, parts, folder, includes, steps
             lock, rate, held = held_lock_point(first.waves, corner.vdd, sweep, kvtr)
             landed = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.xlpf.vc1)"]))
             vtr = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.vtr)"]))
-            landing = vc1_preset(parts, vmid, lock + start_v)[1]
+            landing = c1_landing(parts, first.waves, lock + start_v)
             gap = landed - landing
             print(f"preset {number + 1}: ring {rate / 1e9:.4f} GHz at vt {held:.4f} V in the hold and vtr {vtr:.5f} V at "
                   f"the release, so the loop locks at vt {lock:.4f} V (the sweep gave {target:.4f} V)", flush=True)
@@ -489,16 +502,16 @@ def model_params(folder, corner_name, band, cells):
     return inputs["params"], 1e-3 * inputs["track"].get("track_offset_mv", 0.0)
 
 
-def run_cycles(params, step_deg, start_v):
+def run_cycles(params, step_deg, start_v, error_v=PRESET_ERROR_V):
     """Reference cycles after the release that the model needs to pass the settled test, with 10 to spare.
 
-    The run starts its filter start_v from the lock point, and the presets land C1 within about
-    PRESET_ERROR_V of where they aim, so the run is sized for the slower of the two ends.
+    The run starts its filter start_v from the lock point, and the presets land the filter within
+    about error_v of where they aim, so the run is sized for the slower of the two ends.
     """
 
     longest = SETTLE_RUN_CYCLES + 20
     firsts = []
-    for start in (start_v - PRESET_ERROR_V, start_v, start_v + PRESET_ERROR_V):
+    for start in (start_v - error_v, start_v, start_v + error_v):
         try:
             errors = model.SampledLoop(params).step_errors(step_deg, longest, start)
         except model.ModelError as error:
@@ -589,7 +602,8 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         start_v = model.SampledLoop(params).quiet_start_v(step_deg)
     except model.ModelError as error:
         raise spice.SpiceError(f"the model can't place the filter's start: {error}") from None
-    cycles, model_first = run_cycles(params, step_deg, start_v)
+    # behavioural runs cost a fifth as much a cycle, and their dividers add a time step of jitter, so they get a wider margin
+    cycles, model_first = run_cycles(params, step_deg, start_v, BEHAV_PRESET_ERROR_V if views else PRESET_ERROR_V)
     print(f"the filter starts {start_v * 1e3:+.2f} mV from the lock point, where the step leaves the slowest mode still",
           flush=True)
     print(f"model_start_mv = {start_v * 1e3:.3f}")
