@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/kasro.toml
 
-.PHONY: test unit signoff loop ring model track logic divider spur model-sweep tb-%
+.PHONY: test unit signoff loop ring model track logic flow divider spur model-sweep tb-%
 
 # pytest, then the whole sign-off run, then the open items
 test: unit signoff
@@ -31,6 +31,10 @@ track:
 # the RTL's lint, synthesis, reset test and cocotb cases around the plant
 logic:
 	signoff sim $(CONFIG) logic
+
+# the logic through the stock OpenROAD flow to a routed layout, timed at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow
 
 # not yet a sign-off bench, so it runs through the bench runner
 divider:
