@@ -17,10 +17,10 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # Floorplan
-export CORE_UTILIZATION  = 45
+export CORE_UTILIZATION  = 60
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 1
-export PLACE_DENSITY     = 0.65
+export PLACE_DENSITY     = 0.75
 
 # Repair margins in ps
 export SETUP_SLACK_MARGIN = 20
