@@ -28,13 +28,14 @@ The bench runs these steps, printing each flow step as it ends:
 3. ``flow/sta.tcl`` in OpenROAD loads the routed block with the kit's slow and fast
    libraries, reads ``flow/constraint.sdc``, extracts the routed wires with OpenRCX and the
    kit's rules, and writes the setup and hold reports of each corner.
-4. It checks that ``check_setup`` found nothing unconstrained, reads the worst slack of every
-   path group at each corner, and prints the figures.
+4. It checks that every name in the constraints matched something in the block and that
+   ``check_setup`` found nothing unconstrained, reads the worst slack of every path group at
+   each corner, and prints the figures.
 
 A missing ``FLOW_HOME``, ``make``, ``yosys`` or ``openroad``, a flow step that fails, a missing
 report and a line that can't be read each end the bench with one line naming it and exit code
-1. A constraint set that leaves any path unchecked does too, because a slack read from it would
-not cover the whole block.
+1. Constraints that name a pin missing from the block, or leave any path unchecked, do too,
+because a slack read under them would not cover the whole block.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -226,9 +227,15 @@ Flow history
      - Detailed routing reuses the access points of global routing. The run still takes
        about 12 CPU-minutes (see Results).
    * - A lower density (35 % utilisation, density 0.5) and a library cut to about 20 cells
-       did not shorten routing
-     - The first pass still took 3.7 minutes, so its time does not follow the density.
-     - Neither was kept.
+       did not shorten routing, nor did routing on M2 to M5 only with placement that is
+       neither timing nor routability driven
+     - The first pass still took 2.2 to 3.7 minutes, and the second about 3 minutes, so
+       their time does not follow the density or the layers
+     - None was kept.
+   * - A misspelt pin pattern in a crossing exception was dropped with only a warning, and the
+       crossing was then timed as a synchronous path with 38 ps of slack
+     - OpenSTA warns of a name that matches nothing (STA-0363, STA-0473) and goes on
+     - The bench fails on any such warning in its timing log
    * - The first timing script wrote empty reports and the bench would have read no slack
      - This OpenSTA has no ``-corner`` on ``report_worst_slack``, and the error was lost
        inside ``with_output_to_variable``

@@ -94,6 +94,14 @@ def test_unchecked_paths_are_listed():
     ]
 
 
+def test_names_that_match_nothing_are_listed():
+    assert flow.unmatched(case("sta_clean.log")) == []
+    assert flow.unmatched(case("sta_misnamed.log")) == [
+        "[WARNING STA-0363] pin 'fbcount.grey_meta*/D' not found.",
+        "[WARNING STA-0473] no valid objects specified for -to.",
+    ]
+
+
 def test_missing_flow_home_is_one_error(monkeypatch, tmp_path, capsys):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -113,6 +113,12 @@ def antenna_violations(log, name="route log"):
     return int(counts[-1])
 
 
+def unmatched(log):
+    """Warnings of the timer about names in the constraints that match nothing in the block."""
+    return [line.strip() for line in log.splitlines()
+            if re.match(r"\[WARNING STA-\d+\] .*('\S+' not found\.|no valid objects)", line)]
+
+
 def unchecked(text):
     """Warnings of check_setup, one string for each, or none when the constraints cover every path."""
     return [line.strip() for line in text.splitlines() if line.startswith(("Warning", "Error"))]
@@ -203,6 +209,9 @@ def run(folder=None):
 
     # time the routed block
     time_routed(reports, variables)
+    names = unmatched(read_text(reports / "sta.log", "timing log"))
+    if names:
+        raise FlowError(f"the constraints name what the block lacks: {names[0]}")
     problems = unchecked(read_text(reports / "check_setup.rpt", "constraint check"))
     if problems:
         raise FlowError(f"the constraints leave paths unchecked: {problems[0]}")
