@@ -156,9 +156,10 @@ they meet with a wide margin, so no exception is needed for them.
 Results
 -------
 
-These figures come from ``signoff sim signoff/kasro.toml flow`` on commit fd76e14, run on one
-core. They are taken from the routed layout, extracted by OpenRCX and timed in OpenSTA at both
-library corners with the derate. All three rows are met.
+These figures come from ``signoff sim signoff/kasro.toml flow`` on commit aea35da, run on one
+core, and the run of commit fd76e14 gave the same figures. They are taken from the routed
+layout, extracted by OpenRCX and timed in OpenSTA at both library corners with the derate. All
+three rows are met.
 
 .. list-table::
    :header-rows: 1
@@ -191,24 +192,29 @@ crossings (2.03 ns) are far from binding.
 
 Synthesis gives 1,663 cells, 244 of them flip-flops. The die is 21.3 µm square, and the placed
 cells fill 67 % of the core. Repair after the clock tree added 33 hold buffers, all to reach
-the 20 ps margin, because the worst hold slack before repair was already positive. Detailed routing
-left 401, 18, 13 and 0 violations after its four passes.
+the 20 ps margin, because the worst hold slack before repair was already positive. Detailed
+routing left 401, 18, 13 and 0 violations after its four passes.
 
-The bench took 12.95 CPU-minutes on one core, about twice the 6 minutes aimed at. The flow
-steps took 12.35 of them: 7.2 in detailed routing (two full passes of 2.6 and 3.1 minutes),
-2.0 in the pin access search of global routing, and about 10 s in each other step, most of it
-reading the libraries of both corners. The rest went to the timing script (about 0.2 minutes)
-and the make runs around the steps.
+Without the derate the same layout has 1.1602 ns of setup slack and 0.0215 ns of hold slack
+(OpenSTA by hand), so the derate costs 20 ps of setup and 4 ps of hold.
+
+The bench took 11.78 CPU-minutes on one core, about twice the 6 minutes aimed at (12.95 at
+commit fd76e14, with the machine more heavily loaded). The flow steps took 11.21 of them: 7.5
+in detailed routing (passes of 2.3, 3.2, 1.5 and 0.3 minutes), 1.4 in the pin access search of
+global routing, and 5 to 20 s in each other step, most of it reading the libraries of both
+corners. The rest went to the timing script (about 0.2 minutes) and the make runs around the
+steps.
 
 Planted fault
 -------------
 
 ``tests/faults/flow_slip.patch`` drops a zero from ``fb_clk``'s period in the constraints
 (220 ps in place of 2200 ps), a slip of the kind that the ps units of the kit invite. With it
-applied to a copy of commit b927754, the bench printed a setup slack of -0.4577 ns at the slow
-corner and -0.1172 ns at the fast one, so ``setup_slack_ns`` was -0.4577 and ``logic_setup``
-was missed. The Gray counter's increment can't finish in 220 ps. Hold (0.0078 ns) and routing
-(0 violations) still passed. That run took 13.75 CPU-minutes.
+applied to a copy of commit aea35da, ``signoff sim`` printed a setup slack of -0.4577 ns at the
+slow corner and -0.1172 ns at the fast one, so ``setup_slack_ns`` was -0.4577 and
+``logic_setup`` was missed. The Gray counter's increment can't finish in 220 ps. Hold
+(0.0078 ns) and routing (0 violations) still passed. That run took 12.94 CPU-minutes, and the
+same run on commit b927754 gave the same figures.
 
 Flow history
 ------------
