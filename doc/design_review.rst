@@ -193,7 +193,9 @@ names the test or run that covers the finding, and says so plainly where none do
      - Five whole-deck loop runs of 46 to 60 CPU-minutes put CI at 67 minutes.
      - medium
      - The whole transistor deck at tt, and at the other corners the behavioural settling run
-       with ten transistor cycles started in lock.
+       with ten transistor cycles started in lock. Every settling run starts its filter where
+       the phase step leaves the loop's slowest mode still, which cut the tt run from 100 to 46
+       reference cycles.
      - The ``loop`` bench's CPU-minutes and the whole run's time, printed in the CI log and
        given in the README.
    * - R4-1

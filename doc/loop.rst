@@ -159,11 +159,13 @@ four corners two shorter runs stand in for it.
        the step), 10 reference cycles after the release
      - ``sch_count_ok``, ``sch_correction_ok``, ``sch_power_mw``
 
-The settling run lasts 10 reference cycles beyond the point from which the model's response
+The settling run lasts 6 reference cycles beyond the point from which the model's response
 at that corner passes the settled test with the filter landed 0.5 mV either side of the quiet
-start, and at most 110 cycles after the release. ``model_settle_cycles`` is the model's figure
-from the quiet start itself. A model that is too optimistic therefore ends the run early and fails the test,
-and never passes a run that has not settled. The check run uses two preset runs as well,
+start (1 mV in the behavioural runs), and at most 110 cycles after the release.
+``model_settle_cycles`` is the model's figure from the quiet start itself. A model that is too
+optimistic therefore ends the run early and fails the test, and never passes a run that has not
+settled. The model's inputs in this bench come from the same runs as in the model bench, except
+that the detector runs at 0.7 V peak to peak alone and the ring's band is not swept twice. The check run uses two preset runs as well,
 because the count over ten cycles holds only if the start error is close to its aim.
 
 At the other corners ``locked`` is 1 only when ``behav_locked``, ``sch_count_ok`` and
@@ -453,6 +455,17 @@ the way is listed below with its cause and fix.
        The filter then landed 0.75 mV from the quiet start.
      - The rate is moved to ``vtr``'s value at the release along the ring's ``vtr`` gain before
        the lock point is read (a pytest case with a known creep).
+   * - With the creep taken out, the behavioural run at ss_hot still failed the drift part
+       (0.154 degree), and its filter ended 1.25 mV above ``vt``.
+     - The lock point was read along the gain at the sweep's 8 GHz point, 30 mV from where the
+       hold sat, and the gain had moved by a few per cent across them (0.4 mV). C1 was also aimed
+       as if the hold left C2 and C3 at ``vdd``/2, while it leaves them 25 mV higher at ss_hot
+       (0.35 mV).
+     - The lock point follows the sweep's curve shifted onto the held rate, and C1 is aimed with
+       C2 and C3 at the voltages that the preset run read at the release (pytest cases for
+       both). Behavioural runs, whose dividers add up to one 5 ps step of jitter to every edge,
+       are sized for a 1 mV landing error. A hand run at ss_hot then landed 3.456 mV from the
+       lock point against 3.437 aimed, and drifted 0.043 degree.
    * - At ff_cold the ten-cycle transistor run stopped in its operating point ("Transient op
        failed, timestep too small").
      - With ``en`` high from the start, the transistor ring has no operating point that the

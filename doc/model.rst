@@ -128,8 +128,9 @@ block fails the bench with a line naming it.
        mode and ±10 mV apart. gm is taken at ``vdd/2`` and at 0.20 and 0.50 V, and rout from
        ``vc`` 50 mV either side of ``vdd/2``.
    * - Kvco
-     - the ring bench's band sweeps, in a binary search for the band that holds each of 6, 7
-       and 8 GHz nearest the window's centre
+     - the ring bench's band sweeps, in a search that interpolates on the period at the
+       window's centre for the band that holds each of 6, 7 and 8 GHz nearest it (9 sweeps at
+       tt, where a binary search took 13)
    * - Filter
      - R1, C1, C2, R3 and C3 read from the ``lpf`` subcircuit of the netlist as wired, and
        scaled by the corner's ``rfac`` and ``cfac``

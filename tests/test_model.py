@@ -526,3 +526,10 @@ def test_bench_with_a_ring_without_vtr_fails(tmp_path, monkeypatch):
 def test_bench_at_an_unknown_corner_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="nokit"):
         bench.model_inputs(tmp_path, "nokit")
+
+
+def test_detector_refuses_an_unknown_amplitude(tmp_path):
+    corner = spice.corner("tt")
+    for labels in (["500mv"], []):
+        with pytest.raises(bench.measure.MeasureError):
+            bench.measure_detector(tmp_path, "", corner, labels)

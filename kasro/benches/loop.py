@@ -24,6 +24,7 @@ HOLD_CYCLES = 4
 PRESETS = 4
 NEAR_DEG = 30.0
 PRESET_ERROR_V = 0.5e-3
+SPARE_CYCLES = 6
 BEHAV_PRESET_ERROR_V = 1.0e-3
 RELEASE = (HOLD_CYCLES + 0.25) * PERIOD
 SETTLE_RUN_CYCLES = 110
@@ -491,19 +492,24 @@ def check_figures(run, corner, parts):
     return count_ok and correction_ok
 
 
-def model_params(folder, corner_name, band, cells):
-    """The model's LoopParams at this corner and band, from its own measured inputs, and track's offset in V."""
+def model_params(folder, corner_name, sweep, cells):
+    """The model's LoopParams at this corner and the sweep's band, from its own measured inputs, and track's offset in V.
+
+    The detector runs at 0.7 V peak to peak alone, the amplitude nearer the loop's 0.5 V, because
+    the model bench finds the same Kpd at 0.2 V.
+    """
 
     # A top level without the centring path gets a model without it.
     track = None if "track" in ring.subcircuits(cells) else {"kvtr": 0.0, "track_gm": 0.0, "track_c": 0.0}
     before = cpu_minutes()
-    inputs = model_bench.model_inputs(folder / "model", corner_name, band=band, track=track)
+    inputs = model_bench.model_inputs(folder / "model", corner_name, band=sweep.band, track=track, amplitudes=("700mv",),
+                                      sweeps={sweep.band: sweep})
     print(f"model inputs took {cpu_minutes() - before:.2f} CPU-minutes", flush=True)
     return inputs["params"], 1e-3 * inputs["track"].get("track_offset_mv", 0.0)
 
 
 def run_cycles(params, step_deg, start_v, error_v=PRESET_ERROR_V):
-    """Reference cycles after the release that the model needs to pass the settled test, with 10 to spare.
+    """Reference cycles after the release that the model needs to pass the settled test, with SPARE_CYCLES to spare.
 
     The run starts its filter start_v from the lock point, and the presets land the filter within
     about error_v of where they aim, so the run is sized for the slower of the two ends.
@@ -526,7 +532,7 @@ def run_cycles(params, step_deg, start_v, error_v=PRESET_ERROR_V):
         # the first end from which every later end passes
         failing = [index for index, passed in enumerate(passing) if not passed]
         firsts.append(SETTLE_CYCLES + 1 + (failing[-1] + 1 if failing else 0))
-    return min(max(firsts) + 10, SETTLE_RUN_CYCLES), firsts[1]
+    return min(max(firsts) + SPARE_CYCLES, SETTLE_RUN_CYCLES), firsts[1]
 
 
 def step_error(prefix, folder, params, reference, errors, start_v):
@@ -595,7 +601,7 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         print(f"note: band {sweep.band} locks at {target:.3f} V, more than 50 mV from the window's centre", flush=True)
 
     # size the settling run from the model at this corner
-    params, offset = model_params(folder, corner.name, sweep.band, cells)
+    params, offset = model_params(folder, corner.name, sweep, cells)
     params = dataclasses.replace(params, track_drive_v=target - corner.vdd / 2 - offset)
     print(f"model_track_drive_mv = {1e3 * params.track_drive_v:.2f}")
     try:

@@ -165,10 +165,14 @@ def detector_figures(values, label):
             "gm_in_place": (values["ivc_p"] - values["ivc_m"]) / late}
 
 
-def measure_detector(folder, netlist_text, corner):
-    """Kpd at both reference amplitudes, with the divider phases placed about refi's measured edge."""
+def measure_detector(folder, netlist_text, corner, labels=None):
+    """Kpd at both reference amplitudes, or at those labelled, with the divider phases placed about refi's measured edge."""
+    labels = list(AMPLITUDES) if labels is None else list(labels)
+    if not labels or any(label not in AMPLITUDES for label in labels):
+        raise measure.MeasureError(f"the detector runs at {', '.join(AMPLITUDES)}, not {', '.join(map(str, labels)) or 'none'}")
     figures = {}
-    for label, amplitude in AMPLITUDES.items():
+    for label in labels:
+        amplitude = AMPLITUDES[label]
         place = Path(folder) / f"detector_{label}"
 
         # place the divider on refi's edge
@@ -515,11 +519,12 @@ def worst_kpd(detector):
     return max(detector, key=lambda label: abs(math.log(detector[label]["kpd"] / PLACED_KPD)))
 
 
-def model_inputs(folder, corner_name, band=None, track=None):
+def model_inputs(folder, corner_name, band=None, track=None, amplitudes=None, sweeps=None):
     """Measured figures at a corner and the LoopParams of the 8 GHz lock, with Kvco at its 8 GHz point.
 
     band, when given, is used in place of the search. track, when given, holds track_gm, track_c,
-    track_offset_mv, kvtr and leak_a in place of the centring path's runs.
+    track_offset_mv, kvtr and leak_a in place of the centring path's runs. amplitudes limits the
+    detector's runs to those labels, and sweeps gives band sweeps already made.
     """
     corner = spice.corner(corner_name)
     folder = Path(folder).resolve()
@@ -533,13 +538,14 @@ def model_inputs(folder, corner_name, band=None, track=None):
     print("filter: " + ", ".join(f"{name} {amount:.4g}" for name, amount in part.items()), flush=True)
 
     # measure the detector, its pole and the transconductor
-    detector = measure_detector(folder, text, corner)
+    detector = measure_detector(folder, text, corner, amplitudes)
     pole = measure_pole(folder, text, corner)
     worst = worst_kpd(detector)
     tia = measure_tia(folder, text, detector[worst]["vcm"], corner)
 
     # find the 8 GHz band
     bands = Bands(folder / "ring", corner.name)
+    bands.seen.update(sweeps or {})
     target = 32 * REFERENCE_HZ
     if band is None:
         band, voltage = choose_band(bands, target)
