@@ -182,7 +182,9 @@ fraction of a cycle before the first ``refi`` edge, so the model's step is place
 release and its response is read between its cycles at the run's edge times. The model's step
 is sized so that it gives the run's first error there, and both responses are taken from their
 own final value, because the run settles to the detector's static offset. The model's filter
-starts where the run's filter landed, counted from the lock point that the preset runs read. At tt the figure is
+starts where the run's filter was at the release, each of C1, C2 and C3 counted from the lock
+point that the preset runs read, because the hold leaves C2 and C3 up to 29 mV from the lock
+point (ss_hot) while C1 is preset. At tt the figure is
 the transistor run's and at the other corners the behavioural run's, and the bench prints it
 under that name too. While the top level has no centring path, the model is run without one.
 The bench also writes ``phase_error.csv`` and ``step_response.csv`` into its run folder.
@@ -466,6 +468,14 @@ the way is listed below with its cause and fix.
        both). Behavioural runs, whose dividers add up to one 5 ps step of jitter to every edge,
        are sized for a 1 mV landing error. A hand run at ss_hot then landed 3.456 mV from the
        lock point against 3.437 aimed, and drifted 0.043 degree.
+   * - ``step_error_pct`` read 19.86 at ss_hot in the whole CI run of commit fe733aa, against
+       a limit of 20, with the run ahead of the model by 1.8 degrees three cycles after the release.
+     - The model started every filter capacitor at the same offset from the lock point, while
+       the hold left C2 and C3 29 mV below it at ss_hot, so the ring ran slow for the first few
+       nanoseconds.
+     - The model starts C1, C2 and C3 where the run had them at the release. Read again from
+       that run's waveforms, ``step_error_pct`` is 5.63, 3.76, 5.44, 11.27 and 4.32 at tt, ss_hot,
+       ss_cold, ff_cold and ff_hot.
    * - At ff_cold the ten-cycle transistor run stopped in its operating point ("Transient op
        failed, timestep too small").
      - With ``en`` high from the start, the transistor ring has no operating point that the

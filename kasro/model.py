@@ -201,15 +201,22 @@ class SampledLoop:
         return p.kpd * p.gm * p.r1 * p.kvco / p.n
 
     def start_state(self, filter_v=0.0):
-        """State at the step with every filter capacitor filter_v from the lock point."""
-        try:
-            offset = float(filter_v)
-        except (TypeError, ValueError):
-            raise ModelError(f"the filter's start must be a number of volts, not {filter_v!r}") from None
-        if not math.isfinite(offset):
-            raise ModelError(f"the filter's start must be a finite number of volts, not {filter_v!r}")
+        """State at the step with the filter's capacitors filter_v from the lock point.
+
+        filter_v is one voltage for every capacitor, or a mapping with one for each of vc, v1 and vt.
+        """
+        names = ("vc", "v1", "vt")
+        given = filter_v if isinstance(filter_v, dict) else dict.fromkeys(names, filter_v)
+        if set(given) != set(names):
+            raise ModelError(f"the filter's start needs vc, v1 and vt, not {', '.join(map(str, given)) or 'nothing'}")
         state = np.zeros(len(self.acl))
-        for name in ("vc", "v1", "vt"):
+        for name in names:
+            try:
+                offset = float(given[name])
+            except (TypeError, ValueError):
+                raise ModelError(f"the filter's start must be a number of volts, not {given[name]!r}") from None
+            if not math.isfinite(offset):
+                raise ModelError(f"the filter's start must be a finite number of volts, not {given[name]!r}")
             if name in self.states:
                 state[self.states[name]] = offset
         return state

@@ -225,7 +225,18 @@ def test_quiet_start_leaves_no_slow_tail():
     assert quiet[late + 29] == pytest.approx(quiet[late], abs=0.01)
 
 
-@pytest.mark.parametrize("start", [math.nan, math.inf, "low"])
+def test_filter_start_takes_each_capacitor_apart():
+    loop = SampledLoop(PLACEMENT)
+    same = loop.step_errors(10.0, 40, 2e-3)
+    assert loop.step_errors(10.0, 40, {"vc": 2e-3, "v1": 2e-3, "vt": 2e-3}) == pytest.approx(same)
+
+    # C2 and C3 held 30 mV low slow the ring at first, so the error grows more in the first cycles
+    apart = loop.step_errors(10.0, 40, {"vc": -30e-3, "v1": 2e-3, "vt": -30e-3})
+    print(f"error after 3 cycles: {same[3]:.3f} deg with every capacitor together, {apart[3]:.3f} with C2 and C3 low")
+    assert apart[3] > same[3] + 0.5
+
+
+@pytest.mark.parametrize("start", [math.nan, math.inf, "low", {"vc": 0.0, "v1": 0.0}, {"vc": 0.0, "v1": 0.0, "vt": "x"}])
 def test_model_refuses_a_garbled_filter_start(start):
     with pytest.raises(ModelError):
         SampledLoop(PLACEMENT).step_errors(10.0, 10, start)

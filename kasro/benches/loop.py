@@ -541,7 +541,8 @@ def step_error(prefix, folder, params, reference, errors, start_v):
     The model's step falls on its cycle 0 and the loop's on the release, which comes a fraction
     of a cycle before the first refi edge. The model's response is therefore read between its
     cycles at the run's edge times, and its step is sized to give the run's first error there.
-    The model's filter starts start_v from the lock point, as the run's did.
+    The model's filter starts where the run's did at the release, start_v (vc, v1 and vt) from the
+    lock point, because the hold leaves C2 and C3 up to 29 mV from it (ss_hot) while C1 is preset.
     """
 
     errors = np.asarray(errors, dtype=float)
@@ -645,6 +646,8 @@ def main(corner_name=None, behavioural=(), step_deg=None):
                                                    [top, *files], BEHAV_TIME_STEPS if views else TIME_STEPS, cycles, PRESETS,
                                                    start_v, params.kvtr)
     landed = float(filter_mean(run.waves, parts, RELEASE)) - lock
+    start = {name: float(np.interp(RELEASE, run.waves["time"], run.waves[probe])) - lock
+             for name, probe in (("vc", "v(xdut.vc)"), ("v1", "v(xdut.xlpf.vc1)"), ("vt", "v(xdut.vt)"))}
     print(f"{prefix}_vt_hold_lock_v = {lock:.4f}")
     print(f"{prefix}_start_mv = {landed * 1e3:.3f}")
     reference, errors, settled = settle_figures(prefix, run, corner, step_deg, folder)
@@ -672,6 +675,6 @@ def main(corner_name=None, behavioural=(), step_deg=None):
 
     # compare with the model driven from the lock point that the preset runs read
     step_error(prefix, folder, dataclasses.replace(params, track_drive_v=lock - corner.vdd / 2 - offset), reference, errors,
-               landed)
+               start)
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
