@@ -161,7 +161,9 @@ four corners two shorter runs stand in for it.
 
 The settling run lasts 6 reference cycles beyond the point from which the model's response
 at that corner passes the settled test with the filter landed 0.5 mV either side of the quiet
-start (1 mV in the behavioural runs), and at most 110 cycles after the release.
+start, and at most 110 cycles after the release. The behavioural runs keep 10 cycles and 1 mV,
+because their dividers add up to one 5 ps time step of jitter (0.45 degree) to each edge, which
+the drift fit sees.
 ``model_settle_cycles`` is the model's figure from the quiet start itself. A model that is too
 optimistic therefore ends the run early and fails the test, and never passes a run that has not
 settled. The model's inputs in this bench come from the same runs as in the model bench, except

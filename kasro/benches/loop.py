@@ -25,6 +25,7 @@ PRESETS = 4
 NEAR_DEG = 30.0
 PRESET_ERROR_V = 0.5e-3
 SPARE_CYCLES = 6
+BEHAV_SPARE_CYCLES = 10
 BEHAV_PRESET_ERROR_V = 1.0e-3
 RELEASE = (HOLD_CYCLES + 0.25) * PERIOD
 SETTLE_RUN_CYCLES = 110
@@ -508,8 +509,8 @@ def model_params(folder, corner_name, sweep, cells):
     return inputs["params"], 1e-3 * inputs["track"].get("track_offset_mv", 0.0)
 
 
-def run_cycles(params, step_deg, start_v, error_v=PRESET_ERROR_V):
-    """Reference cycles after the release that the model needs to pass the settled test, with SPARE_CYCLES to spare.
+def run_cycles(params, step_deg, start_v, error_v=PRESET_ERROR_V, spare=SPARE_CYCLES):
+    """Reference cycles after the release that the model needs to pass the settled test, with spare cycles to spare.
 
     The run starts its filter start_v from the lock point, and the presets land the filter within
     about error_v of where they aim, so the run is sized for the slower of the two ends.
@@ -532,7 +533,7 @@ def run_cycles(params, step_deg, start_v, error_v=PRESET_ERROR_V):
         # the first end from which every later end passes
         failing = [index for index, passed in enumerate(passing) if not passed]
         firsts.append(SETTLE_CYCLES + 1 + (failing[-1] + 1 if failing else 0))
-    return min(max(firsts) + SPARE_CYCLES, SETTLE_RUN_CYCLES), firsts[1]
+    return min(max(firsts) + spare, SETTLE_RUN_CYCLES), firsts[1]
 
 
 def step_error(prefix, folder, params, reference, errors, start_v):
@@ -609,8 +610,12 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         start_v = model.SampledLoop(params).quiet_start_v(step_deg)
     except model.ModelError as error:
         raise spice.SpiceError(f"the model can't place the filter's start: {error}") from None
-    # behavioural runs cost a fifth as much a cycle, and their dividers add a time step of jitter, so they get a wider margin
-    cycles, model_first = run_cycles(params, step_deg, start_v, BEHAV_PRESET_ERROR_V if views else PRESET_ERROR_V)
+    # Behavioural runs cost a fifth as much a cycle, and their dividers add up to a time step of jitter to each edge
+    # (0.45 degree at 5 ps), which the drift fit sees, so they get a wider margin.
+    if views:
+        cycles, model_first = run_cycles(params, step_deg, start_v, BEHAV_PRESET_ERROR_V, BEHAV_SPARE_CYCLES)
+    else:
+        cycles, model_first = run_cycles(params, step_deg, start_v)
     print(f"the filter starts {start_v * 1e3:+.2f} mV from the lock point, where the step leaves the slowest mode still",
           flush=True)
     print(f"model_start_mv = {start_v * 1e3:.3f}")

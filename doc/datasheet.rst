@@ -1,0 +1,273 @@
+KASRO datasheet
+===============
+
+KASRO is an integer-N clock synthesiser IP that clocks the sampler of a high-speed ADC. It
+multiplies a 250 MHz sine reference by 24, 28 or 32 to 6.0, 7.0 or 8.0 GHz, and drives
+complementary clocks into 30 fF. A three-stage current-starved ring with a 5-bit capacitor bank
+is locked by a ripple-compensation phase detector, a transconductor and a series-RC filter with
+a third pole. Control logic on the reference clock picks the band, acquires, trims the
+detector's ripple and watches the lock. The design is pre-layout, on the ASAP7 predictive models
+at 0.7 V.
+
+Every figure on this page names its source: the sampled loop model with inputs measured on the
+schematic at that corner (model), a schematic simulation (schematic), or a simulation with the
+ring and dividers on behavioural views fitted at that corner (behavioural). Unless a row says
+otherwise, the figures come from the whole CI run of commit RUNCOMMIT (``signoff run`` at the
+five corners of the limits file).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Parameter
+     - Range
+   * - Supply ``vdd``
+     - 0.665 to 0.735 V, one rail
+   * - Junction temperature
+     - -40 to 125 °C
+   * - Process
+     - typical, slow and fast corners of the kit, with resistors and capacitors 20 % either way
+   * - Reference
+     - 250 MHz sine, 0.2 to 0.7 V peak to peak from a 50 Ohm source
+   * - Output load
+     - 30 fF on each of ``ckp`` and ``ckn``
+
+The reference must be a sine, because the RC-CR splitter in ``refiq`` gives exact quadrature
+only for a sine. A square reference needs an external low-pass filter that puts its third
+harmonic 40 dB down.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 62
+
+   * - Pin
+     - Dir
+     - Function
+   * - ``ref``
+     - in
+     - Reference input, AC-coupled and self-biased
+   * - ``en``
+     - in
+     - Enable of the analog blocks; ``clk`` runs while it is low
+   * - ``hold``, ``hsel0``, ``hsel1``
+     - in
+     - Filter hold and the level it holds ``vc`` at (``vlo``, ``vmid``, ``vhi``)
+   * - ``nsel0``, ``nsel1``
+     - in
+     - Divider ratio: 24, 28 or 32
+   * - ``band0`` to ``band4``
+     - in
+     - Ring band, 0 fastest
+   * - ``trim0`` to ``trim3``
+     - in
+     - Thermometer trim of the detector's complementary tail, ``0011`` untrimmed
+   * - ``fd_en``, ``ed_en``
+     - in
+     - Frequency detector and envelope detector enables
+   * - ``dac0`` to ``dac3``, ``q_clk``
+     - in
+     - Quantizer ladder code and strobe
+   * - ``ckp``, ``ckn``
+     - out
+     - Complementary output clocks
+   * - ``clk``
+     - out
+     - Reference clock for the logic, 250 MHz
+   * - ``divi``
+     - out
+     - Retimed feedback clock (the logic's ``fb_clk``)
+   * - ``beat``
+     - out
+     - Beat note of the frequency detector
+   * - ``qout``
+     - out
+     - Quantizer output
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.7 V and ground
+
+The control pins are driven by ``kasro_ctrl`` (``doc/logic.rst`` gives its registers and state
+sequence). You write ``CTRL`` with ``en`` set and the ratio you want, and the logic raises
+``locked`` once the loop has locked and the ripple trim is done.
+
+Characteristics
+---------------
+
+The limits are the specification's. The five corners are typical (tt, 0.7 V, 27 °C), slow at
+125 °C and at -40 °C (ss_hot, ss_cold, 0.665 V), and fast at -40 °C and at 125 °C (ff_cold,
+ff_hot, 0.735 V). At the four extreme corners the resistors and capacitors take the four
+pairings of a 20 % spread either way (ss_hot both high, ss_cold resistors low and capacitors
+high, ff_cold both low, ff_hot resistors high and capacitors low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 9 9 9 9 9 19
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - Source
+   * - Lowest frequency, band 31 (GHz)
+     - at most 6.0
+     - 4.52
+     - 4.37
+     - 4.96
+     - 4.61
+     - 4.21
+     - schematic
+   * - Highest frequency, band 0 (GHz)
+     - at least 8.0
+     - 9.97
+     - 9.15
+     - 10.60
+     - 10.64
+     - 9.43
+     - schematic
+   * - Smallest overlap of adjacent bands (%)
+     - at least 10
+     - 58.8
+     - 52.7
+     - 63.9
+     - 58.2
+     - 47.8
+     - schematic
+   * - Closed-loop bandwidth, lowest (MHz)
+     - at least 8
+     - 12.69
+     - 8.69
+     - 10.58
+     - 13.98
+     - 11.93
+     - model
+   * - Closed-loop bandwidth, highest (MHz)
+     - at most 20
+     - 14.79
+     - 10.05
+     - 13.07
+     - 16.89
+     - 13.43
+     - model
+   * - Peaking (dB)
+     - at most 2
+     - 1.01
+     - 0.96
+     - 1.13
+     - 1.31
+     - 1.08
+     - model
+   * - Lock from enable, calibration included (µs)
+     - at most 30
+     - 20.26
+     - 18.72
+     - 18.72
+     - 20.26
+     - 18.72
+     - model with the RTL
+   * - Locks at 8 GHz from a 10 degree phase step
+     - yes
+     - LOCK_TT
+     - LOCK_SH
+     - LOCK_SC
+     - LOCK_FC
+     - LOCK_FH
+     - schematic at tt, behavioural and ten transistor cycles elsewhere
+   * - Model against the loop, phase step (% of the step)
+     - at most 20
+     - SE_TT
+     - SE_SH
+     - SE_SC
+     - SE_FC
+     - SE_FH
+     - schematic at tt, behavioural elsewhere
+   * - Supply power, locked at 8 GHz (mW)
+     - at most 20 at tt
+     - PW_TT
+     - PW_SH
+     - PW_SC
+     - PW_FC
+     - PW_FH
+     - schematic
+   * - Reference clock to the logic with ``en`` low (MHz)
+     - 249 to 251
+     - 250.08
+     - 250.08
+     - 250.07
+     - 250.06
+     - 250.08
+     - schematic
+
+The bandwidth and peaking are the extremes over N = 24, 28 and 32, the band chosen for each,
+and lock points across the middle 60 % of the band. The logic's flow closes with 1.141 ns of
+setup slack and 0.018 ns of hold slack at the worse of the kit's slow and fast library corners
+with a 5 % derate, and no routing violation.
+
+Figures not characterised yet
+-----------------------------
+
+The rms jitter (at most 4 ps, 10 kHz to 100 MHz at 8 GHz) has no estimate yet, because the
+ring's impulse sensitivity and the ``.noise`` runs are not built. The reference spur after the
+ripple trim (at most -35 dBc) and the divider's I/Q error with mismatch (at most 2 degrees, 3
+sigma) have been simulated at tt only, by hand: -38.2 dBc (schematic, ``spur`` bench, commit
+f3b0d20) and 0.418 degree (schematic, ``divider`` bench, commit 0fe0929). The spur run found
+that ``refiq``'s mismatch leaves a 250 MHz ripple on ``vt`` that the duty correction of the
+reference squarers, not built yet, is meant to remove. ``signoff/pending`` lists every open
+item with its reason.
+
+Loop gain over the corners
+--------------------------
+
+The loop gain Kpd·gm·R1·Kvco/N stays within 0.89 to 1.14 of the value that the filter was
+placed for at four corners, and falls to 0.715 at ss_hot, where the detector's tail current and
+the ring's gain are both at their lowest. The bandwidth still holds there (8.69 MHz against
+8). ``doc/model.rst`` gives every factor at every corner.
+
+Changes from the published design
+---------------------------------
+
+The phase detector follows the ripple-compensation detector of *An 88.5 fs rms Integrated
+Jitter and -76.2 dBc Reference Spur mmW PLL Utilizing a Ripple Compensation Phase/Frequency
+Detector* (Liang et al., IEEE Transactions on Circuits and Systems I, 2024, section III). That
+design is an LC loop at 32.7 to 39.4 GHz in 22 nm bulk CMOS. KASRO keeps its detector and
+changes the rest for a ring loop on a 0.7 V FinFET kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - Part
+     - Published design
+     - KASRO, and why
+   * - Oscillator
+     - LC tank with a coarse capacitor bank
+     - A three-stage current-starved ring with a 5-bit bank of switched FinFET capacitors on
+       each stage. The kit has no inductor, and the bands cover the ring's wide spread over
+       process and temperature.
+   * - Prescalers
+     - Miller and injection-locked dividers at the oscillator's rate
+     - A TSPC divide-by-2, a static divide-by-6 to 8 and a master-slave divide-by-2. At 8 GHz
+       a FinFET TSPC stage is fast enough, and needs neither an inductor nor a locking range.
+   * - Supply
+     - Separate supplies for the blocks
+     - One 0.7 V rail. It squeezes the transconductor and the detector's common-mode range,
+       so the transconductor's gm is held by a servo to a resistor of the filter's kind.
+   * - Centring
+     - None needed, the tank's drift is small
+     - A slow centring path (``track``) moves the ring's fixed current so that ``vt`` returns
+       to mid-range, because a ring band drifts more over temperature than a band is wide.
+
+A ring gains most from the wide bandwidth that ripple compensation permits. A ring's phase
+noise is far higher than a tank's, so the loop must suppress it over a wide bandwidth, and a
+wide bandwidth lets more of the detector's ripple through to the tuning voltage, which would
+raise the reference spur. The complementary mixer cancels that ripple at its source, so the
+loop can be placed at 8 to 20 MHz (a twelfth to a thirtieth of the reference) without a
+spur penalty that a plain mixer would bring.

@@ -115,7 +115,8 @@ the same step, and `doc/plots/ring_tuning_tt.png` the ring's 32 bands at tt.
 ## Running it
 
 You need ngspice 45 with the ASAP7 models under `$PDK_ROOT`, Python 3.11 with NumPy,
-Matplotlib and cocotb, Icarus Verilog 13, Verilator 5 and Yosys with `read_slang`, and
+Matplotlib and cocotb, Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, the OpenROAD
+flow scripts with the `asap7` platform at `$FLOW_HOME`, and
 `signoff`, the sign-off command installed on the design machines. Only a run
 that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 in `signoff/pending`.
@@ -134,8 +135,9 @@ run's time.
 
 Other targets: `make ring CORNER=ss_cold`, `make model CORNER=ff_hot` and `make track` run one
 command bench at one corner, `make logic` runs the RTL's lint, synthesis, reset test and cocotb
-cases, `make divider CORNER=tt` runs the divider bench (not yet in the sign-off run), `make tb-rcpd` runs one block's own bench (`benches/tb_rcpd.sp`)
-at tt, and `make model-sweep` runs the tt transistor loop at steps of 5, 10 and 20 degrees each
+cases, `make flow` takes the logic through the stock OpenROAD flow and times it, `make divider
+CORNER=tt` runs the divider bench (not yet in the sign-off run), `make tb-rcpd` runs one block's
+own bench (`benches/tb_rcpd.sp`) at tt, and `make model-sweep` runs the tt transistor loop at steps of 5, 10 and 20 degrees each
 way (about six CPU-hours, kept out of CI) and records `step_error_pct` in `doc/model_sweep.rst`.
 
 ## Layout of the tree
@@ -146,6 +148,7 @@ way (about six CPU-hours, kept out of CI) and records `step_error_pct` in `doc/m
 | `benches/` | plain ngspice benches of single blocks |
 | `behav/` | behavioural views of the ring, the dividers and the detector path |
 | `rtl/` | the control logic in SystemVerilog, one module a file, with `kasro_ctrl` on top |
+| `flow/` | the logic's settings and constraints for the stock OpenROAD flow, and its timing script |
 | `kasro/` | the bench runner, the measurements, the sampled loop model, the plant that the logic drives, the cocotb cases (`kasro/logic/`), the filter placement and the command benches |
 | `tests/` | pytest cases, the RTL's own testbenches in `tests/rtl/`, the plant's parameter sets and other inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | block notes, the model and closed-loop notes and the design review |
