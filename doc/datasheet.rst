@@ -12,7 +12,7 @@ at 0.7 V.
 Every figure on this page names its source: the sampled loop model with inputs measured on the
 schematic at that corner (model), a schematic simulation (schematic), or a simulation with the
 ring and dividers on behavioural views fitted at that corner (behavioural). Unless a row says
-otherwise, the figures come from the whole CI run of commit RUNCOMMIT (``signoff run`` at the
+otherwise, the figures come from the whole CI run of commit ff0a158 (``signoff run`` at the
 five corners of the limits file).
 
 Operating conditions
@@ -175,27 +175,27 @@ high, ff_cold both low, ff_hot resistors high and capacitors low).
      - model with the RTL
    * - Locks at 8 GHz from a 10 degree phase step
      - yes
-     - LOCK_TT
-     - LOCK_SH
-     - LOCK_SC
-     - LOCK_FC
-     - LOCK_FH
+     - yes
+     - yes
+     - yes
+     - yes, see below
+     - yes
      - schematic at tt, behavioural and ten transistor cycles elsewhere
    * - Model against the loop, phase step (% of the step)
      - at most 20
-     - SE_TT
-     - SE_SH
-     - SE_SC
-     - SE_FC
-     - SE_FH
+     - 5.5
+     - 3.9
+     - 5.6
+     - 11.2
+     - 4.3
      - schematic at tt, behavioural elsewhere
    * - Supply power, locked at 8 GHz (mW)
      - at most 20 at tt
-     - PW_TT
-     - PW_SH
-     - PW_SC
-     - PW_FC
-     - PW_FH
+     - 2.58
+     - 2.00
+     - 2.13
+     - 3.58
+     - 3.47
      - schematic
    * - Reference clock to the logic with ``en`` low (MHz)
      - 249 to 251
@@ -207,9 +207,17 @@ high, ff_cold both low, ff_hot resistors high and capacitors low).
      - schematic
 
 The bandwidth and peaking are the extremes over N = 24, 28 and 32, the band chosen for each,
-and lock points across the middle 60 % of the band. The logic's flow closes with 1.141 ns of
+and lock points across the middle 60 % of the band. At ff_cold the behavioural settling run of
+that CI run read a drift of -0.172 degree over its last 20 cycles, against 0.1, because its
+dividers add up to one time step of jitter to each edge. The same run read over 58 cycles
+drifts +0.012 degree, and sign-off now runs 58 cycles there. The ten transistor cycles at
+ff_cold count 32 and correct from -4.05 to -1.04 degrees. The logic's flow closes with 1.141 ns of
 setup slack and 0.018 ns of hold slack at the worse of the kit's slow and fast library corners
 with a 5 % derate, and no routing violation.
+
+``plots/ring_tuning_tt.png`` shows the 32 bands at tt against ``vt``, with the control window
+shaded, and ``plots/lock_tt.png`` the phase error of the tt transistor run after the step,
+with the model's response from the same start.
 
 Figures not characterised yet
 -----------------------------
@@ -220,8 +228,8 @@ ripple trim (at most -35 dBc) and the divider's I/Q error with mismatch (at most
 sigma) have been simulated at tt only, by hand: -38.2 dBc (schematic, ``spur`` bench, commit
 f3b0d20) and 0.418 degree (schematic, ``divider`` bench, commit 0fe0929). The spur run found
 that ``refiq``'s mismatch leaves a 250 MHz ripple on ``vt`` that the duty correction of the
-reference squarers, not built yet, is meant to remove. ``signoff/pending`` lists every open
-item with its reason.
+reference squarers, not built yet, is meant to remove. No phase noise plot is given yet, for
+the same reason as the jitter. ``signoff/pending`` lists every open item with its reason.
 
 Loop gain over the corners
 --------------------------

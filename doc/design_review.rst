@@ -194,7 +194,7 @@ names the test or run that covers the finding, and says so plainly where none do
      - medium
      - The whole transistor deck at tt, and at the other corners the behavioural settling run
        with ten transistor cycles started in lock. Every settling run starts its filter where
-       the phase step leaves the loop's slowest mode still, which cut the tt run from 100 to 46
+       the phase step leaves the loop's slowest mode still, which cut the tt run from 100 to 42
        reference cycles.
      - The ``loop`` bench's CPU-minutes and the whole run's time, printed in the CI log and
        given in the README.

@@ -222,13 +222,13 @@ Review finding DR-9 asks how ``step_error_pct`` moves with the step. You run the
 Results
 -------
 
-These figures come from the ``loop`` bench in the whole ``signoff run`` of commit c9add43
+These figures come from the ``loop`` bench in the whole ``signoff run`` of commit ff0a158
 (``.ci/run`` on a clean clone), with every leaf block of the integrated design (512 FinFETs).
 At tt the settling run is the whole transistor deck. At the other corners it is the behavioural
 settling run (ring and dividers fitted in the run, 281 FinFETs on transistors), and the count
 and correction come from the ten-cycle transistor run. ``step_error_pct`` compares each
-settling run with the model's response to the same step, with that corner's measured inputs
-and ``track`` driven from the lock point that the preset runs read.
+settling run with the model's response from the same start, with that corner's measured
+inputs and ``track`` driven from the lock point that the preset runs read.
 
 .. list-table::
    :header-rows: 1
@@ -246,53 +246,59 @@ and ``track`` driven from the lock point that the preset runs read.
      - 8, 0.377
      - 4, 0.337
    * - Lock point read in the hold (V)
-     - 0.342
-     - 0.389
+     - 0.343
+     - 0.387
      - 0.362
-     - 0.374
-     - 0.347
-   * - Model's settling, and the run, in cycles after the release
-     - 90, 100
-     - 117, 110
-     - 95, 105
-     - 78, 88
-     - 96, 106
+     - 0.372
+     - 0.349
+   * - Filter start from the lock point, aimed and landed (mV)
+     - -3.20, -3.19
+     - 3.44, 3.46
+     - 3.17, 3.17
+     - 5.01, 5.01
+     - -4.94, -4.94
+   * - Model's settling from the quiet start, and the run, in cycles after the release
+     - 33, 42
+     - 43, 66
+     - 38, 66
+     - 35, 54
+     - 37, 57
    * - Start and final error (degrees)
-     - 10.0, -0.20
-     - -10.0, -0.80
-     - -10.0, -0.31
-     - -9.7, -0.14
-     - 10.0, 0.38
+     - 10.0, -0.10
+     - -10.0, -0.96
+     - -10.0, -0.57
+     - -10.1, -0.19
+     - 10.0, 0.50
    * - Fitted drift over the last 20 cycles (degrees, at most 0.1)
-     - 0.087
-     - -0.069
-     - **-0.103**
-     - -0.012
-     - 0.034
+     - 0.002
+     - 0.092
+     - 0.026
+     - **-0.172**
+     - -0.039
    * - Settling run locked
      - 1 (schematic)
      - 1 (behavioural)
-     - **0** (behavioural)
      - 1 (behavioural)
+     - **0** (behavioural)
      - 1 (behavioural)
    * - Ten transistor cycles: start and end error (degrees)
      -
-     - -4.00, -1.06
-     - -4.00, -1.78
-     - -4.05, -1.13
-     - 3.99, 0.26
+     - -3.99, -0.28
+     - -4.00, -1.48
+     - -4.05, -1.04
+     - 4.03, -0.12
    * - ``locked``
+     - 1
      - 1
      - 1
      - **0**
      - 1
-     - 1
    * - ``step_error_pct``
-     - 5.96
-     - 17.85
-     - 7.61
-     - 12.21
-     - 8.86
+     - 5.54
+     - 3.88
+     - 5.59
+     - 11.21
+     - 4.29
    * - Supply power, transistor run (mW)
      - 2.58
      - 2.00
@@ -300,20 +306,19 @@ and ``track`` driven from the lock point that the preset runs read.
      - 3.58
      - 3.47
    * - CPU-minutes of the bench
-     - 76.5
-     - 52.3
-     - 52.5
-     - 61.6
-     - 56.6
+     - 47.3
+     - 45.0
+     - 47.1
+     - 56.5
+     - 48.5
 
-The model agrees with the loop within 20 % of the step at every corner. ss_cold misses only the
-drift part of the settled test, by 3 %: its error sits inside 5 % of the step, the count holds
-and ``vt`` stays in the window, but a slow ramp, which ``track`` sets as it pulls ``vtr`` with
-``vt`` 30 mV above ``vmid``, moves the error by 0.103 degree over the last 20 cycles. The model
-with ``track``'s drive, read at the same edges, drifts -0.070 degree over those cycles. At ss_hot the
-model needs 117 cycles and the run stops at its limit of 110, and it still passes. The tt run
-took 203,670 time steps of at most 2.5 ps, and at ff_cold the transistor check's operating
-point needed ``ck`` started low.
+The tt run settled 54 ns after the release, in 110,870 time steps of at most 2.5 ps. The run of
+commit fe733aa, with the behavioural runs 4 cycles longer (70, 70, 58 and 61 cycles), locked at
+every corner, with drifts of 0.043, 0.017, 0.012 and -0.034 degree at ss_hot, ss_cold, ff_cold
+and ff_hot. The ff_cold failure above is the behavioural dividers' jitter read over a shorter
+window, as the failures below explain, and behavioural runs keep 10 cycles to spare again. At
+ff_cold the transistor check's operating point still needs ``ck`` started low and steps of 2
+ps, which makes that corner's bench the longest.
 
 Design failures
 ---------------
@@ -445,7 +450,7 @@ the way is listed below with its cause and fix.
      - From the lock point a 10 degree step puts about a fifth of itself into the R1-C1 mode
        (129 ns at tt), so the model passed the drift part only after 89 cycles.
      - The filter starts at the quiet start, from which the model passes after 33 cycles, and
-       the run is sized for a landing 0.5 mV either side of it (46 cycles at tt).
+       the run is sized for a landing 0.5 mV either side of it (42 cycles at tt, with 6 to spare).
    * - Longer time steps were tried first, to cut the cost of every run.
      - The tt transistor loop with a 3.5, 4 or 5 ps largest step stopped in the first 6 ns with
        "Timestep too small" at ``ref``, a ring sweep at 4 or 5 ps stopped the same way at
@@ -478,6 +483,14 @@ the way is listed below with its cause and fix.
      - The model starts C1, C2 and C3 where the run had them at the release. Read again from
        that run's waveforms, ``step_error_pct`` is 5.63, 3.76, 5.44, 11.27 and 4.32 at tt, ss_hot,
        ss_cold, ff_cold and ff_hot.
+   * - The behavioural run at ff_cold failed the drift part (-0.172 degree) in the whole CI run
+       of commit ff0a158, with 6 cycles to spare (54 cycles), while the same trajectory read over
+       58 cycles in the run of fe733aa drifted +0.012 degree.
+     - The behavioural dividers add up to one 5 ps time step of jitter (0.45 degree) to each
+       ``divi`` edge, which scatters the errors of the last 20 cycles by about 0.1 degree and the
+       fitted drift by about 0.07 degree, against a limit of 0.1.
+     - Behavioural runs keep 10 cycles to spare. The scatter stays, and is listed in
+       ``signoff/pending`` until the behavioural dividers place their edges between time steps.
    * - At ff_cold the ten-cycle transistor run stopped in its operating point ("Transient op
        failed, timestep too small").
      - With ``en`` high from the start, the transistor ring has no operating point that the
