@@ -316,7 +316,9 @@ The tt run settled 54 ns after the release, in 110,870 time steps of at most 2.5
 commit fe733aa, with the behavioural runs 4 cycles longer (70, 70, 58 and 61 cycles), locked at
 every corner, with drifts of 0.043, 0.017, 0.012 and -0.034 degree at ss_hot, ss_cold, ff_cold
 and ff_hot. The ff_cold failure above is the behavioural dividers' jitter read over a shorter
-window, as the failures below explain, and behavioural runs keep 10 cycles to spare again. At
+window, as the failures below explain, and behavioural runs keep 10 cycles to spare again.
+Hand runs of the bench at commit f4cfe47 gave the same drifts at ss_hot and ff_cold as the
+run of fe733aa, because every run is deterministic. At
 ff_cold the transistor check's operating point still needs ``ck`` started low and steps of 2
 ps, which makes that corner's bench the longest.
 

@@ -104,6 +104,8 @@ In the run of commit ff0a158 the behavioural run at ff_cold read a drift of -0.1
 scatters that fit by about 0.07 degree, and the same trajectory read over 58 cycles (run of
 commit fe733aa) drifts +0.012 degree. Behavioural runs now keep 10 cycles to spare, which gives
 58 cycles at ff_cold, and the scatter is listed as `behav_divider_jitter` in the pending list.
+Hand runs of the loop bench at commit f4cfe47, which keeps those 10 cycles, gave the same
+drifts as the run of fe733aa at ss_hot (0.043 degree over 70 cycles) and ff_cold (0.012 over 58).
 `loop_gain_ratio` still misses at ss_hot (0.715 against 0.75), with two attempts recorded in
 the model note, while the bandwidth rows hold there. The loop note (`doc/loop.rst`) gives each
 failure met on the way, with its cause and fix.
@@ -121,11 +123,13 @@ mismatch leaves a 250 MHz ripple of 2.4 to 3.9 mV on `vt` at 0.2 V, which sets t
 above the design's aim and saturates the envelope detector, so calibration reads every code
 the same in 5 of 8 cases (`doc/spur.rst`).
 
-The whole CI run of commit ff0a158 took CI_MIN minutes, against 103 for commit c9add43 and the
-70 asked for (`ci_time` in the pending list). Sign-off starts the four other corners' loops 13
+The whole CI run of commit ff0a158 took 86.6 minutes (its last half hour shared the machine
+with two hand runs of the loop bench), against 103 for commit c9add43 and the 70 asked for
+(`ci_time` in the pending list). Sign-off starts the four other corners' loops 13
 minutes in, after the ring benches, and each takes 45 to 56.5 CPU-minutes, most of it in the
-ten transistor cycles and their four preset runs. It ended SIGNOFF FAIL on one item, the
-behavioural drift at ff_cold above. Both planted faults in the configuration were caught
+ten transistor cycles and their four preset runs, and the planted faults then rerun the model
+bench for 10 to 16 minutes. It ended SIGNOFF FAIL on one item, the behavioural drift at ff_cold
+above. Both planted faults in the configuration were caught
 (C1 and C2 exchanged in the filter fails the peaking row, and calibration that keeps the last
 reading fails the logic bench).
 
