@@ -231,9 +231,8 @@ class SampledLoop:
         step = math.radians(_finite_step(step_deg))
         size = len(self.acl)
         final = np.linalg.solve(np.eye(size) - self.acl, self.bd * step + self.ed)
-        values, vectors = np.linalg.eig(self.acl)
+        values, vectors, weights = self._modal_weights()
         left = np.linalg.inv(vectors)
-        weights = (self.out @ vectors) * (left @ self.bd) / (1 - values)
         carried = [index for index in range(size) if abs(weights[index]) > 0.01 and abs(values[index]) < 1.0]
         if not carried:
             raise ModelError("no decaying mode carries more than 0.01 of a step")
@@ -270,10 +269,14 @@ class SampledLoop:
         """Phase error in degrees, positive with the feedback late, at each cycle after a reference step."""
         return self.step_response(step_deg, cycles, filter_v)["error_deg"]
 
+    def _modal_weights(self):
+        """Eigenvalues and eigenvectors of the closed loop, and each mode's share of a phase-error step."""
+        values, vectors = np.linalg.eig(self.acl)
+        return values, vectors, (self.out @ vectors) * np.linalg.solve(vectors, self.bd) / (1 - values)
+
     def modes(self):
         """(time constant in s, share of a phase-error step) of each closed-loop mode, a complex pair once."""
-        values, vectors = np.linalg.eig(self.acl)
-        weights = (self.out @ vectors) * np.linalg.solve(vectors, self.bd) / (1 - values)
+        values, _, weights = self._modal_weights()
         found = []
         for value, weight in zip(values, weights):
             if value.imag < -1e-12 * abs(value):
