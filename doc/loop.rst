@@ -85,7 +85,8 @@ itself into the loop's slowest mode, the R1-C1 mode with a time constant of abou
 and at tt that part is about a fifth of the step, so the drift part of the settled test passes
 only 89 reference cycles after the release. The model gives the filter voltage, counted from the
 lock point, from which the step leaves that mode still (``quiet_start_v``). That start is -3.2
-mV for the +10 degree step at tt, and from it the model passes the settled test after 33 cycles.
+mV for the +10 degree step at tt, and from it the model passes the settled test after 33 cycles
+(model with schematic inputs, loop bench at tt in the CI run of commit ff0a158).
 The preset runs aim the filter there, and the bench prints the aim (``model_start_mv``) and
 where the filter landed (``sch_start_mv`` or ``behav_start_mv``). The slow mode is still
 exercised by the model, which sets the bandwidth, peaking and calibration-wait rows, and by any
@@ -475,7 +476,7 @@ the way is listed below with its cause and fix.
      - The lock point follows the sweep's curve shifted onto the held rate, and C1 is aimed with
        C2 and C3 at the voltages that the preset run read at the release (pytest cases for
        both). Behavioural runs, whose dividers add up to one 5 ps step of jitter to every edge,
-       are sized for a 1 mV landing error. A hand run at ss_hot then landed 3.456 mV from the
+       are sized for a 1 mV landing error. A hand run at ss_hot on commit a3b8840 then landed 3.456 mV from the
        lock point against 3.437 aimed, and drifted 0.043 degree.
    * - ``step_error_pct`` read 19.86 at ss_hot in the whole CI run of commit fe733aa, against
        a limit of 20, with the run ahead of the model by 1.8 degrees three cycles after the release.

@@ -130,7 +130,7 @@ block fails the bench with a line naming it.
    * - Kvco
      - the ring bench's band sweeps, in a search that interpolates on the period at the
        window's centre for the band that holds each of 6, 7 and 8 GHz nearest it (9 sweeps at
-       tt, where a binary search took 13)
+       tt in the CI run of commit ff0a158, where a binary search took 13 in that of c9add43)
    * - Filter
      - R1, C1, C2, R3 and C3 read from the ``lpf`` subcircuit of the netlist as wired, and
        scaled by the corner's ``rfac`` and ``cfac``
