@@ -20,8 +20,10 @@ TARGET_HZ = REFERENCE_HZ * RATIO
 WINDOW = (0.20, 0.50)
 STEP_DEG = 10.0
 CHECK_STEP_DEG = 4.0
-HOLD_CYCLES = 4
-PRESETS = 4
+HOLD_CYCLES = 3
+PRESETS = 3
+CHECK_PRESETS = 2
+LOCK_PULL = -0.35
 NEAR_DEG = 30.0
 PRESET_ERROR_V = 0.5e-3
 SPARE_CYCLES = 6
@@ -370,13 +372,15 @@ def preset_and_run(corner, sweep, wanted, target, parts, folder, includes, steps
     moves vtr, and the ring's gain from vtr is 7 to 16 times its gain from vt. The lock point
     therefore moves with the phase in the hold (0.1 mV a degree at tt) and with C1's start (-0.4
     mV a mV), and the first run's error is far from the step. C1's start moves by the gap at the
-    release through R1's decay over the hold, and along the secant of the last two runs once both
-    started within NEAR_DEG of the step. The settling run keeps the last preset run's C1 start,
-    so that it passes through the hold that was measured, and only the reference moves. The
-    filter lands start_v from the lock point.
+    release, along the secant of the last two runs once both started within NEAR_DEG of the step,
+    and before that along R1's decay over the hold less the lock point's pull (LOCK_PULL, the
+    lock point's move for each volt of C1's start, -0.11 to -0.75 in the runs of commit ff0a158).
+    The settling run takes the last correction too, and the lock point is read from its own hold.
+    The filter lands start_v from the lock point.
     """
     vmid = corner.vdd / 2
     decay = math.exp(RELEASE / (parts["R1"] * parts["C1"]))
+    prior = 1 / decay - LOCK_PULL * (parts["C1"] + parts["C2"] + parts["C3"]) / parts["C1"]
 
     def attempt(step, start_low):
         shift, preset_steps = 0.0, 0
@@ -400,23 +404,22 @@ def preset_and_run(corner, sweep, wanted, target, parts, folder, includes, steps
             shift += wanted - start
             message = (f"preset {number + 1}: phase at release {start:.2f} deg, C1 at release {landed:.4f} V "
                        f"against {landing:.4f} V from a start of {vc1:.4f} V; advancing the reference by {shift:.2f} deg")
-            if number == presets - 1:
-                print(message, flush=True)
-                break
 
             # move C1's start along the secant of the last two runs that started near the step,
-            # or through R1's decay over the hold
+            # or along R1's decay over the hold less the lock point's pull
             tried.append((vc1, gap, abs(start - wanted) < NEAR_DEG))
-            slope = 1 / decay
+            slope = prior
             if len(tried) > 1 and tried[-1][2] and tried[-2][2] and abs(tried[-1][0] - tried[-2][0]) > 2e-4:
                 found = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
-                if 0.3 / decay < found < 3 / decay:
+                if 0.3 * prior < found < 3 * prior:
                     slope = found
             vc1 -= gap / slope
             print(f"{message}, next C1 start {vc1:.4f} V", flush=True)
         stop = RELEASE + cycles * PERIOD
         run = spice.simulate(stimulus(corner, sweep.band, shift, vc1, stop, step, start_low, vmid), folder, "loop_run", stop,
                              save=PROBES, corner_name=corner.name, includes=includes)
+        lock, rate, held = held_lock_point(run.waves, corner.vdd, sweep, kvtr)
+        print(f"run: ring {rate / 1e9:.4f} GHz at vt {held:.4f} V in the hold, so the loop locks at vt {lock:.4f} V", flush=True)
         return run, step, preset_steps, lock
 
     # The behavioural ring always starts with ck low. The transistor deck does so only where the
@@ -668,7 +671,8 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         before = cpu_minutes()
         check, step, preset_steps, check_lock = preset_and_run(corner, sweep, check_deg, target, parts,
                                                          folder / "check", [spice.ROOT / "blocks" / "kasro.sp"],
-                                                         TIME_STEPS, CHECK_RUN_CYCLES + 1.5, PRESETS, 0.0, params.kvtr)
+                                                         TIME_STEPS, CHECK_RUN_CYCLES + 1.5, CHECK_PRESETS, 0.0,
+                                                         params.kvtr)
         print(f"sch_check_vt_hold_lock_v = {check_lock:.4f}")
         checked = check_figures(check, corner, parts)
         print(f"sch_check_largest_step_ps = {step * 1e12:g}")
