@@ -134,6 +134,34 @@ def phase_error_deg(reference_edges, feedback_edges, period):
     return reference.copy(), errors
 
 
+def launched_edges(feedback_edges, ring_edges):
+    """Feedback edges moved onto the ring edges that launch them, at their median delay.
+
+    A behavioural divider sees a ring crossing only at the next time step, so its edges carry up
+    to a step of quantisation that no circuit has. Each feedback edge is replaced by the last ring
+    edge before it plus the median delay, which keeps the divider's mean delay and drops the
+    quantisation. The delays must agree within half a ring period, or an edge was paired with
+    the wrong ring edge.
+    """
+    feedback = np.asarray(feedback_edges, dtype=float)
+    ring = np.asarray(ring_edges, dtype=float)
+    if feedback.ndim != 1 or ring.ndim != 1 or feedback.size == 0 or ring.size < 2:
+        raise MeasureError("launched_edges needs feedback edges and at least two ring edges")
+    if not (np.all(np.isfinite(feedback)) and np.all(np.isfinite(ring))):
+        raise MeasureError("an edge time is not a number")
+    if np.any(np.diff(ring) <= 0):
+        raise MeasureError("the ring edges must rise in time")
+    index = np.searchsorted(ring, feedback, side="right") - 1
+    if np.any(index < 0):
+        raise MeasureError(f"the feedback edge at {feedback[index < 0][0] * 1e9:.3f} ns comes before every ring edge")
+    launch = ring[index]
+    delay = feedback - launch
+    if np.ptp(delay) > 0.5 * float(np.median(np.diff(ring))):
+        raise MeasureError(f"the feedback edges follow their ring edges by {delay.min() * 1e12:.1f} to "
+                           f"{delay.max() * 1e12:.1f} ps, more than half a ring period apart")
+    return launch + float(np.median(delay))
+
+
 def settled_at(errors, final, tolerance, cycles):
     """First index from which every later error stays within tolerance of final, if that lasts cycles samples; else None."""
     errors = np.asarray(errors, dtype=float)

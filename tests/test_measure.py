@@ -153,6 +153,41 @@ def test_phase_error_from_waveforms():
     assert np.median(errors) == pytest.approx(30.0, abs=0.5)
 
 
+def test_launched_edges_drop_the_time_step_quantisation():
+    ring = np.arange(400) * 125e-12 + 3e-12
+    chosen = ring[32::32]
+    quantised = chosen + 21e-12 + np.random.default_rng(5).uniform(0, 5e-12, chosen.size)
+    launched = measure.launched_edges(quantised, ring)
+    assert np.ptp(launched - chosen) == pytest.approx(0.0, abs=1e-16)
+    assert float(np.mean(launched - chosen)) == pytest.approx(23.5e-12, abs=1e-12)
+
+
+def test_launched_edges_keep_a_slipped_cycle():
+    ring = np.arange(400) * 125e-12
+    chosen = np.concatenate([ring[32:200:32], ring[225::32]])
+    launched = measure.launched_edges(chosen + 20e-12, ring)
+    assert np.diff(launched) == pytest.approx(np.diff(chosen))
+
+
+@pytest.mark.parametrize("bad", [
+    ([1e-9], [2e-9, 3e-9]),
+    ([], [0.0, 1e-9]),
+    ([1e-9], [0.0]),
+    ([1e-9, float("nan")], [0.0, 1e-9]),
+    ([2e-9], [1e-9, 0.5e-9]),
+])
+def test_launched_edges_refuse_garbled_input(bad):
+    with pytest.raises(measure.MeasureError):
+        measure.launched_edges(*bad)
+
+
+def test_launched_edges_refuse_mixed_pairing():
+    ring = np.arange(100) * 125e-12
+    feedback = np.array([ring[10] + 20e-12, ring[42] + 110e-12])
+    with pytest.raises(measure.MeasureError):
+        measure.launched_edges(feedback, ring)
+
+
 def test_phase_error_needs_edges():
     with pytest.raises(measure.MeasureError):
         measure.phase_error_deg([], [1e-9], 4e-9)

@@ -184,14 +184,22 @@ def edges(waves, name, vdd, after):
     return found[found > after]
 
 
-def phase_errors(waves, vdd):
+def feedback_edges(waves, vdd, behavioural=False):
+    """divi's rising edges from the last cycle of the hold; a behavioural divider's are read at the ring edges that launch them."""
+    found = edges(waves, "v(divi)", vdd, RELEASE - PERIOD)
+    if behavioural:
+        found = measure.launched_edges(found, edges(waves, "v(xdut.ck)", vdd, RELEASE - 2 * PERIOD))
+    return found
+
+
+def phase_errors(waves, vdd, behavioural=False):
     """Reference edges after the release that have a whole half period of run after them, and their errors."""
     end = float(waves["time"][-1])
     reference = edges(waves, "v(xdut.refi)", vdd, RELEASE)
     reference = reference[reference < end - PERIOD / 2]
     if reference.size == 0:
         raise spice.SpiceError("refi has no rising edge after the hold")
-    return measure.phase_error_deg(reference, edges(waves, "v(divi)", vdd, RELEASE - PERIOD), PERIOD)
+    return measure.phase_error_deg(reference, feedback_edges(waves, vdd, behavioural), PERIOD)
 
 
 def top_level(folder, behavioural):
@@ -379,6 +387,7 @@ def preset_and_run(corner, sweep, wanted, target, parts, folder, includes, steps
     The filter lands start_v from the lock point.
     """
     vmid = corner.vdd / 2
+    behavioural = any(Path(path).name == "kasro_behav.sp" for path in includes)
     decay = math.exp(RELEASE / (parts["R1"] * parts["C1"]))
     prior = 1 / decay - LOCK_PULL * (parts["C1"] + parts["C2"] + parts["C3"]) / parts["C1"]
 
@@ -391,7 +400,7 @@ def preset_and_run(corner, sweep, wanted, target, parts, folder, includes, steps
             first = spice.simulate(stimulus(corner, sweep.band, shift, vc1, stop, step, start_low, vmid), folder,
                                    f"loop_preset{number}", stop, save=PROBES, corner_name=corner.name, includes=includes)
             preset_steps += first.waves["time"].size
-            start = float(phase_errors(first.waves, corner.vdd)[1][0])
+            start = float(phase_errors(first.waves, corner.vdd, behavioural)[1][0])
             lock, rate, held = held_lock_point(first.waves, corner.vdd, sweep, kvtr)
             landed = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.xlpf.vc1)"]))
             vtr = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.vtr)"]))
@@ -424,7 +433,7 @@ def preset_and_run(corner, sweep, wanted, target, parts, folder, includes, steps
 
     # The behavioural ring always starts with ck low. The transistor deck does so only where the
     # solver finds no operating point without it, as at ff_cold.
-    start_low = any(Path(path).name == "kasro_behav.sp" for path in includes)
+    start_low = behavioural
     for step in steps:
         try:
             return attempt(step, start_low)
@@ -445,8 +454,9 @@ def preset_and_run(corner, sweep, wanted, target, parts, folder, includes, steps
 def settle_figures(prefix, run, corner, step_deg, folder):
     """Print the settled test's parts and figures of a settling run; return the errors and whether it settled."""
     waves = run.waves
-    reference, errors = phase_errors(waves, corner.vdd)
-    feedback = edges(waves, "v(divi)", corner.vdd, RELEASE - PERIOD)
+    behavioural = prefix == "behav"
+    reference, errors = phase_errors(waves, corner.vdd, behavioural)
+    feedback = feedback_edges(waves, corner.vdd, behavioural)
     ring_edges = edges(waves, "v(xdut.ck)", corner.vdd, RELEASE)
     result = measure.settled(reference, feedback, ring_edges, waves["time"], waves["v(xdut.vt)"], step_deg, RATIO,
                              RELEASE, cycles=SETTLE_CYCLES, window=WINDOW)
@@ -613,8 +623,8 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         start_v = model.SampledLoop(params).quiet_start_v(step_deg)
     except model.ModelError as error:
         raise spice.SpiceError(f"the model can't place the filter's start: {error}") from None
-    # Behavioural runs cost a fifth as much a cycle, and their dividers add up to a time step of jitter to each edge
-    # (0.45 degree at 5 ps), which the drift fit sees, so they get a wider margin.
+    # Behavioural runs cost a fifth as much a cycle and get a wider margin, because their dividers add up to a time
+    # step of jitter (0.45 degree at 5 ps) to the edges that the detector sees.
     if views:
         cycles, model_first = run_cycles(params, step_deg, start_v, BEHAV_PRESET_ERROR_V, BEHAV_SPARE_CYCLES)
     else:
