@@ -56,14 +56,14 @@ between the codes that still bracket the target. Of that band and the next slowe
 the band whose 8 GHz point lies nearer the centre, and that point is the lock point. A lock
 point more than 50 mV from the centre is printed as a note.
 
-The loop starts with ``hold`` asserted for 4.25 reference cycles, so ``vc`` and ``vt`` sit at
+The loop starts with ``hold`` asserted for 3.25 reference cycles, so ``vc`` and ``vt`` sit at
 ``vmid`` while the reference splitter, the detector and the dividers settle. C1 is preset so
 that the filter lands at the quiet start (below) when ``hold`` is released. During the hold C1 decays toward
 ``vmid`` through R1, and at the release it shares its charge with C2 and C3. The bench reads R1,
 C1, C2, R3 and C3 from the ``lpf`` block in the netlist and scales them by the corner's ``rfac``
 and ``cfac``. ``vtr`` starts at ``vdd``/2, where the hold parks it.
 
-Four preset runs, each ending 1.5 cycles after the release, then find the phase of ``divi``,
+Three preset runs, each ending 1.5 cycles after the release, then find the phase of ``divi``,
 the voltage on C1 at the release, and the lock point as the loop sees it. The lock point comes
 from the ring's rate in the last cycle of the hold, moved to 8 GHz along the sweep's gain,
 because the whole deck's loads and ``vtr`` put it a few mV from the sweep's. ``vtr`` still
@@ -71,14 +71,16 @@ creeps in that cycle, by 0.2 mV at ss_cold, so the rate is first moved to ``vtr`
 release along the ring's ``vtr`` gain from the model's inputs. While ``hold`` ties
 ``vc`` to ``vmid``, the transconductor's current for the phase error in the hold flows into the
 bias ladder, and the hold switch of ``track`` carries part of the ladder's shift onto ``vtr``, so
-a run started far from the step reads a lock point several mV off, and C1's start moves it by
--0.4 mV a mV at tt. The first preset run starts with no shift and the later ones already
-shifted. Each moves C1's start by the gap between where C1 landed and where the lock point
-needs it, through R1's decay over the hold, or along the secant of the last two runs once both
-started within 30 degrees of the step. The reference is delayed so that the error
-at the first reference edge after the release equals the step, and each preset run after the
-first includes the phase that the ring gains while ``vt`` moves to the lock point. The settling
-run keeps the last preset run's C1 start, so its hold is the one that was measured.
+a run started far from the step reads a lock point several mV off. C1's current in the hold
+flows into the same ladder, so C1's start pulls the lock point too, by -0.11 to -0.75 mV a mV
+in the runs of commit ff0a158 (-0.34 at tt). The first preset run starts with no shift and the
+later ones already shifted. Each moves C1's start by the gap between where C1 landed and where
+the lock point needs it. The gap moves by R1's decay over the hold less that pull, taken as
+-0.35 mV a mV, until the last two runs both started within 30 degrees of the step, and then
+along their secant. With R1's decay alone, the correction overshot by up to half the gap at
+ff_cold and needed a fourth run. The reference is delayed so that the error at the first
+reference edge after the release equals the step. The settling run takes the last correction
+as well, and its lock point is read from its own hold.
 
 The filter does not start at the lock point. A phase step from the lock point puts part of
 itself into the loop's slowest mode, the R1-C1 mode with a time constant of about 129 ns at tt,
@@ -162,14 +164,19 @@ four corners two shorter runs stand in for it.
 
 The settling run lasts 6 reference cycles beyond the point from which the model's response
 at that corner passes the settled test with the filter landed 0.5 mV either side of the quiet
-start, and at most 110 cycles after the release. The behavioural runs keep 10 cycles and 1 mV,
-because their dividers add up to one 5 ps time step of jitter (0.45 degree) to each edge, which
-the drift fit sees.
+start, and at most 110 cycles after the release. The behavioural runs keep 10 cycles, because
+their dividers add up to one 5 ps time step of jitter (0.45 degree) to the edges that the
+detector sees. The settled test of a behavioural run reads each ``divi`` edge at the ring
+edge that launched it, plus the median delay between the two (``launched_edges``), so that
+this quantisation stays out of the drift fit, where it spread the fitted drift by about 0.07
+degree. The loop's own response to it stays in.
 ``model_settle_cycles`` is the model's figure from the quiet start itself. A model that is too
 optimistic therefore ends the run early and fails the test, and never passes a run that has not
 settled. The model's inputs in this bench come from the same runs as in the model bench, except
-that the detector runs at 0.7 V peak to peak alone and the ring's band is not swept twice. The check run uses two preset runs as well,
-because the count over ten cycles holds only if the start error is close to its aim.
+that the detector runs at 0.7 V peak to peak alone and the ring's band is not swept twice. The
+check run uses two preset runs, because its count and its correction need a start within a
+few degrees and a few millivolts of the lock point, not the half millivolt that the quiet start
+of a settling run needs.
 
 At the other corners ``locked`` is 1 only when ``behav_locked``, ``sch_count_ok`` and
 ``sch_correction_ok`` are all 1. The check run's correction is judged on the filter's charge.
