@@ -71,3 +71,55 @@ def retiming_margins(data, clock):
     setup = edges[after] - inside
     hold = inside - edges[after - 1]
     return float(setup.min()), float(hold.min())
+
+
+def iq_window_deg(in_rise, in_fall, quad_rise, quad_fall, period, count=2):
+    """I/Q error of each in-phase edge in one window, by polarity, in degrees.
+
+    The in-phase edges of both polarities must alternate half a period apart from the first of
+    them on, and at least count of them are needed. Each is followed by exactly one quadrature edge
+    of its own polarity before the next in-phase edge. The last may have none when the window ends
+    first, and then only its spacing is checked. Every polarity must give at least one error.
+    """
+    if not np.isfinite(period) or period <= 0:
+        raise MeasureError(f"the output period {period!r} is not a positive time")
+    rises = edge_times(in_rise, "in-phase rising")
+    falls = edge_times(in_fall, "in-phase falling")
+    quadrature = {"rise": edge_times(quad_rise, "quadrature rising"), "fall": edge_times(quad_fall, "quadrature falling")}
+
+    # merge the in-phase edges and check that they alternate
+    order = np.argsort(np.concatenate([rises, falls]), kind="stable")
+    times = np.concatenate([rises, falls])[order]
+    kinds = np.array(["rise"] * rises.size + ["fall"] * falls.size)[order]
+    if times.size < count:
+        raise MeasureError(f"{times.size} in-phase edges, at least {count} are needed")
+    if np.any(kinds[1:] == kinds[:-1]):
+        raise MeasureError("two in-phase edges of one polarity follow each other, so an edge is missing or extra")
+
+    # check the half periods
+    spacing = np.diff(times) / period
+    if np.any(np.abs(spacing - 0.5) > PERIOD_TOLERANCE):
+        worst = spacing[np.argmax(np.abs(spacing - 0.5))]
+        raise MeasureError(f"in-phase edges {worst:.3f} periods apart, not half a period, so an edge is missing or extra")
+
+    # pair each in-phase edge with the quadrature edges that follow it
+    errors = {"rise": [], "fall": []}
+    for index, (start, kind) in enumerate(zip(times, kinds)):
+        last = index == times.size - 1
+        stop = start + period / 2 if last else times[index + 1]
+        edges = quadrature[kind]
+        inside = edges[(edges >= start) & (edges < stop)]
+        if last and inside.size == 0:
+            continue
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} quadrature edges in the half period from {start:.6g} s, not one")
+        errors[kind].append(360.0 * (inside[0] - start) / period - 90.0)
+
+    # reject swapped pairs and a polarity without an error
+    for kind, values in errors.items():
+        if not values:
+            raise MeasureError(f"no {kind} edge of the quadrature output follows an in-phase edge in the window")
+        worst = max(values, key=abs)
+        if abs(worst) > SPACING_LIMIT_DEG:
+            raise MeasureError(f"quadrature spacing {worst + 90:.1f} degrees, so the pair is swapped or inverted")
+    return {kind: np.array(values) for kind, values in errors.items()}

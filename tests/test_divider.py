@@ -81,6 +81,64 @@ def test_garbled_edges_fail(garble):
         quadrature.iq_error_deg(in_phase, quad, PERIOD)
 
 
+# I/Q error over one window
+
+def window(skew_rise=0.0, skew_fall=0.0, start=1e-9, halves=2):
+    """Edges of a quadrature pair from a rising in-phase edge on, over the given half periods."""
+    in_phase = start + PERIOD / 2 * np.arange(halves)
+    quad = in_phase + PERIOD / 4 + np.where(np.arange(halves) % 2, skew_fall, skew_rise)
+    return in_phase[::2], in_phase[1::2], quad[::2], quad[1::2]
+
+
+def test_window_reads_each_polarity():
+    found = quadrature.iq_window_deg(*window(5e-12, -10e-12), PERIOD)
+    assert found["rise"] == pytest.approx([0.45], abs=1e-6)
+    assert found["fall"] == pytest.approx([-0.9], abs=1e-6)
+
+
+def test_window_may_start_on_a_falling_edge():
+    rises, falls, quad_rises, quad_falls = window(5e-12, -10e-12, halves=3)
+    found = quadrature.iq_window_deg(rises[1:], falls, quad_rises[1:], quad_falls, PERIOD)
+    assert found["fall"] == pytest.approx([-0.9], abs=1e-6)
+    assert found["rise"] == pytest.approx([0.45], abs=1e-6)
+
+
+def test_window_skips_the_last_edge_without_its_quadrature():
+    rises, falls, quad_rises, quad_falls = window(5e-12, -10e-12, halves=3)
+    found = quadrature.iq_window_deg(rises, falls, quad_rises[:1], quad_falls, PERIOD, count=3)
+    assert found["rise"] == pytest.approx([0.45], abs=1e-6)
+    with pytest.raises(measure.MeasureError, match="at least 3"):
+        quadrature.iq_window_deg(*window(), PERIOD, count=3)
+
+
+def test_window_fails_on_a_wrong_ratio():
+    rises, falls, quad_rises, quad_falls = window()
+    with pytest.raises(measure.MeasureError, match="not half a period"):
+        quadrature.iq_window_deg(rises, falls + 2 * 125e-12, quad_rises, quad_falls + 2 * 125e-12, PERIOD)
+    with pytest.raises(measure.MeasureError, match="not half a period"):
+        quadrature.iq_window_deg(rises, falls, quad_rises, quad_falls, PERIOD * 30 / 32)
+
+
+def test_window_fails_on_a_missing_or_swapped_edge():
+    rises, falls, quad_rises, quad_falls = window(halves=4)
+    with pytest.raises(measure.MeasureError, match="missing or extra"):
+        quadrature.iq_window_deg(rises, falls[1:], quad_rises, quad_falls, PERIOD)
+    with pytest.raises(measure.MeasureError, match="0 quadrature edges"):
+        quadrature.iq_window_deg(rises, falls, quad_rises[1:], quad_falls, PERIOD)
+    with pytest.raises(measure.MeasureError, match="no fall edge"):
+        quadrature.iq_window_deg(*window()[:3], [], PERIOD)
+    with pytest.raises(measure.MeasureError):
+        quadrature.iq_window_deg(quad_rises, quad_falls, rises, falls, PERIOD)
+    with pytest.raises(measure.MeasureError, match="swapped or inverted"):
+        quadrature.iq_window_deg(*window(PERIOD * 0.2, PERIOD * 0.2), PERIOD)
+
+
+@pytest.mark.parametrize("period", [0.0, -PERIOD, math.nan])
+def test_window_bad_period_fails(period):
+    with pytest.raises(measure.MeasureError):
+        quadrature.iq_window_deg(*window(), period)
+
+
 @pytest.mark.parametrize("period", [0.0, -PERIOD, math.nan])
 def test_bad_period_fails(period):
     in_phase, quad = pair()
@@ -207,30 +265,134 @@ def test_figure_needs_runs_and_seeds():
         divider.iq_figure(SYSTEMATIC, seeds_with(0.1)[:1])
 
 
-# decks and the seed window
+# decks and the seed start
 
 @pytest.mark.parametrize("ratio, bits", [(24, (0, 0)), (28, (1, 0)), (32, (0, 1))])
 def test_deck_selects_the_ratio(ratio, bits):
     text = divider.deck(ratio, 1e-9)
     assert f"Vsel0 nsel0 0 {{vdd*{bits[0]}}}" in text
     assert f"Vsel1 nsel1 0 {{vdd*{bits[1]}}}" in text
-    assert f"{1 / (ratio * 250e6):g})" in text
+    assert f".tran {1 / (ratio * 250e6) / 50:g} " in text
 
 
 def test_reduced_deck_drives_ck2_from_a_source():
     whole = divider.deck(32, 1e-9)
-    reduced = divider.deck(32, 1e-9, (10e-12, 16e-12), suffix="_seed4")
-    assert "div_tspc2" in whole and "Vck2" not in whole
-    assert "div_tspc2" not in reduced and "Vck2 ck2_src 0 pulse(0 {vdd} 1e-11" in reduced
+    reduced = divider.deck(32, 1e-9, (10e-12, 150e-12), suffix="_seed4", shift=4e-9,
+                           initial={"divi": 0.7, "x678.q1": 0.0})
+    assert "div_tspc2" in whole and "Bck2" not in whole and ".ic" not in whole
+    assert "div_tspc2" not in reduced and "Bck2 ck2_src 0 v=" in reduced
     assert "retimer_seed4" in reduced and "Xrcpd" in reduced
+    assert ".ic v(divi)=0.7" in reduced and ".ic v(x678.q1)=0" in reduced
 
 
-def test_seed_runs_are_timed_from_the_first_divi_edge_after_correction():
+def smooth_clock(line, times):
+    """Evaluate a clock_source line at times, with vdd = 1."""
+    expression = line.split("v={", 1)[1][:-1].replace("vdd", "1").replace("time", "times")
+    return eval(expression, {"tanh": np.tanh, "sin": np.sin, "times": times})
+
+
+@pytest.mark.parametrize("rise, fall", [(20e-12, 150e-12), (150e-12, 20e-12), (-230e-12, -100e-12)])
+def test_clock_source_crosses_mid_rail_at_its_edges(rise, fall):
+    period = 250e-12
+    times = np.arange(0, 2 * period, 0.01e-12)
+    wave = smooth_clock(divider.clock_source("ck2", period, rise, fall, 18.75e-12), times)
+    ups = measure.crossings(times, wave, 0.5, "rise")
+    downs = measure.crossings(times, wave, 0.5, "fall")
+    assert ups[0] == pytest.approx(rise % period, abs=0.05e-12)
+    assert downs[0] == pytest.approx(fall % period, abs=0.05e-12)
+    assert wave.min() < 0.01 and wave.max() > 0.99
+
+
+def test_clock_source_edges_match_the_trapezoid():
+    period = 125e-12
+    times = np.arange(0, period, 0.01e-12)
+    wave = smooth_clock(divider.clock_source("ck", period, 10e-12, 72.5e-12, 18.75e-12), times)
+    low = measure.crossings(times, wave, 0.1, "rise")[0]
+    high = measure.crossings(times, wave, 0.9, "rise")[0]
+    assert high - low == pytest.approx(0.8 * 18.75e-12, rel=0.05)
+
+
+def test_source_shift_moves_the_reference():
+    text = divider.deck(32, 1e-9, (10e-12, 150e-12), shift=5e-9)
+    assert "Vrefi refi 0 pulse(0 {vdd} 3e-09 " in text
+    assert "Vrefq refq 0 pulse(0 {vdd} 0 " in text
+
+
+def test_state_nodes_walk_the_hierarchy():
+    text = NETLIST + """
+.subckt div_678 ck2 nsel0 nsel1 ck8 vdd vss
+Xa ck2 ck8 vdd vss outer
+.ends div_678
+.subckt div_ms2 ck8 di dq vdd vss
+Nn1 di ck8 vss vss nmos_lvt l=20n nfin=1
+.ends div_ms2
+.subckt retimer ck ck2 di dq divi divib divq divqb vdd vss
+Nn1 sid ck vss vss nmos_lvt l=20n nfin=1
+.ends retimer
+.subckt rcpd a b c d e f g h t0 t1 t2 t3 ibn ibp v0 v0b vdd vss
+Cw_tail tail vss {cw}
+.ends rcpd
+"""
+    nodes = divider.state_nodes(text)
+    assert nodes[:len(divider.TOP_NETS)] == list(divider.TOP_NETS)
+    assert nodes[len(divider.TOP_NETS):] == ["x678.xa.m", "xret.sid", "xrcpd.tail"]
+    with pytest.raises(measure.MeasureError):
+        divider.state_nodes(NETLIST)
+
+
+def clock_waves(divi_rise, ck2_parity=0, stop=10e-9):
+    """Ideal whole-chain waves at N = 32: ring clock, ck2 and divi."""
+    ring = 125e-12
+    time = np.arange(0, stop, 0.5e-12)
+    ck = np.where(((time - 12e-12) % ring) < ring / 2, 0.7, 0.0)
+    ck2 = np.where(((time - 22e-12 - ck2_parity * ring) % (2 * ring)) < ring, 0.7, 0.0)
+    divi = np.where(((time - divi_rise) % PERIOD) < PERIOD / 2, 0.7, 0.0)
+    return {"time": time, "v(ck)": ck, "v(ck2)": ck2, "v(divi)": divi}
+
+
+def snapshot_values(nodes):
+    return {f"s{index:02d}_{number:03d}": 0.7 * (number % 2) for index in range(divider.SNAPSHOTS)
+            for number in range(len(nodes))}
+
+
+@pytest.mark.parametrize("divi_rise, index", [(3.9e-9, 5), (4.1e-9, 7), (6.2e-9, 24)])
+def test_seed_start_keeps_the_last_state_ahead_of_the_lead(divi_rise, index):
+    nodes = list(divider.TOP_NETS)
+    moment, initial, _, divi = divider.seed_start(clock_waves(divi_rise), snapshot_values(nodes), nodes, 0.35, 0.7,
+                                                  (10e-12, 16e-12))
+    assert moment == pytest.approx(3e-9 + index * 125e-12)
+    assert divi == pytest.approx(divi_rise - moment, abs=1e-12)
+    assert 187.5e-12 <= divi < 312.5e-12
+    assert initial["ck2_g1"] == pytest.approx(0.7 - initial["ck2"])
+
+
+@pytest.mark.parametrize("parity, cycles", [(0, 1), (1, 0)])
+def test_seed_start_places_ck2_on_its_own_ring_edge(parity, cycles):
+    nodes = list(divider.TOP_NETS)
+    _, _, (rise, fall), _ = divider.seed_start(clock_waves(4.1e-9, parity), snapshot_values(nodes), nodes, 0.35, 0.7,
+                                               (10e-12, 16e-12))
+    edge = 0.15 * 125e-12
+    assert rise == pytest.approx(cycles * 125e-12 + edge / 2 + 10e-12)
+    assert fall == pytest.approx(rise + 125e-12 + 6e-12)
+
+
+def test_seed_start_fails_without_a_state_or_an_edge():
+    nodes = list(divider.TOP_NETS)
+    values = snapshot_values(nodes)
+    del values["s07_002"]
+    with pytest.raises(measure.MeasureError, match="no voltage of ck at"):
+        divider.seed_start(clock_waves(4.1e-9), values, nodes, 0.35, 0.7, (10e-12, 16e-12))
+    flat = clock_waves(4.1e-9)
+    flat["v(divi)"] = np.zeros_like(flat["time"])
+    with pytest.raises(measure.MeasureError, match="no rising divi"):
+        divider.seed_start(flat, snapshot_values(nodes), nodes, 0.35, 0.7, (10e-12, 16e-12))
+
+
+def test_first_divi_edge_is_the_first_rise_after_the_start():
     time = np.arange(0, 14e-9, 1e-12)
     wave = np.where(((time - 1.035e-9) % PERIOD) < PERIOD / 2, 0.7, 0.0)
-    wave[time < 0.3e-9] = 0.7
-    wave[(time > 0.3e-9) & (time < 0.5e-9)] = 0.0
     waves = {"time": time, "v(divi)": wave}
-    assert divider.first_divi_edge(waves, 0.35) == pytest.approx(1.035e-9, abs=2e-12)
+    assert divider.first_divi_edge(waves, 0.35, 0.2e-9) == pytest.approx(1.035e-9, abs=2e-12)
+    assert divider.first_divi_edge(waves, 0.35, 1.1e-9) == pytest.approx(5.035e-9, abs=2e-12)
     with pytest.raises(measure.MeasureError):
-        divider.first_divi_edge({"time": time, "v(divi)": np.zeros_like(time)}, 0.35)
+        divider.first_divi_edge({"time": time, "v(divi)": np.zeros_like(time)}, 0.35, 0.2e-9)

@@ -1,5 +1,6 @@
 """Divider I/Q and retiming bench"""
 
+import math
 import resource
 import time
 
@@ -16,23 +17,32 @@ STEPS_PER_CYCLE = 50
 EDGE_SHARE = 0.15
 SOURCE_OHMS = 100
 
-# The latches have no operating point, so every run starts from uic, and the Johnson counter
-# corrects any start state within five ck2 cycles.
-SETTLE_PERIODS = 1.0
-MEASURE_PERIODS = 2.0
+# The latches have no operating point, so a whole-chain run starts from uic, and the Johnson counter
+# corrects any start state within five ck2 cycles. The window then holds a whole output period
+# from the first divi edge, which may come half a period after the settling.
+SETTLE_PERIODS = 0.75
+MEASURE_PERIODS = 1.55
 
-# A seed run needs an output period and a half after its first divi edge, and is cut there to halve
-# its cost. Mismatch can settle the start state one ck2 cycle later (3 of 32 seeds at tt), so the
-# run keeps 0.07 of a period in hand, and a seed that starts later still is run again to its own span.
-SEED_EARLIEST = 0.2
-SEED_LEAD = 0.1
-SEED_NEED = 1.53
-SEED_SPAN = 1.6
+# A seed run starts from the state of the whole chain at N = 32 a few ring cycles ahead of a rising
+# divi, and ends just after the divq fall three quarters of a period later. The state is read at
+# one of SNAPSHOTS times, a ring cycle apart, over one output period after the settling.
+SNAPSHOTS = 32
+SNAPSHOT_CYCLES = 1
+SEED_LEAD_CYCLES = 1.5
+SEED_TAIL_CYCLES = 0.5
+SEED_START_CYCLES = 0.5
+
+# Seeds run at 40 steps a ring cycle, which moved single views by up to 0.01 degree at tt.
+SEED_STEPS_PER_CYCLE = 40
 
 # mismatch seeds
 SEED_RATIO = 32
 SEEDS = tuple(range(1, 33))
 SEEDED = ("div_678", "div_ms2", "retimer")
+
+# state of a seed run's start
+INSTANCES = {"x678": "div_678", "xms2": "div_ms2", "xret": "retimer", "xrcpd": "rcpd"}
+TOP_NETS = ("ck_g0", "ck_g1", "ck", "ck2", "ck8", "di", "dq", "divi", "divib", "divq", "divqb", "ibn", "ibp", "v0", "v0b")
 
 # detector and logic loads
 # The RCPD itself is in the deck. These stand for the FD and the logic clock, which load only divi and divq.
@@ -56,27 +66,44 @@ def views():
     return [f"{pair}_{polarity}" for pair in PAIRS for polarity in POLARITIES]
 
 
-def deck(ratio, stop, ck2_delays=None, suffix=""):
-    """The chain at one ratio, whole, or reduced when the ck2 delays after a ring edge are given.
+def clock_source(name, period, rise, fall, edge):
+    """A clock from the tanh of a sine, crossing mid-rail at rise and fall within its period.
 
-    The reduced deck drops div_tspc2 and drives ck2 from its own source and buffer, so that its
-    edges follow the ring clock by the delays of the whole chain at that corner.
+    A pulse source puts a breakpoint on every corner, and ngspice spends about four extra steps on
+    each, so the clocks are smooth instead, with 10-90 % edges as fast as a trapezoid's.
+    """
+    high = ((fall - rise) % period) / period
+    angle = math.pi * (0.5 - high)
+    omega = 2 * math.pi / period
+    gain = 2.197 / (0.8 * edge * omega * math.cos(angle))
+    phase = (angle - omega * rise) % (2 * math.pi)
+    return (f"B{name} {name}_src 0 v={{vdd/2*(1+tanh({gain:.6g}*(sin({omega:.9g}*time+{phase:.9g})"
+            f"-({math.sin(angle):.6g}))))}}")
+
+
+def deck(ratio, stop, ck2_edges=None, suffix="", shift=0.0, initial=None, snapshots=(), steps=STEPS_PER_CYCLE):
+    """The chain at one ratio, whole, or reduced when the ck2 source's edges are given.
+
+    The reduced deck drops div_tspc2 and drives ck2 from its own source and buffer, whose rising
+    and falling mid-rail times within two ring periods are ck2_edges. Every source runs shift
+    seconds ahead, so that a seed run can start from the whole chain's state at that time, given
+    as initial voltages by node. snapshots lists (name, node, time) measures of node voltages.
     """
     ring_period = 1 / (ratio * REFERENCE_HZ)
     edge = EDGE_SHARE * ring_period
     select = {24: (0, 0), 28: (1, 0), 32: (0, 1)}[ratio]
     trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {{vdd*{level}}}" for bit, level in enumerate(TRIM_BITS))
     loads = "\n".join(f"Cload_{net} {net} 0 {value:g}" for net, value in EXTRA_LOAD_F.items())
-    clocks = [f"Vck ck_src 0 pulse(0 {{vdd}} 0 {edge:g} {edge:g} {0.5 * ring_period - edge:g} {ring_period:g})",
+    clocks = [clock_source("ck", ring_period, edge / 2 - shift, (ring_period + edge) / 2 - shift, edge),
               BUFFER.format(name="ck", ohms=SOURCE_OHMS)]
-    if ck2_delays is None:
+    if ck2_edges is None:
         clocks.append(f"Xtspc ck en ck2 vddc 0 div_tspc2")
     else:
-        rise, fall = ck2_delays
-        width = ring_period + fall - rise - edge
-        clocks += [f"Vck2 ck2_src 0 pulse(0 {{vdd}} {rise:g} {edge:g} {edge:g} {width:g} {2 * ring_period:g})",
-                   BUFFER.format(name="ck2", ohms=SOURCE_OHMS)]
+        clocks += [clock_source("ck2", 2 * ring_period, *ck2_edges, edge), BUFFER.format(name="ck2", ohms=SOURCE_OHMS)]
     clock_text = "\n".join(clocks)
+    late = {name: (delay - shift) % OUTPUT_PERIOD for name, delay in (("i", 0.0), ("q", OUTPUT_PERIOD / 4))}
+    states = "\n".join(f".ic v({node})={value:.6g}" for node, value in (initial or {}).items())
+    measures = "\n".join(f".meas tran {name} find v({node}) at={time:.9g}" for name, node, time in snapshots)
     return f"""
 .option method=trap
 * The clock buffer input can stop with a too-small time step under the default charge tolerance.
@@ -98,10 +125,10 @@ Xms2 ck8 di dq vddc 0 div_ms2{suffix}
 Xret ck ck2 di dq divi divib divq divqb vddc 0 retimer{suffix}
 
 * reference in quadrature and the detector's bias
-Vrefi refi 0 pulse(0 {{vdd}} 0 100p 100p 1.9n 4n)
-Vrefib refib 0 pulse({{vdd}} 0 0 100p 100p 1.9n 4n)
-Vrefq refq 0 pulse(0 {{vdd}} 1n 100p 100p 1.9n 4n)
-Vrefqb refqb 0 pulse({{vdd}} 0 1n 100p 100p 1.9n 4n)
+Vrefi refi 0 pulse(0 {{vdd}} {late["i"]:g} 100p 100p 1.9n 4n)
+Vrefib refib 0 pulse({{vdd}} 0 {late["i"]:g} 100p 100p 1.9n 4n)
+Vrefq refq 0 pulse(0 {{vdd}} {late["q"]:g} 100p 100p 1.9n 4n)
+Vrefqb refqb 0 pulse({{vdd}} 0 {late["q"]:g} 100p 100p 1.9n 4n)
 {trims}
 Iibn vdd ibn {RCPD_BIAS_A:g}
 Iibp ibp 0 {RCPD_BIAS_A:g}
@@ -110,7 +137,11 @@ Iibp ibp 0 {RCPD_BIAS_A:g}
 Xrcpd refi refib refq refqb divi divib divq divqb trim0 trim1 trim2 trim3 ibn ibp v0 v0b vdd 0 rcpd
 {loads}
 
-.tran {ring_period / STEPS_PER_CYCLE:g} {stop:g} 0 {ring_period / STEPS_PER_CYCLE:g} uic
+* start state and its measures
+{states}
+{measures}
+
+.tran {ring_period / steps:g} {stop:g} 0 {ring_period / steps:g} uic
 """
 
 
@@ -118,11 +149,11 @@ def run_stop():
     return (SETTLE_PERIODS + MEASURE_PERIODS) * OUTPUT_PERIOD
 
 
-def first_divi_edge(waves, level):
-    """The first divi edge after the counter has had time to correct, which times a seed run."""
-    found = edges(waves, "v(divi)", level, "rise", SEED_EARLIEST * OUTPUT_PERIOD)
+def first_divi_edge(waves, level, start):
+    """The first rising divi edge after start, which places the seed runs' start state."""
+    found = edges(waves, "v(divi)", level, "rise", start)
     if found.size == 0:
-        raise measure.MeasureError(f"no divi edge after {SEED_EARLIEST * OUTPUT_PERIOD * 1e9:.2f} ns to time the seed runs")
+        raise measure.MeasureError(f"no rising divi edge after {start * 1e9:.3f} ns to place the seed runs")
     return float(found[0])
 
 
@@ -131,17 +162,20 @@ def edges(waves, probe, level, edge, start):
     return found[found >= start]
 
 
-def read_run(waves, level, vdd, start):
-    """I/Q errors by view, retiming margins and ck2 delays of one run, from start on."""
+def read_run(waves, level, vdd, start, count):
+    """I/Q errors by view, retiming margins and ck2 delays of one run, from start on.
+
+    count is the least number of in-phase edges of each pair: 3 checks a whole output period.
+    """
     period = OUTPUT_PERIOD
 
     # read the I/Q error of both pairs on both edges
     errors = {}
     for pair, (first, second) in PAIRS.items():
+        found = quadrature.iq_window_deg(*(edges(waves, probe, level, polarity, start)
+                                           for probe in (first, second) for polarity in POLARITIES), period, count)
         for polarity in POLARITIES:
-            values = quadrature.iq_error_deg(edges(waves, first, level, polarity, start),
-                                             edges(waves, second, level, polarity, start), period)
-            errors[f"{pair}_{polarity}"] = float(np.mean(values))
+            errors[f"{pair}_{polarity}"] = float(np.mean(found[polarity]))
 
     # time the ring-clocked pair against the rising ring edges
     ring_edges = edges(waves, "v(ck)", level, "rise", start - period / 4)
@@ -175,7 +209,84 @@ def read_run(waves, level, vdd, start):
 
 def simulate(folder, name, body, stop, corner_name, includes=()):
     result = spice.simulate(body, folder, name, stop, save=PROBES, corner_name=corner_name, includes=includes)
-    return result.waves, len(result.waves["time"])
+    return result, len(result.waves["time"])
+
+
+def state_nodes(text):
+    """Nodes whose voltages start a seed run: the top-level nets and every net inside the blocks."""
+    bodies = mismatch.subcircuits(text)
+    found = list(TOP_NETS)
+
+    def walk(cell, prefix):
+        if cell not in bodies:
+            raise measure.MeasureError(f"the netlist defines no subcircuit {cell}")
+        ports, body = bodies[cell]
+        ports = {port.lower() for port in ports}
+        for line in body:
+            words = line.split()
+            kind = words[0][0].upper()
+            if kind in "NM":
+                nets = words[1:5]
+            elif kind in "RC":
+                nets = words[1:3]
+            elif kind == "X":
+                place = max(index for index, word in enumerate(words) if "=" not in word)
+                nets = words[1:place]
+                walk(words[place].lower(), f"{prefix}{words[0].lower()}.")
+            else:
+                continue
+            for net in nets:
+                name = f"{prefix}{net.lower()}"
+                if net.lower() not in ports and net != "0" and name not in found:
+                    found.append(name)
+
+    for instance, cell in INSTANCES.items():
+        walk(cell, f"{instance}.")
+    return found
+
+
+def snapshot_times():
+    """Times at which the whole chain at N = 32 keeps its state, over one output period."""
+    ring_period = 1 / (SEED_RATIO * REFERENCE_HZ)
+    return [SETTLE_PERIODS * OUTPUT_PERIOD + index * SNAPSHOT_CYCLES * ring_period for index in range(SNAPSHOTS)]
+
+
+def seed_start(waves, values, nodes, level, vdd, ck2_delays):
+    """The whole chain's state ahead of a rising divi, and the ck2 edges and length of a seed run.
+
+    Returns the time of the state, the node voltages, the mid-rail times of the ck2 source in the
+    seed run and the first rising divi in seed time.
+    """
+    ring_period = 1 / (SEED_RATIO * REFERENCE_HZ)
+    edge = EDGE_SHARE * ring_period
+    times = snapshot_times()
+
+    # pick the last state at least the lead ahead of a rising divi
+    lead = SEED_LEAD_CYCLES * ring_period
+    divi = first_divi_edge(waves, level, times[0] + lead)
+    index = int(np.floor((divi - lead - times[0]) / (times[1] - times[0])))
+    if not 0 <= index < len(times):
+        raise measure.MeasureError(f"the rising divi at {divi * 1e9:.3f} ns lies outside the kept states")
+    moment = times[index]
+    initial = {}
+    for number, node in enumerate(nodes):
+        key = f"s{index:02d}_{number:03d}"
+        if key not in values:
+            raise measure.MeasureError(f"the whole chain printed no voltage of {node} at {moment * 1e9:.3f} ns")
+        initial[node] = values[key]
+    initial["ck2_g0"] = initial["ck2"]
+    initial["ck2_g1"] = vdd - initial["ck2"]
+
+    # place the ck2 source on the ring edge that clocks ck2 high after the state
+    ring_edges = edges(waves, "v(ck)", level, "rise", moment)
+    rising = edges(waves, "v(ck2)", level, "rise", moment)
+    if ring_edges.size == 0 or rising.size == 0 or rising[0] < ring_edges[0]:
+        raise measure.MeasureError(f"no ring edge ahead of a rising ck2 after {moment * 1e9:.3f} ns")
+    before = ring_edges[np.searchsorted(ring_edges, rising[0], side="right") - 1]
+    cycles = np.floor((before - moment) / ring_period)
+    rise = cycles * ring_period + edge / 2 + ck2_delays[0]
+    fall = rise + ring_period + ck2_delays[1] - ck2_delays[0]
+    return moment, initial, (rise, fall), divi - moment
 
 
 def spread(values):
@@ -217,20 +328,22 @@ def main(corner_name=None):
     print(f"whole chain {whole} FinFETs, {run_stop() * 1e9:.1f} ns a run; reduced deck {reduced} FinFETs", flush=True)
 
     # run the whole chain at every ratio without mismatch
+    nodes = state_nodes(text)
+    snapshots = [(f"s{index:02d}_{number:03d}", node, moment)
+                 for index, moment in enumerate(snapshot_times()) for number, node in enumerate(nodes)]
     systematic = {}
     margins = []
     steps = 0
-    ck2_delays = None
-    seed_stop = None
     for ratio in RATIOS:
-        waves, count = simulate(folder, f"divider_n{ratio}", deck(ratio, run_stop()), run_stop(), found.name)
+        kept = snapshots if ratio == SEED_RATIO else ()
+        result, count = simulate(folder, f"divider_n{ratio}", deck(ratio, run_stop(), snapshots=kept), run_stop(), found.name)
         steps += count
-        figures = read_run(waves, level, found.vdd, SETTLE_PERIODS * OUTPUT_PERIOD)
+        figures = read_run(result.waves, level, found.vdd, SETTLE_PERIODS * OUTPUT_PERIOD, 3)
         systematic[ratio] = figures["errors"]
         margins += [figures[key] for key in ("setup_ps", "hold_ps", "setup2_ps", "hold2_ps")]
         if ratio == SEED_RATIO:
-            ck2_delays = figures["ck2_delays"]
-            seed_stop = first_divi_edge(waves, level) + SEED_SPAN * OUTPUT_PERIOD
+            moment, initial, ck2_edges, divi = seed_start(result.waves, result.values, nodes, level, found.vdd,
+                                                          figures["ck2_delays"])
         errors = ", ".join(f"{view} {value:+.3f}" for view, value in figures["errors"].items())
         print(f"N = {ratio}: I/Q error (degrees) {errors}; ring pair setup {figures['setup_ps']:.1f} ps, "
               f"hold {figures['hold_ps']:.1f} ps; ck2 pair setup {figures['setup2_ps']:.1f} ps, "
@@ -240,30 +353,23 @@ def main(corner_name=None):
             print(f"n{ratio}_{key} = {figures[key]:.2f}")
 
     # run the mismatch seeds on the reduced deck
+    ring_period = 1 / (SEED_RATIO * REFERENCE_HZ)
+    seed_stop = divi + 0.75 * OUTPUT_PERIOD + SEED_TAIL_CYCLES * ring_period
     print(f"seeds at N = {SEED_RATIO}: delvtrand on every FinFET of {', '.join(SEEDED)}, "
           f"sigma {mismatch.SIGMA_V * 1e3:g} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]}", flush=True)
-    print(f"seed runs end at {seed_stop * 1e9:.3f} ns, {SEED_SPAN:g} output periods after the whole chain's first divi edge",
-          flush=True)
+    print(f"seed runs start from the whole chain's {len(nodes)} node voltages at {moment * 1e9:.3f} ns, "
+          f"{divi * 1e12:.0f} ps ahead of a rising divi, and end {seed_stop * 1e9:.3f} ns later", flush=True)
     seeds = []
     seed_margins = []
     for seed in SEEDS:
         cells, _ = mismatch.seeded(text, SEEDED, seed)
         path = folder / f"seed{seed:02d}.spice"
         path.write_text(cells)
-        stop = seed_stop
-        for attempt in range(2):
-            body = deck(SEED_RATIO, stop, ck2_delays, suffix=f"_seed{seed}")
-            waves, count = simulate(folder, f"divider_seed{seed:02d}", body, stop, found.name, includes=[path])
-            steps += count
-            first = first_divi_edge(waves, level)
-            if first + SEED_NEED * OUTPUT_PERIOD <= stop:
-                break
-            if attempt:
-                raise measure.MeasureError(f"seed {seed}: divi starts at {first * 1e9:.3f} ns, too late for its run")
-            stop = first + SEED_SPAN * OUTPUT_PERIOD
-            print(f"seed {seed}: divi starts at {first * 1e9:.3f} ns, so the seed runs again to {stop * 1e9:.3f} ns", flush=True)
-        start = first - SEED_LEAD * OUTPUT_PERIOD
-        figures = read_run(waves, level, found.vdd, start)
+        body = deck(SEED_RATIO, seed_stop, ck2_edges, suffix=f"_seed{seed}", shift=moment, initial=initial,
+                    steps=SEED_STEPS_PER_CYCLE)
+        result, count = simulate(folder, f"divider_seed{seed:02d}", body, seed_stop, found.name, includes=[path])
+        steps += count
+        figures = read_run(result.waves, level, found.vdd, SEED_START_CYCLES * ring_period, 2)
         seeds.append(figures["errors"])
         margin = min(figures[key] for key in ("setup_ps", "hold_ps", "setup2_ps", "hold2_ps"))
         seed_margins.append(margin)
