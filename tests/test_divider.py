@@ -355,14 +355,14 @@ def snapshot_values(nodes):
             for number in range(len(nodes))}
 
 
-@pytest.mark.parametrize("divi_rise, index", [(3.9e-9, 5), (4.1e-9, 7), (6.2e-9, 24)])
+@pytest.mark.parametrize("divi_rise, index", [(3.9e-9, 10), (4.1e-9, 11), (6.2e-9, 28)])
 def test_seed_start_keeps_the_last_state_ahead_of_the_lead(divi_rise, index):
     nodes = list(divider.TOP_NETS)
     moment, initial, _, divi = divider.seed_start(clock_waves(divi_rise), snapshot_values(nodes), nodes, 0.35, 0.7,
                                                   (10e-12, 16e-12))
-    assert moment == pytest.approx(3e-9 + index * 125e-12)
+    assert moment == pytest.approx(2.5e-9 + index * 125e-12)
     assert divi == pytest.approx(divi_rise - moment, abs=1e-12)
-    assert 187.5e-12 <= divi < 312.5e-12
+    assert 125e-12 <= divi < 250e-12
     assert initial["ck2_g1"] == pytest.approx(0.7 - initial["ck2"])
 
 
@@ -379,13 +379,18 @@ def test_seed_start_places_ck2_on_its_own_ring_edge(parity, cycles):
 def test_seed_start_fails_without_a_state_or_an_edge():
     nodes = list(divider.TOP_NETS)
     values = snapshot_values(nodes)
-    del values["s07_002"]
+    del values["s11_002"]
     with pytest.raises(measure.MeasureError, match="no voltage of ck at"):
         divider.seed_start(clock_waves(4.1e-9), values, nodes, 0.35, 0.7, (10e-12, 16e-12))
     flat = clock_waves(4.1e-9)
     flat["v(divi)"] = np.zeros_like(flat["time"])
     with pytest.raises(measure.MeasureError, match="no rising divi"):
         divider.seed_start(flat, snapshot_values(nodes), nodes, 0.35, 0.7, (10e-12, 16e-12))
+
+
+def test_snapshots_fall_on_whole_ring_cycles():
+    cycles = np.array(divider.snapshot_times()) * 32 * 250e6
+    assert cycles == pytest.approx(np.round(cycles), abs=1e-9)
 
 
 def test_first_divi_edge_is_the_first_rise_after_the_start():

@@ -18,9 +18,10 @@ EDGE_SHARE = 0.15
 SOURCE_OHMS = 100
 
 # The latches have no operating point, so a whole-chain run starts from uic, and the Johnson counter
-# corrects any start state within five ck2 cycles. The window then holds a whole output period
+# corrects any start state within five ck2 cycles. The settling is a whole number of ring cycles at
+# N = 32, so that a seed run's clock keeps its phase. The window then holds a whole output period
 # from the first divi edge, which may come half a period after the settling.
-SETTLE_PERIODS = 0.75
+SETTLE_PERIODS = 0.625
 MEASURE_PERIODS = 1.55
 
 # A seed run starts from the state of the whole chain at N = 32 a few ring cycles ahead of a rising
@@ -28,12 +29,12 @@ MEASURE_PERIODS = 1.55
 # one of SNAPSHOTS times, a ring cycle apart, over one output period after the settling.
 SNAPSHOTS = 32
 SNAPSHOT_CYCLES = 1
-SEED_LEAD_CYCLES = 1.5
+SEED_LEAD_CYCLES = 1
 SEED_TAIL_CYCLES = 0.5
 SEED_START_CYCLES = 0.5
 
-# Seeds run at 40 steps a ring cycle, which moved single views by up to 0.01 degree at tt.
-SEED_STEPS_PER_CYCLE = 40
+# Seeds run at 36 steps a ring cycle, which moved single views by about 0.01 degree at tt.
+SEED_STEPS_PER_CYCLE = 36
 
 # mismatch seeds
 SEED_RATIO = 32
