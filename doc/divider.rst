@@ -371,14 +371,17 @@ I/Q and retiming bench
 ----------------------
 
 The ``divider`` command bench runs the chain as the closed loop wires it and prints the I/Q
-error with mismatch and the margins of both retiming pairs. You run it at one corner with
-``make divider CORNER=tt``. It is not yet a sign-off bench, so CI does not run it.
+error with mismatch and the margins of both retiming pairs. Sign-off runs it at every corner.
+You run it at one corner with ``signoff sim signoff/kasro.toml divider --corner tt``.
 
-The ring clock is a trapezoid with 15 % edges at 6, 7 or 8 GHz, driven through 100 Ω and
-two inverters (4 and 8 fins). The RCPD is the load on the four outputs. Its tails are biased
-with 10 µA on ``ibn`` and ``ibp``, the trim is ``0011`` and a 250 MHz reference in quadrature
+The ring clock runs at 6, 7 or 8 GHz through 100 Ω and two inverters (4 and 8 fins). Its
+source is the tanh of a sine with 10-90 % edges of 12 % of a ring cycle, as fast as a
+trapezoid with 15 % edges. A pulse source puts a breakpoint on each of its corners, and ngspice
+then takes about four short steps after each, which cost a third of every run, so the bench
+uses the smooth source. The RCPD is the load on the four outputs. Its tails are biased with
+10 µA on ``ibn`` and ``ibp``, the trim is ``0011`` and a 250 MHz reference in quadrature
 switches it. A further 2 fF on ``divi`` and 1 fF on ``divq`` stand for the FD and the logic
-clock. Every run starts from ``uic`` with 50 time steps a ring cycle.
+clock.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -387,19 +390,23 @@ clock. Every run starts from ``uic`` with 50 time steps a ring cycle.
      - Deck
      - N
      - Mismatch
-     - Length
+     - Start and length
+     - Steps a ring cycle
    * - Whole chain
      - ``div_tspc2``, ``div_678``, ``div_ms2``, ``retimer`` and the RCPD (204 FinFETs with
        the clock buffer)
      - 24, 28, 32
      - none
-     - 12 ns, read from 4 ns
+     - ``uic``, 8.7 ns, read from 2.5 ns
+     - 50
    * - Seeds
      - ``div_678``, ``div_ms2``, ``retimer`` and the RCPD, with ``ck2`` from its own source
        (196 FinFETs with both buffers)
      - 32
      - seeds 1 to 32
-     - 1.6 output periods after the first ``divi`` edge
+     - the whole chain's state 1 to 2 ring cycles ahead of a rising ``divi``, and three
+       quarters of an output period from that edge
+     - 36
 
 Each seed gives every FinFET of ``div_678``, ``div_ms2`` and the ``retimer`` its own
 ``delvtrand``, drawn from a normal distribution with a sigma of 15 mV/sqrt(nfin) by NumPy's
@@ -412,26 +419,44 @@ own source and buffer, delayed by the ``ck2`` edge delays that the whole chain s
 N = 32 at that corner. At tt the reduced deck's ``ck2`` follows ``ck`` about 1 ps later than
 the whole chain's on each edge, which moves the ``ck2`` pair's margins by about as much.
 
-A seed run is cut 1.6 output periods after its first ``divi`` edge, which halves its cost.
-Mismatch can settle the start state one ``ck2`` cycle later than in the whole chain, so a seed
-whose first edge comes too late for its run is run again to its own span, and the bench says
-so.
+The latches have no operating point, so a whole-chain run starts from ``uic``. The Johnson
+counter corrects any start state within five ``ck2`` cycles, and the reading starts after 20
+ring cycles at N = 32 (2.5 ns), a whole number of them so that the seed runs keep the clock's
+phase. The whole-chain run at N = 32 also prints the voltage of
+every net of the reduced deck at 32 moments one ring cycle apart. A seed run starts from the
+last of these states that lies at least one ring cycle ahead of a rising ``divi``, with every
+source shifted to that moment, so it skips the start-up of its own chain and its first
+``divi`` edge falls within two ring cycles. The device-internal nodes of the FinFETs start at
+zero and settle within a few picoseconds. The run ends half a ring cycle after the falling
+``divq`` that follows, which is at most 0.83 of an output period at 8 GHz. Seeds run at 36 steps a ring cycle
+against the 50 of the whole chain. A hand run of seed 1 at tt with 40 in place of 50 moved its
+views by up to 0.012°, and leaving out the charge tolerance option alone moved them by up to
+0.022°, so the solver's own spread is of that order. The figures at tt below show what the
+whole change moved.
 
 Reading the figures
 ~~~~~~~~~~~~~~~~~~~
 
-The I/Q error is the time from each in-phase edge to the next quadrature edge, less 90°, in
-degrees of the 4 ns output period. It is read on rising and on falling edges of both the true
-pair (``divi``, ``divq``) and the complementary pair (``divib``, ``divqb``), which gives four
-views (``i_rise``, ``i_fall``, ``ib_rise``, ``ib_fall``). A negative error means that the
-quadrature output comes early. The reader fails, rather than giving a figure, when an edge is
-missing or extra, or when the spacing is more than 45° from 90° (a swapped or inverted pair).
-A slip of one ring cycle at either pair reads as 11 to 15° in that run.
+The I/Q error is the time from each in-phase edge to the next quadrature edge of the same
+polarity, less 90°, in degrees of the 4 ns output period. It is read on rising and on falling
+edges of both the true pair (``divi``, ``divq``) and the complementary pair (``divib``,
+``divqb``), which gives four views (``i_rise``, ``i_fall``, ``ib_rise``, ``ib_fall``). A
+negative error means that the quadrature output comes early.
+
+Each run is read in one window from its first in-phase edge. The in-phase edges must alternate
+half an output period apart, within 1 % of the period, so a wrong ratio or a missing edge fails
+the run rather than giving a figure. A whole-chain window holds three in-phase edges, a whole
+output period, and a seed window holds two. Every in-phase edge must be followed by exactly one
+quadrature edge of its polarity before the next in-phase edge, and a spacing more than 45° from
+90° (a swapped or inverted pair) fails as well. A slip of one ring cycle at either pair reads
+as 11 to 15° in that run.
 
 Setup is the time from a data change at a pair's input to the next sampling edge, and hold the
 time from the sampling edge before it. The ring-clocked pair samples ``xret.sid`` and
 ``xret.sqd`` on the rising edges of ``ck``, and the ``ck2`` pair samples ``di`` and ``dq`` on
-both edges of ``ck2``.
+both edges of ``ck2``. A seed window starts 1 to 2 ring cycles ahead of its first ``divi``
+edge, so the ``di`` change behind that edge can fall before it, and ``seed_margin_min_ps``
+then covers the other three changes of each pair.
 
 .. list-table:: Printed figures
    :header-rows: 1
@@ -445,7 +470,7 @@ both edges of ``ck2``.
      - at most 2 (``iq_error``)
    * - ``sch_retimer_margin_ps``
      - The smallest setup or hold of both pairs over the three whole-chain runs
-     - at least 20 (own row)
+     - at least 20 (``retimer_margin``)
    * - ``nNN_setup_ps``, ``nNN_hold_ps``
      - Ring-clocked pair at N = NN
      -
@@ -458,12 +483,16 @@ both edges of ``ck2``.
    * - ``seed_margin_min_ps``
      - Smallest setup or hold of any seed
      -
+   * - ``divider_steps``, ``divider_cpu_min``
+     - Time steps of all runs, and the CPU-minutes of the bench and its simulations
+     -
 
-Results at tt
+Bench results
 ~~~~~~~~~~~~~
 
-The figures below come from the schematic, in the run ``make divider CORNER=tt`` of commit
-0fe0929.
+The figures below come from the schematic, in sign-off's runs of the bench
+(``signoff sim signoff/kasro.toml divider --corner C``) at commit 1caa950, one corner at a
+time on one core while the other seven cores ran other benches.
 
 .. list-table:: Whole chain at tt, no mismatch (I/Q error in degrees)
    :header-rows: 1
@@ -477,29 +506,29 @@ The figures below come from the schematic, in the run ``make divider CORNER=tt``
      - ``ck2`` pair setup, hold (ps)
      - Chain power (µW)
    * - 24
-     - -0.276
-     - -0.176
-     - -0.273
-     - -0.299
-     - 125.1, 40.6
-     - 115.5, 36.1
-     - 17.6
+     - -0.270
+     - -0.179
+     - -0.291
+     - -0.301
+     - 124.8, 40.8
+     - 115.4, 36.1
+     - 17.8
    * - 28
-     - -0.224
-     - -0.133
-     - -0.245
-     - -0.250
-     - 101.4, 34.0
-     - 81.5, 39.1
-     - 19.6
+     - -0.237
+     - -0.138
+     - -0.266
+     - -0.267
+     - 101.3, 34.1
+     - 81.4, 39.0
+     - 19.4
    * - 32
-     - -0.280
-     - -0.174
-     - -0.279
-     - -0.292
-     - 83.3, 40.6
-     - 73.7, 35.9
-     - 21.4
+     - -0.274
+     - -0.181
+     - -0.295
+     - -0.318
+     - 83.2, 40.7
+     - 73.6, 36.1
+     - 21.5
 
 .. list-table:: Seeds 1 to 32 at tt, N = 32 (degrees)
    :header-rows: 1
@@ -510,55 +539,85 @@ The figures below come from the schematic, in the run ``make divider CORNER=tt``
      - Seeds' sigma
      - Largest error plus 3 sigma
    * - ``i_rise``
-     - 0.280
-     - -0.255
-     - 0.024
-     - 0.353
+     - 0.274
+     - -0.248
+     - 0.025
+     - 0.349
    * - ``i_fall``
-     - 0.176
+     - 0.181
      - -0.192
-     - 0.035
-     - 0.282
+     - 0.036
+     - 0.289
    * - ``ib_rise``
-     - 0.279
-     - -0.302
-     - 0.046
-     - 0.418
+     - 0.295
+     - -0.296
+     - 0.043
+     - 0.425
    * - ``ib_fall``
-     - 0.299
-     - -0.271
-     - 0.039
-     - 0.416
-
-.. list-table:: Rows at tt
-   :header-rows: 1
-
-   * - Figure
-     - Value
-     - Limit
-   * - ``sch_iq_err_3sigma_deg``
-     - 0.418 (``ib_rise``)
-     - at most 2
-   * - ``sch_retimer_margin_ps``
-     - 34.0 (ring pair hold at N = 28)
-     - at least 20
-   * - ``seed_margin_min_ps``
-     - 33.1
-     -
+     - 0.318
+     - -0.283
+     - 0.040
+     - 0.439
 
 The I/Q error holds under a quarter of its limit, and the mismatch adds less than the
 systematic part. The complementary views spread more than the true pair because their own
-inverters add mismatch. Every whole-chain run reads ``divq`` 1.5 to 3.3 ps early. The block
+inverters add mismatch. Every whole-chain run reads ``divq`` 1.5 to 3.5 ps early. The block
 bench, with fixed capacitors in place of the RCPD, read 0.05 to 0.13° there, and the difference
-was not traced further. No seed slipped a ring cycle, and no seed had to be run again, although
-three of them (4, 12 and 15) started one ``ck2`` cycle later than the whole chain.
+was not traced further. No seed slipped a ring cycle.
 
-The run took 16.1 CPU-minutes on one core (150,312 time steps), about 27 s for each seed and 36
-s for each whole-chain run. A hand run of seeds 1 to 8 with 25 steps a ring cycle moved single
-seeds by up to 0.03° and took as long, because the solver then needs more iterations a step, so
-the bench keeps 50. A check at ss_hot, run by hand with the bench's own functions, gave -0.26
-to -0.44° at N = 32 in the whole chain, at least 43 ps of setup and hold, and a first seed that
-ran to its end.
+Cost
+~~~~
+
+The first version of the bench started every seed from ``uic`` with pulse sources and read it
+over a period and a half, and took 16.1 CPU-minutes at tt (150,312 time steps, commit 0fe0929).
+A profile of one seed run at tt showed 5,080 accepted steps where 3,560 would do at 50 a ring
+cycle, the rest spent after the breakpoints of the pulse sources. Newton took 3.3 to 3.6
+iterations a step, and the device evaluation took 91 % of the run at about 1.8 ms an iteration
+for 196 FinFETs. Tighter or looser tolerances (``reltol``, ``abstol``, ``vntol``) and the
+``bypass`` option changed the iterations by at most 10 %. Every seed run spent 1 to 2.5 ns on
+its start-up before its first ``divi`` edge, and of the 1.6 output periods after that edge about
+half only fed the reader's check of the period. The bench therefore uses the smooth clock sources, starts each
+seed from the whole chain's state, reads one window, and runs the seeds at 36 steps a ring
+cycle. Seeds at 25 steps a ring cycle stopped with a too-small time step at the clock buffer's
+input (``ck_g0``), so that step was not used.
+
+.. list-table:: Figures at tt before and after, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Commit 0fe0929
+     - Commit 1caa950
+     - Change
+   * - ``sch_iq_err_3sigma_deg``
+     - 0.418 (``ib_rise``)
+     - 0.439 (``ib_fall``)
+     - +0.021
+   * - ``sch_retimer_margin_ps``
+     - 34.0 (ring pair hold, N = 28)
+     - 34.1 (ring pair hold, N = 28)
+     - +0.1
+   * - Whole-chain margins, each pair and ratio
+     - see above
+     - see above
+     - 0.3 ps at most
+   * - ``seed_margin_min_ps``
+     - 33.1
+     - 36.0
+     - a seed window misses one change
+   * - Time steps
+     - 150,312
+     - 42,910
+     -
+   * - CPU-minutes
+     - 16.1
+     - 6.02
+     -
+
+The largest move of a single whole-chain view is 0.026° (``ib_fall`` at N = 32), and of a
+seeds' sigma 0.003°. The seed runs now drive the RCPD with the reference in the phase that the
+whole chain had at the kept state, where each seed used to find its own phase from its start-up,
+and hand runs of seed 1 moved its ``ib_fall`` view by 0.03° between a start from ``uic`` and a
+start from the kept state, while the change of clock source alone moved it by 0.001°.
 
 Behavioural views
 -----------------
@@ -653,9 +712,10 @@ Open points
   has 172 against 170. The extra devices are the self-correcting gate and the hold delay.
 - The ring sees about 1.1 fF from ``div_tspc2`` and 7 fins of clock gates in each flop of the
   ring-clocked pair, which the ring bench should include.
-- The ``divider`` bench has run whole at tt only. At ss_hot its N = 32 whole-chain run and
-  the first seed were run to check that they start. The doubled-wire study has not been run.
-- The ``divider`` bench takes 16.1 CPU-minutes at tt against the 6 of the plan's CPU table.
+- The doubled-wire study has not been run.
+- The seed runs drive the RCPD with the reference in whatever phase the whole chain has at the
+  kept state, not the phase of lock (``refi`` on the ``divi`` edges). That phase moved one
+  seed's view by 0.03°.
 - The behavioural delays are fitted at tt only.
 - The ``div_tspc2`` block bench at ss_cold and 3 GHz still stops with a too-small time step at
   the buffer input, even with the tighter charge tolerance, so the low end of the ss range is

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from kasro import measure, mismatch, quadrature
+from kasro import measure, mismatch, quadrature, spice
 from kasro.benches import divider
 
 PERIOD = 4e-9
@@ -401,3 +401,34 @@ def test_first_divi_edge_is_the_first_rise_after_the_start():
     assert divider.first_divi_edge(waves, 0.35, 1.1e-9) == pytest.approx(5.035e-9, abs=2e-12)
     with pytest.raises(measure.MeasureError):
         divider.first_divi_edge({"time": time, "v(divi)": np.zeros_like(time)}, 0.35, 0.2e-9)
+
+
+# runs that stop with a too-small time step
+
+def test_a_stopped_run_runs_again_with_the_tighter_tolerance(monkeypatch, tmp_path):
+    bodies = []
+
+    def fake(body, *args, **options):
+        bodies.append(body)
+        if len(bodies) == 1:
+            raise spice.SpiceError("w: ngspice reported 'doAnalyses: TRAN:  Timestep too small; time = 2.9e-09'")
+        return spice.Result({}, {"time": np.arange(5.0)}, "", 1.0)
+
+    monkeypatch.setattr(spice, "simulate", fake)
+    _, count = divider.simulate(tmp_path, "w", divider.deck(24, 1e-9), 1e-9, "tt")
+    assert count == 5
+    assert divider.CHARGE_OPTION in bodies[0] and divider.TIGHT_CHARGE_OPTION in bodies[1]
+    assert divider.CHARGE_OPTION not in bodies[1]
+
+
+def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
+    calls = []
+
+    def fake(body, *args, **options):
+        calls.append(body)
+        raise spice.SpiceError("w: the run stopped at 1e-09 s, short of its end time 2e-09 s")
+
+    monkeypatch.setattr(spice, "simulate", fake)
+    with pytest.raises(spice.SpiceError, match="short of its end time"):
+        divider.simulate(tmp_path, "w", divider.deck(24, 1e-9), 1e-9, "tt")
+    assert len(calls) == 1

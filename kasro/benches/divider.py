@@ -33,13 +33,17 @@ SEED_LEAD_CYCLES = 1
 SEED_TAIL_CYCLES = 0.5
 SEED_START_CYCLES = 0.5
 
-# Seeds run at 36 steps a ring cycle, which moved single views by about 0.01 degree at tt.
+# Seeds run at 36 steps a ring cycle. At tt 40 steps moved single views by up to 0.012 degree.
 SEED_STEPS_PER_CYCLE = 36
 
 # mismatch seeds
 SEED_RATIO = 32
 SEEDS = tuple(range(1, 33))
 SEEDED = ("div_678", "div_ms2", "retimer")
+
+# solver options
+CHARGE_OPTION = ".option chgtol=1e-16"
+TIGHT_CHARGE_OPTION = ".option chgtol=1e-17"
 
 # state of a seed run's start
 INSTANCES = {"x678": "div_678", "xms2": "div_ms2", "xret": "retimer", "xrcpd": "rcpd"}
@@ -108,7 +112,7 @@ def deck(ratio, stop, ck2_edges=None, suffix="", shift=0.0, initial=None, snapsh
     return f"""
 .option method=trap
 * The clock buffer input can stop with a too-small time step under the default charge tolerance.
-.option chgtol=1e-16
+{CHARGE_OPTION}
 
 * supplies, the chain on its own rail
 Vdd vdd 0 {{vdd}}
@@ -209,7 +213,19 @@ def read_run(waves, level, vdd, start, count):
 
 
 def simulate(folder, name, body, stop, corner_name, includes=()):
-    result = spice.simulate(body, folder, name, stop, save=PROBES, corner_name=corner_name, includes=includes)
+    """One run, and once more with a tighter charge tolerance if it stops with a too-small time step.
+
+    The whole chain at ff_cold and N = 24 stops that way at the clock buffer under 1e-16, and runs
+    with 1e-17 at half again the steps, so only a run that stops pays for the tighter tolerance.
+    """
+    try:
+        result = spice.simulate(body, folder, name, stop, save=PROBES, corner_name=corner_name, includes=includes)
+    except spice.SpiceError as error:
+        if "Timestep too small" not in str(error) or CHARGE_OPTION not in body:
+            raise
+        print(f"{name} stopped with a too-small time step, so it runs again with {TIGHT_CHARGE_OPTION}", flush=True)
+        result = spice.simulate(body.replace(CHARGE_OPTION, TIGHT_CHARGE_OPTION), folder, name, stop, save=PROBES,
+                                corner_name=corner_name, includes=includes)
     return result, len(result.waves["time"])
 
 
