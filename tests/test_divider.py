@@ -405,7 +405,11 @@ def test_first_divi_edge_is_the_first_rise_after_the_start():
 
 # runs that stop with a too-small time step
 
-def test_a_stopped_run_runs_again_with_the_tighter_tolerance(monkeypatch, tmp_path):
+def make(smooth):
+    return divider.deck(32, 1e-9, (20e-12, 150e-12), smooth=smooth)
+
+
+def test_a_stopped_run_runs_again_on_pulse_clocks(monkeypatch, tmp_path):
     bodies = []
 
     def fake(body, *args, **options):
@@ -415,10 +419,11 @@ def test_a_stopped_run_runs_again_with_the_tighter_tolerance(monkeypatch, tmp_pa
         return spice.Result({}, {"time": np.arange(5.0)}, "", 1.0)
 
     monkeypatch.setattr(spice, "simulate", fake)
-    _, count = divider.simulate(tmp_path, "w", divider.deck(24, 1e-9), 1e-9, "tt")
-    assert count == 5
-    assert divider.CHARGE_OPTION in bodies[0] and divider.TIGHT_CHARGE_OPTION in bodies[1]
-    assert divider.CHARGE_OPTION not in bodies[1]
+    _, count, smooth = divider.simulate(tmp_path, "w", make, 1e-9, "tt", True)
+    assert count == 5 and not smooth
+    assert "Bck ck_src" in bodies[0] and "Vck ck_src 0 pulse(" in bodies[1] and "Vck2 ck2_src 0 pulse(" in bodies[1]
+    _, _, smooth = divider.simulate(tmp_path, "w", make, 1e-9, "tt", False)
+    assert len(bodies) == 3 and "Bck" not in bodies[2] and not smooth
 
 
 def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
@@ -430,5 +435,12 @@ def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
 
     monkeypatch.setattr(spice, "simulate", fake)
     with pytest.raises(spice.SpiceError, match="short of its end time"):
-        divider.simulate(tmp_path, "w", divider.deck(24, 1e-9), 1e-9, "tt")
+        divider.simulate(tmp_path, "w", make, 1e-9, "tt", True)
     assert len(calls) == 1
+
+
+def test_pulse_source_keeps_the_edges():
+    assert divider.pulse_source("ck", 125e-12, 0.15 * 125e-12 / 2, 0.575 * 125e-12, 0.15 * 125e-12) == \
+        f"Vck ck_src 0 pulse(0 {{vdd}} 0 {0.15 * 125e-12:g} {0.15 * 125e-12:g} {0.35 * 125e-12:g} 1.25e-10)"
+    line = divider.pulse_source("ck2", 250e-12, 20e-12, 150e-12, 18.75e-12)
+    assert f"pulse(0 {{vdd}} {20e-12 - 9.375e-12:g} 1.875e-11 1.875e-11 {130e-12 - 18.75e-12:g} 2.5e-10)" in line

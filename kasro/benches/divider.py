@@ -41,10 +41,6 @@ SEED_RATIO = 32
 SEEDS = tuple(range(1, 33))
 SEEDED = ("div_678", "div_ms2", "retimer")
 
-# solver options
-CHARGE_OPTION = ".option chgtol=1e-16"
-TIGHT_CHARGE_OPTION = ".option chgtol=1e-17"
-
 # state of a seed run's start
 INSTANCES = {"x678": "div_678", "xms2": "div_ms2", "xret": "retimer", "xrcpd": "rcpd"}
 TOP_NETS = ("ck_g0", "ck_g1", "ck", "ck2", "ck8", "di", "dq", "divi", "divib", "divq", "divqb", "ibn", "ibp", "v0", "v0b")
@@ -86,25 +82,35 @@ def clock_source(name, period, rise, fall, edge):
             f"-({math.sin(angle):.6g}))))}}")
 
 
-def deck(ratio, stop, ck2_edges=None, suffix="", shift=0.0, initial=None, snapshots=(), steps=STEPS_PER_CYCLE):
+def pulse_source(name, period, rise, fall, edge):
+    """A trapezoid clock crossing mid-rail at rise and fall within its period."""
+    start = (rise - edge / 2) % period
+    width = (fall - rise) % period - edge
+    return f"V{name} {name}_src 0 pulse(0 {{vdd}} {start:g} {edge:g} {edge:g} {width:g} {period:g})"
+
+
+def deck(ratio, stop, ck2_edges=None, suffix="", shift=0.0, initial=None, snapshots=(), steps=STEPS_PER_CYCLE,
+         smooth=True):
     """The chain at one ratio, whole, or reduced when the ck2 source's edges are given.
 
     The reduced deck drops div_tspc2 and drives ck2 from its own source and buffer, whose rising
     and falling mid-rail times within two ring periods are ck2_edges. Every source runs shift
     seconds ahead, so that a seed run can start from the whole chain's state at that time, given
     as initial voltages by node. snapshots lists (name, node, time) measures of node voltages.
+    smooth picks the clocks of clock_source, or else pulse sources with the same edges.
     """
     ring_period = 1 / (ratio * REFERENCE_HZ)
     edge = EDGE_SHARE * ring_period
     select = {24: (0, 0), 28: (1, 0), 32: (0, 1)}[ratio]
     trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {{vdd*{level}}}" for bit, level in enumerate(TRIM_BITS))
     loads = "\n".join(f"Cload_{net} {net} 0 {value:g}" for net, value in EXTRA_LOAD_F.items())
-    clocks = [clock_source("ck", ring_period, edge / 2 - shift, (ring_period + edge) / 2 - shift, edge),
+    source = clock_source if smooth else pulse_source
+    clocks = [source("ck", ring_period, edge / 2 - shift, (ring_period + edge) / 2 - shift, edge),
               BUFFER.format(name="ck", ohms=SOURCE_OHMS)]
     if ck2_edges is None:
         clocks.append(f"Xtspc ck en ck2 vddc 0 div_tspc2")
     else:
-        clocks += [clock_source("ck2", 2 * ring_period, *ck2_edges, edge), BUFFER.format(name="ck2", ohms=SOURCE_OHMS)]
+        clocks += [source("ck2", 2 * ring_period, *ck2_edges, edge), BUFFER.format(name="ck2", ohms=SOURCE_OHMS)]
     clock_text = "\n".join(clocks)
     late = {name: (delay - shift) % OUTPUT_PERIOD for name, delay in (("i", 0.0), ("q", OUTPUT_PERIOD / 4))}
     states = "\n".join(f".ic v({node})={value:.6g}" for node, value in (initial or {}).items())
@@ -112,7 +118,7 @@ def deck(ratio, stop, ck2_edges=None, suffix="", shift=0.0, initial=None, snapsh
     return f"""
 .option method=trap
 * The clock buffer input can stop with a too-small time step under the default charge tolerance.
-{CHARGE_OPTION}
+.option chgtol=1e-16
 
 * supplies, the chain on its own rail
 Vdd vdd 0 {{vdd}}
@@ -212,21 +218,24 @@ def read_run(waves, level, vdd, start, count):
     }
 
 
-def simulate(folder, name, body, stop, corner_name, includes=()):
-    """One run, and once more with a tighter charge tolerance if it stops with a too-small time step.
+def simulate(folder, name, make, stop, corner_name, smooth, includes=()):
+    """One run from make(smooth), and once more on pulse clocks if the smooth ones stop it.
 
-    The whole chain at ff_cold and N = 24 stops that way at the clock buffer under 1e-16, and runs
-    with 1e-17 at half again the steps, so only a run that stops pays for the tighter tolerance.
+    Returns the result, its time steps and whether the clocks were smooth, so that the runs
+    after a stopped one go straight to the pulse clocks.
     """
-    try:
-        result = spice.simulate(body, folder, name, stop, save=PROBES, corner_name=corner_name, includes=includes)
-    except spice.SpiceError as error:
-        if "Timestep too small" not in str(error) or CHARGE_OPTION not in body:
-            raise
-        print(f"{name} stopped with a too-small time step, so it runs again with {TIGHT_CHARGE_OPTION}", flush=True)
-        result = spice.simulate(body.replace(CHARGE_OPTION, TIGHT_CHARGE_OPTION), folder, name, stop, save=PROBES,
-                                corner_name=corner_name, includes=includes)
-    return result, len(result.waves["time"])
+    if smooth:
+        try:
+            result = spice.simulate(make(True), folder, name, stop, save=PROBES, corner_name=corner_name,
+                                    includes=includes)
+            return result, len(result.waves["time"]), True
+        except spice.SpiceError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            print(f"{name} stopped with a too-small time step on the smooth clocks, so it and the runs after it "
+                  f"use pulse clocks", flush=True)
+    result = spice.simulate(make(False), folder, name, stop, save=PROBES, corner_name=corner_name, includes=includes)
+    return result, len(result.waves["time"]), False
 
 
 def state_nodes(text):
@@ -351,10 +360,15 @@ def main(corner_name=None):
     systematic = {}
     margins = []
     steps = 0
+    smooth = True
+    pulsed = 0
     for ratio in RATIOS:
         kept = snapshots if ratio == SEED_RATIO else ()
-        result, count = simulate(folder, f"divider_n{ratio}", deck(ratio, run_stop(), snapshots=kept), run_stop(), found.name)
+        result, count, smooth = simulate(folder, f"divider_n{ratio}",
+                                         lambda smooth: deck(ratio, run_stop(), snapshots=kept, smooth=smooth),
+                                         run_stop(), found.name, smooth)
         steps += count
+        pulsed += not smooth
         figures = read_run(result.waves, level, found.vdd, SETTLE_PERIODS * OUTPUT_PERIOD, 3)
         systematic[ratio] = figures["errors"]
         margins += [figures[key] for key in ("setup_ps", "hold_ps", "setup2_ps", "hold2_ps")]
@@ -382,10 +396,12 @@ def main(corner_name=None):
         cells, _ = mismatch.seeded(text, SEEDED, seed)
         path = folder / f"seed{seed:02d}.spice"
         path.write_text(cells)
-        body = deck(SEED_RATIO, seed_stop, ck2_edges, suffix=f"_seed{seed}", shift=moment, initial=initial,
-                    steps=SEED_STEPS_PER_CYCLE)
-        result, count = simulate(folder, f"divider_seed{seed:02d}", body, seed_stop, found.name, includes=[path])
+        make = lambda smooth: deck(SEED_RATIO, seed_stop, ck2_edges, suffix=f"_seed{seed}", shift=moment,
+                                   initial=initial, steps=SEED_STEPS_PER_CYCLE, smooth=smooth)
+        result, count, smooth = simulate(folder, f"divider_seed{seed:02d}", make, seed_stop, found.name, smooth,
+                                         includes=[path])
         steps += count
+        pulsed += not smooth
         figures = read_run(result.waves, level, found.vdd, SEED_START_CYCLES * ring_period, 2)
         seeds.append(figures["errors"])
         margin = min(figures[key] for key in ("setup_ps", "hold_ps", "setup2_ps", "hold2_ps"))
@@ -407,6 +423,7 @@ def main(corner_name=None):
     print(f"seed_margin_min_ps = {min(seed_margins):.2f}")
     print(f"sch_retimer_margin_ps = {min(margins):.2f}")
     print(f"sch_iq_err_3sigma_deg = {figure:.4f}")
+    print(f"pulse_clock_runs = {pulsed}")
     print(f"divider_steps = {steps}")
     print(f"divider_cpu_min = {cpu:.2f}")
     return 0
