@@ -434,11 +434,13 @@ views by up to 0.012°, and leaving out the charge tolerance option alone moved 
 0.022°, so the solver's own spread is of that order. The figures at tt below show what the
 whole change moved.
 
-A run that stops with a too-small time step runs once more with a charge tolerance of 1e-17 in
-place of 1e-16, and the bench prints that it did. With the smooth clock the whole chain at
-ff_cold and N = 24 stops that way at 2.9 ns, and with 1e-17 it runs to its end in 4,676 steps
-where 2,610 would do at 50 a ring cycle, so only a run that stops pays for the tighter
-tolerance.
+A run that the smooth clocks stop with a too-small time step runs again on pulse clocks with the
+same mid-rail times, and so does every run of the bench after it, and the bench prints that it
+did and how many runs were pulsed (``pulse_clock_runs``). At ff_cold the smooth clock stops the
+whole chain at N = 24 at 2.9 ns (at ``vdd``), and the first seed at 1.1 ns (at the clock
+buffer's input, ``ck_g0``) even with a charge tolerance of 1e-17. That tolerance let the whole
+chain finish, in 4,676 steps where 2,610 would do, and 10 fF on the buffer input did not help. The pulse
+clocks run at every corner, at about 1.5 times the steps.
 
 Reading the figures
 ~~~~~~~~~~~~~~~~~~~
@@ -606,7 +608,15 @@ was not traced further. No seed slipped a ring cycle.
      - 42.7
      - 41,498
      - 5.44
-FFCOLD   * - ff_hot
+   * - ff_cold
+     - 0.314 (``ib_rise``)
+     - 0.233
+     - 0.027
+     - 26.4 (ring pair hold, N = 28)
+     - 31.2
+     - 64,233 (pulse clocks)
+     - 7.58
+   * - ff_hot
      - 0.383 (``ib_fall``)
      - 0.284
      - 0.033
@@ -616,12 +626,15 @@ FFCOLD   * - ff_hot
      - 6.63
 
 Both rows hold at every corner: the I/Q error stays under a third of its 2° limit, and the
-smallest retiming margin (31.4 ps, ring pair hold at ff_hot, N = 28) keeps 11 ps over its
+smallest retiming margin (26.4 ps, ring pair hold at ff_cold, N = 28) keeps 6 ps over its
 20 ps. The slow corners read ``divq`` up to 5 ps early (``ib_fall`` at ss_hot, N = 32, -0.448°).
-The runs at tt, ss_hot, ss_cold and ff_hot were made at commit 1caa950. Commit a0a3c04 only adds
-the rerun with a tighter charge tolerance, which none of them needed. The CPU-minutes were
-measured with every core of the machine busy, and the same deck took 5.3 to 6.6 CPU-minutes
-for 40,678 to 44,036 steps, so part of the spread is the load and not the corner.
+The runs at tt, ss_hot, ss_cold and ff_hot were made at commit 1caa950 and used the smooth
+clocks throughout. Commit 290cdc2 only adds the fallback to pulse clocks, which none of them
+needed, and the ff_cold run was made at that commit. The CPU-minutes were
+measured with every core of the machine busy, and the same decks took 5.3 to 6.6 CPU-minutes
+for 40,678 to 44,036 steps, so part of the spread is the load and not the corner. At ff_cold
+every run fell back to the pulse clocks (``pulse_clock_runs`` 35), which cost 7.58
+CPU-minutes.
 
 Cost
 ~~~~
@@ -771,6 +784,9 @@ Open points
 - The ring sees about 1.1 fF from ``div_tspc2`` and 7 fins of clock gates in each flop of the
   ring-clocked pair, which the ring bench should include.
 - The doubled-wire study has not been run.
+- At ff_cold the smooth clocks stop the runs at the clock buffer, so the bench runs there on
+  pulse clocks at 7.58 CPU-minutes against the 6 budgeted, and at ff_hot and tt it took 6.63
+  and 6.02 with the machine fully loaded.
 - The seed runs drive the RCPD with the reference in whatever phase the whole chain has at the
   kept state, not the phase of lock (``refi`` on the ``divi`` edges). That phase moved one
   seed's view by 0.03°.
