@@ -174,9 +174,9 @@ degree. The loop's own response to it stays in.
 optimistic therefore ends the run early and fails the test, and never passes a run that has not
 settled. The model's inputs in this bench come from the same runs as in the model bench, except
 that the detector runs at 0.7 V peak to peak alone and the ring's band is not swept twice. The
-check run uses two preset runs, because its count and its correction need a start within a
-few degrees and a few millivolts of the lock point, not the half millivolt that the quiet start
-of a settling run needs.
+check run uses three preset runs as well. With two, the last C1 correction at ff_cold was 12 mV
+and moved the phase at the release from -4 to -1.6 degrees, too small a step for the correction
+to show over ten cycles.
 
 At the other corners ``locked`` is 1 only when ``behav_locked``, ``sch_count_ok`` and
 ``sch_correction_ok`` are all 1. The check run's correction is judged on the filter's charge.
