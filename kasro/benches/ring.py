@@ -45,12 +45,83 @@ TARGETS_HZ = (6e9, 7e9, 8e9)
 IBR_SINK = """Vbias vbias 0 {vdd}
 Vben ben 0 {vdd}
 Xbias ben ibn ibp ib_tia ib_fd ib_ed ibr vlo vmid vhi vbias 0 bias"""
+BIAS_NETS = {"en": "ben", "ibr": "ibr", "vdd": "vbias", "vss": "0"}
+_sinks = {}
 
 
-def deck(band, fixed=None, step=None, vtr=None, temp=None, vdd=None):
+def output_stage(netlist_text):
+    """Lines of the bias block's ibr output stage, and the inner nodes at its edge.
+
+    The stage is every element on ibr, and every element on the gate of a FinFET on ibr. Its
+    inner nodes are renamed bias_NODE and its ports are given the bench's nets.
+    """
+    found = re.search(r"(?ims)^\.subckt\s+bias\s+([^\n]*)\n(.*?)^\.ends", netlist_text)
+    if not found:
+        raise spice.SpiceError("the netlist defines no subcircuit bias")
+    ports = [word.lower() for word in found[1].split() if "=" not in word]
+    if "ibr" not in ports:
+        raise spice.SpiceError("the bias block has no ibr port")
+    elements = []
+    for line in found[2].splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("."):
+            continue
+        kind = words[0][0].upper()
+        count = {"N": 4, "M": 4, "R": 2, "C": 2}.get(kind)
+        if count is None:
+            continue
+        elements.append((words, [word.lower() for word in words[1:1 + count]]))
+    gates = {nodes[1] for words, nodes in elements if words[0][0].upper() in "NM" and "ibr" in (nodes[0], nodes[2])}
+    chosen = [(words, nodes) for words, nodes in elements if "ibr" in nodes or gates & set(nodes)]
+    if not any(words[0][0].upper() in "NM" for words, _ in chosen):
+        raise spice.SpiceError("no FinFET of the bias block drives ibr")
+    inner = {node for _, nodes in chosen for node in nodes}
+    edge = sorted(inner - gates - set(ports) - {"0"})
+    if any(node != "ibr" and node in ports and node not in BIAS_NETS for _, nodes in chosen for node in nodes):
+        raise spice.SpiceError("the bias block's ibr stage reaches a port that the ring bench leaves open")
+
+    def net(node):
+        if node in ports:
+            return BIAS_NETS[node]
+        return "0" if node == "0" else f"bias_{node}"
+
+    lines = []
+    for words, nodes in chosen:
+        lines.append(" ".join([f"{words[0]}_bias"] + [net(node) for node in nodes] + words[1 + len(nodes):]))
+    return lines, edge
+
+
+def sink_equivalent(folder, corner_name, temp=None, vdd=None):
+    """The bias block's ibr stage, with the nodes at its edge held at their operating point.
+
+    The rest of the bias block costs as much time a step as the ring, and it settles before the
+    run begins, so DC sources at its operating point stand in for it. Its filtered gate, and the
+    kick that the ring's start gives it through the output device, are kept.
+    """
+    folder = Path(folder)
+    _, netlist = spice.prepare(folder, corner_name)
+    text = netlist.read_text()
+    key = (text, corner_name, temp, vdd)
+    if key not in _sinks:
+        lines, edge = output_stage(text)
+        body, _ = deck(0, 0.3, vtr=None, temp=temp, vdd=vdd)
+        body = body[:body.index(".tran")] + ".tran 1p 1p\n"
+        body += "\n".join(f".meas tran edge_{index} find v(xbias.{node}) at=1p" for index, node in enumerate(edge))
+        name = "ring_bias_op" if temp is None and vdd is None else f"ring_bias_op_{temp:g}c_{(vdd or 0) * 1e3:.0f}mv"
+        run = spice.simulate(body, folder, name, 1e-12, corner_name=corner_name)
+        missing = [node for index, node in enumerate(edge) if f"edge_{index}" not in run.values]
+        if missing:
+            raise spice.SpiceError(f"the bias operating point printed no voltage for {', '.join(missing)}")
+        sources = [f"Vbias_{node} bias_{node} 0 {run.values[f'edge_{index}']:.9f}" for index, node in enumerate(edge)]
+        _sinks[key] = "\n".join(["Vbias vbias 0 {vdd}", "Vben ben 0 {vdd}"] + sources + lines)
+    return _sinks[key]
+
+
+def deck(band, fixed=None, step=None, vtr=None, temp=None, vdd=None, sink=None):
     """The band's deck with the up and down ramp, or held at a fixed tuning voltage.
 
-    vtr, temp and vdd replace the trim's vdd/2, the corner's temperature and its supply.
+    vtr, temp and vdd replace the trim's vdd/2, the corner's temperature and its supply, and
+    sink replaces the whole bias block.
     """
     bits = "\n".join(f"Vb{bit} band{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(5))
     low, high = SWEEP
@@ -80,7 +151,7 @@ Vt vt 0 {tuning}
 Vtr vtr 0 {trim}
 
 * fixed share from the bias block
-{IBR_SINK}
+{sink or IBR_SINK}
 
 * ring under test
 Xring vt vtr en ibr band0 band1 band2 band3 band4 ck vdd 0 ring
@@ -150,6 +221,7 @@ def simulate(folder, name, band, fixed, corner_name, **changes):
 
     At ff_cold, 2.5 ps steps ended in 'Timestep too small' in every band that was given them.
     """
+    changes["sink"] = sink_equivalent(folder, corner_name, changes.get("temp"), changes.get("vdd"))
     for step in (TIME_STEP, RETRY_STEP):
         body, stop = deck(band, fixed, step, **changes)
         try:
