@@ -159,3 +159,83 @@ def test_the_band_nearest_the_centre_is_chosen_in_either_order():
 def test_a_target_outside_every_band_fails():
     with pytest.raises(measure.MeasureError, match="6 GHz"):
         ring.eight_gigahertz([Band(8, 8e9, 2e9)], 6e9)
+
+
+# read an up ramp through the lag of a full sweep
+
+def lagged_waves(delay, level=0.35):
+    """A clock whose frequency follows 8 GHz + 2 GHz/V about 0.35 V of the ramp, delay behind it."""
+    when = np.arange(0.0, ring.START + 2 * ring.RAMP, 0.5e-12)
+    rate = 8e9 + 2e9 * (ring.tuning_voltage(when - delay) - 0.35)
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(when))))
+    return {"time": when, "v(ck)": level + level * np.sin(2 * np.pi * phase), "i(vdd)": np.full_like(when, -1e-3)}
+
+
+def test_the_up_ramp_lag_is_the_ramp_rate_times_the_delay():
+    print("sweeping a linear band 0.2 ns behind its ramp")
+    sweep = ring.Sweep(6, lagged_waves(0.2e-9), 0.35, 1)
+    voltages, lag = sweep.rise_lag()
+    inside = (voltages >= ring.WINDOW[0]) & (voltages <= ring.WINDOW[1])
+    rate = (ring.SWEEP[1] - ring.SWEEP[0]) / ring.RAMP
+    assert lag[inside] == pytest.approx(rate * 0.2e-9, abs=1e-3)
+    assert sweep.frequency(0.35) == pytest.approx(8e9, rel=2e-4)
+
+
+def test_an_up_ramp_read_through_the_lag_gives_the_band():
+    waves = lagged_waves(0.2e-9)
+    voltages, lag = ring.Sweep(6, waves, 0.35, 1).rise_lag()
+    alone = ring.Rise(6, waves, 0.35, 1)
+    with pytest.raises(measure.MeasureError, match="lag"):
+        alone.frequency(0.35)
+    alone.calibrate(voltages, lag)
+    assert alone.frequency(np.array(ring.WINDOW)) == pytest.approx([7.7e9, 8.3e9], rel=2e-4)
+    assert alone.gain(0.35) == pytest.approx(2e9, rel=0.01)
+
+    # a lag of the wrong sign reads the band 2 x 25 mV off
+    alone.calibrate(voltages, -lag)
+    assert alone.frequency(0.35) == pytest.approx(8e9 - 2e9 * 0.05, rel=5e-4)
+
+
+def test_reach_inverts_the_rising_part_and_rejects_a_dip_in_the_window():
+    line = np.polynomial.Polynomial([8e9 - 0.7e9, 2e9])
+    assert ring.reach(line, [7.7e9, 8.3e9]) == pytest.approx([0.2, 0.5], abs=1e-6)
+
+    # a dip while the bias settles, below the window, is left out
+    curvature = 0.5e9 / 0.23 ** 2
+    dipped = np.polynomial.Polynomial([7.5e9 + 0.0144 * curvature, -0.24 * curvature, curvature])
+    assert dipped(0.12) == pytest.approx(7.5e9) and dipped(0.1) > dipped(0.12)
+    assert ring.reach(dipped, [8.0e9]) == pytest.approx([0.35], abs=1e-5)
+    falling = np.polynomial.Polynomial.fit([0.1, 0.3, 0.4, 0.54], [7.5e9, 7.9e9, 7.8e9, 8.3e9], 3)
+    with pytest.raises(measure.MeasureError):
+        ring.reach(falling, [8.0e9])
+
+
+# stand in for the bias block
+
+BIAS_TEXT = """
+.subckt bias en ibn ibp ib_tia ib_fd ib_ed ibr vlo vmid vhi vdd vss
+Nrd ibd ibd vss vss nmos_lvt l=40n nfin=8
+Rf ibd ibrg {500k*rfac}
+Cf ibrg vss {1p*cfac}
+Nro ibr ibrg vss vss nmos_lvt l=40n nfin=132
+Noff ibrg enb vss vss nmos_rvt l=200n nfin=1
+Cw_ibrg ibrg vss {cw}
+Cw_ibd ibd vss {cw}
+.ends
+"""
+
+
+def test_the_output_stage_keeps_the_filtered_gate_and_holds_its_edge():
+    lines, edge = ring.output_stage(BIAS_TEXT)
+    assert edge == ["enb", "ibd"]
+    assert "Nro_bias ibr bias_ibrg 0 0 nmos_lvt l=40n nfin=132" in lines
+    assert "Rf_bias bias_ibd bias_ibrg {500k*rfac}" in lines
+    assert "Cf_bias bias_ibrg 0 {1p*cfac}" in lines
+    assert not any(line.startswith(("Nrd", "Cw_ibd")) for line in lines)
+
+
+def test_a_bias_block_without_an_ibr_device_fails():
+    with pytest.raises(spice.SpiceError, match="no subcircuit bias"):
+        ring.output_stage(".subckt other a b\n.ends\n")
+    with pytest.raises(spice.SpiceError, match="drives ibr"):
+        ring.output_stage(BIAS_TEXT.replace("Nro ibr", "Nro ibx"))

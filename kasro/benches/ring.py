@@ -24,6 +24,15 @@ TIME_STEP = 2e-12
 RETRY_STEP = 1.6e-12
 FIT_ORDER = 4
 LAG_LIMIT_PCT = 0.2
+# Bands other than those that hold 6, 7 and 8 GHz are run on the up ramp alone, stopped here,
+# and shifted by the up ramp's lag that the full sweeps of those bands measure.
+RISE_TOP = 0.54
+# The up ramp bends while the bias settles after the start, and by a different amount in each
+# band, so it is fitted from here up.
+RISE_BOTTOM = 0.16
+# The up ramp alone reads about 27 mV late at every corner. The first pick of the bands to sweep
+# allows for it, and the pick is checked once the lag is measured.
+PROVISIONAL_LAG = 0.027
 GRID = np.round(np.arange(SWEEP[0], SWEEP[1] + 1e-9, 0.01), 3)
 PROBES = ["v(ck)", "i(vdd)"]
 
@@ -117,17 +126,18 @@ def sink_equivalent(folder, corner_name, temp=None, vdd=None):
     return _sinks[key]
 
 
-def deck(band, fixed=None, step=None, vtr=None, temp=None, vdd=None, sink=None):
+def deck(band, fixed=None, step=None, vtr=None, temp=None, vdd=None, sink=None, rise=False):
     """The band's deck with the up and down ramp, or held at a fixed tuning voltage.
 
     vtr, temp and vdd replace the trim's vdd/2, the corner's temperature and its supply, and
-    sink replaces the whole bias block.
+    sink replaces the whole bias block. rise stops the run where the up ramp reaches RISE_TOP.
     """
     bits = "\n".join(f"Vb{bit} band{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(5))
     low, high = SWEEP
-    stop = START + 2 * RAMP if fixed is None else START + HOLD
+    end = START + 2 * RAMP
+    stop = START + HOLD if fixed is not None else rise_stop() if rise else end
     step = step or TIME_STEP
-    tuning = f"pwl(0 {low} {START:g} {low} {START + RAMP:g} {high} {stop:g} {low})" if fixed is None else f"{fixed:.6f}"
+    tuning = f"pwl(0 {low} {START:g} {low} {START + RAMP:g} {high} {end:g} {low})" if fixed is None else f"{fixed:.6f}"
     trim = "{vdd/2}" if vtr is None else f"{vtr:.6f}"
     overrides = []
     if temp is not None:
@@ -166,6 +176,11 @@ Cretime ck 0 2f
 """, stop
 
 
+def rise_stop():
+    low, high = SWEEP
+    return START + RAMP * (RISE_TOP - low) / (high - low)
+
+
 def tuning_voltage(when):
     """The ramp's voltage at the given times."""
     low, high = SWEEP
@@ -192,6 +207,8 @@ class Sweep:
             raise measure.MeasureError(f"band {band}: only {up.sum()} and {down.sum()} cycles on the two ramps")
         self.up = np.polynomial.Polynomial.fit(voltage[up], rate[up], FIT_ORDER)
         self.down = np.polynomial.Polynomial.fit(voltage[down], rate[down], FIT_ORDER)
+        below = (first >= START) & (last <= rise_stop()) & (voltage >= RISE_BOTTOM)
+        self.rise = np.polynomial.Polynomial.fit(voltage[below], rate[below], FIT_ORDER)
         residual = np.concatenate([rate[up] - self.up(voltage[up]), rate[down] - self.down(voltage[down])])
         self.residual_pct = 100 * float(np.sqrt(np.mean(residual ** 2)) / np.mean(rate[up]))
         inside = np.linspace(*WINDOW, 61)
@@ -204,6 +221,11 @@ class Sweep:
     def gain(self, voltage):
         return 0.5 * (self.up.deriv()(voltage) + self.down.deriv()(voltage))
 
+    def rise_lag(self):
+        """Voltages over the sweep, and how much later the up ramp alone reaches each one's frequency, in V."""
+        voltages = np.linspace(*SWEEP, 501)
+        return voltages, reach(self.rise, self.frequency(voltages)) - voltages
+
     def power(self, voltage, vdd):
         """Supply power where the ramp passes voltage, over two cycles either way, both ramps averaged."""
         low, high = SWEEP
@@ -214,6 +236,58 @@ class Sweep:
             values.append(measure.average_power(self.waves["time"], self.waves["i(vdd)"], vdd,
                                                 when - 2 * period, when + 2 * period))
         return float(np.mean(values))
+
+
+def reach(fit, rates, points=5001):
+    """Voltages at which a fit of the up ramp reaches the given rates, extended linearly past its rising part.
+
+    The fit can dip just after the ramp starts, while the bias settles, so only the part that
+    rises up to RISE_TOP is inverted, and it must begin below the window.
+    """
+    voltages = np.linspace(RISE_BOTTOM, RISE_TOP, points)
+    values = fit(voltages)
+    falling = np.nonzero(np.diff(values) <= 0)[0]
+    begin = falling[-1] + 1 if falling.size else 0
+    if voltages[begin] >= WINDOW[0]:
+        raise measure.MeasureError(f"the up ramp's fit does not rise steadily from {WINDOW[0]} to {RISE_TOP} V")
+    voltages, values = voltages[begin:], values[begin:]
+    rates = np.asarray(rates, dtype=float)
+    found = np.interp(rates, values, voltages)
+    slope = (voltages[1] - voltages[0]) / (values[1] - values[0]), (voltages[-1] - voltages[-2]) / (values[-1] - values[-2])
+    found = np.where(rates < values[0], voltages[0] + (rates - values[0]) * slope[0], found)
+    return np.where(rates > values[-1], voltages[-1] + (rates - values[-1]) * slope[1], found)
+
+
+class Rise:
+    """One band's up ramp alone, read through the lag that a full sweep of another band measured."""
+
+    def __init__(self, band, waves, level, steps):
+        self.band = band
+        self.waves = waves
+        self.steps = steps
+        edges = measure.crossings(waves["time"], waves["v(ck)"], level, "rise")
+        first, last = edges[:-2], edges[2:]
+        rate = 2.0 / (last - first)
+        voltage = tuning_voltage(edges[1:-1])
+        up = (first >= START) & (last <= rise_stop()) & (voltage >= RISE_BOTTOM)
+        if up.sum() < 3 * FIT_ORDER:
+            raise measure.MeasureError(f"band {band}: only {up.sum()} cycles on the up ramp")
+        self.rise = np.polynomial.Polynomial.fit(voltage[up], rate[up], FIT_ORDER)
+        self.residual_pct = 100 * float(np.sqrt(np.mean((rate[up] - self.rise(voltage[up])) ** 2)) / np.mean(rate[up]))
+        self.lag = None
+
+    def calibrate(self, voltages, lag):
+        self.lag = (np.asarray(voltages, dtype=float), np.asarray(lag, dtype=float))
+
+    def frequency(self, voltage):
+        if self.lag is None:
+            raise measure.MeasureError(f"band {self.band}: the up ramp's lag has not been measured")
+        voltage = np.asarray(voltage, dtype=float)
+        return self.rise(voltage + np.interp(voltage, *self.lag))
+
+    def gain(self, voltage, step=1e-4):
+        voltage = np.asarray(voltage, dtype=float)
+        return (self.frequency(voltage + step) - self.frequency(voltage - step)) / (2 * step)
 
 
 def simulate(folder, name, band, fixed, corner_name, **changes):
@@ -237,6 +311,22 @@ def sweep(folder, band, corner_name=None, vtr=None):
     found = spice.corner(corner_name)
     result = simulate(folder, f"ring_band{band:02d}", band, None, found.name, vtr=vtr)
     return Sweep(band, result.waves, found.vdd / 2, len(result.waves["time"]))
+
+
+def band_lags(full, bands):
+    """The up ramp's lag in each band, interpolated by code between the bands swept up and down."""
+    swept = sorted(full)
+    voltages = full[swept[0]].rise_lag()[0]
+    table = np.array([full[band].rise_lag()[1] for band in swept])
+    lags = [np.array([np.interp(band, swept, column) for column in table.T]) for band in bands]
+    return voltages, lags
+
+
+def rise(folder, band, corner_name=None):
+    """The band's up ramp alone, up to RISE_TOP."""
+    found = spice.corner(corner_name)
+    result = simulate(folder, f"ring_rise{band:02d}", band, None, found.name, rise=True)
+    return Rise(band, result.waves, found.vdd / 2, len(result.waves["time"]))
 
 
 def held_frequency(folder, band, voltage, corner_name=None, name=None, vtr=None, temp=None, vdd=None):
@@ -422,18 +512,37 @@ def main(corner_name=None):
     finfets, ideal = count_parts(netlist.read_text())
     print(f"ring netlist: {finfets} FinFETs, {ideal * 1e15:.3g} fF of ideal capacitance besides wire loads", flush=True)
 
-    # sweep every band
-    sweeps = []
+    # run the up ramp alone in every band
+    rises = []
     for band in range(BANDS):
-        each = sweep(folder, band, found.name)
+        rises.append(rise(folder, band, found.name))
+        print(f"band {band:2d}: up ramp fitted to {rises[-1].residual_pct:.3f} % rms", flush=True)
+
+    # sweep the bands that hold 6, 7 and 8 GHz up and down, and read the others through their lag
+    for each in rises:
+        each.calibrate(SWEEP, (PROVISIONAL_LAG, PROVISIONAL_LAG))
+    full = {}
+    for _ in range(BANDS):
+        sweeps = [full.get(each.band, each) for each in rises]
+        missing = {eight_gigahertz(sweeps, target)[0].band for target in TARGETS_HZ} - set(full)
+        if not missing:
+            break
+        for band in sorted(missing):
+            full[band] = sweep(folder, band, found.name)
+        lag_voltages, lag_volts = band_lags(full, [each.band for each in rises])
+        for each, lag_each in zip(rises, lag_volts):
+            each.calibrate(lag_voltages, lag_each)
+    at_centre = [float(np.interp(0.5 * sum(WINDOW), lag_voltages, lag_each)) for lag_each in lag_volts]
+    print(f"up ramp lag from the sweeps of bands {', '.join(map(str, sorted(full)))}: {1e3 * min(at_centre):.1f} to "
+          f"{1e3 * max(at_centre):.1f} mV at the window's centre", flush=True)
+    for each in sweeps:
         low, high = each.frequency(np.array(WINDOW))
-        print(f"band {band:2d}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz, fit {each.residual_pct:.3f} % rms, "
-              f"ramp lag {each.lag_pct:.3f} %", flush=True)
-        sweeps.append(each)
+        kind = f"ramp lag {each.lag_pct:.3f} %" if each.band in full else "up ramp only"
+        print(f"band {each.band:2d}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz, {kind}", flush=True)
     write_curves(folder / "ring_curves.csv", sweeps)
 
     # One ramp lags by up to 0.8 % because of the bias node's settling, so the mean of the two is used.
-    lag = max(each.lag_pct for each in sweeps)
+    lag = max(each.lag_pct for each in full.values())
 
     # range and overlap
     voltages = np.linspace(*WINDOW, 61)
@@ -499,7 +608,7 @@ def main(corner_name=None):
     fit_error = write_behav_params(folder / "ring_curves.csv", params)
     print(f"behavioural fit written to {params}, worst error {fit_error:.3f} %", flush=True)
 
-    steps = sum(each.steps for each in sweeps) + held_steps
+    steps = sum(each.steps for each in rises) + sum(each.steps for each in full.values()) + held_steps
     cpu = (time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started) / 60
     print(f"sch_fmin_ghz = {fmin / 1e9:.4f}")
     print(f"sch_fmax_ghz = {fmax / 1e9:.4f}")
