@@ -469,7 +469,7 @@ def test_band_search_from_a_faster_band_gives_the_same_band_sooner():
     whole = bench.choose_band(FakeSweep, 6e9)
     eight, _ = bench.choose_band(FakeSweep, 8e9)
     assert bench.choose_band(bands, 6e9, eight) == whole
-    assert len(set(seen)) <= 6
+    assert len(set(seen)) <= 4
 
 
 class CurvedSweep(FakeSweep):
@@ -482,7 +482,7 @@ class CurvedSweep(FakeSweep):
 
 def test_band_search_interpolates_to_the_scanned_band_in_few_sweeps():
     # a binary search takes 13 sweeps for the three ratios
-    for kind, most in ((FakeSweep, 8), (CurvedSweep, 12)):
+    for kind, most in ((FakeSweep, 6), (CurvedSweep, 9)):
         seen = set()
 
         def bands(band):
@@ -498,6 +498,30 @@ def test_band_search_interpolates_to_the_scanned_band_in_few_sweeps():
             assert band == best
             start = band
         assert len(seen) <= most
+
+
+class NominalSweep(FakeSweep):
+    """A bank on the nominal law that the search guesses from."""
+
+    def __init__(self, band):
+        super().__init__(band)
+        self.top = bench.NOMINAL_TOP_HZ / (1 + bench.CODE_STEP * band)
+
+
+def test_band_search_on_the_nominal_law_sweeps_two_bands_per_target():
+    seen = []
+
+    def bands(band):
+        seen.append(band)
+        return NominalSweep(band)
+
+    start = 0
+    for target in (8e9, 7e9, 6e9):
+        before = len(set(seen))
+        start, _ = bench.choose_band(bands, target, start)
+        print(f"{target / 1e9:.0f} GHz: band {start}, {len(set(seen)) - before} new sweeps")
+        assert len(set(seen)) - before <= 2
+    assert len(set(seen)) == 6
 
 
 def test_band_search_with_no_band_in_reach_fails():

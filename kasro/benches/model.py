@@ -22,7 +22,7 @@ SWEEP = (0.10, 0.60)
 LOCK_SHARES = (0.2, 0.35, 0.5, 0.65, 0.8)
 AMPLITUDES = {"200mv": 0.1, "700mv": 0.35}
 DETECTOR_DEG = 10.0
-DETECTOR_CYCLES = 8
+DETECTOR_CYCLES = 6
 EDGE_CYCLES = 6
 # 4 ps gave the same Kpd as 2 ps within 0.1 % at tt in 60 % of the time. Shorter steps are the fallback.
 DETECTOR_STEPS = (4e-12, 2e-12, 1e-12)
@@ -32,6 +32,9 @@ CALWAIT_CYCLES = 544
 PLACED_KPD = 0.168
 PLACED_GAIN_HZ = 8.5e6
 VTR_STEP = 0.05
+# Band 0 at the window's centre and the period each code adds, as a share of band 0's, both at tt
+NOMINAL_TOP_HZ = 9.6e9
+CODE_STEP = 0.034
 TRACK_DECK = spice.ROOT / "benches" / "track.sp"
 TRACK_FIGURES = ("sch_track_gm_ns", "sch_track_c_pf", "sch_track_offset_mv")
 
@@ -203,9 +206,10 @@ def measure_detector(folder, netlist_text, corner, labels=None):
 
 # detector pole
 
-# The output common mode settles from start-up with a time constant near 1.5 ns, so the step waits 15 ns.
-POLE_STEP = 15e-9
-POLE_STOP = 20e-9
+# The blocks start settled in the operating point, so the step comes early. The response keeps
+# a slow tail of about 0.1 % until 4 ns after the step, so the run goes on for 5 ns.
+POLE_STEP = 2e-9
+POLE_STOP = 7e-9
 
 
 def pole_deck(netlist_text):
@@ -258,7 +262,7 @@ def pole_from_step(when, output, start, current):
 
 # transconductor
 
-SEGMENT = 15e-9
+SEGMENT = 8e-9
 
 
 def gm_segments(vdd):
@@ -397,28 +401,54 @@ def choose_band(bands, target, first=0):
     """The band holding target nearest the window centre, searched from band first up.
 
     Frequency falls as the band code rises, so a slower target never needs a lower code. The
-    bank adds equal capacitors, so the period at the centre is close to linear in the code, and
-    the search interpolates on it between the codes that still bracket the target.
+    bank adds equal capacitors, so the period at the centre is close to linear in the code. The
+    first code is guessed from the nominal law, and each later one by a straight line through the
+    codes already swept, until two adjacent codes bracket the target.
     """
     centre = 0.5 * sum(WINDOW)
+    wanted = 1.0 / target
+    periods = {}
 
     def period(band):
-        return 1.0 / float(bands(band).frequency(centre))
+        if band not in periods:
+            periods[band] = 1.0 / float(bands(band).frequency(centre))
+        return periods[band]
 
-    # find the slowest band still at or above the target at the centre
-    wanted = 1.0 / target
-    low, high = first, ring.BANDS - 1
-    if period(low) > wanted:
-        high = low
-    elif period(high) <= wanted:
-        low = high
-    while high - low > 1:
-        share = (wanted - period(low)) / (period(high) - period(low))
-        middle = min(max(low + math.floor(share * (high - low)), low + 1), high - 1)
-        if period(middle) <= wanted:
-            low = middle
+    def guess(below, above):
+        # interpolate between the bracketing codes, else extend from the nearest ones
+        if below is not None and above is not None:
+            pair = (below, above)
         else:
-            high = middle
+            pair = sorted(periods, key=lambda band: abs(periods[band] - wanted))[:2]
+        if len(pair) == 2 and periods[pair[1]] != periods[pair[0]]:
+            slope = (pair[1] - pair[0]) / (periods[pair[1]] - periods[pair[0]])
+            return pair[0] + (wanted - periods[pair[0]]) * slope
+        if len(pair) == 1:
+            return pair[0] + (wanted / periods[pair[0]] - 1) * (1 / CODE_STEP + pair[0])
+        return (wanted * NOMINAL_TOP_HZ - 1) / CODE_STEP
+
+    # start from the first code when an earlier target has swept it
+    low = high = None
+    if first > 0:
+        if period(first) <= wanted:
+            low = first
+        else:
+            high = first
+
+    # sweep until the slowest code at or above the target is known
+    for _ in range(ring.BANDS):
+        if low is not None and (low == ring.BANDS - 1 or high == low + 1):
+            break
+        if high == first:
+            low = first
+            break
+        floor = first if low is None else low + 1
+        ceiling = ring.BANDS - 1 if high is None else high - 1
+        band = min(max(int(round(guess(low, high))), floor), ceiling)
+        if period(band) <= wanted:
+            low = band
+        else:
+            high = band
     found = []
     for band in (low, low + 1):
         if band < ring.BANDS:
@@ -440,13 +470,14 @@ def lock_points(sweep):
 
 
 def vtr_gain(folder, band, voltage, corner):
-    """Hz per V of vtr in a band, from two sweeps with vtr 50 mV either side of vdd/2."""
-    if "vtr" not in inspect.signature(ring.sweep).parameters:
-        raise spice.SpiceError("kasro.benches.ring.sweep takes no vtr, so the ring's vtr gain can't be measured")
+    """Hz per V of vtr in a band, from two held runs with vtr 50 mV either side of vdd/2."""
+    if "vtr" not in inspect.signature(ring.held_frequency).parameters:
+        raise spice.SpiceError("kasro.benches.ring.held_frequency takes no vtr, so the ring's vtr gain can't be measured")
     rates = []
     for sign, label in ((-1, "low"), (1, "high")):
-        sweep = ring.sweep(Path(folder) / f"ring_vtr_{label}", band, corner.name, vtr=corner.vdd / 2 + sign * VTR_STEP)
-        rates.append(float(sweep.frequency(voltage)))
+        rate, _ = ring.held_frequency(Path(folder) / "ring_vtr", band, voltage, corner.name, name=f"ring_vtr_{label}",
+                                      vtr=corner.vdd / 2 + sign * VTR_STEP)
+        rates.append(rate)
     gain = (rates[1] - rates[0]) / (2 * VTR_STEP)
     if gain <= 0:
         raise measure.MeasureError(f"the ring's vtr gain reads {gain / 1e9:.4g} GHz/V: a higher vtr must make it faster")
@@ -508,8 +539,8 @@ def check_track_inputs(netlist_text):
         raise spice.SpiceError(f"the centring path's deck {shown(TRACK_DECK)} is missing")
     if "vtr" not in ports(netlist_text, "ring"):
         raise spice.SpiceError("the ring in the netlist has no vtr port, so the centring path can't be measured")
-    if "vtr" not in inspect.signature(ring.sweep).parameters:
-        raise spice.SpiceError("kasro.benches.ring.sweep takes no vtr, so the ring's vtr gain can't be measured")
+    if "vtr" not in inspect.signature(ring.held_frequency).parameters:
+        raise spice.SpiceError("kasro.benches.ring.held_frequency takes no vtr, so the ring's vtr gain can't be measured")
 
 
 # model inputs
@@ -605,6 +636,18 @@ def run(corner_name=None, track=None):
             chosen[ratio] = choose_band(bands, ratio * REFERENCE_HZ, start)
         print(f"N = {ratio}: band {chosen[ratio][0]}, {ratio * REFERENCE_HZ / 1e9:.1f} GHz at {chosen[ratio][1]:.4f} V",
               flush=True)
+
+    # The plant interpolates the ring between the swept bands, so both ends of the bank are run on
+    # the up ramp alone to anchor it. Without them lock_time_us moved by one search step at tt.
+    ends = [band for band in (0, ring.BANDS - 1) if band not in bands.seen]
+    if ends:
+        lag_voltages, lags = ring.band_lags(bands.seen, ends)
+        for band, lag in zip(ends, lags):
+            anchor = ring.rise(bands.folder, band, corner.name)
+            anchor.calibrate(lag_voltages, lag)
+            bands.seen[band] = anchor
+            low, high = anchor.frequency(np.array(WINDOW))
+            print(f"ring band {band}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz across the window, up ramp only", flush=True)
 
     # start the RTL around the plant built from these figures
     lock_time = None
