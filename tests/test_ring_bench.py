@@ -239,3 +239,9 @@ def test_a_bias_block_without_an_ibr_device_fails():
         ring.output_stage(".subckt other a b\n.ends\n")
     with pytest.raises(spice.SpiceError, match="drives ibr"):
         ring.output_stage(BIAS_TEXT.replace("Nro ibr", "Nro ibx"))
+
+
+def test_a_band_between_two_runs_is_their_geometric_mean():
+    between = ring.Between(7, Band(6, 8.0e9, 2e9), Band(8, 7.2e9, 1.8e9))
+    assert between.frequency(0.35) == pytest.approx(np.sqrt(8.0e9 * 7.2e9))
+    assert between.gain(0.35) == pytest.approx(0.5 * (2e9 * np.sqrt(7.2 / 8.0) + 1.8e9 * np.sqrt(8.0 / 7.2)), rel=1e-4)

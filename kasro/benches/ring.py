@@ -322,6 +322,28 @@ def band_lags(full, bands):
     return voltages, lags
 
 
+def calibrate(full, rises):
+    """Give every up ramp alone the lag of the full sweeps; return the voltages and each band's lag."""
+    voltages, lags = band_lags(full, list(rises))
+    for each, lag in zip(rises.values(), lags):
+        each.calibrate(voltages, lag)
+    return voltages, lags
+
+
+class Between:
+    """A band not yet run, interpolated in log frequency between its two neighbours."""
+
+    def __init__(self, band, lower, upper):
+        self.band, self.lower, self.upper = band, lower, upper
+
+    def frequency(self, voltage):
+        return np.sqrt(self.lower.frequency(voltage) * self.upper.frequency(voltage))
+
+    def gain(self, voltage, step=1e-4):
+        voltage = np.asarray(voltage, dtype=float)
+        return (self.frequency(voltage + step) - self.frequency(voltage - step)) / (2 * step)
+
+
 def rise(folder, band, corner_name=None):
     """The band's up ramp alone, up to RISE_TOP."""
     found = spice.corner(corner_name)
@@ -512,26 +534,38 @@ def main(corner_name=None):
     finfets, ideal = count_parts(netlist.read_text())
     print(f"ring netlist: {finfets} FinFETs, {ideal * 1e15:.3g} fF of ideal capacitance besides wire loads", flush=True)
 
-    # run the up ramp alone in every band
-    rises = []
-    for band in range(BANDS):
-        rises.append(rise(folder, band, found.name))
-        print(f"band {band:2d}: up ramp fitted to {rises[-1].residual_pct:.3f} % rms", flush=True)
+    # run the up ramp alone in every other band, and in the last
+    rises = {}
+    for band in sorted(set(range(0, BANDS, 2)) | {BANDS - 1}):
+        rises[band] = rise(folder, band, found.name)
+        rises[band].calibrate(SWEEP, (PROVISIONAL_LAG, PROVISIONAL_LAG))
+        print(f"band {band:2d}: up ramp fitted to {rises[band].residual_pct:.3f} % rms", flush=True)
 
     # sweep the bands that hold 6, 7 and 8 GHz up and down, and read the others through their lag
-    for each in rises:
-        each.calibrate(SWEEP, (PROVISIONAL_LAG, PROVISIONAL_LAG))
     full = {}
-    for _ in range(BANDS):
-        sweeps = [full.get(each.band, each) for each in rises]
-        missing = {eight_gigahertz(sweeps, target)[0].band for target in TARGETS_HZ} - set(full)
-        if not missing:
-            break
-        for band in sorted(missing):
-            full[band] = sweep(folder, band, found.name)
-        lag_voltages, lag_volts = band_lags(full, [each.band for each in rises])
-        for each, lag_each in zip(rises, lag_volts):
-            each.calibrate(lag_voltages, lag_each)
+
+    def targets_swept():
+        for _ in range(BANDS):
+            sweeps = [full.get(band) or rises.get(band) or Between(band, rises[band - 1], rises[band + 1])
+                      for band in range(BANDS)]
+            missing = {eight_gigahertz(sweeps, target)[0].band for target in TARGETS_HZ} - set(full)
+            if not missing:
+                return sweeps
+            for band in sorted(missing):
+                full[band] = sweep(folder, band, found.name)
+            calibrate(full, rises)
+        raise measure.MeasureError("the bands that hold 6, 7 and 8 GHz changed with every sweep")
+
+    targets_swept()
+
+    # run the up ramp alone in the bands still missing
+    for band in range(BANDS):
+        if band not in rises and band not in full:
+            rises[band] = rise(folder, band, found.name)
+            print(f"band {band:2d}: up ramp fitted to {rises[band].residual_pct:.3f} % rms", flush=True)
+    lag_voltages, lag_volts = calibrate(full, rises)
+    sweeps = targets_swept()
+    lag_voltages, lag_volts = calibrate(full, rises)
     at_centre = [float(np.interp(0.5 * sum(WINDOW), lag_voltages, lag_each)) for lag_each in lag_volts]
     print(f"up ramp lag from the sweeps of bands {', '.join(map(str, sorted(full)))}: {1e3 * min(at_centre):.1f} to "
           f"{1e3 * max(at_centre):.1f} mV at the window's centre", flush=True)
@@ -608,7 +642,7 @@ def main(corner_name=None):
     fit_error = write_behav_params(folder / "ring_curves.csv", params)
     print(f"behavioural fit written to {params}, worst error {fit_error:.3f} %", flush=True)
 
-    steps = sum(each.steps for each in rises) + sum(each.steps for each in full.values()) + held_steps
+    steps = sum(each.steps for each in rises.values()) + sum(each.steps for each in full.values()) + held_steps
     cpu = (time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started) / 60
     print(f"sch_fmin_ghz = {fmin / 1e9:.4f}")
     print(f"sch_fmax_ghz = {fmax / 1e9:.4f}")
