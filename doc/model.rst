@@ -119,7 +119,7 @@ block fails the bench with a line naming it.
        ``bias`` and a ``tia`` load with ``vc`` held at ``vdd/2``. The divider phases come from
        pulse sources through resistor-fed inverters, 10 degrees either side of ``refi``'s
        rising edge, which a short run of ``refiq`` alone places first. Kpd is the difference of
-       the average ``v0 - v0b`` over the last two of eight reference cycles, over 20 degrees.
+       the average ``v0 - v0b`` over the last two of six reference cycles, over 20 degrees.
    * - Detector pole
      - ``bias``, ``rcpd`` with its switches held and ``tia``, under a 2 uA differential current
        step into ``v0`` and ``v0b``. The pole is 1/(2π τ), with τ the time to 63 % of the step.
@@ -128,17 +128,22 @@ block fails the bench with a line naming it.
        mode and ±10 mV apart. gm is taken at ``vdd/2`` and at 0.20 and 0.50 V, and rout from
        ``vc`` 50 mV either side of ``vdd/2``.
    * - Kvco
-     - the ring bench's band sweeps, in a search that interpolates on the period at the
-       window's centre for the band that holds each of 6, 7 and 8 GHz nearest it (9 sweeps at
-       tt in the CI run of commit ff0a158, where a binary search took 13 in that of c9add43)
+     - the ring bench's band sweeps, in a search for the band that holds each of 6, 7 and
+       8 GHz nearest the window's centre. The first code is guessed from the nominal law
+       (9.6 GHz in band 0 at the centre, 3.4 % of its period added by each code), or from the
+       band that an earlier target chose, and each further code by a straight line through the
+       periods at the centre already swept (6 sweeps at tt, where the search of ff0a158 took 9
+       and a binary search 13). Bands 0 and 31 are then run on the up ramp alone and read
+       through the lag of the swept bands, as the ring note describes, because the RTL's plant
+       interpolates the ring between the bands it is given.
    * - Filter
      - R1, C1, C2, R3 and C3 read from the ``lpf`` subcircuit of the netlist as wired, and
        scaled by the corner's ``rfac`` and ``cfac``
    * - gtr, Ctr, offset
      - ``track``'s own deck (``sch_track_gm_ns``, ``sch_track_c_pf``, ``sch_track_offset_mv``)
    * - Kvtr and ``vtr`` leakage
-     - two ring sweeps of the 8 GHz band with ``vtr`` 50 mV either side of ``vdd/2``, and the
-       ring's ``vtr`` current at ``vdd - 0.15`` V with the ring stopped
+     - two held runs of the 8 GHz band at its 8 GHz point with ``vtr`` 50 mV either side of
+       ``vdd/2``, and the ring's ``vtr`` current at ``vdd - 0.15`` V with the ring stopped
 
 The ``loop`` bench takes the same inputs from ``model_inputs(folder, corner_name, band=None)``.
 It returns the measured figures (``filter``, ``detector``, ``pd_pole_hz``, ``tia``, ``band``,
@@ -344,6 +349,143 @@ high by up to a factor of two.
      - 8.0
      -
 
+The table above comes from the CI run of commit ff0a158. The bench of commit 9867472, with the
+ring decks of 22b7f85, gives the figures below, model figures with schematic inputs. Each cell
+gives the CI run of ff0a158 and then this tree. Every core of the machine was busy during
+these runs. The tt and ss_hot runs read the bias stand-in's operating point from the bias block
+alone, which the ring note explains was withdrawn. At tt it matched the whole deck's within
+1 nV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Kpd at 0.2 V (V/rad)
+     - 0.1679 / 0.1679
+     - 0.1491 / 0.1491
+     - 0.1430 / 0.1430
+     - 0.1784 / 0.1784
+     - 0.1872 / 0.1872
+   * - Kpd at 0.7 V (V/rad)
+     - 0.1679 / 0.1679
+     - 0.1491 / 0.1490
+     - 0.1430 / 0.1430
+     - 0.1784 / 0.1784
+     - 0.1872 / 0.1872
+   * - Detector pole (MHz)
+     - 293.1 / 293.1
+     - 209.3 / 209.3
+     - 307.1 / 307.1
+     - 449.3 / 449.3
+     - 304.1 / 304.1
+   * - gm at ``vdd/2`` (uS)
+     - 189.15 / 189.15
+     - 158.51 / 158.51
+     - 225.08 / 225.08
+     - 238.88 / 238.88
+     - 163.32 / 163.32
+   * - gm spread over ``vc``
+     - 1.0095 / 1.0095
+     - 1.1492 / 1.1492
+     - 1.0192 / 1.0192
+     - 1.0042 / 1.0042
+     - 1.0177 / 1.0177
+   * - rout (kOhm)
+     - 1375 / 1375
+     - 433 / 433
+     - 1286 / 1286
+     - 1498 / 1497
+     - 1184 / 1182
+   * - Bands for N = 24, 28, 32
+     - 18, 11, 6 / 18, 11, 6
+     - 16, 9, 4 / 16, 9, 4
+     - 22, 15, 9 / 22, 15, 9
+     - 19, 13, 8 / 19, 13, 8
+     - 15, 9, 4 / 15, 9, 4
+   * - Kvco at ``vdd/2``, 8 GHz band (GHz/V)
+     - 2.2039 / 2.2038
+     - 1.7579 / 1.7579
+     - 2.4190 / 2.4190
+     - 2.3405 / 2.3404
+     - 1.7844 / 1.7844
+   * - Kvco spread over the lock points
+     - 1.1092 / 1.1091
+     - 1.0999 / 1.0999
+     - 1.1527 / 1.1527
+     - 1.1241 / 1.1242
+     - 1.0888 / 1.0888
+   * - Kvco/N spread over N
+     - 1.0167 / 1.0167
+     - 1.0197 / 1.0197
+     - 1.0289 / 1.0288
+     - 1.0370 / 1.0370
+     - 1.0136 / 1.0136
+   * - Ring gain from ``vtr`` (GHz/V)
+     - 14.790 / 14.781
+     - 9.777 / 9.778
+     - 10.926 / 10.919
+     - 17.942 / 17.943
+     - 16.383 / 16.386
+   * - ``loop_gain_ratio``
+     - 1.0037 / 1.0036
+     - 0.7146 / 0.7146
+     - 0.8932 / 0.8932
+     - 1.1440 / 1.1441
+     - 0.9389 / 0.9389
+   * - ``bw_min_mhz``
+     - 12.689 / 12.689
+     - 8.694 / 8.694
+     - 10.575 / 10.575
+     - 13.984 / 13.981
+     - 11.930 / 11.930
+   * - ``bw_max_mhz``
+     - 14.786 / 14.786
+     - 10.052 / 10.052
+     - 13.070 / 13.069
+     - 16.886 / 16.888
+     - 13.431 / 13.432
+   * - ``peaking_db``
+     - 1.008 / 1.008
+     - 0.955 / 0.955
+     - 1.131 / 1.131
+     - 1.310 / 1.310
+     - 1.080 / 1.080
+   * - ``calwait_tau_ratio``
+     - 16.854 / 16.854
+     - 11.660 / 11.660
+     - 18.033 / 18.033
+     - 28.289 / 28.289
+     - 18.010 / 18.010
+   * - ``track_offset_mv``
+     - 2.732 / 2.732
+     - 4.559 / 4.559
+     - 1.313 / 1.313
+     - 2.229 / 2.229
+     - 8.022 / 8.022
+   * - ``lock_time_us``
+     - 20.262 / 20.262
+     - 18.718 / 18.718
+     - 18.718 / 18.718
+     - 20.262 / 20.262
+     - 18.718 / 18.718
+   * - CPU-minutes
+     - 8.29 / 3.99
+     - 7.47 / 4.40
+     - 7.45 / 4.99
+     - 8.08 / 4.70
+     - 7.45 / 4.45
+
+No figure moves by more than 0.17 % (rout at ff_hot), and ``lock_time_us`` is the same at
+every corner. The bench took 7.5 to 8.3 CPU-minutes a corner and takes 4.0 to 5.0 now. It
+sweeps 6 bands at tt and 7 at the other corners, where the nominal law's first guess for
+8 GHz misses by two or three codes, and runs bands 0 and 31 on the up ramp alone. Of the rest,
+the two detector runs take about 2 CPU-minutes and ``track``'s deck about 0.6.
+
 Every binding row of the model (bandwidth and peaking) holds at every corner. Over the five
 corners Kpd·gm·R1 spreads 1.43 and Kvco at 8 GHz spreads 1.38, against 1.10 and 1.32 in the
 plan's table, so ``loop_gain_ratio`` ranges from 0.715 (ss_hot) to 1.144 (ff_cold), a spread of
@@ -382,8 +524,9 @@ Design failures
    * - The first pole run failed its own settling check.
      - The step came at 5 ns, while the output common mode was still settling from start-up
        with a time constant near 1.5 ns.
-     - The step comes at 15 ns. The bench still fails when the output is not settled before
-       and after it.
+     - The step came at 15 ns, until ``en`` moved into the operating point. The output is then
+       flat from the start, so the step comes at 2 ns, and the run still ends 5 ns after it.
+       The bench still fails when the output is not settled before and after the step.
    * - At ss_cold the transconductor run stopped at 13 ps with "Timestep too small" on
        ``en``.
      - The 20 ps enable edge through 100 Ohm.
@@ -398,6 +541,12 @@ Design failures
        ``en`` rises, and the detector run lasts 32 ns.
      - Every deck of the bench has ``en`` high in the operating point, which also removes the
        enable edge that stopped the ss_cold run.
+   * - With 6 band sweeps in place of 9, ``lock_time_us`` at tt read 18.72 µs in place of
+       20.26 µs.
+     - The RTL's plant interpolates the ring between the swept bands and extrapolates past the
+       outermost ones, and the faster search no longer swept bands 0 and 31. The ring bench's
+       curves of all 32 bands give 20.26 µs in the same plant.
+     - Bands 0 and 31 are run on the up ramp alone and added to the plant.
    * - With C1 and C2 exchanged the sampled loop is unstable, and the first model refused it.
      - A refusal would have left the bandwidth and peaking rows unprinted.
      - The model reports ``stable`` and the bench prints the figures with ``unstable_points``.
@@ -405,7 +554,11 @@ Design failures
 Open items
 ----------
 
-- ``jitter_est_ps`` and ``lock_time_us`` are not produced yet.
+- ``jitter_est_ps`` is not produced yet.
+- The bench takes 4.0 to 5.0 CPU-minutes a corner against an aim of 4. The detector, pole and
+  transconductor decks still simulate whole bias blocks (60 FinFETs each, 120 of the detector
+  deck's 272), which the output stages could replace as in the ring bench, and the periods of
+  the anchors at bands 0 and 31 could guide the first guess of the search.
 - ``loop_gain_ratio`` is 0.715 at ss_hot, under its 0.75 limit, and stays open (see the table of
   attempts above).
 - ``track``'s offset is taken from its deck without mismatch. The ``track`` note gives a

@@ -6,8 +6,8 @@ FinFET load and a 5-bit binary bank of switched FinFET capacitors, and one inver
 the third stage onto ``ck``. The starving current is set at one mirror node, ``ibr``, and is
 copied into a PMOS starver above and an NMOS starver below every stage. Three currents meet at
 that node: the fixed share ``ibr``, which the bias block sinks, a tuning share controlled by
-``vt``, and a centring share controlled by ``vtr``. In the schematic ring bench at tt the ring covers 4.57 to 10.06 GHz
-over the 32 bands, band 6 holds 8 GHz at ``vt`` = 0.308 V with a gain of 2.14 GHz/V, and the
+``vt``, and a centring share controlled by ``vtr``. In the schematic ring bench at tt the ring covers 4.52 to 9.97 GHz
+over the 32 bands, band 6 holds 8 GHz at ``vt`` = 0.345 V with a gain of 2.20 GHz/V, and the
 ring draws 2.07 mW there.
 
 Ports
@@ -137,23 +137,46 @@ Results
 -------
 
 The figures below come from the schematic, in ``python3 -m kasro.bench ring --corner CORNER``.
-The bench sweeps each band from 0.10 to 0.60 V with a 4 ns ramp up and a 4 ns ramp back down,
-with ``ck`` loaded by the TSPC divider, 1 fF for the output buffer and 2 fF for the retimer,
-``vtr`` at ``vdd``/2, and ``ibr`` from the bias block, which runs from the start on its own
-supply so that its filtered gate is settled in the operating point. It measures the frequency over pairs of cycles, because the divider load makes
-alternate periods differ by about 1 %. Each band's curve is the mean of a fit to the up ramp
-and a fit to the down ramp, which cancels the lag of the bias node, and a run held at the
-8 GHz point of the chosen band checks the mean within 0.2 %. The curves are written to
-``ring_curves.csv`` in the run folder.
+Every run loads ``ck`` with the TSPC divider, 1 fF for the output buffer and 2 fF for the
+retimer, holds ``vtr`` at ``vdd``/2, and takes ``ibr`` from the bias block's output stage. The
+bench measures the frequency over pairs of cycles, because the divider load makes alternate
+periods differ by about 1 %.
+
+The bias block runs from the start on its own supply, so its filtered gate is settled in the
+operating point. The bench therefore keeps only the block's ``ibr`` stage (the output device,
+its 500 kΩ and 1 pF gate filter and the two switches on that gate) and holds the four nodes at
+the stage's edge with DC sources at their operating point, which a one-step run of the whole
+ring deck gives at each temperature and supply. The rest of the block cost as much time a step
+as the ring. With the stand-in and every band swept both ways, no figure moved by more than
+0.02 % at tt and ff_cold (commit 80654ba).
+
+Each band is run on its own, because switching bank bits off inside a run leaves their floating
+channels settling for nanoseconds. The bands that hold 6, 7 and 8 GHz are swept from 0.10 to
+0.60 V with a 4 ns ramp up and a 4 ns ramp back down, and their curve is the mean of a fit to
+each ramp, which cancels the lag of the bias node. Every other band runs the same up ramp
+alone, stopped at 0.54 V. Its fit from 0.16 V up is shifted by the up ramp's lag, the distance
+by which the swept bands' up ramp reaches each frequency late (22 to 31 mV at the window's
+centre), interpolated by band code between the swept bands. The up ramps of the even bands and
+band 31 run first, and each odd band stands in as the geometric mean of its neighbours until
+the bands to sweep are chosen, so an odd band swept both ways needs no up ramp of its own. That
+first choice allows a lag of 27 mV, and the choice is made again once the lag is measured and
+every up ramp has run, so a band that only then turns out to hold a target is swept as well. A run held at the 8 GHz point of
+the chosen band checks the swept curve within 0.2 %. The curves of all 32 bands are written to
+``ring_curves.csv`` in the run folder. Above about 0.52 V the curve of a band run on its up ramp
+alone is extrapolated, which only the behavioural fit reads.
 
 The gain spread at the lock points is taken between the tuning voltages where the band
 reaches 20 % and 80 % of its span between ``vlo`` and ``vhi`` (2/7 and 5/7 of ``vdd``), which
 is where the reach check lets the loop lock. For each of 6, 7 and 8 GHz the band is the one
 whose point lies nearest the window's centre.
 
+Each cell gives the figure from the CI run of commit ff0a158, where every band was swept both
+ways with the whole bias block, and then from this tree, all from the schematic. The tt run is
+of commit 22b7f85, and the other corners of commit 205cb40, which ran the up ramp alone in every
+band, also in the bands it then swept both ways, so its CPU-minutes are 0.1 to 0.3 higher.
+
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
 
    * - Figure
      - tt
@@ -162,131 +185,137 @@ whose point lies nearest the window's centre.
      - ff_cold
      - ff_hot
    * - Lowest frequency (GHz)
-     - 4.52
-     - 4.37
-     - 4.96
-     - 4.61
-     - 4.21
+     - 4.5205 / 4.5208
+     - 4.3719 / 4.3720
+     - 4.9553 / 4.9559
+     - 4.6124 / 4.6129
+     - 4.2131 / 4.2126
    * - Highest frequency (GHz)
-     - 9.97
-     - 9.15
-     - 10.60
-     - 10.64
-     - 9.43
+     - 9.9673 / 9.9680
+     - 9.1500 / 9.1506
+     - 10.6010 / 10.5992
+     - 10.6445 / 10.6475
+     - 9.4299 / 9.4294
    * - Smallest overlap (%)
-     - 58.8
-     - 52.7
-     - 63.9
-     - 58.2
-     - 47.8
+     - 58.83 / 58.83
+     - 52.67 / 52.68
+     - 63.89 / 64.02
+     - 58.23 / 58.45
+     - 47.76 / 47.64
    * - 8 GHz band
-     - 6
-     - 4
-     - 9
-     - 8
-     - 4
+     - 6 / 6
+     - 4 / 4
+     - 9 / 9
+     - 8 / 8
+     - 4 / 4
    * - vt at 8 GHz (V)
-     - 0.345
-     - 0.395
-     - 0.366
-     - 0.377
-     - 0.337
+     - 0.3453 / 0.3453
+     - 0.3951 / 0.3951
+     - 0.3656 / 0.3656
+     - 0.3773 / 0.3773
+     - 0.3367 / 0.3367
    * - Kvco at 8 GHz (GHz/V)
-     - 2.20
-     - 1.71
-     - 2.46
-     - 2.35
-     - 1.75
+     - 2.1982 / 2.1981
+     - 1.7079 / 1.7079
+     - 2.4638 / 2.4638
+     - 2.3454 / 2.3453
+     - 1.7506 / 1.7506
    * - Kvco spread in window
-     - 1.30
-     - 1.54
-     - 1.62
-     - 1.44
-     - 1.16
+     - 1.3001 / 1.2998
+     - 1.5390 / 1.5389
+     - 1.6242 / 1.6242
+     - 1.4405 / 1.4411
+     - 1.1607 / 1.1607
    * - Kvco spread at the lock points, 8 GHz band
-     - 1.113
-     - 1.059
-     - 1.195
-     - 1.098
-     - 1.080
+     - 1.1134 / 1.1133
+     - 1.0589 / 1.0589
+     - 1.1946 / 1.1946
+     - 1.0983 / 1.0984
+     - 1.0797 / 1.0797
    * - Same, 7 GHz band
-     - 1.117
-     - 1.058
-     - 1.194
-     - 1.113
-     - 1.069
+     - 1.1174 / 1.1174
+     - 1.0578 / 1.0578
+     - 1.1936 / 1.1939
+     - 1.1134 / 1.1139
+     - 1.0692 / 1.0692
    * - Same, 6 GHz band
-     - 1.112
-     - 1.058
-     - 1.193
-     - 1.094
-     - 1.064
+     - 1.1120 / 1.1121
+     - 1.0583 / 1.0583
+     - 1.1927 / 1.1926
+     - 1.0938 / 1.0936
+     - 1.0638 / 1.0639
    * - Temperature drift (%)
-     - 5.66
-     - 5.01
-     - 0.59
-     - 5.30
-     - 6.74
+     - 5.6589 / 5.6587
+     - 5.0118 / 5.0114
+     - 0.5937 / 0.5940
+     - 5.2958 / 5.2963
+     - 6.7389 / 6.7234
    * - Supply drift (%)
-     - 2.69
-     - 1.26
-     - 0.62
-     - 3.90
-     - 4.79
+     - 2.6855 / 2.6857
+     - 1.2557 / 1.2556
+     - 0.6212 / 0.6211
+     - 3.9025 / 3.9030
+     - 4.7851 / 4.7851
    * - Box drift (%)
-     - 8.14
-     - 7.00
-     - 2.18
-     - 8.25
-     - 11.52
+     - 8.1389 / 8.1405
+     - 6.9996 / 6.9998
+     - 2.1794 / 2.1796
+     - 8.2518 / 8.2521
+     - 11.5240 / 11.5085
    * - Kvdd over Kvco
-     - -1.40
-     - -0.84
-     - -0.29
-     - -1.90
-     - -3.12
+     - -1.3962 / -1.3964
+     - -0.8402 / -0.8401
+     - -0.2881 / -0.2881
+     - -1.9016 / -1.9019
+     - -3.1239 / -3.1239
    * - Band span (%)
-     - 7.71
-     - 6.11
-     - 8.17
-     - 8.19
-     - 6.41
+     - 7.7088 / 7.7087
+     - 6.1122 / 6.1123
+     - 8.1679 / 8.1679
+     - 8.1853 / 8.1849
+     - 6.4087 / 6.4087
    * - Trim range (%)
-     - 56.3
-     - 36.1
-     - 36.0
-     - 71.6
-     - 72.2
+     - 56.3081 / 56.3084
+     - 36.1268 / 36.1266
+     - 35.9918 / 35.9918
+     - 71.6058 / 71.6052
+     - 72.2093 / 72.2092
    * - Tracking margin (%)
-     - 44.8
-     - 26.4
-     - 30.1
-     - 59.7
-     - 57.9
+     - 44.7575 / 44.7562
+     - 26.4396 / 26.4391
+     - 30.1301 / 30.1300
+     - 59.7257 / 59.7250
+     - 57.8873 / 57.9028
    * - Power at 8 GHz (mW)
-     - 2.07
-     - 1.56
-     - 1.66
-     - 2.98
-     - 2.89
+     - 2.0727 / 2.0727
+     - 1.5595 / 1.5594
+     - 1.6646 / 1.6646
+     - 2.9821 / 2.9821
+     - 2.8852 / 2.8852
    * - One-ramp lag (%)
-     - 0.73
-     - 0.74
-     - 0.72
-     - 0.67
-     - 0.66
+     - 0.7322 / 0.7263
+     - 0.7360 / 0.7233
+     - 0.7211 / 0.7189
+     - 0.6689 / 0.6615
+     - 0.6640 / 0.6492
    * - Mean against held point (%)
-     - 0.03
-     - 0.01
-     - 0.05
-     - 0.05
-     - -0.01
+     - 0.0347 / 0.0349
+     - 0.0070 / 0.0066
+     - 0.0463 / 0.0463
+     - 0.0478 / 0.0478
+     - -0.0115 / -0.0115
    * - CPU-minutes
-     - 10.97
-     - 9.79
-     - 10.66
-     - 10.90
-     - 9.84
+     - 12.95 / 4.35
+     - 12.14 / 4.56
+     - 12.55 / 4.74
+     - 12.31 / 4.49
+     - 12.10 / 4.24
+
+The bench took 12.1 to 13.0 CPU-minutes a corner in the CI run of ff0a158 and takes 4.3 to
+4.7 now, most of it in the up ramps alone. Every figure stays within 0.05 % in frequency, 0.05 %
+in the gain spreads, 0.22 points in the smallest overlap and 0.016 points in the drift terms of
+the CI run. The one-ramp lag is now the largest over the three bands swept both ways, where it
+was the largest over all 32, so it reads 0.3 to 2.2 % lower.
 
 The range rows hold at every corner with more than 5 % margin. The lowest frequency is at most
 4.96 GHz (at ss_cold) against 6.0, the highest at least 9.15 GHz (at ss_hot) against 8.0, and
@@ -299,7 +328,8 @@ rather than at ``vmid``. Much of that spread follows ``rfac``, because the tunin
 degenerated by a resistor, and it is the largest part of the loop-gain spread in the model's
 note.
 
-CPU-minutes include every ngspice run and were measured while other runs shared the machine.
+CPU-minutes include every ngspice run and were measured while runs on every other core shared the
+machine.
 
 The plain testbench ``python3 -m kasro.bench tb_ring --corner tt`` steps band 6 through 0.30,
 0.35 and 0.40 V and prints 8.01 GHz, 2.25 GHz/V and 2.07 mW at 0.35 V, with ``ibr`` from the
@@ -440,3 +470,42 @@ files.
      - The header's ``.temp`` line takes precedence over the option.
      - Drift runs put a ``.temp`` line after the header, and a pytest case checks that it
        takes effect.
+   * - The bench took 12.3 to 13.1 CPU-minutes a corner, 11.5 of them in the 32 band sweeps.
+     - Every run simulated the whole bias block, 60 FinFETs for a current that is settled
+       before the run starts, and every band was swept up and down.
+     - The bias block's ``ibr`` stage stands in for it, and only the bands that hold 6, 7 and
+       8 GHz are swept both ways (see Results).
+   * - Ramps of 2 ns and 2.5 ns, read as the mean of both ramps, were 0.21 % and 0.11 % low at
+       0.50 V in bands 0 and 6 at tt.
+     - Besides its 0.25 ns time constant the bias settles with a slow tail, which the turn of
+       the ramp at 0.60 V leaves in the top of the window.
+     - The ramps stay at 4 ns. A first-order lag fitted to 1.5 ns ramps left errors of 0.1 to
+       0.4 %, and a second time constant did not help.
+   * - With several bands in one run, band 0 read 0.15 % low 0.75 ns after a switch from
+       band 31 and was still rising.
+     - A bank element whose switch turns off keeps a floating channel that settles for
+       nanoseconds. Elements that switch on settle within 0.2 ns.
+     - Every band has its own run.
+   * - Bands read from the up ramp alone gave a gain spread 1.8 % high at ss_hot and 1.4 % low
+       at ff_cold in the bands that hold 6 and 7 GHz.
+     - The up ramp bends while the bias settles after the start, by a different amount in each
+       band, and a single ramp's fit is the noisier one.
+     - The up ramps are fitted from 0.16 V, and the 6 and 7 GHz bands are swept both ways.
+   * - At ff_cold the first bench with up ramps alone stopped, because the 8 GHz band's up-ramp
+       fit fell below 0.11 V.
+     - The same bend after the start.
+     - Only the rising part of the fit is inverted, and it must begin below the window.
+   * - 3 ps steps read 0.12 % low at tt, and 4 ps steps stopped with "Timestep too small".
+     - The step error of the trapezoidal rule on the ring's edges.
+     - The bench keeps 2 ps steps.
+   * - Starting with ``en`` high in the operating point and one stage held low by an initial
+       condition read every frequency 0.1 % high.
+     - The floating channels of the bank start from another state.
+     - Every run starts from ``en`` as before.
+   * - At ff_hot the drift point at -40 °C and 0.735 V read 0.016 % above the run with the
+       whole bias block, and 0.06 % below it when the stand-in's operating point came from the
+       bias block alone.
+     - The bias block's operating point there moves by 55 µV at ``ibd`` with the path the
+       solver takes, and the stand-in freezes it.
+     - The operating point comes from a one-step run of the whole ring deck, as the sweeps'
+       own start does. The drift terms at ff_hot moved by 0.016 points, inside their 0.02.
