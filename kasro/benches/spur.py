@@ -1,7 +1,9 @@
 """Reference spur bench"""
 
 import math
+import os
 import re
+import subprocess
 
 import numpy as np
 
@@ -82,8 +84,12 @@ def place(netlist_text, cell, seed, name, nets):
     return line[: line.rfind(" ")] + f" {cell}_seed{seed}"
 
 
-def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop):
-    """Reference, detector, transconductor and filter at lock, with the trim stepped through every code."""
+def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop, start=None):
+    """Reference, detector, transconductor and filter at lock, with the trim stepped through every code.
+
+    start, when given, holds .ic lines for every node, and the run starts from them in place of
+    its own operating point.
+    """
     vdd = corner.vdd
     nets = {"vdd": "vdd", "vss": "0"}
     lines = ["* supplies, enable and reference",
@@ -154,9 +160,11 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop
               "Itrack track_tail 0 20n",
               "",
               "* filter preset at the lock point",
-              f".ic v(vc)={target:.6g} v(vt)={target:.6g} v(xlpf.vc1)={target:.6g}",
-              ".option method=trap",
-              f".tran {step:g} {stop:.6g} 0 {step:g}",
+              f".ic v(vc)={target:.6g} v(vt)={target:.6g} v(xlpf.vc1)={target:.6g}"]
+    if start:
+        lines += ["* every other node where the deck without mismatch settles", *start]
+    lines += [".option method=trap",
+              f".tran {step:g} {stop:.6g} 0 {step:g}{' uic' if start else ''}",
               f".meas tran ib_ed_a avg i(Vib_ed) from={PERIOD:g} to={stop:.6g}",
               f".meas tran refi_rise_s when v(refi)={vdd / 2:g} rise=last",
               f".meas tran divi_rise_s when v(divi)={vdd / 2:g} rise=last"]
@@ -364,19 +372,53 @@ def lock_delay(folder, netlist_text, amplitude, corner):
     return float(edges[-1] % PERIOD)
 
 
+def clean_start(folder, body, seed, corner):
+    """.ic lines for every node but the filter's, from the operating point of the deck without mismatch."""
+    clean = re.sub(rf"_seed{seed}$", "", body, flags=re.M).replace("phase_drive ", f"phase_drive_seed{seed} ")
+    clean = re.sub(r"(?m)^\.(tran|meas|ic)\b.*$", "", clean) + "\n.op"
+    header, netlist = spice.prepare(folder, corner.name)
+    deck = folder / "clean_op.sp"
+    deck.write_text("\n".join(["* clean_op", f".include {header}", f".include {netlist}",
+                               f".include {(folder / 'seeded.spice').resolve()}", clean,
+                               ".control", "run", "wrnodev clean_op.ic", "quit", ".endc", ".end"]) + "\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
+    (folder / "clean_op.log").write_text(done.stdout + done.stderr)
+    found = folder / "clean_op.ic"
+    text = found.read_text() if found.exists() else ""
+    lines = [line for line in text.splitlines() if line.startswith(".ic ")
+             and not re.match(r"\.ic v\((vc|vt|xlpf\.vc1)\) ", line)]
+    if done.returncode != 0 or not lines or any("nan" in line.lower() for line in lines):
+        raise spice.SpiceError(f"{folder.name}: the deck without mismatch gave no operating point either; "
+                               f"see {folder / 'clean_op.log'}")
+    return [line.replace(" = ", "=") for line in lines]
+
+
 def ripple_run(folder, netlist_text, corner, seed, amplitude, delay, target, seeded):
     stop = ripple_stop()
-    for attempt, step in enumerate(RIPPLE_STEPS):
-        body = ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop)
+    steps, start, attempt = list(RIPPLE_STEPS), None, 0
+    while True:
+        body = ripple_deck(netlist_text, corner, seed, amplitude, delay, target, steps[0], stop, start)
         # a retry gets its own name, so the log of the run that gave up is kept
         name = "ripple" if attempt == 0 else f"ripple_retry{attempt}"
+        attempt += 1
         try:
             return spice.simulate(body, folder, name, stop, save=["v(vt)", "v(vc)"], corner_name=corner.name,
                                   includes=[seeded])
         except spice.SpiceError as error:
-            if "timestep too small" not in str(error).lower() or step == RIPPLE_STEPS[-1]:
+            if "timestep too small" not in str(error).lower():
                 raise
-            print(f"{folder.name}: the solver gave up at {step * 1e12:g} ps steps, running again", flush=True)
+            # Some seeds leave Newton without an operating point (seed 202 at tt ends in NaN), so the
+            # retry starts from the operating point without mismatch, which the warm-up then settles.
+            log = (folder / f"{name}.log").read_text().lower()
+            if "initial timepoint" in log and start is None:
+                start = clean_start(folder, body, seed, corner)
+                print(f"{folder.name}: no operating point with mismatch, starting from the one without", flush=True)
+                continue
+            if len(steps) == 1:
+                raise
+            print(f"{folder.name}: the solver gave up at {steps[0] * 1e12:g} ps steps, running again", flush=True)
+            steps.pop(0)
 
 
 def lock_phase(values, name):
