@@ -201,3 +201,17 @@ def test_lock_phase_wraps_to_half_a_period_in_either_direction():
     assert spur_bench.lock_phase(early, "case") == pytest.approx(-9.0)
     with pytest.raises(measure.MeasureError):
         spur_bench.lock_phase({"refi_rise_s": 40e-9}, "case")
+
+
+def test_ripple_deck_starts_from_given_nodes_only_when_asked():
+    print("a ripple deck with a start list keeps the filter preset, adds the list and skips its operating point")
+    corner = spice.corner("tt")
+    plain = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, 1e-9, 0.35, 5e-12, 76e-9)
+    started = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, 1e-9, 0.35, 5e-12, 76e-9,
+                                     start=[".ic v(xbias.ng)=0.25"])
+    tran = [line for line in plain.splitlines() if line.startswith(".tran")]
+    assert tran == [".tran 5e-12 7.6e-08 0 5e-12"]
+    assert ".ic v(xbias.ng)=0.25" not in plain
+    assert ".ic v(xbias.ng)=0.25" in started.splitlines()
+    assert [line for line in started.splitlines() if line.startswith(".tran")] == [".tran 5e-12 7.6e-08 0 5e-12 uic"]
+    assert ".ic v(vc)=0.35 v(vt)=0.35 v(xlpf.vc1)=0.35" in started.splitlines()
