@@ -197,18 +197,83 @@ Planted fault
 -------------
 
 ``tests/faults/complementary_phase.patch`` feeds the complementary mixer's reference switches
-with ``refi`` and ``refib`` in place of ``refqb`` and ``refq``. The spur row does not catch it
-by its figure. One run of the bench at tt on a patched copy gave, at 0.2 V, -51.5 dBc (seed
-101, ``cal_flat``), -65.4 dBc (seed 202) and -40.7 dBc (seed 303), all inside -35 dBc, and
-then stopped at seed 404 because the fundamental at ``0000`` had not settled (0.73 then
-0.57 mV), so that run printed no figure and the row failed only through the bench's own check.
+with ``refi`` and ``refib`` in place of ``refqb`` and ``refq``. The spur row does not catch it,
+and no reading of the spur would, because the filter alone keeps even an uncompensated detector
+inside -35 dBc.
 
-The faulted detector still cancels its mean at a lock phase, and the filter's third pole
-leaves only about 1.2 mV of the uncancelled second harmonic on ``vt``, which is -51 dBc at
-500 MHz. What the fault does move is the lock phase. A second run on the patched copy
-(seeds 101 and 404 at 0.2 V) printed ``divi`` leading ``refi`` by 49.7 degrees at seed 101,
-against +1.3 degrees in the tt run above, and stopped at seed 404 as before. The product
-itself spreads from -16.5 to +19.6 degrees over the seeds at 0.2 V, so a bound on
-``sch_lock_phase_max_deg`` between those and 50 degrees would catch the fault with little
-margin. Such a row, or a fault aimed at another bench, is for the sign-off configuration to
-decide.
+With the fault, the complementary mixer multiplies ``refi`` by ``divi``. Its mean is largest at
+zero phase and has no slope there, so the primary mixer alone must cancel the complementary
+tail's extra current. For square phases the balance is 1 - 4p = r (2 + 4p), with p the phase in
+periods and r the tail ratio (1.09 at ``0011``), which gives p = -0.141, or -50.8 degrees. The
+earlier run on a patched copy printed -49.7 degrees at seed 101. The detector's gain is
+unchanged, because both mixers still have slopes of the same sign between -90 and 0 degrees.
+
+At that phase the two mixers no longer switch together. The primary mixer's unequal window
+runs for 0.109 of a period from each ``refi`` edge, and the complementary one's for 0.141 of a
+period from each ``divi`` edge up to the ``refi`` edge. The output current is then a doublet at
+twice the reference, whose component there is 0.64 of a tail current, against 1.27 for the
+primary mixer alone in quadrature. The fault removes most of the compensation, but not more
+than an uncompensated detector would.
+
+The filter decides the rest. At 500 MHz the detector's output pole (7 kohm with 80 fF, 284 MHz),
+C2 against R1 (136 MHz) and the third pole (68 MHz) leave about 140 ohm from the
+transconductor's current to ``vt``. The primary mixer alone, about 88 mV at twice the reference
+after its output pole and 189 uS, gives about 2.3 mV on ``vt`` and -46 dBc at tt by hand, and the
+fault measured 1.2 mV and -51 dBc in the earlier run. The ring's gain is at most 2.46 GHz/V over
+the corners (ss_cold), so no corner comes near -35 dBc. The compensation serves the design's
+-50 dBc aim and the second harmonic, and the row at -35 dBc is set by the fundamental from
+``refiq`` mismatch, which the fault does not raise (it lowers it at seed 101, because the
+quadrature phase no longer enters the detector).
+
+The bench's reading misses nothing here that the product would see. The phase servo settles
+where the transconductor's mean current is zero, as the loop would, so it lands at the faulted
+lock phase. It reads the first four harmonics and keeps the largest, so the sideband at twice the
+reference is read. The servo feeds the ripple on C1 back into the divider phase more strongly
+than the ring would, but at tt with seed 101 at 0.2 V the servo node carried 4.07 uV at the
+reference and 0.53 uV at twice it (1.2 ps and 0.16 ps of delay), about 5 % of the ripple
+current at the reference, which is under 0.5 dB.
+
+A figure that does catch the fault is the lock phase (``sch_lock_phase_max_deg``) or the spur at
+twice the reference after trim. Neither is a row of the locked configuration, so no
+``[[fault]]`` entry uses the patch.
+
+Design failures
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Calibration reads equal values at every code in 5 of 8 cases at tt (``cal_flat``), so
+       the trim stays at ``0011``.
+     - The fundamental of the reference on ``vc`` saturates the envelope detector, whose
+       response flattens above about 5 mV, and hides the second harmonic that the trim moves.
+     - Open. The envelope detector must reject the fundamental (a band-pass at twice the
+       reference, for example), or the fundamental must fall well below the second harmonic.
+   * - The fundamental sets the spur, 12 dB short of the -50 dBc aim in the run of commit
+       f3b0d20.
+     - Mismatch in the reference split. Runs of one seed with the shifts kept in one block only
+       put the whole fundamental in ``refiq``.
+     - Open. The duty correction on each ``refiq`` squarer (review findings R3-4 and R4-5) is
+       the first candidate, and the bench must be run again once it is in place.
+   * - The ripple run gave up at 5 ps steps at random points.
+     - Bench controls behind 100 ohm to 1 kohm with femtofarad loads, and the servo's steep
+       edges hung directly on C1, gave the trapezoidal solver picosecond modes.
+     - Every control is an ideal source on its pin, the servo acts through a 0.5 ns low-pass,
+       and a run that gives up is repeated at 2.5 ps.
+   * - Seed 202 at tt has no operating point. Newton, gmin and source stepping and the
+       transient start all fail, and a ``.op`` of the same deck ends in NaN.
+     - Not found. Every seeded block alone with the rest clean still fails, the deck without
+       mismatch converges, and a ``.nodeset`` from that deck does not help.
+     - The ripple run then starts (``uic``) from every node of the deck without mismatch, with
+       the filter preset as before, and the seven warm-up cycles settle it.
+   * - The ripple run at 10 ps steps gives up at 6.5 ns at tt (trouble with ``ref``), with and
+       without 20 fF on ``ref``, so the steps stay at 5 ps.
+     - Not found.
+     - Open. The bench's cost is held by this step (see Cost).
+   * - The quantizer run stopped at its first strobe.
+     - Trapezoidal steps of 20 ps through the comparator's regeneration.
+     - The quantizer reads in a short run of its own at 5 ps, apart from the slow envelope run.

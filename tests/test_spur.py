@@ -215,3 +215,17 @@ def test_ripple_deck_starts_from_given_nodes_only_when_asked():
     assert ".ic v(xbias.ng)=0.25" in started.splitlines()
     assert [line for line in started.splitlines() if line.startswith(".tran")] == [".tran 5e-12 7.6e-08 0 5e-12 uic"]
     assert ".ic v(vc)=0.35 v(vt)=0.35 v(xlpf.vc1)=0.35" in started.splitlines()
+
+
+def test_clean_body_swaps_the_seeded_blocks_and_keeps_the_drivers():
+    print("the operating-point deck without mismatch: clean blocks, seeded drivers, .op in place of the run")
+    corner = spice.corner("tt")
+    body = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, 1e-9, 0.35, 5e-12, 76e-9)
+    clean = spur_bench.clean_body(body, 5)
+    lines = clean.splitlines()
+    assert any(line.startswith("Xrcpd ") and line.endswith(" rcpd") for line in lines)
+    assert any(line.startswith("Xbias ") and line.endswith(" bias") for line in lines)
+    assert any(line.startswith("Xphases ") and line.endswith(" phase_drive_seed5") for line in lines)
+    assert "_seed5" not in clean.replace("phase_drive_seed5", "")
+    assert lines[-1] == ".op"
+    assert not any(line.startswith((".tran", ".meas", ".ic")) for line in lines)

@@ -372,10 +372,19 @@ def lock_delay(folder, netlist_text, amplitude, corner):
     return float(edges[-1] % PERIOD)
 
 
+def clean_body(body, seed):
+    """The ripple deck's circuit with the blocks' clean copies and an operating point in place of its run.
+
+    The phase drivers keep their seeded copy, because the netlist holds no clean one.
+    """
+    clean = re.sub(rf"_seed{seed}$", "", body, flags=re.M)
+    clean = re.sub(r" phase_drive$", f" phase_drive_seed{seed}", clean, flags=re.M)
+    return re.sub(r"(?m)^\.(tran|meas|ic)\b.*$", "", clean) + "\n.op"
+
+
 def clean_start(folder, body, seed, corner):
     """.ic lines for every node but the filter's, from the operating point of the deck without mismatch."""
-    clean = re.sub(rf"_seed{seed}$", "", body, flags=re.M).replace("phase_drive ", f"phase_drive_seed{seed} ")
-    clean = re.sub(r"(?m)^\.(tran|meas|ic)\b.*$", "", clean) + "\n.op"
+    clean = clean_body(body, seed)
     header, netlist = spice.prepare(folder, corner.name)
     deck = folder / "clean_op.sp"
     deck.write_text("\n".join(["* clean_op", f".include {header}", f".include {netlist}",
