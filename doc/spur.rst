@@ -40,6 +40,12 @@ gain is 300 ns/V, which settles the lock phase in about 3 ns at tt and moves C1 
 1 mV. It engages 1 ns after the operating point and acts through a 0.5 ns low-pass. The
 filter's nodes start at the lock point that the ring's curve gives at the corner.
 
+Some seeds leave the ripple deck without an operating point (seed 202 at tt, where Newton,
+gmin and source stepping and the transient start all fail). The run is then repeated from every
+node of the same deck without mismatch (its ``.op``, written with ``wrnodev``), with the filter
+preset as before and ``uic``, and the bench says so in its log. That start is not the seed's own
+operating point, so the ripple of such a seed keeps drifting slowly after the warm-up.
+
 The trim starts at ``0000`` and steps upward every three reference cycles after seven cycles
 of warm-up. The last two cycles of each code are read. A code whose fundamental on ``vt``
 moves by more than 10 % between that window and the one a cycle earlier stops the bench.
@@ -98,132 +104,115 @@ Results at tt
 -------------
 
 The figures come from one run of the bench at tt (``python3 -m kasro.bench spur --corner tt``
-at commit f3b0d20), on the schematic. That run drew its seeds with the bench's own seeding,
-which shifted only the devices placed directly in the named blocks, so the same seed numbers
-now give other draws. The bench has not run whole since it moved to the shared seeding, and
-only a short deck of seed 101 at tt was run to check that the seeded copies load. The ring's 8 GHz point lies in band 6 at 0.345 V, with
-a gain of 2.198 GHz/V. The run took 18.9 CPU-minutes, of which 1.9 went to the ring sweeps.
-The ripple runs at 0.7 V of seeds 101 and 303 gave up at 5 ps steps (at seed 101 with
-trouble at ``ref`` after 16.6 ns) and were repeated at 2.5 ps. An earlier run of the same
-decks gave the same figure at every code.
+at commit 0fd9fac), on the schematic. The ring's 8 GHz point lies in band 6 at 0.345 V, with a
+gain of 2.198 GHz/V. Seed 202 had no operating point at either amplitude and started from the
+one without mismatch. The ripple runs at 0.7 V of seeds 202 and 303 gave up at 5 ps steps and
+were repeated at 2.5 ps.
 
 ========== ====== ========================= ======== ============ =========== ========== =========
 Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  Lock
                   ``1111``                  code     code (dBc)   ``0011``    (dBc)      phase
                                                                   (dBc)                  (deg)
 ========== ====== ========================= ======== ============ =========== ========== =========
-0.2 V      101    12 12 12 12 12 (flat)     ``0011`` -38.17       -38.17      -39.43     +1.31
-0.2 V      202    6 6 6 5 5                 ``0111`` -63.23       -63.28      -64.10     +19.64
-0.2 V      303    13 13 13 13 13 (flat)     ``0011`` -39.07       -39.07      -39.50     -16.48
-0.2 V      404    10 10 10 10 10 (flat)     ``0011`` -50.69       -50.69      -52.20     -1.37
-0.7 V      101    11 11 11 11 11 (flat)     ``0011`` -47.81       -47.81      -49.28     +2.25
-0.7 V      202    5 5 4 3 3                 ``0111`` -77.91       -75.21      -78.13     +15.39
-0.7 V      303    12 12 12 12 12 (flat)     ``0011`` -47.92       -47.92      -48.19     -5.23
-0.7 V      404    9 8 8 8 10                ``0001`` -58.54       -57.56      -59.91     +0.33
+0.2 V      101    8 8 8 8 8 (flat)          ``0011`` -57.15       -57.15      -57.23     +4.86
+0.2 V      202    11 11 11 11 11 (flat)     ``0011`` -54.23       -54.23      -55.61     -0.62
+0.2 V      303    13 13 13 13 13 (flat)     ``0011`` -35.24       -35.24      -38.02     +6.21
+0.2 V      404    8 8 9 9 9                 ``0000`` -39.70       -37.90      -39.70     +15.11
+0.7 V      101    3 2 2 2 2                 ``0001`` -72.70       -73.17      -74.13     +2.13
+0.7 V      202    6 6 6 6 6 (flat)          ``0011`` -63.83       -63.83      -66.03     -0.29
+0.7 V      303    12 12 12 12 11            ``1111`` -49.51       -46.50      -49.51     +1.88
+0.7 V      404    7 6 6 7 8                 ``0001`` -49.79       -49.01      -50.65     +1.97
 ========== ====== ========================= ======== ============ =========== ========== =========
 
-========================== ==========
-Figure                     tt
-========================== ==========
-``sch_trimmed_dbc``        -38.17
-``sch_untrimmed_dbc``      -38.17
-``sch_best_code_dbc``      -39.43
-``sch_lock_phase_max_deg`` 19.64
-========================== ==========
+The row is met at tt by 0.24 dB. The worst case is seed 303 at 0.2 V, whose fundamental on
+``vt`` is 5.0 mV. In every case the largest sideband is the fundamental of the reference, which
+comes from the mismatch of ``refiq`` and which the trim does not cancel. The second harmonic,
+which the trim is there for, lies between 0.07 and 0.48 mV on ``vt`` (-60 dBc at most). Four
+of the eight readings are flat (``cal_flat``), as in the earlier run.
 
-The row is met at tt, 3.2 dB inside -35 dBc, but the design's aim of -50 dBc after trim is
-missed by 12 dB, and the trim does not improve the worst case. In every case but one the
-largest sideband is the fundamental of the reference, which the trim cannot cancel. At
-0.2 V the fundamental on ``vt`` is 2.4 to 3.1 mV for seeds 101 and 303, against 0.14 mV for
-seed 202. It grows with the trim code, because it comes partly through the complementary
-mixer, so ``0000`` gives the smallest spur for those seeds. The second harmonic, which the trim
-is there for, has its minimum between ``0011`` and ``1111`` depending on the seed, and it lies
-0.02 to 0.4 mV on ``vt``. The lock phase spreads from -16.5 to +19.6 degrees over the seeds
-at 0.2 V, which is an offset of up to about 58 mV at the detector output for the Kpd of the
-model bench, and it is far smaller at 0.7 V.
+The earlier run of commit f3b0d20 (-38.17 dBc) drew its seeds with the bench's own seeding,
+which shifted only the devices placed directly in the named blocks. The same seed numbers now
+give other draws, so its cases do not compare one by one.
 
-Cost and other corners
-----------------------
+Cost
+----
 
-A seed at one amplitude costs 1.3 to 2.2 CPU-minutes when its ripple run is not repeated,
-most of it in the ripple run (199 seeded FinFETs, about 15,000 steps of 5 ps). With the ring
-sweeps a corner needs about 16 CPU-minutes, above the 15 aimed at, and each repeated ripple
-run adds about 1.5 (18.9 at tt with two repeats).
+The tt run took 21.1 CPU-minutes on one core. The ring's sweeps (five bands) took 1.9. Each
+ripple run took 79 to 86 s at 5 ps (about 15,000 steps of 199 seeded FinFETs), and 191 to 197 s
+where it was repeated at 2.5 ps. The envelope replay and the quantizer took 29 to 38 s together
+in each case.
 
-At ss_hot one seed (101) at 0.2 V was run to show that the bench starts there, on the
-schematic. The 8 GHz point lies in band 4 at 0.395 V with 1.708 GHz/V. The fundamental on
-``vt`` was 1.36 to 1.55 mV, every reading was 11 (``cal_flat``), the spur at ``0011`` was
--45.69 dBc and the lock phase +0.18 degrees. That run took 3.7 CPU-minutes. The whole bench
-has not been run at any corner but tt.
+The bench was not shortened. The 6 CPU-minutes aimed at leave about 30 s for each case after
+the sweeps, which the envelope and quantizer runs alone use, so the ripple run must move to a
+coarser step, and it does not run there. At tt with seed 101 at 0.2 V:
 
-Design failures
----------------
+* at 10 ps the solver gives up at 6.5 ns, at an edge of ``rq``, and at 20 ps at 1.6 ns (trouble
+  with ``ref`` in both).
+* The same deck at 10 ps without the servo term in the sources runs through.
+* A servo delayed by 0.2 ns through a line, so that its edges no longer depend on C1 at the
+  same time point, gives up at 8.5 ns.
+* Sources with 50 ps edges in place of 25 ps run for 24.6 ns at 10 ps and then give up.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 40 30
-
-   * - Failure
-     - Cause
-     - Fix
-   * - Calibration reads equal values at every code in 5 of 8 cases at tt (``cal_flat``), so
-       the trim stays at ``0011``.
-     - The fundamental of the reference on ``vc`` (up to 9 mV at 0.2 V, seed 101) saturates
-       the envelope detector, whose response flattens above about 5 mV, and hides the second
-       harmonic that the trim moves.
-     - Open. The envelope detector must reject the fundamental (a band-pass at twice the
-       reference, for example), or the fundamental must fall well below the second harmonic.
-   * - The fundamental sets the spur (-38.2 dBc at 0.2 V, seed 101), 12 dB short of the
-       -50 dBc aim.
-     - Mismatch. Without mismatch it is 0.14 mV on ``vt``, and with seeds 101 and 303 it is
-       2.4 to 3.1 mV. It rises with the complementary tail, so part of it enters through the
-       quadrature reference and its switches. Runs of seed 101 at 0.2 V with the shifts kept
-       in one block only gave 3.1 to 3.9 mV with ``refiq`` alone, and 0.12 mV, the value
-       without mismatch, with ``rcpd`` alone or the phase drivers alone, so the reference
-       split's mismatch is the source.
-     - Open. The duty correction on each ``refiq`` squarer (review findings R3-4 and R4-5) is
-       the first candidate, and the bench must be run again once it is in place.
-   * - The ripple run gave up at 5 ps steps at random points.
-     - Bench controls behind 100 ohm to 1 kohm with femtofarad loads, and the servo's steep
-       edges hung directly on C1, gave the trapezoidal solver picosecond modes.
-     - Every control is an ideal source on its pin, the servo acts through a 0.5 ns low-pass,
-       and a run that gives up is repeated at 2.5 ps. Two of the eight tt runs, both at 0.7 V,
-       still needed the repeat, and the cause at ``ref`` is not found.
-   * - The quantizer run stopped at its first strobe.
-     - Trapezoidal steps of 20 ps through the comparator's regeneration.
-     - The quantizer reads in a short run of its own at 5 ps, apart from the slow envelope run.
+Fewer warm-up cycles would save little. At seed 101 the fundamental read 0.328, 0.321 and
+0.315 mV at 4, 5 and 7 cycles, so 5 cycles would change that spur by 0.2 dB, but the saving is
+2 of 19 cycles, and a seed that starts from the operating point without mismatch still drifts
+after 7 (seed 202 at 0.2 V: 0.38 mV at 7 cycles, 0.48 at 19).
 
 Planted fault
 -------------
 
 ``tests/faults/complementary_phase.patch`` feeds the complementary mixer's reference switches
-with ``refi`` and ``refib`` in place of ``refqb`` and ``refq``. The spur row does not catch it,
-and no reading of the spur would, because the filter alone keeps even an uncompensated detector
-inside -35 dBc.
+with ``refi`` and ``refib`` in place of ``refqb`` and ``refq``. The loss of compensation itself
+does not reach -35 dBc at any corner, because the filter keeps even an uncompensated detector
+well inside it. What the fault does reach is the fundamental from mismatch.
 
 With the fault, the complementary mixer multiplies ``refi`` by ``divi``. Its mean is largest at
 zero phase and has no slope there, so the primary mixer alone must cancel the complementary
 tail's extra current. For square phases the balance is 1 - 4p = r (2 + 4p), with p the phase in
 periods and r the tail ratio (1.09 at ``0011``), which gives p = -0.141, or -50.8 degrees. The
-earlier run on a patched copy printed -49.7 degrees at seed 101. The detector's gain is
-unchanged, because both mixers still have slopes of the same sign between -90 and 0 degrees.
+detector's gain is unchanged, because both mixers still have slopes of the same sign between
+-90 and 0 degrees.
 
 At that phase the two mixers no longer switch together. The primary mixer's unequal window
 runs for 0.109 of a period from each ``refi`` edge, and the complementary one's for 0.141 of a
 period from each ``divi`` edge up to the ``refi`` edge. The output current is then a doublet at
 twice the reference, whose component there is 0.64 of a tail current, against 1.27 for the
-primary mixer alone in quadrature. The fault removes most of the compensation, but not more
-than an uncompensated detector would.
+primary mixer alone in quadrature. The fault removes most of the compensation.
 
 The filter decides the rest. At 500 MHz the detector's output pole (7 kohm with 80 fF, 284 MHz),
 C2 against R1 (136 MHz) and the third pole (68 MHz) leave about 140 ohm from the
 transconductor's current to ``vt``. The primary mixer alone, about 88 mV at twice the reference
-after its output pole and 189 uS, gives about 2.3 mV on ``vt`` and -46 dBc at tt by hand, and the
-fault measured 1.2 mV and -51 dBc in the earlier run. The ring's gain is at most 2.46 GHz/V over
-the corners (ss_cold), so no corner comes near -35 dBc. The compensation serves the design's
--50 dBc aim and the second harmonic, and the row at -35 dBc is set by the fundamental from
-``refiq`` mismatch, which the fault does not raise (it lowers it at seed 101, because the
-quadrature phase no longer enters the detector).
+after its output pole and 189 uS, gives about 2.3 mV on ``vt`` and -46 dBc at tt by hand. The
+ring's gain is at most 2.46 GHz/V over the corners (ss_cold), about 1 dB above tt. The
+compensation serves the design's -50 dBc aim and the second harmonic, and the row is set by
+the fundamental.
+
+One run of the bench at tt on a patched copy of commit 0fd9fac gave these cases, on the
+schematic, and then stopped at seed 303 at 0.7 V, whose fundamental at ``0000`` had not settled
+(1.009 then 0.746 mV). That run printed no figure, so the row fails there through the bench's
+own check.
+
+========== ====== ======== ============ ============== ============== =========
+Amplitude  Seed   Kept     Spur at kept Fundamental    Second         Lock
+                  code     code (dBc)   on ``vt``,     harmonic on    phase
+                                        largest (mV)   ``vt`` (mV)    (deg)
+========== ====== ======== ============ ============== ============== =========
+0.2 V      101    ``0000`` -59.12       0.276          0.564          -46.04
+0.2 V      202    ``0011`` -64.92       0.103          0.280          -52.65
+0.2 V      303    ``0000`` -38.25       2.783          2.810          -42.99
+0.2 V      404    ``0011`` -34.46       4.850          1.185          -32.83
+0.7 V      101    ``0000`` -58.96       0.076          0.574          -48.99
+0.7 V      202    ``0011`` -64.91       0.053          0.285          -53.35
+========== ====== ======== ============ ============== ============== =========
+
+The second harmonic rises from 0.07 to 0.48 mV without the fault to 0.28 to 2.81 mV, which is
+-44 dBc at most. The fundamental moves both ways, because both mixers now take the duty error
+of ``refi`` and none of ``refq``: it falls at seeds 101, 202 and 303 and rises at seed 404
+(3.08 to 4.85 mV), which fails the row by 0.54 dB. The row without the fault passes at tt by
+only 0.24 dB, so the fault fails it by the draw of one seed and not through the compensation.
+The run that stopped did so because the servo must move the divider phase by about 50 degrees
+from where the sources start, and a seed at 0.7 V had not settled in the seven warm-up cycles.
+The product's loop would have settled long before calibration.
 
 The bench's reading misses nothing here that the product would see. The phase servo settles
 where the transconductor's mean current is zero, as the loop would, so it lands at the faulted
@@ -233,9 +222,9 @@ than the ring would, but at tt with seed 101 at 0.2 V the servo node carried 4.0
 reference and 0.53 uV at twice it (1.2 ps and 0.16 ps of delay), about 5 % of the ripple
 current at the reference, which is under 0.5 dB.
 
-A figure that does catch the fault is the lock phase (``sch_lock_phase_max_deg``) or the spur at
-twice the reference after trim. Neither is a row of the locked configuration, so no
-``[[fault]]`` entry uses the patch.
+Figures that catch the fault through the compensation are the lock phase
+(``sch_lock_phase_max_deg``, -53.4 degrees with the fault against 15.1 without) and the second
+harmonic after trim. Neither is a row of the locked configuration.
 
 Design failures
 ---------------
