@@ -215,6 +215,9 @@ def test_ripple_deck_starts_from_given_nodes_only_when_asked():
     assert ".ic v(xbias.ng)=0.25" in started.splitlines()
     assert [line for line in started.splitlines() if line.startswith(".tran")] == [".tran 5e-12 7.6e-08 0 5e-12 uic"]
     assert ".ic v(vc)=0.35 v(vt)=0.35 v(xlpf.vc1)=0.35" in started.splitlines()
+    print("and its first code holds for the longer warm-up")
+    assert f"Vtrim0 trim0 0 PWL(0 0 {spur_bench.FIRST_CYCLES * 4e-9:.6g} " in plain
+    assert f"Vtrim0 trim0 0 PWL(0 0 {spur_bench.CLEAN_START_CYCLES * 4e-9:.6g} " in started
 
 
 def test_clean_body_swaps_the_seeded_blocks_and_keeps_the_drivers():

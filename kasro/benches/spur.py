@@ -23,6 +23,9 @@ SEEDED = ("refiq", "bias", "rcpd", "tia", "envdet", "quant", "phase_drive")
 # ripple run: the refiq coupling and the phase servo settle during the first code, and every
 # later code holds for a few reference cycles, the last of which are read
 FIRST_CYCLES = 7
+# A start from the operating point without mismatch settles with about 5 cycles of time constant
+# (seed 101 at ss_cold), so its first code holds long enough to come within about 1 %.
+CLEAN_START_CYCLES = 32
 CODE_CYCLES = 3
 READ_CYCLES = 2
 # shorter steps are the fallback where the solver gives up
@@ -110,7 +113,7 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop
 
     # step the trim upward as calibration does
     lines.append("* trim code, stepped upward every few cycles")
-    starts = code_starts()
+    starts = code_starts(CLEAN_START_CYCLES if start else FIRST_CYCLES)
     for bit in range(4):
         levels = [vdd * code_bits(code)[bit] for code in CODES]
         points = [f"0 {levels[0]:g}"]
@@ -171,25 +174,25 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop
     return "\n".join(lines)
 
 
-def code_starts():
-    return [0.0] + [(FIRST_CYCLES + index * CODE_CYCLES) * PERIOD for index in range(len(CODES) - 1)]
+def code_starts(first=FIRST_CYCLES):
+    return [0.0] + [(first + index * CODE_CYCLES) * PERIOD for index in range(len(CODES) - 1)]
 
 
-def code_windows():
+def code_windows(first=FIRST_CYCLES):
     """(start, end) of each code's read cycles in the ripple run."""
-    ends = [(FIRST_CYCLES + index * CODE_CYCLES) * PERIOD for index in range(len(CODES))]
+    ends = [(first + index * CODE_CYCLES) * PERIOD for index in range(len(CODES))]
     return [(end - READ_CYCLES * PERIOD, end) for end in ends]
 
 
-def ripple_stop():
-    return code_windows()[-1][1]
+def ripple_stop(first=FIRST_CYCLES):
+    return code_windows(first)[-1][1]
 
 
-def ripple_figures(waves, name):
+def ripple_figures(waves, name, first=FIRST_CYCLES):
     """Tone amplitudes on vt and one detrended period of vc for each code, from the ripple run."""
     time = waves["time"]
     figures = {}
-    for code, (_, end) in zip(CODES, code_windows()):
+    for code, (_, end) in zip(CODES, code_windows(first)):
         inside = time <= end + 1e-15
         tones = [spur.tone_amplitude(time[inside], waves["v(vt)"][inside], REFERENCE_HZ, READ_CYCLES, order)
                  for order in range(1, HARMONICS + 1)]
@@ -404,16 +407,18 @@ def clean_start(folder, body, seed, corner):
 
 
 def ripple_run(folder, netlist_text, corner, seed, amplitude, delay, target, seeded):
-    stop = ripple_stop()
+    """The ripple run and the cycles of its first code."""
     steps, start, attempt = list(RIPPLE_STEPS), None, 0
     while True:
+        first = CLEAN_START_CYCLES if start else FIRST_CYCLES
+        stop = ripple_stop(first)
         body = ripple_deck(netlist_text, corner, seed, amplitude, delay, target, steps[0], stop, start)
         # a retry gets its own name, so the log of the run that gave up is kept
         name = "ripple" if attempt == 0 else f"ripple_retry{attempt}"
         attempt += 1
         try:
             return spice.simulate(body, folder, name, stop, save=["v(vt)", "v(vc)"], corner_name=corner.name,
-                                  includes=[seeded])
+                                  includes=[seeded]), first
         except spice.SpiceError as error:
             if "timestep too small" not in str(error).lower():
                 raise
@@ -480,8 +485,8 @@ def main(corner_name=None, seeds=SEEDS, amplitudes=None):
             print(f"{label}, seed {seed}: {count} seeded FinFETs, ripple run over five codes", flush=True)
 
             # read the ripple on vt at every code
-            run = ripple_run(case, text, corner, seed, amplitude, delay, target, seeded)
-            figures = ripple_figures(run.waves, case.name)
+            run, first = ripple_run(case, text, corner, seed, amplitude, delay, target, seeded)
+            figures = ripple_figures(run.waves, case.name, first)
             phase = lock_phase(run.values, case.name)
             current = run.values.get("ib_ed_a")
             if current is None or not 1e-6 < abs(current) < 100e-6:
