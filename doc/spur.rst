@@ -44,7 +44,10 @@ Some seeds leave the ripple deck without an operating point (seed 202 at tt, whe
 gmin and source stepping and the transient start all fail). The run is then repeated from every
 node of the same deck without mismatch (its ``.op``, written with ``wrnodev``), with the filter
 preset as before and ``uic``, and the bench says so in its log. That start is not the seed's own
-operating point, so the ripple of such a seed keeps drifting slowly after the warm-up.
+operating point, so the first code then holds for 32 cycles in place of 7. From that start at
+ss_cold (seed 101 at 0.2 V) the fundamental on ``vt`` read 0.216 mV at 8 cycles and 0.343 mV at
+24, settling with a time constant of about 5 cycles, while the bench's check of one cycle to the
+next passed after 7.
 
 The trim starts at ``0000`` and steps upward every three reference cycles after seven cycles
 of warm-up. The last two cycles of each code are read. A code whose fundamental on ``vt``
@@ -106,8 +109,9 @@ Results at tt
 The figures come from one run of the bench at tt (``python3 -m kasro.bench spur --corner tt``
 at commit 0fd9fac), on the schematic. The ring's 8 GHz point lies in band 6 at 0.345 V, with a
 gain of 2.198 GHz/V. Seed 202 had no operating point at either amplitude and started from the
-one without mismatch. The ripple runs at 0.7 V of seeds 202 and 303 gave up at 5 ps steps and
-were repeated at 2.5 ps.
+one without mismatch. That run warmed such a start up for 7 cycles only, so the figures of
+seed 202 may read up to about 4 dB low, and both lie 19 dB or more inside the row. The ripple
+runs at 0.7 V of seeds 202 and 303 gave up at 5 ps steps and were repeated at 2.5 ps.
 
 ========== ====== ========================= ======== ============ =========== ========== =========
 Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  Lock
@@ -258,7 +262,8 @@ Design failures
      - Not found. Every seeded block alone with the rest clean still fails, the deck without
        mismatch converges, and a ``.nodeset`` from that deck does not help.
      - The ripple run then starts (``uic``) from every node of the deck without mismatch, with
-       the filter preset as before, and the seven warm-up cycles settle it.
+       the filter preset as before, and warms up for 32 cycles, because 7 left the fundamental
+       35 % low at ss_cold.
    * - The ripple run at 10 ps steps gives up at 6.5 ns at tt (trouble with ``ref``), with and
        without 20 fF on ``ref``, so the steps stay at 5 ps.
      - Not found.
