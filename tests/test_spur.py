@@ -232,3 +232,25 @@ def test_clean_body_swaps_the_seeded_blocks_and_keeps_the_drivers():
     assert "_seed5" not in clean.replace("phase_drive_seed5", "")
     assert lines[-1] == ".op"
     assert not any(line.startswith((".tran", ".meas", ".ic")) for line in lines)
+
+
+def test_an_unsettled_first_code_names_itself():
+    print("a fundamental that grows 30 % a cycle during the first code is refused, naming code 0000")
+    stop = spur_bench.ripple_stop()
+    time = np.arange(0, stop + 2.5e-12, 5e-12)
+    growth = np.where(time < spur_bench.FIRST_CYCLES * 4e-9, 1.3 ** (time / 4e-9), 1.3 ** spur_bench.FIRST_CYCLES)
+    wave = 0.35 + 1e-4 * growth * np.sin(2 * math.pi * FREF * time)
+    with pytest.raises(spur_bench.Unsettled) as caught:
+        spur_bench.ripple_figures({"time": time, "v(vt)": wave, "v(vc)": wave}, "case")
+    assert caught.value.code == "0000"
+    print("the same wave held steady from the start passes")
+    steady = 0.35 + 1e-4 * np.sin(2 * math.pi * FREF * time)
+    figures = spur_bench.ripple_figures({"time": time, "v(vt)": steady, "v(vc)": steady}, "case")
+    assert figures["1111"]["tones"][0] == pytest.approx(1e-4, rel=0.01)
+
+
+def test_a_long_start_holds_the_first_code_longer():
+    corner = spice.corner("tt")
+    deck = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, 1e-9, 0.35, 5e-12, 200e-9, long_start=True)
+    assert f"Vtrim0 trim0 0 PWL(0 0 {spur_bench.CLEAN_START_CYCLES * 4e-9:.6g} " in deck
+    assert " uic" not in deck

@@ -66,6 +66,14 @@ Np_oqb divqb divq vdd vdd pmos_lvt l=20n nfin=2
 """
 
 
+class Unsettled(measure.MeasureError):
+    """A code whose ripple had not settled by its read window."""
+
+    def __init__(self, message, code):
+        super().__init__(message)
+        self.code = code
+
+
 def code_bits(code):
     """trim0 to trim3 of a thermometer code written trim3 first, as 0011."""
     if code not in CODES:
@@ -87,7 +95,7 @@ def place(netlist_text, cell, seed, name, nets):
     return line[: line.rfind(" ")] + f" {cell}_seed{seed}"
 
 
-def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop, start=None):
+def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop, start=None, long_start=False):
     """Reference, detector, transconductor and filter at lock, with the trim stepped through every code.
 
     start, when given, holds .ic lines for every node, and the run starts from them in place of
@@ -113,7 +121,7 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop
 
     # step the trim upward as calibration does
     lines.append("* trim code, stepped upward every few cycles")
-    starts = code_starts(CLEAN_START_CYCLES if start else FIRST_CYCLES)
+    starts = code_starts(CLEAN_START_CYCLES if start or long_start else FIRST_CYCLES)
     for bit in range(4):
         levels = [vdd * code_bits(code)[bit] for code in CODES]
         points = [f"0 {levels[0]:g}"]
@@ -202,8 +210,8 @@ def ripple_figures(waves, name, first=FIRST_CYCLES):
         earlier = time <= end - PERIOD + 1e-15
         previous = spur.tone_amplitude(time[earlier], waves["v(vt)"][earlier], REFERENCE_HZ, READ_CYCLES)
         if abs(last - previous) > max(SETTLED_SHARE * last, SETTLED_UV * 1e-6):
-            raise measure.MeasureError(f"{name}, code {code}: the ripple at fref moved from {1e3 * previous:.3f} to "
-                                       f"{1e3 * last:.3f} mV between the last two cycles, so it had not settled")
+            raise Unsettled(f"{name}, code {code}: the ripple at fref moved from {1e3 * previous:.3f} to "
+                            f"{1e3 * last:.3f} mV between the last two cycles, so it had not settled", code)
         figures[code] = {"tones": tones, "period": replay_period(time, waves["v(vc)"], end)}
     return figures
 
@@ -406,13 +414,13 @@ def clean_start(folder, body, seed, corner):
     return [line.replace(" = ", "=") for line in lines]
 
 
-def ripple_run(folder, netlist_text, corner, seed, amplitude, delay, target, seeded):
+def ripple_run(folder, netlist_text, corner, seed, amplitude, delay, target, seeded, long_start=False, attempt=0):
     """The ripple run and the cycles of its first code."""
-    steps, start, attempt = list(RIPPLE_STEPS), None, 0
+    steps, start = list(RIPPLE_STEPS), None
     while True:
-        first = CLEAN_START_CYCLES if start else FIRST_CYCLES
+        first = CLEAN_START_CYCLES if start or long_start else FIRST_CYCLES
         stop = ripple_stop(first)
-        body = ripple_deck(netlist_text, corner, seed, amplitude, delay, target, steps[0], stop, start)
+        body = ripple_deck(netlist_text, corner, seed, amplitude, delay, target, steps[0], stop, start, long_start)
         # a retry gets its own name, so the log of the run that gave up is kept
         name = "ripple" if attempt == 0 else f"ripple_retry{attempt}"
         attempt += 1
@@ -486,7 +494,16 @@ def main(corner_name=None, seeds=SEEDS, amplitudes=None):
 
             # read the ripple on vt at every code
             run, first = ripple_run(case, text, corner, seed, amplitude, delay, target, seeded)
-            figures = ripple_figures(run.waves, case.name, first)
+            try:
+                figures = ripple_figures(run.waves, case.name, first)
+            except Unsettled as error:
+                # a first code that has not settled gets the long warm-up once (seed 202 at 0.7 V, ss_hot)
+                if error.code != CODES[0] or first == CLEAN_START_CYCLES:
+                    raise
+                print(f"{case.name}: {error}; running again with {CLEAN_START_CYCLES} cycles of warm-up", flush=True)
+                run, first = ripple_run(case, text, corner, seed, amplitude, delay, target, seeded, long_start=True,
+                                        attempt=5)
+                figures = ripple_figures(run.waves, case.name, first)
             phase = lock_phase(run.values, case.name)
             current = run.values.get("ib_ed_a")
             if current is None or not 1e-6 < abs(current) < 100e-6:
