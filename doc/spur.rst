@@ -268,6 +268,10 @@ Design failures
        without 20 fF on ``ref``, so the steps stay at 5 ps.
      - Not found.
      - Open. The bench's cost is held by this step (see Cost).
+   * - At ss_hot the first code of seed 202 at 0.7 V had not settled after 7 cycles (0.274
+       then 0.355 mV), and the bench stopped (commit 0fd9fac).
+     - Not found. The same seed at 0.2 V and the other seeds settled.
+     - A first code that has not settled is run once more with the 32-cycle warm-up.
    * - The quantizer run stopped at its first strobe.
      - Trapezoidal steps of 20 ps through the comparator's regeneration.
      - The quantizer reads in a short run of its own at 5 ps, apart from the slow envelope run.
