@@ -43,7 +43,8 @@ SETTLE_CHECK = 20e-9
 SETTLED_VED = 4e-3
 ENVELOPE_STEP = 20e-12
 STROBES = 4
-QUANTIZER_STEP = 5e-12
+# the shorter step is the fallback where the comparator's regeneration stalls the solver (ff_cold)
+QUANTIZER_STEPS = (5e-12, 2.5e-12)
 
 # Phase servo on the divider sources, in seconds of delay per volt on C1. About 470 rad/V
 # settles the lock phase in 3 ns at tt and moves C1 by well under a millivolt.
@@ -283,7 +284,7 @@ def levels_of(values, name):
     return levels
 
 
-def quantizer_deck(netlist_text, corner, seed, levels):
+def quantizer_deck(netlist_text, corner, seed, levels, step=QUANTIZER_STEPS[0]):
     """The quantizer on each code's ved, with the successive approximation of the logic: the trial
     bit is set half a period before each strobe, and the comparator's answer is held and kept
     from half a period after it."""
@@ -329,7 +330,7 @@ def quantizer_deck(netlist_text, corner, seed, levels):
                   f"Rdac{bit} dac{bit}_drive dac{bit} 1k", f"Cdac{bit} dac{bit} 0 2f"]
     lines += ["",
               ".option method=trap",
-              f".tran {QUANTIZER_STEP:g} {stop:.8g} 0 {QUANTIZER_STEP:g}"]
+              f".tran {step:g} {stop:.8g} 0 {step:g}"]
 
     # read every held bit after its strobe
     for index, group in enumerate(strobes):
@@ -443,6 +444,18 @@ def ripple_run(folder, netlist_text, corner, seed, amplitude, delay, target, see
             steps.pop(0)
 
 
+def quantizer_run(folder, netlist_text, corner, seed, levels, seeded):
+    for attempt, step in enumerate(QUANTIZER_STEPS):
+        body, stop = quantizer_deck(netlist_text, corner, seed, levels, step)
+        name = "quantizer" if attempt == 0 else f"quantizer_retry{attempt}"
+        try:
+            return spice.simulate(body, folder, name, stop, corner_name=corner.name, includes=[seeded])
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower() or step == QUANTIZER_STEPS[-1]:
+                raise
+            print(f"{folder.name}: the quantizer run gave up at {step * 1e12:g} ps steps, running again", flush=True)
+
+
 def lock_phase(values, name):
     """Degrees by which the last divi edge follows the last refi edge, within half a period."""
     if "refi_rise_s" not in values or "divi_rise_s" not in values:
@@ -513,8 +526,7 @@ def main(corner_name=None, seeds=SEEDS, amplitudes=None):
             body, stop = envelope_deck(text, seed, {code: figures[code]["period"] for code in CODES}, abs(current))
             envelope = spice.simulate(body, case, "envelope", stop, corner_name=corner.name, includes=[seeded])
             ved = levels_of(envelope.values, case.name)
-            body, stop = quantizer_deck(text, corner, seed, ved)
-            quantizer = spice.simulate(body, case, "quantizer", stop, corner_name=corner.name, includes=[seeded])
+            quantizer = quantizer_run(case, text, corner, seed, ved, seeded)
             found = readings(quantizer.values, corner.vdd, case.name)
             chosen, flat = choose(found)
 
