@@ -62,7 +62,7 @@ the bias block delivered in the ripple run, through a PMOS mirror. ``ved`` must 
 than 4 mV over the last 20 ns before each reading, or the bench stops.
 
 The quantizer then runs on each code's ``ved`` in a short run of its own, because its
-comparator needs 5 ps steps. The trial bit is set half a period before each strobe, and the
+comparator needs 5 ps steps (2.5 ps where the solver gives up). The trial bit is set half a period before each strobe, and the
 answer is held and kept from half a period after it, so every bit has the 2 ns of ladder
 settling that the quantizer's note asks for. Calibration keeps the first code with the
 smallest reading, and equal readings at every code give ``cal_flat`` and code ``0011``.
@@ -275,3 +275,7 @@ Design failures
    * - The quantizer run stopped at its first strobe.
      - Trapezoidal steps of 20 ps through the comparator's regeneration.
      - The quantizer reads in a short run of its own at 5 ps, apart from the slow envelope run.
+   * - At ff_cold the quantizer run of seed 101 at 0.2 V gave up at 5 ps steps at 12.0 ns
+       (trouble with ``xquant.clkb``), and the bench stopped (commit 8fbf531).
+     - The comparator's regeneration, as above.
+     - A quantizer run that gives up is repeated at 2.5 ps.
