@@ -62,9 +62,9 @@ the bias block delivered in the ripple run, through a PMOS mirror. ``ved`` must 
 than 4 mV over the last 20 ns before each reading, or the bench stops.
 
 The quantizer then runs on each code's ``ved`` in a short run of its own, because its
-comparator needs 5 ps steps (2.5 ps where the solver gives up). The trial bit is set half a period before each strobe, and the
-answer is held and kept from half a period after it, so every bit has the 2 ns of ladder
-settling that the quantizer's note asks for. Calibration keeps the first code with the
+comparator needs 5 ps steps (2.5 ps where the solver gives up). The trial bit is set half a
+period before each strobe, and the answer is held and kept from half a period after it, so
+every bit has the 2 ns of ladder settling that the quantizer's note asks for. Calibration keeps the first code with the
 smallest reading, and equal readings at every code give ``cal_flat`` and code ``0011``.
 
 Spur and figures
