@@ -138,10 +138,53 @@ The earlier run of commit f3b0d20 (-38.17 dBc) drew its seeds with the bench's o
 which shifted only the devices placed directly in the named blocks. The same seed numbers now
 give other draws, so its cases do not compare one by one.
 
+Other corners
+-------------
+
+The whole bench ran at ss_cold at commit 365f9c7, on the schematic. The 8 GHz point lies in band
+9 at 0.366 V with 2.464 GHz/V. Six of the eight cases had no operating point with mismatch and
+started from the one without, with the 32-cycle warm-up.
+
+========== ====== ========================= ======== ============ =========== ========== =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      phase
+                                                                  (dBc)                  (deg)
+========== ====== ========================= ======== ============ =========== ========== =========
+0.2 V      101    8 8 8 8 8 (flat)          ``0011`` -54.72       -54.72      -55.04     +5.67
+0.2 V      202    8 8 8 8 8 (flat)          ``0011`` -55.72       -55.72      -56.30     -0.18
+0.2 V      303    13 13 13 13 13 (flat)     ``0011`` -36.64       -36.64      -38.02     +6.12
+0.2 V      404    8 8 8 9 9                 ``0000`` -40.89       -37.90      -40.89     +14.76
+0.7 V      101    2 1 1 1 1                 ``0001`` -69.98       -70.07      -70.13     +2.16
+0.7 V      202    3 3 3 3 3 (flat)          ``0011`` -65.57       -65.57      -66.18     +0.09
+0.7 V      303    12 12 12 12 12 (flat)     ``0011`` -47.37       -47.37      -48.65     +1.53
+0.7 V      404    5 5 6 7 7                 ``0000`` -52.14       -48.89      -52.14     +1.26
+========== ====== ========================= ======== ============ =========== ========== =========
+
+========================== ========= =========
+Figure                     tt        ss_cold
+========================== ========= =========
+``sch_trimmed_dbc``        -35.24    -36.64
+``sch_untrimmed_dbc``      -35.24    -36.64
+``sch_best_code_dbc``      -38.02    -38.02
+``sch_lock_phase_max_deg`` 15.11     14.76
+CPU-minutes                21.1      32.0
+Commit                     0fd9fac   365f9c7
+========================== ========= =========
+
+The other three corners have no whole run. At ss_hot (commit 0fd9fac, band 4 at 0.395 V,
+1.708 GHz/V) the first five cases gave -67.30, -46.52, -47.83 and -50.21 dBc at 0.2 V (seeds
+101 to 404) and -82.32 dBc at 0.7 V, seed 101, and then seed 202 at 0.7 V stopped unsettled,
+which led to the retry with the long warm-up. At ff_cold (band 8 at 0.377 V, 2.345 GHz/V) the
+run of commit 8fbf531 stopped in the quantizer run of its first case, which led to the
+quantizer's fallback step, and the run of commit 31451cf gave -48.77 dBc for seed 101 at 0.2 V
+before it was stopped for time. ff_hot (band 4, 1.751 GHz/V) was stopped in its first ripple
+run.
+
 Cost
 ----
 
-The tt run took 21.1 CPU-minutes on one core. The ring's sweeps (five bands) took 1.9. Each
+The tt run took 21.1 CPU-minutes on one core, and the ss_cold run 32.0, where six cases started
+without their own operating point and four ripple runs were repeated at 2.5 ps. The ring's sweeps (five bands) took 1.9. Each
 ripple run took 79 to 86 s at 5 ps (about 15,000 steps of 199 seeded FinFETs), and 191 to 197 s
 where it was repeated at 2.5 ps. The envelope replay and the quantizer took 29 to 38 s together
 in each case.
