@@ -1,7 +1,9 @@
 """Reference spur bench"""
 
 import math
+import os
 import re
+import subprocess
 
 import numpy as np
 
@@ -21,6 +23,9 @@ SEEDED = ("refiq", "bias", "rcpd", "tia", "envdet", "quant", "phase_drive")
 # ripple run: the refiq coupling and the phase servo settle during the first code, and every
 # later code holds for a few reference cycles, the last of which are read
 FIRST_CYCLES = 7
+# A start from the operating point without mismatch settles with about 5 cycles of time constant
+# (seed 101 at ss_cold), so its first code holds long enough to come within about 1 %.
+CLEAN_START_CYCLES = 32
 CODE_CYCLES = 3
 READ_CYCLES = 2
 # shorter steps are the fallback where the solver gives up
@@ -38,7 +43,8 @@ SETTLE_CHECK = 20e-9
 SETTLED_VED = 4e-3
 ENVELOPE_STEP = 20e-12
 STROBES = 4
-QUANTIZER_STEP = 5e-12
+# the shorter step is the fallback where the comparator's regeneration stalls the solver (ff_cold)
+QUANTIZER_STEPS = (5e-12, 2.5e-12)
 
 # Phase servo on the divider sources, in seconds of delay per volt on C1. About 470 rad/V
 # settles the lock phase in 3 ns at tt and moves C1 by well under a millivolt.
@@ -59,6 +65,14 @@ Nn_oqb divqb divq vss vss nmos_lvt l=20n nfin=2
 Np_oqb divqb divq vdd vdd pmos_lvt l=20n nfin=2
 .ends phase_drive
 """
+
+
+class Unsettled(measure.MeasureError):
+    """A code whose ripple had not settled by its read window."""
+
+    def __init__(self, message, code):
+        super().__init__(message)
+        self.code = code
 
 
 def code_bits(code):
@@ -82,8 +96,12 @@ def place(netlist_text, cell, seed, name, nets):
     return line[: line.rfind(" ")] + f" {cell}_seed{seed}"
 
 
-def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop):
-    """Reference, detector, transconductor and filter at lock, with the trim stepped through every code."""
+def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop, start=None, long_start=False):
+    """Reference, detector, transconductor and filter at lock, with the trim stepped through every code.
+
+    start, when given, holds .ic lines for every node, and the run starts from them in place of
+    its own operating point.
+    """
     vdd = corner.vdd
     nets = {"vdd": "vdd", "vss": "0"}
     lines = ["* supplies, enable and reference",
@@ -104,7 +122,7 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop
 
     # step the trim upward as calibration does
     lines.append("* trim code, stepped upward every few cycles")
-    starts = code_starts()
+    starts = code_starts(CLEAN_START_CYCLES if start or long_start else FIRST_CYCLES)
     for bit in range(4):
         levels = [vdd * code_bits(code)[bit] for code in CODES]
         points = [f"0 {levels[0]:g}"]
@@ -154,34 +172,36 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop
               "Itrack track_tail 0 20n",
               "",
               "* filter preset at the lock point",
-              f".ic v(vc)={target:.6g} v(vt)={target:.6g} v(xlpf.vc1)={target:.6g}",
-              ".option method=trap",
-              f".tran {step:g} {stop:.6g} 0 {step:g}",
+              f".ic v(vc)={target:.6g} v(vt)={target:.6g} v(xlpf.vc1)={target:.6g}"]
+    if start:
+        lines += ["* every other node where the deck without mismatch settles", *start]
+    lines += [".option method=trap",
+              f".tran {step:g} {stop:.6g} 0 {step:g}{' uic' if start else ''}",
               f".meas tran ib_ed_a avg i(Vib_ed) from={PERIOD:g} to={stop:.6g}",
               f".meas tran refi_rise_s when v(refi)={vdd / 2:g} rise=last",
               f".meas tran divi_rise_s when v(divi)={vdd / 2:g} rise=last"]
     return "\n".join(lines)
 
 
-def code_starts():
-    return [0.0] + [(FIRST_CYCLES + index * CODE_CYCLES) * PERIOD for index in range(len(CODES) - 1)]
+def code_starts(first=FIRST_CYCLES):
+    return [0.0] + [(first + index * CODE_CYCLES) * PERIOD for index in range(len(CODES) - 1)]
 
 
-def code_windows():
+def code_windows(first=FIRST_CYCLES):
     """(start, end) of each code's read cycles in the ripple run."""
-    ends = [(FIRST_CYCLES + index * CODE_CYCLES) * PERIOD for index in range(len(CODES))]
+    ends = [(first + index * CODE_CYCLES) * PERIOD for index in range(len(CODES))]
     return [(end - READ_CYCLES * PERIOD, end) for end in ends]
 
 
-def ripple_stop():
-    return code_windows()[-1][1]
+def ripple_stop(first=FIRST_CYCLES):
+    return code_windows(first)[-1][1]
 
 
-def ripple_figures(waves, name):
+def ripple_figures(waves, name, first=FIRST_CYCLES):
     """Tone amplitudes on vt and one detrended period of vc for each code, from the ripple run."""
     time = waves["time"]
     figures = {}
-    for code, (_, end) in zip(CODES, code_windows()):
+    for code, (_, end) in zip(CODES, code_windows(first)):
         inside = time <= end + 1e-15
         tones = [spur.tone_amplitude(time[inside], waves["v(vt)"][inside], REFERENCE_HZ, READ_CYCLES, order)
                  for order in range(1, HARMONICS + 1)]
@@ -191,8 +211,8 @@ def ripple_figures(waves, name):
         earlier = time <= end - PERIOD + 1e-15
         previous = spur.tone_amplitude(time[earlier], waves["v(vt)"][earlier], REFERENCE_HZ, READ_CYCLES)
         if abs(last - previous) > max(SETTLED_SHARE * last, SETTLED_UV * 1e-6):
-            raise measure.MeasureError(f"{name}, code {code}: the ripple at fref moved from {1e3 * previous:.3f} to "
-                                       f"{1e3 * last:.3f} mV between the last two cycles, so it had not settled")
+            raise Unsettled(f"{name}, code {code}: the ripple at fref moved from {1e3 * previous:.3f} to "
+                            f"{1e3 * last:.3f} mV between the last two cycles, so it had not settled", code)
         figures[code] = {"tones": tones, "period": replay_period(time, waves["v(vc)"], end)}
     return figures
 
@@ -264,7 +284,7 @@ def levels_of(values, name):
     return levels
 
 
-def quantizer_deck(netlist_text, corner, seed, levels):
+def quantizer_deck(netlist_text, corner, seed, levels, step=QUANTIZER_STEPS[0]):
     """The quantizer on each code's ved, with the successive approximation of the logic: the trial
     bit is set half a period before each strobe, and the comparator's answer is held and kept
     from half a period after it."""
@@ -310,7 +330,7 @@ def quantizer_deck(netlist_text, corner, seed, levels):
                   f"Rdac{bit} dac{bit}_drive dac{bit} 1k", f"Cdac{bit} dac{bit} 0 2f"]
     lines += ["",
               ".option method=trap",
-              f".tran {QUANTIZER_STEP:g} {stop:.8g} 0 {QUANTIZER_STEP:g}"]
+              f".tran {step:g} {stop:.8g} 0 {step:g}"]
 
     # read every held bit after its strobe
     for index, group in enumerate(strobes):
@@ -364,19 +384,76 @@ def lock_delay(folder, netlist_text, amplitude, corner):
     return float(edges[-1] % PERIOD)
 
 
-def ripple_run(folder, netlist_text, corner, seed, amplitude, delay, target, seeded):
-    stop = ripple_stop()
-    for attempt, step in enumerate(RIPPLE_STEPS):
-        body = ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop)
+def clean_body(body, seed):
+    """The ripple deck's circuit with the blocks' clean copies and an operating point in place of its run.
+
+    The phase drivers keep their seeded copy, because the netlist holds no clean one.
+    """
+    clean = re.sub(rf"_seed{seed}$", "", body, flags=re.M)
+    clean = re.sub(r" phase_drive$", f" phase_drive_seed{seed}", clean, flags=re.M)
+    return re.sub(r"(?m)^\.(tran|meas|ic)\b.*$", "", clean) + "\n.op"
+
+
+def clean_start(folder, body, seed, corner):
+    """.ic lines for every node but the filter's, from the operating point of the deck without mismatch."""
+    clean = clean_body(body, seed)
+    header, netlist = spice.prepare(folder, corner.name)
+    deck = folder / "clean_op.sp"
+    deck.write_text("\n".join(["* clean_op", f".include {header}", f".include {netlist}",
+                               f".include {(folder / 'seeded.spice').resolve()}", clean,
+                               ".control", "run", "wrnodev clean_op.ic", "quit", ".endc", ".end"]) + "\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
+    (folder / "clean_op.log").write_text(done.stdout + done.stderr)
+    found = folder / "clean_op.ic"
+    text = found.read_text() if found.exists() else ""
+    lines = [line for line in text.splitlines() if line.startswith(".ic ")
+             and not re.match(r"\.ic v\((vc|vt|xlpf\.vc1)\) ", line)]
+    if done.returncode != 0 or not lines or any("nan" in line.lower() for line in lines):
+        raise spice.SpiceError(f"{folder.name}: the deck without mismatch gave no operating point either; "
+                               f"see {folder / 'clean_op.log'}")
+    return [line.replace(" = ", "=") for line in lines]
+
+
+def ripple_run(folder, netlist_text, corner, seed, amplitude, delay, target, seeded, long_start=False, attempt=0):
+    """The ripple run and the cycles of its first code."""
+    steps, start = list(RIPPLE_STEPS), None
+    while True:
+        first = CLEAN_START_CYCLES if start or long_start else FIRST_CYCLES
+        stop = ripple_stop(first)
+        body = ripple_deck(netlist_text, corner, seed, amplitude, delay, target, steps[0], stop, start, long_start)
         # a retry gets its own name, so the log of the run that gave up is kept
         name = "ripple" if attempt == 0 else f"ripple_retry{attempt}"
+        attempt += 1
         try:
             return spice.simulate(body, folder, name, stop, save=["v(vt)", "v(vc)"], corner_name=corner.name,
-                                  includes=[seeded])
+                                  includes=[seeded]), first
         except spice.SpiceError as error:
-            if "timestep too small" not in str(error).lower() or step == RIPPLE_STEPS[-1]:
+            if "timestep too small" not in str(error).lower():
                 raise
-            print(f"{folder.name}: the solver gave up at {step * 1e12:g} ps steps, running again", flush=True)
+            # Some seeds leave Newton without an operating point (seed 202 at tt ends in NaN), so the
+            # retry starts from the operating point without mismatch, which the warm-up then settles.
+            log = (folder / f"{name}.log").read_text().lower()
+            if "initial timepoint" in log and start is None:
+                start = clean_start(folder, body, seed, corner)
+                print(f"{folder.name}: no operating point with mismatch, starting from the one without", flush=True)
+                continue
+            if len(steps) == 1:
+                raise
+            print(f"{folder.name}: the solver gave up at {steps[0] * 1e12:g} ps steps, running again", flush=True)
+            steps.pop(0)
+
+
+def quantizer_run(folder, netlist_text, corner, seed, levels, seeded):
+    for attempt, step in enumerate(QUANTIZER_STEPS):
+        body, stop = quantizer_deck(netlist_text, corner, seed, levels, step)
+        name = "quantizer" if attempt == 0 else f"quantizer_retry{attempt}"
+        try:
+            return spice.simulate(body, folder, name, stop, corner_name=corner.name, includes=[seeded])
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower() or step == QUANTIZER_STEPS[-1]:
+                raise
+            print(f"{folder.name}: the quantizer run gave up at {step * 1e12:g} ps steps, running again", flush=True)
 
 
 def lock_phase(values, name):
@@ -429,8 +506,17 @@ def main(corner_name=None, seeds=SEEDS, amplitudes=None):
             print(f"{label}, seed {seed}: {count} seeded FinFETs, ripple run over five codes", flush=True)
 
             # read the ripple on vt at every code
-            run = ripple_run(case, text, corner, seed, amplitude, delay, target, seeded)
-            figures = ripple_figures(run.waves, case.name)
+            run, first = ripple_run(case, text, corner, seed, amplitude, delay, target, seeded)
+            try:
+                figures = ripple_figures(run.waves, case.name, first)
+            except Unsettled as error:
+                # a first code that has not settled gets the long warm-up once (seed 202 at 0.7 V, ss_hot)
+                if error.code != CODES[0] or first == CLEAN_START_CYCLES:
+                    raise
+                print(f"{case.name}: {error}; running again with {CLEAN_START_CYCLES} cycles of warm-up", flush=True)
+                run, first = ripple_run(case, text, corner, seed, amplitude, delay, target, seeded, long_start=True,
+                                        attempt=5)
+                figures = ripple_figures(run.waves, case.name, first)
             phase = lock_phase(run.values, case.name)
             current = run.values.get("ib_ed_a")
             if current is None or not 1e-6 < abs(current) < 100e-6:
@@ -440,8 +526,7 @@ def main(corner_name=None, seeds=SEEDS, amplitudes=None):
             body, stop = envelope_deck(text, seed, {code: figures[code]["period"] for code in CODES}, abs(current))
             envelope = spice.simulate(body, case, "envelope", stop, corner_name=corner.name, includes=[seeded])
             ved = levels_of(envelope.values, case.name)
-            body, stop = quantizer_deck(text, corner, seed, ved)
-            quantizer = spice.simulate(body, case, "quantizer", stop, corner_name=corner.name, includes=[seeded])
+            quantizer = quantizer_run(case, text, corner, seed, ved, seeded)
             found = readings(quantizer.values, corner.vdd, case.name)
             chosen, flat = choose(found)
 
