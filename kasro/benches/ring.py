@@ -189,6 +189,16 @@ def tuning_voltage(when):
     return low + (high - low) * (rising - falling)
 
 
+def two_cycle_rates(waves, level):
+    """Start and end of every two-cycle span of ck, its rate and the ramp's voltage at its middle edge.
+
+    Spans of two cycles are used, because the divider's load makes alternate periods differ by about 1 %.
+    """
+    edges = measure.crossings(waves["time"], waves["v(ck)"], level, "rise")
+    first, last = edges[:-2], edges[2:]
+    return first, last, 2.0 / (last - first), tuning_voltage(edges[1:-1])
+
+
 class Sweep:
     """One band's transient: its up and down fits, and the waveforms behind them."""
 
@@ -196,11 +206,7 @@ class Sweep:
         self.band = band
         self.waves = waves
         self.steps = steps
-        # Spans of two cycles, because the divider's load makes alternate periods differ by about 1 %.
-        edges = measure.crossings(waves["time"], waves["v(ck)"], level, "rise")
-        first, last = edges[:-2], edges[2:]
-        rate = 2.0 / (last - first)
-        voltage = tuning_voltage(edges[1:-1])
+        first, last, rate, voltage = two_cycle_rates(waves, level)
         up = (first >= START) & (last <= START + RAMP)
         down = (first >= START + RAMP) & (last <= START + 2 * RAMP)
         if up.sum() < 3 * FIT_ORDER or down.sum() < 3 * FIT_ORDER:
@@ -265,10 +271,7 @@ class Rise:
         self.band = band
         self.waves = waves
         self.steps = steps
-        edges = measure.crossings(waves["time"], waves["v(ck)"], level, "rise")
-        first, last = edges[:-2], edges[2:]
-        rate = 2.0 / (last - first)
-        voltage = tuning_voltage(edges[1:-1])
+        first, last, rate, voltage = two_cycle_rates(waves, level)
         up = (first >= START) & (last <= rise_stop()) & (voltage >= RISE_BOTTOM)
         if up.sum() < 3 * FIT_ORDER:
             raise measure.MeasureError(f"band {band}: only {up.sum()} cycles on the up ramp")
