@@ -164,9 +164,10 @@ four corners two shorter runs stand in for it.
 
 The settling run lasts 6 reference cycles beyond the point from which the model's response
 at that corner passes the settled test with the filter landed 0.5 mV either side of the quiet
-start, and at most 110 cycles after the release. The behavioural runs keep 10 cycles, because
-their dividers add up to one 5 ps time step of jitter (0.45 degree) to the edges that the
-detector sees. The settled test of a behavioural run reads each ``divi`` edge at the ring
+start, and at most 110 cycles after the release. The behavioural runs keep 10 cycles and 1 mV,
+because their dividers add up to one 5 ps time step of jitter (0.45 degree) to the edges that
+the detector sees, and because their slow tail has come out larger than a 0.5 mV landing error
+explains (below). The settled test of a behavioural run reads each ``divi`` edge at the ring
 edge that launched it, plus the median delay between the two (``launched_edges``), so that
 this quantisation stays out of the drift fit, where it spread the fitted drift by about 0.07
 degree. The loop's own response to it stays in.
