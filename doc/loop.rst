@@ -500,8 +500,26 @@ the way is listed below with its cause and fix.
      - The behavioural dividers add up to one 5 ps time step of jitter (0.45 degree) to each
        ``divi`` edge, which scatters the errors of the last 20 cycles by about 0.1 degree and the
        fitted drift by about 0.07 degree, against a limit of 0.1.
-     - Behavioural runs keep 10 cycles to spare. The scatter stays, and is listed in
-       ``signoff/pending`` until the behavioural dividers place their edges between time steps.
+     - The settled test of a behavioural run reads each ``divi`` edge at the ring edge that
+       launched it (``launched_edges``, with pytest cases), which drops the quantisation from
+       the fit. The detector still sees the quantised edges.
+   * - With two preset runs, the check run at ff_cold started at -1.56 degrees where -4 was
+       aimed, and its correction (to -0.81 degree) missed half the start (hand run of commit
+       e186790).
+     - The phase error in the hold pulls the lock point by about 0.3 mV a degree on the
+       transistor deck at ff_cold, so the second preset run asked for a 12 mV move of C1's
+       start, and that move shifted the phase at the release by 2.4 degrees.
+     - The check run keeps three preset runs. Hand runs of commit 88f901c then started at -7.64,
+       -3.60, -3.48 and +4.01 degrees at ff_cold, ss_hot, ss_cold and ff_hot, and every
+       correction passed.
+   * - A behavioural run sized for a 0.5 mV landing error drifted 0.200 degree over 54 cycles at
+       ss_cold (hand run of commit 88f901c), though it landed 3.179 mV from the lock point
+       against 3.174 aimed.
+     - The run's slow tail (-0.8 degree 20 cycles after the release, falling 0.011 degree a
+       cycle) is larger than the landing error explains, so the model's quiet start is off by
+       more than the landing there.
+     - Behavioural runs are sized for a 1 mV landing again. At 70 cycles the same corner drifted
+       0.064 degree, and ss_hot 0.064 degree (hand runs of commit cd97960).
    * - At ff_cold the ten-cycle transistor run stopped in its operating point ("Transient op
        failed, timestep too small").
      - With ``en`` high from the start, the transistor ring has no operating point that the
