@@ -505,7 +505,7 @@ the way is listed below with its cause and fix.
        the fit. The detector still sees the quantised edges.
    * - With two preset runs, the check run at ff_cold started at -1.56 degrees where -4 was
        aimed, and its correction (to -0.81 degree) missed half the start (hand run of commit
-       e186790).
+       7c50e7a).
      - The phase error in the hold pulls the lock point by about 0.3 mV a degree on the
        transistor deck at ff_cold, so the second preset run asked for a 12 mV move of C1's
        start, and that move shifted the phase at the release by 2.4 degrees.
