@@ -377,6 +377,60 @@ def test_instance_connects_ports_by_name():
         bench.instance(text, "ring", "r", {})
 
 
+STAGE_BIAS = """
+.subckt bias en ibn ibp ib_tia ib_fd ib_ed ibr vlo vmid vhi vdd vss
+Npc2c pg pg pc2 vdd pmos_lvt l=40n nfin=24
+Npo1 po1 pg vdd vdd pmos_lvt l=40n nfin=4
+Npo1c ibn pg po1 vdd pmos_lvt l=40n nfin=24
+Npo3c ib_fd pg po3 vdd pmos_lvt l=40n nfin=24
+Nrd ibd ibd vss vss nmos_lvt l=40n nfin=8
+No5 ibp ibd vss vss nmos_lvt l=40n nfin=8
+Npt ib_tia x vdd vdd pmos_lvt l=40n nfin=6
+Cx x vss {0.5p*cfac}
+Ncg x vhi xo vss nmos_slvt l=20n nfin=4
+Rl1 vdd vhi {4k*rfac}
+Rl2 vhi vmid {3k*rfac}
+Rl3 vmid vlo {3k*rfac}
+Rl4 vlo lb {3.7k*rfac}
+Nlsw lb en vss vss nmos_lvt l=20n nfin=16
+Cw_po1 po1 vss {cw}
+Cw_pg pg vss {cw}
+.ends bias
+"""
+
+
+def test_bias_stages_keep_the_output_devices_and_hold_their_gates():
+    chosen, edge = bench.output_stages(STAGE_BIAS)
+    names = [words[0] for words, _ in chosen]
+    print(f"stage elements {names}, edge {edge}")
+    assert edge == ["ibd", "pg", "x", "xo"]
+    assert set(names) == {"Npo1", "Npo1c", "No5", "Npt", "Ncg", "Rl1", "Rl2", "Rl3", "Rl4", "Nlsw", "Cw_po1"}
+
+    lines, nets = bench.bias_block(STAGE_BIAS, "p", {"ibd": 0.31, "pg": 0.42, "x": 0.45, "xo": 0.12})
+    assert "Vhold_p_pg bias_p_pg 0 0.420000000" in lines
+    assert "Npo1c_p ibn_p bias_p_pg bias_p_po1 vdd pmos_lvt l=40n nfin=24" in lines
+    assert "No5_p ibp_p bias_p_ibd 0 0 nmos_lvt l=40n nfin=8" in lines
+    assert "Nlsw_p bias_p_lb en 0 0 nmos_lvt l=20n nfin=16" in lines
+    assert nets["ib_tia"] == "ib_tia_p"
+    assert not any(line.startswith(("Npc2c", "Nrd", "Cx", "Npo3c", "Xbias")) for line in lines)
+
+
+def test_bias_stages_refuse_a_missing_output_or_level():
+    with pytest.raises(spice.SpiceError, match="no subcircuit bias"):
+        bench.output_stages(".subckt other a b\n.ends\n")
+    with pytest.raises(spice.SpiceError, match="no port ibn"):
+        bench.output_stages(STAGE_BIAS.replace("en ibn ibp", "en ibx ibp"))
+    with pytest.raises(spice.SpiceError, match="reaches its port ib_fd"):
+        bench.output_stages(STAGE_BIAS.replace("Npo1 po1 pg vdd", "Npo1 po1 pg ib_fd"))
+    with pytest.raises(spice.SpiceError, match="bias node x"):
+        bench.bias_block(STAGE_BIAS, "p", {"ibd": 0.31, "pg": 0.42, "xo": 0.12})
+
+
+def test_whole_bias_block_without_levels():
+    lines, _ = bench.bias_block(STAGE_BIAS, "a")
+    assert lines[0] == "Xbias_a en ibn_a ibp_a ib_tia_a ib_fd_a ib_ed_a ibr_a vlo_a vmid_a vhi_a vdd 0 bias"
+
+
 def detector_values(late_p, late_m, early_p=None, early_m=None):
     return {"vpd_p_late": late_p, "vpd_m_late": late_m, "vpd_p_early": early_p if early_p is not None else late_p,
             "vpd_m_early": early_m if early_m is not None else late_m, "vcm_p": 0.34, "vcm_m": 0.36,
@@ -524,6 +578,41 @@ def test_band_search_on_the_nominal_law_sweeps_two_bands_per_target():
     assert len(set(seen)) == 6
 
 
+class AnchoredBands:
+    """A bank on the curved law, with the up ramps of its outermost bands known before any sweep."""
+
+    def __init__(self, kind, reads=1.0):
+        self.kind = kind
+        self.seen = []
+        centre = 0.5 * sum(bench.WINDOW)
+        self.anchors = {band: reads / float(kind(band).frequency(centre)) for band in (0, 31)}
+
+    def __call__(self, band):
+        self.seen.append(band)
+        return self.kind(band)
+
+
+def test_band_search_from_the_anchors_sweeps_fewer_bands():
+    for kind, most in ((FakeSweep, 6), (CurvedSweep, 7)):
+        bands = AnchoredBands(kind)
+        start = 0
+        for target in (8e9, 7e9, 6e9):
+            band, _ = bench.choose_band(bands, target, start)
+            assert band == bench.choose_band(kind, target, start)[0]
+            start = band
+        print(f"{kind.__name__}: {len(set(bands.seen))} bands swept from the anchors")
+        assert len(set(bands.seen)) <= most
+        assert not {0, 31} & set(bands.seen)
+
+
+def test_band_search_gives_the_same_bands_whatever_the_anchors_read():
+    # anchors 3 % off either way move the guesses, never the bands chosen
+    for reads in (0.97, 1.03):
+        bands = AnchoredBands(CurvedSweep, reads)
+        for target in (8e9, 7e9, 6e9):
+            assert bench.choose_band(bands, target) == bench.choose_band(CurvedSweep, target)
+
+
 def test_band_search_with_no_band_in_reach_fails():
     with pytest.raises(bench.measure.MeasureError):
         bench.choose_band(FakeSweep, 20e9)
@@ -542,6 +631,38 @@ def test_worst_kpd_in_both_orders():
     assert bench.worst_kpd({"200mv": {"kpd": 0.150}, "700mv": {"kpd": 0.170}}) == "200mv"
     assert bench.worst_kpd({"200mv": {"kpd": 0.170}, "700mv": {"kpd": 0.150}}) == "700mv"
     assert bench.worst_kpd({"200mv": {"kpd": 0.163}, "700mv": {"kpd": 0.190}}) == "700mv"
+
+
+TRACK_TEXT = """Vin in 0 1
+.tran 0.1u 3010u 0 1u
+
+.meas tran early find v(vtr) at=30u
+.meas tran late find v(vtr) at=100u
+.meas tran slope param='(late-early)/70u'
+.meas tran sch_gain param='2*slope'
+.meas tran reach find v(vtr) at=3000u
+.meas tran t_up when v(vtr)=0.4 rise=1 td=100u
+"""
+
+
+def test_track_deck_stops_after_the_figures_it_needs():
+    body, stop = bench.figures_only(TRACK_TEXT, ["sch_gain"])
+    print(body)
+    assert stop == pytest.approx(101e-6)
+    assert ".tran 0.1u 0.000101 0 1u" in body.split("\n")
+    assert "3010u" not in body
+    for name in ("early", "late", "slope", "sch_gain"):
+        assert f".meas tran {name} " in body
+    assert "reach" not in body and "t_up" not in body
+
+
+def test_track_deck_refuses_a_missing_or_untimed_figure():
+    with pytest.raises(spice.SpiceError, match="measures no sch_offset"):
+        bench.figures_only(TRACK_TEXT, ["sch_gain", "sch_offset"])
+    with pytest.raises(spice.SpiceError, match="fixed times"):
+        bench.figures_only(TRACK_TEXT, ["t_up"])
+    with pytest.raises(spice.SpiceError, match="maximum step"):
+        bench.figures_only(TRACK_TEXT.replace(".tran 0.1u 3010u 0 1u", ".tran 0.1u 3010u"), ["sch_gain"])
 
 
 def test_bench_without_the_track_deck_fails_before_any_run(tmp_path, monkeypatch):

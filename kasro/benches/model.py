@@ -22,8 +22,10 @@ SWEEP = (0.10, 0.60)
 LOCK_SHARES = (0.2, 0.35, 0.5, 0.65, 0.8)
 AMPLITUDES = {"200mv": 0.1, "700mv": 0.35}
 DETECTOR_DEG = 10.0
-DETECTOR_CYCLES = 6
-EDGE_CYCLES = 6
+# Kpd reads within 0.01 % of its final value from the third reference cycle on, so the detector
+# runs four cycles and is read over the last one, against the one before it.
+DETECTOR_CYCLES = 4
+EDGE_CYCLES = 4
 # 4 ps gave the same Kpd as 2 ps within 0.1 % at tt in 60 % of the time. Shorter steps are the fallback.
 DETECTOR_STEPS = (4e-12, 2e-12, 1e-12)
 STEP_DEG = 10.0
@@ -39,8 +41,13 @@ TRACK_DECK = spice.ROOT / "benches" / "track.sp"
 TRACK_FIGURES = ("sch_track_gm_ns", "sch_track_c_pf", "sch_track_offset_mv")
 
 # The blocks are enabled in the operating point, because the bias block's servo and filtered ring
-# share take 100 to 200 ns to settle from an enable edge, far longer than these runs.
-ENABLE = "Ven en_drive 0 {vdd}"
+# share take 100 to 200 ns to settle from an enable edge, far longer than these runs. en is driven
+# straight from the source, because with only the bias stages on it, en fed through 100 Ohm
+# stopped the ss_cold detector run with "Timestep too small".
+ENABLE = "Ven en 0 {vdd}"
+# 1 fF on the reference input keeps its 50 Ohm node from stopping the ss_cold detector run at
+# 4 ps steps ("Timestep too small" on ref), which it did once the bias blocks were replaced.
+REF_LOAD = "Cref ref 0 1f"
 
 DRIVERS = """
 .param period=4n tr=20p high={2n-20p}
@@ -82,31 +89,123 @@ def instance(netlist_text, cell, name, nets):
     return f"X{name} " + " ".join(nets[port] for port in names) + f" {cell}"
 
 
-def bias_block(netlist_text, suffix):
-    """A bias block of its own, with its unused outputs left open and ibr sunk from a resistor."""
+# Outputs of the bias block that the detector and transconductor decks load. An output left open
+# is left out with its stage, because the operating point put ibn's open stage at -180 kV.
+STAGE_OUTPUTS = ("ibn", "ibp", "ib_tia", "vlo", "vmid", "vhi")
+TIA_OUTPUTS = ("ib_tia", "vlo", "vmid", "vhi")
+SUPPLIES = ("en", "vdd", "vss", "0")
+
+
+def output_stages(netlist_text, outputs=STAGE_OUTPUTS):
+    """Elements of the bias block's stages that drive the outputs, and the inner nodes at their edge.
+
+    A stage holds the nodes reached from an output through resistors, capacitors and FinFET
+    channels, and every element on those nodes. Gates and the far ends of those elements form
+    its edge, which a deck holds at the operating point, as the ring bench does for ibr.
+    """
+    found = re.search(r"(?ims)^\.subckt\s+bias\s+([^\n]*)\n(.*?)^\.ends", netlist_text)
+    if not found:
+        raise spice.SpiceError("the netlist defines no subcircuit bias")
+    names = [word.lower() for word in found[1].split() if "=" not in word]
+    missing = [port for port in outputs if port not in names]
+    if missing:
+        raise spice.SpiceError(f"the bias block has no port {', '.join(missing)}")
+    elements = []
+    for line in found[2].splitlines():
+        words = line.split()
+        count = {"N": 4, "M": 4, "R": 2, "C": 2}.get(words[0][0].upper()) if words else None
+        if count is not None and not words[0].startswith("*"):
+            elements.append((words, [word.lower() for word in words[1:1 + count]]))
+
+    # follow each output through channels and passives, stopping at supplies and gates
+    inside, frontier = set(outputs), list(outputs)
+    while frontier:
+        node = frontier.pop()
+        for words, nodes in elements:
+            if words[0][0].upper() in "NM":
+                linked = {nodes[0], nodes[2]} if node in (nodes[0], nodes[2]) else set()
+            else:
+                linked = set(nodes) if node in nodes else set()
+            for other in linked - inside - set(SUPPLIES):
+                if other in names:
+                    raise spice.SpiceError(f"the bias block's stage for {node} reaches its port {other}, "
+                                           f"which the model bench leaves open")
+                inside.add(other)
+                frontier.append(other)
+
+    chosen = [(words, nodes) for words, nodes in elements if inside & set(nodes)]
+    if not any(words[0][0].upper() in "NM" for words, _ in chosen):
+        raise spice.SpiceError("no FinFET of the bias block drives its outputs")
+    edge = sorted({node for _, nodes in chosen for node in nodes} - inside - set(names) - {"0"})
+    return chosen, edge
+
+
+def bias_block(netlist_text, suffix, levels=None, outputs=STAGE_OUTPUTS):
+    """A bias block of its own, with its unused outputs left open and ibr sunk from a resistor.
+
+    With levels (a voltage for each node at the stages' edge), only the output stages are placed
+    and DC sources hold their edge, because the rest of the block settles before the run begins
+    and took 120 of the detector deck's 272 FinFETs.
+    """
     nets = {port: f"{port}_{suffix}" for port in ("ibn", "ibp", "ib_tia", "ib_fd", "ib_ed", "ibr", "vlo", "vmid", "vhi")}
     nets |= {"en": "en", "vdd": "vdd", "vss": "0"}
-    lines = [instance(netlist_text, "bias", f"bias_{suffix}", nets)]
-    if "ibr" in ports(netlist_text, "bias"):
-        lines.append(f"Ribr_{suffix} vdd ibr_{suffix} 300")
+    if levels is None:
+        lines = [instance(netlist_text, "bias", f"bias_{suffix}", nets)]
+        if "ibr" in ports(netlist_text, "bias"):
+            lines.append(f"Ribr_{suffix} vdd ibr_{suffix} 300")
+        return lines, nets
+
+    chosen, edge = output_stages(netlist_text, outputs)
+    lost = [node for node in edge if node not in levels]
+    if lost:
+        raise spice.SpiceError(f"no operating point was given for the bias node {', '.join(lost)}")
+    named = set(ports(netlist_text, "bias"))
+
+    def net(node):
+        return nets[node] if node in named else "0" if node == "0" else f"bias_{suffix}_{node}"
+
+    lines = [f"Vhold_{suffix}_{node} {net(node)} 0 {levels[node]:.9f}" for node in edge]
+    lines += [" ".join([f"{words[0]}_{suffix}"] + [net(node) for node in nodes] + words[1 + len(nodes):])
+              for words, nodes in chosen]
     return lines, nets
+
+
+def held_levels(folder, name, body, suffixes, netlist_text, corner, outputs=STAGE_OUTPUTS):
+    """Voltages at the stages' edge in each whole bias block, from a one-step run of the whole deck.
+
+    The deck's own operating point is used rather than the bias block's alone, because the ring
+    bench found the two apart by 55 uV at ibd at ff_hot.
+    """
+    _, edge = output_stages(netlist_text, outputs)
+    body = body[:body.index("\n.tran ")] + "\n.tran 1p 1p\n"
+    probes = [(suffix, node) for suffix in suffixes for node in edge]
+    body += "\n".join(f".meas tran hold_{index} find v(xbias_{suffix}.{node}) at=1p"
+                      for index, (suffix, node) in enumerate(probes))
+    run = spice.simulate(body, folder, f"{name}_op", 1e-12, corner_name=corner.name)
+    lost = [f"{suffix}.{node}" for index, (suffix, node) in enumerate(probes) if f"hold_{index}" not in run.values]
+    if lost:
+        raise spice.SpiceError(f"the {name} operating point printed no voltage for {', '.join(lost)}")
+    levels = {suffix: {} for suffix in suffixes}
+    for index, (suffix, node) in enumerate(probes):
+        levels[suffix][node] = run.values[f"hold_{index}"]
+    return levels
 
 
 # detector gain
 
-def detector_deck(netlist_text, amplitude, base_delay, step):
+def detector_deck(netlist_text, amplitude, base_delay, step, levels=None):
     """refiq from a 50 Ohm sine, and two detectors loaded by their transconductors at +/-10 degrees."""
     lines = [DRIVERS, "* supplies, enable and reference",
              "Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", "Vone one 0 {vdd}", "Voff off 0 0",
-             ENABLE, "Ren en_drive en 100",
-             f"Vref ref_source 0 SIN(0 {amplitude} {REFERENCE_HZ:g})", "Rref ref_source ref 50",
+             ENABLE,
+             f"Vref ref_source 0 SIN(0 {amplitude} {REFERENCE_HZ:g})", "Rref ref_source ref 50", REF_LOAD,
              instance(netlist_text, "refiq", "refiq", {"ref": "ref", "en": "en", "refi": "refi", "refib": "refib",
                                                         "refq": "refq", "refqb": "refqb", "clk": "clk",
                                                         "vdd": "vdd", "vss": "0"}),
              "Cclk clk 0 3f", ""]
     for sign, label in ((1, "p"), (-1, "m")):
         delay = (base_delay + sign * DETECTOR_DEG / 360 * PERIOD) % PERIOD
-        bias, nets = bias_block(netlist_text, label)
+        bias, nets = bias_block(netlist_text, label, levels and levels[label])
         lines += [f"* detector at {sign * DETECTOR_DEG:+.0f} degrees",
                   f"Xdiv_{label} di_{label} dib_{label} dq_{label} dqb_{label} vdrv 0 tb_divider delay={delay:.6g}"]
         lines += bias
@@ -121,7 +220,7 @@ def detector_deck(netlist_text, amplitude, base_delay, step):
             "vdd": "vdd", "vss": "0"}))
         lines += [f"Vvc_{label} vc_{label} 0 {{vdd/2}}", ""]
     stop = DETECTOR_CYCLES * PERIOD
-    late, early = (stop - 2 * PERIOD, stop), (stop - 4 * PERIOD, stop - 2 * PERIOD)
+    late, early = (stop - PERIOD, stop), (stop - 2 * PERIOD, stop - PERIOD)
     lines += [".option method=trap", f".tran {step:g} {stop:g} 0 {step:g}"]
     for label in ("p", "m"):
         for window, (start, end) in (("late", late), ("early", early)):
@@ -134,8 +233,8 @@ def detector_deck(netlist_text, amplitude, base_delay, step):
 def reference_delay(folder, netlist_text, amplitude, corner):
     """Source delay that puts the bench divider's divi on refi's rising edge, from a short run of refiq alone."""
     body = "\n".join([
-        "Vdd vdd 0 {vdd}", ENABLE, "Ren en_drive en 100",
-        f"Vref ref_source 0 SIN(0 {amplitude} {REFERENCE_HZ:g})", "Rref ref_source ref 50",
+        "Vdd vdd 0 {vdd}", ENABLE,
+        f"Vref ref_source 0 SIN(0 {amplitude} {REFERENCE_HZ:g})", "Rref ref_source ref 50", REF_LOAD,
         instance(netlist_text, "refiq", "refiq", {"ref": "ref", "en": "en", "refi": "refi", "refib": "refib",
                                                    "refq": "refq", "refqb": "refqb", "clk": "clk",
                                                    "vdd": "vdd", "vss": "0"}),
@@ -159,8 +258,8 @@ def detector_figures(values, label):
     if kpd <= 0:
         raise measure.MeasureError(f"Kpd at {label} is {kpd:.4g} V/rad: a late divider must raise v0 - v0b")
     if abs(early / late - 1) > 0.02:
-        raise measure.MeasureError(f"Kpd at {label} moved {100 * (early / late - 1):+.1f} % over the last "
-                                   f"{DETECTOR_CYCLES // 2} cycles, so the detector had not settled")
+        raise measure.MeasureError(f"Kpd at {label} moved {100 * (early / late - 1):+.1f} % between the last "
+                                   f"two cycles, so the detector had not settled")
 
     # find the phase of zero output between the two points
     zero_deg = -DETECTOR_DEG * (values["vpd_p_late"] + values["vpd_m_late"]) / late
@@ -187,9 +286,13 @@ def measure_detector(folder, netlist_text, corner, labels=None):
         # Each bench divi rises when its source falls, half a period after the source's delay.
         base = (edges[-1] - PERIOD / 2) % PERIOD
 
+        # hold the bias stages at the whole deck's operating point
+        body, _ = detector_deck(netlist_text, amplitude, base, DETECTOR_STEPS[0])
+        levels = held_levels(place, "detector", body, ("p", "m"), netlist_text, corner)
+
         # run the detectors at +/-10 degrees, with shorter steps where the solver gives up
         for step in DETECTOR_STEPS:
-            body, stop = detector_deck(netlist_text, amplitude, base, step)
+            body, stop = detector_deck(netlist_text, amplitude, base, step, levels)
             try:
                 run = spice.simulate(body, place, "detector", stop, corner_name=corner.name)
                 break
@@ -212,11 +315,11 @@ POLE_STEP = 2e-9
 POLE_STOP = 7e-9
 
 
-def pole_deck(netlist_text):
+def pole_deck(netlist_text, levels=None):
     """Detector with its switches held, its bias, and its transconductor, under a differential current step."""
-    bias, nets = bias_block(netlist_text, "a")
+    bias, nets = bias_block(netlist_text, "a", levels and levels["a"])
     lines = ["Vdd vdd 0 {vdd}", "Vone one 0 {vdd}", "Voff off 0 0",
-             ENABLE, "Ren en_drive en 100"] + bias
+             ENABLE] + bias
     lines.append(instance(netlist_text, "rcpd", "rcpd", {
         "refi": "one", "refib": "off", "refq": "one", "refqb": "off", "divi": "one", "divib": "off", "divq": "one",
         "divqb": "off", "trim0": "one", "trim1": "one", "trim2": "off", "trim3": "off", "ibn": nets["ibn"],
@@ -232,7 +335,9 @@ def pole_deck(netlist_text):
 
 
 def measure_pole(folder, netlist_text, corner):
-    body, stop = pole_deck(netlist_text)
+    body, _ = pole_deck(netlist_text)
+    levels = held_levels(Path(folder) / "pole", "pole", body, ("a",), netlist_text, corner)
+    body, stop = pole_deck(netlist_text, levels)
     run = spice.simulate(body, Path(folder) / "pole", "pole", stop, save=["v(v0)", "v(v0b)"], corner_name=corner.name)
     pole, resistance = pole_from_step(run.waves["time"], run.waves["v(v0)"] - run.waves["v(v0b)"], POLE_STEP + 5e-12,
                                       2e-6)
@@ -275,8 +380,8 @@ def gm_segments(vdd):
 GM_SEGMENTS = gm_segments(0.7)
 
 
-def tia_deck(netlist_text, common_mode, vdd):
-    bias, nets = bias_block(netlist_text, "a")
+def tia_deck(netlist_text, common_mode, vdd, levels=None):
+    bias, nets = bias_block(netlist_text, "a", levels and levels["a"], TIA_OUTPUTS)
     difference, forced = ["0 0"], [f"0 {vdd / 2:.6g}"]
     for index, (_, step, level) in enumerate(gm_segments(vdd)):
         start = index * SEGMENT + 0.5e-9
@@ -284,7 +389,7 @@ def tia_deck(netlist_text, common_mode, vdd):
         forced.append(f"{start:.6g} {level:.6g}")
         difference.append(f"{start + SEGMENT - 0.5e-9:.6g} {step:g}")
         forced.append(f"{start + SEGMENT - 0.5e-9:.6g} {level:.6g}")
-    lines = ["Vdd vdd 0 {vdd}", "Voff off 0 0", ENABLE, "Ren en_drive en 100"] + bias
+    lines = ["Vdd vdd 0 {vdd}", "Voff off 0 0", ENABLE] + bias
     lines += [f"Vcm cm 0 {common_mode:.6g}",
               f"Vdiff dp 0 PWL({' '.join(difference)})",
               "* the input pair's gates draw no current, so ideal halves of the difference drive them",
@@ -301,7 +406,9 @@ def tia_deck(netlist_text, common_mode, vdd):
 
 
 def measure_tia(folder, netlist_text, common_mode, corner):
-    body, stop = tia_deck(netlist_text, common_mode, corner.vdd)
+    body, _ = tia_deck(netlist_text, common_mode, corner.vdd)
+    levels = held_levels(Path(folder) / "tia", "tia", body, ("a",), netlist_text, corner, TIA_OUTPUTS)
+    body, stop = tia_deck(netlist_text, common_mode, corner.vdd, levels)
     run = spice.simulate(body, Path(folder) / "tia", "tia", stop, corner_name=corner.name)
     current = []
     for index in range(len(GM_SEGMENTS)):
@@ -379,6 +486,17 @@ class Bands:
         self.folder = Path(folder)
         self.corner_name = corner_name
         self.seen = {}
+        self.rises = {}
+        self.anchors = {}
+
+    def anchor(self, band):
+        """Run the band's up ramp alone, and keep its period at the window's centre for the search's guesses."""
+        if band not in self.rises:
+            found = ring.rise(self.folder, band, self.corner_name)
+            found.calibrate(ring.SWEEP, (ring.PROVISIONAL_LAG, ring.PROVISIONAL_LAG))
+            self.rises[band] = found
+            self.anchors[band] = 1.0 / float(found.frequency(0.5 * sum(WINDOW)))
+        return self.rises[band]
 
     def __call__(self, band):
         if band not in self.seen:
@@ -401,13 +519,16 @@ def choose_band(bands, target, first=0):
     """The band holding target nearest the window centre, searched from band first up.
 
     Frequency falls as the band code rises, so a slower target never needs a lower code. The
-    bank adds equal capacitors, so the period at the centre is close to linear in the code. The
-    first code is guessed from the nominal law, and each later one by a straight line through the
-    codes already swept, until two adjacent codes bracket the target.
+    bank adds equal capacitors, so the period at the centre is close to linear in the code. Each
+    code is guessed by a straight line through the nearest codes known on either side, until two
+    adjacent swept codes bracket the target. The up ramps of the outermost bands (the anchors of
+    bands, when it has them) count as known until a sweep brackets the target, and without them
+    the first code comes from the nominal law.
     """
     centre = 0.5 * sum(WINDOW)
     wanted = 1.0 / target
     periods = {}
+    anchors = dict(getattr(bands, "anchors", {}))
 
     def period(band):
         if band not in periods:
@@ -415,14 +536,22 @@ def choose_band(bands, target, first=0):
         return periods[band]
 
     def guess(below, above):
-        # interpolate between the bracketing codes, else extend from the nearest ones
+        # interpolate between the bracketing codes, else between the nearest codes known on each side
+        known = periods
         if below is not None and above is not None:
             pair = (below, above)
         else:
-            pair = sorted(periods, key=lambda band: abs(periods[band] - wanted))[:2]
-        if len(pair) == 2 and periods[pair[1]] != periods[pair[0]]:
-            slope = (pair[1] - pair[0]) / (periods[pair[1]] - periods[pair[0]])
-            return pair[0] + (wanted - periods[pair[0]]) * slope
+            known = anchors | periods
+            faster = [band for band in known if known[band] <= wanted]
+            slower = [band for band in known if known[band] > wanted]
+            if anchors and faster and slower:
+                pair = (max(faster, key=known.get), min(slower, key=known.get))
+            else:
+                known = periods
+                pair = sorted(periods, key=lambda band: abs(periods[band] - wanted))[:2]
+        if len(pair) == 2 and known[pair[1]] != known[pair[0]]:
+            slope = (pair[1] - pair[0]) / (known[pair[1]] - known[pair[0]])
+            return pair[0] + (wanted - known[pair[0]]) * slope
         if len(pair) == 1:
             return pair[0] + (wanted / periods[pair[0]] - 1) * (1 / CODE_STEP + pair[0])
         return (wanted * NOMINAL_TOP_HZ - 1) / CODE_STEP
@@ -492,13 +621,55 @@ def deck_body(path):
     return "\n".join(kept)
 
 
+def figures_only(body, figures):
+    """The deck with only the measures that the figures need, stopped one maximum step after the last.
+
+    track's deck goes on to measure its range for 3 ms, while its gm and offset are read from
+    vtr by 100 us.
+    """
+    measures = {}
+    for line in body.split("\n"):
+        found = re.match(r"(?i)\s*\.meas\S*\s+tran\s+(\w+)", line)
+        if found:
+            measures[found[1].lower()] = line
+    lost = [name for name in figures if name.lower() not in measures]
+    if lost:
+        raise spice.SpiceError(f"the deck measures no {', '.join(lost)}")
+
+    # keep each figure and the measures it refers to
+    kept, pending = set(), [name.lower() for name in figures]
+    while pending:
+        name = pending.pop()
+        if name not in kept:
+            kept.add(name)
+            pending += [other for other in measures if other not in kept
+                        and re.search(rf"(?i)\b{other}\b", measures[name].split(None, 2)[2])]
+
+    # stop after the latest time the kept measures read
+    tran = re.search(r"(?im)^\.tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)[ \t]*$", body)
+    if not tran:
+        raise spice.SpiceError("the deck's .tran line gives no maximum step")
+    times = [spice.passive_value(word, {}) for name in kept
+             for word in re.findall(r"(?i)\b(?:at|to)\s*=\s*([\d.]+[a-z]*)", measures[name])]
+    if not times or any(re.search(r"(?i)\b(?:when|td|from)\b", measures[name]) for name in kept):
+        raise spice.SpiceError("the figures' measures are not all read at fixed times")
+    stop = max(times) + spice.passive_value(tran[4], {})
+    lines = []
+    for line in body.split("\n"):
+        found = re.match(r"(?i)\s*\.meas\S*\s+tran\s+(\w+)", line)
+        if found and found[1].lower() not in kept:
+            continue
+        lines.append(f".tran {tran[1]} {stop:.6g} {tran[3]} {tran[4]}" if line.strip() == tran[0].strip() else line)
+    return "\n".join(lines), stop
+
+
 def vtr_leakage(folder, netlist_text, corner):
     """Current that the ring draws from vtr at the top of its range, with the ring stopped."""
-    bias, nets = bias_block(netlist_text, "a")
-    ring_nets = {"vt": "vt", "vtr": "vtr", "en": "off", "ibr": nets["ibr"], "ck": "ck", "vdd": "vdd", "vss": "0"}
+    # take the ring bench's stand-in for the bias block's ibr stage
+    sink = ring.sink_equivalent(Path(folder) / "ring", corner.name)
+    ring_nets = {"vt": "vt", "vtr": "vtr", "en": "off", "ibr": "ibr", "ck": "ck", "vdd": "vdd", "vss": "0"}
     ring_nets |= {f"band{bit}": "off" for bit in range(5)}
-    body = "\n".join(["Vdd vdd 0 {vdd}", "Voff off 0 0", ENABLE, "Ren en_drive en 100"]
-                     + [line for line in bias if not line.startswith("Ribr")]
+    body = "\n".join(["Vdd vdd 0 {vdd}", "Voff off 0 0", sink]
                      + [instance(netlist_text, "ring", "ring", ring_nets),
                         "Vvt vt 0 {vdd/2}", "Vvtr vtr 0 {vdd-0.15}", "Cck ck 0 1f",
                         ".tran 10p 4n 0 10p", ".meas tran ileak avg i(Vvtr) from=3n to=4n"])
@@ -512,7 +683,8 @@ def vtr_leakage(folder, netlist_text, corner):
 def measure_track(folder, netlist_text, corner, band, voltage):
     if not TRACK_DECK.exists():
         raise spice.SpiceError(f"the centring path's deck {shown(TRACK_DECK)} is missing")
-    run = spice.simulate(deck_body(TRACK_DECK), Path(folder) / "track", "track", None, corner_name=corner.name)
+    body, stop = figures_only(deck_body(TRACK_DECK), TRACK_FIGURES)
+    run = spice.simulate(body, Path(folder) / "track", "track", stop, corner_name=corner.name)
     lost = [name for name in TRACK_FIGURES if name not in run.values]
     if lost:
         raise spice.SpiceError(f"the track deck printed no {', '.join(lost)}")
@@ -579,6 +751,9 @@ def model_inputs(folder, corner_name, band=None, track=None, amplitudes=None, sw
     bands.seen.update(sweeps or {})
     target = 32 * REFERENCE_HZ
     if band is None:
+        for end in (0, ring.BANDS - 1):
+            if end not in bands.seen:
+                bands.anchor(end)
         band, voltage = choose_band(bands, target)
     else:
         voltage = vt_at(bands(band), target)
@@ -643,7 +818,7 @@ def run(corner_name=None, track=None):
     if ends:
         lag_voltages, lags = ring.band_lags(bands.seen, ends)
         for band, lag in zip(ends, lags):
-            anchor = ring.rise(bands.folder, band, corner.name)
+            anchor = bands.anchor(band)
             anchor.calibrate(lag_voltages, lag)
             bands.seen[band] = anchor
             low, high = anchor.frequency(np.array(WINDOW))
