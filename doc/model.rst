@@ -116,34 +116,46 @@ block fails the bench with a line naming it.
      - Run
    * - Kpd at 0.2 and 0.7 V peak to peak
      - ``refiq`` from a 50 Ohm sine feeds two ``rcpd`` at trim ``0011``, each with its own
-       ``bias`` and a ``tia`` load with ``vc`` held at ``vdd/2``. The divider phases come from
-       pulse sources through resistor-fed inverters, 10 degrees either side of ``refi``'s
-       rising edge, which a short run of ``refiq`` alone places first. Kpd is the difference of
-       the average ``v0 - v0b`` over the last two of six reference cycles, over 20 degrees.
+       ``bias`` stages and a ``tia`` load with ``vc`` held at ``vdd/2``. The divider phases come
+       from pulse sources through resistor-fed inverters, 10 degrees either side of ``refi``'s
+       rising edge, which a four-cycle run of ``refiq`` alone places first. Kpd is the
+       difference of the average ``v0 - v0b`` over the last of four reference cycles, over
+       20 degrees, and the cycle before it must agree within 2 %.
    * - Detector pole
-     - ``bias``, ``rcpd`` with its switches held and ``tia``, under a 2 uA differential current
+     - ``bias`` stages, ``rcpd`` with its switches held and ``tia``, under a 2 uA differential current
        step into ``v0`` and ``v0b``. The pole is 1/(2π τ), with τ the time to 63 % of the step.
    * - gm and rout
-     - ``bias`` and ``tia`` with ``vc`` forced, the inputs at the detector's measured common
+     - ``bias`` stages and ``tia`` with ``vc`` forced, the inputs at the detector's measured common
        mode and ±10 mV apart. gm is taken at ``vdd/2`` and at 0.20 and 0.50 V, and rout from
        ``vc`` 50 mV either side of ``vdd/2``.
    * - Kvco
      - the ring bench's band sweeps, in a search for the band that holds each of 6, 7 and
-       8 GHz nearest the window's centre. The first code is guessed from the nominal law
-       (9.6 GHz in band 0 at the centre, 3.4 % of its period added by each code), or from the
-       band that an earlier target chose, and each further code by a straight line through the
-       periods at the centre already swept (6 sweeps at tt, where the search of ff0a158 took 9
-       and a binary search 13). Bands 0 and 31 are then run on the up ramp alone and read
-       through the lag of the swept bands, as the ring note describes, because the RTL's plant
-       interpolates the ring between the bands it is given.
+       8 GHz nearest the window's centre. Bands 0 and 31 are run first on the up ramp alone,
+       because the RTL's plant interpolates the ring between the bands it is given. Each code
+       is guessed by a straight line through the periods at the centre of the nearest codes
+       known on either side, the two ramps read with the ring bench's provisional lag of 27 mV
+       counting as known until sweeps bracket the target. Six sweeps are made at every corner
+       run, where the search of ff0a158 took 9 and a binary search 13. The two ramps are then
+       read through the lag of the swept bands, as the ring note describes.
    * - Filter
      - R1, C1, C2, R3 and C3 read from the ``lpf`` subcircuit of the netlist as wired, and
        scaled by the corner's ``rfac`` and ``cfac``
    * - gtr, Ctr, offset
-     - ``track``'s own deck (``sch_track_gm_ns``, ``sch_track_c_pf``, ``sch_track_offset_mv``)
+     - ``track``'s own deck (``sch_track_gm_ns``, ``sch_track_c_pf``, ``sch_track_offset_mv``),
+       stopped 1 us after the last measure these figures need (101 us of its 3010 us), with the
+       range measures left out
    * - Kvtr and ``vtr`` leakage
      - two held runs of the 8 GHz band at its 8 GHz point with ``vtr`` 50 mV either side of
-       ``vdd/2``, and the ring's ``vtr`` current at ``vdd - 0.15`` V with the ring stopped
+       ``vdd/2``, and the ring's ``vtr`` current at ``vdd - 0.15`` V with the ring stopped,
+       fed by the ring bench's stand-in for the ``ibr`` stage
+
+The bias block settles before every run begins, because ``en`` is high in the operating point.
+The detector, pole and transconductor decks therefore keep only the stages that drive the
+outputs they load (``ibn``, ``ibp``, ``ib_tia`` and the ``vlo``, ``vmid`` and ``vhi`` ladder),
+which is 6 of the block's 60 FinFETs, and hold the nodes at the stages' edge (``pg``, ``ibd``,
+``x`` and ``xo``) with DC sources. The voltages come from a one-step run of the same deck with
+the whole blocks, as in the ring bench. An output that a deck leaves open is left out with its
+stage, so the transconductor deck keeps ``ib_tia`` and the ladder only.
 
 The ``loop`` bench takes the same inputs from ``model_inputs(folder, corner_name, band=None)``.
 It returns the measured figures (``filter``, ``detector``, ``pd_pole_hz``, ``tia``, ``band``,
@@ -486,6 +498,149 @@ sweeps 6 bands at tt and 7 at the other corners, where the nominal law's first g
 8 GHz misses by two or three codes, and runs bands 0 and 31 on the up ramp alone. Of the rest,
 the two detector runs take about 2 CPU-minutes and ``track``'s deck about 0.6.
 
+The bench of commit 72bfc72 gives the figures below, model figures with schematic inputs. Each
+cell gives this tree's column of the table above and then the new run, made with
+``python3 -m kasro.bench model --corner C`` on one core while the other seven ran other
+benches. Before the change, a run of commit 88f901c took 4.87 CPU-minutes at ss_cold on the
+same core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Kpd at 0.2 V (V/rad)
+     - 0.1679 / 0.1680
+     - 0.1491 / 0.1491
+     - 0.1430 / 0.1430
+     - 0.1784 / 0.1784
+     - 0.1872 / 0.1872
+   * - Kpd at 0.7 V (V/rad)
+     - 0.1679 / 0.1679
+     - 0.1490 / 0.1491
+     - 0.1430 / 0.1430
+     - 0.1784 / 0.1784
+     - 0.1872 / 0.1873
+   * - Detector pole (MHz)
+     - 293.1 / 293.1
+     - 209.3 / 209.3
+     - 307.1 / 307.1
+     - 449.3 / 449.3
+     - 304.1 / 304.1
+   * - gm at ``vdd/2`` (uS)
+     - 189.15 / 189.14
+     - 158.51 / 158.60
+     - 225.08 / 225.08
+     - 238.88 / 238.88
+     - 163.32 / 163.32
+   * - gm spread over ``vc``
+     - 1.0095 / 1.0095
+     - 1.1492 / 1.1490
+     - 1.0192 / 1.0192
+     - 1.0042 / 1.0042
+     - 1.0177 / 1.0177
+   * - rout (kOhm)
+     - 1375 / 1375
+     - 433 / 433
+     - 1286 / 1286
+     - 1497 / 1497
+     - 1182 / 1182
+   * - Bands for N = 24, 28, 32
+     - 18, 11, 6 / 18, 11, 6
+     - 16, 9, 4 / 16, 9, 4
+     - 22, 15, 9 / 22, 15, 9
+     - 19, 13, 8 / 19, 13, 8
+     - 15, 9, 4 / 15, 9, 4
+   * - Kvco at ``vdd/2``, 8 GHz band (GHz/V)
+     - 2.2038 / 2.2038
+     - 1.7579 / 1.7579
+     - 2.4190 / 2.4190
+     - 2.3404 / 2.3404
+     - 1.7844 / 1.7844
+   * - Kvco spread over the lock points
+     - 1.1091 / 1.1091
+     - 1.0999 / 1.0998
+     - 1.1527 / 1.1527
+     - 1.1242 / 1.1242
+     - 1.0888 / 1.0888
+   * - Kvco/N spread over N
+     - 1.0167 / 1.0167
+     - 1.0197 / 1.0197
+     - 1.0288 / 1.0288
+     - 1.0370 / 1.0370
+     - 1.0136 / 1.0136
+   * - Ring gain from ``vtr`` (GHz/V)
+     - 14.781 / 14.781
+     - 9.778 / 9.778
+     - 10.919 / 10.919
+     - 17.943 / 17.943
+     - 16.386 / 16.386
+   * - ``loop_gain_ratio``
+     - 1.0036 / 1.0037
+     - 0.7146 / 0.7151
+     - 0.8932 / 0.8933
+     - 1.1441 / 1.1442
+     - 0.9389 / 0.9391
+   * - ``bw_min_mhz``
+     - 12.689 / 12.691
+     - 8.694 / 8.703
+     - 10.575 / 10.576
+     - 13.981 / 13.983
+     - 11.930 / 11.931
+   * - ``bw_max_mhz``
+     - 14.786 / 14.788
+     - 10.052 / 10.063
+     - 13.069 / 13.072
+     - 16.888 / 16.889
+     - 13.432 / 13.436
+   * - ``peaking_db``
+     - 1.008 / 1.008
+     - 0.955 / 0.955
+     - 1.131 / 1.131
+     - 1.310 / 1.310
+     - 1.080 / 1.080
+   * - ``calwait_tau_ratio``
+     - 16.854 / 16.854
+     - 11.660 / 11.658
+     - 18.033 / 18.033
+     - 28.289 / 28.288
+     - 18.010 / 18.009
+   * - ``track_offset_mv``
+     - 2.732 / 2.732
+     - 4.559 / 4.559
+     - 1.313 / 1.313
+     - 2.229 / 2.229
+     - 8.022 / 8.022
+   * - ``lock_time_us``
+     - 20.262 / 20.262
+     - 18.718 / 18.718
+     - 18.718 / 18.718
+     - 20.262 / 20.262
+     - 18.718 / 18.718
+   * - CPU-minutes
+     - 3.99 / 3.10
+     - 4.40 / 3.26
+     - 4.99 / 2.74
+     - 4.70 / 3.31
+     - 4.45 / 3.26
+
+No figure moves by more than 0.11 % (the bandwidth at ss_hot), peaking is unchanged, and the
+bands and ``lock_time_us`` are the same at every corner. The change replaces the whole bias
+blocks by their output stages, guides the band search from bands 0 and 31 (six sweeps at every
+corner), reads Kpd over the last of four cycles in place of six, and stops ``track``'s deck at
+101 us. The bench now takes 2.7 (ss_cold) to 3.3 (ff_cold) CPU-minutes a
+corner. At tt a run takes about 55 s in the two detector runs, 12 s in the ring's operating
+point and the two up ramps, 74 s in the six band sweeps, 21 s in ``track``'s deck, 9 s in the
+``vtr`` runs, 7 s in the RTL and 10 s in the rest.
+
+With C1 and C2 exchanged (the planted fault, applied to a copy of commit 72bfc72), the bench
+at tt again found all 30 points unstable and printed 20.85 dB of peaking and 4.40 to 4.67 MHz
+of bandwidth, so the peaking row still fails.
+
 Every binding row of the model (bandwidth and peaking) holds at every corner. Over the five
 corners Kpd·gm·R1 spreads 1.43 and Kvco at 8 GHz spreads 1.38, against 1.10 and 1.32 in the
 plan's table, so ``loop_gain_ratio`` ranges from 0.715 (ss_hot) to 1.144 (ff_cold), a spread of
@@ -550,15 +705,27 @@ Design failures
    * - With C1 and C2 exchanged the sampled loop is unstable, and the first model refused it.
      - A refusal would have left the bandwidth and peaking rows unprinted.
      - The model reports ``stable`` and the bench prints the figures with ``unstable_points``.
+   * - With the bias stages in place of the whole blocks, the ss_cold detector run at 0.2 V
+       stopped at 6.5 ns with "Timestep too small" on ``en``.
+     - ``en`` was fed through 100 Ohm and had lost the gate load of the whole blocks. The exact
+       mechanism was not found.
+     - ``en`` is driven straight from its source, which is constant in every deck.
+   * - The same run then stopped at 8.5 ns on ``ref``.
+     - Not found. The run at 2 ps steps finished, at twice the cost.
+     - 1 fF on ``ref`` behind the 50 Ohm source, in the detector deck and in the run that places
+       the divider. The run at 4 ps steps then finished and gave the same Kpd.
+   * - The transconductor run took 11 s in place of 3 s at ss_cold.
+     - Its operating point put the inner node of the open ``ibn`` stage at -180 kV.
+     - A deck keeps only the stages of the outputs it connects.
 
 Open items
 ----------
 
 - ``jitter_est_ps`` is not produced yet.
-- The bench takes 4.0 to 5.0 CPU-minutes a corner against an aim of 4. The detector, pole and
-  transconductor decks still simulate whole bias blocks (60 FinFETs each, 120 of the detector
-  deck's 272), which the output stages could replace as in the ring bench, and the periods of
-  the anchors at bands 0 and 31 could guide the first guess of the search.
+- The bench takes up to 3.3 CPU-minutes a corner (ff_cold) against an aim of 3, and meets it
+  at ss_cold only. The six band sweeps are the largest part. ``track``'s deck still takes 17 to
+  21 s, because both its 40 ns windows of 10 ps steps (at ``en`` and at the release of
+  ``hold``) lie inside the 101 us it now runs.
 - ``loop_gain_ratio`` is 0.715 at ss_hot, under its 0.75 limit, and stays open (see the table of
   attempts above).
 - ``track``'s offset is taken from its deck without mismatch. The ``track`` note gives a

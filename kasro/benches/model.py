@@ -22,8 +22,8 @@ SWEEP = (0.10, 0.60)
 LOCK_SHARES = (0.2, 0.35, 0.5, 0.65, 0.8)
 AMPLITUDES = {"200mv": 0.1, "700mv": 0.35}
 DETECTOR_DEG = 10.0
-# Kpd reads within 0.01 % of its final value from the third reference cycle on, so the detector
-# runs four cycles and is read over the last one, against the one before it.
+# At ss_cold, Kpd read within 0.01 % of its final value from the third reference cycle on, so the
+# detector runs four cycles and is read over the last one, against the one before it.
 DETECTOR_CYCLES = 4
 EDGE_CYCLES = 4
 # 4 ps gave the same Kpd as 2 ps within 0.1 % at tt in 60 % of the time. Shorter steps are the fallback.
