@@ -36,7 +36,7 @@ logic:
 flow:
 	signoff sim $(CONFIG) flow
 
-# not yet a sign-off bench, so it runs through the bench runner
+# the divider's I/Q error and retimer margin at one corner
 divider:
 	$(PYTHON) -m kasro.bench divider --corner $(CORNER)
 

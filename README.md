@@ -164,7 +164,7 @@ run's time.
 Other targets: `make ring CORNER=ss_cold`, `make model CORNER=ff_hot` and `make track` run one
 command bench at one corner, `make logic` runs the RTL's lint, synthesis, reset test and cocotb
 cases, `make flow` takes the logic through the stock OpenROAD flow and times it, `make divider
-CORNER=tt` runs the divider bench (not yet in the sign-off run), `make tb-rcpd` runs one block's
+CORNER=tt` and `make spur CORNER=tt` run the divider and spur benches (the spur bench is not in the sign-off run yet), `make tb-rcpd` runs one block's
 own bench (`benches/tb_rcpd.sp`) at tt, and `make model-sweep` runs the tt transistor loop at steps of 5, 10 and 20 degrees each
 way (about six CPU-hours, kept out of CI) and records `step_error_pct` in `doc/model_sweep.rst`.
 
