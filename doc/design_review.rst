@@ -135,7 +135,7 @@ names the test or run that covers the finding, and says so plainly where none do
      - high
      - Already handled: the first retiming pair samples on both ``ck2`` edges.
      - The ``divider`` bench's whole-chain run at N = 28 (I/Q error and the ``ck2`` pair's
-       margins), at tt only so far.
+       margins) and its own row ``retimer_margin``, at every corner in the sign-off run.
    * - R2-4
      - The reference may be 0.2 to 0.7 V peak to peak, so a linear path moves Kpd by up to
        3.5 and a limiting one squares the wave ahead of the split.
@@ -143,8 +143,8 @@ names the test or run that covers the finding, and says so plainly where none do
      - Limiting only after the split. The model takes Kpd at both amplitudes and judges on
        the worst.
      - The ``model`` bench (Kpd at 0.2 and 0.7 V peak to peak through ``refiq``) at every
-       corner, and the ``spur`` bench at both amplitudes, built and run at tt only. The
-       ``refiq`` seeds bench is not built yet.
+       corner, and the ``spur`` bench at both amplitudes, run whole at tt and ss_cold by hand
+       and not in the sign-off run. The ``refiq`` seeds bench is not built yet.
    * - R2-5
      - A 128-cycle calibration wait is 4.0 time constants of the slow closed-loop pole at tt
        and 2.7 at the slow end.
@@ -195,7 +195,9 @@ names the test or run that covers the finding, and says so plainly where none do
      - The whole transistor deck at tt, and at the other corners the behavioural settling run
        with ten transistor cycles started in lock. Every settling run starts its filter where
        the phase step leaves the loop's slowest mode still, which cut the tt run from 100 to 42
-       reference cycles.
+       reference cycles. Holds of 3.25 cycles and three preset runs, whose C1 correction counts
+       the lock point's pull, cut each bench by another 7 to 14 CPU-minutes, and the ring and
+       model benches that run ahead of the loops take 3 to 5 CPU-minutes a corner.
      - The ``loop`` bench's CPU-minutes and the whole run's time, printed in the CI log and
        given in the README.
    * - R4-1
