@@ -166,7 +166,7 @@ command bench at one corner, `make logic` runs the RTL's lint, synthesis, reset 
 cases, `make flow` takes the logic through the stock OpenROAD flow and times it, `make divider
 CORNER=tt` and `make spur CORNER=tt` run the divider and spur benches (the spur bench is not in the sign-off run yet), `make tb-rcpd` runs one block's
 own bench (`benches/tb_rcpd.sp`) at tt, and `make model-sweep` runs the tt transistor loop at steps of 5, 10 and 20 degrees each
-way (about six CPU-hours, kept out of CI) and records `step_error_pct` in `doc/model_sweep.rst`.
+way (about four CPU-hours, kept out of CI) and records `step_error_pct` in `doc/model_sweep.rst`.
 
 ## Layout of the tree
 
