@@ -68,4 +68,11 @@ Rphase phase vss 1e12
 * The gain is set from the frequency for 15 ps 20-80 % edges and normalised so the output reaches both rails.
 Bshape ckint vss V=0.5*(1+tanh(40*(v(en)/vdd-0.5)))*vdd*0.5*(1+tanh(1.30/(6.2832*v(freq)*1e9*15p)*sin(6.2832*v(phase)))/tanh(1.30/(6.2832*v(freq)*1e9*15p)))
 Rout ckint ck 100
+
+* mark each crossing of vdd/2
+* The behavioural dividers see ck only at time points, so a crossing between two 5 ps steps
+* reached them up to a step late. A kink at each crossing on a 10 fF node makes the solver
+* place a time point there (1 fF stays under its charge tolerance and does not).
+Bkink kink vss V=abs(v(ck)-vdd/2)
+Ckink kink vss 10f
 .ends ring_behav
