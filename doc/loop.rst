@@ -165,9 +165,7 @@ four corners two shorter runs stand in for it.
 The settling run lasts 6 reference cycles beyond the point from which the model's response
 at that corner passes the settled test with the filter landed 0.5 mV either side of the quiet
 start, and at most 110 cycles after the release. The behavioural runs keep 10 cycles and 1 mV,
-because their dividers add up to one 5 ps time step of jitter (0.45 degree) to the edges that
-the detector sees, and because their slow tail has come out larger than a 0.5 mV landing error
-explains (below). The settled test of a behavioural run reads each ``divi`` edge at the ring
+because their slow tail has come out larger than a 0.5 mV landing error explains (below). The settled test of a behavioural run reads each ``divi`` edge at the ring
 edge that launched it, plus the median delay between the two (``launched_edges``), so that
 this quantisation stays out of the drift fit, where it spread the fitted drift by about 0.07
 degree. The loop's own response to it stays in.
@@ -209,6 +207,14 @@ bench fits the chosen band's cubic to that band's sweep from the same run, over 
 window, and includes the fit after ``behav/ring.sp``. It prints the worst frequency error of the
 fit (``behav_ring_fit_pct``) and the error of its gain at the lock point
 (``behav_ring_gain_fit_pct``).
+
+The behavioural ring marks each crossing of ``vdd``/2 with a kink (the absolute value of
+``ck`` - ``vdd``/2 on a 10 fF node), which makes the solver place a time point on it. Without
+it the dividers' input bridges saw a crossing only at the next 5 ps time point, so every
+``divi`` edge carried up to a step of lag that changed from edge to edge (1.4 ps rms in a 100 ns
+run of the behavioural chain at ff_cold). With it the lag is the same on every edge, and the
+run takes 11 % more time points. A 1 fF node stays under the solver's charge tolerance and
+places no point.
 
 The behavioural dividers are XSPICE gates with one delay per stage. The bench runs the
 transistor divider chain for 14 ns, clocked by the fitted behavioural ring at the lock point
@@ -502,7 +508,14 @@ the way is listed below with its cause and fix.
        fitted drift by about 0.07 degree, against a limit of 0.1.
      - The settled test of a behavioural run reads each ``divi`` edge at the ring edge that
        launched it (``launched_edges``, with pytest cases), which drops the quantisation from
-       the fit. The detector still sees the quantised edges.
+       the fit. The detector still saw the quantised edges (next row).
+   * - The behavioural run at ff_cold failed the drift part again (0.107 degree over 58 cycles)
+       in the whole CI run of commit 620f5ec, with its edges read at the ring.
+     - The detector sees the quantised ``divi`` edges, and the loop's response to them moves
+       the ring's phase by about 0.05 degree over a few cycles, which the 20-cycle fit reads
+       as drift.
+     - The behavioural ring marks each crossing of ``vdd``/2 with a kink, so that the solver
+       places a time point on it (Behavioural views, above).
    * - With two preset runs, the check run at ff_cold started at -1.56 degrees where -4 was
        aimed, and its correction (to -0.81 degree) missed half the start (hand run of commit
        7c50e7a).

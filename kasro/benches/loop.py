@@ -623,8 +623,8 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         start_v = model.SampledLoop(params).quiet_start_v(step_deg)
     except model.ModelError as error:
         raise spice.SpiceError(f"the model can't place the filter's start: {error}") from None
-    # Behavioural runs cost a fifth as much a cycle and get a wider margin, because their dividers add up to a time
-    # step of jitter (0.45 degree at 5 ps) to the edges that the detector sees.
+    # Behavioural runs cost a fifth as much a cycle and get a wider margin, because their slow tail has come out
+    # larger than a 0.5 mV landing error explains.
     if views:
         cycles, model_first = run_cycles(params, step_deg, start_v, BEHAV_PRESET_ERROR_V, BEHAV_SPARE_CYCLES)
     else:
