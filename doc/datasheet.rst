@@ -12,8 +12,10 @@ at 0.7 V.
 Every figure on this page names its source: the sampled loop model with inputs measured on the
 schematic at that corner (model), a schematic simulation (schematic), or a simulation with the
 ring and dividers on behavioural views fitted at that corner (behavioural). Unless a row says
-otherwise, the figures come from the whole CI run of commit ff0a158 (``signoff run`` at the
-five corners of the limits file).
+otherwise, the figures come from the whole CI run of commit 620f5ec (``signoff run`` at the
+five corners of the limits file). The behavioural settling runs at the four corners other than
+tt come from hand runs of the loop bench at commit df8feaa, which marks the behavioural ring's
+crossings so that the behavioural dividers see them without a time step of lag.
 
 Operating conditions
 --------------------
@@ -178,7 +180,7 @@ high, ff_cold both low, ff_hot resistors high and capacitors low).
      - yes
      - yes
      - yes
-     - yes, see below
+     - yes
      - yes
      - schematic at tt, behavioural and ten transistor cycles elsewhere
    * - Model against the loop, phase step (% of the step)
@@ -197,6 +199,22 @@ high, ff_cold both low, ff_hot resistors high and capacitors low).
      - 3.58
      - 3.47
      - schematic
+   * - Divider I/Q error, untrimmed, mean plus 3 sigma over 32 seeds (degrees)
+     - at most 2
+     - 0.44
+     - 0.62
+     - 0.54
+     - 0.31
+     - 0.38
+     - schematic
+   * - Retimer setup and hold margin, N = 24, 28 and 32 (ps)
+     - at least 20
+     - 34.1
+     - 43.2
+     - 38.5
+     - 26.4
+     - 31.4
+     - schematic
    * - Reference clock to the logic with ``en`` low (MHz)
      - 249 to 251
      - 250.08
@@ -207,11 +225,10 @@ high, ff_cold both low, ff_hot resistors high and capacitors low).
      - schematic
 
 The bandwidth and peaking are the extremes over N = 24, 28 and 32, the band chosen for each,
-and lock points across the middle 60 % of the band. At ff_cold the behavioural settling run of
-that CI run read a drift of -0.172 degree over its last 20 cycles, against 0.1, because its
-dividers add up to one time step of jitter to each edge. The same run read over 58 cycles
-drifts +0.012 degree, and sign-off now runs 58 cycles there. The ten transistor cycles at
-ff_cold count 32 and correct from -4.05 to -1.04 degrees. The logic's flow closes with 1.141 ns of
+and lock points across the middle 60 % of the band. The settling runs drift 0.055 degree at tt
+(schematic) and -0.0005 to 0.055 degree at the other corners (behavioural) over their last 20
+cycles, against 0.1. The ten transistor cycles count 32 at every corner, and at ff_cold they
+correct from -7.64 to -0.85 degrees. The logic's flow closes with 1.141 ns of
 setup slack and 0.018 ns of hold slack at the worse of the kit's slow and fast library corners
 with a 5 % derate, and no routing violation.
 
@@ -224,11 +241,10 @@ Figures not characterised yet
 
 The rms jitter (at most 4 ps, 10 kHz to 100 MHz at 8 GHz) has no estimate yet, because the
 ring's impulse sensitivity and the ``.noise`` runs are not built. The reference spur after the
-ripple trim (at most -35 dBc) and the divider's I/Q error with mismatch (at most 2 degrees, 3
-sigma) have been simulated at tt only, by hand: -38.2 dBc (schematic, ``spur`` bench, commit
-f3b0d20) and 0.418 degree (schematic, ``divider`` bench, commit 0fe0929). The spur run found
-that ``refiq``'s mismatch leaves a 250 MHz ripple on ``vt`` that the duty correction of the
-reference squarers, not built yet, is meant to remove. No phase noise plot is given yet, for
+ripple trim (at most -35 dBc) has been simulated whole at tt and ss_cold only, by hand:
+-35.24 dBc at tt (schematic, ``spur`` bench, commit 0fd9fac) and -36.64 dBc at ss_cold (commit
+365f9c7). The spur runs found that ``refiq``'s mismatch leaves a 250 MHz ripple on ``vt`` that
+the duty correction of the reference squarers, not built yet, is meant to remove. No phase noise plot is given yet, for
 the same reason as the jitter. ``signoff/pending`` lists every open item with its reason.
 
 Loop gain over the corners

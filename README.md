@@ -45,12 +45,12 @@ command bench per corner, unless the run column says otherwise.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
 | Lowest frequency, band 31 (GHz) | at most 6.0 | 4.52 | 4.37 | 4.96 | 4.61 | 4.21 | schematic, `ring` |
-| Highest frequency, band 0 (GHz) | at least 8.0 | 9.97 | 9.15 | 10.60 | 10.64 | 9.43 | schematic, `ring` |
-| Smallest overlap of 31 band pairs (%) | at least 10 | 58.8 | 52.7 | 63.9 | 58.2 | 47.8 | schematic, `ring` |
+| Highest frequency, band 0 (GHz) | at least 8.0 | 9.97 | 9.15 | 10.60 | 10.65 | 9.43 | schematic, `ring` |
+| Smallest overlap of 31 band pairs (%) | at least 10 | 58.8 | 52.7 | 64.0 | 58.5 | 47.6 | schematic, `ring` |
 | Band holding 8 GHz nearest 0.35 V | | 6 | 4 | 9 | 8 | 4 | schematic, `ring` |
 | Ring gain at 8 GHz (GHz/V) | | 2.20 | 1.71 | 2.46 | 2.35 | 1.75 | schematic, `ring` |
 | Ring gain spread over the lock points | aim 1.15 | 1.11 | 1.06 | 1.19 | 1.10 | 1.08 | schematic, `ring` |
-| Drift over the temperature and supply box, band and `vtr` frozen (%) | | 8.14 | 7.00 | 2.18 | 8.25 | 11.52 | schematic, `ring` |
+| Drift over the temperature and supply box, band and `vtr` frozen (%) | | 8.14 | 7.00 | 2.18 | 8.25 | 11.51 | schematic, `ring` |
 | Supply gain over `vt` gain, `sch_kvdd_ratio` | printed | -1.40 | -0.84 | -0.29 | -1.90 | -3.12 | schematic, `ring` |
 | Tracking range left, `sch_track_margin_pct` (%) | own, at least 0 | 44.8 | 26.4 | 30.1 | 59.7 | 57.9 | schematic, `ring` |
 | Ring power at 8 GHz (mW) | | 2.07 | 1.56 | 1.66 | 2.98 | 2.89 | schematic, `ring` |
@@ -80,35 +80,37 @@ command bench per corner, unless the run column says otherwise.
 | Loop bench, CPU-minutes on one core | | 47.3 | 45.0 | 47.1 | 56.5 | 48.5 | whole bench |
 | Logic flow: setup and hold slack, worse of the slow and fast library corners, 5 % derate (ns) | at least 0 | 1.141, 0.018 | | | | | layout of the logic, `flow` |
 | Logic flow: routing and antenna violations | 0 | 0 | | | | | layout of the logic, `flow` |
-| Divider I/Q error, `sch_iq_err_3sigma_deg` (degrees) | at most 2 | 0.418 | | | | | schematic, `divider` by hand at commit 0fe0929, not in CI |
-| Retimer margin, `sch_retimer_margin_ps` (ps) | own, at least 20 | 34.0 | | | | | schematic, `divider` by hand at commit 0fe0929, not in CI |
-| Reference spur after trim, `sch_trimmed_dbc` (dBc) | at most -35 | -38.2 | | | | | schematic, `spur` by hand at commit f3b0d20, not in CI |
+| Divider I/Q error, `sch_iq_err_3sigma_deg` (degrees) | at most 2 | 0.439 | 0.620 | 0.540 | 0.314 | 0.383 | schematic, `divider` (32 seeds) |
+| Retimer margin, `sch_retimer_margin_ps` (ps) | own, at least 20 | 34.1 | 43.2 | 38.5 | 26.4 | 31.4 | schematic, `divider` |
+| Reference spur after trim, `sch_trimmed_dbc` (dBc) | at most -35 | -35.24 | | -36.64 | | | schematic, `spur` by hand at commits 0fd9fac (tt) and 365f9c7 (ss_cold), not in CI |
 
 Figures in bold miss their limit. Every figure of the table without a run named in its last
-column comes from the whole CI run of commit ff0a158 (`.ci/run` on a clean clone with an empty
-HOME). The ring, model, track and reference-clock figures are the same as in the run of commit
-c9add43 before it.
+column comes from the whole CI run of commit 620f5ec (`.ci/run` on a clean clone with an empty
+HOME), except the settling runs at ss_hot, ss_cold, ff_cold and ff_hot and the `lock_corners`
+and `step_error_pct` figures there, which come from hand runs of the loop bench at commit
+df8feaa, the commit that marks the behavioural ring's crossings (below). Their ten transistor
+cycles run no behavioural view, and gave the same figures in both.
 
 The loop locks at every corner under the settled test of the Verification section. Each
 settling run starts its filter where the 10-degree step leaves the loop's slowest mode (the
 R1-C1 mode, about 129 ns at tt) still, so the run settles on its fast modes alone. The model
-gives that start, four preset runs aim C1 there, and the run is sized from the model. At tt the
-transistor run starts 10.0 degrees off, settles 54 ns after the release and drifts 0.002 degree
-over its last 20 cycles, in 42 reference cycles and 47 CPU-minutes, where the plain step of
-the run of commit c9add43 needed 100 cycles and 76.5 CPU-minutes. The model starts C1, C2 and
-C3 where the run had them at the release, because the hold leaves C2 and C3 up to 29 mV from
-the lock point, and `step_error_pct` is at most 11.2 %.
+gives that start, three preset runs of 3.25 hold cycles aim C1 there, and the run is sized from
+the model. C1's correction between the preset runs counts how C1's current in the hold pulls the
+lock point, which the first version missed, so that it overshot and needed a fourth run. At tt
+the transistor run settles 54 ns after the release and drifts 0.055 degree over its last 20
+cycles, in 42 reference cycles and 37.0 CPU-minutes (47.3 in the run of commit ff0a158).
 
-In the run of commit ff0a158 the behavioural run at ff_cold read a drift of -0.172 degree over
-54 cycles. The behavioural dividers add up to one 5 ps time step of jitter to every edge, which
-scatters that fit by about 0.07 degree, and the same trajectory read over 58 cycles (run of
-commit fe733aa) drifts +0.012 degree. Behavioural runs now keep 10 cycles to spare, which gives
-58 cycles at ff_cold, and the scatter is listed as `behav_divider_jitter` in the pending list.
-Hand runs of the loop bench at commit f4cfe47, which keeps those 10 cycles, gave the same
-drifts as the run of fe733aa at ss_hot (0.043 degree over 70 cycles) and ff_cold (0.012 over 58).
-`loop_gain_ratio` still misses at ss_hot (0.715 against 0.75), with two attempts recorded in
-the model note, while the bandwidth rows hold there. The loop note (`doc/loop.rst`) gives each
-failure met on the way, with its cause and fix.
+In the CI run of commit 620f5ec the behavioural run at ff_cold drifted 0.107 degree, against the
+0.1 allowed, and `lock_corners` failed there. The behavioural ring's edges reached the
+behavioural dividers only at the next 5 ps time point, so the detector saw up to a step of
+jitter on every `divi` edge, and the loop's response moved the ring's phase by about 0.05
+degree over a few cycles. The behavioural ring now puts a kink on a 10 fF node at each crossing
+of `vdd`/2, which makes the solver place a time point there. In a 100 ns run of the behavioural
+chain at ff_cold the spread of the `divi` edges behind their ring edges fell from 1.4 ps rms to
+none, and the hand runs at commit df8feaa drift -0.0005, 0.055, 0.008 and -0.034 degree at
+ff_cold, ss_hot, ss_cold and ff_hot. `loop_gain_ratio` still misses at ss_hot (0.715 against
+0.75), with two attempts recorded in the model note, while the bandwidth rows hold there. The
+loop note (`doc/loop.rst`) gives each failure met on the way, with its cause and fix.
 
 The logic goes through the stock OpenROAD flow on ASAP7 (`doc/flow.rst`). At the worse of the
 kit's slow and fast library corners, with a 5 % derate, its setup slack is 1.141 ns and its hold
@@ -116,21 +118,25 @@ slack 0.018 ns, with no routing or antenna violation. The flow's planted fault (
 typed as 220 ps) fails `logic_setup` when run by hand, and waits in the pending list, because its
 rerun of the 12 CPU-minute flow after the loops would lengthen CI.
 
-The divider and spur benches are built and have run whole at tt only, by hand. They are not in
-the sign-off configuration yet, because their five corners (about 80 CPU-minutes for each
-bench) would run ahead of the loops in sign-off's order. The spur run found that `refiq`'s
-mismatch leaves a 250 MHz ripple of 2.4 to 3.9 mV on `vt` at 0.2 V, which sets the spur 12 dB
-above the design's aim and saturates the envelope detector, so calibration reads every code
-the same in 5 of 8 cases (`doc/spur.rst`).
+The divider bench runs at every corner in the sign-off (`doc/divider.rst`). Its 32 seeds start
+from the whole chain's own state one ring cycle ahead of a `divi` edge and read one window, so
+a corner takes 5.3 to 8.7 CPU-minutes where the first version took 16.1 at tt. The spur bench is
+built and has run whole at tt and ss_cold by hand, but a corner takes 21 to 32 CPU-minutes,
+because its ripple runs need 5 ps steps, so it is not in the sign-off yet. Its runs found that
+`refiq`'s mismatch leaves a 250 MHz ripple of up to 5.0 mV on `vt` at 0.2 V, which sets the spur
+at tt 0.24 dB inside its limit and saturates the envelope detector, so calibration reads every
+code the same in 4 of 8 cases at tt (`doc/spur.rst`). The integrating duty correction of
+`refiq` that the review asked for against that mismatch is not built yet.
 
-The whole CI run of commit ff0a158 took 86.6 minutes (its last half hour shared the machine
-with two hand runs of the loop bench), against 103 for commit c9add43 and the 70 asked for
-(`ci_time` in the pending list). Sign-off starts the four other corners' loops 13
-minutes in, after the ring benches, and each takes 45 to 56.5 CPU-minutes, most of it in the
-ten transistor cycles and their four preset runs, and the planted faults then rerun the model
-bench for 10 to 16 minutes. It ended SIGNOFF FAIL on one item, the behavioural drift at ff_cold
-above. Both planted faults in the configuration were caught
-(C1 and C2 exchanged in the filter fails the peaking row, and calibration that keeps the last
+The whole CI run of commit 620f5ec took 59.0 minutes, against 86.6 for commit ff0a158 and the
+70 asked for. Its last 25 minutes shared the machine with four hand runs of the loop bench. The
+ring and model benches now take 4.3 to 5.0 and 3.2 to 3.5 CPU-minutes a corner (12.1 to 13.1
+and 7.5 to 8.4 before), so the loops start 5 to 10 minutes in, and the loop benches at the four
+other corners take 34.5 to 42.0 CPU-minutes. The marked crossings add about 2 CPU-minutes to
+each behavioural run, and ff_cold, the last loop to finish, sets the run's length. The run
+ended SIGNOFF FAIL on `lock_corners` at ff_cold alone, which the marked crossings mend. Both
+planted faults in the configuration were caught (C1 and C2 exchanged in the filter fails the
+peaking row, and calibration that keeps the last
 reading fails the logic bench).
 
 The rows of the specification that no bench measures yet, and the rows not met, are listed
