@@ -103,19 +103,10 @@ def output_stages(netlist_text, outputs=STAGE_OUTPUTS):
     channels, and every element on those nodes. Gates and the far ends of those elements form
     its edge, which a deck holds at the operating point, as the ring bench does for ibr.
     """
-    found = re.search(r"(?ims)^\.subckt\s+bias\s+([^\n]*)\n(.*?)^\.ends", netlist_text)
-    if not found:
-        raise spice.SpiceError("the netlist defines no subcircuit bias")
-    names = [word.lower() for word in found[1].split() if "=" not in word]
+    names, elements = ring.bias_elements(netlist_text)
     missing = [port for port in outputs if port not in names]
     if missing:
         raise spice.SpiceError(f"the bias block has no port {', '.join(missing)}")
-    elements = []
-    for line in found[2].splitlines():
-        words = line.split()
-        count = {"N": 4, "M": 4, "R": 2, "C": 2}.get(words[0][0].upper()) if words else None
-        if count is not None and not words[0].startswith("*"):
-            elements.append((words, [word.lower() for word in words[1:1 + count]]))
 
     # follow each output through channels and passives, stopping at supplies and gates
     inside, frontier = set(outputs), list(outputs)

@@ -58,28 +58,32 @@ BIAS_NETS = {"en": "ben", "ibr": "ibr", "vdd": "vbias", "vss": "0"}
 _sinks = {}
 
 
+def bias_elements(netlist_text):
+    """The bias block's ports, and each FinFET, resistor and capacitor in it with its nodes."""
+    found = re.search(r"(?ims)^\.subckt\s+bias\s+([^\n]*)\n(.*?)^\.ends", netlist_text)
+    if not found:
+        raise spice.SpiceError("the netlist defines no subcircuit bias")
+    ports = [word.lower() for word in found[1].split() if "=" not in word]
+    elements = []
+    for line in found[2].splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("."):
+            continue
+        count = {"N": 4, "M": 4, "R": 2, "C": 2}.get(words[0][0].upper())
+        if count is not None:
+            elements.append((words, [word.lower() for word in words[1:1 + count]]))
+    return ports, elements
+
+
 def output_stage(netlist_text):
     """Lines of the bias block's ibr output stage, and the inner nodes at its edge.
 
     The stage is every element on ibr, and every element on the gate of a FinFET on ibr. Its
     inner nodes are renamed bias_NODE and its ports are given the bench's nets.
     """
-    found = re.search(r"(?ims)^\.subckt\s+bias\s+([^\n]*)\n(.*?)^\.ends", netlist_text)
-    if not found:
-        raise spice.SpiceError("the netlist defines no subcircuit bias")
-    ports = [word.lower() for word in found[1].split() if "=" not in word]
+    ports, elements = bias_elements(netlist_text)
     if "ibr" not in ports:
         raise spice.SpiceError("the bias block has no ibr port")
-    elements = []
-    for line in found[2].splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*") or words[0].startswith("."):
-            continue
-        kind = words[0][0].upper()
-        count = {"N": 4, "M": 4, "R": 2, "C": 2}.get(kind)
-        if count is None:
-            continue
-        elements.append((words, [word.lower() for word in words[1:1 + count]]))
     gates = {nodes[1] for words, nodes in elements if words[0][0].upper() in "NM" and "ibr" in (nodes[0], nodes[2])}
     chosen = [(words, nodes) for words, nodes in elements if "ibr" in nodes or gates & set(nodes)]
     if not any(words[0][0].upper() in "NM" for words, _ in chosen):
