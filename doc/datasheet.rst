@@ -187,9 +187,9 @@ high, ff_cold both low, ff_hot resistors high and capacitors low).
      - at most 20
      - 5.5
      - 3.9
-     - 5.6
-     - 11.2
-     - 4.3
+     - 6.8
+     - 9.7
+     - 4.4
      - schematic at tt, behavioural elsewhere
    * - Supply power, locked at 8 GHz (mW)
      - at most 20 at tt

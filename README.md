@@ -69,15 +69,15 @@ command bench per corner, unless the run column says otherwise.
 | `lock_time_us`, enable to lock after calibration | at most 30 | 20.26 | 18.72 | 18.72 | 20.26 | 18.72 | RTL in Icarus around the plant, schematic inputs, `model` |
 | `logic`: failed cases, lint, synthesis and reset test | 0 | 0 | | | | | RTL, `logic` (20 cocotb cases) |
 | `loop`: locked at 8 GHz, `lock_typical` (1 = yes) | 1 at tt | 1 | | | | | schematic, whole deck (512 FinFETs) |
-| `loop`: locked, `lock_corners` (1 = yes) | 1 | 1 | 1 | 1 | **0** (drift) | 1 | tt: schematic; others: behavioural settling run and ten transistor cycles |
-| Filter start from the lock point, aimed and landed (mV) | | -3.20, -3.19 | 3.44, 3.46 | 3.17, 3.17 | 5.01, 5.01 | -4.94, -4.94 | model, then the run |
-| Settling run: cycles after the release | | 42 | 66 | 66 | 54 | 57 | sized from the model |
-| Settling run: start, final (degrees) | | 10.0, -0.10 | -10.0, -0.96 | -10.0, -0.57 | -10.1, -0.19 | 10.0, 0.50 | tt: schematic; others: behavioural |
-| Settling run: fitted drift over the last 20 cycles (degrees) | at most 0.1 | 0.002 | 0.092 | 0.026 | **-0.172** | -0.039 | tt: schematic; others: behavioural |
-| Ten transistor cycles: start, end (degrees) | | | -3.99, -0.28 | -4.00, -1.48 | -4.05, -1.04 | 4.03, -0.12 | schematic |
-| `step_error_pct` against the model | at most 20 | 5.54 | 3.88 | 5.59 | 11.21 | 4.29 | tt: schematic; others: behavioural, against the model |
+| `loop`: locked, `lock_corners` (1 = yes) | 1 | 1 | 1 | 1 | 1 | 1 | tt: schematic; others: behavioural settling run and ten transistor cycles |
+| Filter start from the lock point, aimed and landed (mV) | | -3.20, -3.19 | 3.44, 3.44 | 3.17, 3.18 | 5.01, 4.99 | -4.94, -4.94 | model, then the run |
+| Settling run: cycles after the release | | 42 | 70 | 70 | 58 | 61 | sized from the model |
+| Settling run: start, final (degrees) | | 10.9, -0.32 | -10.0, -0.97 | -10.0, -0.27 | -10.1, -0.20 | 10.0, 0.50 | tt: schematic; others: behavioural |
+| Settling run: fitted drift over the last 20 cycles (degrees) | at most 0.1 | 0.055 | 0.055 | 0.008 | -0.0005 | -0.034 | tt: schematic; others: behavioural |
+| Ten transistor cycles: start, end (degrees) | | | -3.60, -0.61 | -3.48, -1.74 | -7.64, -0.85 | 4.01, -0.42 | schematic |
+| `step_error_pct` against the model | at most 20 | 5.53 | 3.89 | 6.84 | 9.69 | 4.35 | tt: schematic; others: behavioural, against the model |
 | Supply power, locked at 8 GHz (mW) | at most 20 at tt | 2.58 | 2.00 | 2.13 | 3.58 | 3.47 | schematic |
-| Loop bench, CPU-minutes on one core | | 47.3 | 45.0 | 47.1 | 56.5 | 48.5 | whole bench |
+| Loop bench, CPU-minutes on one core | | 37.0 | 35.3 | 36.5 | 43.5 | 37.6 | whole bench; tt in CI, the others by hand with other runs on the machine |
 | Logic flow: setup and hold slack, worse of the slow and fast library corners, 5 % derate (ns) | at least 0 | 1.141, 0.018 | | | | | layout of the logic, `flow` |
 | Logic flow: routing and antenna violations | 0 | 0 | | | | | layout of the logic, `flow` |
 | Divider I/Q error, `sch_iq_err_3sigma_deg` (degrees) | at most 2 | 0.439 | 0.620 | 0.540 | 0.314 | 0.383 | schematic, `divider` (32 seeds) |
@@ -143,8 +143,8 @@ The rows of the specification that no bench measures yet, and the rows not met, 
 with their reasons in `signoff/pending`, which the test command prints. The model's note
 (`doc/model.rst`) gives every loop-gain factor at every corner, the ring's note
 (`doc/ring.rst`) the drift by term, and each block note its design failures with cause and fix.
-`doc/plots/lock_tt.png` shows a tt transistor run's phase error with the model's response to
-the same step, and `doc/plots/ring_tuning_tt.png` the ring's 32 bands at tt.
+`doc/plots/lock_tt.png` shows the phase error of the tt transistor run of the CI run of commit
+620f5ec with the model's response to the same step, and `doc/plots/ring_tuning_tt.png` the ring's 32 bands at tt.
 
 ## Running it
 
