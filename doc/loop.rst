@@ -237,13 +237,15 @@ Review finding DR-9 asks how ``step_error_pct`` moves with the step. You run the
 Results
 -------
 
-These figures come from the ``loop`` bench in the whole ``signoff run`` of commit ff0a158
+The tt figures come from the ``loop`` bench in the whole ``signoff run`` of commit 620f5ec
 (``.ci/run`` on a clean clone), with every leaf block of the integrated design (512 FinFETs).
-At tt the settling run is the whole transistor deck. At the other corners it is the behavioural
-settling run (ring and dividers fitted in the run, 281 FinFETs on transistors), and the count
-and correction come from the ten-cycle transistor run. ``step_error_pct`` compares each
-settling run with the model's response from the same start, with that corner's measured
-inputs and ``track`` driven from the lock point that the preset runs read.
+The figures of the other corners come from hand runs of the bench at commit df8feaa, which adds
+the behavioural ring's marked crossings to that tree. There the settling run is behavioural
+(ring and dividers fitted in the run, 281 FinFETs on transistors), and the count and correction
+come from the ten-cycle transistor run, which gave the same figures in the CI run. Every run is
+deterministic. ``step_error_pct`` compares each settling run with the model's response from
+the same start, with that corner's measured inputs and ``track`` driven from the lock point
+that the run's own hold reads.
 
 .. list-table::
    :header-rows: 1
@@ -262,58 +264,58 @@ inputs and ``track`` driven from the lock point that the preset runs read.
      - 4, 0.337
    * - Lock point read in the hold (V)
      - 0.343
-     - 0.387
+     - 0.389
      - 0.362
-     - 0.372
-     - 0.349
+     - 0.373
+     - 0.347
    * - Filter start from the lock point, aimed and landed (mV)
      - -3.20, -3.19
-     - 3.44, 3.46
-     - 3.17, 3.17
-     - 5.01, 5.01
+     - 3.44, 3.44
+     - 3.17, 3.18
+     - 5.01, 4.99
      - -4.94, -4.94
    * - Model's settling from the quiet start, and the run, in cycles after the release
      - 33, 42
-     - 43, 66
-     - 38, 66
-     - 35, 54
-     - 37, 57
+     - 43, 70
+     - 38, 70
+     - 35, 58
+     - 37, 61
    * - Start and final error (degrees)
-     - 10.0, -0.10
-     - -10.0, -0.96
-     - -10.0, -0.57
-     - -10.1, -0.19
+     - 10.9, -0.32
+     - -10.0, -0.97
+     - -10.0, -0.27
+     - -10.1, -0.20
      - 10.0, 0.50
    * - Fitted drift over the last 20 cycles (degrees, at most 0.1)
-     - 0.002
-     - 0.092
-     - 0.026
-     - **-0.172**
-     - -0.039
+     - 0.055
+     - 0.055
+     - 0.008
+     - -0.0005
+     - -0.034
    * - Settling run locked
      - 1 (schematic)
      - 1 (behavioural)
      - 1 (behavioural)
-     - **0** (behavioural)
+     - 1 (behavioural)
      - 1 (behavioural)
    * - Ten transistor cycles: start and end error (degrees)
      -
-     - -3.99, -0.28
-     - -4.00, -1.48
-     - -4.05, -1.04
-     - 4.03, -0.12
+     - -3.60, -0.61
+     - -3.48, -1.74
+     - -7.64, -0.85
+     - 4.01, -0.42
    * - ``locked``
      - 1
      - 1
      - 1
-     - **0**
+     - 1
      - 1
    * - ``step_error_pct``
-     - 5.54
-     - 3.88
-     - 5.59
-     - 11.21
-     - 4.29
+     - 5.53
+     - 3.89
+     - 6.84
+     - 9.69
+     - 4.35
    * - Supply power, transistor run (mW)
      - 2.58
      - 2.00
@@ -321,21 +323,18 @@ inputs and ``track`` driven from the lock point that the preset runs read.
      - 3.58
      - 3.47
    * - CPU-minutes of the bench
-     - 47.3
-     - 45.0
-     - 47.1
-     - 56.5
-     - 48.5
+     - 37.0
+     - 35.3
+     - 36.5
+     - 43.5
+     - 37.6
 
-The tt run settled 54 ns after the release, in 110,870 time steps of at most 2.5 ps. The run of
-commit fe733aa, with the behavioural runs 4 cycles longer (70, 70, 58 and 61 cycles), locked at
-every corner, with drifts of 0.043, 0.017, 0.012 and -0.034 degree at ss_hot, ss_cold, ff_cold
-and ff_hot. The ff_cold failure above is the behavioural dividers' jitter read over a shorter
-window, as the failures below explain, and behavioural runs keep 10 cycles to spare again.
-Hand runs of the bench at commit f4cfe47 gave the same drifts at ss_hot and ff_cold as the
-run of fe733aa, because every run is deterministic. At
-ff_cold the transistor check's operating point still needs ``ck`` started low and steps of 2
-ps, which makes that corner's bench the longest.
+The tt run settled 54 ns after the release, in 95,256 time steps of at most 2.5 ps. The CPU
+time of the other corners was taken with other runs on the machine. At ff_cold the transistor
+check's operating point still needs ``ck`` started low and steps of 2 ps, which makes that
+corner's bench the longest. In the CI run of commit 620f5ec, before the marked crossings, the
+behavioural runs drifted 0.064, 0.051, 0.107 and -0.034 degree at ss_hot, ss_cold, ff_cold and
+ff_hot, so ``locked`` was 0 at ff_cold (Design failures).
 
 Design failures
 ---------------
