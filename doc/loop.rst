@@ -515,6 +515,14 @@ the way is listed below with its cause and fix.
        as drift.
      - The behavioural ring marks each crossing of ``vdd``/2 with a kink, so that the solver
        places a time point on it (Behavioural views, above).
+   * - Starting each later preset run with ``vtr`` at ``vmid``'s level in the hold, and ``vc``
+       and ``vt`` where the hold left them, moved the lock point that the hold reads from 0.386
+       to 0.272 V at ss_hot and from 0.350 to 0.363 V at tt between two preset runs (hand runs
+       of a trial change, not committed).
+     - With a fixed phase error in the hold, the transconductor's current moves the ladder's
+       ``vmid`` by up to 20 mV, which a real band search, with no phase lock in its hold, does
+       not do.
+     - ``vtr`` starts at ``vdd``/2 in every run, as before.
    * - With two preset runs, the check run at ff_cold started at -1.56 degrees where -4 was
        aimed, and its correction (to -0.81 degree) missed half the start (hand run of commit
        7c50e7a).
