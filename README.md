@@ -77,7 +77,7 @@ command bench per corner, unless the run column says otherwise.
 | Ten transistor cycles: start, end (degrees) | | | -3.60, -0.61 | -3.48, -1.74 | -7.64, -0.85 | 4.01, -0.42 | schematic |
 | `step_error_pct` against the model | at most 20 | 5.53 | 3.89 | 6.84 | 9.69 | 4.35 | tt: schematic; others: behavioural, against the model |
 | Supply power, locked at 8 GHz (mW) | at most 20 at tt | 2.58 | 2.00 | 2.13 | 3.58 | 3.47 | schematic |
-| Loop bench, CPU-minutes on one core | | 37.0 | 35.3 | 36.5 | 43.5 | 37.6 | whole bench; tt in CI, the others by hand with other runs on the machine |
+| Loop bench, CPU-minutes on one core | | 31.0 | 30.7 | 31.7 | 33.6 | 30.3 | whole bench, CI run of commit 73a5844 |
 | Logic flow: setup and hold slack, worse of the slow and fast library corners, 5 % derate (ns) | at least 0 | 1.141, 0.018 | | | | | layout of the logic, `flow` |
 | Logic flow: routing and antenna violations | 0 | 0 | | | | | layout of the logic, `flow` |
 | Divider I/Q error, `sch_iq_err_3sigma_deg` (degrees) | at most 2 | 0.439 | 0.620 | 0.540 | 0.314 | 0.383 | schematic, `divider` (32 seeds) |
@@ -87,9 +87,10 @@ command bench per corner, unless the run column says otherwise.
 Figures in bold miss their limit. Every figure of the table without a run named in its last
 column comes from the whole CI run of commit 620f5ec (`.ci/run` on a clean clone with an empty
 HOME), except the settling runs at ss_hot, ss_cold, ff_cold and ff_hot and the `lock_corners`
-and `step_error_pct` figures there, which come from hand runs of the loop bench at commit
-df8feaa, the commit that marks the behavioural ring's crossings (below). Their ten transistor
-cycles run no behavioural view, and gave the same figures in both.
+and `step_error_pct` figures there, which come from the whole CI run of commit 73a5844, the
+tree that marks the behavioural ring's crossings (below), and from hand runs of its loop bench
+at commit df8feaa, which gave the same figures. Their ten transistor cycles run no behavioural
+view, and gave the same figures in every run.
 
 The loop locks at every corner under the settled test of the Verification section. Each
 settling run starts its filter where the 10-degree step leaves the loop's slowest mode (the
@@ -128,15 +129,16 @@ at tt 0.24 dB inside its limit and saturates the envelope detector, so calibrati
 code the same in 4 of 8 cases at tt (`doc/spur.rst`). The integrating duty correction of
 `refiq` that the review asked for against that mismatch is not built yet.
 
-The whole CI run of commit 620f5ec took 59.0 minutes, against 86.6 for commit ff0a158 and the
-70 asked for. Its last 25 minutes shared the machine with four hand runs of the loop bench. The
-ring and model benches now take 4.3 to 5.0 and 3.2 to 3.5 CPU-minutes a corner (12.1 to 13.1
-and 7.5 to 8.4 before), so the loops start 5 to 10 minutes in, and the loop benches at the four
-other corners take 34.5 to 42.0 CPU-minutes. The marked crossings add about 2 CPU-minutes to
-each behavioural run, and ff_cold, the last loop to finish, sets the run's length. The run
-ended SIGNOFF FAIL on `lock_corners` at ff_cold alone, which the marked crossings mend. Both
-planted faults in the configuration were caught (C1 and C2 exchanged in the filter fails the
-peaking row, and calibration that keeps the last
+The whole CI run of commit 73a5844 took 48.9 minutes on an otherwise idle machine, against
+86.6 for commit ff0a158 and the 70 asked for, and ended SIGNOFF OPEN: every item that fails is
+in the pending list. The ring and model benches take 3.5 to 4.0 and 2.3 to 2.7 CPU-minutes a
+corner (12.1 to 13.1 and 7.5 to 8.4 before), so the loops start 4 to 9 minutes in. The loop
+benches take 30.3 to 33.6 CPU-minutes, ff_cold, the last to finish, sets the run's length, and
+the planted faults take 6 minutes after it. The run before it, of commit 620f5ec, took 59.0
+minutes while sharing its last 25 minutes with four hand runs, and ended SIGNOFF FAIL on
+`lock_corners` at ff_cold alone, which the marked crossings mend. Both planted faults in the
+configuration were caught in both runs (C1 and C2 exchanged in the filter fails the peaking
+row, and calibration that keeps the last
 reading fails the logic bench).
 
 The rows of the specification that no bench measures yet, and the rows not met, are listed
