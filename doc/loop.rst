@@ -240,7 +240,8 @@ Results
 The tt figures come from the ``loop`` bench in the whole ``signoff run`` of commit 620f5ec
 (``.ci/run`` on a clean clone), with every leaf block of the integrated design (512 FinFETs).
 The figures of the other corners come from hand runs of the bench at commit df8feaa, which adds
-the behavioural ring's marked crossings to that tree. There the settling run is behavioural
+the behavioural ring's marked crossings to that tree, and the whole CI run of commit 73a5844
+gave the same figures. There the settling run is behavioural
 (ring and dividers fitted in the run, 281 FinFETs on transistors), and the count and correction
 come from the ten-cycle transistor run, which gave the same figures in the CI run. Every run is
 deterministic. ``step_error_pct`` compares each settling run with the model's response from
@@ -330,7 +331,9 @@ that the run's own hold reads.
      - 37.6
 
 The tt run settled 54 ns after the release, in 95,256 time steps of at most 2.5 ps. The CPU
-time of the other corners was taken with other runs on the machine. At ff_cold the transistor
+times above were taken with other runs on the machine. In the CI run of commit 73a5844 the
+bench took 31.0, 30.7, 31.7, 33.6 and 30.3 CPU-minutes at tt, ss_hot, ss_cold, ff_cold and
+ff_hot. At ff_cold the transistor
 check's operating point still needs ``ck`` started low and steps of 2 ps, which makes that
 corner's bench the longest. In the CI run of commit 620f5ec, before the marked crossings, the
 behavioural runs drifted 0.064, 0.051, 0.107 and -0.034 degree at ss_hot, ss_cold, ff_cold and
