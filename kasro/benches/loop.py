@@ -192,14 +192,19 @@ def feedback_edges(waves, vdd, behavioural=False):
     return found
 
 
-def phase_errors(waves, vdd, behavioural=False):
-    """Reference edges after the release that have a whole half period of run after them, and their errors."""
+def phase_errors(waves, vdd, behavioural=False, feedback=None):
+    """Reference edges after the release that have a whole half period of run after them, and their errors.
+
+    feedback gives divi's edges when the caller has read them already.
+    """
     end = float(waves["time"][-1])
     reference = edges(waves, "v(xdut.refi)", vdd, RELEASE)
     reference = reference[reference < end - PERIOD / 2]
     if reference.size == 0:
         raise spice.SpiceError("refi has no rising edge after the hold")
-    return measure.phase_error_deg(reference, feedback_edges(waves, vdd, behavioural), PERIOD)
+    if feedback is None:
+        feedback = feedback_edges(waves, vdd, behavioural)
+    return measure.phase_error_deg(reference, feedback, PERIOD)
 
 
 def top_level(folder, behavioural):
@@ -454,9 +459,8 @@ def preset_and_run(corner, sweep, wanted, target, parts, folder, includes, steps
 def settle_figures(prefix, run, corner, step_deg, folder):
     """Print the settled test's parts and figures of a settling run; return the errors and whether it settled."""
     waves = run.waves
-    behavioural = prefix == "behav"
-    reference, errors = phase_errors(waves, corner.vdd, behavioural)
-    feedback = feedback_edges(waves, corner.vdd, behavioural)
+    feedback = feedback_edges(waves, corner.vdd, prefix == "behav")
+    reference, errors = phase_errors(waves, corner.vdd, feedback=feedback)
     ring_edges = edges(waves, "v(xdut.ck)", corner.vdd, RELEASE)
     result = measure.settled(reference, feedback, ring_edges, waves["time"], waves["v(xdut.vt)"], step_deg, RATIO,
                              RELEASE, cycles=SETTLE_CYCLES, window=WINDOW)

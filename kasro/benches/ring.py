@@ -268,6 +268,12 @@ def reach(fit, rates, points=5001):
     return np.where(rates > values[-1], voltages[-1] + (rates - values[-1]) * slope[1], found)
 
 
+def central_gain(frequency, voltage, step=1e-4):
+    """Hz per V of a frequency law, by a central difference of step volts either side."""
+    voltage = np.asarray(voltage, dtype=float)
+    return (frequency(voltage + step) - frequency(voltage - step)) / (2 * step)
+
+
 class Rise:
     """One band's up ramp alone, read through the lag that a full sweep of another band measured."""
 
@@ -293,8 +299,7 @@ class Rise:
         return self.rise(voltage + np.interp(voltage, *self.lag))
 
     def gain(self, voltage, step=1e-4):
-        voltage = np.asarray(voltage, dtype=float)
-        return (self.frequency(voltage + step) - self.frequency(voltage - step)) / (2 * step)
+        return central_gain(self.frequency, voltage, step)
 
 
 def simulate(folder, name, band, fixed, corner_name, **changes):
@@ -347,8 +352,7 @@ class Between:
         return np.sqrt(self.lower.frequency(voltage) * self.upper.frequency(voltage))
 
     def gain(self, voltage, step=1e-4):
-        voltage = np.asarray(voltage, dtype=float)
-        return (self.frequency(voltage + step) - self.frequency(voltage - step)) / (2 * step)
+        return central_gain(self.frequency, voltage, step)
 
 
 def rise(folder, band, corner_name=None):
