@@ -9,12 +9,13 @@ Rsi ni vss {3.18k*rfac}
 Rsq ref nq {3.18k*rfac}
 Csq nq vss {200f*cfac}
 
-* Couple each input onto the replica bias
+* Couple each input onto its bias
 * 40k with 200f settles in 8 ns, and the 20 MHz corner is common to I and Q
+* I and Q take their bias from their duty integrators, the clock from the replica
 Cci ni gi {200f*cfac}
-Rbi gi vb {40k*rfac}
+Rbi gi bi {40k*rfac}
 Ccq nq gq {200f*cfac}
-Rbq gq vb {40k*rfac}
+Rbq gq bq {40k*rfac}
 Ccc ref gc {200f*cfac}
 Rbc gc vb {40k*rfac}
 
@@ -69,6 +70,54 @@ Nxqn refqb refq vss vss nmos_lvt l=20n nfin=1
 Nyqp refq refqb vdd vdd pmos_lvt l=20n nfin=1
 Nyqn refq refqb vss vss nmos_lvt l=20n nfin=1
 
+* Set vdd/2 for both duty integrators
+Rrh vdd vm {400k*rfac}
+Rrl vm vss {400k*rfac}
+Crm vm vss {1p*cfac}
+
+* Average refi
+* Two 3 ns poles leave about 20 mV of ripple. A single pole left 80 mV, which the pair's tail
+* rectified into a duty error of 1.7 %.
+Rfi refi fi {30k*rfac}
+Cfi fi vss {100f*cfac}
+Rai fi ai {30k*rfac}
+Cai ai vss {100f*cfac}
+
+* Integrate refi's duty error onto bi
+* en is the tail's gate, so the integrator stops while en is low
+Nti ti en vss vss nmos_lvt l=200n nfin=1
+* 64 fins a side: 2.7 mV of offset sigma for the pair
+Nri ri vm ti vss nmos_lvt l=100n nfin=64
+Noi bi ai ti vss nmos_lvt l=100n nfin=64
+* 32 fins and 30k degeneration: the load adds about a third of the pair's offset
+Nli ri ri li vdd pmos_lvt l=100n nfin=32
+Nmi bi ri mi vdd pmos_lvt l=100n nfin=32
+Rli vdd li {30k*rfac}
+Rmi vdd mi {30k*rfac}
+* 4p sets the crossover, and 2.5k puts a zero near the coupling pole at 0.2 V peak to peak
+Rzi bi zi {2.5k*rfac}
+Cii zi vss {4p*cfac}
+* Park bi on the replica while en is low, so the loop starts near its settled point
+Npi bi en vb vdd pmos_lvt l=20n nfin=2
+
+* Average refq
+Rfq refq fq {30k*rfac}
+Cfq fq vss {100f*cfac}
+Raq fq aq {30k*rfac}
+Caq aq vss {100f*cfac}
+
+* Integrate refq's duty error onto bq
+Ntq tq en vss vss nmos_lvt l=200n nfin=1
+Nrq rq vm tq vss nmos_lvt l=100n nfin=64
+Noq bq aq tq vss nmos_lvt l=100n nfin=64
+Nlq rq rq lq vdd pmos_lvt l=100n nfin=32
+Nmq bq rq mq vdd pmos_lvt l=100n nfin=32
+Rlq vdd lq {30k*rfac}
+Rmq vdd mq {30k*rfac}
+Rzq bq zq {2.5k*rfac}
+Ciq zq vss {4p*cfac}
+Npq bq en vb vdd pmos_lvt l=20n nfin=2
+
 * Wire loads
 Cw_ni ni vss {cw}
 Cw_nq nq vss {cw}
@@ -85,4 +134,21 @@ Cw_ui ui vss {cw}
 Cw_qs qs vss {cw}
 Cw_sq sq vss {cw}
 Cw_uq uq vss {cw}
+Cw_bi bi vss {cw}
+Cw_bq bq vss {cw}
+Cw_vm vm vss {cw}
+Cw_ai ai vss {cw}
+Cw_fi fi vss {cw}
+Cw_fq fq vss {cw}
+Cw_zi zi vss {cw}
+Cw_zq zq vss {cw}
+Cw_aq aq vss {cw}
+Cw_ti ti vss {cw}
+Cw_tq tq vss {cw}
+Cw_ri ri vss {cw}
+Cw_rq rq vss {cw}
+Cw_li li vss {cw}
+Cw_lq lq vss {cw}
+Cw_mi mi vss {cw}
+Cw_mq mq vss {cw}
 .ends refiq
