@@ -19,8 +19,9 @@ Rbq gq bq {40k*rfac}
 Ccc ref gc {200f*cfac}
 Rbc gc vb {40k*rfac}
 
-* Replica of the input inverters
-* The stacked device (gate at vdd) copies the enable switch of the I and Q inverters, so all three trip points equal vb.
+* Replica of the clock's input inverter
+* The stacked device (gate at vdd) copies the enable switch, so the clock inverter's trip point equals vb.
+* vb also parks the I and Q biases while en is low.
 Nrp vb vb vdd vdd pmos_lvt l=20n nfin=2
 Nrn vb vb rs vss nmos_lvt l=20n nfin=2
 Nrs rs vdd vss vss nmos_lvt l=20n nfin=2
@@ -37,10 +38,10 @@ Nkp clk c1 vdd vdd pmos_lvt l=20n nfin=2
 Nkn clk c1 vss vss nmos_lvt l=20n nfin=2
 
 * Square I
-* 2 fins: about 9 uA at the trip point, gain near 27
-Nip si gi vdd vdd pmos_lvt l=20n nfin=2
-Nin si gi is vss nmos_lvt l=20n nfin=2
-Nis is en vss vss nmos_lvt l=20n nfin=2
+* 8 fins: 2 fins lagged the sine by a time whose mismatch gave 1.5 degrees of I/Q error (3 sigma)
+Nip si gi vdd vdd pmos_lvt l=20n nfin=8
+Nin si gi is vss nmos_lvt l=20n nfin=8
+Nis is en vss vss nmos_lvt l=20n nfin=8
 * 4 fins: about 3.5 ps per fF of load on the outputs
 Nap refi si vdd vdd pmos_lvt l=20n nfin=4
 Nan refi si vss vss nmos_lvt l=20n nfin=4
@@ -56,9 +57,9 @@ Nyip refi refib vdd vdd pmos_lvt l=20n nfin=1
 Nyin refi refib vss vss nmos_lvt l=20n nfin=1
 
 * Square Q, a copy of the I path
-Nqp sq gq vdd vdd pmos_lvt l=20n nfin=2
-Nqn sq gq qs vss nmos_lvt l=20n nfin=2
-Nqs qs en vss vss nmos_lvt l=20n nfin=2
+Nqp sq gq vdd vdd pmos_lvt l=20n nfin=8
+Nqn sq gq qs vss nmos_lvt l=20n nfin=8
+Nqs qs en vss vss nmos_lvt l=20n nfin=8
 Nbp refq sq vdd vdd pmos_lvt l=20n nfin=4
 Nbn refq sq vss vss nmos_lvt l=20n nfin=4
 Nvp uq sq vdd vdd pmos_lvt l=20n nfin=1

@@ -19,13 +19,14 @@ SEEDS = tuple(range(1, 9))
 SEEDED = ("refiq",)
 COPIES_PER_DECK = 8
 
-# Each deck starts from its operating point, where every seed's integrators sit within a few
-# tenths of a percent of duty of their settled state, and the slowest case (0.7 V) settles with a
-# time constant near 40 ns at tt. The last two cycles are read, and the two before them check
-# that the duty has stopped moving.
-SETTLE_CYCLES = 26
-READ_CYCLES = 2
-SETTLED_PCT = 0.03
+# Each deck starts from its operating point, which puts every integrator where the squarer's DC
+# trip point is, and so misses the settled state by the duty error of the integrator's own offset
+# (up to about 1.3 % at three sigma). The loop settles that with a time constant near 15 ns at
+# 0.2 V and 35 ns at 0.7 V (tt). The last cycle is read, and the one before it checks that the
+# duty has stopped moving.
+SETTLE_CYCLES = {0.2: 24, 0.7: 30}
+READ_CYCLES = 1
+SETTLED_PCT = 0.02
 # 8 ps steps moved the settled duty by under 0.04 % from 5 ps runs; 5 ps is the fallback where
 # the trapezoidal solver gives up on the 50 ohm input
 STEPS = (8e-12, 5e-12)
@@ -239,7 +240,6 @@ def main(corner_name=None):
     folder.mkdir(parents=True, exist_ok=True)
     started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     level = found.vdd / 2
-    stop = (SETTLE_CYCLES + 2 * READ_CYCLES) * PERIOD
     print(f"refiq bench at {found.name} in {folder}", flush=True)
 
     # seed the block
@@ -248,7 +248,8 @@ def main(corner_name=None):
     finfets = count_finfets(text, "refiq")
     load_count = sum(len(loads) for loads in GATE_LOADS.values())
     print(f"refiq has {finfets} FinFETs, and each copy carries {load_count} gate-load FinFETs; "
-          f"{stop * 1e9:.0f} ns a run at {STEPS[0] * 1e12:g} ps", flush=True)
+          f"runs of {', '.join(f'{(cycles + 2 * READ_CYCLES + 1) * PERIOD * 1e9:.0f}' for cycles in SETTLE_CYCLES.values())} ns "
+          f"at {STEPS[0] * 1e12:g} ps", flush=True)
     print(f"delvtrand on every FinFET of refiq, sigma {mismatch.SIGMA_V * 1e3:g} mV/sqrt(nfin), "
           f"seeds {', '.join(str(seed) for seed in SEEDS)}", flush=True)
     path = folder / "seeded.spice"
@@ -258,6 +259,7 @@ def main(corner_name=None):
     readings = {}
     drift = 0.0
     for amplitude in AMPLITUDES:
+        stop = (SETTLE_CYCLES[amplitude] + 2 * READ_CYCLES + 1) * PERIOD
         readings[amplitude] = []
         for first in range(0, len(SEEDS), COPIES_PER_DECK):
             seeds = SEEDS[first:first + COPIES_PER_DECK]
@@ -266,11 +268,11 @@ def main(corner_name=None):
             result = simulate(folder, name, amplitude, seeds, stop, found.name, path)
 
             # read the last cycles, and the cycles before them for the drift
-            late_start = stop - READ_CYCLES * PERIOD - PERIOD / 8
-            early_start = late_start - READ_CYCLES * PERIOD
+            # Each window spans one period more than it reads, so it holds that many whole cycles.
             for seed in seeds:
-                late = read_window(result.waves, seed, level, late_start, stop)
-                early = read_window(result.waves, seed, level, early_start, late_start + PERIOD / 2)
+                late = read_window(result.waves, seed, level, stop - (READ_CYCLES + 1) * PERIOD, stop)
+                early = read_window(result.waves, seed, level, stop - (2 * READ_CYCLES + 1) * PERIOD,
+                                    stop - READ_CYCLES * PERIOD)
                 moved = max(abs(late[key] - early[key]) for key in ("duty_i", "duty_q"))
                 drift = max(drift, moved)
                 readings[amplitude].append(late)
