@@ -95,9 +95,9 @@ Nli ri ri li vdd pmos_lvt l=100n nfin=32
 Nmi bi ri mi vdd pmos_lvt l=100n nfin=32
 Rli vdd li {30k*rfac}
 Rmi vdd mi {30k*rfac}
-* 4p sets the crossover, and 2.5k puts a zero near the coupling pole at 0.2 V peak to peak
-Rzi bi zi {2.5k*rfac}
-Cii zi vss {4p*cfac}
+* 2p sets the crossover, and 5k puts a zero near the 8 ns bias pole for damping at 0.2 V
+Rzi bi zi {5k*rfac}
+Cii zi vss {2p*cfac}
 * Park bi on the replica while en is low, so the loop starts near its settled point
 Npi bi en vb vdd pmos_lvt l=20n nfin=2
 
@@ -115,8 +115,8 @@ Nlq rq rq lq vdd pmos_lvt l=100n nfin=32
 Nmq bq rq mq vdd pmos_lvt l=100n nfin=32
 Rlq vdd lq {30k*rfac}
 Rmq vdd mq {30k*rfac}
-Rzq bq zq {2.5k*rfac}
-Ciq zq vss {4p*cfac}
+Rzq bq zq {5k*rfac}
+Ciq zq vss {2p*cfac}
 Npq bq en vb vdd pmos_lvt l=20n nfin=2
 
 * Wire loads

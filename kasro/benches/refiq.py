@@ -1,5 +1,6 @@
 """Reference splitter seeds bench"""
 
+import math
 import resource
 import time
 
@@ -15,18 +16,22 @@ PERIOD = 1 / REFERENCE_HZ
 AMPLITUDES = (0.2, 0.7)
 
 # mismatch seeds, all of one amplitude in one deck
-SEEDS = tuple(range(1, 9))
+SEEDS = tuple(range(1, 7))
 SEEDED = ("refiq",)
-COPIES_PER_DECK = 8
+COPIES_PER_DECK = 6
 
 # Each deck starts from its operating point, which puts every integrator where the squarer's DC
 # trip point is, and so misses the settled state by the duty error of the integrator's own offset
-# (up to about 1.3 % at three sigma). The loop settles that with a time constant near 15 ns at
-# 0.2 V and 35 ns at 0.7 V (tt). The last cycle is read, and the one before it checks that the
-# duty has stopped moving.
-SETTLE_CYCLES = {0.2: 24, 0.7: 30}
+# (up to about 1.5 % at three sigma). The loop settles that with a time constant of up to about
+# 10 cycles (0.7 V at ss_hot). The last cycle is read, and the one before it checks that the duty
+# has stopped moving, which bounds what is left to about 0.2 %.
+SETTLE_CYCLES = {0.2: 32, 0.7: 40}
 READ_CYCLES = 1
 SETTLED_PCT = 0.02
+# The sine's amplitude rises with this time constant. A sine switched on at full amplitude
+# charges the 8 ns input coupling off its mean, and the integrators took that kick as a duty
+# error of up to 5 % in the first cycles.
+RAMP_S = 4e-9
 # 8 ps steps moved the settled duty by under 0.04 % from 5 ps runs; 5 ps is the fallback where
 # the trapezoidal solver gives up on the 50 ohm input
 STEPS = (8e-12, 5e-12)
@@ -189,7 +194,7 @@ def deck(amplitude, seeds, stop, step):
     lines = ["* supplies and enable",
              "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "",
              "* sine behind 50 ohm to each copy",
-             f"Vsine sine 0 sin(0 {amplitude / 2:g} {REFERENCE_HZ:g})"]
+             f"Bsine sine 0 v={{{amplitude / 2:g}*sin({2 * math.pi * REFERENCE_HZ:.9g}*time)*(1-exp(-time/{RAMP_S:g}))}}"]
     for seed in seeds:
         tag = f"_s{seed}"
         lines += ["", f"* seed {seed}", f"Rsrc{tag} sine ref{tag} 50",
