@@ -71,52 +71,57 @@ Nxqn refqb refq vss vss nmos_lvt l=20n nfin=1
 Nyqp refq refqb vdd vdd pmos_lvt l=20n nfin=1
 Nyqn refq refqb vss vss nmos_lvt l=20n nfin=1
 
-* Set vdd/2 for both duty integrators
-Rrh vdd vm {400k*rfac}
-Rrl vm vss {400k*rfac}
-Crm vm vss {1p*cfac}
-
-* Average refi
+* Average refi, and refib for its vdd/2 reference
 * Two 3 ns poles leave about 20 mV of ripple. A single pole left 80 mV, which the pair's tail
 * rectified into a duty error of 1.7 %.
+* refib's average sits at vdd less refi's and carries the same edge shapes. Against a divider the
+* edges' shapes alone put refi's duty 0.6 % high at ss_hot.
 Rfi refi fi {30k*rfac}
 Cfi fi vss {100f*cfac}
 Rai fi ai {30k*rfac}
 Cai ai vss {100f*cfac}
+Rfj refib fj {30k*rfac}
+Cfj fj vss {100f*cfac}
+Raj fj aj {30k*rfac}
+Caj aj vss {100f*cfac}
 
 * Integrate refi's duty error onto bi
 * en is the tail's gate, so the integrator stops while en is low
 Nti ti en vss vss nmos_lvt l=200n nfin=1
 * 64 fins a side: 2.7 mV of offset sigma for the pair
-Nri ri vm ti vss nmos_lvt l=100n nfin=64
+Nri ri aj ti vss nmos_lvt l=100n nfin=64
 Noi bi ai ti vss nmos_lvt l=100n nfin=64
 * 32 fins and 30k degeneration: the load adds about a third of the pair's offset
 Nli ri ri li vdd pmos_lvt l=100n nfin=32
 Nmi bi ri mi vdd pmos_lvt l=100n nfin=32
 Rli vdd li {30k*rfac}
 Rmi vdd mi {30k*rfac}
-* 2p sets the crossover, and 5k puts a zero near the 8 ns bias pole for damping at 0.2 V
-Rzi bi zi {5k*rfac}
-Cii zi vss {2p*cfac}
+* 4p sets the crossover, and 2.5k puts a zero near the 8 ns bias pole for damping at 0.2 V
+Rzi bi zi {2.5k*rfac}
+Cii zi vss {4p*cfac}
 * Park bi on the replica while en is low, so the loop starts near its settled point
 Npi bi en vb vdd pmos_lvt l=20n nfin=2
 
-* Average refq
+* Average refq and refqb
 Rfq refq fq {30k*rfac}
 Cfq fq vss {100f*cfac}
 Raq fq aq {30k*rfac}
 Caq aq vss {100f*cfac}
+Rfr refqb fr {30k*rfac}
+Cfr fr vss {100f*cfac}
+Rar fr ar {30k*rfac}
+Car ar vss {100f*cfac}
 
 * Integrate refq's duty error onto bq
 Ntq tq en vss vss nmos_lvt l=200n nfin=1
-Nrq rq vm tq vss nmos_lvt l=100n nfin=64
+Nrq rq ar tq vss nmos_lvt l=100n nfin=64
 Noq bq aq tq vss nmos_lvt l=100n nfin=64
 Nlq rq rq lq vdd pmos_lvt l=100n nfin=32
 Nmq bq rq mq vdd pmos_lvt l=100n nfin=32
 Rlq vdd lq {30k*rfac}
 Rmq vdd mq {30k*rfac}
-Rzq bq zq {5k*rfac}
-Ciq zq vss {2p*cfac}
+Rzq bq zq {2.5k*rfac}
+Ciq zq vss {4p*cfac}
 Npq bq en vb vdd pmos_lvt l=20n nfin=2
 
 * Wire loads
@@ -137,10 +142,13 @@ Cw_sq sq vss {cw}
 Cw_uq uq vss {cw}
 Cw_bi bi vss {cw}
 Cw_bq bq vss {cw}
-Cw_vm vm vss {cw}
 Cw_ai ai vss {cw}
 Cw_fi fi vss {cw}
 Cw_fq fq vss {cw}
+Cw_fj fj vss {cw}
+Cw_fr fr vss {cw}
+Cw_aj aj vss {cw}
+Cw_ar ar vss {cw}
 Cw_zi zi vss {cw}
 Cw_zq zq vss {cw}
 Cw_aq aq vss {cw}

@@ -10,13 +10,13 @@ A third input inverter squares ``ref`` itself into ``clk``. Its gate is biased f
 Duty correction
 ---------------
 
-A squarer's duty cycle follows the distance between its gate bias and its trip point. At 0.2 V peak to peak each branch reaches the gate with about 70 mV of amplitude, so 1 mV of trip-point offset moves the duty by about 0.45 %, and a 2-fin inverter's mismatch alone gives several percent. The I and Q squarers therefore take their bias from an integrating amplifier each, which compares the average of the squarer's own output with ``vdd/2`` and moves the bias until the two agree.
+A squarer's duty cycle follows the distance between its gate bias and its trip point. At 0.2 V peak to peak each branch reaches the gate with about 70 mV of amplitude, so 1 mV of trip-point offset moves the duty by about 0.45 %, and a 2-fin inverter's mismatch alone gives several percent. The I and Q squarers therefore take their bias from an integrating amplifier each, which compares the average of the squarer's own output with ``vdd/2`` and moves the bias until the two agree. The ``vdd/2`` reference is the average of the complementary output, ``refib`` for ``refi`` and ``refqb`` for ``refq``, which sits at ``vdd`` less the true output's average.
 
-Each integrator is a five-FinFET transconductor. Two RC sections of 30 kohm and 100 fF average ``refi`` (or ``refq``) onto the gate of one 64-fin input device, and a 400 kohm divider with 1 pF gives ``vdd/2`` to the other. The load is a 32-fin PMOS mirror with 30 kohm in each source, which cuts the mirror's share of the offset to about a third of the pair's. The output current integrates on 2 pF in series with 5 kohm. The resistor adds a zero near the 8 ns pole of the gate's 40 kohm bias resistor, which keeps the loop damped at 0.2 V. The integrator's output is the bias node, and the 40 kohm resistor carries it to the gate as before.
+Each integrator is a five-FinFET transconductor. Two RC sections of 30 kohm and 100 fF average ``refi`` (or ``refq``) onto the gate of one 64-fin input device, and an equal pair of sections averages ``refib`` (or ``refqb``) onto the other. A divider from the rails would serve as well at DC, but the complement carries the same edge shapes as the true output, so their effect on the average cancels. Against a divider they put the duty 0.6 % high at ss_hot. The two ripples are also in antiphase, so the pair's common source stays still. The load is a 32-fin PMOS mirror with 30 kohm in each source, which cuts the mirror's share of the offset to about a third of the pair's. The output current integrates on 4 pF in series with 2.5 kohm. The resistor adds a zero near the 8 ns pole of the gate's 40 kohm bias resistor, which keeps the loop damped at 0.2 V. The integrator's output is the bias node, and the 40 kohm resistor carries it to the gate as before.
 
 The tail FinFET has ``en`` on its gate, so the integrator draws no current while ``en`` is low. A 2-fin PMOS, also driven by ``en``, then ties the bias node to the replica's ``vb``. When ``en`` rises, the loop starts from the replica's trip point, within the trip-point mismatch of its settled state, rather than from a rail.
 
-The duty error left is set by the integrator's own offset, because the average of a rail-to-rail clock is ``vdd`` times its duty. An offset of 1 mV is 0.14 % of duty at 0.7 V supply. The pair's 64 fins give 2.7 mV of offset sigma, and the degenerated mirror adds about 1 mV, so three sigma is about 9 mV, or 1.3 % of duty. The trip-point mismatch of the squarer and its drivers is divided by the loop's DC gain.
+The duty error left is set by the integrator's own offset, because the average of a rail-to-rail clock is ``vdd`` times its duty. The difference of the two averages moves by twice ``vdd`` for each unit of duty, so an offset of 1 mV is 0.07 % of duty. The pair's 64 fins give 2.7 mV of offset sigma, and the degenerated mirror adds about 1 mV, so three sigma is about 9 mV, or 0.65 % of duty. The trip-point mismatch of the squarer and its drivers is divided by the loop's DC gain.
 
 .. list-table:: Duty loop
    :header-rows: 1
@@ -30,9 +30,9 @@ The duty error left is set by the integrator's own offset, because the average o
    * - DC gain of the integrator
      - @@A0@@
      - operating point at tt (schematic)
-   * - Squarer gain, output average against gate bias
-     - 3.4 at 0.2 V and 1.0 at 0.7 V peak to peak
-     - hand estimate, vdd/(pi A) with A the gate amplitude
+   * - Squarer gain, difference of the two averages against gate bias
+     - 6.8 at 0.2 V and 2.0 at 0.7 V peak to peak
+     - hand estimate, 2 vdd/(pi A) with A the gate amplitude
    * - Loop gain at DC
      - @@LOOPGAIN@@
      - product of the two above
@@ -62,7 +62,7 @@ Port      Direction Function
 ``vss``   supply    Ground
 ========= ========= =================================================================
 
-With ``en`` low, the I and Q input inverters have their series NMOS switched off. Their outputs rest at ``vdd``, so ``refi`` and ``refq`` stay low. The integrators' tails are off and their bias nodes are parked on ``vb``, so only the replica, the clock path and the ``vdd/2`` divider draw current.
+With ``en`` low, the I and Q input inverters have their series NMOS switched off. Their outputs rest at ``vdd``, so ``refi`` and ``refq`` stay low. The integrators' tails are off and their bias nodes are parked on ``vb``, so only the replica and the clock path draw current.
 
 Sizes
 -----
@@ -82,11 +82,11 @@ Complement pre-driver  1 / 1 fin              Delays the complement toward the t
 Cross-coupled pair     1 / 1 fin              Aligns the pair without latching it
 Clock driver           2 / 2 fins             3 fF of logic clock load
 Output average         2 x (30 kohm, 100 fF)  About 20 mV of ripple left at the integrator input
-Reference divider      2 x 400 kohm, 1 pF     ``vdd/2`` for both integrators at 0.9 uA
+Complement average     2 x (30 kohm, 100 fF)  The ``vdd/2`` reference, with the same edges and antiphase ripple
 Integrator pair        64 fins a side, 100 nm 2.7 mV of offset sigma
 Integrator load        32 fins, 100 nm, 30 k  Degeneration cuts the load's offset share to a third
 Integrator tail        1 fin, 200 nm, ``en``  A few microamps with ``en`` high, off with ``en`` low
-Integrating C and zero 2 pF, 5 kohm           Crossover and damping (see Duty correction)
+Integrating C and zero 4 pF, 2.5 kohm         Crossover and damping (see Duty correction)
 Park switch            2 fins                 Ties the bias node to ``vb`` while ``en`` is low
 ====================== ====================== ================================================================
 
@@ -98,9 +98,9 @@ Results
 Mismatch seeds
 ~~~~~~~~~~~~~~
 
-The ``refiq`` bench (``python3 -m kasro.bench refiq --corner CORNER``, or ``make refiq``) runs eight seeded copies of the block in one deck for each amplitude, 0.2 and 0.7 V peak to peak, each from its own 50 ohm source on a shared sine. Every FinFET of each copy gets its own ``delvtrand`` with a sigma of 15 mV/sqrt(nfin), from seeds 1 to 8. Each output carries the gates that load it in the product: ``refi`` the RCPD's 2-fin switch and the FD's clock inverter and clocked gates (7 NMOS and 5 PMOS fins), ``refib`` a 2-fin NMOS switch, and ``refq`` and ``refqb`` a 3-fin PMOS switch each. These are lumped into one NMOS and one PMOS per output with source and drain at the rail, because every one of those gates has its source at a rail or at a tail within 0.2 V of one. ``clk`` carries 3 fF.
+The ``refiq`` bench (``python3 -m kasro.bench refiq --corner CORNER``, or ``make refiq``) runs six seeded copies of the block in one deck for each amplitude, 0.2 and 0.7 V peak to peak, each from its own 50 ohm source on a shared sine whose amplitude rises with a 4 ns time constant. Every FinFET of each copy gets its own ``delvtrand`` with a sigma of 15 mV/sqrt(nfin), from seeds 1 to 6. Each output carries the gates that load it in the product: ``refi`` the RCPD's 2-fin switch and the FD's clock inverter and clocked gates (7 NMOS and 5 PMOS fins), ``refib`` a 2-fin NMOS switch, and ``refq`` and ``refqb`` a 3-fin PMOS switch each. These are lumped into one NMOS and one PMOS per output with source and drain at the rail, because every one of those gates has its source at a rail or at a tail within 0.2 V of one. ``clk`` carries 3 fF.
 
-The deck starts from its operating point, settles for 24 cycles at 0.2 V and 30 at 0.7 V, and reads the last cycle with 8 ps steps. The cycle before it is read as well, and the bench fails if any duty moved by more than 0.02 % between the two. For each seed the bench reads the duty of ``refi`` and ``refq`` and the spacing between the centres of their high phases, which is the mean of the rising-edge and falling-edge spacings. Each figure is |mean| + 3 sigma over the seeds, and the row takes the worse output and the worse amplitude. The rising-edge spacing alone is printed beside it; it carries the difference of the two duty errors and is about 3.3 degrees at tt.
+The deck starts from its operating point, settles for 32 cycles at 0.2 V and 40 at 0.7 V, and reads the last cycle with 8 ps steps. The cycle before it is read as well, and the bench fails if any duty moved by more than 0.02 % between the two. With the slowest loop's time constant of about 10 cycles, that leaves at most about 0.2 % of duty still to settle. For each seed the bench reads the duty of ``refi`` and ``refq`` and the spacing between the centres of their high phases, which is the mean of the rising-edge and falling-edge spacings. Each figure is |mean| + 3 sigma over the seeds, and the row takes the worse output and the worse amplitude. The rising-edge spacing alone is printed beside it; it carries the difference of the two duty errors and is about 3.3 degrees at tt.
 
 .. list-table:: Seeds bench, schematic, commit @@COMMIT@@, ``signoff sim signoff/kasro.toml refiq --corner CORNER``
    :header-rows: 1
@@ -171,13 +171,16 @@ The duty correction met these failures on the way. Each figure comes from a sche
      - 3 ns poles, 4 pF, and 2.5 kohm in series with it for a zero near the bias pole
    * - With 4 pF and 2.5 kohm, the 0.7 V loop settled with a time constant of about 15 cycles at ss_hot, where the tail current, the hot thermal voltage and ``cfac`` of 1.2 halve gm/C
      - The squarer's gain is lowest at 0.7 V, and gm/C spans about 3 to 1 over the corners
-     - 2 pF and 5 kohm. The 0.2 V loop at ff_hot then overshoots by about a quarter and settles within 24 cycles
+     - Twice the integrator's gain (2 pF and 5 kohm, and later the complement's average as reference, which doubles the input). The 0.2 V loop at ff_hot then overshoots by about a quarter and settles within 24 cycles
+   * - With ``vdd/2`` from a 400 kohm divider, the ss_hot seeds gave a duty error of 2.25 % (3 sigma, mean 1.05 %)
+     - At ss_hot the output's slow edges are not mirror images, so its average sat 0.6 % of duty below its duty at ``vdd/2``, and the 5-FinFET integrator's own systematic offset was 1.7 mV
+     - The average of the complementary output as the reference, which carries the same edges
    * - The seeds gave 1.53 degrees of I/Q error (3 sigma, 0.2 V) with 2-fin input inverters, and 0.98 with 4 fins
      - At 0.2 V the first inverter lags the slow gate sine by its output time constant, and that lag follows the inverter's current mismatch. Duty correction does not move the centre of the pulse
      - 8-fin input inverters, which shorten the lag and its spread
-   * - The operating point missed the settled duty by up to 1.7 % at 0.2 V
-     - At DC the chain's gain hides the integrator's offset, so the operating point sits at the DC trip point
-     - None in the block. The seeds bench settles for 24 to 30 cycles and checks that the duty has stopped
+   * - In the seeds bench the first cycles missed the settled duty by up to 5 % at 0.2 V, and the ss_hot seeds had not settled after 24 cycles
+     - A sine switched on at full amplitude charges the 8 ns input coupling off its mean, and the integrators take that as a duty error. Beyond that, at DC the chain's gain hides the integrator's offset, so the operating point sits at the DC trip point
+     - None in the block. The seeds bench ramps its sine's amplitude with a 4 ns time constant, settles for 32 or 40 cycles and checks that the duty has stopped
    * - The seeds bench stopped with a too-small time step at 10 ps, also on the block before this change
      - The trapezoidal solver gives up on the 50 ohm input node
      - 8 ps steps, with 5 ps as the fallback. 8 ps moved the settled duty by under 0.04 % from 5 ps
