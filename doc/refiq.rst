@@ -12,7 +12,7 @@ Duty correction
 
 A squarer's duty cycle follows the distance between its gate bias and its trip point. At 0.2 V peak to peak each branch reaches the gate with about 70 mV of amplitude, so 1 mV of trip-point offset moves the duty by about 0.45 %, and a 2-fin inverter's mismatch alone gives several percent. The I and Q squarers therefore take their bias from an integrating amplifier each, which compares the average of the squarer's own output with ``vdd/2`` and moves the bias until the two agree. The ``vdd/2`` reference is the average of the complementary output, ``refib`` for ``refi`` and ``refqb`` for ``refq``, which sits at ``vdd`` less the true output's average.
 
-Each integrator is a five-FinFET transconductor. Two RC sections of 30 kohm and 100 fF average ``refi`` (or ``refq``) onto the gate of one 64-fin input device, and an equal pair of sections averages ``refib`` (or ``refqb``) onto the other. A divider from the rails would serve as well at DC, but the complement carries the same edge shapes as the true output, so their effect on the average cancels. Against a divider they put the duty 0.6 % high at ss_hot. The two ripples are also in antiphase, so the pair's common source stays still. The load is a 32-fin PMOS mirror with 30 kohm in each source, which cuts the mirror's share of the offset to about a third of the pair's. The output current integrates on 4 pF in series with 2.5 kohm. The resistor adds a zero near the 8 ns pole of the gate's 40 kohm bias resistor, which keeps the loop damped at 0.2 V. The integrator's output is the bias node, and the 40 kohm resistor carries it to the gate as before.
+Each integrator is a five-FinFET transconductor. Two RC sections of 30 kohm and 100 fF average ``refi`` (or ``refq``) onto the gate of one 64-fin input device, and an equal pair of sections averages ``refib`` (or ``refqb``) onto the other. A divider from the rails would serve as well at DC, but the complement carries the same edge shapes as the true output, so their effect on the average cancels. Against a divider they put the duty 0.6 % high at ss_hot. The two ripples are also in antiphase, so the pair's common source stays still. The load is a 32-fin PMOS mirror with 30 kohm in each source, which cuts the mirror's share of the offset to about a third of the pair's. The output current integrates on 4 pF in series with 2.5 kohm. The resistor adds a zero near the 8 ns pole of the gate's 40 kohm bias resistor, which keeps the loop damped at 0.2 V. The integrator's output is the bias node, and the 40 kohm resistor carries it to the gate.
 
 The tail FinFET has ``en`` on its gate, so the integrator draws no current while ``en`` is low. A 2-fin PMOS, also driven by ``en``, then ties the bias node to the replica's ``vb``. When ``en`` rises, the loop starts from the replica's trip point, within the trip-point mismatch of its settled state, rather than from a rail.
 
@@ -25,25 +25,25 @@ The duty error left is set by the integrator's own offset, because the average o
      - Value
      - Source
    * - Tail current, each integrator
-     - @@TAIL@@
-     - operating point at tt (schematic)
+     - 6.2 uA
+     - operating point at tt (schematic), commit 651f572
    * - DC gain of the integrator
-     - @@A0@@
-     - operating point at tt (schematic)
+     - 76, from gm 111 uS against 1.24 uS of the input device and 0.22 uS of the degenerated load
+     - operating point at tt (schematic), commit 651f572
    * - Squarer gain, difference of the two averages against gate bias
      - 6.8 at 0.2 V and 2.0 at 0.7 V peak to peak
      - hand estimate, 2 vdd/(pi A) with A the gate amplitude
    * - Loop gain at DC
-     - @@LOOPGAIN@@
+     - about 520 at 0.2 V and 150 at 0.7 V
      - product of the two above
-   * - Settling time constant after a step
-     - about 15 ns at 0.2 V, 35 ns at 0.7 V
-     - seeds bench waveforms at tt (schematic)
+   * - Settling after ``en`` rises, 0.7 V
+     - within 0.004 % of the settled duty 200 ns after ``en`` rises, without mismatch
+     - ``make tb-refiq`` at tt (schematic)
    * - Residual ripple at the integrator input
-     - about 20 mV peak to peak
-     - seeds bench waveforms at tt (schematic)
+     - 16 mV peak to peak at ss_hot
+     - a clean copy at ss_hot (schematic)
 
-The operating point of a deck puts each integrator where the squarer's output sits at the integrator's own reference at DC, that is at the squarer's DC trip point. That differs from the settled state by the duty error of the integrator's offset, because at DC the chain's high gain hides the offset. Over the eight seeds at tt the first cycle after the operating point was within @@OPCLOSE@@ of duty of the settled value, and the settled state was reached within about 25 cycles at 0.2 V and 30 at 0.7 V.
+The operating point of a deck puts each integrator where the squarer's output sits at the integrator's own reference at DC, that is at the squarer's DC trip point. That differs from the settled state by the duty error of the integrator's offset, because at DC the chain's high gain hides the offset. Without mismatch the operating point puts the bias node within 0.2 mV of its settled level at tt, about 0.03 % of duty (``op_offset_*_mv`` below). With mismatch the seeds bench's first cycles at ss_hot were within 1.5 % of duty of the settled value at 0.7 V and 3.2 % at 0.2 V, where its sine is still ramping, and every seed was within 0.05 % after 27 cycles at 0.2 V and 31 at 0.7 V (``python3 -m kasro.bench refiq --corner ss_hot``, commit 651f572).
 
 Ports
 -----
@@ -102,7 +102,7 @@ The ``refiq`` bench (``python3 -m kasro.bench refiq --corner CORNER``, or ``make
 
 The deck starts from its operating point, settles for 32 cycles at 0.2 V and 40 at 0.7 V, and reads the last cycle with 8 ps steps. The cycle before it is read as well, and the bench fails if any duty moved by more than 0.02 % between the two. With the slowest loop's time constant of about 10 cycles, that leaves at most about 0.2 % of duty still to settle. For each seed the bench reads the duty of ``refi`` and ``refq`` and the spacing between the centres of their high phases, which is the mean of the rising-edge and falling-edge spacings. Each figure is |mean| + 3 sigma over the seeds, and the row takes the worse output and the worse amplitude. The rising-edge spacing alone is printed beside it; it carries the difference of the two duty errors and is about 3.3 degrees at tt.
 
-.. list-table:: Seeds bench, schematic, commit @@COMMIT@@, ``signoff sim signoff/kasro.toml refiq --corner CORNER``
+.. list-table:: Seeds bench, schematic, commit 651f572, ``python3 -m kasro.bench refiq --corner CORNER``
    :header-rows: 1
 
    * - Corner
@@ -113,25 +113,97 @@ The deck starts from its operating point, settles for 32 cycles at 0.2 V and 40 
      - ``sch_duty_err_3sigma_pct``
      - ``sch_iq_err_3sigma_deg``
      - CPU (min)
-@@SEEDTABLE@@
+   * - tt
+     - 0.59
+     - 0.59
+     - 0.965
+     - 0.385
+     - 0.59
+     - 0.965
+     - 3.4
+   * - ss_hot
+     - 0.72
+     - 0.68
+     - 1.589
+     - 0.591
+     - 0.72
+     - 1.589
+     - 3.5
+   * - ss_cold
+     - 0.57
+     - 0.59
+     - 1.113
+     - 0.542
+     - 0.59
+     - 1.113
+     - 3.4
+   * - ff_cold
+     - 0.51
+     - 0.48
+     - 2.275
+     - 1.073
+     - 0.51
+     - 2.275
+     - 6.1
+   * - ff_hot
+     - 0.55
+     - 0.54
+     - 0.917
+     - 0.550
+     - 0.55
+     - 0.917
+     - 2.9
 
-The limits are 2 % and 1 degree at every corner (rows ``refiq_duty`` and ``refiq_iq``).
+The limits are 2 % and 1 degree at every corner (rows ``refiq_duty`` and ``refiq_iq``). The duty row is met at every corner. The I/Q row is met at tt and ff_hot and missed at ss_hot, ss_cold and ff_cold, always at 0.2 V.
+
+The I/Q misses come mostly from a systematic spacing error that follows the split's RC product. The mean over the seeds at 0.2 V is -0.27 degrees at tt and -0.36 at ss_cold (RC within 4 % of nominal), +0.67 at ss_hot (RC 1.44 times nominal) and -1.68 at ff_cold (RC 0.64 times). Away from the nominal RC the I and Q amplitudes differ, up to 0.82 and 0.57 of the input at ss_hot, and the squarers' delay depends on the slope of their input. The block without duty correction showed the same error, +1.26 degrees at ss_hot without mismatch and with the same loads, against +0.72 for this block (clean decks at 0.2 V, run by hand). About -0.2 degrees at every corner comes from the heavier load on ``refi``, which also carries the FD. The spread over the seeds is 0.2 to 0.3 degrees at 0.2 V and under 0.1 at 0.7 V. The I/Q row stays open at these three corners.
+
+At ff_cold the 8 ps step stopped both decks, and their runs at 5 ps took the bench to 6.1 CPU-minutes, over the 4 minutes that a corner is allowed.
 
 Testbench
 ~~~~~~~~~
 
-The testbench ``benches/tb_refiq.sp`` (``make tb-refiq``) runs four copies of the block without mismatch for 560 ns and reads the last cycle. Each ``ref`` is a sine behind 50 ohm, at 0.2 V peak to peak for the first copy and 0.7 V for the second and fourth. The third copy has ``en`` held low. On the fourth, ``en`` rises at 40 ns through 1 kohm, and its ``refi`` duty is read 200 ns and 512 ns later against the settled second copy. The loads are 3 fF on ``refi``, 2 fF on each other phase output and 3 fF on ``clk``. ``iq_deg`` is the time from the ``refi`` rise to the ``refq`` rise, at the amplitude that is farther from 90. ``pair_skew_ps`` is the time from the ``refi`` rise to the ``refib`` fall. ``op_offset_*_mv`` is the integrator's bias node at the operating point less its settled average.
+The testbench ``benches/tb_refiq.sp`` (``make tb-refiq``) runs four copies of the block without mismatch for 560 ns and reads the last cycle. Each ``ref`` is a sine behind 50 ohm, at 0.2 V peak to peak for the first copy and 0.7 V for the second and fourth. The third copy has ``en`` held low. On the fourth, ``en`` rises at 40 ns through 1 kohm, and its ``refi`` duty is read about 200 ns and 510 ns later against the settled second copy. The loads are 3 fF on ``refi``, 2 fF on each other phase output and 3 fF on ``clk``. ``iq_deg`` is the time from the ``refi`` rise to the ``refq`` rise, at the amplitude that is farther from 90. ``pair_skew_ps`` is the time from the ``refi`` rise to the ``refib`` fall. ``op_offset_*_mv`` is the integrator's bias node at the operating point less its settled average.
 
-.. list-table:: ``make tb-refiq`` at tt, schematic, commit @@COMMIT@@
+.. list-table:: ``make tb-refiq`` at tt, schematic, commit 651f572
    :header-rows: 1
 
    * - Figure
      - Value
-@@TBTABLE@@
+   * - I/Q spacing, 0.2 V (``iq_deg_200mv``)
+     - 89.67 deg
+   * - I/Q spacing, 0.7 V (``iq_deg_700mv``)
+     - 89.69 deg
+   * - Duty error, both amplitudes (``duty_err_pct``)
+     - 0.03 %
+   * - ``clk`` duty, 0.2 V
+     - 49.8 %
+   * - Pair skew (``pair_skew_ps``)
+     - -4.7 ps
+   * - Power, 0.2 V
+     - 67.1 uW
+   * - Power, 0.7 V
+     - 42.4 uW
+   * - Power, ``en`` low
+     - 9.5 uW
+   * - ``clk`` with ``en`` low
+     - 250.0 MHz
+   * - ``refi`` swing with ``en`` low
+     - under 1 uV
+   * - Bias at the operating point less settled, 0.2 V (``op_offset_small_mv``)
+     - -0.05 mV
+   * - Bias at the operating point less settled, 0.7 V, I and Q
+     - -0.18 mV
+   * - ``refi`` duty 200 ns after ``en`` rises, less settled
+     - 0.004 %
+   * - ``refi`` duty 512 ns after ``en`` rises, less settled (``en_settle_err_pct``)
+     - 0.004 %
 
-The clock path is unchanged, and ``signoff sim signoff/kasro.toml refclk`` gives @@REFCLK@@ (rows ``clock_from_reset`` and ``clock_from_reset_duty``, schematic, commit @@COMMIT@@).
+Without mismatch the park level ``vb`` is close to the I and Q trip points, so the run from ``en`` rising starts near its settled state. With mismatch it starts off by the squarer's trip-point mismatch, and the seeds bench is the closer guide. There every seed settled to within 0.05 % of duty within 31 cycles (124 ns) at ss_hot, from errors of up to 1.5 % at 0.7 V, well inside the 512 ns that the logic allows.
 
-The model bench (``signoff sim signoff/kasro.toml model --corner tt``, commit @@COMMIT@@) gives @@KPD@@, against 0.1679 V/rad at both amplitudes in the loop model's note.
+The clock path is unchanged, and ``signoff sim signoff/kasro.toml refclk`` gives 250.08 MHz and 49.79 % at tt, and 250.08 MHz and 49.83 % at ss_cold. Both rows, ``clock_from_reset`` and ``clock_from_reset_duty``, are met (schematic, commit 651f572).
+
+The model bench (``signoff sim signoff/kasro.toml model --corner tt``, commit 651f572) gives Kpd of 0.1674 V/rad at 0.2 V and 0.1675 V/rad at 0.7 V through this block, against 0.1679 V/rad at both amplitudes in the loop model's note, so the detector's gain is unchanged within 0.3 %. Its other tt rows were met, apart from the two jitter rows, which printed no figure in that run.
 
 The earlier tt, ss_cold and ff_hot table of this note belonged to the block without duty correction and is not repeated here. The ss_hot, ss_cold, ff_cold and ff_hot testbench runs were not made for this block.
 
@@ -181,6 +253,9 @@ The duty correction met these failures on the way. Each figure comes from a sche
    * - In the seeds bench the first cycles missed the settled duty by up to 5 % at 0.2 V, and the ss_hot seeds had not settled after 24 cycles
      - A sine switched on at full amplitude charges the 8 ns input coupling off its mean, and the integrators take that as a duty error. Beyond that, at DC the chain's gain hides the integrator's offset, so the operating point sits at the DC trip point
      - None in the block. The seeds bench ramps its sine's amplitude with a 4 ns time constant, settles for 32 or 40 cycles and checks that the duty has stopped
+   * - The seeds gave I/Q errors of 1.59, 1.11 and 2.28 degrees (3 sigma, 0.2 V) at ss_hot, ss_cold and ff_cold
+     - A systematic error that follows the split's RC product through the unequal I and Q amplitudes, with 0.2 to 0.3 degrees of seed spread. 16-fin input inverters moved the clean ss_hot error only from 0.72 to 0.64 degrees
+     - Open
    * - The seeds bench stopped with a too-small time step at 10 ps, also on the block before this change
      - The trapezoidal solver gives up on the 50 ohm input node
      - 8 ps steps, with 5 ps as the fallback. 8 ps moved the settled duty by under 0.04 % from 5 ps
