@@ -100,7 +100,7 @@ Mismatch seeds
 
 The ``refiq`` bench (``python3 -m kasro.bench refiq --corner CORNER``, or ``make refiq``) runs six seeded copies of the block in one deck for each amplitude, 0.2 and 0.7 V peak to peak, each from its own 50 ohm source on a shared sine whose amplitude rises with a 4 ns time constant. Every FinFET of each copy gets its own ``delvtrand`` with a sigma of 15 mV/sqrt(nfin), from seeds 1 to 6. Each output carries the gates that load it in the product: ``refi`` the RCPD's 2-fin switch and the FD's clock inverter and clocked gates (7 NMOS and 5 PMOS fins), ``refib`` a 2-fin NMOS switch, and ``refq`` and ``refqb`` a 3-fin PMOS switch each. These are lumped into one NMOS and one PMOS per output with source and drain at the rail, because every one of those gates has its source at a rail or at a tail within 0.2 V of one. ``clk`` carries 3 fF.
 
-The deck starts from its operating point, settles for 32 cycles at 0.2 V and 40 at 0.7 V, and reads the last cycle with 8 ps steps. The cycle before it is read as well, and the bench fails if any duty moved by more than 0.02 % between the two. With the slowest loop's time constant of about 10 cycles, that leaves at most about 0.2 % of duty still to settle. For each seed the bench reads the duty of ``refi`` and ``refq`` and the spacing between the centres of their high phases, which is the mean of the rising-edge and falling-edge spacings. Each figure is |mean| + 3 sigma over the seeds, and the row takes the worse output and the worse amplitude. The rising-edge spacing alone is printed beside it; it carries the difference of the two duty errors and is about 3.3 degrees at tt.
+The deck starts from its operating point, settles for 32 cycles at 0.2 V and 40 at 0.7 V, and reads the last cycle with 8 ps steps. The cycle before it is read as well, and the bench fails if any duty moved by more than 0.02 % between the two. With the slowest loop's time constant of about 10 cycles, that leaves at most about 0.2 % of duty still to settle. For each seed the bench reads the duty of ``refi`` and ``refq`` and the spacing between the centres of their high phases, which is the mean of the rising-edge and falling-edge spacings. Each figure is the magnitude of the mean plus three sigma over the seeds, and the row takes the worse output and the worse amplitude. The bench also prints the spacing of the rising edges alone. It carries the difference of the two duty errors, and its figure is 1.75 degrees at tt and 0.2 V.
 
 .. list-table:: Seeds bench, schematic, commit 651f572, ``python3 -m kasro.bench refiq --corner CORNER``
    :header-rows: 1
