@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/kasro.toml
 
-.PHONY: test unit signoff loop ring model track logic flow divider spur model-sweep tb-%
+.PHONY: test unit signoff loop ring model track logic flow divider envdet spur model-sweep tb-%
 
 # pytest, then the whole sign-off run, then the open items
 test: unit signoff
@@ -39,6 +39,10 @@ flow:
 # the divider's I/Q error and retimer margin at one corner
 divider:
 	$(PYTHON) -m kasro.bench divider --corner $(CORNER)
+
+# the envelope detector's rejection of the fundamental, its gain and supply current at one corner
+envdet:
+	$(PYTHON) -m kasro.bench envdet --corner $(CORNER)
 
 # outside CI: the tt transistor loop at 5, 10 and 20 degree steps each way, recorded in doc/model_sweep.rst
 model-sweep:

@@ -49,7 +49,7 @@ Re ib_ed vss 1meg
 Rbeat beat divq 1k
 .ends
 
-.subckt envdet_behav vc en ib ved vdd vss
+.subckt envdet_behav vc divi divq en ib ved vdd vss
 Rved ved vss 1meg
 .ends
 

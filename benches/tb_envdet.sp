@@ -4,59 +4,59 @@
 
 * supplies
 Vdd vdd 0 {vdd}
+Vdrv vdrv 0 {vdd}
 Vbias vbias 0 {vdd}
 
 * bias current stand-in
 Iref pd 0 10u
 Npd pd pd vbias vbias pmos_lvt l=40n nfin=4
+Cpd pd 0 5f
 Npo ib pd vbias vbias pmos_lvt l=40n nfin=4
+Cib ib 0 1f
 
-* enable through 1 kohm, dropped for the last 200 ns
-Ven ens 0 pwl(0 0 5n 0 5.02n {vdd} 900n {vdd} 900.02n 0)
+* enable through 1 kohm, dropped for the last 40 ns
+Ven ens 0 pwl(0 {vdd} 440n {vdd} 440.02n 0)
 Ren ens en 1k
 Cen en 0 2f
 
+* divider phases through inverters sized as the retimer's outputs
+Bri ri 0 V={vdd/2}*(1 - tanh(60*sin(2*pi*250meg*time)))
+Brq rq 0 V={vdd/2}*(1 + tanh(60*cos(2*pi*250meg*time)))
+Nn_oi divi ri 0 0 nmos_lvt l=20n nfin=4
+Np_oi divi ri vdrv vdrv pmos_lvt l=20n nfin=4
+Nn_oq divq rq 0 0 nmos_lvt l=20n nfin=3
+Np_oq divq rq vdrv vdrv pmos_lvt l=20n nfin=3
+Cdivi divi 0 2f
+Cdivq divq 0 1f
+
 * filter node
-* The 500 MHz ripple starts at 300 ns and steps up every 100 ns to 1, 2, 5, 10
-* and 20 mV. Each source starts on a whole cycle, so the steps add in phase.
-V0 r0 0 0.35
-V1 r1 r0 sin(0 1m 500meg 300n)
-V2 r2 r1 sin(0 1m 500meg 400n)
-V3 r3 r2 sin(0 3m 500meg 500n)
-V4 r4 r3 sin(0 5m 500meg 600n)
-V5 r5 r4 sin(0 10m 500meg 700n)
-Rvc r5 vc 200
+* The ripple at twice the reference, at the phase of the trim's step in the
+* spur bench's ripple run at tt, steps every 80 ns through 0.25, 0.5, 1 and
+* 2 mV from 40 ns.
+Bvc vcs 0 V=0.35 + 1m*cos(2*pi*500meg*time + 2.391)*(0.25*(time>40n) + 0.25*(time>120n) + 0.5*(time>200n) + (time>280n))*(time<360n)
+Rvc vcs vc 200
 Cvc vc 0 100f
 
-Xed vc en ib ved vdd 0 envdet
+Xed vc divi divq en ib ved vdd 0 envdet
 
 * quantizer input load
 Cq ved 0 2f
 
-.tran 20p 1100n 0 20p
+.tran 5p 480n 0 5p
 
-* ved near the end of each level
-.meas tran ved_0mv_v avg v(ved) from=280n to=300n
-.meas tran ved_1mv_v avg v(ved) from=380n to=400n
-.meas tran ved_2mv_v avg v(ved) from=480n to=500n
-.meas tran ved_5mv_v avg v(ved) from=580n to=600n
-.meas tran ved_10mv_v avg v(ved) from=680n to=700n
-.meas tran ved_20mv_v avg v(ved) from=780n to=800n
-.meas tran ved_20mv_late_v avg v(ved) from=880n to=900n
-.meas tran ved_ripple_max max v(ved) from=880n to=900n
-.meas tran ved_ripple_min min v(ved) from=880n to=900n
-.meas tran ved_ripple_mv param='(ved_ripple_max-ved_ripple_min)*1000'
-
-* ripple seen at vc
-.meas tran vc_max max v(vc) from=880n to=900n
-.meas tran vc_min min v(vc) from=880n to=900n
-.meas tran vc_ripple_mv param='(vc_max-vc_min)*500'
+* ved over the last 12 ns of each level
+.meas tran ved_0mv_v avg v(ved) from=28n to=40n
+.meas tran ved_0p25mv_v avg v(ved) from=108n to=120n
+.meas tran ved_0p5mv_v avg v(ved) from=188n to=200n
+.meas tran ved_1mv_v avg v(ved) from=268n to=280n
+.meas tran ved_2mv_v avg v(ved) from=348n to=360n
+.meas tran ved_back_v avg v(ved) from=428n to=440n
 
 * power on and off
 * Vbias carries the reference and its copy, so half of it is the bias leg.
-.meas tran i_on avg i(Vdd) from=800n to=900n
-.meas tran i_bias_on avg i(Vbias) from=800n to=900n
+.meas tran i_on avg i(Vdd) from=10n to=40n
+.meas tran i_bias_on avg i(Vbias) from=10n to=40n
 .meas tran power_uw param='-(i_on+i_bias_on/2)*vdd*1e6'
-.meas tran i_off avg i(Vdd) from=1080n to=1100n
+.meas tran i_off avg i(Vdd) from=460n to=480n
 .meas tran off_current_na param='-i_off*1e9'
 .end

@@ -23,7 +23,7 @@ Xretimer ck ck2 di dq divi divib divq divqb vdd vss retimer
 * acquisition, bias and calibration
 Xfd refi divi divq fd_en ib_fd vc beat vdd vss fd
 Xbias en ibn ibp ib_tia ib_fd ib_ed ibr vlo vmid vhi vdd vss bias
-Xenvdet vc ed_en ib_ed ved vdd vss envdet
+Xenvdet vc divi divq ed_en ib_ed ved vdd vss envdet
 Xquant ved dac0 dac1 dac2 dac3 q_clk ed_en qout vdd vss quant
 
 * wire load on every net between blocks

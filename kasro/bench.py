@@ -11,7 +11,7 @@ from pathlib import Path
 from . import spice
 from .measure import MeasureError
 
-COMMAND_BENCHES = ("ring", "loop", "model", "logic", "flow", "divider", "spur")
+COMMAND_BENCHES = ("ring", "loop", "model", "logic", "flow", "divider", "spur", "envdet")
 # The logic runs on the reference clock alone, and the flow times it at its own library corners,
 # so neither takes a corner.
 CORNER_FREE = ("logic", "flow")
@@ -45,7 +45,7 @@ def plain(name, corner_name, path=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kasro.bench", description="Run one of the project's benches.")
-    parser.add_argument("name", help="a command bench (ring, loop, model, logic, flow, divider, spur) or a plain deck in benches/ (tb_ring, ...)")
+    parser.add_argument("name", help="a command bench (ring, loop, model, logic, flow, divider, spur, envdet) or a plain deck in benches/ (tb_ring, ...)")
     parser.add_argument("--corner", default=None, help="corner of the limits file; signoff sets it by itself")
     parser.add_argument("--behav", default="", help="loop only: blocks to run on their behavioural views, comma-separated")
     parser.add_argument("--step", type=float, default=None,

@@ -18,7 +18,7 @@ PORTS = {
     "retimer": "ck ck2 di dq divi divib divq divqb vdd vss",
     "fd": "refi divi divq en ib vc beat vdd vss",
     "bias": "en ibn ibp ib_tia ib_fd ib_ed ibr vlo vmid vhi vdd vss",
-    "envdet": "vc en ib ved vdd vss",
+    "envdet": "vc divi divq en ib ved vdd vss",
     "quant": "ved dac0 dac1 dac2 dac3 clk en qout vdd vss",
     "outbuf": "ck ckp ckn vdd vss",
     "track": "vt vmid hold en vtr vdd vss",

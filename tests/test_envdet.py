@@ -1,0 +1,117 @@
+"""Envelope detector bench reader"""
+
+import math
+
+import numpy as np
+import pytest
+
+from kasro import measure
+from kasro.benches import envdet
+
+STOP = envdet.SEGMENTS[-1][2]
+
+
+def ved_wave(levels, tau=5e-9, step=50e-12, ripple=0.0):
+    """ved stepping to each segment's level with a first-order settling, and an optional ripple at fref."""
+    time = np.arange(0, STOP + step / 2, step)
+    wave = np.full(time.size, levels["none"])
+    for name, start, _ in envdet.SEGMENTS[1:]:
+        previous = np.interp(start, time, wave)
+        after = time >= start
+        wave[after] = levels[name] + (previous - levels[name]) * np.exp(-(time[after] - start) / tau)
+    return time, wave + ripple * np.sin(2 * math.pi * envdet.REFERENCE_HZ * time)
+
+
+LEVELS = {"none": 0.100, "fundamental": 0.101, "pulses": 0.103, "second": 0.200}
+
+
+# readings
+
+def test_readings_of_settled_segments():
+    print("reading four settled levels under a 1 mV ripple at fref")
+    time, wave = ved_wave(LEVELS, ripple=1e-3)
+    found = envdet.readings(time, wave)
+    for name, level in LEVELS.items():
+        assert found[name] == pytest.approx(level, abs=0.1e-3)
+
+
+def test_readings_refuse_a_level_still_moving():
+    print("a 30 ns settling leaves the last segment moving, which must fail")
+    time, wave = ved_wave(LEVELS, tau=30e-9)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        envdet.readings(time, wave)
+
+
+def test_readings_refuse_a_short_run():
+    time, wave = ved_wave(LEVELS)
+    keep = time < STOP - 30e-9
+    with pytest.raises(measure.MeasureError, match="before segment second"):
+        envdet.readings(time[keep], wave[keep])
+
+
+def test_readings_refuse_a_garbled_wave():
+    time, wave = ved_wave(LEVELS)
+    wave[100] = math.nan
+    with pytest.raises(measure.MeasureError):
+        envdet.readings(time, wave)
+
+
+# rejection
+
+def test_rejection_of_a_tenth_is_20_db():
+    assert envdet.rejection_db(0.1, 0.2, 0.11) == pytest.approx(20.0, abs=1e-9)
+
+
+def test_rejection_reads_a_drop_as_its_size():
+    print("a reading 10 mV below the empty one counts as 10 mV")
+    assert envdet.rejection_db(0.1, 0.2, 0.09) == pytest.approx(20.0, abs=1e-9)
+
+
+def test_rejection_halves_twice_as_large_a_leak():
+    small = envdet.rejection_db(0.1, 0.2, 0.105)
+    large = envdet.rejection_db(0.1, 0.2, 0.110)
+    assert small - large == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+def test_rejection_floors_a_vanishing_leak():
+    assert envdet.rejection_db(0.1, 0.2, 0.1) == pytest.approx(20 * math.log10(0.1 / envdet.FLOOR_V))
+
+
+def test_rejection_refuses_a_second_harmonic_that_reads_nothing():
+    print("the second harmonic reading below the empty one must fail, not give a figure")
+    with pytest.raises(measure.MeasureError, match="second harmonic"):
+        envdet.rejection_db(0.2, 0.1, 0.2)
+    with pytest.raises(measure.MeasureError):
+        envdet.rejection_db(0.1, math.nan, 0.1)
+
+
+# settling
+
+def test_settle_time_of_a_known_exponential():
+    print("5 ns settling over 97 mV to within 2 mV takes 5 ln(48.5) ns")
+    time, wave = ved_wave(LEVELS, tau=5e-9)
+    start, stop = envdet.SEGMENTS[-1][1:]
+    assert envdet.settle_time(time, wave, start, stop) == pytest.approx(5e-9 * math.log(0.097 / 2e-3), abs=0.1e-9)
+
+
+def test_settle_time_of_a_slower_exponential_is_longer():
+    start, stop = envdet.SEGMENTS[-1][1:]
+    fast = envdet.settle_time(*ved_wave(LEVELS, tau=4e-9), start, stop)
+    slow = envdet.settle_time(*ved_wave(LEVELS, tau=8e-9), start, stop)
+    assert slow == pytest.approx(2 * fast, rel=0.05)
+
+
+# stimulus
+
+def test_pulses_alternate_on_every_half_period():
+    points = envdet.pulse_points(0.0, 4 * envdet.PERIOD)
+    values = [float(word) for word in points.split()[1::2]]
+    tops = [value for value in values if value != 0]
+    assert len(tops) == 2 * 8
+    assert tops[0] == envdet.PULSE_V and tops[2] == -envdet.PULSE_V
+
+
+def test_deck_connects_every_envdet_port_in_order():
+    deck, _ = envdet.on_deck(0.7)
+    line = next(line for line in deck.splitlines() if line.startswith("Xed "))
+    assert line.split()[1:] == ["vc", "divi", "divq", "en", "ib", "ved", "vdd", "0", "envdet"]
