@@ -5,28 +5,30 @@
 * bias input
 * The series switch opens the bias leg when en is low, so nb falls and every
 * tail and the output sink turn off with it.
-Nsw ib en nb vss nmos_lvt l=20n nfin=2
+* SLVT with 4 fins: a small drop at -40 C, where an LVT switch took 0.29 V
+* and starved the reference
+Nsw ib en nb vss nmos_slvt l=20n nfin=4
 * 4 fins at 40 nm: mirror reference for the tails and the sink
 Nd nb nb vss vss nmos_lvt l=40n nfin=4
 Cw_nb nb vss {cw}
-
-* gate bias
-* Every AC-coupled gate and chopper node returns to vg through 1 Mohm, so the
-* choppers see no DC difference from their inputs. The switch sits at the top,
-* so that en low takes vg and every node on it to vss, where nothing leaks.
-Npg gx enb vdd vdd pmos_lvt l=20n nfin=1
-Rg1 gx vg {350k*rfac}
-Rg2 vg vss {650k*rfac}
-* 300 fF holds vg against the signal that the bias resistors return, and
-* charges in 70 ns when en rises
-Cg vg vss {300f*cfac}
-Cw_gx gx vss {cw}
 
 * bleed bias
 * A 1:1 NMOS leg into a 6-fin PMOS diode sets pb for the 2-fin bleeds.
 Nbl pb nb vss vss nmos_lvt l=40n nfin=4
 Nbd pb pb vdd vdd pmos_lvt l=40n nfin=6
 Cw_pb pb vss {cw}
+
+* gate bias
+* Every AC-coupled gate and chopper node returns to vg through 1 Mohm, so the
+* choppers see no DC difference from their inputs. vg is a replica of a pair
+* device's gate over 36 kohm, so the tails keep about 0.1 V at every corner.
+* With en low pb rises, the leg stops and vg falls to vss, where nothing leaks.
+Nvp vg pb vdd vdd pmos_lvt l=40n nfin=2
+Nvd vg vg vs vss nmos_lvt l=20n nfin=8
+Rvs vs vss {36k*rfac}
+* 300 fF holds vg against the signal that the bias resistors return
+Cg vg vss {300f*cfac}
+Cw_vs vs vss {cw}
 
 * phase gates
 * di passes a NAND and an inverter, dib a NOR and a pass gate that stands in
@@ -109,14 +111,14 @@ Rbb b vg {1meg*rfac}
 N1a o1b a t1 vss nmos_lvt l=20n nfin=8
 N1b o1a b t1 vss nmos_lvt l=20n nfin=8
 Nt1 t1 nb vss vss nmos_lvt l=40n nfin=4
-* The bleeds carry two thirds of each side, so 120 kohm sets the gain and
-* the stage's own load pole, which places the second harmonic on the chopper.
+* The bleeds carry two thirds of each side, so R1 can be 120 kohm at a 0.2 V
+* drop.
 Nb1a o1a pb vdd vdd pmos_lvt l=40n nfin=2
 Nb1b o1b pb vdd vdd pmos_lvt l=40n nfin=2
 R1a vdd o1a {120k*rfac}
 R1b vdd o1b {120k*rfac}
-* 8 fF with the 65 kohm output sets a 310 MHz pole, 58 degrees of lag at
-* 500 MHz, which places the trim's step on vc across the chopper's best phase
+* 11 fF on the stage's output puts 60 degrees of lag at 500 MHz, which moves
+* the chopper's best phase onto the trim's step on vc
 Co1a o1a vss {11f*cfac}
 Co1b o1b vss {11f*cfac}
 Cw_a a vss {cw}
@@ -173,6 +175,8 @@ Cw_g2a g2a vss {cw}
 Cw_g2b g2b vss {cw}
 
 * first chopped gain stage
+* 8 fins into 40 kohm: a gain of about 4 that settles within a tenth of a
+* half period at the reference
 N2a o2b g2a t2 vss nmos_lvt l=20n nfin=8
 N2b o2a g2b t2 vss nmos_lvt l=20n nfin=8
 Nt2 t2 nb vss vss nmos_lvt l=40n nfin=4
@@ -253,10 +257,11 @@ Cw_p3 p3 vss {cw}
 Cw_m3 m3 vss {cw}
 
 * magnitude
-* Two followers on one source node give the larger of p3f and m3f. RVT keeps
-* ved near 0.1 V with no ripple, low in the quantizer's ladder.
-Nfa vdd p3f ved vss nmos_rvt l=20n nfin=2
-Nfb vdd m3f ved vss nmos_rvt l=20n nfin=2
+* Two followers on one source node give the larger of p3f and m3f. They sit
+* at vg less a gate drive like the replica's, so ved rests near 0.1 V with no
+* ripple, low in the quantizer's ladder.
+Nfa vdd p3f ved vss nmos_lvt l=20n nfin=2
+Nfb vdd m3f ved vss nmos_lvt l=20n nfin=2
 * 1 fin: about 2.5 uA
 Nsk ved nb vss vss nmos_lvt l=40n nfin=1
 Cved ved vss {100f*cfac}

@@ -36,8 +36,8 @@ def test_readings_of_settled_segments():
 
 
 def test_readings_refuse_a_level_still_moving():
-    print("a 30 ns settling leaves the last segment moving, which must fail")
-    time, wave = ved_wave(LEVELS, tau=30e-9)
+    print("a 60 ns settling leaves the last segment moving, which must fail")
+    time, wave = ved_wave(LEVELS, tau=60e-9)
     with pytest.raises(measure.MeasureError, match="not settled"):
         envdet.readings(time, wave)
 

@@ -11,7 +11,8 @@ REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
 VC_LEVEL = 0.35
 BIAS_A = 10e-6
-STEP = 5e-12
+# the shorter step is the fallback where the solver gives up
+STEPS = (5e-12, 2.5e-12)
 
 # Tones on vc, with phases in degrees against the source edge that divi follows. The phases are
 # those of the fundamental and of the trim's step at twice the reference in the spur bench's
@@ -25,12 +26,13 @@ SECOND_DEG = 137.0
 # fundamental and 3.5 mV of third harmonic, the tt run's 0.2 V case before duty correction.
 PULSE_V = 0.40
 PULSE_S = 100e-12
+PULSE_EDGE_S = 25e-12
 PULSE_POLE_S = 0.73e-9
 
 # segments: (name, start, end); each is read over its last three reference periods, against the three that end
 # SETTLE_GAP earlier
 SEGMENTS = (("none", 0.0, 60e-9), ("fundamental", 60e-9, 120e-9), ("pulses", 120e-9, 210e-9),
-            ("second", 210e-9, 330e-9))
+            ("second", 210e-9, 360e-9))
 READ_S = 3 * PERIOD
 SETTLE_GAP = 20e-9
 SETTLED_V = 1.5e-3
@@ -60,7 +62,7 @@ def pulse_points(start, stop):
     for index in range(first, last):
         centre = index * PERIOD / 2
         level = PULSE_V if index % 2 == 0 else -PULSE_V
-        edge = PULSE_S / 10
+        edge = PULSE_EDGE_S
         for when, value in ((centre - PULSE_S / 2 - edge, 0), (centre - PULSE_S / 2, level),
                             (centre + PULSE_S / 2, level), (centre + PULSE_S / 2 + edge, 0)):
             points.append(f"{when:.6g} {value:g}")
@@ -82,8 +84,8 @@ def stimulus(vdd, enable):
         f"Vdd vdd 0 {vdd:g}", f"Vdrv vdrv 0 {vdd:g}", f"Vbias vbias 0 {vdd:g}",
         "",
         "* bias current through a PMOS mirror, for a real compliance when en drops",
-        f"Iref pd 0 {BIAS_A:g}", "Npd pd pd vbias vbias pmos_lvt l=40n nfin=4", "Cpd pd 0 5f",
-        "Npo ib pd vbias vbias pmos_lvt l=40n nfin=4", "Cib ib 0 1f",
+        f"Iref pd 0 {BIAS_A:g}", "Npd pd pd vbias vbias pmos_lvt l=40n nfin=8", "Cpd pd 0 20f",
+        "Npo ib pd vbias vbias pmos_lvt l=40n nfin=8", "Cib ib 0 1f",
         "",
         "* enable through 1 kohm",
         f"Ven ens 0 {enable:g}", "Ren ens en 1k", "Cen en 0 2f",
@@ -110,15 +112,15 @@ def stimulus(vdd, enable):
         "Cq ved 0 2f"])
 
 
-def on_deck(vdd):
+def on_deck(vdd, step=STEPS[0]):
     stop = SEGMENTS[-1][2]
-    return "\n".join([stimulus(vdd, vdd), ".option method=trap", f".tran {STEP:g} {stop:.6g} 0 {STEP:g}",
+    return "\n".join([stimulus(vdd, vdd), ".option method=trap", f".tran {step:g} {stop:.6g} 0 {step:g}",
                       f".meas tran idd_on_a avg i(Vdd) from={SEGMENTS[0][2] / 2:.6g} to={SEGMENTS[0][2]:.6g}",
                       f".meas tran ib_on_a avg i(Vbias) from={SEGMENTS[0][2] / 2:.6g} to={SEGMENTS[0][2]:.6g}"]), stop
 
 
-def off_deck(vdd):
-    return "\n".join([stimulus(vdd, 0.0), ".option method=trap", f".tran {STEP:g} {OFF_STOP:.6g} 0 {STEP:g}",
+def off_deck(vdd, step=STEPS[0]):
+    return "\n".join([stimulus(vdd, 0.0), ".option method=trap", f".tran {step:g} {OFF_STOP:.6g} 0 {step:g}",
                       f".meas tran idd_off_a avg i(Vdd) from={OFF_STOP / 2:.6g} to={OFF_STOP:.6g}"]), OFF_STOP
 
 
@@ -179,6 +181,19 @@ def tone(time, wave, start, stop, harmonic):
     return spur.tone_amplitude(time[inside], wave[inside], REFERENCE_HZ, cycles, harmonic)
 
 
+def simulate(folder, corner, deck, name, save=()):
+    """Run a deck at the first step that the solver gets through."""
+    for attempt, step in enumerate(STEPS):
+        body, stop = deck(corner.vdd, step)
+        label = name if attempt == 0 else f"{name}_retry{attempt}"
+        try:
+            return spice.simulate(body, folder, label, stop, save=save, corner_name=corner.name)
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower() or step == STEPS[-1]:
+                raise
+            print(f"{name}: the solver gave up at {step * 1e12:g} ps steps, running again", flush=True)
+
+
 def main(corner_name=None):
     corner = spice.corner(corner_name)
     folder = run_folder("envdet", corner.name)
@@ -187,8 +202,7 @@ def main(corner_name=None):
           f"duty-error pulses, vc at {VC_LEVEL:g} V", flush=True)
 
     # run the block with en high over the four segments
-    body, stop = on_deck(vdd)
-    run = spice.simulate(body, folder, "envdet_on", stop, save=["v(ved)", "v(vc)", "v(divi)"], corner_name=corner.name)
+    run = simulate(folder, corner, on_deck, "envdet_on", save=["v(ved)", "v(vc)", "v(divi)"])
     time, ved, vc = run.waves["time"], run.waves["v(ved)"], run.waves["v(vc)"]
     found = readings(time, ved)
     for name in found:
@@ -215,8 +229,7 @@ def main(corner_name=None):
     lag = float(np.median(edges % PERIOD)) if edges.size else math.nan
 
     # run it again with en low for the leakage
-    body, stop = off_deck(vdd)
-    off = spice.simulate(body, folder, "envdet_off", stop, corner_name=corner.name)
+    off = simulate(folder, corner, off_deck, "envdet_off")
     for key, values in (("idd_on_a", run.values), ("ib_on_a", run.values), ("idd_off_a", off.values)):
         if key not in values:
             raise measure.MeasureError(f"the run printed no {key}")
