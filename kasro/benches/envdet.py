@@ -22,9 +22,10 @@ FUNDAMENTAL_DEG = -28.0
 SECOND_DEG = 137.0
 
 # Duty-error pulses of alternating sign on every edge of divi, through two 0.73 ns poles, as
-# refiq's duty error leaves them on vc behind the filter. 0.40 V by 100 ps gives about 19 mV of
-# fundamental and 3.5 mV of third harmonic, the tt run's 0.2 V case before duty correction.
-PULSE_V = 0.40
+# refiq's duty error leaves them on vc behind the filter. Pulses of 0.35 V for 100 ps, with 25 ps
+# edges, give about 19 mV of fundamental and 3.4 mV of third harmonic, as the tt ripple run's
+# 0.2 V case had before duty correction.
+PULSE_V = 0.35
 PULSE_S = 100e-12
 PULSE_EDGE_S = 25e-12
 PULSE_POLE_S = 0.73e-9
