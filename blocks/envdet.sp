@@ -52,9 +52,7 @@ Nnq1 aq en nq vss nmos_lvt l=20n nfin=2
 Nnq2 nq divq vss vss nmos_lvt l=20n nfin=2
 Npr1 bq enb pq vdd pmos_lvt l=20n nfin=2
 Npr2 pq divq vdd vdd pmos_lvt l=20n nfin=2
-* 2 fins: bq falls in step with aq, so the two halves of the reference
-* period match within about 2 ps at tt and ss_cold
-Nnr1 bq divq vss vss nmos_lvt l=20n nfin=2
+Nnr1 bq divq vss vss nmos_lvt l=20n nfin=1
 Nnr2 bq enb vss vss nmos_lvt l=20n nfin=1
 * 2 fins on di and dib: each drives the AOI and eight chopper gates
 Npdi di ai vdd vdd pmos_lvt l=20n nfin=2
