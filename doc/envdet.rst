@@ -56,13 +56,25 @@ Placing the switching phase
 
 The chopper's output depends on the phase of the second harmonic against the switching. The only edges available are those of ``divi`` and ``divq``, which give the XOR or its complement, 180 degrees apart at twice the reference. The phase is therefore placed with the lag of the input stage.
 
-The second harmonic's phase on ``vc`` is set by the RCPD's output pole (7 kohm and 80 fF), the transconductor and the filter. It was read from the spur bench's ripple deck (``ripple_deck`` of the spur bench at commit 9826596, seed 303, 0.2 V peak to peak, the filter preset at each corner's lock point from the loop note, stopped after code ``0001``), on the schematic, with the former detector on ``vc``. The five corners cover every combination of ``rfac`` and ``cfac`` at 0.8, 1.0 and 1.2, so R·C spans 0.64 to 1.44. Each phase is the angle of ``A cos(2w(t - te) + phase)``, with ``te`` the rising edge of ``divi``, modulo 180 degrees.
+The second harmonic's phase on ``vc`` is set by the RCPD's output pole (7 kohm and 80 fF), the transconductor and the filter. It was read from the spur bench's ripple deck (``ripple_deck`` of the spur bench at commit 9826596, seed 303, 0.2 V peak to peak, the filter preset at each corner's lock point from the closed-loop note's corner table, stopped after code ``0001``), on the schematic, with the former detector on ``vc``. The five corners cover every combination of ``rfac`` and ``cfac`` at 0.8, 1.0 and 1.2, so R·C spans 0.64 to 1.44. Each phase is the angle of ``A cos(2w(t - te) + phase)``, with ``te`` the rising edge of ``divi``, modulo 180 degrees.
 
 The chopper's best phase at each corner comes from a run of the envelope detector bench's stimulus at commit f8249e0, with a 1 mV tone at twice the reference first in cosine and then in sine phase, read on ``p3f`` less ``m3f``.
 
-PHASE_TABLE
+========= ====== ================ ================ ============= ============== ============== =========
+Corner    R·C    2nd harmonic at  Trim's step      Chopper's     Mismatch to    Mismatch to    Loss of
+                 ``0000`` (deg)   0000 to 0001     best phase    ``0000``       the step       reading
+                                  (deg)            (deg)         (deg)          (deg)          (dB)
+========= ====== ================ ================ ============= ============== ============== =========
+tt        1.00   143.0            137.0            136.7         +6.3           +0.3           0.00
+ss_hot    1.44   135.4            118.0            142.8         -7.4           -24.8          0.84
+ss_cold   0.96   145.8            146.8            136.1         +9.7           +10.7          0.15
+ff_cold   0.64   122.1            167.0            134.5         -12.4          +32.5          1.48
+ff_hot    0.96   144.5            143.8            136.8         +7.7           +7.0           0.06
+========= ====== ================ ================ ============= ============== ============== =========
 
-The worst mismatch is MISMATCH_WORST degrees, at ff_cold against the trim's step. That costs LOSS_WORST dB of reading, within the 3 dB allowed. Against the second harmonic at code ``0000`` the mismatch is at most MISMATCH_H2 degrees. The input stage's lag moves with R·C in the same direction as the phase on ``vc``, which is why the corners at the ends of the R·C range carry the largest mismatch.
+The loss is the reading's fall for the trim's step against a step on the best phase, 20 log10 of the cosine of the mismatch. The worst mismatch is 32.5 degrees, at ff_cold against the trim's step, which costs 1.48 dB, within the 3 dB allowed. Against the second harmonic at code ``0000`` the mismatch is at most 12.4 degrees. The chopper's best phase moves by only 8 degrees over the corners, and the spread comes from ``vc``, whose trim step moves from 118 degrees at the largest R·C to 167 degrees at the smallest. Before the 11 fF were added, the best phase lay at 86 degrees at tt, 51 degrees from the trim's step.
+
+The ff_cold run of the chopper's phase stopped at 5 ps steps and was made at 2.5 ps.
 
 Sizing the gain
 ---------------
@@ -145,45 +157,11 @@ Port                      Direction Function
 
 The block contains 36 FinFETs: 4 in the strobe gate, 16 in the bit drivers, 1 footer, 9 in the comparator and 6 in the output latch. The input pair has 4 fins, which gives about 11 mV of offset sigma by the specification's mismatch rule, against a 20 mV step.
 
-Results
--------
-
-The figures below come from ngspice 45 runs of the testbenches on the schematic, with the header that ``python3 -m kasro.spice FOLDER --corner CORNER`` writes.
-
-``benches/tb_envdet.sp`` holds ``vc`` at 0.35 V behind 200 ohm and 100 fF and adds a 500 MHz ripple that steps from 0 to 1, 2, 5, 10 and 20 mV, 100 ns per step. Each ``ved`` figure is the mean over the last 20 ns of its step. ``ib`` comes from an ideal 10 uA source through a PMOS mirror, so that the bias leg has a real compliance when ``en`` drops. Power includes the 10 uA bias leg.
-
-======== ======= ======= ======= ======= ======= ======= ========== ============
-Corner   0 mV    1 mV    2 mV    5 mV    10 mV   20 mV   Power (uW) Ripple on
-         (mV)    (mV)    (mV)    (mV)    (mV)    (mV)               ved (mV pp)
-======== ======= ======= ======= ======= ======= ======= ========== ============
-tt       91      155     220     271     290     294     16.9       0.17
-ss_hot   102     119     153     199     227     239     15.7       0.29
-ss_cold  50      100     184     253     274     279     10.1       0.10
-ff_cold  103     222     296     338     348     350     18.4       0.30
-ff_hot   198     233     275     321     343     352     22.8       0.24
-======== ======= ======= ======= ======= ======= ======= ========== ============
-
-The rows other than tt were run before ``en`` got its 1 kohm source in the testbench, a change that moves the tt readings by under 1 mV.
-
-With the ripple at 250 MHz (the same deck with the frequency changed), ``ved`` reads 90, 176, 234, 276, 290 and 294 mV at tt and 102, 127, 164, 207, 230 and 240 mV at ss_hot for the same six amplitudes.
-
-``benches/tb_quant.sp`` steps the code from 0 to 15 in 80 ns windows and ramps ``ved`` by 60 mV across each level through 20 kohm and 300 fF, with a 250 MHz strobe. Each threshold is ``ved`` at the rising edge of ``qout``. The ramp moves 3.5 mV per strobe, which sets the resolution of the thresholds.
-
-========= ============ ============= ============== ============= ========== ================
-Corner    Code 0 (mV)  Code 15 (mV)  Mean step (mV) Steps (mV)    Power (uW) Off current (nA)
-========= ============ ============= ============== ============= ========== ================
-tt        42.9         342.8         19.99          20.0          4.1        5.3
-ss_hot    42.9         325.4         18.84          16.5 to 20.0  3.2        80
-ss_cold   42.9         325.4         18.84          16.5 to 20.0  4.5        1.6
-ff_cold   46.5         360.4         20.93          20.0 to 23.5  5.6        34
-ff_hot    46.5         360.5         20.93          20.0 to 23.5  4.0        163
-========= ============ ============= ============== ============= ========== ================
-
-Every threshold lies 1.4 to 6.3 mV above its nominal level ``vdd*(2 + n)/35`` at these corners, which is the ramp resolution plus the comparator offset. The off current is leakage with ``en`` low and the strobe still running. The ff_cold row comes from a run with a 2 ps largest step (see below).
-
 Quantizer results
 -----------------
 
+These figures come from ngspice 45 runs of ``benches/tb_quant.sp`` on the schematic, with the header that ``python3 -m kasro.spice FOLDER --corner CORNER`` writes, made before the detector was redesigned. The quantizer has not changed since.
+
 ``benches/tb_quant.sp`` steps the code from 0 to 15 in 80 ns windows and ramps ``ved`` by 60 mV across each level through 20 kohm and 300 fF, with a 250 MHz strobe. Each threshold is ``ved`` at the rising edge of ``qout``. The ramp moves 3.5 mV per strobe, which sets the resolution of the thresholds.
 
 ========= ============ ============= ============== ============= ========== ================
@@ -197,20 +175,19 @@ ff_hot    46.5         360.5         20.93          20.0 to 23.5  4.0        163
 ========= ============ ============= ============== ============= ========== ================
 
 Every threshold lies 1.4 to 6.3 mV above its nominal level ``vdd*(2 + n)/35`` at these corners, which is the ramp resolution plus the comparator offset. The off current is leakage with ``en`` low and the strobe still running. The ff_cold row comes from a run with a 2 ps largest step (see below).
-
 
 Limits
 ------
 
 The gain spreads from 65 mV/mV at ss_hot to 214 mV/mV at ff_hot. At ss_hot a change of 0.93 mV of in-phase second harmonic is needed for three quantizer steps, and the only ss_hot ripple run read 0.26 mV between ``0000`` and ``0001``, so calibration at ss_hot resolves codes only where the trim moves the second harmonic more than that. This is an open item.
 
-The rejection of the duty-error pulses rests on the two halves of the chopper drive matching within a few picoseconds. The drive itself differs by 2 to 4 ps between its halves at tt and ss_cold, and the bench's ``divi`` is high for 1.7 ps less than half a period. The retimer's own edges have not been run with this block, and no mismatch run has been made, so the ss_cold margin of 2.8 dB is the figure to watch.
+The rejection of the duty-error pulses rests on the two halves of the chopper drive matching within a few picoseconds. In 24 ns runs of the bench's stimulus at commit f8249e0, the drive's edges differed by up to 4 ps between the halves at tt and ss_cold, and the bench's ``divi`` was high for 1.7 ps less than half a period. The retimer's own edges have not been run with this block, and no mismatch run has been made, so the ss_cold margin of 2.8 dB is the figure to watch.
 
 The followers' offset moves the null by about 0.02 mV of second harmonic (10 mV over 410 mV/mV), and the offsets of the input stage and the chopped stages are blocked or chopped away. A mismatch run has not been made.
 
-The reading saturates the ladder about 1.2 mV above the null at tt, so codes further away read 15. A run with 44 mV of fundamental on ``vc`` (the ff_cold level in the phase runs) is in the results above.
+The reading flattens about 0.6 mV of in-phase second harmonic above the null at tt, near 250 mV (ladder code 10), so codes further from the null read alike. Calibration needs only the codes beside the null, but the flattening is what leaves two of the four steps beside the nulls short of three quantizer steps. A larger swing in the last chopped stage would widen the range.
 
-The settling after ``en`` rises has not been run. ``vg`` and the coupling nodes settle within about 50 ns (1 Mohm with 40 to 50 fF), well inside the 2.2 us of ``CALWAIT``.
+The settling after ``en`` rises has not been run. The coupling nodes have time constants of 20 to 50 ns (1 Mohm with 20 to 50 fF), so they settle within about 0.3 us, inside the 2.2 us of ``CALWAIT``.
 
 The spur bench connects ``envdet`` by port name and needs ``divi`` and ``divq`` in its ripple deck and in its replay deck. The replay must keep each code's period in phase with ``divi``, because the reading now depends on the phase of the second harmonic against the switching.
 
