@@ -50,9 +50,10 @@ names the test or run that covers the finding, and says so plainly where none do
      - medium
      - The reference is a sine (0.2 to 0.7 V peak to peak from 50 Ω), and a square clock
        needs an external low-pass. The reference duty error is held under 2 %.
-     - ``benches/tb_refiq.sp`` at tt prints the I/Q spacing and duty error. The ``spur``
-       bench, built and run at tt only, reads the ripple that a sine through the split leaves
-       on ``vt``.
+     - ``benches/tb_refiq.sp`` at tt prints the I/Q spacing and duty error. The ``refiq``
+       seeds bench prints both with mismatch at 0.2 and 0.7 V at every corner, and the
+       ``spur`` bench reads the ripple that a sine through the split leaves on ``vt``, both in
+       the sign-off run.
    * - DR-5
      - The path from a ring edge to the retimer (90 to 145 ps) falls into the setup and hold
        zones of 125 to 167 ps ring periods at some ratio and corner, and one slip is 11 to
@@ -61,8 +62,8 @@ names the test or run that covers the finding, and says so plainly where none do
      - A pair clocked by ``ck2`` retimes first, so the ring-clocked pair sees one TSPC delay
        and one clock-to-output, with 20 ps of setup and hold margin.
      - The ``divider`` bench prints the setup and hold of both retiming pairs for N = 24, 28
-       and 32 and ``sch_retimer_margin_ps``, the smallest. It has run at tt only, because it
-       is not yet a sign-off bench.
+       and 32 and ``sch_retimer_margin_ps``, the smallest, at every corner in the sign-off
+       run.
    * - DR-6
      - The band chosen at ``vmid`` can leave the target 13 mV inside the window, and an
        acquisition that never locks has no time-out, so ``locked`` and ``lol`` both stay low.
@@ -88,9 +89,8 @@ names the test or run that covers the finding, and says so plainly where none do
      - Separate ``ring``, ``divider``, ``spur``, ``model`` and ``loop`` benches, a reduced
        deck for the mismatch seeds, faults aimed at short benches, and the tt loop run always
        on transistors.
-     - The ``ring``, ``model`` and ``loop`` benches print their CPU-minutes in the CI log,
-       and CI prints the whole run's time. The ``divider`` and ``spur`` benches are not built
-       yet.
+     - Every command bench prints its CPU-minutes in the CI log, and CI prints the whole
+       run's time.
    * - DR-9
      - A locked ``vt`` 13 mV from the window's edge leaves the window after a step of 2 to
        3°, so the agreement row would compare with an extrapolated model.
@@ -142,9 +142,9 @@ names the test or run that covers the finding, and says so plainly where none do
      - medium
      - Limiting only after the split. The model takes Kpd at both amplitudes and judges on
        the worst.
-     - The ``model`` bench (Kpd at 0.2 and 0.7 V peak to peak through ``refiq``) at every
-       corner, and the ``spur`` bench at both amplitudes, run whole at tt and ss_cold by hand
-       and not in the sign-off run. The ``refiq`` seeds bench is not built yet.
+     - The ``model`` bench (Kpd at 0.2 and 0.7 V peak to peak through ``refiq``), the
+       ``refiq`` seeds bench and the ``spur`` bench, each at both amplitudes and every corner
+       in the sign-off run.
    * - R2-5
      - A 128-cycle calibration wait is 4.0 time constants of the slow closed-loop pole at tt
        and 2.7 at the slow end.
@@ -182,7 +182,8 @@ names the test or run that covers the finding, and says so plainly where none do
      - refiq's 2-fin squarers give 4.4 % of duty error at one sigma and 0.2 V peak to peak.
      - high
      - Duty correction on each squarer (see R4-5).
-     - Not covered yet: the duty correction and the ``refiq`` seeds bench are not built.
+     - The ``refiq`` seeds bench's ``sch_duty_err_3sigma_pct`` (row ``refiq_duty``) at every
+       corner, and the ``spur`` bench's seeds, which run through ``refiq``.
    * - R3-5
      - The phase reader skipped a reference edge with no feedback edge, so a divider at half
        rate read as locked.
@@ -228,7 +229,8 @@ names the test or run that covers the finding, and says so plainly where none do
        duty error at 0.2 V.
      - high
      - An integrating amplifier against ``vdd/2`` on each squarer.
-     - Not covered yet: the integrating amplifiers and the ``refiq`` seeds bench are not built.
+     - The ``refiq`` seeds bench at 0.2 and 0.7 V, rows ``refiq_duty`` and ``refiq_iq``, at
+       every corner.
    * - R4-6
      - A test waiting three slow time constants needs about 100 cycles at tt, and the CPU
        table added wrongly.
@@ -269,3 +271,90 @@ names the test or run that covers the finding, and says so plainly where none do
      - medium
      - ``sch_track_margin_pct`` subtracts 0.3 of the span and ``track``'s own offset.
      - The ``ring`` bench at every corner.
+   * - R6-1
+     - Every starver takes its gate from an unfiltered diode mirror of current gain 12 (PMOS
+       line) and 35 (NMOS line), which puts the ring's FoM near -145 dB by hand.
+     - high
+     - Filtered gate lines for the fixed share and a low-gain control path from ``vt``, sized
+       by R7-1's rule.
+     - Not covered yet: the ring's repair, ``ring_fom_db`` and the jitter estimate are not
+       built.
+   * - R6-2
+     - ``refiq``'s duty error leaves up to 5 mV of ripple at the reference frequency on
+       ``vt``, which saturates the envelope detector, so calibration read every code equal in 4
+       of 8 cases at tt.
+     - high
+     - Duty correction on each squarer (R4-5) and an envelope detector that reads the second
+       harmonic alone (R7-3).
+     - The ``refiq`` seeds bench, the ``envdet`` bench's ``sch_ed_fund_rejection_db`` and the
+       ``spur`` bench's ``sch_cal_flat_count`` at every corner in the sign-off run, each flat
+       calibration a listed miss.
+   * - R6-3
+     - The spur row is set by the fundamental from mismatch, so the complementary-phase fault
+       fails it at one seed and passes at others.
+     - medium
+     - An own row for the sideband at twice the reference after trim (replaced as the fault's
+       judge by R7-4).
+     - The ``spur`` bench's ``sch_h2_trimmed_dbc`` and its row ``spur_h2`` at every corner.
+   * - R6-4
+     - A phase servo on the divider edges forces 5 ps steps, so the spur bench takes 21 to 32
+       CPU-minutes a corner and ran by hand at two corners only.
+     - medium
+     - Lock phases from short runs with the filter held, then one run of the five codes at
+       those phases without a servo.
+     - The ``spur`` bench at every corner in the sign-off run, with its CPU-minutes printed,
+       and its check against a servo run at tt in the spur note.
+   * - R6-5
+     - Seed 202 at tt and 6 of 8 cases at ss_cold have no operating point with mismatch, which
+       could hide a second stable state.
+     - medium
+     - Seed one block at a time to find the block, and start the seeded deck from a supply
+       ramp.
+     - The runs recorded in the spur note.
+   * - R6-6
+     - The benches import one another, and the README is mostly run history.
+     - low
+     - Shared code moves into modules below the benches, and histories move to the notes.
+     - Partly covered: the spur bench imports no other bench. The ring, model and loop benches
+       still share code through one another, and the README is not restructured yet.
+   * - R6-7
+     - The two-run substitute hid the transistor loop's slow tail at ss_hot, ss_cold and
+       ff_cold, which drifted 0.18 to 0.50° on the whole deck.
+     - high
+     - The whole transistor deck at every corner, with C1 preset on the closed-loop lock
+       point.
+     - Not covered yet: the loop bench still runs the substitute at the four corners other
+       than tt.
+   * - R7-1
+     - A line filter sized by its corner adds its resistor's noise, and ``bias``'s 500 kΩ with
+       1 pF on ``ibr``'s gate is the largest single source.
+     - high
+     - Every line filter is sized by its share of the integrated jitter.
+     - Not covered yet: the noise sources and the jitter estimate are not built.
+   * - R7-2
+     - A slow line filter sits inside cold start, the band search and every relock.
+     - high
+     - The line resistors are shorted while ``en`` is low or ``hold`` is set.
+     - Not covered yet: the ring's ``hold`` port and the plant's line time constant are not
+       built.
+   * - R7-3
+     - A selection of twice the reference by R and C can't hold 20 dB over R·C from 0.64 to
+       1.44.
+     - high
+     - ``envdet`` is a synchronous rectifier switched by ``divi`` XOR ``divq``, whose output is
+       the magnitude of the product.
+     - The ``envdet`` bench's ``sch_ed_fund_rejection_db`` (tones, and a duty-error pulse train
+       at 0.2 V) and its row ``ed_fund_rejection`` at every corner.
+   * - R7-4
+     - The second harmonic after trim catches the complementary-phase fault only through the
+       duty error of two seeds.
+     - medium
+     - The fault is judged on the lock phase, an own row at most 25°, which the spur bench
+       finds at every code.
+     - The ``spur`` bench's ``sch_lock_phase_max_deg``, its row ``lock_phase`` at every corner,
+       and the ``complementary_phase`` fault entry that names it.
+   * - R7-5
+     - A ring FoM read at 1 MHz sits in the 1/f³ region at 125 °C.
+     - medium
+     - The FoM row is taken at 10 MHz, with L(1 MHz) and the 1/f³ corner printed.
+     - Not covered yet: ``ring_fom_db`` is not built.
