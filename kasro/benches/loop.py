@@ -30,6 +30,8 @@ SPARE_CYCLES = 6
 BEHAV_SPARE_CYCLES = 10
 BEHAV_PRESET_ERROR_V = 1.0e-3
 RELEASE = (HOLD_CYCLES + 0.25) * PERIOD
+# the reference sine reaches full amplitude two cycles before the release
+REFERENCE_RAMP = 2 * PERIOD
 SETTLE_RUN_CYCLES = 110
 CHECK_RUN_CYCLES = 10
 SETTLE_CYCLES = 20
@@ -134,7 +136,7 @@ def filter_mean(waves, parts, when):
 
 def stimulus(corner, band, phase_deg, vc1, stop, step, start_low=False, vtr=None):
     """Sources, loads and presets around the closed loop; logic inputs are driven through 1 kOhm with 20 ps edges."""
-    # advance the reference by delaying its start, so that the input coupling starts from the same charge
+    # advance the reference by delaying its phase
     delay = ((-phase_deg) % 360.0) / 360.0 / REFERENCE_HZ
     vmid = f"{corner.vdd / 2:.6g}"
     bits = {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
@@ -142,7 +144,10 @@ def stimulus(corner, band, phase_deg, vc1, stop, step, start_low=False, vtr=None
               "fd_en": 1, "ed_en": 0, "dac0": 0, "dac1": 0, "dac2": 0, "dac3": 0, "q_clk": 0} | bits
     lines = ["* supply and reference",
              "Vdd vdd 0 {vdd}",
-             f"Vref ref_source 0 SIN({{vdd/2}} 0.25 {REFERENCE_HZ:g} {delay:.6g} 0 0)",
+             "* The sine's amplitude ramps up over the first cycles, because an abrupt start charges refiq's",
+             "* input coupling off its running level, and its duty integrators then carry the disturbance",
+             "* into the run's first 50 ns, where it moved refi by up to 24 ps at tt.",
+             f"Bref ref_source 0 V={{vdd/2}} + 0.25*min(1, time/{REFERENCE_RAMP:g})*sin({2 * math.pi * REFERENCE_HZ:.10g}*(time - {delay:.6g}))",
              "Rref ref_source ref 50",
              "",
              "* control inputs",
