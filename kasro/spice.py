@@ -98,14 +98,16 @@ class Result:
     waves: dict
     log: str
     end: float
+    state: list = dataclasses.field(default_factory=list)
 
 
-def simulate(body, folder, name, stop, save=(), corner_name=None, includes=()):
+def simulate(body, folder, name, stop, save=(), corner_name=None, includes=(), state=False):
     """Run one transient deck and return its printed figures and saved waveforms.
 
     body holds the circuit and its .tran line; the header, the leaf netlist and any further
     includes are placed above it, and a control block that runs it, checks its end time
-    and writes the saved vectors is placed below.
+    and writes the saved vectors is placed below. With state, the .ic lines of every node
+    where the run ends are returned too.
     """
     folder = Path(folder)
     header, netlist = prepare(folder, corner_name)
@@ -121,6 +123,8 @@ def simulate(body, folder, name, stop, save=(), corner_name=None, includes=()):
     lines += [".control", "run", "let run_end = time[length(time)-1]", 'echo "run_end_s = $&run_end"']
     if save:
         lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat " + " ".join(save)]
+    if state:
+        lines += [f"wrnodev {name}.ic"]
     lines += ["quit", ".endc", ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -145,7 +149,14 @@ def simulate(body, folder, name, stop, save=(), corner_name=None, includes=()):
     if end < stop * (1 - 1e-6):
         raise SpiceError(f"{name}: the run stopped at {end:.4g} s, short of its end time {stop:.4g} s")
     waves = read_waves(folder / f"{name}.dat", save) if save else {}
-    return Result(values, waves, log, end)
+    found = []
+    if state:
+        path = folder / f"{name}.ic"
+        text = path.read_text() if path.exists() else ""
+        found = [line.replace(" = ", "=") for line in text.splitlines() if line.startswith(".ic ")]
+        if not found or any("nan" in line.lower() for line in found):
+            raise SpiceError(f"{name}: the run wrote no usable node state; see {folder / (name + '.log')}")
+    return Result(values, waves, log, end, found)
 
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}

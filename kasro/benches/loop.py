@@ -30,8 +30,12 @@ SPARE_CYCLES = 6
 BEHAV_SPARE_CYCLES = 10
 BEHAV_PRESET_ERROR_V = 1.0e-3
 RELEASE = (HOLD_CYCLES + 0.25) * PERIOD
-# the reference sine reaches full amplitude two cycles before the release
-REFERENCE_RAMP = 2 * PERIOD
+# refiq's warm-up: its duty integrators settle in a run of their own on a sine that rises with a
+# 4 ns time constant, which ends where the loop's reference starts
+WARM_CYCLES = 40
+WARM_RISE = 4e-9
+WARM_STEPS = (5e-12, 2.5e-12)
+REFERENCE_AMPLITUDE = 0.25
 SETTLE_RUN_CYCLES = 110
 CHECK_RUN_CYCLES = 10
 SETTLE_CYCLES = 20
@@ -134,20 +138,64 @@ def filter_mean(waves, parts, when):
     return np.interp(when, waves["time"], charge)
 
 
-def stimulus(corner, band, phase_deg, vc1, stop, step, start_low=False, vtr=None):
-    """Sources, loads and presets around the closed loop; logic inputs are driven through 1 kOhm with 20 ps edges."""
-    # advance the reference by delaying its phase
-    delay = ((-phase_deg) % 360.0) / 360.0 / REFERENCE_HZ
+def reference_delay(phase_deg):
+    """Delay of the reference sine that advances refi by phase_deg."""
+    return ((-phase_deg) % 360.0) / 360.0 / REFERENCE_HZ
+
+
+def reference_sine(delay, rise=None):
+    """The loop's reference source, a sine from t = 0 whose amplitude may rise with a time constant."""
+    envelope = f"*(1 - exp(-time/{rise:g}))" if rise else ""
+    return (f"Bref ref_source 0 V={{vdd/2}} + {REFERENCE_AMPLITUDE:g}*sin({2 * math.pi * REFERENCE_HZ:.10g}"
+            f"*(time - {delay:.6g})){envelope}")
+
+
+def refiq_warmup(folder, corner, phase_deg, name):
+    """.ic lines of refiq's own nodes in the closed loop, after its duty integrators have settled on the reference.
+
+    The integrators settle with a time constant of up to about 35 ns (ss_hot), longer than the
+    hold, so a run of refiq alone settles them and ends on a whole reference period, where the
+    loop's reference starts at the same phase.
+    """
+    stop = WARM_CYCLES * PERIOD
+    lines = ["* supply, enable and the reference, rising slowly so that its start kicks no duty error into the integrators",
+             "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
+             reference_sine(reference_delay(phase_deg), WARM_RISE), "Rref ref_source ref 50",
+             "Xrefiq ref en refi refib refq refqb clk vdd 0 refiq",
+             "* the detector's and frequency detector's gates and the logic's clock",
+             "Crefi refi 0 3f", "Crefib refib 0 2f", "Crefq refq 0 2f", "Crefqb refqb 0 2f", "Cclk clk 0 3f"]
+    for number, step in enumerate(WARM_STEPS):
+        try:
+            run = spice.simulate("\n".join(lines + [f".tran {step:g} {stop:g} 0 {step:g}"]), folder,
+                                 name if number == 0 else f"{name}_retry{number}", stop, corner_name=corner.name,
+                                 state=True)
+            break
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower() or number == len(WARM_STEPS) - 1:
+                raise
+            print(f"refiq's warm-up gave up at {step * 1e12:g} ps steps, running again", flush=True)
+    found = [line.replace(".ic v(xrefiq.", ".ic v(xdut.xrefiq.") for line in run.state if line.startswith(".ic v(xrefiq.")]
+    if not found:
+        raise spice.SpiceError(f"{name}: refiq's warm-up left no node of refiq to start from")
+    return found
+
+
+def stimulus(corner, band, phase_deg, vc1, stop, step, start_low=False, vtr=None, warm=()):
+    """Sources, loads and presets around the closed loop; logic inputs are driven through 1 kOhm with 20 ps edges.
+
+    With warm, refiq starts where its warm-up left it and the sine runs from t = 0; without it,
+    the sine starts at its delay, so that the input coupling starts from the same charge.
+    """
+    delay = reference_delay(phase_deg)
     vmid = f"{corner.vdd / 2:.6g}"
     bits = {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
     static = {"hsel0": 0, "hsel1": 0, "nsel0": 0, "nsel1": 1, "trim0": 1, "trim1": 1, "trim2": 0, "trim3": 0,
               "fd_en": 1, "ed_en": 0, "dac0": 0, "dac1": 0, "dac2": 0, "dac3": 0, "q_clk": 0} | bits
+    source = (reference_sine(delay) if warm
+              else f"Vref ref_source 0 SIN({{vdd/2}} {REFERENCE_AMPLITUDE:g} {REFERENCE_HZ:g} {delay:.6g} 0 0)")
     lines = ["* supply and reference",
              "Vdd vdd 0 {vdd}",
-             "* The sine's amplitude ramps up over the first cycles, because an abrupt start charges refiq's",
-             "* input coupling off its running level, and its duty integrators then carry the disturbance",
-             "* into the run's first 50 ns, where it moved refi by up to 24 ps at tt.",
-             f"Bref ref_source 0 V={{vdd/2}} + 0.25*min(1, time/{REFERENCE_RAMP:g})*sin({2 * math.pi * REFERENCE_HZ:.10g}*(time - {delay:.6g}))",
+             source,
              "Rref ref_source ref 50",
              "",
              "* control inputs",
@@ -170,6 +218,7 @@ def stimulus(corner, band, phase_deg, vc1, stop, step, start_low=False, vtr=None
               "* filter at the hold level, C1 charged for the lock point, vtr near mid-range",
               f".ic v(xdut.vc)={vmid} v(xdut.vt)={vmid} v(xdut.xlpf.vc1)={vc1:.6g} "
               f"v(xdut.vtr)={vmid if vtr is None else f'{vtr:.6g}'}",
+              *(["* refiq where its warm-up left it", *warm] if warm else []),
               ".save " + " ".join(PROBES)]
     if start_low:
         # The behavioural ring's output has no unique operating point, and at ff_cold the solver
@@ -398,8 +447,14 @@ def preset_and_run(corner, sweep, wanted, target, parts, folder, includes, steps
     """
     vmid = corner.vdd / 2
     behavioural = any(Path(path).name == "kasro_behav.sp" for path in includes)
+    refiq_behavioural = any(Path(path).name == "kasro_behav.sp"
+                            and re.search(r"(?m)^X\S+ .* refiq_behav$", Path(path).read_text()) for path in includes)
     decay = math.exp(RELEASE / (parts["R1"] * parts["C1"]))
     prior = 1 / decay - LOCK_PULL * (parts["C1"] + parts["C2"] + parts["C3"]) / parts["C1"]
+
+    # refiq on transistors starts with its duty integrators settled
+    def warm_start(shift, name):
+        return () if refiq_behavioural else refiq_warmup(folder, corner, shift, name)
 
     def attempt(step, start_low):
         shift, preset_steps = 0.0, 0
@@ -407,7 +462,8 @@ def preset_and_run(corner, sweep, wanted, target, parts, folder, includes, steps
         tried = []
         for number in range(presets):
             stop = RELEASE + 1.5 * PERIOD
-            first = spice.simulate(stimulus(corner, sweep.band, shift, vc1, stop, step, start_low, vmid), folder,
+            warm = warm_start(shift, f"refiq_warmup{number}")
+            first = spice.simulate(stimulus(corner, sweep.band, shift, vc1, stop, step, start_low, vmid, warm), folder,
                                    f"loop_preset{number}", stop, save=PROBES, corner_name=corner.name, includes=includes)
             preset_steps += first.waves["time"].size
             start = float(phase_errors(first.waves, corner.vdd, behavioural)[1][0])
@@ -435,7 +491,8 @@ def preset_and_run(corner, sweep, wanted, target, parts, folder, includes, steps
             vc1 -= gap / slope
             print(f"{message}, next C1 start {vc1:.4f} V", flush=True)
         stop = RELEASE + cycles * PERIOD
-        run = spice.simulate(stimulus(corner, sweep.band, shift, vc1, stop, step, start_low, vmid), folder, "loop_run", stop,
+        warm = warm_start(shift, "refiq_warmup")
+        run = spice.simulate(stimulus(corner, sweep.band, shift, vc1, stop, step, start_low, vmid, warm), folder, "loop_run", stop,
                              save=PROBES, corner_name=corner.name, includes=includes)
         lock, rate, held = held_lock_point(run.waves, corner.vdd, sweep, kvtr)
         print(f"run: ring {rate / 1e9:.4f} GHz at vt {held:.4f} V in the hold, so the loop locks at vt {lock:.4f} V", flush=True)
