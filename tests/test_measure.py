@@ -583,3 +583,28 @@ def test_c1_landing_counts_c2_and_c3_at_their_hold_level():
 
     # C2 and C3 taken at vdd/2 would put C1 0.35 mV high
     assert loop.vc1_preset(parts, 0.3325, 0.390)[1] - landing == pytest.approx(0.352e-3, rel=0.02)
+
+
+def test_reference_sine_after_the_warm_up_continues_its_phase():
+    from kasro.benches import loop
+    print("reference delay for a 10 degree advance, and the sine at the warm-up's end against the loop's start")
+    delay = loop.reference_delay(10.0)
+    assert delay == pytest.approx(350 / 360 / 250e6, rel=1e-12)
+    assert loop.reference_delay(-90.0) == pytest.approx(0.25 / 250e6, rel=1e-12)
+
+    # evaluate both sources as ngspice would, with vdd/2 set
+    def value(line, time, vdd=0.7):
+        expression = line.split("V=", 1)[1].replace("{vdd/2}", str(vdd / 2)).replace("^", "**")
+        return eval(expression, {"sin": math.sin, "exp": math.exp, "time": time})
+
+    warm_end = loop.WARM_CYCLES * loop.PERIOD
+    warm = value(loop.reference_sine(delay, loop.WARM_RISE), warm_end)
+    start = value(loop.reference_sine(delay), 0.0)
+    print(f"warm-up ends at {warm:.6f} V, the loop starts at {start:.6f} V")
+    assert warm == pytest.approx(start, abs=1e-6)
+
+    # the rising envelope starts from the sine's mid-level
+    assert value(loop.reference_sine(delay, loop.WARM_RISE), 0.0) == pytest.approx(0.35, abs=1e-12)
+
+    # a quarter period later the two would differ by the whole amplitude's slope, which the test would catch
+    assert abs(value(loop.reference_sine(delay), loop.PERIOD / 4) - start) > 0.1
