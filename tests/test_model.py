@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from kasro import model, spice
+from kasro import bands, model, spice
 from kasro.benches import model as bench
 from kasro.loopfilter import Filter, Loop
 from kasro.model import LoopParams, ModelError, SampledLoop
@@ -559,7 +559,7 @@ class NominalSweep(FakeSweep):
 
     def __init__(self, band):
         super().__init__(band)
-        self.top = bench.NOMINAL_TOP_HZ / (1 + bench.CODE_STEP * band)
+        self.top = bands.NOMINAL_TOP_HZ / (1 + bands.CODE_STEP * band)
 
 
 def test_band_search_on_the_nominal_law_sweeps_two_bands_per_target():

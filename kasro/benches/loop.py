@@ -3,13 +3,14 @@
 import dataclasses
 import math
 import re
-import resource
 from pathlib import Path
 
 import numpy as np
 
 from .. import measure, model, spice
+from ..bands import lock_band
 from ..bench import run_folder
+from ..usage import cpu_minutes
 from . import model as model_bench
 from . import ring
 
@@ -49,46 +50,6 @@ PROBES = ["v(xdut.refi)", "v(divi)", "v(xdut.ck)", "v(xdut.vt)", "v(xdut.vc)", "
 
 def centre():
     return 0.5 * (WINDOW[0] + WINDOW[1])
-
-
-def cpu_minutes():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (used.ru_utime + used.ru_stime) / 60
-
-
-def lock_point(sweep):
-    """Tuning voltage at which a band's curve gives the target, or None outside the control window.
-
-    Only the window is read, because at ss_hot a band's curve can bend over near 0.6 V, where
-    the tuning device leaves saturation.
-    """
-    grid = np.linspace(*WINDOW, 501)
-    rates = sweep.frequency(grid)
-    if np.any(np.diff(rates) <= 0):
-        raise measure.MeasureError(f"band {sweep.band} does not rise in frequency across the control window")
-    if not rates[0] <= TARGET_HZ <= rates[-1]:
-        return None
-    return float(np.interp(TARGET_HZ, rates, grid))
-
-
-def choose_band(folder, corner_name):
-    """The band whose 8 GHz point lies nearest the window's centre, with its sweep and that point."""
-    seen = {}
-
-    def at(band):
-        if band not in seen:
-            print(f"sweeping band {band} at {corner_name}", flush=True)
-            seen[band] = ring.sweep(folder, band, corner_name)
-        return seen[band]
-
-    try:
-        band, _ = model_bench.choose_band(at, TARGET_HZ)
-    except measure.MeasureError:
-        raise measure.MeasureError(f"no band reaches 8 GHz within {WINDOW} V") from None
-    point = lock_point(at(band))
-    if point is None:
-        raise measure.MeasureError(f"band {band} does not reach 8 GHz within {WINDOW} V")
-    return at(band), point, sum(each.steps for each in seen.values())
 
 
 def part_value(text, corner):
@@ -607,7 +568,7 @@ def main(corner_name=None, behavioural=(), step_deg=None):
 
     # pick the band and the lock point from the ring's own curve at this corner
     before = cpu_minutes()
-    sweep, target, sweep_steps = choose_band(folder, corner.name)
+    sweep, target, sweep_steps = lock_band(lambda band: ring.sweep(folder, band, corner.name), corner.name)
     kvco = float(sweep.gain(target))
     if step_deg is None:
         step_deg = STEP_DEG if target <= centre() else -STEP_DEG

@@ -11,7 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from .. import logic, measure, model, plant, spice
+from ..bands import choose_band, vt_at
 from ..bench import run_folder
+from ..reference import AMPLITUDES, EDGE_CYCLES, ENABLE, REF_LOAD, instance, ports, reference_delay
 from . import ring
 
 REFERENCE_HZ = 250e6
@@ -20,12 +22,10 @@ RATIOS = (24, 28, 32)
 WINDOW = (0.20, 0.50)
 SWEEP = (0.10, 0.60)
 LOCK_SHARES = (0.2, 0.35, 0.5, 0.65, 0.8)
-AMPLITUDES = {"200mv": 0.1, "700mv": 0.35}
 DETECTOR_DEG = 10.0
 # At ss_cold, Kpd read within 0.01 % of its final value from the third reference cycle on, so the
 # detector runs four cycles and is read over the last one, against the one before it.
 DETECTOR_CYCLES = 4
-EDGE_CYCLES = 4
 # 4 ps gave the same Kpd as 2 ps within 0.1 % at tt in 60 % of the time. Shorter steps are the fallback.
 DETECTOR_STEPS = (4e-12, 2e-12, 1e-12)
 STEP_DEG = 10.0
@@ -34,20 +34,8 @@ CALWAIT_CYCLES = 544
 PLACED_KPD = 0.168
 PLACED_GAIN_HZ = 8.5e6
 VTR_STEP = 0.05
-# Band 0 at the window's centre and the period each code adds, as a share of band 0's, both at tt
-NOMINAL_TOP_HZ = 9.6e9
-CODE_STEP = 0.034
 TRACK_DECK = spice.ROOT / "benches" / "track.sp"
 TRACK_FIGURES = ("sch_track_gm_ns", "sch_track_c_pf", "sch_track_offset_mv")
-
-# The blocks are enabled in the operating point, because the bias block's servo and filtered ring
-# share take 100 to 200 ns to settle from an enable edge, far longer than these runs. en is driven
-# straight from the source, because with only the bias stages on it, en fed through 100 Ohm
-# stopped the ss_cold detector run with "Timestep too small".
-ENABLE = "Ven en 0 {vdd}"
-# 1 fF on the reference input keeps its 50 Ohm node from stopping the ss_cold detector run at
-# 4 ps steps ("Timestep too small" on ref), which it did once the bias blocks were replaced.
-REF_LOAD = "Cref ref 0 1f"
 
 DRIVERS = """
 .param period=4n tr=20p high={2n-20p}
@@ -70,23 +58,6 @@ Xq sq divq vdd vss tb_driver
 Xqb sqb divqb vdd vss tb_driver
 .ends
 """
-
-
-def ports(netlist_text, cell):
-    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*(?:\n\+[^\n]*)*)", netlist_text)
-    if not found:
-        raise spice.SpiceError(f"the netlist defines no subcircuit {cell}")
-    words = found[1].replace("\n+", " ").split()
-    return [word.lower() for word in words if "=" not in word]
-
-
-def instance(netlist_text, cell, name, nets):
-    """An instance line that connects each port of cell by name, so new ports can't shift the others."""
-    names = ports(netlist_text, cell)
-    missing = [port for port in names if port not in nets]
-    if missing:
-        raise spice.SpiceError(f"{cell} has port {', '.join(missing)}, which the model bench does not connect")
-    return f"X{name} " + " ".join(nets[port] for port in names) + f" {cell}"
 
 
 # Outputs of the bias block that the detector and transconductor decks load. An output left open
@@ -219,21 +190,6 @@ def detector_deck(netlist_text, amplitude, base_delay, step, levels=None):
         lines.append(f".meas tran vcm_{label} avg par('(v(v0_{label})+v(v0b_{label}))/2') from={late[0]:g} to={late[1]:g}")
         lines.append(f".meas tran ivc_{label} avg i(Vvc_{label}) from={late[0]:g} to={late[1]:g}")
     return "\n".join(lines), stop
-
-
-def reference_delay(folder, netlist_text, amplitude, corner):
-    """Source delay that puts the bench divider's divi on refi's rising edge, from a short run of refiq alone."""
-    body = "\n".join([
-        "Vdd vdd 0 {vdd}", ENABLE,
-        f"Vref ref_source 0 SIN(0 {amplitude} {REFERENCE_HZ:g})", "Rref ref_source ref 50", REF_LOAD,
-        instance(netlist_text, "refiq", "refiq", {"ref": "ref", "en": "en", "refi": "refi", "refib": "refib",
-                                                   "refq": "refq", "refqb": "refqb", "clk": "clk",
-                                                   "vdd": "vdd", "vss": "0"}),
-        "* two detectors' switch gates on each phase",
-        "Cli refi 0 2f", "Clib refib 0 2f", "Clq refq 0 2f", "Clqb refqb 0 2f", "Cclk clk 0 3f",
-        ".option method=trap", f".tran 4p {EDGE_CYCLES * PERIOD:g} 0 4p"])
-    stop = EDGE_CYCLES * PERIOD
-    return spice.simulate(body, folder, "refiq_edge", stop, save=["v(refi)"], corner_name=corner.name)
 
 
 def detector_figures(values, label):
@@ -495,90 +451,6 @@ class Bands:
             low, high = self.seen[band].frequency(np.array(WINDOW))
             print(f"ring band {band}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz across the window", flush=True)
         return self.seen[band]
-
-
-def vt_at(sweep, target):
-    """Tuning voltage inside the window where the band runs at target, or None."""
-    voltages = np.linspace(*WINDOW, 601)
-    rates = sweep.frequency(voltages)
-    if np.any(np.diff(rates) <= 0) or not rates[0] <= target <= rates[-1]:
-        return None
-    return float(np.interp(target, rates, voltages))
-
-
-def choose_band(bands, target, first=0):
-    """The band holding target nearest the window centre, searched from band first up.
-
-    Frequency falls as the band code rises, so a slower target never needs a lower code. The
-    bank adds equal capacitors, so the period at the centre is close to linear in the code. Each
-    code is guessed by a straight line through the nearest codes known on either side, until two
-    adjacent swept codes bracket the target. The up ramps of the outermost bands (the anchors of
-    bands, when it has them) count as known until a sweep brackets the target, and without them
-    the first code comes from the nominal law.
-    """
-    centre = 0.5 * sum(WINDOW)
-    wanted = 1.0 / target
-    periods = {}
-    anchors = dict(getattr(bands, "anchors", {}))
-
-    def period(band):
-        if band not in periods:
-            periods[band] = 1.0 / float(bands(band).frequency(centre))
-        return periods[band]
-
-    def guess(below, above):
-        # interpolate between the bracketing codes, else between the nearest codes known on each side
-        known = periods
-        if below is not None and above is not None:
-            pair = (below, above)
-        else:
-            known = anchors | periods
-            faster = [band for band in known if known[band] <= wanted]
-            slower = [band for band in known if known[band] > wanted]
-            if anchors and faster and slower:
-                pair = (max(faster, key=known.get), min(slower, key=known.get))
-            else:
-                known = periods
-                pair = sorted(periods, key=lambda band: abs(periods[band] - wanted))[:2]
-        if len(pair) == 2 and known[pair[1]] != known[pair[0]]:
-            slope = (pair[1] - pair[0]) / (known[pair[1]] - known[pair[0]])
-            return pair[0] + (wanted - known[pair[0]]) * slope
-        if len(pair) == 1:
-            return pair[0] + (wanted / periods[pair[0]] - 1) * (1 / CODE_STEP + pair[0])
-        return (wanted * NOMINAL_TOP_HZ - 1) / CODE_STEP
-
-    # start from the first code when an earlier target has swept it
-    low = high = None
-    if first > 0:
-        if period(first) <= wanted:
-            low = first
-        else:
-            high = first
-
-    # sweep until the slowest code at or above the target is known
-    for _ in range(ring.BANDS):
-        if low is not None and (low == ring.BANDS - 1 or high == low + 1):
-            break
-        if high == first:
-            low = first
-            break
-        floor = first if low is None else low + 1
-        ceiling = ring.BANDS - 1 if high is None else high - 1
-        band = min(max(int(round(guess(low, high))), floor), ceiling)
-        if period(band) <= wanted:
-            low = band
-        else:
-            high = band
-    found = []
-    for band in (low, low + 1):
-        if band < ring.BANDS:
-            voltage = vt_at(bands(band), target)
-            if voltage is not None:
-                found.append((abs(voltage - centre), band, voltage))
-    if not found:
-        raise measure.MeasureError(f"no band holds {target / 1e9:.3f} GHz inside the control window")
-    _, band, voltage = min(found)
-    return band, voltage
 
 
 def lock_points(sweep):
