@@ -50,4 +50,4 @@ tb-%:
 
 # the reference spur over the trim codes and the mismatch seeds, at one corner
 spur:
-	$(PYTHON) -m kasro.bench spur --corner $(CORNER)
+	signoff sim $(CONFIG) spur --corner $(CORNER)

@@ -62,3 +62,52 @@ def spur_dbc(kvco, amplitude, offset):
         if not (math.isfinite(number) and number > 0):
             raise MeasureError(f"{name} {number!r} is not a positive number")
     return 20 * math.log10(kvco * amplitude / (2 * offset))
+
+
+def zero_phase(phases, currents):
+    """Phase at which a mean current crosses zero, and the slope there, from two or three held phases.
+
+    The two phases whose currents bracket zero are used, or else the two of smallest current, and
+    the line through them is solved for zero.
+    """
+    if len(phases) != len(currents) or len(phases) < 2:
+        raise MeasureError(f"a lock phase needs two or more held phases with a current each, not {len(phases)} "
+                           f"phases and {len(currents)} currents")
+    points = [(float(phase), float(current)) for phase, current in zip(phases, currents)]
+    if not all(math.isfinite(phase) and math.isfinite(current) for phase, current in points):
+        raise MeasureError(f"held phases {phases} and currents {currents} are not all numbers")
+    if len({phase for phase, _ in points}) != len(points):
+        raise MeasureError(f"held phases {phases} repeat")
+    points.sort()
+    pairs = [(first, second) for index, first in enumerate(points) for second in points[index + 1:]]
+    bracketing = [pair for pair in pairs if pair[0][1] * pair[1][1] <= 0]
+    if bracketing:
+        (low, low_current), (high, high_current) = min(bracketing, key=lambda pair: pair[1][0] - pair[0][0])
+    else:
+        (low, low_current), (high, high_current) = sorted(sorted(points, key=lambda point: abs(point[1]))[:2])
+    slope = (high_current - low_current) / (high - low)
+    if slope == 0:
+        raise MeasureError(f"the mean current does not move between {low:g} and {high:g} degrees")
+    return low - low_current / slope, slope
+
+
+def residual_phase(current, slope):
+    """Degrees by which a lock phase misses, from the mean current left there and the slope in A per degree."""
+    if current is None or slope is None or not (math.isfinite(current) and math.isfinite(slope)) or slope == 0:
+        raise MeasureError(f"a residual needs a mean current and a slope, not {current!r} and {slope!r}")
+    return current / slope
+
+
+def largest_size(values):
+    """The largest magnitude of a list of signed figures."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"no largest size of {values}")
+    return max(abs(value) for value in values)
+
+
+def flat_count(readings):
+    """Calibrations whose readings are equal at every code, from one {code: reading} per calibration."""
+    if not readings or any(not each for each in readings):
+        raise MeasureError("a flat count needs the readings of every calibration")
+    return sum(len(set(each.values())) == 1 for each in readings)

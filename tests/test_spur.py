@@ -194,49 +194,104 @@ def test_seeding_refuses_a_netlist_without_the_blocks():
         spur_bench.seeded_cells("* nothing\n", 5)
 
 
-def test_lock_phase_wraps_to_half_a_period_in_either_direction():
-    late = {"refi_rise_s": 40e-9, "divi_rise_s": 40.1e-9}
-    early = {"refi_rise_s": 40e-9, "divi_rise_s": 39.9e-9 + 4e-9}
-    assert spur_bench.lock_phase(late, "case") == pytest.approx(9.0)
-    assert spur_bench.lock_phase(early, "case") == pytest.approx(-9.0)
+def test_measured_phase_wraps_to_half_a_period_in_either_direction():
+    values = {}
+    for index in range(5):
+        values[f"refi_{index}_s"] = 40e-9 + index * 4e-9
+        values[f"divi_{index}_s"] = values[f"refi_{index}_s"] + (0.1e-9 if index % 2 == 0 else 3.9e-9)
+    phases = spur_bench.measured_phases(values, "case")
+    assert phases == pytest.approx([9.0, -9.0, 9.0, -9.0, 9.0])
+    del values["divi_3_s"]
     with pytest.raises(measure.MeasureError):
-        spur_bench.lock_phase({"refi_rise_s": 40e-9}, "case")
+        spur_bench.measured_phases(values, "case")
 
 
-def test_ripple_deck_starts_from_given_nodes_only_when_asked():
-    print("a ripple deck with a start list keeps the filter preset, adds the list and skips its operating point")
+def test_ripple_deck_sets_each_codes_delay_and_starts_from_given_nodes_only_when_asked():
+    print("a ripple deck moves the divider delay at each code's start and keeps the filter preset")
     corner = spice.corner("tt")
-    plain = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, 1e-9, 0.35, 5e-12, 76e-9)
-    started = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, 1e-9, 0.35, 5e-12, 76e-9,
-                                     start=[".ic v(xbias.ng)=0.25"])
-    tran = [line for line in plain.splitlines() if line.startswith(".tran")]
-    assert tran == [".tran 5e-12 7.6e-08 0 5e-12"]
+    delays = [1e-9, 1.1e-9, 1.2e-9, 1.3e-9, 1.4e-9]
+    plain, stop = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, delays, 0.35, 10e-12)
+    started, _ = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, delays, 0.35, 10e-12,
+                                        start=[".ic v(xbias.ng)=0.25"])
+    assert stop == pytest.approx((spur_bench.FIRST_CYCLES + 4 * spur_bench.CODE_CYCLES) * 4e-9)
+    assert [line for line in plain.splitlines() if line.startswith(".tran")] == [f".tran 1e-11 {stop:.6g} 0 1e-11"]
     assert ".ic v(xbias.ng)=0.25" not in plain
     assert ".ic v(xbias.ng)=0.25" in started.splitlines()
-    assert [line for line in started.splitlines() if line.startswith(".tran")] == [".tran 5e-12 7.6e-08 0 5e-12 uic"]
+    assert [line for line in started.splitlines() if line.startswith(".tran")] == [f".tran 1e-11 {stop:.6g} 0 1e-11 uic"]
     assert ".ic v(vc)=0.35 v(vt)=0.35 v(xlpf.vc1)=0.35" in started.splitlines()
-    print("and its first code holds for the longer warm-up")
-    assert f"Vtrim0 trim0 0 PWL(0 0 {spur_bench.FIRST_CYCLES * 4e-9:.6g} " in plain
-    assert f"Vtrim0 trim0 0 PWL(0 0 {spur_bench.CLEAN_START_CYCLES * 4e-9:.6g} " in started
+    assert "Vri ri 0 PWL(" in plain and "Vrq rq 0 PWL(" in plain
+    assert "Vvc " not in plain
 
 
-def test_clean_body_swaps_the_seeded_blocks_and_keeps_the_drivers():
-    print("the operating-point deck without mismatch: clean blocks, seeded drivers, .op in place of the run")
+def test_divider_edges_take_each_codes_delay():
+    print("divi rises 1.0 ns after each period in the first code and 1.3 ns after it in the second")
+    starts = [0.0, 8e-9, 16e-9, 24e-9, 32e-9]
+    delays = [1.0e-9, 1.3e-9, 1.3e-9, 1.3e-9, 1.3e-9]
+    edges = spur_bench.edge_times(delays, starts, 0.0, 16e-9)
+    rises = [when for when, rising in edges if rising]
+    assert rises[:4] == pytest.approx([1.0e-9, 5.0e-9, 9.3e-9, 13.3e-9])
+    falls = [when for when, rising in edges if not rising]
+    assert falls[:3] == pytest.approx([3.0e-9, 7.0e-9, 11.3e-9])
+    quarter = spur_bench.edge_times(delays, starts, 1e-9, 16e-9)
+    assert [when for when, rising in quarter if rising][:2] == pytest.approx([2.0e-9, 6.0e-9])
+
+
+def test_driver_input_falls_where_its_phase_rises():
+    text = spur_bench.inverted_phase([(1e-9, 1), (3e-9, 0), (5e-9, 1)], 0.7)
+    values = text[4:-1].split()
+    points = list(zip(map(float, values[0::2]), map(float, values[1::2])))
+    assert points[0] == (0.0, 0.7)
+    assert points[1] == pytest.approx((1e-9 - 12.5e-12, 0.7)) and points[2] == pytest.approx((1e-9 + 12.5e-12, 0.0))
+    assert points[4] == pytest.approx((3e-9 + 12.5e-12, 0.7))
+    assert spur_bench.inverted_phase([(1e-9, 0), (3e-9, 1)], 0.7).startswith("PWL(0 0 ")
+
+
+def test_overlapping_divider_edges_are_refused():
+    with pytest.raises(measure.MeasureError):
+        spur_bench.edge_times([3.0e-9, 1.01e-9, 1e-9, 1e-9, 1e-9], [0.0, 8e-9, 16e-9, 24e-9, 32e-9], 0.0, 16e-9)
+
+
+def test_held_deck_holds_vc_and_reads_the_transconductor_at_every_code():
     corner = spice.corner("tt")
-    body = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, 1e-9, 0.35, 5e-12, 76e-9)
-    clean = spur_bench.clean_body(body, 5)
-    lines = clean.splitlines()
-    assert any(line.startswith("Xrcpd ") and line.endswith(" rcpd") for line in lines)
-    assert any(line.startswith("Xbias ") and line.endswith(" bias") for line in lines)
-    assert any(line.startswith("Xphases ") and line.endswith(" phase_drive_seed5") for line in lines)
-    assert "_seed5" not in clean.replace("phase_drive_seed5", "")
-    assert lines[-1] == ".op"
-    assert not any(line.startswith((".tran", ".meas", ".ic")) for line in lines)
+    deck, stop = spur_bench.held_deck(block_netlist(), corner, 5, 0.1, 1e-9, 0.35, 10e-12)
+    lines = deck.splitlines()
+    assert "Vvc vc 0 0.35" in lines
+    reads = [line for line in lines if line.startswith(".meas tran itia_")]
+    assert len(reads) == 5 and all("avg i(Vtia)" in line for line in reads)
+    assert reads[-1].endswith(f"to={stop:.6g}")
+    assert stop == pytest.approx((spur_bench.HELD_FIRST_CYCLES + 4 * spur_bench.HELD_CODE_CYCLES) * 4e-9)
+
+
+def test_ramp_circuit_starts_every_supply_from_zero_with_the_reference_off():
+    corner = spice.corner("tt")
+    starts = spur_bench.code_starts(spur_bench.HELD_FIRST_CYCLES, spur_bench.HELD_CODE_CYCLES)
+    lines = spur_bench.circuit(block_netlist(), corner, 5, 0.1, [0.0] * 5, starts, 100e-9, 0.35, held=True, ramp=True)
+    ramp = f"PWL(0 0 {spur_bench.RAMP_TIME:g} 0.7)"
+    for name in ("Vdd vdd", "Vone one", "Ven en"):
+        assert f"{name} 0 {ramp}" in lines
+    assert "Vref ref_source 0 SIN(0 0 2.5e+08)" in lines
+    trims = [line.split("PWL(")[1].rstrip(")").split()[1::2] for line in lines if line.startswith("Vtrim")]
+    assert len(trims) == 4 and all(float(level) == 0 for levels in trims for level in levels)
+
+
+def test_envelope_deck_drives_the_divider_phases_only_into_a_switched_detector():
+    print("the present envdet has no divi or divq, so its replay runs without the phase drivers")
+    corner = spice.corner("tt")
+    periods = {code: np.full(spur_bench.REPLAY_POINTS, 0.35) for code in spur_bench.CODES}
+    delays = [1e-9] * 5
+    plain, _ = spur_bench.envelope_deck(block_netlist(), corner, 5, periods, 10e-6, delays)
+    switched_text = block_netlist().replace(".subckt envdet vc en ib ved vdd vss", ".subckt envdet vc divi divq en ib ved vdd vss")
+    switched_text = switched_text + "\n"
+    switched, _ = spur_bench.envelope_deck(switched_text, corner, 5, periods, 10e-6, delays)
+    assert "Vri " not in plain
+    assert "Xenvdet vc one" in plain
+    assert "Vri ri 0 PWL(" in switched and "Vrq rq 0 PWL(" in switched
+    assert "Xenvdet vc divi divq one ib_ed ved vdd 0 envdet_seed5" in switched
 
 
 def test_an_unsettled_first_code_names_itself():
     print("a fundamental that grows 30 % a cycle during the first code is refused, naming code 0000")
-    stop = spur_bench.ripple_stop()
+    stop = spur_bench.ripple_windows()[-1][1]
     time = np.arange(0, stop + 2.5e-12, 5e-12)
     growth = np.where(time < spur_bench.FIRST_CYCLES * 4e-9, 1.3 ** (time / 4e-9), 1.3 ** spur_bench.FIRST_CYCLES)
     wave = 0.35 + 1e-4 * growth * np.sin(2 * math.pi * FREF * time)
@@ -249,8 +304,75 @@ def test_an_unsettled_first_code_names_itself():
     assert figures["1111"]["tones"][0] == pytest.approx(1e-4, rel=0.01)
 
 
-def test_a_long_start_holds_the_first_code_longer():
-    corner = spice.corner("tt")
-    deck = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, 1e-9, 0.35, 5e-12, 200e-9, long_start=True)
-    assert f"Vtrim0 trim0 0 PWL(0 0 {spur_bench.CLEAN_START_CYCLES * 4e-9:.6g} " in deck
-    assert " uic" not in deck
+# lock phase from held runs
+
+def test_zero_phase_of_a_line_in_either_order():
+    print("a current of -0.1 uA per degree through zero at +7 degrees, held at 0 and 20 degrees")
+    for phases in ([0.0, 20.0], [20.0, 0.0]):
+        currents = [-0.1e-6 * (phase - 7.0) for phase in phases]
+        phase, slope = spur.zero_phase(phases, currents)
+        assert phase == pytest.approx(7.0)
+        assert slope == pytest.approx(-0.1e-6)
+
+
+def test_zero_phase_extrapolates_past_both_held_phases():
+    phase, _ = spur.zero_phase([0.0, 20.0], [0.3e-6 * (phase + 45.0) for phase in (0.0, 20.0)])
+    assert phase == pytest.approx(-45.0)
+
+
+def test_zero_phase_takes_the_bracketing_pair_of_three():
+    print("a bent characteristic: the pair that brackets zero sets the answer, not the far point")
+    phases = [0.0, 20.0, -40.0]
+    currents = [2e-6, 3e-6, -1e-6]
+    phase, slope = spur.zero_phase(phases, currents)
+    assert phase == pytest.approx(-40.0 + 40.0 / 3.0)
+    assert slope == pytest.approx(3e-6 / 40.0)
+    assert spur.zero_phase(phases[::-1], currents[::-1]) == pytest.approx((phase, slope))
+
+
+@pytest.mark.parametrize("case", ["one", "lengths", "nan", "flat", "repeated"])
+def test_zero_phase_refuses_a_bad_input(case):
+    phases, currents = [0.0, 20.0], [1e-6, -1e-6]
+    if case == "one":
+        phases, currents = [0.0], [1e-6]
+    elif case == "lengths":
+        currents = [1e-6]
+    elif case == "nan":
+        currents = [1e-6, float("nan")]
+    elif case == "flat":
+        currents = [1e-6, 1e-6]
+    elif case == "repeated":
+        phases = [0.0, 0.0]
+    with pytest.raises(measure.MeasureError):
+        spur.zero_phase(phases, currents)
+
+
+def test_residual_phase_keeps_the_sign_and_refuses_a_missing_current():
+    assert spur.residual_phase(0.2e-6, -0.1e-6) == pytest.approx(-2.0)
+    assert spur.residual_phase(-0.2e-6, -0.1e-6) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasureError):
+        spur.residual_phase(None, -0.1e-6)
+    with pytest.raises(measure.MeasureError):
+        spur.residual_phase(0.1e-6, 0.0)
+
+
+def test_largest_size_reads_a_negative_phase_in_either_order():
+    print("-53 degrees with the fault must read 53, above a +15")
+    assert spur.largest_size([15.1, -53.4, 2.0]) == pytest.approx(53.4)
+    assert spur.largest_size([-53.4, 15.1]) == pytest.approx(53.4)
+    assert spur.largest_size([2.0, 15.1]) == pytest.approx(15.1)
+    with pytest.raises(measure.MeasureError):
+        spur.largest_size([])
+    with pytest.raises(measure.MeasureError):
+        spur.largest_size([1.0, float("nan")])
+
+
+def test_flat_count_counts_only_equal_readings():
+    flat = dict(zip(spur_bench.CODES, [8] * 5))
+    moving = dict(zip(spur_bench.CODES, [8, 8, 9, 9, 9]))
+    assert spur.flat_count([flat, moving, flat]) == 2
+    assert spur.flat_count([moving, moving]) == 0
+    with pytest.raises(measure.MeasureError):
+        spur.flat_count([])
+    with pytest.raises(measure.MeasureError):
+        spur.flat_count([flat, {}])

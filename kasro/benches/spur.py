@@ -1,38 +1,46 @@
 """Reference spur bench"""
 
-import math
 import os
 import re
 import subprocess
 
 import numpy as np
 
-from .. import measure, mismatch, spice, spur
+from .. import measure, mismatch, ringgain, spice, spur
 from ..bench import run_folder
-from . import loop
-from . import model as model_bench
+from ..reference import AMPLITUDES, EDGE_CYCLES, PERIOD, REF_LOAD, REFERENCE_HZ, instance, ports, reference_delay
+from ..usage import cpu_minutes
 
-REFERENCE_HZ = 250e6
-PERIOD = 1 / REFERENCE_HZ
-AMPLITUDES = model_bench.AMPLITUDES
 SEEDS = (101, 202, 303, 404)
 CODES = ("0000", "0001", "0011", "0111", "1111")
 UNTRIMMED = "0011"
 SEEDED = ("refiq", "bias", "rcpd", "tia", "envdet", "quant", "phase_drive")
 
-# ripple run: the refiq coupling and the phase servo settle during the first code, and every
-# later code holds for a few reference cycles, the last of which are read
-FIRST_CYCLES = 7
-# A start from the operating point without mismatch settles with about 5 cycles of time constant
-# (seed 101 at ss_cold), so its first code holds long enough to come within about 1 %.
-CLEAN_START_CYCLES = 32
+# lock phase: two held runs a case, at these divider phases after refi's edge
+HELD_PHASES_DEG = (0.0, 20.0)
+# an estimate this far outside the held phases gets a third held run there
+BRACKET_DEG = 10.0
+HELD_FIRST_CYCLES = 4
+HELD_CODE_CYCLES = 2
+
+# ripple run: each code at its own lock phase, the last cycles of each code read
+FIRST_CYCLES = 5
 CODE_CYCLES = 3
 READ_CYCLES = 2
 # shorter steps are the fallback where the solver gives up
-RIPPLE_STEPS = (5e-12, 2.5e-12)
+# Gear's second order at 10 ps. At tt the trapezoidal rule stalled at divider edges at 10 ps (in
+# 2 of 3 runs, reporting node ref), and both stalled at refi's edges at 20 ps. Either rule now and
+# then stalls at one divider edge at 10 ps and passes it at 8 ps, so 8 ps is tried before 5 ps.
+METHOD = "gear"
+TIME_STEPS = (10e-12, 8e-12, 5e-12, 2.5e-12)
 HARMONICS = 4
 SETTLED_SHARE = 0.1
 SETTLED_UV = 50.0
+
+# start of a seed without an operating point: every source ramps up from zero with the filter held
+RAMP_TIME = 20e-9
+RAMP_STOP = 400e-9
+RAMP_STEP = 0.1e-9
 
 # reading: the replayed ripple of each code for a wait, then four strobes in a short run of its own,
 # because the comparator needs 5 ps steps that the envelope's slow settling can't afford
@@ -46,11 +54,8 @@ STROBES = 4
 # the shorter step is the fallback where the comparator's regeneration stalls the solver (ff_cold)
 QUANTIZER_STEPS = (5e-12, 2.5e-12)
 
-# Phase servo on the divider sources, in seconds of delay per volt on C1. About 470 rad/V
-# settles the lock phase in 3 ns at tt and moves C1 by well under a millivolt.
-SERVO_S_PER_V = 300e-9
-# tanh slope on the source sine, about 25 ps edges before the output inverters
-EDGE_SHARPNESS = 60
+# edges of the divider sources ahead of the output inverters
+EDGE_TIME = 25e-12
 
 PHASE_DRIVE = """
 .subckt phase_drive ri rq divi divib divq divqb vdd vss
@@ -92,23 +97,87 @@ def seeded_cells(netlist_text, seed):
 
 
 def place(netlist_text, cell, seed, name, nets):
-    line = model_bench.instance(netlist_text + PHASE_DRIVE, cell, name, nets)
+    line = instance(netlist_text + PHASE_DRIVE, cell, name, nets)
     return line[: line.rfind(" ")] + f" {cell}_seed{seed}"
 
 
-def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop, start=None, long_start=False):
-    """Reference, detector, transconductor and filter at lock, with the trim stepped through every code.
+def code_starts(first, each):
+    return [0.0] + [(first + index * each) * PERIOD for index in range(len(CODES) - 1)]
 
-    start, when given, holds .ic lines for every node, and the run starts from them in place of
-    its own operating point.
+
+def code_ends(first, each):
+    return [(first + index * each) * PERIOD for index in range(len(CODES))]
+
+
+def ripple_windows():
+    """(start, end) of each code's read cycles in the ripple run."""
+    return [(end - READ_CYCLES * PERIOD, end) for end in code_ends(FIRST_CYCLES, CODE_CYCLES)]
+
+
+def held_windows():
+    """(start, end) of the last cycle of each code in a held run."""
+    return [(end - PERIOD, end) for end in code_ends(HELD_FIRST_CYCLES, HELD_CODE_CYCLES)]
+
+
+def edge_times(delays, starts, offset, stop):
+    """Rising and falling edges of a divider phase, offset after divi, with each code's own delay.
+
+    An edge takes the delay of the code in whose time it falls, so the phase moves at each code's
+    start, as the trim does.
+    """
+    edges = []
+    for count in range(-2, int(stop / PERIOD) + 2):
+        nominal = count * PERIOD + offset
+        code = max(index for index, start in enumerate(starts) if start <= max(nominal, 0.0))
+        rise = nominal + delays[code]
+        edges += [(rise, 1), (rise + PERIOD / 2, 0)]
+    edges = sorted((when, level) for when, level in edges if EDGE_TIME < when < stop + PERIOD)
+    for (before, _), (after, _) in zip(edges, edges[1:]):
+        if after - before < 2 * EDGE_TIME:
+            raise measure.MeasureError(f"divider edges at {before:.4g} and {after:.4g} s overlap")
+    return edges
+
+
+def inverted_phase(edges, vdd):
+    """PWL text of a driver input that falls where its phase rises, with EDGE_TIME linear edges."""
+    start = vdd if edges[0][1] else 0.0
+    points = [f"0 {start:g}"]
+    level = start
+    for when, rising in edges:
+        after = 0.0 if rising else vdd
+        points.append(f"{when - EDGE_TIME / 2:.8g} {level:g} {when + EDGE_TIME / 2:.8g} {after:g}")
+        level = after
+    return "PWL(" + " ".join(points) + ")"
+
+
+def phase_sources(delays, starts, stop, seed, netlist_text, nets, vdd):
+    """divi on the delayed source edge and divq a quarter period later, through the retimer-sized drivers.
+
+    The sources are PWL with their edges as breakpoints. Sources whose edges were a smooth function of
+    time, or hung on a node as the earlier bench's phase servo did, stalled the solver at divider edges
+    at 10 ps steps.
+    """
+    return ["* divider phases, each code's own delay after refi's edge",
+            f"Vri ri 0 {inverted_phase(edge_times(delays, starts, 0.0, stop), vdd)}",
+            f"Vrq rq 0 {inverted_phase(edge_times(delays, starts, PERIOD / 4, stop), vdd)}",
+            place(netlist_text, "phase_drive", seed, "phases", nets | {port: port for port in
+                                                                       ("ri", "rq", "divi", "divib", "divq", "divqb")})]
+
+
+def circuit(netlist_text, corner, seed, amplitude, delays, starts, stop, target, held=False, ramp=False):
+    """Reference, detector, transconductor, filter and envelope detector with the trim stepped through every code.
+
+    held ties vc to target with a source, and ramp starts every source from zero with the
+    reference off, for a seed without an operating point.
     """
     vdd = corner.vdd
     nets = {"vdd": "vdd", "vss": "0"}
+    level = f"PWL(0 0 {RAMP_TIME:g} {vdd:g})" if ramp else f"{vdd:g}"
     lines = ["* supplies, enable and reference",
              "* Every bench control is an ideal source on its pin. Behind 100 ohm to 1 kohm, the pins'",
              "* picosecond time constants made the trapezoidal solver give up at random points.",
-             "Vdd vdd 0 {vdd}", "Vone one 0 {vdd}", "Voff off 0 0", "Ven en 0 {vdd}",
-             f"Vref ref_source 0 SIN(0 {amplitude} {REFERENCE_HZ:g})", "Rref ref_source ref 50",
+             f"Vdd vdd 0 {level}", f"Vone one 0 {level}", "Voff off 0 0", f"Ven en 0 {level}",
+             f"Vref ref_source 0 SIN(0 {0 if ramp else amplitude} {REFERENCE_HZ:g})", "Rref ref_source ref 50", REF_LOAD,
              "",
              "* reference split and bias",
              place(netlist_text, "refiq", seed, "refiq", nets | {port: port for port in
@@ -121,30 +190,20 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop
              ""]
 
     # step the trim upward as calibration does
-    lines.append("* trim code, stepped upward every few cycles")
-    starts = code_starts(CLEAN_START_CYCLES if start or long_start else FIRST_CYCLES)
+    lines.append("* trim code, stepped upward at each code's start")
     for bit in range(4):
-        levels = [vdd * code_bits(code)[bit] for code in CODES]
+        levels = [0 if ramp else vdd * code_bits(code)[bit] for code in CODES]
         points = [f"0 {levels[0]:g}"]
         for when, before, after in zip(starts[1:], levels, levels[1:]):
             points.append(f"{when:.6g} {before:g} {when + 20e-12:.6g} {after:g}")
         lines.append(f"Vtrim{bit} trim{bit} 0 PWL({' '.join(points)})")
 
-    # place the divider phases on refi's edge, pulled by the charge on C1 as the loop's integral path would
-    shift = f"({delay:.6g} - {SERVO_S_PER_V:g}*v(servo))"
-    angle = f"{2 * math.pi * REFERENCE_HZ:.8g}*(time - {shift})"
-    lines += ["",
-              "* divider phases: divi on refi's rising edge, divq a quarter period later",
-              "* The servo engages after the operating point, which it would otherwise leave without a solution,",
-              "* and reaches the sources through a 0.5 ns low-pass, because the steep edges' direct dependence",
-              "* on C1 stalled the solver.",
-              "Vservo servo_on 0 PWL(0 0 1n 1)",
-              f"Bservo servo_drive 0 V=v(servo_on)*(v(xlpf.vc1) - {target:.6g})",
-              "Rservo servo_drive servo 1k", "Cservo servo 0 0.5p",
-              f"Bri ri 0 V={vdd / 2:g}*(1 - tanh({EDGE_SHARPNESS}*sin({angle})))",
-              f"Brq rq 0 V={vdd / 2:g}*(1 + tanh({EDGE_SHARPNESS}*cos({angle})))",
-              place(netlist_text, "phase_drive", seed, "phases", nets | {port: port for port in
-                                                                         ("ri", "rq", "divi", "divib", "divq", "divqb")}),
+    supply = "v(vdd)" if ramp else f"{vdd:g}"
+    phases = (["* divider phases held low while the supply ramps", "Vri ri 0 0", "Vrq rq 0 0",
+               place(netlist_text, "phase_drive", seed, "phases", nets | {port: port for port in
+                                                                          ("ri", "rq", "divi", "divib", "divq", "divqb")})]
+              if ramp else phase_sources(delays, starts, stop, seed, netlist_text, nets, vdd))
+    lines += ["", *phases,
               "* frequency detector and logic inputs",
               "Cdivi divi 0 2f", "Cdivq divq 0 1f",
               "",
@@ -155,53 +214,152 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, stop
                                                                  "ibn", "ibp", "v0", "v0b")}),
               place(netlist_text, "tia", seed, "tia", nets | {"v0": "v0", "v0b": "v0b", "hold": "off", "vlo": "vlo",
                                                                "vmid": "vmid", "vhi": "vhi", "hsel0": "off",
-                                                               "hsel1": "off", "ib": "ib_tia", "vc": "vc"}),
+                                                               "hsel1": "off", "ib": "ib_tia", "vc": "vc_tia"}),
+              "Vtia vc_tia vc 0",
               "Xlpf vc vt 0 lpf",
               "Vib_ed ib_ed ib_envdet 0",
-              place(netlist_text, "envdet", seed, "envdet", nets | {"vc": "vc", "en": "one", "ib": "ib_envdet",
-                                                                     "ved": "ved"}),
+              place(netlist_text, "envdet", seed, "envdet", nets | {"vc": "vc", "divi": "divi", "divq": "divq",
+                                                                     "en": "one", "ib": "ib_envdet", "ved": "ved"}),
               "Cved ved 0 2f",
               "",
               "* tuning inputs of the ring and the centring path on vt",
               "Nring_vt ring_drain vt ring_source 0 nmos_slvt l=40n nfin=64",
               "Rring_vt ring_source ring_switch {7k*rfac}",
               "Nring_sw ring_switch vdd 0 0 nmos_lvt l=20n nfin=16",
-              f"Vring_drain ring_drain 0 {vdd - 0.25:g}",
+              f"Bring_drain ring_drain 0 V={supply}-0.25" if ramp else f"Vring_drain ring_drain 0 {vdd - 0.25:g}",
               "Ntrack_vt track_drain vt track_tail 0 nmos_lvt l=40n nfin=32",
-              f"Vtrack_drain track_drain 0 {vdd - 0.2:g}",
-              "Itrack track_tail 0 20n",
-              "",
-              "* filter preset at the lock point",
-              f".ic v(vc)={target:.6g} v(vt)={target:.6g} v(xlpf.vc1)={target:.6g}"]
+              f"Btrack_drain track_drain 0 V={supply}-0.2" if ramp else f"Vtrack_drain track_drain 0 {vdd - 0.2:g}",
+              "Itrack track_tail 0 20n"]
+    if held:
+        lines += ["", "* filter held at the lock point", f"Vvc vc 0 {target:.6g}"]
+    return lines
+
+
+def held_deck(netlist_text, corner, seed, amplitude, delay, target, step, start=None):
+    """The circuit with vc held, at one divider delay, printing the transconductor's mean current at each code."""
+    starts = code_starts(HELD_FIRST_CYCLES, HELD_CODE_CYCLES)
+    stop = held_windows()[-1][1]
+    lines = circuit(netlist_text, corner, seed, amplitude, [delay] * len(CODES), starts, stop, target, held=True)
+    lines += [f".ic v(vt)={target:.6g} v(xlpf.vc1)={target:.6g}", *(start or [])]
+    lines += [f".option method={METHOD}", f".tran {step:g} {stop:.6g} 0 {step:g}{' uic' if start else ''}"]
+    for index, (begin, end) in enumerate(held_windows()):
+        lines.append(f".meas tran itia_{index}_a avg i(Vtia) from={begin:.6g} to={end:.6g}")
+    return "\n".join(lines), stop
+
+
+def ripple_deck(netlist_text, corner, seed, amplitude, delays, target, step, start=None):
+    """The circuit at each code's lock phase with the filter free, for the ripple on vt."""
+    starts = code_starts(FIRST_CYCLES, CODE_CYCLES)
+    stop = ripple_windows()[-1][1]
+    vdd = corner.vdd
+    lines = circuit(netlist_text, corner, seed, amplitude, delays, starts, stop, target)
+    lines += ["* filter preset at the lock point", f".ic v(vc)={target:.6g} v(vt)={target:.6g} v(xlpf.vc1)={target:.6g}"]
     if start:
-        lines += ["* every other node where the deck without mismatch settles", *start]
-    lines += [".option method=trap",
-              f".tran {step:g} {stop:.6g} 0 {step:g}{' uic' if start else ''}",
-              f".meas tran ib_ed_a avg i(Vib_ed) from={PERIOD:g} to={stop:.6g}",
-              f".meas tran refi_rise_s when v(refi)={vdd / 2:g} rise=last",
-              f".meas tran divi_rise_s when v(divi)={vdd / 2:g} rise=last"]
-    return "\n".join(lines)
+        lines += ["* every other node where the supply ramp left it", *start]
+    lines += [f".option method={METHOD}", f".tran {step:g} {stop:.6g} 0 {step:g}{' uic' if start else ''}",
+              f".meas tran ib_ed_a avg i(Vib_ed) from={PERIOD:g} to={stop:.6g}"]
+    for index, (begin, end) in enumerate(ripple_windows()):
+        lines += [f".meas tran itia_{index}_a avg i(Vtia) from={begin:.6g} to={end:.6g}",
+                  f".meas tran refi_{index}_s when v(refi)={vdd / 2:g} rise=1 td={begin:.6g}",
+                  f".meas tran divi_{index}_s when v(divi)={vdd / 2:g} rise=1 td={begin:.6g}"]
+    return "\n".join(lines), stop
 
 
-def code_starts(first=FIRST_CYCLES):
-    return [0.0] + [(first + index * CODE_CYCLES) * PERIOD for index in range(len(CODES) - 1)]
+def ramp_start(folder, netlist_text, corner, seed, target, seeded):
+    """.ic lines for every node but the filter's, where a ramp of every supply from zero leaves the seeded deck.
+
+    Some seeds leave the deck without an operating point (Newton ends in NaN), so the state that
+    the product would power up into is reached by a transient instead.
+    """
+    starts = code_starts(HELD_FIRST_CYCLES, HELD_CODE_CYCLES)
+    body = "\n".join(circuit(netlist_text, corner, seed, 0.0, [0.0] * len(CODES), starts, RAMP_STOP, target, held=True,
+                             ramp=True))
+    header, netlist = spice.prepare(folder, corner.name)
+    deck = folder / "ramp.sp"
+    deck.write_text("\n".join(["* ramp", f".include {header}", f".include {netlist}", f".include {seeded.resolve()}",
+                               body, f".option method={METHOD}", f".tran {RAMP_STEP:g} {RAMP_STOP:g} 0 {RAMP_STEP:g} uic",
+                               ".control", "run", "let run_end = time[length(time)-1]", 'echo "run_end_s = $&run_end"',
+                               "wrnodev ramp.ic", "quit", ".endc", ".end"]) + "\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "ramp.log").write_text(log)
+    end = spice.parse_values(log).get("run_end_s")
+    found = folder / "ramp.ic"
+    text = found.read_text() if found.exists() else ""
+    lines = [line.replace(" = ", "=") for line in text.splitlines() if line.startswith(".ic ")
+             and not re.match(r"\.ic v\((vc|vt|xlpf\.vc1)\) ", line)]
+    if (done.returncode != 0 or end is None or end < RAMP_STOP * (1 - 1e-6) or not lines
+            or any("nan" in line.lower() for line in lines)):
+        raise spice.SpiceError(f"{folder.name}: the supply ramp gave no state to start from; see {folder / 'ramp.log'}")
+    return lines
 
 
-def code_windows(first=FIRST_CYCLES):
-    """(start, end) of each code's read cycles in the ripple run."""
-    ends = [(first + index * CODE_CYCLES) * PERIOD for index in range(len(CODES))]
-    return [(end - READ_CYCLES * PERIOD, end) for end in ends]
+def solve(folder, name, make, stop, corner, seeded, save=(), start=None):
+    """Run a deck at the coarsest step that converges; a deck with no operating point reports it."""
+    for attempt, step in enumerate(TIME_STEPS):
+        body = make(step)
+        label = name if attempt == 0 else f"{name}_retry{attempt}"
+        try:
+            return spice.simulate(body, folder, label, stop, save=save, corner_name=corner.name, includes=[seeded])
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            log = (folder / f"{label}.log").read_text().lower()
+            if start is None and "initial timepoint" in log:
+                raise NoOperatingPoint(str(error)) from None
+            if step == TIME_STEPS[-1]:
+                raise
+            print(f"{folder.name}: {label} gave up at {step * 1e12:g} ps steps, running again", flush=True)
 
 
-def ripple_stop(first=FIRST_CYCLES):
-    return code_windows(first)[-1][1]
+class NoOperatingPoint(spice.SpiceError):
+    """A seeded deck whose operating point Newton can't find."""
 
 
-def ripple_figures(waves, name, first=FIRST_CYCLES):
+def held_currents(values, name):
+    currents = []
+    for index, code in enumerate(CODES):
+        key = f"itia_{index}_a"
+        if key not in values or not np.isfinite(values[key]):
+            raise measure.MeasureError(f"{name} printed no mean transconductor current for code {code}")
+        currents.append(values[key])
+    return currents
+
+
+def find_lock_phases(folder, netlist_text, corner, seed, amplitude, delay, target, seeded, start):
+    """Each code's lock phase in degrees after refi's edge, the slope there in A per degree, and the held phases used."""
+    table = {}
+
+    def held_at(phase):
+        shifted = delay + phase / 360 * PERIOD
+        stop = held_windows()[-1][1]
+        run = solve(folder, f"held_{phase:+.1f}deg", lambda step: held_deck(netlist_text, corner, seed, amplitude,
+                                                                           shifted, target, step, start)[0],
+                    stop, corner, seeded, start=start)
+        table[phase] = held_currents(run.values, f"{folder.name} held at {phase:+.1f} degrees")
+
+    for phase in HELD_PHASES_DEG:
+        held_at(phase)
+    found = [spur.zero_phase(list(table), [table[phase][index] for phase in table]) for index in range(len(CODES))]
+
+    # take a third point where an estimate lies well outside the two
+    low, high = min(HELD_PHASES_DEG) - BRACKET_DEG, max(HELD_PHASES_DEG) + BRACKET_DEG
+    outside = [phase for phase, _ in found if not low <= phase <= high]
+    if outside:
+        third = round(float(np.median(outside)), 1)
+        print(f"{folder.name}: lock phase estimated at {third:+.1f} degrees, outside the held phases; "
+              f"holding there too", flush=True)
+        held_at(third)
+        found = [spur.zero_phase(list(table), [table[phase][index] for phase in table]) for index in range(len(CODES))]
+    return [phase for phase, _ in found], [slope for _, slope in found], table
+
+
+def ripple_figures(waves, name):
     """Tone amplitudes on vt and one detrended period of vc for each code, from the ripple run."""
     time = waves["time"]
     figures = {}
-    for code, (_, end) in zip(CODES, code_windows(first)):
+    for code, (_, end) in zip(CODES, ripple_windows()):
         inside = time <= end + 1e-15
         tones = [spur.tone_amplitude(time[inside], waves["v(vt)"][inside], REFERENCE_HZ, READ_CYCLES, order)
                  for order in range(1, HARMONICS + 1)]
@@ -225,6 +383,18 @@ def replay_period(time, wave, end):
     return values[:-1]
 
 
+def measured_phases(values, name):
+    """Degrees by which divi's edge follows refi's in each code's read window, within half a period."""
+    phases = []
+    for index, code in enumerate(CODES):
+        refi, divi = values.get(f"refi_{index}_s"), values.get(f"divi_{index}_s")
+        if refi is None or divi is None:
+            raise measure.MeasureError(f"{name} printed no refi or divi edge for code {code}")
+        lag = (divi - refi) / PERIOD
+        phases.append(360.0 * (lag - round(lag)))
+    return phases
+
+
 def envelope_times():
     """Start of each code's replay and the time at which its reading starts."""
     starts, reads = [], []
@@ -236,10 +406,15 @@ def envelope_times():
     return starts, reads
 
 
-def envelope_deck(netlist_text, seed, periods, bias_current):
-    """The envelope detector on the replayed ripple of each code in turn, as calibration steps the trim."""
+def envelope_deck(netlist_text, corner, seed, periods, bias_current, delays):
+    """The envelope detector on the replayed ripple of each code in turn, as calibration steps the trim.
+
+    Each replayed period starts on a whole reference period of the ripple run, so the divider
+    phases that a synchronous detector needs keep each code's own delay after refi's edge.
+    """
     starts, reads = envelope_times()
     nets = {"vdd": "vdd", "vss": "0"}
+    switched = {"divi", "divq"} <= set(ports(netlist_text, "envdet"))
 
     # replay each code's period on vc
     points = []
@@ -249,18 +424,22 @@ def envelope_deck(netlist_text, seed, periods, bias_current):
             when = starts[index] + step * PERIOD / REPLAY_POINTS
             points.append(f"{when:.8g} {periods[code][step % REPLAY_POINTS]:.6g}")
     lines = ["* supply and the bias block's ib_ed from the ripple run, through a PMOS mirror for a real compliance",
-             "Vdd vdd 0 {vdd}", "Vone one 0 {vdd}",
+             f"Vdd vdd 0 {corner.vdd:g}", "Vone one 0 {vdd}",
              f"Iref ib_ref 0 {bias_current:.6g}", "Nref ib_ref ib_ref vdd vdd pmos_lvt l=40n nfin=4", "Cref ib_ref 0 5f",
              "Nref_out ib_ed ib_ref vdd vdd pmos_lvt l=40n nfin=4",
              "",
              "* ripple of each code in turn, as the ripple run left it on vc",
-             "Vvc vc 0 PWL(" + " ".join(points) + ")",
-             place(netlist_text, "envdet", seed, "envdet", nets | {"vc": "vc", "en": "one", "ib": "ib_ed", "ved": "ved"}),
-             "* quantizer input",
-             "Cved ved 0 2f",
-             "",
-             ".option method=trap",
-             f".tran {ENVELOPE_STEP:g} {reads[-1]:.8g} 0 {ENVELOPE_STEP:g}"]
+             "Vvc vc 0 PWL(" + " ".join(points) + ")"]
+    if switched:
+        lines += phase_sources(delays, starts, reads[-1], seed, netlist_text, nets, corner.vdd)
+        lines += ["Cdivi divi 0 2f", "Cdivq divq 0 1f"]
+    lines += [place(netlist_text, "envdet", seed, "envdet", nets | {"vc": "vc", "divi": "divi", "divq": "divq",
+                                                                     "en": "one", "ib": "ib_ed", "ved": "ved"}),
+              "* quantizer input",
+              "Cved ved 0 2f",
+              "",
+              ".option method=trap",
+              f".tran {ENVELOPE_STEP:g} {reads[-1]:.8g} 0 {ENVELOPE_STEP:g}"]
 
     # read ved where each reading starts, and a while before, to show it has settled
     for index, when in enumerate(reads):
@@ -376,72 +555,12 @@ def choose(found):
 
 def lock_delay(folder, netlist_text, amplitude, corner):
     """Time of refi's rising edge within the reference period, from a short run of refiq alone."""
-    run = model_bench.reference_delay(folder, netlist_text, amplitude, corner)
+    run = reference_delay(folder, netlist_text, amplitude, corner)
     edges = measure.crossings(run.waves["time"], run.waves["v(refi)"], corner.vdd / 2, "rise")
-    edges = edges[edges > (model_bench.EDGE_CYCLES - 3) * PERIOD]
+    edges = edges[edges > (EDGE_CYCLES - 3) * PERIOD]
     if edges.size < 2:
         raise measure.MeasureError(f"refi gave only {edges.size} rising edges in the last cycles")
     return float(edges[-1] % PERIOD)
-
-
-def clean_body(body, seed):
-    """The ripple deck's circuit with the blocks' clean copies and an operating point in place of its run.
-
-    The phase drivers keep their seeded copy, because the netlist holds no clean one.
-    """
-    clean = re.sub(rf"_seed{seed}$", "", body, flags=re.M)
-    clean = re.sub(r" phase_drive$", f" phase_drive_seed{seed}", clean, flags=re.M)
-    return re.sub(r"(?m)^\.(tran|meas|ic)\b.*$", "", clean) + "\n.op"
-
-
-def clean_start(folder, body, seed, corner):
-    """.ic lines for every node but the filter's, from the operating point of the deck without mismatch."""
-    clean = clean_body(body, seed)
-    header, netlist = spice.prepare(folder, corner.name)
-    deck = folder / "clean_op.sp"
-    deck.write_text("\n".join(["* clean_op", f".include {header}", f".include {netlist}",
-                               f".include {(folder / 'seeded.spice').resolve()}", clean,
-                               ".control", "run", "wrnodev clean_op.ic", "quit", ".endc", ".end"]) + "\n")
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
-    (folder / "clean_op.log").write_text(done.stdout + done.stderr)
-    found = folder / "clean_op.ic"
-    text = found.read_text() if found.exists() else ""
-    lines = [line for line in text.splitlines() if line.startswith(".ic ")
-             and not re.match(r"\.ic v\((vc|vt|xlpf\.vc1)\) ", line)]
-    if done.returncode != 0 or not lines or any("nan" in line.lower() for line in lines):
-        raise spice.SpiceError(f"{folder.name}: the deck without mismatch gave no operating point either; "
-                               f"see {folder / 'clean_op.log'}")
-    return [line.replace(" = ", "=") for line in lines]
-
-
-def ripple_run(folder, netlist_text, corner, seed, amplitude, delay, target, seeded, long_start=False, attempt=0):
-    """The ripple run and the cycles of its first code."""
-    steps, start = list(RIPPLE_STEPS), None
-    while True:
-        first = CLEAN_START_CYCLES if start or long_start else FIRST_CYCLES
-        stop = ripple_stop(first)
-        body = ripple_deck(netlist_text, corner, seed, amplitude, delay, target, steps[0], stop, start, long_start)
-        # a retry gets its own name, so the log of the run that gave up is kept
-        name = "ripple" if attempt == 0 else f"ripple_retry{attempt}"
-        attempt += 1
-        try:
-            return spice.simulate(body, folder, name, stop, save=["v(vt)", "v(vc)"], corner_name=corner.name,
-                                  includes=[seeded]), first
-        except spice.SpiceError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            # Some seeds leave Newton without an operating point (seed 202 at tt ends in NaN), so the
-            # retry starts from the operating point without mismatch, which the warm-up then settles.
-            log = (folder / f"{name}.log").read_text().lower()
-            if "initial timepoint" in log and start is None:
-                start = clean_start(folder, body, seed, corner)
-                print(f"{folder.name}: no operating point with mismatch, starting from the one without", flush=True)
-                continue
-            if len(steps) == 1:
-                raise
-            print(f"{folder.name}: the solver gave up at {steps[0] * 1e12:g} ps steps, running again", flush=True)
-            steps.pop(0)
 
 
 def quantizer_run(folder, netlist_text, corner, seed, levels, seeded):
@@ -456,19 +575,61 @@ def quantizer_run(folder, netlist_text, corner, seed, levels, seeded):
             print(f"{folder.name}: the quantizer run gave up at {step * 1e12:g} ps steps, running again", flush=True)
 
 
-def lock_phase(values, name):
-    """Degrees by which the last divi edge follows the last refi edge, within half a period."""
-    if "refi_rise_s" not in values or "divi_rise_s" not in values:
-        raise measure.MeasureError(f"{name} printed no refi or divi edge")
-    lag = (values["divi_rise_s"] - values["refi_rise_s"]) / PERIOD
-    return 360.0 * (lag - round(lag))
-
-
 def spur_of(kvco, tones):
     """Largest sideband over the reference harmonics, with the harmonic that gives it."""
     levels = [spur.spur_dbc(kvco, amplitude, order * REFERENCE_HZ) for order, amplitude in enumerate(tones, 1)]
     worst = int(np.argmax(levels))
     return levels[worst], worst + 1
+
+
+def run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, starts):
+    """Lock phases, ripple and calibration of one seed and amplitude; returns the case's figures."""
+    # start from the seed's operating point, or from a supply ramp where it has none
+    start = starts.get(seed)
+    try:
+        phases, slopes, table = find_lock_phases(case, text, corner, seed, amplitude, delay, target, seeded, start)
+    except NoOperatingPoint:
+        print(f"{case.name}: no operating point with mismatch, starting from a supply ramp from zero", flush=True)
+        start = starts[seed] = ramp_start(case, text, corner, seed, target, seeded)
+        phases, slopes, table = find_lock_phases(case, text, corner, seed, amplitude, delay, target, seeded, start)
+    held = ", ".join(f"{phase:+.1f} deg: " + " ".join(f"{1e6 * value:+.2f}" for value in currents)
+                     for phase, currents in table.items())
+    print(f"  held mean currents (uA, 0000 to 1111) at {held}", flush=True)
+
+    # read the ripple on vt with each code at its lock phase
+    delays = [delay + phase / 360 * PERIOD for phase in phases]
+    stop = ripple_windows()[-1][1]
+    run = solve(case, "ripple", lambda step: ripple_deck(text, corner, seed, amplitude, delays, target, step, start)[0],
+                stop, corner, seeded, save=["v(vt)", "v(vc)"], start=start)
+    figures = ripple_figures(run.waves, case.name)
+    measured = measured_phases(run.values, case.name)
+    residual = [spur.residual_phase(run.values.get(f"itia_{index}_a"), slope)
+                for index, slope in enumerate(slopes)]
+    current = run.values.get("ib_ed_a")
+    if current is None or not 1e-6 < abs(current) < 100e-6:
+        raise measure.MeasureError(f"{case.name}: the envelope detector's bias read {current!r} A")
+
+    # let the envelope detector and quantizer pick the code
+    body, stop = envelope_deck(text, corner, seed, {code: figures[code]["period"] for code in CODES}, abs(current), delays)
+    envelope = spice.simulate(body, case, "envelope", stop, corner_name=corner.name, includes=[seeded])
+    ved = levels_of(envelope.values, case.name)
+    quantizer = quantizer_run(case, text, corner, seed, ved, seeded)
+    found = readings(quantizer.values, corner.vdd, case.name)
+    chosen, flat = choose(found)
+
+    levels = {}
+    for index, code in enumerate(CODES):
+        level, order = spur_of(kvco, figures[code]["tones"])
+        levels[code] = level
+        tones = ", ".join(f"{1e3 * value:.3f}" for value in figures[code]["tones"])
+        print(f"  {code}: lock {phases[index]:+.2f} deg (divi after refi {measured[index]:+.2f}, residual "
+              f"{residual[index]:+.2f}), vt tones {tones} mV, spur {level:.2f} dBc (harmonic {order}), "
+              f"ved {1e3 * ved[index]:.1f} mV, reading {found[code]}", flush=True)
+    h2 = spur.spur_dbc(kvco, figures[chosen]["tones"][1], 2 * REFERENCE_HZ)
+    print(f"  calibration keeps {chosen}{' (every reading equal, cal_flat)' if flat else ''}: {levels[chosen]:.2f} dBc, "
+          f"{h2:.2f} dBc at 2 fref; {cpu_minutes():.2f} CPU-minutes so far", flush=True)
+    return {"chosen": chosen, "flat": flat, "readings": found, "trimmed": levels[chosen], "untrimmed": levels[UNTRIMMED],
+            "best": min(levels.values()), "h2": h2, "phases": measured, "residual": residual}
 
 
 def main(corner_name=None, seeds=SEEDS, amplitudes=None):
@@ -478,22 +639,22 @@ def main(corner_name=None, seeds=SEEDS, amplitudes=None):
     if unknown or not seeds:
         raise spice.SpiceError(f"unknown amplitude {', '.join(unknown)}" if unknown else "no seed given")
     corner = spice.corner(corner_name)
-    folder = run_folder("spur", corner.name)
+    folder = run_folder("spur", corner.name).resolve()
     _, netlist = spice.prepare(folder, corner.name)
     text = netlist.read_text()
     print(f"spur bench at {corner.name}: codes {', '.join(CODES)}, seeds {', '.join(map(str, seeds))} "
           f"(delvtrand, sigma {1e3 * mismatch.SIGMA_V:g} mV/sqrt(nfin)), "
           f"{', '.join(amplitudes)} peak to peak", flush=True)
 
-    # take the ring's gain at the 8 GHz lock point, as the loop bench picks it
-    sweep, target, _ = loop.choose_band(folder / "ring", corner.name)
-    kvco = float(sweep.gain(target))
-    print(f"band {sweep.band} reaches 8 GHz at {target:.4f} V with {kvco / 1e9:.3f} GHz/V; "
-          f"{loop.cpu_minutes():.2f} CPU-minutes so far", flush=True)
-    print(f"sch_band = {sweep.band}")
+    # take the ring's gain at the 8 GHz lock point that the loop picks
+    band, target, kvco, _ = ringgain.eight_gigahertz(folder / "ring", text, corner)
+    print(f"band {band} reaches 8 GHz at {target:.4f} V with {kvco / 1e9:.3f} GHz/V; "
+          f"{cpu_minutes():.2f} CPU-minutes so far", flush=True)
+    print(f"sch_band = {band}")
     print(f"sch_kvco_ghz_per_v = {kvco / 1e9:.4f}")
 
-    trimmed, untrimmed, best, phases = [], [], [], []
+    results = []
+    starts = {}
     for label in amplitudes:
         amplitude = AMPLITUDES[label]
         delay = lock_delay(folder / f"edge_{label}", text, amplitude, corner)
@@ -503,51 +664,17 @@ def main(corner_name=None, seeds=SEEDS, amplitudes=None):
             cells, count = seeded_cells(text, seed)
             seeded = case / "seeded.spice"
             seeded.write_text(cells)
-            print(f"{label}, seed {seed}: {count} seeded FinFETs, ripple run over five codes", flush=True)
+            print(f"{label}, seed {seed}: {count} seeded FinFETs", flush=True)
+            result = run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, starts)
+            print(f"sch_code_{label}_s{seed} = {CODES.index(result['chosen'])}")
+            results.append(result)
 
-            # read the ripple on vt at every code
-            run, first = ripple_run(case, text, corner, seed, amplitude, delay, target, seeded)
-            try:
-                figures = ripple_figures(run.waves, case.name, first)
-            except Unsettled as error:
-                # a first code that has not settled gets the long warm-up once (seed 202 at 0.7 V, ss_hot)
-                if error.code != CODES[0] or first == CLEAN_START_CYCLES:
-                    raise
-                print(f"{case.name}: {error}; running again with {CLEAN_START_CYCLES} cycles of warm-up", flush=True)
-                run, first = ripple_run(case, text, corner, seed, amplitude, delay, target, seeded, long_start=True,
-                                        attempt=5)
-                figures = ripple_figures(run.waves, case.name, first)
-            phase = lock_phase(run.values, case.name)
-            current = run.values.get("ib_ed_a")
-            if current is None or not 1e-6 < abs(current) < 100e-6:
-                raise measure.MeasureError(f"{case.name}: the envelope detector's bias read {current!r} A")
-
-            # let the envelope detector and quantizer pick the code
-            body, stop = envelope_deck(text, seed, {code: figures[code]["period"] for code in CODES}, abs(current))
-            envelope = spice.simulate(body, case, "envelope", stop, corner_name=corner.name, includes=[seeded])
-            ved = levels_of(envelope.values, case.name)
-            quantizer = quantizer_run(case, text, corner, seed, ved, seeded)
-            found = readings(quantizer.values, corner.vdd, case.name)
-            chosen, flat = choose(found)
-
-            levels = {}
-            for code in CODES:
-                level, order = spur_of(kvco, figures[code]["tones"])
-                levels[code] = level
-                tones = ", ".join(f"{1e3 * value:.3f}" for value in figures[code]["tones"])
-                print(f"  {code}: vt tones {tones} mV at 1 to {HARMONICS} x fref, spur {level:.2f} dBc "
-                      f"(harmonic {order}), ved {1e3 * ved[CODES.index(code)]:.1f} mV, reading {found[code]}", flush=True)
-            print(f"  divi lags refi by {phase:+.2f} degrees at lock")
-            print(f"  calibration keeps {chosen}{' (every reading equal, cal_flat)' if flat else ''}: "
-                  f"{levels[chosen]:.2f} dBc; {loop.cpu_minutes():.2f} CPU-minutes so far", flush=True)
-            print(f"sch_code_{label}_s{seed} = {CODES.index(chosen)}")
-            phases.append(phase)
-            trimmed.append(levels[chosen])
-            untrimmed.append(levels[UNTRIMMED])
-            best.append(min(levels.values()))
-
-    print(f"sch_trimmed_dbc = {max(trimmed):.3f}")
-    print(f"sch_untrimmed_dbc = {max(untrimmed):.3f}")
-    print(f"sch_best_code_dbc = {max(best):.3f}")
-    print(f"sch_lock_phase_max_deg = {max(phases, key=abs):.3f}")
-    print(f"sch_cpu_minutes = {loop.cpu_minutes():.2f}")
+    print(f"sch_trimmed_dbc = {max(each['trimmed'] for each in results):.3f}")
+    print(f"sch_untrimmed_dbc = {max(each['untrimmed'] for each in results):.3f}")
+    print(f"sch_best_code_dbc = {max(each['best'] for each in results):.3f}")
+    print(f"sch_h2_trimmed_dbc = {max(each['h2'] for each in results):.3f}")
+    print(f"sch_lock_phase_max_deg = {spur.largest_size([phase for each in results for phase in each['phases']]):.3f}")
+    print(f"sch_lock_phase_residual_max_deg = "
+          f"{spur.largest_size([value for each in results for value in each['residual']]):.3f}")
+    print(f"sch_cal_flat_count = {spur.flat_count([each['readings'] for each in results])}")
+    print(f"sch_cpu_minutes = {cpu_minutes():.2f}")
