@@ -376,3 +376,33 @@ def test_flat_count_counts_only_equal_readings():
         spur.flat_count([])
     with pytest.raises(measure.MeasureError):
         spur.flat_count([flat, {}])
+
+
+def test_search_stops_when_every_code_crosses_near_the_held_phases():
+    print("lock phases at -3 and +25 degrees need no further held run")
+    assert spur_bench.next_phase({0.0: [0.5e-6] * 5, 20.0: [3.3e-6] * 5}) is None
+    assert spur_bench.next_phase({0.0: [-2.5e-6] * 5, 20.0: [-0.5e-6] * 5}) is None
+    assert spur_bench.next_phase({0.0: [-1e-6] * 5, 20.0: [1e-6] * 5}) is None
+
+
+def test_search_steps_toward_the_smaller_current_where_the_slope_vanishes():
+    print("a detector fed the wrong phase: flat between 0 and 20 degrees, smaller toward negative phases")
+    flat = {0.0: [3.73e-6, 3.84e-6, 3.91e-6, 3.99e-6, 4.02e-6], 20.0: [3.82e-6, 3.89e-6, 3.94e-6, 3.99e-6, 4.00e-6]}
+    assert spur_bench.next_phase(flat) == pytest.approx(-spur_bench.SEARCH_DEG)
+    rising = {0.0: [4.0e-6] * 5, 20.0: [3.9e-6] * 5}
+    assert spur_bench.next_phase(rising) == pytest.approx(20.0 + spur_bench.SEARCH_DEG)
+    print("a line that crosses 30 degrees below the held phases is followed there")
+    line = {0.0: [3.0e-6] * 5, 20.0: [5.0e-6] * 5}
+    assert spur_bench.next_phase(line) == pytest.approx(-30.0)
+    flat[-40.0] = [-1e-6] * 5
+    assert spur_bench.next_phase(flat) is None
+
+
+def test_held_deck_leaves_out_the_loads_and_their_start():
+    corner = spice.corner("tt")
+    start = [".ic v(xbias.ng)=0.25", ".ic v(xlpf.vc1)=0.3", ".ic v(vt)=0.3", ".ic v(xenvdet.a1)=0.2", ".ic v(vtrim0)=0"]
+    deck, _ = spur_bench.held_deck(block_netlist(), corner, 5, 0.1, 1e-9, 0.35, 10e-12, start)
+    lines = deck.splitlines()
+    assert ".ic v(xbias.ng)=0.25" in lines and ".ic v(vtrim0)=0" in lines
+    assert not any(line.startswith(".ic v(" + node) for line in lines for node in ("xlpf", "vt)", "xenvdet"))
+    assert not any(line.startswith(("Xlpf", "Xenvdet", "Nring_vt")) for line in lines)

@@ -18,13 +18,16 @@ SEEDED = ("refiq", "bias", "rcpd", "tia", "envdet", "quant", "phase_drive")
 
 # lock phase: two held runs a case, at these divider phases after refi's edge
 HELD_PHASES_DEG = (0.0, 20.0)
-# an estimate this far outside the held phases gets a third held run there
+# A code whose current keeps its sign over the held phases, with an estimate more than BRACKET_DEG
+# outside them, gets further held runs at most SEARCH_DEG beyond, up to SEARCH_STEPS of them.
 BRACKET_DEG = 10.0
-HELD_FIRST_CYCLES = 4
-HELD_CODE_CYCLES = 2
+SEARCH_DEG = 40.0
+SEARCH_STEPS = 3
+HELD_FIRST_CYCLES = 3
+HELD_CODE_CYCLES = 1.5
 
 # ripple run: each code at its own lock phase, the last cycles of each code read
-FIRST_CYCLES = 5
+FIRST_CYCLES = 4
 CODE_CYCLES = 3
 READ_CYCLES = 2
 # shorter steps are the fallback where the solver gives up
@@ -36,6 +39,9 @@ TIME_STEPS = (10e-12, 8e-12, 5e-12, 2.5e-12)
 HARMONICS = 4
 SETTLED_SHARE = 0.1
 SETTLED_UV = 50.0
+
+# nodes of the filter and the loads on vc, which the held runs leave out
+LOAD_NODES = re.compile(r"\.ic v\((xlpf\.|xenvdet\.|ved\)|ib_envdet\)|vt\)|ring_|track_)")
 
 # start of a seed without an operating point: every source ramps up from zero with the filter held
 RAMP_TIME = 20e-9
@@ -164,11 +170,12 @@ def phase_sources(delays, starts, stop, seed, netlist_text, nets, vdd):
                                                                        ("ri", "rq", "divi", "divib", "divq", "divqb")})]
 
 
-def circuit(netlist_text, corner, seed, amplitude, delays, starts, stop, target, held=False, ramp=False):
+def circuit(netlist_text, corner, seed, amplitude, delays, starts, stop, target, held=False, ramp=False, loads=True):
     """Reference, detector, transconductor, filter and envelope detector with the trim stepped through every code.
 
-    held ties vc to target with a source, and ramp starts every source from zero with the
-    reference off, for a seed without an operating point.
+    held ties vc to target with a source, ramp starts every source from zero with the reference
+    off, for a seed without an operating point, and loads places the filter, the envelope
+    detector and the tuning inputs on vc.
     """
     vdd = corner.vdd
     nets = {"vdd": "vdd", "vss": "0"}
@@ -215,21 +222,24 @@ def circuit(netlist_text, corner, seed, amplitude, delays, starts, stop, target,
               place(netlist_text, "tia", seed, "tia", nets | {"v0": "v0", "v0b": "v0b", "hold": "off", "vlo": "vlo",
                                                                "vmid": "vmid", "vhi": "vhi", "hsel0": "off",
                                                                "hsel1": "off", "ib": "ib_tia", "vc": "vc_tia"}),
-              "Vtia vc_tia vc 0",
-              "Xlpf vc vt 0 lpf",
-              "Vib_ed ib_ed ib_envdet 0",
-              place(netlist_text, "envdet", seed, "envdet", nets | {"vc": "vc", "divi": "divi", "divq": "divq",
-                                                                     "en": "one", "ib": "ib_envdet", "ved": "ved"}),
-              "Cved ved 0 2f",
-              "",
-              "* tuning inputs of the ring and the centring path on vt",
-              "Nring_vt ring_drain vt ring_source 0 nmos_slvt l=40n nfin=64",
-              "Rring_vt ring_source ring_switch {7k*rfac}",
-              "Nring_sw ring_switch vdd 0 0 nmos_lvt l=20n nfin=16",
-              f"Bring_drain ring_drain 0 V={supply}-0.25" if ramp else f"Vring_drain ring_drain 0 {vdd - 0.25:g}",
-              "Ntrack_vt track_drain vt track_tail 0 nmos_lvt l=40n nfin=32",
-              f"Btrack_drain track_drain 0 V={supply}-0.2" if ramp else f"Vtrack_drain track_drain 0 {vdd - 0.2:g}",
-              "Itrack track_tail 0 20n"]
+              "Vtia vc_tia vc 0"]
+    if loads:
+        lines += ["Xlpf vc vt 0 lpf",
+                  "Vib_ed ib_ed ib_envdet 0",
+                  place(netlist_text, "envdet", seed, "envdet", nets | {"vc": "vc", "divi": "divi", "divq": "divq",
+                                                                         "en": "one", "ib": "ib_envdet", "ved": "ved"}),
+                  "Cved ved 0 2f",
+                  "",
+                  "* tuning inputs of the ring and the centring path on vt",
+                  "Nring_vt ring_drain vt ring_source 0 nmos_slvt l=40n nfin=64",
+                  "Rring_vt ring_source ring_switch {7k*rfac}",
+                  "Nring_sw ring_switch vdd 0 0 nmos_lvt l=20n nfin=16",
+                  f"Bring_drain ring_drain 0 V={supply}-0.25" if ramp else f"Vring_drain ring_drain 0 {vdd - 0.25:g}",
+                  "Ntrack_vt track_drain vt track_tail 0 nmos_lvt l=40n nfin=32",
+                  f"Btrack_drain track_drain 0 V={supply}-0.2" if ramp else f"Vtrack_drain track_drain 0 {vdd - 0.2:g}",
+                  "Itrack track_tail 0 20n"]
+    else:
+        lines += ["* the envelope detector's bias input in place of the detector", "Nib_ed ib_ed ib_ed 0 0 nmos_lvt l=40n nfin=4"]
     if held:
         lines += ["", "* filter held at the lock point", f"Vvc vc 0 {target:.6g}"]
     return lines
@@ -239,8 +249,9 @@ def held_deck(netlist_text, corner, seed, amplitude, delay, target, step, start=
     """The circuit with vc held, at one divider delay, printing the transconductor's mean current at each code."""
     starts = code_starts(HELD_FIRST_CYCLES, HELD_CODE_CYCLES)
     stop = held_windows()[-1][1]
-    lines = circuit(netlist_text, corner, seed, amplitude, [delay] * len(CODES), starts, stop, target, held=True)
-    lines += [f".ic v(vt)={target:.6g} v(xlpf.vc1)={target:.6g}", *(start or [])]
+    lines = circuit(netlist_text, corner, seed, amplitude, [delay] * len(CODES), starts, stop, target, held=True,
+                    loads=False)
+    lines += [line for line in start or [] if not LOAD_NODES.match(line)]
     lines += [f".option method={METHOD}", f".tran {step:g} {stop:.6g} 0 {step:g}{' uic' if start else ''}"]
     for index, (begin, end) in enumerate(held_windows()):
         lines.append(f".meas tran itia_{index}_a avg i(Vtia) from={begin:.6g} to={end:.6g}")
@@ -327,8 +338,36 @@ def held_currents(values, name):
     return currents
 
 
+def next_phase(table):
+    """Where to hold next, or None when every code's current changes sign or its line crosses zero near the held phases.
+
+    The middle code's line through the held phases is followed, within SEARCH_DEG past them. A
+    detector fed the wrong phase has almost no slope near refi's edge, so the line can point far
+    outside, and the step is then toward the smaller current.
+    """
+    phases = sorted(table)
+    middle = CODES.index(UNTRIMMED)
+    unbracketed = [index for index in range(len(CODES))
+                   if min(table[phase][index] for phase in phases) > 0 or max(table[phase][index] for phase in phases) < 0]
+    if not unbracketed:
+        return None
+    low, high = phases[0], phases[-1]
+
+    def crossing(index):
+        if table[low][index] == table[high][index]:
+            return float("inf")
+        return spur.zero_phase([low, high], [table[low][index], table[high][index]])[0]
+
+    if all(low - BRACKET_DEG <= crossing(index) <= high + BRACKET_DEG for index in unbracketed):
+        return None
+    estimate = crossing(middle)
+    if abs(table[low][middle]) < abs(table[high][middle]):
+        return round(max(min(estimate, low - 5.0), low - SEARCH_DEG), 1) if estimate != float("inf") else low - SEARCH_DEG
+    return round(min(max(estimate, high + 5.0), high + SEARCH_DEG), 1) if estimate != float("inf") else high + SEARCH_DEG
+
+
 def find_lock_phases(folder, netlist_text, corner, seed, amplitude, delay, target, seeded, start):
-    """Each code's lock phase in degrees after refi's edge, the slope there in A per degree, and the held phases used."""
+    """Each code's lock phase in degrees after refi's edge, the slope there in A per degree, and the held currents."""
     table = {}
 
     def held_at(phase):
@@ -341,17 +380,16 @@ def find_lock_phases(folder, netlist_text, corner, seed, amplitude, delay, targe
 
     for phase in HELD_PHASES_DEG:
         held_at(phase)
-    found = [spur.zero_phase(list(table), [table[phase][index] for phase in table]) for index in range(len(CODES))]
 
-    # take a third point where an estimate lies well outside the two
-    low, high = min(HELD_PHASES_DEG) - BRACKET_DEG, max(HELD_PHASES_DEG) + BRACKET_DEG
-    outside = [phase for phase, _ in found if not low <= phase <= high]
-    if outside:
-        third = round(float(np.median(outside)), 1)
-        print(f"{folder.name}: lock phase estimated at {third:+.1f} degrees, outside the held phases; "
-              f"holding there too", flush=True)
-        held_at(third)
-        found = [spur.zero_phase(list(table), [table[phase][index] for phase in table]) for index in range(len(CODES))]
+    # hold further out until the currents change sign, a bounded number of times
+    for _ in range(SEARCH_STEPS):
+        phase = next_phase(table)
+        if phase is None:
+            break
+        print(f"{folder.name}: the held currents do not change sign at every code; holding at {phase:+.1f} degrees",
+              flush=True)
+        held_at(phase)
+    found = [spur.zero_phase(list(table), [table[phase][index] for phase in table]) for index in range(len(CODES))]
     return [phase for phase, _ in found], [slope for _, slope in found], table
 
 
