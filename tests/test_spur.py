@@ -406,3 +406,14 @@ def test_held_deck_leaves_out_the_loads_and_their_start():
     assert ".ic v(xbias.ng)=0.25" in lines and ".ic v(vtrim0)=0" in lines
     assert not any(line.startswith(".ic v(" + node) for line in lines for node in ("xlpf", "vt)", "xenvdet"))
     assert not any(line.startswith(("Xlpf", "Xenvdet", "Nring_vt")) for line in lines)
+
+
+def test_a_long_first_code_moves_every_read_window():
+    corner = spice.corner("tt")
+    delays = [1e-9] * 5
+    deck, stop = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, delays, 0.35, 10e-12,
+                                        first=spur_bench.LONG_FIRST_CYCLES)
+    assert stop == pytest.approx((spur_bench.LONG_FIRST_CYCLES + 4 * spur_bench.CODE_CYCLES) * 4e-9)
+    assert spur_bench.ripple_windows(spur_bench.LONG_FIRST_CYCLES)[0] == pytest.approx(
+        ((spur_bench.LONG_FIRST_CYCLES - 2) * 4e-9, spur_bench.LONG_FIRST_CYCLES * 4e-9))
+    assert f"itia_0_a avg i(Vtia) from={(spur_bench.LONG_FIRST_CYCLES - 2) * 4e-9:.6g}" in deck
