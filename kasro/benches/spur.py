@@ -32,12 +32,11 @@ FIRST_CYCLES = 4
 LONG_FIRST_CYCLES = 12
 CODE_CYCLES = 3
 READ_CYCLES = 2
-# shorter steps are the fallback where the solver gives up
-# Gear's second order at 10 ps. At tt the trapezoidal rule stalled at divider edges at 10 ps (in
-# 2 of 3 runs, reporting node ref), and both stalled at refi's edges at 20 ps. Either rule now and
-# then stalls at one divider edge at 10 ps and passes it at 8 ps, so 8 ps is tried before 5 ps.
+# Integration rule and step of each attempt, the next taken where the solver gives up. Both rules
+# stalled at refi's edges at 20 ps at tt. At 10 ps each now and then stalls at one edge of refi or
+# the divider (reporting node ref) that the other rule, or 8 ps, passes.
 METHOD = "gear"
-TIME_STEPS = (10e-12, 8e-12, 5e-12, 2.5e-12)
+ATTEMPTS = (("gear", 10e-12), ("trap", 10e-12), ("gear", 8e-12), ("gear", 5e-12), ("gear", 2.5e-12))
 HARMONICS = 4
 SETTLED_SHARE = 0.1
 SETTLED_UV = 50.0
@@ -247,20 +246,21 @@ def circuit(netlist_text, corner, seed, amplitude, delays, starts, stop, target,
     return lines
 
 
-def held_deck(netlist_text, corner, seed, amplitude, delay, target, step, start=None):
+def held_deck(netlist_text, corner, seed, amplitude, delay, target, step, start=None, method=METHOD):
     """The circuit with vc held, at one divider delay, printing the transconductor's mean current at each code."""
     starts = code_starts(HELD_FIRST_CYCLES, HELD_CODE_CYCLES)
     stop = held_windows()[-1][1]
     lines = circuit(netlist_text, corner, seed, amplitude, [delay] * len(CODES), starts, stop, target, held=True,
                     loads=False)
     lines += [line for line in start or [] if not LOAD_NODES.match(line)]
-    lines += [f".option method={METHOD}", f".tran {step:g} {stop:.6g} 0 {step:g}{' uic' if start else ''}"]
+    lines += [f".option method={method}", f".tran {step:g} {stop:.6g} 0 {step:g}{' uic' if start else ''}"]
     for index, (begin, end) in enumerate(held_windows()):
         lines.append(f".meas tran itia_{index}_a avg i(Vtia) from={begin:.6g} to={end:.6g}")
     return "\n".join(lines), stop
 
 
-def ripple_deck(netlist_text, corner, seed, amplitude, delays, target, step, start=None, first=FIRST_CYCLES):
+def ripple_deck(netlist_text, corner, seed, amplitude, delays, target, step, start=None, first=FIRST_CYCLES,
+                method=METHOD):
     """The circuit at each code's lock phase with the filter free, for the ripple on vt."""
     starts = code_starts(first, CODE_CYCLES)
     stop = ripple_windows(first)[-1][1]
@@ -269,7 +269,7 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delays, target, step, sta
     lines += ["* filter preset at the lock point", f".ic v(vc)={target:.6g} v(vt)={target:.6g} v(xlpf.vc1)={target:.6g}"]
     if start:
         lines += ["* every other node where the supply ramp left it", *start]
-    lines += [f".option method={METHOD}", f".tran {step:g} {stop:.6g} 0 {step:g}{' uic' if start else ''}",
+    lines += [f".option method={method}", f".tran {step:g} {stop:.6g} 0 {step:g}{' uic' if start else ''}",
               f".meas tran ib_ed_a avg i(Vib_ed) from={PERIOD:g} to={stop:.6g}"]
     for index, (begin, end) in enumerate(ripple_windows(first)):
         lines += [f".meas tran itia_{index}_a avg i(Vtia) from={begin:.6g} to={end:.6g}",
@@ -309,9 +309,9 @@ def ramp_start(folder, netlist_text, corner, seed, target, seeded):
 
 
 def solve(folder, name, make, stop, corner, seeded, save=(), start=None):
-    """Run a deck at the coarsest step that converges; a deck with no operating point reports it."""
-    for attempt, step in enumerate(TIME_STEPS):
-        body = make(step)
+    """Run a deck through ATTEMPTS until one converges; a deck with no operating point reports it."""
+    for attempt, (method, step) in enumerate(ATTEMPTS):
+        body = make(step, method)
         label = name if attempt == 0 else f"{name}_retry{attempt}"
         try:
             return spice.simulate(body, folder, label, stop, save=save, corner_name=corner.name, includes=[seeded])
@@ -321,9 +321,9 @@ def solve(folder, name, make, stop, corner, seeded, save=(), start=None):
             log = (folder / f"{label}.log").read_text().lower()
             if start is None and "initial timepoint" in log:
                 raise NoOperatingPoint(str(error)) from None
-            if step == TIME_STEPS[-1]:
+            if attempt == len(ATTEMPTS) - 1:
                 raise
-            print(f"{folder.name}: {label} gave up at {step * 1e12:g} ps steps, running again", flush=True)
+            print(f"{folder.name}: {label} gave up at {step * 1e12:g} ps steps ({method}), running again", flush=True)
 
 
 class NoOperatingPoint(spice.SpiceError):
@@ -375,8 +375,8 @@ def find_lock_phases(folder, netlist_text, corner, seed, amplitude, delay, targe
     def held_at(phase):
         shifted = delay + phase / 360 * PERIOD
         stop = held_windows()[-1][1]
-        run = solve(folder, f"held_{phase:+.1f}deg", lambda step: held_deck(netlist_text, corner, seed, amplitude,
-                                                                           shifted, target, step, start)[0],
+        run = solve(folder, f"held_{phase:+.1f}deg", lambda step, method: held_deck(netlist_text, corner, seed, amplitude,
+                                                                                   shifted, target, step, start, method)[0],
                     stop, corner, seeded, start=start)
         table[phase] = held_currents(run.values, f"{folder.name} held at {phase:+.1f} degrees")
 
@@ -640,7 +640,8 @@ def run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, s
     delays = [delay + phase / 360 * PERIOD for phase in phases]
     for first in (FIRST_CYCLES, LONG_FIRST_CYCLES):
         run = solve(case, f"ripple_first{first}",
-                    lambda step: ripple_deck(text, corner, seed, amplitude, delays, target, step, start, first)[0],
+                    lambda step, method: ripple_deck(text, corner, seed, amplitude, delays, target, step, start, first,
+                                                     method)[0],
                     ripple_windows(first)[-1][1], corner, seeded, save=["v(vt)", "v(vc)"], start=start)
         try:
             figures = ripple_figures(run.waves, case.name, first)
