@@ -65,10 +65,11 @@ def spur_dbc(kvco, amplitude, offset):
 
 
 def zero_phase(phases, currents):
-    """Phase at which a mean current crosses zero, and the slope there, from two or three held phases.
+    """Phase at which a mean current rises through zero, and the slope there, from two or more held phases.
 
-    The two phases whose currents bracket zero are used, or else the two of smallest current, and
-    the line through them is solved for zero.
+    The loop holds only where the current rises with the divider's lag, so of the adjacent held
+    phases whose currents rise through zero, the pair nearest zero degrees is used; without such a
+    pair, the line through the two phases of smallest current is solved for zero.
     """
     if len(phases) != len(currents) or len(phases) < 2:
         raise MeasureError(f"a lock phase needs two or more held phases with a current each, not {len(phases)} "
@@ -79,10 +80,10 @@ def zero_phase(phases, currents):
     if len({phase for phase, _ in points}) != len(points):
         raise MeasureError(f"held phases {phases} repeat")
     points.sort()
-    pairs = [(first, second) for index, first in enumerate(points) for second in points[index + 1:]]
-    bracketing = [pair for pair in pairs if pair[0][1] * pair[1][1] <= 0]
-    if bracketing:
-        (low, low_current), (high, high_current) = min(bracketing, key=lambda pair: pair[1][0] - pair[0][0])
+    rising = [(first, second) for first, second in zip(points, points[1:]) if first[1] <= 0 <= second[1]
+              and second[1] > first[1]]
+    if rising:
+        (low, low_current), (high, high_current) = min(rising, key=lambda pair: min(abs(pair[0][0]), abs(pair[1][0])))
     else:
         (low, low_current), (high, high_current) = sorted(sorted(points, key=lambda point: abs(point[1]))[:2])
     slope = (high_current - low_current) / (high - low)

@@ -330,6 +330,15 @@ def test_zero_phase_takes_the_bracketing_pair_of_three():
     assert spur.zero_phase(phases[::-1], currents[::-1]) == pytest.approx((phase, slope))
 
 
+def test_zero_phase_takes_the_rising_crossing_where_the_loop_holds():
+    print("a characteristic that rises through zero at -47 degrees and falls through it at +128")
+    phases = [0.0, 20.0, -40.0, -62.8, 100.0, 140.0]
+    currents = [3.7e-6, 3.8e-6, 0.8e-6, -1.8e-6, 3.4e-6, -1.4e-6]
+    phase, slope = spur.zero_phase(phases, currents)
+    assert phase == pytest.approx(-40.0 - 0.8 / 2.6 * 22.8) and slope > 0
+    assert spur.zero_phase(phases[::-1], currents[::-1]) == pytest.approx((phase, slope))
+
+
 @pytest.mark.parametrize("case", ["one", "lengths", "nan", "flat", "repeated"])
 def test_zero_phase_refuses_a_bad_input(case):
     phases, currents = [0.0, 20.0], [1e-6, -1e-6]
@@ -389,8 +398,11 @@ def test_search_steps_toward_the_smaller_current_where_the_slope_vanishes():
     print("a detector fed the wrong phase: flat between 0 and 20 degrees, smaller toward negative phases")
     flat = {0.0: [3.73e-6, 3.84e-6, 3.91e-6, 3.99e-6, 4.02e-6], 20.0: [3.82e-6, 3.89e-6, 3.94e-6, 3.99e-6, 4.00e-6]}
     assert spur_bench.next_phase(flat) == pytest.approx(-spur_bench.SEARCH_DEG)
-    rising = {0.0: [4.0e-6] * 5, 20.0: [3.9e-6] * 5}
-    assert spur_bench.next_phase(rising) == pytest.approx(20.0 + spur_bench.SEARCH_DEG)
+    print("a current that stays positive is followed to smaller phases, one that stays negative to larger ones")
+    falling = {0.0: [4.0e-6] * 5, 20.0: [3.9e-6] * 5}
+    assert spur_bench.next_phase(falling) == pytest.approx(-spur_bench.SEARCH_DEG)
+    negative = {0.0: [-4.0e-6] * 5, 20.0: [-3.9e-6] * 5}
+    assert spur_bench.next_phase(negative) == pytest.approx(20.0 + spur_bench.SEARCH_DEG)
     print("a line that crosses 30 degrees below the held phases is followed there")
     line = {0.0: [3.0e-6] * 5, 20.0: [5.0e-6] * 5}
     assert spur_bench.next_phase(line) == pytest.approx(-30.0)

@@ -341,31 +341,36 @@ def held_currents(values, name):
 
 
 def next_phase(table):
-    """Where to hold next, or None when every code's current changes sign or its line crosses zero near the held phases.
+    """Where to hold next, or None when every code's current rises through zero near the held phases.
 
-    The middle code's line through the held phases is followed, within SEARCH_DEG past them. A
-    detector fed the wrong phase has almost no slope near refi's edge, so the line can point far
-    outside, and the step is then toward the smaller current.
+    The loop holds where the current rises with the divider's lag, so a current that stays
+    positive is followed to smaller phases and one that stays negative to larger ones, along the
+    middle code's line where it points that way, and within SEARCH_DEG past the held phases. A
+    detector fed the wrong phase has almost no slope near refi's edge, and its line points nowhere.
     """
     phases = sorted(table)
-    middle = CODES.index(UNTRIMMED)
-    unbracketed = [index for index in range(len(CODES))
-                   if min(table[phase][index] for phase in phases) > 0 or max(table[phase][index] for phase in phases) < 0]
-    if not unbracketed:
-        return None
     low, high = phases[0], phases[-1]
+    middle = CODES.index(UNTRIMMED)
 
     def crossing(index):
-        if table[low][index] == table[high][index]:
-            return float("inf")
-        return spur.zero_phase([low, high], [table[low][index], table[high][index]])[0]
+        return spur.zero_phase(phases, [table[phase][index] for phase in phases])[0] \
+            if any(table[phase][index] != table[low][index] for phase in phases) else float("inf")
 
-    if all(low - BRACKET_DEG <= crossing(index) <= high + BRACKET_DEG for index in unbracketed):
+    def rises(index):
+        values = [table[phase][index] for phase in phases]
+        return any(before <= 0 <= after and after > before for before, after in zip(values, values[1:]))
+
+    open_codes = [index for index in range(len(CODES)) if not rises(index)]
+    if not open_codes:
+        return None
+    currents = [table[phase][middle] for phase in phases]
+    slope = currents[-1] - currents[0]
+    if slope > 0 and all(low - BRACKET_DEG <= crossing(index) <= high + BRACKET_DEG for index in open_codes):
         return None
     estimate = crossing(middle)
-    if abs(table[low][middle]) < abs(table[high][middle]):
-        return round(max(min(estimate, low - 5.0), low - SEARCH_DEG), 1) if estimate != float("inf") else low - SEARCH_DEG
-    return round(min(max(estimate, high + 5.0), high + SEARCH_DEG), 1) if estimate != float("inf") else high + SEARCH_DEG
+    if currents[0] > 0:
+        return round(max(min(estimate, low - 5.0), low - SEARCH_DEG), 1) if slope > 0 else low - SEARCH_DEG
+    return round(min(max(estimate, high + 5.0), high + SEARCH_DEG), 1) if slope > 0 else high + SEARCH_DEG
 
 
 def find_lock_phases(folder, netlist_text, corner, seed, amplitude, delay, target, seeded, start):
