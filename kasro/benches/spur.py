@@ -33,10 +33,12 @@ LONG_FIRST_CYCLES = 12
 CODE_CYCLES = 3
 READ_CYCLES = 2
 # Integration rule and step of each attempt, the next taken where the solver gives up. Both rules
-# stalled at refi's edges at 20 ps at tt. At 10 ps each now and then stalls at one edge of refi or
-# the divider (reporting node ref) that the other rule, or 8 ps, passes.
+# stalled at refi's edges at 20 ps at tt. At 10 ps gear stalled in 7 of 17 runs at tt and 9 of 10
+# at ss_cold, at an edge of refi or the divider, and 8 ps then passed in 11 of 12; the trapezoidal
+# rule at 10 ps passed only 3 of 16 of them. The stall goes with the detector's switch nodes, which
+# carry only {cw}: 5 fF on each let the same deck run at 10 ps.
 METHOD = "gear"
-ATTEMPTS = (("gear", 10e-12), ("trap", 10e-12), ("gear", 8e-12), ("gear", 5e-12), ("gear", 2.5e-12))
+ATTEMPTS = (("gear", 10e-12), ("gear", 8e-12), ("gear", 5e-12), ("gear", 2.5e-12))
 HARMONICS = 4
 SETTLED_SHARE = 0.1
 SETTLED_UV = 50.0
