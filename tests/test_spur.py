@@ -275,14 +275,15 @@ def test_ramp_circuit_starts_every_supply_from_zero_with_the_reference_off():
 
 
 def test_envelope_deck_drives_the_divider_phases_only_into_a_switched_detector():
-    print("the present envdet has no divi or divq, so its replay runs without the phase drivers")
+    print("an envdet without divi and divq replays without the phase drivers, and one with them gets both")
     corner = spice.corner("tt")
     periods = {code: np.full(spur_bench.REPLAY_POINTS, 0.35) for code in spur_bench.CODES}
     delays = [1e-9] * 5
-    plain, _ = spur_bench.envelope_deck(block_netlist(), corner, 5, periods, 10e-6, delays)
-    switched_text = block_netlist().replace(".subckt envdet vc en ib ved vdd vss", ".subckt envdet vc divi divq en ib ved vdd vss")
-    switched_text = switched_text + "\n"
-    switched, _ = spur_bench.envelope_deck(switched_text, corner, 5, periods, 10e-6, delays)
+    old, new = ".subckt envdet vc en ib ved vdd vss", ".subckt envdet vc divi divq en ib ved vdd vss"
+    text = block_netlist().replace(new, old)
+    assert old in text
+    plain, _ = spur_bench.envelope_deck(text, corner, 5, periods, 10e-6, delays)
+    switched, _ = spur_bench.envelope_deck(text.replace(old, new), corner, 5, periods, 10e-6, delays)
     assert "Vri " not in plain
     assert "Xenvdet vc one" in plain
     assert "Vri ri 0 PWL(" in switched and "Vrq rq 0 PWL(" in switched

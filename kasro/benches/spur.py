@@ -43,6 +43,10 @@ HARMONICS = 4
 SETTLED_SHARE = 0.1
 SETTLED_UV = 50.0
 
+# refiq's warm-up: its duty integrators settle on a sine that rises with a 4 ns time constant
+WARM_CYCLES = 40
+WARM_RAMP = 4e-9
+
 # nodes of the filter and the loads on vc, which the held runs leave out
 LOAD_NODES = re.compile(r"\.ic v\((xlpf\.|xenvdet\.|ved\)|ib_envdet\)|vt\)|ring_|track_)")
 
@@ -248,13 +252,13 @@ def circuit(netlist_text, corner, seed, amplitude, delays, starts, stop, target,
     return lines
 
 
-def held_deck(netlist_text, corner, seed, amplitude, delay, target, step, start=None, method=METHOD):
+def held_deck(netlist_text, corner, seed, amplitude, delay, target, step, start=None, method=METHOD, warm=()):
     """The circuit with vc held, at one divider delay, printing the transconductor's mean current at each code."""
     starts = code_starts(HELD_FIRST_CYCLES, HELD_CODE_CYCLES)
     stop = held_windows()[-1][1]
     lines = circuit(netlist_text, corner, seed, amplitude, [delay] * len(CODES), starts, stop, target, held=True,
                     loads=False)
-    lines += [line for line in start or [] if not LOAD_NODES.match(line)]
+    lines += [line for line in initial_lines(start, warm) if not LOAD_NODES.match(line)]
     lines += [f".option method={method}", f".tran {step:g} {stop:.6g} 0 {step:g}{' uic' if start else ''}"]
     for index, (begin, end) in enumerate(held_windows()):
         lines.append(f".meas tran itia_{index}_a avg i(Vtia) from={begin:.6g} to={end:.6g}")
@@ -262,15 +266,14 @@ def held_deck(netlist_text, corner, seed, amplitude, delay, target, step, start=
 
 
 def ripple_deck(netlist_text, corner, seed, amplitude, delays, target, step, start=None, first=FIRST_CYCLES,
-                method=METHOD):
+                method=METHOD, warm=()):
     """The circuit at each code's lock phase with the filter free, for the ripple on vt."""
     starts = code_starts(first, CODE_CYCLES)
     stop = ripple_windows(first)[-1][1]
     vdd = corner.vdd
     lines = circuit(netlist_text, corner, seed, amplitude, delays, starts, stop, target)
     lines += ["* filter preset at the lock point", f".ic v(vc)={target:.6g} v(vt)={target:.6g} v(xlpf.vc1)={target:.6g}"]
-    if start:
-        lines += ["* every other node where the supply ramp left it", *start]
+    lines += initial_lines(start, warm)
     lines += [f".option method={method}", f".tran {step:g} {stop:.6g} 0 {step:g}{' uic' if start else ''}",
               f".meas tran ib_ed_a avg i(Vib_ed) from={PERIOD:g} to={stop:.6g}"]
     for index, (begin, end) in enumerate(ripple_windows(first)):
@@ -278,6 +281,28 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delays, target, step, sta
                   f".meas tran refi_{index}_s when v(refi)={vdd / 2:g} rise=1 td={begin:.6g}",
                   f".meas tran divi_{index}_s when v(divi)={vdd / 2:g} rise=1 td={begin:.6g}"]
     return "\n".join(lines), stop
+
+
+def node_state(folder, name, body, stop, seeded, corner):
+    """.ic lines of every node where a transient deck ends, written by ngspice's wrnodev."""
+    header, netlist = spice.prepare(folder, corner.name)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([f"* {name}", f".include {header}", f".include {netlist}", f".include {seeded.resolve()}",
+                               body, ".control", "run", "let run_end = time[length(time)-1]",
+                               'echo "run_end_s = $&run_end"', f"wrnodev {name}.ic", "quit", ".endc", ".end"]) + "\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    end = spice.parse_values(log).get("run_end_s")
+    found = folder / f"{name}.ic"
+    text = found.read_text() if found.exists() else ""
+    lines = [line.replace(" = ", "=") for line in text.splitlines() if line.startswith(".ic ")]
+    if (done.returncode != 0 or end is None or end < stop * (1 - 1e-6) or not lines
+            or any("nan" in line.lower() for line in lines)):
+        raise spice.SpiceError(f"{folder.name}: {name} ended at {end!r} s of {stop:g} s with no state to start from; "
+                               f"see {folder / (name + '.log')}")
+    return lines
 
 
 def ramp_start(folder, netlist_text, corner, seed, target, seeded):
@@ -289,25 +314,48 @@ def ramp_start(folder, netlist_text, corner, seed, target, seeded):
     starts = code_starts(HELD_FIRST_CYCLES, HELD_CODE_CYCLES)
     body = "\n".join(circuit(netlist_text, corner, seed, 0.0, [0.0] * len(CODES), starts, RAMP_STOP, target, held=True,
                              ramp=True))
-    header, netlist = spice.prepare(folder, corner.name)
-    deck = folder / "ramp.sp"
-    deck.write_text("\n".join(["* ramp", f".include {header}", f".include {netlist}", f".include {seeded.resolve()}",
-                               body, f".option method={METHOD}", f".tran {RAMP_STEP:g} {RAMP_STOP:g} 0 {RAMP_STEP:g} uic",
-                               ".control", "run", "let run_end = time[length(time)-1]", 'echo "run_end_s = $&run_end"',
-                               "wrnodev ramp.ic", "quit", ".endc", ".end"]) + "\n")
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "ramp.log").write_text(log)
-    end = spice.parse_values(log).get("run_end_s")
-    found = folder / "ramp.ic"
-    text = found.read_text() if found.exists() else ""
-    lines = [line.replace(" = ", "=") for line in text.splitlines() if line.startswith(".ic ")
-             and not re.match(r"\.ic v\((vc|vt|xlpf\.vc1)\) ", line)]
-    if (done.returncode != 0 or end is None or end < RAMP_STOP * (1 - 1e-6) or not lines
-            or any("nan" in line.lower() for line in lines)):
-        raise spice.SpiceError(f"{folder.name}: the supply ramp gave no state to start from; see {folder / 'ramp.log'}")
-    return lines
+    body += f"\n.option method={METHOD}\n.tran {RAMP_STEP:g} {RAMP_STOP:g} 0 {RAMP_STEP:g} uic"
+    lines = node_state(folder, "ramp", body, RAMP_STOP, seeded, corner)
+    return [line for line in lines if not re.match(r"\.ic v\((vc|vt|xlpf\.vc1)\)=", line)]
+
+
+def refiq_warmup(folder, netlist_text, corner, seed, amplitude, seeded):
+    """.ic lines of refiq's own nodes after its duty integrators have settled on the sine.
+
+    The integrators settle with a time constant of up to about 10 reference cycles, far longer
+    than the held and ripple runs, so they settle once per seed and amplitude in a run of refiq
+    alone, which ends on a whole reference period, and every later run starts from there.
+    """
+    nets = {"vdd": "vdd", "vss": "0"}
+    stop = WARM_CYCLES * PERIOD
+    lines = ["* supply, enable and a sine whose amplitude ramps up, so its start kicks no duty error into the integrators",
+             f"Vdd vdd 0 {corner.vdd:g}", f"Ven en 0 {corner.vdd:g}",
+             f"Bsine ref_source 0 V={amplitude:g}*sin({2 * np.pi * REFERENCE_HZ:.9g}*time)*(1 - exp(-time/{WARM_RAMP:g}))",
+             "Rref ref_source ref 50", REF_LOAD,
+             place(netlist_text, "refiq", seed, "refiq", nets | {port: port for port in
+                                                                  ("ref", "en", "refi", "refib", "refq", "refqb", "clk")}),
+             "* the detector's switch gates and the logic's clock load",
+             "Nload_refi 0 refi 0 0 nmos_lvt l=20n nfin=2", "Nload_refib 0 refib 0 0 nmos_lvt l=20n nfin=2",
+             "Nload_refq vdd refq vdd vdd pmos_lvt l=20n nfin=3", "Nload_refqb vdd refqb vdd vdd pmos_lvt l=20n nfin=3",
+             "Cclk clk 0 3f"]
+    for attempt, (method, step) in enumerate(ATTEMPTS):
+        body = "\n".join(lines + [f".option method={method}", f".tran {step:g} {stop:g} 0 {step:g}"])
+        try:
+            found = node_state(folder, f"warmup{'' if attempt == 0 else f'_retry{attempt}'}", body, stop, seeded, corner)
+            break
+        except spice.SpiceError:
+            if attempt == len(ATTEMPTS) - 1:
+                raise
+            print(f"{folder.name}: refiq's warm-up gave up at {step * 1e12:g} ps steps, running again", flush=True)
+    return [line for line in found if line.startswith(".ic v(xrefiq.")]
+
+
+def initial_lines(start, warm):
+    """The .ic lines of a run: refiq's settled nodes, over the supply ramp's state where the seed has no operating point."""
+    if not start:
+        return ["* refiq's nodes where its warm-up left them, for the operating point", *warm]
+    return ["* every node where the supply ramp left it, and refiq's where its warm-up did",
+            *[line for line in start if not line.startswith(".ic v(xrefiq.")], *warm]
 
 
 def solve(folder, name, make, stop, corner, seeded, save=(), start=None):
@@ -375,7 +423,7 @@ def next_phase(table):
     return round(min(max(estimate, high + 5.0), high + SEARCH_DEG), 1) if slope > 0 else high + SEARCH_DEG
 
 
-def find_lock_phases(folder, netlist_text, corner, seed, amplitude, delay, target, seeded, start):
+def find_lock_phases(folder, netlist_text, corner, seed, amplitude, delay, target, seeded, start, warm):
     """Each code's lock phase in degrees after refi's edge, the slope there in A per degree, and the held currents."""
     table = {}
 
@@ -383,7 +431,8 @@ def find_lock_phases(folder, netlist_text, corner, seed, amplitude, delay, targe
         shifted = delay + phase / 360 * PERIOD
         stop = held_windows()[-1][1]
         run = solve(folder, f"held_{phase:+.1f}deg", lambda step, method: held_deck(netlist_text, corner, seed, amplitude,
-                                                                                   shifted, target, step, start, method)[0],
+                                                                                   shifted, target, step, start, method,
+                                                                                   warm)[0],
                     stop, corner, seeded, start=start)
         table[phase] = held_currents(run.values, f"{folder.name} held at {phase:+.1f} degrees")
 
@@ -633,12 +682,13 @@ def run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, s
     """Lock phases, ripple and calibration of one seed and amplitude; returns the case's figures."""
     # start from the seed's operating point, or from a supply ramp where it has none
     start = starts.get(seed)
+    warm = refiq_warmup(case, text, corner, seed, amplitude, seeded)
     try:
-        phases, slopes, table = find_lock_phases(case, text, corner, seed, amplitude, delay, target, seeded, start)
+        phases, slopes, table = find_lock_phases(case, text, corner, seed, amplitude, delay, target, seeded, start, warm)
     except NoOperatingPoint:
         print(f"{case.name}: no operating point with mismatch, starting from a supply ramp from zero", flush=True)
         start = starts[seed] = ramp_start(case, text, corner, seed, target, seeded)
-        phases, slopes, table = find_lock_phases(case, text, corner, seed, amplitude, delay, target, seeded, start)
+        phases, slopes, table = find_lock_phases(case, text, corner, seed, amplitude, delay, target, seeded, start, warm)
     held = ", ".join(f"{phase:+.1f} deg: " + " ".join(f"{1e6 * value:+.2f}" for value in currents)
                      for phase, currents in table.items())
     print(f"  held mean currents (uA, 0000 to 1111) at {held}", flush=True)
@@ -648,7 +698,7 @@ def run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, s
     for first in (FIRST_CYCLES, LONG_FIRST_CYCLES):
         run = solve(case, f"ripple_first{first}",
                     lambda step, method: ripple_deck(text, corner, seed, amplitude, delays, target, step, start, first,
-                                                     method)[0],
+                                                     method, warm)[0],
                     ripple_windows(first)[-1][1], corner, seeded, save=["v(vt)", "v(vc)"], start=start)
         try:
             figures = ripple_figures(run.waves, case.name, first)
