@@ -62,7 +62,9 @@ FIRST_WAIT = 200e-9
 CODE_WAIT = 120e-9
 SETTLE_CHECK = 20e-9
 SETTLED_VED = 4e-3
-ENVELOPE_STEP = 20e-12
+# The synchronous envelope detector's switching stalled the solver at 20 ps with either rule and at
+# 10 ps with Gear's at tt. 5 ps ran with either.
+ENVELOPE_ATTEMPTS = (("gear", 10e-12), ("gear", 8e-12), ("trap", 5e-12), ("trap", 2.5e-12))
 STROBES = 4
 # the shorter step is the fallback where the comparator's regeneration stalls the solver (ff_cold)
 QUANTIZER_STEPS = (5e-12, 2.5e-12)
@@ -358,9 +360,9 @@ def initial_lines(start, warm):
             *[line for line in start if not line.startswith(".ic v(xrefiq.")], *warm]
 
 
-def solve(folder, name, make, stop, corner, seeded, save=(), start=None):
-    """Run a deck through ATTEMPTS until one converges; a deck with no operating point reports it."""
-    for attempt, (method, step) in enumerate(ATTEMPTS):
+def solve(folder, name, make, stop, corner, seeded, save=(), start=None, attempts=ATTEMPTS):
+    """Run a deck through its attempts until one converges; a deck with no operating point reports it."""
+    for attempt, (method, step) in enumerate(attempts):
         body = make(step, method)
         label = name if attempt == 0 else f"{name}_retry{attempt}"
         try:
@@ -371,7 +373,7 @@ def solve(folder, name, make, stop, corner, seeded, save=(), start=None):
             log = (folder / f"{label}.log").read_text().lower()
             if start is None and "initial timepoint" in log:
                 raise NoOperatingPoint(str(error)) from None
-            if attempt == len(ATTEMPTS) - 1:
+            if attempt == len(attempts) - 1:
                 raise
             print(f"{folder.name}: {label} gave up at {step * 1e12:g} ps steps ({method}), running again", flush=True)
 
@@ -502,7 +504,7 @@ def envelope_times():
     return starts, reads
 
 
-def envelope_deck(netlist_text, corner, seed, periods, bias_current, delays):
+def envelope_deck(netlist_text, corner, seed, periods, bias_current, delays, method="gear", step=10e-12):
     """The envelope detector on the replayed ripple of each code in turn, as calibration steps the trim.
 
     Each replayed period starts on a whole reference period of the ripple run, so the divider
@@ -534,8 +536,8 @@ def envelope_deck(netlist_text, corner, seed, periods, bias_current, delays):
               "* quantizer input",
               "Cved ved 0 2f",
               "",
-              ".option method=trap",
-              f".tran {ENVELOPE_STEP:g} {reads[-1]:.8g} 0 {ENVELOPE_STEP:g}"]
+              f".option method={method}",
+              f".tran {step:g} {reads[-1]:.8g} 0 {step:g}"]
 
     # read ved where each reading starts, and a while before, to show it has settled
     for index, when in enumerate(reads):
@@ -716,8 +718,11 @@ def run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, s
         raise measure.MeasureError(f"{case.name}: the envelope detector's bias read {current!r} A")
 
     # let the envelope detector and quantizer pick the code
-    body, stop = envelope_deck(text, corner, seed, {code: figures[code]["period"] for code in CODES}, abs(current), delays)
-    envelope = spice.simulate(body, case, "envelope", stop, corner_name=corner.name, includes=[seeded])
+    periods = {code: figures[code]["period"] for code in CODES}
+    stop = envelope_times()[1][-1]
+    envelope = solve(case, "envelope", lambda step, method: envelope_deck(text, corner, seed, periods, abs(current), delays,
+                                                                          method, step)[0],
+                     stop, corner, seeded, attempts=ENVELOPE_ATTEMPTS, start=[])
     ved = levels_of(envelope.values, case.name)
     quantizer = quantizer_run(case, text, corner, seed, ved, seeded)
     found = readings(quantizer.values, corner.vdd, case.name)
