@@ -288,6 +288,9 @@ def test_envelope_deck_drives_the_divider_phases_only_into_a_switched_detector()
     assert "Xenvdet vc one" in plain
     assert "Vri ri 0 PWL(" in switched and "Vrq rq 0 PWL(" in switched
     assert "Xenvdet vc divi divq one ib_ed ved vdd 0 envdet_seed5" in switched
+    print("and its run takes the step it is given")
+    stepped, stop = spur_bench.envelope_deck(text, corner, 5, periods, 10e-6, delays, "gear", 8e-12)
+    assert f".tran 8e-12 {stop:.8g} 0 8e-12" in stepped.splitlines() and ".option method=gear" in stepped
 
 
 def test_an_unsettled_first_code_names_itself():

@@ -518,9 +518,9 @@ def envelope_deck(netlist_text, corner, seed, periods, bias_current, delays, met
     points = []
     for index, code in enumerate(CODES):
         count = int(round((reads[index] - starts[index]) / PERIOD * REPLAY_POINTS))
-        for step in range(count):
-            when = starts[index] + step * PERIOD / REPLAY_POINTS
-            points.append(f"{when:.8g} {periods[code][step % REPLAY_POINTS]:.6g}")
+        for point in range(count):
+            when = starts[index] + point * PERIOD / REPLAY_POINTS
+            points.append(f"{when:.8g} {periods[code][point % REPLAY_POINTS]:.6g}")
     lines = ["* supply and the bias block's ib_ed from the ripple run, through a PMOS mirror for a real compliance",
              f"Vdd vdd 0 {corner.vdd:g}", "Vone one 0 {vdd}",
              f"Iref ib_ref 0 {bias_current:.6g}", "Nref ib_ref ib_ref vdd vdd pmos_lvt l=40n nfin=4", "Cref ib_ref 0 5f",
