@@ -433,3 +433,7 @@ def test_a_long_first_code_moves_every_read_window():
     assert spur_bench.ripple_windows(spur_bench.LONG_FIRST_CYCLES)[0] == pytest.approx(
         ((spur_bench.LONG_FIRST_CYCLES - 2) * 4e-9, spur_bench.LONG_FIRST_CYCLES * 4e-9))
     assert f"itia_0_a avg i(Vtia) from={(spur_bench.LONG_FIRST_CYCLES - 2) * 4e-9:.6g}" in deck
+    print("and longer later codes move the later windows")
+    _, longer = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, delays, 0.35, 10e-12,
+                                       first=spur_bench.LONG_FIRST_CYCLES, each=spur_bench.LONG_CODE_CYCLES)
+    assert longer == pytest.approx((spur_bench.LONG_FIRST_CYCLES + 4 * spur_bench.LONG_CODE_CYCLES) * 4e-9)

@@ -28,9 +28,11 @@ HELD_CODE_CYCLES = 1.5
 
 # ripple run: each code at its own lock phase, the last cycles of each code read
 FIRST_CYCLES = 4
-# Seed 202 at tt, started from its supply ramp, had not settled after 4 cycles.
-LONG_FIRST_CYCLES = 12
 CODE_CYCLES = 3
+# Seed 202 at tt, started from its supply ramp, had not settled after 4 cycles, and with the
+# faulted detector seed 101 at tt had not settled at code 0111 after 3.
+LONG_FIRST_CYCLES = 12
+LONG_CODE_CYCLES = 6
 READ_CYCLES = 2
 # Integration rule and step of each attempt, the next taken where the solver gives up. Both rules
 # stalled at refi's edges at 20 ps at tt. At 10 ps gear stalled in 7 of 17 runs at tt and 9 of 10
@@ -124,9 +126,9 @@ def code_ends(first, each):
     return [(first + index * each) * PERIOD for index in range(len(CODES))]
 
 
-def ripple_windows(first=FIRST_CYCLES):
+def ripple_windows(first=FIRST_CYCLES, each=CODE_CYCLES):
     """(start, end) of each code's read cycles in the ripple run."""
-    return [(end - READ_CYCLES * PERIOD, end) for end in code_ends(first, CODE_CYCLES)]
+    return [(end - READ_CYCLES * PERIOD, end) for end in code_ends(first, each)]
 
 
 def held_windows():
@@ -268,17 +270,17 @@ def held_deck(netlist_text, corner, seed, amplitude, delay, target, step, start=
 
 
 def ripple_deck(netlist_text, corner, seed, amplitude, delays, target, step, start=None, first=FIRST_CYCLES,
-                method=METHOD, warm=()):
+                method=METHOD, warm=(), each=CODE_CYCLES):
     """The circuit at each code's lock phase with the filter free, for the ripple on vt."""
-    starts = code_starts(first, CODE_CYCLES)
-    stop = ripple_windows(first)[-1][1]
+    starts = code_starts(first, each)
+    stop = ripple_windows(first, each)[-1][1]
     vdd = corner.vdd
     lines = circuit(netlist_text, corner, seed, amplitude, delays, starts, stop, target)
     lines += ["* filter preset at the lock point", f".ic v(vc)={target:.6g} v(vt)={target:.6g} v(xlpf.vc1)={target:.6g}"]
     lines += initial_lines(start, warm)
     lines += [f".option method={method}", f".tran {step:g} {stop:.6g} 0 {step:g}{' uic' if start else ''}",
               f".meas tran ib_ed_a avg i(Vib_ed) from={PERIOD:g} to={stop:.6g}"]
-    for index, (begin, end) in enumerate(ripple_windows(first)):
+    for index, (begin, end) in enumerate(ripple_windows(first, each)):
         lines += [f".meas tran itia_{index}_a avg i(Vtia) from={begin:.6g} to={end:.6g}",
                   f".meas tran refi_{index}_s when v(refi)={vdd / 2:g} rise=1 td={begin:.6g}",
                   f".meas tran divi_{index}_s when v(divi)={vdd / 2:g} rise=1 td={begin:.6g}"]
@@ -453,11 +455,11 @@ def find_lock_phases(folder, netlist_text, corner, seed, amplitude, delay, targe
     return [phase for phase, _ in found], [slope for _, slope in found], table
 
 
-def ripple_figures(waves, name, first=FIRST_CYCLES):
+def ripple_figures(waves, name, first=FIRST_CYCLES, each=CODE_CYCLES):
     """Tone amplitudes on vt and one detrended period of vc for each code, from the ripple run."""
     time = waves["time"]
     figures = {}
-    for code, (_, end) in zip(CODES, ripple_windows(first)):
+    for code, (_, end) in zip(CODES, ripple_windows(first, each)):
         inside = time <= end + 1e-15
         tones = [spur.tone_amplitude(time[inside], waves["v(vt)"][inside], REFERENCE_HZ, READ_CYCLES, order)
                  for order in range(1, HARMONICS + 1)]
@@ -697,19 +699,20 @@ def run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, s
 
     # read the ripple on vt with each code at its lock phase
     delays = [delay + phase / 360 * PERIOD for phase in phases]
-    for first in (FIRST_CYCLES, LONG_FIRST_CYCLES):
-        run = solve(case, f"ripple_first{first}",
+    for first, each in ((FIRST_CYCLES, CODE_CYCLES), (LONG_FIRST_CYCLES, LONG_CODE_CYCLES)):
+        run = solve(case, f"ripple_{first}_{each}",
                     lambda step, method: ripple_deck(text, corner, seed, amplitude, delays, target, step, start, first,
-                                                     method, warm)[0],
-                    ripple_windows(first)[-1][1], corner, seeded, save=["v(vt)", "v(vc)"], start=start)
+                                                     method, warm, each)[0],
+                    ripple_windows(first, each)[-1][1], corner, seeded, save=["v(vt)", "v(vc)"], start=start)
         try:
-            figures = ripple_figures(run.waves, case.name, first)
+            figures = ripple_figures(run.waves, case.name, first, each)
             break
         except Unsettled as error:
-            # a first code that has not settled is run once more with a longer warm-up
-            if error.code != CODES[0] or first == LONG_FIRST_CYCLES:
+            # a code that has not settled is run once more with longer codes
+            if first == LONG_FIRST_CYCLES:
                 raise
-            print(f"{case.name}: {error}; running again with {LONG_FIRST_CYCLES} cycles of warm-up", flush=True)
+            print(f"{case.name}: {error}; running again with {LONG_FIRST_CYCLES} cycles at the first code and "
+                  f"{LONG_CODE_CYCLES} at each later one", flush=True)
     measured = measured_phases(run.values, case.name)
     residual = [spur.residual_phase(run.values.get(f"itia_{index}_a"), slope)
                 for index, slope in enumerate(slopes)]
