@@ -60,13 +60,15 @@ RAMP_STEP = 0.1e-9
 # reading: the replayed ripple of each code for a wait, then four strobes in a short run of its own,
 # because the comparator needs 5 ps steps that the envelope's slow settling can't afford
 REPLAY_POINTS = 32
-FIRST_WAIT = 200e-9
-CODE_WAIT = 120e-9
+# At tt ved moved under 0.7 mV in the last 20 ns of waits of 200 and 120 ns, so the waits were cut
+# to these, which the settling check below still guards.
+FIRST_WAIT = 120e-9
+CODE_WAIT = 80e-9
 SETTLE_CHECK = 20e-9
 SETTLED_VED = 4e-3
-# The synchronous envelope detector's switching stalled the solver at 20 ps with either rule and at
-# 10 ps with Gear's at tt. 5 ps ran with either.
-ENVELOPE_ATTEMPTS = (("gear", 10e-12), ("gear", 8e-12), ("trap", 5e-12), ("trap", 2.5e-12))
+# The synchronous envelope detector's switching stalled the solver at 20 ps with either rule, and
+# with Gear's at 10 ps and 8 ps (after 2 minutes) at tt. 5 ps ran with either.
+ENVELOPE_ATTEMPTS = (("trap", 5e-12), ("trap", 2.5e-12))
 STROBES = 4
 # the shorter step is the fallback where the comparator's regeneration stalls the solver (ff_cold)
 QUANTIZER_STEPS = (5e-12, 2.5e-12)
@@ -506,7 +508,7 @@ def envelope_times():
     return starts, reads
 
 
-def envelope_deck(netlist_text, corner, seed, periods, bias_current, delays, method="gear", step=10e-12):
+def envelope_deck(netlist_text, corner, seed, periods, bias_current, delays, method="trap", step=5e-12):
     """The envelope detector on the replayed ripple of each code in turn, as calibration steps the trim.
 
     Each replayed period starts on a whole reference period of the ripple run, so the divider
