@@ -274,3 +274,99 @@ The faulted lock phases agree with the servo run's -46.0 and -52.7 degrees for t
 The held currents barely move between 0 and 20 degrees, so the search held further at -40
 degrees and then along the line, and the bracketing pair gave the crossing within 0.3 to 1.9
 degrees (the residual figures).
+
+Cost
+----
+
+The CPU table gives the bench 8 CPU-minutes a corner. It does not meet that.
+
+On the present blocks at tt (commit fb7104a) the bench took 15.15 CPU-minutes: 0.60 for the
+ring's held runs, 3.1 for the held runs, 5.2 for the ripple runs, 1.1 for the envelope replays
+at 20 ps and 1.2 for the quantizer, and 3.8 in attempts that stalled at 10 ps before a shorter
+step ran. A held run of 9 cycles takes about 10 s at 10 ps, and a ripple run of 16 cycles about
+20 s at 10 ps or 45 s at 8 ps.
+
+The merged blocks cost more, because the synchronous envelope detector needs 5 ps steps through
+its replay (about 110 s a case with the shortened waits), and ``refiq``'s warm-up adds about
+11 s a case. The figures of each corner's run are in the results below.
+
+Running the held and ripple runs at 10 ps on every case would bring the present blocks near 11
+CPU-minutes. The bias block costs about a third of each step of the held and ripple runs and
+gives only DC, so holding its stages at their operating point, as the model bench does, is the
+next saving. The stalls themselves go with the detector's switch nodes (see the design
+failures).
+
+Design failures
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Calibration reads equal values at every code in 2 of 8 cases at tt on the present blocks
+       (``cal_flat``), so the trim stays at ``0011``.
+     - The fundamental of the reference on ``vc`` saturates the peak-detecting envelope detector
+       and hides the second harmonic that the trim moves.
+     - The synchronous envelope detector (review finding R7-3), merged here; see the results for
+       its count.
+   * - The fundamental sets the spur, within 0.5 dB of the row at tt on the present blocks
+       (seed 303 at 0.2 V, 5.0 mV on ``vt``).
+     - Mismatch in the reference split, which the trim does not cancel.
+     - The duty correction on each ``refiq`` squarer (R3-4, R4-5), merged here; see the results.
+   * - A phase servo that moved the divider edges with C1 forced 5 ps steps and 21 to 32
+       CPU-minutes a corner, so the bench was not in the sign-off run.
+     - The edges hung on C1's voltage at the same time point, and the solver gave up at 10 ps.
+     - Each code's lock phase from two held runs, and one ripple run at those phases with no
+       servo.
+   * - Divider sources whose edges were a smooth function of time (``tanh`` of a sine), with the
+       delay read from a node or written as a ``pwl`` of time, stalled the solver at divider
+       edges at 10 ps.
+     - Not found. The same edges from PWL sources, whose corners are breakpoints, ran.
+     - The divider sources are PWL with 25 ps edges.
+   * - Held and ripple runs stall at 10 ps at an edge of ``refi`` or the divider now and then
+       (7 of 17 runs at tt and 9 of 10 at ss_cold on the present blocks), reporting node ``ref``.
+     - Every node fails to converge at once, and ``ref`` is the first that the solver checks.
+       The detector's switch nodes (``ni``, ``nib``, ``pq``, ``pqb``) carry only ``{cw}``; 5 fF
+       on each let the failing ss_cold deck run at 10 ps. Gear's rule and ``refiq`` alone run.
+     - Open for the RCPD. The bench tries 8, 5 and 2.5 ps after 10 ps.
+   * - 20 ps steps stall at ``refi``'s edges at tt with either rule.
+     - Not found.
+     - The bench starts at 10 ps.
+   * - 0.5 fF on every node (``cshunt``), tried as a solver aid, moved the held current at
+       ss_cold from +0.69 to -0.73 uA, about 10 degrees of lock phase.
+     - The detector's balance depends on femtofarads at its switch nodes.
+     - Not used. The doubled-wire study should show the lock phase.
+   * - Seed 202 at tt and several seeds at ss_cold have no operating point.
+     - No single block; Newton ends in NaN along its path (see the seeds without an operating
+       point).
+     - Such seeds start from the state that a supply ramp from zero reaches, which the ramp runs
+       show to be the intended one.
+   * - With the complementary mixer fed the in-phase reference, the held currents at 0 and 20
+       degrees differed by under 0.1 uA, and a first search toward the smaller current found a
+       falling crossing at +128 degrees (0.7 V, seed 101).
+     - The faulted detector's characteristic is flat near ``refi``'s edge, and a falling
+       crossing is a point where the loop can't hold.
+     - The lock phase is the rising crossing, and the search follows the current's sign toward
+       it.
+   * - With the duty-corrected ``refiq`` the first codes of the ripple run had not settled after
+       4 and after 12 cycles (tt and ss_cold).
+     - The duty integrators settle with a time constant of up to about 10 cycles from their
+       operating point.
+     - A warm-up of ``refiq`` alone on a ramped sine over 40 cycles, whose nodes hold the
+       operating point of every later run.
+   * - The synchronous envelope detector's replay stalls at 20 ps with either rule, and at 10 and
+       8 ps with Gear's.
+     - Its switching at twice the reference, not found further.
+     - 5 ps with the trapezoidal rule, about 110 s a case.
+   * - The first code of a ripple run, or a later one with the faulted detector, had not settled
+       (seed 202 at tt from its ramp, seed 101 at tt with the fault at ``0111``, and earlier
+       seed 202 at 0.7 V at ss_hot).
+     - A start away from the seed's own settled state.
+     - A run with an unsettled code is run once more with 12 cycles at the first code and 6 at
+       each later one.
+   * - The quantizer run stopped at its first strobe at 20 ps, and at ff_cold at 5 ps.
+     - Trapezoidal steps through the comparator's regeneration.
+     - The quantizer reads in a short run of its own at 5 ps, and at 2.5 ps where that gives up.
