@@ -60,10 +60,10 @@ RAMP_STEP = 0.1e-9
 # reading: the replayed ripple of each code for a wait, then four strobes in a short run of its own,
 # because the comparator needs 5 ps steps that the envelope's slow settling can't afford
 REPLAY_POINTS = 32
-# At tt ved moved under 0.7 mV in the last 20 ns of waits of 200 and 120 ns, so the waits were cut
-# to these, which the settling check below still guards.
-FIRST_WAIT = 120e-9
-CODE_WAIT = 80e-9
+# At tt ved moved under 0.7 mV in the last 20 ns of waits of 200 and 120 ns, and 4.8 mV with 80 ns
+# waits, which the settling check refused.
+FIRST_WAIT = 160e-9
+CODE_WAIT = 120e-9
 SETTLE_CHECK = 20e-9
 SETTLED_VED = 4e-3
 # The synchronous envelope detector's switching stalled the solver at 20 ps with either rule, and
