@@ -287,8 +287,8 @@ step ran. A held run of 9 cycles takes about 10 s at 10 ps, and a ripple run of 
 20 s at 10 ps or 45 s at 8 ps.
 
 The merged blocks cost more, because the synchronous envelope detector needs 5 ps steps through
-its replay (about 110 s a case with the shortened waits), and ``refiq``'s warm-up adds about
-11 s a case. The figures of each corner's run are in the results below.
+its 640 ns replay (about 150 s a case), and ``refiq``'s warm-up adds about 11 s a case. The
+CPU-minutes of each corner's run are in the results below.
 
 Running the held and ripple runs at 10 ps on every case would bring the present blocks near 11
 CPU-minutes. The bias block costs about a third of each step of the held and ripple runs and
@@ -330,7 +330,7 @@ Design failures
        (7 of 17 runs at tt and 9 of 10 at ss_cold on the present blocks), reporting node ``ref``.
      - Every node fails to converge at once, and ``ref`` is the first that the solver checks.
        The detector's switch nodes (``ni``, ``nib``, ``pq``, ``pqb``) carry only ``{cw}``; 5 fF
-       on each let the failing ss_cold deck run at 10 ps. Gear's rule and ``refiq`` alone run.
+       on each let the failing ss_cold deck run at 10 ps, and ``refiq`` alone runs at 10 ps.
      - Open for the RCPD. The bench tries 8, 5 and 2.5 ps after 10 ps.
    * - 20 ps steps stall at ``refi``'s edges at tt with either rule.
      - Not found.
@@ -360,7 +360,7 @@ Design failures
    * - The synchronous envelope detector's replay stalls at 20 ps with either rule, and at 10 and
        8 ps with Gear's.
      - Its switching at twice the reference, not found further.
-     - 5 ps with the trapezoidal rule, about 110 s a case.
+     - 5 ps with the trapezoidal rule, about 150 s a case.
    * - The first code of a ripple run, or a later one with the faulted detector, had not settled
        (seed 202 at tt from its ramp, seed 101 at tt with the fault at ``0111``, and earlier
        seed 202 at 0.7 V at ss_hot).
