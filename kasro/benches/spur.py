@@ -55,7 +55,10 @@ LOAD_NODES = re.compile(r"\.ic v\((xlpf\.|xenvdet\.|ved\)|ib_envdet\)|vt\)|ring_
 # start of a seed without an operating point: every source ramps up from zero with the filter held
 RAMP_TIME = 20e-9
 RAMP_STOP = 400e-9
-RAMP_STEP = 0.1e-9
+# With the merged blocks 0.1 ns stalled after 216 ns at tt. A last attempt that stalls after
+# RAMP_LEAST, long after the supplies are up and the bias has settled, gives its state there.
+RAMP_STEPS = (0.1e-9, 20e-12)
+RAMP_LEAST = 150e-9
 
 # reading: the replayed ripple of each code for a wait, then four strobes in a short run of its own,
 # because the comparator needs 5 ps steps that the envelope's slow settling can't afford
@@ -289,8 +292,11 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delays, target, step, sta
     return "\n".join(lines), stop
 
 
-def node_state(folder, name, body, stop, seeded, corner):
-    """.ic lines of every node where a transient deck ends, written by ngspice's wrnodev."""
+def node_state(folder, name, body, stop, seeded, corner, least=None):
+    """.ic lines of every node where a transient deck ends, written by ngspice's wrnodev.
+
+    A run that stops early is refused, unless it passed least, where its state is taken.
+    """
     header, netlist = spice.prepare(folder, corner.name)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([f"* {name}", f".include {header}", f".include {netlist}", f".include {seeded.resolve()}",
@@ -304,10 +310,13 @@ def node_state(folder, name, body, stop, seeded, corner):
     found = folder / f"{name}.ic"
     text = found.read_text() if found.exists() else ""
     lines = [line.replace(" = ", "=") for line in text.splitlines() if line.startswith(".ic ")]
-    if (done.returncode != 0 or end is None or end < stop * (1 - 1e-6) or not lines
+    if (end is None or end < (least or stop) * (1 - 1e-6) or not lines
             or any("nan" in line.lower() for line in lines)):
         raise spice.SpiceError(f"{folder.name}: {name} ended at {end!r} s of {stop:g} s with no state to start from; "
                                f"see {folder / (name + '.log')}")
+    if end < stop * (1 - 1e-6):
+        print(f"{folder.name}: {name} stopped at {end * 1e9:.0f} ns of {stop * 1e9:.0f} ns; its state there is taken",
+              flush=True)
     return lines
 
 
@@ -320,8 +329,16 @@ def ramp_start(folder, netlist_text, corner, seed, target, seeded):
     starts = code_starts(HELD_FIRST_CYCLES, HELD_CODE_CYCLES)
     body = "\n".join(circuit(netlist_text, corner, seed, 0.0, [0.0] * len(CODES), starts, RAMP_STOP, target, held=True,
                              ramp=True))
-    body += f"\n.option method={METHOD}\n.tran {RAMP_STEP:g} {RAMP_STOP:g} 0 {RAMP_STEP:g} uic"
-    lines = node_state(folder, "ramp", body, RAMP_STOP, seeded, corner)
+    for attempt, step in enumerate(RAMP_STEPS):
+        deck = body + f"\n.option method={METHOD}\n.tran {step:g} {RAMP_STOP:g} 0 {step:g} uic"
+        try:
+            lines = node_state(folder, "ramp" if attempt == 0 else f"ramp_retry{attempt}", deck, RAMP_STOP, seeded, corner,
+                               least=RAMP_LEAST if attempt == len(RAMP_STEPS) - 1 else None)
+            break
+        except spice.SpiceError:
+            if attempt == len(RAMP_STEPS) - 1:
+                raise
+            print(f"{folder.name}: the supply ramp gave up at {step * 1e12:g} ps steps, running again", flush=True)
     return [line for line in lines if not re.match(r"\.ic v\((vc|vt|xlpf\.vc1)\)=", line)]
 
 
