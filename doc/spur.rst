@@ -275,6 +275,23 @@ The held currents barely move between 0 and 20 degrees, so the search held furth
 degrees and then along the line, and the bracketing pair gave the crossing within 0.3 to 1.9
 degrees (the residual figures).
 
+On the merged blocks, a run at tt on a patched copy of commit 43003f5 (``python3 -m kasro.bench
+spur --corner tt``, stopped after two cases to free its core for the other corners) gave:
+
+========== ====== ============================ ============ ============ ==========================
+Amplitude  Seed   Lock phase, ``divi`` after   Kept code    Spur at kept Second harmonic at kept
+                  ``refi`` (deg)                            code (dBc)   code (mV on ``vt``, dBc)
+========== ====== ============================ ============ ============ ==========================
+0.2 V      101    -42.5 to -49.5               ``0000``     -48.77       1.655, -48.77
+0.2 V      202    -34.3 to -42.2               ``1111``     -53.46       0.965, -53.46
+========== ====== ============================ ============ ============ ==========================
+
+``sch_lock_phase_max_deg`` is the largest size over every case, so these two cases alone put it
+at 49.5 degrees, and the row ``lock_phase`` (at most 25) fails under the fault, as its entry
+expects. With the duty-corrected ``refiq`` the fundamental on ``vt`` is only 0.10 to 0.13 mV,
+so the sideband at twice the reference sets the spur, and ``spur_h2`` (at most -55 dBc) fails
+under the fault as well. The unfaulted run of the same commit is in the results.
+
 Cost
 ----
 
