@@ -148,14 +148,16 @@ Mismatch is a ``delvtrand`` on every FinFET of ``refiq``, ``bias``, ``rcpd``, ``
 ``kasro/mismatch.py``, which also seeds every subcircuit under them. The filter is ideal and
 carries no mismatch.
 
-Seeds without an operating point
---------------------------------
+Starting a seed without an operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Some seeded decks have no operating point: Newton ends in NaN, and gmin and source stepping
 fail. The bench then starts that seed from the state that a supply ramp reaches: every supply
 and enable rises from zero over 20 ns with the reference off, the divider phases held and ``vc``
-held at the lock point, and the run goes on to 400 ns with Gear's rule at 0.1 ns steps. Every
-later run of the seed starts there (``uic``), with ``refiq``'s nodes from its warm-up.
+held at the lock point, and the run goes on to 400 ns with Gear's rule at 0.1 ns steps, or 20 ps
+where that stalls. If the 20 ps run stalls too after 150 ns, long after the supplies are up, its
+state there is taken and the log says so. Every later run of the seed starts there (``uic``),
+with ``refiq``'s nodes from its warm-up.
 
 Check against the servo run
 ---------------------------
@@ -196,6 +198,37 @@ the carrier with 0.06 to 0.07 mV of fundamental, where the method reads 1.9 to 2
 degree of lock phase moves a ripple that small by that much. The kept codes of seeds 202 and
 303 differ because readings one quantizer step apart decide them, and two calibrations read
 flat with the method against four with the servo.
+
+Results
+-------
+
+Present blocks at tt
+~~~~~~~~~~~~~~~~~~~~
+
+The run of the check above (``python3 -m kasro.bench spur --corner tt`` at commit fb7104a, on
+the schematic, before the merge) gave band 6 at 0.349 V with 2.202 GHz/V and these figures, with
+its cases in the check's table:
+
+=================================== =========
+Figure                              tt
+=================================== =========
+``sch_trimmed_dbc``                 -35.51
+``sch_untrimmed_dbc``               -35.51
+``sch_best_code_dbc``               -38.32
+``sch_h2_trimmed_dbc``              -61.53
+``sch_lock_phase_max_deg``          14.39
+``sch_lock_phase_residual_max_deg`` 2.79
+``sch_cal_flat_count``              2
+``sch_cpu_minutes``                 15.15
+=================================== =========
+
+The row ``spur`` was met by 0.49 dB, through the fundamental of seed 303 at 0.2 V, and
+``spur_h2`` and ``lock_phase`` were met.
+
+Merged blocks
+~~~~~~~~~~~~~
+
+RESULTS_MERGED
 
 Seeds without an operating point
 --------------------------------
