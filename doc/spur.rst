@@ -228,7 +228,68 @@ The row ``spur`` was met by 0.49 dB, through the fundamental of seed 303 at 0.2 
 Merged blocks
 ~~~~~~~~~~~~~
 
-RESULTS_MERGED
+The runs on the merged blocks (duty-corrected ``refiq`` and synchronous ``envdet``) are
+``python3 -m kasro.bench spur --corner tt`` and ``--corner ss_cold`` at commit 43003f5, and, for
+ss_hot, ff_cold and ff_hot, ``kasro.benches.spur.main(CORNER, seeds=(303, 404),
+amplitudes=["200mv"])`` of the same commit, which runs the two seeds with the largest
+fundamental and the largest lock phase on the present blocks at 0.2 V only. Each ran from a copy
+of the tree at that commit, on the schematic. The deadline stopped the tt and ss_cold runs before
+their last cases, so they printed no summary figures. The tables list the cases that ran, and a
+figure over them is a bound from below of the whole run's.
+
+tt, band 6 at 0.349 V with 2.202 GHz/V (TT_NOTE):
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      101    4 2 4 7 8                 ``0001`` -66.93       -68.15      -68.15     -85.66    +1.58
+0.2 V      202    9 4 3 8 8                 ``0011`` -64.83       -64.83      -66.02     -86.45    +9.19
+0.2 V      303    12 11 9 11 11             ``0011`` -62.94       -62.94      -64.03     -78.92    -6.16
+0.2 V      404    8 4 8 10 11               ``0001`` -76.41       -75.03      -76.41     -82.19    +2.18
+0.7 V      101    4 2 4 7 8                 ``0001`` -66.11       -66.55      -66.55     -85.70    +2.00
+0.7 V      202    9 4 3 8 8                 ``0011`` -66.41       -66.41      -67.11     -86.88    +9.57
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+ss_cold, band 9 at 0.369 V with 2.380 GHz/V (SS_COLD_NOTE):
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      101    6 4 2 5 6                 ``0011`` -65.35       -65.35      -68.33     -83.76    -1.18
+0.2 V      202    9 9 9 8 8                 ``0111`` -52.44       -52.60      -53.23     -67.51    +6.16
+0.2 V      303    10 10 10 10 9             ``1111`` -62.89       -65.80      -65.80     -73.23    -5.33
+0.2 V      404    6 5 4 2 1                 ``1111`` -70.86       -72.16      -72.16     -94.98    +3.11
+0.7 V      101    6 5 2 5 6                 ``0011`` -67.10       -67.10      -69.64     -83.49    +1.27
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+ss_hot, band 4 at 0.402 V with 1.710 GHz/V (both cases, 9.06 CPU-minutes):
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      303    8 7 6 6 6                 ``0011`` -77.48       -77.48      -84.08     -80.42    -4.92
+0.2 V      404    2 2 2 2 2 (flat)          ``0011`` -87.69       -87.69      -93.30     -87.69    +3.67
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+ff_hot, band 4 at 0.340 V with 1.753 GHz/V (FF_HOT_NOTE):
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      303    13 10 13 13 13            ``0001`` -61.53       -61.40      -61.53     -76.41    -4.68
+0.2 V      404    8 6 11 12 12              ``0001`` -69.34       -68.64      -70.58     -80.76    +1.94
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+At ff_cold (band 8 at 0.380 V with 2.261 GHz/V) the run stopped in its first case: the ripple
+run of seed 303 needed the longer codes, and then the envelope replay stalled at both 5 and
+2.5 ps, so ff_cold has no figure.
+
+Over every case that ran, the largest spur at the kept code is WORST_SPUR, the largest
+sideband at twice the reference at the kept code is WORST_H2, and the largest lock phase is
+WORST_PHASE. So far the rows ``spur`` (at most -35 dBc), ``spur_h2`` (at most -55 dBc) and
+``lock_phase`` (at most 25 degrees) hold wherever the bench ran, and the fundamental no longer
+sets the spur by itself: over every code it lies at 0.004 to 0.51 mV on ``vt``, against up to
+5.0 mV on the present blocks, and the second harmonic at up to 0.85 mV. FLAT_NOTE
 
 Seeds without an operating point
 --------------------------------
@@ -336,9 +397,13 @@ at 20 ps and 1.2 for the quantizer, and 3.8 in attempts that stalled at 10 ps be
 step ran. A held run of 9 cycles takes about 10 s at 10 ps, and a ripple run of 16 cycles about
 20 s at 10 ps or 45 s at 8 ps.
 
-The merged blocks cost more, because the synchronous envelope detector needs 5 ps steps through
-its 640 ns replay (about 150 s a case), and ``refiq``'s warm-up adds about 11 s a case. The
-CPU-minutes of each corner's run are in the results below.
+The merged blocks cost far more, because the synchronous envelope detector needs 5 ps steps
+through its 640 ns replay (about 3 CPU-minutes a case at tt), and at ss_cold 2.5 ps after a stall
+at 5 ps (about 6), while ``refiq``'s warm-up adds about 11 s a case. A case took about 7
+CPU-minutes at tt, 8 to 9 at ss_cold and 4 at ss_hot, so a whole corner takes 35 to 70
+CPU-minutes, and ff_cold does not run through at all. The envelope replay is where the bench
+must be cut next: a replay that reads each code's ``ved`` without a 5 ps step, or a detector that
+the solver passes at 10 ps.
 
 Running the held and ripple runs at 10 ps on every case would bring the present blocks near 11
 CPU-minutes. The bias block costs about a third of each step of the held and ripple runs and
