@@ -233,14 +233,16 @@ The runs on the merged blocks (duty-corrected ``refiq`` and synchronous ``envdet
 ss_hot, ff_cold and ff_hot, ``kasro.benches.spur.main(CORNER, seeds=(303, 404),
 amplitudes=["200mv"])`` of the same commit, which runs the two seeds with the largest
 fundamental and the largest lock phase on the present blocks at 0.2 V only. Each ran from a copy
-of the tree at that commit, on the schematic. The deadline stopped the tt and ss_cold runs before
-their last cases, so they printed no summary figures. The tables list the cases that ran, and a
-figure over them is a bound from below of the whole run's.
+of the tree at that commit, on the schematic. The deadline stopped the ss_cold run before
+its last cases, so that run printed no summary figures. The tables list the cases that ran, and
+a figure over them is a bound from below of the whole run's.
 
-tt, band 6 at 0.349 V with 2.202 GHz/V (TT_NOTE):
+tt, band 6 at 0.349 V with 2.202 GHz/V (all eight cases, 47.58 CPU-minutes):
 
 ========== ====== ========================= ======== ============ =========== ========== ========= =========
 Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
 ========== ====== ========================= ======== ============ =========== ========== ========= =========
 0.2 V      101    4 2 4 7 8                 ``0001`` -66.93       -68.15      -68.15     -85.66    +1.58
 0.2 V      202    9 4 3 8 8                 ``0011`` -64.83       -64.83      -66.02     -86.45    +9.19
@@ -248,12 +250,16 @@ Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Be
 0.2 V      404    8 4 8 10 11               ``0001`` -76.41       -75.03      -76.41     -82.19    +2.18
 0.7 V      101    4 2 4 7 8                 ``0001`` -66.11       -66.55      -66.55     -85.70    +2.00
 0.7 V      202    9 4 3 8 8                 ``0011`` -66.41       -66.41      -67.11     -86.88    +9.57
+0.7 V      303    12 11 9 11 11             ``0011`` -63.87       -63.87      -63.87     -78.61    -5.71
+0.7 V      404    8 4 8 10 11               ``0001`` -73.80       -73.22      -73.80     -82.07    +2.97
 ========== ====== ========================= ======== ============ =========== ========== ========= =========
 
 ss_cold, band 9 at 0.369 V with 2.380 GHz/V (SS_COLD_NOTE):
 
 ========== ====== ========================= ======== ============ =========== ========== ========= =========
 Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
 ========== ====== ========================= ======== ============ =========== ========== ========= =========
 0.2 V      101    6 4 2 5 6                 ``0011`` -65.35       -65.35      -68.33     -83.76    -1.18
 0.2 V      202    9 9 9 8 8                 ``0111`` -52.44       -52.60      -53.23     -67.51    +6.16
@@ -266,15 +272,19 @@ ss_hot, band 4 at 0.402 V with 1.710 GHz/V (both cases, 9.06 CPU-minutes):
 
 ========== ====== ========================= ======== ============ =========== ========== ========= =========
 Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
 ========== ====== ========================= ======== ============ =========== ========== ========= =========
 0.2 V      303    8 7 6 6 6                 ``0011`` -77.48       -77.48      -84.08     -80.42    -4.92
 0.2 V      404    2 2 2 2 2 (flat)          ``0011`` -87.69       -87.69      -93.30     -87.69    +3.67
 ========== ====== ========================= ======== ============ =========== ========== ========= =========
 
-ff_hot, band 4 at 0.340 V with 1.753 GHz/V (FF_HOT_NOTE):
+ff_hot, band 4 at 0.340 V with 1.753 GHz/V (both cases, 11.63 CPU-minutes):
 
 ========== ====== ========================= ======== ============ =========== ========== ========= =========
 Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
 ========== ====== ========================= ======== ============ =========== ========== ========= =========
 0.2 V      303    13 10 13 13 13            ``0001`` -61.53       -61.40      -61.53     -76.41    -4.68
 0.2 V      404    8 6 11 12 12              ``0001`` -69.34       -68.64      -70.58     -80.76    +1.94
