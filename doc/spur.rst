@@ -237,6 +237,22 @@ of the tree at that commit, on the schematic. The deadline stopped the ss_cold r
 its last cases, so that run printed no summary figures. The tables list the cases that ran, and
 a figure over them is a bound from below of the whole run's.
 
+The figures of the whole runs:
+
+=================================== ========= ========= =========
+Figure                              tt        ss_hot    ff_hot
+=================================== ========= ========= =========
+``sch_trimmed_dbc``                 -62.94    -77.48    -61.53
+``sch_untrimmed_dbc``               -62.94    -77.48    -61.40
+``sch_best_code_dbc``               -63.87    -84.08    -61.53
+``sch_h2_trimmed_dbc``              -78.61    -80.42    -76.41
+``sch_lock_phase_max_deg``          9.57      4.92      4.68
+``sch_lock_phase_residual_max_deg`` 2.48      0.20      1.86
+``sch_cal_flat_count``              0         1         0
+``sch_cpu_minutes``                 47.58     9.06      11.63
+Cases                               8         2         2
+=================================== ========= ========= =========
+
 tt, band 6 at 0.349 V with 2.202 GHz/V (all eight cases, 47.58 CPU-minutes):
 
 ========== ====== ========================= ======== ============ =========== ========== ========= =========
@@ -295,11 +311,14 @@ run of seed 303 needed the longer codes, and then the envelope replay stalled at
 2.5 ps, so ff_cold has no figure.
 
 Over every case that ran, the largest spur at the kept code is WORST_SPUR, the largest
-sideband at twice the reference at the kept code is WORST_H2, and the largest lock phase is
-WORST_PHASE. So far the rows ``spur`` (at most -35 dBc), ``spur_h2`` (at most -55 dBc) and
+sideband at twice the reference at the kept code is WORST_H2, and the largest lock phase is 9.57
+degrees (tt, seed 202 at 0.7 V). So far the rows ``spur`` (at most -35 dBc), ``spur_h2`` (at most -55 dBc) and
 ``lock_phase`` (at most 25 degrees) hold wherever the bench ran, and the fundamental no longer
 sets the spur by itself: over every code it lies at 0.004 to 0.51 mV on ``vt``, against up to
-5.0 mV on the present blocks, and the second harmonic at up to 0.85 mV. FLAT_NOTE
+5.0 mV on the present blocks, and the second harmonic at up to 0.85 mV. One calibration read flat, at ss_hot with seed 404 at 0.2 V
+(every reading 2), where ``0011`` is kept at -87.69 dBc; elsewhere the readings move by up to 9
+quantizer steps over the codes. Each seed reads the same at both amplitudes at tt, because the
+duty-corrected squarers leave nearly the same ripple whatever the sine's amplitude.
 
 Seeds without an operating point
 --------------------------------
