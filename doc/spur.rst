@@ -308,7 +308,8 @@ Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Be
 
 At ff_cold (band 8 at 0.380 V with 2.261 GHz/V) the run stopped in its first case: the ripple
 run of seed 303 needed the longer codes, and then the envelope replay stalled at both 5 and
-2.5 ps, so ff_cold has no figure.
+2.5 ps. A run of seed 404 alone (``main("ff_cold", seeds=(404,), amplitudes=["200mv"])``, same
+commit) stopped the same way, at 100 ns of its replay, so ff_cold has no figure.
 
 Over every case that ran, the largest spur at the kept code is WORST_SPUR, the largest
 sideband at twice the reference at the kept code is WORST_H2, and the largest lock phase is 9.57
@@ -502,9 +503,11 @@ Design failures
      - A warm-up of ``refiq`` alone on a ramped sine over 40 cycles, whose nodes hold the
        operating point of every later run.
    * - The synchronous envelope detector's replay stalls at 20 ps with either rule, and at 10 and
-       8 ps with Gear's.
-     - Its switching at twice the reference, not found further.
-     - 5 ps with the trapezoidal rule, about 150 s a case.
+       8 ps with Gear's at tt; at ss_cold it stalls at 5 ps, and at ff_cold at 5 and 2.5 ps for
+       seeds 303 and 404, so ff_cold has no figure.
+     - Its switching at twice the reference, reported at node ``ib_ref`` (the first node checked);
+       not found further.
+     - 5 ps with the trapezoidal rule, and 2.5 ps where that stalls. Open at ff_cold.
    * - The first code of a ripple run, or a later one with the faulted detector, had not settled
        (seed 202 at tt from its ramp, seed 101 at tt with the fault at ``0111``, and earlier
        seed 202 at 0.7 V at ss_hot).
