@@ -374,8 +374,8 @@ So each of these seeds powers up into the intended state, and the missing operat
 solver failure, not a second stable state. The bench starts such seeds from their ramp.
 
 On the merged blocks, where every run's operating point holds ``refiq``'s nodes at their
-warm-up, only seed 202 at tt went without one, with and without the fault; every seed at
-ss_cold, ss_hot, ff_cold and ff_hot had one. Its ramp stalled at 0.1 ns steps after 216 ns and
+warm-up, only seed 202 at tt went without one, with and without the fault; every seed that ran
+at the other corners had one, seed 202 at ss_cold included. Its ramp stalled at 0.1 ns steps after 216 ns and
 ran through at 20 ps, and the seed's held currents and ripple came out in line with the other
 seeds (lock phase +9.2 and +9.6 degrees, spur -64.8 and -66.4 dBc). The one-block scan and the
 comparison of ramp and operating point were not repeated on the merged blocks.
