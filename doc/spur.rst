@@ -233,25 +233,24 @@ The runs on the merged blocks (duty-corrected ``refiq`` and synchronous ``envdet
 ss_hot, ff_cold and ff_hot, ``kasro.benches.spur.main(CORNER, seeds=(303, 404),
 amplitudes=["200mv"])`` of the same commit, which runs the two seeds with the largest
 fundamental and the largest lock phase on the present blocks at 0.2 V only. Each ran from a copy
-of the tree at that commit, on the schematic. The deadline stopped the ss_cold run before
-its last cases, so that run printed no summary figures. The tables list the cases that ran, and
-a figure over them is a bound from below of the whole run's.
+of the tree at that commit, on the schematic. The ss_hot and ff_hot
+figures are over their two cases only.
 
 The figures of the whole runs:
 
-=================================== ========= ========= =========
-Figure                              tt        ss_hot    ff_hot
-=================================== ========= ========= =========
-``sch_trimmed_dbc``                 -62.94    -77.48    -61.53
-``sch_untrimmed_dbc``               -62.94    -77.48    -61.40
-``sch_best_code_dbc``               -63.87    -84.08    -61.53
-``sch_h2_trimmed_dbc``              -78.61    -80.42    -76.41
-``sch_lock_phase_max_deg``          9.57      4.92      4.68
-``sch_lock_phase_residual_max_deg`` 2.48      0.20      1.86
-``sch_cal_flat_count``              0         1         0
-``sch_cpu_minutes``                 47.58     9.06      11.63
-Cases                               8         2         2
-=================================== ========= ========= =========
+=================================== ========= ========= ========= =========
+Figure                              tt        ss_cold   ss_hot    ff_hot
+=================================== ========= ========= ========= =========
+``sch_trimmed_dbc``                 -62.94    -52.44    -77.48    -61.53
+``sch_untrimmed_dbc``               -62.94    -52.60    -77.48    -61.40
+``sch_best_code_dbc``               -63.87    -53.24    -84.08    -61.53
+``sch_h2_trimmed_dbc``              -78.61    -67.30    -80.42    -76.41
+``sch_lock_phase_max_deg``          9.57      6.86      4.92      4.68
+``sch_lock_phase_residual_max_deg`` 2.48      1.65      0.20      1.86
+``sch_cal_flat_count``              0         0         1         0
+``sch_cpu_minutes``                 47.58     58.38     9.06      11.63
+Cases                               8         8         2         2
+=================================== ========= ========= ========= =========
 
 tt, band 6 at 0.349 V with 2.202 GHz/V (all eight cases, 47.58 CPU-minutes):
 
@@ -270,7 +269,7 @@ Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Be
 0.7 V      404    8 4 8 10 11               ``0001`` -73.80       -73.22      -73.80     -82.07    +2.97
 ========== ====== ========================= ======== ============ =========== ========== ========= =========
 
-ss_cold, band 9 at 0.369 V with 2.380 GHz/V (SS_COLD_NOTE):
+ss_cold, band 9 at 0.369 V with 2.380 GHz/V (all eight cases, 58.38 CPU-minutes):
 
 ========== ====== ========================= ======== ============ =========== ========== ========= =========
 Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
@@ -282,6 +281,9 @@ Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Be
 0.2 V      303    10 10 10 10 9             ``1111`` -62.89       -65.80      -65.80     -73.23    -5.33
 0.2 V      404    6 5 4 2 1                 ``1111`` -70.86       -72.16      -72.16     -94.98    +3.11
 0.7 V      101    6 5 2 5 6                 ``0011`` -67.10       -67.10      -69.64     -83.49    +1.27
+0.7 V      202    9 9 9 8 8                 ``0111`` -52.91       -53.15      -54.02     -67.30    +6.47
+0.7 V      303    10 10 10 9 9              ``0111`` -62.98       -63.69      -64.23     -69.36    -6.86
+0.7 V      404    6 5 4 2 1                 ``1111`` -70.11       -72.04      -72.04     -92.68    +3.63
 ========== ====== ========================= ======== ============ =========== ========== ========= =========
 
 ss_hot, band 4 at 0.402 V with 1.710 GHz/V (both cases, 9.06 CPU-minutes):
@@ -311,10 +313,10 @@ run of seed 303 needed the longer codes, and then the envelope replay stalled at
 2.5 ps. A run of seed 404 alone (``main("ff_cold", seeds=(404,), amplitudes=["200mv"])``, same
 commit) stopped the same way, at 100 ns of its replay, so ff_cold has no figure.
 
-Over every case that ran, the largest spur at the kept code is WORST_SPUR, the largest
-sideband at twice the reference at the kept code is WORST_H2, and the largest lock phase is 9.57
-degrees (tt, seed 202 at 0.7 V). So far the rows ``spur`` (at most -35 dBc), ``spur_h2`` (at most -55 dBc) and
-``lock_phase`` (at most 25 degrees) hold wherever the bench ran, and the fundamental no longer
+Over every case that ran, the largest spur at the kept code is -52.44 dBc (ss_cold, seed 202 at
+0.2 V), the largest sideband at twice the reference at the kept code is -67.30 dBc (ss_cold,
+seed 202 at 0.7 V), and the largest lock phase is 9.57 degrees (tt, seed 202 at 0.7 V). The rows ``spur`` (at most -35 dBc), ``spur_h2`` (at most -55 dBc) and ``lock_phase`` (at most
+25 degrees) hold wherever the bench ran, and the design's -50 dBc aim as well, and the fundamental no longer
 sets the spur by itself: over every code it lies at 0.004 to 0.51 mV on ``vt``, against up to
 5.0 mV on the present blocks, and the second harmonic at up to 0.85 mV. One calibration read flat, at ss_hot with seed 404 at 0.2 V
 (every reading 2), where ``0011`` is kept at -87.69 dBc; elsewhere the readings move by up to 9
