@@ -315,13 +315,16 @@ commit) stopped the same way, at 100 ns of its replay, so ff_cold has no figure.
 
 Over every case that ran, the largest spur at the kept code is -52.44 dBc (ss_cold, seed 202 at
 0.2 V), the largest sideband at twice the reference at the kept code is -67.30 dBc (ss_cold,
-seed 202 at 0.7 V), and the largest lock phase is 9.57 degrees (tt, seed 202 at 0.7 V). The rows ``spur`` (at most -35 dBc), ``spur_h2`` (at most -55 dBc) and ``lock_phase`` (at most
-25 degrees) hold wherever the bench ran, and the design's -50 dBc aim as well, and the fundamental no longer
-sets the spur by itself: over every code it lies at 0.004 to 0.51 mV on ``vt``, against up to
-5.0 mV on the present blocks, and the second harmonic at up to 0.85 mV. One calibration read flat, at ss_hot with seed 404 at 0.2 V
-(every reading 2), where ``0011`` is kept at -87.69 dBc; elsewhere the readings move by up to 9
-quantizer steps over the codes. Each seed reads the same at both amplitudes at tt, because the
-duty-corrected squarers leave nearly the same ripple whatever the sine's amplitude.
+seed 202 at 0.7 V), and the largest lock phase is 9.57 degrees (tt, seed 202 at 0.7 V). The rows
+``spur`` (at most -35 dBc), ``spur_h2`` (at most -55 dBc) and ``lock_phase`` (at most 25
+degrees) hold wherever the bench ran, and so does the design's -50 dBc aim. The fundamental no
+longer sets the spur by itself. Over every code it lies at 0.004 to 0.51 mV on ``vt``, against
+up to 5.0 mV on the present blocks, and the second harmonic reaches 0.85 mV.
+
+One calibration read flat, at ss_hot with seed 404 at 0.2 V (every reading 2), where ``0011`` is
+kept at -87.69 dBc. Elsewhere the readings move by up to 9 quantizer steps over the codes. At tt
+each seed reads the same at both amplitudes, which fits duty-corrected squarers that leave
+nearly the same ripple at either amplitude.
 
 Seeds without an operating point
 --------------------------------
