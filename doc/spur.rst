@@ -441,9 +441,9 @@ step ran. A held run of 9 cycles takes about 10 s at 10 ps, and a ripple run of 
 
 The merged blocks cost far more, because the synchronous envelope detector needs 5 ps steps
 through its 640 ns replay (about 3 CPU-minutes a case at tt), and at ss_cold 2.5 ps after a stall
-at 5 ps (about 6), while ``refiq``'s warm-up adds about 11 s a case. A case took about 7
-CPU-minutes at tt, 8 to 9 at ss_cold and 4 at ss_hot, so a whole corner takes 35 to 70
-CPU-minutes, and ff_cold does not run through at all. The envelope replay is where the bench
+at 5 ps (about 6), while ``refiq``'s warm-up adds about 11 s a case. The whole runs took 47.58
+CPU-minutes at tt and 58.38 at ss_cold (4 to 9 a case), the two-case runs 9.06 at ss_hot and
+11.63 at ff_hot, and ff_cold does not run through at all. The envelope replay is where the bench
 must be cut next: a replay that reads each code's ``ved`` without a 5 ps step, or a detector that
 the solver passes at 10 ps.
 
@@ -467,12 +467,13 @@ Design failures
        (``cal_flat``), so the trim stays at ``0011``.
      - The fundamental of the reference on ``vc`` saturates the peak-detecting envelope detector
        and hides the second harmonic that the trim moves.
-     - The synchronous envelope detector (review finding R7-3), merged here; see the results for
-       its count.
+     - The synchronous envelope detector (review finding R7-3), merged here. On the merged blocks
+       1 of the 20 calibrations that ran read flat (ss_hot, seed 404 at 0.2 V, at -87.69 dBc).
    * - The fundamental sets the spur, within 0.5 dB of the row at tt on the present blocks
        (seed 303 at 0.2 V, 5.0 mV on ``vt``).
      - Mismatch in the reference split, which the trim does not cancel.
-     - The duty correction on each ``refiq`` squarer (R3-4, R4-5), merged here; see the results.
+     - The duty correction on each ``refiq`` squarer (R3-4, R4-5), merged here. The worst
+       fundamental fell to 0.51 mV, and the worst spur to -52.44 dBc.
    * - A phase servo that moved the divider edges with C1 forced 5 ps steps and 21 to 32
        CPU-minutes a corner, so the bench was not in the sign-off run.
      - The edges hung on C1's voltage at the same time point, and the solver gave up at 10 ps.
