@@ -63,7 +63,8 @@ through zero as the divider lags more, so each code's lock phase is where the li
 two held phases crosses zero (``kasro.spur.zero_phase``). Where a code's current keeps its sign
 and the line crosses more than 10 degrees outside the two phases, or falls, the bench holds once
 more along the line or 40 degrees further toward the crossing, at most three times, and takes
-the pair of held phases that brackets the rising crossing. Without the planted fault, 2 of the 28 cases on the merged blocks needed a third held run.
+the pair of held phases that brackets the rising crossing. Without the planted fault, 2 of the
+20 cases that ran on the merged blocks needed a third held run.
 
 The ripple run
 ~~~~~~~~~~~~~~
