@@ -12,10 +12,12 @@ You run it at one corner with::
 
     make spur CORNER=tt
 
-which calls ``signoff sim signoff/kasro.toml spur --corner tt``. ``python3 -m kasro.bench spur
---corner tt`` runs the same bench outside signoff. Pin it to a core with ``taskset`` as every
-other run. The bench writes its decks and logs under ``build/runs/spur/CORNER``, one folder for
-each amplitude and seed. The sign-off run has it at every corner.
+which calls ``python3 -m kasro.bench spur --corner tt``. Pin it to a core with ``taskset`` as
+every other run. The bench writes its decks and logs under ``build/runs/spur/CORNER``, one folder
+for each amplitude and seed. The bench is not in the sign-off run yet, because a corner takes 48
+to 58 CPU-minutes on the merged blocks against the 8 that the CI time allows (see Cost), so its
+rows ``spur_h2`` and ``lock_phase`` and the fault below are not in the sign-off configuration
+either, and the open items list them.
 
 How the bench works
 -------------------
@@ -393,7 +395,7 @@ with ``refi`` and ``refib`` in place of ``refqb`` and ``refq``. Its header says 
 deliberate test bug. With the fault, the complementary mixer multiplies ``refi`` by ``divi``,
 whose mean is largest at zero phase and has no slope there, so the primary mixer alone must
 cancel the complementary tail's extra current, and the loop balances far from ``refi``'s edge.
-The configuration's fault entry expects the row ``lock_phase`` to fail.
+A fault entry that expects the row ``lock_phase`` to fail waits for the bench to enter the sign-off run.
 
 On the present blocks, a run at tt on a patched copy of commit 7a06af8 (stopped after three
 cases to free its core) gave:

@@ -66,32 +66,39 @@ def edge_times(values, name):
     return times
 
 
-def cycle_duties(rises, falls, period):
-    """Duty of each whole cycle from one rising edge to the next, in percent.
+def edges_in_cycles(first, second, period, names):
+    """(start, edge) of each whole cycle of first's edges, with the one edge of second inside it.
 
-    Consecutive rising edges must lie one period apart, with exactly one falling edge between them.
+    names holds the words for the two kinds of edge and for the cycle, as in the errors they give.
     """
+    first_name, second_name, cycle = names
     if not np.isfinite(period) or period <= 0:
         raise measure.MeasureError(f"the period {period!r} is not a positive time")
-    up = edge_times(rises, "rising")
-    down = edge_times(falls, "falling")
-    if up.size < 2:
-        raise measure.MeasureError(f"{up.size} rising edges, at least two are needed")
+    starts = edge_times(first, first_name)
+    inner = edge_times(second, second_name)
+    if starts.size < 2:
+        raise measure.MeasureError(f"{starts.size} {first_name} edges, at least two are needed")
 
     # check the periods
-    spacing = np.diff(up) / period
+    spacing = np.diff(starts) / period
     if np.any(np.abs(spacing - 1) > PERIOD_TOLERANCE):
         worst = spacing[np.argmax(np.abs(spacing - 1))]
-        raise measure.MeasureError(f"rising edges {worst:.3f} periods apart, so an edge is missing or extra")
+        raise measure.MeasureError(f"{first_name} edges {worst:.3f} periods apart, so an edge is missing or extra")
 
-    # time each high phase
-    duties = []
-    for start, stop in zip(up[:-1], up[1:]):
-        inside = down[(down > start) & (down < stop)]
+    # pair each cycle with the edge inside it
+    pairs = []
+    for start, stop in zip(starts[:-1], starts[1:]):
+        inside = inner[(inner > start) & (inner < stop)]
         if inside.size != 1:
-            raise measure.MeasureError(f"{inside.size} falling edges in the cycle from {start:.6g} s, not one")
-        duties.append(100.0 * (inside[0] - start) / (stop - start))
-    return np.array(duties)
+            raise measure.MeasureError(f"{inside.size} {second_name} edges in the {cycle} from {start:.6g} s, not one")
+        pairs.append((start, stop, inside[0]))
+    return pairs
+
+
+def cycle_duties(rises, falls, period):
+    """Duty of each whole cycle from one rising edge to the next, in percent."""
+    pairs = edges_in_cycles(rises, falls, period, ("rising", "falling", "cycle"))
+    return np.array([100.0 * (fall - start) / (stop - start) for start, stop, fall in pairs])
 
 
 def spacings_deg(first, second, period):
@@ -100,25 +107,8 @@ def spacings_deg(first, second, period):
     Both lists hold edges of one polarity. Every edge of first but the last must be followed by
     exactly one edge of second before the next edge of first.
     """
-    if not np.isfinite(period) or period <= 0:
-        raise measure.MeasureError(f"the period {period!r} is not a positive time")
-    leading = edge_times(first, "leading")
-    lagging = edge_times(second, "lagging")
-    if leading.size < 2:
-        raise measure.MeasureError(f"{leading.size} leading edges, at least two are needed")
-    spacing = np.diff(leading) / period
-    if np.any(np.abs(spacing - 1) > PERIOD_TOLERANCE):
-        worst = spacing[np.argmax(np.abs(spacing - 1))]
-        raise measure.MeasureError(f"leading edges {worst:.3f} periods apart, so an edge is missing or extra")
-
-    # pair each leading edge with the lagging edge after it
-    errors = []
-    for start, stop in zip(leading[:-1], leading[1:]):
-        inside = lagging[(lagging > start) & (lagging < stop)]
-        if inside.size != 1:
-            raise measure.MeasureError(f"{inside.size} lagging edges in the period from {start:.6g} s, not one")
-        errors.append(360.0 * (inside[0] - start) / period - 90.0)
-    errors = np.array(errors)
+    pairs = edges_in_cycles(first, second, period, ("leading", "lagging", "period"))
+    errors = np.array([360.0 * (lag - start) / period - 90.0 for start, _, lag in pairs])
     if np.any(np.abs(errors) > SPACING_LIMIT_DEG):
         worst = errors[np.argmax(np.abs(errors))]
         raise measure.MeasureError(f"I/Q spacing {worst + 90:.1f} degrees, so the pair is swapped or inverted")
