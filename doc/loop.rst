@@ -552,3 +552,18 @@ the way is listed below with its cause and fix.
        no correction: it started +4.06 degrees where -4 was aimed, ended at -3.60 degrees, and
        the filter moved -0.29 mV. The ``vtr`` start moved from -0.81 to +1.51 mV off at the
        release between the two preset runs, so its correction does not converge yet.
+   * - With the duty-corrected ``refiq``, the tt transistor run drifted 0.384 degree over its
+       last 20 cycles from a start of 19.2 degrees, and 0.111 degree from 9.8 degrees, so it
+       failed the settled test (hand runs of the merged blocks). The ten-cycle check at ss_hot
+       read a correction of the wrong sign (the filter moved +0.070 mV from -3.84 degrees).
+     - The reference sine started abruptly at its delay, and the jump charged ``refiq``'s input
+       coupling off its running level. The duty integrators then carried that disturbance for
+       about 50 ns at tt and over 100 ns at ss_hot, so ``refi`` moved 24 ps at tt after the
+       release and still drifted 5 ps over the ten cycles at ss_hot, which the loop followed
+       with a charge larger than the check's correction. A sine whose amplitude ramped over
+       8 ns halved the disturbance at tt, but left it at ss_hot.
+     - Each transistor run now starts ``refiq``'s nodes where a warm-up of ``refiq`` alone
+       leaves them: 40 reference cycles on a sine whose amplitude rises with a 4 ns time
+       constant, ending where the loop's sine starts. Hand runs of commit 0e4c547 then drifted
+       0.0010 degree at tt from 10.08 degrees (6.20 % against the model), and the ss_hot check
+       started at +7.21 degrees and corrected to +2.01 with the filter moving +2.13 mV.

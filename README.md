@@ -82,7 +82,12 @@ command bench per corner, unless the run column says otherwise.
 | Logic flow: routing and antenna violations | 0 | 0 | | | | | layout of the logic, `flow` |
 | Divider I/Q error, `sch_iq_err_3sigma_deg` (degrees) | at most 2 | 0.439 | 0.620 | 0.540 | 0.314 | 0.383 | schematic, `divider` (32 seeds) |
 | Retimer margin, `sch_retimer_margin_ps` (ps) | own, at least 20 | 34.1 | 43.2 | 38.5 | 26.4 | 31.4 | schematic, `divider` |
-| Reference spur after trim, `sch_trimmed_dbc` (dBc) | at most -35 | -35.24 | | -36.64 | | | schematic, `spur` by hand at commits 0fd9fac (tt) and 365f9c7 (ss_cold), not in CI |
+| `refiq` duty error with mismatch, `sch_duty_err_3sigma_pct` (%) | own, at most 2 | 0.59 | 0.72 | 0.59 | 0.51 | 0.55 | schematic, `refiq` (6 seeds, 0.2 and 0.7 V) by hand at commit 651f572 |
+| `refiq` I/Q error with mismatch, `sch_iq_err_3sigma_deg` (degrees) | own, at most 1 | 0.965 | **1.589** | **1.113** | **2.275** | 0.917 | schematic, `refiq` by hand at commit 651f572 |
+| Envelope detector's rejection of the fundamental, `sch_ed_fund_rejection_db` (dB) | own, at least 20 | 34.2 | 50.2 | 22.8 | 50.6 | 49.9 | schematic, `envdet` by hand at commit f8249e0 |
+| Reference spur after trim, `sch_trimmed_dbc` (dBc) | at most -35 | -62.94 | -77.48 (2 of 8 cases) | -52.44 | none | -61.53 (2 of 8 cases) | schematic, `spur` by hand at commit 43003f5, not in CI |
+| Sideband at twice the reference after trim, `sch_h2_trimmed_dbc` (dBc) | own, at most -55 | -78.61 | -80.42 (2 cases) | -67.30 | none | -76.41 (2 cases) | schematic, `spur` by hand at commit 43003f5, not in CI |
+| Largest lock phase, `sch_lock_phase_max_deg` (degrees) | own, at most 25 | 9.57 | 4.92 (2 cases) | 6.86 | none | 4.68 (2 cases) | schematic, `spur` by hand at commit 43003f5, not in CI |
 
 Figures in bold miss their limit. Every figure of the table without a run named in its last
 column comes from the whole CI run of commit 620f5ec (`.ci/run` on a clean clone with an empty
@@ -121,13 +126,26 @@ rerun of the 12 CPU-minute flow after the loops would lengthen CI.
 
 The divider bench runs at every corner in the sign-off (`doc/divider.rst`). Its 32 seeds start
 from the whole chain's own state one ring cycle ahead of a `divi` edge and read one window, so
-a corner takes 5.3 to 8.7 CPU-minutes where the first version took 16.1 at tt. The spur bench is
-built and has run whole at tt and ss_cold by hand, but a corner takes 21 to 32 CPU-minutes,
-because its ripple runs need 5 ps steps, so it is not in the sign-off yet. Its runs found that
-`refiq`'s mismatch leaves a 250 MHz ripple of up to 5.0 mV on `vt` at 0.2 V, which sets the spur
-at tt 0.24 dB inside its limit and saturates the envelope detector, so calibration reads every
-code the same in 4 of 8 cases at tt (`doc/spur.rst`). The integrating duty correction of
-`refiq` that the review asked for against that mismatch is not built yet.
+a corner takes 5.3 to 8.7 CPU-minutes where the first version took 16.1 at tt.
+
+Each of `refiq`'s I and Q squarers now sets its own input bias through an integrating amplifier
+that compares the average of its output with that of its complement (`doc/refiq.rst`). With
+mismatch its duty error is at most 0.72 % (three sigma) at every corner, against the 4.4 % a
+sigma that the review estimated by hand for the block before it, and the `refiq` seeds bench runs
+in the sign-off at every corner. The I/Q
+error misses its own row of 1 degree at ss_hot, ss_cold and ff_cold, through a systematic error
+that follows the split's RC product. The envelope detector (`doc/envdet.rst`) is now a
+synchronous rectifier switched at twice the reference by `divi` XOR `divq`, which rejects the
+fundamental by 22.8 to 50.6 dB, and its bench runs in the sign-off at every corner.
+
+With both blocks the spur bench (`doc/spur.rst`), which now finds each code's lock phase from
+held runs and runs the five codes once without a servo, reads -62.94 dBc at tt and -52.44 at
+ss_cold after trim (commit 43003f5), against -35.51 dBc at tt with the blocks before them (commit
+fb7104a). A corner takes 48 to
+58 CPU-minutes, most of it in the replay of each code's ripple into the new envelope detector,
+so the bench, its own rows and the complementary-phase fault stay out of the sign-off run, and
+the pending list says so. The duty integrators also need a settled start in the loop bench,
+whose transistor runs now begin from a warm-up of `refiq` alone (`doc/loop.rst`).
 
 The whole CI run of commit 73a5844 took 48.9 minutes on an otherwise idle machine, against
 86.6 for commit ff0a158 and the 70 asked for, and ended SIGNOFF OPEN: every item that fails is
@@ -172,7 +190,9 @@ run's time.
 Other targets: `make ring CORNER=ss_cold`, `make model CORNER=ff_hot` and `make track` run one
 command bench at one corner, `make logic` runs the RTL's lint, synthesis, reset test and cocotb
 cases, `make flow` takes the logic through the stock OpenROAD flow and times it, `make divider
-CORNER=tt` and `make spur CORNER=tt` run the divider and spur benches (the spur bench is not in the sign-off run yet), `make tb-rcpd` runs one block's
+CORNER=tt`, `make refiq CORNER=tt`, `make envdet CORNER=tt` and `make spur CORNER=tt` run the
+divider, `refiq` seeds, envelope detector and spur benches (the spur bench is not in the
+sign-off run yet), `make tb-rcpd` runs one block's
 own bench (`benches/tb_rcpd.sp`) at tt, and `make model-sweep` runs the tt transistor loop at steps of 5, 10 and 20 degrees each
 way (about four CPU-hours, kept out of CI) and records `step_error_pct` in `doc/model_sweep.rst`.
 
