@@ -567,3 +567,13 @@ the way is listed below with its cause and fix.
        constant, ending where the loop's sine starts. Hand runs of commit 0e4c547 then drifted
        0.0010 degree at tt from 10.08 degrees (6.20 % against the model), and the ss_hot check
        started at +7.21 degrees and corrected to +2.01 with the filter moving +2.13 mV.
+   * - With ``refiq``'s warm-up, the ten-cycle check at ff_cold started at -0.54 degree where -4
+       was aimed, ended at -1.51 degrees, and failed its correction test, while ss_hot, ss_cold
+       and ff_hot passed (hand runs of commit 0e4c547, checks starting at +7.21, +8.67 and
+       +13.66 degrees).
+     - The three preset runs read -57.99, -0.56 and -14.21 degrees at the release. The deck's
+       operating point at ff_cold is found only by gmin stepping, with singular-matrix warnings
+       at the ring's bank nodes, and it leaves the ring at another phase in each run now that
+       ``refiq``'s nodes are held in it, so the presets do not converge.
+     - Open, and listed. The whole-deck loop at every corner replaces this check, and its
+       presets need a ring start that the operating point does not decide.
