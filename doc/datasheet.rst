@@ -241,10 +241,11 @@ Figures not characterised yet
 
 The rms jitter (at most 4 ps, 10 kHz to 100 MHz at 8 GHz) has no estimate yet, because the
 ring's impulse sensitivity and the ``.noise`` runs are not built. The reference spur after the
-ripple trim (at most -35 dBc) has been simulated whole at tt and ss_cold only, by hand:
--35.24 dBc at tt (schematic, ``spur`` bench, commit 0fd9fac) and -36.64 dBc at ss_cold (commit
-365f9c7). The spur runs found that ``refiq``'s mismatch leaves a 250 MHz ripple on ``vt`` that
-the duty correction of the reference squarers, not built yet, is meant to remove. No phase noise plot is given yet, for
+ripple trim (at most -35 dBc) is simulated by hand, not in the sign-off run: -62.94 dBc at tt and
+-52.44 dBc at ss_cold over four mismatch seeds at 0.2 and 0.7 V, and -77.48 and -61.53 dBc at
+ss_hot and ff_hot over two cases each (schematic, ``spur`` bench, commit 43003f5). ff_cold has no
+figure yet. In those runs the reference squarers' duty correction held the 250 MHz ripple from ``refiq``'s
+mismatch to at most 0.51 mV on ``vt``. No phase noise plot is given yet, for
 the same reason as the jitter. ``signoff/pending`` lists every open item with its reason.
 
 Loop gain over the corners
