@@ -55,68 +55,59 @@ command bench per corner, unless the run column says otherwise.
 | Tracking range left, `sch_track_margin_pct` (%) | own, at least 0 | 44.8 | 26.4 | 30.1 | 59.7 | 57.9 | schematic, `ring` |
 | Ring power at 8 GHz (mW) | | 2.07 | 1.56 | 1.66 | 2.98 | 2.89 | schematic, `ring` |
 | Logic clock with `en` low, 0.2 V sine (MHz) | own, 249 to 251 | 250.08 | 250.08 | 250.07 | 250.06 | 250.08 | schematic, `refclk` |
-| Its duty (%) | own, 45 to 55 | 49.8 | 49.7 | 49.8 | 49.8 | 49.5 | schematic, `refclk` |
-| Kpd (V/rad), same at 0.2 and 0.7 V peak to peak | | 0.168 | 0.149 | 0.143 | 0.178 | 0.187 | schematic, `model` |
+| Its duty (%) | own, 45 to 55 | 49.8 | 49.8 | 49.8 | 49.8 | 49.6 | schematic, `refclk` |
+| Kpd (V/rad), same at 0.2 and 0.7 V peak to peak | | 0.167 | 0.148 | 0.142 | 0.178 | 0.187 | schematic, `model` |
 | gm·R1 | | 0.738 | 0.742 | 0.702 | 0.745 | 0.764 | schematic, `model` |
-| `loop_gain_ratio`, Kpd·gm·R1·Kvco/N over 8.5 MHz | own, 0.75 to 1.33 | 1.004 | **0.715** | 0.893 | 1.144 | 0.939 | model, schematic inputs |
-| `bw_min_mhz`, over N, lock points and amplitudes | at least 8 | 12.69 | 8.69 | 10.58 | 13.98 | 11.93 | model, schematic inputs |
-| `bw_max_mhz` | at most 20 | 14.79 | 10.05 | 13.07 | 16.89 | 13.43 | model, schematic inputs |
-| `peaking_db` | at most 2 | 1.01 | 0.96 | 1.13 | 1.31 | 1.08 | model, schematic inputs |
-| `calwait_tau_ratio` | own, at least 10 | 16.9 | 11.7 | 18.0 | 28.3 | 18.0 | model, schematic inputs |
+| `loop_gain_ratio`, Kpd·gm·R1·Kvco/N over 8.5 MHz | own, 0.75 to 1.33 | 1.001 | **0.711** | 0.886 | 1.144 | 0.938 | model, schematic inputs |
+| `bw_min_mhz`, over N, lock points and amplitudes | at least 8 | 12.64 | 8.64 | 10.47 | 13.96 | 11.91 | model, schematic inputs |
+| `bw_max_mhz` | at most 20 | 14.73 | 10.00 | 12.95 | 16.88 | 13.41 | model, schematic inputs |
+| `peaking_db` | at most 2 | 1.01 | 0.96 | 1.14 | 1.31 | 1.08 | model, schematic inputs |
+| `calwait_tau_ratio` | own, at least 10 | 16.9 | 11.7 | 18.1 | 28.3 | 18.0 | model, schematic inputs |
 | `track_offset_mv` | own, at most 40 | 2.7 | 4.6 | 1.3 | 2.2 | 8.0 | model, schematic inputs |
 | `track`'s C/gm, `sch_track_tau_us` (µs) | own, at least 39 | 77.7 | 102.9 | 89.5 | 52.2 | 61.5 | schematic, `track` |
 | `track`'s gm, `sch_track_gm_ns` (nS) | own, at most 1000 | 386 | 350 | 402 | 460 | 390 | schematic, `track` |
 | `lock_time_us`, enable to lock after calibration | at most 30 | 20.26 | 18.72 | 18.72 | 20.26 | 18.72 | RTL in Icarus around the plant, schematic inputs, `model` |
 | `logic`: failed cases, lint, synthesis and reset test | 0 | 0 | | | | | RTL, `logic` (20 cocotb cases) |
-| `loop`: locked at 8 GHz, `lock_typical` (1 = yes) | 1 at tt | 1 | | | | | schematic, whole deck (512 FinFETs) |
-| `loop`: locked, `lock_corners` (1 = yes) | 1 | 1 | 1 | 1 | 1 | 1 | tt: schematic; others: behavioural settling run and ten transistor cycles |
-| Filter start from the lock point, aimed and landed (mV) | | -3.20, -3.19 | 3.44, 3.44 | 3.17, 3.18 | 5.01, 4.99 | -4.94, -4.94 | model, then the run |
-| Settling run: cycles after the release | | 42 | 70 | 70 | 58 | 61 | sized from the model |
-| Settling run: start, final (degrees) | | 10.9, -0.32 | -10.0, -0.97 | -10.0, -0.27 | -10.1, -0.20 | 10.0, 0.50 | tt: schematic; others: behavioural |
-| Settling run: fitted drift over the last 20 cycles (degrees) | at most 0.1 | 0.055 | 0.055 | 0.008 | -0.0005 | -0.034 | tt: schematic; others: behavioural |
-| Ten transistor cycles: start, end (degrees) | | | -3.60, -0.61 | -3.48, -1.74 | -7.64, -0.85 | 4.01, -0.42 | schematic |
-| `step_error_pct` against the model | at most 20 | 5.53 | 3.89 | 6.84 | 9.69 | 4.35 | tt: schematic; others: behavioural, against the model |
-| Supply power, locked at 8 GHz (mW) | at most 20 at tt | 2.58 | 2.00 | 2.13 | 3.58 | 3.47 | schematic |
-| Loop bench, CPU-minutes on one core | | 31.0 | 30.7 | 31.7 | 33.6 | 30.3 | whole bench, CI run of commit 73a5844 |
+| `loop`: locked at 8 GHz, `lock_typical` (1 = yes) | 1 at tt | 1 | | | | | schematic, whole deck (602 FinFETs) |
+| `loop`: locked, `lock_corners` (1 = yes) | 1 | 1 | 1 | 1 | **0** | 1 | tt: schematic; others: behavioural settling run and ten transistor cycles |
+| Filter start from the lock point, aimed and landed (mV) | | -3.20, -3.27 | 3.44, 3.44 | 3.18, 3.18 | 5.01, 4.98 | -4.94, -4.96 | model, then the run |
+| Settling run: cycles after the release | | 42 | 70 | 71 | 58 | 61 | sized from the model |
+| Settling run: start, final (degrees) | | 10.08, 0.00 | -10.02, -0.61 | -9.95, 0.16 | -9.97, -0.16 | 9.98, 0.86 | tt: schematic; others: behavioural |
+| Settling run: fitted drift over the last 20 cycles (degrees) | at most 0.1 | 0.001 | 0.050 | 0.010 | -0.029 | -0.047 | tt: schematic; others: behavioural |
+| Ten transistor cycles: start, end (degrees) | | | 7.21, 2.01 | 8.67, -0.26 | **-0.54, -1.51** | 13.66, 1.15 | schematic |
+| `step_error_pct` against the model | at most 20 | 6.20 | 2.88 | 5.41 | 9.45 | 4.65 | tt: schematic; others: behavioural, against the model |
+| Supply power, locked at 8 GHz (mW) | at most 20 at tt | 2.61 | 2.03 | 2.16 | 3.63 | 3.54 | schematic |
+| Loop bench, CPU-minutes on one core | | 27.7 | 30.1 | 32.0 | 35.9 | 31.6 | whole bench |
 | Logic flow: setup and hold slack, worse of the slow and fast library corners, 5 % derate (ns) | at least 0 | 1.141, 0.018 | | | | | layout of the logic, `flow` |
 | Logic flow: routing and antenna violations | 0 | 0 | | | | | layout of the logic, `flow` |
 | Divider I/Q error, `sch_iq_err_3sigma_deg` (degrees) | at most 2 | 0.439 | 0.620 | 0.540 | 0.314 | 0.383 | schematic, `divider` (32 seeds) |
 | Retimer margin, `sch_retimer_margin_ps` (ps) | own, at least 20 | 34.1 | 43.2 | 38.5 | 26.4 | 31.4 | schematic, `divider` |
-| `refiq` duty error with mismatch, `sch_duty_err_3sigma_pct` (%) | own, at most 2 | 0.59 | 0.72 | 0.59 | 0.51 | 0.55 | schematic, `refiq` (6 seeds, 0.2 and 0.7 V) by hand at commit 651f572 |
-| `refiq` I/Q error with mismatch, `sch_iq_err_3sigma_deg` (degrees) | own, at most 1 | 0.965 | **1.589** | **1.113** | **2.275** | 0.917 | schematic, `refiq` by hand at commit 651f572 |
-| Envelope detector's rejection of the fundamental, `sch_ed_fund_rejection_db` (dB) | own, at least 20 | 34.2 | 50.2 | 22.8 | 50.6 | 49.9 | schematic, `envdet` by hand at commit f8249e0 |
+| `refiq` duty error with mismatch, `sch_duty_err_3sigma_pct` (%) | own, at most 2 | 0.59 | 0.72 | 0.59 | 0.51 | 0.55 | schematic, `refiq` (6 seeds, 0.2 and 0.7 V) |
+| `refiq` I/Q error with mismatch, `sch_iq_err_3sigma_deg` (degrees) | own, at most 1 | 0.965 | **1.590** | **1.113** | **2.275** | 0.917 | schematic, `refiq` |
+| Envelope detector's rejection of the fundamental, `sch_ed_fund_rejection_db` (dB) | own, at least 20 | 34.2 | 50.2 | 22.8 | 50.6 | 49.9 | schematic, `envdet` |
 | Reference spur after trim, `sch_trimmed_dbc` (dBc) | at most -35 | -62.94 | -77.48 (2 of 8 cases) | -52.44 | none | -61.53 (2 of 8 cases) | schematic, `spur` by hand at commit 43003f5, not in CI |
 | Sideband at twice the reference after trim, `sch_h2_trimmed_dbc` (dBc) | own, at most -55 | -78.61 | -80.42 (2 cases) | -67.30 | none | -76.41 (2 cases) | schematic, `spur` by hand at commit 43003f5, not in CI |
 | Largest lock phase, `sch_lock_phase_max_deg` (degrees) | own, at most 25 | 9.57 | 4.92 (2 cases) | 6.86 | none | 4.68 (2 cases) | schematic, `spur` by hand at commit 43003f5, not in CI |
 
 Figures in bold miss their limit. Every figure of the table without a run named in its last
-column comes from the whole CI run of commit 620f5ec (`.ci/run` on a clean clone with an empty
-HOME), except the settling runs at ss_hot, ss_cold, ff_cold and ff_hot and the `lock_corners`
-and `step_error_pct` figures there, which come from the whole CI run of commit 73a5844, the
-tree that marks the behavioural ring's crossings (below), and from hand runs of its loop bench
-at commit df8feaa, which gave the same figures. Their ten transistor cycles run no behavioural
-view, and gave the same figures in every run.
+column comes from the whole CI run of commit b2a7a44 (`.ci/run` on a clean clone with an empty
+HOME, 45.0 minutes, SIGNOFF OPEN), which gave the same loop figures as hand runs of commit
+0e4c547 at every corner.
 
-The loop locks at every corner under the settled test of the Verification section. Each
-settling run starts its filter where the 10-degree step leaves the loop's slowest mode (the
-R1-C1 mode, about 129 ns at tt) still, so the run settles on its fast modes alone. The model
-gives that start, three preset runs of 3.25 hold cycles aim C1 there, and the run is sized from
-the model. C1's correction between the preset runs counts how C1's current in the hold pulls the
-lock point, which the first version missed, so that it overshot and needed a fourth run. At tt
-the transistor run settles 54 ns after the release and drifts 0.055 degree over its last 20
-cycles, in 42 reference cycles and 37.0 CPU-minutes (47.3 in the run of commit ff0a158).
-
-In the CI run of commit 620f5ec the behavioural run at ff_cold drifted 0.107 degree, against the
-0.1 allowed, and `lock_corners` failed there. The behavioural ring's edges reached the
-behavioural dividers only at the next 5 ps time point, so the detector saw up to a step of
-jitter on every `divi` edge, and the loop's response moved the ring's phase by about 0.05
-degree over a few cycles. The behavioural ring now puts a kink on a 10 fF node at each crossing
-of `vdd`/2, which makes the solver place a time point there. In a 100 ns run of the behavioural
-chain at ff_cold the spread of the `divi` edges behind their ring edges fell from 1.4 ps rms to
-none, and the hand runs at commit df8feaa drift -0.0005, 0.055, 0.008 and -0.034 degree at
-ff_cold, ss_hot, ss_cold and ff_hot. `loop_gain_ratio` still misses at ss_hot (0.715 against
-0.75), with two attempts recorded in the model note, while the bandwidth rows hold there. The
-loop note (`doc/loop.rst`) gives each failure met on the way, with its cause and fix.
+The loop locks at tt, ss_hot, ss_cold and ff_hot under the settled test of the Verification
+section, and misses at ff_cold. Each settling run starts its filter where the 10-degree step
+leaves the loop's slowest mode (the R1-C1 mode, about 129 ns at tt) still, so the run settles on
+its fast modes alone. The model gives that start, three preset runs of 3.25 hold cycles aim C1
+there, and the run is sized from the model. At tt the transistor run drifts 0.001 degree over
+its last 20 cycles, in 42 reference cycles and 27.7 CPU-minutes. Each transistor run starts
+`refiq` from a warm-up of `refiq` alone, because its duty integrators otherwise carried the
+reference's abrupt start into the run, and tt drifted 0.384 degree. At ff_cold the ten
+transistor cycles started at -0.54 degree where -4 was aimed and failed their correction test.
+Their preset runs do not converge there, because the deck's operating point is found only by
+gmin stepping, which leaves the ring at another phase in each run. `loop_gain_ratio` still
+misses at ss_hot (0.711 against 0.75), with two attempts recorded in the model note, while the
+bandwidth rows hold there. The loop note (`doc/loop.rst`) gives each failure met on the way,
+with its cause and fix.
 
 The logic goes through the stock OpenROAD flow on ASAP7 (`doc/flow.rst`). At the worse of the
 kit's slow and fast library corners, with a 5 % derate, its setup slack is 1.141 ns and its hold
@@ -147,17 +138,11 @@ so the bench, its own rows and the complementary-phase fault stay out of the sig
 the pending list says so. The duty integrators also need a settled start in the loop bench,
 whose transistor runs now begin from a warm-up of `refiq` alone (`doc/loop.rst`).
 
-The whole CI run of commit 73a5844 took 48.9 minutes on an otherwise idle machine, against
-86.6 for commit ff0a158 and the 70 asked for, and ended SIGNOFF OPEN: every item that fails is
-in the pending list. The ring and model benches take 3.5 to 4.0 and 2.3 to 2.7 CPU-minutes a
-corner (12.1 to 13.1 and 7.5 to 8.4 before), so the loops start 4 to 9 minutes in. The loop
-benches take 30.3 to 33.6 CPU-minutes, ff_cold, the last to finish, sets the run's length, and
-the planted faults take 6 minutes after it. The run before it, of commit 620f5ec, took 59.0
-minutes while sharing its last 25 minutes with four hand runs, and ended SIGNOFF FAIL on
-`lock_corners` at ff_cold alone, which the marked crossings mend. Both planted faults in the
-configuration were caught in both runs (C1 and C2 exchanged in the filter fails the peaking
-row, and calibration that keeps the last
-reading fails the logic bench).
+The whole CI run of commit b2a7a44 took 45.0 minutes on an otherwise idle machine and ended
+SIGNOFF OPEN: every item that fails is in the pending list. The loop benches took 27.7 to 35.9
+CPU-minutes a corner on the 602-FinFET deck, and the two planted faults in the configuration
+took 3.4 minutes after them and were both caught (C1 and C2 exchanged in the filter fails the
+peaking row, and calibration that keeps the last reading fails the logic bench).
 
 The rows of the specification that no bench measures yet, and the rows not met, are listed
 with their reasons in `signoff/pending`, which the test command prints. The model's note
