@@ -8,10 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from . import model
+from .bands import BANDS
+from .reference import PERIOD, REFERENCE_HZ
 
-REFERENCE_HZ = 250e6
-PERIOD = 1 / REFERENCE_HZ
-BANDS = 32
 RATIOS = {0: 24, 1: 28, 2: 32}
 CLAMP = (0.10, 0.60)
 LEVEL_SHARES = (0.5, 2 / 7, 5 / 7)

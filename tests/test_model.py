@@ -6,7 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from kasro import bands, model, spice
+from kasro import bands, inputs, model, spice
+from kasro.bands import WINDOW, choose_band, vt_at
 from kasro.benches import model as bench
 from kasro.loopfilter import Filter, Loop
 from kasro.model import LoopParams, ModelError, SampledLoop
@@ -334,7 +335,7 @@ Cw_vc1 vc1 vss {cw}
 
 
 def test_filter_is_read_as_wired_and_scaled():
-    part = bench.read_filter(FILTER, spice.corner("ss_cold"))
+    part = inputs.read_filter(FILTER, spice.corner("ss_cold"))
     print(part)
     assert part["r1"] == pytest.approx(5.02e3 * 0.8)
     assert part["c1"] == pytest.approx(29.9e-12 * 1.2 + 0.15e-15)
@@ -345,10 +346,10 @@ def test_filter_is_read_as_wired_and_scaled():
 
 def test_filter_with_c1_and_c2_exchanged_moves_the_rows():
     swapped = FILTER.replace("{29.9p*cfac}", "{C1}").replace("{233f*cfac}", "{29.9p*cfac}").replace("{C1}", "{233f*cfac}")
-    part = bench.read_filter(swapped, spice.corner("tt"))
+    part = inputs.read_filter(swapped, spice.corner("tt"))
     assert part["c1"] == pytest.approx(233e-15 + 0.15e-15)
     assert part["c2"] == pytest.approx(29.9e-12)
-    good = SampledLoop(dataclasses.replace(PLACEMENT, **bench.read_filter(FILTER, spice.corner("tt"))))
+    good = SampledLoop(dataclasses.replace(PLACEMENT, **inputs.read_filter(FILTER, spice.corner("tt"))))
     bad = SampledLoop(dataclasses.replace(PLACEMENT, **part))
     print(f"peaking {good.peaking_db():.2f} dB as placed, {bad.peaking_db():.2f} dB with C1 and C2 exchanged")
     assert good.stable and not bad.stable
@@ -364,17 +365,17 @@ def test_filter_with_c1_and_c2_exchanged_moves_the_rows():
 ])
 def test_filter_refuses_a_garbled_netlist(text):
     with pytest.raises(spice.SpiceError):
-        bench.read_filter(text, spice.corner("tt"))
+        inputs.read_filter(text, spice.corner("tt"))
 
 
 def test_instance_connects_ports_by_name():
     text = ".subckt bias en ibn ibr vdd vss\n.ends\n"
-    line = bench.instance(text, "bias", "b", {"vss": "0", "en": "en", "ibn": "n1", "ibr": "r1", "vdd": "vdd"})
+    line = inputs.instance(text, "bias", "b", {"vss": "0", "en": "en", "ibn": "n1", "ibr": "r1", "vdd": "vdd"})
     assert line == "Xb en n1 r1 vdd 0 bias"
     with pytest.raises(spice.SpiceError):
-        bench.instance(text, "bias", "b", {"en": "en", "ibn": "n1", "vdd": "vdd", "vss": "0"})
+        inputs.instance(text, "bias", "b", {"en": "en", "ibn": "n1", "vdd": "vdd", "vss": "0"})
     with pytest.raises(spice.SpiceError):
-        bench.instance(text, "ring", "r", {})
+        inputs.instance(text, "ring", "r", {})
 
 
 STAGE_BIAS = """
@@ -400,13 +401,13 @@ Cw_pg pg vss {cw}
 
 
 def test_bias_stages_keep_the_output_devices_and_hold_their_gates():
-    chosen, edge = bench.output_stages(STAGE_BIAS)
+    chosen, edge = inputs.output_stages(STAGE_BIAS)
     names = [words[0] for words, _ in chosen]
     print(f"stage elements {names}, edge {edge}")
     assert edge == ["ibd", "pg", "x", "xo"]
     assert set(names) == {"Npo1", "Npo1c", "No5", "Npt", "Ncg", "Rl1", "Rl2", "Rl3", "Rl4", "Nlsw", "Cw_po1"}
 
-    lines, nets = bench.bias_block(STAGE_BIAS, "p", {"ibd": 0.31, "pg": 0.42, "x": 0.45, "xo": 0.12})
+    lines, nets = inputs.bias_block(STAGE_BIAS, "p", {"ibd": 0.31, "pg": 0.42, "x": 0.45, "xo": 0.12})
     assert "Vhold_p_pg bias_p_pg 0 0.420000000" in lines
     assert "Npo1c_p ibn_p bias_p_pg bias_p_po1 vdd pmos_lvt l=40n nfin=24" in lines
     assert "No5_p ibp_p bias_p_ibd 0 0 nmos_lvt l=40n nfin=8" in lines
@@ -417,17 +418,17 @@ def test_bias_stages_keep_the_output_devices_and_hold_their_gates():
 
 def test_bias_stages_refuse_a_missing_output_or_level():
     with pytest.raises(spice.SpiceError, match="no subcircuit bias"):
-        bench.output_stages(".subckt other a b\n.ends\n")
+        inputs.output_stages(".subckt other a b\n.ends\n")
     with pytest.raises(spice.SpiceError, match="no port ibn"):
-        bench.output_stages(STAGE_BIAS.replace("en ibn ibp", "en ibx ibp"))
+        inputs.output_stages(STAGE_BIAS.replace("en ibn ibp", "en ibx ibp"))
     with pytest.raises(spice.SpiceError, match="reaches its port ib_fd"):
-        bench.output_stages(STAGE_BIAS.replace("Npo1 po1 pg vdd", "Npo1 po1 pg ib_fd"))
+        inputs.output_stages(STAGE_BIAS.replace("Npo1 po1 pg vdd", "Npo1 po1 pg ib_fd"))
     with pytest.raises(spice.SpiceError, match="bias node x"):
-        bench.bias_block(STAGE_BIAS, "p", {"ibd": 0.31, "pg": 0.42, "xo": 0.12})
+        inputs.bias_block(STAGE_BIAS, "p", {"ibd": 0.31, "pg": 0.42, "xo": 0.12})
 
 
 def test_whole_bias_block_without_levels():
-    lines, _ = bench.bias_block(STAGE_BIAS, "a")
+    lines, _ = inputs.bias_block(STAGE_BIAS, "a")
     assert lines[0] == "Xbias_a en ibn_a ibp_a ib_tia_a ib_fd_a ib_ed_a ibr_a vlo_a vmid_a vhi_a vdd 0 bias"
 
 
@@ -440,47 +441,47 @@ def detector_values(late_p, late_m, early_p=None, early_m=None):
 def test_detector_gain_and_zero_phase():
     # 0.16 V/rad with zero output 2 degrees early
     kpd = 0.16
-    figures = bench.detector_figures(detector_values(kpd * math.radians(12), kpd * math.radians(-8)), "test")
+    figures = inputs.detector_figures(detector_values(kpd * math.radians(12), kpd * math.radians(-8)), "test")
     assert figures["kpd"] == pytest.approx(kpd)
     assert figures["zero_deg"] == pytest.approx(-2.0)
     assert figures["vcm"] == pytest.approx(0.35)
 
 
 def test_detector_with_a_swapped_sign_or_unsettled_output_fails():
-    with pytest.raises(bench.measure.MeasureError):
-        bench.detector_figures(detector_values(-0.03, 0.03), "test")
-    with pytest.raises(bench.measure.MeasureError):
-        bench.detector_figures(detector_values(0.03, -0.03, 0.032, -0.032), "test")
+    with pytest.raises(inputs.measure.MeasureError):
+        inputs.detector_figures(detector_values(-0.03, 0.03), "test")
+    with pytest.raises(inputs.measure.MeasureError):
+        inputs.detector_figures(detector_values(0.03, -0.03, 0.032, -0.032), "test")
     values = detector_values(0.03, -0.03)
     del values["ivc_m"]
     with pytest.raises(spice.SpiceError):
-        bench.detector_figures(values, "test")
+        inputs.detector_figures(values, "test")
 
 
 def test_pole_from_a_known_step():
     when = np.arange(0, 10e-9, 2e-12)
     tau = 1 / (2 * math.pi * 290e6)
     output = np.where(when < 5e-9, 0.0, 0.028 * (1 - np.exp(-(when - 5e-9) / tau)))
-    pole, resistance = bench.pole_from_step(when, output, 5e-9, 2e-6)
+    pole, resistance = inputs.pole_from_step(when, output, 5e-9, 2e-6)
     assert pole == pytest.approx(290e6, rel=0.01)
     assert resistance == pytest.approx(14e3, rel=0.01)
-    with pytest.raises(bench.measure.MeasureError):
-        bench.pole_from_step(when, -output, 5e-9, 2e-6)
-    with pytest.raises(bench.measure.MeasureError):
-        bench.pole_from_step(when, output + 3e-3 * when / 1e-9, 5e-9, 2e-6)
+    with pytest.raises(inputs.measure.MeasureError):
+        inputs.pole_from_step(when, -output, 5e-9, 2e-6)
+    with pytest.raises(inputs.measure.MeasureError):
+        inputs.pole_from_step(when, output + 3e-3 * when / 1e-9, 5e-9, 2e-6)
 
 
 def test_transconductor_figures():
     # 190 uS at vdd/2, 180 and 200 uS at the window ends, 1 MOhm
     currents = [1.9e-6, -1.9e-6, 1.8e-6, -1.8e-6, 2.0e-6, -2.0e-6, 50e-9, -50e-9]
-    found = bench.tia_figures(currents)
+    found = inputs.tia_figures(currents)
     assert found["gm"] == pytest.approx(190e-6)
     assert found["gm_spread"] == pytest.approx(200 / 180)
     assert found["rout"] == pytest.approx(1e6)
-    with pytest.raises(bench.measure.MeasureError):
-        bench.tia_figures([-value for value in currents[:6]] + currents[6:])
-    with pytest.raises(bench.measure.MeasureError):
-        bench.tia_figures(currents[:7])
+    with pytest.raises(inputs.measure.MeasureError):
+        inputs.tia_figures([-value for value in currents[:6]] + currents[6:])
+    with pytest.raises(inputs.measure.MeasureError):
+        inputs.tia_figures(currents[:7])
 
 
 class FakeSweep:
@@ -505,7 +506,7 @@ def test_band_search_finds_the_band_nearest_the_centre():
         return FakeSweep(band)
 
     for target in (6e9, 7e9, 8e9):
-        band, voltage = bench.choose_band(bands, target)
+        band, voltage = choose_band(bands, target)
         best = min(range(32), key=lambda k: abs((target / (10e9 / (1 + 0.04 * k)) - 1) / 0.2))
         print(f"{target / 1e9:.0f} GHz: band {band} at {voltage:.3f} V")
         assert band == best
@@ -520,9 +521,9 @@ def test_band_search_from_a_faster_band_gives_the_same_band_sooner():
         seen.append(band)
         return FakeSweep(band)
 
-    whole = bench.choose_band(FakeSweep, 6e9)
-    eight, _ = bench.choose_band(FakeSweep, 8e9)
-    assert bench.choose_band(bands, 6e9, eight) == whole
+    whole = choose_band(FakeSweep, 6e9)
+    eight, _ = choose_band(FakeSweep, 8e9)
+    assert choose_band(bands, 6e9, eight) == whole
     assert len(set(seen)) <= 4
 
 
@@ -545,9 +546,9 @@ def test_band_search_interpolates_to_the_scanned_band_in_few_sweeps():
 
         start = 0
         for target in (8e9, 7e9, 6e9):
-            band, _ = bench.choose_band(bands, target, start)
-            scanned = [k for k in range(32) if bench.vt_at(kind(k), target) is not None]
-            best = min(scanned, key=lambda k: abs(bench.vt_at(kind(k), target) - 0.35))
+            band, _ = choose_band(bands, target, start)
+            scanned = [k for k in range(32) if vt_at(kind(k), target) is not None]
+            best = min(scanned, key=lambda k: abs(vt_at(kind(k), target) - 0.35))
             print(f"{kind.__name__} {target / 1e9:.0f} GHz: band {band}, scan gives {best}; {len(seen)} bands swept so far")
             assert band == best
             start = band
@@ -572,7 +573,7 @@ def test_band_search_on_the_nominal_law_sweeps_two_bands_per_target():
     start = 0
     for target in (8e9, 7e9, 6e9):
         before = len(set(seen))
-        start, _ = bench.choose_band(bands, target, start)
+        start, _ = choose_band(bands, target, start)
         print(f"{target / 1e9:.0f} GHz: band {start}, {len(set(seen)) - before} new sweeps")
         assert len(set(seen)) - before <= 2
     assert len(set(seen)) == 6
@@ -584,7 +585,7 @@ class AnchoredBands:
     def __init__(self, kind, reads=1.0):
         self.kind = kind
         self.seen = []
-        centre = 0.5 * sum(bench.WINDOW)
+        centre = 0.5 * sum(WINDOW)
         self.anchors = {band: reads / float(kind(band).frequency(centre)) for band in (0, 31)}
 
     def __call__(self, band):
@@ -597,8 +598,8 @@ def test_band_search_from_the_anchors_sweeps_fewer_bands():
         bands = AnchoredBands(kind)
         start = 0
         for target in (8e9, 7e9, 6e9):
-            band, _ = bench.choose_band(bands, target, start)
-            assert band == bench.choose_band(kind, target, start)[0]
+            band, _ = choose_band(bands, target, start)
+            assert band == choose_band(kind, target, start)[0]
             start = band
         print(f"{kind.__name__}: {len(set(bands.seen))} bands swept from the anchors")
         assert len(set(bands.seen)) <= most
@@ -610,27 +611,27 @@ def test_band_search_gives_the_same_bands_whatever_the_anchors_read():
     for reads in (0.97, 1.03):
         bands = AnchoredBands(CurvedSweep, reads)
         for target in (8e9, 7e9, 6e9):
-            assert bench.choose_band(bands, target) == bench.choose_band(CurvedSweep, target)
+            assert choose_band(bands, target) == choose_band(CurvedSweep, target)
 
 
 def test_band_search_with_no_band_in_reach_fails():
-    with pytest.raises(bench.measure.MeasureError):
-        bench.choose_band(FakeSweep, 20e9)
+    with pytest.raises(inputs.measure.MeasureError):
+        choose_band(FakeSweep, 20e9)
 
 
 def test_lock_points_span_the_middle_of_the_band():
     sweep = FakeSweep(5)
     points = bench.lock_points(sweep)
-    low, high = sweep.frequency(np.array(bench.WINDOW))
+    low, high = sweep.frequency(np.array(WINDOW))
     assert points[0] == pytest.approx(0.26, abs=1e-3)
     assert points[-1] == pytest.approx(0.44, abs=1e-3)
     assert sweep.frequency(points[2]) == pytest.approx(0.5 * (low + high), rel=1e-5)
 
 
 def test_worst_kpd_in_both_orders():
-    assert bench.worst_kpd({"200mv": {"kpd": 0.150}, "700mv": {"kpd": 0.170}}) == "200mv"
-    assert bench.worst_kpd({"200mv": {"kpd": 0.170}, "700mv": {"kpd": 0.150}}) == "700mv"
-    assert bench.worst_kpd({"200mv": {"kpd": 0.163}, "700mv": {"kpd": 0.190}}) == "700mv"
+    assert inputs.worst_kpd({"200mv": {"kpd": 0.150}, "700mv": {"kpd": 0.170}}) == "200mv"
+    assert inputs.worst_kpd({"200mv": {"kpd": 0.170}, "700mv": {"kpd": 0.150}}) == "700mv"
+    assert inputs.worst_kpd({"200mv": {"kpd": 0.163}, "700mv": {"kpd": 0.190}}) == "700mv"
 
 
 TRACK_TEXT = """Vin in 0 1
@@ -646,7 +647,7 @@ TRACK_TEXT = """Vin in 0 1
 
 
 def test_track_deck_stops_after_the_figures_it_needs():
-    body, stop = bench.figures_only(TRACK_TEXT, ["sch_gain"])
+    body, stop = inputs.figures_only(TRACK_TEXT, ["sch_gain"])
     print(body)
     assert stop == pytest.approx(101e-6)
     assert ".tran 0.1u 0.000101 0 1u" in body.split("\n")
@@ -658,34 +659,34 @@ def test_track_deck_stops_after_the_figures_it_needs():
 
 def test_track_deck_refuses_a_missing_or_untimed_figure():
     with pytest.raises(spice.SpiceError, match="measures no sch_offset"):
-        bench.figures_only(TRACK_TEXT, ["sch_gain", "sch_offset"])
+        inputs.figures_only(TRACK_TEXT, ["sch_gain", "sch_offset"])
     with pytest.raises(spice.SpiceError, match="fixed times"):
-        bench.figures_only(TRACK_TEXT, ["t_up"])
+        inputs.figures_only(TRACK_TEXT, ["t_up"])
     with pytest.raises(spice.SpiceError, match="maximum step"):
-        bench.figures_only(TRACK_TEXT.replace(".tran 0.1u 3010u 0 1u", ".tran 0.1u 3010u"), ["sch_gain"])
+        inputs.figures_only(TRACK_TEXT.replace(".tran 0.1u 3010u 0 1u", ".tran 0.1u 3010u"), ["sch_gain"])
 
 
 def test_bench_without_the_track_deck_fails_before_any_run(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "TRACK_DECK", tmp_path / "track.sp")
+    monkeypatch.setattr(inputs, "TRACK_DECK", tmp_path / "track.sp")
     with pytest.raises(spice.SpiceError, match="track.sp is missing"):
-        bench.check_track_inputs(".subckt ring vt vtr en ibr ck vdd vss\n.ends\n")
+        inputs.check_track_inputs(".subckt ring vt vtr en ibr ck vdd vss\n.ends\n")
 
 
 def test_bench_with_a_ring_without_vtr_fails(tmp_path, monkeypatch):
     deck = tmp_path / "track.sp"
     deck.write_text("track deck\n")
-    monkeypatch.setattr(bench, "TRACK_DECK", deck)
+    monkeypatch.setattr(inputs, "TRACK_DECK", deck)
     with pytest.raises(spice.SpiceError, match="no vtr port"):
-        bench.check_track_inputs(".subckt ring vt en band0 ck vdd vss\n.ends\n")
+        inputs.check_track_inputs(".subckt ring vt en band0 ck vdd vss\n.ends\n")
 
 
 def test_bench_at_an_unknown_corner_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="nokit"):
-        bench.model_inputs(tmp_path, "nokit")
+        inputs.model_inputs(tmp_path, "nokit")
 
 
 def test_detector_refuses_an_unknown_amplitude(tmp_path):
     corner = spice.corner("tt")
     for labels in (["500mv"], []):
-        with pytest.raises(bench.measure.MeasureError):
-            bench.measure_detector(tmp_path, "", corner, labels)
+        with pytest.raises(inputs.measure.MeasureError):
+            inputs.measure_detector(tmp_path, "", corner, labels)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from kasro import measure, spice
+from kasro import measure, ringdeck, spice
 from kasro.benches import ring
 
 CORNER_TEMP, CORNER_VDD = 27.0, 0.7
@@ -62,12 +62,12 @@ def test_a_vdd_param_after_the_header_changes_the_supply(tmp_path):
 
 
 def test_the_deck_places_its_overrides_and_one_ibr_stand_in():
-    body, _ = ring.deck(8, fixed=0.33, vtr=0.2, temp=125, vdd=0.735)
+    body, _ = ringdeck.deck(8, fixed=0.33, vtr=0.2, temp=125, vdd=0.735)
     assert ".temp 125" in body and ".param vdd=0.735" in body
     assert "Vtr vtr 0 0.200000" in body
-    assert body.count(ring.IBR_SINK) == 1
+    assert body.count(ringdeck.IBR_SINK) == 1
     assert "Xring vt vtr en ibr band0 band1 band2 band3 band4 ck vdd 0 ring" in body
-    plain, _ = ring.deck(8, fixed=0.33)
+    plain, _ = ringdeck.deck(8, fixed=0.33)
     assert "Vtr vtr 0 {vdd/2}" in plain and ".temp" not in plain
 
 
@@ -165,26 +165,26 @@ def test_a_target_outside_every_band_fails():
 
 def lagged_waves(delay, level=0.35):
     """A clock whose frequency follows 8 GHz + 2 GHz/V about 0.35 V of the ramp, delay behind it."""
-    when = np.arange(0.0, ring.START + 2 * ring.RAMP, 0.5e-12)
-    rate = 8e9 + 2e9 * (ring.tuning_voltage(when - delay) - 0.35)
+    when = np.arange(0.0, ringdeck.START + 2 * ringdeck.RAMP, 0.5e-12)
+    rate = 8e9 + 2e9 * (ringdeck.tuning_voltage(when - delay) - 0.35)
     phase = np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(when))))
     return {"time": when, "v(ck)": level + level * np.sin(2 * np.pi * phase), "i(vdd)": np.full_like(when, -1e-3)}
 
 
 def test_the_up_ramp_lag_is_the_ramp_rate_times_the_delay():
     print("sweeping a linear band 0.2 ns behind its ramp")
-    sweep = ring.Sweep(6, lagged_waves(0.2e-9), 0.35, 1)
+    sweep = ringdeck.Sweep(6, lagged_waves(0.2e-9), 0.35, 1)
     voltages, lag = sweep.rise_lag()
     inside = (voltages >= ring.WINDOW[0]) & (voltages <= ring.WINDOW[1])
-    rate = (ring.SWEEP[1] - ring.SWEEP[0]) / ring.RAMP
+    rate = (ringdeck.SWEEP[1] - ringdeck.SWEEP[0]) / ringdeck.RAMP
     assert lag[inside] == pytest.approx(rate * 0.2e-9, abs=1e-3)
     assert sweep.frequency(0.35) == pytest.approx(8e9, rel=2e-4)
 
 
 def test_an_up_ramp_read_through_the_lag_gives_the_band():
     waves = lagged_waves(0.2e-9)
-    voltages, lag = ring.Sweep(6, waves, 0.35, 1).rise_lag()
-    alone = ring.Rise(6, waves, 0.35, 1)
+    voltages, lag = ringdeck.Sweep(6, waves, 0.35, 1).rise_lag()
+    alone = ringdeck.Rise(6, waves, 0.35, 1)
     with pytest.raises(measure.MeasureError, match="lag"):
         alone.frequency(0.35)
     alone.calibrate(voltages, lag)
@@ -198,16 +198,16 @@ def test_an_up_ramp_read_through_the_lag_gives_the_band():
 
 def test_reach_inverts_the_rising_part_and_rejects_a_dip_in_the_window():
     line = np.polynomial.Polynomial([8e9 - 0.7e9, 2e9])
-    assert ring.reach(line, [7.7e9, 8.3e9]) == pytest.approx([0.2, 0.5], abs=1e-6)
+    assert ringdeck.reach(line, [7.7e9, 8.3e9]) == pytest.approx([0.2, 0.5], abs=1e-6)
 
     # a dip while the bias settles, below the window, is left out
     curvature = 0.5e9 / 0.23 ** 2
     dipped = np.polynomial.Polynomial([7.5e9 + 0.0144 * curvature, -0.24 * curvature, curvature])
     assert dipped(0.12) == pytest.approx(7.5e9) and dipped(0.1) > dipped(0.12)
-    assert ring.reach(dipped, [8.0e9]) == pytest.approx([0.35], abs=1e-5)
+    assert ringdeck.reach(dipped, [8.0e9]) == pytest.approx([0.35], abs=1e-5)
     falling = np.polynomial.Polynomial.fit([0.1, 0.3, 0.4, 0.54], [7.5e9, 7.9e9, 7.8e9, 8.3e9], 3)
     with pytest.raises(measure.MeasureError):
-        ring.reach(falling, [8.0e9])
+        ringdeck.reach(falling, [8.0e9])
 
 
 # stand in for the bias block
@@ -226,7 +226,7 @@ Cw_ibd ibd vss {cw}
 
 
 def test_the_output_stage_keeps_the_filtered_gate_and_holds_its_edge():
-    lines, edge = ring.output_stage(BIAS_TEXT)
+    lines, edge = ringdeck.output_stage(BIAS_TEXT)
     assert edge == ["enb", "ibd"]
     assert "Nro_bias ibr bias_ibrg 0 0 nmos_lvt l=40n nfin=132" in lines
     assert "Rf_bias bias_ibd bias_ibrg {500k*rfac}" in lines
@@ -236,12 +236,12 @@ def test_the_output_stage_keeps_the_filtered_gate_and_holds_its_edge():
 
 def test_a_bias_block_without_an_ibr_device_fails():
     with pytest.raises(spice.SpiceError, match="no subcircuit bias"):
-        ring.output_stage(".subckt other a b\n.ends\n")
+        ringdeck.output_stage(".subckt other a b\n.ends\n")
     with pytest.raises(spice.SpiceError, match="drives ibr"):
-        ring.output_stage(BIAS_TEXT.replace("Nro ibr", "Nro ibx"))
+        ringdeck.output_stage(BIAS_TEXT.replace("Nro ibr", "Nro ibx"))
 
 
 def test_a_band_between_two_runs_is_their_geometric_mean():
-    between = ring.Between(7, Band(6, 8.0e9, 2e9), Band(8, 7.2e9, 1.8e9))
+    between = ringdeck.Between(7, Band(6, 8.0e9, 2e9), Band(8, 7.2e9, 1.8e9))
     assert between.frequency(0.35) == pytest.approx(np.sqrt(8.0e9 * 7.2e9))
     assert between.gain(0.35) == pytest.approx(0.5 * (2e9 * np.sqrt(7.2 / 8.0) + 1.8e9 * np.sqrt(8.0 / 7.2)), rel=1e-4)

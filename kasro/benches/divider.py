@@ -8,9 +8,9 @@ import numpy as np
 
 from .. import measure, mismatch, quadrature, spice
 from ..bench import run_folder
-from .ring import count_parts
+from ..reference import REFERENCE_HZ
+from ..ringdeck import count_parts
 
-REFERENCE_HZ = 250e6
 OUTPUT_PERIOD = 1 / REFERENCE_HZ
 RATIOS = (24, 28, 32)
 STEPS_PER_CYCLE = 50

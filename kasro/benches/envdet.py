@@ -6,9 +6,8 @@ import numpy as np
 
 from .. import measure, spice, spur
 from ..bench import run_folder
+from ..reference import PERIOD, REFERENCE_HZ
 
-REFERENCE_HZ = 250e6
-PERIOD = 1 / REFERENCE_HZ
 VC_LEVEL = 0.35
 BIAS_A = 10e-6
 # the shorter step is the fallback where the solver gives up

@@ -7,18 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import measure, model, spice
-from ..bands import lock_band
+from .. import measure, model, ringdeck, spice
+from ..bands import WINDOW, lock_band
 from ..bench import run_folder
+from ..inputs import model_inputs, read_filter, value
+from ..reference import PERIOD, REFERENCE_HZ
 from ..usage import cpu_minutes
-from . import model as model_bench
-from . import ring
 
-REFERENCE_HZ = 250e6
-PERIOD = 1 / REFERENCE_HZ
 RATIO = 32
 TARGET_HZ = REFERENCE_HZ * RATIO
-WINDOW = (0.20, 0.50)
 STEP_DEG = 10.0
 CHECK_STEP_DEG = 4.0
 HOLD_CYCLES = 3
@@ -60,12 +57,12 @@ def centre():
 
 def part_value(text, corner):
     """A filter part's value, such as {5.02k*rfac}, at the corner."""
-    return model_bench.value(text, corner.params)
+    return value(text, corner.params)
 
 
 def filter_values(netlist_text, corner):
     """R1, C1, C2, R3 and C3 of the lpf block in the netlist, scaled to the corner."""
-    return {name.upper(): amount for name, amount in model_bench.read_filter(netlist_text, corner).items()}
+    return {name.upper(): amount for name, amount in read_filter(netlist_text, corner).items()}
 
 
 def vc1_preset(parts, vmid, target):
@@ -191,7 +188,7 @@ def stimulus(corner, band, phase_deg, vc1, stop, step, start_low=False, vtr=None
 
 def finfets(netlist_text, behavioural=()):
     """FinFET instances in the closed loop, less those of the blocks on behavioural views."""
-    return ring.count_parts(netlist_text, "kasro")[0] - sum(ring.count_parts(netlist_text, name)[0] for name in behavioural)
+    return ringdeck.count_parts(netlist_text, "kasro")[0] - sum(ringdeck.count_parts(netlist_text, name)[0] for name in behavioural)
 
 
 def edges(waves, name, vdd, after):
@@ -541,9 +538,9 @@ def model_params(folder, corner_name, sweep, cells):
     """
 
     # A top level without the centring path gets a model without it.
-    track = None if "track" in ring.subcircuits(cells) else {"kvtr": 0.0, "track_gm": 0.0, "track_c": 0.0}
+    track = None if "track" in ringdeck.subcircuits(cells) else {"kvtr": 0.0, "track_gm": 0.0, "track_c": 0.0}
     before = cpu_minutes()
-    inputs = model_bench.model_inputs(folder / "model", corner_name, band=sweep.band, track=track, amplitudes=("700mv",),
+    inputs = model_inputs(folder / "model", corner_name, band=sweep.band, track=track, amplitudes=("700mv",),
                                       sweeps={sweep.band: sweep})
     print(f"model inputs took {cpu_minutes() - before:.2f} CPU-minutes", flush=True)
     return inputs["params"], 1e-3 * inputs["track"].get("track_offset_mv", 0.0)
@@ -630,7 +627,7 @@ def main(corner_name=None, behavioural=(), step_deg=None):
 
     # pick the band and the lock point from the ring's own curve at this corner
     before = cpu_minutes()
-    sweep, target, sweep_steps = lock_band(lambda band: ring.sweep(folder, band, corner.name), corner.name)
+    sweep, target, sweep_steps = lock_band(lambda band: ringdeck.sweep(folder, band, corner.name), corner.name)
     kvco = float(sweep.gain(target))
     if step_deg is None:
         step_deg = STEP_DEG if target <= centre() else -STEP_DEG

@@ -8,9 +8,8 @@ import numpy as np
 
 from .. import measure, mismatch, spice
 from ..bench import run_folder
-
-REFERENCE_HZ = 250e6
-PERIOD = 1 / REFERENCE_HZ
+from ..quadrature import edge_times
+from ..reference import PERIOD, REFERENCE_HZ
 
 # peak-to-peak amplitudes of the 50 ohm sine
 AMPLITUDES = (0.2, 0.7)
@@ -53,17 +52,6 @@ GATE_LOADS = {
     "refqb": (("pmos", 3),),
 }
 CLOCK_LOAD_F = 3e-15
-
-
-def edge_times(values, name):
-    times = np.asarray(values, dtype=float)
-    if times.ndim != 1:
-        raise measure.MeasureError(f"{name} edges must be a flat list of times")
-    if not np.all(np.isfinite(times)):
-        raise measure.MeasureError(f"{name} edges hold a value that is not a number")
-    if np.any(np.diff(times) <= 0):
-        raise measure.MeasureError(f"{name} edges do not rise in time")
-    return times
 
 
 def edges_in_cycles(first, second, period, names):
