@@ -5,6 +5,7 @@ import importlib
 import os
 import re
 import resource
+import shutil
 import sys
 from pathlib import Path
 
@@ -15,6 +16,25 @@ COMMAND_BENCHES = ("ring", "loop", "model", "logic", "flow", "divider", "spur", 
 # The logic runs on the reference clock alone, and the flow times it at its own library corners,
 # so neither takes a corner.
 CORNER_FREE = ("logic", "flow")
+
+# programs and Python modules that each bench runs
+SIMULATOR = ("ngspice",)
+TOOLS = {"logic": ("verilator", "yosys", "iverilog", "vvp"), "flow": ("make", "yosys", "openroad"),
+         "model": ("ngspice", "iverilog", "vvp")}
+MODULES = {"logic": ("cocotb",), "model": ("cocotb",)}
+
+
+def missing_tool(name):
+    """The first program or module that the bench needs and can't find, as an error line, or None."""
+    for program in TOOLS.get(name, SIMULATOR):
+        if shutil.which(program) is None:
+            return f"{program} is not on PATH"
+    for module in MODULES.get(name, ()):
+        try:
+            importlib.import_module(module)
+        except ImportError:
+            return f"{module} is not installed (pip install -r requirements.txt)"
+    return None
 
 
 def run_folder(name, corner_name):
@@ -52,23 +72,36 @@ def main(argv=None):
                         help="loop only: reference phase step in degrees, sign included (default 10 toward the window's centre)")
     args = parser.parse_args(argv)
     try:
+        if args.name not in COMMAND_BENCHES and not (spice.ROOT / "benches" / f"{args.name}.sp").exists():
+            raise spice.SpiceError(f"unknown bench {args.name}; the command benches are {', '.join(COMMAND_BENCHES)}, "
+                                   f"and benches/ holds no {args.name}.sp")
         if args.name in CORNER_FREE:
             if args.corner or args.behav or args.step is not None:
                 raise spice.SpiceError(f"{args.name} takes no corner, --behav or --step")
             corner_name = None
         else:
             corner_name = spice.corner(args.corner).name
+        problem = missing_tool(args.name)
+        if problem:
+            raise spice.SpiceError(problem)
         if args.name in COMMAND_BENCHES:
             module = importlib.import_module(f"kasro.benches.{args.name}")
             options = {}
             if args.name == "loop":
-                options = {"behavioural": [name for name in args.behav.split(",") if name], "step_deg": args.step}
+                views = [name for name in args.behav.split(",") if name]
+                unknown = [name for name in views if name not in module.BEHAVIOURAL]
+                if unknown:
+                    raise spice.SpiceError(f"no behavioural view of {', '.join(unknown)}; "
+                                           f"choose from {', '.join(module.BEHAVIOURAL)}")
+                options = {"behavioural": views, "step_deg": args.step}
             elif args.behav or args.step is not None:
                 raise spice.SpiceError(f"--behav and --step apply to the loop bench only, not {args.name}")
             module.main(corner_name, **options)
         else:
             plain(args.name, corner_name)
-    except (spice.SpiceError, MeasureError) as error:
+    # A program that vanishes between the check and its start, or a file that can't be opened, still
+    # gets one line.
+    except (spice.SpiceError, MeasureError, OSError) as error:
         print(f"bench {args.name} failed: {error}", file=sys.stderr)
         return 1
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -4,6 +4,7 @@ import argparse
 import dataclasses
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -109,6 +110,8 @@ def simulate(body, folder, name, stop, save=(), corner_name=None, includes=(), s
     and writes the saved vectors is placed below. With state, the .ic lines of every node
     where the run ends are returned too.
     """
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     header, netlist = prepare(folder, corner_name)
     lines = [f"* {name}", f".include {header}", f".include {netlist}"]
