@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, model, ringdeck, spice
-from .bands import WINDOW, choose_band, vt_at
+from .bands import BANDS, WINDOW, choose_band, vt_at
 from .reference import AMPLITUDES, EDGE_CYCLES, ENABLE, PERIOD, REF_LOAD, REFERENCE_HZ, instance, ports, reference_delay
 
 DETECTOR_DEG = 10.0
@@ -591,7 +591,7 @@ def model_inputs(folder, corner_name, band=None, track=None, amplitudes=None, sw
     bands.seen.update(sweeps or {})
     target = 32 * REFERENCE_HZ
     if band is None:
-        for end in (0, ringdeck.BANDS - 1):
+        for end in (0, BANDS - 1):
             if end not in bands.seen:
                 bands.anchor(end)
         band, voltage = choose_band(bands, target)

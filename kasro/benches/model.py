@@ -7,7 +7,7 @@ import time
 import numpy as np
 
 from .. import logic, model, plant, ringdeck, spice
-from ..bands import WINDOW, choose_band
+from ..bands import BANDS, WINDOW, choose_band
 from ..bench import run_folder
 from ..inputs import DETECTOR_DEG, model_inputs
 from ..reference import AMPLITUDES, PERIOD, REFERENCE_HZ
@@ -66,7 +66,7 @@ def run(corner_name=None, track=None):
 
     # The plant interpolates the ring between the swept bands, so both ends of the bank are run on
     # the up ramp alone to anchor it. Without them lock_time_us moved by one search step at tt.
-    ends = [band for band in (0, ringdeck.BANDS - 1) if band not in bands.seen]
+    ends = [band for band in (0, BANDS - 1) if band not in bands.seen]
     if ends:
         lag_voltages, lags = ringdeck.band_lags(bands.seen, ends)
         for band, lag in zip(ends, lags):
