@@ -441,7 +441,7 @@ class Bands:
 def vtr_gain(folder, band, voltage, corner):
     """Hz per V of vtr in a band, from two held runs with vtr 50 mV either side of vdd/2."""
     if "vtr" not in inspect.signature(ringdeck.held_frequency).parameters:
-        raise spice.SpiceError("kasro.benches.ringdeck.held_frequency takes no vtr, so the ring's vtr gain can't be measured")
+        raise spice.SpiceError("kasro.ringdeck.held_frequency takes no vtr, so the ring's vtr gain can't be measured")
     rates = []
     for sign, label in ((-1, "low"), (1, "high")):
         rate, _ = ringdeck.held_frequency(Path(folder) / "ring_vtr", band, voltage, corner.name, name=f"ring_vtr_{label}",
@@ -552,7 +552,7 @@ def check_track_inputs(netlist_text):
     if "vtr" not in ports(netlist_text, "ring"):
         raise spice.SpiceError("the ring in the netlist has no vtr port, so the centring path can't be measured")
     if "vtr" not in inspect.signature(ringdeck.held_frequency).parameters:
-        raise spice.SpiceError("kasro.benches.ringdeck.held_frequency takes no vtr, so the ring's vtr gain can't be measured")
+        raise spice.SpiceError("kasro.ringdeck.held_frequency takes no vtr, so the ring's vtr gain can't be measured")
 
 
 # model inputs
