@@ -20,6 +20,9 @@ QUANTIZER_MODES = ("readings", "flat", "stuck0", "stuck1")
 # Pump current of one FD pulse, from the frequency detector note (Results, up at 0.35 V, tt). The
 # model bench measures no FD, so its in-run sets take this figure.
 FD_PUMP_A = 29.2e-6
+# Time constant of the ring's filtered bias lines. 1 us lies above the lines' expected R·C and
+# stands as a bound until the repaired ring's bench measures it, so the model bench's sets take it too.
+LINE_TAU_BOUND = 1e-6
 
 
 class PlantError(ValueError):
@@ -61,6 +64,20 @@ def load(path):
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise PlantError(f"{path} is no JSON parameter set ({error})") from None
+
+
+def line_time_constant(parameters):
+    """The bias lines' time constant in seconds, which every parameter set must state."""
+    if "line_tau" not in parameters:
+        raise PlantError("the parameter set lacks line_tau")
+    given = parameters["line_tau"]
+    try:
+        found = float(given)
+    except (TypeError, ValueError):
+        found = math.nan
+    if isinstance(given, bool) or not math.isfinite(found) or found < 0:
+        raise PlantError(f"line_tau must be a time constant of 0 s or more, not {given!r}")
+    return found
 
 
 class Ring:
@@ -113,6 +130,7 @@ class Plant:
             self.pump = float(parameters.get("fd_pump_a", FD_PUMP_A))
         except (KeyError, TypeError, ValueError) as error:
             raise PlantError(f"the parameter set lacks or garbles {error}") from None
+        self.line_tau = line_time_constant(parameters)
         if len(self.readings) != len(THERMOMETER) or not all(0 <= value <= 15 for value in self.readings):
             raise PlantError(f"the readings must be five codes of 0 to 15, not {self.readings}")
         if quantizer not in QUANTIZER_MODES:
@@ -142,6 +160,7 @@ class Plant:
         self.tau = sampled.slowest_tau_s(0.01)
 
         self.state = np.zeros(len(keep))
+        self.line = 0.0
         self.phase = start_phase
         self.sampled = (0, 0)
         self.envelope = 0.0
@@ -155,6 +174,18 @@ class Plant:
 
     def voltage(self, name):
         return self.vmid + self.state[self.index.get(name, self.index["vc"])]
+
+    def settle_lines(self, vtr, shorted):
+        """Move the bias lines' share of vtr over one cycle, and return it.
+
+        The lines lag vtr by line_tau while the ring runs, and follow it at once while their
+        resistors are shorted, with en low or hold set.
+        """
+        if shorted or self.line_tau == 0:
+            self.line = vtr
+        else:
+            self.line = vtr + (self.line - vtr) * math.exp(-PERIOD / self.line_tau)
+        return self.line
 
     def step(self, en, hold, hsel, nsel, band, fd_en, ed_en, trim):
         """Advance one reference cycle with these logic outputs, and return fb_clk's edges and beat."""
@@ -193,12 +224,15 @@ class Plant:
             if name in self.index:
                 self.state[self.index[name]] = np.clip(self.voltage(name), *CLAMP) - self.vmid
 
+        # pass vtr through the bias lines
+        vtr = self.state[self.index["vtr"]] if "vtr" in self.index else 0.0
+        line = self.settle_lines(vtr, not running or bool(hold))
+
         # advance the feedback phase
         edges = []
         if running:
             vt = 0.5 * (start_vt + self.voltage("vt"))
-            vtr = self.state[self.index["vtr"]] if "vtr" in self.index else 0.0
-            self.frequency = self.scale * self.ring.frequency(band, vt) + self.params.kvtr * vtr
+            self.frequency = self.scale * self.ring.frequency(band, vt) + self.params.kvtr * line
             rate = self.frequency / self.ratio
             start, end = self.phase, self.phase + rate * PERIOD
             crossing = math.ceil(2 * start) / 2
@@ -248,7 +282,7 @@ class Plant:
                 if self.ring.frequency(band, low) <= target <= self.ring.frequency(band, high)]
 
 
-def parameter_set(inputs, readings, source, fd_pump_a=FD_PUMP_A, vt_points=None):
+def parameter_set(inputs, readings, source, fd_pump_a=FD_PUMP_A, vt_points=None, line_tau=LINE_TAU_BOUND):
     """A parameter set from the model bench's measured inputs and its swept bands."""
     vt_points = np.round(np.arange(CLAMP[0], CLAMP[1] + 1e-9, 0.025), 3) if vt_points is None else vt_points
     params = inputs["params"]
@@ -258,6 +292,7 @@ def parameter_set(inputs, readings, source, fd_pump_a=FD_PUMP_A, vt_points=None)
         "vdd": inputs["corner"].vdd,
         "loop": {name: float(getattr(params, name)) for name in LOOP_FIELDS},
         "fd_pump_a": fd_pump_a,
+        "line_tau": line_tau,
         "ring": {"vt": [float(value) for value in vt_points],
                  "bands": {str(band): [float(rate) for rate in sweep.frequency(np.asarray(vt_points))]
                            for band, sweep in sorted(swept.items())}},

@@ -17,9 +17,9 @@ LOOP = {"kpd": 0.168, "pd_pole_hz": 290e6, "gm": 189e-6, "rout": 1.375e6, "r1": 
         "c2": 300e-15, "r3": 1e4, "c3": 234e-15, "kvco": 2.2e9, "kvtr": 0.0, "track_gm": 0.0, "track_c": 0.0}
 
 
-def synthetic(**loop):
+def synthetic(line_tau=0.0, **loop):
     """Two swept bands with known curves, band 0 at exactly 8 GHz at vmid."""
-    return {"vdd": 0.7, "loop": dict(LOOP, **loop), "fd_pump_a": 30e-6,
+    return {"vdd": 0.7, "loop": dict(LOOP, **loop), "fd_pump_a": 30e-6, "line_tau": line_tau,
             "ring": {"vt": VT, "bands": {"0": [7.9e9, 8.0e9, 8.1e9], "2": [7.4e9, 7.5e9, 7.6e9]}},
             "readings": [3, 12, 7, 0, 15]}
 
@@ -167,6 +167,58 @@ def test_flat_and_stuck_quantizers():
             assert sar(found) == expected
 
 
+# bias lines
+
+TRACK = {"kvtr": 14.8e9, "track_gm": 386e-9, "track_c": 30e-12}
+
+
+def test_lines_lag_vtr_by_line_tau():
+    found = Plant(synthetic(line_tau=1e-6))
+    cycles = round(1e-6 / PERIOD)
+    for _ in range(cycles):
+        found.settle_lines(0.01, shorted=False)
+    assert found.line == pytest.approx(0.01 * (1 - math.exp(-1)), rel=1e-9)
+    found.line = 0.0
+    assert found.settle_lines(0.01, shorted=False) == pytest.approx(0.01 * (1 - math.exp(-PERIOD / 1e-6)), rel=1e-9)
+    assert found.settle_lines(-0.02, shorted=True) == -0.02
+
+
+def test_the_lag_reaches_the_ring_only_while_it_runs_free():
+    print("one cycle with vtr 10 mV off and the lines at vmid, lagged and not", flush=True)
+    lagged, plain = Plant(synthetic(line_tau=1e-6, **TRACK)), Plant(synthetic(**TRACK))
+    for each in (lagged, plain):
+        each.state[each.index["vtr"]] = 0.01
+        each.step(1, 0, 0, 2, 0, 0, 0, 0b0011)
+    vtr = plain.state[plain.index["vtr"]]
+    assert vtr == pytest.approx(0.01, rel=1e-3)
+    expected = TRACK["kvtr"] * vtr * math.exp(-PERIOD / 1e-6)
+    assert plain.frequency - lagged.frequency == pytest.approx(expected, rel=1e-6)
+
+    # hold parks vtr and shorts the lines, and en low shorts them too
+    for each in (lagged, plain):
+        each.step(1, 1, 0, 2, 0, 0, 0, 0b0011)
+    assert lagged.line == 0.0 and lagged.frequency == plain.frequency
+    lagged.state[lagged.index["vtr"]] = 0.01
+    lagged.step(0, 0, 0, 2, 0, 0, 0, 0b0011)
+    assert lagged.line == pytest.approx(lagged.state[lagged.index["vtr"]], rel=1e-12)
+
+
+def test_line_tau_must_be_given_as_a_time():
+    for given, message in ((None, "lacks line_tau"), ("1 us", "'1 us'"), (-1e-6, "0 s or more"), (math.nan, "0 s or more")):
+        broken = synthetic()
+        if given is None:
+            del broken["line_tau"]
+        else:
+            broken["line_tau"] = given
+        with pytest.raises(PlantError, match=message):
+            Plant(broken)
+
+
+def test_every_parameter_set_carries_the_line_bound():
+    for corner in ("ss_cold", "tt", "ff_hot"):
+        assert Plant(plant.load(CASES / f"plant_{corner}.json")).line_tau == 1e-6
+
+
 # bad input
 
 def test_refused_inputs():
@@ -220,3 +272,4 @@ def test_parameter_set_from_model_inputs_round_trips():
     assert built.ring.frequency(4, 0.3) == pytest.approx(8.0e9 * 1.06, rel=1e-9)
     assert built.params.gm == LOOP["gm"]
     assert found["fd_pump_a"] == plant.FD_PUMP_A
+    assert built.line_tau == plant.LINE_TAU_BOUND == 1e-6
