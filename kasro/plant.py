@@ -161,6 +161,7 @@ class Plant:
 
         self.state = np.zeros(len(keep))
         self.line = 0.0
+        self.line_offset_hz = 0.0
         self.phase = start_phase
         self.sampled = (0, 0)
         self.envelope = 0.0
@@ -233,6 +234,7 @@ class Plant:
         if running:
             vt = 0.5 * (start_vt + self.voltage("vt"))
             self.frequency = self.scale * self.ring.frequency(band, vt) + self.params.kvtr * line
+            self.line_offset_hz = self.params.kvtr * (line - vtr)
             rate = self.frequency / self.ratio
             start, end = self.phase, self.phase + rate * PERIOD
             crossing = math.ceil(2 * start) / 2
@@ -242,6 +244,7 @@ class Plant:
             self.phase = end - 1.0
         else:
             self.frequency = 0.0
+            self.line_offset_hz = 0.0
             self.phase -= 1.0
 
         # settle the envelope toward the trim code's reading

@@ -193,6 +193,8 @@ def test_the_lag_reaches_the_ring_only_while_it_runs_free():
     assert vtr == pytest.approx(0.01, rel=1e-3)
     expected = TRACK["kvtr"] * vtr * math.exp(-PERIOD / 1e-6)
     assert plain.frequency - lagged.frequency == pytest.approx(expected, rel=1e-6)
+    assert -lagged.line_offset_hz == pytest.approx(expected, rel=1e-6)
+    assert plain.line_offset_hz == 0.0
 
     # hold parks vtr and shorts the lines, and en low shorts them too
     for each in (lagged, plain):

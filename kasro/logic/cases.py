@@ -62,6 +62,7 @@ class Bench:
         self.figures = {}
         self.bands = []
         self.lol_seen = False
+        self.line_lag_ppm = 0.0
 
     def say(self, text):
         self.dut._log.info(f"{self.name}: {text}")
@@ -72,6 +73,7 @@ class Bench:
             self.misses.append(text)
 
     def finish(self):
+        self.figures["line_lag_ppm"] = round(self.line_lag_ppm, 3)
         path = os.environ.get("KASRO_FIGURES")
         if path:
             with open(path, "a") as output:
@@ -115,6 +117,8 @@ class Bench:
             if not self.bands or self.bands[-1][1] != inputs["band"]:
                 self.bands.append((self.plant.cycle, inputs["band"]))
             self.lol_seen |= bool(value(dut.lol))
+            if self.plant.frequency > 0:
+                self.line_lag_ppm = max(self.line_lag_ppm, 1e6 * abs(self.plant.line_offset_hz) / self.plant.frequency)
             dut.beat.value = cycle.beat
             elapsed = 0
             for when, level in cycle.edges:
