@@ -17,8 +17,9 @@ testbench in Icarus (``kasro/rtl.py``), and then runs every cocotb case in one I
 case prints every check it makes as it runs, as ``ok`` or ``MISS``. The bench prints one line
 per case with its figures, and ends with ``failures``, the number of failed cases plus one for
 each of lint, synthesis and reset that found a problem. The run folder is
-``build/runs/logic/all`` (or ``$SIGNOFF_DIR``). A missing ``iverilog``, ``vvp``, cocotb or RTL
-source ends the bench with one line naming it and exit code 1.
+``build/runs/logic/all`` (or ``$SIGNOFF_DIR``). A missing ``verilator``, ``yosys``, ``iverilog``,
+``vvp``, cocotb or RTL source ends the bench with one line naming it and exit code 1. The tools
+and cocotb are checked before anything runs.
 
 The plant
 ---------
@@ -35,10 +36,14 @@ phase is not taken from the linear model, because the plant must also run far fr
    * - Part
      - Equation
    * - Ring
-     - f = s · F(band, vt) + Kvtr (vtr − vmid), with F interpolated linearly in vt and in
+     - f = s · F(band, vt) + Kvtr · vline, with F interpolated linearly in vt and in
        log f over the band code between the swept bands, and extrapolated from the two
        nearest swept bands outside them. vt is clamped to 0.10 to 0.60 V. s is 1 unless a
        case moves the ring.
+   * - Bias lines
+     - vline follows vtr − vmid through a first-order lag of time constant ``line_tau``,
+       stepped exactly over each reference period. While ``en`` is low or ``hold`` is set
+       the lag is shorted and vline equals vtr − vmid, as the ring's line resistors are.
    * - Divider
      - The feedback phase φ advances by f T / N each cycle, with f taken at the mean ``vt``
        of the cycle. ``fb_clk`` rises where φ crosses a whole number and falls half a cycle
@@ -63,6 +68,12 @@ phase is not taken from the linear model, because the plant must also run far fr
 The plant refuses ``nsel`` = 3, a ``trim`` that is no thermometer code and a band outside 0 to
 31, so a case fails on any of them. Three other quantizer modes replace the readings: ``flat``
 (every code reads 7), ``stuck0`` and ``stuck1``.
+
+The lag sits on the trim's share alone, because that is the only input of the filtered lines
+that moves while the ring runs. The band code switches capacitance, ``vt`` reaches the stages
+without a filter, and ``ibr`` is constant while ``en`` is high. ``hold`` is high from reset
+through the band search and every reach check, so every count sees settled lines, and the lag
+acts from the release of ``hold``, while ``track`` moves ``vtr``.
 
 Note that the plant has no noise and no mismatch. The readings per trim code are test inputs
 that put the minimum at a stated code, not measured ripple.
@@ -103,11 +114,16 @@ The FD pump current comes from the frequency detector note (Results, pump up at 
 No set has its smallest reading at code 4, so a calibration that keeps the last code fails
 every case that checks the chosen code.
 
+Every set gives ``line_tau`` as 1 µs. This is a bound, chosen above the expected R·C of the
+ring's filtered lines, and it stands until the repaired ring's figures arrive. A set without
+``line_tau``, or with a negative or unreadable one, is refused.
+
 Lock time for the model bench
 -----------------------------
 
 ``kasro.logic.model_lock_time(inputs, folder)`` builds a parameter set from the dictionary
-that ``model_inputs`` returns (once the bands of every ratio are swept), runs the
+that ``kasro.inputs.model_inputs`` returns (once the bands of every ratio are swept), with
+``line_tau`` at the same 1 µs bound, runs the
 ``lock_time`` case, a cold start at N = 32, and returns the time from the write of ``en`` to
 ``locked`` in µs. ``locked`` rises only after calibration, so this is the lock time of the
 specification. It raises ``LogicError`` when the RTL does not lock within 40 µs or the case
@@ -167,11 +183,13 @@ reset is released. A lock is judged by all of these:
 Results
 -------
 
-These figures come from ``python3 -m kasro.bench logic`` on commit 1166dd8, with the RTL in
-Icarus 13 and cocotb 1.9.2 around the plant, a behavioural view built from schematic figures.
-Lint, synthesis (1518 cells, no latch) and the reset test were clean, and ``failures`` was 0.
-The bench took 2.09 CPU-minutes on one core. A lock time runs from the write of ``en`` (or of
-the new N, or of the ring's step) to ``locked``, which rises after calibration.
+These figures come from ``python3 -m kasro.bench logic`` on commit c1f651c, with the RTL in
+Icarus 13 and cocotb 1.9.2 around the plant, a behavioural view built from schematic figures,
+and ``line_tau`` at its 1 µs bound in every set. Lint, synthesis (1518 cells, no latch) and the
+reset test were clean, and ``failures`` was 0. The bench took 1.24 CPU-minutes on one core. A
+lock time runs from the write of ``en`` (or of the new N, or of the ring's step) to ``locked``,
+which rises after calibration. The line lag is the largest share of the ring's frequency that
+the lag held back in the case, Kvtr · |vline − (vtr − vmid)| over f.
 
 .. list-table::
    :header-rows: 1
@@ -181,106 +199,133 @@ the new N, or of the ring's step) to ``locked``, which rises after calibration.
      - Lock time (µs)
      - Band
      - Trim code
+     - Line lag (ppm)
    * - ``cold_start_ss_cold_n24``
      - pass
      - 18.72
      - 21
      - 3
+     - 1104
    * - ``cold_start_ss_cold_n28``
      - pass
      - 18.72
      - 14
      - 3
+     - 402
    * - ``cold_start_ss_cold_n32``
      - pass
      - 18.72
      - 8
      - 3
+     - 631
    * - ``cold_start_tt_n24``
      - pass
      - 18.72
      - 17
      - 1
+     - 1848
    * - ``cold_start_tt_n28``
      - pass
      - 20.26
      - 11
      - 1
+     - 347
    * - ``cold_start_tt_n32``
      - pass
      - 20.26
      - 6
      - 1
+     - 108
    * - ``cold_start_ff_hot_n24``
      - pass
      - 18.72
      - 14
      - 2
+     - 3829
    * - ``cold_start_ff_hot_n28``
      - pass
      - 20.26
      - 9
      - 2
+     - 427
    * - ``cold_start_ff_hot_n32``
      - pass
      - 18.72
      - 4
      - 2
+     - 813
    * - ``dr6_target_sweep_ss_cold``
      - pass
      - 18.72, 18.72, 20.26, 18.72, 18.72
      - 8, 8, 8, 7, 7
      - 3
+     - 908
    * - ``dr6_target_sweep_ff_hot``
      - pass
      - 18.72, 20.26, 20.26, 18.72, 20.26
      - 4, 4, 4, 3, 3
      - 2
+     - 1717
    * - ``dr6_override_out_of_reach``
      - pass
      - ``acq_fail`` after 16.90
      - 0
      -
+     - 711
    * - ``dr7_n32_to_n24_ff_hot``
      - pass
      - 18.72, then 19.75
      - 4, then 15
      - 2
+     - 813
    * - ``dr7_n24_to_n32_ss_cold``
      - pass
      - 18.72, then 18.21
      - 21, then 8
      - 3
+     - 1104
    * - ``dr7_loss_in_band31_ss_cold``
      - pass
      - 18.72, then 18.23
      - 31, then 21
      - 3
+     - 1104
    * - ``forced_loss_of_lock``
      - pass
      - 20.26, then 18.23
      - 6, then 2
      - 1
+     - 676
    * - ``calibration_flat``
      - pass
      - 20.26
      - 6
      - 2
+     - 108
    * - ``calibration_stuck0``
      - pass
      - 20.26
      - 6
      - 2
+     - 108
    * - ``calibration_stuck1``
      - pass
      - 20.26
      - 6
      - 2
+     - 108
    * - ``nsel3_refused``
      - pass
      - 20.26
      - 6
      -
+     - 108
+
+Every cold start and relock at the three sets locked within 30 µs, and the lock times, bands
+and trim codes are those of the earlier run on commit 1166dd8, which had no lag. The lag held
+back up to 3829 ppm of the ring's frequency (``cold_start_ff_hot_n24``), far more than the
+100 ppm of the lock check, and the loop took it up through ``vt``, so every lock check still
+passed.
 
 The lock times take two values, 18.72 and 20.26 µs, because the acquisition and calibration
 take the same time at every corner and the reach check either keeps the band or moves it
