@@ -157,7 +157,8 @@ which is 6 of the block's 60 FinFETs, and hold the nodes at the stages' edge (``
 the whole blocks, as in the ring bench. An output that a deck leaves open is left out with its
 stage, so the transconductor deck keeps ``ib_tia`` and the ladder only.
 
-The ``loop`` bench takes the same inputs from ``model_inputs(folder, corner_name, band=None)``.
+The ``model`` and ``loop`` benches take these inputs from ``model_inputs(folder, corner_name, band=None)``
+in ``kasro/inputs.py``.
 It returns the measured figures (``filter``, ``detector``, ``pd_pole_hz``, ``tia``, ``band``,
 ``vt_lock_v``, ``track``) and ``params``, the ``LoopParams`` of the 8 GHz lock with Kvco at the
 band's 8 GHz point and the Kpd furthest from 0.168 V/rad. When you pass ``band``, the search is
