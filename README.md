@@ -89,79 +89,22 @@ command bench per corner, unless the run column says otherwise.
 | Sideband at twice the reference after trim, `sch_h2_trimmed_dbc` (dBc) | own, at most -55 | -78.61 | -80.42 (2 cases) | -67.30 | none | -76.41 (2 cases) | schematic, `spur` by hand at commit 43003f5, not in CI |
 | Largest lock phase, `sch_lock_phase_max_deg` (degrees) | own, at most 25 | 9.57 | 4.92 (2 cases) | 6.86 | none | 4.68 (2 cases) | schematic, `spur` by hand at commit 43003f5, not in CI |
 
-Figures in bold miss their limit. Every figure of the table without a run named in its last
-column comes from the whole CI run of commit b2a7a44 (`.ci/run` on a clean clone with an empty
-HOME, 45.0 minutes, SIGNOFF OPEN), which gave the same loop figures as hand runs of commit
-0e4c547 at every corner.
-
-The loop locks at tt, ss_hot, ss_cold and ff_hot under the settled test of the Verification
-section, and misses at ff_cold. Each settling run starts its filter where the 10-degree step
-leaves the loop's slowest mode (the R1-C1 mode, about 129 ns at tt) still, so the run settles on
-its fast modes alone. The model gives that start, three preset runs of 3.25 hold cycles aim C1
-there, and the run is sized from the model. At tt the transistor run drifts 0.001 degree over
-its last 20 cycles, in 42 reference cycles and 27.7 CPU-minutes. Each transistor run starts
-`refiq` from a warm-up of `refiq` alone, because its duty integrators otherwise carried the
-reference's abrupt start into the run, and tt drifted 0.384 degree. At ff_cold the ten
-transistor cycles started at -0.54 degree where -4 was aimed and failed their correction test.
-Their preset runs do not converge there, because the deck's operating point is found only by
-gmin stepping, which leaves the ring at another phase in each run. `loop_gain_ratio` still
-misses at ss_hot (0.711 against 0.75), with two attempts recorded in the model note, while the
-bandwidth rows hold there. The loop note (`doc/loop.rst`) gives each failure met on the way,
-with its cause and fix.
-
-The logic goes through the stock OpenROAD flow on ASAP7 (`doc/flow.rst`). At the worse of the
-kit's slow and fast library corners, with a 5 % derate, its setup slack is 1.141 ns and its hold
-slack 0.018 ns, with no routing or antenna violation. The flow's planted fault (`fb_clk`'s period
-typed as 220 ps) fails `logic_setup` when run by hand, and waits in the pending list, because its
-rerun of the 12 CPU-minute flow after the loops would lengthen CI.
-
-The divider bench runs at every corner in the sign-off (`doc/divider.rst`). Its 32 seeds start
-from the whole chain's own state one ring cycle ahead of a `divi` edge and read one window, so
-a corner takes 5.3 to 8.7 CPU-minutes where the first version took 16.1 at tt.
-
-Each of `refiq`'s I and Q squarers now sets its own input bias through an integrating amplifier
-that compares the average of its output with that of its complement (`doc/refiq.rst`). With
-mismatch its duty error is at most 0.72 % (three sigma) at every corner, against the 4.4 % a
-sigma that the review estimated by hand for the block before it, and the `refiq` seeds bench runs
-in the sign-off at every corner. The I/Q
-error misses its own row of 1 degree at ss_hot, ss_cold and ff_cold, through a systematic error
-that follows the split's RC product. The envelope detector (`doc/envdet.rst`) is now a
-synchronous rectifier switched at twice the reference by `divi` XOR `divq`, which rejects the
-fundamental by 22.8 to 50.6 dB, and its bench runs in the sign-off at every corner.
-
-With both blocks the spur bench (`doc/spur.rst`), which now finds each code's lock phase from
-held runs and runs the five codes once without a servo, reads -62.94 dBc at tt and -52.44 at
-ss_cold after trim (commit 43003f5), against -35.51 dBc at tt with the blocks before them (commit
-fb7104a). A corner takes 48 to
-58 CPU-minutes, most of it in the replay of each code's ripple into the new envelope detector,
-so the bench, its own rows and the complementary-phase fault stay out of the sign-off run, and
-the pending list says so. The duty integrators also need a settled start in the loop bench,
-whose transistor runs now begin from a warm-up of `refiq` alone (`doc/loop.rst`).
-
-The whole CI run of commit b2a7a44 took 45.0 minutes on an otherwise idle machine and ended
-SIGNOFF OPEN: every item that fails is in the pending list. The loop benches took 27.7 to 35.9
-CPU-minutes a corner on the 602-FinFET deck, and the two planted faults in the configuration
-took 3.4 minutes after them and were both caught (C1 and C2 exchanged in the filter fails the
-peaking row, and calibration that keeps the last reading fails the logic bench).
-
-The rows of the specification that no bench measures yet, and the rows not met, are listed
-with their reasons in `signoff/pending`, which the test command prints. The model's note
-(`doc/model.rst`) gives every loop-gain factor at every corner, the ring's note
-(`doc/ring.rst`) the drift by term, and each block note its design failures with cause and fix.
-`doc/plots/lock_tt.png` shows the phase error of the tt transistor run of the CI run of commit
-620f5ec with the model's response to the same step, and `doc/plots/ring_tuning_tt.png` the ring's 32 bands at tt.
+Figures in bold miss their limit. Every figure without a run named in its last column comes
+from the whole CI run of commit b2a7a44 (`.ci/run` on a clean clone with an empty HOME, 45.0
+minutes, SIGNOFF OPEN). The open items, with the best figure of every row not met, are in
+`signoff/pending`, which the test command prints. Each block's note in `doc/` gives its design,
+its runs and its design failures with cause and fix, and `doc/datasheet.rst` is the user guide.
 
 ## Running it
 
 You need ngspice 45 with the ASAP7 models under `$PDK_ROOT`, Python 3.11 with NumPy,
 Matplotlib and cocotb, Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, the OpenROAD
-flow scripts with the `asap7` platform at `$FLOW_HOME`, and
-`signoff`, the sign-off command installed on the design machines. Only a run
-that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
-in `signoff/pending`.
+flow scripts with the `asap7` platform at `$FLOW_HOME`, and `signoff`, the sign-off command
+installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
-The main job closes the loop on transistors at tt and prints lock, power and the agreement with
-the model:
+The main job closes the loop on the whole transistor deck at tt and prints lock, power and the
+agreement with the model:
 
     make loop
 
@@ -169,17 +112,8 @@ The tests (pytest, then the whole sign-off run, then the open items) run with:
 
     make test
 
-CI runs `.ci/run`, which installs the Python packages, calls `make test` and prints the whole
-run's time.
-
-Other targets: `make ring CORNER=ss_cold`, `make model CORNER=ff_hot` and `make track` run one
-command bench at one corner, `make logic` runs the RTL's lint, synthesis, reset test and cocotb
-cases, `make flow` takes the logic through the stock OpenROAD flow and times it, `make divider
-CORNER=tt`, `make refiq CORNER=tt`, `make envdet CORNER=tt` and `make spur CORNER=tt` run the
-divider, `refiq` seeds, envelope detector and spur benches (the spur bench is not in the
-sign-off run yet), `make tb-rcpd` runs one block's
-own bench (`benches/tb_rcpd.sp`) at tt, and `make model-sweep` runs the tt transistor loop at steps of 5, 10 and 20 degrees each
-way (about four CPU-hours, kept out of CI) and records `step_error_pct` in `doc/model_sweep.rst`.
+CI runs `.ci/run`, which installs what it needs, calls `make test` and prints the whole run's
+time. `doc/benches.rst` lists the other targets.
 
 ## Layout of the tree
 
