@@ -34,24 +34,26 @@ Cw_vs vs vss {cw}
 * di passes a NAND and an inverter, dib a NOR and a pass gate that stands in
 * for the second delay, so the two rising edges that start the halves of the
 * reference period arrive together. With en low, di, dib, dq and dqb all rest
-* low and nothing toggles. The en devices sit next to the outputs, so that the
-* inner stack nodes that divi and divq still toggle draw no charge from vdd.
+* low and nothing toggles. The en devices sit at the rails, so each inner stack
+* node is held by an on device while en is high. With the en devices at the
+* outputs, the node under divq floated between edges on its wire load alone,
+* and the solver gave up at its first divq edge at ff_cold.
 Npe enb en vdd vdd pmos_lvt l=20n nfin=1
 Nne enb en vss vss nmos_lvt l=20n nfin=1
 Npi1 ai divi vdd vdd pmos_lvt l=20n nfin=1
 Npi2 ai en vdd vdd pmos_lvt l=20n nfin=1
-Nni1 ai en ni vss nmos_lvt l=20n nfin=2
-Nni2 ni divi vss vss nmos_lvt l=20n nfin=2
-Npo1 bi enb pi vdd pmos_lvt l=20n nfin=2
-Npo2 pi divi vdd vdd pmos_lvt l=20n nfin=2
+Nni1 ai divi ni vss nmos_lvt l=20n nfin=2
+Nni2 ni en vss vss nmos_lvt l=20n nfin=2
+Npo1 bi divi pi vdd pmos_lvt l=20n nfin=2
+Npo2 pi enb vdd vdd pmos_lvt l=20n nfin=2
 Nno1 bi divi vss vss nmos_lvt l=20n nfin=1
 Nno2 bi enb vss vss nmos_lvt l=20n nfin=1
 Npq1 aq divq vdd vdd pmos_lvt l=20n nfin=1
 Npq2 aq en vdd vdd pmos_lvt l=20n nfin=1
-Nnq1 aq en nq vss nmos_lvt l=20n nfin=2
-Nnq2 nq divq vss vss nmos_lvt l=20n nfin=2
-Npr1 bq enb pq vdd pmos_lvt l=20n nfin=2
-Npr2 pq divq vdd vdd pmos_lvt l=20n nfin=2
+Nnq1 aq divq nq vss nmos_lvt l=20n nfin=2
+Nnq2 nq en vss vss nmos_lvt l=20n nfin=2
+Npr1 bq divq pq vdd pmos_lvt l=20n nfin=2
+Npr2 pq enb vdd vdd pmos_lvt l=20n nfin=2
 Nnr1 bq divq vss vss nmos_lvt l=20n nfin=1
 Nnr2 bq enb vss vss nmos_lvt l=20n nfin=1
 * 2 fins on di and dib: each drives the AOI and eight chopper gates
