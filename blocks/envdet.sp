@@ -144,14 +144,14 @@ Nc1n3 x1b s m1 vss nmos_lvt l=20n nfin=1
 Nc1p3 x1b sb m1 vdd pmos_lvt l=20n nfin=1
 Nc1n4 x1a sb m1 vss nmos_lvt l=20n nfin=1
 Nc1p4 x1a s m1 vdd pmos_lvt l=20n nfin=1
-* Two 4 ns sections pass the demodulated level in about 50 ns and leave
-* about 3 % of the fundamental on p1f and m1f.
-Rp1 p1 p1m {150k*rfac}
-Rm1 m1 m1m {150k*rfac}
+* Two 2.7 ns sections pass a change of the demodulated level in about 20 ns
+* and leave about 5 % of the fundamental on p1f and m1f.
+Rp1 p1 p1m {100k*rfac}
+Rm1 m1 m1m {100k*rfac}
 Cp1m p1m vss {27f*cfac}
 Cm1m m1m vss {27f*cfac}
-Rp1f p1m p1f {150k*rfac}
-Rm1f m1m m1f {150k*rfac}
+Rp1f p1m p1f {100k*rfac}
+Rm1f m1m m1f {100k*rfac}
 Cp1 p1f vss {27f*cfac}
 Cm1 m1f vss {27f*cfac}
 Cw_p1m p1m vss {cw}
@@ -177,13 +177,14 @@ Cw_g2a g2a vss {cw}
 Cw_g2b g2b vss {cw}
 
 * first chopped gain stage
-* 8 fins into 40 kohm: a gain of about 4 that settles within a tenth of a
-* half period at the reference
+* 8 fins into 65 kohm: a gain of about 6 a stage, so that a 0.26 mV step of the
+* second harmonic moves ved by three ladder steps at ss_hot. The stage settles
+* within a fifth of a half period at the reference.
 N2a o2b g2a t2 vss nmos_lvt l=20n nfin=8
 N2b o2a g2b t2 vss nmos_lvt l=20n nfin=8
 Nt2 t2 nb vss vss nmos_lvt l=40n nfin=4
-R2a vdd o2a {40k*rfac}
-R2b vdd o2b {40k*rfac}
+R2a vdd o2a {65k*rfac}
+R2b vdd o2b {65k*rfac}
 Cw_t2 t2 vss {cw}
 Cw_o2a o2a vss {cw}
 Cw_o2b o2b vss {cw}
@@ -196,8 +197,8 @@ Rb3b g3b vg {1meg*rfac}
 N3a o3b g3a t3 vss nmos_lvt l=20n nfin=8
 N3b o3a g3b t3 vss nmos_lvt l=20n nfin=8
 Nt3 t3 nb vss vss nmos_lvt l=40n nfin=4
-R3a vdd o3a {40k*rfac}
-R3b vdd o3b {40k*rfac}
+R3a vdd o3a {65k*rfac}
+R3b vdd o3b {65k*rfac}
 Cw_g3a g3a vss {cw}
 Cw_g3b g3b vss {cw}
 Cw_t3 t3 vss {cw}
@@ -212,8 +213,8 @@ Rb4b g4b vg {1meg*rfac}
 N4a o4b g4a t4 vss nmos_lvt l=20n nfin=8
 N4b o4a g4b t4 vss nmos_lvt l=20n nfin=8
 Nt4 t4 nb vss vss nmos_lvt l=40n nfin=4
-R4a vdd o4a {40k*rfac}
-R4b vdd o4b {40k*rfac}
+R4a vdd o4a {65k*rfac}
+R4b vdd o4b {65k*rfac}
 Cw_g4a g4a vss {cw}
 Cw_g4b g4b vss {cw}
 Cw_t4 t4 vss {cw}
@@ -228,8 +229,8 @@ Rb5b g5b vg {1meg*rfac}
 N5a o5b g5a t5 vss nmos_lvt l=20n nfin=8
 N5b o5a g5b t5 vss nmos_lvt l=20n nfin=8
 Nt5 t5 nb vss vss nmos_lvt l=40n nfin=4
-R5a vdd o5a {40k*rfac}
-R5b vdd o5b {40k*rfac}
+R5a vdd o5a {65k*rfac}
+R5b vdd o5b {65k*rfac}
 Cw_g5a g5a vss {cw}
 Cw_g5b g5b vss {cw}
 Cw_t5 t5 vss {cw}
@@ -249,10 +250,12 @@ Nc3n3 x3b di m3 vss nmos_lvt l=20n nfin=1
 Nc3p3 x3b dib m3 vdd pmos_lvt l=20n nfin=1
 Nc3n4 x3a dib m3 vss nmos_lvt l=20n nfin=1
 Nc3p4 x3a di m3 vdd pmos_lvt l=20n nfin=1
+* 2.5 ns, short beside the first sections, so a code change reaches ved
+* as fast as they pass it
 Rp3 p3 p3f {50k*rfac}
 Rm3 m3 m3f {50k*rfac}
-Cp3 p3f vss {200f*cfac}
-Cm3 m3f vss {200f*cfac}
+Cp3 p3f vss {50f*cfac}
+Cm3 m3f vss {50f*cfac}
 Cw_x3a x3a vss {cw}
 Cw_x3b x3b vss {cw}
 Cw_p3 p3 vss {cw}

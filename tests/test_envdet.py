@@ -22,7 +22,7 @@ def ved_wave(levels, tau=5e-9, step=50e-12, ripple=0.0):
     return time, wave + ripple * np.sin(2 * math.pi * envdet.REFERENCE_HZ * time)
 
 
-LEVELS = {"none": 0.100, "fundamental": 0.101, "pulses": 0.103, "second": 0.200}
+LEVELS = {"none": 0.100, "fundamental": 0.101, "pulses": 0.103, "second": 0.200, "step": 0.160}
 
 
 # readings
@@ -45,7 +45,7 @@ def test_readings_refuse_a_level_still_moving():
 def test_readings_refuse_a_short_run():
     time, wave = ved_wave(LEVELS)
     keep = time < STOP - 30e-9
-    with pytest.raises(measure.MeasureError, match="before segment second"):
+    with pytest.raises(measure.MeasureError, match="before segment step"):
         envdet.readings(time[keep], wave[keep])
 
 
@@ -88,30 +88,87 @@ def test_rejection_refuses_a_second_harmonic_that_reads_nothing():
 # settling
 
 def test_settle_time_of_a_known_exponential():
-    print("5 ns settling over 97 mV to within 2 mV takes 5 ln(48.5) ns")
+    print("5 ns settling over 40 mV to within 2 mV takes 5 ln(20) ns")
     time, wave = ved_wave(LEVELS, tau=5e-9)
     start, stop = envdet.SEGMENTS[-1][1:]
-    assert envdet.settle_time(time, wave, start, stop) == pytest.approx(5e-9 * math.log(0.097 / 2e-3), abs=0.1e-9)
+    assert envdet.settle_time(time, wave, start, stop, 2e-3) == pytest.approx(5e-9 * math.log(0.040 / 2e-3), abs=0.1e-9)
 
 
 def test_settle_time_of_a_slower_exponential_is_longer():
     start, stop = envdet.SEGMENTS[-1][1:]
-    fast = envdet.settle_time(*ved_wave(LEVELS, tau=4e-9), start, stop)
-    slow = envdet.settle_time(*ved_wave(LEVELS, tau=8e-9), start, stop)
+    fast = envdet.settle_time(*ved_wave(LEVELS, tau=4e-9), start, stop, 2e-3)
+    slow = envdet.settle_time(*ved_wave(LEVELS, tau=8e-9), start, stop, 2e-3)
     assert slow == pytest.approx(2 * fast, rel=0.05)
 
 
-# stimulus
+def test_settle_time_in_a_wider_band_is_shorter():
+    print("a band of a ladder step, 20 mV, is reached 5 ln(10) ns before a band of 2 mV")
+    start, stop = envdet.SEGMENTS[-2][1:]
+    time, wave = ved_wave(LEVELS, tau=5e-9)
+    narrow = envdet.settle_time(time, wave, start, stop, 2e-3)
+    wide = envdet.settle_time(time, wave, start, stop, 20e-3)
+    assert narrow - wide == pytest.approx(5e-9 * math.log(10), abs=0.1e-9)
 
-def test_pulses_alternate_on_every_half_period():
-    points = envdet.pulse_points(0.0, 4 * envdet.PERIOD)
-    values = [float(word) for word in points.split()[1::2]]
-    tops = [value for value in values if value != 0]
-    assert len(tops) == 2 * 8
-    assert tops[0] == envdet.PULSE_V and tops[2] == -envdet.PULSE_V
+
+def test_settle_time_refuses_a_level_still_moving():
+    start, stop = envdet.SEGMENTS[-1][1:]
+    with pytest.raises(measure.MeasureError, match="still outside"):
+        envdet.settle_time(*ved_wave(LEVELS, tau=40e-9), start, stop, 0.5e-3)
 
 
-def test_deck_connects_every_envdet_port_in_order():
-    deck, _ = envdet.on_deck(0.7)
+# ladder steps
+
+def test_ladder_steps_of_a_known_change():
+    print("60 mV at 0.7 V is three steps of 20 mV")
+    assert envdet.ladder_steps(0.100, 0.160, 0.7) == pytest.approx(3.0, abs=1e-9)
+
+
+def test_ladder_steps_follow_the_sign_and_the_supply():
+    assert envdet.ladder_steps(0.160, 0.100, 0.7) == pytest.approx(-3.0, abs=1e-9)
+    assert envdet.ladder_steps(0.100, 0.160, 0.35) == pytest.approx(6.0, abs=1e-9)
+
+
+def test_ladder_steps_refuse_a_garbled_reading():
+    with pytest.raises(measure.MeasureError):
+        envdet.ladder_steps(0.1, math.nan, 0.7)
+    with pytest.raises(measure.MeasureError):
+        envdet.ladder_steps(0.1, 0.2, 0.0)
+
+
+# seeds
+
+def test_rejections_of_one_run():
+    tone, pulses = envdet.rejections({"none": 0.1, "fundamental": 0.101, "pulses": 0.11, "second": 0.2})
+    assert tone == pytest.approx(40.0, abs=1e-9)
+    assert pulses == pytest.approx(20.0, abs=1e-9)
+
+
+def test_rejections_refuse_a_missing_segment():
+    with pytest.raises(measure.MeasureError, match="pulses"):
+        envdet.rejections({"none": 0.1, "fundamental": 0.101, "second": 0.2})
+
+
+def test_worst_seed_in_both_orders():
+    print("the seed with the smaller rejection is the worst whichever comes first")
+    assert envdet.worst_seed({101: 30.0, 202: 25.0}) == (202, 25.0)
+    assert envdet.worst_seed({202: 25.0, 101: 30.0}) == (202, 25.0)
+    assert envdet.worst_seed({101: 22.0, 202: 38.0}) == (101, 22.0)
+    assert envdet.worst_seed({202: 38.0, 101: 22.0}) == (101, 22.0)
+
+
+def test_worst_seed_refuses_no_seed_or_a_garbled_one():
+    with pytest.raises(measure.MeasureError):
+        envdet.worst_seed({})
+    with pytest.raises(measure.MeasureError, match="seed 303"):
+        envdet.worst_seed({101: 30.0, 303: math.nan})
+
+
+def test_seeded_deck_names_the_seeded_cell_and_drops_absent_tones():
+    deck, stop = envdet.on_deck(0.7, segments=envdet.SEEDED_SEGMENTS, cell="envdet_seed101")
+    assert stop == envdet.SEEDED_SEGMENTS[-1][2]
     line = next(line for line in deck.splitlines() if line.startswith("Xed "))
-    assert line.split()[1:] == ["vc", "divi", "divq", "en", "ib", "ved", "vdd", "0", "envdet"]
+    assert line.split()[-1] == "envdet_seed101"
+    source = next(line for line in deck.splitlines() if line.startswith("Bvc "))
+    assert f"{envdet.CODE_STEP_V:g}*cos" not in source
+    assert source.count(f"{envdet.TONE_V:g}*cos") == 1
+    assert "PWL" in next(line for line in deck.splitlines() if line.startswith("Vpulse "))

@@ -1,12 +1,15 @@
 """Envelope detector bench"""
 
+import functools
 import math
+from pathlib import Path
 
 import numpy as np
 
-from .. import measure, spice, spur
+from .. import measure, mismatch, spice, spur
 from ..bench import run_folder
 from ..reference import PERIOD, REFERENCE_HZ
+from ..usage import cpu_minutes
 
 VC_LEVEL = 0.35
 BIAS_A = 10e-6
@@ -29,19 +32,36 @@ PULSE_S = 100e-12
 PULSE_EDGE_S = 25e-12
 PULSE_POLE_S = 0.73e-9
 
-# segments: (name, start, end); each is read over its last three reference periods, against the three that end
-# SETTLE_GAP earlier
-SEGMENTS = (("none", 0.0, 60e-9), ("fundamental", 60e-9, 120e-9), ("pulses", 120e-9, 210e-9),
-            ("second", 210e-9, 360e-9))
+# The smallest step of the second harmonic on vc between adjacent trim codes in the spur bench's
+# runs (ss_hot, 0000 to 0001). A tone of this size read from no ripple gives the quantizer steps
+# that such a code step is worth.
+CODE_STEP_V = 0.26e-3
+# the ladder step of the quantizer, vdd*(2 + n)/35
+LADDER_SHARE = 1 / 35
+STEPS_NEEDED = 3
+
+# segments: (name, start, end); each is read over its last three reference periods, against the
+# three that end SETTLE_GAP earlier
+SEGMENTS = (("none", 0.0, 30e-9), ("fundamental", 30e-9, 70e-9), ("pulses", 70e-9, 130e-9),
+            ("second", 130e-9, 220e-9), ("step", 220e-9, 310e-9))
+# The seeded runs read the duty-error pulses only, because the halves of the chopper drive, which
+# mismatch moves, turn the pulses' 19 mV at fref into a reading far sooner than a 0.5 mV tone.
+# Each starts with 50 ns without ripple, because a seeded block's first 40 ns carry the start of its
+# chopped offsets.
+SEEDED_SEGMENTS = (("none", 0.0, 50e-9), ("pulses", 50e-9, 110e-9), ("second", 110e-9, 200e-9))
+TONES = {"fundamental": (TONE_V, 1, FUNDAMENTAL_DEG), "second": (TONE_V, 2, SECOND_DEG),
+         "step": (CODE_STEP_V, 2, SECOND_DEG)}
 READ_S = 3 * PERIOD
 SETTLE_GAP = 20e-9
-SETTLED_V = 1.5e-3
-# the settling time is read to a tenth of a 20 mV quantizer step
-SETTLE_BAND_V = 2e-3
+# a tenth of a ladder step
+SETTLED_V = 2e-3
 # a reading change below this is taken at this size, so a rejection can't run to infinity
 FLOOR_V = 0.1e-3
 EQUAL_SHARE = 0.05
 OFF_STOP = 20e-9
+
+# Fixed seeds of the mismatch runs, delvtrand on every FinFET of envdet with sigma 15 mV/sqrt(nfin)
+SEEDS = (101, 202, 303, 404)
 
 # phase drivers sized as the retimer's output inverters
 DRIVERS = """Nn_oi divi ri 0 0 nmos_lvt l=20n nfin=4
@@ -69,14 +89,22 @@ def pulse_points(start, stop):
     return " ".join(points)
 
 
-def stimulus(vdd, enable):
+def tone_term(segments, name):
+    """The expression of a segment's tone on vc, or nothing where the segment is absent."""
+    found = {entry[0]: entry[1:] for entry in segments}
+    if name not in found:
+        return ""
+    amplitude, harmonic, phase = TONES[name]
+    angle = f"{2 * math.pi * REFERENCE_HZ * harmonic:.8g}*time"
+    return f" + {amplitude:g}*cos({angle} + {math.radians(phase):.6f})*{window_term(*found[name])}"
+
+
+def stimulus(vdd, enable, segments=SEGMENTS, cell="envdet"):
     """Supplies, bias, enable, divider phases and vc; enable is the level of en."""
-    segment = {name: (start, stop) for name, start, stop in SEGMENTS}
+    found = {name: (start, stop) for name, start, stop in segments}
     angle = f"{2 * math.pi * REFERENCE_HZ:.8g}*time"
-    fundamental = (f"{TONE_V:g}*cos({angle} + {math.radians(FUNDAMENTAL_DEG):.6f})"
-                   f"*{window_term(*segment['fundamental'])}")
-    second = (f"{TONE_V:g}*cos(2*{angle} + {math.radians(SECOND_DEG):.6f})"
-              f"*{window_term(*segment['second'])}")
+    tones = "".join(tone_term(segments, name) for name in TONES)
+    pulses = pulse_points(*found["pulses"]) if "pulses" in found else "0 0"
     resistance = 1e3
     capacitance = PULSE_POLE_S / resistance
     return "\n".join([
@@ -98,25 +126,27 @@ def stimulus(vdd, enable):
         "Cdivi divi 0 2f", "Cdivq divq 0 1f",
         "",
         "* duty-error pulses through two poles",
-        f"Vpulse pulse 0 PWL({pulse_points(*segment['pulses'])})",
+        f"Vpulse pulse 0 PWL({pulses})",
         f"Rpf1 pulse pf1 {resistance:g}", f"Cpf1 pf1 0 {capacitance:g}",
         "Bpf pfb 0 V=v(pf1)",
         f"Rpf2 pfb pf2 {resistance:g}", f"Cpf2 pf2 0 {capacitance:g}",
         "",
         "* vc at its operating level behind the filter node's impedance",
-        f"Bvc vcs 0 V={VC_LEVEL:g} + {fundamental} + {second} + v(pf2)",
+        f"Bvc vcs 0 V={VC_LEVEL:g}{tones} + v(pf2)",
         "Rvc vcs vc 200", "Cvc vc 0 100f",
         "",
-        "Xed vc divi divq en ib ved vdd 0 envdet",
+        f"Xed vc divi divq en ib ved vdd 0 {cell}",
         "* quantizer input",
         "Cq ved 0 2f"])
 
 
-def on_deck(vdd, step=STEPS[0]):
-    stop = SEGMENTS[-1][2]
-    return "\n".join([stimulus(vdd, vdd), ".option method=trap", f".tran {step:g} {stop:.6g} 0 {step:g}",
-                      f".meas tran idd_on_a avg i(Vdd) from={SEGMENTS[0][2] / 2:.6g} to={SEGMENTS[0][2]:.6g}",
-                      f".meas tran ib_on_a avg i(Vbias) from={SEGMENTS[0][2] / 2:.6g} to={SEGMENTS[0][2]:.6g}"]), stop
+def on_deck(vdd, step=STEPS[0], segments=SEGMENTS, cell="envdet"):
+    stop = segments[-1][2]
+    quiet = segments[0][2]
+    return "\n".join([stimulus(vdd, vdd, segments, cell), ".option method=trap",
+                      f".tran {step:g} {stop:.6g} 0 {step:g}",
+                      f".meas tran idd_on_a avg i(Vdd) from={quiet / 2:.6g} to={quiet:.6g}",
+                      f".meas tran ib_on_a avg i(Vbias) from={quiet / 2:.6g} to={quiet:.6g}"]), stop
 
 
 def off_deck(vdd, step=STEPS[0]):
@@ -124,11 +154,11 @@ def off_deck(vdd, step=STEPS[0]):
                       f".meas tran idd_off_a avg i(Vdd) from={OFF_STOP / 2:.6g} to={OFF_STOP:.6g}"]), OFF_STOP
 
 
-def readings(time, ved):
+def readings(time, ved, segments=SEGMENTS):
     """ved at the end of each segment, checked to have settled."""
     time, ved = measure._checked(time, ved)
     found = {}
-    for name, start, stop in SEGMENTS:
+    for name, start, stop in segments:
         if stop > time[-1] + 1e-12 or start < time[0] - 1e-12:
             raise measure.MeasureError(f"the run ends at {time[-1] * 1e9:.1f} ns, before segment {name} does")
         late = _mean(time, ved, stop - READ_S, stop)
@@ -158,7 +188,34 @@ def rejection_db(base, second, other):
     return 20 * math.log10(wanted / max(unwanted, FLOOR_V))
 
 
-def settle_time(time, ved, start, stop, band=SETTLE_BAND_V):
+def rejections(found):
+    """Rejection of the tone at fref and of the duty-error pulses, in dB, from one run's readings."""
+    for name in ("none", "fundamental", "pulses", "second"):
+        if name not in found:
+            raise measure.MeasureError(f"no reading of segment {name}")
+    return (rejection_db(found["none"], found["second"], found["fundamental"]),
+            rejection_db(found["none"], found["second"], found["pulses"]))
+
+
+def worst_seed(by_seed):
+    """The seed with the smallest rejection, and that rejection."""
+    if not by_seed:
+        raise measure.MeasureError("no seeded run gave a rejection")
+    for seed, value in by_seed.items():
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"seed {seed} has no usable rejection")
+    seed = min(by_seed, key=by_seed.get)
+    return seed, by_seed[seed]
+
+
+def ladder_steps(base, reading, vdd):
+    """The change of ved from base to reading, in steps of the quantizer's ladder."""
+    if not all(math.isfinite(value) for value in (base, reading, vdd)) or vdd <= 0:
+        raise measure.MeasureError("a reading or the supply is not a number")
+    return (reading - base) / (vdd * LADDER_SHARE)
+
+
+def settle_time(time, ved, start, stop, band):
     """Time after start from which ved stays within band of its value at stop."""
     time, ved = measure._checked(time, ved)
     inside = (time >= start) & (time <= stop)
@@ -181,27 +238,39 @@ def tone(time, wave, start, stop, harmonic):
     return spur.tone_amplitude(time[inside], wave[inside], REFERENCE_HZ, cycles, harmonic)
 
 
-def simulate(folder, corner, deck, name, save=()):
+def simulate(folder, corner, deck, name, save=(), includes=()):
     """Run a deck at the first step that the solver gets through."""
     for attempt, step in enumerate(STEPS):
         body, stop = deck(corner.vdd, step)
         label = name if attempt == 0 else f"{name}_retry{attempt}"
         try:
-            return spice.simulate(body, folder, label, stop, save=save, corner_name=corner.name)
+            return spice.simulate(body, folder, label, stop, save=save, corner_name=corner.name, includes=includes)
         except spice.SpiceError as error:
             if "timestep too small" not in str(error).lower() or step == STEPS[-1]:
                 raise
             print(f"{name}: the solver gave up at {step * 1e12:g} ps steps, running again", flush=True)
 
 
+def seeded_cells(folder, corner, seed):
+    """A file holding envdet_seedN, the block with its own delvtrand on every FinFET."""
+    _, netlist = spice.prepare(folder, corner.name)
+    try:
+        text, draws = mismatch.seeded(Path(netlist).read_text(), ["envdet"], seed)
+    except mismatch.MismatchError as error:
+        raise measure.MeasureError(f"seed {seed}: {error}") from error
+    path = Path(folder) / f"envdet_seed{seed}.spice"
+    path.write_text(text)
+    return path, draws
+
+
 def main(corner_name=None):
     corner = spice.corner(corner_name)
     folder = run_folder("envdet", corner.name)
     vdd = corner.vdd
-    print(f"envdet bench at {corner.name}: {1e3 * TONE_V:g} mV tones at fref and 2 fref, "
-          f"duty-error pulses, vc at {VC_LEVEL:g} V", flush=True)
+    print(f"envdet bench at {corner.name}: {1e3 * TONE_V:g} mV tones at fref and 2 fref, duty-error pulses, "
+          f"a {1e3 * CODE_STEP_V:g} mV tone at 2 fref, vc at {VC_LEVEL:g} V", flush=True)
 
-    # run the block with en high over the four segments
+    # run the block with en high over the segments
     run = simulate(folder, corner, on_deck, "envdet_on", save=["v(ved)", "v(vc)", "v(divi)"])
     time, ved, vc = run.waves["time"], run.waves["v(ved)"], run.waves["v(vc)"]
     found = readings(time, ved)
@@ -212,21 +281,28 @@ def main(corner_name=None):
     segment = {name: (start, stop) for name, start, stop in SEGMENTS}
     amplitudes = {"fundamental": tone(time, vc, *segment["fundamental"], 1),
                   "second": tone(time, vc, *segment["second"], 2),
+                  "step": tone(time, vc, *segment["step"], 2),
                   "pulses": tone(time, vc, *segment["pulses"], 1),
                   "pulses_third": tone(time, vc, *segment["pulses"], 3)}
-    print(f"  vc carried {1e3 * amplitudes['fundamental']:.3f} mV at fref, {1e3 * amplitudes['second']:.3f} mV "
-          f"at 2 fref, and pulses of {1e3 * amplitudes['pulses']:.2f} mV at fref and "
-          f"{1e3 * amplitudes['pulses_third']:.2f} mV at 3 fref", flush=True)
+    print(f"  vc carried {1e3 * amplitudes['fundamental']:.3f} mV at fref, {1e3 * amplitudes['second']:.3f} and "
+          f"{1e3 * amplitudes['step']:.3f} mV at 2 fref, and pulses of {1e3 * amplitudes['pulses']:.2f} mV at fref "
+          f"and {1e3 * amplitudes['pulses_third']:.2f} mV at 3 fref", flush=True)
     if abs(amplitudes["fundamental"] / amplitudes["second"] - 1) > EQUAL_SHARE:
         raise measure.MeasureError("the tones at fref and 2 fref on vc differ by more than 5 %")
+    if abs(amplitudes["step"] / CODE_STEP_V - 1) > EQUAL_SHARE:
+        raise measure.MeasureError(f"the code step's tone on vc is {1e3 * amplitudes['step']:.3f} mV, "
+                                   f"not {1e3 * CODE_STEP_V:g}")
 
     # reading of each ripple against the second harmonic
-    tones_db = rejection_db(found["none"], found["second"], found["fundamental"])
-    pulses_db = rejection_db(found["none"], found["second"], found["pulses"])
+    tones_db, pulses_db = rejections(found)
     gain = (found["second"] - found["none"]) / amplitudes["second"]
-    settle = settle_time(time, ved, *segment["second"])
+    steps = ladder_steps(found["none"], found["step"], vdd)
+    band = vdd * LADDER_SHARE
+    settle = max(settle_time(time, ved, *segment["second"], band), settle_time(time, ved, *segment["step"], band))
     edges = measure.crossings(time, run.waves["v(divi)"], vdd / 2, "rise")
     lag = float(np.median(edges % PERIOD)) if edges.size else math.nan
+    print(f"  tone {tones_db:.2f} dB, pulses {pulses_db:.2f} dB, gain {gain:.1f} mV/mV, "
+          f"{steps:.2f} ladder steps for the code step; {cpu_minutes():.2f} CPU-minutes so far", flush=True)
 
     # run it again with en low for the leakage
     off = simulate(folder, corner, off_deck, "envdet_off")
@@ -234,10 +310,28 @@ def main(corner_name=None):
         if key not in values:
             raise measure.MeasureError(f"the run printed no {key}")
 
+    # run each fixed seed
+    print(f"mismatch: delvtrand on every FinFET of envdet, sigma {1e3 * mismatch.SIGMA_V:g} mV/sqrt(nfin), "
+          f"seeds {', '.join(str(seed) for seed in SEEDS)}", flush=True)
+    by_seed = {}
+    for seed in SEEDS:
+        path, _ = seeded_cells(folder, corner, seed)
+        deck = functools.partial(on_deck, segments=SEEDED_SEGMENTS, cell=f"envdet_seed{seed}")
+        seeded = simulate(folder, corner, deck, f"envdet_seed{seed}", save=["v(ved)"], includes=[path])
+        values = readings(seeded.waves["time"], seeded.waves["v(ved)"], SEEDED_SEGMENTS)
+        by_seed[seed] = rejection_db(values["none"], values["second"], values["pulses"])
+        print(f"  seed {seed}: ved {1e3 * values['none']:.2f} mV empty, {1e3 * values['second']:.2f} mV with the tone, "
+              f"pulses {by_seed[seed]:.2f} dB; {cpu_minutes():.2f} CPU-minutes so far", flush=True)
+    seed, worst = worst_seed(by_seed)
+
     print(f"sch_ed_tone_rejection_db = {tones_db:.2f}")
     print(f"sch_ed_pulse_rejection_db = {pulses_db:.2f}")
     print(f"sch_ed_fund_rejection_db = {min(tones_db, pulses_db):.2f}")
+    print(f"sch_ed_fund_rejection_seeds_min_db = {worst:.2f}")
+    print(f"sch_ed_fund_rejection_worst_seed = {seed}")
     print(f"sch_ed_gain_mv_per_mv = {gain:.2f}")
+    print(f"sch_ed_code_step_mv = {1e3 * (found['step'] - found['none']):.2f}")
+    print(f"sch_ed_steps_per_code_step = {steps:.2f}")
     print(f"sch_ed_ved_none_mv = {1e3 * found['none']:.2f}")
     print(f"sch_ed_settle_ns = {1e9 * settle:.1f}")
     print(f"sch_ed_pulse_fund_mv = {1e3 * amplitudes['pulses']:.3f}")
@@ -245,3 +339,4 @@ def main(corner_name=None):
     print(f"sch_ed_idd_on_ua = {-1e6 * run.values['idd_on_a']:.2f}")
     print(f"sch_ed_ib_on_ua = {-1e6 * run.values['ib_on_a'] / 2:.2f}")
     print(f"sch_ed_idd_off_na = {-1e9 * off.values['idd_off_a']:.2f}")
+    print(f"sch_ed_cpu_minutes = {cpu_minutes():.2f}")
