@@ -163,12 +163,36 @@ def test_worst_seed_refuses_no_seed_or_a_garbled_one():
         envdet.worst_seed({101: 30.0, 303: math.nan})
 
 
-def test_seeded_deck_names_the_seeded_cell_and_drops_absent_tones():
+# stimulus
+
+def test_pulses_alternate_on_every_half_period():
+    points = envdet.pulse_points(0.0, 4 * envdet.PERIOD + envdet.FIRST_EDGE_S)
+    values = [float(word) for word in points.split()[1::2]]
+    tops = [value for value in values if value != 0]
+    assert len(tops) == 2 * 8
+    assert tops[0] == envdet.PULSE_V and tops[2] == -envdet.PULSE_V
+
+
+def test_pulses_sit_on_the_edges_of_divi():
+    print("the first pulse is centred on the first rising edge of divi, the next half a period later")
+    words = envdet.pulse_points(0.0, 2 * envdet.PERIOD).split()
+    times = [float(word) for word in words[2::2]]
+    centres = [(times[index] + times[index + 3]) / 2 for index in range(0, len(times), 4)]
+    assert centres[0] == pytest.approx(envdet.FIRST_EDGE_S, abs=1e-15)
+    assert centres[1] - centres[0] == pytest.approx(envdet.PERIOD / 2, abs=1e-15)
+
+
+def test_deck_connects_every_envdet_port_in_order():
+    deck, _ = envdet.on_deck(0.7)
+    line = next(line for line in deck.splitlines() if line.startswith("Xed "))
+    assert line.split()[1:] == ["vc", "divi", "divq", "en", "ib", "ved", "vdd", "0", "envdet"]
+
+
+def test_seeded_deck_names_the_seeded_cell_and_carries_only_the_pulses():
     deck, stop = envdet.on_deck(0.7, segments=envdet.SEEDED_SEGMENTS, cell="envdet_seed101")
     assert stop == envdet.SEEDED_SEGMENTS[-1][2]
     line = next(line for line in deck.splitlines() if line.startswith("Xed "))
     assert line.split()[-1] == "envdet_seed101"
     source = next(line for line in deck.splitlines() if line.startswith("Bvc "))
-    assert f"{envdet.CODE_STEP_V:g}*cos" not in source
-    assert source.count(f"{envdet.TONE_V:g}*cos") == 1
+    assert "cos" not in source
     assert "PWL" in next(line for line in deck.splitlines() if line.startswith("Vpulse "))

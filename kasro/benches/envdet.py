@@ -45,10 +45,11 @@ STEPS_NEEDED = 3
 SEGMENTS = (("none", 0.0, 30e-9), ("fundamental", 30e-9, 70e-9), ("pulses", 70e-9, 130e-9),
             ("second", 130e-9, 220e-9), ("step", 220e-9, 310e-9))
 # The seeded runs read the duty-error pulses only, because the halves of the chopper drive, which
-# mismatch moves, turn the pulses' 19 mV at fref into a reading far sooner than a 0.5 mV tone.
-# Each starts with 50 ns without ripple, because a seeded block's first 40 ns carry the start of its
-# chopped offsets.
-SEEDED_SEGMENTS = (("none", 0.0, 50e-9), ("pulses", 50e-9, 110e-9), ("second", 110e-9, 200e-9))
+# mismatch moves, turn the pulses' 19 mV at fref into a reading far sooner than a 0.5 mV tone. Each
+# rejection is taken against the tone at twice the reference of the run without mismatch. The
+# first 70 ns are without ripple, because a seeded block's chopped offsets take about 50 ns to
+# settle from the operating point.
+SEEDED_SEGMENTS = (("none", 0.0, 70e-9), ("pulses", 70e-9, 130e-9))
 TONES = {"fundamental": (TONE_V, 1, FUNDAMENTAL_DEG), "second": (TONE_V, 2, SECOND_DEG),
          "step": (CODE_STEP_V, 2, SECOND_DEG)}
 READ_S = 3 * PERIOD
@@ -62,6 +63,10 @@ OFF_STOP = 20e-9
 
 # Fixed seeds of the mismatch runs, delvtrand on every FinFET of envdet with sigma 15 mV/sqrt(nfin)
 SEEDS = (101, 202, 303, 404)
+
+# The first rising edge of divi comes an eighth of a period after the start, so that the operating
+# point finds every phase gate at a rail and not at its threshold.
+FIRST_EDGE_S = PERIOD / 8
 
 # phase drivers sized as the retimer's output inverters
 DRIVERS = """Nn_oi divi ri 0 0 nmos_lvt l=20n nfin=4
@@ -77,10 +82,10 @@ def window_term(start, stop):
 def pulse_points(start, stop):
     """PWL points of alternating pulses centred on every half period between start and stop."""
     points = ["0 0"]
-    first = math.ceil(start / (PERIOD / 2))
-    last = math.floor(stop / (PERIOD / 2))
+    first = math.ceil((start - FIRST_EDGE_S) / (PERIOD / 2))
+    last = math.floor((stop - FIRST_EDGE_S) / (PERIOD / 2))
     for index in range(first, last):
-        centre = index * PERIOD / 2
+        centre = FIRST_EDGE_S + index * PERIOD / 2
         level = PULSE_V if index % 2 == 0 else -PULSE_V
         edge = PULSE_EDGE_S
         for when, value in ((centre - PULSE_S / 2 - edge, 0), (centre - PULSE_S / 2, level),
@@ -95,14 +100,14 @@ def tone_term(segments, name):
     if name not in found:
         return ""
     amplitude, harmonic, phase = TONES[name]
-    angle = f"{2 * math.pi * REFERENCE_HZ * harmonic:.8g}*time"
+    angle = f"{2 * math.pi * REFERENCE_HZ * harmonic:.8g}*(time - {FIRST_EDGE_S:.6g})"
     return f" + {amplitude:g}*cos({angle} + {math.radians(phase):.6f})*{window_term(*found[name])}"
 
 
 def stimulus(vdd, enable, segments=SEGMENTS, cell="envdet"):
     """Supplies, bias, enable, divider phases and vc; enable is the level of en."""
     found = {name: (start, stop) for name, start, stop in segments}
-    angle = f"{2 * math.pi * REFERENCE_HZ:.8g}*time"
+    angle = f"{2 * math.pi * REFERENCE_HZ:.8g}*(time - {FIRST_EDGE_S:.6g})"
     tones = "".join(tone_term(segments, name) for name in TONES)
     pulses = pulse_points(*found["pulses"]) if "pulses" in found else "0 0"
     resistance = 1e3
@@ -300,7 +305,7 @@ def main(corner_name=None):
     band = vdd * LADDER_SHARE
     settle = max(settle_time(time, ved, *segment["second"], band), settle_time(time, ved, *segment["step"], band))
     edges = measure.crossings(time, run.waves["v(divi)"], vdd / 2, "rise")
-    lag = float(np.median(edges % PERIOD)) if edges.size else math.nan
+    lag = float(np.median((edges - FIRST_EDGE_S) % PERIOD)) if edges.size else math.nan
     print(f"  tone {tones_db:.2f} dB, pulses {pulses_db:.2f} dB, gain {gain:.1f} mV/mV, "
           f"{steps:.2f} ladder steps for the code step; {cpu_minutes():.2f} CPU-minutes so far", flush=True)
 
@@ -314,14 +319,15 @@ def main(corner_name=None):
     print(f"mismatch: delvtrand on every FinFET of envdet, sigma {1e3 * mismatch.SIGMA_V:g} mV/sqrt(nfin), "
           f"seeds {', '.join(str(seed) for seed in SEEDS)}", flush=True)
     by_seed = {}
+    wanted = found["second"] - found["none"]
     for seed in SEEDS:
         path, _ = seeded_cells(folder, corner, seed)
         deck = functools.partial(on_deck, segments=SEEDED_SEGMENTS, cell=f"envdet_seed{seed}")
         seeded = simulate(folder, corner, deck, f"envdet_seed{seed}", save=["v(ved)"], includes=[path])
         values = readings(seeded.waves["time"], seeded.waves["v(ved)"], SEEDED_SEGMENTS)
-        by_seed[seed] = rejection_db(values["none"], values["second"], values["pulses"])
-        print(f"  seed {seed}: ved {1e3 * values['none']:.2f} mV empty, {1e3 * values['second']:.2f} mV with the tone, "
-              f"pulses {by_seed[seed]:.2f} dB; {cpu_minutes():.2f} CPU-minutes so far", flush=True)
+        by_seed[seed] = rejection_db(values["none"], values["none"] + wanted, values["pulses"])
+        print(f"  seed {seed}: ved {1e3 * values['none']:.2f} mV empty, {1e3 * values['pulses']:.2f} mV with the "
+              f"pulses, {by_seed[seed]:.2f} dB; {cpu_minutes():.2f} CPU-minutes so far", flush=True)
     seed, worst = worst_seed(by_seed)
 
     print(f"sch_ed_tone_rejection_db = {tones_db:.2f}")
