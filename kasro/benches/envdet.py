@@ -42,14 +42,16 @@ STEPS_NEEDED = 3
 
 # segments: (name, start, end); each is read over its last three reference periods, against the
 # three that end SETTLE_GAP earlier
-SEGMENTS = (("none", 0.0, 30e-9), ("fundamental", 30e-9, 70e-9), ("pulses", 70e-9, 130e-9),
-            ("second", 130e-9, 220e-9), ("step", 220e-9, 310e-9))
+# The pulses take 120 ns, because at ff_cold their reading creeps with a time constant of about
+# 35 ns after the first 20 ns.
+SEGMENTS = (("none", 0.0, 30e-9), ("fundamental", 30e-9, 90e-9), ("pulses", 90e-9, 210e-9),
+            ("second", 210e-9, 300e-9), ("step", 300e-9, 390e-9))
 # The seeded runs read the duty-error pulses only, because the halves of the chopper drive, which
 # mismatch moves, turn the pulses' 19 mV at fref into a reading far sooner than a 0.5 mV tone. Each
 # rejection is taken against the tone at twice the reference of the run without mismatch. The
 # first 70 ns are without ripple, because a seeded block's chopped offsets take about 50 ns to
 # settle from the operating point.
-SEEDED_SEGMENTS = (("none", 0.0, 70e-9), ("pulses", 70e-9, 130e-9))
+SEEDED_SEGMENTS = (("none", 0.0, 70e-9), ("pulses", 70e-9, 190e-9))
 TONES = {"fundamental": (TONE_V, 1, FUNDAMENTAL_DEG), "second": (TONE_V, 2, SECOND_DEG),
          "step": (CODE_STEP_V, 2, SECOND_DEG)}
 READ_S = 3 * PERIOD
