@@ -13,13 +13,13 @@ The detector multiplies ``vc`` by a square wave at twice the reference, built fr
 The signal path has four parts.
 
 1. **Input stage.** 40 fF couples ``vc`` into one side of an NMOS pair whose other side is held at AC ground, so the 0.2 to 0.5 V level of ``vc`` has no effect. PMOS bleeds carry two thirds of each side's 5 uA, so the 120 kohm loads give a gain of about 6 at low frequency. 11 fF on each output adds 60 degrees of lag at 500 MHz, which places the chopper's best phase on the second harmonic (see below).
-2. **Demodulator at twice the reference.** The outputs are AC-coupled onto crossing transmission gates driven by the XOR and its complement, and two 4 ns RC sections (150 kohm, 27 fF) smooth the result into a differential level on ``p1f`` and ``m1f``. The coupling blocks the input stage's offset, because a chopper drive a little off 50 % would turn it into a reading.
-3. **Chopped gain.** A second set of crossing gates, driven by ``divi``, turns the level into a square wave at the reference, and four differential stages (8 fins into 40 kohm, each AC-coupled to the next) amplify it. A third set, again driven by ``divi``, turns it back into a level on ``p3f`` and ``m3f`` behind 50 kohm and 200 fF. The offsets of these stages become a square wave at the reference, which the last filter removes, so none of them shifts the reading.
+2. **Demodulator at twice the reference.** The outputs are AC-coupled onto crossing transmission gates driven by the XOR and its complement, and two 2.7 ns RC sections (100 kohm, 27 fF) smooth the result into a differential level on ``p1f`` and ``m1f``. The coupling blocks the input stage's offset, because a chopper drive a little off 50 % would turn it into a reading.
+3. **Chopped gain.** A second set of crossing gates, driven by ``divi``, turns the level into a square wave at the reference, and four differential stages (8 fins into 65 kohm, each AC-coupled to the next) amplify it. A third set, again driven by ``divi``, turns it back into a level on ``p3f`` and ``m3f`` behind 50 kohm and 50 fF. The offsets of these stages become a square wave at the reference, which the last filter removes, so none of them shifts the reading.
 4. **Magnitude.** Two NMOS followers on one source node, with a 2.5 uA sink, give the larger of ``p3f`` and ``m3f``. ``ved`` rests near 0.1 V with no ripple, low in the quantizer's ladder, and rises with the in-phase second harmonic of either sign.
 
 Every AC-coupled gate and chopper node returns through 1 Mohm to ``vg``, which a replica of a pair device sets 36 kohm times its current above a gate drive, so the tails keep about 0.1 V at every corner.
 
-The chopper drive is built of FinFETs in the block. A NAND with ``en`` and an inverter give ``di`` from ``divi``, and a NOR with the complement of ``en`` and an always-on pass gate give ``dib``, so the rising edges that start the two halves of each reference period pass two stages each. The same is done for ``divq``. An AOI22 of ``di``·``dqb`` and ``dib``·``dq`` gives the XNOR, and two inverters give the drive and its complement. With ``en`` low all four phases rest low and nothing toggles.
+The chopper drive is built of FinFETs in the block. A NAND with ``en`` and an inverter give ``di`` from ``divi``, and a NOR with the complement of ``en`` and an always-on pass gate give ``dib``, so the rising edges that start the two halves of each reference period pass two stages each. In each NAND and NOR the ``en`` device sits at the rail and the phase device at the output, so the node between them is held by the ``en`` device while the block is on. The same is done for ``divq``. An AOI22 of ``di``·``dqb`` and ``dib``·``dq`` gives the XNOR, and two inverters give the drive and its complement. With ``en`` low all four phases rest low and nothing toggles.
 
 When ``en`` is low, a series switch opens the ``ib`` leg, so the mirror gate falls and every tail, bleed and the sink turn off, and ``vg`` falls to ``vss`` with every node on it. The supply current is then leakage (table below).
 
@@ -46,7 +46,7 @@ Bias diode         4, 40 nm      Mirror reference for the 10 uA tails
 Input pair         8, 20 nm      About 100 uS at 5 uA a side
 Input bleeds       2, 40 nm      Two thirds of each side, so 120 kohm drops 0.2 V
 Chopper gates      1 + 1, 20 nm  Transmission gates into 150 kohm or more
-Chopped pairs      8, 20 nm      Gain of about 4 into 40 kohm, settled in a tenth of a half period
+Chopped pairs      8, 20 nm      Gain of about 6 into 65 kohm, settled in a fifth of a half period
 Gate replica       8, 20 nm      Same device and current density as the input pair
 Followers          2, 20 nm      Rest near 0.1 V on a 2.5 uA sink
 ================== ============= ===================================================
@@ -74,7 +74,7 @@ ff_hot    0.96   144.5            143.8            136.8         +7.7           
 
 The loss is the reading's fall for the trim's step against a step on the best phase, 20 log10 of the cosine of the mismatch. The worst mismatch is 32.5 degrees, at ff_cold against the trim's step, which costs 1.48 dB, within the 3 dB allowed. Against the second harmonic at code ``0000`` the mismatch is at most 12.4 degrees. The chopper's best phase moves by only 8 degrees over the corners, and the spread comes from ``vc``, whose trim step moves from 118 degrees at the largest R·C to 167 degrees at the smallest. Before the 11 fF were added, the best phase lay at 86 degrees at tt, 51 degrees from the trim's step.
 
-The ff_cold run of the chopper's phase stopped at 5 ps steps and was made at 2.5 ps.
+The ff_cold run of the chopper's phase stopped at 5 ps steps and was made at 2.5 ps. The phase runs were not repeated after the phase gates' ``en`` devices moved to the rails and the chopped loads were raised. Neither change touches the input stage, and a picosecond of drive timing is 0.18 degrees at twice the reference.
 
 Sizing the gain
 ---------------
@@ -97,45 +97,49 @@ Amplitude  Code   2nd harmonic     Phase (deg)       In-phase size     Change fr
 0.7 V      1111   1.114            -48.1             1.110             0.065
 ========== ====== ================ ================= ================= ==================
 
-The bench measures 186 mV of ``ved`` for each mV of in-phase second harmonic at tt, from a 0.5 mV tone. The detector's own transfer flattens above about 0.6 mV, because the last chopped stage's swing caps ``ved`` near 250 mV (``tb_envdet`` below). Read through that transfer, the null at 0.2 V (``0111``) is 70 mV below ``0011`` and 35 mV below ``1111``, and the null at 0.7 V (``0001``) is 73 mV below ``0000`` and 47 mV below ``0011``. Two of the four steps beside a null therefore meet the three quantizer steps, and the other two give about two steps, so calibration picks the null in these cases but with less than the margin asked for. The step from ``0111`` to ``1111`` at 0.7 V (0.065 mV) can't be resolved, but it lies away from the null, where the trim's effect has nearly stopped. The shortfall is an open item (see the limits).
+These changes of the in-phase size were read with the former gain, which left two of the four steps beside a null short of three quantizer steps at tt and needed 0.93 mV of second harmonic for three steps at ss_hot. The merged blocks' spur runs showed a step of only 0.26 mV between ``0000`` and ``0001`` at ss_hot, so the gain is now sized on that step. The four chopped stages carry 65 kohm loads in place of 40 kohm, and the bench reads a 0.26 mV tone at twice the reference directly. At ss_hot that tone moves ``ved`` by 3.6 ladder steps (results below), so one quantizer step is less than a third of the smallest code step at the corner with the least gain.
+
+The reading is not linear over the whole range. The last chopped stage and the followers cap ``ved`` about 200 mV above its empty level at tt. There a 0.26 mV tone reads 182.0 mV above the empty level and a 0.5 mV tone 199.9 mV, less than a ladder step more, so codes whose in-phase second harmonic lies above about a quarter of a millivolt read alike at tt. Calibration needs only the codes beside the null to differ, and those differ whenever the null lies below that level. In the 0.7 V case of the table above, the null at 0.31 mV would read within a ladder step of ``0011`` at 0.66 mV at tt with this gain (see the limits).
 
 Results
 -------
 
-The figures below come from the ``envdet`` command bench (``python3 -m kasro.bench envdet --corner CORNER``, one corner at a time on one core) at commit f8249e0, on the schematic.
+The figures below come from the ``envdet`` command bench (``python3 -m kasro.bench envdet --corner CORNER``, one corner at a time on one core) at commit 592a941, on the schematic.
 
-The bench drives ``divi`` and ``divq`` from sources with 25 ps edges through inverters sized as the retimer's outputs (4 and 3 fins), with 2 fF and 1 fF of other load. ``vc`` sits at 0.35 V behind 200 ohm and 100 fF. ``ib`` comes from an ideal 10 uA source through an 8-fin PMOS mirror, so that the bias leg has a real compliance when ``en`` drops. The run has four segments: no ripple (60 ns), a 0.5 mV tone at the reference (60 ns), duty-error pulses (90 ns) and a 0.5 mV tone at twice the reference (150 ns). The tones have the phases of the fundamental and of the trim's step in the tt ripple run (-28 and 137 degrees). The pulses alternate in sign on every edge of ``divi`` and pass two 0.73 ns poles, which gives 18.9 mV at the reference and 3.3 mV at three times it on ``vc``, as in the tt ripple run at 0.2 V before duty correction. Each reading is the mean of ``ved`` over the last three reference periods of its segment, and a reading that moved more than 1.5 mV in the 20 ns before fails the bench.
+The bench drives ``divi`` and ``divq`` from sources with 25 ps edges through inverters sized as the retimer's outputs (4 and 3 fins), with 2 fF and 1 fF of other load. The first rising edge of ``divi`` comes 0.5 ns after the start, so that the operating point finds every phase gate at a rail. ``vc`` sits at 0.35 V behind 200 ohm and 100 fF. ``ib`` comes from an ideal 10 uA source through an 8-fin PMOS mirror, so that the bias leg has a real compliance when ``en`` drops.
 
-``sch_ed_fund_rejection_db`` is the smaller of two ratios, in dB. The first is the change of ``ved`` from the reading with no ripple for the tone at twice the reference, over the size of that change for the tone at the reference. The second is the same with the duty-error pulses in place of the tone at the reference. A change smaller than 0.1 mV is taken as 0.1 mV, so a ratio reads at most about 60 dB. The gain is the change for the tone at twice the reference divided by its amplitude on ``vc``. The supply currents are the means of the block's ``vdd`` current, with ``en`` high over the segment without ripple and with ``en`` low over 10 ns of a second run with the phases still running.
+The run has five segments.
 
-======== ========== ========== ============== ======== ======== ========= ======== ======== ========== ========
-Corner   Tone (dB)  Pulses     ``fund_rej``   Gain     ``ved``  Settling  ``vdd``  ``ib``   ``vdd``    CPU
-                    (dB)       (dB)           (mV/mV)  empty    (ns)      on (uA)  (uA)     off (nA)   (min)
-                                                       (mV)
-======== ========== ========== ============== ======== ======== ========= ======== ======== ========== ========
-tt       59.4       34.2       34.2           186      117.7    89.6      61.2     10.1     84         1.37
-ss_hot   50.2       50.2       50.2           65       137.8    103.3     60.9     10.1     229        1.48
-ss_cold  54.7       22.8       22.8           109      86.5     83.4      55.3     9.9      66         1.48
-ff_cold  60.3       50.6       50.6           208      98.8     63.1      61.6     10.1     80         3.15
-ff_hot   60.6       49.9       49.9           214      160.3    87.1      68.2     10.3     428        1.52
-======== ========== ========== ============== ======== ======== ========= ======== ======== ========== ========
+=========== =========== =========================================================
+Segment     Length (ns) Ripple on ``vc``
+=========== =========== =========================================================
+none        30          None
+fundamental 60          0.5 mV at the reference, at -28 degrees
+pulses      120         Duty-error pulses, 18.6 mV at the reference and 3.3 mV at three times it
+second      90          0.5 mV at twice the reference, at 137 degrees
+step        90          0.26 mV at twice the reference, at 137 degrees
+=========== =========== =========================================================
 
-A rejection near 60 dB at tt and the ff corners, and 50 dB at ss_hot, is the 0.1 mV floor: the reading moved by less than that. Settling is the time after the tone at twice the reference starts until ``ved`` stays within 2 mV of its reading, far inside the 544 cycles (2.2 us) of ``CALWAIT``. With the 10 uA bias leg the block takes about 50 uW at tt.
+The tones have the phases of the fundamental and of the trim's step in the tt ripple run. The pulses last 120 ns because their reading at ff_cold creeps with a time constant of about 35 ns after the first 20 ns. The pulses alternate in sign on every edge of ``divi`` and pass two 0.73 ns poles, as in the tt ripple run at 0.2 V before duty correction. Each reading is the mean of ``ved`` over the last three reference periods of its segment, and a reading that moved more than 2 mV (a tenth of a ladder step) in the 20 ns before fails the bench.
 
-The row ``ed_fund_rejection`` (at least 20 dB) holds at every corner. ss_cold has the least margin, and its reading of the pulses is 2 mV. The ff_cold run gave up at 5 ps steps at the first ``divq`` edge of the pulse segment and ran again at 2.5 ps, so it took 3.15 CPU-minutes, over the bench's 2 CPU-minutes a corner. The other corners took 1.37 to 1.52 CPU-minutes.
+``sch_ed_fund_rejection_db`` is the smaller of two ratios, in dB. The first is the change of ``ved`` from the reading with no ripple for the 0.5 mV tone at twice the reference, over the size of that change for the tone at the reference. The second is the same with the duty-error pulses in place of the tone at the reference. A change smaller than 0.1 mV is taken as 0.1 mV, so a ratio reads at most the tone's change over 0.1 mV, 66 dB at tt. The gain is the change for the 0.5 mV tone at twice the reference divided by its amplitude on ``vc``. ``sch_ed_steps_per_code_step`` is the change for the 0.26 mV tone in ladder steps of ``vdd``/35. ``sch_ed_settle_ns`` is the time until ``ved`` stays within one ladder step of its reading, after the 0.5 mV tone starts and after it falls to 0.26 mV, whichever is longer. The supply currents are the means of the block's ``vdd`` current, with ``en`` high over the second half of the segment without ripple and with ``en`` low over 10 ns of a second run with the phases still running.
 
-``benches/tb_envdet.sp`` (``python3 -m kasro.bench tb_envdet --corner tt`` at commit f8249e0, 1.93 CPU-minutes, schematic) steps a tone at twice the reference, at the tt phase of the trim's step, through 0, 0.25, 0.5, 1 and 2 mV, 80 ns a level, and then removes it.
+The mismatch runs give every FinFET of the block its own ``delvtrand``, drawn with sigma 15 mV/sqrt(nfin) for each of the fixed seeds 101, 202, 303 and 404 (``kasro/mismatch.py``). Each runs 70 ns without ripple and then 120 ns of the duty-error pulses, because the seeds' chopped offsets take about 50 ns to settle from the operating point. The seed's rejection is the change for the 0.5 mV tone of the run without mismatch over the size of the seed's own change for the pulses. ``sch_ed_fund_rejection_seeds_min_db`` is the smallest over the four seeds.
 
-====== ======= ======= ======= ======= ======= ============
-Corner 0 mV    0.25 mV 0.5 mV  1 mV    2 mV    After (mV)
-       (mV)    (mV)    (mV)    (mV)    (mV)
-====== ======= ======= ======= ======= ======= ============
-tt     116.5   155.8   203.1   238.6   249.9   119.6
-====== ======= ======= ======= ======= ======= ============
+======= ===== ====== ============ ========== ======= ========= ====== ========== ======== ======= ======== =====
+Corner  Tone  Pulses ``fund_rej`` Worst seed Gain    0.26 mV   Ladder ``ved``    Settling ``vdd`` ``vdd``  CPU
+        (dB)  (dB)   (dB)         (dB, seed) (mV/mV) tone (mV) steps  empty (mV) (ns)     on (uA) off (nA) (min)
+======= ===== ====== ============ ========== ======= ========= ====== ========== ======== ======= ======== =====
+tt      64.23 42.22  42.22        20.7 (101) 400     182.01    9.10   117.71     22.4     60.88   72.49    4.96
+ss_hot  60.99 54.50  54.50        29.9 (202) 225     68.96     3.63   137.79     30.2     60.54   219.42   4.45
+ss_cold 63.88 39.21  39.21        11.6 (101) 313     138.19    7.27   86.44      22.4     54.98   58.07    4.95
+ff_cold 39.40 23.38  23.38        20.5 (303) 374     180.86    8.61   98.81      13.9     61.26   68.19    4.64
+ff_hot  65.11 27.03  27.03        17.9 (202) 361     134.92    6.42   160.30     20.3     67.77   416.77   5.48
+======= ===== ====== ============ ========== ======= ========= ====== ========== ======== ======= ======== =====
 
-The reading grows about linearly to 0.5 mV and flattens above it. ``ved`` was back at 119.6 mV, 3.1 mV above its empty level, 80 ns after the tone stopped.
+The row ``ed_fund_rejection`` (at least 20 dB) holds at every corner without mismatch. ff_cold has the least margin, 23.4 dB, and ff_hot the next, 27.0 dB, where the former block gave 50.6 and 49.9 dB with 40 kohm loads and 90 ns of pulses. At tt the longer pulse segment accounts for most of the drop, because the present block read 59.0 dB there after 60 ns of pulses (commit f3fbd79) and 42.2 dB after 120 ns.
 
-A run of the bench's stimulus with the 0.5 mV tone at twice the reference held on and the duty-error pulses added (schematic, tt, commit f8249e0) shows how much a large fundamental compresses the reading. ``ved`` read 210.1 mV with the tone alone, 202.6 mV with 18.9 mV of pulses at the reference and 195.0 mV with 43.7 mV, so the reading of the second harmonic falls by 8 and 16 %. 43.7 mV is the fundamental that the phase run at ff_cold left on ``vc`` at 0.2 V. The same run at ff_cold stopped at 5 ps steps and was not repeated.
+Settling to a ladder step takes 13.9 to 30.2 ns. The former figures, 63 to 103 ns, were taken to 2 mV and are not directly comparable. ff_cold now runs at 5 ps like the other corners. The bench takes 4.45 to 5.48 CPU-minutes a corner, of which the four seeds take about 3, against the 2 budgeted.
 
 Quantizer
 ---------
@@ -179,17 +183,19 @@ Every threshold lies 1.4 to 6.3 mV above its nominal level ``vdd*(2 + n)/35`` at
 Limits
 ------
 
-The gain spreads from 65 mV/mV at ss_hot to 214 mV/mV at ff_hot. At ss_hot a change of 0.93 mV of in-phase second harmonic is needed for three quantizer steps, and the only ss_hot ripple run read 0.26 mV between ``0000`` and ``0001``, so calibration at ss_hot resolves codes only where the trim moves the second harmonic more than that. This is an open item.
+The reading of the 0.26 mV tone spreads from 69 mV at ss_hot to 182 mV at tt, a factor of 2.6. The gain from the 0.5 mV tone, which the corners with more gain already compress, spreads from 225 to 400 mV/mV. The stages run at fixed currents in weak inversion, so their gain follows the resistors' ``rfac``, the temperature and the process at once. Sizing for three ladder steps at ss_hot therefore leaves the other corners with far more gain than needed and a narrower range before the reading tops out, about a quarter of a millivolt of in-phase second harmonic at tt. A null deeper than that is found at every corner, while a shallow null such as 0.31 mV at 0.7 V in the former ripple run reads within about a ladder step of its neighbours at tt, ss_cold and ff_cold, where a 0.26 mV tone reads within a ladder step of a 0.5 mV one. A gain that follows temperature, or a reading that compresses gradually, would remove this trade. The spur bench on the present blocks shows which case calibration meets.
 
-The rejection of the duty-error pulses rests on the two halves of the chopper drive matching within a few picoseconds. In 24 ns runs of the bench's stimulus at commit f8249e0, the drive's edges differed by up to 4 ps between the halves at tt and ss_cold, and the bench's ``divi`` was high for 1.7 ps less than half a period. The retimer's own edges have not been run with this block, and no mismatch run has been made, so the ss_cold margin of 2.8 dB is the figure to watch.
+With mismatch the pulses read far more. The worst seed gives 11.6 dB at ss_cold (seed 101), and ss_cold (seeds 101 and 303) and ff_hot (seed 202) have seeds below 20 dB. The row is judged without mismatch and holds, but the seeded figures show that the rejection does not yet hold across the product's spread. Seed 101 at ss_cold reads its 18.6 mV of fundamental roughly like 0.13 mV of in-phase second harmonic, half the smallest code step, so in such a seed the smallest reading can sit one code away from the null. The seeds' readings without ripple spread from 60 to 182 mV. At tt, seed 101 with only the phase gates seeded read no change for the pulses, and with only the analog devices seeded read all of it, so the halves of the chopper drive are not the cause there. No single group of analog devices gave more than 1.4 mV, and the mechanism is open.
 
-The followers' offset moves the null by about 0.02 mV of second harmonic (10 mV over 410 mV/mV), and the offsets of the input stage and the chopped stages are blocked or chopped away. A mismatch run has not been made.
+The rejection figures without mismatch are flattering. Two followers on one node give a soft maximum whose output grows with the square of a small difference, so a small leak reads far below its share. A seed's offset moves the followers off that flat bottom, and the leak then reads in proportion. This is why the seeded figures lie 3 to 28 dB below the nominal ones.
 
-The reading flattens about 0.6 mV of in-phase second harmonic above the null at tt, near 250 mV (ladder code 10), so codes further from the null read alike. Calibration needs only the codes beside the null, but the flattening is what leaves two of the four steps beside the nulls short of three quantizer steps. A larger swing in the last chopped stage would widen the range.
+The reading of the duty-error pulses creeps for longer than the bench's segments. At tt it rose 3.4 mV, almost linearly, over the last 90 ns of the 120 ns segment. The cause was not found, and a longer exposure would read higher still.
 
-The settling after ``en`` rises has not been run. The coupling nodes have time constants of 20 to 50 ns (1 Mohm with 20 to 50 fF), so they settle within about 0.3 us, inside the 2.2 us of ``CALWAIT``.
+``benches/tb_envdet.sp`` (the transfer from 0 to 2 mV) has not been run with the present loads. The settling after ``en`` rises has not been run either. The coupling nodes have time constants of 20 to 50 ns (1 Mohm with 20 to 50 fF), so they settle within about 0.3 us, inside the 2.2 us of ``CALWAIT``.
 
-The spur bench connects ``envdet`` by port name and needs ``divi`` and ``divq`` in its ripple deck and in its replay deck. The replay must keep each code's period in phase with ``divi``, because the reading now depends on the phase of the second harmonic against the switching.
+The block needs steps of 5 ps. At 10 ps the solver gives up at the first edge of ``divi`` at ff_cold, in a 42 ns run of the bench's stimulus. In an earlier trial 2 fF on each output node of the phase gates let it run through, but the block was not changed, because those nodes carry no such capacitance in the design.
+
+The spur bench connects ``envdet`` by port name and needs ``divi`` and ``divq`` in its ripple deck and in its replay deck. The replay must keep each code's period in phase with ``divi``, because the reading depends on the phase of the second harmonic against the switching. A reading of the tone at twice the reference settles to a ladder step within 31 ns at every corner, so the replay can be much shorter than its present 200 and 120 ns, as long as the ripple's fundamental, which creeps for longer, is the same at every code.
 
 Design notes
 ------------
@@ -239,5 +245,20 @@ Each row is a failure met while designing the detector, its cause and the fix. T
    * - The bench's reading of the second harmonic had not settled within 100 ns at tt and 120 ns at ss_hot.
      - The two RC sections and the last filter scale with R·C.
      - The segment lasts 150 ns.
+   * - The envelope bench stopped with "Timestep too small" at the first ``divq`` edge of its pulse segment at ff_cold at 5 ps, and needed 2.5 ps and 3.15 CPU-minutes.
+     - In the phase gates' NAND and NOR the ``en`` device sat at the output, so the node between it and the ``divq`` device floated on its wire load between edges. 2 fF on that node, or on ``aq``, removed the stall in trials.
+     - The ``en`` devices sit at the rails, so an on device holds each inner node while the block is on. ff_cold runs at 5 ps.
+   * - The gain was 65 mV/mV at ss_hot, where three ladder steps needed 0.93 mV of second harmonic against a code step of 0.26 mV.
+     - The stages run at fixed currents in weak inversion, whose gain falls at ss and when hot, and the followers' soft maximum loses most of a small difference.
+     - 65 kohm chopped loads in place of 40 kohm, which give 3.6 ladder steps for 0.26 mV at ss_hot.
+   * - With 65 kohm loads the reading still moved 12.5 mV over the last 32 ns of an 80 ns tone at ss_hot (sections of 100 kohm and 27 fF, output filter of 50 kohm and 100 fF).
+     - The output filter and the two sections in series, with a slow tail of about 12 ns.
+     - 50 fF in the output filter, and tone segments of 90 ns.
+   * - The first seeded runs failed their check of the reading without ripple after 30 and 50 ns.
+     - A seeded block's chopped offsets settle over about 50 ns from the operating point.
+     - 70 ns without ripple before the pulses.
+   * - Seed 101 at tt (commit f3fbd79, 60 ns of pulses) read the pulses 19.6 mV below its reading without ripple, 20.1 dB against the tone. The block with 40 kohm loads read 2.2 mV, about 32.6 dB against its own tone reading.
+     - A seed's offset lifts the followers off the flat bottom of their soft maximum, so the pulses' leak reads in proportion, and the higher gain enlarges both. The phase gates seeded alone gave no reading. The analog devices seeded alone gave all of it, and no single group of them more than 1.4 mV. Restoring the 150 kohm sections left 18.9 mV, and a third section left 18.5 mV.
+     - Open (see the limits).
 
 The quantizer testbench stops with "Timestep too small" at the ``clk`` node whenever the largest time step is 7 ps or more. Neither a 1 kohm source with 2 fF on the node in place of 200 ohm, nor Gear integration in place of trapezoidal, nor a larger ``gmin`` or ``rshunt`` removed it. Resets on the comparator's inner nodes, a NOR output latch, 2 fF on the tail node or on the strobe node, a wider strobe gate and an inverter in place of the NAND did not remove it at a 20 ps step either. With a 5 ps step the testbench runs at tt, ss_hot, ss_cold and ff_hot in about 3 minutes, but at ff_cold it still stops at 17 ns, and it finishes only with a 2 ps step, in about 10 minutes. The cause is not known. Until it is, you should run any deck that contains ``quant`` with a largest step of 2 ps or less and check that it reached its stop time.
