@@ -178,8 +178,7 @@ Cw_g2b g2b vss {cw}
 
 * first chopped gain stage
 * 8 fins into 65 kohm: a gain of about 6 a stage, so that a 0.26 mV step of the
-* second harmonic moves ved by three ladder steps at ss_hot. The stage settles
-* within a fifth of a half period at the reference.
+* second harmonic moves ved by three ladder steps at ss_hot
 N2a o2b g2a t2 vss nmos_lvt l=20n nfin=8
 N2b o2a g2b t2 vss nmos_lvt l=20n nfin=8
 Nt2 t2 nb vss vss nmos_lvt l=40n nfin=4

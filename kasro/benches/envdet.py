@@ -38,16 +38,14 @@ PULSE_POLE_S = 0.73e-9
 CODE_STEP_V = 0.26e-3
 # the ladder step of the quantizer, vdd*(2 + n)/35
 LADDER_SHARE = 1 / 35
-STEPS_NEEDED = 3
 
-# segments: (name, start, end); each is read over its last three reference periods, against the
-# three that end SETTLE_GAP earlier
-# The pulses take 120 ns, because at ff_cold their reading creeps with a time constant of about
-# 35 ns after the first 20 ns.
+# Segments are (name, start, end), each read over its last three reference periods against the
+# three that end SETTLE_GAP earlier. The pulses take 120 ns, because at ff_cold their reading creeps
+# with a time constant of about 35 ns after the first 20 ns.
 SEGMENTS = (("none", 0.0, 30e-9), ("fundamental", 30e-9, 90e-9), ("pulses", 90e-9, 210e-9),
             ("second", 210e-9, 300e-9), ("step", 300e-9, 390e-9))
-# The seeded runs read the duty-error pulses only, because the halves of the chopper drive, which
-# mismatch moves, turn the pulses' 19 mV at fref into a reading far sooner than a 0.5 mV tone. Each
+# The seeded runs read the duty-error pulses only, because mismatch turns the pulses' 19 mV at fref
+# into a reading far sooner than a 0.5 mV tone. Each
 # rejection is taken against the tone at twice the reference of the run without mismatch. The
 # first 70 ns are without ripple, because a seeded block's chopped offsets take about 50 ns to
 # settle from the operating point.
