@@ -41,13 +41,14 @@
 * trim gain in GHz per volt of vtr about vdd/2
 .param ring_kvtr=0
 
-.subckt ring_behav vt vtr en ibr band0 band1 band2 band3 band4 ck vdd vss
+.subckt ring_behav vt vtr en hold ibr band0 band1 band2 band3 band4 ck vdd vss
 
 * load the trim input and the ring share
 * The pair draws no current at vdd/2, and the 1 kOhm stands in for the mirror diode that the
 * bias block's ibr sinks through.
 Rvtr_up vdd vtr 2e12
 Rvtr_down vtr vss 2e12
+Rhold hold vss 2e12
 Ribr vdd ibr 1k
 
 * decode the band code

@@ -10,7 +10,7 @@ Xtia v0 v0b hold vlo vmid vhi hsel0 hsel1 ib_tia vc vdd vss tia
 Xlpf vc vt vss lpf
 
 * oscillator, centring path and output
-Xring vt vtr en ibr band0 band1 band2 band3 band4 ck vdd vss ring
+Xring vt vtr en hold ibr band0 band1 band2 band3 band4 ck vdd vss ring
 Xtrack vt vmid hold en vtr vdd vss track
 Xoutbuf ck ckp ckn vdd vss outbuf
 
