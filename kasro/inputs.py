@@ -507,7 +507,7 @@ def vtr_leakage(folder, netlist_text, corner):
     """Current that the ring draws from vtr at the top of its range, with the ring stopped."""
     # take the ring bench's stand-in for the bias block's ibr stage
     sink = ringdeck.sink_equivalent(Path(folder) / "ring", corner.name)
-    ring_nets = {"vt": "vt", "vtr": "vtr", "en": "off", "ibr": "ibr", "ck": "ck", "vdd": "vdd", "vss": "0"}
+    ring_nets = {"vt": "vt", "vtr": "vtr", "en": "off", "hold": "off", "ibr": "ibr", "ck": "ck", "vdd": "vdd", "vss": "0"}
     ring_nets |= {f"band{bit}": "off" for bit in range(5)}
     body = "\n".join(["Vdd vdd 0 {vdd}", "Voff off 0 0", sink]
                      + [instance(netlist_text, "ring", "ring", ring_nets),

@@ -35,6 +35,7 @@ Vben ben 0 {vdd}
 Xbias ben ibn ibp ib_tia ib_fd ib_ed ibr vlo vmid vhi vbias 0 bias"""
 BIAS_NETS = {"en": "ben", "ibr": "ibr", "vdd": "vbias", "vss": "0"}
 _sinks = {}
+_levels = {}
 
 
 def bias_elements(netlist_text):
@@ -109,11 +110,54 @@ def sink_equivalent(folder, corner_name, temp=None, vdd=None):
     return _sinks[key]
 
 
-def deck(band, fixed=None, step=None, vtr=None, temp=None, vdd=None, sink=None, rise=False):
+def line_nodes(netlist_text):
+    """Nodes of the ring's ideal capacitors other than its wire loads, less the rails."""
+    bodies = subcircuits(netlist_text)
+    if "ring" not in bodies:
+        raise spice.SpiceError("the netlist defines no subcircuit ring")
+    nodes = []
+    for line in bodies["ring"]:
+        words = line.split()
+        if len(words) >= 4 and words[0][0].upper() == "C" and words[3].lower() != "{cw}":
+            nodes += [node.lower() for node in words[1:3] if node.lower() not in ("vdd", "vss", "0")]
+    return sorted(set(nodes))
+
+
+def line_levels(folder, corner_name, sink, vtr=None, temp=None, vdd=None):
+    """An .ic line that starts the ring's filtered lines where a run with en high settles them.
+
+    The line filters take microseconds to settle from the clamps that en holds them at, so every
+    run starts them at the operating point of a one-step deck with en high from the start.
+    """
+    folder = Path(folder)
+    _, netlist = spice.prepare(folder, corner_name)
+    text = netlist.read_text()
+    nodes = line_nodes(text)
+    if not nodes:
+        return ""
+    key = (text, corner_name, sink, vtr, temp, vdd)
+    if key not in _levels:
+        body, _ = deck(0, 0.3, vtr=vtr, temp=temp, vdd=vdd, sink=sink)
+        body = body.replace("Ven en 0 pwl(0 0 20p {vdd})", "Ven en 0 {vdd}")
+        body = body[:body.index(".tran")] + ".ic v(xring.n3)={vdd}\n.tran 1p 1p\n"
+        body += "\n".join(f".meas tran line_{index} find v(xring.{node}) at=1p" for index, node in enumerate(nodes))
+        name = "ring_lines_op" + ("" if vtr is None else f"_vtr{vtr * 1e3:.0f}mv") + \
+            ("" if temp is None and vdd is None else f"_{temp:g}c_{(vdd or 0) * 1e3:.0f}mv")
+        run = spice.simulate(body, folder, name, 1e-12, corner_name=corner_name)
+        missing = [node for index, node in enumerate(nodes) if f"line_{index}" not in run.values]
+        if missing:
+            raise spice.SpiceError(f"the ring's line operating point printed no voltage for {', '.join(missing)}")
+        _levels[key] = ".ic " + " ".join(f"v(xring.{node})={run.values[f'line_{index}']:.9f}"
+                                         for index, node in enumerate(nodes))
+    return _levels[key]
+
+
+def deck(band, fixed=None, step=None, vtr=None, temp=None, vdd=None, sink=None, rise=False, lines=None):
     """The band's deck with the up and down ramp, or held at a fixed tuning voltage.
 
     vtr, temp and vdd replace the trim's vdd/2, the corner's temperature and its supply, and
     sink replaces the whole bias block. rise stops the run where the up ramp reaches RISE_TOP.
+    lines is an .ic line that starts the ring's filtered bias lines at their operating point.
     """
     bits = "\n".join(f"Vb{bit} band{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(5))
     low, high = SWEEP
@@ -137,6 +181,7 @@ Vld vld 0 {{vdd}}
 
 * controls
 Ven en 0 pwl(0 0 20p {{vdd}})
+Vhold hold 0 0
 {bits}
 
 * tuning voltage and centring trim
@@ -147,13 +192,14 @@ Vtr vtr 0 {trim}
 {sink or IBR_SINK}
 
 * ring under test
-Xring vt vtr en ibr band0 band1 band2 band3 band4 ck vdd 0 ring
+Xring vt vtr en hold ibr band0 band1 band2 band3 band4 ck vdd 0 ring
 
 * divider on its own supply, output buffer and retimer as gate loads
 Xdiv ck vld ck2 vld 0 div_tspc2
 Cck2 ck2 0 2f
 Cobuf ck 0 1f
 Cretime ck 0 2f
+{lines or ""}
 
 .tran {step:g} {stop:g} 0 {step:g}
 """, stop
@@ -287,6 +333,8 @@ def simulate(folder, name, band, fixed, corner_name, **changes):
     At ff_cold, 2.5 ps steps ended in 'Timestep too small' in every band that was given them.
     """
     changes["sink"] = sink_equivalent(folder, corner_name, changes.get("temp"), changes.get("vdd"))
+    changes["lines"] = line_levels(folder, corner_name, changes["sink"], changes.get("vtr"), changes.get("temp"),
+                                   changes.get("vdd"))
     for step in (TIME_STEP, RETRY_STEP):
         body, stop = deck(band, fixed, step, **changes)
         try:

@@ -11,7 +11,7 @@ PORTS = {
     "rcpd": "refi refib refq refqb divi divib divq divqb trim0 trim1 trim2 trim3 ibn ibp v0 v0b vdd vss",
     "tia": "v0 v0b hold vlo vmid vhi hsel0 hsel1 ib vc vdd vss",
     "lpf": "vc vt vss",
-    "ring": "vt vtr en ibr band0 band1 band2 band3 band4 ck vdd vss",
+    "ring": "vt vtr en hold ibr band0 band1 band2 band3 band4 ck vdd vss",
     "div_tspc2": "ck en ck2 vdd vss",
     "div_678": "ck2 nsel0 nsel1 ck8 vdd vss",
     "div_ms2": "ck8 di dq vdd vss",

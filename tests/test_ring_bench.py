@@ -66,9 +66,40 @@ def test_the_deck_places_its_overrides_and_one_ibr_stand_in():
     assert ".temp 125" in body and ".param vdd=0.735" in body
     assert "Vtr vtr 0 0.200000" in body
     assert body.count(ringdeck.IBR_SINK) == 1
-    assert "Xring vt vtr en ibr band0 band1 band2 band3 band4 ck vdd 0 ring" in body
+    assert "Xring vt vtr en hold ibr band0 band1 band2 band3 band4 ck vdd 0 ring" in body
     plain, _ = ringdeck.deck(8, fixed=0.33)
     assert "Vtr vtr 0 {vdd/2}" in plain and ".temp" not in plain
+
+
+
+LINE_RING = """.subckt ring vt vtr en hold ibr b0 ck vdd vss
+Rpl ibr pb {20k*rfac}
+Cpl pb vdd {150p*cfac}
+Cnl nbf vss {300p*cfac}
+Cw_pb pb vss {cw}
+Cw_x x vss {cw}
+.ends ring
+"""
+
+
+def test_the_line_nodes_are_the_filter_capacitors_less_the_rails():
+    print("line nodes: two filter capacitors, one to each rail, and two wire loads")
+    assert ringdeck.line_nodes(LINE_RING) == ["nbf", "pb"]
+    assert ringdeck.line_nodes(LINE_RING.replace("Cpl pb vdd {150p*cfac}\n", "")) == ["nbf"]
+
+
+def test_the_line_nodes_need_a_ring():
+    print("line nodes: a netlist without the ring fails")
+    with pytest.raises(spice.SpiceError, match="no subcircuit ring"):
+        ringdeck.line_nodes(LINE_RING.replace("subckt ring ", "subckt other ").replace(".ends ring", ".ends other"))
+
+
+def test_the_deck_places_the_line_start():
+    print("deck: the lines' initial condition sits before the transient line")
+    body, _ = ringdeck.deck(8, fixed=0.33, lines=".ic v(xring.pb)=0.41 v(xring.nbf)=0.29")
+    assert body.index(".ic v(xring.pb)=0.41") < body.index(".tran")
+    plain, _ = ringdeck.deck(8, fixed=0.33)
+    assert ".ic" not in plain
 
 
 # read the drift over the box

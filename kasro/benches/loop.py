@@ -256,7 +256,7 @@ def clock_ports():
     found = re.search(r"(?im)^\.subckt\s+ring_behav\s+(.*)$", (spice.ROOT / "behav" / "ring.sp").read_text())
     if not found:
         raise spice.SpiceError("behav/ring.sp defines no ring_behav")
-    nets = {"vss": "0", "vtr": "vmid"}
+    nets = {"vss": "0", "vtr": "vmid", "hold": "0"}
     return " ".join(nets.get(port.lower(), port.lower()) for port in found[1].split())
 
 
