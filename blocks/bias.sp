@@ -46,7 +46,11 @@ No5 ibp ibd vss vss nmos_lvt l=40n nfin=8
 
 * Ring share
 * Unfiltered, because the ring's PMOS line filter takes out this share's noise together with its own diode's.
-Nro ibr ibd vss vss nmos_lvt l=40n nfin=132
+* It has a diode of its own, so the ring's start does not kick ibp and the servo through ibd.
+Nprr prr pg vdd vdd pmos_lvt l=40n nfin=4
+Nprrc ibq pg prr vdd pmos_lvt l=40n nfin=24
+Nrq ibq ibq vss vss nmos_lvt l=40n nfin=8
+Nro ibr ibq vss vss nmos_lvt l=40n nfin=132
 
 * Transconductor replica
 * A half-size copy of the transconductor, output stage included, sees dV = I*Rga across its
@@ -119,6 +123,8 @@ Cw_pg pg vss {cw}
 Cw_su su vss {cw}
 Cw_sk sk vss {cw}
 Cw_ibd ibd vss {cw}
+Cw_prr prr vss {cw}
+Cw_ibq ibq vss {cw}
 Cw_ga ga vss {cw}
 Cw_gb gb vss {cw}
 Cw_ra ra vss {cw}
