@@ -29,15 +29,17 @@ Ntsw st en vss vss nmos_lvt l=20n nfin=16
 Ndio ibr ibr vdd vdd pmos_slvt l=40n nfin=80
 
 * PMOS line filter
+* 150 pF and 20 kOhm: the resistor's and the diode's noise under a tenth of the stages' jitter at ff_cold
 Rpl ibr pb {20k*rfac}
 Cpl pb vdd {150p*cfac}
-* 48 slvt fins: under 300 ohm at 0.35 V of gate drive, so the bypassed line settles in about 15 ns
+* 48 slvt fins: a few hundred ohms at 0.35 V of gate drive, small beside the diode's 1/gm
 Npsw ibr run pb vdd pmos_slvt l=20n nfin=48
 
 * NMOS line and its filter
 * 20 into 18 fins: NMOS starver gate at the same current density as the PMOS side
 Nmir nb pb vdd vdd pmos_slvt l=40n nfin=20
 Nndio nb nb vss vss nmos_lvt l=40n nfin=18
+* 300 pF: the ring is about four times as sensitive to this line as to the PMOS line
 Rnl nb nbf {20k*rfac}
 Cnl nbf vss {300p*cfac}
 * 48 slvt fins: as on the PMOS line
@@ -55,17 +57,17 @@ Ngnbs nb byp gnb vss nmos_lvt l=20n nfin=2
 Ngnbd gnb run vss vss nmos_lvt l=20n nfin=2
 
 * tuning path
-* vt reaches the stages through mirrors of current gain 2, with no filter, so the loop's control path
-* keeps its speed. A low gain keeps the noise of the path's diodes near that of the stage devices they
-* feed, and it costs the path six times the tuning current of a gain-12 mirror.
-* 384 slvt fins and 1.17 kOhm: six times the old tuning share at the same density and drop, so the
+* vt reaches the stages through mirrors of current gain 5/3 with no filter, so the loop's control path
+* keeps its speed. The low gain keeps the noise of the path's diodes near that of the controls they
+* feed, at the cost of about seven times the diode current that a gain-12 mirror would need.
+* 384 slvt fins and 1.17 kOhm: six times the first tuning share at the same density and drop, so the
 * resistor still sets most of the transconductance and Kvco follows 1/rfac as ibr does.
 Nvn ivt vt sv vss nmos_slvt l=40n nfin=384
 Rvn sv sn {1.17k*rfac}
 Nvsw sn en vss vss nmos_lvt l=20n nfin=96
 * 120 fins: about the fixed-share diode's current density
 Nvd ivt ivt vdd vdd pmos_slvt l=40n nfin=120
-* 89 into 75 fins: the NMOS controls take 0.74 of the PMOS controls' share, as the starvers do
+* 89 into 75 fins: the NMOS controls get 0.74 of the PMOS controls' current, as the starvers do
 Nvm nvd ivt vdd vdd pmos_slvt l=40n nfin=89
 Nvnd nvd nvd vss vss nmos_lvt l=40n nfin=75
 
@@ -118,7 +120,7 @@ Nninv out in nt vss nmos_lvt l=20n nfin=256
 Nnst nt nb vss vss nmos_lvt l=40n nfin=640
 
 * tuning controls
-* Twice their diodes' fins, in parallel with the starvers
+* 5/3 of their diodes' fins, which gives the Kvco that the shared mirror gave
 Npct pt pv vdd vdd pmos_slvt l=40n nfin=200
 Nnct nt nv vss vss nmos_lvt l=40n nfin=125
 
