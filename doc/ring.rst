@@ -584,8 +584,9 @@ settled.
 Loop figures
 ~~~~~~~~~~~~
 
-The model bench, ``python3 -m kasro.bench model --corner CORNER`` at commit f6b8954
-(schematic inputs), gives these figures with the repaired ring. The filter was not placed
+The model bench, ``python3 -m kasro.bench model --corner CORNER`` (tt and ss_hot at commit
+f6b8954, the other corners at commit 2291b97, whose blocks are the same)
+with schematic inputs, gives these figures with the repaired ring. The filter was not placed
 again, because Kvco at tt moved by only 2.4 %.
 
 .. list-table::
@@ -594,27 +595,49 @@ again, because Kvco at tt moved by only 2.4 %.
    * - Figure
      - tt
      - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
    * - ``loop_gain_ratio``
-     - 1.0036 / 1.0230
-     - 0.7146 / 0.8073
+     - 1.0037 / 1.0230
+     - 0.7151 / 0.8073
+     - 0.8933 / 1.0041
+     - 1.1442 / 1.1380
+     - 0.9391 / 0.9132
    * - ``bw_min_mhz``
-     - 12.689 / 13.939
-     - 8.694 / 10.088
+     - 12.691 / 13.939
+     - 8.703 / 10.088
+     - 10.576 / 12.156
+     - 13.983 / 15.027
+     - 11.931 / 12.267
    * - ``bw_max_mhz``
-     - 14.786 / 14.924
-     - 10.052 / 11.627
+     - 14.788 / 14.924
+     - 10.063 / 11.627
+     - 13.072 / 14.635
+     - 16.889 / 16.179
+     - 13.436 / 13.139
    * - ``peaking_db``
      - 1.008 / 0.964
      - 0.955 / 0.885
+     - 1.131 / 1.050
+     - 1.310 / 1.266
+     - 1.080 / 1.065
    * - Kvco spread over the lock points
      - 1.1091 / 1.0469
-     - 1.0999 / 1.0950
+     - 1.0998 / 1.0950
+     - 1.1527 / 1.1335
+     - 1.1242 / 1.0559
+     - 1.0888 / 1.0285
    * - CPU-minutes
      - 3.10 / 2.04
-     - 3.26 / 2.16
+     - 3.26 / 2.19
+     - 2.74 / 2.03
+     - 3.31 / 1.93
+     - 3.26 / 2.26
 
 Each cell gives the figure before the repair, from the model's note, and then with the
-repaired ring. The other three corners were not run with the repaired ring.
+repaired ring. Every bandwidth and peaking row and ``loop_gain_ratio`` hold at every corner,
+and ss_hot, which missed ``loop_gain_ratio`` before, now reads 0.807.
 
 Drift and tracking
 ------------------
