@@ -339,31 +339,43 @@ Time constants
 The diodes add their own 1/gm of 0.3 to 1 kΩ to each resistor, so the lines' real time
 constants are 2 to 5 % longer. The logic bench's plant carries these figures.
 
-With the resistors shorted, a line settles on its diode's 1/gm. A run of band 31 at tt with
+With the resistors shorted, a line settles on its diode's 1/gm. A run of band 31 with
 ``hold`` high from the rise of ``en`` and released at 500 ns, with the bias block's stand-in
 (a hand run of commit f6b8954, not a bench, schematic), gives these settling times after ``en``.
 
-.. list-table:: Settling with hold set, tt
+.. list-table:: Settling with hold set
    :header-rows: 1
 
-   * - Line
+   * - Line and corner
      - Within 5 mV
      - Within 1 mV
      - Within 0.2 mV
      - Step at the release
-   * - PMOS line
+   * - PMOS line, tt
      - 193 ns
      - 318 ns
      - 423 ns
      - 0.01 mV
-   * - NMOS line
+   * - NMOS line, tt
      - 301 ns
      - 422 ns
      - 481 ns
      - 0.04 mV
+   * - PMOS line, ss_cold
+     - 215 ns
+     - 374 ns
+     - 467 ns
+     - 0.03 mV
+   * - NMOS line, ss_cold
+     - 334 ns
+     - 455 ns
+     - 492 ns
+     - 0.06 mV
 
 The logic waits 128 reference cycles (512 ns) after ``en`` and 64 more before the first count,
-so the first count sees lines settled within 0.2 mV at tt. The other corners were not run.
+so the first count sees lines settled within 0.2 mV at tt and ss_cold. The other corners were
+not run. The bias block's stand-in is settled from the start, so these runs leave out the
+block's own start-up, which takes about 0.3 ns.
 
 The centring share passes both lines, so their poles sit inside the centring loop. With that
 loop's time constant of 6.7 µs at ff_hot, the two poles of 2.9 and 5.8 µs take about 64° of its
