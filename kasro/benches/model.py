@@ -6,7 +6,7 @@ import time
 
 import numpy as np
 
-from .. import logic, model, plant, ringdeck, spice
+from .. import jitter, logic, measure, model, noise, plant, ringdeck, spice
 from ..bands import WINDOW, choose_band
 from ..bench import run_folder
 from ..inputs import DETECTOR_DEG, model_inputs
@@ -41,6 +41,10 @@ def evaluate(params, vt, sweep_range):
                         {"vt": sweep_range, "vt_peak": sweep_range})
     return {"bw": model.bandwidth_hz(grid, response), "peaking": model.peaking_db(grid, response),
             "tau": loop.slowest_tau_s(0.01), "gain": loop.loop_gain(), "flags": found, "stable": loop.stable}
+
+
+def cpu_minutes():
+    return (time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime) / 60
 
 
 def run(corner_name=None, track=None):
@@ -101,6 +105,18 @@ def run(corner_name=None, track=None):
                 print(f"N = {ratio}, vt {vt:.3f} V, {label}: bandwidth {found['bw'] / 1e6:.2f} MHz, peaking "
                       f"{found['peaking']:.2f} dB, slowest tau {found['tau'] * 1e9:.1f} ns", flush=True)
 
+    # estimate the jitter at 8 GHz over the lock points
+    sweep32 = inputs["sweep"]
+    points = [(f"vt {vt:.3f} V, {label}", dataclasses.replace(base, n=32, kvco=float(sweep32.gain(vt)),
+                                                              kpd=detector[label]["kpd"]))
+              for vt in lock_points(sweep32) for label in AMPLITUDES]
+    before = cpu_minutes()
+    try:
+        noise.estimate(folder / "jitter", corner, inputs["band"], inputs["vt_lock_v"], points)
+    except (spice.SpiceError, measure.MeasureError, jitter.JitterError, model.ModelError) as error:
+        print(f"the jitter estimate gave no figure: {error}", flush=True)
+    print(f"jitter_cpu_minutes = {cpu_minutes() - before:.3f}", flush=True)
+
     # check each detector's zero against its measured phases
     for label, figures in detector.items():
         flagged += [f"detector at {label}: {line}" for line in
@@ -109,7 +125,6 @@ def run(corner_name=None, track=None):
         print(f"outside the measured data: {line}", flush=True)
 
     # collect the spread factors
-    sweep32 = inputs["sweep"]
     kvco_vmid = float(sweep32.gain(vmid))
     lock_gains = [float(sweep32.gain(vt)) for vt in lock_points(sweep32)]
     per_ratio = [float(bands(chosen[ratio][0]).gain(vmid)) / ratio for ratio in RATIOS]

@@ -1,0 +1,487 @@
+"""Ring noise runs"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import jitter, measure, ringdeck, spice
+
+KICKS = 24
+KICK_SPACING = 6
+KICK_CHARGE = 2e-15
+KICK_WIDTH = 2e-12
+KICK_STEP = 1e-12
+# The bias node settles with a time constant of about 0.25 ns, so the first kick waits 1.5 ns after en.
+KICK_START = 2.5e-9
+CYCLE_POINTS = 24
+NOISE_HZ = 1e6
+LINE_SWING = 5e-3
+LINE_GRID = (1e3, 1e9, 10)
+STAGE_ROLES = {"npst": "stage PMOS starvers", "nnst": "stage NMOS starvers", "npinv": "stage PMOS inverters",
+               "nninv": "stage NMOS inverters", "nload": "stage fixed loads"}
+# Ports that the loop and the logic drive, whose noise enters elsewhere in the estimate
+CONTROLS = ("vt", "vtr", "en", "hold")
+BANK_ROLE = "stage capacitor banks"
+OTHER_ROLE = "other ring devices"
+
+
+class NoiseRunError(spice.SpiceError):
+    """A noise or kick run that gave no usable figure."""
+
+
+# ring structure
+
+def ring_structure(netlist_text):
+    """Stage output nets in ring order, and the nets that carry the bias lines into the stages."""
+    bodies = ringdeck.subcircuits(netlist_text)
+    if "ring" not in bodies:
+        raise NoiseRunError("the netlist defines no subcircuit ring")
+    outputs, lines = [], set()
+    for line in bodies["ring"]:
+        words = line.split()
+        if not words or words[0][0].upper() != "X":
+            continue
+        cell = words[-1].lower()
+        names = _ports(netlist_text, cell)
+        if "in" not in names or "out" not in names:
+            continue
+        nets = dict(zip(names, [word.lower() for word in words[1:-1]]))
+        outputs.append(nets["out"])
+        for port, net in nets.items():
+            if port in ("in", "out", "vdd", "vss") or re.fullmatch(r"b\d+", port) or net in CONTROLS:
+                continue
+            lines.add(net)
+    if len(outputs) < 3 or len(outputs) % 2 == 0:
+        raise NoiseRunError(f"the ring holds {len(outputs)} stages, not an odd number of at least three")
+    if not lines:
+        raise NoiseRunError("no bias line reaches the ring's stages")
+    return outputs, sorted(lines)
+
+
+def _ports(netlist_text, cell):
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)", netlist_text)
+    if not found:
+        raise NoiseRunError(f"the netlist defines no subcircuit {cell}")
+    return [word.lower() for word in found[1].split() if "=" not in word]
+
+
+def node(net):
+    """The flattened name of a net inside the ring instance."""
+    return net if net == "ibr" else f"xring.{net}"
+
+
+def held_body(band, voltage, corner, sink, stop, step):
+    """The ring bench's held deck at the lock point, stopped at stop with a fixed maximum step."""
+    body, _ = ringdeck.deck(band, voltage, step, sink=sink)
+    return re.sub(r"(?m)^\.tran .*$", f".tran {step:g} {stop:g} 0 {step:g}", body)
+
+
+# impulse sensitivity
+
+def kick_source(net, times, charge, width=KICK_WIDTH):
+    """A current source that puts a triangle of the given charge into the net at each time."""
+    peak = 2 * charge / width
+    points = ["0 0"]
+    for when in times:
+        points += [f"{when:.6e} 0", f"{when + width / 2:.6e} {peak:.6e}", f"{when + width:.6e} 0"]
+    return f"Ikick 0 {node(net)} pwl({' '.join(points)})"
+
+
+def kick_times(node_edges, period, start, kicks=KICKS, spacing=KICK_SPACING):
+    """One kick every spacing cycles after start, stepping through the cycle by 1/kicks each time."""
+    edges = node_edges[node_edges >= start]
+    if edges.size < kicks * spacing + 2:
+        raise NoiseRunError(f"the unkicked run holds {edges.size} edges after the start, not {kicks * spacing + 2}")
+    return np.array([edges[index * spacing] + (index + 0.5) / kicks * period for index in range(kicks)])
+
+
+def kick_stop(period):
+    return KICK_START + (KICKS * KICK_SPACING + 6) * period
+
+
+def run_kicks(folder, corner, band, voltage, sink, outputs, lines, guess_hz, charge=KICK_CHARGE, half=True):
+    """Unkicked run, one kicked run per stage node, and a run at half the charge on the first node."""
+    folder = Path(folder)
+    stop = kick_stop(1 / guess_hz)
+    probes = ["v(ck)", "i(vdd)"] + [f"v({node(net)})" for net in outputs + lines]
+    body = held_body(band, voltage, corner, sink, stop, KICK_STEP)
+    quiet = spice.simulate(body, folder, "isf_reference", stop, save=probes, corner_name=corner.name)
+    level = corner.vdd / 2
+    waves = quiet.waves
+    output_edges = measure.crossings(waves["time"], waves["v(ck)"], level, "rise")
+    output_edges = output_edges[output_edges >= KICK_START - 1 / guess_hz]
+    period = float(np.median(np.diff(output_edges)))
+    window = (waves["time"] >= KICK_START) & (waves["time"] <= stop)
+    current = -float(np.mean(waves["i(vdd)"][window]))
+    print(f"ring at the lock point: {1e-9 / period:.4f} GHz, {1e3 * current * corner.vdd:.3f} mW", flush=True)
+
+    found = {"period": period, "power_w": current * corner.vdd, "supply_a": current, "waves": waves, "isf": {}}
+    runs = [(net, charge, f"isf_{net}") for net in outputs]
+    if half:
+        runs.append((outputs[0], charge / 2, f"isf_{outputs[0]}_half"))
+    for net, amount, name in runs:
+        node_edges = measure.crossings(waves["time"], waves[f"v({node(net)})"], level, "rise")
+        times = kick_times(node_edges, period, KICK_START, KICKS, KICK_SPACING)
+        kicked = spice.simulate(body.replace(".tran", kick_source(net, times, amount) + "\n.tran", 1), folder, name,
+                                stop, save=["v(ck)", f"v({node(net)})"], corner_name=corner.name)
+        own = measure.crossings(kicked.waves["time"], kicked.waves[f"v({node(net)})"], level, "rise")
+        edges = measure.crossings(kicked.waves["time"], kicked.waves["v(ck)"], level, "rise")
+        edges = edges[edges >= KICK_START - period]
+        phases, sensitivity, _ = jitter.impulse_sensitivity(times, amount, own, output_edges, edges)
+        found["isf"][name] = (phases, sensitivity)
+        qmax = current / (len(outputs) / period)
+        figures = jitter.isf_figures(phases, sensitivity, qmax)
+        print(f"ISF at {net} with {amount * 1e15:.2f} fC kicks: Gamma_rms {figures['gamma_rms']:.4f}, Gamma_dc "
+              f"{figures['gamma_dc']:+.4f}, largest {figures['gamma_max']:.4f} (qmax {qmax * 1e15:.1f} fC)", flush=True)
+    found["qmax"] = current * period / len(outputs)
+    return found
+
+
+def linearity(kicks, outputs):
+    """rms of the ISF read with half the charge over the full one, both taken at the full run's phases, and the
+    largest difference as a share of the full ISF's peak."""
+    phases, full = kicks["isf"][f"isf_{outputs[0]}"]
+    halved = jitter.sample_isf(*kicks["isf"][f"isf_{outputs[0]}_half"], phases)
+    weights = jitter.cycle_weights(phases)
+    ratio = math.sqrt(np.sum(weights * halved ** 2) / np.sum(weights * full ** 2))
+    spread = float(np.max(np.abs(halved - full)) / np.max(np.abs(full)))
+    return ratio, spread
+
+
+# stage noise over the cycle
+
+def cycle_points(waves, outputs, period, level, points=CYCLE_POINTS):
+    """Times of K points over the last whole cycle of the first node, and every forced net's voltage there."""
+    edges = measure.crossings(waves["time"], waves[f"v({node(outputs[0])})"], level, "rise")
+    start = edges[edges <= waves["time"][-1] - 1.05 * period][-1]
+    times = start + (np.arange(points) + 0.5) / points * period
+    voltages = {net: np.interp(times, waves["time"], waves[f"v({node(net)})"]) for net in outputs}
+    return times, voltages
+
+
+def stage_noise_deck(band, voltage, sink, outputs, lines, line_levels, voltages, corner):
+    """The ring with its stage nodes and lines forced, and .noise of the current into each node at every point."""
+    body, _ = ringdeck.deck(band, voltage, None, sink=sink)
+    body = re.sub(r"(?m)^\.tran .*$", "", body)
+    body = body.replace("Ven en 0 pwl(0 0 20p {vdd})", "Ven en 0 {vdd}")
+    lines_out = [body, "* forced stage nodes and lines"]
+    for index, net in enumerate(outputs):
+        lines_out.append(f"Vforce{index} {node(net)} 0 dc {voltages[net][0]:.6f}")
+        lines_out.append(f"Hsense{index} sense{index} 0 Vforce{index} 1")
+    for index, net in enumerate(lines):
+        lines_out.append(f"Vline{index} {node(net)} 0 dc {line_levels[net]:.6f}")
+    lines_out += ["Vnoise noise_in 0 dc 0 ac 1", "Rnoise noise_in 0 1k"]
+    control = [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames"]
+    count = len(voltages[outputs[0]])
+    for point in range(count):
+        for index, net in enumerate(outputs):
+            control.append(f"alter Vforce{index} dc = {voltages[net][point]:.6f}")
+        for index in range(len(outputs)):
+            control += [f"noise v(sense{index}) Vnoise dec 1 {NOISE_HZ:g} {NOISE_HZ:g} 1",
+                        f"setplot noise{2 * (point * len(outputs) + index) + 1}",
+                        f"wrdata stage_p{point:02d}_n{index}.dat all"]
+    control += ["quit", ".endc"]
+    return "\n".join(lines_out), "\n".join(control)
+
+
+def run_plain(folder, name, body, control, corner):
+    """A deck with its own control block, checked for the simulator's errors."""
+    folder = Path(folder)
+    header, netlist = spice.prepare(folder, corner.name)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([f"* {name}", f".include {header}", f".include {netlist}", body, control, ".end"]) + "\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    fatal = spice.FATAL.search(log)
+    if fatal or done.returncode != 0:
+        raise NoiseRunError(f"{name}: ngspice failed; see {folder / (name + '.log')}")
+    return log
+
+
+def read_contributions(path):
+    """Each device's white density and 1/f coefficient from a one-point .noise record written by wrdata."""
+    path = Path(path)
+    if not path.exists():
+        raise NoiseRunError(f"{path} was not written")
+    text = path.read_text().split("\n")
+    names = text[0].split()
+    try:
+        values = [float(word) for word in text[1].split()]
+    except (IndexError, ValueError):
+        raise NoiseRunError(f"{path} holds no row of numbers") from None
+    if len(values) != len(names) or names[0] != "frequency":
+        raise NoiseRunError(f"{path} has {len(values)} values for {len(names)} names")
+    record = dict(zip(names, values))
+    frequency = record["frequency"]
+    found = {}
+    for name in names:
+        if name.startswith("onoise_") and f"{name}_1overf" in record:
+            device = name[len("onoise_"):]
+            flicker = record[f"{name}_1overf"]
+            found[device] = (max(record[name] - flicker, 0.0), flicker * frequency)
+    if "onoise_spectrum" not in record or not found:
+        raise NoiseRunError(f"{path} holds no device contributions")
+    return found
+
+
+def role(device):
+    """The entry a stage device's noise is listed under."""
+    last = device.split(".")[-1]
+    if last in STAGE_ROLES and ".xst" in device:
+        return STAGE_ROLES[last]
+    if re.fullmatch(r"n(cap|sw)\d+", last):
+        return BANK_ROLE
+    return OTHER_ROLE
+
+
+def run_stage_noise(folder, corner, band, voltage, sink, outputs, lines, kicks):
+    """Phase-noise coefficients (a2, a3) of the ring's stage devices, by role."""
+    period = kicks["period"]
+    level = corner.vdd / 2
+    waves = kicks["waves"]
+    times, voltages = cycle_points(waves, outputs, period, level)
+    line_levels = {net: float(np.mean(np.interp(times, waves["time"], waves[f"v({node(net)})"])))
+                   if f"v({node(net)})" in waves else None for net in lines}
+    missing = [net for net, value in line_levels.items() if value is None]
+    if missing:
+        raise NoiseRunError(f"the unkicked run saved no voltage of the line {', '.join(missing)}")
+    body, control = stage_noise_deck(band, voltage, sink, outputs, lines, line_levels, voltages, corner)
+    run_plain(folder, "stage_noise", body, control, corner)
+
+    # weight each device's current into each node by that node's ISF
+    entries = {}
+    for index, net in enumerate(outputs):
+        edges = measure.crossings(waves["time"], waves[f"v({node(net)})"], level, "rise")
+        before = edges[np.searchsorted(edges, times) - 1]
+        phases = ((times - before) / period) % 1.0
+        isf_phases, sensitivity = kicks["isf"][f"isf_{net}"]
+        weights = jitter.sample_isf(isf_phases, sensitivity, phases)
+        records = [read_contributions(Path(folder) / f"stage_p{point:02d}_n{index}.dat") for point in range(len(times))]
+        for device in records[0]:
+            white = [record[device][0] for record in records]
+            flicker = [record[device][1] for record in records]
+            a2, a3 = jitter.stage_coefficients(weights, white, flicker)
+            entry = entries.setdefault(role(device), [0.0, 0.0])
+            entry[0] += a2
+            entry[1] += a3
+    return {name: tuple(values) for name, values in entries.items()}
+
+
+# bias lines
+
+def line_resistance(folder, corner, band, voltage, lines, outputs):
+    """Small-signal resistance to ground of each line, from operating points with 1 uA into it."""
+    body, _ = ringdeck.deck(band, voltage, None)
+    body = re.sub(r"(?m)^\.tran .*$", "", body).replace("Ven en 0 pwl(0 0 20p {vdd})", "Ven en 0 {vdd}")
+    forced = [f"Vforce{index} {node(net)} 0 {{vdd/2}}" for index, net in enumerate(outputs)]
+    probes = " ".join(f"v({node(net)})" for net in lines)
+    control = [".control"]
+    for index, net in enumerate(lines):
+        control += [f"alter Itest{index} dc = 0", "op", f"print {probes} > line_op_{index}_0.txt",
+                    f"alter Itest{index} dc = 1e-6", "op", f"print {probes} > line_op_{index}_1.txt",
+                    f"alter Itest{index} dc = 0"]
+    control += ["quit", ".endc"]
+    tests = [f"Itest{index} 0 {node(net)} dc 0" for index, net in enumerate(lines)]
+    run_plain(folder, "line_op", "\n".join([body] + forced + tests), "\n".join(control), corner)
+    found = {}
+    for index, net in enumerate(lines):
+        low = _printed(Path(folder) / f"line_op_{index}_0.txt", node(net))
+        high = _printed(Path(folder) / f"line_op_{index}_1.txt", node(net))
+        resistance = (high - low) / 1e-6
+        if not resistance > 0:
+            raise NoiseRunError(f"the line {net} reads {resistance:.4g} Ohm to ground")
+        found[net] = resistance
+    return found
+
+
+def _printed(path, name):
+    path = Path(path)
+    if not path.exists():
+        raise NoiseRunError(f"{path} was not written")
+    found = re.search(rf"(?im)^v\({re.escape(name)}\)\s*=\s*(\S+)", path.read_text())
+    if not found:
+        raise NoiseRunError(f"{path} prints no v({name})")
+    return float(found[1])
+
+
+def line_gains(folder, corner, band, voltage, sink, lines, outputs):
+    """Hz per V of each line at the starver gates, from held runs with a current pushed into each line both ways.
+
+    A current into one line moves the others through the mirrors, so the gains come from solving
+    the frequency changes against every line's measured voltage change.
+    """
+    resistance = line_resistance(folder, corner, band, voltage, lines, outputs)
+    probes = ["v(ck)"] + [f"v({node(net)})" for net in lines]
+    changes, moves = [], []
+    for net in lines:
+        current = LINE_SWING / resistance[net]
+        rates, levels = [], []
+        for sign, label in ((1, "up"), (-1, "down")):
+            body, stop = ringdeck.deck(band, voltage, ringdeck.TIME_STEP, sink=sink)
+            body = body.replace(".tran", f"Ipush 0 {node(net)} dc {sign * current:.6e}\n.tran", 1)
+            run = spice.simulate(body, folder, f"line_{net}_{label}", stop, save=probes, corner_name=corner.name)
+            waves = run.waves
+            edges = measure.crossings(waves["time"], waves["v(ck)"], corner.vdd / 2, "rise")
+            edges = edges[edges >= ringdeck.START + ringdeck.HELD_SETTLE]
+            if edges.size < 9:
+                raise NoiseRunError(f"the held run with {net} pushed {label} gave {edges.size} edges")
+            cycles = 2 * ((edges.size - 1) // 2)
+            rates.append(cycles / (edges[cycles] - edges[0]))
+            inside = (waves["time"] >= edges[0]) & (waves["time"] <= edges[cycles])
+            levels.append([float(np.mean(waves[f"v({node(other)})"][inside])) for other in lines])
+        changes.append(rates[0] - rates[1])
+        moves.append(np.array(levels[0]) - np.array(levels[1]))
+    gains = np.linalg.solve(np.array(moves), np.array(changes))
+    for net, gain in zip(lines, gains):
+        print(f"ring gain to the line {net}: {gain / 1e9:+.3f} GHz/V", flush=True)
+    return dict(zip(lines, (float(gain) for gain in gains)))
+
+
+def run_line_noise(folder, corner, band, voltage, lines, outputs, gains):
+    """Frequency noise of every device that reaches the lines, with the whole bias block, at the operating point."""
+    body, _ = ringdeck.deck(band, voltage, None)
+    body = re.sub(r"(?m)^\.tran .*$", "", body).replace("Ven en 0 pwl(0 0 20p {vdd})", "Ven en 0 {vdd}")
+    expression = " + ".join(f"({gains[net]:.6e})*v({node(net)})" for net in lines)
+    extra = [f"Vforce{index} {node(net)} 0 {{vdd/2}}" for index, net in enumerate(outputs)]
+    extra += [f"Bfm fm 0 v={{{expression}}}", "Vnoise noise_in 0 dc 0 ac 1", "Rnoise noise_in 0 1k"]
+    low, high, per_decade = LINE_GRID
+    control = [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
+               f"noise v(fm) Vnoise dec {per_decade} {low:g} {high:g} 1", "setplot noise1", "wrdata line_noise.dat all",
+               "quit", ".endc"]
+    run_plain(folder, "line_noise", "\n".join([body] + extra), "\n".join(control), corner)
+    return read_spectra(Path(folder) / "line_noise.dat")
+
+
+def read_spectra(path):
+    """Frequencies, and each device's total and 1/f spectra, from a swept .noise record written by wrdata."""
+    path = Path(path)
+    if not path.exists():
+        raise NoiseRunError(f"{path} was not written")
+    lines = path.read_text().strip().split("\n")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise NoiseRunError(f"{path} holds a value that is not a number") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names) or names[0] != "frequency":
+        raise NoiseRunError(f"{path} is not a table of {len(names)} columns")
+    column = {name: data[:, index] for index, name in enumerate(names)}
+    found = {}
+    for name in names:
+        if name.startswith("onoise_") and f"{name}_1overf" in column:
+            found[name[len("onoise_"):]] = (column[name], column[f"{name}_1overf"])
+    if not found:
+        raise NoiseRunError(f"{path} holds no device contributions")
+    return column["frequency"], found
+
+
+# whole estimate
+
+# Sources not simulated here enter at their line of the architecture's jitter budget (ps rms at the worst corner).
+BUDGET_PS = {"refiq and its input": 0.6, "RCPD and TIA": 0.5, "divider and retimer": 0.3,
+             "bias currents into the TIA and detector, and track": 0.4}
+SHOWN_PS = 0.01
+
+
+def ring_sources(folder, corner, band, voltage, frequency):
+    """The ring's own sources on the grid, its ISF figures and its power, from the kick and .noise runs."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    _, netlist = spice.prepare(folder, corner.name)
+    outputs, lines = ring_structure(netlist.read_text())
+    sink = ringdeck.sink_equivalent(folder, corner.name)
+
+    # read the impulse sensitivity of every stage node
+    kicks = run_kicks(folder, corner, band, voltage, sink, outputs, lines, 8e9)
+    ratio, spread = linearity(kicks, outputs)
+    print(f"half-charge kicks at {outputs[0]}: ISF ratio {ratio:.4f}, largest difference {100 * spread:.2f} % of the peak",
+          flush=True)
+
+    # weight the stage devices' noise by the ISF
+    sources, flicker = [], np.zeros(frequency.size)
+    for name, (a2, a3) in sorted(run_stage_noise(folder, corner, band, voltage, sink, outputs, lines, kicks).items()):
+        sources.append(jitter.Source(name, jitter.RING, a2 / frequency ** 2 + a3 / frequency ** 3, a3 / frequency ** 3))
+
+    # convert the lines' noise to frequency noise
+    gains = line_gains(folder, corner, band, voltage, sink, lines, outputs)
+    grid_hz, devices = run_line_noise(folder, corner, band, voltage, lines, outputs, gains)
+    for device, (total, one_over_f) in sorted(devices.items()):
+        if not device.startswith(("n.xring.n", "n.xbias.", "r.xbias.", "r.xring.")) or ".xst" in device:
+            continue
+        total = np.exp(np.interp(np.log(frequency), np.log(grid_hz), np.log(np.maximum(total, 1e-300))))
+        part = np.exp(np.interp(np.log(frequency), np.log(grid_hz), np.log(np.maximum(one_over_f, 1e-300))))
+        sources.append(jitter.Source(f"line {device}", jitter.RING, total / frequency ** 2, part / frequency ** 2))
+    figures = {"isf_ratio": ratio, "isf_spread": spread, "power_w": kicks["power_w"], "period": kicks["period"],
+               "qmax": kicks["qmax"], "gains": gains,
+               "isf": {name: jitter.isf_figures(*values, kicks["qmax"]) for name, values in kicks["isf"].items()}}
+    return sources, figures
+
+
+def filter_sources(frequency, params, temperature_c, kvco):
+    """R1 as a current at vc, referred to the reference, and R3 as a voltage on vt, through the ring's gain."""
+    omega = 2 * math.pi * frequency
+    gain = params.gm * params.kpd
+    r1 = jitter.resistor_current_psd(params.r1, params.c1, frequency, temperature_c) / gain ** 2
+    four_kt = 4 * jitter.BOLTZMANN * (temperature_c + 273.15)
+    at_vc = 1 / (1j * omega * params.c2 + 1 / (params.r1 + 1 / (1j * omega * params.c1)) + 1 / params.rout)
+    cap = 1 / (1j * omega * params.c3)
+    r3 = four_kt * params.r3 * np.abs(cap / (cap + params.r3 + at_vc)) ** 2
+    return [jitter.Source("filter R1", jitter.REFERENCE, r1),
+            jitter.Source("filter R3", jitter.RING, jitter.fm_to_phase(frequency, kvco ** 2 * r3))]
+
+
+def estimate(folder, corner, band, voltage, points, ratio=32):
+    """Print the ring's figures and the jitter at 8 GHz, the worst over the given (label, LoopParams) points."""
+    from . import model
+    frequency = jitter.grid()
+    carrier = ratio * points[0][1].fref
+    ring, figures = ring_sources(folder, corner, band, voltage, frequency)
+
+    # ring figures from its own sources, free running
+    own = sum(source.spectrum for source in ring)
+    flicker = sum(source.flicker for source in ring)
+    close = jitter.phase_noise_dbc(jitter.at_offset(frequency, own, jitter.CLOSE_OFFSET_HZ))
+    far = jitter.phase_noise_dbc(jitter.at_offset(frequency, own, jitter.FOM_OFFSET_HZ))
+    fom = jitter.fom_db(far, jitter.FOM_OFFSET_HZ, carrier, figures["power_w"])
+    corner_hz = jitter.flicker_corner_hz(frequency, own, flicker)
+
+    # shape every source by the loop at each lock point
+    budget = [jitter.Source(f"{name} (budget, not simulated)", jitter.BUDGET, budget_ps=value)
+              for name, value in BUDGET_PS.items()]
+    results = {}
+    for label, params in points:
+        loop = model.SampledLoop(params)
+        sources = ring + filter_sources(frequency, params, corner.temp, params.kvco) + budget
+        results[label] = jitter.breakdown(sources, frequency, loop.closed_loop(frequency) , ratio, carrier)
+    label = jitter.worst(results)
+    total, shares, shaped = results[label]
+
+    print(f"jitter estimate: worst at {label}, {total:.3f} ps rms from 10 kHz to 100 MHz at {carrier / 1e9:.1f} GHz "
+          f"(model estimate from the ring's impulse sensitivity and .noise, with schematic inputs)", flush=True)
+    ranked = sorted(shares.items(), key=lambda item: -item[1])
+    rest = [value for name, value in ranked if value < SHOWN_PS]
+    for name, value in ranked:
+        if value >= SHOWN_PS:
+            print(f"  {name}: {value:.3f} ps, {100 * value ** 2 / total ** 2:.1f} % of the variance", flush=True)
+    print(f"  {len(rest)} further sources under {SHOWN_PS} ps: {math.sqrt(sum(v ** 2 for v in rest)):.3f} ps together",
+          flush=True)
+    print(f"jitter_est_ps = {total:.4f}")
+    print(f"ring_fom_db = {fom:.2f}")
+    print(f"ring_l1m_dbc = {close:.2f}")
+    print(f"ring_l10m_dbc = {far:.2f}")
+    print(f"ring_flicker_corner_hz = {corner_hz:.4g}")
+    print(f"ring_power_mw = {figures['power_w'] * 1e3:.4f}")
+    print(f"ring_isf_half_charge_ratio = {figures['isf_ratio']:.4f}")
+    for name, values in figures["isf"].items():
+        if not name.endswith("_half"):
+            print(f"ring_{name}_gamma_rms = {values['gamma_rms']:.4f}")
+            print(f"ring_{name}_gamma_dc = {values['gamma_dc']:.4f}")
+    shares_out = {name: value for name, value in shares.items()}
+    return {"total": total, "shares": shares_out, "shaped": shaped, "frequency": frequency, "label": label,
+            "fom": fom, "close": close, "far": far, "corner_hz": corner_hz, "figures": figures, "ring_sources": ring}

@@ -1,0 +1,79 @@
+"""Noise run reader tests"""
+
+import numpy as np
+import pytest
+
+from kasro import noise
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases" / "noise"
+
+
+def test_ring_structure_finds_stages_and_lines():
+    print("stage outputs in ring order and both bias lines")
+    outputs, lines = noise.ring_structure((CASES / "ring_netlist.sp").read_text())
+    assert outputs == ["n1", "n2", "n3"]
+    assert lines == ["ibr", "nb"]
+
+
+def test_even_ring_fails():
+    print("a ring of two stages must fail")
+    text = (CASES / "ring_netlist.sp").read_text().replace("Xst3 n2 n3", "* Xst3 n2 n3")
+    with pytest.raises(noise.NoiseRunError):
+        noise.ring_structure(text)
+
+
+def test_point_record_splits_white_and_flicker():
+    print("a one-point .noise record gives each device's white density and 1/f coefficient")
+    found = noise.read_contributions(CASES / "point.dat")
+    white, flicker = found["n.xring.xst1.npst"]
+    assert white == pytest.approx(1.5e-22)
+    assert flicker == pytest.approx(5e-23 * 1e6)
+    assert found["r.xbias.rf"] == pytest.approx((1e-22, 0.0))
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short", "no_devices"])
+def test_bad_point_record_fails(damage, tmp_path):
+    print(f"a one-point record that is {damage} must fail")
+    text = (CASES / "point.dat").read_text()
+    path = tmp_path / "point.dat"
+    if damage == "garbled":
+        text = text.replace("2.0000000000e-22", "2.0000000000e-2x")
+    elif damage == "short":
+        text = text.split("\n")[0] + "\n 1.0e6 3.0e-22\n"
+    elif damage == "no_devices":
+        text = " frequency onoise_spectrum\n 1.0e6 3.0e-22\n"
+    if damage != "missing":
+        path.write_text(text)
+    with pytest.raises(noise.NoiseRunError):
+        noise.read_contributions(path)
+
+
+def test_sweep_record_and_its_damage(tmp_path):
+    print("a swept record gives each device's spectra, and a garbled one fails")
+    frequency, found = noise.read_spectra(CASES / "sweep.dat")
+    assert frequency == pytest.approx([1e3, 1e6, 1e9])
+    total, flicker = found["n.xring.ndio"]
+    assert total[1] == pytest.approx(1e4)
+    assert flicker[0] == pytest.approx(3.9e5)
+    path = tmp_path / "sweep.dat"
+    path.write_text((CASES / "sweep.dat").read_text().replace("9.6000000000e+03  9.6", "nine  9.6"))
+    with pytest.raises(noise.NoiseRunError):
+        noise.read_spectra(path)
+
+
+def test_kicks_step_through_the_cycle():
+    print("kicks step through the cycle, one every few cycles")
+    period = 125e-12
+    edges = 1e-9 + period * np.arange(200)
+    times = noise.kick_times(edges, period, 2e-9, kicks=4, spacing=5)
+    first = edges[edges >= 2e-9][0]
+    assert times == pytest.approx(first + period * np.array([0.125, 5.375, 10.625, 15.875]))
+    with pytest.raises(noise.NoiseRunError):
+        noise.kick_times(edges[:20], period, 2e-9, kicks=4, spacing=5)
+
+
+def test_roles():
+    print("stage devices are listed by role")
+    assert noise.role("n.xring.xst2.nnst") == "stage NMOS starvers"
+    assert noise.role("n.xring.xst3.nsw4") == noise.BANK_ROLE
+    assert noise.role("n.xring.ndio") == noise.OTHER_ROLE
