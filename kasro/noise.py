@@ -1,5 +1,7 @@
 """Ring noise runs"""
 
+import csv
+import dataclasses
 import math
 import os
 import re
@@ -10,13 +12,13 @@ import numpy as np
 
 from . import jitter, measure, ringdeck, spice
 
-KICKS = 24
-KICK_SPACING = 6
+KICKS = 20
+KICK_SPACING = 5
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 2e-12
 KICK_STEP = 1e-12
-# The bias node settles with a time constant of about 0.25 ns, so the first kick waits 1.5 ns after en.
-KICK_START = 2.5e-9
+# The bias node settles with a time constant of about 0.25 ns, so the first kick waits 1 ns after the ring bench's start.
+KICK_START = 2.0e-9
 CYCLE_POINTS = 24
 NOISE_HZ = 1e6
 LINE_SWING = 5e-3
@@ -181,9 +183,9 @@ def stage_noise_deck(band, voltage, sink, outputs, lines, line_levels, voltages,
         for index, net in enumerate(outputs):
             control.append(f"alter Vforce{index} dc = {voltages[net][point]:.6f}")
         for index in range(len(outputs)):
-            control += [f"noise v(sense{index}) Vnoise dec 1 {NOISE_HZ:g} {NOISE_HZ:g} 1",
-                        f"setplot noise{2 * (point * len(outputs) + index) + 1}",
-                        f"wrdata stage_p{point:02d}_n{index}.dat all"]
+            # Each analysis is destroyed once written, so that the next one is noise1 again.
+            control += [f"noise v(sense{index}) Vnoise dec 1 {NOISE_HZ:g} {NOISE_HZ:g} 1", "setplot noise1",
+                        f"wrdata stage_p{point:02d}_n{index}.dat all", "destroy all"]
     control += ["quit", ".endc"]
     return "\n".join(lines_out), "\n".join(control)
 
@@ -381,12 +383,53 @@ def read_spectra(path):
     return column["frequency"], found
 
 
+# detector, transconductor and their bias
+
+DETECTOR_GROUPS = (("xrcpd.", "RCPD, switches held"), ("xtia.", "TIA"), ("xbias_a.", "bias currents into the TIA and detector"))
+
+
+def detector_noise(folder, corner, netlist_text):
+    """Noise current into vc of the detector with its switches held, its transconductor and its whole bias block.
+
+    Holding the switches lets the tails' flicker reach vc unchopped, which bounds that share from above.
+    """
+    from . import inputs
+    body, _ = inputs.pole_deck(netlist_text)
+    body = re.sub(r"(?m)^(Istep .*|\.tran .*|\* 2 uA .*)$", "", body)
+    body += "\nHsense sense 0 Vvc 1\nVnoise noise_in 0 dc 0 ac 1\nRnoise noise_in 0 1k"
+    low, high, per_decade = LINE_GRID
+    control = [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
+               f"noise v(sense) Vnoise dec {per_decade} {low:g} {high:g} 1", "setplot noise1",
+               "wrdata detector_noise.dat all", "quit", ".endc"]
+    run_plain(folder, "detector_noise", body, "\n".join(control), corner)
+    grid_hz, devices = read_spectra(Path(folder) / "detector_noise.dat")
+    groups = {}
+    for device, (total, one_over_f) in devices.items():
+        for prefix, name in DETECTOR_GROUPS:
+            if device.split(".", 1)[-1].startswith(prefix):
+                groups[name] = groups.get(name, 0.0) + total
+    lost = [name for _, name in DETECTOR_GROUPS if name not in groups]
+    if lost:
+        raise NoiseRunError(f"the detector's .noise run lists no device of {', '.join(lost)}")
+    return grid_hz, groups
+
+
+def detector_sources(grid_hz, groups, frequency, params):
+    """The detector deck's noise currents at vc, referred to the reference phase through Kpd and gm."""
+    found = []
+    for name, psd in groups.items():
+        psd = np.exp(np.interp(np.log(frequency), np.log(grid_hz), np.log(np.maximum(psd, 1e-300))))
+        found.append(jitter.Source(name, jitter.REFERENCE, psd / (params.gm * params.kpd) ** 2))
+    return found
+
+
 # whole estimate
 
 # Sources not simulated here enter at their line of the architecture's jitter budget (ps rms at the worst corner).
-BUDGET_PS = {"refiq and its input": 0.6, "RCPD and TIA": 0.5, "divider and retimer": 0.3,
-             "bias currents into the TIA and detector, and track": 0.4}
+BUDGET_PS = {"refiq and its input": 0.6, "divider and retimer": 0.3, "track (line of filter resistors and bias)": 0.4}
 SHOWN_PS = 0.01
+WIDE_GRID = (1e3, 1e9)
+WIDE_POINTS = 601
 
 
 def ring_sources(folder, corner, band, voltage, frequency):
@@ -404,8 +447,8 @@ def ring_sources(folder, corner, band, voltage, frequency):
           flush=True)
 
     # weight the stage devices' noise by the ISF
-    sources, flicker = [], np.zeros(frequency.size)
-    for name, (a2, a3) in sorted(run_stage_noise(folder, corner, band, voltage, sink, outputs, lines, kicks).items()):
+    sources, stages = [], run_stage_noise(folder, corner, band, voltage, sink, outputs, lines, kicks)
+    for name, (a2, a3) in sorted(stages.items()):
         sources.append(jitter.Source(name, jitter.RING, a2 / frequency ** 2 + a3 / frequency ** 3, a3 / frequency ** 3))
 
     # convert the lines' noise to frequency noise
@@ -418,7 +461,7 @@ def ring_sources(folder, corner, band, voltage, frequency):
         part = np.exp(np.interp(np.log(frequency), np.log(grid_hz), np.log(np.maximum(one_over_f, 1e-300))))
         sources.append(jitter.Source(f"line {device}", jitter.RING, total / frequency ** 2, part / frequency ** 2))
     figures = {"isf_ratio": ratio, "isf_spread": spread, "power_w": kicks["power_w"], "period": kicks["period"],
-               "qmax": kicks["qmax"], "gains": gains,
+               "qmax": kicks["qmax"], "gains": gains, "stages": stages,
                "isf": {name: jitter.isf_figures(*values, kicks["qmax"]) for name, values in kicks["isf"].items()}}
     return sources, figures
 
@@ -439,17 +482,32 @@ def filter_sources(frequency, params, temperature_c, kvco):
 def estimate(folder, corner, band, voltage, points, ratio=32):
     """Print the ring's figures and the jitter at 8 GHz, the worst over the given (label, LoopParams) points."""
     from . import model
-    frequency = jitter.grid()
+    wide = jitter.grid(WIDE_POINTS, WIDE_GRID)
+    inside = (wide >= jitter.BAND_HZ[0] * (1 - 1e-9)) & (wide <= jitter.BAND_HZ[1] * (1 + 1e-9))
+    frequency = wide[inside]
     carrier = ratio * points[0][1].fref
-    ring, figures = ring_sources(folder, corner, band, voltage, frequency)
+    own_sources, figures = ring_sources(folder, corner, band, voltage, wide)
+    ring = [dataclasses.replace(source, spectrum=source.spectrum[inside], flicker=source.flicker[inside])
+            for source in own_sources]
+    _, netlist = spice.prepare(folder, corner.name)
+    detector_grid, detector_groups = detector_noise(folder, corner, netlist.read_text())
 
     # ring figures from its own sources, free running
-    own = sum(source.spectrum for source in ring)
-    flicker = sum(source.flicker for source in ring)
-    close = jitter.phase_noise_dbc(jitter.at_offset(frequency, own, jitter.CLOSE_OFFSET_HZ))
-    far = jitter.phase_noise_dbc(jitter.at_offset(frequency, own, jitter.FOM_OFFSET_HZ))
+    own = sum(source.spectrum for source in own_sources)
+    flicker = sum(source.flicker for source in own_sources)
+    close = jitter.phase_noise_dbc(jitter.at_offset(wide, own, jitter.CLOSE_OFFSET_HZ))
+    far = jitter.phase_noise_dbc(jitter.at_offset(wide, own, jitter.FOM_OFFSET_HZ))
     fom = jitter.fom_db(far, jitter.FOM_OFFSET_HZ, carrier, figures["power_w"])
-    corner_hz = jitter.flicker_corner_hz(frequency, own, flicker)
+    corner_hz = jitter.flicker_corner_hz(wide, own, flicker)
+    if corner_hz <= wide[0]:
+        print(f"the ring's 1/f part lies below the rest of its noise down to {wide[0]:g} Hz, so its 1/f^3 corner "
+              f"is printed as that frequency", flush=True)
+
+    # stage devices alone
+    white = sum(a2 for a2, _ in figures["stages"].values())
+    pink = sum(a3 for _, a3 in figures["stages"].values())
+    stage_far = jitter.phase_noise_dbc(white / jitter.FOM_OFFSET_HZ ** 2 + pink / jitter.FOM_OFFSET_HZ ** 3)
+    stage_fom = jitter.fom_db(stage_far, jitter.FOM_OFFSET_HZ, carrier, figures["power_w"])
 
     # shape every source by the loop at each lock point
     budget = [jitter.Source(f"{name} (budget, not simulated)", jitter.BUDGET, budget_ps=value)
@@ -458,6 +516,7 @@ def estimate(folder, corner, band, voltage, points, ratio=32):
     for label, params in points:
         loop = model.SampledLoop(params)
         sources = ring + filter_sources(frequency, params, corner.temp, params.kvco) + budget
+        sources += detector_sources(detector_grid, detector_groups, frequency, params)
         results[label] = jitter.breakdown(sources, frequency, loop.closed_loop(frequency) , ratio, carrier)
     label = jitter.worst(results)
     total, shares, shaped = results[label]
@@ -476,12 +535,28 @@ def estimate(folder, corner, band, voltage, points, ratio=32):
     print(f"ring_l1m_dbc = {close:.2f}")
     print(f"ring_l10m_dbc = {far:.2f}")
     print(f"ring_flicker_corner_hz = {corner_hz:.4g}")
+    print(f"ring_stage_fom_db = {stage_fom:.2f}")
+    print(f"ring_stage_flicker_corner_hz = {pink / white:.4g}")
     print(f"ring_power_mw = {figures['power_w'] * 1e3:.4f}")
     print(f"ring_isf_half_charge_ratio = {figures['isf_ratio']:.4f}")
     for name, values in figures["isf"].items():
         if not name.endswith("_half"):
             print(f"ring_{name}_gamma_rms = {values['gamma_rms']:.4f}")
             print(f"ring_{name}_gamma_dc = {values['gamma_dc']:.4f}")
+    write_spectra(Path(folder) / "phase_noise.csv", frequency, shaped, own[inside], label, corner.name)
     shares_out = {name: value for name, value in shares.items()}
     return {"total": total, "shares": shares_out, "shaped": shaped, "frequency": frequency, "label": label,
             "fom": fom, "close": close, "far": far, "corner_hz": corner_hz, "figures": figures, "ring_sources": ring}
+
+
+def write_spectra(path, frequency, shaped, own, label, corner_name):
+    """L(f) in dBc/Hz of every simulated source at the output, and of the free ring, one column each."""
+    names = sorted(shaped)
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["frequency_hz", "free ring"] + names)
+        for index, value in enumerate(frequency):
+            row = [f"{value:.6e}", f"{10 * math.log10(own[index] / 2):.3f}"]
+            row += [f"{10 * math.log10(max(shaped[name][index], 1e-300) / 2):.3f}" for name in names]
+            writer.writerow(row)
+    print(f"phase noise by source at {corner_name}, {label}, written to {path}", flush=True)
