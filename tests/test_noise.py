@@ -77,3 +77,27 @@ def test_roles():
     assert noise.role("n.xring.xst2.nnst") == "stage NMOS starvers"
     assert noise.role("n.xring.xst3.nsw4") == noise.BANK_ROLE
     assert noise.role("n.xring.ndio") == noise.OTHER_ROLE
+
+
+def test_filter_sources():
+    print("R3 puts 4kTR on vt below its pole, and R1 enters as its current over gm Kpd")
+    from kasro import jitter, model
+    params = model.LoopParams(kpd=0.2, pd_pole_hz=300e6, gm=200e-6, rout=float("inf"), r1=4e3, c1=40e-12, c2=1.0,
+                              r3=10e3, c3=234e-15, kvco=2e9, n=32)
+    frequency = np.array([1e4, 1e8])
+    r1, r3 = noise.filter_sources(frequency, params, 27.0, 2e9)
+    four_kt = 4 * jitter.BOLTZMANN * 300.15
+    assert r3.kind == jitter.RING and r1.kind == jitter.REFERENCE
+    assert r3.spectrum[0] == pytest.approx((2e9) ** 2 * four_kt * 10e3 / 1e4 ** 2, rel=1e-3)
+    current = jitter.resistor_current_psd(4e3, 40e-12, frequency, 27.0)
+    assert r1.spectrum == pytest.approx(current / (200e-6 * 0.2) ** 2)
+
+
+def test_detector_sources_refer_to_the_reference():
+    print("a noise current at vc is referred to the reference through gm Kpd")
+    from kasro import model
+    params = model.LoopParams(kpd=0.2, pd_pole_hz=300e6, gm=200e-6, rout=1e6, r1=4e3, c1=40e-12, c2=300e-15,
+                              r3=10e3, c3=234e-15, kvco=2e9, n=32)
+    grid_hz = np.array([1e3, 1e6, 1e9])
+    found = noise.detector_sources(grid_hz, {"TIA": np.full(3, 1.6e-23)}, np.array([1e4, 1e7]), params)
+    assert found[0].spectrum == pytest.approx(np.full(2, 1.6e-23 / (4e-5) ** 2))
