@@ -21,6 +21,8 @@ KICK_STEP = 1e-12
 KICK_START = 2.0e-9
 CYCLE_POINTS = 24
 NOISE_HZ = 1e6
+# A forcing source may carry a few times the ring's mean supply current at the edges, and no more.
+FORCE_LIMIT = 20
 LINE_SWING = 5e-3
 LINE_GRID = (1e3, 1e9, 10)
 STAGE_ROLES = {"npst": "stage PMOS starvers", "nnst": "stage NMOS starvers", "npinv": "stage PMOS inverters",
@@ -64,6 +66,28 @@ def ring_structure(netlist_text):
     return outputs, sorted(lines)
 
 
+def stage_nodes(netlist_text):
+    """Flattened names of every net inside the ring's stages, for the operating points' starting guesses."""
+    bodies = ringdeck.subcircuits(netlist_text)
+    found = []
+    for line in bodies.get("ring", []):
+        words = line.split()
+        if not words or words[0][0].upper() != "X":
+            continue
+        cell = words[-1].lower()
+        names = _ports(netlist_text, cell)
+        if "in" not in names or "out" not in names:
+            continue
+        inner = set()
+        for element in bodies[cell]:
+            parts = element.split()
+            count = {"N": 4, "M": 4, "R": 2, "C": 2}.get(parts[0][0].upper()) if parts else None
+            if count:
+                inner.update(word.lower() for word in parts[1:1 + count])
+        found += [f"xring.{words[0].lower()}.{net}" for net in sorted(inner - set(names) - {"0"})]
+    return found
+
+
 def _ports(netlist_text, cell):
     found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)", netlist_text)
     if not found:
@@ -105,11 +129,11 @@ def kick_stop(period):
     return KICK_START + (KICKS * KICK_SPACING + 6) * period
 
 
-def run_kicks(folder, corner, band, voltage, sink, outputs, lines, guess_hz, charge=KICK_CHARGE, half=True):
+def run_kicks(folder, corner, band, voltage, sink, outputs, lines, inner, guess_hz, charge=KICK_CHARGE, half=True):
     """Unkicked run, one kicked run per stage node, and a run at half the charge on the first node."""
     folder = Path(folder)
     stop = kick_stop(1 / guess_hz)
-    probes = ["v(ck)", "i(vdd)"] + [f"v({node(net)})" for net in outputs + lines]
+    probes = ["v(ck)", "i(vdd)"] + [f"v({node(net)})" for net in outputs + lines] + [f"v({name})" for name in inner]
     body = held_body(band, voltage, corner, sink, stop, KICK_STEP)
     quiet = spice.simulate(body, folder, "isf_reference", stop, save=probes, corner_name=corner.name)
     level = corner.vdd / 2
@@ -165,29 +189,47 @@ def cycle_points(waves, outputs, period, level, points=CYCLE_POINTS):
     return times, voltages
 
 
-def stage_noise_deck(band, voltage, sink, outputs, lines, line_levels, voltages, corner):
-    """The ring with its stage nodes and lines forced, and .noise of the current into each node at every point."""
+def stage_noise_deck(band, voltage, sink, outputs, lines, line_levels, forced, guesses):
+    """The ring at one point of the cycle, its stage nodes and lines forced, and .noise of the current into each node.
+
+    The operating point starts from the transient's voltages inside the stages, because from the
+    previous point's solution it once settled at ss_hot with megaamperes in a forcing source.
+    """
     body, _ = ringdeck.deck(band, voltage, None, sink=sink)
     body = re.sub(r"(?m)^\.tran .*$", "", body)
     body = body.replace("Ven en 0 pwl(0 0 20p {vdd})", "Ven en 0 {vdd}")
     lines_out = [body, "* forced stage nodes and lines"]
     for index, net in enumerate(outputs):
-        lines_out.append(f"Vforce{index} {node(net)} 0 dc {voltages[net][0]:.6f}")
+        lines_out.append(f"Vforce{index} {node(net)} 0 dc {forced[net]:.6f}")
         lines_out.append(f"Hsense{index} sense{index} 0 Vforce{index} 1")
     for index, net in enumerate(lines):
         lines_out.append(f"Vline{index} {node(net)} 0 dc {line_levels[net]:.6f}")
     lines_out += ["Vnoise noise_in 0 dc 0 ac 1", "Rnoise noise_in 0 1k"]
-    control = [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames"]
-    count = len(voltages[outputs[0]])
-    for point in range(count):
-        for index, net in enumerate(outputs):
-            control.append(f"alter Vforce{index} dc = {voltages[net][point]:.6f}")
-        for index in range(len(outputs)):
-            # Each analysis is destroyed once written, so that the next one is noise1 again.
-            control += [f"noise v(sense{index}) Vnoise dec 1 {NOISE_HZ:g} {NOISE_HZ:g} 1", "setplot noise1",
-                        f"wrdata stage_p{point:02d}_n{index}.dat all", "destroy all"]
+    lines_out += [f".nodeset v({name})={value:.6f}" for name, value in guesses.items()]
+    control = [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames", "op",
+               "print " + " ".join(f"i(Vforce{index})" for index in range(len(outputs))), "destroy all"]
+    for index in range(len(outputs)):
+        # Each analysis is destroyed once written, so that the next one is noise1 again.
+        control += [f"noise v(sense{index}) Vnoise dec 1 {NOISE_HZ:g} {NOISE_HZ:g} 1", "setplot noise1",
+                    f"wrdata stage_n{index}.dat all", "destroy all"]
     control += ["quit", ".endc"]
     return "\n".join(lines_out), "\n".join(control)
+
+
+def stage_nodes_saved(waves):
+    return [key[2:-1] for key in waves if key.startswith("v(xring.x")]
+
+
+def check_forcing(log, count, point, supply):
+    """Fail when a forcing source carries far more than the ring's whole supply current."""
+    for index in range(count):
+        found = re.search(rf"(?im)^i\(vforce{index}\)\s*=\s*(\S+)", log)
+        if not found:
+            raise NoiseRunError(f"the operating point at cycle point {point} printed no current in Vforce{index}")
+        current = float(found[1])
+        if not abs(current) < FORCE_LIMIT * supply:
+            raise NoiseRunError(f"the operating point at cycle point {point} puts {current:.4g} A into Vforce{index}, "
+                                f"against a ring supply of {supply:.4g} A, so it is no solution of the ring")
 
 
 def run_plain(folder, name, body, control, corner):
@@ -253,8 +295,17 @@ def run_stage_noise(folder, corner, band, voltage, sink, outputs, lines, kicks):
     missing = [net for net, value in line_levels.items() if value is None]
     if missing:
         raise NoiseRunError(f"the unkicked run saved no voltage of the line {', '.join(missing)}")
-    body, control = stage_noise_deck(band, voltage, sink, outputs, lines, line_levels, voltages, corner)
-    run_plain(folder, "stage_noise", body, control, corner)
+    inner = [name for name in stage_nodes_saved(waves)]
+    records = {index: [] for index in range(len(outputs))}
+    for point, when in enumerate(times):
+        forced = {net: float(voltages[net][point]) for net in outputs}
+        guesses = {name: float(np.interp(when, waves["time"], waves[f"v({name})"])) for name in inner}
+        body, control = stage_noise_deck(band, voltage, sink, outputs, lines, line_levels, forced, guesses)
+        place = Path(folder) / "stage_noise" / f"point{point:02d}"
+        log = run_plain(place, "stage_noise", body, control, corner)
+        check_forcing(log, len(outputs), point, kicks["supply_a"])
+        for index in range(len(outputs)):
+            records[index].append(read_contributions(place / f"stage_n{index}.dat"))
 
     # weight each device's current into each node by that node's ISF
     entries = {}
@@ -264,10 +315,9 @@ def run_stage_noise(folder, corner, band, voltage, sink, outputs, lines, kicks):
         phases = ((times - before) / period) % 1.0
         isf_phases, sensitivity = kicks["isf"][f"isf_{net}"]
         weights = jitter.sample_isf(isf_phases, sensitivity, phases)
-        records = [read_contributions(Path(folder) / f"stage_p{point:02d}_n{index}.dat") for point in range(len(times))]
-        for device in records[0]:
-            white = [record[device][0] for record in records]
-            flicker = [record[device][1] for record in records]
+        for device in records[index][0]:
+            white = [record[device][0] for record in records[index]]
+            flicker = [record[device][1] for record in records[index]]
             a2, a3 = jitter.stage_coefficients(weights, white, flicker)
             entry = entries.setdefault(role(device), [0.0, 0.0])
             entry[0] += a2
@@ -441,7 +491,7 @@ def ring_sources(folder, corner, band, voltage, frequency):
     sink = ringdeck.sink_equivalent(folder, corner.name)
 
     # read the impulse sensitivity of every stage node
-    kicks = run_kicks(folder, corner, band, voltage, sink, outputs, lines, 8e9)
+    kicks = run_kicks(folder, corner, band, voltage, sink, outputs, lines, stage_nodes(netlist.read_text()), 8e9)
     ratio, spread = linearity(kicks, outputs)
     print(f"half-charge kicks at {outputs[0]}: ISF ratio {ratio:.4f}, largest difference {100 * spread:.2f} % of the peak",
           flush=True)

@@ -101,3 +101,19 @@ def test_detector_sources_refer_to_the_reference():
     grid_hz = np.array([1e3, 1e6, 1e9])
     found = noise.detector_sources(grid_hz, {"TIA": np.full(3, 1.6e-23)}, np.array([1e4, 1e7]), params)
     assert found[0].spectrum == pytest.approx(np.full(2, 1.6e-23 / (4e-5) ** 2))
+
+
+def test_stage_nodes():
+    print("every net inside each stage is named for the starting guesses")
+    found = noise.stage_nodes((CASES / "ring_netlist.sp").read_text())
+    assert found == ["xring.xst1.pt", "xring.xst2.pt", "xring.xst3.pt"]
+
+
+def test_forcing_check():
+    print("an operating point with megaamperes in a forcing source must fail, a sane one must pass")
+    sane = "i(vforce0) = 8.7e-04\ni(vforce1) = -1.2e-03\n"
+    noise.check_forcing(sane, 2, 0, 3e-3)
+    with pytest.raises(noise.NoiseRunError):
+        noise.check_forcing("i(vforce0) = 8.7e-04\ni(vforce1) = -7.1e+06\n", 2, 12, 3e-3)
+    with pytest.raises(noise.NoiseRunError):
+        noise.check_forcing("i(vforce0) = 8.7e-04\n", 2, 12, 3e-3)
