@@ -327,72 +327,43 @@ def run_stage_noise(folder, corner, band, voltage, sink, outputs, lines, kicks):
 
 # bias lines
 
-def line_resistance(folder, corner, band, voltage, lines, outputs):
-    """Small-signal resistance to ground of each line, from operating points with 1 uA into it."""
-    body, _ = ringdeck.deck(band, voltage, None)
-    body = re.sub(r"(?m)^\.tran .*$", "", body).replace("Ven en 0 pwl(0 0 20p {vdd})", "Ven en 0 {vdd}")
-    forced = [f"Vforce{index} {node(net)} 0 {{vdd/2}}" for index, net in enumerate(outputs)]
-    probes = " ".join(f"v({node(net)})" for net in lines)
-    control = [".control"]
-    for index, net in enumerate(lines):
-        control += [f"alter Itest{index} dc = 0", "op", f"print {probes} > line_op_{index}_0.txt",
-                    f"alter Itest{index} dc = 1e-6", "op", f"print {probes} > line_op_{index}_1.txt",
-                    f"alter Itest{index} dc = 0"]
-    control += ["quit", ".endc"]
-    tests = [f"Itest{index} 0 {node(net)} dc 0" for index, net in enumerate(lines)]
-    run_plain(folder, "line_op", "\n".join([body] + forced + tests), "\n".join(control), corner)
-    found = {}
-    for index, net in enumerate(lines):
-        low = _printed(Path(folder) / f"line_op_{index}_0.txt", node(net))
-        high = _printed(Path(folder) / f"line_op_{index}_1.txt", node(net))
-        resistance = (high - low) / 1e-6
-        if not resistance > 0:
-            raise NoiseRunError(f"the line {net} reads {resistance:.4g} Ohm to ground")
-        found[net] = resistance
-    return found
-
-
-def _printed(path, name):
-    path = Path(path)
-    if not path.exists():
-        raise NoiseRunError(f"{path} was not written")
-    found = re.search(rf"(?im)^v\({re.escape(name)}\)\s*=\s*(\S+)", path.read_text())
+def probe_ring(netlist_text, lines, offsets):
+    """A copy of the ring, named ring_probe, whose stages see each line through a DC offset source."""
+    found = re.search(r"(?ims)^\.subckt\s+ring\s+([^\n]*)\n(.*?)^\.ends[^\n]*", netlist_text)
     if not found:
-        raise NoiseRunError(f"{path} prints no v({name})")
-    return float(found[1])
+        raise NoiseRunError("the netlist defines no subcircuit ring")
+    body = []
+    for line in found[2].split("\n"):
+        words = line.split()
+        if words and words[0][0].upper() == "X" and "out" in _ports(netlist_text, words[-1].lower()):
+            words = [words[0]] + [f"{word}_probe" if word.lower() in lines else word for word in words[1:-1]] + [words[-1]]
+            line = " ".join(words)
+        body.append(line)
+    body += [f"Vprobe_{net} {net}_probe {net} dc {offsets.get(net, 0.0):.6e}" for net in lines]
+    return "\n".join([f".subckt ring_probe {found[1]}"] + body + [".ends ring_probe"])
 
 
-def line_gains(folder, corner, band, voltage, sink, lines, outputs):
-    """Hz per V of each line at the starver gates, from held runs with a current pushed into each line both ways.
-
-    A current into one line moves the others through the mirrors, so the gains come from solving
-    the frequency changes against every line's measured voltage change.
-    """
-    resistance = line_resistance(folder, corner, band, voltage, lines, outputs)
-    probes = ["v(ck)"] + [f"v({node(net)})" for net in lines]
-    changes, moves = [], []
+def line_gains(folder, corner, band, voltage, sink, lines, netlist_text):
+    """Hz per V of each line at the stage gates, from held runs with the line offset both ways at the stages."""
+    gains = {}
     for net in lines:
-        current = LINE_SWING / resistance[net]
-        rates, levels = [], []
+        rates = []
         for sign, label in ((1, "up"), (-1, "down")):
             body, stop = ringdeck.deck(band, voltage, ringdeck.TIME_STEP, sink=sink)
-            body = body.replace(".tran", f"Ipush 0 {node(net)} dc {sign * current:.6e}\n.tran", 1)
-            run = spice.simulate(body, folder, f"line_{net}_{label}", stop, save=probes, corner_name=corner.name)
-            waves = run.waves
-            edges = measure.crossings(waves["time"], waves["v(ck)"], corner.vdd / 2, "rise")
+            body, count = re.subn(r"(?m)^(Xring\s.*\s)ring\s*$", r"\1ring_probe", body)
+            if count != 1:
+                raise NoiseRunError("the ring bench's deck holds no single instance of the ring")
+            body = probe_ring(netlist_text, lines, {net: sign * LINE_SWING}) + "\n" + body
+            run = spice.simulate(body, folder, f"line_{net}_{label}", stop, save=["v(ck)"], corner_name=corner.name)
+            edges = measure.crossings(run.waves["time"], run.waves["v(ck)"], corner.vdd / 2, "rise")
             edges = edges[edges >= ringdeck.START + ringdeck.HELD_SETTLE]
             if edges.size < 9:
-                raise NoiseRunError(f"the held run with {net} pushed {label} gave {edges.size} edges")
+                raise NoiseRunError(f"the held run with {net} offset {label} gave {edges.size} edges")
             cycles = 2 * ((edges.size - 1) // 2)
             rates.append(cycles / (edges[cycles] - edges[0]))
-            inside = (waves["time"] >= edges[0]) & (waves["time"] <= edges[cycles])
-            levels.append([float(np.mean(waves[f"v({node(other)})"][inside])) for other in lines])
-        changes.append(rates[0] - rates[1])
-        moves.append(np.array(levels[0]) - np.array(levels[1]))
-    gains = np.linalg.solve(np.array(moves), np.array(changes))
-    for net, gain in zip(lines, gains):
-        print(f"ring gain to the line {net}: {gain / 1e9:+.3f} GHz/V", flush=True)
-    return dict(zip(lines, (float(gain) for gain in gains)))
+        gains[net] = (rates[0] - rates[1]) / (2 * LINE_SWING)
+        print(f"ring gain to the line {net}: {gains[net] / 1e9:+.3f} GHz/V", flush=True)
+    return gains
 
 
 def run_line_noise(folder, corner, band, voltage, lines, outputs, gains):
@@ -502,7 +473,7 @@ def ring_sources(folder, corner, band, voltage, frequency):
         sources.append(jitter.Source(name, jitter.RING, a2 / frequency ** 2 + a3 / frequency ** 3, a3 / frequency ** 3))
 
     # convert the lines' noise to frequency noise
-    gains = line_gains(folder, corner, band, voltage, sink, lines, outputs)
+    gains = line_gains(folder, corner, band, voltage, sink, lines, netlist.read_text())
     grid_hz, devices = run_line_noise(folder, corner, band, voltage, lines, outputs, gains)
     for device, (total, one_over_f) in sorted(devices.items()):
         if not device.startswith(("n.xring.n", "n.xbias.", "r.xbias.", "r.xring.")) or ".xst" in device:

@@ -117,3 +117,16 @@ def test_forcing_check():
         noise.check_forcing("i(vforce0) = 8.7e-04\ni(vforce1) = -7.1e+06\n", 2, 12, 3e-3)
     with pytest.raises(noise.NoiseRunError):
         noise.check_forcing("i(vforce0) = 8.7e-04\n", 2, 12, 3e-3)
+
+
+def test_probe_ring_offsets_only_the_stage_gates():
+    print("the probe copy routes each line into the stages through its own offset source")
+    text = (CASES / "ring_netlist.sp").read_text()
+    copy = noise.probe_ring(text, ["ibr", "nb"], {"nb": 5e-3})
+    assert copy.startswith(".subckt ring_probe vt vtr en ibr")
+    assert "Xst2 n1 n2 ibr_probe nb_probe band0" in copy
+    assert "Ndio ibr ibr vdd vdd" in copy
+    assert "Vprobe_nb nb_probe nb dc 5.000000e-03" in copy
+    assert "Vprobe_ibr ibr_probe ibr dc 0.000000e+00" in copy
+    with pytest.raises(noise.NoiseRunError):
+        noise.probe_ring(text.replace(".subckt ring ", ".subckt rung "), ["nb"], {})

@@ -1,0 +1,148 @@
+Jitter estimate
+===============
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the
+synthesiser's random jitter is never read from a run. It is a model estimate, built from the
+ring's impulse sensitivity function (ISF), from ``.noise`` of every block at its operating
+points, and from the loop's transfer at the corner being judged. Every figure on this page is
+such an estimate with schematic inputs, and none of it is the jitter of a noiseless run.
+
+The model bench makes the estimate at every corner, after it has measured the loop, so each
+corner's figure uses that corner's own ring, detector, transconductor and filter:
+
+.. code-block:: sh
+
+   python3 -m kasro.bench model --corner ss_hot
+
+The code is in ``kasro/noise.py`` (the runs and their readers) and ``kasro/jitter.py`` (the ISF
+reader, the shaping by the loop and the integrator). The runs go into ``jitter/`` under the
+model bench's run folder.
+
+How the estimate is made
+------------------------
+
+**Impulse sensitivity.** The ring runs free in its 8 GHz band, held at the lock point that the
+model bench found, with the bias block's ``ibr`` stage and the ring bench's loads (the TSPC
+divider, 1 fF for the output buffer and 2 fF for the retimer clock). One transient per stage
+node puts 20 charge kicks of 2 fC (a triangle 2 ps wide, under 2 % of the node's charge swing)
+into that node, one every 5 cycles, and steps each kick 1/20 of a cycle later than the last.
+The output edges of the kicked run are compared with those of an unkicked run, and each kick's
+phase step is the change of the settled time shift across it, read from the edges 3 to 5 cycles
+after it. A run at half the charge checks that the response is linear. All runs use 1 ps steps.
+
+The ISF is kept in rad/C. Gamma is printed normalised to qmax, which is taken as the ring's mean
+supply current times the period over the three stages (122.8 fC at tt).
+
+**Stage devices.** At 24 points of one cycle the three stage nodes are forced to their voltages
+from the unkicked run, and the bias lines to their mean, by voltage sources. The operating
+point of each point starts from the transient's voltages inside the stages. ``.noise`` at
+1 MHz then reads the noise current into each forced node through a current-controlled voltage
+source, device by device, split into its white part and its 1/f part. For each node and device
+the white density is weighted by the square of the ISF over the cycle, and the square root of
+the 1/f coefficient by the ISF itself, so a device's flicker enters through the mean of its
+own cyclostationary ISF. The devices are listed by role (starvers, inverters, loads, banks).
+
+**Bias lines.** The starver gate lines (``ibr`` for the PMOS starvers, ``nb`` for the NMOS
+starvers) carry the noise of the mirrors and of the bias block. The ring's frequency gain to
+each line comes from four held runs that push a DC current into one line, both ways, sized for
+5 mV. Because a push on one line also moves the other through the mirror, both gains are solved
+from the frequency changes against the measured changes of both lines. A noiseless behavioural
+source then sums the gains times the line voltages, and ``.noise`` of that sum at the DC
+operating point, with the whole bias block and the stage nodes forced, gives each device's
+frequency noise from 1 kHz to 1 GHz. Every mirror device, the tuning and centring devices, the
+7 kΩ source resistor and every device and resistor of the bias block is a separate source,
+the 500 kΩ resistor on ``ibr``'s gate included.
+
+**In-loop sources.** The detector with its switches held, its transconductor and the whole bias
+block are run by ``.noise`` as the model bench's pole deck wires them, and the noise current
+into ``vc`` is referred to the reference phase through gm·Kpd. Holding the switches lets the
+tails' flicker reach ``vc`` unchopped, so that share is an upper bound. R1 enters as its noise
+current through C1, referred the same way, and R3 as its noise voltage on ``vt`` through C3 and
+the ring's gain.
+
+**Sources not simulated.** refiq with its input, the divider and retimer, and ``track`` enter
+at their lines of the architecture's jitter budget (0.6, 0.3 and 0.4 ps, the last from the line
+of filter resistors and bias), and the printed breakdown marks each of them "budget, not
+simulated".
+
+**Loop and integration.** The ring's sources reach the output through 1 - H and the in-loop
+sources through N·H, with H from the sampled model at the corner's parameters. The bench does
+this at the five lock points of the 8 GHz band and both reference amplitudes, integrates each
+source from 10 kHz to 100 MHz at 8 GHz, adds the shares as a root sum of squares, and keeps the
+worst lock point.
+
+Flicker noise
+-------------
+
+The ASAP7 cards set no noise parameter, so every flicker figure rests on BSIM-CMG's defaults.
+``showmod`` in ngspice reads NOIA = 6.25e39, NOIB = 3.125e24, NOIC = 8.75e7, EF = 1 and
+EM = 4.1e7 for both NMOS and PMOS cards, with TNOIMOD = 0, and ``.noise`` lists a 1/f part for
+every FinFET, so the flicker model is on.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Figure
+     - Meaning
+   * - ``jitter_est_ps``
+     - rms jitter from 10 kHz to 100 MHz at 8 GHz, the worst of the 10 lock points
+       (rows ``jitter``, at most 4.0 ps, and ``jitter_stretch``, 3.5 ps)
+   * - ``ring_fom_db``
+     - FoM of the free ring at 10 MHz from 8 GHz with the ring's own supply power, from the
+       stage devices, the lines and the bias block (own row ``ring_fom``, at most -156 dB)
+   * - ``ring_l1m_dbc``, ``ring_l10m_dbc``
+     - L(1 MHz) and L(10 MHz) of the free ring
+   * - ``ring_flicker_corner_hz``
+     - Lowest offset at which the ring's 1/f part falls to the rest of its noise
+   * - ``ring_stage_fom_db``, ``ring_stage_flicker_corner_hz``
+     - The same for the stage devices alone, which is what the ring reaches once its lines
+       are quiet
+   * - ``ring_isf_half_charge_ratio``
+     - rms of the ISF read with 1 fC kicks over that read with 2 fC, at the same phases
+   * - ``ring_isf_NODE_gamma_rms``, ``ring_isf_NODE_gamma_dc``
+     - Gamma_rms and Gamma_dc of each stage node
+   * - ``jitter_cpu_minutes``
+     - CPU-minutes of the estimate's runs
+
+The bench also prints every source's share in ps and in percent of the variance, largest first,
+and writes ``phase_noise.csv`` with L(f) of each source at the output.
+
+Design issues
+-------------
+
+Each issue below was met while the estimate and its runs were built, and the fix is in the
+files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Issue
+     - Cause
+     - Fix
+   * - The first search for the bias lines found only ``nb``.
+     - ``ibr`` is a port of the ring, and every port was taken for a control input.
+     - Only ``vt``, ``vtr``, ``en`` and ``hold`` count as controls, so ``ibr`` is a line.
+   * - The second ``.noise`` of a control block stopped with "no such plot named noise3".
+     - A one-point ``.noise`` makes one plot, not two, so the plot numbers did not follow
+       the count of analyses.
+     - Each analysis is written and destroyed, so the next one is ``noise1`` again.
+   * - Kicks at 2 fC and 1 fC read up to 29 % of the peak apart.
+     - The kicks' phase steps add up over a run, so the two runs sample the ISF at phases up
+       to 3 % of a cycle apart, where the ISF is steep.
+     - The half-charge ISF is interpolated to the full run's phases before the two are compared.
+   * - At ss_hot one cycle point gave 1e5 ps from the stage PMOS inverters.
+     - Its operating point, started from the previous point's solution, settled with
+       7.1e6 A in a forcing source and a stage's inner node on the wrong side of its output.
+     - Every point runs in its own deck, with ``.nodeset`` at the transient's voltages inside
+       the stages, and a point whose forcing current exceeds 20 times the ring's supply
+       current stops the estimate.
+   * - On the filtered lines of the repaired ring a DC current pushed into a line would take
+       microseconds to settle, far longer than a held run.
+     - The line capacitors hold the gate lines, which is their purpose.
+     - The gains come from a copy of the ring whose stages see each line through a DC offset
+       source, so the offset reaches the gates at once.
