@@ -111,6 +111,158 @@ Figures
 The bench also prints every source's share in ps and in percent of the variance, largest first,
 and writes ``phase_noise.csv`` with L(f) of each source at the output.
 
+Checks of the method
+--------------------
+
+The ISF read with 1 fC kicks has 0.986 to 0.997 of the rms of the one read with 2 fC, at the
+same phases, at every corner, so the kicks lie in the linear range. At tt, node ``n1`` read with
+0.5 ps steps in place of 1 ps gave Gamma_rms 1.521 against 1.523 and Gamma_dc -0.533 against
+-0.529. The line gains from the probe copy of the ring (-14.82 and +66.80 GHz/V for ``ibr``
+and ``nb`` at tt) agree within 0.1 % with those of the first method, which pushed a current
+into each line and solved for both (-14.81 and +66.85 GHz/V). Both checks were run by hand at
+commit f0f67f3 and are not part of the bench.
+
+Results before the ring's repair
+--------------------------------
+
+These are model estimates with schematic inputs, from ``python3 -m kasro.bench model --corner C``
+on the ring and bias block that have unfiltered mirror lines and the 500 kΩ, 1 pF filter on
+``ibr``'s gate. tt and ss_hot ran at commit fd77dce, and ss_cold, ff_cold and ff_hot ran the
+code of commit f0f67f3, which differs only in how the line gains are read.
+
+.. list-table:: Ring and jitter figures by corner, present ring
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - ``jitter_est_ps`` (limit 4.0)
+     - 7.42
+     - 7.70
+     - 7.21
+     - 7.47
+     - 7.82
+   * - ``ring_fom_db`` (limit -156)
+     - -145.7
+     - -148.4
+     - -148.1
+     - -143.2
+     - -143.9
+   * - L(1 MHz) (dBc/Hz)
+     - -56.5
+     - -60.5
+     - -57.6
+     - -53.7
+     - -56.3
+   * - L(10 MHz) (dBc/Hz)
+     - -90.8
+     - -92.2
+     - -92.2
+     - -89.9
+     - -90.5
+   * - 1/f³ corner of the ring (kHz)
+     - 4.8
+     - 6.2
+     - 10.7
+     - 3.8
+     - 2.2
+   * - Stage devices alone, FoM (dB)
+     - -162.0
+     - -161.8
+     - -164.1
+     - -162.1
+     - -159.9
+   * - Stage devices alone, 1/f³ corner (kHz)
+     - 67
+     - 54
+     - 139
+     - 80
+     - 28
+   * - Ring power (mW)
+     - 2.07
+     - 1.56
+     - 1.66
+     - 2.98
+     - 2.88
+   * - Gamma_rms and Gamma_dc at ``n1``
+     - 1.52, -0.53
+     - 1.54, -0.42
+     - 1.39, -0.49
+     - 1.54, -0.61
+     - 1.72, -0.53
+   * - Half-charge ISF ratio
+     - 0.987
+     - 0.987
+     - 0.989
+     - 0.997
+     - 0.986
+   * - Smallest bandwidth at 8 GHz (MHz)
+     - 12.6
+     - 8.6
+     - 10.5
+     - 14.0
+     - 11.9
+   * - CPU-minutes of the estimate
+     - 2.41
+     - 2.42
+     - 2.50
+     - 2.36
+     - 1.93
+
+The worst lock point sits at the bottom of the band's lock range at every corner but ss_hot,
+where the loop is slowest at the top. The worst corner is ff_hot, at 7.82 ps, and every corner
+misses the 4.0 ps row and the -156 dB FoM row. The table below groups the printed shares at tt
+and at ff_hot (ps rms at the output, added as a root sum of squares).
+
+.. list-table:: Shares by group, present ring
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ff_hot
+   * - ``bias``'s 500 kΩ on ``ibr``'s gate
+     - 6.23
+     - 6.54
+   * - Ring mirror devices (``Nndio``, ``Nmir``, ``Ndio``)
+     - 3.37
+     - 3.55
+   * - Other line and bias devices (``Nro``, the core, ``Nvtr``, switches)
+     - 1.84
+     - 2.01
+   * - Budget lines, not simulated (refiq 0.6, divider and retimer 0.3, ``track`` 0.4)
+     - 0.78
+     - 0.78
+   * - Stage devices
+     - 0.67
+     - 0.73
+   * - Detector, TIA and their bias
+     - 0.54
+     - 0.65
+   * - Filter R1 and R3
+     - 0.30
+     - 0.32
+   * - Total
+     - 7.42
+     - 7.82
+
+The stage devices alone would give a FoM of -160 to -164 dB, which meets the -156 dB row with
+room, so the ring's noise is set by its bias. The largest source is the 500 kΩ resistor on
+``ibr``'s gate, whose noise below its 318 kHz corner reaches the output between about 0.2 and
+3 MHz, where the loop removes only part of it. Next come the mirror diodes of the two lines.
+The plot shows L(f) at the output by source at ff_hot.
+
+.. image:: plots/phase_noise_ff_hot.png
+
+You regenerate the plot from the bench's table with
+
+.. code-block:: sh
+
+   python3 doc/plots/phase_noise.py build/runs/model/ff_hot/jitter/phase_noise.csv \
+       doc/plots/phase_noise_ff_hot.png --title "ff_hot, present ring: model estimate with schematic inputs"
+
 Design issues
 -------------
 
