@@ -274,6 +274,15 @@ def read_contributions(path):
     return found
 
 
+def device_label(device):
+    """A flattened device name as the block and the device, such as 'bias Rf' for r.xbias.rf."""
+    parts = device.split(".")
+    if len(parts) < 3:
+        return device
+    blocks = " ".join(part[1:] if part.startswith("x") else part for part in parts[1:-1])
+    return f"{blocks} {parts[-1][0].upper()}{parts[-1][1:]}"
+
+
 def role(device):
     """The entry a stage device's noise is listed under."""
     last = device.split(".")[-1]
@@ -480,7 +489,7 @@ def ring_sources(folder, corner, band, voltage, frequency):
             continue
         total = np.exp(np.interp(np.log(frequency), np.log(grid_hz), np.log(np.maximum(total, 1e-300))))
         part = np.exp(np.interp(np.log(frequency), np.log(grid_hz), np.log(np.maximum(one_over_f, 1e-300))))
-        sources.append(jitter.Source(f"line {device}", jitter.RING, total / frequency ** 2, part / frequency ** 2))
+        sources.append(jitter.Source(device_label(device), jitter.RING, total / frequency ** 2, part / frequency ** 2))
     figures = {"isf_ratio": ratio, "isf_spread": spread, "power_w": kicks["power_w"], "period": kicks["period"],
                "qmax": kicks["qmax"], "gains": gains, "stages": stages,
                "isf": {name: jitter.isf_figures(*values, kicks["qmax"]) for name, values in kicks["isf"].items()}}

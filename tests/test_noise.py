@@ -130,3 +130,10 @@ def test_probe_ring_offsets_only_the_stage_gates():
     assert "Vprobe_ibr ibr_probe ibr dc 0.000000e+00" in copy
     with pytest.raises(noise.NoiseRunError):
         noise.probe_ring(text.replace(".subckt ring ", ".subckt rung "), ["nb"], {})
+
+
+def test_device_labels():
+    print("flattened names read as block and device")
+    assert noise.device_label("r.xbias.rf") == "bias Rf"
+    assert noise.device_label("n.xring.nndio") == "ring Nndio"
+    assert noise.device_label("odd") == "odd"
