@@ -100,9 +100,9 @@ def node(net):
     return net if net == "ibr" else f"xring.{net}"
 
 
-def held_body(band, voltage, corner, sink, stop, step):
+def held_body(band, voltage, sink, levels, stop, step):
     """The ring bench's held deck at the lock point, stopped at stop with a fixed maximum step."""
-    body, _ = ringdeck.deck(band, voltage, step, sink=sink)
+    body, _ = ringdeck.deck(band, voltage, step, sink=sink, lines=levels)
     return re.sub(r"(?m)^\.tran .*$", f".tran {step:g} {stop:g} 0 {step:g}", body)
 
 
@@ -129,12 +129,13 @@ def kick_stop(period):
     return KICK_START + (KICKS * KICK_SPACING + 6) * period
 
 
-def run_kicks(folder, corner, band, voltage, sink, outputs, lines, inner, guess_hz, charge=KICK_CHARGE, half=True):
+def run_kicks(folder, corner, band, voltage, sink, levels, outputs, lines, inner, guess_hz, charge=KICK_CHARGE,
+              half=True):
     """Unkicked run, one kicked run per stage node, and a run at half the charge on the first node."""
     folder = Path(folder)
     stop = kick_stop(1 / guess_hz)
     probes = ["v(ck)", "i(vdd)"] + [f"v({node(net)})" for net in outputs + lines] + [f"v({name})" for name in inner]
-    body = held_body(band, voltage, corner, sink, stop, KICK_STEP)
+    body = held_body(band, voltage, sink, levels, stop, KICK_STEP)
     quiet = spice.simulate(body, folder, "isf_reference", stop, save=probes, corner_name=corner.name)
     level = corner.vdd / 2
     waves = quiet.waves
@@ -352,13 +353,13 @@ def probe_ring(netlist_text, lines, offsets):
     return "\n".join([f".subckt ring_probe {found[1]}"] + body + [".ends ring_probe"])
 
 
-def line_gains(folder, corner, band, voltage, sink, lines, netlist_text):
+def line_gains(folder, corner, band, voltage, sink, levels, lines, netlist_text):
     """Hz per V of each line at the stage gates, from held runs with the line offset both ways at the stages."""
     gains = {}
     for net in lines:
         rates = []
         for sign, label in ((1, "up"), (-1, "down")):
-            body, stop = ringdeck.deck(band, voltage, ringdeck.TIME_STEP, sink=sink)
+            body, stop = ringdeck.deck(band, voltage, ringdeck.TIME_STEP, sink=sink, lines=levels)
             body, count = re.subn(r"(?m)^(Xring\s.*\s)ring\s*$", r"\1ring_probe", body)
             if count != 1:
                 raise NoiseRunError("the ring bench's deck holds no single instance of the ring")
@@ -469,9 +470,10 @@ def ring_sources(folder, corner, band, voltage, frequency):
     _, netlist = spice.prepare(folder, corner.name)
     outputs, lines = ring_structure(netlist.read_text())
     sink = ringdeck.sink_equivalent(folder, corner.name)
+    levels = ringdeck.line_levels(folder, corner.name, sink)
 
     # read the impulse sensitivity of every stage node
-    kicks = run_kicks(folder, corner, band, voltage, sink, outputs, lines, stage_nodes(netlist.read_text()), 8e9)
+    kicks = run_kicks(folder, corner, band, voltage, sink, levels, outputs, lines, stage_nodes(netlist.read_text()), 8e9)
     ratio, spread = linearity(kicks, outputs)
     print(f"half-charge kicks at {outputs[0]}: ISF ratio {ratio:.4f}, largest difference {100 * spread:.2f} % of the peak",
           flush=True)
@@ -482,7 +484,7 @@ def ring_sources(folder, corner, band, voltage, frequency):
         sources.append(jitter.Source(name, jitter.RING, a2 / frequency ** 2 + a3 / frequency ** 3, a3 / frequency ** 3))
 
     # convert the lines' noise to frequency noise
-    gains = line_gains(folder, corner, band, voltage, sink, lines, netlist.read_text())
+    gains = line_gains(folder, corner, band, voltage, sink, levels, lines, netlist.read_text())
     grid_hz, devices = run_line_noise(folder, corner, band, voltage, lines, outputs, gains)
     for device, (total, one_over_f) in sorted(devices.items()):
         if not device.startswith(("n.xring.n", "n.xbias.", "r.xbias.", "r.xring.")) or ".xst" in device:
