@@ -26,7 +26,8 @@ FORCE_LIMIT = 20
 LINE_SWING = 5e-3
 LINE_GRID = (1e3, 1e9, 10)
 STAGE_ROLES = {"npst": "stage PMOS starvers", "nnst": "stage NMOS starvers", "npinv": "stage PMOS inverters",
-               "nninv": "stage NMOS inverters", "nload": "stage fixed loads"}
+               "nninv": "stage NMOS inverters", "nload": "stage fixed loads", "npct": "stage PMOS tuning controls",
+               "nnct": "stage NMOS tuning controls"}
 # Ports that the loop and the logic drive, whose noise enters elsewhere in the estimate
 CONTROLS = ("vt", "vtr", "en", "hold")
 BANK_ROLE = "stage capacitor banks"

@@ -137,3 +137,8 @@ def test_device_labels():
     assert noise.device_label("r.xbias.rf") == "bias Rf"
     assert noise.device_label("n.xring.nndio") == "ring Nndio"
     assert noise.device_label("odd") == "odd"
+
+
+def test_tuning_control_role():
+    print("the repaired stage's tuning controls have a role of their own")
+    assert noise.role("n.xring.xst1.nnct") == "stage NMOS tuning controls"
