@@ -42,16 +42,19 @@ the white density is weighted by the square of the ISF over the cycle, and the s
 the 1/f coefficient by the ISF itself, so a device's flicker enters through the mean of its
 own cyclostationary ISF. The devices are listed by role (starvers, inverters, loads, banks).
 
-**Bias lines.** The starver gate lines (``ibr`` for the PMOS starvers, ``nb`` for the NMOS
-starvers) carry the noise of the mirrors and of the bias block. The ring's frequency gain to
-each line comes from four held runs that push a DC current into one line, both ways, sized for
-5 mV. Because a push on one line also moves the other through the mirror, both gains are solved
-from the frequency changes against the measured changes of both lines. A noiseless behavioural
-source then sums the gains times the line voltages, and ``.noise`` of that sum at the DC
-operating point, with the whole bias block and the stage nodes forced, gives each device's
-frequency noise from 1 kHz to 1 GHz. Every mirror device, the tuning and centring devices, the
-7 kΩ source resistor and every device and resistor of the bias block is a separate source,
-the 500 kΩ resistor on ``ibr``'s gate included.
+**Bias lines.** The gate lines of the stages carry the noise of the mirrors and of the bias
+block. They are read from the netlist as the stage ports that are neither the stage's input and
+output, its band bits and supplies, nor a control input (``vt``, ``vtr``, ``en``, ``hold``). The
+present ring has two (``ibr`` for the PMOS starvers, ``nb`` for the NMOS starvers), and the
+repaired ring four (``pb``, ``nbf``, and the tuning path's ``ivt`` and ``nvd``). The ring's
+frequency gain to each line comes from two held runs of a copy of the ring whose stages see
+that line through a DC source of +5 mV and then -5 mV, so the offset reaches the gates at once
+and moves no other line. A noiseless behavioural source then sums the gains times the line
+voltages, and ``.noise`` of that sum at the DC operating point, with the whole bias block and
+the stage nodes forced, gives each device's frequency noise from 1 kHz to 1 GHz. Every mirror
+device, the tuning and centring devices, the line filters' resistors and every device and
+resistor of the bias block is a separate source, the 500 kΩ resistor on ``ibr``'s gate of the
+present bias block included.
 
 **In-loop sources.** The detector with its switches held, its transconductor and the whole bias
 block are run by ``.noise`` as the model bench's pole deck wires them, and the noise current
@@ -118,8 +121,9 @@ The ISF read with 1 fC kicks has 0.986 to 0.997 of the rms of the one read with 
 same phases, at every corner, so the kicks lie in the linear range. At tt, node ``n1`` read with
 0.5 ps steps in place of 1 ps gave Gamma_rms 1.521 against 1.523 and Gamma_dc -0.533 against
 -0.529. The line gains from the probe copy of the ring (-14.82 and +66.80 GHz/V for ``ibr``
-and ``nb`` at tt) agree within 0.1 % with those of the first method, which pushed a current
-into each line and solved for both (-14.81 and +66.85 GHz/V). Both checks were run by hand at
+and ``nb`` at tt) agree within 0.1 % with those of the first method, which pushed a DC current
+into each line and solved for both gains from the measured line voltages (-14.81 and
++66.85 GHz/V). Both checks were run by hand at
 commit f0f67f3 and are not part of the bench.
 
 Results before the ring's repair

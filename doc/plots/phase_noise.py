@@ -57,7 +57,7 @@ def main(argv=None):
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(np.floor(total.min() / 10) * 10 - 30, np.ceil(max(columns["free ring"].max(), total.max()) / 10) * 10)
     axes.grid(True, which="both", lw=0.3)
-    axes.legend(fontsize=6.5, loc="lower left")
+    axes.legend(fontsize=6.5, loc="upper right")
     if args.title:
         axes.set_title(args.title, fontsize=9)
     figure.tight_layout()
