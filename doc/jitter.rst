@@ -31,7 +31,8 @@ phase step is the change of the settled time shift across it, read from the edge
 after it. A run at half the charge checks that the response is linear. All runs use 1 ps steps.
 
 The ISF is kept in rad/C. Gamma is printed normalised to qmax, which is taken as the ring's mean
-supply current times the period over the three stages (122.8 fC at tt).
+supply current times the period over the three stages (122.8 fC at tt on the first ring and
+133.4 fC on the repaired one).
 
 **Stage devices.** At 24 points of one cycle the three stage nodes are forced to their voltages
 from the unkicked run, and the bias lines to their mean, by voltage sources. The operating
@@ -45,8 +46,8 @@ own cyclostationary ISF. The devices are listed by role (starvers, inverters, lo
 **Bias lines.** The gate lines of the stages carry the noise of the mirrors and of the bias
 block. They are read from the netlist as the stage ports that are neither the stage's input and
 output, its band bits and supplies, nor a control input (``vt``, ``vtr``, ``en``, ``hold``). The
-present ring has two (``ibr`` for the PMOS starvers, ``nb`` for the NMOS starvers), and the
-repaired ring four (``pb``, ``nbf``, and the tuning path's ``ivt`` and ``nvd``). The ring's
+first ring had two (``ibr`` for the PMOS starvers, ``nb`` for the NMOS starvers), and the
+repaired ring has four (``pb``, ``nbf``, and the tuning path's ``ivt`` and ``nvd``). The ring's
 frequency gain to each line comes from two held runs of a copy of the ring whose stages see
 that line through a DC source of +5 mV and then -5 mV, so the offset reaches the gates at once
 and moves no other line. A noiseless behavioural source then sums the gains times the line
@@ -54,14 +55,14 @@ voltages, and ``.noise`` of that sum at the DC operating point, with the whole b
 the stage nodes forced, gives each device's frequency noise from 1 kHz to 1 GHz. Every mirror
 device, the tuning and centring devices, the line filters' resistors and every device and
 resistor of the bias block is a separate source, the 500 kΩ resistor on ``ibr``'s gate of the
-present bias block included.
+first bias block included.
 
 **In-loop sources.** The detector with its switches held, its transconductor and the whole bias
 block are run by ``.noise`` as the model bench's pole deck wires them, and the noise current
 into ``vc`` is referred to the reference phase through gm·Kpd. Holding the switches lets the
-tails' flicker reach ``vc`` unchopped, so that share is an upper bound. R1 enters as its noise
-current through C1, referred the same way, and R3 as its noise voltage on ``vt`` through C3 and
-the ring's gain.
+tails' flicker reach ``vc`` unchopped, so that share is an upper bound. R1 and R3 are computed from the filter's values as wired. R1 enters
+as its noise current through C1, referred the same way, and R3 as its noise voltage on ``vt``
+through C3 and the ring's gain.
 
 **Sources not simulated.** refiq with its input, the divider and retimer, and ``track`` enter
 at their lines of the architecture's jitter budget (0.6, 0.3 and 0.4 ps, the last from the line
@@ -117,24 +118,29 @@ and writes ``phase_noise.csv`` with L(f) of each source at the output.
 Checks of the method
 --------------------
 
-The ISF read with 1 fC kicks has 0.986 to 0.997 of the rms of the one read with 2 fC, at the
-same phases, at every corner, so the kicks lie in the linear range. At tt, node ``n1`` read with
-0.5 ps steps in place of 1 ps gave Gamma_rms 1.521 against 1.523 and Gamma_dc -0.533 against
--0.529. The line gains from the probe copy of the ring (-14.82 and +66.80 GHz/V for ``ibr``
-and ``nb`` at tt) agree within 0.1 % with those of the first method, which pushed a DC current
-into each line and solved for both gains from the measured line voltages (-14.81 and
-+66.85 GHz/V). Both checks were run by hand at
-commit f0f67f3 and are not part of the bench.
+The ISF read with 1 fC kicks has 0.982 to 0.997 of the rms of the one read with 2 fC, at the
+same phases, at every corner and on both rings, so the kicks lie in the linear range. Two
+checks were run by hand on the first ring at tt, with the code of commit f0f67f3, and are not
+part of the bench. Node ``n1`` read with 0.5 ps steps in place of 1 ps gave Gamma_rms 1.521
+against 1.523 and Gamma_dc -0.533 against -0.529. The line gains from the probe copy of the
+ring (-14.82 and +66.80 GHz/V for ``ibr`` and ``nb``) agree within 0.1 % with those of the
+first method, which pushed a DC current into each line and solved for both gains from the
+measured line voltages (-14.81 and +66.85 GHz/V).
 
-Results before the ring's repair
---------------------------------
+Results
+-------
 
-These are model estimates with schematic inputs, from ``python3 -m kasro.bench model --corner C``
-on the ring and bias block that have unfiltered mirror lines and the 500 kΩ, 1 pF filter on
-``ibr``'s gate. tt and ss_hot ran at commit fd77dce, and ss_cold, ff_cold and ff_hot ran the
-code of commit f0f67f3, which differs only in how the line gains are read.
+These are model estimates with schematic inputs, from ``python3 -m kasro.bench model --corner C``.
+Each cell gives the figure on the first ring and then on the repaired ring. The first ring fed
+its starvers from unfiltered mirror lines, and ``bias`` filtered ``ibr``'s gate with 500 kΩ and
+1 pF. The repaired ring filters both lines with 20 kΩ and a few hundred pF, feeds ``vt`` to the
+stages through a path of its own, and takes ``ibr`` unfiltered. On the first ring tt and ss_hot
+ran at commit fd77dce, and ss_cold, ff_cold and ff_hot ran the code of commit f0f67f3, which
+differs only in how the line gains are read. On the repaired ring tt and ff_hot ran at commit
+90b4d19, ss_hot and ss_cold at 6c8a5e3 and ff_cold at 78ec497, which differ only in the labels
+of the printed shares.
 
-.. list-table:: Ring and jitter figures by corner, present ring
+.. list-table:: Ring and jitter figures by corner, first ring / repaired ring
    :header-rows: 1
 
    * - Figure
@@ -144,128 +150,158 @@ code of commit f0f67f3, which differs only in how the line gains are read.
      - ff_cold
      - ff_hot
    * - ``jitter_est_ps`` (limit 4.0)
-     - 7.42
-     - 7.70
-     - 7.21
-     - 7.47
-     - 7.82
+     - 7.42 / 1.26
+     - 7.70 / 1.50
+     - 7.21 / 1.16
+     - 7.47 / 1.15
+     - 7.82 / 1.35
    * - ``ring_fom_db`` (limit -156)
-     - -145.7
-     - -148.4
-     - -148.1
-     - -143.2
-     - -143.9
+     - -145.7 / -160.5
+     - -148.4 / -160.6
+     - -148.1 / -162.5
+     - -143.2 / -160.8
+     - -143.9 / -158.5
    * - L(1 MHz) (dBc/Hz)
-     - -56.5
-     - -60.5
-     - -57.6
-     - -53.7
-     - -56.3
+     - -56.5 / -84.7
+     - -60.5 / -84.2
+     - -57.6 / -85.7
+     - -53.7 / -84.7
+     - -56.3 / -84.1
    * - L(10 MHz) (dBc/Hz)
-     - -90.8
-     - -92.2
-     - -92.2
-     - -89.9
-     - -90.5
+     - -90.8 / -106.0
+     - -92.2 / -104.8
+     - -92.2 / -107.1
+     - -89.9 / -107.6
+     - -90.5 / -105.5
    * - 1/f³ corner of the ring (kHz)
-     - 4.8
-     - 6.2
-     - 10.7
-     - 3.8
-     - 2.2
+     - 4.8 / 50
+     - 6.2 / 57
+     - 10.7 / 116
+     - 3.8 / 42
+     - 2.2 / 18.6
    * - Stage devices alone, FoM (dB)
-     - -162.0
-     - -161.8
-     - -164.1
-     - -162.1
-     - -159.9
+     - -162.0 / -161.3
+     - -161.8 / -161.2
+     - -164.1 / -163.3
+     - -162.1 / -161.5
+     - -159.9 / -159.2
    * - Stage devices alone, 1/f³ corner (kHz)
-     - 67
-     - 54
-     - 139
-     - 80
-     - 28
+     - 67 / 57
+     - 54 / 47
+     - 138 / 120
+     - 80 / 65
+     - 28 / 24
    * - Ring power (mW)
-     - 2.07
-     - 1.56
-     - 1.66
-     - 2.98
-     - 2.88
-   * - Gamma_rms and Gamma_dc at ``n1``
-     - 1.52, -0.53
-     - 1.54, -0.42
-     - 1.39, -0.49
-     - 1.54, -0.61
-     - 1.72, -0.53
+     - 2.07 / 2.24
+     - 1.56 / 1.68
+     - 1.66 / 1.84
+     - 2.98 / 3.05
+     - 2.88 / 3.19
+   * - Gamma_rms at ``n1``
+     - 1.52 / 1.70
+     - 1.54 / 1.70
+     - 1.39 / 1.56
+     - 1.54 / 1.66
+     - 1.72 / 1.91
+   * - Gamma_dc at ``n1``
+     - -0.53 / -0.56
+     - -0.42 / -0.44
+     - -0.49 / -0.53
+     - -0.61 / -0.60
+     - -0.53 / -0.54
    * - Half-charge ISF ratio
-     - 0.987
-     - 0.987
-     - 0.989
-     - 0.997
-     - 0.986
+     - 0.987 / 0.983
+     - 0.987 / 0.985
+     - 0.989 / 0.987
+     - 0.997 / 0.982
+     - 0.986 / 0.984
    * - Smallest bandwidth at 8 GHz (MHz)
-     - 12.6
-     - 8.6
-     - 10.5
-     - 14.0
-     - 11.9
+     - 12.6 / 13.9
+     - 8.6 / 10.1
+     - 10.5 / 12.2
+     - 14.0 / 15.0
+     - 11.9 / 12.3
    * - CPU-minutes of the estimate
-     - 2.41
-     - 2.42
-     - 2.50
-     - 2.36
-     - 1.93
+     - 2.41 / 3.16
+     - 2.42 / 2.95
+     - 2.50 / 3.34
+     - 2.36 / 3.51
+     - 1.93 / 2.97
+   * - CPU-minutes of the whole model bench
+     - 4.20 / 5.47
+     - 3.76 / 4.95
+     - 4.54 / 5.67
+     - 4.52 / 5.95
+     - 3.64 / 5.10
 
-The worst lock point sits at the bottom of the band's lock range at every corner but ss_hot,
-where the loop is slowest at the top. The worst corner is ff_hot, at 7.82 ps, and every corner
-misses the 4.0 ps row and the -156 dB FoM row. The table below groups the printed shares at tt
-and at ff_hot (ps rms at the output, added as a root sum of squares).
 
-.. list-table:: Shares by group, present ring
+On the first ring every corner misses the 4.0 ps row and the -156 dB FoM row, and the worst is
+ff_hot at 7.82 ps. On the repaired ring every corner meets both, with the jitter at 1.15 to
+1.50 ps and the FoM at -158.5 to -162.5 dB, and the worst is ss_hot, where the loop is slowest.
+The stretch row of 3.5 ps is met as well. The stage devices alone give a FoM of -159 to -164 dB
+on both rings, so the repair has taken the ring from a noise set by its bias to one set by its
+stages. The repaired ring's 1/f³ corner moves up to 19 to 116 kHz because the lines' white noise
+that hid it is gone.
+
+The table below groups the printed shares at the worst corner of each ring and at tt (ps rms at
+the output, added as a root sum of squares).
+
+.. list-table:: Shares by group, first ring / repaired ring
    :header-rows: 1
 
    * - Group
      - tt
-     - ff_hot
+     - Worst corner (ff_hot / ss_hot)
    * - ``bias``'s 500 kΩ on ``ibr``'s gate
-     - 6.23
-     - 6.54
-   * - Ring mirror devices (``Nndio``, ``Nmir``, ``Ndio``)
-     - 3.37
-     - 3.55
-   * - Other line and bias devices (``Nro``, the core, ``Nvtr``, switches)
-     - 1.84
-     - 2.01
-   * - Budget lines, not simulated (refiq 0.6, divider and retimer 0.3, ``track`` 0.4)
-     - 0.78
-     - 0.78
+     - 6.23 / none
+     - 6.54 / none
+   * - Lines, mirror devices, line filters and the bias block
+     - 3.83 / 0.11
+     - 4.07 / 0.13
+   * - ``vt``'s path into the stages
+     - 0.27 / 0.30
+     - 0.28 / 0.35
    * - Stage devices
-     - 0.67
-     - 0.73
+     - 0.67 / 0.67
+     - 0.73 / 0.92
    * - Detector, TIA and their bias
-     - 0.54
-     - 0.65
+     - 0.54 / 0.58
+     - 0.65 / 0.71
    * - Filter R1 and R3
-     - 0.30
-     - 0.32
+     - 0.30 / 0.33
+     - 0.32 / 0.38
+   * - Budget lines, not simulated (refiq 0.6, divider and retimer 0.3, ``track`` 0.4)
+     - 0.78 / 0.78
+     - 0.78 / 0.78
    * - Total
-     - 7.42
-     - 7.82
+     - 7.42 / 1.26
+     - 7.82 / 1.50
 
-The stage devices alone would give a FoM of -160 to -164 dB, which meets the -156 dB row with
-room, so the ring's noise is set by its bias. The largest source is the 500 kΩ resistor on
-``ibr``'s gate, whose noise below its 318 kHz corner reaches the output between about 0.2 and
-3 MHz, where the loop removes only part of it. Next come the mirror diodes of the two lines.
-The plot shows L(f) at the output by source at ff_hot.
+On the first ring the largest source was the 500 kΩ resistor on ``ibr``'s gate, whose noise
+below its 318 kHz corner reaches the output between about 0.2 and 3 MHz, where the loop removes
+only part of it. Next came the mirror diodes of the two lines. On the repaired ring the largest
+simulated sources are the stage NMOS starvers (0.66 ps at ss_hot) and the bias currents into the
+detector and TIA (0.50 ps), whose flicker rises below 100 kHz. That share holds the detector's
+switches still, so it is an upper bound. The three budget lines, which were not simulated, make
+up 27 % of the variance at ss_hot.
+
+The plots show L(f) at the output by source at the worst corner of each ring.
 
 .. image:: plots/phase_noise_ff_hot.png
 
-You regenerate the plot from the bench's table with
+.. image:: plots/phase_noise_ss_hot_repaired.png
+
+You regenerate a plot from the bench's table, for example
 
 .. code-block:: sh
 
-   python3 doc/plots/phase_noise.py build/runs/model/ff_hot/jitter/phase_noise.csv \
-       doc/plots/phase_noise_ff_hot.png --title "ff_hot, present ring: model estimate with schematic inputs"
+   python3 doc/plots/phase_noise.py build/runs/model/ss_hot/jitter/phase_noise.csv \
+       doc/plots/phase_noise_ss_hot_repaired.png --title "ss_hot, repaired ring: model estimate with schematic inputs"
+
+The estimate adds 1.9 to 2.5 CPU-minutes a corner to the model bench on the first ring and 2.9
+to 3.5 on the repaired ring, whose four lines need eight held runs. The whole model bench took
+3.6 to 6.0 CPU-minutes a corner, against the 30 minutes that the configuration allows it, while
+runs on other cores shared the machine.
 
 Design issues
 -------------
@@ -302,3 +338,10 @@ files.
      - The line capacitors hold the gate lines, which is their purpose.
      - The gains come from a copy of the ring whose stages see each line through a DC offset
        source, so the offset reaches the gates at once.
+   * - The first ring's estimate missed the 4.0 ps row at every corner (7.21 to 7.82 ps) and
+       its FoM the -156 dB row (-143.2 to -148.4 dB).
+     - ``bias``'s 500 kΩ and 1 pF on ``ibr``'s gate, and the unfiltered mirror lines of current
+       gain 12 and 35, set the ring's noise, while its stages alone reach -160 to -164 dB.
+     - The ring's lines are filtered with 20 kΩ and a few hundred pF, ``vt`` has a path of its
+       own, and ``ibr`` is unfiltered (Ring oscillator, section Line filters). The estimate
+       then reads 1.15 to 1.50 ps and -158.5 to -162.5 dB.
