@@ -651,6 +651,107 @@ Each cell gives the figure before the repair, from the model's note, and then wi
 repaired ring. Every bandwidth and peaking row and ``loop_gain_ratio`` hold at every corner,
 and ss_hot, which missed ``loop_gain_ratio`` before, now reads 0.807.
 
+Closed loop at tt
+~~~~~~~~~~~~~~~~~
+
+The loop bench, ``python3 -m kasro.bench loop --corner tt``, ran the whole transistor deck of
+623 FinFETs with the repaired ring at commit b499206 (schematic, 26.5 CPU-minutes). It did not
+lock: ``sch_locked`` and ``locked`` read 0. The lock point lies at 0.355 V, above the window's
+centre, so the step was -10°. The three preset runs put the error at the release at -68.7,
+-15.5 and +0.2° where each aimed at -10°, and the settling run started at -19.5°. From that
+start the error overshot to +0.58° and drifted by -0.24° over the last 20 cycles, against the
+0.1° allowed. The other three parts of the settled test passed: the ring made 32 cycles in each
+reference cycle, the final error was 0.49°, and ``vt`` stayed between 0.325 and 0.353 V.
+``step_error_pct`` read 11.5 against 20, and the loop drew 2.79 mW against 2.58 mW before the
+repair (row limit 20 mW).
+
+Jitter estimate before and after the repair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The jitter estimate of the model bench, ``python3 -m kasro.bench model --corner CORNER`` with
+schematic inputs, measured both rings. Each cell gives the figure on the first ring and then on
+the repaired ring. On the first ring tt and ss_hot ran at commit fd77dce and the other corners
+at commit f0f67f3. On the repaired ring tt and ff_hot ran at commit 90b4d19, ss_hot and
+ss_cold at commit 6c8a5e3 and ff_cold at commit 78ec497. These commits differ only in how the
+estimate reads the line gains and labels its shares. The flicker in every figure rests on
+BSIM-CMG's default coefficients.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - L(1 MHz) (dBc/Hz)
+     - -56.5 / -84.7
+     - -60.5 / -84.2
+     - -57.6 / -85.7
+     - -53.7 / -84.7
+     - -56.3 / -84.1
+   * - L(10 MHz) (dBc/Hz)
+     - -90.8 / -106.0
+     - -92.2 / -104.8
+     - -92.2 / -107.1
+     - -89.9 / -107.6
+     - -90.5 / -105.5
+   * - ``ring_fom_db``, FoM at 10 MHz (limit -156)
+     - -145.7 / -160.5
+     - -148.4 / -160.6
+     - -148.1 / -162.5
+     - -143.2 / -160.8
+     - -143.9 / -158.5
+   * - ``jitter_est_ps`` (limit 4.0)
+     - 7.42 / 1.26
+     - 7.70 / 1.50
+     - 7.21 / 1.16
+     - 7.47 / 1.15
+     - 7.82 / 1.35
+
+The first ring missed both rows at every corner, and the repaired ring meets both at every
+corner. Its worst corner is ss_hot, where the loop is slowest. The shares below are in ps rms at
+the output, added as a root sum of squares, at tt and at each ring's worst corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - Worst corner (ff_hot / ss_hot)
+   * - ``bias``'s 500 kΩ on ``ibr``'s gate
+     - 6.23 / none
+     - 6.54 / none
+   * - Lines, mirror devices, line filters and the bias block
+     - 3.83 / 0.11
+     - 4.07 / 0.13
+   * - ``vt``'s path into the stages
+     - 0.27 / 0.30
+     - 0.28 / 0.35
+   * - Stage devices
+     - 0.67 / 0.67
+     - 0.73 / 0.92
+   * - Detector, TIA and their bias
+     - 0.54 / 0.58
+     - 0.65 / 0.71
+   * - Filter R1 and R3
+     - 0.30 / 0.33
+     - 0.32 / 0.38
+   * - Budget lines, not simulated
+     - 0.78 / 0.78
+     - 0.78 / 0.78
+   * - Total
+     - 7.42 / 1.26
+     - 7.82 / 1.50
+
+Against the stage devices' own share, the lines and the bias block now add 0.027 of the
+variance at tt and 0.020 at ss_hot, under the tenth that the filters were sized for. The
+estimate's stage devices give a FoM of -159 to -164 dB, better than the -156 dB that the hand
+calculation of Line filters assumed, so the two agree. The unfiltered tuning path adds about a
+fifth of the stage devices' variance at tt and 0.14 at ss_hot, which is the largest share that
+the repair left in the ring.
+
 Drift and tracking
 ------------------
 
