@@ -658,12 +658,20 @@ The loop bench, ``python3 -m kasro.bench loop --corner tt``, ran the whole trans
 623 FinFETs with the repaired ring at commit b499206 (schematic, 26.5 CPU-minutes). It did not
 lock: ``sch_locked`` and ``locked`` read 0. The lock point lies at 0.355 V, above the window's
 centre, so the step was -10°. The three preset runs put the error at the release at -68.7,
--15.5 and +0.2° where each aimed at -10°, and the settling run started at -19.5°. From that
+-15.5 and +0.2°, the last two aiming at -10°, and the settling run started at -19.5°. From that
 start the error overshot to +0.58° and drifted by -0.24° over the last 20 cycles, against the
 0.1° allowed. The other three parts of the settled test passed: the ring made 32 cycles in each
 reference cycle, the final error was 0.49°, and ``vt`` stayed between 0.325 and 0.353 V.
 ``step_error_pct`` read 11.5 against 20, and the loop drew 2.79 mW against 2.58 mW before the
 repair (row limit 20 mW).
+
+The same bench with the step at +10°, ``python3 -m kasro.bench loop --corner tt --step 10`` at
+commit a715ec6, whose blocks are those of b499206, locked (``sch_locked`` and ``locked`` 1,
+27.5 CPU-minutes). Its presets landed within 2.3° of the aim, the run started at +9.45°, settled
+54 ns after the release and ended at -0.11° with a drift of -0.010°. ``step_error_pct`` read
+6.9, and the loop drew 2.79 mW. So the repaired ring locks in the whole transistor loop, and the
+default run's miss comes from its start. Why the presets of the -10° run did not converge was
+not found, and the row stays open at tt.
 
 Jitter estimate before and after the repair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -950,3 +958,8 @@ files.
        ``xbias.ng``, at 8 and at 4 ps steps.
      - Not found.
      - The bypass run uses the ring bench's stand-in for the bias block, at 3 ps steps.
+   * - The whole transistor loop at tt did not lock from the default -10° step with the
+       repaired ring (drift -0.24° over the last 20 cycles).
+     - Its presets missed the aimed start by up to 10°, so the run started at -19.5° and left
+       part of the step in the loop's slow mode. Why the presets did not converge was not found.
+     - Not fixed. The same deck locks from a +10° step.
