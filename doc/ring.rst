@@ -656,11 +656,11 @@ Closed loop at tt
 
 The loop bench, ``python3 -m kasro.bench loop --corner tt``, ran the whole transistor deck of
 623 FinFETs with the repaired ring at commit b499206 (schematic, 26.5 CPU-minutes). It did not
-lock: ``sch_locked`` and ``locked`` read 0. The lock point lies at 0.355 V, above the window's
+lock, and ``sch_locked`` and ``locked`` read 0. The lock point lies at 0.355 V, above the window's
 centre, so the step was -10°. The three preset runs put the error at the release at -68.7,
 -15.5 and +0.2°, the last two aiming at -10°, and the settling run started at -19.5°. From that
 start the error overshot to +0.58° and drifted by -0.24° over the last 20 cycles, against the
-0.1° allowed. The other three parts of the settled test passed: the ring made 32 cycles in each
+0.1° allowed. The other three parts of the settled test passed. The ring made 32 cycles in each
 reference cycle, the final error was 0.49°, and ``vt`` stayed between 0.325 and 0.353 V.
 ``step_error_pct`` read 11.5 against 20, and the loop drew 2.79 mW against 2.58 mW before the
 repair (row limit 20 mW).
