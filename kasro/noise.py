@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import jitter, measure, ringdeck, spice
+from . import inputs, jitter, measure, model, ringdeck, spice
 
 KICKS = 20
 KICK_SPACING = 5
@@ -425,7 +425,6 @@ def detector_noise(folder, corner, netlist_text):
 
     Holding the switches lets the tails' flicker reach vc unchopped, which bounds that share from above.
     """
-    from . import inputs
     body, _ = inputs.pole_deck(netlist_text)
     body = re.sub(r"(?m)^(Istep .*|\.tran .*|\* 2 uA .*)$", "", body)
     body += "\nHsense sense 0 Vvc 1\nVnoise noise_in 0 dc 0 ac 1\nRnoise noise_in 0 1k"
@@ -455,10 +454,37 @@ def detector_sources(grid_hz, groups, frequency, params):
     return found
 
 
+# centring path
+
+def track_noise(folder, corner, netlist_text):
+    """Noise current of track into vtr held at mid-range, with vt and vmid at vdd/2 and hold low."""
+    nets = {"vt": "vt", "vmid": "vmid", "hold": "hold", "en": "en", "vtr": "vtr", "vdd": "vdd", "vss": "0"}
+    body = "\n".join(["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vhold hold 0 0", "Vvt vt 0 {vdd/2}", "Vvmid vmid 0 {vdd/2}",
+                      inputs.instance(netlist_text, "track", "track", nets), "Vforce vtr 0 {vdd/2}",
+                      "Hsense sense 0 Vforce 1", "Vnoise noise_in 0 dc 0 ac 1", "Rnoise noise_in 0 1k"])
+    low, high, per_decade = LINE_GRID
+    control = [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
+               f"noise v(sense) Vnoise dec {per_decade} {low:g} {high:g} 1", "setplot noise1",
+               "wrdata track_noise.dat all", "quit", ".endc"]
+    run_plain(folder, "track_noise", body, "\n".join(control), corner)
+    grid_hz, devices = read_spectra(Path(folder) / "track_noise.dat")
+    found = [total for device, (total, _) in devices.items() if device.split(".", 1)[-1].startswith("xtrack.")]
+    if not found:
+        raise NoiseRunError("the track .noise run lists no device of track")
+    return grid_hz, sum(found)
+
+
+def track_source(grid_hz, current, frequency, params):
+    """track's noise current integrated on its capacitor into vtr, and through the ring's vtr gain."""
+    current = np.exp(np.interp(np.log(frequency), np.log(grid_hz), np.log(np.maximum(current, 1e-300))))
+    voltage = current / (2 * math.pi * frequency * params.track_c) ** 2
+    return jitter.Source("track", jitter.RING, jitter.fm_to_phase(frequency, params.kvtr ** 2 * voltage))
+
+
 # whole estimate
 
 # Sources not simulated here enter at their line of the architecture's jitter budget (ps rms at the worst corner).
-BUDGET_PS = {"refiq and its input": 0.6, "divider and retimer": 0.3, "track (line of filter resistors and bias)": 0.4}
+BUDGET_PS = {"refiq and its input": 0.6, "divider and retimer": 0.3}
 SHOWN_PS = 0.01
 WIDE_GRID = (1e3, 1e9)
 WIDE_POINTS = 601
@@ -514,7 +540,6 @@ def filter_sources(frequency, params, temperature_c, kvco):
 
 def estimate(folder, corner, band, voltage, points, ratio=32):
     """Print the ring's figures and the jitter at 8 GHz, the worst over the given (label, LoopParams) points."""
-    from . import model
     wide = jitter.grid(WIDE_POINTS, WIDE_GRID)
     inside = (wide >= jitter.BAND_HZ[0] * (1 - 1e-9)) & (wide <= jitter.BAND_HZ[1] * (1 + 1e-9))
     frequency = wide[inside]
@@ -524,6 +549,7 @@ def estimate(folder, corner, band, voltage, points, ratio=32):
             for source in own_sources]
     _, netlist = spice.prepare(folder, corner.name)
     detector_grid, detector_groups = detector_noise(folder, corner, netlist.read_text())
+    track_grid, track_current = track_noise(folder, corner, netlist.read_text())
 
     # ring figures from its own sources, free running
     own = sum(source.spectrum for source in own_sources)
@@ -550,7 +576,9 @@ def estimate(folder, corner, band, voltage, points, ratio=32):
         loop = model.SampledLoop(params)
         sources = ring + filter_sources(frequency, params, corner.temp, params.kvco) + budget
         sources += detector_sources(detector_grid, detector_groups, frequency, params)
-        results[label] = jitter.breakdown(sources, frequency, loop.closed_loop(frequency) , ratio, carrier)
+        if params.kvtr > 0:
+            sources.append(track_source(track_grid, track_current, frequency, params))
+        results[label] = jitter.breakdown(sources, frequency, loop.closed_loop(frequency), ratio, carrier)
     label = jitter.worst(results)
     total, shares, shaped = results[label]
 

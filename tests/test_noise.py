@@ -142,3 +142,16 @@ def test_device_labels():
 def test_tuning_control_role():
     print("the repaired stage's tuning controls have a role of their own")
     assert noise.role("n.xring.xst1.nnct") == "stage NMOS tuning controls"
+
+
+def test_track_source_integrates_on_its_capacitor():
+    print("track's current integrates on its capacitor and moves the ring through its vtr gain")
+    import math
+    from kasro import jitter, model
+    params = model.LoopParams(kpd=0.2, pd_pole_hz=300e6, gm=200e-6, rout=1e6, r1=4e3, c1=40e-12, c2=300e-15,
+                              r3=10e3, c3=234e-15, kvco=2e9, n=32, kvtr=10e9, track_gm=400e-9, track_c=30e-12)
+    frequency = np.array([1e4, 1e6])
+    source = noise.track_source(np.array([1e3, 1e9]), np.full(2, 1e-26), frequency, params)
+    expected = (10e9) ** 2 * 1e-26 / (2 * math.pi * frequency * 30e-12) ** 2 / frequency ** 2
+    assert source.kind == jitter.RING
+    assert source.spectrum == pytest.approx(expected, rel=1e-6)
