@@ -64,10 +64,15 @@ tails' flicker reach ``vc`` unchopped, so that share is an upper bound. R1 and R
 as its noise current through C1, referred the same way, and R3 as its noise voltage on ``vt``
 through C3 and the ring's gain.
 
-**Sources not simulated.** refiq with its input, the divider and retimer, and ``track`` enter
-at their lines of the architecture's jitter budget (0.6, 0.3 and 0.4 ps, the last from the line
-of filter resistors and bias), and the printed breakdown marks each of them "budget, not
-simulated".
+**Centring path.** ``.noise`` of ``track`` alone, with ``vt`` and ``vmid`` at ``vdd``/2,
+``hold`` low and ``vtr`` held at mid-range, gives its noise current into ``vtr``. That current
+integrates on the path's capacitor (the C that the model bench measures) and moves the ring
+through its ``vtr`` gain, so it enters as a source of the ring. The tracking loop's own
+suppression below its bandwidth of about 10 kHz is left out, which can only raise the share.
+
+**Sources not simulated.** refiq with its input, and the divider and retimer, enter at their
+lines of the architecture's jitter budget (0.6 and 0.3 ps), and the printed breakdown marks
+each of them "budget, not simulated".
 
 **Loop and integration.** The ring's sources reach the output through 1 - H and the in-loop
 sources through N·H, with H from the sampled model at the corner's parameters. The bench does
@@ -136,9 +141,8 @@ its starvers from unfiltered mirror lines, and ``bias`` filtered ``ibr``'s gate 
 1 pF. The repaired ring filters both lines with 20 kΩ and a few hundred pF, feeds ``vt`` to the
 stages through a path of its own, and takes ``ibr`` unfiltered. On the first ring tt and ss_hot
 ran at commit fd77dce, and ss_cold, ff_cold and ff_hot ran the code of commit f0f67f3, which
-differs only in how the line gains are read. On the repaired ring tt and ff_hot ran at commit
-90b4d19, ss_hot and ss_cold at 6c8a5e3 and ff_cold at 78ec497, which differ only in the labels
-of the printed shares.
+differs only in how the line gains are read. On the repaired ring every corner ran at commit
+7148b8a, where ``track``'s own ``.noise`` replaced its budget line of 0.4 ps.
 
 .. list-table:: Ring and jitter figures by corner, first ring / repaired ring
    :header-rows: 1
@@ -150,11 +154,11 @@ of the printed shares.
      - ff_cold
      - ff_hot
    * - ``jitter_est_ps`` (limit 4.0)
-     - 7.42 / 1.26
-     - 7.70 / 1.50
-     - 7.21 / 1.16
-     - 7.47 / 1.15
-     - 7.82 / 1.35
+     - 7.42 / 1.20
+     - 7.70 / 1.45
+     - 7.21 / 1.09
+     - 7.47 / 1.08
+     - 7.82 / 1.29
    * - ``ring_fom_db`` (limit -156)
      - -145.7 / -160.5
      - -148.4 / -160.6
@@ -222,22 +226,22 @@ of the printed shares.
      - 14.0 / 15.0
      - 11.9 / 12.3
    * - CPU-minutes of the estimate
-     - 2.41 / 3.16
-     - 2.42 / 2.95
-     - 2.50 / 3.34
-     - 2.36 / 3.51
-     - 1.93 / 2.97
+     - 2.41 / 3.31
+     - 2.42 / 3.58
+     - 2.50 / 3.29
+     - 2.36 / 3.14
+     - 1.93 / 3.58
    * - CPU-minutes of the whole model bench
-     - 4.20 / 5.47
-     - 3.76 / 4.95
-     - 4.54 / 5.67
-     - 4.52 / 5.95
-     - 3.64 / 5.10
+     - 4.20 / 5.57
+     - 3.76 / 5.73
+     - 4.54 / 5.23
+     - 4.52 / 5.23
+     - 3.64 / 6.23
 
 
 On the first ring every corner misses the 4.0 ps row and the -156 dB FoM row, and the worst is
-ff_hot at 7.82 ps. On the repaired ring every corner meets both, with the jitter at 1.15 to
-1.50 ps and the FoM at -158.5 to -162.5 dB, and the worst is ss_hot, where the loop is slowest.
+ff_hot at 7.82 ps. On the repaired ring every corner meets both, with the jitter at 1.08 to
+1.45 ps and the FoM at -158.5 to -162.5 dB, and the worst is ss_hot, where the loop is slowest.
 The stretch row of 3.5 ps is met as well. The stage devices alone give a FoM of -159 to -164 dB
 on both rings, so the repair has taken the ring from a noise set by its bias to one set by its
 stages. The repaired ring's 1/f³ corner moves up to 19 to 116 kHz because the lines' white noise
@@ -270,20 +274,23 @@ the output, added as a root sum of squares).
    * - Filter R1 and R3
      - 0.30 / 0.33
      - 0.32 / 0.38
-   * - Budget lines, not simulated (refiq 0.6, divider and retimer 0.3, ``track`` 0.4)
-     - 0.78 / 0.78
-     - 0.78 / 0.78
+   * - ``track`` (a budget line on the first ring)
+     - 0.40 / 0.04
+     - 0.40 / 0.04
+   * - Budget lines, not simulated (refiq 0.6, divider and retimer 0.3)
+     - 0.67 / 0.67
+     - 0.67 / 0.67
    * - Total
-     - 7.42 / 1.26
-     - 7.82 / 1.50
+     - 7.42 / 1.20
+     - 7.82 / 1.45
 
 On the first ring the largest source was the 500 kΩ resistor on ``ibr``'s gate, whose noise
 below its 318 kHz corner reaches the output between about 0.2 and 3 MHz, where the loop removes
 only part of it. Next came the mirror diodes of the two lines. On the repaired ring the largest
 simulated sources are the stage NMOS starvers (0.66 ps at ss_hot) and the bias currents into the
 detector and TIA (0.50 ps), whose flicker rises below 100 kHz. That share holds the detector's
-switches still, so it is an upper bound. The three budget lines, which were not simulated, make
-up 27 % of the variance at ss_hot.
+switches still, so it is an upper bound. The two budget lines, which were not simulated, make
+up 22 % of the variance at ss_hot, and ``track`` adds only 0.04 ps.
 
 The plots show L(f) at the output by source at the worst corner of each ring.
 
@@ -298,9 +305,9 @@ You regenerate a plot from the bench's table, for example
    python3 doc/plots/phase_noise.py build/runs/model/ss_hot/jitter/phase_noise.csv \
        doc/plots/phase_noise_ss_hot_repaired.png --title "ss_hot, repaired ring: model estimate with schematic inputs"
 
-The estimate adds 1.9 to 2.5 CPU-minutes a corner to the model bench on the first ring and 2.9
-to 3.5 on the repaired ring, whose four lines need eight held runs. The whole model bench took
-3.6 to 6.0 CPU-minutes a corner, against the 30 minutes that the configuration allows it, while
+The estimate adds 1.9 to 2.5 CPU-minutes a corner to the model bench on the first ring and 3.1
+to 3.6 on the repaired ring, whose four lines need eight held runs. The whole model bench took
+3.6 to 6.2 CPU-minutes a corner, against the 30 minutes that the configuration allows it, while
 runs on other cores shared the machine.
 
 Design issues
@@ -344,4 +351,4 @@ files.
        gain 12 and 35, set the ring's noise, while its stages alone reach -160 to -164 dB.
      - The ring's lines are filtered with 20 kΩ and a few hundred pF, ``vt`` has a path of its
        own, and ``ibr`` is unfiltered (Ring oscillator, section Line filters). The estimate
-       then reads 1.15 to 1.50 ps and -158.5 to -162.5 dB.
+       then reads 1.08 to 1.45 ps and -158.5 to -162.5 dB.
