@@ -170,8 +170,10 @@ def run_kicks(folder, corner, band, voltage, sink, levels, outputs, lines, inner
 
 
 def linearity(kicks, outputs):
-    """rms of the ISF read with half the charge over the full one, both taken at the full run's phases, and the
-    largest difference as a share of the full ISF's peak."""
+    """rms ratio of the half-charge ISF to the full one at the full run's phases, and their largest difference.
+
+    The difference is given as a share of the full ISF's peak.
+    """
     phases, full = kicks["isf"][f"isf_{outputs[0]}"]
     halved = jitter.sample_isf(*kicks["isf"][f"isf_{outputs[0]}_half"], phases)
     weights = jitter.cycle_weights(phases)
@@ -306,7 +308,7 @@ def run_stage_noise(folder, corner, band, voltage, sink, outputs, lines, kicks):
     missing = [net for net, value in line_levels.items() if value is None]
     if missing:
         raise NoiseRunError(f"the unkicked run saved no voltage of the line {', '.join(missing)}")
-    inner = [name for name in stage_nodes_saved(waves)]
+    inner = stage_nodes_saved(waves)
     records = {index: [] for index in range(len(outputs))}
     for point, when in enumerate(times):
         forced = {net: float(voltages[net][point]) for net in outputs}
