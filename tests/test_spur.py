@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from kasro import measure, mismatch, spice, spur
+from kasro import measure, mismatch, settling, spice, spur
 from kasro.benches import spur as spur_bench
 
 FREF = 250e6
@@ -195,25 +195,22 @@ def test_seeding_refuses_a_netlist_without_the_blocks():
 
 
 def test_measured_phase_wraps_to_half_a_period_in_either_direction():
-    values = {}
-    for index in range(5):
-        values[f"refi_{index}_s"] = 40e-9 + index * 4e-9
-        values[f"divi_{index}_s"] = values[f"refi_{index}_s"] + (0.1e-9 if index % 2 == 0 else 3.9e-9)
-    phases = spur_bench.measured_phases(values, "case")
-    assert phases == pytest.approx([9.0, -9.0, 9.0, -9.0, 9.0])
-    del values["divi_3_s"]
-    with pytest.raises(measure.MeasureError):
-        spur_bench.measured_phases(values, "case")
+    values = {"refi_s": 40e-9, "divi_s": 40.1e-9}
+    assert spur_bench.measured_phase(values, "case", "0000") == pytest.approx(9.0)
+    values["divi_s"] = 43.9e-9
+    assert spur_bench.measured_phase(values, "case", "0000") == pytest.approx(-9.0)
+    del values["divi_s"]
+    with pytest.raises(measure.MeasureError, match="0000"):
+        spur_bench.measured_phase(values, "case", "0000")
 
 
-def test_ripple_deck_sets_each_codes_delay_and_starts_from_given_nodes_only_when_asked():
-    print("a ripple deck moves the divider delay at each code's start and keeps the filter preset")
+def test_ripple_deck_starts_the_run_or_runs_on_from_the_state_given():
+    print("the first stretch presets the filter and starts from the operating point, or a ramp's nodes when given")
     corner = spice.corner("tt")
-    delays = [1e-9, 1.1e-9, 1.2e-9, 1.3e-9, 1.4e-9]
-    plain, stop = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, delays, 0.35, 10e-12)
-    started, _ = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, delays, 0.35, 10e-12,
+    plain, stop = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, 1e-9, 0.35, 10e-12, 4, ("0000", "0000"))
+    started, _ = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, 1e-9, 0.35, 10e-12, 4, ("0000", "0000"),
                                         start=[".ic v(xbias.ng)=0.25"])
-    assert stop == pytest.approx((spur_bench.FIRST_CYCLES + 4 * spur_bench.CODE_CYCLES) * 4e-9)
+    assert stop == pytest.approx(16e-9)
     assert [line for line in plain.splitlines() if line.startswith(".tran")] == [f".tran 1e-11 {stop:.6g} 0 1e-11"]
     assert ".ic v(xbias.ng)=0.25" not in plain
     assert ".ic v(xbias.ng)=0.25" in started.splitlines()
@@ -221,6 +218,16 @@ def test_ripple_deck_sets_each_codes_delay_and_starts_from_given_nodes_only_when
     assert ".ic v(vc)=0.35 v(vt)=0.35 v(xlpf.vc1)=0.35" in started.splitlines()
     assert "Vri ri 0 PWL(" in plain and "Vrq rq 0 PWL(" in plain
     assert "Vvc " not in plain
+    assert ".meas tran itia_a avg i(Vtia) from=8e-09 to=1.6e-08" in plain.splitlines()
+    print("a later stretch starts every node from the state, with no preset, and steps the trim from the code before")
+    state = [".ic v(vc)=0.352", ".ic v(xbias.ng)=0.26", ".ic v(trim0)=0"]
+    later, stop = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, 1.2e-9, 0.35, 8e-12, 3, ("0000", "0001"), state)
+    lines = later.splitlines()
+    assert stop == pytest.approx(12e-9)
+    assert all(line in lines for line in state) and not any(line.startswith(".ic v(vc)=0.35 ") for line in lines)
+    assert "Vtrim0 trim0 0 PWL(0 0 20p 0.7)" in lines and "Vtrim1 trim1 0 PWL(0 0 20p 0)" in lines
+    assert ".tran 8e-12 1.2e-08 0 8e-12 uic" in lines
+    assert ".meas tran ib_ed_a avg i(Vib_ed) from=0 to=1.2e-08" in lines
 
 
 def test_divider_edges_take_each_codes_delay():
@@ -277,35 +284,89 @@ def test_ramp_circuit_starts_every_supply_from_zero_with_the_reference_off():
 def test_envelope_deck_drives_the_divider_phases_only_into_a_switched_detector():
     print("an envdet without divi and divq replays without the phase drivers, and one with them gets both")
     corner = spice.corner("tt")
-    periods = {code: np.full(spur_bench.REPLAY_POINTS, 0.35) for code in spur_bench.CODES}
-    delays = [1e-9] * 5
+    period = np.full(spur_bench.REPLAY_POINTS, 0.35)
     old, new = ".subckt envdet vc en ib ved vdd vss", ".subckt envdet vc divi divq en ib ved vdd vss"
     text = block_netlist().replace(new, old)
     assert old in text
-    plain, _ = spur_bench.envelope_deck(text, corner, 5, periods, 10e-6, delays)
-    switched, _ = spur_bench.envelope_deck(text.replace(old, new), corner, 5, periods, 10e-6, delays)
+    plain, _ = spur_bench.envelope_deck(text, corner, 5, period, 10e-6, 1e-9, 56e-9)
+    switched, _ = spur_bench.envelope_deck(text.replace(old, new), corner, 5, period, 10e-6, 1e-9, 56e-9)
     assert "Vri " not in plain
     assert "Xenvdet vc one" in plain
     assert "Vri ri 0 PWL(" in switched and "Vrq rq 0 PWL(" in switched
     assert "Xenvdet vc divi divq one ib_ed ved vdd 0 envdet_seed5" in switched
     print("and its run takes the step it is given")
-    stepped, stop = spur_bench.envelope_deck(text, corner, 5, periods, 10e-6, delays, "gear", 8e-12)
+    stepped, stop = spur_bench.envelope_deck(text, corner, 5, period, 10e-6, 1e-9, 56e-9, "gear", 8e-12)
+    assert stop == pytest.approx(56e-9)
     assert f".tran 8e-12 {stop:.8g} 0 8e-12" in stepped.splitlines() and ".option method=gear" in stepped
 
 
-def test_an_unsettled_first_code_names_itself():
-    print("a fundamental that grows 30 % a cycle during the first code is refused, naming code 0000")
-    stop = spur_bench.ripple_windows()[-1][1]
-    time = np.arange(0, stop + 2.5e-12, 5e-12)
-    growth = np.where(time < spur_bench.FIRST_CYCLES * 4e-9, 1.3 ** (time / 4e-9), 1.3 ** spur_bench.FIRST_CYCLES)
-    wave = 0.35 + 1e-4 * growth * np.sin(2 * math.pi * FREF * time)
+def test_envelope_deck_replays_whole_periods_from_the_state_given():
+    corner = spice.corner("tt")
+    period = 0.35 + 1e-3 * np.sin(2 * np.pi * np.arange(spur_bench.REPLAY_POINTS) / spur_bench.REPLAY_POINTS)
+    start = [".ic v(xenvdet.p1f)=0.3", ".ic v(vc)=0.351", ".ic v(ri)=0.7", ".ic v(ved)=0.12"]
+    deck, _ = spur_bench.envelope_deck(block_netlist(), corner, 5, period, 10e-6, 1e-9, 56e-9, start=start)
+    lines = deck.splitlines()
+    print("the state is kept, with vc at the code's own first point, and the run starts from it")
+    assert ".ic v(xenvdet.p1f)=0.3" in lines and ".ic v(ved)=0.12" in lines and ".ic v(ri)=0.7" in lines
+    assert ".ic v(vc)=0.351" not in lines and ".ic v(vc)=0.35" in lines
+    assert ".tran 1e-11 5.6e-08 0 1e-11 uic" in lines
+    fresh, _ = spur_bench.envelope_deck(block_netlist(), corner, 5, period, 10e-6, 1e-9, 72e-9)
+    assert ".tran 1e-11 7.2e-08 0 1e-11" in fresh.splitlines()
+    print("the replayed period repeats for 14 whole periods and ends where it started")
+    points = [float(value) for value in next(line for line in lines if line.startswith("Vvc")).split("PWL(")[1]
+              .rstrip(")").split()]
+    times, values = points[0::2], points[1::2]
+    assert len(times) == 14 * spur_bench.REPLAY_POINTS + 1
+    assert times[-1] == pytest.approx(56e-9) and values[-1] == pytest.approx(values[0])
+    assert values[spur_bench.REPLAY_POINTS // 4] == pytest.approx(0.351, abs=1e-6)
+    with pytest.raises(measure.MeasureError, match="whole number"):
+        spur_bench.envelope_deck(block_netlist(), corner, 5, period, 10e-6, 1e-9, 55e-9)
+
+
+def test_replay_reads_equally_spaced_means_up_to_its_end():
+    times = spur_bench.read_times(56e-9)
+    assert len(times) == spur_bench.READ_SAMPLES
+    assert times[-1] == pytest.approx((52e-9, 56e-9))
+    assert np.diff([end for _, end in times]) == pytest.approx([spur_bench.READ_SPACING] * (len(times) - 1))
+    print("a short run on from an unsettled code gives only the means that fit")
+    short = [when for pair in spur_bench.read_times(spur_bench.EXTRA_WAIT) for when in pair]
+    assert short == pytest.approx([4e-9, 8e-9, 12e-9, 16e-9])
+    values = {f"ved_{index}_v": 0.1 + 0.01 * index for index in range(4)}
+    assert spur_bench.replay_samples(values, 56e-9, "replay") == pytest.approx([0.1, 0.11, 0.12, 0.13])
+    del values["ved_2_v"]
+    with pytest.raises(measure.MeasureError, match="ved_2_v"):
+        spur_bench.replay_samples(values, 56e-9, "replay")
+
+
+def test_one_held_phase_and_the_slopes_before_give_each_lock():
+    print("currents of +1 and -2 uA on slopes of 0.5 uA/deg put the locks 2 degrees below and 4 above")
+    slopes = [0.5e-6] * 5
+    found = spur_bench.guessed_phases(3.0, [1e-6, -2e-6, 0.0, 1e-6, -2e-6], slopes)
+    assert found == pytest.approx([1.0, 7.0, 3.0, 1.0, 7.0])
+    print("a lock beyond the bracket, or a falling slope, gives no guess")
+    assert spur_bench.guessed_phases(3.0, [6e-6, 0, 0, 0, 0], slopes) is None
+    assert spur_bench.guessed_phases(3.0, [0, 0, 0, 0, -6e-6], slopes) is None
+    assert spur_bench.guessed_phases(3.0, [0.1e-6] * 5, [0.5e-6] * 4 + [-0.5e-6]) is None
+    with pytest.raises(measure.MeasureError):
+        spur_bench.guessed_phases(3.0, [1e-6] * 4, slopes)
+    with pytest.raises(measure.MeasureError):
+        spur_bench.guessed_phases(3.0, [float("nan")] * 5, slopes)
+
+
+def test_an_unsettled_code_names_itself():
+    print("a fundamental that grows 30 % a cycle through a 3-cycle stretch is refused, naming its code")
+    time = np.arange(0, 12e-9 + 2.5e-12, 5e-12)
+    wave = 0.35 + 1e-3 * 1.3 ** (time / 4e-9) * np.sin(2 * math.pi * FREF * time)
     with pytest.raises(spur_bench.Unsettled) as caught:
-        spur_bench.ripple_figures({"time": time, "v(vt)": wave, "v(vc)": wave}, "case")
-    assert caught.value.code == "0000"
-    print("the same wave held steady from the start passes")
-    steady = 0.35 + 1e-4 * np.sin(2 * math.pi * FREF * time)
-    figures = spur_bench.ripple_figures({"time": time, "v(vt)": steady, "v(vc)": steady}, "case")
-    assert figures["1111"]["tones"][0] == pytest.approx(1e-4, rel=0.01)
+        spur_bench.ripple_figures({"time": time, "v(vt)": wave, "v(vc)": wave}, "case", "0111")
+    assert caught.value.code == "0111"
+    print("the same wave held steady passes on uneven steps, and its tones and replayed period come from its end")
+    time = np.unique(np.concatenate([time[::3], np.random.default_rng(3).uniform(0, 12e-9, 700), [12e-9]]))
+    steady = 0.35 + 1e-4 * np.sin(2 * math.pi * FREF * time) + 2e-4 * np.sin(4 * math.pi * FREF * time)
+    figures = spur_bench.ripple_figures({"time": time, "v(vt)": steady, "v(vc)": steady}, "case", "0111")
+    assert figures["tones"][0] == pytest.approx(1e-4, rel=0.01)
+    assert figures["tones"][1] == pytest.approx(2e-4, rel=0.01)
+    assert len(figures["period"]) == spur_bench.REPLAY_POINTS
 
 
 # lock phase from held runs
@@ -424,16 +485,52 @@ def test_held_deck_leaves_out_the_loads_and_their_start():
     assert not any(line.startswith(("Xlpf", "Xenvdet", "Nring_vt")) for line in lines)
 
 
-def test_a_long_first_code_moves_every_read_window():
-    corner = spice.corner("tt")
-    delays = [1e-9] * 5
-    deck, stop = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, delays, 0.35, 10e-12,
-                                        first=spur_bench.LONG_FIRST_CYCLES)
-    assert stop == pytest.approx((spur_bench.LONG_FIRST_CYCLES + 4 * spur_bench.CODE_CYCLES) * 4e-9)
-    assert spur_bench.ripple_windows(spur_bench.LONG_FIRST_CYCLES)[0] == pytest.approx(
-        ((spur_bench.LONG_FIRST_CYCLES - 2) * 4e-9, spur_bench.LONG_FIRST_CYCLES * 4e-9))
-    assert f"itia_0_a avg i(Vtia) from={(spur_bench.LONG_FIRST_CYCLES - 2) * 4e-9:.6g}" in deck
-    print("and longer later codes move the later windows")
-    _, longer = spur_bench.ripple_deck(block_netlist(), corner, 5, 0.1, delays, 0.35, 10e-12,
-                                       first=spur_bench.LONG_FIRST_CYCLES, each=spur_bench.LONG_CODE_CYCLES)
-    assert longer == pytest.approx((spur_bench.LONG_FIRST_CYCLES + 4 * spur_bench.LONG_CODE_CYCLES) * 4e-9)
+# final value of a settling exponential
+
+def exponential(final, start, time_constant, times):
+    return [final + (start - final) * math.exp(-when / time_constant) for when in times]
+
+
+def test_final_value_of_a_rising_and_a_falling_exponential():
+    print("samples at 10, 20 and 30 ns of a 12 ns settling toward 180 mV, from above and from below")
+    for start in (0.10, 0.26):
+        samples = exponential(0.18, start, 12e-9, (10e-9, 20e-9, 30e-9))
+        assert settling.final_value(samples, 0.5e-3) == pytest.approx(0.18, abs=1e-9)
+
+
+def test_final_value_is_not_the_last_sample():
+    print("a slow settling still 20 mV short at the last sample must read its end, not the sample")
+    samples = exponential(0.20, 0.10, 25e-9, (20e-9, 30e-9, 40e-9))
+    assert samples[-1] < 0.185
+    assert settling.final_value(samples, 1e-3) == pytest.approx(0.20, abs=1e-6)
+
+
+def test_final_value_of_a_flat_wave_is_its_last_sample():
+    assert settling.final_value([0.1502, 0.1498, 0.1501], 2e-3) == pytest.approx(0.1501)
+
+
+def test_final_value_checks_an_earlier_sample():
+    print("four samples on one exponential pass, and a second, faster pole in the first one fails")
+    times = (10e-9, 20e-9, 30e-9, 40e-9)
+    samples = exponential(0.18, 0.1, 15e-9, times)
+    assert settling.final_value(samples, 0.5e-3) == pytest.approx(0.18, abs=1e-9)
+    fast = [value + 0.03 * math.exp(-when / 3e-9) for value, when in zip(samples, times)]
+    fast[0] += 0.01
+    with pytest.raises(measure.MeasureError, match="single time constant"):
+        settling.final_value(fast, 0.5e-3)
+
+
+def test_final_value_refuses_a_slow_ramp_of_small_changes():
+    print("0.7 mV every 8 ns is inside a 2 mV tolerance but not settled")
+    with pytest.raises(measure.MeasureError, match="do not settle"):
+        settling.final_value([0.1023, 0.1031, 0.1038, 0.1045], 2e-3)
+
+
+@pytest.mark.parametrize("case", ["ramp", "growing", "ringing", "two", "nan", "text", "tolerance"])
+def test_final_value_refuses_a_wave_that_does_not_settle_or_a_bad_input(case):
+    samples = {"ramp": [0.10, 0.12, 0.14], "growing": [0.10, 0.11, 0.13], "ringing": [0.10, 0.20, 0.15],
+               "two": [0.10, 0.12], "nan": [0.10, float("nan"), 0.12], "text": [0.1, "x", 0.2],
+               "tolerance": [0.10, 0.15, 0.17]}[case]
+    tolerance = -1.0 if case == "tolerance" else 0.5e-3
+    with pytest.raises(measure.MeasureError):
+        settling.final_value(samples, tolerance)

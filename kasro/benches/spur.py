@@ -1,12 +1,13 @@
 """Reference spur bench"""
 
+import contextlib
 import os
 import re
 import subprocess
 
 import numpy as np
 
-from .. import measure, mismatch, ringgain, spice, spur
+from .. import measure, mismatch, ringgain, settling, spice, spur
 from ..bench import run_folder
 from ..reference import AMPLITUDES, EDGE_CYCLES, PERIOD, REF_LOAD, REFERENCE_HZ, instance, ports, reference_delay
 from ..usage import cpu_minutes
@@ -26,13 +27,14 @@ SEARCH_STEPS = 3
 HELD_FIRST_CYCLES = 3
 HELD_CODE_CYCLES = 1.5
 
-# ripple run: each code at its own lock phase, the last cycles of each code read
+# ripple run: each code at its own lock phase in a stretch of its own, which starts where the code
+# before left every node, and the last cycles of each code are read
 FIRST_CYCLES = 4
 CODE_CYCLES = 3
 # Seed 202 at tt, started from its supply ramp, had not settled after 4 cycles, and with the
-# faulted detector seed 101 at tt had not settled at code 0111 after 3.
-LONG_FIRST_CYCLES = 12
-LONG_CODE_CYCLES = 6
+# faulted detector seed 101 at tt had not settled at code 0111 after 3. Such a code runs on for
+# CODE_CYCLES more, at most RIPPLE_EXTRA_COUNT times.
+RIPPLE_EXTRA_COUNT = 3
 READ_CYCLES = 2
 # Integration rule and step of each attempt, the next taken where the solver gives up. Both rules
 # stalled at refi's edges at 20 ps at tt. At 10 ps gear stalled in 7 of 17 runs at tt and 9 of 10
@@ -60,18 +62,28 @@ RAMP_STOP = 400e-9
 RAMP_STEPS = (0.1e-9, 20e-12)
 RAMP_LEAST = 150e-9
 
-# reading: the replayed ripple of each code for a wait, then four strobes in a short run of its own,
-# because the comparator needs 5 ps steps that the envelope's slow settling can't afford
+# reading: each code's ripple replayed into envdet in a run of its own, which starts from the state
+# that the previous code left, so only the change settles; four strobes follow in a short run of
+# their own, because the comparator needs 5 ps steps
 REPLAY_POINTS = 32
-# At tt ved moved under 0.7 mV in the last 20 ns of waits of 200 and 120 ns, and 4.8 mV with 80 ns
-# waits, which the settling check refused.
-FIRST_WAIT = 160e-9
-CODE_WAIT = 120e-9
-SETTLE_CHECK = 20e-9
-SETTLED_VED = 4e-3
+# ved settles with a slow pole of about 25 ns at tt, so its end is read from the last three of four
+# means spaced READ_SPACING apart. At tt, 56 ns after a code change and 72 ns after the operating
+# point gave every code within 2.3 mV of a 120 ns wait.
+FIRST_WAIT = 72e-9
+CODE_WAIT = 56e-9
+READ_SPACING = 8e-9
+READ_SAMPLES = 4
+READ_MEAN = 4e-9
+READ_TOLERANCE = 2e-3
+# A code whose samples do not lie on one exponential runs on for EXTRA_WAIT, at most EXTRA_COUNT times.
+EXTRA_WAIT = 16e-9
+EXTRA_COUNT = 3
 # The synchronous envelope detector's switching stalled the solver at 20 ps with either rule, and
-# with Gear's at 10 ps and 8 ps (after 2 minutes) at tt. 5 ps ran with either.
-ENVELOPE_ATTEMPTS = (("trap", 5e-12), ("trap", 2.5e-12))
+# with Gear's at 10 ps and 8 ps at tt. The trapezoidal rule at 10 ps ran about 200 ns before it
+# stalled, so a code's run falls back to 5 ps alone.
+ENVELOPE_ATTEMPTS = (("trap", 10e-12), ("trap", 5e-12), ("trap", 2.5e-12))
+# vc's start, which takes the code's own first point in place of the previous code's last
+REPLAY_INPUT = re.compile(r"\.ic v\(vc\)=")
 STROBES = 4
 # the shorter step is the fallback where the comparator's regeneration stalls the solver (ff_cold)
 QUANTIZER_STEPS = (5e-12, 2.5e-12)
@@ -92,6 +104,19 @@ Nn_oqb divqb divq vss vss nmos_lvt l=20n nfin=2
 Np_oqb divqb divq vdd vdd pmos_lvt l=20n nfin=2
 .ends phase_drive
 """
+
+
+# CPU-minutes of the simulations by stage, for the bench's cost table
+spending = {}
+
+
+@contextlib.contextmanager
+def spent(stage):
+    before = cpu_minutes()
+    try:
+        yield
+    finally:
+        spending[stage] = spending.get(stage, 0.0) + cpu_minutes() - before
 
 
 class Unsettled(measure.MeasureError):
@@ -129,11 +154,6 @@ def code_starts(first, each):
 
 def code_ends(first, each):
     return [(first + index * each) * PERIOD for index in range(len(CODES))]
-
-
-def ripple_windows(first=FIRST_CYCLES, each=CODE_CYCLES):
-    """(start, end) of each code's read cycles in the ripple run."""
-    return [(end - READ_CYCLES * PERIOD, end) for end in code_ends(first, each)]
 
 
 def held_windows():
@@ -186,12 +206,14 @@ def phase_sources(delays, starts, stop, seed, netlist_text, nets, vdd):
                                                                        ("ri", "rq", "divi", "divib", "divq", "divqb")})]
 
 
-def circuit(netlist_text, corner, seed, amplitude, delays, starts, stop, target, held=False, ramp=False, loads=True):
+def circuit(netlist_text, corner, seed, amplitude, delays, starts, stop, target, held=False, ramp=False, loads=True,
+            trims=None):
     """Reference, detector, transconductor, filter and envelope detector with the trim stepped through every code.
 
     held ties vc to target with a source, ramp starts every source from zero with the reference
     off, for a seed without an operating point, and loads places the filter, the envelope
-    detector and the tuning inputs on vc.
+    detector and the tuning inputs on vc. trims, a pair of codes, steps the trim once from the
+    first to the second at the start in place of stepping through every code.
     """
     vdd = corner.vdd
     nets = {"vdd": "vdd", "vss": "0"}
@@ -215,6 +237,10 @@ def circuit(netlist_text, corner, seed, amplitude, delays, starts, stop, target,
     # step the trim upward as calibration does
     lines.append("* trim code, stepped upward at each code's start")
     for bit in range(4):
+        if trims:
+            before, after = (vdd * code_bits(code)[bit] for code in trims)
+            lines.append(f"Vtrim{bit} trim{bit} 0 PWL(0 {before:g} 20p {after:g})")
+            continue
         levels = [0 if ramp else vdd * code_bits(code)[bit] for code in CODES]
         points = [f"0 {levels[0]:g}"]
         for when, before, after in zip(starts[1:], levels, levels[1:]):
@@ -274,21 +300,30 @@ def held_deck(netlist_text, corner, seed, amplitude, delay, target, step, start=
     return "\n".join(lines), stop
 
 
-def ripple_deck(netlist_text, corner, seed, amplitude, delays, target, step, start=None, first=FIRST_CYCLES,
-                method=METHOD, warm=(), each=CODE_CYCLES):
-    """The circuit at each code's lock phase with the filter free, for the ripple on vt."""
-    starts = code_starts(first, each)
-    stop = ripple_windows(first, each)[-1][1]
+def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, cycles, trims, state=None, start=None,
+                method=METHOD, warm=()):
+    """One code's stretch of the ripple run, at its lock phase with the filter free, for the ripple on vt.
+
+    Without state the stretch starts the run from the operating point, with the filter preset at
+    the lock point. With state every node starts where the stretch before ended, and the trim
+    steps from the first code of trims to the second. A stretch is a whole number of reference
+    periods, so the reference and the divider phases run on without a break.
+    """
+    stop = cycles * PERIOD
     vdd = corner.vdd
-    lines = circuit(netlist_text, corner, seed, amplitude, delays, starts, stop, target)
-    lines += ["* filter preset at the lock point", f".ic v(vc)={target:.6g} v(vt)={target:.6g} v(xlpf.vc1)={target:.6g}"]
-    lines += initial_lines(start, warm)
-    lines += [f".option method={method}", f".tran {step:g} {stop:.6g} 0 {step:g}{' uic' if start else ''}",
-              f".meas tran ib_ed_a avg i(Vib_ed) from={PERIOD:g} to={stop:.6g}"]
-    for index, (begin, end) in enumerate(ripple_windows(first, each)):
-        lines += [f".meas tran itia_{index}_a avg i(Vtia) from={begin:.6g} to={end:.6g}",
-                  f".meas tran refi_{index}_s when v(refi)={vdd / 2:g} rise=1 td={begin:.6g}",
-                  f".meas tran divi_{index}_s when v(divi)={vdd / 2:g} rise=1 td={begin:.6g}"]
+    lines = circuit(netlist_text, corner, seed, amplitude, [delay] * len(CODES), [0.0] * len(CODES), stop, target,
+                    trims=trims)
+    if state:
+        lines += ["* every node where the stretch before left it", *state]
+    else:
+        lines += ["* filter preset at the lock point", f".ic v(vc)={target:.6g} v(vt)={target:.6g} v(xlpf.vc1)={target:.6g}"]
+        lines += initial_lines(start, warm)
+    begin = stop - READ_CYCLES * PERIOD
+    lines += [f".option method={method}", f".tran {step:g} {stop:.6g} 0 {step:g}{' uic' if state or start else ''}",
+              f".meas tran ib_ed_a avg i(Vib_ed) from={0 if state else PERIOD:g} to={stop:.6g}",
+              f".meas tran itia_a avg i(Vtia) from={begin:.6g} to={stop:.6g}",
+              f".meas tran refi_s when v(refi)={vdd / 2:g} rise=1 td={begin:.6g}",
+              f".meas tran divi_s when v(divi)={vdd / 2:g} rise=1 td={begin:.6g}"]
     return "\n".join(lines), stop
 
 
@@ -381,13 +416,14 @@ def initial_lines(start, warm):
             *[line for line in start if not line.startswith(".ic v(xrefiq.")], *warm]
 
 
-def solve(folder, name, make, stop, corner, seeded, save=(), start=None, attempts=ATTEMPTS):
+def solve(folder, name, make, stop, corner, seeded, save=(), start=None, attempts=ATTEMPTS, state=False):
     """Run a deck through its attempts until one converges; a deck with no operating point reports it."""
     for attempt, (method, step) in enumerate(attempts):
         body = make(step, method)
         label = name if attempt == 0 else f"{name}_retry{attempt}"
         try:
-            return spice.simulate(body, folder, label, stop, save=save, corner_name=corner.name, includes=[seeded])
+            return spice.simulate(body, folder, label, stop, save=save, corner_name=corner.name, includes=[seeded],
+                                  state=state)
         except spice.SpiceError as error:
             if "timestep too small" not in str(error).lower():
                 raise
@@ -446,8 +482,29 @@ def next_phase(table):
     return round(min(max(estimate, high + 5.0), high + SEARCH_DEG), 1) if slope > 0 else high + SEARCH_DEG
 
 
-def find_lock_phases(folder, netlist_text, corner, seed, amplitude, delay, target, seeded, start, warm):
-    """Each code's lock phase in degrees after refi's edge, the slope there in A per degree, and the held currents."""
+def guessed_phases(middle, currents, slopes):
+    """Each code's lock phase from its current held at middle and a slope in A per degree, or None.
+
+    None is returned where a slope does not rise, since the loop can't hold there, or where a
+    lock falls more than BRACKET_DEG from middle, where the line is no longer a good guide.
+    """
+    if len(currents) != len(CODES) or len(slopes) != len(CODES):
+        raise measure.MeasureError(f"a guess needs {len(CODES)} currents and slopes, not {len(currents)} and {len(slopes)}")
+    if not all(np.isfinite(slope) and slope > 0 for slope in slopes):
+        return None
+    found = [middle - spur.residual_phase(current, slope) for current, slope in zip(currents, slopes)]
+    if any(abs(phase - middle) > BRACKET_DEG for phase in found):
+        return None
+    return found
+
+
+def find_lock_phases(folder, netlist_text, corner, seed, amplitude, delay, target, seeded, start, warm, guess=None):
+    """Each code's lock phase in degrees after refi's edge, the slope there in A per degree, and the held currents.
+
+    guess gives the lock phases and slopes of the case before at the same amplitude. One held run
+    at their mean phase then serves, where every code's current there, over its guessed slope,
+    puts its lock within BRACKET_DEG; otherwise the search goes on from a second held phase.
+    """
     table = {}
 
     def held_at(phase):
@@ -459,8 +516,19 @@ def find_lock_phases(folder, netlist_text, corner, seed, amplitude, delay, targe
                     stop, corner, seeded, start=start)
         table[phase] = held_currents(run.values, f"{folder.name} held at {phase:+.1f} degrees")
 
-    for phase in HELD_PHASES_DEG:
-        held_at(phase)
+    if guess:
+        phases, slopes = guess
+        middle = round(float(np.mean(phases)), 1)
+        held_at(middle)
+        found = guessed_phases(middle, table[middle], slopes)
+        if found:
+            return found, list(slopes), table
+        print(f"{folder.name}: the held currents at {middle:+.1f} degrees put a lock beyond {BRACKET_DEG:g} degrees "
+              f"with the slopes of the case before; holding at a second phase", flush=True)
+        held_at(round(middle + HELD_PHASES_DEG[1] - HELD_PHASES_DEG[0], 1))
+    else:
+        for phase in HELD_PHASES_DEG:
+            held_at(phase)
 
     # hold further out until the currents change sign, a bounded number of times
     for _ in range(SEARCH_STEPS):
@@ -474,24 +542,24 @@ def find_lock_phases(folder, netlist_text, corner, seed, amplitude, delay, targe
     return [phase for phase, _ in found], [slope for _, slope in found], table
 
 
-def ripple_figures(waves, name, first=FIRST_CYCLES, each=CODE_CYCLES):
-    """Tone amplitudes on vt and one detrended period of vc for each code, from the ripple run."""
+def ripple_figures(waves, name, code):
+    """Tone amplitudes on vt and one detrended period of vc at the end of one code's stretch."""
     time = waves["time"]
-    figures = {}
-    for code, (_, end) in zip(CODES, ripple_windows(first, each)):
-        inside = time <= end + 1e-15
-        tones = [spur.tone_amplitude(time[inside], waves["v(vt)"][inside], REFERENCE_HZ, READ_CYCLES, order)
-                 for order in range(1, HARMONICS + 1)]
+    end = time[-1]
+    tones = [spur.tone_amplitude(time, waves["v(vt)"], REFERENCE_HZ, READ_CYCLES, order)
+             for order in range(1, HARMONICS + 1)]
 
-        # check that the read window and the one a cycle earlier give the same fundamental
-        last = tones[0]
-        earlier = time <= end - PERIOD + 1e-15
-        previous = spur.tone_amplitude(time[earlier], waves["v(vt)"][earlier], REFERENCE_HZ, READ_CYCLES)
-        if abs(last - previous) > max(SETTLED_SHARE * last, SETTLED_UV * 1e-6):
-            raise Unsettled(f"{name}, code {code}: the ripple at fref moved from {1e3 * previous:.3f} to "
-                            f"{1e3 * last:.3f} mV between the last two cycles, so it had not settled", code)
-        figures[code] = {"tones": tones, "period": replay_period(time, waves["v(vc)"], end)}
-    return figures
+    # check that the read window and the one a cycle earlier give the same fundamental
+    last = tones[0]
+    cut = end - PERIOD
+    earlier = time < cut
+    previous = spur.tone_amplitude(np.append(time[earlier], cut),
+                                   np.append(waves["v(vt)"][earlier], np.interp(cut, time, waves["v(vt)"])),
+                                   REFERENCE_HZ, READ_CYCLES)
+    if abs(last - previous) > max(SETTLED_SHARE * last, SETTLED_UV * 1e-6):
+        raise Unsettled(f"{name}, code {code}: the ripple at fref moved from {1e3 * previous:.3f} to "
+                        f"{1e3 * last:.3f} mV between the last two cycles, so it had not settled", code)
+    return {"tones": tones, "period": replay_period(time, waves["v(vc)"], end)}
 
 
 def replay_period(time, wave, end):
@@ -502,84 +570,101 @@ def replay_period(time, wave, end):
     return values[:-1]
 
 
-def measured_phases(values, name):
-    """Degrees by which divi's edge follows refi's in each code's read window, within half a period."""
-    phases = []
-    for index, code in enumerate(CODES):
-        refi, divi = values.get(f"refi_{index}_s"), values.get(f"divi_{index}_s")
-        if refi is None or divi is None:
-            raise measure.MeasureError(f"{name} printed no refi or divi edge for code {code}")
-        lag = (divi - refi) / PERIOD
-        phases.append(360.0 * (lag - round(lag)))
-    return phases
+def measured_phase(values, name, code):
+    """Degrees by which divi's edge follows refi's in a code's read window, within half a period."""
+    refi, divi = values.get("refi_s"), values.get("divi_s")
+    if refi is None or divi is None:
+        raise measure.MeasureError(f"{name} printed no refi or divi edge for code {code}")
+    lag = (divi - refi) / PERIOD
+    return 360.0 * (lag - round(lag))
 
 
-def envelope_times():
-    """Start of each code's replay and the time at which its reading starts."""
-    starts, reads = [], []
-    when = 0.0
-    for index in range(len(CODES)):
-        starts.append(when)
-        when += FIRST_WAIT if index == 0 else CODE_WAIT
-        reads.append(when)
-    return starts, reads
+def read_times(wait):
+    """(start, end) of each mean of ved in a replay of length wait, the last one ending at wait."""
+    count = min(READ_SAMPLES, int(round(wait / READ_SPACING)))
+    return [(wait - index * READ_SPACING - READ_MEAN, wait - index * READ_SPACING) for index in reversed(range(count))]
 
 
-def envelope_deck(netlist_text, corner, seed, periods, bias_current, delays, method="trap", step=5e-12):
-    """The envelope detector on the replayed ripple of each code in turn, as calibration steps the trim.
+def envelope_deck(netlist_text, corner, seed, period, bias_current, delay, wait, method="trap", step=10e-12, start=()):
+    """The envelope detector on one code's replayed ripple for wait, from the state that the previous code left.
 
-    Each replayed period starts on a whole reference period of the ripple run, so the divider
-    phases that a synchronous detector needs keep each code's own delay after refi's edge.
+    The replayed period starts on a whole reference period of the ripple run, and every replay
+    lasts a whole number of periods, so the divider phases that a synchronous detector needs keep
+    the code's own delay after refi's edge from one run to the next.
     """
-    starts, reads = envelope_times()
     nets = {"vdd": "vdd", "vss": "0"}
     switched = {"divi", "divq"} <= set(ports(netlist_text, "envdet"))
+    cycles = int(round(wait / PERIOD))
+    if cycles < 1 or abs(cycles * PERIOD - wait) > 1e-15:
+        raise measure.MeasureError(f"a replay of {wait:.4g} s is not a whole number of reference periods")
 
-    # replay each code's period on vc
-    points = []
-    for index, code in enumerate(CODES):
-        count = int(round((reads[index] - starts[index]) / PERIOD * REPLAY_POINTS))
-        for point in range(count):
-            when = starts[index] + point * PERIOD / REPLAY_POINTS
-            points.append(f"{when:.8g} {periods[code][point % REPLAY_POINTS]:.6g}")
+    # replay the code's period on vc
+    points = [f"{count * PERIOD / REPLAY_POINTS:.8g} {period[count % REPLAY_POINTS]:.6g}"
+              for count in range(cycles * REPLAY_POINTS + 1)]
     lines = ["* supply and the bias block's ib_ed from the ripple run, through a PMOS mirror for a real compliance",
              f"Vdd vdd 0 {corner.vdd:g}", "Vone one 0 {vdd}",
              f"Iref ib_ref 0 {bias_current:.6g}", "Nref ib_ref ib_ref vdd vdd pmos_lvt l=40n nfin=4", "Cref ib_ref 0 5f",
              "Nref_out ib_ed ib_ref vdd vdd pmos_lvt l=40n nfin=4",
              "",
-             "* ripple of each code in turn, as the ripple run left it on vc",
+             "* one code's ripple, as the ripple run left it on vc",
              "Vvc vc 0 PWL(" + " ".join(points) + ")"]
     if switched:
-        lines += phase_sources(delays, starts, reads[-1], seed, netlist_text, nets, corner.vdd)
+        lines += phase_sources([delay] * len(CODES), [0.0] * len(CODES), wait, seed, netlist_text, nets, corner.vdd)
         lines += ["Cdivi divi 0 2f", "Cdivq divq 0 1f"]
     lines += [place(netlist_text, "envdet", seed, "envdet", nets | {"vc": "vc", "divi": "divi", "divq": "divq",
                                                                      "en": "one", "ib": "ib_ed", "ved": "ved"}),
               "* quantizer input",
               "Cved ved 0 2f",
-              "",
-              f".option method={method}",
-              f".tran {step:g} {reads[-1]:.8g} 0 {step:g}"]
+              ""]
+    if start:
+        # Keep the nodes that sources drive in the start too, because uic starts every node left out
+        # at zero, and vc's step through the input coupling then upsets envdet for 40 ns.
+        lines += ["* every node where the previous code left it", *[line for line in start if not REPLAY_INPUT.match(line)],
+                  f".ic v(vc)={period[0]:.6g}"]
+    lines += [f".option method={method}",
+              f".tran {step:g} {wait:.8g} 0 {step:g}{' uic' if start else ''}"]
 
-    # read ved where each reading starts, and a while before, to show it has settled
-    for index, when in enumerate(reads):
-        lines.append(f".meas tran ved_{index}_v avg v(ved) from={when - 4e-9:.8g} to={when:.8g}")
-        lines.append(f".meas tran ved_{index}_early_v avg v(ved) from={when - SETTLE_CHECK - 4e-9:.8g} "
-                     f"to={when - SETTLE_CHECK:.8g}")
-    return "\n".join(lines), reads[-1]
+    # read ved over whole periods at equal spacing up to the end
+    for index, (begin, end) in enumerate(read_times(wait)):
+        lines.append(f".meas tran ved_{index}_v avg v(ved) from={begin:.8g} to={end:.8g}")
+    return "\n".join(lines), wait
 
 
-def levels_of(values, name):
-    """ved at the start of each code's reading; it must have settled to a fifth of a ladder step."""
-    levels = []
-    for index, code in enumerate(CODES):
-        late, early = values.get(f"ved_{index}_v"), values.get(f"ved_{index}_early_v")
-        if late is None or early is None:
-            raise measure.MeasureError(f"{name} printed no ved for code {code}")
-        if abs(late - early) > SETTLED_VED:
-            raise measure.MeasureError(f"{name}: ved moved {1e3 * (late - early):+.1f} mV in the last "
-                                       f"{1e9 * SETTLE_CHECK:g} ns before the reading of code {code}")
-        levels.append(late)
-    return levels
+def replay_samples(values, wait, name):
+    samples = []
+    for index in range(len(read_times(wait))):
+        value = values.get(f"ved_{index}_v")
+        if value is None or not np.isfinite(value):
+            raise measure.MeasureError(f"{name} printed no ved_{index}_v")
+        samples.append(value)
+    return samples
+
+
+def envelope_level(folder, netlist_text, corner, seed, code, period, bias_current, delay, state, seeded):
+    """ved where one code's replay settles, the samples it was read from, and the state that the replay leaves.
+
+    The replay runs on from the state given, or from the operating point without one. A code
+    whose samples do not settle on one exponential runs on, a bounded number of times, and
+    then fails the bench.
+    """
+    wait = CODE_WAIT if state else FIRST_WAIT
+    samples = []
+    for extension in range(EXTRA_COUNT + 1):
+        name = f"envelope_{code}" if extension == 0 else f"envelope_{code}_more{extension}"
+        run = solve(folder, name, lambda step, method: envelope_deck(netlist_text, corner, seed, period, bias_current,
+                                                                      delay, wait, method, step, state)[0],
+                    wait, corner, seeded, attempts=ENVELOPE_ATTEMPTS, start=state or [], state=True)
+        samples += replay_samples(run.values, wait, f"{folder.name} {name}")
+        state = run.state
+        try:
+            return settling.final_value(samples[-READ_SAMPLES:], READ_TOLERANCE), samples, state
+        except measure.MeasureError as error:
+            if extension == EXTRA_COUNT:
+                raise measure.MeasureError(f"{folder.name}: ved of code {code} had not settled after "
+                                           f"{len(samples)} samples: {error}") from None
+            print(f"{folder.name}: ved of code {code} has not settled ({error}); running on {EXTRA_WAIT * 1e9:g} ns",
+                  flush=True)
+        wait = EXTRA_WAIT
 
 
 def quantizer_deck(netlist_text, corner, seed, levels, step=QUANTIZER_STEPS[0]):
@@ -701,52 +786,73 @@ def spur_of(kvco, tones):
     return levels[worst], worst + 1
 
 
-def run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, starts):
-    """Lock phases, ripple and calibration of one seed and amplitude; returns the case's figures."""
+def run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, starts, replay, guess=None):
+    """Lock phases, ripple and calibration of one seed and amplitude; returns the case's figures.
+
+    replay holds, by seed, the state in which the seed's last envelope replay ended, and guess the
+    lock phases and slopes of the case before at the same amplitude.
+    """
     # start from the seed's operating point, or from a supply ramp where it has none
     start = starts.get(seed)
-    warm = refiq_warmup(case, text, corner, seed, amplitude, seeded)
+    with spent("refiq warm-up"):
+        warm = refiq_warmup(case, text, corner, seed, amplitude, seeded)
     try:
-        phases, slopes, table = find_lock_phases(case, text, corner, seed, amplitude, delay, target, seeded, start, warm)
+        with spent("held runs"):
+            phases, slopes, table = find_lock_phases(case, text, corner, seed, amplitude, delay, target, seeded, start,
+                                                     warm, guess)
     except NoOperatingPoint:
         print(f"{case.name}: no operating point with mismatch, starting from a supply ramp from zero", flush=True)
-        start = starts[seed] = ramp_start(case, text, corner, seed, target, seeded)
-        phases, slopes, table = find_lock_phases(case, text, corner, seed, amplitude, delay, target, seeded, start, warm)
+        with spent("supply ramp"):
+            start = starts[seed] = ramp_start(case, text, corner, seed, target, seeded)
+        with spent("held runs"):
+            phases, slopes, table = find_lock_phases(case, text, corner, seed, amplitude, delay, target, seeded, start,
+                                                     warm, guess)
     held = ", ".join(f"{phase:+.1f} deg: " + " ".join(f"{1e6 * value:+.2f}" for value in currents)
                      for phase, currents in table.items())
     print(f"  held mean currents (uA, 0000 to 1111) at {held}", flush=True)
 
-    # read the ripple on vt with each code at its lock phase
+    # read the ripple on vt with each code at its lock phase, each from where the code before left
     delays = [delay + phase / 360 * PERIOD for phase in phases]
-    for first, each in ((FIRST_CYCLES, CODE_CYCLES), (LONG_FIRST_CYCLES, LONG_CODE_CYCLES)):
-        run = solve(case, f"ripple_{first}_{each}",
-                    lambda step, method: ripple_deck(text, corner, seed, amplitude, delays, target, step, start, first,
-                                                     method, warm, each)[0],
-                    ripple_windows(first, each)[-1][1], corner, seeded, save=["v(vt)", "v(vc)"], start=start)
-        try:
-            figures = ripple_figures(run.waves, case.name, first, each)
-            break
-        except Unsettled as error:
-            # a code that has not settled is run once more with longer codes
-            if first == LONG_FIRST_CYCLES:
-                raise
-            print(f"{case.name}: {error}; running again with {LONG_FIRST_CYCLES} cycles at the first code and "
-                  f"{LONG_CODE_CYCLES} at each later one", flush=True)
-    measured = measured_phases(run.values, case.name)
-    residual = [spur.residual_phase(run.values.get(f"itia_{index}_a"), slope)
-                for index, slope in enumerate(slopes)]
-    current = run.values.get("ib_ed_a")
-    if current is None or not 1e-6 < abs(current) < 100e-6:
+    figures, measured, currents, bias = {}, [], [], []
+    state = None
+    for index, code in enumerate(CODES):
+        cycles, trims = (FIRST_CYCLES if index == 0 else CODE_CYCLES), (CODES[max(index - 1, 0)], code)
+        for extension in range(RIPPLE_EXTRA_COUNT + 1):
+            name = f"ripple_{code}" if extension == 0 else f"ripple_{code}_more{extension}"
+            with spent("ripple run"):
+                run = solve(case, name, lambda step, method: ripple_deck(text, corner, seed, amplitude, delays[index],
+                                                                         target, step, cycles, trims, state, start,
+                                                                         method, warm)[0],
+                            cycles * PERIOD, corner, seeded, save=["v(vt)", "v(vc)"], start=state or start, state=True)
+            state = run.state
+            bias.append(run.values.get("ib_ed_a"))
+            try:
+                figures[code] = ripple_figures(run.waves, case.name, code)
+                break
+            except Unsettled as error:
+                if extension == RIPPLE_EXTRA_COUNT:
+                    raise
+                print(f"{case.name}: {error}; running on {CODE_CYCLES} cycles", flush=True)
+            cycles, trims = CODE_CYCLES, (code, code)
+        measured.append(measured_phase(run.values, case.name, code))
+        currents.append(run.values.get("itia_a"))
+    residual = [spur.residual_phase(value, slope) for value, slope in zip(currents, slopes)]
+    if any(value is None for value in bias):
+        raise measure.MeasureError(f"{case.name}: a stretch of the ripple run printed no envelope detector bias")
+    current = float(np.mean(bias))
+    if not 1e-6 < abs(current) < 100e-6:
         raise measure.MeasureError(f"{case.name}: the envelope detector's bias read {current!r} A")
 
-    # let the envelope detector and quantizer pick the code
-    periods = {code: figures[code]["period"] for code in CODES}
-    stop = envelope_times()[1][-1]
-    envelope = solve(case, "envelope", lambda step, method: envelope_deck(text, corner, seed, periods, abs(current), delays,
-                                                                          method, step)[0],
-                     stop, corner, seeded, attempts=ENVELOPE_ATTEMPTS, start=[])
-    ved = levels_of(envelope.values, case.name)
-    quantizer = quantizer_run(case, text, corner, seed, ved, seeded)
+    # let the envelope detector and quantizer pick the code, each code from the state that the one before left
+    ved, samples = [], []
+    for index, code in enumerate(CODES):
+        with spent("envelope replay"):
+            level, read, replay[seed] = envelope_level(case, text, corner, seed, code, figures[code]["period"],
+                                                       abs(current), delays[index], replay.get(seed), seeded)
+        ved.append(level)
+        samples.append(read)
+    with spent("quantizer"):
+        quantizer = quantizer_run(case, text, corner, seed, ved, seeded)
     found = readings(quantizer.values, corner.vdd, case.name)
     chosen, flat = choose(found)
 
@@ -757,12 +863,13 @@ def run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, s
         tones = ", ".join(f"{1e3 * value:.3f}" for value in figures[code]["tones"])
         print(f"  {code}: lock {phases[index]:+.2f} deg (divi after refi {measured[index]:+.2f}, residual "
               f"{residual[index]:+.2f}), vt tones {tones} mV, spur {level:.2f} dBc (harmonic {order}), "
-              f"ved {1e3 * ved[index]:.1f} mV, reading {found[code]}", flush=True)
+              f"ved {1e3 * ved[index]:.1f} mV from {' '.join(f'{1e3 * value:.1f}' for value in samples[index])}, "
+              f"reading {found[code]}", flush=True)
     h2 = spur.spur_dbc(kvco, figures[chosen]["tones"][1], 2 * REFERENCE_HZ)
     print(f"  calibration keeps {chosen}{' (every reading equal, cal_flat)' if flat else ''}: {levels[chosen]:.2f} dBc, "
           f"{h2:.2f} dBc at 2 fref; {cpu_minutes():.2f} CPU-minutes so far", flush=True)
     return {"chosen": chosen, "flat": flat, "readings": found, "trimmed": levels[chosen], "untrimmed": levels[UNTRIMMED],
-            "best": min(levels.values()), "h2": h2, "phases": measured, "residual": residual}
+            "best": min(levels.values()), "h2": h2, "phases": measured, "residual": residual, "lock": (phases, slopes)}
 
 
 def main(corner_name=None, seeds=SEEDS, amplitudes=None):
@@ -780,25 +887,29 @@ def main(corner_name=None, seeds=SEEDS, amplitudes=None):
           f"{', '.join(amplitudes)} peak to peak", flush=True)
 
     # take the ring's gain at the 8 GHz lock point that the loop picks
-    band, target, kvco, _ = ringgain.eight_gigahertz(folder / "ring", text, corner)
+    with spent("ring gain"):
+        band, target, kvco, _ = ringgain.eight_gigahertz(folder / "ring", text, corner)
     print(f"band {band} reaches 8 GHz at {target:.4f} V with {kvco / 1e9:.3f} GHz/V; "
           f"{cpu_minutes():.2f} CPU-minutes so far", flush=True)
     print(f"sch_band = {band}")
     print(f"sch_kvco_ghz_per_v = {kvco / 1e9:.4f}")
 
+    # run each seed at both amplitudes in turn, so the seed's envelope replay runs on from one to the next
+    with spent("refi edge"):
+        delays = {label: lock_delay(folder / f"edge_{label}", text, AMPLITUDES[label], corner) for label in amplitudes}
     results = []
-    starts = {}
-    for label in amplitudes:
-        amplitude = AMPLITUDES[label]
-        delay = lock_delay(folder / f"edge_{label}", text, amplitude, corner)
-        for seed in seeds:
+    starts, replay, guesses = {}, {}, {}
+    for seed in seeds:
+        cells, count = seeded_cells(text, seed)
+        for label in amplitudes:
             case = folder / f"{label}_s{seed}"
             case.mkdir(parents=True, exist_ok=True)
-            cells, count = seeded_cells(text, seed)
             seeded = case / "seeded.spice"
             seeded.write_text(cells)
             print(f"{label}, seed {seed}: {count} seeded FinFETs", flush=True)
-            result = run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, starts)
+            result = run_case(case, text, corner, seed, AMPLITUDES[label], delays[label], target, kvco, seeded, starts,
+                              replay, guesses.get(label))
+            guesses[label] = result["lock"]
             print(f"sch_code_{label}_s{seed} = {CODES.index(result['chosen'])}")
             results.append(result)
 
@@ -810,4 +921,6 @@ def main(corner_name=None, seeds=SEEDS, amplitudes=None):
     print(f"sch_lock_phase_residual_max_deg = "
           f"{spur.largest_size([value for each in results for value in each['residual']]):.3f}")
     print(f"sch_cal_flat_count = {spur.flat_count([each['readings'] for each in results])}")
+    print("CPU-minutes by stage: " + ", ".join(f"{stage} {minutes:.2f}" for stage, minutes in spending.items()),
+          flush=True)
     print(f"sch_cpu_minutes = {cpu_minutes():.2f}")
