@@ -57,33 +57,44 @@ falls, so the phase moves when the trim does.
 Lock phase
 ~~~~~~~~~~
 
-For each seed and amplitude, two short runs hold ``vc`` at the lock point with a source and
-step the trim through its five codes, 1.5 reference cycles a code after 3 cycles at ``0000``,
-with the divider delayed 0 and 20 degrees after ``refi``'s rising edge. The transconductor's mean
-current over the last cycle of each code is read. The loop holds where that current rises
-through zero as the divider lags more, so each code's lock phase is where the line through the
-two held phases crosses zero (``kasro.spur.zero_phase``). Where a code's current keeps its sign
-and the line crosses more than 10 degrees outside the two phases, or falls, the bench holds once
-more along the line or 40 degrees further toward the crossing, at most three times, and takes
-the pair of held phases that brackets the rising crossing. Without the planted fault, 2 of the
-20 cases that ran on the merged blocks needed a third held run.
+The bench runs each seed at 0.2 V and then at 0.7 V peak to peak, so that the seed's envelope
+replay runs on from one amplitude to the next (see The reading).
+
+For the first seed at each amplitude, two short runs hold ``vc`` at the lock point with a source
+and step the trim through its five codes, 1.5 reference cycles a code after 3 cycles at
+``0000``, with the divider delayed 0 and 20 degrees after ``refi``'s rising edge. The
+transconductor's mean current over the last cycle of each code is read. The loop holds where
+that current rises through zero as the divider lags more, so each code's lock phase is where the
+line through the two held phases crosses zero (``kasro.spur.zero_phase``). Where a code's current
+keeps its sign and the line crosses more than 10 degrees outside the two phases, or falls, the
+bench holds once more along the line or 40 degrees further toward the crossing, at most three
+times, and takes the pair of held phases that brackets the rising crossing.
+
+Every later seed holds once, at the mean lock phase of the seed before at the same amplitude,
+and takes each code's lock phase from its current there over that seed's slope
+(``guessed_phases``). Where a slope falls, or a code's lock lies more than 10 degrees from the
+held phase, the bench holds again 20 degrees later and searches as above. The ripple run prints
+the current that is left at each lock (``sch_lock_phase_residual_max_deg``), which bounds the
+error of either way.
 
 The ripple run
 ~~~~~~~~~~~~~~
 
-One run then steps the trim through the five codes with each code's divider delay, no servo
-and the filter free, preset at the lock point. The first code holds for 4 reference cycles and
-every later code for 3, and the last two cycles of each code are read. A code whose fundamental
-on ``vt`` moves by more than 10 % between that window and the one a cycle earlier stops the
-bench, except at the first code, which is run once more with 12 cycles of warm-up. The run also
+The ripple run then steps the trim through the five codes with each code's divider delay, no
+servo and the filter free, preset at the lock point. Each code runs in a stretch of its own, a
+whole number of reference periods long, which starts where the stretch before left every node
+(``simulate(..., state=True)``), so only the change settles. The first code runs for 4
+reference cycles and every later code for 3, and the last two cycles of each code are read. A
+code whose fundamental on ``vt`` moves by more than 10 % between that window and the one a cycle
+earlier runs on for 3 more cycles, at most three times, and then stops the bench. The run also
 prints, for each code, the degrees by which ``divi``'s edge follows ``refi``'s (the lock phase
-that the row judges) and the transconductor's mean current in the read window over the held
-slope, in degrees (``sch_lock_phase_residual_max_deg``). Part of that current charges the
-filter's second and third capacitors while they settle, so it bounds the lock phase's error
-from above.
+that the row judges) and the transconductor's mean current in the read window over the slope, in
+degrees (``sch_lock_phase_residual_max_deg``). Part of that current charges the filter's second
+and third capacitors while they settle, so it bounds the lock phase's error from above.
 
-Each run is tried with Gear's second-order rule at 10 ps steps, then at 8, 5 and 2.5 ps where the
-solver gives up. 20 ps steps stalled at ``refi``'s edges at tt with either rule.
+Each stretch is tried with Gear's second-order rule at 10 ps steps, then at 8, 5 and 2.5 ps where
+the solver gives up, so a stall costs only the stretch in which it falls. 20 ps steps stalled
+at ``refi``'s edges at tt with either rule.
 
 refiq's warm-up
 ~~~~~~~~~~~~~~~
@@ -91,24 +102,35 @@ refiq's warm-up
 The duty-corrected ``refiq`` settles its integrators with a time constant of up to about 10
 reference cycles. A run of ``refiq`` alone, loaded with the detector's switch gates, therefore
 settles them once per seed and amplitude on a sine that rises with a 4 ns time constant over 40
-cycles and ends on a whole period. Every held and ripple run of that case starts from an
-operating point with ``refiq``'s nodes held where the warm-up left them.
+cycles and ends on a whole period. Every held run and the first stretch of the ripple run start
+from an operating point with ``refiq``'s nodes held where the warm-up left them.
 
 The reading
 ~~~~~~~~~~~
 
-One period of ``vc`` at each code, with its drift taken out, is replayed into ``envdet`` for
-200 ns at the first code and 120 ns at each later one. Each replayed period starts on a whole
-reference period of the ripple run, and the divider phases drive the synchronous detector's
-``divi`` and ``divq`` with that code's delay, so the switching keeps its place against the
-ripple. The detector's bias is the current that the bias block delivered in the ripple run,
-through a PMOS mirror. ``ved`` must move by less than 4 mV over the last 20 ns before each
-reading, or the bench stops.
+Each code's last period of ``vc``, with its drift taken out, is replayed into ``envdet`` in a run
+of its own. The replay starts on a whole reference period, and the divider phases drive the
+synchronous detector's ``divi`` and ``divq`` with that code's delay, so the switching keeps its
+place against the ripple. The detector's bias is the current that the bias block delivered in the
+ripple run, through a PMOS mirror. The first code of a seed starts from the operating point and
+runs 72 ns. Every later code, and the seed's first code at 0.7 V, starts where the replay before
+left every node, with ``vc`` at the new period's first point, and runs 56 ns.
 
-The quantizer then runs on each code's ``ved`` in a short run of its own at 5 ps (2.5 ps where
+``ved`` settles with a slow pole of about 25 ns at tt, so each code is read from four means of
+``ved`` over 4 ns, 8 ns apart, the last ending where the replay ends. The exponential through the
+last three gives the level at which ``ved`` settles (``kasro/settling.py``), and the first must lie
+on the same exponential within 2 mV, which refuses a wave whose faster poles are still moving. A
+last change so small that even a ratio of 0.8 between changes leaves under 2 mV to come counts as
+settled. A code that fails either test runs on for 16 ns, at most three times, and then stops
+the bench, so every code is settled before it is read. Each replay is tried with the trapezoidal
+rule at 10 ps and falls back to 5 and 2.5 ps on its own.
+
+The quantizer then runs on each code's level in a short run of its own at 5 ps (2.5 ps where
 the solver gives up). The trial bit is set half a period before each strobe, and the answer is
 held and kept from half a period after it. Calibration keeps the first code with the smallest
 reading, and equal readings at every code give ``cal_flat`` and code ``0011``.
+
+The bench prints its CPU-minutes by stage at the end.
 
 Spur and figures
 ~~~~~~~~~~~~~~~~

@@ -367,6 +367,9 @@ def test_an_unsettled_code_names_itself():
     assert figures["tones"][0] == pytest.approx(1e-4, rel=0.01)
     assert figures["tones"][1] == pytest.approx(2e-4, rel=0.01)
     assert len(figures["period"]) == spur_bench.REPLAY_POINTS
+    print("a stretch started from a state, whose first point falls 80 fs in, reads the same")
+    late = {"time": np.concatenate([[8e-14], time[1:]]), "v(vt)": steady, "v(vc)": steady}
+    assert spur_bench.ripple_figures(late, "case", "0111")["tones"][1] == pytest.approx(2e-4, rel=0.01)
 
 
 # lock phase from held runs

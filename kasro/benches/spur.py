@@ -35,6 +35,7 @@ CODE_CYCLES = 3
 # faulted detector seed 101 at tt had not settled at code 0111 after 3. Such a code runs on for
 # CODE_CYCLES more, at most RIPPLE_EXTRA_COUNT times.
 RIPPLE_EXTRA_COUNT = 3
+FIRST_POINT = 1e-12
 READ_CYCLES = 2
 # Integration rule and step of each attempt, the next taken where the solver gives up. Both rules
 # stalled at refi's edges at 20 ps at tt. At 10 ps gear stalled in 7 of 17 runs at tt and 9 of 10
@@ -544,22 +545,25 @@ def find_lock_phases(folder, netlist_text, corner, seed, amplitude, delay, targe
 
 def ripple_figures(waves, name, code):
     """Tone amplitudes on vt and one detrended period of vc at the end of one code's stretch."""
-    time = waves["time"]
+    time, vt, vc = waves["time"], waves["v(vt)"], waves["v(vc)"]
+
+    # A stretch that starts from a state (uic) writes its first point a few tens of femtoseconds in,
+    # so the start is taken to hold that point's values.
+    if 0 < time[0] <= FIRST_POINT:
+        time, vt, vc = np.insert(time, 0, 0.0), np.insert(vt, 0, vt[0]), np.insert(vc, 0, vc[0])
     end = time[-1]
-    tones = [spur.tone_amplitude(time, waves["v(vt)"], REFERENCE_HZ, READ_CYCLES, order)
-             for order in range(1, HARMONICS + 1)]
+    tones = [spur.tone_amplitude(time, vt, REFERENCE_HZ, READ_CYCLES, order) for order in range(1, HARMONICS + 1)]
 
     # check that the read window and the one a cycle earlier give the same fundamental
     last = tones[0]
     cut = end - PERIOD
     earlier = time < cut
-    previous = spur.tone_amplitude(np.append(time[earlier], cut),
-                                   np.append(waves["v(vt)"][earlier], np.interp(cut, time, waves["v(vt)"])),
+    previous = spur.tone_amplitude(np.append(time[earlier], cut), np.append(vt[earlier], np.interp(cut, time, vt)),
                                    REFERENCE_HZ, READ_CYCLES)
     if abs(last - previous) > max(SETTLED_SHARE * last, SETTLED_UV * 1e-6):
         raise Unsettled(f"{name}, code {code}: the ripple at fref moved from {1e3 * previous:.3f} to "
                         f"{1e3 * last:.3f} mV between the last two cycles, so it had not settled", code)
-    return {"tones": tones, "period": replay_period(time, waves["v(vc)"], end)}
+    return {"tones": tones, "period": replay_period(time, vc, end)}
 
 
 def replay_period(time, wave, end):
