@@ -226,7 +226,7 @@ def test_ripple_deck_starts_the_run_or_runs_on_from_the_state_given():
     assert stop == pytest.approx(12e-9)
     assert all(line in lines for line in state) and not any(line.startswith(".ic v(vc)=0.35 ") for line in lines)
     assert "Vtrim0 trim0 0 PWL(0 0 20p 0.7)" in lines and "Vtrim1 trim1 0 PWL(0 0 20p 0)" in lines
-    assert ".tran 8e-12 1.2e-08 0 8e-12 uic" in lines
+    assert ".tran 8e-12 1.2e-08 0 8e-12" in lines
     assert ".meas tran ib_ed_a avg i(Vib_ed) from=0 to=1.2e-08" in lines
 
 
@@ -306,10 +306,10 @@ def test_envelope_deck_replays_whole_periods_from_the_state_given():
     start = [".ic v(xenvdet.p1f)=0.3", ".ic v(vc)=0.351", ".ic v(ri)=0.7", ".ic v(ved)=0.12"]
     deck, _ = spur_bench.envelope_deck(block_netlist(), corner, 5, period, 10e-6, 1e-9, 56e-9, start=start)
     lines = deck.splitlines()
-    print("the state is kept, with vc at the code's own first point, and the run starts from it")
+    print("the state is kept, with vc at the code's own first point, and held through the operating point")
     assert ".ic v(xenvdet.p1f)=0.3" in lines and ".ic v(ved)=0.12" in lines and ".ic v(ri)=0.7" in lines
     assert ".ic v(vc)=0.351" not in lines and ".ic v(vc)=0.35" in lines
-    assert ".tran 1e-11 5.6e-08 0 1e-11 uic" in lines
+    assert ".tran 1e-11 5.6e-08 0 1e-11" in lines
     fresh, _ = spur_bench.envelope_deck(block_netlist(), corner, 5, period, 10e-6, 1e-9, 72e-9)
     assert ".tran 1e-11 7.2e-08 0 1e-11" in fresh.splitlines()
     print("the replayed period repeats for 14 whole periods and ends where it started")

@@ -309,6 +309,9 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, cycl
     the lock point. With state every node starts where the stretch before ended, and the trim
     steps from the first code of trims to the second. A stretch is a whole number of reference
     periods, so the reference and the divider phases run on without a break.
+
+    A state is held through an operating point rather than taken with uic, because uic starts the
+    FinFETs' charges at zero, and their first step then kicked vt by 3 mV and stalled the solver.
     """
     stop = cycles * PERIOD
     vdd = corner.vdd
@@ -320,7 +323,7 @@ def ripple_deck(netlist_text, corner, seed, amplitude, delay, target, step, cycl
         lines += ["* filter preset at the lock point", f".ic v(vc)={target:.6g} v(vt)={target:.6g} v(xlpf.vc1)={target:.6g}"]
         lines += initial_lines(start, warm)
     begin = stop - READ_CYCLES * PERIOD
-    lines += [f".option method={method}", f".tran {step:g} {stop:.6g} 0 {step:g}{' uic' if state or start else ''}",
+    lines += [f".option method={method}", f".tran {step:g} {stop:.6g} 0 {step:g}{' uic' if start and not state else ''}",
               f".meas tran ib_ed_a avg i(Vib_ed) from={0 if state else PERIOD:g} to={stop:.6g}",
               f".meas tran itia_a avg i(Vtia) from={begin:.6g} to={stop:.6g}",
               f".meas tran refi_s when v(refi)={vdd / 2:g} rise=1 td={begin:.6g}",
@@ -547,8 +550,8 @@ def ripple_figures(waves, name, code):
     """Tone amplitudes on vt and one detrended period of vc at the end of one code's stretch."""
     time, vt, vc = waves["time"], waves["v(vt)"], waves["v(vc)"]
 
-    # A stretch that starts from a state (uic) writes its first point a few tens of femtoseconds in,
-    # so the start is taken to hold that point's values.
+    # A first stretch that starts from a supply ramp's state (uic) writes its first point a few tens
+    # of femtoseconds in, so the start is taken to hold that point's values.
     if 0 < time[0] <= FIRST_POINT:
         time, vt, vc = np.insert(time, 0, 0.0), np.insert(vt, 0, vt[0]), np.insert(vc, 0, vc[0])
     end = time[-1]
@@ -621,12 +624,10 @@ def envelope_deck(netlist_text, corner, seed, period, bias_current, delay, wait,
               "Cved ved 0 2f",
               ""]
     if start:
-        # Keep the nodes that sources drive in the start too, because uic starts every node left out
-        # at zero, and vc's step through the input coupling then upsets envdet for 40 ns.
         lines += ["* every node where the previous code left it", *[line for line in start if not REPLAY_INPUT.match(line)],
                   f".ic v(vc)={period[0]:.6g}"]
     lines += [f".option method={method}",
-              f".tran {step:g} {wait:.8g} 0 {step:g}{' uic' if start else ''}"]
+              f".tran {step:g} {wait:.8g} 0 {step:g}"]
 
     # read ved over whole periods at equal spacing up to the end
     for index, (begin, end) in enumerate(read_times(wait)):
