@@ -551,6 +551,33 @@ Design failures
      - A start away from the seed's own settled state.
      - A run with an unsettled code is run once more with 12 cycles at the first code and 6 at
        each later one.
+   * - Runs that start from a saved state with ``uic`` jumped at their first step (``vt`` by 3 mV
+       in 5 fs), the ripple then read unsettled at every code after the first, and each such run
+       stalled at 10 ps within 2 ns.
+     - ``uic`` starts the FinFETs' charges at zero, so their first step draws the whole charge of
+       every device at once.
+     - Every stretch and replay holds its saved state through an operating point, without ``uic``,
+       and starts with no jump.
+   * - A replay that left ``vc`` out of its saved state read up to 40 mV low at every later code.
+     - ``vc`` then began at 0 V and stepped to its level through ``envdet``'s 40 fF input coupling,
+       which upset the input stage for about 40 ns.
+     - The saved state keeps every node, with ``vc`` at the new period's first point.
+   * - A settling test that took two changes within its 2 mV tolerance as settled passed a ``ved``
+       that rose 0.7 mV every 8 ns with 40 mV still to go.
+     - A tolerance on the changes bounds nothing when the time constant is long.
+     - Only a last change under a quarter of the tolerance counts as settled, which bounds what is
+       left at a ratio of 0.8, and an earlier fourth sample must lie on the exponential.
+   * - Held, ripple and replay runs stall 30 to 35 ps after a divider source's edge, and the
+       quantizer at its first strobe, at 10 ps and above. Newton fails at every step down to
+       1e-23 s, with ``itl4`` 200, ``gmin`` 1e-9, ``rshunt`` 1e7 or 1e12, ``reltol`` 1e-4 or
+       1e-2, ``abstol``, ``vntol``, ``trtol`` 1 to 500, ``chgtol``, ``xmu`` 0.4, ``maxord`` 1 and
+       the sparse solver alike.
+     - Not found. The failure does not depend on the step once it has begun, so it is a Newton
+       divergence at a switching event that ngspice does not recover from, not a step too large
+       for a node.
+     - Each stretch, replay and run falls back to a shorter step on its own, so a stall costs only
+       the stretch in which it falls. Extra breakpoints after each edge let 10 and 20 ps pass, but
+       with as many points as 8 ps.
    * - The quantizer run stopped at its first strobe at 20 ps, and at ff_cold at 5 ps.
      - Trapezoidal steps through the comparator's regeneration.
      - The quantizer reads in a short run of its own at 5 ps, and at 2.5 ps where that gives up.
