@@ -457,25 +457,60 @@ Cost
 
 The CPU table gives the bench 8 CPU-minutes a corner. It does not meet that.
 
-On the present blocks at tt (commit fb7104a) the bench took 15.15 CPU-minutes: 0.60 for the
-ring's held runs, 3.1 for the held runs, 5.2 for the ripple runs, 1.1 for the envelope replays
-at 20 ps and 1.2 for the quantizer, and 3.8 in attempts that stalled at 10 ps before a shorter
-step ran. A held run of 9 cycles takes about 10 s at 10 ps, and a ripple run of 16 cycles about
-20 s at 10 ps or 45 s at 8 ps.
+Where the time went
+~~~~~~~~~~~~~~~~~~~
 
-The merged blocks cost far more, because the synchronous envelope detector needs 5 ps steps
-through its 640 ns replay (about 3 CPU-minutes a case at tt), and at ss_cold 2.5 ps after a stall
-at 5 ps (about 6), while ``refiq``'s warm-up adds about 11 s a case. The whole runs took 47.58
-CPU-minutes at tt and 58.38 at ss_cold (4 to 9 a case), the two-case runs 9.06 at ss_hot and
-11.63 at ff_hot, and ff_cold does not run through at all. The envelope replay is where the bench
-must be cut next: a replay that reads each code's ``ved`` without a 5 ps step, or a detector that
-the solver passes at 10 ps.
+The earlier method was profiled once at tt on the merged blocks, with
+``python3 -m kasro.bench spur --corner tt`` at commit e650b1b run under a wrapper (not committed)
+that timed every ngspice run and counted its time points. It took 51.53 CPU-minutes, beside
+other workers' runs on the same machine, and repeated the figures of the merged-block run below
+to the hundredth of a dB.
 
-Running the held and ripple runs at 10 ps on every case would bring the present blocks near 11
-CPU-minutes. The bias block costs about a third of each step of the held and ripple runs and
-gives only DC, so holding its stages at their operating point, as the model bench does, is the
-next saving. The stalls themselves go with the detector's switch nodes (see the design
-failures).
+=================== ======== ====== ============ ====== =========================
+Stage               CPU-min  Share  Time points  Runs   Runs that stalled (min)
+=================== ======== ====== ============ ====== =========================
+Ring gain           0.66     1 %    12,088       8      0
+``refi`` edge       0.11     0 %    8,016        2      0
+Supply ramp         1.89     4 %    22,266       2      1 (0.24)
+refiq's warm-up     2.64     5 %    185,586      13     5 (0.38)
+Held runs           3.91     8 %    69,459       23     7 (0.43)
+Ripple runs         16.33    32 %   188,189      26     16 (4.28)
+Envelope replays    24.72    48 %   1,179,990    8      0
+Quantizer           1.26     2 %    164,600      8      0
+Total               51.52           1,830,194    90
+=================== ======== ====== ============ ====== =========================
+
+The envelope replay of 640 ns at 5 ps, about 147,000 points a case at 1.3 ms each, is half of
+the cost. The ripple runs are a third, and a quarter of that went into attempts that stalled
+before a shorter step ran, including two whole reruns with longer codes at 5 ps (seed 202,
+started from its supply ramp, and seed 303 at 0.7 V). The ripple deck costs about 6 ms a point
+with ``envdet`` as the load on ``vc``, and about 4 ms without it.
+
+Attempts
+~~~~~~~~
+
+Each change was run at tt, on the schematic, and weighed by its CPU-minutes.
+
+========================================================== ================= =======================
+Change                                                     Run               CPU-minutes
+========================================================== ================= =======================
+Earlier method (above)                                     commit e650b1b    51.53 a corner
+Replay of each code in a run of its own, from the state    hand run of one   envelope replays 1.2
+the code before left, read from three means                case (0.2 V, seed for the case, against
+                                                           101)              4.4
+The same with the ripple run in one stretch a code         whole corner,     TT_NEW a corner
+(``simulate(..., state=True)``) and one held run for       commit 2abf010
+every seed after the first
+The replay at 10 ps with the trapezoidal rule              same run          stalled in STALLS of
+                                                                             REPLAYS replays
+Ring gain from the three held points across the window     ring runs of      saves 0.13, but reads
+in place of two held runs 20 mV either side                the profile       2.137 GHz/V against
+                                                                             2.202 (3 %), not taken
+refiq's warm-up at 20 ps, the quantizer at 10 ps           hand runs of one  both stalled (22 ns
+                                                           case's decks      and the first strobe)
+========================================================== ================= =======================
+
+CORNER_TEXT
 
 Design failures
 ---------------

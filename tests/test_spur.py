@@ -353,6 +353,17 @@ def test_one_held_phase_and_the_slopes_before_give_each_lock():
         spur_bench.guessed_phases(3.0, [float("nan")] * 5, slopes)
 
 
+def test_a_missed_guess_holds_next_toward_the_lock():
+    print("+9.4 uA on 0.5 uA/deg at +1.9 degrees points 18.8 degrees down, and a huge current stops at 40")
+    slopes = [0.5e-6] * 5
+    assert spur_bench.second_phase(1.9, [0, 0, 9.4e-6, 0, 0], slopes) == pytest.approx(-16.9)
+    assert spur_bench.second_phase(1.9, [0, 0, -9.4e-6, 0, 0], slopes) == pytest.approx(20.7)
+    assert spur_bench.second_phase(0.0, [0, 0, 90e-6, 0, 0], slopes) == pytest.approx(-40.0)
+    print("a small step is widened to the usual spacing, and a falling slope takes it upward")
+    assert spur_bench.second_phase(0.0, [0, 0, 2e-6, 0, 0], slopes) == pytest.approx(-20.0)
+    assert spur_bench.second_phase(0.0, [0, 0, 2e-6, 0, 0], [-0.5e-6] * 5) == pytest.approx(20.0)
+
+
 def test_an_unsettled_code_names_itself():
     print("a fundamental that grows 30 % a cycle through a 3-cycle stretch is refused, naming its code")
     time = np.arange(0, 12e-9 + 2.5e-12, 5e-12)

@@ -502,6 +502,17 @@ def guessed_phases(middle, currents, slopes):
     return found
 
 
+def second_phase(middle, currents, slopes):
+    """Where to hold after a guess that missed: toward the middle code's lock along its guessed slope,
+    at most SEARCH_DEG away, or HELD_PHASES_DEG apart where that slope does not rise."""
+    index = CODES.index(UNTRIMMED)
+    spacing = HELD_PHASES_DEG[1] - HELD_PHASES_DEG[0]
+    if not (np.isfinite(slopes[index]) and slopes[index] > 0):
+        return round(middle + spacing, 1)
+    step = float(np.clip(-spur.residual_phase(currents[index], slopes[index]), -SEARCH_DEG, SEARCH_DEG))
+    return round(middle + (step if abs(step) >= spacing / 2 else np.copysign(spacing, step)), 1)
+
+
 def find_lock_phases(folder, netlist_text, corner, seed, amplitude, delay, target, seeded, start, warm, guess=None):
     """Each code's lock phase in degrees after refi's edge, the slope there in A per degree, and the held currents.
 
@@ -527,9 +538,10 @@ def find_lock_phases(folder, netlist_text, corner, seed, amplitude, delay, targe
         found = guessed_phases(middle, table[middle], slopes)
         if found:
             return found, list(slopes), table
+        second = second_phase(middle, table[middle], slopes)
         print(f"{folder.name}: the held currents at {middle:+.1f} degrees put a lock beyond {BRACKET_DEG:g} degrees "
-              f"with the slopes of the case before; holding at a second phase", flush=True)
-        held_at(round(middle + HELD_PHASES_DEG[1] - HELD_PHASES_DEG[0], 1))
+              f"with the slopes of the case before; holding at {second:+.1f} degrees", flush=True)
+        held_at(second)
     else:
         for phase in HELD_PHASES_DEG:
             held_at(phase)
