@@ -223,6 +223,45 @@ degree of lock phase moves a ripple that small by that much. The kept codes of s
 303 differ because readings one quantizer step apart decide them, and two calibrations read
 flat with the method against four with the servo.
 
+The faster method against the earlier one
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The faster method was run at tt on the same merged blocks as the earlier method's profile
+(``python3 -m kasro.bench spur --corner tt`` at commit 2abf010, against commit e650b1b, both on
+the schematic), so that the servo check above carries over. The table gives each case's kept
+code, its spur and the largest lock phase over the codes.
+
+========== ====== ============== ================== ================== ================
+Amplitude  Seed   Kept code,     Spur at kept code  2 fref at kept     Lock phase, code
+                  earlier/faster earlier/faster     code (dBc)         0000 (deg)
+                                 (dBc)              earlier/faster     earlier/faster
+========== ====== ============== ================== ================== ================
+0.2 V      101    0001 / 0001    -66.93 / -68.14    -85.66 / -86.20    +1.58 / +1.54
+0.2 V      202    0011 / 0011    -64.83 / -63.84    -86.45 / -85.17    +9.19 / +6.83
+0.2 V      303    0011 / 0011    -62.94 / -65.62    -78.92 / -77.09    -4.85 / -3.43
+0.2 V      404    0001 / 0001    -76.41 / -75.03    -82.19 / -82.63    +2.18 / -0.77
+0.7 V      101    0001 / 0001    -66.11 / -71.09    -85.70 / -86.82    +2.00 / +1.99
+0.7 V      202    0011 / 0011    -66.41 / -65.71    -86.88 / -85.55    +9.57 / +6.86
+0.7 V      303    0011 / 0011    -63.87 / -64.08    -78.61 / -78.28    -4.56 / -3.48
+0.7 V      404    0001 / 0001    -73.80 / -73.96    -82.07 / -82.91    +2.97 / -0.67
+========== ====== ============== ================== ================== ================
+
+Every case keeps the same code. Of the 40 readings, 35 are equal and 5 differ by one quantizer
+step, each beside a ladder threshold (for example ``ved`` of 143.7 and 146.3 mV at ``0011`` of
+seed 101 at 0.2 V, read 4 and 5), where the three-sample level lies 0.5 to 3 mV above the level
+that a 120 ns wait reached. ``sch_trimmed_dbc`` moves from -62.94 to -63.84 dBc,
+``sch_h2_trimmed_dbc`` from -78.61 to -77.09 dBc, ``sch_lock_phase_max_deg`` from 9.57 to 6.86
+degrees and ``sch_lock_phase_residual_max_deg`` from 2.48 to 1.50 degrees.
+
+The lock phases of seed 101, held twice in both, agree within 0.04 degrees. The later seeds,
+held once near their lock, sit 1.1 to 3.0 degrees from the line through 0 and 20 degrees, and
+leave less current in the ripple run (a residual of at most 1.50 degrees against 2.48), so the
+single held run lies nearer the lock than the line's crossing. The spurs below -64 dBc, where the
+fundamental on ``vt`` is 0.06 to 0.1 mV, move by up to 5 dB. The stretch that starts the ripple
+run repeats the earlier method's first 4 cycles, and its fundamental at ``0000`` for seed 101 at
+0.2 V read 0.060 mV at 10 ps against 0.099 mV at 8 ps, so the solver's step alone moves a ripple
+that small by that much. Spurs within 3 dB of the highest case agree within 2.7 dB.
+
 Results
 -------
 
