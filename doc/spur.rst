@@ -93,8 +93,9 @@ degrees (``sch_lock_phase_residual_max_deg``). Part of that current charges the 
 and third capacitors while they settle, so it bounds the lock phase's error from above.
 
 Each stretch is tried with Gear's second-order rule at 10 ps steps, then at 8, 5 and 2.5 ps where
-the solver gives up, so a stall costs only the stretch in which it falls. 20 ps steps stalled
-at ``refi``'s edges at tt with either rule.
+the solver gives up, so a stall costs only the stretch in which it falls. The next stretch of
+the case starts at the step that last converged, because a case that stalled once mostly stalls
+again. 20 ps steps stalled at ``refi``'s edges at tt with either rule.
 
 refiq's warm-up
 ~~~~~~~~~~~~~~~
@@ -123,7 +124,8 @@ on the same exponential within 2 mV, which refuses a wave whose faster poles are
 last change so small that even a ratio of 0.8 between changes leaves under 2 mV to come counts as
 settled. A code that fails either test runs on for 16 ns, at most three times, and then stops
 the bench, so every code is settled before it is read. Each replay is tried with the trapezoidal
-rule at 10 ps and falls back to 5 and 2.5 ps on its own.
+rule at 10 ps and falls back to 5 and 2.5 ps on its own, and the next replay of the case starts
+at the step that last converged.
 
 The quantizer then runs on each code's level in a short run of its own at 5 ps (2.5 ps where
 the solver gives up). The trial bit is set half a period before each strobe, and the answer is

@@ -364,6 +364,29 @@ def test_a_missed_guess_holds_next_toward_the_lock():
     assert spur_bench.second_phase(0.0, [0, 0, 2e-6, 0, 0], [-0.5e-6] * 5) == pytest.approx(20.0)
 
 
+def test_a_stretch_starts_at_the_step_that_last_converged(tmp_path, monkeypatch):
+    print("10 ps stalls and 8 ps runs; the next stretch of the case starts at 8 ps")
+    tried = []
+
+    def simulate(body, folder, label, stop, **options):
+        tried.append(body)
+        if body == "10 ps":
+            (folder / f"{label}.log").write_text("Timestep too small")
+            raise spice.SpiceError(f"{label}: ngspice reported 'Timestep too small'")
+        return body
+
+    monkeypatch.setattr(spice, "simulate", simulate)
+    corner = spice.corner("tt")
+    known = {}
+    make = lambda step, method: f"{step * 1e12:g} ps"
+    assert spur_bench.solve(tmp_path, "first", make, 1e-9, corner, "seeded", start=[], known=known) == "8 ps"
+    assert spur_bench.solve(tmp_path, "second", make, 1e-9, corner, "seeded", start=[], known=known) == "8 ps"
+    assert tried == ["10 ps", "8 ps", "8 ps"]
+    print("without a memory every run starts at 10 ps")
+    assert spur_bench.solve(tmp_path, "third", make, 1e-9, corner, "seeded", start=[]) == "8 ps"
+    assert tried[-2:] == ["10 ps", "8 ps"]
+
+
 def test_an_unsettled_code_names_itself():
     print("a fundamental that grows 30 % a cycle through a 3-cycle stretch is refused, naming its code")
     time = np.arange(0, 12e-9 + 2.5e-12, 5e-12)

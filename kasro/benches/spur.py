@@ -420,14 +420,24 @@ def initial_lines(start, warm):
             *[line for line in start if not line.startswith(".ic v(xrefiq.")], *warm]
 
 
-def solve(folder, name, make, stop, corner, seeded, save=(), start=None, attempts=ATTEMPTS, state=False):
-    """Run a deck through its attempts until one converges; a deck with no operating point reports it."""
+def solve(folder, name, make, stop, corner, seeded, save=(), start=None, attempts=ATTEMPTS, state=False, known=None):
+    """Run a deck through its attempts until one converges; a deck with no operating point reports it.
+
+    known, a dict, keeps the attempt that last converged for each list of attempts, and the next
+    run starts there, because a case whose stretch stalled at one step mostly stalls at it again.
+    """
+    first = known.get(attempts, 0) if known is not None else 0
     for attempt, (method, step) in enumerate(attempts):
+        if attempt < first:
+            continue
         body = make(step, method)
         label = name if attempt == 0 else f"{name}_retry{attempt}"
         try:
-            return spice.simulate(body, folder, label, stop, save=save, corner_name=corner.name, includes=[seeded],
-                                  state=state)
+            run = spice.simulate(body, folder, label, stop, save=save, corner_name=corner.name, includes=[seeded],
+                                 state=state)
+            if known is not None:
+                known[attempts] = attempt
+            return run
         except spice.SpiceError as error:
             if "timestep too small" not in str(error).lower():
                 raise
@@ -657,7 +667,7 @@ def replay_samples(values, wait, name):
     return samples
 
 
-def envelope_level(folder, netlist_text, corner, seed, code, period, bias_current, delay, state, seeded):
+def envelope_level(folder, netlist_text, corner, seed, code, period, bias_current, delay, state, seeded, known=None):
     """ved where one code's replay settles, the samples it was read from, and the state that the replay leaves.
 
     The replay runs on from the state given, or from the operating point without one. A code
@@ -670,7 +680,7 @@ def envelope_level(folder, netlist_text, corner, seed, code, period, bias_curren
         name = f"envelope_{code}" if extension == 0 else f"envelope_{code}_more{extension}"
         run = solve(folder, name, lambda step, method: envelope_deck(netlist_text, corner, seed, period, bias_current,
                                                                       delay, wait, method, step, state)[0],
-                    wait, corner, seeded, attempts=ENVELOPE_ATTEMPTS, start=state or [], state=True)
+                    wait, corner, seeded, attempts=ENVELOPE_ATTEMPTS, start=state or [], state=True, known=known)
         samples += replay_samples(run.values, wait, f"{folder.name} {name}")
         state = run.state
         try:
@@ -832,6 +842,7 @@ def run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, s
     delays = [delay + phase / 360 * PERIOD for phase in phases]
     figures, measured, currents, bias = {}, [], [], []
     state = None
+    known = {}
     for index, code in enumerate(CODES):
         cycles, trims = (FIRST_CYCLES if index == 0 else CODE_CYCLES), (CODES[max(index - 1, 0)], code)
         for extension in range(RIPPLE_EXTRA_COUNT + 1):
@@ -840,7 +851,8 @@ def run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, s
                 run = solve(case, name, lambda step, method: ripple_deck(text, corner, seed, amplitude, delays[index],
                                                                          target, step, cycles, trims, state, start,
                                                                          method, warm)[0],
-                            cycles * PERIOD, corner, seeded, save=["v(vt)", "v(vc)"], start=state or start, state=True)
+                            cycles * PERIOD, corner, seeded, save=["v(vt)", "v(vc)"], start=state or start, state=True,
+                            known=known)
             state = run.state
             bias.append(run.values.get("ib_ed_a"))
             try:
@@ -865,7 +877,7 @@ def run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, s
     for index, code in enumerate(CODES):
         with spent("envelope replay"):
             level, read, replay[seed] = envelope_level(case, text, corner, seed, code, figures[code]["period"],
-                                                       abs(current), delays[index], replay.get(seed), seeded)
+                                                       abs(current), delays[index], replay.get(seed), seeded, known)
         ved.append(level)
         samples.append(read)
     with spent("quantizer"):
