@@ -14,10 +14,9 @@ You run it at one corner with::
 
 which calls ``python3 -m kasro.bench spur --corner tt``. Pin it to a core with ``taskset`` as
 every other run. The bench writes its decks and logs under ``build/runs/spur/CORNER``, one folder
-for each amplitude and seed. The bench is not in the sign-off run yet, because a corner takes 48
-to 58 CPU-minutes on the merged blocks against the 8 that the CI time allows (see Cost), so its
-rows ``spur_h2`` and ``lock_phase`` and the fault below are not in the sign-off configuration
-either, and the open items list them.
+for each amplitude and seed. The sign-off run runs it at every corner, with its own rows
+``spur_h2`` and ``lock_phase`` and the planted fault ``complementary_phase``. A corner takes
+COST_RANGE CPU-minutes, against the 8 that the CI time allows (see Cost).
 
 How the bench works
 -------------------
@@ -460,7 +459,32 @@ whose mean is largest at zero phase and has no slope there, so the primary mixer
 cancel the complementary tail's extra current, and the loop balances far from ``refi``'s edge.
 A fault entry that expects the row ``lock_phase`` to fail waits for the bench to enter the sign-off run.
 
-On the present blocks, a run at tt on a patched copy of commit 7a06af8 (stopped after three
+The entry ``complementary_phase`` of the sign-off configuration expects the row ``lock_phase`` to
+fail. A whole run of the faster method at tt on a copy of commit 2abf010 with the patch applied
+(``patch -p1``, as the sign-off run applies it), on the merged blocks and the schematic, took
+29.76 CPU-minutes and gave:
+
+========== ====== ============================ ============ ============================
+Amplitude  Seed   Lock phase, ``divi`` after   Kept code    Spur at kept code (dBc), all
+                  ``refi`` (deg)                            at twice the reference
+========== ====== ============================ ============ ============================
+0.2 V      101    -49.4 to -42.5               ``0000``     -48.72
+0.2 V      202    -43.2 to -41.0               ``1111``     -53.43
+0.2 V      303    -55.9 to -49.5               ``0000``     -44.67
+0.2 V      404    -51.9 to -49.4               ``0000``     -54.97
+0.7 V      101    -49.7 to -42.6               ``0000``     -48.73
+0.7 V      202    -43.3 to -41.1               ``1111``     -53.45
+0.7 V      303    -55.9 to -49.4               ``0000``     -44.67
+0.7 V      404    -51.8 to -49.1               ``0000``     -54.94
+========== ====== ============================ ============ ============================
+
+``sch_lock_phase_max_deg`` reads 55.88 degrees, so ``lock_phase`` (at most 25) fails, against
+6.86 without the fault on the same blocks. ``sch_h2_trimmed_dbc`` reads -44.67 dBc and fails
+``spur_h2`` (at most -55) as well, and ``sch_trimmed_dbc`` reads -44.67 dBc, still inside the
+locked row ``spur``. Seed 101 needed four held runs to bracket the faulted lock, seeds 202 and
+404 one each from the seed before, and seed 303, whose lock lies further out, three.
+
+The earlier runs follow. On the present blocks, a run at tt on a patched copy of commit 7a06af8 (stopped after three
 cases to free its core) gave:
 
 ========== ====== ============================== =========================== =============
