@@ -119,9 +119,10 @@ left every node, with ``vc`` at the new period's first point, and runs 56 ns.
 ``ved`` settles with a slow pole of about 25 ns at tt, so each code is read from four means of
 ``ved`` over 4 ns, 8 ns apart, the last ending where the replay ends. The exponential through the
 last three gives the level at which ``ved`` settles (``kasro/settling.py``), and the first must lie
-on the same exponential within 2 mV, which refuses a wave whose faster poles are still moving. A
-last change so small that even a ratio of 0.8 between changes leaves under 2 mV to come counts as
-settled. A code that fails either test runs on for 16 ns, at most three times, and then stops
+on the same exponential within 2 mV, which refuses a wave whose faster poles are still moving.
+Successive changes may shrink by a ratio of up to 0.95, because the second envelope detector's
+slowest tail at ff_cold shrank by 0.895 every 8 ns on a clean exponential. Changes that do not
+shrink count as settled only where even that ratio would leave under 2 mV to come. A code that fails either test runs on for 16 ns, at most three times, and then stops
 the bench, so every code is settled before it is read. Each replay is tried with the trapezoidal
 rule at 10 ps and falls back to 5 and 2.5 ps on its own, and the next replay of the case starts
 at the step that last converged.

@@ -4,10 +4,9 @@ import math
 
 from .measure import MeasureError
 
-# Largest ratio of successive changes that still counts as settling. At 0.8 the remainder after
-# the last sample is four times the last change, and a little noise on two small changes would
-# swing the estimate far.
-LARGEST_RATIO = 0.8
+# Largest ratio of successive changes that still counts as settling. envdet's slowest tail at
+# ff_cold changed by 0.895 of itself every 8 ns, on a clean exponential.
+LARGEST_RATIO = 0.95
 
 
 def final_value(samples, tolerance, largest_ratio=LARGEST_RATIO):
@@ -15,8 +14,8 @@ def final_value(samples, tolerance, largest_ratio=LARGEST_RATIO):
 
     A first-order settling y = A + B exp(-t/tau) changes by the same ratio r = exp(-spacing/tau)
     between each pair of samples, so A lies r/(1 - r) of the last change beyond the last sample.
-    A last change so small that even the largest ratio leaves less than tolerance to come counts
-    as settled. An earlier fourth sample must lie on the same exponential within tolerance, which
+    Changes that do not shrink, but are so small that even the largest ratio would leave less
+    than tolerance to come, count as settled. An earlier fourth sample must lie on the same exponential within tolerance, which
     refuses a wave whose faster poles have not died out yet.
     """
     try:
@@ -36,15 +35,15 @@ def final_value(samples, tolerance, largest_ratio=LARGEST_RATIO):
     first, middle, last = values[-3:]
     change, next_change = middle - first, last - middle
     flat = tolerance * (1 - largest_ratio) / largest_ratio
-    if abs(change) <= flat and abs(next_change) <= flat:
+    ratio = next_change / change if change else math.inf
+    if 0 < ratio <= largest_ratio:
+        final = last + next_change * ratio / (1 - ratio)
+    elif abs(change) <= flat and abs(next_change) <= flat:
         final = last
         ratio = 0.0
     else:
-        ratio = next_change / change if change else math.inf
-        if not 0 < ratio <= largest_ratio:
-            raise MeasureError(f"samples {', '.join(f'{value:.6g}' for value in values[-3:])} do not settle: "
-                               f"their changes {change:+.3g} and {next_change:+.3g} have a ratio of {ratio:.3g}")
-        final = last + next_change * ratio / (1 - ratio)
+        raise MeasureError(f"samples {', '.join(f'{value:.6g}' for value in values[-3:])} do not settle: "
+                           f"their changes {change:+.3g} and {next_change:+.3g} have a ratio of {ratio:.3g}")
 
     # check an earlier sample against the same exponential
     if len(values) > 3:

@@ -543,7 +543,13 @@ def test_final_value_is_not_the_last_sample():
 
 
 def test_final_value_of_a_flat_wave_is_its_last_sample():
-    assert settling.final_value([0.1502, 0.1498, 0.1501], 2e-3) == pytest.approx(0.1501)
+    assert settling.final_value([0.15005, 0.14998, 0.15003], 2e-3) == pytest.approx(0.15003)
+
+
+def test_final_value_of_a_slow_clean_tail():
+    print("envdet's tail at ff_cold: changes of 0.957, 0.856 and 0.766 mV settle 6.5 mV above the last")
+    samples = [0.272992 - 0.000957 / 0.8945, 0.272992, 0.273948, 0.274805]
+    assert settling.final_value(samples, 2e-3) == pytest.approx(0.274805 + 0.000857 * 0.8945 / 0.1055, abs=2e-4)
 
 
 def test_final_value_checks_an_earlier_sample():
