@@ -267,8 +267,20 @@ that small by that much. Spurs within 3 dB of the highest case agree within 2.7 
 Results
 -------
 
-Present blocks at tt
-~~~~~~~~~~~~~~~~~~~~
+Faster method
+~~~~~~~~~~~~~
+
+The runs of the faster method are ``python3 -m kasro.bench spur --corner CORNER``, each on one
+core, on the schematic. The first column is the run of the comparison above, on the merged blocks
+with the first synchronous envelope detector. The others ran on the second envelope detector
+(faster filters and 65 kohm chopped loads) at commit bce4587.
+
+RESULTS_TABLE
+
+RESULTS_TEXT
+
+Earlier method, blocks before the duty correction, at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The run of the check above (``python3 -m kasro.bench spur --corner tt`` at commit fb7104a, on
 the schematic, before the merge) gave band 6 at 0.349 V with 2.202 GHz/V and these figures, with
@@ -290,8 +302,8 @@ Figure                              tt
 The row ``spur`` was met by 0.49 dB, through the fundamental of seed 303 at 0.2 V, and
 ``spur_h2`` and ``lock_phase`` were met.
 
-Merged blocks
-~~~~~~~~~~~~~
+Earlier method, merged blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The runs on the merged blocks (duty-corrected ``refiq`` and synchronous ``envdet``) are
 ``python3 -m kasro.bench spur --corner tt`` and ``--corner ss_cold`` at commit 43003f5, and, for
@@ -564,11 +576,13 @@ Earlier method (above)                                     commit e650b1b    51.
 Replay of each code in a run of its own, from the state    hand run of one   envelope replays 1.2
 the code before left, read from three means                case (0.2 V, seed for the case, against
                                                            101)              4.4
-The same with the ripple run in one stretch a code         whole corner,     TT_NEW a corner
+The same with the ripple run in one stretch a code         whole corner,     27.84 a corner
 (``simulate(..., state=True)``) and one held run for       commit 2abf010
 every seed after the first
-The replay at 10 ps with the trapezoidal rule              same run          stalled in STALLS of
-                                                                             REPLAYS replays
+The replay at 10 ps with the trapezoidal rule              same run          stalled in 24 of 69
+                                                                             replays (1.16 min)
+Each later stretch and replay of a case starts at the step  whole corner,     TT_E2 a corner
+that last converged, on the second envelope detector        commit bce4587
 Ring gain from the three held points across the window     ring runs of      saves 0.13, but reads
 in place of two held runs 20 mV either side                the profile       2.137 GHz/V against
                                                                              2.202 (3 %), not taken
