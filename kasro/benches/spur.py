@@ -63,9 +63,9 @@ RAMP_STOP = 400e-9
 RAMP_STEPS = (0.1e-9, 20e-12)
 RAMP_LEAST = 150e-9
 
-# reading: each code's ripple replayed into envdet in a run of its own, which starts from the state
-# that the previous code left, so only the change settles; four strobes follow in a short run of
-# their own, because the comparator needs 5 ps steps
+# Each code's ripple is replayed into envdet in a run of its own, from the state that the previous
+# code left, so only the change settles. The four strobes follow in a short run of their own,
+# because the comparator needs 5 ps steps.
 REPLAY_POINTS = 32
 # ved settles with a slow pole of about 25 ns at tt, so its end is read from the last three of four
 # means spaced READ_SPACING apart. At tt, 56 ns after a code change and 72 ns after the operating
