@@ -385,6 +385,19 @@ def test_a_stretch_starts_at_the_step_that_last_converged(tmp_path, monkeypatch)
     print("without a memory every run starts at 10 ps")
     assert spur_bench.solve(tmp_path, "third", make, 1e-9, corner, "seeded", start=[]) == "8 ps"
     assert tried[-2:] == ["10 ps", "8 ps"]
+    print("a run that stalls from the remembered step on goes back to the coarser steps last")
+    known[spur_bench.ATTEMPTS] = 3
+    monkeypatch.setattr(spice, "simulate", lambda body, folder, label, stop, **options: stall_but(body, folder, label,
+                                                                                                "8 ps"))
+    assert spur_bench.solve(tmp_path, "fourth", make, 1e-9, corner, "seeded", start=[], known=known) == "8 ps"
+    assert known[spur_bench.ATTEMPTS] == 1
+
+
+def stall_but(body, folder, label, passing):
+    if body != passing:
+        (folder / f"{label}.log").write_text("Timestep too small")
+        raise spice.SpiceError(f"{label}: ngspice reported 'Timestep too small'")
+    return body
 
 
 def test_an_unsettled_code_names_itself():

@@ -425,11 +425,12 @@ def solve(folder, name, make, stop, corner, seeded, save=(), start=None, attempt
 
     known, a dict, keeps the attempt that last converged for each list of attempts, and the next
     run starts there, because a case whose stretch stalled at one step mostly stalls at it again.
+    The attempts before it are tried last.
     """
     first = known.get(attempts, 0) if known is not None else 0
-    for attempt, (method, step) in enumerate(attempts):
-        if attempt < first:
-            continue
+    order = list(range(first, len(attempts))) + list(range(first))
+    for tried, attempt in enumerate(order):
+        method, step = attempts[attempt]
         body = make(step, method)
         label = name if attempt == 0 else f"{name}_retry{attempt}"
         try:
@@ -444,7 +445,7 @@ def solve(folder, name, make, stop, corner, seeded, save=(), start=None, attempt
             log = (folder / f"{label}.log").read_text().lower()
             if start is None and "initial timepoint" in log:
                 raise NoOperatingPoint(str(error)) from None
-            if attempt == len(attempts) - 1:
+            if tried == len(order) - 1:
                 raise
             print(f"{folder.name}: {label} gave up at {step * 1e12:g} ps steps ({method}), running again", flush=True)
 
