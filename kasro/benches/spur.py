@@ -679,9 +679,23 @@ def envelope_level(folder, netlist_text, corner, seed, code, period, bias_curren
     samples = []
     for extension in range(EXTRA_COUNT + 1):
         name = f"envelope_{code}" if extension == 0 else f"envelope_{code}_more{extension}"
-        run = solve(folder, name, lambda step, method: envelope_deck(netlist_text, corner, seed, period, bias_current,
-                                                                      delay, wait, method, step, state)[0],
-                    wait, corner, seeded, attempts=ENVELOPE_ATTEMPTS, start=state or [], state=True, known=known)
+        try:
+            run = solve(folder, name, lambda step, method: envelope_deck(netlist_text, corner, seed, period,
+                                                                          bias_current, delay, wait, method, step,
+                                                                          state)[0],
+                        wait, corner, seeded, attempts=ENVELOPE_ATTEMPTS, start=state or [], state=True, known=known)
+        except spice.SpiceError as error:
+            # At ff_cold one saved state stalled the solver 0.37 ns in at every step, so such a
+            # replay starts over from the operating point.
+            if not state or extension or "timestep too small" not in str(error).lower():
+                raise
+            print(f"{folder.name}: the replay of code {code} stalls from the state before; "
+                  f"starting it from the operating point", flush=True)
+            state, wait = None, FIRST_WAIT
+            run = solve(folder, f"{name}_fresh", lambda step, method: envelope_deck(netlist_text, corner, seed, period,
+                                                                                   bias_current, delay, wait, method,
+                                                                                   step)[0],
+                        wait, corner, seeded, attempts=ENVELOPE_ATTEMPTS, start=[], state=True, known=known)
         samples += replay_samples(run.values, wait, f"{folder.name} {name}")
         state = run.state
         try:
