@@ -16,7 +16,7 @@ which calls ``python3 -m kasro.bench spur --corner tt``. Pin it to a core with `
 every other run. The bench writes its decks and logs under ``build/runs/spur/CORNER``, one folder
 for each amplitude and seed. The sign-off run runs it at every corner, with its own rows
 ``spur_h2`` and ``lock_phase`` and the planted fault ``complementary_phase``. A corner takes
-COST_RANGE CPU-minutes, against the 8 that the CI time allows (see Cost).
+about 27 CPU-minutes at tt, against the 8 that the CI time allows (see Cost).
 
 How the bench works
 -------------------
@@ -275,9 +275,54 @@ core, on the schematic. The first column is the run of the comparison above, on 
 with the first synchronous envelope detector. The others ran on the second envelope detector
 (faster filters and 65 kohm chopped loads) at commit bce4587.
 
-RESULTS_TABLE
+=================================== ================= ================= =================
+Figure                              tt, first         tt, second        ff_cold, second
+                                    envelope detector envelope detector envelope detector
+                                    (commit 2abf010)  (commit bce4587)  (commit 3cf6e65)
+=================================== ================= ================= =================
+``sch_trimmed_dbc``                 -63.84            -63.90            no figure
+``sch_untrimmed_dbc``               -63.84            -63.90            no figure
+``sch_best_code_dbc``               -64.10            -65.84            no figure
+``sch_h2_trimmed_dbc``              -77.09            -68.44            no figure
+``sch_lock_phase_max_deg``          6.86              6.82              no figure
+``sch_lock_phase_residual_max_deg`` 1.50              1.53              no figure
+``sch_cal_flat_count``              0                 0                 no figure
+``sch_cpu_minutes``                 27.84             26.69             stopped at 5.64
+=================================== ================= ================= =================
 
-RESULTS_TEXT
+tt on the second envelope detector, band 6 at 0.349 V with 2.202 GHz/V:
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      101    10 3 11 12 12             ``0001`` -66.12       -66.04      -66.57     -86.17    +1.52
+0.2 V      202    13 11 9 13 13             ``0011`` -63.90       -63.90      -68.34     -85.20    +6.73
+0.2 V      303    14 14 13 14 14            ``0011`` -64.75       -64.75      -66.40     -78.48    -4.25
+0.2 V      404    12 11 13 13 14            ``0001`` -74.34       -73.88      -74.34     -83.03    -1.13
+0.7 V      101    10 3 11 12 12             ``0001`` -66.11       -66.53      -66.53     -85.81    +2.01
+0.7 V      202    14 11 9 13 13             ``0011`` -65.65       -65.65      -66.83     -85.67    +6.82
+0.7 V      303    15 14 14 14 14            ``0001`` -64.74       -65.84      -65.84     -68.44    -4.39
+0.7 V      404    12 11 13 14 14            ``0001`` -75.53       -74.19      -75.53     -82.77    -1.01
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+At tt the rows ``spur`` (at most -35 dBc), ``spur_h2`` (at most -55 dBc) and ``lock_phase`` (at
+most 25 degrees) are met on both envelope detectors, with no flat calibration. The second
+detector's larger gain spreads the readings of seed 101 from 2 to 12 steps where the first gave
+2 to 8. Seed 303 reads 13 to 15 at every code, at the top of the 4-bit ladder, so its calibration
+rests on one step and keeps ``0001`` at 0.7 V, 1.1 dB above its best code. That case also sets
+``sch_h2_trimmed_dbc`` at -68.44 dBc, 13 dB inside its row.
+
+At ff_cold (band 8 at 0.380 V with 2.261 GHz/V) the run of seeds 101 and 202
+(``kasro.benches.spur.main("ff_cold", seeds=(101, 202))`` at commit 3cf6e65) stopped in its first
+case after 5.64 CPU-minutes. The replay of code ``1111`` (seed 101, 0.2 V) stalls during the
+first edge of ``divq``, at 0.371 ns, with 10, 5 and 2.5 ps steps, whether it starts from the state
+that ``0111`` left or from the operating point, and again by hand with every edge and the
+replayed ``vc`` moved 0.5 ns later. The codes before it were read, and the ripple ran on for 3
+more cycles at ``0001``, ``0011`` and ``0111``.
+ff_cold therefore has no figure, and ss_cold, ss_hot and ff_hot were not run with the faster
+method.
 
 Earlier method, blocks before the duty correction, at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -581,7 +626,7 @@ The same with the ripple run in one stretch a code         whole corner,     27.
 every seed after the first
 The replay at 10 ps with the trapezoidal rule              same run          stalled in 24 of 69
                                                                              replays (1.16 min)
-Each later stretch and replay of a case starts at the step  whole corner,     TT_E2 a corner
+Each later stretch and replay of a case starts at the step  whole corner,     26.69 a corner
 that last converged, on the second envelope detector        commit bce4587
 Ring gain from the three held points across the window     ring runs of      saves 0.13, but reads
 in place of two held runs 20 mV either side                the profile       2.137 GHz/V against
@@ -590,7 +635,15 @@ refiq's warm-up at 20 ps, the quantizer at 10 ps           hand runs of one  bot
                                                            case's decks      and the first strobe)
 ========================================================== ================= =======================
 
-CORNER_TEXT
+At tt the faster method takes 26.69 CPU-minutes on the second envelope detector, half the
+earlier method's 51.53 and still three times the 8 budgeted. By stage it spent 0.56 on the ring
+gain, 0.11 on the ``refi`` edges, 0.99 on seed 202's supply ramp, 2.68 on ``refiq``'s warm-ups,
+3.05 on 19 held runs, 8.12 on the ripple stretches, 9.95 on the replays and 1.22 on the
+quantizer. Stalled attempts took 2.7 of it. A case now costs about 3 CPU-minutes, of which the
+ripple run's 64 ns on 256 FinFETs and the replays' 300 ns on 88 FinFETs are each about a minute,
+so 8 cases can't meet 8 CPU-minutes without a cheaper circuit per step or fewer cases. At ff_cold
+the ripple needs one to three runs on at each code and most replays fall back to 5 or 2.5 ps,
+and the first case had taken 5.64 CPU-minutes when it stopped.
 
 Design failures
 ---------------
@@ -659,13 +712,15 @@ Design failures
        seeds 303 and 404, so ff_cold has no figure.
      - Its switching at twice the reference, reported at node ``ib_ref`` (the first node checked);
        not found further.
-     - 5 ps with the trapezoidal rule, and 2.5 ps where that stalls. Open at ff_cold.
+     - Each code's replay tries 10, 5 and 2.5 ps on its own. Open at ff_cold, where the second
+       envelope detector still stalls at the first ``divq`` edge of code ``1111`` (seed 101,
+       0.2 V) at every step.
    * - The first code of a ripple run, or a later one with the faulted detector, had not settled
        (seed 202 at tt from its ramp, seed 101 at tt with the fault at ``0111``, and earlier
        seed 202 at 0.7 V at ss_hot).
      - A start away from the seed's own settled state.
-     - A run with an unsettled code is run once more with 12 cycles at the first code and 6 at
-       each later one.
+     - A code that has not settled runs on for 3 more cycles from where it stopped, at most
+       three times (formerly the whole run was repeated with 12 and 6 cycles a code).
    * - Runs that start from a saved state with ``uic`` jumped at their first step (``vt`` by 3 mV
        in 5 fs), the ripple then read unsettled at every code after the first, and each such run
        stalled at 10 ps within 2 ns.
