@@ -314,6 +314,41 @@ detector's larger gain spreads the readings of seed 101 from 2 to 12 steps where
 rests on one step and keeps ``0001`` at 0.7 V, 1.1 dB above its best code. That case also sets
 ``sch_h2_trimmed_dbc`` at -68.44 dBc, 13 dB inside its row.
 
+The runs at ss_cold and ss_hot (``python3 -m kasro.bench spur --corner CORNER`` at commit 4ec7812, on the
+second envelope detector) are below.
+
+ss_cold, band 9 at 0.368 V with 2.380 GHz/V (5 of eight cases when the run was stopped for the deadline, 21.02 CPU-minutes):
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      101    11 11 6 11 12             ``0011`` -65.22       -65.22      -67.70     -84.19    -1.17
+0.7 V      101    11 10 5 11 12             ``0011`` -66.19       -66.19      -69.57     -83.62    +1.23
+0.2 V      202    13 13 13 13 13 (flat)     ``0011`` -52.65       -52.65      -53.64     -65.04    +9.52
+0.7 V      202    13 13 13 13 13 (flat)     ``0011`` -53.34       -53.34      -54.31     -64.94    +9.54
+0.2 V      303    13 13 13 13 13 (flat)     ``0011`` -63.82       -63.82      -64.99     -66.48    -5.44
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+ss_hot, band 4 at 0.402 V with 1.710 GHz/V (all eight cases, 22.17 CPU-minutes): ``sch_trimmed_dbc`` -66.27, ``sch_h2_trimmed_dbc`` -80.75, ``sch_lock_phase_max_deg`` 9.40, ``sch_cal_flat_count`` 0.
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      101    3 3 3 3 4                 ``0000`` -73.23       -73.98      -74.40     -80.75    +0.71
+0.7 V      101    3 3 3 3 4                 ``0000`` -74.27       -74.44      -76.09     -81.09    +1.13
+0.2 V      202    11 11 10 8 8              ``0111`` -66.27       -65.62      -66.61     -82.74    +9.41
+0.7 V      202    12 11 10 8 8              ``0111`` -67.35       -66.64      -67.61     -82.89    +9.12
+0.2 V      303    12 11 10 9 8              ``1111`` -83.31       -79.11      -83.31     -86.48    -4.99
+0.7 V      303    12 11 10 9 8              ``1111`` -82.29       -81.12      -84.11     -88.06    -5.00
+0.2 V      404    8 6 4 3 2                 ``1111`` -92.32       -88.56      -92.32     -93.29    +0.65
+0.7 V      404    8 6 4 3 2                 ``1111`` -95.69       -89.07      -95.69     -95.69    +0.68
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+
 At ff_cold (band 8 at 0.380 V with 2.261 GHz/V) the run of seeds 101 and 202
 (``kasro.benches.spur.main("ff_cold", seeds=(101, 202))`` at commit 3cf6e65) stopped in its first
 case after 5.64 CPU-minutes. The replay of code ``1111`` (seed 101, 0.2 V) stalls during the
@@ -321,8 +356,7 @@ first edge of ``divq``, at 0.371 ns, with 10, 5 and 2.5 ps steps, whether it sta
 that ``0111`` left or from the operating point, and again by hand with every edge and the
 replayed ``vc`` moved 0.5 ns later. The codes before it were read, and the ripple ran on for 3
 more cycles at ``0001``, ``0011`` and ``0111``.
-ff_cold therefore has no figure, and ss_cold, ss_hot and ff_hot were not run with the faster
-method.
+ff_cold therefore has no figure, and ff_hot was not run with the faster method.
 
 Earlier method, blocks before the duty correction, at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
