@@ -349,6 +349,12 @@ Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Be
 ========== ====== ========================= ======== ============ =========== ========== ========= =========
 
 
+At ss_cold three of the five cases read 13 at every code and flag ``cal_flat``, because the
+second envelope detector's readings sit at the top of the ladder there, and seed 202 keeps
+``0011`` at -52.65 dBc, 1 dB above its best code. At ss_hot seed 101 reads 3 or 4 at every code.
+Both are listed misses of the calibration. ss_hot met every row of the bench, with a residual of
+up to 4.57 degrees.
+
 At ff_cold (band 8 at 0.380 V with 2.261 GHz/V) the run of seeds 101 and 202
 (``kasro.benches.spur.main("ff_cold", seeds=(101, 202))`` at commit 3cf6e65) stopped in its first
 case after 5.64 CPU-minutes. The replay of code ``1111`` (seed 101, 0.2 V) stalls during the
