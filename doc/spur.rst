@@ -14,10 +14,9 @@ You run it at one corner with::
 
 which calls ``python3 -m kasro.bench spur --corner tt``. Pin it to a core with ``taskset`` as
 every other run. The bench writes its decks and logs under ``build/runs/spur/CORNER``, one folder
-for each amplitude and seed. The bench is not in the sign-off run yet, because a corner takes 48
-to 58 CPU-minutes on the merged blocks against the 8 that the CI time allows (see Cost), so its
-rows ``spur_h2`` and ``lock_phase`` and the fault below are not in the sign-off configuration
-either, and the open items list them.
+for each amplitude and seed. The sign-off run runs it at every corner, with its own rows
+``spur_h2`` and ``lock_phase`` and the planted fault ``complementary_phase``. A corner takes
+about 27 CPU-minutes at tt, against the 8 that the CI time allows (see Cost).
 
 How the bench works
 -------------------
@@ -57,33 +56,45 @@ falls, so the phase moves when the trim does.
 Lock phase
 ~~~~~~~~~~
 
-For each seed and amplitude, two short runs hold ``vc`` at the lock point with a source and
-step the trim through its five codes, 1.5 reference cycles a code after 3 cycles at ``0000``,
-with the divider delayed 0 and 20 degrees after ``refi``'s rising edge. The transconductor's mean
-current over the last cycle of each code is read. The loop holds where that current rises
-through zero as the divider lags more, so each code's lock phase is where the line through the
-two held phases crosses zero (``kasro.spur.zero_phase``). Where a code's current keeps its sign
-and the line crosses more than 10 degrees outside the two phases, or falls, the bench holds once
-more along the line or 40 degrees further toward the crossing, at most three times, and takes
-the pair of held phases that brackets the rising crossing. Without the planted fault, 2 of the
-20 cases that ran on the merged blocks needed a third held run.
+The bench runs each seed at 0.2 V and then at 0.7 V peak to peak, so that the seed's envelope
+replay runs on from one amplitude to the next (see The reading).
+
+For the first seed at each amplitude, two short runs hold ``vc`` at the lock point with a source
+and step the trim through its five codes, 1.5 reference cycles a code after 3 cycles at
+``0000``, with the divider delayed 0 and 20 degrees after ``refi``'s rising edge. The
+transconductor's mean current over the last cycle of each code is read. The loop holds where
+that current rises through zero as the divider lags more, so each code's lock phase is where the
+line through the two held phases crosses zero (``kasro.spur.zero_phase``). Where a code's current
+keeps its sign and the line crosses more than 10 degrees outside the two phases, or falls, the
+bench holds once more along the line or 40 degrees further toward the crossing, at most three
+times, and takes the pair of held phases that brackets the rising crossing.
+
+Every later seed holds once, at the mean lock phase of the seed before at the same amplitude,
+and takes each code's lock phase from its current there over that seed's slope
+(``guessed_phases``). Where a slope falls, or a code's lock lies more than 10 degrees from the
+held phase, the bench holds again 20 degrees later and searches as above. The ripple run prints
+the current that is left at each lock (``sch_lock_phase_residual_max_deg``), which bounds the
+error of either way.
 
 The ripple run
 ~~~~~~~~~~~~~~
 
-One run then steps the trim through the five codes with each code's divider delay, no servo
-and the filter free, preset at the lock point. The first code holds for 4 reference cycles and
-every later code for 3, and the last two cycles of each code are read. A code whose fundamental
-on ``vt`` moves by more than 10 % between that window and the one a cycle earlier stops the
-bench, except at the first code, which is run once more with 12 cycles of warm-up. The run also
+The ripple run then steps the trim through the five codes with each code's divider delay, no
+servo and the filter free, preset at the lock point. Each code runs in a stretch of its own, a
+whole number of reference periods long, which starts where the stretch before left every node
+(``simulate(..., state=True)``), so only the change settles. The first code runs for 4
+reference cycles and every later code for 3, and the last two cycles of each code are read. A
+code whose fundamental on ``vt`` moves by more than 10 % between that window and the one a cycle
+earlier runs on for 3 more cycles, at most three times, and then stops the bench. The run also
 prints, for each code, the degrees by which ``divi``'s edge follows ``refi``'s (the lock phase
-that the row judges) and the transconductor's mean current in the read window over the held
-slope, in degrees (``sch_lock_phase_residual_max_deg``). Part of that current charges the
-filter's second and third capacitors while they settle, so it bounds the lock phase's error
-from above.
+that the row judges) and the transconductor's mean current in the read window over the slope, in
+degrees (``sch_lock_phase_residual_max_deg``). Part of that current charges the filter's second
+and third capacitors while they settle, so it bounds the lock phase's error from above.
 
-Each run is tried with Gear's second-order rule at 10 ps steps, then at 8, 5 and 2.5 ps where the
-solver gives up. 20 ps steps stalled at ``refi``'s edges at tt with either rule.
+Each stretch is tried with Gear's second-order rule at 10 ps steps, then at 8, 5 and 2.5 ps where
+the solver gives up, so a stall costs only the stretch in which it falls. The next stretch of
+the case starts at the step that last converged, because a case that stalled once mostly stalls
+again. 20 ps steps stalled at ``refi``'s edges at tt with either rule.
 
 refiq's warm-up
 ~~~~~~~~~~~~~~~
@@ -91,24 +102,37 @@ refiq's warm-up
 The duty-corrected ``refiq`` settles its integrators with a time constant of up to about 10
 reference cycles. A run of ``refiq`` alone, loaded with the detector's switch gates, therefore
 settles them once per seed and amplitude on a sine that rises with a 4 ns time constant over 40
-cycles and ends on a whole period. Every held and ripple run of that case starts from an
-operating point with ``refiq``'s nodes held where the warm-up left them.
+cycles and ends on a whole period. Every held run and the first stretch of the ripple run start
+from an operating point with ``refiq``'s nodes held where the warm-up left them.
 
 The reading
 ~~~~~~~~~~~
 
-One period of ``vc`` at each code, with its drift taken out, is replayed into ``envdet`` for
-200 ns at the first code and 120 ns at each later one. Each replayed period starts on a whole
-reference period of the ripple run, and the divider phases drive the synchronous detector's
-``divi`` and ``divq`` with that code's delay, so the switching keeps its place against the
-ripple. The detector's bias is the current that the bias block delivered in the ripple run,
-through a PMOS mirror. ``ved`` must move by less than 4 mV over the last 20 ns before each
-reading, or the bench stops.
+Each code's last period of ``vc``, with its drift taken out, is replayed into ``envdet`` in a run
+of its own. The replay starts on a whole reference period, and the divider phases drive the
+synchronous detector's ``divi`` and ``divq`` with that code's delay, so the switching keeps its
+place against the ripple. The detector's bias is the current that the bias block delivered in the
+ripple run, through a PMOS mirror. The first code of a seed starts from the operating point and
+runs 72 ns. Every later code, and the seed's first code at 0.7 V, starts where the replay before
+left every node, with ``vc`` at the new period's first point, and runs 56 ns.
 
-The quantizer then runs on each code's ``ved`` in a short run of its own at 5 ps (2.5 ps where
+``ved`` settles with a slow pole of about 25 ns at tt, so each code is read from four means of
+``ved`` over 4 ns, 8 ns apart, the last ending where the replay ends. The exponential through the
+last three gives the level at which ``ved`` settles (``kasro/settling.py``), and the first must lie
+on the same exponential within 2 mV, which refuses a wave whose faster poles are still moving.
+Successive changes may shrink by a ratio of up to 0.95, because the second envelope detector's
+slowest tail at ff_cold shrank by 0.895 every 8 ns on a clean exponential. Changes that do not
+shrink count as settled only where even that ratio would leave under 2 mV to come. A code that fails either test runs on for 16 ns, at most three times, and then stops
+the bench, so every code is settled before it is read. Each replay is tried with the trapezoidal
+rule at 10 ps and falls back to 5 and 2.5 ps on its own, and the next replay of the case starts
+at the step that last converged.
+
+The quantizer then runs on each code's level in a short run of its own at 5 ps (2.5 ps where
 the solver gives up). The trial bit is set half a period before each strobe, and the answer is
 held and kept from half a period after it. Calibration keeps the first code with the smallest
 reading, and equal readings at every code give ``cal_flat`` and code ``0011``.
+
+The bench prints its CPU-minutes by stage at the end.
 
 Spur and figures
 ~~~~~~~~~~~~~~~~
@@ -201,11 +225,147 @@ degree of lock phase moves a ripple that small by that much. The kept codes of s
 303 differ because readings one quantizer step apart decide them, and two calibrations read
 flat with the method against four with the servo.
 
+The faster method against the earlier one
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The faster method was run at tt on the same merged blocks as the earlier method's profile
+(``python3 -m kasro.bench spur --corner tt`` at commit 2abf010, against commit e650b1b, both on
+the schematic), so that the servo check above carries over. The table gives each case's kept
+code, its spur and the largest lock phase over the codes.
+
+========== ====== ============== ================== ================== ================
+Amplitude  Seed   Kept code,     Spur at kept code  2 fref at kept     Lock phase, code
+                  earlier/faster earlier/faster     code (dBc)         0000 (deg)
+                                 (dBc)              earlier/faster     earlier/faster
+========== ====== ============== ================== ================== ================
+0.2 V      101    0001 / 0001    -66.93 / -68.14    -85.66 / -86.20    +1.58 / +1.54
+0.2 V      202    0011 / 0011    -64.83 / -63.84    -86.45 / -85.17    +9.19 / +6.83
+0.2 V      303    0011 / 0011    -62.94 / -65.62    -78.92 / -77.09    -4.85 / -3.43
+0.2 V      404    0001 / 0001    -76.41 / -75.03    -82.19 / -82.63    +2.18 / -0.77
+0.7 V      101    0001 / 0001    -66.11 / -71.09    -85.70 / -86.82    +2.00 / +1.99
+0.7 V      202    0011 / 0011    -66.41 / -65.71    -86.88 / -85.55    +9.57 / +6.86
+0.7 V      303    0011 / 0011    -63.87 / -64.08    -78.61 / -78.28    -4.56 / -3.48
+0.7 V      404    0001 / 0001    -73.80 / -73.96    -82.07 / -82.91    +2.97 / -0.67
+========== ====== ============== ================== ================== ================
+
+Every case keeps the same code. Of the 40 readings, 35 are equal and 5 differ by one quantizer
+step, each beside a ladder threshold (for example ``ved`` of 143.7 and 146.3 mV at ``0011`` of
+seed 101 at 0.2 V, read 4 and 5), where the three-sample level lies 0.5 to 3 mV above the level
+that a 120 ns wait reached. ``sch_trimmed_dbc`` moves from -62.94 to -63.84 dBc,
+``sch_h2_trimmed_dbc`` from -78.61 to -77.09 dBc, ``sch_lock_phase_max_deg`` from 9.57 to 6.86
+degrees and ``sch_lock_phase_residual_max_deg`` from 2.48 to 1.50 degrees.
+
+The lock phases of seed 101, held twice in both, agree within 0.04 degrees. The later seeds,
+held once near their lock, sit 1.1 to 3.0 degrees from the line through 0 and 20 degrees, and
+leave less current in the ripple run (a residual of at most 1.50 degrees against 2.48), so the
+single held run lies nearer the lock than the line's crossing. The spurs below -64 dBc, where the
+fundamental on ``vt`` is 0.06 to 0.1 mV, move by up to 5 dB. The stretch that starts the ripple
+run repeats the earlier method's first 4 cycles, and its fundamental at ``0000`` for seed 101 at
+0.2 V read 0.060 mV at 10 ps against 0.099 mV at 8 ps, so the solver's step alone moves a ripple
+that small by that much. Spurs within 3 dB of the highest case agree within 2.7 dB.
+
 Results
 -------
 
-Present blocks at tt
-~~~~~~~~~~~~~~~~~~~~
+Faster method
+~~~~~~~~~~~~~
+
+The runs of the faster method are ``python3 -m kasro.bench spur --corner CORNER``, each on one
+core, on the schematic. The first column is the run of the comparison above, on the merged blocks
+with the first synchronous envelope detector. The others ran on the second envelope detector
+(faster filters and 65 kohm chopped loads) at commit bce4587.
+
+=================================== ================= ================= =================
+Figure                              tt, first         tt, second        ff_cold, second
+                                    envelope detector envelope detector envelope detector
+                                    (commit 2abf010)  (commit bce4587)  (commit 3cf6e65)
+=================================== ================= ================= =================
+``sch_trimmed_dbc``                 -63.84            -63.90            no figure
+``sch_untrimmed_dbc``               -63.84            -63.90            no figure
+``sch_best_code_dbc``               -64.10            -65.84            no figure
+``sch_h2_trimmed_dbc``              -77.09            -68.44            no figure
+``sch_lock_phase_max_deg``          6.86              6.82              no figure
+``sch_lock_phase_residual_max_deg`` 1.50              1.53              no figure
+``sch_cal_flat_count``              0                 0                 no figure
+``sch_cpu_minutes``                 27.84             26.69             stopped at 5.64
+=================================== ================= ================= =================
+
+tt on the second envelope detector, band 6 at 0.349 V with 2.202 GHz/V:
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      101    10 3 11 12 12             ``0001`` -66.12       -66.04      -66.57     -86.17    +1.52
+0.2 V      202    13 11 9 13 13             ``0011`` -63.90       -63.90      -68.34     -85.20    +6.73
+0.2 V      303    14 14 13 14 14            ``0011`` -64.75       -64.75      -66.40     -78.48    -4.25
+0.2 V      404    12 11 13 13 14            ``0001`` -74.34       -73.88      -74.34     -83.03    -1.13
+0.7 V      101    10 3 11 12 12             ``0001`` -66.11       -66.53      -66.53     -85.81    +2.01
+0.7 V      202    14 11 9 13 13             ``0011`` -65.65       -65.65      -66.83     -85.67    +6.82
+0.7 V      303    15 14 14 14 14            ``0001`` -64.74       -65.84      -65.84     -68.44    -4.39
+0.7 V      404    12 11 13 14 14            ``0001`` -75.53       -74.19      -75.53     -82.77    -1.01
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+At tt the rows ``spur`` (at most -35 dBc), ``spur_h2`` (at most -55 dBc) and ``lock_phase`` (at
+most 25 degrees) are met on both envelope detectors, with no flat calibration. The second
+detector's larger gain spreads the readings of seed 101 from 2 to 12 steps where the first gave
+2 to 8. Seed 303 reads 13 to 15 at every code, at the top of the 4-bit ladder, so its calibration
+rests on one step and keeps ``0001`` at 0.7 V, 1.1 dB above its best code. That case also sets
+``sch_h2_trimmed_dbc`` at -68.44 dBc, 13 dB inside its row.
+
+The runs at ss_cold and ss_hot (``python3 -m kasro.bench spur --corner CORNER`` at commit 4ec7812, on the
+second envelope detector) are below.
+
+ss_cold, band 9 at 0.368 V with 2.380 GHz/V (5 of eight cases when the run was stopped for the deadline, 21.02 CPU-minutes):
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      101    11 11 6 11 12             ``0011`` -65.22       -65.22      -67.70     -84.19    -1.17
+0.7 V      101    11 10 5 11 12             ``0011`` -66.19       -66.19      -69.57     -83.62    +1.23
+0.2 V      202    13 13 13 13 13 (flat)     ``0011`` -52.65       -52.65      -53.64     -65.04    +9.52
+0.7 V      202    13 13 13 13 13 (flat)     ``0011`` -53.34       -53.34      -54.31     -64.94    +9.54
+0.2 V      303    13 13 13 13 13 (flat)     ``0011`` -63.82       -63.82      -64.99     -66.48    -5.44
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+ss_hot, band 4 at 0.402 V with 1.710 GHz/V (all eight cases, 22.17 CPU-minutes): ``sch_trimmed_dbc`` -66.27, ``sch_h2_trimmed_dbc`` -80.75, ``sch_lock_phase_max_deg`` 9.40, ``sch_cal_flat_count`` 0.
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      101    3 3 3 3 4                 ``0000`` -73.23       -73.98      -74.40     -80.75    +0.71
+0.7 V      101    3 3 3 3 4                 ``0000`` -74.27       -74.44      -76.09     -81.09    +1.13
+0.2 V      202    11 11 10 8 8              ``0111`` -66.27       -65.62      -66.61     -82.74    +9.41
+0.7 V      202    12 11 10 8 8              ``0111`` -67.35       -66.64      -67.61     -82.89    +9.12
+0.2 V      303    12 11 10 9 8              ``1111`` -83.31       -79.11      -83.31     -86.48    -4.99
+0.7 V      303    12 11 10 9 8              ``1111`` -82.29       -81.12      -84.11     -88.06    -5.00
+0.2 V      404    8 6 4 3 2                 ``1111`` -92.32       -88.56      -92.32     -93.29    +0.65
+0.7 V      404    8 6 4 3 2                 ``1111`` -95.69       -89.07      -95.69     -95.69    +0.68
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+
+At ss_cold three of the five cases read 13 at every code and flag ``cal_flat``, because the
+second envelope detector's readings sit at the top of the ladder there, and seed 202 keeps
+``0011`` at -52.65 dBc, 1 dB above its best code. At ss_hot seed 101 reads 3 or 4 at every code.
+Both are listed misses of the calibration. ss_hot met every row of the bench, with a residual of
+up to 4.57 degrees.
+
+At ff_cold (band 8 at 0.380 V with 2.261 GHz/V) the run of seeds 101 and 202
+(``kasro.benches.spur.main("ff_cold", seeds=(101, 202))`` at commit 3cf6e65) stopped in its first
+case after 5.64 CPU-minutes. The replay of code ``1111`` (seed 101, 0.2 V) stalls during the
+first edge of ``divq``, at 0.371 ns, with 10, 5 and 2.5 ps steps, whether it starts from the state
+that ``0111`` left or from the operating point, and again by hand with every edge and the
+replayed ``vc`` moved 0.5 ns later. The codes before it were read, and the ripple ran on for 3
+more cycles at ``0001``, ``0011`` and ``0111``.
+ff_cold therefore has no figure, and ff_hot was not run with the faster method.
+
+Earlier method, blocks before the duty correction, at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The run of the check above (``python3 -m kasro.bench spur --corner tt`` at commit fb7104a, on
 the schematic, before the merge) gave band 6 at 0.349 V with 2.202 GHz/V and these figures, with
@@ -227,8 +387,8 @@ Figure                              tt
 The row ``spur`` was met by 0.49 dB, through the fundamental of seed 303 at 0.2 V, and
 ``spur_h2`` and ``lock_phase`` were met.
 
-Merged blocks
-~~~~~~~~~~~~~
+Earlier method, merged blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The runs on the merged blocks (duty-corrected ``refiq`` and synchronous ``envdet``) are
 ``python3 -m kasro.bench spur --corner tt`` and ``--corner ss_cold`` at commit 43003f5, and, for
@@ -397,7 +557,32 @@ whose mean is largest at zero phase and has no slope there, so the primary mixer
 cancel the complementary tail's extra current, and the loop balances far from ``refi``'s edge.
 A fault entry that expects the row ``lock_phase`` to fail waits for the bench to enter the sign-off run.
 
-On the present blocks, a run at tt on a patched copy of commit 7a06af8 (stopped after three
+The entry ``complementary_phase`` of the sign-off configuration expects the row ``lock_phase`` to
+fail. A whole run of the faster method at tt on a copy of commit 2abf010 with the patch applied
+(``patch -p1``, as the sign-off run applies it), on the merged blocks and the schematic, took
+29.76 CPU-minutes and gave:
+
+========== ====== ============================ ============ ============================
+Amplitude  Seed   Lock phase, ``divi`` after   Kept code    Spur at kept code (dBc), all
+                  ``refi`` (deg)                            at twice the reference
+========== ====== ============================ ============ ============================
+0.2 V      101    -49.4 to -42.5               ``0000``     -48.72
+0.2 V      202    -43.2 to -41.0               ``1111``     -53.43
+0.2 V      303    -55.9 to -49.5               ``0000``     -44.67
+0.2 V      404    -51.9 to -49.4               ``0000``     -54.97
+0.7 V      101    -49.7 to -42.6               ``0000``     -48.73
+0.7 V      202    -43.3 to -41.1               ``1111``     -53.45
+0.7 V      303    -55.9 to -49.4               ``0000``     -44.67
+0.7 V      404    -51.8 to -49.1               ``0000``     -54.94
+========== ====== ============================ ============ ============================
+
+``sch_lock_phase_max_deg`` reads 55.88 degrees, so ``lock_phase`` (at most 25) fails, against
+6.86 without the fault on the same blocks. ``sch_h2_trimmed_dbc`` reads -44.67 dBc and fails
+``spur_h2`` (at most -55) as well, and ``sch_trimmed_dbc`` reads -44.67 dBc, still inside the
+locked row ``spur``. Seed 101 needed four held runs to bracket the faulted lock, seeds 202 and
+404 one each from the seed before, and seed 303, whose lock lies further out, three.
+
+The earlier runs follow. On the present blocks, a run at tt on a patched copy of commit 7a06af8 (stopped after three
 cases to free its core) gave:
 
 ========== ====== ============================== =========================== =============
@@ -435,25 +620,70 @@ Cost
 
 The CPU table gives the bench 8 CPU-minutes a corner. It does not meet that.
 
-On the present blocks at tt (commit fb7104a) the bench took 15.15 CPU-minutes: 0.60 for the
-ring's held runs, 3.1 for the held runs, 5.2 for the ripple runs, 1.1 for the envelope replays
-at 20 ps and 1.2 for the quantizer, and 3.8 in attempts that stalled at 10 ps before a shorter
-step ran. A held run of 9 cycles takes about 10 s at 10 ps, and a ripple run of 16 cycles about
-20 s at 10 ps or 45 s at 8 ps.
+Where the time went
+~~~~~~~~~~~~~~~~~~~
 
-The merged blocks cost far more, because the synchronous envelope detector needs 5 ps steps
-through its 640 ns replay (about 3 CPU-minutes a case at tt), and at ss_cold 2.5 ps after a stall
-at 5 ps (about 6), while ``refiq``'s warm-up adds about 11 s a case. The whole runs took 47.58
-CPU-minutes at tt and 58.38 at ss_cold (4 to 9 a case), the two-case runs 9.06 at ss_hot and
-11.63 at ff_hot, and ff_cold does not run through at all. The envelope replay is where the bench
-must be cut next: a replay that reads each code's ``ved`` without a 5 ps step, or a detector that
-the solver passes at 10 ps.
+The earlier method was profiled once at tt on the merged blocks, with
+``python3 -m kasro.bench spur --corner tt`` at commit e650b1b run under a wrapper (not committed)
+that timed every ngspice run and counted its time points. It took 51.53 CPU-minutes, beside
+other workers' runs on the same machine, and repeated the figures of the merged-block run below
+to the hundredth of a dB.
 
-Running the held and ripple runs at 10 ps on every case would bring the present blocks near 11
-CPU-minutes. The bias block costs about a third of each step of the held and ripple runs and
-gives only DC, so holding its stages at their operating point, as the model bench does, is the
-next saving. The stalls themselves go with the detector's switch nodes (see the design
-failures).
+=================== ======== ====== ============ ====== =========================
+Stage               CPU-min  Share  Time points  Runs   Runs that stalled (min)
+=================== ======== ====== ============ ====== =========================
+Ring gain           0.66     1 %    12,088       8      0
+``refi`` edge       0.11     0 %    8,016        2      0
+Supply ramp         1.89     4 %    22,266       2      1 (0.24)
+refiq's warm-up     2.64     5 %    185,586      13     5 (0.38)
+Held runs           3.91     8 %    69,459       23     7 (0.43)
+Ripple runs         16.33    32 %   188,189      26     16 (4.28)
+Envelope replays    24.72    48 %   1,179,990    8      0
+Quantizer           1.26     2 %    164,600      8      0
+Total               51.52           1,830,194    90
+=================== ======== ====== ============ ====== =========================
+
+The envelope replay of 640 ns at 5 ps, about 147,000 points a case at 1.3 ms each, is half of
+the cost. The ripple runs are a third, and a quarter of that went into attempts that stalled
+before a shorter step ran, including two whole reruns with longer codes at 5 ps (seed 202,
+started from its supply ramp, and seed 303 at 0.7 V). The ripple deck costs about 6 ms a point
+with ``envdet`` as the load on ``vc``, and about 4 ms without it.
+
+Attempts
+~~~~~~~~
+
+Each change was run at tt, on the schematic, and weighed by its CPU-minutes.
+
+========================================================== ================= =======================
+Change                                                     Run               CPU-minutes
+========================================================== ================= =======================
+Earlier method (above)                                     commit e650b1b    51.53 a corner
+Replay of each code in a run of its own, from the state    hand run of one   envelope replays 1.2
+the code before left, read from three means                case (0.2 V, seed for the case, against
+                                                           101)              4.4
+The same with the ripple run in one stretch a code         whole corner,     27.84 a corner
+(``simulate(..., state=True)``) and one held run for       commit 2abf010
+every seed after the first
+The replay at 10 ps with the trapezoidal rule              same run          stalled in 24 of 69
+                                                                             replays (1.16 min)
+Each later stretch and replay of a case starts at the step  whole corner,     26.69 a corner
+that last converged, on the second envelope detector        commit bce4587
+Ring gain from the three held points across the window     ring runs of      saves 0.13, but reads
+in place of two held runs 20 mV either side                the profile       2.137 GHz/V against
+                                                                             2.202 (3 %), not taken
+refiq's warm-up at 20 ps, the quantizer at 10 ps           hand runs of one  both stalled (22 ns
+                                                           case's decks      and the first strobe)
+========================================================== ================= =======================
+
+At tt the faster method takes 26.69 CPU-minutes on the second envelope detector, half the
+earlier method's 51.53 and still three times the 8 budgeted. By stage it spent 0.56 on the ring
+gain, 0.11 on the ``refi`` edges, 0.99 on seed 202's supply ramp, 2.68 on ``refiq``'s warm-ups,
+3.05 on 19 held runs, 8.12 on the ripple stretches, 9.95 on the replays and 1.22 on the
+quantizer. Stalled attempts took 2.7 of it. A case now costs about 3 CPU-minutes, of which the
+ripple run's 64 ns on 256 FinFETs and the replays' 300 ns on 88 FinFETs are each about a minute,
+so 8 cases can't meet 8 CPU-minutes without a cheaper circuit per step or fewer cases. At ff_cold
+the ripple needs one to three runs on at each code and most replays fall back to 5 or 2.5 ps,
+and the first case had taken 5.64 CPU-minutes when it stopped.
 
 Design failures
 ---------------
@@ -522,13 +752,42 @@ Design failures
        seeds 303 and 404, so ff_cold has no figure.
      - Its switching at twice the reference, reported at node ``ib_ref`` (the first node checked);
        not found further.
-     - 5 ps with the trapezoidal rule, and 2.5 ps where that stalls. Open at ff_cold.
+     - Each code's replay tries 10, 5 and 2.5 ps on its own. Open at ff_cold, where the second
+       envelope detector still stalls at the first ``divq`` edge of code ``1111`` (seed 101,
+       0.2 V) at every step.
    * - The first code of a ripple run, or a later one with the faulted detector, had not settled
        (seed 202 at tt from its ramp, seed 101 at tt with the fault at ``0111``, and earlier
        seed 202 at 0.7 V at ss_hot).
      - A start away from the seed's own settled state.
-     - A run with an unsettled code is run once more with 12 cycles at the first code and 6 at
-       each later one.
+     - A code that has not settled runs on for 3 more cycles from where it stopped, at most
+       three times (formerly the whole run was repeated with 12 and 6 cycles a code).
+   * - Runs that start from a saved state with ``uic`` jumped at their first step (``vt`` by 3 mV
+       in 5 fs), the ripple then read unsettled at every code after the first, and each such run
+       stalled at 10 ps within 2 ns.
+     - ``uic`` starts the FinFETs' charges at zero, so their first step draws the whole charge of
+       every device at once.
+     - Every stretch and replay holds its saved state through an operating point, without ``uic``,
+       and starts with no jump.
+   * - A replay that left ``vc`` out of its saved state read up to 40 mV low at every later code.
+     - ``vc`` then began at 0 V and stepped to its level through ``envdet``'s 40 fF input coupling,
+       which upset the input stage for about 40 ns.
+     - The saved state keeps every node, with ``vc`` at the new period's first point.
+   * - A settling test that took two changes within its 2 mV tolerance as settled passed a ``ved``
+       that rose 0.7 mV every 8 ns with 40 mV still to go.
+     - A tolerance on the changes bounds nothing when the time constant is long.
+     - Only a last change under a quarter of the tolerance counts as settled, which bounds what is
+       left at a ratio of 0.8, and an earlier fourth sample must lie on the exponential.
+   * - Held, ripple and replay runs stall 30 to 35 ps after a divider source's edge, and the
+       quantizer at its first strobe, at 10 ps and above. Newton fails at every step down to
+       1e-23 s, with ``itl4`` 200, ``gmin`` 1e-9, ``rshunt`` 1e7 or 1e12, ``reltol`` 1e-4 or
+       1e-2, ``abstol``, ``vntol``, ``trtol`` 1 to 500, ``chgtol``, ``xmu`` 0.4, ``maxord`` 1 and
+       the sparse solver alike.
+     - Not found. The failure does not depend on the step once it has begun, so it is a Newton
+       divergence at a switching event that ngspice does not recover from, not a step too large
+       for a node.
+     - Each stretch, replay and run falls back to a shorter step on its own, so a stall costs only
+       the stretch in which it falls. Extra breakpoints after each edge let 10 and 20 ps pass, but
+       with as many points as 8 ps.
    * - The quantizer run stopped at its first strobe at 20 ps, and at ff_cold at 5 ps.
      - Trapezoidal steps through the comparator's regeneration.
      - The quantizer reads in a short run of its own at 5 ps, and at 2.5 ps where that gives up.
