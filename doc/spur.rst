@@ -14,9 +14,12 @@ You run it at one corner with::
 
 which calls ``python3 -m kasro.bench spur --corner tt``. Pin it to a core with ``taskset`` as
 every other run. The bench writes its decks and logs under ``build/runs/spur/CORNER``, one folder
-for each amplitude and seed. The sign-off run runs it at every corner, with its own rows
-``spur_h2`` and ``lock_phase`` and the planted fault ``complementary_phase``. A corner takes
-about 27 CPU-minutes at tt, against the 8 that the CI time allows (see Cost).
+for each amplitude and seed. A corner takes about 27 CPU-minutes at tt, against the 8 that the
+CI time allows (see Cost), and ff_cold gives no figure yet, because one replay stalls there. So
+the bench, its own rows ``spur_h2`` and ``lock_phase`` and the planted fault
+``complementary_phase`` are not in the sign-off configuration yet, and the open items list them.
+Its entries, as written and checked with ``signoff validate`` at commit e4ff1cc, wait for a
+corner that fits the budget.
 
 How the bench works
 -------------------
@@ -555,10 +558,8 @@ with ``refi`` and ``refib`` in place of ``refqb`` and ``refq``. Its header says 
 deliberate test bug. With the fault, the complementary mixer multiplies ``refi`` by ``divi``,
 whose mean is largest at zero phase and has no slope there, so the primary mixer alone must
 cancel the complementary tail's extra current, and the loop balances far from ``refi``'s edge.
-A fault entry that expects the row ``lock_phase`` to fail waits for the bench to enter the sign-off run.
-
-The entry ``complementary_phase`` of the sign-off configuration expects the row ``lock_phase`` to
-fail. A whole run of the faster method at tt on a copy of commit 2abf010 with the patch applied
+A fault entry ``complementary_phase`` that expects the row ``lock_phase`` to fail waits for the
+bench to enter the sign-off run. A whole run of the faster method at tt on a copy of commit 2abf010 with the patch applied
 (``patch -p1``, as the sign-off run applies it), on the merged blocks and the schematic, took
 29.76 CPU-minutes and gave:
 
