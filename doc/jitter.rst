@@ -18,6 +18,12 @@ The code is in ``kasro/noise.py`` (the runs and their readers) and ``kasro/jitte
 reader, the shaping by the loop and the integrator). The runs go into ``jitter/`` under the
 model bench's run folder.
 
+The ring in this tree is the first ring, whose starvers take their gates from unfiltered mirror
+lines. Its estimate misses the 4.0 ps row and the -156 dB FoM row at every corner (Results).
+The repaired ring measured below, with filtered lines and a tuning path of its own, is kept on
+the ``ring`` branch (commit 7bec251) and is not merged yet, because the whole transistor loop at
+tt does not yet pass the settled test on it (see the loop note).
+
 How the estimate is made
 ------------------------
 

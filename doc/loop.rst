@@ -339,6 +339,62 @@ corner's bench the longest. In the CI run of commit 620f5ec, before the marked c
 behavioural runs drifted 0.064, 0.051, 0.107 and -0.034 degree at ss_hot, ss_cold, ff_cold and
 ff_hot, so ``locked`` was 0 at ff_cold (Design failures).
 
+Whole-deck bench
+----------------
+
+The two-run substitute at ss_hot, ss_cold, ff_cold and ff_hot hides the transistor loop's slow
+tail (review finding R6-7). A bench that runs the whole transistor deck at every corner is built
+on the ``loop`` branch (commit 49c8142) and is not merged yet, because no corner passes its drift
+test. It differs from the bench in this tree in three ways:
+
+* A 1 ns start run begins with the ring's nodes at fixed levels, and every later run starts the
+  ring and dividers from its saved state, so the presets no longer depend on how the operating
+  point was found. At ff_cold they now converge (+81.17, +6.00 and -12.69 degrees against the
+  -10 aimed), where they read -57.99, -0.56 and -14.21 before.
+* The last preset run closes the loop for 8 cycles and reads the closed loop's own lock point,
+  and the settling run stops at the release, sets C1 for the lock point that its own hold reads
+  plus that gap, and goes on from every node's state (``simulate(..., state=True)``).
+* The substitute, the behavioural views' fitting and ``--behav`` are gone.
+
+Each run below is ``python3 -m kasro.bench loop --corner C`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, commit
+     - Drift over the last 20 cycles, before and with the whole-deck bench (degrees, at most 0.1)
+     - ``step_error_pct``, before and now
+     - Lock point gap, first 8 and last 20 cycles (mV)
+     - CPU-minutes
+   * - ss_cold, 9cf36bd
+     - 0.49, 0.104
+     - 10.0, 4.40
+     - -0.08, -0.32
+     - 35.1
+   * - ff_cold, 8d90757
+     - 0.50, 0.106
+     - 7.9, 10.62
+     - -0.47, -0.42
+     - 39.3
+   * - ss_hot, 5bf91fc
+     - 0.18, 0.212
+     - 3.1, 3.64
+     - -0.01, -0.18
+     - 33.2
+   * - tt, repaired ring, 1273c28
+     - none, -0.121
+     - none, 7.14
+     - +0.04, +0.39
+     - 30.7
+
+The drifts before are those of review finding R6-7, on whole-deck runs with the substitute
+switched off. Every run passed the count, window and final parts of the settled test and failed
+the drift part. At ss_cold the error stepped by +0.03 and +0.02 degree every 13 to 14 cycles for
+a cause not found yet. At ss_hot the filter landed on its aim, but C1 still sat 1.24 mV above
+``vt`` at the end, so the model's settling estimate is too short there. At tt the R1-C1 tail
+decayed from a 0.29 degree overshoot about 0.009 degree a cycle when the run ended. At ff_hot
+the start run found no operating point at 2.5, 2 and 1.6 ps steps, so that corner gave no figure.
+
 Design failures
 ---------------
 

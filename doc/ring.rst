@@ -390,6 +390,73 @@ built-in tt fit was written by the ring bench from its tt run. The ring bench wr
 fit (``vtr`` at ``vdd``/2) to ``ring_behav_params.sp`` in its run folder, and you include that
 file after ``behav/ring.sp`` to use it.
 
+Noise repair
+------------
+
+The ring in this tree sets its noise by its bias. Its starvers take their gates from diode
+mirrors of current gain 12 (PMOS line) and 35 (NMOS line) with no filter, and ``bias`` filters
+``ibr``'s gate with 500 kΩ and 1 pF. The jitter estimate of the model bench (model estimate
+with schematic inputs, commits fd77dce and f0f67f3) gives 7.2 to 7.8 ps and a FoM of -143.2 to
+-148.4 dB at the five corners, of which the 500 kΩ resistor alone is 6.2 to 6.5 ps and the
+mirror lines 3.4 to 3.5 ps, while the stage devices alone would reach -159.9 to -164.1 dB.
+
+A repaired ring is built and measured on the ``ring`` branch (commit 7bec251) and is not merged
+yet, because the whole transistor loop at tt does not pass its settled test on it (see below).
+Its changes are these:
+
+* The PMOS line is filtered by 20 kΩ and 150 pF returned to ``vdd``, and the NMOS line by
+  20 kΩ and 300 pF. Each filter is sized by its share of the integrated jitter through the
+  loop's error transfer, and together they add at most 0.053 of the stages' jitter variance
+  (ff_cold, by hand calculation at a bandwidth of 8.6 MHz).
+* Slvt switches short both resistors while ``en`` is low or ``hold`` is set, and an eight-times
+  copy of the NMOS mirror joins in by its gates, so the line settles in about 40 ns at tt. The
+  line time constants R·C are 3.0 and 6.0 µs at tt, 4.32 and 8.64 µs at ss_hot and 1.92 and
+  3.84 µs at ff_cold.
+* ``vt`` reaches the stages through mirrors of current gain 5/3 with no filter (a 384-fin
+  device over 1.17 kΩ), so the loop's control path keeps its speed.
+* ``bias`` drops its 500 kΩ and 1 pF filter, whose noise the PMOS line filter now covers.
+
+The ring grows from 59 to 84 FinFETs and carries 450 pF of line capacitance. The figures below
+are the schematic's, from the ring and model benches on the branch (commit f6b8954 for the ring
+bench and 7bec251 for the model bench), and the jitter estimate's (commit 7148b8a).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Ring in this tree
+     - Repaired ring
+   * - Lowest frequency, highest frequency (GHz), worst corner
+     - 4.96, 9.15
+     - 4.86, 9.38
+   * - Smallest band overlap (%)
+     - 47.6
+     - 48.1
+   * - Tracking range left (%), worst corner
+     - 26.4
+     - 24.4
+   * - Ring power at tt (mW)
+     - 2.07
+     - 2.24
+   * - ``loop_gain_ratio`` at ss_hot
+     - 0.711
+     - 0.807
+   * - ``jitter_est_ps``, worst corner
+     - 7.82 (ff_hot)
+     - 1.45 (ss_hot)
+   * - ``ring_fom_db``, worst corner
+     - -143.2 (ff_cold)
+     - -158.5 (ff_hot)
+
+The loop bench ran the whole transistor deck of 623 FinFETs with the repaired ring at tt. With
+the bench of this tree (commit b499206) its presets missed the aimed start by up to 10 degrees
+and the run drifted -0.24 degree over its last 20 cycles. With the whole-deck bench of the
+``loop`` branch (commit 1273c28) it drifted -0.121 degree against the 0.1 allowed, as the slow
+R1-C1 tail decayed from a 0.29 degree overshoot, and the closed loop's lock point rose by
+0.35 mV during the run. From a +10 degree step it locked (drift -0.010 degree, 2.79 mW). By hand
+calculation the line poles leave the centring loop about 26 degrees of phase margin at ff_hot,
+which is not simulated yet.
+
 Design issues
 -------------
 
