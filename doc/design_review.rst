@@ -104,8 +104,10 @@ names the test or run that covers the finding, and says so plainly where none do
        2.5 ps with a 3 MHz flicker corner, not the 1.0 ps budgeted.
      - medium
      - The ring gets 5 mW at tt, and its noise is measured at ss_hot and ss_cold.
-     - Not covered yet: the model is built, but the ring's noise runs and the jitter estimate
-       are not.
+     - The ``model`` bench's ``jitter_est_ps`` and ``ring_fom_db`` at every corner in the
+       sign-off run (model estimate). The ring in this tree misses both (7.2 to 7.8 ps); the
+       repaired ring of the ``ring`` branch meets both, at 1.08 to 1.45 ps (commit 7148b8a,
+       doc/jitter.rst).
    * - DR-11
      - The power table added to 5.5 mW where its lines give 5.7 mW.
      - low
@@ -258,7 +260,9 @@ names the test or run that covers the finding, and says so plainly where none do
      - high
      - The gate of ``ibr``'s output mirror is filtered by an RC of the filter's kind with its
        corner below 1 MHz.
-     - Not covered yet: the noise runs and the jitter estimate are not built.
+     - The jitter estimate's share of ``bias``'s 500 kΩ on ``ibr``'s gate, 6.2 to 6.5 ps at
+       the five corners (model bench, commits fd77dce and f0f67f3). The repaired ring drops that
+       filter, and the PMOS line filter covers ``ibr``'s noise (commit 7148b8a).
    * - R5-4
      - The slowest closed-loop pole is now the centring path's, which would make the
        calibration-wait ratio 0.1.
@@ -277,8 +281,9 @@ names the test or run that covers the finding, and says so plainly where none do
      - high
      - Filtered gate lines for the fixed share and a low-gain control path from ``vt``, sized
        by R7-1's rule.
-     - Not covered yet: the ring's repair, ``ring_fom_db`` and the jitter estimate are not
-       built.
+     - ``ring_fom_db`` and the jitter estimate's shares by source at every corner (model
+       bench). The repair is built on the ``ring`` branch (FoM -158.5 to -162.5 dB, commit
+       7148b8a) and waits for the whole-deck loop to lock on it at tt (doc/ring.rst).
    * - R6-2
      - ``refiq``'s duty error leaves up to 5 mV of ripple at the reference frequency on
        ``vt``, which saturates the envelope detector, so calibration read every code equal in 4
@@ -315,28 +320,33 @@ names the test or run that covers the finding, and says so plainly where none do
      - The benches import one another, and the README is mostly run history.
      - low
      - Shared code moves into modules below the benches, and histories move to the notes.
-     - Partly covered: the spur bench imports no other bench. The ring, model and loop benches
-       still share code through one another, and the README is not restructured yet.
+     - No bench imports another: the ring's decks are in ``kasro/ringdeck.py`` and the model
+       inputs in ``kasro/inputs.py``. The README keeps the IP, its diagram, the results, the two
+       commands and the tree, and ``doc/benches.rst`` the other targets.
    * - R6-7
      - The two-run substitute hid the transistor loop's slow tail at ss_hot, ss_cold and
        ff_cold, which drifted 0.18 to 0.50° on the whole deck.
      - high
      - The whole transistor deck at every corner, with C1 preset on the closed-loop lock
        point.
-     - Not covered yet: the loop bench still runs the substitute at the four corners other
-       than tt.
+     - Partly covered: the whole-deck bench of the ``loop`` branch (commit 49c8142) ran at
+       ss_cold, ff_cold, ss_hot and tt and cut the drift to 0.104 to 0.212° (doc/loop.rst), but
+       fails the drift test at every corner, so the bench in this tree still runs the
+       substitute.
    * - R7-1
      - A line filter sized by its corner adds its resistor's noise, and ``bias``'s 500 kΩ with
        1 pF on ``ibr``'s gate is the largest single source.
      - high
      - Every line filter is sized by its share of the integrated jitter.
-     - Not covered yet: the noise sources and the jitter estimate are not built.
+     - The jitter estimate's shares by source at every corner (model bench, doc/jitter.rst),
+       which sized the repaired ring's line filters (doc/ring.rst, not merged).
    * - R7-2
      - A slow line filter sits inside cold start, the band search and every relock.
      - high
      - The line resistors are shorted while ``en`` is low or ``hold`` is set.
-     - Not covered yet: the ring's ``hold`` port and the plant's line time constant are not
-       built.
+     - The plant of the logic bench carries a line time constant (``line_tau``), and all 20
+       cases lock within 30 µs with 6 µs in it (commit 000134e). The ring's ``hold`` port is
+       wired, and the bypass that it drives is on the ``ring`` branch.
    * - R7-3
      - A selection of twice the reference by R and C can't hold 20 dB over R·C from 0.64 to
        1.44.
@@ -357,4 +367,5 @@ names the test or run that covers the finding, and says so plainly where none do
      - A ring FoM read at 1 MHz sits in the 1/f³ region at 125 °C.
      - medium
      - The FoM row is taken at 10 MHz, with L(1 MHz) and the 1/f³ corner printed.
-     - Not covered yet: ``ring_fom_db`` is not built.
+     - The ``model`` bench's ``ring_fom_db`` at 10 MHz, ``ring_l1m_dbc`` and
+       ``ring_flicker_corner_hz`` at every corner, and the own row ``ring_fom``.
