@@ -292,23 +292,26 @@ names the test or run that covers the finding, and says so plainly where none do
      - Duty correction on each squarer (R4-5) and an envelope detector that reads the second
        harmonic alone (R7-3).
      - The ``refiq`` seeds bench, the ``envdet`` bench's ``sch_ed_fund_rejection_db`` and the
-       ``spur`` bench's ``sch_cal_flat_count`` at every corner in the sign-off run, each flat
-       calibration a listed miss.
+       ``spur`` bench's ``sch_cal_flat_count``, each flat calibration a listed miss. The spur
+       bench is run by hand (tt and ss_hot whole, ss_cold 5 of 8 cases) until a corner fits
+       its budget.
    * - R6-3
      - The spur row is set by the fundamental from mismatch, so the complementary-phase fault
        fails it at one seed and passes at others.
      - medium
      - An own row for the sideband at twice the reference after trim (replaced as the fault's
        judge by R7-4).
-     - The ``spur`` bench's ``sch_h2_trimmed_dbc`` and its row ``spur_h2`` at every corner.
+     - The ``spur`` bench's ``sch_h2_trimmed_dbc`` (-68.44 dBc at tt, -80.75 at ss_hot, by
+       hand), and its row ``spur_h2`` once the bench enters the sign-off run.
    * - R6-4
      - A phase servo on the divider edges forces 5 ps steps, so the spur bench takes 21 to 32
        CPU-minutes a corner and ran by hand at two corners only.
      - medium
      - Lock phases from short runs with the filter held, then one run of the five codes at
        those phases without a servo.
-     - The ``spur`` bench at every corner in the sign-off run, with its CPU-minutes printed,
-       and its check against a servo run at tt in the spur note.
+     - The spur bench's CPU-minutes by stage and its check against a servo run at tt in the
+       spur note. It takes 26.69 CPU-minutes at tt against 8, so it is not in the sign-off run
+       yet.
    * - R6-5
      - Seed 202 at tt and 6 of 8 cases at ss_cold have no operating point with mismatch, which
        could hide a second stable state.
@@ -361,8 +364,9 @@ names the test or run that covers the finding, and says so plainly where none do
      - medium
      - The fault is judged on the lock phase, an own row at most 25°, which the spur bench
        finds at every code.
-     - The ``spur`` bench's ``sch_lock_phase_max_deg``, its row ``lock_phase`` at every corner,
-       and the ``complementary_phase`` fault entry that names it.
+     - The ``spur`` bench's ``sch_lock_phase_max_deg`` (6.82° at tt, 55.88° under the fault, by
+       hand). The row ``lock_phase`` and the fault entry wait for the bench to enter the
+       sign-off run.
    * - R7-5
      - A ring FoM read at 1 MHz sits in the 1/f³ region at 125 °C.
      - medium
