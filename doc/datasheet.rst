@@ -239,14 +239,23 @@ with the model's response from the same start.
 Figures not characterised yet
 -----------------------------
 
-The rms jitter (at most 4 ps, 10 kHz to 100 MHz at 8 GHz) has no estimate yet, because the
-ring's impulse sensitivity and the ``.noise`` runs are not built. The reference spur after the
-ripple trim (at most -35 dBc) is simulated by hand, not in the sign-off run: -62.94 dBc at tt and
--52.44 dBc at ss_cold over four mismatch seeds at 0.2 and 0.7 V, and -77.48 and -61.53 dBc at
-ss_hot and ff_hot over two cases each (schematic, ``spur`` bench, commit 43003f5). ff_cold has no
-figure yet. In those runs the reference squarers' duty correction held the 250 MHz ripple from ``refiq``'s
-mismatch to at most 0.51 mV on ``vt``. No phase noise plot is given yet, for
-the same reason as the jitter. ``signoff/pending`` lists every open item with its reason.
+The rms jitter (at most 4 ps, 10 kHz to 100 MHz at 8 GHz) is a model estimate from the ring's
+impulse sensitivity and the ``.noise`` of each block, shaped by the loop at each corner
+(``doc/jitter.rst``). With the ring of this release it is 7.2 to 7.8 ps, because the ring's
+starvers take their gates from unfiltered mirror lines and ``bias`` filters ``ibr`` with a
+500 kΩ resistor whose noise reaches the output between about 0.2 and 3 MHz. A repaired ring
+with filtered lines estimates 1.08 to 1.45 ps at every corner and is not released yet, because
+the whole transistor loop does not yet settle on it within the drift allowed at tt. Treat the
+jitter figure of this release as open. ``plots/phase_noise_ff_hot.png`` shows the phase noise
+by source at the worst corner of this ring, and ``plots/phase_noise_ss_hot_repaired.png`` that of
+the repaired ring.
+
+The reference spur after the ripple trim (at most -35 dBc) is simulated by hand, not in the
+sign-off run: -63.90 dBc at tt and -66.27 dBc at ss_hot over four mismatch seeds at 0.2 and
+0.7 V (schematic, ``spur`` bench, commits bce4587 and 4ec7812). ss_cold, ff_cold and ff_hot
+have no whole run yet. The reference is taken as noiseless in the jitter estimate, and a square
+reference clock needs an external low-pass filter to give the sine that ``refiq`` expects.
+``signoff/pending`` lists every open item with its reason.
 
 Loop gain over the corners
 --------------------------
