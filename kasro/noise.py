@@ -40,20 +40,25 @@ class NoiseRunError(spice.SpiceError):
 
 # ring structure
 
+def stage_instances(netlist_text, bodies):
+    """The ring's stage instances in ring order, each as its words, cell and port names."""
+    for line in bodies.get("ring", []):
+        words = line.split()
+        if not words or words[0][0].upper() != "X":
+            continue
+        cell = words[-1].lower()
+        names = _ports(netlist_text, cell)
+        if "in" in names and "out" in names:
+            yield words, cell, names
+
+
 def ring_structure(netlist_text):
     """Stage output nets in ring order, and the nets that carry the bias lines into the stages."""
     bodies = ringdeck.subcircuits(netlist_text)
     if "ring" not in bodies:
         raise NoiseRunError("the netlist defines no subcircuit ring")
     outputs, lines = [], set()
-    for line in bodies["ring"]:
-        words = line.split()
-        if not words or words[0][0].upper() != "X":
-            continue
-        cell = words[-1].lower()
-        names = _ports(netlist_text, cell)
-        if "in" not in names or "out" not in names:
-            continue
+    for words, _, names in stage_instances(netlist_text, bodies):
         nets = dict(zip(names, [word.lower() for word in words[1:-1]]))
         outputs.append(nets["out"])
         for port, net in nets.items():
@@ -71,14 +76,7 @@ def stage_nodes(netlist_text):
     """Flattened names of every net inside the ring's stages, for the operating points' starting guesses."""
     bodies = ringdeck.subcircuits(netlist_text)
     found = []
-    for line in bodies.get("ring", []):
-        words = line.split()
-        if not words or words[0][0].upper() != "X":
-            continue
-        cell = words[-1].lower()
-        names = _ports(netlist_text, cell)
-        if "in" not in names or "out" not in names:
-            continue
+    for words, cell, names in stage_instances(netlist_text, bodies):
         inner = set()
         for element in bodies[cell]:
             parts = element.split()
