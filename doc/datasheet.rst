@@ -12,10 +12,8 @@ at 0.7 V.
 Every figure on this page names its source: the sampled loop model with inputs measured on the
 schematic at that corner (model), a schematic simulation (schematic), or a simulation with the
 ring and dividers on behavioural views fitted at that corner (behavioural). Unless a row says
-otherwise, the figures come from the whole CI run of commit 620f5ec (``signoff run`` at the
-five corners of the limits file). The behavioural settling runs at the four corners other than
-tt come from hand runs of the loop bench at commit df8feaa, which marks the behavioural ring's
-crossings so that the behavioural dividers see them without a time step of lag.
+otherwise, the figures come from the whole CI run of commit 94a1906 (``signoff run`` at the
+five corners of the limits file).
 
 Operating conditions
 --------------------
@@ -132,41 +130,49 @@ high, ff_cold both low, ff_hot resistors high and capacitors low).
      - 9.97
      - 9.15
      - 10.60
-     - 10.64
+     - 10.65
      - 9.43
      - schematic
    * - Smallest overlap of adjacent bands (%)
      - at least 10
      - 58.8
      - 52.7
-     - 63.9
-     - 58.2
-     - 47.8
+     - 64.0
+     - 58.5
+     - 47.6
      - schematic
    * - Closed-loop bandwidth, lowest (MHz)
      - at least 8
-     - 12.69
-     - 8.69
-     - 10.58
-     - 13.98
-     - 11.93
+     - 12.64
+     - 8.64
+     - 10.48
+     - 13.96
+     - 11.91
      - model
    * - Closed-loop bandwidth, highest (MHz)
      - at most 20
-     - 14.79
-     - 10.05
-     - 13.07
-     - 16.89
-     - 13.43
+     - 14.73
+     - 10.00
+     - 12.95
+     - 16.88
+     - 13.41
      - model
    * - Peaking (dB)
      - at most 2
      - 1.01
      - 0.96
-     - 1.13
+     - 1.14
      - 1.31
      - 1.08
      - model
+   * - Integrated jitter, 10 kHz to 100 MHz at 8 GHz (ps rms)
+     - at most 4
+     - 7.40
+     - 7.67
+     - 7.20
+     - 7.46
+     - 7.81
+     - model estimate, not met
    * - Lock from enable, calibration included (µs)
      - at most 30
      - 20.26
@@ -180,32 +186,32 @@ high, ff_cold both low, ff_hot resistors high and capacitors low).
      - yes
      - yes
      - yes
-     - yes
+     - no
      - yes
      - schematic at tt, behavioural and ten transistor cycles elsewhere
    * - Model against the loop, phase step (% of the step)
      - at most 20
-     - 5.5
-     - 3.9
-     - 6.8
-     - 9.7
-     - 4.4
+     - 6.24
+     - 2.84
+     - 5.47
+     - 9.47
+     - 4.34
      - schematic at tt, behavioural elsewhere
    * - Supply power, locked at 8 GHz (mW)
      - at most 20 at tt
-     - 2.58
-     - 2.00
-     - 2.13
-     - 3.58
-     - 3.47
+     - 2.61
+     - 2.03
+     - 2.15
+     - 3.63
+     - 3.53
      - schematic
    * - Divider I/Q error, untrimmed, mean plus 3 sigma over 32 seeds (degrees)
      - at most 2
-     - 0.44
-     - 0.62
-     - 0.54
-     - 0.31
-     - 0.38
+     - 0.439
+     - 0.620
+     - 0.540
+     - 0.314
+     - 0.383
      - schematic
    * - Retimer setup and hold margin, N = 24, 28 and 32 (ps)
      - at least 20
@@ -218,17 +224,17 @@ high, ff_cold both low, ff_hot resistors high and capacitors low).
    * - Reference clock to the logic with ``en`` low (MHz)
      - 249 to 251
      - 250.08
+     - 250.09
      - 250.08
-     - 250.07
      - 250.06
      - 250.08
      - schematic
 
 The bandwidth and peaking are the extremes over N = 24, 28 and 32, the band chosen for each,
-and lock points across the middle 60 % of the band. The settling runs drift 0.055 degree at tt
-(schematic) and -0.0005 to 0.055 degree at the other corners (behavioural) over their last 20
-cycles, against 0.1. The ten transistor cycles count 32 at every corner, and at ff_cold they
-correct from -7.64 to -0.85 degrees. The logic's flow closes with 1.141 ns of
+and lock points across the middle 60 % of the band. The settling runs drift 0.011 degree at tt
+(schematic) and -0.037 to 0.039 degree at the other corners (behavioural) over their last 20
+cycles, against 0.1. The ten transistor cycles count 32 at every corner, but at ff_cold they
+start at -0.61 degree where -4 was aimed and end at -1.48, so lock at ff_cold is not shown yet. The logic's flow closes with 1.141 ns of
 setup slack and 0.018 ns of hold slack at the worse of the kit's slow and fast library corners
 with a 5 % derate, and no routing violation.
 
