@@ -268,7 +268,7 @@ Loop gain over the corners
 
 The loop gain Kpd·gm·R1·Kvco/N stays within 0.89 to 1.14 of the value that the filter was
 placed for at four corners, and falls to 0.711 at ss_hot, where the detector's tail current and
-the ring's gain are both at their lowest. The bandwidth still holds there (8.69 MHz against
+the ring's gain are both at their lowest. The bandwidth still holds there (8.64 MHz against
 8). ``doc/model.rst`` gives every factor at every corner.
 
 Changes from the published design
