@@ -191,7 +191,7 @@ and ``line_tau`` at its 1 µs bound in every set. Lint, synthesis (1518 cells, n
 reset test were clean, and ``failures`` was 0. The bench took 1.24 CPU-minutes on one core. A
 lock time runs from the write of ``en`` (or of the new N, or of the ring's step) to ``locked``,
 which rises after calibration. The line lag is the largest share of the ring's frequency that
-the lag held back in the case, Kvtr · |vline − (vtr − vmid)| over f.
+the lag held back in the case, Kvtr times the size of vline − (vtr − vmid), over f.
 
 .. list-table::
    :header-rows: 1
