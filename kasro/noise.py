@@ -384,12 +384,16 @@ def run_line_noise(folder, corner, band, voltage, lines, outputs, gains):
     expression = " + ".join(f"({gains[net]:.6e})*v({node(net)})" for net in lines)
     extra = [f"Vforce{index} {node(net)} 0 {{vdd/2}}" for index, net in enumerate(outputs)]
     extra += [f"Bfm fm 0 v={{{expression}}}", "Vnoise noise_in 0 dc 0 ac 1", "Rnoise noise_in 0 1k"]
-    low, high, per_decade = LINE_GRID
-    control = [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
-               f"noise v(fm) Vnoise dec {per_decade} {low:g} {high:g} 1", "setplot noise1", "wrdata line_noise.dat all",
-               "quit", ".endc"]
-    run_plain(folder, "line_noise", "\n".join([body] + extra), "\n".join(control), corner)
+    run_plain(folder, "line_noise", "\n".join([body] + extra), spectrum_control("v(fm)", "line_noise.dat"), corner)
     return read_spectra(Path(folder) / "line_noise.dat")
+
+
+def spectrum_control(output, data):
+    """A control block that runs .noise over the line grid at output and writes every spectrum to data."""
+    low, high, per_decade = LINE_GRID
+    return "\n".join([".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
+                      f"noise {output} Vnoise dec {per_decade} {low:g} {high:g} 1", "setplot noise1",
+                      f"wrdata {data} all", "quit", ".endc"])
 
 
 def read_spectra(path):
@@ -428,11 +432,7 @@ def detector_noise(folder, corner, netlist_text):
     body, _ = inputs.pole_deck(netlist_text)
     body = re.sub(r"(?m)^(Istep .*|\.tran .*|\* 2 uA .*)$", "", body)
     body += "\nHsense sense 0 Vvc 1\nVnoise noise_in 0 dc 0 ac 1\nRnoise noise_in 0 1k"
-    low, high, per_decade = LINE_GRID
-    control = [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
-               f"noise v(sense) Vnoise dec {per_decade} {low:g} {high:g} 1", "setplot noise1",
-               "wrdata detector_noise.dat all", "quit", ".endc"]
-    run_plain(folder, "detector_noise", body, "\n".join(control), corner)
+    run_plain(folder, "detector_noise", body, spectrum_control("v(sense)", "detector_noise.dat"), corner)
     grid_hz, devices = read_spectra(Path(folder) / "detector_noise.dat")
     groups = {}
     for device, (total, one_over_f) in devices.items():
@@ -462,11 +462,7 @@ def track_noise(folder, corner, netlist_text):
     body = "\n".join(["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vhold hold 0 0", "Vvt vt 0 {vdd/2}", "Vvmid vmid 0 {vdd/2}",
                       inputs.instance(netlist_text, "track", "track", nets), "Vforce vtr 0 {vdd/2}",
                       "Hsense sense 0 Vforce 1", "Vnoise noise_in 0 dc 0 ac 1", "Rnoise noise_in 0 1k"])
-    low, high, per_decade = LINE_GRID
-    control = [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
-               f"noise v(sense) Vnoise dec {per_decade} {low:g} {high:g} 1", "setplot noise1",
-               "wrdata track_noise.dat all", "quit", ".endc"]
-    run_plain(folder, "track_noise", body, "\n".join(control), corner)
+    run_plain(folder, "track_noise", body, spectrum_control("v(sense)", "track_noise.dat"), corner)
     grid_hz, devices = read_spectra(Path(folder) / "track_noise.dat")
     found = [total for device, (total, _) in devices.items() if device.split(".", 1)[-1].startswith("xtrack.")]
     if not found:

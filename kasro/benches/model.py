@@ -51,7 +51,7 @@ def run(corner_name=None, track=None):
     corner = spice.corner(corner_name)
     folder = run_folder("model", corner.name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    started = cpu_minutes()
     print(f"model bench at {corner.name} in {folder}", flush=True)
     inputs = model_inputs(folder, corner.name, track=track)
     bands = inputs["bands"]
@@ -138,7 +138,7 @@ def run(corner_name=None, track=None):
     track = inputs["track"]
     offset = abs(track["track_offset_mv"]) + 1e3 * abs(track["leak_a"]) / track["track_gm"]
 
-    cpu = (time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started) / 60
+    cpu = cpu_minutes() - started
     print(f"kpd_v_per_rad_200mv = {detector['200mv']['kpd']:.4f}")
     print(f"kpd_v_per_rad_700mv = {detector['700mv']['kpd']:.4f}")
     print(f"kpd_v_per_rad = {detector[worst]['kpd']:.4f}")
