@@ -24,13 +24,6 @@ Nd_ibp ibp_d ibp_d vload vload pmos_lvt l=40n nfin=4
 Vm_ibr ibr_d ibr 0
 Nd_ibr ibr_d ibr_d vload vload pmos_slvt l=40n nfin=80
 
-* Unfiltered copy of the ring share, for its settling
-* This device must match Nro in bias. Its gate sits on the filter's input, so the ratio of
-* the two currents is 1 once the filter has settled.
-Nref ibr_u xb.ibd 0 0 nmos_lvt l=40n nfin=132
-Vm_ibr_u ibr_u_d ibr_u 0
-Nd_ibr_u ibr_u_d ibr_u_d vload vload pmos_slvt l=40n nfin=80
-
 * Transconductor on ib_tia, its inputs at the detector's common mode
 Vm_ibt ibt ibt_d 0
 Vcm cm 0 {vdd/2}
@@ -62,14 +55,10 @@ Xt v0 v0b 0 vlo vmid vhi 0 0 ibt_d vc vload 0 tia
 .meas tran power_uw avg par('-1e6*vdd*i(Vdd)') from=380n to=420n
 
 * Ring share and its settling
-* The unfiltered copy shows when the filter has caught up with its input. Static leakage
-* through Rf offsets the two by up to 1.4 %, so the error to the settled value is also taken
-* at fixed times after en.
+* The share is unfiltered now, so its error to the settled value at fixed times after en shows the
+* settling of the core alone.
 .meas tran ibr_ua avg par('1e6*i(Vm_ibr)') from=380n to=420n
 .meas tran ibr_drain_v avg v(ibr) from=380n to=420n
-.meas tran ibr_ratio avg par('i(Vm_ibr)/i(Vm_ibr_u)') from=380n to=420n
-.meas tran t_ibr when par('abs(i(Vm_ibr)/(i(Vm_ibr_u)+1e-9)-1)')=0.01 cross=last
-.meas tran ibr_settle_ns param='(t_ibr-20n)*1e9'
 .meas tran ibr_at50n find par('1e6*i(Vm_ibr)') at=70n
 .meas tran ibr_at100n find par('1e6*i(Vm_ibr)') at=120n
 .meas tran ibr_at200n find par('1e6*i(Vm_ibr)') at=220n

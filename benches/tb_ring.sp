@@ -7,8 +7,10 @@ Vdd vdd 0 {vdd}
 Vld vld 0 {vdd}
 
 * controls
-* Band 6 holds 8 GHz near the window centre at tt. The enable edge starts the ring from its parked state.
-Ven en 0 pwl(0 0 20p {vdd})
+* Band 6 holds 8 GHz near the window centre at tt. en is high in the operating point, so the
+* filtered bias lines start settled, and the ring starts from n3 held high there.
+Ven en 0 {vdd}
+Vhold hold 0 0
 Vb0 band0 0 0
 Vb1 band1 0 {vdd}
 Vb2 band2 0 {vdd}
@@ -25,7 +27,6 @@ Vben ben 0 {vdd}
 Xbias ben ibn ibp ib_tia ib_fd ib_ed ibr vlo vmid vhi vbias 0 bias
 
 * ring under test
-Vhold hold 0 0
 Xring vt vtr en hold ibr band0 band1 band2 band3 band4 ck vdd 0 ring
 
 * loads on ck
@@ -36,6 +37,7 @@ Cck2 ck2 0 2f
 Cobuf ck 0 1f
 Cretime ck 0 2f
 
+.ic v(xring.n3)={vdd}
 .tran 2p 5.2n 0 2p
 
 * frequency at each step, eight periods after the bias node settles

@@ -29,8 +29,6 @@ Nsk sk en vss vss nmos_lvt l=20n nfin=1
 
 * Enable
 Npen pg en vdd vdd pmos_lvt l=20n nfin=2
-Npeb enb en vdd vdd pmos_lvt l=20n nfin=1
-Nneb enb en vss vss nmos_lvt l=20n nfin=1
 
 * Source mirrors
 Npo1 po1 pg vdd vdd pmos_lvt l=40n nfin=4
@@ -47,21 +45,12 @@ Nrd ibd ibd vss vss nmos_lvt l=40n nfin=8
 No5 ibp ibd vss vss nmos_lvt l=40n nfin=8
 
 * Ring share
-* 500 kOhm and 1 pF put the gate filter's corner at 318 kHz, and below 500 kHz at every corner.
-Rf ibd ibrg {500k*rfac}
-Cf ibrg vss {1p*cfac}
-Nro ibr ibrg vss vss nmos_lvt l=40n nfin=132
-Noff ibrg enb vss vss nmos_rvt l=200n nfin=1
-
-* Filter bypass at start-up
-* Two switches in series short Rf from the rise of en until dly crosses the inverter's
-* threshold, about 170 ns at tt. Cf charges from ibd in a few tens of ns meanwhile.
-Rd en dly {500k*rfac}
-Cd dly vss {0.5p*cfac}
-Npdl dlyb dly vdd vdd pmos_lvt l=20n nfin=1
-Nndl dlyb dly vss vss nmos_lvt l=20n nfin=1
-Nby1 ibd en byp vss nmos_lvt l=20n nfin=2
-Nby2 byp dlyb ibrg vss nmos_lvt l=20n nfin=2
+* Unfiltered, because the ring's PMOS line filter takes out this share's noise together with its own diode's.
+* It has a diode of its own, so the ring's start does not kick ibp and the servo through ibd.
+Nprr prr pg vdd vdd pmos_lvt l=40n nfin=4
+Nprrc ibq pg prr vdd pmos_lvt l=40n nfin=24
+Nrq ibq ibq vss vss nmos_lvt l=40n nfin=8
+Nro ibr ibq vss vss nmos_lvt l=40n nfin=132
 
 * Transconductor replica
 * A half-size copy of the transconductor, output stage included, sees dV = I*Rga across its
@@ -133,12 +122,9 @@ Cw_pga pga vss {cw}
 Cw_pg pg vss {cw}
 Cw_su su vss {cw}
 Cw_sk sk vss {cw}
-Cw_enb enb vss {cw}
 Cw_ibd ibd vss {cw}
-Cw_ibrg ibrg vss {cw}
-Cw_dly dly vss {cw}
-Cw_dlyb dlyb vss {cw}
-Cw_byp byp vss {cw}
+Cw_prr prr vss {cw}
+Cw_ibq ibq vss {cw}
 Cw_ga ga vss {cw}
 Cw_gb gb vss {cw}
 Cw_ra ra vss {cw}
