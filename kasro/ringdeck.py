@@ -123,6 +123,30 @@ def line_nodes(netlist_text):
     return sorted(set(nodes))
 
 
+def line_time_constant(netlist_text, params):
+    """Largest R*C of the ring's filtered bias lines, in seconds, with the corner's rfac and cfac."""
+    bodies = subcircuits(netlist_text)
+    if "ring" not in bodies:
+        raise spice.SpiceError("the netlist defines no subcircuit ring")
+    resistors, capacitance = [], {}
+    for line in bodies["ring"]:
+        words = line.split()
+        if len(words) < 4 or words[3].lower() == "{cw}":
+            continue
+        kind = words[0][0].upper()
+        ends = [node.lower() for node in words[1:3]]
+        if kind == "R":
+            resistors.append((ends, spice.passive_value(words[3], params)))
+        elif kind == "C":
+            for node in ends:
+                capacitance[node] = capacitance.get(node, 0.0) + spice.passive_value(words[3], params)
+    found = [resistance * capacitance[node] for ends, resistance in resistors for node in ends
+             if node in capacitance and node not in ("vdd", "vss", "0")]
+    if not found:
+        raise spice.SpiceError("the ring has no filtered bias line")
+    return max(found)
+
+
 def line_levels(folder, corner_name, sink, vtr=None, temp=None, vdd=None):
     """An .ic line that starts the ring's filtered lines where a run with en high settles them.
 

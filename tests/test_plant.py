@@ -216,9 +216,10 @@ def test_line_tau_must_be_given_as_a_time():
             Plant(broken)
 
 
-def test_every_parameter_set_carries_the_line_bound():
-    for corner in ("ss_cold", "tt", "ff_hot"):
-        assert Plant(plant.load(CASES / f"plant_{corner}.json")).line_tau == 1e-6
+def test_every_parameter_set_carries_its_corners_line_time_constant():
+    expected = {"ss_cold": 5.76e-6, "tt": 6e-6, "ff_hot": 5.76e-6}
+    for corner, line_tau in expected.items():
+        assert Plant(plant.load(CASES / f"plant_{corner}.json")).line_tau == pytest.approx(line_tau)
 
 
 # bad input

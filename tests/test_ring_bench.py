@@ -276,3 +276,23 @@ def test_a_band_between_two_runs_is_their_geometric_mean():
     between = ringdeck.Between(7, Band(6, 8.0e9, 2e9), Band(8, 7.2e9, 1.8e9))
     assert between.frequency(0.35) == pytest.approx(np.sqrt(8.0e9 * 7.2e9))
     assert between.gain(0.35) == pytest.approx(0.5 * (2e9 * np.sqrt(7.2 / 8.0) + 1.8e9 * np.sqrt(8.0 / 7.2)), rel=1e-4)
+
+
+def test_line_time_constant_takes_the_largest_line_with_the_corner_scales():
+    netlist = """.subckt ring vt en ibr vdd vss
+Rpl ibr pb {20k*rfac}
+Cpl pb vdd {150p*cfac}
+Rnl nb nbf {20k*rfac}
+Cnl nbf vss {300p*cfac}
+Cw_nbf nbf vss {cw}
+Rvn sv sn {1.17k*rfac}
+.ends ring
+"""
+    assert ringdeck.line_time_constant(netlist, {"rfac": 1.0, "cfac": 1.0, "cw": 1.5e-16}) == pytest.approx(6e-6)
+    assert ringdeck.line_time_constant(netlist, {"rfac": 1.2, "cfac": 1.2, "cw": 1.5e-16}) == pytest.approx(8.64e-6)
+
+
+def test_line_time_constant_refuses_a_ring_without_a_filtered_line():
+    netlist = ".subckt ring vt en vdd vss\nRvn sv sn {1.17k*rfac}\nCw_sn sn vss {cw}\n.ends ring\n"
+    with pytest.raises(spice.SpiceError):
+        ringdeck.line_time_constant(netlist, {"rfac": 1.0, "cfac": 1.0, "cw": 1.5e-16})

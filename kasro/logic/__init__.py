@@ -8,7 +8,7 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from .. import plant, spice
+from .. import plant, ringdeck, spice
 
 RTL = spice.ROOT / "rtl"
 TOP = "kasro_ctrl"
@@ -138,5 +138,9 @@ def lock_time_us(parameters, folder):
 
 def model_lock_time(inputs, folder):
     """lock_time_us from the model bench's measured inputs, once its bands for every ratio are swept."""
-    source = {"bench": "model", "corner": inputs["corner"].name, "note": "figures measured in the same run"}
-    return lock_time_us(plant.parameter_set(inputs, LOCK_TIME_READINGS, source), folder)
+    corner = inputs["corner"]
+    source = {"bench": "model", "corner": corner.name,
+              "note": "figures measured in the same run; line_tau is the largest R*C of the ring's bias lines"}
+    _, netlist = spice.prepare(folder, corner.name)
+    line_tau = ringdeck.line_time_constant(netlist.read_text(), dict(corner.params))
+    return lock_time_us(plant.parameter_set(inputs, LOCK_TIME_READINGS, source, line_tau=line_tau), folder)
