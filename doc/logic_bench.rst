@@ -114,16 +114,18 @@ The FD pump current comes from the frequency detector note (Results, pump up at 
 No set has its smallest reading at code 4, so a calibration that keeps the last code fails
 every case that checks the chosen code.
 
-Every set gives ``line_tau`` as 1 µs. This is a bound, chosen above the expected R·C of the
-ring's filtered lines, and it stands until the repaired ring's figures arrive. A set without
-``line_tau``, or with a negative or unreadable one, is refused.
+Every set gives ``line_tau``, the larger R·C of the ring's two filtered lines at its corner
+(the NMOS line's 20 kΩ and 300 pF with the corner's ``rfac`` and ``cfac``): 6.0 µs at tt and
+5.76 µs at ss_cold and ff_hot. A set without ``line_tau``, or with a negative or unreadable
+one, is refused.
 
 Lock time for the model bench
 -----------------------------
 
 ``kasro.logic.model_lock_time(inputs, folder)`` builds a parameter set from the dictionary that
 ``kasro.inputs.model_inputs`` returns (once the bands of every ratio are swept), with
-``line_tau`` at the same 1 µs bound, runs the ``lock_time`` case, a cold start at N = 32, and
+``line_tau`` read from the ring's netlist at that corner (``kasro.ringdeck.line_time_constant``,
+3.84 µs at ff_cold to 8.64 µs at ss_hot), runs the ``lock_time`` case, a cold start at N = 32, and
 returns the time from the write of ``en`` to ``locked`` in µs. ``locked`` rises only after
 calibration, so this is the lock time of the specification. It raises ``LogicError`` when the
 RTL does not lock within 40 µs or the case fails. ``kasro.logic.lock_time_us(parameters,
@@ -187,7 +189,9 @@ Results
 
 These figures come from ``python3 -m kasro.bench logic`` on commit c1f651c, with the RTL in
 Icarus 13 and cocotb 1.9.2 around the plant, a behavioural view built from schematic figures,
-and ``line_tau`` at its 1 µs bound in every set. Lint, synthesis (1518 cells, no latch) and the
+and ``line_tau`` at an earlier bound of 1 µs in every set. With each set's own line time
+constant (5.76 to 6.0 µs), the run of commit 000134e passed all 20 cases with the same lock times,
+18.21 to 20.26 µs, and a largest line lag of 15199 ppm (``cold_start_ff_hot_n24``). Lint, synthesis (1518 cells, no latch) and the
 reset test were clean, and ``failures`` was 0. The bench took 1.24 CPU-minutes on one core. A
 lock time runs from the write of ``en`` (or of the new N, or of the ring's step) to ``locked``,
 which rises after calibration. The line lag is the largest share of the ring's frequency that
