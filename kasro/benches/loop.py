@@ -3,7 +3,6 @@
 import dataclasses
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 
@@ -20,17 +19,21 @@ RATIO = 32
 TARGET_HZ = REFERENCE_HZ * RATIO
 WINDOW = (0.20, 0.50)
 STEP_DEG = 10.0
-CHECK_STEP_DEG = 4.0
 HOLD_CYCLES = 3
 PRESETS = 3
-CHECK_PRESETS = 3
+# the preset run that closes the loop long enough to read its lock point, and the cycles it reads
+PROBE_PRESET = 1
+PROBE_CYCLES = 8
+PROBE_SKIP = 1
 LOCK_PULL = -0.35
 NEAR_DEG = 30.0
 PRESET_ERROR_V = 0.5e-3
 SPARE_CYCLES = 6
-BEHAV_SPARE_CYCLES = 10
-BEHAV_PRESET_ERROR_V = 1.0e-3
 RELEASE = (HOLD_CYCLES + 0.25) * PERIOD
+# vtr is read this long after the release, once the hold switch has let go of it
+VTR_SETTLE = 0.25 * PERIOD
+# the start run that leaves the ring and dividers in one state for every later run
+START_STOP = 1e-9
 # refiq's warm-up: its duty integrators settle in a run of their own on a sine that rises with a
 # 4 ns time constant, which ends where the loop's reference starts
 WARM_CYCLES = 40
@@ -38,18 +41,9 @@ WARM_RISE = 4e-9
 WARM_STEPS = (5e-12, 2.5e-12)
 REFERENCE_AMPLITUDE = 0.25
 SETTLE_RUN_CYCLES = 110
-CHECK_RUN_CYCLES = 10
 SETTLE_CYCLES = 20
 TIME_STEPS = (2.5e-12, 2e-12, 1.6e-12)
-BEHAV_TIME_STEPS = (5e-12, 4e-12)
 DRIVE_OHMS = 1e3
-FIT_ORDER = 3
-
-BEHAVIOURAL = {"refiq": "analog.sp", "rcpd": "analog.sp", "tia": "analog.sp", "bias": "analog.sp", "fd": "analog.sp",
-               "envdet": "analog.sp", "quant": "analog.sp", "outbuf": "analog.sp", "ring": "ring.sp",
-               "div_tspc2": "dividers.sp", "div_678": "dividers.sp", "div_ms2": "dividers.sp", "retimer": "dividers.sp"}
-DIVIDERS = ("div_tspc2", "div_678", "div_ms2", "retimer")
-STAND_IN = ("ring", *DIVIDERS)
 
 PROBES = ["v(xdut.refi)", "v(divi)", "v(xdut.ck)", "v(xdut.vt)", "v(xdut.vc)", "v(xdut.xlpf.vc1)", "v(xdut.vtr)", "i(vdd)"]
 
@@ -141,11 +135,12 @@ def refiq_warmup(folder, corner, phase_deg, name):
     return found
 
 
-def stimulus(corner, band, phase_deg, vc1, stop, step, start_low=False, vtr=None, warm=()):
+def stimulus(corner, band, phase_deg, vc1, stop, step, start_low=False, vtr=None, warm=(), start=()):
     """Sources, loads and presets around the closed loop; logic inputs are driven through 1 kOhm with 20 ps edges.
 
     With warm, refiq starts where its warm-up left it and the sine runs from t = 0; without it,
-    the sine starts at its delay, so that the input coupling starts from the same charge.
+    the sine starts at its delay, so that the input coupling starts from the same charge. start
+    holds .ic lines for the ring and the dividers.
     """
     delay = reference_delay(phase_deg)
     vmid = f"{corner.vdd / 2:.6g}"
@@ -180,18 +175,17 @@ def stimulus(corner, band, phase_deg, vc1, stop, step, start_low=False, vtr=None
               f".ic v(xdut.vc)={vmid} v(xdut.vt)={vmid} v(xdut.xlpf.vc1)={vc1:.6g} "
               f"v(xdut.vtr)={vmid if vtr is None else f'{vtr:.6g}'}",
               *(["* refiq where its warm-up left it", *warm] if warm else []),
+              *(["* ring and dividers where the start run left them", *start] if start else []),
               ".save " + " ".join(PROBES)]
     if start_low:
-        # The behavioural ring's output has no unique operating point, and at ff_cold the solver
-        # found none for either ring, so ck starts low.
+        # At ff_cold the solver found no operating point for the ring, so ck starts low.
         lines.append(".nodeset v(xdut.ck)=0")
     lines.append(f".tran {step:g} {stop:.6g}")
     return "\n".join(lines)
 
 
-def finfets(netlist_text, behavioural=()):
-    """FinFET instances in the closed loop, less those of the blocks on behavioural views."""
-    return ring.count_parts(netlist_text, "kasro")[0] - sum(ring.count_parts(netlist_text, name)[0] for name in behavioural)
+def finfets(netlist_text):
+    return ring.count_parts(netlist_text, "kasro")[0]
 
 
 def edges(waves, name, vdd, after):
@@ -199,15 +193,12 @@ def edges(waves, name, vdd, after):
     return found[found > after]
 
 
-def feedback_edges(waves, vdd, behavioural=False):
-    """divi's rising edges from the last cycle of the hold; a behavioural divider's are read at the ring edges that launch them."""
-    found = edges(waves, "v(divi)", vdd, RELEASE - PERIOD)
-    if behavioural:
-        found = measure.launched_edges(found, edges(waves, "v(xdut.ck)", vdd, RELEASE - 2 * PERIOD))
-    return found
+def feedback_edges(waves, vdd):
+    """divi's rising edges from the last cycle of the hold."""
+    return edges(waves, "v(divi)", vdd, RELEASE - PERIOD)
 
 
-def phase_errors(waves, vdd, behavioural=False, feedback=None):
+def phase_errors(waves, vdd, feedback=None):
     """Reference edges after the release that have a whole half period of run after them, and their errors.
 
     feedback gives divi's edges when the caller has read them already.
@@ -218,144 +209,8 @@ def phase_errors(waves, vdd, behavioural=False, feedback=None):
     if reference.size == 0:
         raise spice.SpiceError("refi has no rising edge after the hold")
     if feedback is None:
-        feedback = feedback_edges(waves, vdd, behavioural)
+        feedback = feedback_edges(waves, vdd)
     return measure.phase_error_deg(reference, feedback, PERIOD)
-
-
-def top_level(folder, behavioural):
-    """The closed loop's top level, with the named blocks on their behavioural views."""
-    text = (spice.ROOT / "blocks" / "kasro.sp").read_text()
-    if not behavioural:
-        return spice.ROOT / "blocks" / "kasro.sp", []
-    for name in behavioural:
-        if name not in BEHAVIOURAL:
-            raise spice.SpiceError(f"{name} has no behavioural view; choose from {', '.join(BEHAVIOURAL)}")
-        text, count = re.subn(rf"(?m)^(X\S+ .* ){name}$", rf"\g<1>{name}_behav", text)
-        if count != 1:
-            raise spice.SpiceError(f"the top level instantiates {name} {count} times, not once")
-    path = folder / "kasro_behav.sp"
-    path.write_text(text)
-    views = sorted({spice.ROOT / "behav" / BEHAVIOURAL[name] for name in behavioural})
-    return path, views
-
-
-def fit_ring(sweep, target, folder, kvtr=0.0):
-    """Fit the chosen band of the behavioural ring to its sweep over the control window, and set its trim gain (Hz/V)."""
-    grid = np.linspace(*WINDOW, 61)
-    rates = sweep.frequency(grid) / 1e9
-    fit = np.polynomial.polynomial.polyfit(grid - 0.35, rates, FIT_ORDER)
-    error = 100 * float(np.max(np.abs(np.polynomial.polynomial.polyval(grid - 0.35, fit) / rates - 1)))
-    slope = np.polynomial.polynomial.polyval(target - 0.35, np.polynomial.polynomial.polyder(fit)) * 1e9
-    gain_error = 100 * float(slope / sweep.gain(target) - 1)
-    path = folder / "ring_fit.sp"
-    path.write_text(f"* band {sweep.band} of the ring sweep in this run, GHz against vt - 0.35 V\n.param "
-                    + " ".join(f"ring_k{power}_b{sweep.band}={value:.8g}" for power, value in enumerate(fit))
-                    + f"\n.param ring_kvtr={kvtr / 1e9:.6g}\n")
-    return path, error, gain_error
-
-
-def clock_ports():
-    """Nets for the behavioural ring's ports in the divider chain's deck, in its own port order."""
-    found = re.search(r"(?im)^\.subckt\s+ring_behav\s+(.*)$", (spice.ROOT / "behav" / "ring.sp").read_text())
-    if not found:
-        raise spice.SpiceError("behav/ring.sp defines no ring_behav")
-    nets = {"vss": "0", "vtr": "vmid"}
-    return " ".join(nets.get(port.lower(), port.lower()) for port in found[1].split())
-
-
-def chain_deck(suffix, band, vt, step, stop):
-    """The divider chain clocked by the fitted behavioural ring at the lock point."""
-    bits = "\n".join(f"Vband{bit} band{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(5))
-    return f"""
-* supply, controls and the ring as clock
-Vdd vdd 0 {{vdd}}
-Ven en 0 pwl(0 0 20p {{vdd}})
-Vnsel0 nsel0 0 0
-Vnsel1 nsel1 0 {{vdd}}
-{bits}
-Vt vt 0 {vt:.6f}
-Vmid vmid 0 {{vdd/2}}
-Xclock {clock_ports()} ring_behav
-
-* divider chain, with the detector's and the frequency detector's gate loads
-Xtspc ck en ck2 vdd 0 div_tspc2{suffix}
-Xdiv678 ck2 nsel0 nsel1 ck8 vdd 0 div_678{suffix}
-Xms2 ck8 di dq vdd 0 div_ms2{suffix}
-Xretimer ck ck2 di dq divi divib divq divqb vdd 0 retimer{suffix}
-Cck ck 0 1f
-Cdivi divi 0 4f
-Cdivib divib 0 2f
-Cdivq divq 0 3f
-Cdivqb divqb 0 2f
-
-* start without an operating point, because the latches leave it undefined
-.tran {step:g} {stop:g} uic
-"""
-
-
-CHAIN_PROBES = ["v(ck)", "v(ck2)", "v(ck8)", "v(di)", "v(dq)", "v(divi)"]
-CHAIN_START = 6e-9
-CHAIN_STOP = 14e-9
-
-
-def chain_delays(waves, vdd):
-    """Stage delays of a divider chain run, each from the clock edge that launched it, in seconds."""
-
-    def cross(name, edge):
-        found = measure.crossings(waves["time"], waves[name], vdd / 2, edge)
-        return found[found > CHAIN_START]
-
-    def lag(events, clocks):
-        index = np.searchsorted(clocks, events) - 1
-        if events.size == 0 or np.any(index < 0):
-            raise measure.MeasureError("a divider output edge has no clock edge before it")
-        return float(np.mean(events - clocks[index]))
-
-    ck = measure.crossings(waves["time"], waves["v(ck)"], vdd / 2, "rise")
-    ck8_rise = measure.crossings(waves["time"], waves["v(ck8)"], vdd / 2, "rise")
-    ck8_fall = measure.crossings(waves["time"], waves["v(ck8)"], vdd / 2, "fall")
-    divi = cross("v(divi)", "rise")
-    if divi.size < 2:
-        raise measure.MeasureError("the divider chain gave fewer than two divi edges")
-    tspc2 = 0.5 * (lag(cross("v(ck2)", "rise"), ck) + lag(cross("v(ck2)", "fall"), ck))
-    return {"tspc2_delay": tspc2,
-            "div678_delay": lag(cross("v(ck8)", "rise"), ck) - tspc2,
-            "ms2_delay": 0.5 * (lag(cross("v(di)", "both"), ck8_rise) + lag(cross("v(dq)", "both"), ck8_fall)),
-            "retimer_delay": lag(divi, ck),
-            "ratio": float((divi[-1] - divi[0]) / (divi.size - 1) * TARGET_HZ)}
-
-
-def fit_dividers(folder, sweep, target, ring_fit, step, corner_name):
-    """Fit the behavioural dividers' delays to a transistor run of the chain at this corner."""
-    views = [spice.ROOT / "behav" / "ring.sp", ring_fit]
-    found = spice.simulate(chain_deck("", sweep.band, target, TIME_STEPS[0], CHAIN_STOP), folder, "chain_sch",
-                           CHAIN_STOP, save=CHAIN_PROBES, corner_name=corner_name, includes=views)
-    wanted = chain_delays(found.waves, spice.corner(corner_name).vdd)
-    if round(wanted["ratio"]) != RATIO:
-        raise measure.MeasureError(f"the transistor chain divides by {wanted['ratio']:.2f}, not {RATIO}")
-    print("transistor chain: " + ", ".join(f"{key} {value * 1e12:.2f} ps" for key, value in wanted.items() if key != "ratio"),
-          flush=True)
-
-    # take out the bridges' own lag at the loop run's step, one stage at a time
-    delays = {key: value for key, value in wanted.items() if key != "ratio"}
-    path = folder / "divider_fit.sp"
-    steps = found.waves["time"].size
-    for attempt in range(2):
-        path.write_text("* divider delays fitted to chain_sch in this run\n"
-                        + "".join(f".param {key}={value * 1e12:.4f}p\n" for key, value in delays.items()))
-        behav = spice.simulate(chain_deck("_behav", sweep.band, target, step, CHAIN_STOP), folder, f"chain_behav{attempt}",
-                               CHAIN_STOP, save=CHAIN_PROBES, corner_name=corner_name,
-                               includes=[*views, spice.ROOT / "behav" / "dividers.sp", path])
-        seen = chain_delays(behav.waves, spice.corner(corner_name).vdd)
-        steps += behav.waves["time"].size
-        if round(seen["ratio"]) != RATIO:
-            raise measure.MeasureError(f"the behavioural chain divides by {seen['ratio']:.2f}, not {RATIO}")
-        residual = seen["retimer_delay"] - wanted["retimer_delay"]
-        print(f"behavioural chain, pass {attempt + 1}: ck to divi {seen['retimer_delay'] * 1e12:.2f} ps, "
-              f"{residual * 1e12:+.2f} ps off", flush=True)
-        if attempt == 0:
-            delays = {key: value + wanted[key] - seen[key] for key, value in delays.items()}
-    return path, residual, steps
 
 
 def held_lock_point(waves, vdd, sweep, kvtr=0.0):
@@ -389,92 +244,174 @@ def held_lock_point(waves, vdd, sweep, kvtr=0.0):
     return float(np.interp(TARGET_HZ, rates, grid)), rate, held
 
 
-def preset_and_run(corner, sweep, wanted, target, parts, folder, includes, steps, cycles, presets, start_v=0.0,
-                   kvtr=0.0):
-    """Find divi's phase, the loop's lock point and C1's start, then run the loop from the wanted error.
+def interval_means(time, wave, starts, stops):
+    """Time averages of a wave between each start and stop."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time))])
+    starts, stops = np.asarray(starts, dtype=float), np.asarray(stops, dtype=float)
+    return (np.interp(stops, time, area) - np.interp(starts, time, area)) / (stops - starts)
 
-    vtr starts at vdd/2 in every run, as the hold parks it. Each preset run gives the phase at the
-    release, C1's voltage there, and the lock point in this deck from the ring's rate in the last
-    cycle of the hold (held_lock_point). While hold ties vc to vmid, the transconductor's current
-    for the phase error in the hold flows into the bias ladder and, through track's hold switch,
-    moves vtr, and the ring's gain from vtr is 7 to 16 times its gain from vt. The lock point
-    therefore moves with the phase in the hold (0.1 mV a degree at tt) and with C1's start (-0.4
-    mV a mV), and the first run's error is far from the step. C1's start moves by the gap at the
-    release, along the secant of the last two runs once both started within NEAR_DEG of the step,
-    and before that along R1's decay over the hold less the lock point's pull (LOCK_PULL, the
-    lock point's move for each volt of C1's start, -0.11 to -0.75 in the runs of commit ff0a158).
-    The settling run takes the last correction too, and the lock point is read from its own hold.
-    The filter lands start_v from the lock point.
+
+def closed_lock_point(waves, vdd, gain, kvtr=0.0, first=PROBE_SKIP, count=None):
+    """The tuning voltage at which the ring makes the target in the closed loop, read cycle by cycle.
+
+    In each reference cycle from the first one on, the ring's mean rate and vt's mean give a
+    point on the ring's curve as it runs in the loop, ripple and all, and the gain carries it to
+    the target. vtr is taken back to where it stood just after the release along the ring's vtr
+    gain, so that track's slow ramp stays out. Returns the mean and the points.
+    """
+    reference = edges(waves, "v(xdut.refi)", vdd, RELEASE)
+    stop = None if count is None else first + count + 1
+    reference = reference[first:stop]
+    if reference.size < 4:
+        raise spice.SpiceError(f"only {reference.size} refi edges from cycle {first} after the release, too few to read "
+                               f"the closed loop's lock point")
+    counts = measure.ring_cycles(reference, edges(waves, "v(xdut.ck)", vdd, RELEASE - PERIOD))
+    if np.any(~np.isfinite(counts)):
+        raise spice.SpiceError("the ring's edges do not cover the reference cycles read for the closed loop's lock point")
+    rates = counts / np.diff(reference)
+    vt = interval_means(waves["time"], waves["v(xdut.vt)"], reference[:-1], reference[1:])
+    vtr = interval_means(waves["time"], waves["v(xdut.vtr)"], reference[:-1], reference[1:])
+    anchor = float(np.interp(RELEASE + VTR_SETTLE, waves["time"], waves["v(xdut.vtr)"]))
+    points = vt + (TARGET_HZ - rates - kvtr * (vtr - anchor)) / gain
+    return float(np.mean(points)), points
+
+
+def ring_start(folder, corner, band, vc1, step, start_low, includes):
+    """.ic lines that start the ring and the dividers in one state in every later run.
+
+    The deck's operating point at ff_cold is found only by gmin stepping, which left the ring at
+    another phase in each run. The start run therefore begins with the ring's nodes at set levels
+    and ends 1 ns later, and its state, less refiq, the filter and vtr, starts every later run.
+    """
+    vdd = corner.vdd
+    forced = [f".ic v(xdut.xring.n1)=0 v(xdut.xring.n2)={vdd:g} v(xdut.xring.n3)=0"]
+    run = spice.simulate(stimulus(corner, band, 0.0, vc1, START_STOP, step, start_low, vdd / 2, start=forced), folder,
+                         "loop_start", START_STOP, save=PROBES, corner_name=corner.name, includes=includes, state=True)
+    found = start_lines(run.state)
+    missing = [node for node in ("xdut.xring.n1", "xdut.xring.n2", "xdut.xring.n3", "xdut.ck")
+               if not any(line.startswith(f".ic v({node})=") for line in found)]
+    if missing:
+        raise spice.SpiceError(f"the start run left no state for {', '.join(missing)}")
+    return found, run.waves["time"].size
+
+
+# refiq's ports and nodes, the filter and vtr get their own start in each run
+OWN_START = ("xdut.refi", "xdut.refib", "xdut.refq", "xdut.refqb", "xdut.vc", "xdut.vt", "xdut.xlpf.vc1", "xdut.vtr")
+LOOP_OUTPUTS = ("divi", "ckp", "ckn", "beat", "qout")
+
+
+def start_lines(state):
+    """The .ic lines of a run's end state that start the loop's blocks, less those set in each run."""
+    found = []
+    for line in state:
+        match = re.fullmatch(r"\.ic v\(([^)]+)\)=(\S+)", line.strip())
+        if not match:
+            raise spice.SpiceError(f"can't read the state line {line!r}")
+        node = match[1].lower()
+        if node in OWN_START or node.startswith("xdut.xrefiq."):
+            continue
+        if node.startswith("xdut.") or node in LOOP_OUTPUTS:
+            float(match[2])
+            found.append(f".ic v({node})={match[2]}")
+    if not found:
+        raise spice.SpiceError("the start run left no node of the loop to start from")
+    return found
+
+
+def preset_and_run(corner, sweep, wanted, target, parts, folder, cycles, start_v=0.0, kvtr=0.0):
+    """Find divi's phase, the closed loop's lock point and C1's start, then run the loop from the wanted error.
+
+    Every run starts the ring and the dividers from one start run, and vtr at vdd/2, as the hold
+    parks it. Each preset run gives the phase at the release, C1's voltage there, and the lock
+    point from the ring's rate in the last cycle of the hold (held_lock_point). The probe preset
+    closes the loop for PROBE_CYCLES more and reads the lock point that the closed loop holds
+    (closed_lock_point), and every later aim adds its gap to the hold's reading. C1's start moves
+    by the gap at the release, along the secant of the last two runs once both started within
+    NEAR_DEG of the step, and before that along R1's decay over the hold less the lock point's
+    pull (LOCK_PULL). The settling run takes the last correction too. The filter lands start_v
+    from the closed loop's lock point.
     """
     vmid = corner.vdd / 2
-    behavioural = any(Path(path).name == "kasro_behav.sp" for path in includes)
-    refiq_behavioural = any(Path(path).name == "kasro_behav.sp"
-                            and re.search(r"(?m)^X\S+ .* refiq_behav$", Path(path).read_text()) for path in includes)
+    includes = [spice.ROOT / "blocks" / "kasro.sp"]
+    total = parts["C1"] + parts["C2"] + parts["C3"]
     decay = math.exp(RELEASE / (parts["R1"] * parts["C1"]))
-    prior = 1 / decay - LOCK_PULL * (parts["C1"] + parts["C2"] + parts["C3"]) / parts["C1"]
-
-    # refiq on transistors starts with its duty integrators settled
-    def warm_start(shift, name):
-        return () if refiq_behavioural else refiq_warmup(folder, corner, shift, name)
+    prior = 1 / decay - LOCK_PULL * total / parts["C1"]
 
     def attempt(step, start_low):
-        shift, preset_steps = 0.0, 0
+        shift, closed_gap = 0.0, 0.0
         vc1 = vc1_preset(parts, vmid, target + start_v)[0]
+        start, preset_steps = ring_start(folder, corner, sweep.band, vc1, step, start_low, includes)
         tried = []
-        for number in range(presets):
-            stop = RELEASE + 1.5 * PERIOD
-            warm = warm_start(shift, f"refiq_warmup{number}")
-            first = spice.simulate(stimulus(corner, sweep.band, shift, vc1, stop, step, start_low, vmid, warm), folder,
+        for number in range(PRESETS):
+            probe = number == PROBE_PRESET
+            stop = RELEASE + ((PROBE_CYCLES + 1.5) if probe else 1.5) * PERIOD
+            warm = refiq_warmup(folder, corner, shift, f"refiq_warmup{number}")
+            first = spice.simulate(stimulus(corner, sweep.band, shift, vc1, stop, step, False, vmid, warm, start), folder,
                                    f"loop_preset{number}", stop, save=PROBES, corner_name=corner.name, includes=includes)
             preset_steps += first.waves["time"].size
-            start = float(phase_errors(first.waves, corner.vdd, behavioural)[1][0])
+            start_deg = float(phase_errors(first.waves, corner.vdd)[1][0])
             lock, rate, held = held_lock_point(first.waves, corner.vdd, sweep, kvtr)
             landed = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.xlpf.vc1)"]))
             vtr = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.vtr)"]))
-            landing = c1_landing(parts, first.waves, lock + start_v)
-            gap = landed - landing
             print(f"preset {number + 1}: ring {rate / 1e9:.4f} GHz at vt {held:.4f} V in the hold and vtr {vtr:.5f} V at "
-                  f"the release, so the loop locks at vt {lock:.4f} V (the sweep gave {target:.4f} V)", flush=True)
+                  f"the release, so the hold reads the lock point at vt {lock:.4f} V (the sweep gave {target:.4f} V)",
+                  flush=True)
+
+            # read the closed loop's own lock point against the hold's
+            if probe:
+                closed, points = closed_lock_point(first.waves, corner.vdd, float(sweep.gain(lock)), kvtr)
+                closed_gap = closed - lock
+                after = float(np.interp(RELEASE + VTR_SETTLE, first.waves["time"], first.waves["v(xdut.vtr)"]))
+                print(f"preset {number + 1}: the closed loop holds vt {closed:.4f} V over {points.size} cycles "
+                      f"(spread {np.ptp(points) * 1e3:.2f} mV), {closed_gap * 1e3:+.2f} mV from the hold's reading; "
+                      f"vtr moved {(after - vtr) * 1e3:+.3f} mV across the release", flush=True)
+                print(f"sch_probe_lock_gap_mv = {closed_gap * 1e3:.3f}")
+                print(f"sch_probe_vtr_step_mv = {(after - vtr) * 1e3:.4f}")
 
             # advancing refi raises the error by the same angle
-            shift += wanted - start
-            message = (f"preset {number + 1}: phase at release {start:.2f} deg, C1 at release {landed:.4f} V "
-                       f"against {landing:.4f} V from a start of {vc1:.4f} V; advancing the reference by {shift:.2f} deg")
+            shift += wanted - start_deg
+            tried.append((vc1, landed - c1_landing(parts, first.waves, lock + start_v), abs(start_deg - wanted) < NEAR_DEG))
+            gaps = [offset - closed_gap * total / parts["C1"] for _, offset, _ in tried]
+            message = (f"preset {number + 1}: phase at release {start_deg:.2f} deg, C1 at release {landed:.4f} V, "
+                       f"{gaps[-1] * 1e3:+.2f} mV from its aim, from a start of {vc1:.4f} V; advancing the reference "
+                       f"by {shift:.2f} deg")
 
             # move C1's start along the secant of the last two runs that started near the step,
             # or along R1's decay over the hold less the lock point's pull
-            tried.append((vc1, gap, abs(start - wanted) < NEAR_DEG))
             slope = prior
             if len(tried) > 1 and tried[-1][2] and tried[-2][2] and abs(tried[-1][0] - tried[-2][0]) > 2e-4:
-                found = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+                found = (gaps[-1] - gaps[-2]) / (tried[-1][0] - tried[-2][0])
                 if 0.3 * prior < found < 3 * prior:
                     slope = found
-            vc1 -= gap / slope
+            vc1 -= gaps[-1] / slope
             print(f"{message}, next C1 start {vc1:.4f} V", flush=True)
         stop = RELEASE + cycles * PERIOD
-        warm = warm_start(shift, "refiq_warmup")
-        run = spice.simulate(stimulus(corner, sweep.band, shift, vc1, stop, step, start_low, vmid, warm), folder, "loop_run", stop,
-                             save=PROBES, corner_name=corner.name, includes=includes)
-        lock, rate, held = held_lock_point(run.waves, corner.vdd, sweep, kvtr)
-        print(f"run: ring {rate / 1e9:.4f} GHz at vt {held:.4f} V in the hold, so the loop locks at vt {lock:.4f} V", flush=True)
-        return run, step, preset_steps, lock
+        warm = refiq_warmup(folder, corner, shift, "refiq_warmup")
+        run = spice.simulate(stimulus(corner, sweep.band, shift, vc1, stop, step, False, vmid, warm, start), folder,
+                             "loop_run", stop, save=PROBES, corner_name=corner.name, includes=includes)
+        held_lock, rate, held = held_lock_point(run.waves, corner.vdd, sweep, kvtr)
+        lock = held_lock + closed_gap
+        print(f"run: ring {rate / 1e9:.4f} GHz at vt {held:.4f} V in the hold, so the loop should lock at vt "
+              f"{lock:.4f} V", flush=True)
+        return run, step, preset_steps, lock, held_lock
 
-    # The behavioural ring always starts with ck low. The transistor deck does so only where the
-    # solver finds no operating point without it, as at ff_cold.
-    start_low = behavioural
-    for step in steps:
+    # The deck's start run finds its operating point with ck low only where it must, as at ff_cold.
+    for step in TIME_STEPS:
+        start_low = False
         try:
             return attempt(step, start_low)
         except spice.SpiceError as error:
             failed = error
-        if "transient op failed" in str(failed).lower() and not start_low:
+        if "transient op failed" in str(failed).lower():
             print("the operating point failed; starting ck low and running again", flush=True)
             start_low = True
             try:
                 return attempt(step, start_low)
             except spice.SpiceError as error:
                 failed = error
-        if "timestep too small" not in str(failed).lower() or step == steps[-1]:
+        if "timestep too small" not in str(failed).lower() or step == TIME_STEPS[-1]:
             raise failed
         print(f"ngspice stopped at a {step * 1e12:g} ps largest step; retrying with a shorter one", flush=True)
 
@@ -482,7 +419,7 @@ def preset_and_run(corner, sweep, wanted, target, parts, folder, includes, steps
 def settle_figures(prefix, run, corner, step_deg, folder):
     """Print the settled test's parts and figures of a settling run; return the errors and whether it settled."""
     waves = run.waves
-    feedback = feedback_edges(waves, corner.vdd, prefix == "behav")
+    feedback = feedback_edges(waves, corner.vdd)
     reference, errors = phase_errors(waves, corner.vdd, feedback=feedback)
     ring_edges = edges(waves, "v(xdut.ck)", corner.vdd, RELEASE)
     result = measure.settled(reference, feedback, ring_edges, waves["time"], waves["v(xdut.vt)"], step_deg, RATIO,
@@ -506,31 +443,6 @@ def settle_figures(prefix, run, corner, step_deg, folder):
     print(f"{prefix}_locked = {int(result.locked)}")
     print(f"{prefix}_power_mw = {power * 1e3:.4f}")
     return reference, errors, result.locked
-
-
-def check_figures(run, corner, parts):
-    """Print the count and the correction of the ten cycles started in lock; return whether both hold."""
-    waves = run.waves
-    reference, errors = phase_errors(waves, corner.vdd)
-    if errors.size < CHECK_RUN_CYCLES + 1:
-        raise spice.SpiceError(f"only {errors.size} reference edges after the release, not {CHECK_RUN_CYCLES + 1}")
-    reference, errors = reference[:CHECK_RUN_CYCLES + 1], errors[:CHECK_RUN_CYCLES + 1]
-    counts = measure.ring_cycles(reference, edges(waves, "v(xdut.ck)", corner.vdd, RELEASE))
-    count_ok = bool(np.all(np.abs(counts - RATIO) < 0.5))
-
-    # The filter's charge moves only by the transconductor's and the pump's current, so its sign is the correction's.
-    moved = float(filter_mean(waves, parts, reference[-1]) - filter_mean(waves, parts, RELEASE))
-    shrank = float(np.mean(np.abs(errors[-3:]))) < 0.5 * abs(errors[0])
-    correction_ok = np.sign(moved) == np.sign(errors[0]) and shrank
-    power = measure.average_power(waves["time"], waves["i(vdd)"], corner.vdd, reference[0], reference[-1])
-    print(f"ring cycles in each reference cycle: {' '.join(f'{each:.2f}' for each in counts)}", flush=True)
-    print(f"sch_check_start_deg = {errors[0]:.3f}")
-    print(f"sch_check_end_deg = {float(np.mean(errors[-3:])):.3f}")
-    print(f"sch_check_filter_move_mv = {moved * 1e3:.4f}")
-    print(f"sch_count_ok = {int(count_ok)}")
-    print(f"sch_correction_ok = {int(correction_ok)}")
-    print(f"sch_power_mw = {power * 1e3:.4f}")
-    return count_ok and correction_ok
 
 
 def model_params(folder, corner_name, sweep, cells):
@@ -617,13 +529,13 @@ def step_error(prefix, folder, params, reference, errors, start_v):
 
 def main(corner_name=None, behavioural=(), step_deg=None):
     corner = spice.corner(corner_name)
+    if behavioural:
+        raise spice.SpiceError(f"the loop bench runs every block on transistors, so --behav {','.join(behavioural)} is refused")
     if step_deg is not None and not (math.isfinite(step_deg) and 0 < abs(step_deg) <= 45):
         raise spice.SpiceError(f"the step must be a non-zero number of degrees up to 45 either way, not {step_deg}")
     folder = run_folder("loop", corner.name)
     _, netlist = spice.prepare(folder, corner.name)
     cells = netlist.read_text() + "\n" + (spice.ROOT / "blocks" / "kasro.sp").read_text()
-    stand_in = corner.name != "tt" and not behavioural
-    views = STAND_IN if stand_in else tuple(behavioural)
     parts = filter_values(cells, corner)
     print(f"closed loop at {corner.name}: {finfets(cells)} FinFETs; R1 {parts['R1'] / 1e3:.3f} kOhm, "
           f"C1 {parts['C1'] * 1e12:.2f} pF", flush=True)
@@ -650,77 +562,47 @@ def main(corner_name=None, behavioural=(), step_deg=None):
         start_v = model.SampledLoop(params).quiet_start_v(step_deg)
     except model.ModelError as error:
         raise spice.SpiceError(f"the model can't place the filter's start: {error}") from None
-    # Behavioural runs cost a fifth as much a cycle and get a wider margin, because their slow tail has come out
-    # larger than a 0.5 mV landing error explains.
-    if views:
-        cycles, model_first = run_cycles(params, step_deg, start_v, BEHAV_PRESET_ERROR_V, BEHAV_SPARE_CYCLES)
-    else:
-        cycles, model_first = run_cycles(params, step_deg, start_v)
+    cycles, model_first = run_cycles(params, step_deg, start_v)
     print(f"the filter starts {start_v * 1e3:+.2f} mV from the lock point, where the step leaves the slowest mode still",
           flush=True)
     print(f"model_start_mv = {start_v * 1e3:.3f}")
     print(f"the model passes the settled test from {model_first} cycles after the release; running {cycles}", flush=True)
     print(f"model_settle_cycles = {model_first}")
 
-    # fit the behavioural ring and dividers in this run
-    top, files = top_level(folder, views)
-    prefix = "behav" if views else "sch"
-    if views:
-        before = cpu_minutes()
-        fit_steps = 0
-        if "ring" in views:
-            ring_fit, error, gain_error = fit_ring(sweep, target, folder, params.kvtr)
-            files.append(ring_fit)
-            print(f"behav_ring_fit_pct = {error:.4f}")
-            print(f"behav_ring_gain_fit_pct = {gain_error:.3f}")
-        if any(name in views for name in DIVIDERS):
-            if "ring" not in views:
-                raise spice.SpiceError("the dividers are fitted against the behavioural ring, so it must be behavioural too")
-            divider_fit, residual, fit_steps = fit_dividers(folder, sweep, target, ring_fit, BEHAV_TIME_STEPS[0], corner.name)
-            files.append(divider_fit)
-            print(f"behav_divider_fit_ps = {residual * 1e12:.3f}")
-        print(f"behav_fit_steps = {fit_steps}")
-        print(f"behav_fit_cpu_minutes = {cpu_minutes() - before:.2f}")
-
     # settle from the step
-    print(f"{prefix} settling run: {', '.join(views) or 'every block'} "
-          f"{'on behavioural views' if views else 'on transistors'}, {finfets(cells, views)} FinFETs, "
-          f"{step_deg:+.1f} deg, {cycles} reference cycles after the release", flush=True)
+    print(f"settling run: every block on transistors, {finfets(cells)} FinFETs, {step_deg:+.1f} deg, "
+          f"{cycles} reference cycles after the release", flush=True)
     before = cpu_minutes()
-    run, step, preset_steps, lock = preset_and_run(corner, sweep, step_deg, target, parts, folder,
-                                                   [top, *files], BEHAV_TIME_STEPS if views else TIME_STEPS, cycles, PRESETS,
-                                                   start_v, params.kvtr)
-    landed = float(filter_mean(run.waves, parts, RELEASE)) - lock
-    start = {name: float(np.interp(RELEASE, run.waves["time"], run.waves[probe])) - lock
+    run, step, preset_steps, lock, held_lock = preset_and_run(corner, sweep, step_deg, target, parts, folder, cycles,
+                                                              start_v, params.kvtr)
+    waves = run.waves
+    landed = float(filter_mean(waves, parts, RELEASE)) - lock
+    start = {name: float(np.interp(RELEASE, waves["time"], waves[probe])) - lock
              for name, probe in (("vc", "v(xdut.vc)"), ("v1", "v(xdut.xlpf.vc1)"), ("vt", "v(xdut.vt)"))}
-    print(f"{prefix}_vt_hold_lock_v = {lock:.4f}")
-    print(f"{prefix}_start_mv = {landed * 1e3:.3f}")
-    reference, errors, settled = settle_figures(prefix, run, corner, step_deg, folder)
-    print(f"{prefix}_largest_step_ps = {step * 1e12:g}")
-    print(f"{prefix}_steps = {preset_steps + run.waves['time'].size}")
-    print(f"{prefix}_cpu_minutes = {cpu_minutes() - before:.2f}")
+    print(f"sch_vt_hold_lock_v = {held_lock:.4f}")
+    print(f"sch_vt_aim_lock_v = {lock:.4f}")
+    print(f"sch_start_mv = {landed * 1e3:.3f}")
 
-    # ten cycles on transistors, started in lock
-    if stand_in:
-        check_deg = math.copysign(CHECK_STEP_DEG, step_deg)
-        print(f"sch check run: every block on transistors, {finfets(cells)} FinFETs, {check_deg:+.1f} deg, "
-              f"{CHECK_RUN_CYCLES} reference cycles after the release", flush=True)
-        before = cpu_minutes()
-        check, step, preset_steps, check_lock = preset_and_run(corner, sweep, check_deg, target, parts,
-                                                         folder / "check", [spice.ROOT / "blocks" / "kasro.sp"],
-                                                         TIME_STEPS, CHECK_RUN_CYCLES + 1.5, CHECK_PRESETS, 0.0,
-                                                         params.kvtr)
-        print(f"sch_check_vt_hold_lock_v = {check_lock:.4f}")
-        checked = check_figures(check, corner, parts)
-        print(f"sch_check_largest_step_ps = {step * 1e12:g}")
-        print(f"sch_check_steps = {preset_steps + check.waves['time'].size}")
-        print(f"sch_check_cpu_minutes = {cpu_minutes() - before:.2f}")
-        print(f"locked = {int(settled and checked)}")
-    elif not views:
-        print(f"locked = {int(settled)}")
+    # compare the lock point that the run holds with the aim, early and over the last cycles
+    gain = float(sweep.gain(lock))
+    closed = closed_lock_point(waves, corner.vdd, gain, params.kvtr, count=PROBE_CYCLES)[0]
+    errors_count = phase_errors(waves, corner.vdd)[1].size
+    late = closed_lock_point(waves, corner.vdd, gain, params.kvtr, first=max(errors_count - SETTLE_CYCLES - 1, PROBE_SKIP))[0]
+    end = float(waves["time"][-1])
+    c1_above = interval_means(waves["time"], waves["v(xdut.xlpf.vc1)"] - waves["v(xdut.vt)"], [end - PERIOD], [end])[0]
+    print(f"sch_closed_lock_v = {closed:.4f}")
+    print(f"sch_lock_gap_mv = {(closed - lock) * 1e3:.3f}")
+    print(f"sch_late_lock_gap_mv = {(late - lock) * 1e3:.3f}")
+    print(f"sch_c1_above_vt_end_mv = {c1_above * 1e3:.3f}")
 
-    # compare with the model driven from the lock point that the preset runs read
-    step_error(prefix, folder, dataclasses.replace(params, track_drive_v=lock - corner.vdd / 2 - offset), reference, errors,
+    reference, errors, settled = settle_figures("sch", run, corner, step_deg, folder)
+    print(f"sch_largest_step_ps = {step * 1e12:g}")
+    print(f"sch_steps = {preset_steps + waves['time'].size}")
+    print(f"sch_cpu_minutes = {cpu_minutes() - before:.2f}")
+    print(f"locked = {int(settled)}")
+
+    # compare with the model driven from the lock point that the presets aimed at
+    step_error("sch", folder, dataclasses.replace(params, track_drive_v=lock - corner.vdd / 2 - offset), reference, errors,
                start)
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
