@@ -274,7 +274,9 @@ def closed_lock_point(waves, vdd, gain, kvtr=0.0, first=PROBE_SKIP, count=None):
     vt = interval_means(waves["time"], waves["v(xdut.vt)"], reference[:-1], reference[1:])
     vtr = interval_means(waves["time"], waves["v(xdut.vtr)"], reference[:-1], reference[1:])
     anchor = float(np.interp(RELEASE + VTR_SETTLE, waves["time"], waves["v(xdut.vtr)"]))
-    points = vt + (TARGET_HZ - rates - kvtr * (vtr - anchor)) / gain
+    points = vt + (TARGET_HZ - rates + kvtr * (vtr - anchor)) / gain
+    if not np.all(np.isfinite(points)):
+        raise spice.SpiceError("vt or vtr is not a number in the cycles read for the closed loop's lock point")
     return float(np.mean(points)), points
 
 
@@ -313,7 +315,12 @@ def start_lines(state):
         if node in OWN_START or node.startswith("xdut.xrefiq."):
             continue
         if node.startswith("xdut.") or node in LOOP_OUTPUTS:
-            float(match[2])
+            try:
+                level = float(match[2])
+            except ValueError:
+                level = math.nan
+            if not math.isfinite(level):
+                raise spice.SpiceError(f"the state line {line!r} holds no voltage")
             found.append(f".ic v({node})={match[2]}")
     if not found:
         raise spice.SpiceError("the start run left no node of the loop to start from")

@@ -1,0 +1,82 @@
+"""Loop bench readers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from kasro import spice
+from kasro.benches import loop
+
+VDD = 0.7
+LOCK = 0.3712
+GAIN = 2.3e9
+KVTR = 11e9
+
+
+def closed_waves(lock=LOCK, gain=GAIN, kvtr=KVTR, cycles=12):
+    """A closed loop whose ring follows vt and vtr along straight lines through 8 GHz at lock."""
+    time = np.arange(0, loop.RELEASE + cycles * loop.PERIOD, 0.25e-12)
+    vt = lock + 4e-3 * np.exp(-(time - loop.RELEASE) / 20e-9) * (time > loop.RELEASE) + 1e-3 * np.sin(4 * math.pi * 250e6 * time)
+    vtr = 0.35 + 2e-3 * np.clip((time - loop.RELEASE) / 40e-9, 0, None)
+    anchor = float(np.interp(loop.RELEASE + loop.VTR_SETTLE, time, vtr))
+    rate = loop.TARGET_HZ + gain * (vt - lock) + kvtr * (vtr - anchor)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))])
+    return {"time": time,
+            "v(xdut.refi)": VDD / 2 + 0.3 * np.sin(2 * math.pi * 250e6 * time - 0.3),
+            "v(xdut.ck)": VDD / 2 + 0.3 * np.sin(2 * math.pi * phase),
+            "v(xdut.vt)": vt, "v(xdut.vtr)": vtr}
+
+
+def test_interval_means_of_a_ramp():
+    print("interval means: a ramp averages to its midpoint")
+    time = np.linspace(0, 10e-9, 1001)
+    means = loop.interval_means(time, 3 * time / 10e-9, [0, 2e-9], [4e-9, 10e-9])
+    assert means == pytest.approx([0.6, 1.8], rel=1e-9)
+
+
+def test_closed_lock_point_reads_the_ring_through_its_transient():
+    print("closed loop's lock point: vt falls 4 mV onto 0.3712 V while vtr ramps 2 mV")
+    waves = closed_waves()
+    lock, points = loop.closed_lock_point(waves, VDD, GAIN, KVTR)
+    print(f"read {lock:.5f} V over {points.size} cycles, spread {np.ptp(points) * 1e6:.1f} uV")
+    assert lock == pytest.approx(LOCK, abs=20e-6)
+    assert np.ptp(points) < 40e-6
+
+    # leaving vtr's ramp in, or doubling the gain, reads it far off
+    assert abs(loop.closed_lock_point(waves, VDD, GAIN)[0] - LOCK) > 3e-4
+    assert abs(loop.closed_lock_point(waves, VDD, 2 * GAIN, KVTR)[0] - LOCK) > 1e-3
+
+
+def test_closed_lock_point_follows_the_sign_of_the_offset():
+    print("closed loop's lock point: a ring 2 MHz fast reads the lock point 0.87 mV lower")
+    waves = closed_waves(lock=LOCK - 2e6 / GAIN)
+    lock = loop.closed_lock_point(waves, VDD, GAIN, KVTR)[0]
+    assert lock - LOCK == pytest.approx(-2e6 / GAIN, abs=20e-6)
+
+
+def test_closed_lock_point_refuses_a_short_or_garbled_run():
+    print("closed loop's lock point: too few cycles and a broken vt must fail")
+    with pytest.raises(spice.SpiceError):
+        loop.closed_lock_point(closed_waves(cycles=3), VDD, GAIN, KVTR)
+    waves = closed_waves()
+    waves["v(xdut.vt)"][len(waves["time"]) // 2] = math.nan
+    with pytest.raises(spice.SpiceError):
+        loop.closed_lock_point(waves, VDD, GAIN, KVTR)
+
+
+def test_start_lines_keep_the_ring_and_dividers_only():
+    print("start state: the ring and divider nodes stay, refiq, the filter, vtr and the sources go")
+    state = [".ic v(vdd)=0.7", ".ic v(en_drive)=0.7", ".ic v(xdut.xring.n1)=0.01", ".ic v(xdut.ck)=0.69",
+             ".ic v(divi)=0.0", ".ic v(xdut.xrefiq.ncm)=0.33", ".ic v(xdut.refi)=0.7", ".ic v(xdut.vt)=0.35",
+             ".ic v(xdut.xlpf.vc1)=0.36", ".ic v(xdut.vtr)=0.35", ".ic v(xdut.xdiv678.q1)=0.7"]
+    found = loop.start_lines(state)
+    print("\n".join(found))
+    assert found == [".ic v(xdut.xring.n1)=0.01", ".ic v(xdut.ck)=0.69", ".ic v(divi)=0.0", ".ic v(xdut.xdiv678.q1)=0.7"]
+
+
+@pytest.mark.parametrize("state", [[], [".ic v(vdd)=0.7"], [".ic v(xdut.ck)=nan"], [".ic v(xdut.ck)=high"],
+                                   ["v(xdut.ck)=0.7"]])
+def test_start_lines_refuse_an_empty_or_garbled_state(state):
+    with pytest.raises(spice.SpiceError):
+        loop.start_lines(state)
