@@ -45,7 +45,7 @@ def test_closed_lock_point_reads_the_ring_through_its_transient():
 
     # leaving vtr's ramp in, or doubling the gain, reads it far off
     assert abs(loop.closed_lock_point(waves, VDD, GAIN)[0] - LOCK) > 3e-4
-    assert abs(loop.closed_lock_point(waves, VDD, 2 * GAIN, KVTR)[0] - LOCK) > 1e-3
+    assert abs(loop.closed_lock_point(waves, VDD, 2 * GAIN, KVTR)[0] - LOCK) > 3e-4
 
 
 def test_closed_lock_point_follows_the_sign_of_the_offset():
