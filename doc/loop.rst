@@ -63,24 +63,42 @@ that the filter lands at the quiet start (below) when ``hold`` is released. Duri
 C1, C2, R3 and C3 from the ``lpf`` block in the netlist and scales them by the corner's ``rfac``
 and ``cfac``. ``vtr`` starts at ``vdd``/2, where the hold parks it.
 
-Three preset runs, each ending 1.5 cycles after the release, then find the phase of ``divi``,
-the voltage on C1 at the release, and the lock point as the loop sees it. The lock point comes
-from the ring's rate in the last cycle of the hold, moved to 8 GHz along the sweep's gain,
-because the whole deck's loads and ``vtr`` put it a few mV from the sweep's. ``vtr`` still
-creeps in that cycle, by 0.2 mV at ss_cold, so the rate is first moved to ``vtr``'s value at the
-release along the ring's ``vtr`` gain from the model's inputs. While ``hold`` ties
-``vc`` to ``vmid``, the transconductor's current for the phase error in the hold flows into the
-bias ladder, and the hold switch of ``track`` carries part of the ladder's shift onto ``vtr``, so
-a run started far from the step reads a lock point several mV off. C1's current in the hold
-flows into the same ladder, so C1's start pulls the lock point too, by -0.11 to -0.75 mV a mV
-in the runs of commit ff0a158 (-0.34 at tt). The first preset run starts with no shift and the
-later ones already shifted. Each moves C1's start by the gap between where C1 landed and where
-the lock point needs it. The gap moves by R1's decay over the hold less that pull, taken as
--0.35 mV a mV, until the last two runs both started within 30 degrees of the step, and then
-along their secant. With R1's decay alone, the correction overshot by up to half the gap at
-ff_cold and needed a fourth run. The reference is delayed so that the error at the first
-reference edge after the release equals the step. The settling run takes the last correction
-as well, and its lock point is read from its own hold.
+Every run of the loop starts the ring and the dividers in the same state. A start run of 1 ns
+begins with the ring's three stage nodes at set levels (``n1`` and ``n3`` low, ``n2`` high) and
+writes the state of every node where it ends. Each later run takes that state for every node of
+the loop except ``refiq`` and its outputs, the filter and ``vtr``, which get their own start. The
+operating point then no longer decides where the ring starts. At ff_cold the solver finds the
+deck's operating point only by gmin stepping, and before this start the ring came out of it at
+another phase in each run.
+
+Three preset runs then find the phase of ``divi``, the voltage on C1 at the release, and the lock
+point. Each run reads the lock point first from the ring's rate in the last cycle of the hold,
+moved to 8 GHz along the sweep's curve, because the whole deck's loads and ``vtr`` put it a few
+mV from the sweep's. ``vtr`` still creeps in that cycle, by 0.2 mV at ss_cold, so the rate is
+first moved to ``vtr``'s value at the release along the ring's ``vtr`` gain from the model's
+inputs.
+
+The hold's reading is not where the closed loop locks. So the second preset run closes the loop
+for 8 reference cycles after the release, and the bench reads the lock point that the closed loop
+holds (``closed_lock_point``). In each reference cycle from the second on, the ring's mean rate,
+counted between its interpolated edges, and the mean of ``vt`` give one point of the ring's curve
+as it runs in the loop, with the ripple and the loads of lock. The gain at the lock point carries
+that point to 8 GHz. ``vtr`` is taken back along its gain to where it stood 1 ns after the
+release, so that the slow ramp of ``track``, which the model carries, stays out of the reading.
+The gap between the closed loop's lock point and the hold's reading is printed as
+``sch_probe_lock_gap_mv``, and every later aim adds it to the hold's reading of that run.
+
+While ``hold`` ties ``vc`` to ``vmid``, the transconductor's current for the phase error in the
+hold flows into the bias ladder, and the hold switch of ``track`` carries part of the ladder's
+shift onto ``vtr``, so a run started far from the step reads a lock point several mV off. C1's
+current in the hold flows into the same ladder, so C1's start pulls the lock point too, by -0.11
+to -0.75 mV a mV in the runs of commit ff0a158 (-0.34 at tt). The first preset run starts with no
+shift and the later ones already shifted. Each moves C1's start by the gap between where C1
+landed and where the aim needs it. The gap moves by R1's decay over the hold less that pull,
+taken as -0.35 mV a mV, until the last two runs both started within 30 degrees of the step, and
+then along their secant. The reference is delayed so that the error at the first reference edge
+after the release equals the step. The settling run takes the last correction as well, and its
+aim is its own hold's reading plus the gap.
 
 The filter does not start at the lock point. A phase step from the lock point puts part of
 itself into the loop's slowest mode, the R1-C1 mode with a time constant of about 129 ns at tt,
@@ -90,7 +108,7 @@ lock point, from which the step leaves that mode still (``quiet_start_v``). That
 mV for the +10 degree step at tt, and from it the model passes the settled test after 33 cycles
 (model with schematic inputs, loop bench at tt in the CI run of commit ff0a158).
 The preset runs aim the filter there, and the bench prints the aim (``model_start_mv``) and
-where the filter landed (``sch_start_mv`` or ``behav_start_mv``). The slow mode is still
+where the filter landed (``sch_start_mv``). The slow mode is still
 exercised by the model, which sets the bandwidth, peaking and calibration-wait rows, and by any
 error in the landing, which the drift part then sees.
 
@@ -103,7 +121,7 @@ Settled test
 ------------
 
 The test is made over the last 20 reference cycles of the run. The bench prints each part as a
-figure (``sch_`` or ``behav_`` after the run, then the part).
+figure (``sch_`` and the part).
 
 .. list-table::
    :header-rows: 1
@@ -135,54 +153,46 @@ bench with an error, because a skipped edge would pair the later errors with the
 Runs at each corner
 -------------------
 
-At tt the whole transistor deck is run. The 84 reference cycles of the first loop took 45.7
-CPU-minutes there, which leaves no room for a second such run at every corner, so at the other
-four corners two shorter runs stand in for it.
+Every corner runs the whole transistor deck, 602 FinFETs with every leaf block, at steps of at
+most 2.5 ps. A run that ngspice stops with "Timestep too small" is made again from the start run
+at 2 ps, and then at 1.6 ps.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 18 40 30
+   :widths: 25 45 30
 
-   * - Corner
-     - Run
-     - Blocks and length
+   * - Run
+     - Length
      - Figures
-   * - tt
-     - Settling run
-     - Every block on transistors (440 FinFETs), steps of at most 2.5 ps
-     - ``sch_locked``, ``locked``, ``sch_power_mw``, ``sch_step_error_pct``, the four parts
-   * - Others
-     - Settling run
-     - Ring and the four divider blocks on behavioural views fitted in the same run, every other
-       block on transistors (209 FinFETs), steps of at most 5 ps
-     - ``behav_locked``, ``behav_step_error_pct``, the four parts
-   * - Others
-     - Check run
-     - Every block on transistors, started at the lock point 4 degrees off (with the sign of
-       the step), 10 reference cycles after the release
-     - ``sch_count_ok``, ``sch_correction_ok``, ``sch_power_mw``
+   * - Start run
+     - 1 ns from the operating point, ring nodes set
+     - none
+   * - ``refiq`` warm-up, before each run below
+     - 40 reference cycles of ``refiq`` alone
+     - none
+   * - Preset runs 1 and 3
+     - The hold and 1.5 reference cycles
+     - Phase, C1 and the hold's lock point
+   * - Preset run 2
+     - The hold and 9.5 reference cycles
+     - ``sch_probe_lock_gap_mv``, ``sch_probe_vtr_step_mv``
+   * - Settling run
+     - The hold and the cycles that the model sizes, at most 110
+     - ``locked``, ``sch_locked``, the four parts, ``step_error_pct``, ``sch_power_mw``
 
 The settling run lasts 6 reference cycles beyond the point from which the model's response
 at that corner passes the settled test with the filter landed 0.5 mV either side of the quiet
-start, and at most 110 cycles after the release. The behavioural runs keep 10 cycles and 1 mV,
-because their slow tail has come out larger than a 0.5 mV landing error explains (below). The settled test of a behavioural run reads each ``divi`` edge at the ring
-edge that launched it, plus the median delay between the two (``launched_edges``), so that
-this quantisation stays out of the drift fit, where it spread the fitted drift by about 0.07
-degree. The loop's own response to it stays in.
-``model_settle_cycles`` is the model's figure from the quiet start itself. A model that is too
-optimistic therefore ends the run early and fails the test, and never passes a run that has not
-settled. The model's inputs in this bench come from the same runs as in the model bench, except
-that the detector runs at 0.7 V peak to peak alone and the ring's band is not swept twice. The
-check run uses three preset runs as well. With two, the last C1 correction at ff_cold was 12 mV
-and moved the phase at the release from -4 to -1.6 degrees, too small a step for the correction
-to show over ten cycles.
+start, and at most 110 cycles after the release. ``model_settle_cycles`` is the model's figure
+from the quiet start itself. A model that is too optimistic therefore ends the run early and
+fails the test, and never passes a run that has not settled. The model's inputs in this bench
+come from the same runs as in the model bench, except that the detector runs at 0.7 V peak to
+peak alone and the ring's band is not swept twice. ``locked`` is ``sch_locked``.
 
-At the other corners ``locked`` is 1 only when ``behav_locked``, ``sch_count_ok`` and
-``sch_correction_ok`` are all 1. The check run's correction is judged on the filter's charge.
-The charge-weighted mean of the three capacitor voltages, (C1·vc1 + C2·vc + C3·vt)/(C1 + C2 +
-C3), moves only by the current of the transconductor and the frequency detector's pump, so
-``sch_correction_ok`` asks that it moves with the sign of the first error over the ten cycles,
-and that the mean size of the last three errors is less than half the first.
+After the settling run the bench reads the closed loop's lock point again, over the run's first
+8 cycles after the release (``sch_closed_lock_v``) and over its last 20 (through
+``sch_late_lock_gap_mv``), each against the aim (``sch_vt_aim_lock_v``). ``sch_lock_gap_mv`` is
+the first of the two. ``sch_c1_above_vt_end_mv`` is C1's mean voltage above ``vt`` over the
+run's last reference cycle, which is where a slow tail of the R1-C1 mode shows.
 
 ``step_error_pct`` compares the settling run's error with the model's response to the same
 step, from the model's inputs (``model_inputs`` of the model bench) measured at the same corner
@@ -191,42 +201,12 @@ fraction of a cycle before the first ``refi`` edge, so the model's step is place
 release and its response is read between its cycles at the run's edge times. The model's step
 is sized so that it gives the run's first error there, and both responses are taken from their
 own final value, because the run settles to the detector's static offset. The model's filter
-starts where the run's filter was at the release, each of C1, C2 and C3 counted from the lock
-point that the preset runs read, because the hold leaves C2 and C3 up to 29 mV from the lock
-point (ss_hot) while C1 is preset. At tt the figure is
-the transistor run's and at the other corners the behavioural run's, and the bench prints it
-under that name too. While the top level has no centring path, the model is run without one.
-The bench also writes ``phase_error.csv`` and ``step_response.csv`` into its run folder.
+starts where the run's filter was at the release, each of C1, C2 and C3 counted from the aimed
+lock point, because the hold leaves C2 and C3 up to 29 mV from the lock point (ss_hot) while C1
+is preset, and ``track`` is driven from that lock point. The bench also writes
+``phase_error.csv`` and ``step_response.csv`` into its run folder.
 
-Behavioural views
------------------
-
-The behavioural ring (``ring_behav``) integrates its frequency into a phase and shapes the
-output with 15 ps edges. Its frequency is a cubic in ``vt`` - 0.35 V for each band. The loop
-bench fits the chosen band's cubic to that band's sweep from the same run, over the control
-window, and includes the fit after ``behav/ring.sp``. It prints the worst frequency error of the
-fit (``behav_ring_fit_pct``) and the error of its gain at the lock point
-(``behav_ring_gain_fit_pct``).
-
-The behavioural ring marks each crossing of ``vdd``/2 with a kink (the absolute value of
-``ck`` - ``vdd``/2 on a 10 fF node), which makes the solver place a time point on it. Without
-it the dividers' input bridges saw a crossing only at the next 5 ps time point, so every
-``divi`` edge carried up to a step of lag that changed from edge to edge (1.4 ps rms in a 100 ns
-run of the behavioural chain at ff_cold). With it the lag is the same on every edge, and the
-run takes 11 % more time points. A 1 fF node stays under the solver's charge tolerance and
-places no point.
-
-The behavioural dividers are XSPICE gates with one delay per stage. The bench runs the
-transistor divider chain for 14 ns, clocked by the fitted behavioural ring at the lock point
-(``chain_sch``), and reads each stage's delay at ``vdd``/2. It then runs the behavioural chain at
-the settling run's 5 ps step and corrects every delay once by its error, which removes the lag
-of the XSPICE input bridges at that step. ``behav_divider_fit_ps`` is what remains of the
-delay from ``ck`` to ``divi``, the only delay that sets the loop's phase.
-
-When the ring gets its ``vtr`` and ``ibr`` ports, only the ``.subckt`` line of ``ring_behav``
-changes, and the divider chain's deck follows its port order by itself. The trim then adds
-``ring_kvtr`` (GHz per volt) times ``vtr`` - ``vdd``/2 to the frequency, with the gain that the
-model's inputs give (``kvtr``, zero while the top level has no centring path), and ``ibr`` is loaded by 1 kOhm to ``vdd`` in place of the ring's mirror diode.
+The loop bench no longer runs the behavioural views in ``behav/``, and it refuses ``--behav``.
 
 Step sweep
 ----------

@@ -280,17 +280,28 @@ def closed_lock_point(waves, vdd, gain, kvtr=0.0, first=PROBE_SKIP, count=None):
     return float(np.mean(points)), points
 
 
-def ring_start(folder, corner, band, vc1, step, start_low, includes):
+def ring_start(folder, corner, band, vc1, start_low, includes):
     """.ic lines that start the ring and the dividers in one state in every later run.
 
     The deck's operating point at ff_cold is found only by gmin stepping, which left the ring at
     another phase in each run. The start run therefore begins with the ring's nodes at set levels
     and ends 1 ns later, and its state, less refiq, the filter and vtr, starts every later run.
+    The set levels gave "Timestep too small" at 2.5 ps at ff_cold, so the start run takes shorter
+    steps of its own where it must, and the later runs keep theirs.
     """
     vdd = corner.vdd
     forced = [f".ic v(xdut.xring.n1)=0 v(xdut.xring.n2)={vdd:g} v(xdut.xring.n3)=0"]
-    run = spice.simulate(stimulus(corner, band, 0.0, vc1, START_STOP, step, start_low, vdd / 2, start=forced), folder,
-                         "loop_start", START_STOP, save=PROBES, corner_name=corner.name, includes=includes, state=True)
+    for step in TIME_STEPS:
+        try:
+            run = spice.simulate(stimulus(corner, band, 0.0, vc1, START_STOP, step, start_low, vdd / 2, start=forced),
+                                 folder, "loop_start", START_STOP, save=PROBES, corner_name=corner.name, includes=includes,
+                                 state=True)
+            break
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower() or step == TIME_STEPS[-1]:
+                raise
+            print(f"the start run stopped at a {step * 1e12:g} ps largest step; running it again with a shorter one",
+                  flush=True)
     found = start_lines(run.state)
     missing = [node for node in ("xdut.xring.n1", "xdut.xring.n2", "xdut.xring.n3", "xdut.ck")
                if not any(line.startswith(f".ic v({node})=") for line in found)]
@@ -349,7 +360,7 @@ def preset_and_run(corner, sweep, wanted, target, parts, folder, cycles, start_v
     def attempt(step, start_low):
         shift, closed_gap = 0.0, 0.0
         vc1 = vc1_preset(parts, vmid, target + start_v)[0]
-        start, preset_steps = ring_start(folder, corner, sweep.band, vc1, step, start_low, includes)
+        start, preset_steps = ring_start(folder, corner, sweep.band, vc1, start_low, includes)
         tried = []
         for number in range(PRESETS):
             probe = number == PROBE_PRESET
