@@ -555,5 +555,25 @@ the way is listed below with its cause and fix.
        operating point at ff_cold is found only by gmin stepping, with singular-matrix warnings
        at the ring's bank nodes, and it leaves the ring at another phase in each run now that
        ``refiq``'s nodes are held in it, so the presets do not converge.
-     - Open, and listed. The whole-deck loop at every corner replaces this check, and its
-       presets need a ring start that the operating point does not decide.
+     - The whole-deck loop at every corner replaces this check. Every run starts the ring and the
+       dividers from the state of one start run, which begins with the ring's nodes at set levels.
+       The presets at ff_cold then read +81.17, +6.00 and -12.69 degrees at the release for
+       reference shifts of 0, -91.17 and -107.17 degrees, so each step of the shift moved the
+       phase by close to its own size (``loop`` bench at ff_cold on commit 9cf36bd, schematic).
+   * - With the two-run substitute switched off, the whole deck passed the count, window and
+       final parts at ss_hot, ss_cold and ff_cold, but drifted 0.18, 0.49 and 0.50 degree over
+       its last 20 cycles against 0.1, with step errors of 3.1, 10.0 and 7.9 % (hand runs of
+       commit 9826596, schematic), while the behavioural runs drifted 0.055, 0.008 and -0.0005
+       degree (review finding R6-7).
+     - The loop settled 3 to 4 mV of ``vt`` from the lock point that the hold predicted, and C1
+       was still 1 to 2 mV above ``vt`` and falling at the end, so the slow R1-C1 mode carried
+       part of the step.
+     - Every corner runs the whole deck, and the second preset run closes the loop for 8 cycles to
+       read the lock point that the closed loop holds (Lock bench, above).
+   * - The start run at ff_cold stopped at once with "Timestep too small" at 2.5 ps, so every run
+       of that corner went to 2 ps and cost a quarter more (``loop`` bench at ff_cold on commit
+       9cf36bd).
+     - The ring's nodes start at set levels, one of them against its input, and the first edge
+       is steeper than the solver takes at 2.5 ps there.
+     - The start run takes shorter steps of its own, and the later runs keep 2.5 ps
+       (commit 36f17dc).
