@@ -45,7 +45,8 @@ DRIVE_OHMS = 1e3
 # Every block runs on transistors, so the bench offers no behavioural view.
 BEHAVIOURAL = {}
 
-PROBES = ["v(xdut.refi)", "v(divi)", "v(xdut.ck)", "v(xdut.vt)", "v(xdut.vc)", "v(xdut.xlpf.vc1)", "v(xdut.vtr)", "i(vdd)"]
+PROBES = ["v(xdut.refi)", "v(divi)", "v(xdut.ck)", "v(xdut.vt)", "v(xdut.vc)", "v(xdut.xlpf.vc1)", "v(xdut.vtr)", "i(vdd)",
+          "v(beat)", "v(xdut.ibr)", "v(xdut.vmid)"]
 
 
 def centre():
@@ -612,6 +613,13 @@ def main(corner_name=None, behavioural=(), step_deg=None):
     print(f"sch_lock_gap_mv = {(closed - lock) * 1e3:.3f}")
     print(f"sch_late_lock_gap_mv = {(late - lock) * 1e3:.3f}")
     print(f"sch_c1_above_vt_end_mv = {c1_above * 1e3:.3f}")
+
+    # show the frequency detector's beat and the ring's bias over the settled cycles
+    beat = measure.crossings(waves["time"], waves["v(beat)"], corner.vdd / 2, "both")
+    last = edges(waves, "v(xdut.refi)", corner.vdd, RELEASE)[-SETTLE_CYCLES - 1:]
+    bias = interval_means(waves["time"], waves["v(xdut.ibr)"], last[:-1], last[1:])
+    print(f"sch_beat_edges = {int(np.sum(beat > RELEASE))}")
+    print(f"sch_ibr_spread_mv = {np.ptp(bias) * 1e3:.4f}")
 
     reference, errors, settled = settle_figures("sch", run, corner, step_deg, folder)
     print(f"sch_largest_step_ps = {step * 1e12:g}")
