@@ -80,3 +80,34 @@ def test_start_lines_keep_the_ring_and_dividers_only():
 def test_start_lines_refuse_an_empty_or_garbled_state(state):
     with pytest.raises(spice.SpiceError):
         loop.start_lines(state)
+
+
+def test_resume_lines_set_c1_and_leave_out_the_sources():
+    print("resume state: C1 set to 0.3712 V, the supply, the reference and the drives left to their sources")
+    state = [".ic v(vdd)=0.7", ".ic v(ref_source)=0.31", ".ic v(hold_drive)=0.7", ".ic v(hold)=0.7",
+             ".ic v(xdut.xlpf.vc1)=0.3650", ".ic v(xdut.vtr)=0.3331", ".ic v(xdut.xrefiq.ncm)=0.33", ".ic v(ref)=0.32"]
+    found = loop.resume_lines(state, 0.3712)
+    print("\n".join(found))
+    assert found == [".ic v(hold)=0.7", ".ic v(xdut.xlpf.vc1)=0.3712", ".ic v(xdut.vtr)=0.3331",
+                     ".ic v(xdut.xrefiq.ncm)=0.33", ".ic v(ref)=0.32"]
+
+
+@pytest.mark.parametrize("state", [[], [".ic v(xdut.vt)=0.35"], [".ic v(xdut.xlpf.vc1)=nan"],
+                                   [".ic v(xdut.xlpf.vc1)=0.36", "v(xdut.vt)=0.35"]])
+def test_resume_lines_refuse_a_state_without_c1_or_garbled(state):
+    with pytest.raises(spice.SpiceError):
+        loop.resume_lines(state, 0.36)
+
+
+def test_joined_waves_continue_at_the_release():
+    print("joined waves: the hold up to the release, then the resumed run shifted onto the same time scale")
+    held = {"time": np.array([0.0, 5e-9, loop.RELEASE]), "v(xdut.vt)": np.array([0.35, 0.351, 0.352])}
+    resumed = {"time": np.array([0.0, 1e-9, 2e-9]), "v(xdut.vt)": np.array([0.36, 0.361, 0.362])}
+    waves = loop.joined(held, resumed, loop.RELEASE)
+    assert waves["time"] == pytest.approx([0.0, 5e-9, loop.RELEASE, loop.RELEASE + 1e-9, loop.RELEASE + 2e-9])
+    assert waves["v(xdut.vt)"] == pytest.approx([0.35, 0.351, 0.36, 0.361, 0.362])
+
+    # the resumed run's value stands at the release, not the hold's
+    assert float(np.interp(loop.RELEASE, waves["time"], waves["v(xdut.vt)"])) == pytest.approx(0.36)
+    with pytest.raises(spice.SpiceError):
+        loop.joined(held, {"time": resumed["time"]}, loop.RELEASE)

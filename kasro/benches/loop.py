@@ -136,19 +136,21 @@ def refiq_warmup(folder, corner, phase_deg, name):
     return found
 
 
-def stimulus(corner, band, phase_deg, vc1, stop, step, start_low=False, vtr=None, warm=(), start=()):
+def stimulus(corner, band, phase_deg, vc1, stop, step, start_low=False, vtr=None, warm=(), start=(), resume=()):
     """Sources, loads and presets around the closed loop; logic inputs are driven through 1 kOhm with 20 ps edges.
 
     With warm, refiq starts where its warm-up left it and the sine runs from t = 0; without it,
     the sine starts at its delay, so that the input coupling starts from the same charge. start
-    holds .ic lines for the ring and the dividers.
+    holds .ic lines for the ring and the dividers. resume holds .ic lines of every node at the
+    release, from which the deck goes on with its time counted from the release.
     """
     delay = reference_delay(phase_deg)
+    origin = RELEASE if resume else 0.0
     vmid = f"{corner.vdd / 2:.6g}"
     bits = {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
     static = {"hsel0": 0, "hsel1": 0, "nsel0": 0, "nsel1": 1, "trim0": 1, "trim1": 1, "trim2": 0, "trim3": 0,
               "fd_en": 1, "ed_en": 0, "dac0": 0, "dac1": 0, "dac2": 0, "dac3": 0, "q_clk": 0} | bits
-    source = (reference_sine(delay) if warm
+    source = (reference_sine(delay - origin) if warm or resume
               else f"Vref ref_source 0 SIN({{vdd/2}} {REFERENCE_AMPLITUDE:g} {REFERENCE_HZ:g} {delay:.6g} 0 0)")
     lines = ["* supply and reference",
              "Vdd vdd 0 {vdd}",
@@ -160,7 +162,7 @@ def stimulus(corner, band, phase_deg, vc1, stop, step, start_low=False, vtr=None
              "* take 100 to 200 ns to settle from an enable edge, far longer than the hold.",
              "Ven en_drive 0 {vdd}",
              f"Ren en_drive en {DRIVE_OHMS:g}",
-             f"Vhold hold_drive 0 PWL(0 {{vdd}} {RELEASE:.6g} {{vdd}} {RELEASE + 20e-12:.6g} 0)",
+             f"Vhold hold_drive 0 PWL(0 {{vdd}} {RELEASE - origin:.6g} {{vdd}} {RELEASE - origin + 20e-12:.6g} 0)",
              f"Rhold hold_drive hold {DRIVE_OHMS:g}"]
     for name, level in static.items():
         lines += [f"V{name} {name}_drive 0 {'{vdd}' if level else '0'}", f"R{name} {name}_drive {name} {DRIVE_OHMS:g}"]
@@ -172,11 +174,12 @@ def stimulus(corner, band, phase_deg, vc1, stop, step, start_low=False, vtr=None
               "* sampler clock inputs and logic inputs",
               "Cckp ckp 0 30f", "Cckn ckn 0 30f", "Cclk clk 0 3f", "Cdivi divi 0 1f", "Cbeat beat 0 1f", "Cqout qout 0 1f",
               "",
-              "* filter at the hold level, C1 charged for the lock point, vtr near mid-range",
-              f".ic v(xdut.vc)={vmid} v(xdut.vt)={vmid} v(xdut.xlpf.vc1)={vc1:.6g} "
-              f"v(xdut.vtr)={vmid if vtr is None else f'{vtr:.6g}'}",
-              *(["* refiq where its warm-up left it", *warm] if warm else []),
-              *(["* ring and dividers where the start run left them", *start] if start else []),
+              *(["* every node where the hold left it, C1 set for the lock point", *resume] if resume else
+                ["* filter at the hold level, C1 charged for the lock point, vtr near mid-range",
+                 f".ic v(xdut.vc)={vmid} v(xdut.vt)={vmid} v(xdut.xlpf.vc1)={vc1:.6g} "
+                 f"v(xdut.vtr)={vmid if vtr is None else f'{vtr:.6g}'}",
+                 *(["* refiq where its warm-up left it", *warm] if warm else []),
+                 *(["* ring and dividers where the start run left them", *start] if start else [])]),
               ".save " + " ".join(PROBES)]
     if start_low:
         # At ff_cold the solver found no operating point for the ring, so ck starts low.
@@ -339,6 +342,43 @@ def start_lines(state):
     return found
 
 
+# nodes that a source drives, which the deck sets again
+SOURCE_NODE = re.compile(r"vdd|ref_source|\w+_drive")
+
+
+def resume_lines(state, vc1):
+    """The .ic lines of every node at the release but the sources', with C1 set to vc1."""
+    found, seen = [], False
+    for line in state:
+        match = re.fullmatch(r"\.ic v\(([^)]+)\)=(\S+)", line.strip())
+        if not match:
+            raise spice.SpiceError(f"can't read the state line {line!r}")
+        node = match[1].lower()
+        try:
+            level = float(match[2])
+        except ValueError:
+            level = math.nan
+        if not math.isfinite(level):
+            raise spice.SpiceError(f"the state line {line!r} holds no voltage")
+        if SOURCE_NODE.fullmatch(node):
+            continue
+        if node == "xdut.xlpf.vc1":
+            level, seen = vc1, True
+        found.append(f".ic v({node})={level:.9g}")
+    if not seen:
+        raise spice.SpiceError("the state at the release holds no voltage for C1 (xdut.xlpf.vc1)")
+    return found
+
+
+def joined(held, resumed, origin):
+    """The hold's waves up to the release, then the waves of the run resumed there, on one time scale."""
+    if set(held) != set(resumed):
+        raise spice.SpiceError("the hold's run and the resumed run saved different vectors")
+    before = held["time"] < origin
+    return {name: np.concatenate([held[name][before], resumed[name] + (origin if name == "time" else 0.0)])
+            for name in held}
+
+
 def preset_and_run(corner, sweep, wanted, target, parts, folder, cycles, start_v=0.0, kvtr=0.0):
     """Find divi's phase, the closed loop's lock point and C1's start, then run the loop from the wanted error.
 
@@ -406,14 +446,22 @@ def preset_and_run(corner, sweep, wanted, target, parts, folder, cycles, start_v
                     slope = found
             vc1 -= gaps[-1] / slope
             print(f"{message}, next C1 start {vc1:.4f} V", flush=True)
-        stop = RELEASE + cycles * PERIOD
+        # run the hold, set C1 at the release for the lock point that this hold reads, and go on
         warm = refiq_warmup(folder, corner, shift, "refiq_warmup")
-        run = spice.simulate(stimulus(corner, sweep.band, shift, vc1, stop, step, False, vmid, warm, start), folder,
-                             "loop_run", stop, save=PROBES, corner_name=corner.name, includes=includes)
-        held_lock, rate, held = held_lock_point(run.waves, corner.vdd, sweep, kvtr)
+        hold = spice.simulate(stimulus(corner, sweep.band, shift, vc1, RELEASE, step, False, vmid, warm, start), folder,
+                              "loop_hold", RELEASE, save=PROBES, corner_name=corner.name, includes=includes, state=True)
+        held_lock, rate, held = held_lock_point(hold.waves, corner.vdd, sweep, kvtr)
         lock = held_lock + closed_gap
+        landed = float(hold.waves["v(xdut.xlpf.vc1)"][-1])
+        landing = c1_landing(parts, hold.waves, lock + start_v)
         print(f"run: ring {rate / 1e9:.4f} GHz at vt {held:.4f} V in the hold, so the loop should lock at vt "
-              f"{lock:.4f} V", flush=True)
+              f"{lock:.4f} V; C1 reached {landed:.4f} V and is set to {landing:.4f} V at the release", flush=True)
+        print(f"sch_c1_set_mv = {(landing - landed) * 1e3:.3f}")
+        stop = cycles * PERIOD
+        run = spice.simulate(stimulus(corner, sweep.band, shift, vc1, stop, step, resume=resume_lines(hold.state, landing)),
+                             folder, "loop_run", stop, save=PROBES, corner_name=corner.name, includes=includes)
+        run = dataclasses.replace(run, waves=joined(hold.waves, run.waves, RELEASE))
+        preset_steps += hold.waves["time"].size
         return run, step, preset_steps, lock, held_lock
 
     # The deck's start run finds its operating point with ck low only where it must, as at ff_cold.
