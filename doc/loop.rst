@@ -97,8 +97,15 @@ shift and the later ones already shifted. Each moves C1's start by the gap betwe
 landed and where the aim needs it. The gap moves by R1's decay over the hold less that pull,
 taken as -0.35 mV a mV, until the last two runs both started within 30 degrees of the step, and
 then along their secant. The reference is delayed so that the error at the first reference edge
-after the release equals the step. The settling run takes the last correction as well, and its
-aim is its own hold's reading plus the gap.
+after the release equals the step.
+
+The settling run takes the last corrections as well, and it is made in two parts. Its hold runs
+alone and stops at the release, where every node's voltage is written. The bench reads the lock
+point from that hold, adds the gap, and sets C1 so that the filter's charge lands at the quiet
+start from it (``sch_c1_set_mv`` is C1's move). The run then goes on from the written state, with
+its time counted from the release, and the bench joins the two parts on one time scale. The
+presets alone left the filter 0.57 mV from its aim at ff_cold, because the settling run's own
+hold read the lock point 0.5 mV below the last preset's.
 
 The filter does not start at the lock point. A phase step from the lock point puts part of
 itself into the loop's slowest mode, the R1-C1 mode with a time constant of about 129 ns at tt,
@@ -176,8 +183,11 @@ at 2 ps, and then at 1.6 ps.
    * - Preset run 2
      - The hold and 9.5 reference cycles
      - ``sch_probe_lock_gap_mv``, ``sch_probe_vtr_step_mv``
-   * - Settling run
-     - The hold and the cycles that the model sizes, at most 110
+   * - Settling run, hold
+     - The hold, ending at the release
+     - The lock point and C1's setting
+   * - Settling run from the release
+     - The cycles that the model sizes, at most 110
      - ``locked``, ``sch_locked``, the four parts, ``step_error_pct``, ``sch_power_mw``
 
 The settling run lasts 6 reference cycles beyond the point from which the model's response
