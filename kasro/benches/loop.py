@@ -461,7 +461,6 @@ def preset_and_run(corner, sweep, wanted, target, parts, folder, cycles, start_v
         run = spice.simulate(stimulus(corner, sweep.band, shift, vc1, stop, step, resume=resume_lines(hold.state, landing)),
                              folder, "loop_run", stop, save=PROBES, corner_name=corner.name, includes=includes)
         run = dataclasses.replace(run, waves=joined(hold.waves, run.waves, RELEASE))
-        preset_steps += hold.waves["time"].size
         return run, step, preset_steps, lock, held_lock
 
     # The deck's start run finds its operating point with ck low only where it must, as at ff_cold.
