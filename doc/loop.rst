@@ -585,5 +585,6 @@ the way is listed below with its cause and fix.
        9cf36bd).
      - The ring's nodes start at set levels, one of them against its input, and the first edge
        is steeper than the solver takes at 2.5 ps there.
-     - The start run takes shorter steps of its own, and the later runs keep 2.5 ps
-       (commit 36f17dc).
+     - The start run takes shorter steps of its own (commit 36f17dc). At ff_cold a later run
+       still stopped at 2.5 ps on commit 8d90757, so that corner keeps 2 ps, as its ten-cycle
+       check did before.
