@@ -78,7 +78,7 @@ mV from the sweep's. ``vtr`` still creeps in that cycle, by 0.2 mV at ss_cold, s
 first moved to ``vtr``'s value at the release along the ring's ``vtr`` gain from the model's
 inputs.
 
-The hold's reading is not where the closed loop locks. So the second preset run closes the loop
+The hold's reading is not where the closed loop locks. So the last preset run closes the loop
 for 8 reference cycles after the release, and the bench reads the lock point that the closed loop
 holds (``closed_lock_point``). In each reference cycle from the second on, the ring's mean rate,
 counted between its interpolated edges, and the mean of ``vt`` give one point of the ring's curve
@@ -177,10 +177,10 @@ at 2 ps, and then at 1.6 ps.
    * - ``refiq`` warm-up, before each run below
      - 40 reference cycles of ``refiq`` alone
      - none
-   * - Preset runs 1 and 3
+   * - Preset runs 1 and 2
      - The hold and 1.5 reference cycles
      - Phase, C1 and the hold's lock point
-   * - Preset run 2
+   * - Preset run 3
      - The hold and 9.5 reference cycles
      - ``sch_probe_lock_gap_mv``, ``sch_probe_vtr_step_mv``
    * - Settling run, hold
@@ -578,7 +578,7 @@ the way is listed below with its cause and fix.
      - The loop settled 3 to 4 mV of ``vt`` from the lock point that the hold predicted, and C1
        was still 1 to 2 mV above ``vt`` and falling at the end, so the slow R1-C1 mode carried
        part of the step.
-     - Every corner runs the whole deck, and the second preset run closes the loop for 8 cycles to
+     - Every corner runs the whole deck, and the last preset run closes the loop for 8 cycles to
        read the lock point that the closed loop holds (Lock bench, above).
    * - The start run at ff_cold stopped at once with "Timestep too small" at 2.5 ps, so every run
        of that corner went to 2 ps and cost a quarter more (``loop`` bench at ff_cold on commit

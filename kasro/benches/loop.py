@@ -18,8 +18,8 @@ TARGET_HZ = REFERENCE_HZ * RATIO
 STEP_DEG = 10.0
 HOLD_CYCLES = 3
 PRESETS = 3
-# the preset run that closes the loop long enough to read its lock point, and the cycles it reads
-PROBE_PRESET = 1
+# the last preset run, nearest the step in phase, closes the loop long enough to read its lock point
+PROBE_PRESET = 2
 PROBE_CYCLES = 8
 PROBE_SKIP = 1
 LOCK_PULL = -0.35
