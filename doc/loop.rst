@@ -227,107 +227,78 @@ Review finding DR-9 asks how ``step_error_pct`` moves with the step. You run the
 Results
 -------
 
-The tt figures come from the ``loop`` bench in the whole ``signoff run`` of commit 620f5ec
-(``.ci/run`` on a clean clone), with every leaf block of the integrated design (512 FinFETs).
-The figures of the other corners come from hand runs of the bench at commit df8feaa, which adds
-the behavioural ring's marked crossings to that tree, and the whole CI run of commit 73a5844
-gave the same figures. There the settling run is behavioural
-(ring and dividers fitted in the run, 281 FinFETs on transistors), and the count and correction
-come from the ten-cycle transistor run, which gave the same figures in the CI run. Every run is
-deterministic. ``step_error_pct`` compares each settling run with the model's response from
-the same start, with that corner's measured inputs and ``track`` driven from the lock point
-that the run's own hold reads.
+Every figure here is from the schematic. Each comes from the ``loop`` bench run by hand as
+``python3 -m kasro.bench loop --corner C`` on one core, with every leaf block on transistors
+(602 FinFETs), on the commit named above its table. The figures before the change are those of
+review finding R6-7, from hand runs of commit 9826596 on the whole deck with the two-run substitute
+switched off. The CPU-minutes were taken with other benches running on the machine.
+
+C1 set at the release
+~~~~~~~~~~~~~~~~~~~~~
+
+RESULTS_FINAL
+
+C1 aimed by the preset runs alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs, on commit 9cf36bd, aimed C1 at the closed loop's lock point through the preset runs
+alone, with the second preset run reading the gap. Both failed the drift part. At ff_cold the
+settling run's own hold read the lock point 0.5 mV below the last preset's, so the filter landed
+0.57 mV from its aim, and the closed loop then held 0.47 mV below the aim. At ss_cold the filter
+landed within 0.012 mV of its aim, and the error stayed at -0.466 degree from 22 to 34 cycles
+after the release. It then stepped by +0.03 degree at 35 cycles and by +0.02 degree at 48 cycles,
+each time with a one-cycle slowing of the ring worth 0.16 mV of ``vt`` and a 0.1 uA change in
+the supply current, while ``divi`` sat 4 to 5 ps before ``refi``. Those steps make up most of the
+0.104 degree of drift. Their cause is not found yet.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss_hot
      - ss_cold
      - ff_cold
-     - ff_hot
    * - Band, lock point from the sweep (V)
-     - 6, 0.345
-     - 4, 0.395
-     - 9, 0.366
-     - 8, 0.377
-     - 4, 0.337
-   * - Lock point read in the hold (V)
-     - 0.343
-     - 0.389
-     - 0.362
-     - 0.373
-     - 0.347
-   * - Filter start from the lock point, aimed and landed (mV)
-     - -3.20, -3.19
-     - 3.44, 3.44
-     - 3.17, 3.18
-     - 5.01, 4.99
-     - -4.94, -4.94
+     - 9, 0.3656
+     - 8, 0.3773
+   * - Lock point read in the settling run's hold, and aimed (V)
+     - 0.3581, 0.3582
+     - 0.3666, 0.3670
+   * - Gap read by the second preset run (mV)
+     - +0.074
+     - +0.315
+   * - Filter start from the aim, model and landed (mV)
+     - 3.179, 3.191
+     - 5.008, 5.581
    * - Model's settling from the quiet start, and the run, in cycles after the release
-     - 33, 42
-     - 43, 70
-     - 38, 70
-     - 35, 58
-     - 37, 61
+     - 38, 51
+     - 35, 46
    * - Start and final error (degrees)
-     - 10.9, -0.32
-     - -10.0, -0.97
-     - -10.0, -0.27
-     - -10.1, -0.20
-     - 10.0, 0.50
-   * - Fitted drift over the last 20 cycles (degrees, at most 0.1)
-     - 0.055
-     - 0.055
-     - 0.008
-     - -0.0005
-     - -0.034
-   * - Settling run locked
-     - 1 (schematic)
-     - 1 (behavioural)
-     - 1 (behavioural)
-     - 1 (behavioural)
-     - 1 (behavioural)
-   * - Ten transistor cycles: start and end error (degrees)
-     -
-     - -3.60, -0.61
-     - -3.48, -1.74
-     - -7.64, -0.85
-     - 4.01, -0.42
+     - -9.93, -0.42
+     - -10.01, -0.66
+   * - Fitted drift over the last 20 cycles, before and now (degrees, at most 0.1)
+     - 0.49, 0.104
+     - 0.50, 0.167
+   * - Closed loop's lock point from the aim, first 8 and last 20 cycles (mV)
+     - -0.08, -0.32
+     - -0.47, -0.43
+   * - C1 above ``vt`` at the end, before and now (mV)
+     - 1 to 2, 0.37
+     - 1 to 2, 0.10
    * - ``locked``
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-   * - ``step_error_pct``
-     - 5.53
-     - 3.89
-     - 6.84
-     - 9.69
-     - 4.35
-   * - Supply power, transistor run (mW)
-     - 2.58
-     - 2.00
-     - 2.13
-     - 3.58
-     - 3.47
-   * - CPU-minutes of the bench
-     - 37.0
-     - 35.3
-     - 36.5
-     - 43.5
-     - 37.6
-
-The tt run settled 54 ns after the release, in 95,256 time steps of at most 2.5 ps. The CPU
-times above were taken with other runs on the machine. In the CI run of commit 73a5844 the
-bench took 31.0, 30.7, 31.7, 33.6 and 30.3 CPU-minutes at tt, ss_hot, ss_cold, ff_cold and
-ff_hot. At ff_cold the transistor
-check's operating point still needs ``ck`` started low and steps of 2 ps, which makes that
-corner's bench the longest. In the CI run of commit 620f5ec, before the marked crossings, the
-behavioural runs drifted 0.064, 0.051, 0.107 and -0.034 degree at ss_hot, ss_cold, ff_cold and
-ff_hot, so ``locked`` was 0 at ff_cold (Design failures).
+     - 0
+     - 0
+   * - ``step_error_pct``, before and now
+     - 10.0, 4.40
+     - 7.9, 10.56
+   * - Supply power (mW)
+     - 2.15
+     - 3.63
+   * - CPU-minutes of the bench, and of its transistor runs
+     - 35.1, 33.7
+     - 40.2, 38.8
+   * - Largest step (ps)
+     - 2.5
+     - 2
 
 Design failures
 ---------------
