@@ -559,3 +559,18 @@ the way is listed below with its cause and fix.
      - The start run takes shorter steps of its own (commit 36f17dc). At ff_cold a later run
        still stopped at 2.5 ps on commit 8d90757, so that corner keeps 2 ps, as its ten-cycle
        check did before.
+   * - At ss_cold the whole deck drifted 0.104 degree over its last 20 cycles, though the filter
+       landed within 0.012 mV of its aim (``loop`` bench at ss_cold on commit 9cf36bd).
+     - The error stayed at -0.466 degree from 22 to 34 cycles after the release, then stepped by
+       +0.03 degree at 35 cycles and +0.02 degree at 48, each time with a one-cycle slowing of the
+       ring worth 0.16 mV of ``vt`` and a 0.1 uA change in the supply current, while ``divi`` sat
+       4 to 5 ps before ``refi``. The steps repeat every 13 to 14 reference cycles. At ff_cold the
+       next run saw no ``beat`` edge and 0.004 mV of spread on ``ibr`` over its settled cycles.
+     - Open. The bench now saves ``beat``, ``ibr`` and ``vmid`` to find the source.
+   * - With C1 set at the release, ff_cold still drifted 0.106 degree (``loop`` bench at ff_cold on
+       commit 8d90757).
+     - The second preset run, which started 16 degrees from the step, read the closed loop 0.315 mV
+       above its hold. The settling run's closed loop held 0.1 mV below its own hold, so the
+       filter started 0.47 mV from the quiet start.
+     - The last preset run, which starts within 3 degrees of the step, reads the gap (commit
+       5bf91fc). ff_cold has not been run with it yet.
