@@ -236,6 +236,14 @@ switched off. The CPU-minutes were taken with other benches running on the machi
 C1 set at the release
 ~~~~~~~~~~~~~~~~~~~~~
 
+In these runs the settling run sets C1 at the release. ff_cold ran on commit 8d90757, whose
+second preset run reads the gap, and ss_hot on commit 5bf91fc, whose last preset run reads it.
+Both are on the ring before its repair. tt ran on commit 1273c28, which merges the repaired ring
+of the ``ring-ready`` tag (hold port and filtered bias lines) into commit 5bf91fc. ff_hot has not
+been run on the whole deck, and the ss_cold run with C1 set at the release was stopped after its
+hold, to free the core, when it had moved C1 by only -0.012 mV (commit 8d90757). It would have
+repeated the first round's run (below) almost exactly, because every run is deterministic.
+
 RESULTS_FINAL
 
 C1 aimed by the preset runs alone
