@@ -244,7 +244,60 @@ been run on the whole deck, and the ss_cold run with C1 set at the release was s
 hold, to free the core, when it had moved C1 by only -0.012 mV (commit 8d90757). It would have
 repeated the first round's run (below) almost exactly, because every run is deterministic.
 
-RESULTS_FINAL
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_cold
+     - ss_hot
+   * - Band, lock point from the sweep (V)
+     - 8, 0.3773
+     - 4, 0.3951
+   * - Lock point read in the settling run's hold, and aimed (V)
+     - 0.3666, 0.3670
+     - 0.3864, 0.3863
+   * - Gap read by the probe preset run (mV)
+     - +0.315
+     - -0.061
+   * - C1 moved at the release (mV)
+     - -0.581
+     - +0.014
+   * - Filter start from the aim, model and landed (mV)
+     - 5.008, 5.008
+     - 3.439, 3.439
+   * - Model's settling from the quiet start, and the run, in cycles after the release
+     - 35, 46
+     - 43, 53
+   * - Start and final error (degrees)
+     - -9.99, -0.58
+     - -9.99, -1.40
+   * - Fitted drift over the last 20 cycles, before and now (degrees, at most 0.1)
+     - 0.50, 0.1059
+     - 0.18, 0.2118
+   * - Closed loop's lock point from the aim, first 8 and last 20 cycles (mV)
+     - -0.47, -0.42
+     - -0.01, -0.18
+   * - C1 above ``vt`` at the end (mV)
+     - 0.03
+     - 1.24
+   * - ``beat`` edges after the release
+     - 0
+     - 0
+   * - ``locked``
+     - 0
+     - 0
+   * - ``step_error_pct``, before and now
+     - 7.9, 10.62
+     - 3.1, 3.64
+   * - Supply power (mW)
+     - 3.63
+     - 2.03
+   * - CPU-minutes of the bench, and of its transistor runs
+     - 39.3, 38.2
+     - 33.2, 32.1
+   * - Largest step (ps)
+     - 2
+     - 2.5
 
 C1 aimed by the preset runs alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -582,3 +635,12 @@ the way is listed below with its cause and fix.
        filter started 0.47 mV from the quiet start.
      - The last preset run, which starts within 3 degrees of the step, reads the gap (commit
        5bf91fc). ff_cold has not been run with it yet.
+   * - With C1 set at the release within 0.001 mV of its aim and the closed loop within 0.006 mV
+       of the aimed lock point, ss_hot drifted 0.212 degree, more than the 0.18 before (``loop``
+       bench at ss_hot on commit 5bf91fc, 53 cycles after the release).
+     - The slow R1-C1 mode still carried part of the step on transistors. C1 came down from 2.3
+       mV above ``vt`` at 18 cycles to 1.24 mV at 51, and the error from -1.80 to -1.32 degrees,
+       while the model passed the settled test from 43 cycles. ``step_error_pct`` was 3.64, so
+       the model's quiet start is off by more than its agreement shows in the drift.
+     - Open. The hold leaves ``vt`` 30 mV below the lock point at ss_hot, so C1 starts 30 mV above
+       ``vt``, and the quiet start rests on the model's slow mode alone.
