@@ -239,8 +239,8 @@ C1 set at the release
 In these runs the settling run sets C1 at the release. ff_cold ran on commit 8d90757, whose
 second preset run reads the gap, and ss_hot on commit 5bf91fc, whose last preset run reads it.
 Both are on the ring before its repair. tt ran on commit 1273c28, which merges the repaired ring
-of the ``ring-ready`` tag (hold port and filtered bias lines) into commit 5bf91fc. ff_hot has not
-been run on the whole deck, and the ss_cold run with C1 set at the release was stopped after its
+of the ``ring-ready`` tag (hold port and filtered bias lines) into commit 5bf91fc. ff_hot gave no
+figure, because its start run found no operating point (Design failures), and the ss_cold run with C1 set at the release was stopped after its
 hold, to free the core, when it had moved C1 by only -0.012 mV (commit 8d90757). It would have
 repeated the first round's run (below) almost exactly, because every run is deterministic.
 
@@ -644,3 +644,14 @@ the way is listed below with its cause and fix.
        the model's quiet start is off by more than its agreement shows in the drift.
      - Open. The hold leaves ``vt`` 30 mV below the lock point at ss_hot, so C1 starts 30 mV above
        ``vt``, and the quiet start rests on the model's slow mode alone.
+   * - At ff_hot the bench stopped in its start run with "Transient op failed, timestep too
+       small", trouble at node ``ref``, after dynamic gmin, true gmin and source stepping had all
+       failed, at 2.5, 2 and 1.6 ps and with ``ck`` started low (``loop`` bench at ff_hot on commit
+       202930d, 1.2 CPU-minutes).
+     - The start run holds the ring's nodes at set levels through the operating point, and at
+       ff_hot the solver finds no operating point of the rest of the deck around them. The start
+       run also took the failed operating point for a step that was too long and ran it again at
+       shorter steps.
+     - Open. The ring's levels could be given as ``.nodeset`` in the operating point and as
+       ``.ic`` only once it is found, and a failed operating point should not be retried at
+       shorter steps.
