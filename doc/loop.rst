@@ -647,7 +647,7 @@ the way is listed below with its cause and fix.
    * - At ff_hot the bench stopped in its start run with "Transient op failed, timestep too
        small", trouble at node ``ref``, after dynamic gmin, true gmin and source stepping had all
        failed, at 2.5, 2 and 1.6 ps and with ``ck`` started low (``loop`` bench at ff_hot on commit
-       202930d, 1.2 CPU-minutes).
+       202930d).
      - The start run holds the ring's nodes at set levels through the operating point, and at
        ff_hot the solver finds no operating point of the rest of the deck around them. The start
        run also took the failed operating point for a step that was too long and ran it again at
