@@ -250,54 +250,76 @@ repeated the first round's run (below) almost exactly, because every run is dete
    * - Figure
      - ff_cold
      - ss_hot
+     - tt, repaired ring
    * - Band, lock point from the sweep (V)
      - 8, 0.3773
      - 4, 0.3951
+     - 6, 0.3554
    * - Lock point read in the settling run's hold, and aimed (V)
      - 0.3666, 0.3670
      - 0.3864, 0.3863
+     - 0.3504, 0.3511
    * - Gap read by the probe preset run (mV)
      - +0.315
      - -0.061
+     - +0.667
    * - C1 moved at the release (mV)
      - -0.581
      - +0.014
+     - +0.008
    * - Filter start from the aim, model and landed (mV)
      - 5.008, 5.008
      - 3.439, 3.439
+     - 3.091, 3.091
    * - Model's settling from the quiet start, and the run, in cycles after the release
      - 35, 46
      - 43, 53
+     - 33, 41
    * - Start and final error (degrees)
      - -9.99, -0.58
      - -9.99, -1.40
+     - -10.04, 0.25
    * - Fitted drift over the last 20 cycles, before and now (degrees, at most 0.1)
      - 0.50, 0.1059
      - 0.18, 0.2118
+     - none, -0.1206
    * - Closed loop's lock point from the aim, first 8 and last 20 cycles (mV)
      - -0.47, -0.42
      - -0.01, -0.18
+     - 0.04, 0.39
    * - C1 above ``vt`` at the end (mV)
      - 0.03
      - 1.24
+     - -0.14
    * - ``beat`` edges after the release
+     - 0
      - 0
      - 0
    * - ``locked``
      - 0
      - 0
+     - 0
    * - ``step_error_pct``, before and now
      - 7.9, 10.62
      - 3.1, 3.64
+     - none, 7.14
    * - Supply power (mW)
      - 3.63
      - 2.03
+     - 2.79
    * - CPU-minutes of the bench, and of its transistor runs
      - 39.3, 38.2
      - 33.2, 32.1
+     - 30.7, 29.7
    * - Largest step (ps)
      - 2
      - 2.5
+     - 2.5
+
+No corner met the drift part yet, while the count, window and final parts passed at every corner
+that ran. On the repaired ring the hold shorts the line resistors, and at tt the closed loop held
+0.67 mV above the hold's reading in the last preset run. The settling run, aimed with that gap,
+held within 0.04 mV of its aim over its first 8 cycles.
 
 C1 aimed by the preset runs alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -655,3 +677,10 @@ the way is listed below with its cause and fix.
      - Open. The ring's levels could be given as ``.nodeset`` in the operating point and as
        ``.ic`` only once it is found, and a failed operating point should not be retried at
        shorter steps.
+   * - On the repaired ring at tt the whole deck drifted -0.121 degree, with the closed loop
+       within 0.04 mV of its aim over the first 8 cycles (``loop`` bench at tt on commit 1273c28).
+     - The lock point that the closed loop holds rose by 0.39 mV over the run with ``vtr``'s ramp
+       taken out, and C1 ended 0.14 mV below ``vt``, so the loop followed a lock point that was
+       still moving. The cause of the move, for example the ring's filtered lines settling after
+       the hold releases them, is not found yet.
+     - Open.
