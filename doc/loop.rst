@@ -321,6 +321,24 @@ that ran. On the repaired ring the hold shorts the line resistors, and at tt the
 0.67 mV above the hold's reading in the last preset run. The settling run, aimed with that gap,
 held within 0.04 mV of its aim over its first 8 cycles.
 
+Longer runs on the repaired ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two runs were made from copies of commit 49c8142 with ``SPARE_CYCLES`` raised from 6 to 26, so
+that the settling run goes 20 reference cycles past the model's estimate, on the repaired ring
+(``python3 -m kasro.bench loop --corner C``, schematic).
+
+At tt the run of 61 cycles after the release locked: drift -0.091 degree over the last 20 cycles
+against 0.1, final error 0.113 degree, the ring counting 32 in every cycle, ``vt`` from 0.336 to
+0.352 V, ``step_error_pct`` 6.13, 2.79 mW, and 37.86 CPU-minutes. The closed loop's lock point
+sat 0.041 mV from the aim over the first 8 cycles and 0.199 mV over the last 20, and C1 ended
+0.078 mV above ``vt``. The same deck from the 41-cycle run drifted -0.121 degree, so the tail
+that failed it is the slow R1-C1 decay, which the longer run outlasts with 0.009 degree to spare.
+
+At ss_hot the run stopped before its first preset run could be read: "the reference edge at
+15.616 ns has no feedback edge within half a period". The band was 4 at 0.3066 V, 43 mV below the
+window's centre, with 2.00 GHz/V. Its cause is not found yet.
+
 C1 aimed by the preset runs alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
