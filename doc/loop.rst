@@ -63,24 +63,49 @@ that the filter lands at the quiet start (below) when ``hold`` is released. Duri
 C1, C2, R3 and C3 from the ``lpf`` block in the netlist and scales them by the corner's ``rfac``
 and ``cfac``. ``vtr`` starts at ``vdd``/2, where the hold parks it.
 
-Three preset runs, each ending 1.5 cycles after the release, then find the phase of ``divi``,
-the voltage on C1 at the release, and the lock point as the loop sees it. The lock point comes
-from the ring's rate in the last cycle of the hold, moved to 8 GHz along the sweep's gain,
-because the whole deck's loads and ``vtr`` put it a few mV from the sweep's. ``vtr`` still
-creeps in that cycle, by 0.2 mV at ss_cold, so the rate is first moved to ``vtr``'s value at the
-release along the ring's ``vtr`` gain from the model's inputs. While ``hold`` ties
-``vc`` to ``vmid``, the transconductor's current for the phase error in the hold flows into the
-bias ladder, and the hold switch of ``track`` carries part of the ladder's shift onto ``vtr``, so
-a run started far from the step reads a lock point several mV off. C1's current in the hold
-flows into the same ladder, so C1's start pulls the lock point too, by -0.11 to -0.75 mV a mV
-in the runs of commit ff0a158 (-0.34 at tt). The first preset run starts with no shift and the
-later ones already shifted. Each moves C1's start by the gap between where C1 landed and where
-the lock point needs it. The gap moves by R1's decay over the hold less that pull, taken as
--0.35 mV a mV, until the last two runs both started within 30 degrees of the step, and then
-along their secant. With R1's decay alone, the correction overshot by up to half the gap at
-ff_cold and needed a fourth run. The reference is delayed so that the error at the first
-reference edge after the release equals the step. The settling run takes the last correction
-as well, and its lock point is read from its own hold.
+Every run of the loop starts the ring and the dividers in the same state. A start run of 1 ns
+begins with the ring's three stage nodes at set levels (``n1`` and ``n3`` low, ``n2`` high) and
+writes the state of every node where it ends. Each later run takes that state for every node of
+the loop except ``refiq`` and its outputs, the filter and ``vtr``, which get their own start. The
+operating point then no longer decides where the ring starts. At ff_cold the solver finds the
+deck's operating point only by gmin stepping, and before this start the ring came out of it at
+another phase in each run.
+
+Three preset runs then find the phase of ``divi``, the voltage on C1 at the release, and the lock
+point. Each run reads the lock point first from the ring's rate in the last cycle of the hold,
+moved to 8 GHz along the sweep's curve, because the whole deck's loads and ``vtr`` put it a few
+mV from the sweep's. ``vtr`` still creeps in that cycle, by 0.2 mV at ss_cold, so the rate is
+first moved to ``vtr``'s value at the release along the ring's ``vtr`` gain from the model's
+inputs.
+
+The hold's reading is not where the closed loop locks. So the last preset run closes the loop
+for 8 reference cycles after the release, and the bench reads the lock point that the closed loop
+holds (``closed_lock_point``). In each reference cycle from the second on, the ring's mean rate,
+counted between its interpolated edges, and the mean of ``vt`` give one point of the ring's curve
+as it runs in the loop, with the ripple and the loads of lock. The gain at the lock point carries
+that point to 8 GHz. ``vtr`` is taken back along its gain to where it stood 1 ns after the
+release, so that the slow ramp of ``track``, which the model carries, stays out of the reading.
+The gap between the closed loop's lock point and the hold's reading is printed as
+``sch_probe_lock_gap_mv``, and every later aim adds it to the hold's reading of that run.
+
+While ``hold`` ties ``vc`` to ``vmid``, the transconductor's current for the phase error in the
+hold flows into the bias ladder, and the hold switch of ``track`` carries part of the ladder's
+shift onto ``vtr``, so a run started far from the step reads a lock point several mV off. C1's
+current in the hold flows into the same ladder, so C1's start pulls the lock point too, by -0.11
+to -0.75 mV a mV in the runs of commit ff0a158 (-0.34 at tt). The first preset run starts with no
+shift and the later ones already shifted. Each moves C1's start by the gap between where C1
+landed and where the aim needs it. The gap moves by R1's decay over the hold less that pull,
+taken as -0.35 mV a mV, until the last two runs both started within 30 degrees of the step, and
+then along their secant. The reference is delayed so that the error at the first reference edge
+after the release equals the step.
+
+The settling run takes the last corrections as well, and it is made in two parts. Its hold runs
+alone and stops at the release, where every node's voltage is written. The bench reads the lock
+point from that hold, adds the gap, and sets C1 so that the filter's charge lands at the quiet
+start from it (``sch_c1_set_mv`` is C1's move). The run then goes on from the written state, with
+its time counted from the release, and the bench joins the two parts on one time scale. The
+presets alone left the filter 0.57 mV from its aim at ff_cold, because the settling run's own
+hold read the lock point 0.5 mV below the last preset's.
 
 The filter does not start at the lock point. A phase step from the lock point puts part of
 itself into the loop's slowest mode, the R1-C1 mode with a time constant of about 129 ns at tt,
@@ -90,7 +115,7 @@ lock point, from which the step leaves that mode still (``quiet_start_v``). That
 mV for the +10 degree step at tt, and from it the model passes the settled test after 33 cycles
 (model with schematic inputs, loop bench at tt in the CI run of commit ff0a158).
 The preset runs aim the filter there, and the bench prints the aim (``model_start_mv``) and
-where the filter landed (``sch_start_mv`` or ``behav_start_mv``). The slow mode is still
+where the filter landed (``sch_start_mv``). The slow mode is still
 exercised by the model, which sets the bandwidth, peaking and calibration-wait rows, and by any
 error in the landing, which the drift part then sees.
 
@@ -103,7 +128,7 @@ Settled test
 ------------
 
 The test is made over the last 20 reference cycles of the run. The bench prints each part as a
-figure (``sch_`` or ``behav_`` after the run, then the part).
+figure (``sch_`` and the part).
 
 .. list-table::
    :header-rows: 1
@@ -135,54 +160,49 @@ bench with an error, because a skipped edge would pair the later errors with the
 Runs at each corner
 -------------------
 
-At tt the whole transistor deck is run. The 84 reference cycles of the first loop took 45.7
-CPU-minutes there, which leaves no room for a second such run at every corner, so at the other
-four corners two shorter runs stand in for it.
+Every corner runs the whole transistor deck, 602 FinFETs with every leaf block, at steps of at
+most 2.5 ps. A run that ngspice stops with "Timestep too small" is made again from the start run
+at 2 ps, and then at 1.6 ps.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 18 40 30
+   :widths: 25 45 30
 
-   * - Corner
-     - Run
-     - Blocks and length
+   * - Run
+     - Length
      - Figures
-   * - tt
-     - Settling run
-     - Every block on transistors (440 FinFETs), steps of at most 2.5 ps
-     - ``sch_locked``, ``locked``, ``sch_power_mw``, ``sch_step_error_pct``, the four parts
-   * - Others
-     - Settling run
-     - Ring and the four divider blocks on behavioural views fitted in the same run, every other
-       block on transistors (209 FinFETs), steps of at most 5 ps
-     - ``behav_locked``, ``behav_step_error_pct``, the four parts
-   * - Others
-     - Check run
-     - Every block on transistors, started at the lock point 4 degrees off (with the sign of
-       the step), 10 reference cycles after the release
-     - ``sch_count_ok``, ``sch_correction_ok``, ``sch_power_mw``
+   * - Start run
+     - 1 ns from the operating point, ring nodes set
+     - none
+   * - ``refiq`` warm-up, before each run below
+     - 40 reference cycles of ``refiq`` alone
+     - none
+   * - Preset runs 1 and 2
+     - The hold and 1.5 reference cycles
+     - Phase, C1 and the hold's lock point
+   * - Preset run 3
+     - The hold and 9.5 reference cycles
+     - ``sch_probe_lock_gap_mv``, ``sch_probe_vtr_step_mv``
+   * - Settling run, hold
+     - The hold, ending at the release
+     - The lock point and C1's setting
+   * - Settling run from the release
+     - The cycles that the model sizes, at most 110
+     - ``locked``, ``sch_locked``, the four parts, ``step_error_pct``, ``sch_power_mw``
 
 The settling run lasts 6 reference cycles beyond the point from which the model's response
 at that corner passes the settled test with the filter landed 0.5 mV either side of the quiet
-start, and at most 110 cycles after the release. The behavioural runs keep 10 cycles and 1 mV,
-because their slow tail has come out larger than a 0.5 mV landing error explains (below). The settled test of a behavioural run reads each ``divi`` edge at the ring
-edge that launched it, plus the median delay between the two (``launched_edges``), so that
-this quantisation stays out of the drift fit, where it spread the fitted drift by about 0.07
-degree. The loop's own response to it stays in.
-``model_settle_cycles`` is the model's figure from the quiet start itself. A model that is too
-optimistic therefore ends the run early and fails the test, and never passes a run that has not
-settled. The model's inputs in this bench come from the same runs as in the model bench, except
-that the detector runs at 0.7 V peak to peak alone and the ring's band is not swept twice. The
-check run uses three preset runs as well. With two, the last C1 correction at ff_cold was 12 mV
-and moved the phase at the release from -4 to -1.6 degrees, too small a step for the correction
-to show over ten cycles.
+start, and at most 110 cycles after the release. ``model_settle_cycles`` is the model's figure
+from the quiet start itself. A model that is too optimistic therefore ends the run early and
+fails the test, and never passes a run that has not settled. The model's inputs in this bench
+come from the same runs as in the model bench, except that the detector runs at 0.7 V peak to
+peak alone and the ring's band is not swept twice. ``locked`` is ``sch_locked``.
 
-At the other corners ``locked`` is 1 only when ``behav_locked``, ``sch_count_ok`` and
-``sch_correction_ok`` are all 1. The check run's correction is judged on the filter's charge.
-The charge-weighted mean of the three capacitor voltages, (C1·vc1 + C2·vc + C3·vt)/(C1 + C2 +
-C3), moves only by the current of the transconductor and the frequency detector's pump, so
-``sch_correction_ok`` asks that it moves with the sign of the first error over the ten cycles,
-and that the mean size of the last three errors is less than half the first.
+After the settling run the bench reads the closed loop's lock point again, over the run's first
+8 cycles after the release (``sch_closed_lock_v``) and over its last 20 (through
+``sch_late_lock_gap_mv``), each against the aim (``sch_vt_aim_lock_v``). ``sch_lock_gap_mv`` is
+the first of the two. ``sch_c1_above_vt_end_mv`` is C1's mean voltage above ``vt`` over the
+run's last reference cycle, which is where a slow tail of the R1-C1 mode shows.
 
 ``step_error_pct`` compares the settling run's error with the model's response to the same
 step, from the model's inputs (``model_inputs`` of the model bench) measured at the same corner
@@ -191,42 +211,12 @@ fraction of a cycle before the first ``refi`` edge, so the model's step is place
 release and its response is read between its cycles at the run's edge times. The model's step
 is sized so that it gives the run's first error there, and both responses are taken from their
 own final value, because the run settles to the detector's static offset. The model's filter
-starts where the run's filter was at the release, each of C1, C2 and C3 counted from the lock
-point that the preset runs read, because the hold leaves C2 and C3 up to 29 mV from the lock
-point (ss_hot) while C1 is preset. At tt the figure is
-the transistor run's and at the other corners the behavioural run's, and the bench prints it
-under that name too. While the top level has no centring path, the model is run without one.
-The bench also writes ``phase_error.csv`` and ``step_response.csv`` into its run folder.
+starts where the run's filter was at the release, each of C1, C2 and C3 counted from the aimed
+lock point, because the hold leaves C2 and C3 up to 29 mV from the lock point (ss_hot) while C1
+is preset, and ``track`` is driven from that lock point. The bench also writes
+``phase_error.csv`` and ``step_response.csv`` into its run folder.
 
-Behavioural views
------------------
-
-The behavioural ring (``ring_behav``) integrates its frequency into a phase and shapes the
-output with 15 ps edges. Its frequency is a cubic in ``vt`` - 0.35 V for each band. The loop
-bench fits the chosen band's cubic to that band's sweep from the same run, over the control
-window, and includes the fit after ``behav/ring.sp``. It prints the worst frequency error of the
-fit (``behav_ring_fit_pct``) and the error of its gain at the lock point
-(``behav_ring_gain_fit_pct``).
-
-The behavioural ring marks each crossing of ``vdd``/2 with a kink (the absolute value of
-``ck`` - ``vdd``/2 on a 10 fF node), which makes the solver place a time point on it. Without
-it the dividers' input bridges saw a crossing only at the next 5 ps time point, so every
-``divi`` edge carried up to a step of lag that changed from edge to edge (1.4 ps rms in a 100 ns
-run of the behavioural chain at ff_cold). With it the lag is the same on every edge, and the
-run takes 11 % more time points. A 1 fF node stays under the solver's charge tolerance and
-places no point.
-
-The behavioural dividers are XSPICE gates with one delay per stage. The bench runs the
-transistor divider chain for 14 ns, clocked by the fitted behavioural ring at the lock point
-(``chain_sch``), and reads each stage's delay at ``vdd``/2. It then runs the behavioural chain at
-the settling run's 5 ps step and corrects every delay once by its error, which removes the lag
-of the XSPICE input bridges at that step. ``behav_divider_fit_ps`` is what remains of the
-delay from ``ck`` to ``divi``, the only delay that sets the loop's phase.
-
-When the ring gets its ``vtr`` and ``ibr`` ports, only the ``.subckt`` line of ``ring_behav``
-changes, and the divider chain's deck follows its port order by itself. The trim then adds
-``ring_kvtr`` (GHz per volt) times ``vtr`` - ``vdd``/2 to the frequency, with the gain that the
-model's inputs give (``kvtr``, zero while the top level has no centring path), and ``ibr`` is loaded by 1 kOhm to ``vdd`` in place of the ring's mirror diode.
+The loop bench no longer runs the behavioural views in ``behav/``, and it refuses ``--behav``.
 
 Step sweep
 ----------
@@ -237,107 +227,179 @@ Review finding DR-9 asks how ``step_error_pct`` moves with the step. You run the
 Results
 -------
 
-The tt figures come from the ``loop`` bench in the whole ``signoff run`` of commit 620f5ec
-(``.ci/run`` on a clean clone), with every leaf block of the integrated design (512 FinFETs).
-The figures of the other corners come from hand runs of the bench at commit df8feaa, which adds
-the behavioural ring's marked crossings to that tree, and the whole CI run of commit 73a5844
-gave the same figures. There the settling run is behavioural
-(ring and dividers fitted in the run, 281 FinFETs on transistors), and the count and correction
-come from the ten-cycle transistor run, which gave the same figures in the CI run. Every run is
-deterministic. ``step_error_pct`` compares each settling run with the model's response from
-the same start, with that corner's measured inputs and ``track`` driven from the lock point
-that the run's own hold reads.
+Every figure here is from the schematic. Each comes from the ``loop`` bench run by hand as
+``python3 -m kasro.bench loop --corner C`` on one core, with every leaf block on transistors
+(602 FinFETs), on the commit named above its table. The figures before the change are those of
+review finding R6-7, from hand runs of commit 9826596 on the whole deck with the two-run substitute
+switched off. The CPU-minutes were taken with other benches running on the machine.
+
+C1 set at the release
+~~~~~~~~~~~~~~~~~~~~~
+
+In these runs the settling run sets C1 at the release. ff_cold ran on commit 8d90757, whose
+second preset run reads the gap, and ss_hot on commit 5bf91fc, whose last preset run reads it.
+Both are on the ring before its repair. tt ran on commit 1273c28, which merges the repaired ring
+of the ``ring-ready`` tag (hold port and filtered bias lines) into commit 5bf91fc. ff_hot gave no
+figure, because its start run found no operating point (Design failures), and the ss_cold run with C1 set at the release was stopped after its
+hold, to free the core, when it had moved C1 by only -0.012 mV (commit 8d90757). It would have
+repeated the first round's run (below) almost exactly, because every run is deterministic.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
+     - ff_cold
      - ss_hot
+     - tt, repaired ring
+   * - Band, lock point from the sweep (V)
+     - 8, 0.3773
+     - 4, 0.3951
+     - 6, 0.3554
+   * - Lock point read in the settling run's hold, and aimed (V)
+     - 0.3666, 0.3670
+     - 0.3864, 0.3863
+     - 0.3504, 0.3511
+   * - Gap read by the probe preset run (mV)
+     - +0.315
+     - -0.061
+     - +0.667
+   * - C1 moved at the release (mV)
+     - -0.581
+     - +0.014
+     - +0.008
+   * - Filter start from the aim, model and landed (mV)
+     - 5.008, 5.008
+     - 3.439, 3.439
+     - 3.091, 3.091
+   * - Model's settling from the quiet start, and the run, in cycles after the release
+     - 35, 46
+     - 43, 53
+     - 33, 41
+   * - Start and final error (degrees)
+     - -9.99, -0.58
+     - -9.99, -1.40
+     - -10.04, 0.25
+   * - Fitted drift over the last 20 cycles, before and now (degrees, at most 0.1)
+     - 0.50, 0.1059
+     - 0.18, 0.2118
+     - none, -0.1206
+   * - Closed loop's lock point from the aim, first 8 and last 20 cycles (mV)
+     - -0.47, -0.42
+     - -0.01, -0.18
+     - 0.04, 0.39
+   * - C1 above ``vt`` at the end (mV)
+     - 0.03
+     - 1.24
+     - -0.14
+   * - ``beat`` edges after the release
+     - 0
+     - 0
+     - 0
+   * - ``locked``
+     - 0
+     - 0
+     - 0
+   * - ``step_error_pct``, before and now
+     - 7.9, 10.62
+     - 3.1, 3.64
+     - none, 7.14
+   * - Supply power (mW)
+     - 3.63
+     - 2.03
+     - 2.79
+   * - CPU-minutes of the bench, and of its transistor runs
+     - 39.3, 38.2
+     - 33.2, 32.1
+     - 30.7, 29.7
+   * - Largest step (ps)
+     - 2
+     - 2.5
+     - 2.5
+
+No corner met the drift part yet, while the count, window and final parts passed at every corner
+that ran. On the repaired ring the hold shorts the line resistors, and at tt the closed loop held
+0.67 mV above the hold's reading in the last preset run. The settling run, aimed with that gap,
+held within 0.04 mV of its aim over its first 8 cycles.
+
+Longer runs on the repaired ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two runs were made from copies of commit 49c8142 with ``SPARE_CYCLES`` raised from 6 to 26, so
+that the settling run goes 20 reference cycles past the model's estimate, on the repaired ring
+(``python3 -m kasro.bench loop --corner C``, schematic).
+
+At tt the run of 61 cycles after the release locked: drift -0.091 degree over the last 20 cycles
+against 0.1, final error 0.113 degree, the ring counting 32 in every cycle, ``vt`` from 0.336 to
+0.352 V, ``step_error_pct`` 6.13, 2.79 mW, and 37.86 CPU-minutes. The closed loop's lock point
+sat 0.041 mV from the aim over the first 8 cycles and 0.199 mV over the last 20, and C1 ended
+0.078 mV above ``vt``. The same deck from the 41-cycle run drifted -0.121 degree, so the tail
+that failed it is the slow R1-C1 decay, which the longer run outlasts with 0.009 degree to spare.
+
+At ss_hot the run stopped before its first preset run could be read: "the reference edge at
+15.616 ns has no feedback edge within half a period". The band was 4 at 0.3066 V, 43 mV below the
+window's centre, with 2.00 GHz/V. Its cause is not found yet.
+
+C1 aimed by the preset runs alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs, on commit 9cf36bd, aimed C1 at the closed loop's lock point through the preset runs
+alone, with the second preset run reading the gap. Both failed the drift part. At ff_cold the
+settling run's own hold read the lock point 0.5 mV below the last preset's, so the filter landed
+0.57 mV from its aim, and the closed loop then held 0.47 mV below the aim. At ss_cold the filter
+landed within 0.012 mV of its aim, and the error stayed at -0.466 degree from 22 to 34 cycles
+after the release. It then stepped by +0.03 degree at 35 cycles and by +0.02 degree at 48 cycles,
+each time with a one-cycle slowing of the ring worth 0.16 mV of ``vt`` and a 0.1 uA change in
+the supply current, while ``divi`` sat 4 to 5 ps before ``refi``. Those steps make up most of the
+0.104 degree of drift. Their cause is not found yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
      - ss_cold
      - ff_cold
-     - ff_hot
    * - Band, lock point from the sweep (V)
-     - 6, 0.345
-     - 4, 0.395
-     - 9, 0.366
-     - 8, 0.377
-     - 4, 0.337
-   * - Lock point read in the hold (V)
-     - 0.343
-     - 0.389
-     - 0.362
-     - 0.373
-     - 0.347
-   * - Filter start from the lock point, aimed and landed (mV)
-     - -3.20, -3.19
-     - 3.44, 3.44
-     - 3.17, 3.18
-     - 5.01, 4.99
-     - -4.94, -4.94
+     - 9, 0.3656
+     - 8, 0.3773
+   * - Lock point read in the settling run's hold, and aimed (V)
+     - 0.3581, 0.3582
+     - 0.3666, 0.3670
+   * - Gap read by the second preset run (mV)
+     - +0.074
+     - +0.315
+   * - Filter start from the aim, model and landed (mV)
+     - 3.179, 3.191
+     - 5.008, 5.581
    * - Model's settling from the quiet start, and the run, in cycles after the release
-     - 33, 42
-     - 43, 70
-     - 38, 70
-     - 35, 58
-     - 37, 61
+     - 38, 51
+     - 35, 46
    * - Start and final error (degrees)
-     - 10.9, -0.32
-     - -10.0, -0.97
-     - -10.0, -0.27
-     - -10.1, -0.20
-     - 10.0, 0.50
-   * - Fitted drift over the last 20 cycles (degrees, at most 0.1)
-     - 0.055
-     - 0.055
-     - 0.008
-     - -0.0005
-     - -0.034
-   * - Settling run locked
-     - 1 (schematic)
-     - 1 (behavioural)
-     - 1 (behavioural)
-     - 1 (behavioural)
-     - 1 (behavioural)
-   * - Ten transistor cycles: start and end error (degrees)
-     -
-     - -3.60, -0.61
-     - -3.48, -1.74
-     - -7.64, -0.85
-     - 4.01, -0.42
+     - -9.93, -0.42
+     - -10.01, -0.66
+   * - Fitted drift over the last 20 cycles, before and now (degrees, at most 0.1)
+     - 0.49, 0.104
+     - 0.50, 0.167
+   * - Closed loop's lock point from the aim, first 8 and last 20 cycles (mV)
+     - -0.08, -0.32
+     - -0.47, -0.43
+   * - C1 above ``vt`` at the end, before and now (mV)
+     - 1 to 2, 0.37
+     - 1 to 2, 0.10
    * - ``locked``
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-   * - ``step_error_pct``
-     - 5.53
-     - 3.89
-     - 6.84
-     - 9.69
-     - 4.35
-   * - Supply power, transistor run (mW)
-     - 2.58
-     - 2.00
-     - 2.13
-     - 3.58
-     - 3.47
-   * - CPU-minutes of the bench
-     - 37.0
-     - 35.3
-     - 36.5
-     - 43.5
-     - 37.6
-
-The tt run settled 54 ns after the release, in 95,256 time steps of at most 2.5 ps. The CPU
-times above were taken with other runs on the machine. In the CI run of commit 73a5844 the
-bench took 31.0, 30.7, 31.7, 33.6 and 30.3 CPU-minutes at tt, ss_hot, ss_cold, ff_cold and
-ff_hot. At ff_cold the transistor
-check's operating point still needs ``ck`` started low and steps of 2 ps, which makes that
-corner's bench the longest. In the CI run of commit 620f5ec, before the marked crossings, the
-behavioural runs drifted 0.064, 0.051, 0.107 and -0.034 degree at ss_hot, ss_cold, ff_cold and
-ff_hot, so ``locked`` was 0 at ff_cold (Design failures).
+     - 0
+     - 0
+   * - ``step_error_pct``, before and now
+     - 10.0, 4.40
+     - 7.9, 10.56
+   * - Supply power (mW)
+     - 2.15
+     - 3.63
+   * - CPU-minutes of the bench, and of its transistor runs
+     - 35.1, 33.7
+     - 40.2, 38.8
+   * - Largest step (ps)
+     - 2.5
+     - 2
 
 Whole-deck bench
 ----------------
@@ -631,5 +693,68 @@ the way is listed below with its cause and fix.
        operating point at ff_cold is found only by gmin stepping, with singular-matrix warnings
        at the ring's bank nodes, and it leaves the ring at another phase in each run now that
        ``refiq``'s nodes are held in it, so the presets do not converge.
-     - Open, and listed. The whole-deck loop at every corner replaces this check, and its
-       presets need a ring start that the operating point does not decide.
+     - The whole-deck loop at every corner replaces this check. Every run starts the ring and the
+       dividers from the state of one start run, which begins with the ring's nodes at set levels.
+       The presets at ff_cold then read +81.17, +6.00 and -12.69 degrees at the release for
+       reference shifts of 0, -91.17 and -107.17 degrees, so each step of the shift moved the
+       phase by close to its own size (``loop`` bench at ff_cold on commit 9cf36bd, schematic).
+   * - With the two-run substitute switched off, the whole deck passed the count, window and
+       final parts at ss_hot, ss_cold and ff_cold, but drifted 0.18, 0.49 and 0.50 degree over
+       its last 20 cycles against 0.1, with step errors of 3.1, 10.0 and 7.9 % (hand runs of
+       commit 9826596, schematic), while the behavioural runs drifted 0.055, 0.008 and -0.0005
+       degree (review finding R6-7).
+     - The loop settled 3 to 4 mV of ``vt`` from the lock point that the hold predicted, and C1
+       was still 1 to 2 mV above ``vt`` and falling at the end, so the slow R1-C1 mode carried
+       part of the step.
+     - Every corner runs the whole deck, and the last preset run closes the loop for 8 cycles to
+       read the lock point that the closed loop holds (Lock bench, above).
+   * - The start run at ff_cold stopped at once with "Timestep too small" at 2.5 ps, so every run
+       of that corner went to 2 ps and cost a quarter more (``loop`` bench at ff_cold on commit
+       9cf36bd).
+     - The ring's nodes start at set levels, one of them against its input, and the first edge
+       is steeper than the solver takes at 2.5 ps there.
+     - The start run takes shorter steps of its own (commit 36f17dc). At ff_cold a later run
+       still stopped at 2.5 ps on commit 8d90757, so that corner keeps 2 ps, as its ten-cycle
+       check did before.
+   * - At ss_cold the whole deck drifted 0.104 degree over its last 20 cycles, though the filter
+       landed within 0.012 mV of its aim (``loop`` bench at ss_cold on commit 9cf36bd).
+     - The error stayed at -0.466 degree from 22 to 34 cycles after the release, then stepped by
+       +0.03 degree at 35 cycles and +0.02 degree at 48, each time with a one-cycle slowing of the
+       ring worth 0.16 mV of ``vt`` and a 0.1 uA change in the supply current, while ``divi`` sat
+       4 to 5 ps before ``refi``. The steps repeat every 13 to 14 reference cycles. At ff_cold the
+       next run saw no ``beat`` edge and 0.004 mV of spread on ``ibr`` over its settled cycles.
+     - Open. The bench now saves ``beat``, ``ibr`` and ``vmid`` to find the source.
+   * - With C1 set at the release, ff_cold still drifted 0.106 degree (``loop`` bench at ff_cold on
+       commit 8d90757).
+     - The second preset run, which started 16 degrees from the step, read the closed loop 0.315 mV
+       above its hold. The settling run's closed loop held 0.1 mV below its own hold, so the
+       filter started 0.47 mV from the quiet start.
+     - The last preset run, which starts within 3 degrees of the step, reads the gap (commit
+       5bf91fc). ff_cold has not been run with it yet.
+   * - With C1 set at the release within 0.001 mV of its aim and the closed loop within 0.006 mV
+       of the aimed lock point, ss_hot drifted 0.212 degree, more than the 0.18 before (``loop``
+       bench at ss_hot on commit 5bf91fc, 53 cycles after the release).
+     - The slow R1-C1 mode still carried part of the step on transistors. C1 came down from 2.3
+       mV above ``vt`` at 18 cycles to 1.24 mV at 51, and the error from -1.80 to -1.32 degrees,
+       while the model passed the settled test from 43 cycles. ``step_error_pct`` was 3.64, so
+       the model's quiet start is off by more than its agreement shows in the drift.
+     - Open. The hold leaves ``vt`` 30 mV below the lock point at ss_hot, so C1 starts 30 mV above
+       ``vt``, and the quiet start rests on the model's slow mode alone.
+   * - At ff_hot the bench stopped in its start run with "Transient op failed, timestep too
+       small", trouble at node ``ref``, after dynamic gmin, true gmin and source stepping had all
+       failed, at 2.5, 2 and 1.6 ps and with ``ck`` started low (``loop`` bench at ff_hot on commit
+       202930d).
+     - The start run holds the ring's nodes at set levels through the operating point, and at
+       ff_hot the solver finds no operating point of the rest of the deck around them. The start
+       run also took the failed operating point for a step that was too long and ran it again at
+       shorter steps.
+     - Open. The ring's levels could be given as ``.nodeset`` in the operating point and as
+       ``.ic`` only once it is found, and a failed operating point should not be retried at
+       shorter steps.
+   * - On the repaired ring at tt the whole deck drifted -0.121 degree, with the closed loop
+       within 0.04 mV of its aim over the first 8 cycles (``loop`` bench at tt on commit 1273c28).
+     - The lock point that the closed loop holds rose by 0.39 mV over the run with ``vtr``'s ramp
+       taken out, and C1 ended 0.14 mV below ``vt``, so the loop followed a lock point that was
+       still moving. The cause of the move, for example the ring's filtered lines settling after
+       the hold releases them, is not found yet.
+     - Open.
