@@ -67,7 +67,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kasro.bench", description="Run one of the project's benches.")
     parser.add_argument("name", help="a command bench (ring, loop, model, logic, flow, divider, spur, refiq, envdet) or a plain deck in benches/ (tb_ring, ...)")
     parser.add_argument("--corner", default=None, help="corner of the limits file; signoff sets it by itself")
-    parser.add_argument("--behav", default="", help="loop only: blocks to run on their behavioural views, comma-separated")
     parser.add_argument("--step", type=float, default=None,
                         help="loop only: reference phase step in degrees, sign included (default 10 toward the window's centre)")
     args = parser.parse_args(argv)
@@ -76,8 +75,8 @@ def main(argv=None):
             raise spice.SpiceError(f"unknown bench {args.name}; the command benches are {', '.join(COMMAND_BENCHES)}, "
                                    f"and benches/ holds no {args.name}.sp")
         if args.name in CORNER_FREE:
-            if args.corner or args.behav or args.step is not None:
-                raise spice.SpiceError(f"{args.name} takes no corner, --behav or --step")
+            if args.corner or args.step is not None:
+                raise spice.SpiceError(f"{args.name} takes no corner or --step")
             corner_name = None
         else:
             corner_name = spice.corner(args.corner).name
@@ -88,14 +87,9 @@ def main(argv=None):
             module = importlib.import_module(f"kasro.benches.{args.name}")
             options = {}
             if args.name == "loop":
-                views = [name for name in args.behav.split(",") if name]
-                unknown = [name for name in views if name not in module.BEHAVIOURAL]
-                if unknown:
-                    raise spice.SpiceError(f"no behavioural view of {', '.join(unknown)}; "
-                                           f"choose from {', '.join(module.BEHAVIOURAL)}")
-                options = {"behavioural": views, "step_deg": args.step}
-            elif args.behav or args.step is not None:
-                raise spice.SpiceError(f"--behav and --step apply to the loop bench only, not {args.name}")
+                options = {"step_deg": args.step}
+            elif args.step is not None:
+                raise spice.SpiceError(f"--step applies to the loop bench only, not {args.name}")
             module.main(corner_name, **options)
         else:
             plain(args.name, corner_name)

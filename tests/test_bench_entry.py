@@ -84,8 +84,7 @@ def test_missing_cocotb_is_one_line(name, tmp_path):
     (["nosuch"], "unknown bench nosuch"),
     (["tb_nosuch", "--corner", "tt"], "unknown bench tb_nosuch"),
     (["ring", "--corner", "nokit"], "unknown corner 'nokit'"),
-    (["loop", "--corner", "tt", "--behav", "ring,nosuch"], "no behavioural view of nosuch"),
-    (["divider", "--corner", "tt", "--behav", "ring"], "--behav and --step apply to the loop bench only"),
+    (["divider", "--corner", "tt", "--step", "5"], "--step applies to the loop bench only"),
 ])
 def test_bad_names_are_one_line(arguments, expected, tmp_path):
     done = run_entry(arguments, tmp_path, tool_folder(tmp_path, None))

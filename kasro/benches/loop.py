@@ -42,9 +42,6 @@ SETTLE_CYCLES = 20
 TIME_STEPS = (2.5e-12, 2e-12, 1.6e-12)
 DRIVE_OHMS = 1e3
 
-# Every block runs on transistors, so the bench offers no behavioural view.
-BEHAVIOURAL = {}
-
 PROBES = ["v(xdut.refi)", "v(divi)", "v(xdut.ck)", "v(xdut.vt)", "v(xdut.vc)", "v(xdut.xlpf.vc1)", "v(xdut.vtr)", "i(vdd)",
           "v(beat)", "v(xdut.ibr)", "v(xdut.vmid)"]
 
@@ -593,10 +590,8 @@ def step_error(prefix, folder, params, reference, errors, start_v):
     print(f"step_error_pct = {share:.3f}")
 
 
-def main(corner_name=None, behavioural=(), step_deg=None):
+def main(corner_name=None, step_deg=None):
     corner = spice.corner(corner_name)
-    if behavioural:
-        raise spice.SpiceError(f"the loop bench runs every block on transistors, so --behav {','.join(behavioural)} is refused")
     if step_deg is not None and not (math.isfinite(step_deg) and 0 < abs(step_deg) <= 45):
         raise spice.SpiceError(f"the step must be a non-zero number of degrees up to 45 either way, not {step_deg}")
     folder = run_folder("loop", corner.name)
