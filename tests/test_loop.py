@@ -111,3 +111,33 @@ def test_joined_waves_continue_at_the_release():
     assert float(np.interp(loop.RELEASE, waves["time"], waves["v(xdut.vt)"])) == pytest.approx(0.36)
     with pytest.raises(spice.SpiceError):
         loop.joined(held, {"time": resumed["time"]}, loop.RELEASE)
+
+
+def edge_waves(divi_period, divi_first):
+    """refi and divi square waves with sharp edges, divi at its own period."""
+    time = np.arange(0, loop.RELEASE + 2 * loop.PERIOD, 1e-12)
+    refi = np.where((time % loop.PERIOD) < loop.PERIOD / 2, VDD, 0.0)
+    divi = np.where(((time - divi_first) % divi_period) < divi_period / 2, VDD, 0.0)
+    return {"time": time, "v(xdut.refi)": refi, "v(divi)": divi}
+
+
+@pytest.mark.parametrize("divi_period, offset, expected", [
+    (4.03e-9, -2.007e-9, 179.4),   # a slow ring: divi's edge 2.007 ns early wraps to +179.4 degrees
+    (4.0e-9, -0.1e-9, -9.0),
+    (4.0e-9, 0.3e-9, 27.0),
+])
+def test_release_phase_wraps_past_half_a_period(divi_period, offset, expected):
+    print(f"release phase: divi {offset * 1e9:+.3f} ns from the first refi edge after the release reads {expected} degrees")
+    first_refi = math.ceil(loop.RELEASE / loop.PERIOD) * loop.PERIOD
+    # place divi's edges so that the one nearest the first refi edge after the release is at the offset
+    anchor = first_refi + offset
+    waves = edge_waves(divi_period, anchor - divi_period * math.ceil((anchor - (loop.RELEASE - loop.PERIOD)) / divi_period))
+    assert loop.release_phase_deg(waves, VDD) == pytest.approx(expected, abs=0.5)
+
+
+def test_release_phase_refuses_a_run_without_divi_edges():
+    print("release phase: a run whose divi never rises is refused")
+    waves = edge_waves(4e-9, 0.0)
+    waves["v(divi)"] = np.zeros_like(waves["time"])
+    with pytest.raises(spice.SpiceError):
+        loop.release_phase_deg(waves, VDD)

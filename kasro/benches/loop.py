@@ -25,7 +25,7 @@ PROBE_SKIP = 1
 LOCK_PULL = -0.35
 NEAR_DEG = 30.0
 PRESET_ERROR_V = 0.5e-3
-SPARE_CYCLES = 6
+SPARE_CYCLES = 26
 RELEASE = (HOLD_CYCLES + 0.25) * PERIOD
 # vtr is read this long after the release, once the hold switch has let go of it
 VTR_SETTLE = 0.25 * PERIOD
@@ -43,7 +43,7 @@ TIME_STEPS = (2.5e-12, 2e-12, 1.6e-12)
 DRIVE_OHMS = 1e3
 
 PROBES = ["v(xdut.refi)", "v(divi)", "v(xdut.ck)", "v(xdut.vt)", "v(xdut.vc)", "v(xdut.xlpf.vc1)", "v(xdut.vtr)", "i(vdd)",
-          "v(beat)", "v(xdut.ibr)", "v(xdut.vmid)"]
+          "v(beat)", "v(xdut.ibr)", "v(xdut.vmid)", "v(xdut.xring.pb)", "v(xdut.xring.nbf)"]
 
 
 def centre():
@@ -212,6 +212,23 @@ def phase_errors(waves, vdd, feedback=None):
     if feedback is None:
         feedback = feedback_edges(waves, vdd)
     return measure.phase_error_deg(reference, feedback, PERIOD)
+
+
+def release_phase_deg(waves, vdd):
+    """Phase of the first reference edge after the release against its nearest divi edge, in (-180, 180].
+
+    In a preset run the ring runs open at its own rate through the hold, so divi's period is not
+    the reference's, and the first edge can sit a few picoseconds past half a period from both of
+    its neighbours (-180.6 degrees at ss_hot on the repaired ring). The preset only needs the
+    angle by which to move the reference, so the error is wrapped rather than refused.
+    """
+    reference = edges(waves, "v(xdut.refi)", vdd, RELEASE)
+    feedback = feedback_edges(waves, vdd)
+    if reference.size == 0 or feedback.size == 0:
+        raise spice.SpiceError("refi or divi has no rising edge around the release")
+    nearest = feedback[np.argmin(np.abs(feedback - reference[0]))]
+    error = 360.0 * (nearest - reference[0]) / PERIOD
+    return 180.0 - (180.0 - error) % 360.0
 
 
 def held_lock_point(waves, vdd, sweep, kvtr=0.0):
@@ -407,7 +424,7 @@ def preset_and_run(corner, sweep, wanted, target, parts, folder, cycles, start_v
             first = spice.simulate(stimulus(corner, sweep.band, shift, vc1, stop, step, False, vmid, warm, start), folder,
                                    f"loop_preset{number}", stop, save=PROBES, corner_name=corner.name, includes=includes)
             preset_steps += first.waves["time"].size
-            start_deg = float(phase_errors(first.waves, corner.vdd)[1][0])
+            start_deg = release_phase_deg(first.waves, corner.vdd)
             lock, rate, held = held_lock_point(first.waves, corner.vdd, sweep, kvtr)
             landed = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.xlpf.vc1)"]))
             vtr = float(np.interp(RELEASE, first.waves["time"], first.waves["v(xdut.vtr)"]))
