@@ -43,18 +43,10 @@ Nndio nb nb vss vss nmos_lvt l=40n nfin=18
 Rnl nb nbf {20k*rfac}
 Cnl nbf vss {300p*cfac}
 * 48 slvt fins: as on the PMOS line
+* In bypass Cnl settles on the diode's 1/gm, about 300 ns at tt, which the hold outlasts. Keep
+* switched copies of the mirror off this node: their off-state leakage at hot moves nb between
+* the bypassed and the filtered state, and the ring's rate with it after every hold.
 Nnsw nb byp nbf vss nmos_slvt l=20n nfin=48
-
-* NMOS line boost in bypass
-* The bypass leaves Cnl on the diode's 1/gm, about 300 ns at tt. An eight-times copy of the mirror
-* and its diode joins in while byp is high, so the line settles eight times faster at the same
-* voltage. Only their gates are switched, so no switch drop upsets the ratio at the release.
-Nmirb nb gmb vdd vdd pmos_slvt l=40n nfin=160
-Nndiob nb gnb vss vss nmos_lvt l=40n nfin=144
-Ngmbs pb run gmb vdd pmos_lvt l=20n nfin=2
-Ngmbu gmb byp vdd vdd pmos_lvt l=20n nfin=2
-Ngnbs nb byp gnb vss nmos_lvt l=20n nfin=2
-Ngnbd gnb run vss vss nmos_lvt l=20n nfin=2
 
 * tuning path
 * vt reaches the stages through mirrors of current gain 5/3 with no filter, so the loop's control path
@@ -98,8 +90,6 @@ Cw_byp byp vss {cw}
 Cw_pb pb vss {cw}
 Cw_nb nb vss {cw}
 Cw_nbf nbf vss {cw}
-Cw_gmb gmb vss {cw}
-Cw_gnb gnb vss {cw}
 Cw_ivt ivt vss {cw}
 Cw_nvd nvd vss {cw}
 Cw_sv sv vss {cw}
