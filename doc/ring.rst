@@ -81,12 +81,11 @@ gate sees only 0.15 to 0.515 V. Its gain over ``vtr`` is therefore strongly nonl
 changes only the speed of the centring loop. The share passes both line filters, so their
 poles sit inside the centring loop (see Line filters).
 
-While ``hold`` is set or ``en`` is low, an slvt switch of 48 fins shorts each line resistor,
-and an eight-times copy of the NMOS line's mirror and diode joins in by its gates. The lines
-then follow the mirror node within about 0.5 µs of a start at tt, where they need about 3 and
-6 µs with the resistors in. So the band search and every relock count a settled ring. The
-copy has no switch in its current path, so at the release of ``hold`` the NMOS line moves by
-under 0.1 mV.
+While ``hold`` is set or ``en`` is low, an slvt switch of 48 fins shorts each line resistor.
+The NMOS line then settles on its diode's 1/gm with a time constant of about 300 ns at tt, where
+it needs about 6 µs with the resistor in, so the band search and every relock count a settled
+ring. The bypassed and filtered lines sit within 0.11 mV of each other at ss_hot (operating
+points of the ring deck, schematic), so the ring keeps its rate when ``hold`` is released.
 
 When ``en`` is low, PMOS clamps pull the mirror node and the tuning diode to ``vdd``, NMOS
 clamps, driven through a small inverter, pull both NMOS diodes to ``vss``, and the switches
@@ -142,9 +141,6 @@ Sizes
    * - Line bypass (``Npsw``, ``Nnsw``)
      - slvt, 48 fins each, 20 nm
      - A few hundred ohms, small beside the diodes' 1/gm
-   * - NMOS line boost (``Nmirb``, ``Nndiob``)
-     - slvt PMOS 160 fins, lvt NMOS 144 fins, 40 nm
-     - Eight times the NMOS mirror, so the bypassed NMOS line settles eight times faster
    * - Stage starvers (``Npst``, ``Nnst``)
      - slvt PMOS 960 fins, lvt NMOS 640 fins, 40 nm
      - 12 times the fixed-share diode. The longer channel lowers flicker noise.
@@ -1014,8 +1010,17 @@ files.
    * - With ``hold`` set, the NMOS line would settle on its diode's 1/gm with a time constant of
        about 300 ns at tt, by hand.
      - Shorting the resistor leaves the 300 pF on an 18-fin diode at about 57 µA.
-     - An eight-times copy of the NMOS mirror and diode joins in while the lines are bypassed,
-       switched by their gates only.
+     - An eight-times copy of the NMOS mirror and diode joined in while the lines were bypassed,
+       switched by their gates only. It was taken out again (next row), and the hold outlasts
+       the 300 ns.
+   * - The whole-deck loop's hold read the lock point 50 mV above the sweep's at ss_hot and
+       67 mV above it at ff_hot, and the loop's lock point kept moving after the release.
+     - The boost copy's 160 slvt fins, off in the filtered state, leaked into ``nb`` at hot, so
+       the NMOS line sat 2.4 mV higher filtered than bypassed at ss_hot (0.3415 against
+       0.3391 V, operating points of the ring deck). The ring's rate changed by 1.2 % over the
+       line's time constant after each hold, and the sweeps, run filtered, saw the leak.
+     - The boost copy and its four switches are gone. The two states now differ by 0.11 mV at
+       ss_hot, and the sweep's 8 GHz point there moved from 0.3066 to 0.3588 V.
    * - After each enable the lines start from the clamps' rails and need microseconds to
        settle, longer than any bench run.
      - The line capacitors hold a few hundred pF behind 20 kΩ.
