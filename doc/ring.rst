@@ -814,24 +814,22 @@ file after ``behav/ring.sp`` to use it.
 Noise repair
 ------------
 
-The ring in this tree sets its noise by its bias. Its starvers take their gates from diode
-mirrors of current gain 12 (PMOS line) and 35 (NMOS line) with no filter, and ``bias`` filters
+Before the repair the ring set its noise by its bias. Its starvers took their gates from diode
+mirrors of current gain 12 (PMOS line) and 35 (NMOS line) with no filter, and ``bias`` filtered
 ``ibr``'s gate with 500 kΩ and 1 pF. The jitter estimate of the model bench (model estimate
 with schematic inputs, commits fd77dce and f0f67f3) gives 7.2 to 7.8 ps and a FoM of -143.2 to
 -148.4 dB at the five corners, of which the 500 kΩ resistor alone is 6.2 to 6.5 ps and the
 mirror lines 3.4 to 3.5 ps, while the stage devices alone would reach -159.9 to -164.1 dB.
 
-A repaired ring is built and measured on the ``ring`` branch (commit 7bec251) and is not merged
-yet, because the whole transistor loop at tt does not pass its settled test on it (see below).
-Its changes are these:
+The repair (commit 7bec251, and commit 121d946, which took out the bypass copy) made these
+changes:
 
 * The PMOS line is filtered by 20 kΩ and 150 pF returned to ``vdd``, and the NMOS line by
   20 kΩ and 300 pF. Each filter is sized by its share of the integrated jitter through the
   loop's error transfer, and together they add at most 0.053 of the stages' jitter variance
   (ff_cold, by hand calculation at a bandwidth of 8.6 MHz).
-* Slvt switches short both resistors while ``en`` is low or ``hold`` is set, and an eight-times
-  copy of the NMOS mirror joins in by its gates, so the line settles in about 40 ns at tt. The
-  line time constants R·C are 3.0 and 6.0 µs at tt, 4.32 and 8.64 µs at ss_hot and 1.92 and
+* Slvt switches short both resistors while ``en`` is low or ``hold`` is set, so the NMOS line
+  settles on its diode in about 300 ns at tt. The line time constants R·C are 3.0 and 6.0 µs at tt, 4.32 and 8.64 µs at ss_hot and 1.92 and
   3.84 µs at ff_cold.
 * ``vt`` reaches the stages through mirrors of current gain 5/3 with no filter (a 384-fin
   device over 1.17 kΩ), so the loop's control path keeps its speed.
@@ -845,7 +843,7 @@ bench and 7bec251 for the model bench), and the jitter estimate's (commit 7148b8
    :header-rows: 1
 
    * - Figure
-     - Ring in this tree
+     - Before the repair
      - Repaired ring
    * - Lowest frequency, highest frequency (GHz), worst corner
      - 4.96, 9.15
