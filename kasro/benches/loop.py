@@ -31,6 +31,8 @@ RELEASE = (HOLD_CYCLES + 0.25) * PERIOD
 VTR_SETTLE = 0.25 * PERIOD
 # the start run that leaves the ring and dividers in one state for every later run
 START_STOP = 1e-9
+# enough to pull the first stage off the balance point in 25 ps
+KICK_A = 40e-6
 # refiq's warm-up: its duty integrators settle in a run of their own on a sine that rises with a
 # 4 ns time constant, which ends where the loop's reference starts
 WARM_CYCLES = 40
@@ -305,21 +307,36 @@ def ring_start(folder, corner, band, vc1, start_low, includes):
     another phase in each run. The start run therefore begins with the ring's nodes at set levels
     and ends 1 ns later, and its state, less refiq, the filter and vtr, starts every later run.
     The set levels gave "Timestep too small" at 2.5 ps at ff_cold, so the start run takes shorter
-    steps of its own where it must, and the later runs keep theirs.
+    steps of its own where it must, and the later runs keep theirs. At ff_hot the operating point
+    with the levels set is not found at any step, so there the ring starts from its balance point
+    with a 25 ps kick of current out of its first stage.
     """
     vdd = corner.vdd
     forced = [f".ic v(xdut.xring.n1)=0 v(xdut.xring.n2)={vdd:g} v(xdut.xring.n3)=0"]
+    kicked = [f".nodeset v(xdut.xring.n1)={vdd / 2:g} v(xdut.xring.n2)={vdd / 2:g} v(xdut.xring.n3)={vdd / 2:g}",
+              f"Ikick xdut.xring.n1 0 pwl(0 0 5p {KICK_A:g} 20p {KICK_A:g} 25p 0)"]
+    run = None
     for step in TIME_STEPS:
-        try:
-            run = spice.simulate(stimulus(corner, band, 0.0, vc1, START_STOP, step, start_low, vdd / 2, start=forced),
-                                 folder, "loop_start", START_STOP, save=PROBES, corner_name=corner.name, includes=includes,
-                                 state=True)
+        for name, start in (("set levels", forced), ("kick", kicked)):
+            try:
+                run = spice.simulate(stimulus(corner, band, 0.0, vc1, START_STOP, step, start_low, vdd / 2, start=start),
+                                     folder, "loop_start", START_STOP, save=PROBES, corner_name=corner.name,
+                                     includes=includes, state=True)
+                break
+            except spice.SpiceError as error:
+                message = str(error).lower()
+                no_point = name == "set levels" and "transient op failed" in message
+                if "timestep too small" not in message or (step == TIME_STEPS[-1] and not no_point):
+                    raise
+                if no_point:
+                    print("the start run found no operating point with the ring's levels set; starting the ring "
+                          "from its balance point with a kick", flush=True)
+                    continue
+                print(f"the start run stopped at a {step * 1e12:g} ps largest step; running it again with a shorter one",
+                      flush=True)
+                break
+        if run is not None:
             break
-        except spice.SpiceError as error:
-            if "timestep too small" not in str(error).lower() or step == TIME_STEPS[-1]:
-                raise
-            print(f"the start run stopped at a {step * 1e12:g} ps largest step; running it again with a shorter one",
-                  flush=True)
     found = start_lines(run.state)
     missing = [node for node in ("xdut.xring.n1", "xdut.xring.n2", "xdut.xring.n3", "xdut.ck")
                if not any(line.startswith(f".ic v({node})=") for line in found)]
