@@ -282,8 +282,8 @@ names the test or run that covers the finding, and says so plainly where none do
      - Filtered gate lines for the fixed share and a low-gain control path from ``vt``, sized
        by R7-1's rule.
      - ``ring_fom_db`` and the jitter estimate's shares by source at every corner (model
-       bench). The repair is built on the ``ring`` branch (FoM -158.5 to -162.5 dB, commit
-       7148b8a) and waits for the whole-deck loop to lock on it at tt (doc/ring.rst).
+       bench, ``python3 -m kasro.bench model --corner C`` at commit 121d946, and the sign-off
+       run). The ring note gives the figures before and after the repair.
    * - R6-2
      - ``refiq``'s duty error leaves up to 5 mV of ripple at the reference frequency on
        ``vt``, which saturates the envelope detector, so calibration read every code equal in 4
@@ -342,14 +342,16 @@ names the test or run that covers the finding, and says so plainly where none do
      - high
      - Every line filter is sized by its share of the integrated jitter.
      - The jitter estimate's shares by source at every corner (model bench, doc/jitter.rst),
-       which sized the repaired ring's line filters (doc/ring.rst, not merged).
+       which sized the ring's line filters and removed ``bias``'s ``ibr`` filter (doc/ring.rst,
+       doc/bias.rst).
    * - R7-2
      - A slow line filter sits inside cold start, the band search and every relock.
      - high
      - The line resistors are shorted while ``en`` is low or ``hold`` is set.
-     - The plant of the logic bench carries a line time constant (``line_tau``), and all 20
-       cases lock within 30 µs with 6 µs in it (commit 000134e). The ring's ``hold`` port is
-       wired, and the bypass that it drives is on the ``ring`` branch.
+     - The plant of the logic bench carries each parameter set's line time constant
+       (``line_tau``, the NMOS line's R·C), and its cases lock within 30 µs with it (logic
+       bench in the sign-off run). The ring's ``hold`` drives the bypass switches, and the
+       whole-deck loop bench starts every run from a hold with the lines bypassed.
    * - R7-3
      - A selection of twice the reference by R and C can't hold 20 dB over R·C from 0.64 to
        1.44.
