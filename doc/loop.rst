@@ -65,7 +65,9 @@ and ``cfac``. ``vtr`` starts at ``vdd``/2, where the hold parks it.
 
 Every run of the loop starts the ring and the dividers in the same state. A start run of 1 ns
 begins with the ring's three stage nodes at set levels (``n1`` and ``n3`` low, ``n2`` high) and
-writes the state of every node where it ends. Each later run takes that state for every node of
+writes the state of every node where it ends. At ff_hot the solver finds no operating point
+with those levels set, so there the ring starts from its balance point, pulled off it by a
+40 µA current drawn from ``n1`` for 25 ps. Each later run takes that state for every node of
 the loop except ``refiq`` and its outputs, the filter and ``vtr``, which get their own start. The
 operating point then no longer decides where the ring starts. At ff_cold the solver finds the
 deck's operating point only by gmin stepping, and before this start the ring came out of it at
@@ -160,7 +162,7 @@ bench with an error, because a skipped edge would pair the later errors with the
 Runs at each corner
 -------------------
 
-Every corner runs the whole transistor deck, 602 FinFETs with every leaf block, at steps of at
+Every corner runs the whole transistor deck, 617 FinFETs with every leaf block, at steps of at
 most 2.5 ps. A run that ngspice stops with "Timestep too small" is made again from the start run
 at 2 ps, and then at 1.6 ps.
 
@@ -172,7 +174,7 @@ at 2 ps, and then at 1.6 ps.
      - Length
      - Figures
    * - Start run
-     - 1 ns from the operating point, ring nodes set
+     - 1 ns from the operating point, ring nodes set (at ff_hot, kicked from balance)
      - none
    * - ``refiq`` warm-up, before each run below
      - 40 reference cycles of ``refiq`` alone
@@ -190,7 +192,7 @@ at 2 ps, and then at 1.6 ps.
      - The cycles that the model sizes, at most 110
      - ``locked``, ``sch_locked``, the four parts, ``step_error_pct``, ``sch_power_mw``
 
-The settling run lasts 6 reference cycles beyond the point from which the model's response
+The settling run lasts 36 reference cycles beyond the point from which the model's response
 at that corner passes the settled test with the filter landed 0.5 mV either side of the quiet
 start, and at most 110 cycles after the release. ``model_settle_cycles`` is the model's figure
 from the quiet start itself. A model that is too optimistic therefore ends the run early and
@@ -748,13 +750,40 @@ the way is listed below with its cause and fix.
        ff_hot the solver finds no operating point of the rest of the deck around them. The start
        run also took the failed operating point for a step that was too long and ran it again at
        shorter steps.
-     - Open. The ring's levels could be given as ``.nodeset`` in the operating point and as
-       ``.ic`` only once it is found, and a failed operating point should not be retried at
-       shorter steps.
+     - The deck without the ring's levels converged at once, with the ring at its balance
+       point. Where the operating point with the levels fails, the start run now takes the
+       levels as ``.nodeset`` and draws 40 µA from ``n1`` for 25 ps, and the ring oscillates
+       within 90 ps (commit b94b967). ff_hot then ran to the end.
    * - On the repaired ring at tt the whole deck drifted -0.121 degree, with the closed loop
        within 0.04 mV of its aim over the first 8 cycles (``loop`` bench at tt on commit 1273c28).
      - The lock point that the closed loop holds rose by 0.39 mV over the run with ``vtr``'s ramp
        taken out, and C1 ended 0.14 mV below ``vt``, so the loop followed a lock point that was
        still moving. The cause of the move, for example the ring's filtered lines settling after
        the hold releases them, is not found yet.
-     - Open.
+     - Two causes were found in the ring and the bench (next rows), and the runs were made
+       longer.
+   * - At ss_hot on the repaired ring the first preset run stopped with "the reference edge at
+       15.616 ns has no feedback edge within half a period" (commit 49c8142 with 26 spare
+       cycles).
+     - The ring runs open at its own rate through the hold, 7.93 GHz there, so ``divi``'s
+       period was 4.03 ns, and the first ``refi`` edge after the release fell 2.007 ns after
+       one ``divi`` edge and 2.023 ns before the next.
+     - A preset run needs only the angle by which to move the reference, so it reads the first
+       edge's error wrapped into half a period (``release_phase_deg``, commit c335eee). The
+       settled test still refuses an unpaired edge.
+   * - The hold read the lock point 50 mV above the ring sweep's at ss_hot and 67 mV above it
+       at ff_hot (commit c335eee).
+     - The ring's bypass copy of the NMOS mirror leaked into the NMOS line while it was off,
+       so the sweep, which runs with the lines filtered, and the hold, which bypasses them, saw
+       rings 1.2 % apart in rate (ring note).
+     - The copy is gone (commit 121d946). The hold and the sweep then agreed within 3.6 mV at
+       ss_hot and 0.4 mV at ff_hot.
+   * - With 26 spare cycles ff_hot drifted -0.119 degree and ff_cold 0.098 degree over the last
+       20 cycles (commits b94b967 and 121d946), while ss_hot and ss_cold passed.
+     - The error still fell by about 0.006 degree a cycle at the end, against 0.002 in the
+       model. ``vt`` fell by 0.5 mV over the second half of the ff_hot run with the error
+       nearly still, so the lock point was still moving. ``ibr`` had moved 0.3 mV in the hold
+       as ``vtr`` settled to ``track``'s mid-point, and the PMOS line, bypassed through a
+       switch of about 1 kΩ, reached the release 0.18 mV short of it; the NMOS line then rose
+       0.02 mV over the run on its 5.8 µs filter.
+     - The settling run lasts 36 cycles beyond the model's estimate (commit e011f83).
