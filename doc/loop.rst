@@ -783,7 +783,7 @@ the way is listed below with its cause and fix.
      - The error still fell by about 0.006 degree a cycle at the end, against 0.002 in the
        model. ``vt`` fell by 0.5 mV over the second half of the ff_hot run with the error
        nearly still, so the lock point was still moving. ``ibr`` had moved 0.3 mV in the hold
-       as ``vtr`` settled to ``track``'s mid-point, and the PMOS line, bypassed through a
-       switch of about 1 kΩ, reached the release 0.18 mV short of it; the NMOS line then rose
-       0.02 mV over the run on its 5.8 µs filter.
+       as ``vtr`` settled to ``track``'s mid-point, and the bypassed PMOS line reached the
+       release 0.18 mV short of it. The NMOS line then rose 0.02 mV over the run on its 5.8 µs
+       filter, and the ring is about 20 times as sensitive to it as to ``vt``.
      - The settling run lasts 36 cycles beyond the model's estimate (commit e011f83).
