@@ -564,11 +564,112 @@ block at commit f6b8954, all from the schematic.
      - 4.24 / 3.00
 
 
+The bypass copy of the NMOS mirror was then taken out (see Design issues), which moved the
+NMOS line in the filtered state, where the sweeps run, by up to 2.4 mV at ss_hot. The ring bench,
+``python3 -m kasro.bench ring --corner C`` on commit 121d946 (schematic), gives these figures
+with the ring as it is in the tree. The 8 GHz point at ss_hot moved from 0.3066 to 0.3588 V and
+at ff_hot from 0.3935 V in band 5 to 0.3305 V in band 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Lowest frequency (GHz)
+     - 4.4732
+     - 4.3652
+     - 4.8638
+     - 4.5521
+     - 4.1978
+   * - Highest frequency (GHz)
+     - 9.9604
+     - 9.2720
+     - 10.5916
+     - 10.5729
+     - 9.4550
+   * - Smallest overlap (%)
+     - 61.08
+     - 59.25
+     - 68.62
+     - 58.80
+     - 48.98
+   * - 8 GHz band
+     - 6
+     - 4
+     - 9
+     - 7
+     - 4
+   * - vt at 8 GHz (V)
+     - 0.3579
+     - 0.3588
+     - 0.3840
+     - 0.3002
+     - 0.3305
+   * - Kvco at 8 GHz (GHz/V)
+     - 2.2518
+     - 2.0052
+     - 2.6280
+     - 2.3368
+     - 1.7946
+   * - Kvco spread in window
+     - 1.1718
+     - 1.3241
+     - 1.4361
+     - 1.2509
+     - 1.0855
+   * - Kvco spread at the lock points, 8 GHz band
+     - 1.0471
+     - 1.0634
+     - 1.0977
+     - 1.0730
+     - 1.0319
+   * - Box drift (%)
+     - 9.5555
+     - 8.7390
+     - 3.7822
+     - 10.2859
+     - 12.3827
+   * - Kvdd over Kvco
+     - -1.4077
+     - -0.9916
+     - -0.3352
+     - -1.8342
+     - -3.1967
+   * - Trim range (%)
+     - 56.9250
+     - 38.0871
+     - 37.0342
+     - 74.4635
+     - 73.3342
+   * - Tracking margin (%)
+     - 43.8167
+     - 26.1953
+     - 29.1541
+     - 60.4909
+     - 58.0774
+   * - Power at 8 GHz (mW)
+     - 2.2444
+     - 1.7111
+     - 1.8367
+     - 3.0548
+     - 3.0772
+   * - CPU-minutes
+     - 3.27
+     - 2.83
+     - 2.88
+     - 3.04
+     - 2.72
+
 The range rows hold at every corner with more than 5 % margin. The lowest frequency is at most
-4.86 GHz (at ss_cold) against 6.0, the highest at least 9.38 GHz (at ss_hot) against 8.0, and
-adjacent bands overlap by at least 48.1 % of the narrower span (at ff_hot). The tracking margin
-is at least 24.4 % (at ss_hot), 2.1 points less than before the repair, because the box drift
-rose by 2.2 to 3.3 points at every corner, mostly in its temperature term.
+4.86 GHz (at ss_cold) against 6.0, the highest at least 9.27 GHz (at ss_hot) against 8.0, and
+adjacent bands overlap by at least 49.0 % of the narrower span (at ff_hot), on commit 121d946.
+The tracking margin is at least 26.2 % (at ss_hot). On commit f6b8954 it was 24.4 %, 2.1 points
+less than before the repair, because the box drift rose by 2.2 to 3.3 points at every corner,
+mostly in its temperature term.
 
 The gain spread at the lock points is now 1.03 to 1.10 at every corner, within the 1.15 aimed
 at, where ss_cold read 1.19 before the repair. Kvco at 8 GHz runs from 1.73 GHz/V (ff_hot) to
@@ -835,9 +936,10 @@ changes:
   device over 1.17 kΩ), so the loop's control path keeps its speed.
 * ``bias`` drops its 500 kΩ and 1 pF filter, whose noise the PMOS line filter now covers.
 
-The ring grows from 59 to 84 FinFETs and carries 450 pF of line capacitance. The figures below
-are the schematic's, from the ring and model benches on the branch (commit f6b8954 for the ring
-bench and 7bec251 for the model bench), and the jitter estimate's (commit 7148b8a).
+The ring grows from 59 to 78 FinFETs and carries 450 pF of line capacitance. The figures below
+are the schematic's, from ``python3 -m kasro.bench ring --corner C`` and ``python3 -m kasro.bench
+model --corner C`` at every corner on commit 121d946, the jitter figures being the model
+estimate's.
 
 .. list-table::
    :header-rows: 1
@@ -847,19 +949,19 @@ bench and 7bec251 for the model bench), and the jitter estimate's (commit 7148b8
      - Repaired ring
    * - Lowest frequency, highest frequency (GHz), worst corner
      - 4.96, 9.15
-     - 4.86, 9.38
+     - 4.86, 9.27
    * - Smallest band overlap (%)
      - 47.6
-     - 48.1
+     - 49.0
    * - Tracking range left (%), worst corner
      - 26.4
-     - 24.4
+     - 26.2
    * - Ring power at tt (mW)
      - 2.07
      - 2.24
    * - ``loop_gain_ratio`` at ss_hot
      - 0.711
-     - 0.807
+     - 0.818
    * - ``jitter_est_ps``, worst corner
      - 7.82 (ff_hot)
      - 1.45 (ss_hot)
