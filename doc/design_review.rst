@@ -105,8 +105,8 @@ names the test or run that covers the finding, and says so plainly where none do
      - medium
      - The ring gets 5 mW at tt, and its noise is measured at ss_hot and ss_cold.
      - The ``model`` bench's ``jitter_est_ps`` and ``ring_fom_db`` at every corner in the
-       sign-off run (model estimate). The ring in this tree misses both (7.2 to 7.8 ps); the
-       repaired ring of the ``ring`` branch meets both, at 1.08 to 1.45 ps (commit 7148b8a,
+       sign-off run (model estimate). The first ring missed both (7.2 to 7.8 ps); the repaired
+       ring meets both, at 1.08 to 1.45 ps (model bench at every corner on commit 121d946,
        doc/jitter.rst).
    * - DR-11
      - The power table added to 5.5 mW where its lines give 5.7 mW.

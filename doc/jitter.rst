@@ -18,11 +18,12 @@ The code is in ``kasro/noise.py`` (the runs and their readers) and ``kasro/jitte
 reader, the shaping by the loop and the integrator). The runs go into ``jitter/`` under the
 model bench's run folder.
 
-The ring in this tree is the first ring, whose starvers take their gates from unfiltered mirror
-lines. Its estimate misses the 4.0 ps row and the -156 dB FoM row at every corner (Results).
-The repaired ring measured below, with filtered lines and a tuning path of its own, is kept on
-the ``ring`` branch (commit 7bec251) and is not merged yet, because the whole transistor loop at
-tt does not yet pass the settled test on it (see the loop note).
+The first ring, whose starvers took their gates from unfiltered mirror lines, missed the 4.0 ps
+row and the -156 dB FoM row at every corner (Results). The ring in the tree is the repaired
+ring, with filtered lines and a tuning path of its own, and it meets both at every corner. With
+its bypass copy taken out (commit 121d946) the model bench gave 1.20, 1.45, 1.09, 1.08 and 1.30
+ps and FoMs of -160.5, -160.4, -162.5, -160.8 and -158.5 dB at tt, ss_hot, ss_cold, ff_cold and
+ff_hot, within 0.01 ps and 0.2 dB of the table below.
 
 How the estimate is made
 ------------------------
