@@ -406,10 +406,9 @@ the supply current, while ``divi`` sat 4 to 5 ps before ``refi``. Those steps ma
 Whole-deck bench
 ----------------
 
-The two-run substitute at ss_hot, ss_cold, ff_cold and ff_hot hides the transistor loop's slow
-tail (review finding R6-7). A bench that runs the whole transistor deck at every corner is built
-on the ``loop`` branch (commit 49c8142) and is not merged yet, because no corner passes its drift
-test. It differs from the bench in this tree in three ways:
+The two-run substitute at ss_hot, ss_cold, ff_cold and ff_hot hid the transistor loop's slow
+tail (review finding R6-7). The bench now runs the whole transistor deck at every corner. It
+differs from the bench with the substitute in three ways:
 
 * A 1 ns start run begins with the ring's nodes at fixed levels, and every later run starts the
   ring and dividers from its saved state, so the presets no longer depend on how the operating
@@ -420,7 +419,9 @@ test. It differs from the bench in this tree in three ways:
   plus that gap, and goes on from every node's state (``simulate(..., state=True)``).
 * The substitute, the behavioural views' fitting and ``--behav`` are gone.
 
-Each run below is ``python3 -m kasro.bench loop --corner C`` on the schematic.
+Each run below is ``python3 -m kasro.bench loop --corner C`` on the schematic, on the ring
+before its repair except where the table says so, with 6 spare cycles. The runs on the ring in
+the tree are under Results.
 
 .. list-table::
    :header-rows: 1
