@@ -265,3 +265,31 @@ def settled(reference_edges, feedback_edges, ring_edges, time, vt, step_deg, rat
     step = abs(step_deg)
     return Settling(deviation <= share * step, abs(drift) < drift_share * step, True, inside,
                     final, deviation, drift, list(counts), vt_low, vt_high)
+
+
+def loop_margin(frequency_hz, loop_gain):
+    """Crossover frequency and phase margin in degrees of a loop gain sampled on a rising grid.
+
+    The crossover is the first point where the gain's magnitude falls through 1, interpolated on a
+    log scale, and the phase is unwrapped from the lowest frequency. A negative-feedback loop's
+    gain is given without its sign, so an integrator alone has 90 degrees of margin.
+    """
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency_hz.ndim != 1 or frequency_hz.size < 2 or loop_gain.shape != frequency_hz.shape:
+        raise MeasureError("the loop gain needs two or more points, one for each frequency")
+    if not (np.all(np.isfinite(frequency_hz)) and np.all(np.isfinite(loop_gain))):
+        raise MeasureError("a frequency or a loop gain is not a number")
+    if np.any(frequency_hz <= 0) or np.any(np.diff(frequency_hz) <= 0):
+        raise MeasureError("the frequencies must be positive and rising")
+    magnitude = np.log(np.maximum(np.abs(loop_gain), 1e-300))
+    phase = np.unwrap(np.angle(loop_gain))
+    falls = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
+    if magnitude[0] < 0 or falls.size == 0:
+        raise MeasureError("the loop gain does not fall through 1 inside the grid")
+    index = falls[0]
+    share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+    logs = np.log(frequency_hz[index:index + 2])
+    crossover = math.exp(logs[0] + share * (logs[1] - logs[0]))
+    angle = phase[index] + share * (phase[index + 1] - phase[index])
+    return crossover, 180.0 + math.degrees(angle)

@@ -25,6 +25,8 @@ NOISE_HZ = 1e6
 FORCE_LIMIT = 20
 LINE_SWING = 5e-3
 LINE_GRID = (1e3, 1e9, 10)
+# track's crossover lies near 10 kHz, the line poles near 50 kHz
+TRACK_GRID = (100.0, 1e8, 20)
 STAGE_ROLES = {"npst": "stage PMOS starvers", "nnst": "stage NMOS starvers", "npinv": "stage PMOS inverters",
                "nninv": "stage NMOS inverters", "nload": "stage fixed loads", "npct": "stage PMOS tuning controls",
                "nnct": "stage NMOS tuning controls"}
@@ -388,6 +390,37 @@ def run_line_noise(folder, corner, band, voltage, lines, outputs, gains):
     return read_spectra(Path(folder) / "line_noise.dat")
 
 
+def track_response(folder, corner, band, voltage, lines, outputs, gains):
+    """The ring's rate against vtr through its bias lines, in Hz per V, from an AC run at the operating point.
+
+    The same deck and line gains as the line noise give the ring's rate as fm. vtr's share
+    passes both line filters, so their poles sit inside track's loop.
+    """
+    body, _ = ringdeck.deck(band, voltage, None)
+    body = re.sub(r"(?m)^\.tran .*$", "", body).replace("Ven en 0 pwl(0 0 20p {vdd})", "Ven en 0 {vdd}")
+    body, count = re.subn(r"(?m)^Vtr vtr 0 (\S+)$", r"Vtr vtr 0 dc \1 ac 1", body)
+    if count != 1:
+        raise NoiseRunError("the ring bench's deck holds no single vtr source")
+    expression = " + ".join(f"({gains[net]:.6e})*v({node(net)})" for net in lines)
+    extra = [f"Vforce{index} {node(net)} 0 {{vdd/2}}" for index, net in enumerate(outputs)]
+    extra += [f"Bfm fm 0 v={{{expression}}}"]
+    low, high, per_decade = TRACK_GRID
+    control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames", f"ac dec {per_decade} {low:g} {high:g}",
+                         "let fm_re = real(v(fm))", "let fm_im = imag(v(fm))", "wrdata track_ac.dat fm_re fm_im",
+                         "quit", ".endc"])
+    run_plain(folder, "track_ac", "\n".join([body] + extra), control, corner)
+    path = Path(folder) / "track_ac.dat"
+    if not path.exists():
+        raise NoiseRunError(f"{path} was not written")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError:
+        raise NoiseRunError(f"{path} holds a value that is not a number") from None
+    if data.shape[1] != 3 or data.shape[0] < 2:
+        raise NoiseRunError(f"{path} is not a table of frequency, real and imaginary parts")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
 def spectrum_control(output, data):
     """A control block that runs .noise over the line grid at output and writes every spectrum to data."""
     low, high, per_decade = LINE_GRID
@@ -509,6 +542,7 @@ def ring_sources(folder, corner, band, voltage, frequency):
     # convert the lines' noise to frequency noise
     gains = line_gains(folder, corner, band, voltage, sink, levels, lines, netlist.read_text())
     grid_hz, devices = run_line_noise(folder, corner, band, voltage, lines, outputs, gains)
+    track_hz, track_rate = track_response(folder, corner, band, voltage, lines, outputs, gains)
     for device, (total, one_over_f) in sorted(devices.items()):
         if not device.startswith(("n.xring.n", "n.xbias.", "r.xbias.", "r.xring.")) or ".xst" in device:
             continue
@@ -516,7 +550,7 @@ def ring_sources(folder, corner, band, voltage, frequency):
         part = np.exp(np.interp(np.log(frequency), np.log(grid_hz), np.log(np.maximum(one_over_f, 1e-300))))
         sources.append(jitter.Source(device_label(device), jitter.RING, total / frequency ** 2, part / frequency ** 2))
     figures = {"isf_ratio": ratio, "isf_spread": spread, "power_w": kicks["power_w"], "period": kicks["period"],
-               "qmax": kicks["qmax"], "gains": gains, "stages": stages,
+               "qmax": kicks["qmax"], "gains": gains, "stages": stages, "track": (track_hz, track_rate),
                "isf": {name: jitter.isf_figures(*values, kicks["qmax"]) for name, values in kicks["isf"].items()}}
     return sources, figures
 
@@ -577,6 +611,24 @@ def estimate(folder, corner, band, voltage, points, ratio=32):
         results[label] = jitter.breakdown(sources, frequency, loop.closed_loop(frequency), ratio, carrier)
     label = jitter.worst(results)
     total, shares, shaped = results[label]
+
+    # track's loop through the line filters, the main loop taken as closed at these frequencies
+    track_hz, track_rate = figures["track"]
+    margins = []
+    for point_label, params in points:
+        if params.kvtr > 0:
+            gain = params.track_gm / (2j * math.pi * track_hz * params.track_c) * track_rate / params.kvco
+            try:
+                margins.append((*measure.loop_margin(track_hz, gain), point_label))
+            except measure.MeasureError as error:
+                raise NoiseRunError(f"track's loop at {point_label}: {error}") from None
+    if margins:
+        crossover, margin, point_label = min(margins, key=lambda item: item[1])
+        print(f"track's loop through the line filters: the ring's vtr gain reads {abs(track_rate[0]) / 1e9:.3f} GHz/V "
+              f"at {track_hz[0]:g} Hz (the model takes {points[0][1].kvtr / 1e9:.3f}), and the loop crosses over at "
+              f"{crossover / 1e3:.2f} kHz with {margin:.1f} degrees of margin at {point_label}", flush=True)
+        print(f"track_crossover_khz = {crossover / 1e3:.3f}")
+        print(f"track_phase_margin_deg = {margin:.2f}")
 
     print(f"jitter estimate: worst at {label}, {total:.3f} ps rms from 10 kHz to 100 MHz at {carrier / 1e9:.1f} GHz "
           f"(model estimate from the ring's impulse sensitivity and .noise, with schematic inputs)", flush=True)

@@ -608,3 +608,45 @@ def test_reference_sine_after_the_warm_up_continues_its_phase():
 
     # a quarter period later the two would differ by the whole amplitude's slope, which the test would catch
     assert abs(value(loop.reference_sine(delay), loop.PERIOD / 4) - start) > 0.1
+
+
+def integrator_with_poles(frequency, crossover, poles):
+    """An integrator of unit gain at crossover with real poles, as a track loop with its line filters."""
+    s = 2j * math.pi * frequency
+    gain = 2 * math.pi * crossover / s
+    for pole in poles:
+        gain = gain / (1 + s / (2 * math.pi * pole))
+    return gain
+
+
+def test_loop_margin_of_an_integrator_with_one_pole():
+    print("loop margin: an integrator crossing at 10 kHz with a pole at 10 kHz, about 45 degrees")
+    frequency = np.logspace(2, 7, 401)
+    gain = integrator_with_poles(frequency, 10e3, [10e3])
+    crossover, margin = measure.loop_margin(frequency, gain)
+    # |L| = 1 where f/fc * sqrt(1 + (f/fp)^2) = 1 with fc = fp, so f = fc * 0.786
+    assert crossover == pytest.approx(10e3 * math.sqrt((math.sqrt(5) - 1) / 2), rel=2e-3)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(crossover / 10e3)), abs=0.3)
+
+
+def test_loop_margin_sees_a_second_pole_and_a_factor_of_two():
+    print("loop margin: a second pole lowers the margin, and twice the gain crosses higher")
+    frequency = np.logspace(2, 7, 401)
+    one = measure.loop_margin(frequency, integrator_with_poles(frequency, 10e3, [50e3]))
+    two = measure.loop_margin(frequency, integrator_with_poles(frequency, 10e3, [50e3, 27e3]))
+    double = measure.loop_margin(frequency, 2 * integrator_with_poles(frequency, 10e3, [50e3]))
+    assert two[1] < one[1] - 15
+    assert double[0] > 1.8 * one[0] and double[1] < one[1]
+
+
+@pytest.mark.parametrize("frequency, gain", [
+    ([1e3], [2.0]),
+    ([1e3, 1e4], [0.5, 0.1]),
+    ([1e3, 1e4], [5.0, 2.0]),
+    ([1e4, 1e3], [5.0, 0.1]),
+    ([1e3, 1e4], [float("nan"), 0.1]),
+])
+def test_loop_margin_refuses_a_grid_without_a_crossover_or_garbled(frequency, gain):
+    print(f"loop margin: {gain} at {frequency} is refused")
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margin(frequency, gain)
