@@ -217,7 +217,7 @@ The sequence is:
      - ``vmid``
      - 0
      - 0
-     - 128 cycles have passed
+     - 1280 cycles have passed
    * - Search
      - 1
      - by step
@@ -333,6 +333,12 @@ written while the loop runs drives ``band`` at once, so you should write it befo
 Timing
 ------
 
+The bias wait is set by the ring's NMOS line, which charges from ``vss`` through its bypass
+after ``en`` rises. In a run of the ring's lines alone with ``hold`` set (stage nodes held at
+``vdd``/2, schematic, commit 121d946's ring) it came within 0.11 mV of its level 5 µs after
+``en`` at ss_hot, the slowest corner, 0.01 mV at ss_cold, and within 0.2 mV by 3 µs at tt,
+ff_cold and ff_hot. The first count of the band search then sees the ring at its settled rate.
+
 .. list-table::
    :header-rows: 1
    :widths: 55 20 25
@@ -341,8 +347,8 @@ Timing
      - Cycles
      - µs at 250 MHz
    * - Bias settling
-     - 128
-     - 0.51
+     - 1280
+     - 5.12
    * - Band search, five steps of 64 + 128
      - 960
      - 3.84

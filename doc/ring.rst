@@ -368,10 +368,14 @@ With the resistors shorted, a line settles on its diode's 1/gm. A run of band 31
      - 492 ns
      - 0.06 mV
 
-The logic waits 128 reference cycles (512 ns) after ``en`` and 64 more before the first count,
-so the first count sees lines settled within 0.2 mV at tt and ss_cold. The other corners were
-not run. The bias block's stand-in is settled from the start, so these runs leave out the
-block's own start-up, which takes about 0.3 ns.
+The logic waits 1280 reference cycles (5.12 µs) after ``en`` and 64 more before the first count.
+Without the bypass copy the NMOS line charges from ``vss`` on its mirror's current, and a run of
+the lines alone with ``hold`` set and the stage nodes held at ``vdd``/2 (schematic, commit
+121d946) came within 0.11 mV of its level 5 µs after ``en`` at ss_hot, the slowest corner, and
+within 0.2 mV by 3 µs at tt, ff_cold and ff_hot. These runs use the ring bench's stand-in for
+the bias block, which is settled from the start, so they leave out the block's own start-up of
+about 0.3 ns. At ss_cold the stand-in stopped the solver at a 20 ps rise of ``en``, so that
+corner ran with a 5 ps rise and settled within 0.01 mV by 5 µs.
 
 The centring share passes both lines, so their poles sit inside the centring loop. With that
 loop's time constant of 6.7 µs at ff_hot, the two poles of 2.9 and 5.8 µs take about 64° of its

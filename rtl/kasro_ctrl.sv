@@ -1,7 +1,7 @@
 // KASRO control logic
 
 module kasro_ctrl #(
-    parameter int BIAS_CYCLES   = 128,
+    parameter int BIAS_CYCLES   = 1280,
     parameter int SETTLE_CYCLES = 64
 ) (
     input  logic       clk,

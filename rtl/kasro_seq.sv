@@ -1,7 +1,7 @@
 // Start-up sequencer
 
 module kasro_seq #(
-    parameter int BIAS_CYCLES = 128
+    parameter int BIAS_CYCLES = 1280
 ) (
     input  logic       clk,
     input  logic       rst_n,
