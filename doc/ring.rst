@@ -381,6 +381,12 @@ The centring share passes both lines, so their poles sit inside the centring loo
 loop's time constant of 6.7 µs at ff_hot, the two poles of 2.9 and 5.8 µs take about 64° of its
 phase margin by calculation. The centring loop meets its aim of 100 times the main loop's
 slowest time constant only with a slower centring path, which would leave it at least 55°.
+The model bench measures the margin. An AC run of the ring's operating point gives the ring's
+rate against ``vtr`` through both lines, and the bench closes ``track``'s integrator around it
+at each lock point it models, taking the main loop as closed at those frequencies
+(``track_crossover_khz`` and ``track_phase_margin_deg``). At ff_hot it read 45.8° at 19.3 kHz,
+with the ring's ``vtr`` gain at 100 Hz within 1 % of the sweep's (``python3 -m kasro.bench model
+--corner ff_hot`` on commit ecc4def, model with schematic inputs).
 
 Results
 -------
@@ -978,9 +984,10 @@ the bench of this tree (commit b499206) its presets missed the aimed start by up
 and the run drifted -0.24 degree over its last 20 cycles. With the whole-deck bench of the
 ``loop`` branch (commit 1273c28) it drifted -0.121 degree against the 0.1 allowed, as the slow
 R1-C1 tail decayed from a 0.29 degree overshoot, and the closed loop's lock point rose by
-0.35 mV during the run. From a +10 degree step it locked (drift -0.010 degree, 2.79 mW). By hand
-calculation the line poles leave the centring loop about 26 degrees of phase margin at ff_hot,
-which is not simulated yet.
+0.35 mV during the run. From a +10 degree step it locked (drift -0.010 degree, 2.79 mW). The
+whole-deck bench of the tree, with the bypass copy taken out and longer runs, locks at every
+corner (loop note). The centring loop keeps 45.8 degrees of phase margin at ff_hot (Time
+constants, above).
 
 Design issues
 -------------
