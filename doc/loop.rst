@@ -192,7 +192,7 @@ at 2 ps, and then at 1.6 ps.
      - The cycles that the model sizes, at most 110
      - ``locked``, ``sch_locked``, the four parts, ``step_error_pct``, ``sch_power_mw``
 
-The settling run lasts 36 reference cycles beyond the point from which the model's response
+The settling run lasts 46 reference cycles beyond the point from which the model's response
 at that corner passes the settled test with the filter landed 0.5 mV either side of the quiet
 start, and at most 110 cycles after the release. ``model_settle_cycles`` is the model's figure
 from the quiet start itself. A model that is too optimistic therefore ends the run early and
@@ -787,4 +787,4 @@ the way is listed below with its cause and fix.
        as ``vtr`` settled to ``track``'s mid-point, and the bypassed PMOS line reached the
        release 0.18 mV short of it. The NMOS line then rose 0.02 mV over the run on its 5.8 µs
        filter, and the ring is about 20 times as sensitive to it as to ``vt``.
-     - The settling run lasts 36 cycles beyond the model's estimate (commit e011f83).
+     - The settling run lasts 46 cycles beyond the model's estimate.

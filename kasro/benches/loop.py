@@ -25,7 +25,7 @@ PROBE_SKIP = 1
 LOCK_PULL = -0.35
 NEAR_DEG = 30.0
 PRESET_ERROR_V = 0.5e-3
-SPARE_CYCLES = 36
+SPARE_CYCLES = 46
 RELEASE = (HOLD_CYCLES + 0.25) * PERIOD
 # vtr is read this long after the release, once the hold switch has let go of it
 VTR_SETTLE = 0.25 * PERIOD
