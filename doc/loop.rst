@@ -235,6 +235,92 @@ Every figure here is from the schematic. Each comes from the ``loop`` bench run 
 review finding R6-7, from hand runs of commit 9826596 on the whole deck with the two-run substitute
 switched off. The CPU-minutes were taken with other benches running on the machine.
 
+Every corner on the repaired ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs are on the ring in the tree (617 FinFETs in the deck), on commit 121d946, with the
+start run's kick of commit b94b967 at ff_hot, and with 26 spare cycles. C1 is set at the release
+for the lock point that the settling run's own hold reads, plus the gap that the last preset run
+read in closed loop (``sch_probe_lock_gap_mv``), so the preset lands C1 on a lock point found
+from a short closed-loop run on transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Band, lock point from the sweep (V)
+     - 6, 0.3579
+     - 4, 0.3588
+     - 9, 0.3840
+     - 7, 0.3002
+     - 4, 0.3305
+   * - Gap read in closed loop by the last preset run (mV)
+     - +0.889
+     - -0.344
+     - +0.858
+     - -5.387
+     - -3.545
+   * - Run length after the release (reference cycles)
+     - 61
+     - 67
+     - 68
+     - 66
+     - 66
+   * - Start and final error (degrees)
+     - -10.06, 0.14
+     - -9.96, -1.05
+     - -10.10, -0.31
+     - 10.75, -0.63
+     - 10.24, 0.25
+   * - Fitted drift over the last 20 cycles (degrees, at most 0.1)
+     - -0.116
+     - 0.030
+     - 0.054
+     - 0.098
+     - -0.119
+   * - ``locked``
+     - 0
+     - 1
+     - 1
+     - 1
+     - 0
+   * - ``step_error_pct``
+     - 6.24
+     - 3.78
+     - 4.72
+     - 12.50
+     - 7.37
+   * - Supply power (mW)
+     - 2.79
+     - 2.19
+     - 2.33
+     - 3.70
+     - 3.72
+   * - CPU-minutes of the bench
+     - 41.3
+     - 42.6
+     - 43.3
+     - 50.9
+     - 40.4
+   * - Largest step (ps)
+     - 2.5
+     - 2.5
+     - 2.5
+     - 2
+     - 2.5
+
+Against review finding R6-7's whole-deck runs with the substitute switched off (0.18 at ss_hot,
+0.49 at ss_cold and 0.50 degree at ff_cold, on the ring before its repair), ss_hot and ss_cold
+now pass with a third and a ninth of that drift. At tt and ff_hot the error still fell along the
+R1-C1 tail at the end, about 0.006 degree a cycle, decaying over about 28 cycles at tt and 34 at
+ff_hot, against a model that had settled. A longer run outlasts it, and the bench now runs 46
+spare cycles (next table).
+
 C1 set at the release
 ~~~~~~~~~~~~~~~~~~~~~
 
