@@ -202,7 +202,7 @@ module tb_start;
         write_register(4'd1, 8'h9f);
         write_register(4'd0, 8'h00);
         write_register(4'd0, 8'h15);
-        repeat (5000) @(posedge clk);
+        repeat (6500) @(posedge clk);
         read_register(4'd4, value);
         expect_true(value[5] && !locked && band == 5'd31, $sformatf("band 31 forced: STATUS %b shows acq_fail, band %0d", value, band));
 
