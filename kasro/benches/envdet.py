@@ -6,15 +6,17 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import measure, mismatch, spice, spur
+from .. import measure, mismatch, settling, spice, spur
 from ..bench import run_folder
 from ..reference import PERIOD, REFERENCE_HZ
 from ..usage import cpu_minutes
 
 VC_LEVEL = 0.35
-BIAS_A = 10e-6
-# the shorter step is the fallback where the solver gives up
+# the bias block's reference current, flat over temperature and inverse to rfac
+BIAS_A = 10.5e-6
+# the shorter steps are the fallbacks where the solver gives up
 STEPS = (5e-12, 2.5e-12)
+SEEDED_STEPS = (10e-12, 5e-12, 2.5e-12)
 
 # Tones on vc, with phases in degrees against the source edge that divi follows. The phases are
 # those of the fundamental and of the trim's step at twice the reference in the spur bench's
@@ -36,24 +38,26 @@ PULSE_POLE_S = 0.73e-9
 # runs (ss_hot, 0000 to 0001). A tone of this size read from no ripple gives the quantizer steps
 # that such a code step is worth.
 CODE_STEP_V = 0.26e-3
-# the ladder step of the quantizer, vdd*(2 + n)/35
+# The largest second harmonic on vc in the spur note's ripple runs (tt, seed 303, 0.2 V, code
+# 0000). Its reading must stay below the ladder's top level.
+LARGEST_V = 2.55e-3
+# the ladder step of the quantizer, vdd*(2 + n)/35, and its top level at code 15
 LADDER_SHARE = 1 / 35
+TOP_SHARE = 17 / 35
 
-# Segments are (name, start, end), each read over its last three reference periods against the
-# three that end SETTLE_GAP earlier. The pulses take 120 ns, because at ff_cold their reading creeps
-# with a time constant of about 35 ns after the first 20 ns.
-SEGMENTS = (("none", 0.0, 30e-9), ("fundamental", 30e-9, 90e-9), ("pulses", 90e-9, 210e-9),
-            ("second", 210e-9, 300e-9), ("step", 300e-9, 390e-9))
+# Segments are (name, start, end). Each is read where its settling exponential ends, from four
+# means of ved over one reference period, SAMPLE_GAP apart, the last ending with the segment.
+SEGMENTS = (("none", 0.0, 28e-9), ("fundamental", 28e-9, 68e-9), ("pulses", 68e-9, 140e-9),
+            ("step", 140e-9, 204e-9), ("second", 204e-9, 260e-9), ("largest", 260e-9, 316e-9))
 # The seeded runs read the duty-error pulses only, because mismatch turns the pulses' 19 mV at fref
-# into a reading far sooner than a 0.5 mV tone. Each
-# rejection is taken against the tone at twice the reference of the run without mismatch. The
-# first 70 ns are without ripple, because a seeded block's chopped offsets take about 50 ns to
-# settle from the operating point.
-SEEDED_SEGMENTS = (("none", 0.0, 70e-9), ("pulses", 70e-9, 190e-9))
+# into a reading far sooner than a 0.5 mV tone. Each rejection is taken against the tone at twice
+# the reference of the run without mismatch.
+SEEDED_SEGMENTS = (("none", 0.0, 48e-9), ("pulses", 48e-9, 112e-9))
 TONES = {"fundamental": (TONE_V, 1, FUNDAMENTAL_DEG), "second": (TONE_V, 2, SECOND_DEG),
-         "step": (CODE_STEP_V, 2, SECOND_DEG)}
-READ_S = 3 * PERIOD
-SETTLE_GAP = 20e-9
+         "step": (CODE_STEP_V, 2, SECOND_DEG), "largest": (LARGEST_V, 2, SECOND_DEG)}
+READ_S = PERIOD
+SAMPLE_GAP = 8e-9
+SAMPLES = 4
 # a tenth of a ladder step
 SETTLED_V = 2e-3
 # a reading change below this is taken at this size, so a rejection can't run to infinity
@@ -117,7 +121,7 @@ def stimulus(vdd, enable, segments=SEGMENTS, cell="envdet"):
         f"Vdd vdd 0 {vdd:g}", f"Vdrv vdrv 0 {vdd:g}", f"Vbias vbias 0 {vdd:g}",
         "",
         "* bias current through a PMOS mirror, for a real compliance when en drops",
-        f"Iref pd 0 {BIAS_A:g}", "Npd pd pd vbias vbias pmos_lvt l=40n nfin=8", "Cpd pd 0 20f",
+        f"Iref pd 0 {{{BIAS_A:g}/rfac}}", "Npd pd pd vbias vbias pmos_lvt l=40n nfin=8", "Cpd pd 0 20f",
         "Npo ib pd vbias vbias pmos_lvt l=40n nfin=8", "Cib ib 0 1f",
         "",
         "* enable through 1 kohm",
@@ -160,18 +164,20 @@ def off_deck(vdd, step=STEPS[0]):
 
 
 def readings(time, ved, segments=SEGMENTS):
-    """ved at the end of each segment, checked to have settled."""
+    """The level at which ved settles in each segment, from the exponential through its last means."""
     time, ved = measure._checked(time, ved)
     found = {}
     for name, start, stop in segments:
         if stop > time[-1] + 1e-12 or start < time[0] - 1e-12:
             raise measure.MeasureError(f"the run ends at {time[-1] * 1e9:.1f} ns, before segment {name} does")
-        late = _mean(time, ved, stop - READ_S, stop)
-        early = _mean(time, ved, stop - READ_S - SETTLE_GAP, stop - SETTLE_GAP)
-        if abs(late - early) > SETTLED_V:
-            raise measure.MeasureError(f"ved moved {1e3 * (late - early):+.2f} mV over the last "
-                                       f"{1e9 * (SETTLE_GAP + READ_S):g} ns of segment {name}, so it had not settled")
-        found[name] = late
+        ends = [stop - index * SAMPLE_GAP for index in reversed(range(SAMPLES))]
+        if ends[0] - READ_S < start - 1e-12:
+            raise measure.MeasureError(f"segment {name} is too short for {SAMPLES} readings {SAMPLE_GAP * 1e9:g} ns apart")
+        samples = [_mean(time, ved, end - READ_S, end) for end in ends]
+        try:
+            found[name] = settling.final_value(samples, SETTLED_V)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"segment {name}: {error}") from None
     return found
 
 
@@ -220,13 +226,14 @@ def ladder_steps(base, reading, vdd):
     return (reading - base) / (vdd * LADDER_SHARE)
 
 
-def settle_time(time, ved, start, stop, band):
-    """Time after start from which ved stays within band of its value at stop."""
+def settle_time(time, ved, start, stop, band, final):
+    """Time after start from which ved stays within band of final, the level that it settles to."""
     time, ved = measure._checked(time, ved)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 4:
         raise measure.MeasureError("no points in the settling window")
-    final = _mean(time, ved, stop - READ_S, stop)
+    if not math.isfinite(final):
+        raise measure.MeasureError("the settled level is not a number")
     outside = np.nonzero(inside & (np.abs(ved - final) > band))[0]
     if outside.size == 0:
         return 0.0
@@ -243,15 +250,15 @@ def tone(time, wave, start, stop, harmonic):
     return spur.tone_amplitude(time[inside], wave[inside], REFERENCE_HZ, cycles, harmonic)
 
 
-def simulate(folder, corner, deck, name, save=(), includes=()):
+def simulate(folder, corner, deck, name, save=(), includes=(), steps=STEPS):
     """Run a deck at the first step that the solver gets through."""
-    for attempt, step in enumerate(STEPS):
+    for attempt, step in enumerate(steps):
         body, stop = deck(corner.vdd, step)
         label = name if attempt == 0 else f"{name}_retry{attempt}"
         try:
             return spice.simulate(body, folder, label, stop, save=save, corner_name=corner.name, includes=includes)
         except spice.SpiceError as error:
-            if "timestep too small" not in str(error).lower() or step == STEPS[-1]:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
                 raise
             print(f"{name}: the solver gave up at {step * 1e12:g} ps steps, running again", flush=True)
 
@@ -273,41 +280,40 @@ def main(corner_name=None):
     folder = run_folder("envdet", corner.name)
     vdd = corner.vdd
     print(f"envdet bench at {corner.name}: {1e3 * TONE_V:g} mV tones at fref and 2 fref, duty-error pulses, "
-          f"a {1e3 * CODE_STEP_V:g} mV tone at 2 fref, vc at {VC_LEVEL:g} V", flush=True)
+          f"{1e3 * CODE_STEP_V:g} and {1e3 * LARGEST_V:g} mV tones at 2 fref, vc at {VC_LEVEL:g} V", flush=True)
 
     # run the block with en high over the segments
     run = simulate(folder, corner, on_deck, "envdet_on", save=["v(ved)", "v(vc)", "v(divi)"])
     time, ved, vc = run.waves["time"], run.waves["v(ved)"], run.waves["v(vc)"]
     found = readings(time, ved)
     for name in found:
-        print(f"  {name}: ved {1e3 * found[name]:.2f} mV", flush=True)
+        print(f"  {name}: ved settles at {1e3 * found[name]:.2f} mV", flush=True)
 
     # check the tones that reached vc
     segment = {name: (start, stop) for name, start, stop in SEGMENTS}
-    amplitudes = {"fundamental": tone(time, vc, *segment["fundamental"], 1),
-                  "second": tone(time, vc, *segment["second"], 2),
-                  "step": tone(time, vc, *segment["step"], 2),
-                  "pulses": tone(time, vc, *segment["pulses"], 1),
-                  "pulses_third": tone(time, vc, *segment["pulses"], 3)}
-    print(f"  vc carried {1e3 * amplitudes['fundamental']:.3f} mV at fref, {1e3 * amplitudes['second']:.3f} and "
-          f"{1e3 * amplitudes['step']:.3f} mV at 2 fref, and pulses of {1e3 * amplitudes['pulses']:.2f} mV at fref "
-          f"and {1e3 * amplitudes['pulses_third']:.2f} mV at 3 fref", flush=True)
-    if abs(amplitudes["fundamental"] / amplitudes["second"] - 1) > EQUAL_SHARE:
-        raise measure.MeasureError("the tones at fref and 2 fref on vc differ by more than 5 %")
-    if abs(amplitudes["step"] / CODE_STEP_V - 1) > EQUAL_SHARE:
-        raise measure.MeasureError(f"the code step's tone on vc is {1e3 * amplitudes['step']:.3f} mV, "
-                                   f"not {1e3 * CODE_STEP_V:g}")
+    amplitudes = {name: tone(time, vc, *segment[name], TONES[name][1]) for name in TONES}
+    amplitudes["pulses"] = tone(time, vc, *segment["pulses"], 1)
+    amplitudes["pulses_third"] = tone(time, vc, *segment["pulses"], 3)
+    print(f"  vc carried {1e3 * amplitudes['fundamental']:.3f} mV at fref, {1e3 * amplitudes['second']:.3f}, "
+          f"{1e3 * amplitudes['step']:.3f} and {1e3 * amplitudes['largest']:.3f} mV at 2 fref, and pulses of "
+          f"{1e3 * amplitudes['pulses']:.2f} mV at fref and {1e3 * amplitudes['pulses_third']:.2f} mV at 3 fref", flush=True)
+    for name in TONES:
+        if abs(amplitudes[name] / TONES[name][0] - 1) > EQUAL_SHARE:
+            raise measure.MeasureError(f"the {name} tone on vc is {1e3 * amplitudes[name]:.3f} mV, "
+                                       f"not {1e3 * TONES[name][0]:g}")
 
     # reading of each ripple against the second harmonic
     tones_db, pulses_db = rejections(found)
     gain = (found["second"] - found["none"]) / amplitudes["second"]
     steps = ladder_steps(found["none"], found["step"], vdd)
     band = vdd * LADDER_SHARE
-    settle = max(settle_time(time, ved, *segment["second"], band), settle_time(time, ved, *segment["step"], band))
+    top = vdd * TOP_SHARE
+    settle = max(settle_time(time, ved, *segment[name], band, found[name]) for name in ("step", "second"))
     edges = measure.crossings(time, run.waves["v(divi)"], vdd / 2, "rise")
     lag = float(np.median((edges - FIRST_EDGE_S) % PERIOD)) if edges.size else math.nan
     print(f"  tone {tones_db:.2f} dB, pulses {pulses_db:.2f} dB, gain {gain:.1f} mV/mV, "
-          f"{steps:.2f} ladder steps for the code step; {cpu_minutes():.2f} CPU-minutes so far", flush=True)
+          f"{steps:.2f} ladder steps for the code step, the largest ripple {(top - found['largest']) / band:.2f} "
+          f"steps below the top; {cpu_minutes():.2f} CPU-minutes so far", flush=True)
 
     # run it again with en low for the leakage
     off = simulate(folder, corner, off_deck, "envdet_off")
@@ -323,7 +329,8 @@ def main(corner_name=None):
     for seed in SEEDS:
         path, _ = seeded_cells(folder, corner, seed)
         deck = functools.partial(on_deck, segments=SEEDED_SEGMENTS, cell=f"envdet_seed{seed}")
-        seeded = simulate(folder, corner, deck, f"envdet_seed{seed}", save=["v(ved)"], includes=[path])
+        seeded = simulate(folder, corner, deck, f"envdet_seed{seed}", save=["v(ved)"], includes=[path],
+                          steps=SEEDED_STEPS)
         values = readings(seeded.waves["time"], seeded.waves["v(ved)"], SEEDED_SEGMENTS)
         by_seed[seed] = rejection_db(values["none"], values["none"] + wanted, values["pulses"])
         print(f"  seed {seed}: ved {1e3 * values['none']:.2f} mV empty, {1e3 * values['pulses']:.2f} mV with the "
@@ -339,6 +346,9 @@ def main(corner_name=None):
     print(f"sch_ed_code_step_mv = {1e3 * (found['step'] - found['none']):.2f}")
     print(f"sch_ed_steps_per_code_step = {steps:.2f}")
     print(f"sch_ed_ved_none_mv = {1e3 * found['none']:.2f}")
+    print(f"sch_ed_ved_largest_mv = {1e3 * found['largest']:.2f}")
+    print(f"sch_ed_ladder_top_mv = {1e3 * top:.2f}")
+    print(f"sch_ed_largest_steps_below_top = {(top - found['largest']) / band:.2f}")
     print(f"sch_ed_settle_ns = {1e9 * settle:.1f}")
     print(f"sch_ed_pulse_fund_mv = {1e3 * amplitudes['pulses']:.3f}")
     print(f"sch_ed_divi_lag_ps = {1e12 * lag:.1f}")
