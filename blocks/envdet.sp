@@ -3,54 +3,20 @@
 .subckt envdet vc divi divq en ib ved vdd vss
 
 * bias input
-* The series switch opens the bias leg when en is low, so nb falls and the
-* gate bias, the gain bias's start and the output sink turn off with it.
+* The series switch opens the bias leg when en is low, so nb falls and every
+* tail and the output sink turn off with it.
 * SLVT with 4 fins: a small drop at -40 C, where an LVT switch took 0.29 V
 * and starved the reference
 Nsw ib en nb vss nmos_slvt l=20n nfin=4
-* 4 fins at 40 nm: mirror reference for pb and the sink
+* 4 fins at 40 nm: mirror reference for the tails and the sink
 Nd nb nb vss vss nmos_lvt l=40n nfin=4
 Cw_nb nb vss {cw}
 
-* PMOS bias
-* A 1:1 NMOS leg into a 6-fin PMOS diode sets pb for the gate replica and the
-* gain bias's start.
+* bleed bias
+* A 1:1 NMOS leg into a 6-fin PMOS diode sets pb for the 2-fin bleeds.
 Nbl pb nb vss vss nmos_lvt l=40n nfin=4
 Nbd pb pb vdd vdd pmos_lvt l=40n nfin=6
 Cw_pb pb vss {cw}
-
-* gain bias
-* A beta multiplier sets every tail and the input bleeds. Its current rises
-* with temperature and falls with rfac, so gm times the loads falls less with
-* temperature than on a copy of ib. The 64-fin Nk2 keeps its share of the
-* threshold mismatch small.
-Nk1 na na vss vss nmos_lvt l=20n nfin=8
-Nk2 pk na rk vss nmos_lvt l=20n nfin=64
-Rk rk rf {15k*rfac}
-* 8-fin SLVT footer: a few mV in series with Rk, and with en low no path
-* through the 64-fin Nk2, which leaked about 0.6 uA at ss_hot from pk held at vdd
-Nkf rf en vss vss nmos_slvt l=20n nfin=8
-* 12-fin PMOS pair: about 6 % of mirror error, a third of it in the current
-Npk2 pk pk vdd vdd pmos_lvt l=40n nfin=12
-Npk1 na pk vdd vdd pmos_lvt l=40n nfin=12
-* 24 fins: twice the core current into the tail reference
-Npk3 nk pk vdd vdd pmos_lvt l=40n nfin=24
-Ndk nk nk vss vss nmos_lvt l=40n nfin=4
-Cw_na na vss {cw}
-Cw_pk pk vss {cw}
-Cw_rk rk vss {cw}
-Cw_rf rf vss {cw}
-Cw_nk nk vss {cw}
-
-* gain bias start and stop
-* With na low, a 1-fin source from pb lifts su and Nsu pulls pk down, which
-* starts the core. Once it runs, Nsi holds su low. With en low the footer
-* stops the core and Nsoff holds su low.
-Nsp su pb vdd vdd pmos_lvt l=40n nfin=1
-Nsi su na vss vss nmos_lvt l=20n nfin=16
-Nsoff su enb vss vss nmos_lvt l=20n nfin=1
-Nsu pk su vss vss nmos_lvt l=20n nfin=1
-Cw_su su vss {cw}
 
 * gate bias
 * Every AC-coupled gate and chopper node returns to vg through 1 Mohm, so the
@@ -138,21 +104,19 @@ Cw_s s vss {cw}
 Cw_sb sb vss {cw}
 
 * input stage
-* 40 fF and 250 kohm pass 500 MHz and block the 0.2 to 0.5 V level of vc.
-* The 10 ns return lets the pulses' shift of the gate's charge die out
-* within a reading, where 1 Mohm left a tail of 40 ns.
+* 40 fF and 1 Mohm pass 500 MHz and block the 0.2 to 0.5 V level of vc.
 Cin vc a {40f*cfac}
-Rba a vg {250k*rfac}
+Rba a vg {1meg*rfac}
 Cref b vss {40f*cfac}
-Rbb b vg {250k*rfac}
-* 8 fins at 1.5 times the core current a side
+Rbb b vg {1meg*rfac}
+* 8 fins: gm of about 100 uS at 5 uA a side
 N1a o1b a t1 vss nmos_lvt l=20n nfin=8
 N1b o1a b t1 vss nmos_lvt l=20n nfin=8
-Nt1 t1 nk vss vss nmos_lvt l=40n nfin=6
-* The bleeds carry two thirds of each side, so R1 can be 120 kohm at a small
+Nt1 t1 nb vss vss nmos_lvt l=40n nfin=4
+* The bleeds carry two thirds of each side, so R1 can be 120 kohm at a 0.2 V
 * drop.
-Nb1a o1a pk vdd vdd pmos_lvt l=40n nfin=12
-Nb1b o1b pk vdd vdd pmos_lvt l=40n nfin=12
+Nb1a o1a pb vdd vdd pmos_lvt l=40n nfin=2
+Nb1b o1b pb vdd vdd pmos_lvt l=40n nfin=2
 R1a vdd o1a {120k*rfac}
 R1b vdd o1b {120k*rfac}
 * 11 fF on the stage's output puts 60 degrees of lag at 500 MHz, which moves
@@ -170,9 +134,8 @@ Cw_o1b o1b vss {cw}
 * off 50 % would turn it into a reading.
 Cx1a o1a x1a {50f*cfac}
 Cx1b o1b x1b {50f*cfac}
-* 250 kohm for the same reason as at the input
-Rx1a x1a vg {250k*rfac}
-Rx1b x1b vg {250k*rfac}
+Rx1a x1a vg {1meg*rfac}
+Rx1b x1b vg {1meg*rfac}
 Nc1n1 x1a s p1 vss nmos_lvt l=20n nfin=1
 Nc1p1 x1a sb p1 vdd pmos_lvt l=20n nfin=1
 Nc1n2 x1b sb p1 vss nmos_lvt l=20n nfin=1
@@ -181,25 +144,25 @@ Nc1n3 x1b s m1 vss nmos_lvt l=20n nfin=1
 Nc1p3 x1b sb m1 vdd pmos_lvt l=20n nfin=1
 Nc1n4 x1a sb m1 vss nmos_lvt l=20n nfin=1
 Nc1p4 x1a s m1 vdd pmos_lvt l=20n nfin=1
-* Four 1.8 ns sections leave about 1 % of the fundamental on p1f and m1f,
-* where two 2.7 ns sections left 5 %, enough to drive the chopped stages into
-* limiting
+* Four 2.7 ns sections leave about 0.3 % of the fundamental on p1f and m1f.
+* Two left 5 %, which the modulator turned into a tone at twice the
+* reference that drove the chopped stages into limiting.
 Rp1 p1 p1m {100k*rfac}
 Rm1 m1 m1m {100k*rfac}
-Cp1m p1m vss {18f*cfac}
-Cm1m m1m vss {18f*cfac}
+Cp1m p1m vss {27f*cfac}
+Cm1m m1m vss {27f*cfac}
 Rp1n p1m p1n {100k*rfac}
 Rm1n m1m m1n {100k*rfac}
-Cp1n p1n vss {18f*cfac}
-Cm1n m1n vss {18f*cfac}
+Cp1n p1n vss {27f*cfac}
+Cm1n m1n vss {27f*cfac}
 Rp1o p1n p1o {100k*rfac}
 Rm1o m1n m1o {100k*rfac}
-Cp1o p1o vss {18f*cfac}
-Cm1o m1o vss {18f*cfac}
+Cp1o p1o vss {27f*cfac}
+Cm1o m1o vss {27f*cfac}
 Rp1f p1o p1f {100k*rfac}
 Rm1f m1o m1f {100k*rfac}
-Cp1 p1f vss {18f*cfac}
-Cm1 m1f vss {18f*cfac}
+Cp1 p1f vss {27f*cfac}
+Cm1 m1f vss {27f*cfac}
 Cw_p1m p1m vss {cw}
 Cw_m1m m1m vss {cw}
 Cw_p1n p1n vss {cw}
@@ -227,13 +190,13 @@ Cw_g2a g2a vss {cw}
 Cw_g2b g2b vss {cw}
 
 * first chopped gain stage
-* 8 fins into 75 kohm: a 0.26 mV step of the second harmonic moves ved by
-* three ladder steps at ss_hot
+* 8 fins into 65 kohm: a gain of about 6 a stage, so that a 0.26 mV step of the
+* second harmonic moves ved by three ladder steps at ss_hot
 N2a o2b g2a t2 vss nmos_lvt l=20n nfin=8
 N2b o2a g2b t2 vss nmos_lvt l=20n nfin=8
-Nt2 t2 nk vss vss nmos_lvt l=40n nfin=4
-R2a vdd o2a {75k*rfac}
-R2b vdd o2b {75k*rfac}
+Nt2 t2 nb vss vss nmos_lvt l=40n nfin=4
+R2a vdd o2a {65k*rfac}
+R2b vdd o2b {65k*rfac}
 Cw_t2 t2 vss {cw}
 Cw_o2a o2a vss {cw}
 Cw_o2b o2b vss {cw}
@@ -245,9 +208,9 @@ Rb3a g3a vg {1meg*rfac}
 Rb3b g3b vg {1meg*rfac}
 N3a o3b g3a t3 vss nmos_lvt l=20n nfin=8
 N3b o3a g3b t3 vss nmos_lvt l=20n nfin=8
-Nt3 t3 nk vss vss nmos_lvt l=40n nfin=4
-R3a vdd o3a {75k*rfac}
-R3b vdd o3b {75k*rfac}
+Nt3 t3 nb vss vss nmos_lvt l=40n nfin=4
+R3a vdd o3a {65k*rfac}
+R3b vdd o3b {65k*rfac}
 Cw_g3a g3a vss {cw}
 Cw_g3b g3b vss {cw}
 Cw_t3 t3 vss {cw}
@@ -261,9 +224,9 @@ Rb4a g4a vg {1meg*rfac}
 Rb4b g4b vg {1meg*rfac}
 N4a o4b g4a t4 vss nmos_lvt l=20n nfin=8
 N4b o4a g4b t4 vss nmos_lvt l=20n nfin=8
-Nt4 t4 nk vss vss nmos_lvt l=40n nfin=4
-R4a vdd o4a {75k*rfac}
-R4b vdd o4b {75k*rfac}
+Nt4 t4 nb vss vss nmos_lvt l=40n nfin=4
+R4a vdd o4a {65k*rfac}
+R4b vdd o4b {65k*rfac}
 Cw_g4a g4a vss {cw}
 Cw_g4b g4b vss {cw}
 Cw_t4 t4 vss {cw}
@@ -277,11 +240,9 @@ Rb5a g5a vg {1meg*rfac}
 Rb5b g5b vg {1meg*rfac}
 N5a o5b g5a t5 vss nmos_lvt l=20n nfin=8
 N5b o5a g5b t5 vss nmos_lvt l=20n nfin=8
-Nt5 t5 nk vss vss nmos_lvt l=40n nfin=4
-* 50 kohm: the swing at which this stage limits keeps the reading of the
-* largest ripple under the ladder's top at ss_hot
-R5a vdd o5a {50k*rfac}
-R5b vdd o5b {50k*rfac}
+Nt5 t5 nb vss vss nmos_lvt l=40n nfin=4
+R5a vdd o5a {65k*rfac}
+R5b vdd o5b {65k*rfac}
 Cw_g5a g5a vss {cw}
 Cw_g5b g5b vss {cw}
 Cw_t5 t5 vss {cw}

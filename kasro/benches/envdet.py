@@ -12,8 +12,7 @@ from ..reference import PERIOD, REFERENCE_HZ
 from ..usage import cpu_minutes
 
 VC_LEVEL = 0.35
-# the bias block's reference current, flat over temperature and inverse to rfac
-BIAS_A = 10.5e-6
+BIAS_A = 10e-6
 # the shorter steps are the fallbacks where the solver gives up
 STEPS = (5e-12, 2.5e-12)
 SEEDED_STEPS = (10e-12, 5e-12, 2.5e-12)
@@ -121,7 +120,7 @@ def stimulus(vdd, enable, segments=SEGMENTS, cell="envdet"):
         f"Vdd vdd 0 {vdd:g}", f"Vdrv vdrv 0 {vdd:g}", f"Vbias vbias 0 {vdd:g}",
         "",
         "* bias current through a PMOS mirror, for a real compliance when en drops",
-        f"Iref pd 0 {{{BIAS_A:g}/rfac}}", "Npd pd pd vbias vbias pmos_lvt l=40n nfin=8", "Cpd pd 0 20f",
+        f"Iref pd 0 {BIAS_A:g}", "Npd pd pd vbias vbias pmos_lvt l=40n nfin=8", "Cpd pd 0 20f",
         "Npo ib pd vbias vbias pmos_lvt l=40n nfin=8", "Cib ib 0 1f",
         "",
         "* enable through 1 kohm",
