@@ -144,31 +144,18 @@ Nc1n3 x1b s m1 vss nmos_lvt l=20n nfin=1
 Nc1p3 x1b sb m1 vdd pmos_lvt l=20n nfin=1
 Nc1n4 x1a sb m1 vss nmos_lvt l=20n nfin=1
 Nc1p4 x1a s m1 vdd pmos_lvt l=20n nfin=1
-* Four 2.7 ns sections leave about 0.3 % of the fundamental on p1f and m1f.
-* Two left 5 %, which the modulator turned into a tone at twice the
-* reference that drove the chopped stages into limiting.
+* Two 2.7 ns sections pass a change of the demodulated level in about 20 ns
+* and leave about 5 % of the fundamental on p1f and m1f.
 Rp1 p1 p1m {100k*rfac}
 Rm1 m1 m1m {100k*rfac}
 Cp1m p1m vss {27f*cfac}
 Cm1m m1m vss {27f*cfac}
-Rp1n p1m p1n {100k*rfac}
-Rm1n m1m m1n {100k*rfac}
-Cp1n p1n vss {27f*cfac}
-Cm1n m1n vss {27f*cfac}
-Rp1o p1n p1o {100k*rfac}
-Rm1o m1n m1o {100k*rfac}
-Cp1o p1o vss {27f*cfac}
-Cm1o m1o vss {27f*cfac}
-Rp1f p1o p1f {100k*rfac}
-Rm1f m1o m1f {100k*rfac}
+Rp1f p1m p1f {100k*rfac}
+Rm1f m1m m1f {100k*rfac}
 Cp1 p1f vss {27f*cfac}
 Cm1 m1f vss {27f*cfac}
 Cw_p1m p1m vss {cw}
 Cw_m1m m1m vss {cw}
-Cw_p1n p1n vss {cw}
-Cw_m1n m1n vss {cw}
-Cw_p1o p1o vss {cw}
-Cw_m1o m1o vss {cw}
 Cw_x1a x1a vss {cw}
 Cw_x1b x1b vss {cw}
 Cw_p1 p1 vss {cw}

@@ -9,6 +9,7 @@ from kasro import measure
 from kasro.benches import envdet
 
 STOP = envdet.SEGMENTS[-1][2]
+SPAN = {name: (start, stop) for name, start, stop in envdet.SEGMENTS}
 
 
 def ved_wave(levels, tau=5e-9, step=50e-12, ripple=0.0):
@@ -22,7 +23,8 @@ def ved_wave(levels, tau=5e-9, step=50e-12, ripple=0.0):
     return time, wave + ripple * np.sin(2 * math.pi * envdet.REFERENCE_HZ * time)
 
 
-LEVELS = {"none": 0.100, "fundamental": 0.101, "pulses": 0.103, "step": 0.160, "second": 0.200, "largest": 0.260}
+LEVELS = {"none": 0.100, "fundamental": 0.101, "pulses": 0.103, "second": 0.200, "step": 0.160,
+          "largest": 0.260}
 
 
 # readings
@@ -35,28 +37,11 @@ def test_readings_of_settled_segments():
         assert found[name] == pytest.approx(level, abs=0.1e-3)
 
 
-def test_readings_take_a_slow_exponential_at_its_end():
-    print("a 15 ns settling still moves at each segment's end, and is read at the level it settles to")
-    time, wave = ved_wave(LEVELS, tau=15e-9)
-    found = envdet.readings(time, wave)
-    for name, level in LEVELS.items():
-        assert found[name] == pytest.approx(level, abs=0.3e-3)
-    assert abs(np.interp(envdet.SEGMENTS[-1][2], time, wave) - LEVELS["largest"]) > 1e-3
-
-
-def test_readings_refuse_a_level_still_ramping():
-    print("a ramp of 1 mV per ns in the last segment settles nowhere, which must fail")
-    time, wave = ved_wave(LEVELS)
-    start = envdet.SEGMENTS[-1][1]
-    wave = wave + np.where(time > start, (time - start) * 1e6, 0.0)
-    with pytest.raises(measure.MeasureError, match="segment largest"):
+def test_readings_refuse_a_level_still_moving():
+    print("a 60 ns settling leaves the last segment moving, which must fail")
+    time, wave = ved_wave(LEVELS, tau=60e-9)
+    with pytest.raises(measure.MeasureError, match="not settled"):
         envdet.readings(time, wave)
-
-
-def test_readings_refuse_a_segment_too_short():
-    time, wave = ved_wave(LEVELS)
-    with pytest.raises(measure.MeasureError, match="too short"):
-        envdet.readings(time, wave, (("none", 0.0, 20e-9),))
 
 
 def test_readings_refuse_a_short_run():
@@ -105,40 +90,32 @@ def test_rejection_refuses_a_second_harmonic_that_reads_nothing():
 # settling
 
 def test_settle_time_of_a_known_exponential():
-    print("5 ns settling over 60 mV to within 2 mV takes 5 ln(30) ns")
+    print("5 ns settling over 40 mV to within 2 mV takes 5 ln(20) ns")
     time, wave = ved_wave(LEVELS, tau=5e-9)
-    start, stop = envdet.SEGMENTS[-1][1:]
-    settle = envdet.settle_time(time, wave, start, stop, 2e-3, LEVELS["largest"])
-    assert settle == pytest.approx(5e-9 * math.log(0.060 / 2e-3), abs=0.1e-9)
+    start, stop = SPAN["step"]
+    assert envdet.settle_time(time, wave, start, stop, 2e-3) == pytest.approx(5e-9 * math.log(0.040 / 2e-3), abs=0.1e-9)
 
 
 def test_settle_time_of_a_slower_exponential_is_longer():
-    start, stop = envdet.SEGMENTS[-1][1:]
-    final = LEVELS["largest"]
-    fast = envdet.settle_time(*ved_wave(LEVELS, tau=4e-9), start, stop, 2e-3, final)
-    slow = envdet.settle_time(*ved_wave(LEVELS, tau=8e-9), start, stop, 2e-3, final)
+    start, stop = SPAN["step"]
+    fast = envdet.settle_time(*ved_wave(LEVELS, tau=4e-9), start, stop, 2e-3)
+    slow = envdet.settle_time(*ved_wave(LEVELS, tau=8e-9), start, stop, 2e-3)
     assert slow == pytest.approx(2 * fast, rel=0.05)
 
 
 def test_settle_time_in_a_wider_band_is_shorter():
     print("a band of a ladder step, 20 mV, is reached 5 ln(10) ns before a band of 2 mV")
-    start, stop = envdet.SEGMENTS[-2][1:]
+    start, stop = SPAN["second"]
     time, wave = ved_wave(LEVELS, tau=5e-9)
-    narrow = envdet.settle_time(time, wave, start, stop, 2e-3, LEVELS["second"])
-    wide = envdet.settle_time(time, wave, start, stop, 20e-3, LEVELS["second"])
+    narrow = envdet.settle_time(time, wave, start, stop, 2e-3)
+    wide = envdet.settle_time(time, wave, start, stop, 20e-3)
     assert narrow - wide == pytest.approx(5e-9 * math.log(10), abs=0.1e-9)
 
 
 def test_settle_time_refuses_a_level_still_moving():
-    start, stop = envdet.SEGMENTS[-1][1:]
+    start, stop = SPAN["step"]
     with pytest.raises(measure.MeasureError, match="still outside"):
-        envdet.settle_time(*ved_wave(LEVELS, tau=40e-9), start, stop, 0.5e-3, LEVELS["largest"])
-
-
-def test_settle_time_refuses_a_garbled_level():
-    start, stop = envdet.SEGMENTS[-1][1:]
-    with pytest.raises(measure.MeasureError):
-        envdet.settle_time(*ved_wave(LEVELS), start, stop, 2e-3, math.nan)
+        envdet.settle_time(*ved_wave(LEVELS, tau=40e-9), start, stop, 0.5e-3)
 
 
 # ladder steps

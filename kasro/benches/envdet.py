@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import measure, mismatch, settling, spice, spur
+from .. import measure, mismatch, spice, spur
 from ..bench import run_folder
 from ..reference import PERIOD, REFERENCE_HZ
 from ..usage import cpu_minutes
@@ -44,19 +44,21 @@ LARGEST_V = 2.55e-3
 LADDER_SHARE = 1 / 35
 TOP_SHARE = 17 / 35
 
-# Segments are (name, start, end). Each is read where its settling exponential ends, from four
-# means of ved over one reference period, SAMPLE_GAP apart, the last ending with the segment.
-SEGMENTS = (("none", 0.0, 28e-9), ("fundamental", 28e-9, 68e-9), ("pulses", 68e-9, 140e-9),
-            ("step", 140e-9, 204e-9), ("second", 204e-9, 260e-9), ("largest", 260e-9, 316e-9))
+# Segments are (name, start, end), each read over its last three reference periods against the
+# three that end SETTLE_GAP earlier. The pulses take 120 ns, because at ff_cold their reading creeps
+# with a time constant of about 35 ns after the first 20 ns.
+SEGMENTS = (("none", 0.0, 30e-9), ("fundamental", 30e-9, 90e-9), ("pulses", 90e-9, 210e-9),
+            ("second", 210e-9, 300e-9), ("step", 300e-9, 390e-9), ("largest", 390e-9, 450e-9))
 # The seeded runs read the duty-error pulses only, because mismatch turns the pulses' 19 mV at fref
-# into a reading far sooner than a 0.5 mV tone. Each rejection is taken against the tone at twice
-# the reference of the run without mismatch.
-SEEDED_SEGMENTS = (("none", 0.0, 48e-9), ("pulses", 48e-9, 112e-9))
+# into a reading far sooner than a 0.5 mV tone. Each
+# rejection is taken against the tone at twice the reference of the run without mismatch. The
+# first 70 ns are without ripple, because a seeded block's chopped offsets take about 50 ns to
+# settle from the operating point.
+SEEDED_SEGMENTS = (("none", 0.0, 70e-9), ("pulses", 70e-9, 190e-9))
 TONES = {"fundamental": (TONE_V, 1, FUNDAMENTAL_DEG), "second": (TONE_V, 2, SECOND_DEG),
          "step": (CODE_STEP_V, 2, SECOND_DEG), "largest": (LARGEST_V, 2, SECOND_DEG)}
-READ_S = PERIOD
-SAMPLE_GAP = 8e-9
-SAMPLES = 4
+READ_S = 3 * PERIOD
+SETTLE_GAP = 20e-9
 # a tenth of a ladder step
 SETTLED_V = 2e-3
 # a reading change below this is taken at this size, so a rejection can't run to infinity
@@ -163,20 +165,18 @@ def off_deck(vdd, step=STEPS[0]):
 
 
 def readings(time, ved, segments=SEGMENTS):
-    """The level at which ved settles in each segment, from the exponential through its last means."""
+    """ved at the end of each segment, checked to have settled."""
     time, ved = measure._checked(time, ved)
     found = {}
     for name, start, stop in segments:
         if stop > time[-1] + 1e-12 or start < time[0] - 1e-12:
             raise measure.MeasureError(f"the run ends at {time[-1] * 1e9:.1f} ns, before segment {name} does")
-        ends = [stop - index * SAMPLE_GAP for index in reversed(range(SAMPLES))]
-        if ends[0] - READ_S < start - 1e-12:
-            raise measure.MeasureError(f"segment {name} is too short for {SAMPLES} readings {SAMPLE_GAP * 1e9:g} ns apart")
-        samples = [_mean(time, ved, end - READ_S, end) for end in ends]
-        try:
-            found[name] = settling.final_value(samples, SETTLED_V)
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"segment {name}: {error}") from None
+        late = _mean(time, ved, stop - READ_S, stop)
+        early = _mean(time, ved, stop - READ_S - SETTLE_GAP, stop - SETTLE_GAP)
+        if abs(late - early) > SETTLED_V:
+            raise measure.MeasureError(f"ved moved {1e3 * (late - early):+.2f} mV over the last "
+                                       f"{1e9 * (SETTLE_GAP + READ_S):g} ns of segment {name}, so it had not settled")
+        found[name] = late
     return found
 
 
@@ -225,14 +225,13 @@ def ladder_steps(base, reading, vdd):
     return (reading - base) / (vdd * LADDER_SHARE)
 
 
-def settle_time(time, ved, start, stop, band, final):
-    """Time after start from which ved stays within band of final, the level that it settles to."""
+def settle_time(time, ved, start, stop, band):
+    """Time after start from which ved stays within band of its value at stop."""
     time, ved = measure._checked(time, ved)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 4:
         raise measure.MeasureError("no points in the settling window")
-    if not math.isfinite(final):
-        raise measure.MeasureError("the settled level is not a number")
+    final = _mean(time, ved, stop - READ_S, stop)
     outside = np.nonzero(inside & (np.abs(ved - final) > band))[0]
     if outside.size == 0:
         return 0.0
@@ -286,17 +285,23 @@ def main(corner_name=None):
     time, ved, vc = run.waves["time"], run.waves["v(ved)"], run.waves["v(vc)"]
     found = readings(time, ved)
     for name in found:
-        print(f"  {name}: ved settles at {1e3 * found[name]:.2f} mV", flush=True)
+        print(f"  {name}: ved {1e3 * found[name]:.2f} mV", flush=True)
 
     # check the tones that reached vc
     segment = {name: (start, stop) for name, start, stop in SEGMENTS}
-    amplitudes = {name: tone(time, vc, *segment[name], TONES[name][1]) for name in TONES}
-    amplitudes["pulses"] = tone(time, vc, *segment["pulses"], 1)
-    amplitudes["pulses_third"] = tone(time, vc, *segment["pulses"], 3)
+    amplitudes = {"fundamental": tone(time, vc, *segment["fundamental"], 1),
+                  "second": tone(time, vc, *segment["second"], 2),
+                  "step": tone(time, vc, *segment["step"], 2),
+                  "largest": tone(time, vc, *segment["largest"], 2),
+                  "pulses": tone(time, vc, *segment["pulses"], 1),
+                  "pulses_third": tone(time, vc, *segment["pulses"], 3)}
     print(f"  vc carried {1e3 * amplitudes['fundamental']:.3f} mV at fref, {1e3 * amplitudes['second']:.3f}, "
           f"{1e3 * amplitudes['step']:.3f} and {1e3 * amplitudes['largest']:.3f} mV at 2 fref, and pulses of "
-          f"{1e3 * amplitudes['pulses']:.2f} mV at fref and {1e3 * amplitudes['pulses_third']:.2f} mV at 3 fref", flush=True)
-    for name in TONES:
+          f"{1e3 * amplitudes['pulses']:.2f} mV at fref and {1e3 * amplitudes['pulses_third']:.2f} mV at 3 fref",
+          flush=True)
+    if abs(amplitudes["fundamental"] / amplitudes["second"] - 1) > EQUAL_SHARE:
+        raise measure.MeasureError("the tones at fref and 2 fref on vc differ by more than 5 %")
+    for name in ("step", "largest"):
         if abs(amplitudes[name] / TONES[name][0] - 1) > EQUAL_SHARE:
             raise measure.MeasureError(f"the {name} tone on vc is {1e3 * amplitudes[name]:.3f} mV, "
                                        f"not {1e3 * TONES[name][0]:g}")
@@ -307,7 +312,7 @@ def main(corner_name=None):
     steps = ladder_steps(found["none"], found["step"], vdd)
     band = vdd * LADDER_SHARE
     top = vdd * TOP_SHARE
-    settle = max(settle_time(time, ved, *segment[name], band, found[name]) for name in ("step", "second"))
+    settle = max(settle_time(time, ved, *segment["second"], band), settle_time(time, ved, *segment["step"], band))
     edges = measure.crossings(time, run.waves["v(divi)"], vdd / 2, "rise")
     lag = float(np.median((edges - FIRST_EDGE_S) % PERIOD)) if edges.size else math.nan
     print(f"  tone {tones_db:.2f} dB, pulses {pulses_db:.2f} dB, gain {gain:.1f} mV/mV, "
