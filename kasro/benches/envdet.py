@@ -13,9 +13,9 @@ from ..usage import cpu_minutes
 
 VC_LEVEL = 0.35
 BIAS_A = 10e-6
-# the shorter steps are the fallbacks where the solver gives up
+# The shorter step is the fallback where the solver gives up. The seeded runs keep 5 ps, because
+# at 10 ps seed 101 at ss_cold read 38 mV higher without ripple.
 STEPS = (5e-12, 2.5e-12)
-SEEDED_STEPS = (10e-12, 5e-12, 2.5e-12)
 
 # Tones on vc, with phases in degrees against the source edge that divi follows. The phases are
 # those of the fundamental and of the trim's step at twice the reference in the spur bench's
@@ -333,8 +333,7 @@ def main(corner_name=None):
     for seed in SEEDS:
         path, _ = seeded_cells(folder, corner, seed)
         deck = functools.partial(on_deck, segments=SEEDED_SEGMENTS, cell=f"envdet_seed{seed}")
-        seeded = simulate(folder, corner, deck, f"envdet_seed{seed}", save=["v(ved)"], includes=[path],
-                          steps=SEEDED_STEPS)
+        seeded = simulate(folder, corner, deck, f"envdet_seed{seed}", save=["v(ved)"], includes=[path])
         values = readings(seeded.waves["time"], seeded.waves["v(ved)"], SEEDED_SEGMENTS)
         by_seed[seed] = rejection_db(values["none"], values["none"] + wanted, values["pulses"])
         print(f"  seed {seed}: ved {1e3 * values['none']:.2f} mV empty, {1e3 * values['pulses']:.2f} mV with the "
