@@ -48,7 +48,7 @@ TOP_SHARE = 17 / 35
 # three that end SETTLE_GAP earlier. The pulses take 120 ns, because at ff_cold their reading creeps
 # with a time constant of about 35 ns after the first 20 ns.
 SEGMENTS = (("none", 0.0, 30e-9), ("fundamental", 30e-9, 90e-9), ("pulses", 90e-9, 210e-9),
-            ("second", 210e-9, 300e-9), ("step", 300e-9, 390e-9), ("largest", 390e-9, 450e-9))
+            ("second", 210e-9, 300e-9), ("step", 300e-9, 390e-9), ("largest", 390e-9, 480e-9))
 # The seeded runs read the duty-error pulses only, because mismatch turns the pulses' 19 mV at fref
 # into a reading far sooner than a 0.5 mV tone. Each
 # rejection is taken against the tone at twice the reference of the run without mismatch. The
