@@ -101,14 +101,43 @@ These changes of the in-phase size were read with the former gain, which left tw
 
 The reading is not linear over the whole range. The last chopped stage and the followers cap ``ved`` about 200 mV above its empty level at tt. There a 0.26 mV tone reads 182.0 mV above the empty level and a 0.5 mV tone 199.9 mV, less than a ladder step more, so codes whose in-phase second harmonic lies above about a quarter of a millivolt read alike at tt. Calibration needs only the codes beside the null to differ, and those differ whenever the null lies below that level. In the 0.7 V case of the table above, the null at 0.31 mV would read within a ladder step of ``0011`` at 0.66 mV at tt with this gain (see the limits).
 
+Mismatch and the duty-error pulses
+----------------------------------
+
+With the former two sections, a seed's rejection of the duty-error pulses fell as low as 11.6 dB (ss_cold, seed 101), and the reading fell with the pulses where it should have risen. Hand runs of the bench's seeded deck at commit c335eee (70 ns without ripple, then 120 ns of pulses, ss_cold, on the schematic) with the internal nodes saved, and with the seed's draws kept on chosen devices only, gave these means over the last reference period of each part.
+
+=========================================== ============================ ============================ =======================
+Devices seeded (seed 101)                   ``p1f`` - ``m1f`` (mV)       ``p3f`` - ``m3f`` (mV)       ``ved`` (mV)
+                                            empty, pulses                empty, pulses                empty, pulses
+=========================================== ============================ ============================ =======================
+None                                        0.000, -0.204                0.0, -33.9                   86.4, 88.2
+All                                         -0.067, -0.166               -132.2, -14.6                115.1, 73.8
+Input stage only                            -0.001, -0.104               -1.5, -12.1                  86.5, 85.7
+All but the input stage                     -0.068, -0.178               -135.1, -13.1                116.4, 73.5
+All, with four sections                     -0.067, -0.075               -127.3, -142.2               112.5, 119.5
+=========================================== ============================ ============================ =======================
+
+The seed leaves an offset of -0.067 mV on ``p1f`` less ``m1f``, from the devices outside the input stage, and the chopped gain carries it to -132 mV on ``p3f`` less ``m3f``, which lifts ``ved`` by 29 mV. The pulses' 18.3 mV at the reference pass the input stage as 75 mV on ``o1a`` less ``o1b``, and the two sections left 1.86 mV of it on ``p1f`` less ``m1f`` (tt, without mismatch, 1.67 mV at ss_cold). The modulator at the reference turns that into a tone at twice the reference, which drives the chopped stages into limiting. Limiting squeezes the seed's offset from -132 to -15 mV, and ``ved`` falls by 41 mV, which is read as a 41 mV change for the pulses. Without mismatch there is no offset to squeeze, so the nominal reading hardly moved.
+
+Four sections of the same size in place of two leave about 0.3 % of the fundamental, and the chopped stages then stay linear. The same seed then read 7.0 mV more with the pulses, about 27 dB against the former block's 156 mV for the 0.5 mV tone at ss_cold, and the offset on ``p3f`` less ``m3f`` grew a little instead of collapsing. The four sections were not kept, because the limiting had also hidden a leak without mismatch. In the hand run above without mismatch, the pulses moved ``p1f`` less ``m1f`` by -0.204 mV at ss_cold, and limiting read it as 1.7 mV. With four sections the bench read the pulses 36.7 mV above the empty level at ss_cold (``python3 -m kasro.bench envdet --corner ss_cold`` at commit 34e6ae1, schematic, 12.3 dB), and the row ``ed_fund_rejection`` failed there while tt passed at 47.1 dB. The two sections therefore pass that row only because the chopped stages limit, and the same limiting squeezes a real second harmonic whenever the fundamental is large.
+
+The leak at ss_cold without mismatch was not traced. It is 0.3 % of the 65 mV of fundamental on ``x1a`` less ``x1b``, and a chopper drive whose halves differ by a few picoseconds would give a leak of that kind, the sensitivity that the design notes record for the ``divq`` NOR, but that was not tested. The seeds show a second leak (see Limits).
+
+Creep of the pulses' reading
+----------------------------
+
+With two sections the reading of the pulses crept for longer than the bench's segments. In a hand run of the bench's deck at commit c335eee (tt, no mismatch, internal nodes saved), the common mode of ``p3f`` and ``m3f`` fell from 347.9 to 338.7 mV when the pulses started and drifted back, 338.66 mV at 88 ns and 341.89 mV at 184 ns, a time constant of about 220 ns. ``ved`` follows that common mode through the followers, and it rose 3.3 mV over the same 96 ns. The slow node is the output demodulator's coupling, ``x3a`` and ``x3b``, whose common mode returns to ``vg`` through the two 1 Mohm resistors while the switches share it with ``p3`` and ``m3``. Limiting in the chopped stages shifts that common mode.
+
+With four sections the chopped stages no longer limit, and in the same run the common mode stayed within 0.17 mV (347.60 to 347.77 mV). What remained was the slow return of the input gates ``a`` and ``b`` (1 Mohm with 40 fF, about 40 ns) and of ``x1a`` and ``x1b`` (1 Mohm with 50 fF, about 50 ns), which a shift of gate charge at the pulses' start disturbs, and ``ved`` moved 0.8 mV over the last 48 ns of the pulses. The creep is therefore a product of the limiting, and it stays in the kept block with the two sections. The bench's pulse segment of 120 ns and its settling test of 2 mV in 20 ns hold it. In the tt hand run with two sections, ``ved`` still changed by 0.2 to 0.4 mV every 8 ns over the last 80 ns without shrinking, which a reading from a settling exponential (``kasro/settling.py``) refuses, so the bench keeps its former reading.
+
 Results
 -------
 
-The figures below come from the ``envdet`` command bench (``python3 -m kasro.bench envdet --corner CORNER``, one corner at a time on one core) at commit 592a941, on the schematic.
+The figures below come from the ``envdet`` command bench (``python3 -m kasro.bench envdet --corner CORNER``, one corner at a time on one core), on the schematic. ss_cold, ff_cold and ff_hot were run at commit 0d078d3, and ss_hot and tt at commit 7009626, whose only change lengthens the largest tone's segment from 60 to 90 ns after ss_hot failed its settling test in 60 ns.
 
 The bench drives ``divi`` and ``divq`` from sources with 25 ps edges through inverters sized as the retimer's outputs (4 and 3 fins), with 2 fF and 1 fF of other load. The first rising edge of ``divi`` comes 0.5 ns after the start, so that the operating point finds every phase gate at a rail. ``vc`` sits at 0.35 V behind 200 ohm and 100 fF. ``ib`` comes from an ideal 10 uA source through an 8-fin PMOS mirror, so that the bias leg has a real compliance when ``en`` drops.
 
-The run has five segments.
+The run has six segments.
 
 =========== =========== =========================================================
 Segment     Length (ns) Ripple on ``vc``
@@ -118,28 +147,32 @@ fundamental 60          0.5 mV at the reference, at -28 degrees
 pulses      120         Duty-error pulses, 18.6 mV at the reference and 3.3 mV at three times it
 second      90          0.5 mV at twice the reference, at 137 degrees
 step        90          0.26 mV at twice the reference, at 137 degrees
+largest     90          2.55 mV at twice the reference, at 137 degrees
 =========== =========== =========================================================
 
-The tones have the phases of the fundamental and of the trim's step in the tt ripple run. The pulses last 120 ns because their reading at ff_cold creeps with a time constant of about 35 ns after the first 20 ns. The pulses alternate in sign on every edge of ``divi`` and pass two 0.73 ns poles, as in the tt ripple run at 0.2 V before duty correction. Each reading is the mean of ``ved`` over the last three reference periods of its segment, and a reading that moved more than 2 mV (a tenth of a ladder step) in the 20 ns before fails the bench.
+The tones have the phases of the fundamental and of the trim's step in the tt ripple run. The pulses last 120 ns because their reading at ff_cold creeps with a time constant of about 35 ns after the first 20 ns. The pulses alternate in sign on every edge of ``divi`` and pass two 0.73 ns poles, as in the tt ripple run at 0.2 V before duty correction. The largest tone is the largest second harmonic on ``vc`` in the spur runs (tt, seed 303, 0.2 V, code ``0000``, 2.548 mV). Each reading is the mean of ``ved`` over the last three reference periods of its segment, and a reading that moved more than 2 mV (a tenth of a ladder step) in the 20 ns before fails the bench.
 
-``sch_ed_fund_rejection_db`` is the smaller of two ratios, in dB. The first is the change of ``ved`` from the reading with no ripple for the 0.5 mV tone at twice the reference, over the size of that change for the tone at the reference. The second is the same with the duty-error pulses in place of the tone at the reference. A change smaller than 0.1 mV is taken as 0.1 mV, so a ratio reads at most the tone's change over 0.1 mV, 66 dB at tt. The gain is the change for the 0.5 mV tone at twice the reference divided by its amplitude on ``vc``. ``sch_ed_steps_per_code_step`` is the change for the 0.26 mV tone in ladder steps of ``vdd``/35. ``sch_ed_settle_ns`` is the time until ``ved`` stays within one ladder step of its reading, after the 0.5 mV tone starts and after it falls to 0.26 mV, whichever is longer. The supply currents are the means of the block's ``vdd`` current, with ``en`` high over the second half of the segment without ripple and with ``en`` low over 10 ns of a second run with the phases still running.
+``sch_ed_fund_rejection_db`` is the smaller of two ratios, in dB. The first is the change of ``ved`` from the reading with no ripple for the 0.5 mV tone at twice the reference, over the size of that change for the tone at the reference. The second is the same with the duty-error pulses in place of the tone at the reference. A change smaller than 0.1 mV is taken as 0.1 mV, so a ratio reads at most the tone's change over 0.1 mV, 66 dB at tt. The gain is the change for the 0.5 mV tone at twice the reference divided by its amplitude on ``vc``. ``sch_ed_steps_per_code_step`` is the change for the 0.26 mV tone in ladder steps of ``vdd``/35. ``sch_ed_ved_largest_mv`` is the reading of the largest tone, and ``sch_ed_largest_steps_below_top`` its distance in ladder steps below the level of code 15, ``vdd``·17/35 (``sch_ed_ladder_top_mv``). ``sch_ed_settle_ns`` is the time until ``ved`` stays within one ladder step of its reading, after the 0.5 mV tone starts and after it falls to 0.26 mV, whichever is longer. The supply currents are the means of the block's ``vdd`` current, with ``en`` high over the second half of the segment without ripple and with ``en`` low over 10 ns of a second run with the phases still running.
 
-The mismatch runs give every FinFET of the block its own ``delvtrand``, drawn with sigma 15 mV/sqrt(nfin) for each of the fixed seeds 101, 202, 303 and 404 (``kasro/mismatch.py``). Each runs 70 ns without ripple and then 120 ns of the duty-error pulses, because the seeds' chopped offsets take about 50 ns to settle from the operating point. The seed's rejection is the change for the 0.5 mV tone of the run without mismatch over the size of the seed's own change for the pulses. ``sch_ed_fund_rejection_seeds_min_db`` is the smallest over the four seeds.
+The mismatch runs give every FinFET of the block its own ``delvtrand``, drawn with sigma 15 mV/sqrt(nfin) for each of the fixed seeds 101, 202, 303 and 404 (``kasro/mismatch.py``). Each runs 70 ns without ripple and then 120 ns of the duty-error pulses, because the seeds' chopped offsets take about 50 ns to settle from the operating point. The seeded runs stay at 5 ps steps. A trial at 10 ps (commit 69ad02e) ran through at ss_cold but read seed 101 at 153.1 mV without ripple, against 115.1 mV at 5 ps in the run of the table below, and gave 6.1 dB in place of 11.6 dB. At tt the 10 ps runs stopped at 1.5 ns, at the bench's bias mirror node ``pd``. The seed's rejection is the change for the 0.5 mV tone of the run without mismatch over the size of the seed's own change for the pulses. ``sch_ed_fund_rejection_seeds_min_db`` is the smallest over the four seeds.
 
-======= ===== ====== ============ ========== ======= ========= ====== ========== ======== ======= ======== =====
-Corner  Tone  Pulses ``fund_rej`` Worst seed Gain    0.26 mV   Ladder ``ved``    Settling ``vdd`` ``vdd``  CPU
-        (dB)  (dB)   (dB)         (dB, seed) (mV/mV) tone (mV) steps  empty (mV) (ns)     on (uA) off (nA) (min)
-======= ===== ====== ============ ========== ======= ========= ====== ========== ======== ======= ======== =====
-tt      64.23 42.22  42.22        20.7 (101) 400     182.01    9.10   117.71     22.4     60.88   72.49    4.96
-ss_hot  60.99 54.50  54.50        29.9 (202) 225     68.96     3.63   137.79     30.2     60.54   219.42   4.45
-ss_cold 63.88 39.21  39.21        11.6 (101) 313     138.19    7.27   86.44      22.4     54.98   58.07    4.95
-ff_cold 39.40 23.38  23.38        20.5 (303) 374     180.86    8.61   98.81      13.9     61.26   68.19    4.64
-ff_hot  65.11 27.03  27.03        17.9 (202) 361     134.92    6.42   160.30     20.3     67.77   416.77   5.48
-======= ===== ====== ============ ========== ======= ========= ====== ========== ======== ======= ======== =====
+======= ===== ====== ========== ======= ====== ======= ======= ======= ======== ======= ======== =====
+Corner  Tone  Pulses Worst seed Gain    Ladder ``ved`` ``ved`` Steps   Settling ``vdd`` ``vdd``  CPU
+        (dB)  (dB)   (dB, seed) (mV/mV) steps  empty   largest below   (ns)     on (uA) off (nA) (min)
+                                               (mV)    (mV)    top
+======= ===== ====== ========== ======= ====== ======= ======= ======= ======== ======= ======== =====
+tt      64.23 42.22  20.7 (101) 400     9.10   117.7   322.4   0.88    22.4     60.88   72.49    4.55
+ss_hot  60.99 54.50  29.9 (202) 225     3.63   137.8   328.6   -0.30   30.2     60.54   219.42   4.53
+ss_cold 63.88 39.21  11.6 (101) 313     7.27   86.4    251.7   3.75    22.4     54.98   58.07    4.50
+ff_cold 39.40 23.38  20.5 (303) 374     8.61   98.8    288.7   3.25    13.9     61.26   68.19    4.56
+ff_hot  65.11 27.03  17.9 (202) 361     6.42   160.3   391.7   -1.65   20.3     67.77   416.77   4.40
+======= ===== ====== ========== ======= ====== ======= ======= ======= ======== ======= ======== =====
 
-The row ``ed_fund_rejection`` (at least 20 dB) holds at every corner without mismatch. ff_cold has the least margin, 23.4 dB, and ff_hot the next, 27.0 dB, where the former block gave 50.6 and 49.9 dB with 40 kohm loads and 90 ns of pulses. At tt the longer pulse segment accounts for most of the drop, because the present block read 59.0 dB there after 60 ns of pulses (commit f3fbd79) and 42.2 dB after 120 ns.
+The block is the one measured at commit 592a941, so every figure that both benches print agrees with that run to the last digit, apart from the CPU time. The row ``ed_fund_rejection`` (at least 20 dB) holds at every corner without mismatch, with the least margin at ff_cold (23.4 dB), and the seeds fall to 11.6 dB (ss_cold, seed 101) for the reason described under Mismatch and the duty-error pulses.
 
-Settling to a ladder step takes 13.9 to 30.2 ns. The former figures, 63 to 103 ns, were taken to 2 mV and are not directly comparable. ff_cold now runs at 5 ps like the other corners. The bench takes 4.45 to 5.48 CPU-minutes a corner, of which the four seeds take about 3, against the 2 budgeted.
+The largest tone reads above the ladder's top at the hot corners, 391.7 mV against 357.0 mV at ff_hot and 328.6 mV against 323.0 mV at ss_hot, and at tt it reads 0.88 steps below the top. So the reading does not stay inside the quantizer's span at every corner (see Limits).
+
+A corner takes 4.40 to 4.56 CPU-minutes, against 4.45 to 5.48 at commit 592a941. The largest tone adds 90 ns to the run. The trial blocks described under Mismatch and the duty-error pulses and under Limits, read from settling exponentials with shorter segments, took 2.38 (ss_hot) and 3.03 (tt) CPU-minutes, but the kept block's creep refuses that reading, so the bench keeps its former segments.
 
 Quantizer
 ---------
@@ -183,13 +216,19 @@ Every threshold lies 1.4 to 6.3 mV above its nominal level ``vdd*(2 + n)/35`` at
 Limits
 ------
 
-The reading of the 0.26 mV tone spreads from 69 mV at ss_hot to 182 mV at tt, a factor of 2.6. The gain from the 0.5 mV tone, which the corners with more gain already compress, spreads from 225 to 400 mV/mV. The stages run at fixed currents in weak inversion, so their gain follows the resistors' ``rfac``, the temperature and the process at once. Sizing for three ladder steps at ss_hot therefore leaves the other corners with far more gain than needed and a narrower range before the reading tops out, about a quarter of a millivolt of in-phase second harmonic at tt. A null deeper than that is found at every corner, while a shallow null such as 0.31 mV at 0.7 V in the former ripple run reads within about a ladder step of its neighbours at tt, ss_cold and ff_cold, where a 0.26 mV tone reads within a ladder step of a 0.5 mV one. A gain that follows temperature, or a reading that compresses gradually, would remove this trade. The spur bench on the present blocks shows which case calibration meets.
+The reading is linear only up to about a quarter of a millivolt of in-phase second harmonic at tt, and then the chopped stages limit. The bench now reads the largest second harmonic of the spur runs, 2.55 mV, against the level of code 15. Without mismatch that reading lies 3.25 to 3.75 steps below the top at ff_cold and ss_cold, 0.88 steps below it at tt, and 0.30 and 1.65 steps above it at ss_hot and ff_hot, where the empty level is highest (137.8 and 160.3 mV). A seed's offset moves the empty level by tens of millivolts (60.1 to 181.9 mV over the seeds and corners of the table), so with mismatch the limited reading reaches the top at more corners, as seed 303 did at tt in the spur runs. Meanwhile the 0.26 mV tone gives 3.63 steps at ss_hot and 9.10 at tt, a spread of 2.5. So the range item is open: the reading leaves the span at ss_hot and ff_hot, and codes whose in-phase second harmonic lies above about 0.25 mV read alike at tt, ss_cold and ff_cold.
 
-With mismatch the pulses read far more. The worst seed gives 11.6 dB at ss_cold (seed 101), and ss_cold (seeds 101 and 303) and ff_hot (seed 202) have seeds below 20 dB. The row is judged without mismatch and holds, but the seeded figures show that the rejection does not yet hold across the product's spread. Seed 101 at ss_cold reads its 18.6 mV of fundamental roughly like 0.13 mV of in-phase second harmonic, half the smallest code step, so in such a seed the smallest reading can sit one code away from the null. The seeds' readings without ripple spread from 60 to 182 mV. At tt, seed 101 with only the phase gates seeded read no change for the pulses, and with only the analog devices seeded read all of it, so the halves of the chopper drive are not the cause there. No single group of analog devices gave more than 1.4 mV, and the mechanism is open.
+Three causes set the spread of the gain over the corners, and no lever tried removes them together.
 
-The rejection figures without mismatch are flattering. Two followers on one node give a soft maximum whose output grows with the square of a small difference, so a small leak reads far below its share. A seed's offset moves the followers off that flat bottom, and the leak then reads in proportion. This is why the seeded figures lie 3 to 28 dB below the nominal ones.
+* The 11 fF lag that places the switching phase makes the input stage's gain at twice the reference about gm/(2 pi f C) with ``f`` at 500 MHz. Its share, 0.5 at tt, runs from 0.37 at R·C 1.44 to 0.67 at R·C 0.64, so the lag alone spreads the gain by 1.8 between ss_hot and ff_cold.
+* The chopped stages' gain is set by the output resistance of the 20 nm pairs more than by their loads. In hand runs of a 0.26 mV tone on the gain-bias trial below, raising the loads of the first three chopped stages from 65 to 75 kohm moved ``p3f`` less ``m3f`` by 3 % at ss_hot, and 40 nm pairs lowered it.
+* The bias block's ``ib_ed`` is flat over temperature and inverse to ``rfac`` (about 10.5 uA at tt and 13.2 uA at ff_cold, Bias generator note), while the bench feeds a fixed 10 uA. With the real current the stages' gain falls with temperature as well, and ss_hot, where ``rfac`` is 1.2, gets about 8.8 uA. This bench has not been run with that current on the kept block, and the spur bench, which feeds the bias block's own current, is where it shows.
 
-The reading of the duty-error pulses creeps for longer than the bench's segments. At tt it rose 3.4 mV, almost linearly, over the last 90 ns of the 120 ns segment. The cause was not found, and a longer exposure would read higher still.
+A beta multiplier in the block, setting every tail so that gm rises with temperature, was tried with four 1.8 ns sections and 250 kohm returns at the input (commit 2949f10). With the bias block's current modelled as 10.5 uA/``rfac``, it gave 6.32 steps for the 0.26 mV tone at tt and read the largest tone 3.65 steps below the top (``python3 -m kasro.bench envdet --corner tt`` at that commit, schematic, stopped after two seeds). At ss_hot the same block, with a PMOS stop switch on the core in place of that commit's footer, gave 4.17 steps and 1.59 steps below the top. But the pulses read 19.9 dB at tt without mismatch, the worst seeds read 5.4 dB at tt and 7.0 dB at ss_hot, and with ``en`` low the stop switch held the 64-fin core device's drain at ``vdd``, which leaked 839 nA at ss_hot. The trial was not kept. A gain that follows R·C, or a placement of the phase that leaves the amplitude alone (an all-pass, or a delayed chopper drive), is the next step.
+
+With mismatch the pulses read far more than without it (results table). In a hand run on that trial (commit 2949f10, ss_hot, seed 303, the bench's seeded deck with internal nodes saved), the pulses moved ``p1f`` less ``m1f`` by 0.094 mV with every device seeded, by 0.123 mV with the input stage seeded alone, by 0.002 mV with the phase gates and the chopper drive seeded alone, and by 0.008 mV with the first demodulator's gates seeded alone. So a mismatched input stage turns the pulses into a second harmonic that reads like the trim's, on top of the limiting described above. Degenerating the input pair with 20 kohm between two tails, with 180 kohm loads and 7.3 fF to keep the lag, read the pulses 31.2 mV above the empty level at tt without mismatch (15.4 dB, a bench run of that change on commit 34e6ae1, stopped after seed 101), so it was not kept. The cause inside the input stage is open.
+
+The rejection figures without mismatch are flattering. Two followers on one node give a soft maximum whose output grows with the square of a small difference, so a small leak reads far below its share, and the chopped stages' limiting squeezes the rest.
 
 ``benches/tb_envdet.sp`` (the transfer from 0 to 2 mV) has not been run with the present loads. The settling after ``en`` rises has not been run either. The coupling nodes have time constants of 20 to 50 ns (1 Mohm with 20 to 50 fF), so they settle within about 0.3 us, inside the 2.2 us of ``CALWAIT``.
 
@@ -260,5 +299,29 @@ Each row is a failure met while designing the detector, its cause and the fix. T
    * - Seed 101 at tt (commit f3fbd79, 60 ns of pulses) read the pulses 19.6 mV below its reading without ripple, 20.1 dB against the tone. The block with 40 kohm loads read 2.2 mV, about 32.6 dB against its own tone reading.
      - A seed's offset lifts the followers off the flat bottom of their soft maximum, so the pulses' leak reads in proportion, and the higher gain enlarges both. The phase gates seeded alone gave no reading. The analog devices seeded alone gave all of it, and no single group of them more than 1.4 mV. Restoring the 150 kohm sections left 18.9 mV, and a third section left 18.5 mV.
      - Open (see the limits).
+   * - Seeded rejection of the pulses as low as 11.6 dB (ss_cold, seed 101), with the reading falling for the pulses.
+     - The two sections left 1.7 to 1.9 mV at the reference on ``p1f`` less ``m1f``. The modulator turned it into a tone at twice the reference that drove the chopped stages into limiting, which squeezed the seed's amplified offset from -132 to -15 mV.
+     - Four equal sections in a hand run read +7.0 mV (27 dB) for the same seed. Not kept (next row).
+   * - With four sections the bench read the pulses 36.7 mV above the empty level at ss_cold without mismatch (12.3 dB, commit 34e6ae1).
+     - A leak of -0.204 mV on ``p1f`` less ``m1f`` without mismatch at ss_cold, which the limiting had read as 1.7 mV.
+     - The two sections stay. Open.
+   * - The reading of the pulses crept, 3.4 mV over 90 ns at tt.
+     - Limiting moved the common mode of ``p3f`` and ``m3f`` by -9 mV, and it returned through the 1 Mohm returns of ``x3a`` and ``x3b`` with about 220 ns.
+     - Four sections removed it (common mode within 0.17 mV) but were not kept. Recorded.
+   * - A beta-multiplier gain bias read the pulses at 19.9 dB at tt without mismatch, and its worst seeds at 5.4 to 7.0 dB.
+     - Its input stage carried 82 mV of fundamental on ``o1a`` less ``o1b`` against 63 mV, and the pulses' leak on ``p1f`` less ``m1f`` rose from 0.037 to 0.069 mV.
+     - Not kept.
+   * - Sections tapered from 60 to 200 kohm leaked 0.034 mV of the pulses onto ``p1f`` less ``m1f`` at tt against 0.020 mV for four equal sections.
+     - Not found.
+     - Equal sections in the later trials.
+   * - Chopped loads of 75 kohm in place of 65 kohm moved ``p3f`` less ``m3f`` by 3 % at ss_hot.
+     - The output resistance of the 20 nm pairs sets the stage gain.
+     - None. Recorded under the limits.
+   * - Seeded runs at 10 ps read seed 101 at ss_cold 38 mV higher without ripple than at 5 ps, and 6.1 dB in place of 11.6 dB.
+     - Not found.
+     - The seeded runs stay at 5 ps.
+   * - The largest tone's 60 ns segment failed the settling test at ss_hot (4.23 mV in the last 32 ns).
+     - The reading rises more slowly at R·C of 1.44.
+     - 90 ns.
 
 The quantizer testbench stops with "Timestep too small" at the ``clk`` node whenever the largest time step is 7 ps or more. Neither a 1 kohm source with 2 fF on the node in place of 200 ohm, nor Gear integration in place of trapezoidal, nor a larger ``gmin`` or ``rshunt`` removed it. Resets on the comparator's inner nodes, a NOR output latch, 2 fF on the tail node or on the strobe node, a wider strobe gate and an inverter in place of the NAND did not remove it at a 20 ps step either. With a 5 ps step the testbench runs at tt, ss_hot, ss_cold and ff_hot in about 3 minutes, but at ff_cold it still stops at 17 ns, and it finishes only with a 2 ps step, in about 10 minutes. The cause is not known. Until it is, you should run any deck that contains ``quant`` with a largest step of 2 ps or less and check that it reached its stop time.
