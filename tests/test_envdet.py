@@ -9,6 +9,7 @@ from kasro import measure
 from kasro.benches import envdet
 
 STOP = envdet.SEGMENTS[-1][2]
+SPAN = {name: (start, stop) for name, start, stop in envdet.SEGMENTS}
 
 
 def ved_wave(levels, tau=5e-9, step=50e-12, ripple=0.0):
@@ -22,7 +23,8 @@ def ved_wave(levels, tau=5e-9, step=50e-12, ripple=0.0):
     return time, wave + ripple * np.sin(2 * math.pi * envdet.REFERENCE_HZ * time)
 
 
-LEVELS = {"none": 0.100, "fundamental": 0.101, "pulses": 0.103, "second": 0.200, "step": 0.160}
+LEVELS = {"none": 0.100, "fundamental": 0.101, "pulses": 0.103, "second": 0.200, "step": 0.160,
+          "largest": 0.260}
 
 
 # readings
@@ -45,7 +47,7 @@ def test_readings_refuse_a_level_still_moving():
 def test_readings_refuse_a_short_run():
     time, wave = ved_wave(LEVELS)
     keep = time < STOP - 30e-9
-    with pytest.raises(measure.MeasureError, match="before segment step"):
+    with pytest.raises(measure.MeasureError, match="before segment largest"):
         envdet.readings(time[keep], wave[keep])
 
 
@@ -90,12 +92,12 @@ def test_rejection_refuses_a_second_harmonic_that_reads_nothing():
 def test_settle_time_of_a_known_exponential():
     print("5 ns settling over 40 mV to within 2 mV takes 5 ln(20) ns")
     time, wave = ved_wave(LEVELS, tau=5e-9)
-    start, stop = envdet.SEGMENTS[-1][1:]
+    start, stop = SPAN["step"]
     assert envdet.settle_time(time, wave, start, stop, 2e-3) == pytest.approx(5e-9 * math.log(0.040 / 2e-3), abs=0.1e-9)
 
 
 def test_settle_time_of_a_slower_exponential_is_longer():
-    start, stop = envdet.SEGMENTS[-1][1:]
+    start, stop = SPAN["step"]
     fast = envdet.settle_time(*ved_wave(LEVELS, tau=4e-9), start, stop, 2e-3)
     slow = envdet.settle_time(*ved_wave(LEVELS, tau=8e-9), start, stop, 2e-3)
     assert slow == pytest.approx(2 * fast, rel=0.05)
@@ -103,7 +105,7 @@ def test_settle_time_of_a_slower_exponential_is_longer():
 
 def test_settle_time_in_a_wider_band_is_shorter():
     print("a band of a ladder step, 20 mV, is reached 5 ln(10) ns before a band of 2 mV")
-    start, stop = envdet.SEGMENTS[-2][1:]
+    start, stop = SPAN["second"]
     time, wave = ved_wave(LEVELS, tau=5e-9)
     narrow = envdet.settle_time(time, wave, start, stop, 2e-3)
     wide = envdet.settle_time(time, wave, start, stop, 20e-3)
@@ -111,7 +113,7 @@ def test_settle_time_in_a_wider_band_is_shorter():
 
 
 def test_settle_time_refuses_a_level_still_moving():
-    start, stop = envdet.SEGMENTS[-1][1:]
+    start, stop = SPAN["step"]
     with pytest.raises(measure.MeasureError, match="still outside"):
         envdet.settle_time(*ved_wave(LEVELS, tau=40e-9), start, stop, 0.5e-3)
 

@@ -13,7 +13,8 @@ from ..usage import cpu_minutes
 
 VC_LEVEL = 0.35
 BIAS_A = 10e-6
-# the shorter step is the fallback where the solver gives up
+# The shorter step is the fallback where the solver gives up. The seeded runs keep 5 ps, because
+# at 10 ps seed 101 at ss_cold read 38 mV higher without ripple.
 STEPS = (5e-12, 2.5e-12)
 
 # Tones on vc, with phases in degrees against the source edge that divi follows. The phases are
@@ -36,14 +37,18 @@ PULSE_POLE_S = 0.73e-9
 # runs (ss_hot, 0000 to 0001). A tone of this size read from no ripple gives the quantizer steps
 # that such a code step is worth.
 CODE_STEP_V = 0.26e-3
-# the ladder step of the quantizer, vdd*(2 + n)/35
+# The largest second harmonic on vc in the spur note's ripple runs (tt, seed 303, 0.2 V, code
+# 0000). Its reading must stay below the ladder's top level.
+LARGEST_V = 2.55e-3
+# the ladder step of the quantizer, vdd*(2 + n)/35, and its top level at code 15
 LADDER_SHARE = 1 / 35
+TOP_SHARE = 17 / 35
 
 # Segments are (name, start, end), each read over its last three reference periods against the
 # three that end SETTLE_GAP earlier. The pulses take 120 ns, because at ff_cold their reading creeps
 # with a time constant of about 35 ns after the first 20 ns.
 SEGMENTS = (("none", 0.0, 30e-9), ("fundamental", 30e-9, 90e-9), ("pulses", 90e-9, 210e-9),
-            ("second", 210e-9, 300e-9), ("step", 300e-9, 390e-9))
+            ("second", 210e-9, 300e-9), ("step", 300e-9, 390e-9), ("largest", 390e-9, 480e-9))
 # The seeded runs read the duty-error pulses only, because mismatch turns the pulses' 19 mV at fref
 # into a reading far sooner than a 0.5 mV tone. Each
 # rejection is taken against the tone at twice the reference of the run without mismatch. The
@@ -51,7 +56,7 @@ SEGMENTS = (("none", 0.0, 30e-9), ("fundamental", 30e-9, 90e-9), ("pulses", 90e-
 # settle from the operating point.
 SEEDED_SEGMENTS = (("none", 0.0, 70e-9), ("pulses", 70e-9, 190e-9))
 TONES = {"fundamental": (TONE_V, 1, FUNDAMENTAL_DEG), "second": (TONE_V, 2, SECOND_DEG),
-         "step": (CODE_STEP_V, 2, SECOND_DEG)}
+         "step": (CODE_STEP_V, 2, SECOND_DEG), "largest": (LARGEST_V, 2, SECOND_DEG)}
 READ_S = 3 * PERIOD
 SETTLE_GAP = 20e-9
 # a tenth of a ladder step
@@ -243,15 +248,15 @@ def tone(time, wave, start, stop, harmonic):
     return spur.tone_amplitude(time[inside], wave[inside], REFERENCE_HZ, cycles, harmonic)
 
 
-def simulate(folder, corner, deck, name, save=(), includes=()):
+def simulate(folder, corner, deck, name, save=(), includes=(), steps=STEPS):
     """Run a deck at the first step that the solver gets through."""
-    for attempt, step in enumerate(STEPS):
+    for attempt, step in enumerate(steps):
         body, stop = deck(corner.vdd, step)
         label = name if attempt == 0 else f"{name}_retry{attempt}"
         try:
             return spice.simulate(body, folder, label, stop, save=save, corner_name=corner.name, includes=includes)
         except spice.SpiceError as error:
-            if "timestep too small" not in str(error).lower() or step == STEPS[-1]:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
                 raise
             print(f"{name}: the solver gave up at {step * 1e12:g} ps steps, running again", flush=True)
 
@@ -273,7 +278,7 @@ def main(corner_name=None):
     folder = run_folder("envdet", corner.name)
     vdd = corner.vdd
     print(f"envdet bench at {corner.name}: {1e3 * TONE_V:g} mV tones at fref and 2 fref, duty-error pulses, "
-          f"a {1e3 * CODE_STEP_V:g} mV tone at 2 fref, vc at {VC_LEVEL:g} V", flush=True)
+          f"{1e3 * CODE_STEP_V:g} and {1e3 * LARGEST_V:g} mV tones at 2 fref, vc at {VC_LEVEL:g} V", flush=True)
 
     # run the block with en high over the segments
     run = simulate(folder, corner, on_deck, "envdet_on", save=["v(ved)", "v(vc)", "v(divi)"])
@@ -287,27 +292,32 @@ def main(corner_name=None):
     amplitudes = {"fundamental": tone(time, vc, *segment["fundamental"], 1),
                   "second": tone(time, vc, *segment["second"], 2),
                   "step": tone(time, vc, *segment["step"], 2),
+                  "largest": tone(time, vc, *segment["largest"], 2),
                   "pulses": tone(time, vc, *segment["pulses"], 1),
                   "pulses_third": tone(time, vc, *segment["pulses"], 3)}
-    print(f"  vc carried {1e3 * amplitudes['fundamental']:.3f} mV at fref, {1e3 * amplitudes['second']:.3f} and "
-          f"{1e3 * amplitudes['step']:.3f} mV at 2 fref, and pulses of {1e3 * amplitudes['pulses']:.2f} mV at fref "
-          f"and {1e3 * amplitudes['pulses_third']:.2f} mV at 3 fref", flush=True)
+    print(f"  vc carried {1e3 * amplitudes['fundamental']:.3f} mV at fref, {1e3 * amplitudes['second']:.3f}, "
+          f"{1e3 * amplitudes['step']:.3f} and {1e3 * amplitudes['largest']:.3f} mV at 2 fref, and pulses of "
+          f"{1e3 * amplitudes['pulses']:.2f} mV at fref and {1e3 * amplitudes['pulses_third']:.2f} mV at 3 fref",
+          flush=True)
     if abs(amplitudes["fundamental"] / amplitudes["second"] - 1) > EQUAL_SHARE:
         raise measure.MeasureError("the tones at fref and 2 fref on vc differ by more than 5 %")
-    if abs(amplitudes["step"] / CODE_STEP_V - 1) > EQUAL_SHARE:
-        raise measure.MeasureError(f"the code step's tone on vc is {1e3 * amplitudes['step']:.3f} mV, "
-                                   f"not {1e3 * CODE_STEP_V:g}")
+    for name in ("step", "largest"):
+        if abs(amplitudes[name] / TONES[name][0] - 1) > EQUAL_SHARE:
+            raise measure.MeasureError(f"the {name} tone on vc is {1e3 * amplitudes[name]:.3f} mV, "
+                                       f"not {1e3 * TONES[name][0]:g}")
 
     # reading of each ripple against the second harmonic
     tones_db, pulses_db = rejections(found)
     gain = (found["second"] - found["none"]) / amplitudes["second"]
     steps = ladder_steps(found["none"], found["step"], vdd)
     band = vdd * LADDER_SHARE
+    top = vdd * TOP_SHARE
     settle = max(settle_time(time, ved, *segment["second"], band), settle_time(time, ved, *segment["step"], band))
     edges = measure.crossings(time, run.waves["v(divi)"], vdd / 2, "rise")
     lag = float(np.median((edges - FIRST_EDGE_S) % PERIOD)) if edges.size else math.nan
     print(f"  tone {tones_db:.2f} dB, pulses {pulses_db:.2f} dB, gain {gain:.1f} mV/mV, "
-          f"{steps:.2f} ladder steps for the code step; {cpu_minutes():.2f} CPU-minutes so far", flush=True)
+          f"{steps:.2f} ladder steps for the code step, the largest ripple {(top - found['largest']) / band:.2f} "
+          f"steps below the top; {cpu_minutes():.2f} CPU-minutes so far", flush=True)
 
     # run it again with en low for the leakage
     off = simulate(folder, corner, off_deck, "envdet_off")
@@ -339,6 +349,9 @@ def main(corner_name=None):
     print(f"sch_ed_code_step_mv = {1e3 * (found['step'] - found['none']):.2f}")
     print(f"sch_ed_steps_per_code_step = {steps:.2f}")
     print(f"sch_ed_ved_none_mv = {1e3 * found['none']:.2f}")
+    print(f"sch_ed_ved_largest_mv = {1e3 * found['largest']:.2f}")
+    print(f"sch_ed_ladder_top_mv = {1e3 * top:.2f}")
+    print(f"sch_ed_largest_steps_below_top = {(top - found['largest']) / band:.2f}")
     print(f"sch_ed_settle_ns = {1e9 * settle:.1f}")
     print(f"sch_ed_pulse_fund_mv = {1e3 * amplitudes['pulses']:.3f}")
     print(f"sch_ed_divi_lag_ps = {1e12 * lag:.1f}")
