@@ -14,6 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kasro.limits.toml"
+CROSSINGS = ROOT / "signoff" / "crossings.toml"
 TOP_LEVEL = {"kasro.sp"}
 
 # Lines that void a run, as ngspice words them
@@ -37,19 +38,40 @@ class Corner:
     params: dict
 
 
+def read_corners(path):
+    try:
+        entries = tomllib.loads(Path(path).read_text())["corner"]
+        return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                      dict(entry.get("params", {})))
+                for entry in entries}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SpiceError(f"can't read the corners of {path}: {error!r}") from None
+
+
 def corners():
-    return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                  dict(entry.get("params", {})))
-            for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    return read_corners(LIMITS)
+
+
+def crossings():
+    """The range crossings, which may not reuse a name of the limits."""
+    found = read_corners(CROSSINGS)
+    shadowed = sorted(set(found) & set(corners()))
+    if shadowed:
+        raise SpiceError(f"{CROSSINGS.name} redefines the limits' corner {', '.join(shadowed)}")
+    return found
 
 
 def corner(name=None):
-    """The corner that signoff set, or the one named, from the locked limits."""
+    """The corner that signoff set, or the one named, from the locked limits and then the crossings."""
     name = name or os.environ.get("SIGNOFF_CORNER") or "tt"
     found = corners()
-    if name not in found:
-        raise SpiceError(f"unknown corner {name!r}; the limits define {', '.join(found)}")
-    return found[name]
+    if name in found:
+        return found[name]
+    extra = crossings()
+    if name not in extra:
+        raise SpiceError(f"unknown corner {name!r}; the limits define {', '.join(found)} "
+                         f"and the crossings {', '.join(extra)}")
+    return extra[name]
 
 
 def spiceinit():
