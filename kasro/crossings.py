@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import queue
 import subprocess
 import sys
@@ -51,38 +52,35 @@ def failure_line(text):
 
 
 def run_one(bench, crossing, core, folder, revision):
-    command = [sys.executable, "-m", "kasro.bench", bench, "--corner", crossing]
-    pinned = ["taskset", "-c", str(core), *command]
+    command = ["python3", "-m", "kasro.bench", bench, "--corner", crossing]
+    path = record_path(folder, crossing, bench)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    out_path, err_path = path.with_suffix(".out"), path.with_suffix(".err")
     started = time.time()
-    before = _children_cpu()
-    try:
-        done = subprocess.run(pinned, cwd=spice.ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
-        code, out, err = done.returncode, done.stdout, done.stderr
-    except subprocess.TimeoutExpired as expired:
-        code = None
-        out = expired.stdout.decode(errors="replace") if isinstance(expired.stdout, bytes) else (expired.stdout or "")
-        err = f"bench {bench} failed: timed out after {TIMEOUT_S / 60:.0f} minutes"
+
+    # wait for the child by its pid, so that its CPU time is its own and not the other core's
+    with open(out_path, "w") as out_file, open(err_path, "w") as err_file:
+        child = subprocess.Popen(["taskset", "-c", str(core), sys.executable, *command[1:]], cwd=spice.ROOT,
+                                 stdout=out_file, stderr=err_file, text=True)
+        alarm = threading.Timer(TIMEOUT_S, child.kill)
+        alarm.start()
+        _, status, usage = os.wait4(child.pid, 0)
+        alarm.cancel()
+        child.returncode = os.waitstatus_to_exitcode(status)
+    out, err = out_path.read_text(), err_path.read_text()
+    code = child.returncode
+    if code < 0:
+        err += f"\nbench {bench} failed: stopped by signal {-code}, the {TIMEOUT_S / 60:.0f}-minute limit or a kill"
     record = {
-        "bench": bench, "crossing": crossing, "commit": revision, "core": core,
-        "command": " ".join(["python3", "-m", "kasro.bench", bench, "--corner", crossing]),
+        "bench": bench, "crossing": crossing, "commit": revision, "core": core, "command": " ".join(command),
         "exit": code, "figures": spice.parse_values(out) if code == 0 else {},
         "failure": None if code == 0 else failure_line(err or out),
-        "wall_s": round(time.time() - started, 1), "cpu_min": round((_children_cpu() - before) / 60, 3),
-        "stdout": out, "stderr": err,
+        "wall_s": round(time.time() - started, 1), "cpu_min": round((usage.ru_utime + usage.ru_stime) / 60, 3),
     }
     if code == 0 and not record["figures"]:
         record["failure"] = f"bench {bench} printed no figure"
-    path = record_path(folder, crossing, bench)
-    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record, indent=1) + "\n")
     return record
-
-
-def _children_cpu():
-    import resource
-
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 def run_all(benches, names, cores, folder):
