@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/kasro.toml
 
-.PHONY: test unit signoff loop ring model track logic flow divider refiq envdet spur model-sweep tb-%
+.PHONY: test unit signoff loop ring model track logic flow divider refiq envdet spur model-sweep crossings wires tb-%
 
 # pytest, then the whole sign-off run, then the open items
 test: unit signoff
@@ -59,3 +59,33 @@ tb-%:
 # the reference spur over the trim codes and the mismatch seeds, at one corner
 spur:
 	$(PYTHON) -m kasro.bench spur --corner $(CORNER)
+
+# outside CI: each block's shortest bench at the range crossings, recorded in doc/crossings.rst
+CORES ?= 1,2
+crossings:
+	$(PYTHON) -m kasro.crossings run --cores $(CORES)
+	$(PYTHON) -m kasro.crossings doc
+
+# outside CI: the sign-off benches with 0.15 and 0.3 fF on every local net, recorded in doc/wires.rst.
+# WIRES_BENCH=track WIRES_CORNER=tt runs one bench at one corner and writes build/wires/wires.rst instead.
+# signoff's verdict is left aside here, since the open items fail it; a run that leaves no table still fails.
+WIRES_CPUS ?= 1,2
+WIRES_BENCH ?=
+WIRES_CORNER ?= tt
+WIRES := signoff/wires.toml
+wires:
+	@rev=$$(git describe --always --dirty --abbrev=7); \
+	for wires in single doubled; do \
+	  rm -rf build/wires/$$wires; \
+	  if [ -n "$(WIRES_BENCH)" ]; then \
+	    taskset -c $(WIRES_CPUS) signoff sim $(WIRES) $(WIRES_BENCH) --corner $(WIRES_CORNER) -D wires=$$wires --out build/wires/$$wires; \
+	  else \
+	    taskset -c $(WIRES_CPUS) signoff run $(WIRES) --only spec -D wires=$$wires -j $$(echo $(WIRES_CPUS) | tr ',' '\n' | wc -l) --out build/wires/$$wires; \
+	  fi; \
+	done; \
+	if [ -n "$(WIRES_BENCH)" ]; then \
+	  $(PYTHON) -m kasro.wires build/wires/single build/wires/doubled --bench $(WIRES_BENCH) --corner $(WIRES_CORNER) \
+	    --revision $$rev --command "make wires WIRES_BENCH=$(WIRES_BENCH) WIRES_CORNER=$(WIRES_CORNER)" --out build/wires/wires.rst; \
+	else \
+	  $(PYTHON) -m kasro.wires build/wires/single build/wires/doubled --revision $$rev; \
+	fi

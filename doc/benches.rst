@@ -35,9 +35,41 @@ Sweeps outside CI
 -----------------
 
 ``make model-sweep`` runs the tt transistor loop at steps of 5, 10 and 20 degrees each way
-(about four CPU-hours) and records ``step_error_pct`` in ``doc/model_sweep.rst``. The
-doubled-wire study and the runs at the range crossings are not built yet, and the open items
-list them.
+(about four CPU-hours) and records ``step_error_pct`` in ``doc/model_sweep.rst``.
+
+Range crossings
+~~~~~~~~~~~~~~~
+
+The range crossings are corners that the specification's ranges allow and the five sign-off
+corners leave out, such as slow transistors at 0.735 V and fast ones at 0.665 V. They are
+defined in ``signoff/crossings.toml`` in the limits' corner format, and every bench takes one
+by name, for example ``python3 -m kasro.bench ring --corner ss_cold_high_vdd``. signoff does
+not read that file, and a crossing may not reuse a name of the limits.
+
+``make crossings`` runs ``envdet``, ``refiq``, ``divider``, ``ring``, ``tb_bias``, ``tb_rcpd``,
+``track`` and ``refclk`` once at each crossing, one bench a core at a time on the cores that
+``CORES`` names (default ``1,2``). It keeps each run's record and output under
+``build/crossings``, and then writes ``doc/crossings.rst`` with every printed figure and each
+row's figure and margin. A run at all four crossings takes about 90 CPU-minutes, or about 45
+minutes on two cores. ``python3 -m kasro.crossings run --again`` runs only the pairs that have
+no record or whose run was killed, and ``python3 -m kasro.crossings doc`` writes the document
+again from the records.
+
+Doubled wires
+~~~~~~~~~~~~~
+
+``make wires`` runs every bench of the sign-off configuration at every corner twice, through
+the variant ``signoff/wires.toml``: once with ``-D wires=single``, which keeps 0.15 fF on every
+local net, and once with ``-D wires=doubled``, which sets 0.3 fF by a ``[spice]`` include that
+follows the corner's parameters. Each run is ``signoff run signoff/wires.toml --only spec``, so
+the planted faults are not run again. ``python3 -m kasro.wires`` then writes ``doc/wires.rst``
+with each row's figure and margin at both loads side by side. Each run costs about what the
+benches of a sign-off run cost, about 260 CPU-minutes by the table below, so the study takes
+about nine CPU-hours. Pin it with ``WIRES_CPUS`` (default ``1,2``).
+
+To try the target on one bench at one corner, give ``WIRES_BENCH`` and ``WIRES_CORNER``, for
+example ``make wires WIRES_BENCH=track WIRES_CORNER=tt``. That runs ``signoff sim`` for the
+bench alone and writes ``build/wires/wires.rst`` in place of the document.
 
 Continuous integration
 ----------------------

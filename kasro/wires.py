@@ -1,0 +1,182 @@
+"""Doubled-wire study report"""
+
+import argparse
+import csv
+import math
+import subprocess
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+from . import spice
+
+CONFIG = spice.ROOT / "signoff" / "kasro.toml"
+DOC = spice.ROOT / "doc" / "wires.rst"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+
+
+class WireError(RuntimeError):
+    """Bad input, or a run that left no usable table."""
+
+
+def read_rows():
+    found = []
+    for path in (spice.LIMITS, CONFIG):
+        try:
+            found += tomllib.loads(path.read_text()).get("spec", [])
+        except (OSError, ValueError) as error:
+            raise WireError(f"can't read the rows of {path}: {error}") from None
+    return found
+
+
+def margin(value, row):
+    """Distance to the nearer bound, negative outside; None for a row with neither."""
+    found = []
+    if "min" in row:
+        found.append(value - float(row["min"]))
+    if "max" in row:
+        found.append(float(row["max"]) - value)
+    return min(found) if found else None
+
+
+def read_values(folder):
+    """(row, corner) -> value from the spec/values.csv that signoff left in a run folder."""
+    path = Path(folder) / "spec" / "values.csv"
+    try:
+        with open(path, newline="") as stream:
+            lines = list(csv.reader(stream))
+    except OSError as error:
+        raise WireError(f"no table {path}: {error.strerror}") from None
+    if not lines or lines[0][:3] != ["row", "where", "value"]:
+        raise WireError(f"{path} does not start with signoff's row, where, value columns")
+    values = {}
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            value = float(line[2])
+        except (IndexError, ValueError):
+            raise WireError(f"{path} line {number}: can't read {line!r}") from None
+        if not math.isfinite(value):
+            raise WireError(f"{path} line {number}: {line[2]} is no figure")
+        values[line[0], line[1]] = value
+    return values
+
+
+def expected(rows, benches=None, corners=None):
+    """(row, corner) pairs that the run should have measured."""
+    pairs = []
+    for row in rows:
+        bench = str(row.get("figure", "")).partition(".")[0]
+        if benches and bench not in benches:
+            continue
+        for name in row.get("corners", CORNERS):
+            if not corners or name in corners:
+                pairs.append((row, name))
+    return pairs
+
+
+def cell(value, row):
+    if value is None:
+        return "no figure", ""
+    found = margin(value, row)
+    if found is None:
+        return f"{value:.4g}", ""
+    return f"{value:.4g}", f"{found:+.3g}" + ("" if found >= 0 else " MISSED")
+
+
+def view(row):
+    """schematic, model and the like, as the row's description opens; a dash where it names none."""
+    opening = str(row.get("about", "")).split(":")[0]
+    return opening if ("schematic" in opening or "model" in opening) and len(opening) < 40 else "-"
+
+
+def limit_text(row):
+    parts = [f"{word} {row[word]:g}" for word in ("min", "max") if word in row]
+    return " ".join(parts + [row.get("unit", "")]).strip()
+
+
+def rst_table(header, lines):
+    widths = [max(len(str(item)) for item in column) for column in zip(header, *lines)]
+    rule = " ".join("=" * width for width in widths)
+    text = [rule, " ".join(str(item).ljust(width) for item, width in zip(header, widths)).rstrip(), rule]
+    text += [" ".join(str(item).ljust(width) for item, width in zip(line, widths)).rstrip() for line in lines]
+    return "\n".join(text + [rule]) + "\n"
+
+
+def commit():
+    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=spice.ROOT,
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise WireError(f"git describe failed: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
+def write(single, doubled, out, command, revision, benches=None, corners=None):
+    """The document; returns the number of rows and corners with no figure in either run."""
+    rows = read_rows()
+    base, wide = read_values(single), read_values(doubled)
+    pairs = expected(rows, benches, corners)
+    if not pairs:
+        raise WireError("no row is measured by the benches and corners asked for")
+    lines, missing = [], 0
+    for row, name in pairs:
+        before, after = base.get((row["name"], name)), wide.get((row["name"], name))
+        missing += before is None or after is None
+        shift = f"{after - before:+.3g}" if None not in (before, after) else ""
+        stretch = " (stretch)" if row.get("stretch") else ""
+        lines.append([row["name"] + stretch, name, view(row), limit_text(row), *cell(before, row), *cell(after, row),
+                      shift])
+    scope = "every bench of the sign-off configuration at every corner"
+    if benches or corners:
+        scope = f"the bench {', '.join(benches or ['(all)'])} at {', '.join(corners or CORNERS)} only"
+    text = ["Doubled wires", "=============", "",
+            ".. This file is generated by python3 -m kasro.wires from the tables of make wires.",
+            "   Run make wires again rather than edit it.", "",
+            f"Every local net carries ``{{cw}}`` to vss, 0.15 fF at each sign-off corner. This study runs {scope} "
+            f"twice through the variant ``signoff/wires.toml``, once with ``-D wires=single`` (0.15 fF) and once "
+            f"with ``-D wires=doubled`` (0.3 fF), and sets each row's figure and margin side by side. The runs "
+            f"were made by ``{command}`` on commit {revision}. The View column says whether a figure comes from "
+            f"the schematic or the model, as the row's description in the limits opens.", "",
+            "A margin is the distance to the row's nearer bound, negative where the row is missed. A row with "
+            "no figure had none in that run, because its bench failed or printed none.", ""]
+    if missing:
+        text += [f"{missing} of the {len(pairs)} rows and corners have no figure in one run or both.", ""]
+    text.append(rst_table(["Row", "Corner", "View", "Limit", "0.15 fF", "Margin", "0.3 fF", "Margin", "Change"], lines))
+    wrapped = [textwrap.fill(line, 100, break_long_words=False, break_on_hyphens=False)
+               if len(line) > 100 and not line.startswith(("=", "..", " ")) else line for line in text]
+    Path(out).write_text("\n".join(wrapped).rstrip() + "\n")
+    return missing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kasro.wires",
+                                     description="Write the doubled-wire report from two signoff run folders.")
+    parser.add_argument("single", help="run folder of -D wires=single")
+    parser.add_argument("doubled", help="run folder of -D wires=doubled")
+    parser.add_argument("--out", default=str(DOC))
+    parser.add_argument("--command", default="make wires", help="the command that made the runs, for the document")
+    parser.add_argument("--revision", default=None, help="the commit that the runs ran on (default: the present one)")
+    parser.add_argument("--bench", default=None, help="only the rows of these benches, with commas between them")
+    parser.add_argument("--corner", default=None, help="only these corners, with commas between them")
+    args = parser.parse_args(argv)
+    try:
+        corners = args.corner.split(",") if args.corner else None
+        for name in corners or ():
+            if name not in CORNERS:
+                raise WireError(f"unknown corner {name}; the study runs {', '.join(CORNERS)}")
+        benches = args.bench.split(",") if args.bench else None
+        known = {str(row.get("figure", "")).partition(".")[0] for row in read_rows()}
+        for name in benches or ():
+            if name not in known:
+                raise WireError(f"unknown bench {name}; the rows name {', '.join(sorted(known))}")
+        print(f"reading {args.single} and {args.doubled}", flush=True)
+        missing = write(args.single, args.doubled, args.out, args.command, args.revision or commit(), benches, corners)
+    except (WireError, OSError) as error:
+        print(f"wires failed: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {args.out}" + (f"; {missing} rows and corners have no figure" if missing else ""), flush=True)
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+* Doubled wire load on every local net
+.param cw=0.3e-15
