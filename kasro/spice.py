@@ -62,11 +62,14 @@ def crossings():
 
 
 def corner(name=None):
-    """The corner that signoff set, or the one named, from the locked limits and then the crossings."""
+    """The corner that signoff set, from the locked limits, or the one named, from the limits and then the crossings."""
+    given = name
     name = name or os.environ.get("SIGNOFF_CORNER") or "tt"
     found = corners()
     if name in found:
         return found[name]
+    if not given:
+        raise SpiceError(f"unknown corner {name!r}; the limits define {', '.join(found)}")
     extra = crossings()
     if name not in extra:
         raise SpiceError(f"unknown corner {name!r}; the limits define {', '.join(found)} "

@@ -167,3 +167,9 @@ def test_command_line_refuses_unknown_names(capsys):
     assert "unknown bench spur" in capsys.readouterr().err
     assert crossings.main(["run", "--cores", "one"]) == 1
     assert "can't read the cores" in capsys.readouterr().err
+
+
+def test_signoff_sets_only_a_limits_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold_high_vdd")
+    with pytest.raises(spice.SpiceError, match="the limits define tt, ss_hot, ss_cold, ff_cold, ff_hot$"):
+        spice.corner()
