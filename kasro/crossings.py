@@ -259,8 +259,9 @@ def write(folder, out, benches, names):
     # rows
     text += ["Rows", "----", "",
              "Each figure is compared with the min or max of the row that it feeds in the limits or the project's "
-             "own rows. A margin is the distance to the nearer bound, negative where the row is missed. A row "
-             "that the limits hold at tt alone, and a stretch row, is printed and marked so.", ""]
+             "own rows. Each cell gives the figure and, in brackets, its margin, the distance to the nearer bound, "
+             "which is negative where the row is missed. A row that the limits hold at tt alone, and a stretch row, "
+             "is printed and marked so.", ""]
     lines = []
     for row in rows:
         line = [row["name"], f"``{row['bench']}.{row['figure_name']}``", limit_text(row)]
@@ -269,9 +270,9 @@ def write(folder, out, benches, names):
             if value is None:
                 line.append(f"MISSED, {word}")
             else:
-                verdict = "pass" if passed else "MISSED"
-                note = f" ({word})" if word else ""
-                line.append(f"{value:.4g}, {verdict}, margin {margin:+.3g}{note}")
+                verdict = "" if passed else " MISSED"
+                note = f" {word}" if word else ""
+                line.append(f"{value:.4g} ({margin:+.3g}){verdict}{note}")
         lines.append(line)
     text += ["Figures and margins by crossing (schematic):", ""]
     text.append(rst_table(["Row", "Figure", "Limit", *names], lines))
