@@ -50,10 +50,10 @@ not read that file, and a crossing may not reuse a name of the limits.
 ``track`` and ``refclk`` once at each crossing, one bench a core at a time on the cores that
 ``CORES`` names (default ``1,2``). It keeps each run's record and output under
 ``build/crossings``, and then writes ``doc/crossings.rst`` with every printed figure and each
-row's figure and margin. A run at all four crossings takes about 90 CPU-minutes, or about 45
-minutes on two cores. ``python3 -m kasro.crossings run --again`` runs only the pairs that have
-no record or whose run was killed, and ``python3 -m kasro.crossings doc`` writes the document
-again from the records.
+row's figure and margin. The run of commit 9b36dcf took 63.8 CPU-minutes at the four crossings,
+about 35 minutes on two cores, with three benches stopping early. ``python3 -m kasro.crossings
+run --again`` runs only the pairs that have no record or whose run was killed, and ``python3 -m
+kasro.crossings doc`` writes the document again from the records.
 
 Doubled wires
 ~~~~~~~~~~~~~

@@ -259,7 +259,7 @@ def write(folder, out, benches, names):
             record = records[name, bench]
             line.append(f"{record['cpu_min']:.2f}" if not record["failure"] else f"failed ({record['cpu_min']:.2f})")
         lines.append(line)
-    text += ["CPU-minutes of each run (schematic):", ""]
+    text += ["CPU-minutes of each run:", ""]
     text.append(rst_table(["Bench", "Block", *names], lines))
 
     # rows
