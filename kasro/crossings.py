@@ -237,8 +237,8 @@ def write(folder, out, benches, names):
 
     # crossings
     text += ["Crossings", "---------", "",
-             "The crossings are defined in ``signoff/crossings.toml``, in the limits' corner format, and any "
-             "bench takes one by name, for example ``python3 -m kasro.bench ring --corner ss_cold_high_vdd``.", ""]
+             "The crossings are defined in ``signoff/crossings.toml``, in the limits' corner format. You can run "
+             "any bench at one by name, for example ``python3 -m kasro.bench ring --corner ss_cold_high_vdd``.", ""]
     text.append(rst_table(["Crossing", "Process", "vdd (V)", "temp (C)", "rfac", "cfac", "cw (fF)"],
                           [[f"``{name}``", known[name].process, f"{known[name].vdd:g}", f"{known[name].temp:g}",
                             f"{known[name].params['rfac']:g}", f"{known[name].params['cfac']:g}",
