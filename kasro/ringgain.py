@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bands, measure, spice
+from . import bands, measure, ringdeck, spice
 from .reference import instance
 
 # held tuning voltages that fit a band's curve across the window
@@ -15,8 +15,11 @@ STOP = 3.0e-9
 TIME_STEPS = (2e-12, 1.6e-12)
 
 
-def deck(netlist_text, band, voltage, step):
-    """One band held at a tuning voltage, with the whole bias block and the ring's loads."""
+def deck(netlist_text, band, voltage, step, lines=""):
+    """One band held at a tuning voltage, with the whole bias block and the ring's loads.
+
+    lines is an .ic line that starts the ring's filtered bias lines at their operating point.
+    """
     bits = "\n".join(f"Vb{bit} band{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(5))
     bias_nets = {"en": "ben", "ibr": "ibr", "vdd": "vbias", "vss": "0"}
     for port in ("ibn", "ibp", "ib_tia", "ib_fd", "ib_ed", "vlo", "vmid", "vhi"):
@@ -37,15 +40,18 @@ def deck(netlist_text, band, voltage, step):
         "",
         "* divider, output buffer and retimer as the ring's loads",
         "Xdiv ck vld ck2 vld 0 div_tspc2", "Cck2 ck2 0 2f", "Cobuf ck 0 1f", "Cretime ck 0 2f",
+        "",
+        "* filtered bias lines at their operating point, since they settle over microseconds",
+        lines,
         f".tran {step:g} {STOP:g} 0 {step:g}"])
 
 
-def held_rate(folder, netlist_text, corner, band, voltage):
+def held_rate(folder, netlist_text, corner, band, voltage, lines=""):
     """Frequency in Hz of a band held at voltage, over an even number of cycles after settling, and the steps taken."""
     name = f"ring_band{band:02d}_{voltage * 1e3:.0f}mv"
     for step in TIME_STEPS:
         try:
-            run = spice.simulate(deck(netlist_text, band, voltage, step), folder, name, STOP, save=["v(ck)"],
+            run = spice.simulate(deck(netlist_text, band, voltage, step, lines), folder, name, STOP, save=["v(ck)"],
                                  corner_name=corner.name)
             break
         except spice.SpiceError as error:
@@ -93,10 +99,12 @@ def eight_gigahertz(folder, netlist_text, corner):
     """The 8 GHz band that the loop picks, its lock point, the ring's gain there and the steps run."""
     folder = Path(folder)
     held = {}
+    lines = ringdeck.line_levels(folder, corner.name, None)
 
     def sweep_of(band):
         if band not in held:
-            held[band] = HeldBand(band, lambda code, voltage: held_rate(folder, netlist_text, corner, code, voltage))
+            held[band] = HeldBand(band, lambda code, voltage: held_rate(folder, netlist_text, corner, code, voltage,
+                                                                         lines))
         return held[band]
 
     found, point, _ = bands.lock_band(sweep_of, corner.name)

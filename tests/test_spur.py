@@ -330,7 +330,7 @@ def test_replay_reads_equally_spaced_means_up_to_its_end():
     assert np.diff([end for _, end in times]) == pytest.approx([spur_bench.READ_SPACING] * (len(times) - 1))
     print("a short run on from an unsettled code gives only the means that fit")
     short = [when for pair in spur_bench.read_times(spur_bench.EXTRA_WAIT) for when in pair]
-    assert short == pytest.approx([4e-9, 8e-9, 12e-9, 16e-9])
+    assert short == pytest.approx([2e-9, 6e-9, 8e-9, 12e-9])
     values = {f"ved_{index}_v": 0.1 + 0.01 * index for index in range(4)}
     assert spur_bench.replay_samples(values, 56e-9, "replay") == pytest.approx([0.1, 0.11, 0.12, 0.13])
     del values["ved_2_v"]
@@ -527,12 +527,12 @@ def test_search_steps_toward_the_smaller_current_where_the_slope_vanishes():
 
 def test_held_deck_leaves_out_the_loads_and_their_start():
     corner = spice.corner("tt")
-    start = [".ic v(xbias.ng)=0.25", ".ic v(xlpf.vc1)=0.3", ".ic v(vt)=0.3", ".ic v(xenvdet.a1)=0.2", ".ic v(vtrim0)=0"]
+    start = [".ic v(xbias.ng)=0.25", ".ic v(xlpf.vc1)=0.3", ".ic v(vt)=0.3", ".ic v(ed_a)=0.2", ".ic v(vtrim0)=0"]
     deck, _ = spur_bench.held_deck(block_netlist(), corner, 5, 0.1, 1e-9, 0.35, 10e-12, start)
     lines = deck.splitlines()
     assert ".ic v(xbias.ng)=0.25" in lines and ".ic v(vtrim0)=0" in lines
-    assert not any(line.startswith(".ic v(" + node) for line in lines for node in ("xlpf", "vt)", "xenvdet"))
-    assert not any(line.startswith(("Xlpf", "Xenvdet", "Nring_vt")) for line in lines)
+    assert not any(line.startswith(".ic v(" + node) for line in lines for node in ("xlpf", "vt)", "ed_a"))
+    assert not any(line.startswith(("Xlpf", "Xenvdet", "Nring_vt", "Ced_in")) for line in lines)
 
 
 # final value of a settling exponential
@@ -590,3 +590,71 @@ def test_final_value_refuses_a_wave_that_does_not_settle_or_a_bad_input(case):
     tolerance = -1.0 if case == "tolerance" else 0.5e-3
     with pytest.raises(measure.MeasureError):
         settling.final_value(samples, tolerance)
+
+
+# replay loads, warm-up and reading times
+
+DETECTOR = """.subckt rcpd refi divi divib divq divqb vdd vss
+Nqa v0 divq ni vss nmos_lvt l=20n nfin=2
+Nqb v0b divqb ni vss nmos_lvt l=20n nfin=2
+Nqc v0b divq nib vss nmos_lvt l=20n nfin=3
+Nqd v0 divqb nib vss nmos_lvt l=20n nfin=2
+Npa v0 divib pq vdd pmos_lvt l=20n nfin=3
+Npb v0b divi pq vdd pmos_lvt l=20n nfin=5
+Nsw tail refi vss vss nmos_lvt l=20n nfin=7
+.ends rcpd
+"""
+
+
+def test_replay_loads_each_phase_with_the_detector_gates():
+    print("a detector with 5 fins on divq, 4 on divqb, 3 on divib and 5 on divi gives one load a phase")
+    loads = spur_bench.detector_gate_loads(DETECTOR)
+    assert sorted(loads) == sorted(["Nload_divq_nmos_lvt 0 divq 0 0 nmos_lvt l=20n nfin=5",
+                                    "Nload_divqb_nmos_lvt 0 divqb 0 0 nmos_lvt l=20n nfin=4",
+                                    "Nload_divib_pmos_lvt vdd divib vdd vdd pmos_lvt l=20n nfin=3",
+                                    "Nload_divi_pmos_lvt vdd divi vdd vdd pmos_lvt l=20n nfin=5"])
+    print("a detector without divib, one without fins, and no detector are refused")
+    with pytest.raises(spice.SpiceError, match="divib"):
+        spur_bench.detector_gate_loads(DETECTOR.replace("divib pq", "divi pq"))
+    with pytest.raises(spice.SpiceError, match="fins"):
+        spur_bench.detector_gate_loads(DETECTOR.replace("nfin=5", "nf=5"))
+    with pytest.raises(spice.SpiceError, match="rcpd"):
+        spur_bench.detector_gate_loads(DETECTOR.replace("rcpd", "other"))
+
+
+def test_replay_deck_carries_the_detector_gates():
+    corner = spice.corner("tt")
+    period = 0.35 + 0.001 * np.sin(2 * np.pi * np.arange(spur_bench.REPLAY_POINTS) / spur_bench.REPLAY_POINTS)
+    deck, _ = spur_bench.envelope_deck(block_netlist(), corner, 5, period, 10e-6, 1e-9, 24e-9)
+    phases = [line.split()[2] for line in deck.splitlines() if line.startswith("Nload_")]
+    assert sorted(phases) == sorted(spur_bench.PHASES)
+
+
+def test_second_warm_up_runs_on_from_the_first():
+    corner = spice.corner("tt")
+    print("the first warm-up ramps the sine up from zero over 40 periods")
+    lines, stop = spur_bench.warmup_lines(block_netlist(), corner, 5, 0.2)
+    assert stop == pytest.approx(spur_bench.WARM_CYCLES * spur_bench.PERIOD)
+    assert any(line.startswith("Bsine") and "0.2*sin(" in line and "(1 - exp(" in line for line in lines)
+    print("the second starts where the first left every node, its amplitude moving from 0.2 to 0.7 V")
+    state = [".ic v(xrefiq.zi)=0.35", ".ic v(ref)=0"]
+    lines, stop = spur_bench.warmup_lines(block_netlist(), corner, 5, 0.7, (0.2, state))
+    assert stop == pytest.approx(spur_bench.WARM_ON_CYCLES * spur_bench.PERIOD)
+    assert stop < spur_bench.WARM_CYCLES * spur_bench.PERIOD
+    sine = next(line for line in lines if line.startswith("Bsine"))
+    assert "(0.7 + -0.5*exp(" in sine
+    assert all(line in lines for line in state)
+    for waits in (spur_bench.WARM_CYCLES, spur_bench.WARM_ON_CYCLES):
+        assert float(waits).is_integer()
+
+
+def test_every_replay_length_keeps_whole_periods_and_equal_spacing():
+    for wait in (spur_bench.FIRST_WAIT, spur_bench.CODE_WAIT, spur_bench.SAME_CODE_WAIT, spur_bench.EXTRA_WAIT):
+        assert wait / spur_bench.PERIOD == pytest.approx(round(wait / spur_bench.PERIOD))
+        assert len(spur_bench.read_times(wait)) == spur_bench.READ_SAMPLES or wait == spur_bench.EXTRA_WAIT
+    extra = spur_bench.EXTRA_WAIT / spur_bench.READ_SPACING
+    assert extra == pytest.approx(round(extra))
+    print("a run on continues the means at the same spacing")
+    ends = [end for _, end in spur_bench.read_times(spur_bench.CODE_WAIT)]
+    ends += [spur_bench.CODE_WAIT + end for _, end in spur_bench.read_times(spur_bench.EXTRA_WAIT)]
+    assert np.diff(ends) == pytest.approx([spur_bench.READ_SPACING] * (len(ends) - 1))

@@ -4,10 +4,11 @@ import contextlib
 import os
 import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 
-from .. import measure, mismatch, ringgain, settling, spice, spur
+from .. import measure, mismatch, ringdeck, ringgain, settling, spice, spur
 from ..bench import run_folder
 from ..reference import AMPLITUDES, EDGE_CYCLES, PERIOD, REF_LOAD, REFERENCE_HZ, instance, ports, reference_delay
 from ..usage import cpu_minutes
@@ -51,9 +52,12 @@ SETTLED_UV = 50.0
 # refiq's warm-up: its duty integrators settle on a sine that rises with a 4 ns time constant
 WARM_CYCLES = 40
 WARM_RAMP = 4e-9
+# At tt the settled integrators of one seed lay within 0.6 mV at the two amplitudes, so the second
+# amplitude runs on from the first's settled state, with the amplitude moving over WARM_RAMP.
+WARM_ON_CYCLES = 16
 
 # nodes of the filter and the loads on vc, which the held runs leave out
-LOAD_NODES = re.compile(r"\.ic v\((xlpf\.|xenvdet\.|ved\)|ib_envdet\)|vt\)|ring_|track_)")
+LOAD_NODES = re.compile(r"\.ic v\((xlpf\.|ed_|ib_envdet\)|vt\)|ring_|track_)")
 
 # start of a seed without an operating point: every source ramps up from zero with the filter held
 RAMP_TIME = 20e-9
@@ -67,22 +71,28 @@ RAMP_LEAST = 150e-9
 # code left, so only the change settles. The four strobes follow in a short run of their own,
 # because the comparator needs 5 ps steps.
 REPLAY_POINTS = 32
-# ved settles with a slow pole of about 25 ns at tt, so its end is read from the last three of four
-# means spaced READ_SPACING apart. At tt, 56 ns after a code change and 72 ns after the operating
-# point gave every code within 2.3 mV of a 120 ns wait.
+# ved's end is read from the last three of four means spaced READ_SPACING apart. At tt, 72 ns
+# after the operating point gave every code within 2.3 mV of a 120 ns wait. After a code change
+# ved settled with about 7 ns at tt, so CODE_WAIT leaves the fast sections 10 ns before the first
+# mean. A replay that starts where the same code left it at the other amplitude moves only by the
+# change of amplitude, a few tenths of a millivolt at tt.
 FIRST_WAIT = 72e-9
-CODE_WAIT = 56e-9
-READ_SPACING = 8e-9
+CODE_WAIT = 32e-9
+SAME_CODE_WAIT = 24e-9
+READ_SPACING = 6e-9
 READ_SAMPLES = 4
 READ_MEAN = 4e-9
 READ_TOLERANCE = 2e-3
-# A code whose samples do not lie on one exponential runs on for EXTRA_WAIT, at most EXTRA_COUNT times.
-EXTRA_WAIT = 16e-9
+# A code whose samples do not lie on one exponential runs on for EXTRA_WAIT, at most EXTRA_COUNT
+# times. It is a whole number of periods and of READ_SPACING, so the means stay equally spaced.
+EXTRA_WAIT = 12e-9
 EXTRA_COUNT = 3
 # The synchronous envelope detector's switching stalled the solver at 20 ps with either rule, and
 # with Gear's at 10 ps and 8 ps at tt. The trapezoidal rule at 10 ps ran about 200 ns before it
-# stalled, so a code's run falls back to 5 ps alone.
-ENVELOPE_ATTEMPTS = (("trap", 10e-12), ("trap", 5e-12), ("trap", 2.5e-12))
+# stalled, so a code's run falls back to 5 ps alone. At ff_cold one replay stalled at 10, 5 and
+# 2.5 ps with the trapezoidal rule, and the same deck ran at 1 ps, so the rules alternate before that.
+ENVELOPE_ATTEMPTS = (("trap", 10e-12), ("trap", 5e-12), ("gear", 5e-12), ("trap", 2.5e-12), ("gear", 2.5e-12),
+                     ("trap", 1e-12))
 # vc's start, which takes the code's own first point in place of the previous code's last
 REPLAY_INPUT = re.compile(r"\.ic v\(vc\)=")
 STROBES = 4
@@ -91,6 +101,7 @@ QUANTIZER_STEPS = (5e-12, 2.5e-12)
 
 # edges of the divider sources ahead of the output inverters
 EDGE_TIME = 25e-12
+PHASES = ("divi", "divib", "divq", "divqb")
 
 PHASE_DRIVE = """
 .subckt phase_drive ri rq divi divib divq divqb vdd vss
@@ -268,10 +279,16 @@ def circuit(netlist_text, corner, seed, amplitude, delays, starts, stop, target,
               "Vtia vc_tia vc 0"]
     if loads:
         lines += ["Xlpf vc vt 0 lpf",
+                  "",
+                  "* envelope detector's input coupling, input device gate and bias leg in its place",
+                  "* The detector's own response is read in the replays, and in this deck it cost a third",
+                  "* of every step.",
+                  "Ced_in vc ed_a {40f*cfac}",
+                  "Red_a ed_a 0 {1meg*rfac}",
+                  "Ned_in 0 ed_a 0 0 nmos_lvt l=20n nfin=8",
                   "Vib_ed ib_ed ib_envdet 0",
-                  place(netlist_text, "envdet", seed, "envdet", nets | {"vc": "vc", "divi": "divi", "divq": "divq",
-                                                                         "en": "one", "ib": "ib_envdet", "ved": "ved"}),
-                  "Cved ved 0 2f",
+                  "Ned_sw ib_envdet one ed_nb 0 nmos_slvt l=20n nfin=4",
+                  "Ned_nb ed_nb ed_nb 0 0 nmos_lvt l=40n nfin=4",
                   "",
                   "* tuning inputs of the ring and the centring path on vt",
                   "* copies of the ring's Nvn, Rvn and Nvsw",
@@ -283,7 +300,8 @@ def circuit(netlist_text, corner, seed, amplitude, delays, starts, stop, target,
                   f"Btrack_drain track_drain 0 V={supply}-0.2" if ramp else f"Vtrack_drain track_drain 0 {vdd - 0.2:g}",
                   "Itrack track_tail 0 20n"]
     else:
-        lines += ["* the envelope detector's bias input in place of the detector", "Nib_ed ib_ed ib_ed 0 0 nmos_lvt l=40n nfin=4"]
+        lines += ["* the envelope detector's bias leg in place of the detector",
+                  "Ned_sw ib_ed one ed_nb 0 nmos_slvt l=20n nfin=4", "Ned_nb ed_nb ed_nb 0 0 nmos_lvt l=40n nfin=4"]
     if held:
         lines += ["", "* filter held at the lock point", f"Vvc vc 0 {target:.6g}"]
     return lines
@@ -382,18 +400,43 @@ def ramp_start(folder, netlist_text, corner, seed, target, seeded):
     return [line for line in lines if not re.match(r"\.ic v\((vc|vt|xlpf\.vc1)\)=", line)]
 
 
-def refiq_warmup(folder, netlist_text, corner, seed, amplitude, seeded):
-    """.ic lines of refiq's own nodes after its duty integrators have settled on the sine.
+def refiq_warmup(folder, netlist_text, corner, seed, amplitude, seeded, before=None):
+    """.ic lines of refiq's own nodes after its duty integrators have settled on the sine, and of every node.
 
     The integrators settle with a time constant of up to about 10 reference cycles, far longer
     than the held and ripple runs, so they settle once per seed and amplitude in a run of refiq
     alone, which ends on a whole reference period, and every later run starts from there.
+    before, a pair of an amplitude and the .ic lines of every node where its warm-up ended,
+    starts a shorter run from there in place of the operating point.
     """
+    lines, stop = warmup_lines(netlist_text, corner, seed, amplitude, before)
+    for attempt, (method, step) in enumerate(ATTEMPTS):
+        body = "\n".join(lines + [f".option method={method}", f".tran {step:g} {stop:g} 0 {step:g}"])
+        name = f"warmup{'_on' if before else ''}{'' if attempt == 0 else f'_retry{attempt}'}"
+        try:
+            found = node_state(folder, name, body, stop, seeded, corner)
+            break
+        except spice.SpiceError:
+            if attempt == len(ATTEMPTS) - 1:
+                raise
+            print(f"{folder.name}: refiq's warm-up gave up at {step * 1e12:g} ps steps, running again", flush=True)
+    return [line for line in found if line.startswith(".ic v(xrefiq.")], found
+
+
+def warmup_lines(netlist_text, corner, seed, amplitude, before=None):
+    """Lines of refiq's warm-up deck and its stop time, from the operating point or from before."""
     nets = {"vdd": "vdd", "vss": "0"}
-    stop = WARM_CYCLES * PERIOD
-    lines = ["* supply, enable and a sine whose amplitude ramps up, so its start kicks no duty error into the integrators",
-             f"Vdd vdd 0 {corner.vdd:g}", f"Ven en 0 {corner.vdd:g}",
-             f"Bsine ref_source 0 V={amplitude:g}*sin({2 * np.pi * REFERENCE_HZ:.9g}*time)*(1 - exp(-time/{WARM_RAMP:g}))",
+    omega = f"{2 * np.pi * REFERENCE_HZ:.9g}"
+    if before:
+        stop = WARM_ON_CYCLES * PERIOD
+        level = f"({amplitude:g} + {before[0] - amplitude:g}*exp(-time/{WARM_RAMP:g}))"
+        source = ["* supply, enable and the sine, its amplitude moving from the settled one",
+                  f"Bsine ref_source 0 V={level}*sin({omega}*time)"]
+    else:
+        stop = WARM_CYCLES * PERIOD
+        source = ["* supply, enable and a sine whose amplitude ramps up, so its start kicks no duty error into the integrators",
+                  f"Bsine ref_source 0 V={amplitude:g}*sin({omega}*time)*(1 - exp(-time/{WARM_RAMP:g}))"]
+    lines = [source[0], f"Vdd vdd 0 {corner.vdd:g}", f"Ven en 0 {corner.vdd:g}", source[1],
              "Rref ref_source ref 50", REF_LOAD,
              place(netlist_text, "refiq", seed, "refiq", nets | {port: port for port in
                                                                   ("ref", "en", "refi", "refib", "refq", "refqb", "clk")}),
@@ -401,16 +444,9 @@ def refiq_warmup(folder, netlist_text, corner, seed, amplitude, seeded):
              "Nload_refi 0 refi 0 0 nmos_lvt l=20n nfin=2", "Nload_refib 0 refib 0 0 nmos_lvt l=20n nfin=2",
              "Nload_refq vdd refq vdd vdd pmos_lvt l=20n nfin=3", "Nload_refqb vdd refqb vdd vdd pmos_lvt l=20n nfin=3",
              "Cclk clk 0 3f"]
-    for attempt, (method, step) in enumerate(ATTEMPTS):
-        body = "\n".join(lines + [f".option method={method}", f".tran {step:g} {stop:g} 0 {step:g}"])
-        try:
-            found = node_state(folder, f"warmup{'' if attempt == 0 else f'_retry{attempt}'}", body, stop, seeded, corner)
-            break
-        except spice.SpiceError:
-            if attempt == len(ATTEMPTS) - 1:
-                raise
-            print(f"{folder.name}: refiq's warm-up gave up at {step * 1e12:g} ps steps, running again", flush=True)
-    return [line for line in found if line.startswith(".ic v(xrefiq.")]
+    if before:
+        lines += ["* every node where the settled warm-up ended", *before[1]]
+    return lines, stop
 
 
 def initial_lines(start, warm):
@@ -528,9 +564,10 @@ def second_phase(middle, currents, slopes):
 def find_lock_phases(folder, netlist_text, corner, seed, amplitude, delay, target, seeded, start, warm, guess=None):
     """Each code's lock phase in degrees after refi's edge, the slope there in A per degree, and the held currents.
 
-    guess gives the lock phases and slopes of the case before at the same amplitude. One held run
-    at their mean phase then serves, where every code's current there, over its guessed slope,
-    puts its lock within BRACKET_DEG; otherwise the search goes on from a second held phase.
+    guess gives the lock phases and slopes of the same seed at the other amplitude, or of the case
+    before at the same amplitude. One held run at their mean phase then serves, where every code's
+    current there, over its guessed slope, puts its lock within BRACKET_DEG; otherwise the search
+    goes on from a second held phase.
     """
     table = {}
 
@@ -610,6 +647,34 @@ def measured_phase(values, name, code):
     return 360.0 * (lag - round(lag))
 
 
+def detector_gate_loads(netlist_text):
+    """FinFETs whose gates load each divider phase as the detector's switches do, one for each phase and flavour.
+
+    The replay leaves the detector out, and without its gates divib and divqb carried no load at all.
+    """
+    body = ringdeck.subcircuits(netlist_text).get("rcpd")
+    if body is None:
+        raise spice.SpiceError("the netlist defines no subcircuit rcpd")
+    fins = {}
+    for line in body:
+        words = line.split()
+        if len(words) < 6 or words[0][0].upper() not in "NM" or words[2].lower() not in PHASES:
+            continue
+        found = re.search(r"\bnfin=(\d+)", line)
+        length = re.search(r"\bl=(\S+)", line)
+        if not found or not length:
+            raise spice.SpiceError(f"can't read the fins and length of the detector's switch: {line}")
+        key = (words[2].lower(), words[5], length[1])
+        fins[key] = fins.get(key, 0) + int(found[1])
+    if {phase for phase, _, _ in fins} != set(PHASES):
+        raise spice.SpiceError(f"the detector's switches do not take all of {', '.join(PHASES)}")
+    lines = []
+    for (phase, model, length), count in sorted(fins.items()):
+        rail = "vdd" if model.lower().startswith("pmos") else "0"
+        lines.append(f"Nload_{phase}_{model} {rail} {phase} {rail} {rail} {model} l={length} nfin={count}")
+    return lines
+
+
 def read_times(wait):
     """(start, end) of each mean of ved in a replay of length wait, the last one ending at wait."""
     count = min(READ_SAMPLES, int(round(wait / READ_SPACING)))
@@ -641,7 +706,7 @@ def envelope_deck(netlist_text, corner, seed, period, bias_current, delay, wait,
              "Vvc vc 0 PWL(" + " ".join(points) + ")"]
     if switched:
         lines += phase_sources([delay] * len(CODES), [0.0] * len(CODES), wait, seed, netlist_text, nets, corner.vdd)
-        lines += ["Cdivi divi 0 2f", "Cdivq divq 0 1f"]
+        lines += ["Cdivi divi 0 2f", "Cdivq divq 0 1f", "* the detector's switch gates", *detector_gate_loads(netlist_text)]
     lines += [place(netlist_text, "envdet", seed, "envdet", nets | {"vc": "vc", "divi": "divi", "divq": "divq",
                                                                      "en": "one", "ib": "ib_ed", "ved": "ved"}),
               "* quantizer input",
@@ -669,14 +734,15 @@ def replay_samples(values, wait, name):
     return samples
 
 
-def envelope_level(folder, netlist_text, corner, seed, code, period, bias_current, delay, state, seeded, known=None):
+def envelope_level(folder, netlist_text, corner, seed, code, period, bias_current, delay, state, seeded, known=None,
+                   wait=CODE_WAIT):
     """ved where one code's replay settles, the samples it was read from, and the state that the replay leaves.
 
-    The replay runs on from the state given, or from the operating point without one. A code
-    whose samples do not settle on one exponential runs on, a bounded number of times, and
-    then fails the bench.
+    The replay runs on from the state given for wait, or from the operating point for FIRST_WAIT
+    without one. A code whose samples do not settle on one exponential runs on, a bounded number
+    of times, and then fails the bench.
     """
-    wait = CODE_WAIT if state else FIRST_WAIT
+    wait = wait if state else FIRST_WAIT
     samples = []
     for extension in range(EXTRA_COUNT + 1):
         name = f"envelope_{code}" if extension == 0 else f"envelope_{code}_more{extension}"
@@ -829,16 +895,18 @@ def spur_of(kvco, tones):
     return levels[worst], worst + 1
 
 
-def run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, starts, replay, guess=None):
+def run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, starts, replay, warmed, guess=None):
     """Lock phases, ripple and calibration of one seed and amplitude; returns the case's figures.
 
-    replay holds, by seed, the state in which the seed's last envelope replay ended, and guess the
-    lock phases and slopes of the case before at the same amplitude.
+    replay holds, by seed, the state in which the seed's last envelope replay ended, and by seed and
+    code the state in which that code's replay ended. warmed holds, by seed, the amplitude and the
+    state of its last refiq warm-up. guess holds the lock phases and slopes of a case before.
     """
     # start from the seed's operating point, or from a supply ramp where it has none
     start = starts.get(seed)
     with spent("refiq warm-up"):
-        warm = refiq_warmup(case, text, corner, seed, amplitude, seeded)
+        warm, warmed[seed] = refiq_warmup(case, text, corner, seed, amplitude, seeded, warmed.get(seed))
+    warmed[seed] = (amplitude, warmed[seed])
     try:
         with spent("held runs"):
             phases, slopes, table = find_lock_phases(case, text, corner, seed, amplitude, delay, target, seeded, start,
@@ -888,12 +956,16 @@ def run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, s
     if not 1e-6 < abs(current) < 100e-6:
         raise measure.MeasureError(f"{case.name}: the envelope detector's bias read {current!r} A")
 
-    # let the envelope detector and quantizer pick the code, each code from the state that the one before left
+    # let the envelope detector and quantizer pick the code, each code from the state that the same code
+    # left at the other amplitude, or else from the state that the code before left
     ved, samples = [], []
     for index, code in enumerate(CODES):
+        same = replay.get((seed, code))
         with spent("envelope replay"):
             level, read, replay[seed] = envelope_level(case, text, corner, seed, code, figures[code]["period"],
-                                                       abs(current), delays[index], replay.get(seed), seeded, known)
+                                                       abs(current), delays[index], same or replay.get(seed), seeded,
+                                                       known, SAME_CODE_WAIT if same else CODE_WAIT)
+        replay[(seed, code)] = replay[seed]
         ved.append(level)
         samples.append(read)
     with spent("quantizer"):
@@ -917,14 +989,14 @@ def run_case(case, text, corner, seed, amplitude, delay, target, kvco, seeded, s
             "best": min(levels.values()), "h2": h2, "phases": measured, "residual": residual, "lock": (phases, slopes)}
 
 
-def main(corner_name=None, seeds=SEEDS, amplitudes=None):
-    """The whole bench; a shorter list of seeds or amplitudes serves a quick check that a corner starts."""
+def main(corner_name=None, seeds=SEEDS, amplitudes=None, folder=None):
+    """The whole bench; a shorter list of seeds or amplitudes, in a folder of its own, serves a quick check."""
     amplitudes = amplitudes or list(AMPLITUDES)
     unknown = [label for label in amplitudes if label not in AMPLITUDES]
     if unknown or not seeds:
         raise spice.SpiceError(f"unknown amplitude {', '.join(unknown)}" if unknown else "no seed given")
     corner = spice.corner(corner_name)
-    folder = run_folder("spur", corner.name).resolve()
+    folder = (Path(folder) if folder else run_folder("spur", corner.name)).resolve()
     _, netlist = spice.prepare(folder, corner.name)
     text = netlist.read_text()
     print(f"spur bench at {corner.name}: codes {', '.join(CODES)}, seeds {', '.join(map(str, seeds))} "
@@ -939,11 +1011,11 @@ def main(corner_name=None, seeds=SEEDS, amplitudes=None):
     print(f"sch_band = {band}")
     print(f"sch_kvco_ghz_per_v = {kvco / 1e9:.4f}")
 
-    # run each seed at both amplitudes in turn, so the seed's envelope replay runs on from one to the next
+    # run each seed at both amplitudes in turn, so the second starts from the first's lock phases and replays
     with spent("refi edge"):
         delays = {label: lock_delay(folder / f"edge_{label}", text, AMPLITUDES[label], corner) for label in amplitudes}
     results = []
-    starts, replay, guesses = {}, {}, {}
+    starts, replay, warmed, by_seed, by_amplitude = {}, {}, {}, {}, {}
     for seed in seeds:
         cells, count = seeded_cells(text, seed)
         for label in amplitudes:
@@ -953,8 +1025,8 @@ def main(corner_name=None, seeds=SEEDS, amplitudes=None):
             seeded.write_text(cells)
             print(f"{label}, seed {seed}: {count} seeded FinFETs", flush=True)
             result = run_case(case, text, corner, seed, AMPLITUDES[label], delays[label], target, kvco, seeded, starts,
-                              replay, guesses.get(label))
-            guesses[label] = result["lock"]
+                              replay, warmed, by_seed.get(seed) or by_amplitude.get(label))
+            by_seed[seed] = by_amplitude[label] = result["lock"]
             print(f"sch_code_{label}_s{seed} = {CODES.index(result['chosen'])}")
             results.append(result)
 
