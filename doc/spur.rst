@@ -38,8 +38,11 @@ of the ring bench's ramp sweeps, each band is held at a few tuning voltages
 (``kasro/ringgain.py``): the search reads each band it tries at 0.35 V, the two bands around
 8 GHz are read at 0.25 and 0.45 V as well, and the gain is a central difference of two held runs
 20 mV either side of the lock point. The ring runs with the whole bias block and its divider,
-buffer and retimer loads. At tt this gives band 6 at 0.349 V and 2.202 GHz/V, where the ring
-bench's sweeps give band 6 at 0.345 V and 2.198 GHz/V.
+buffer and retimer loads. Its filtered bias lines settle over microseconds, so every held run
+starts them at the operating point that the ring decks take from a one-step run with ``en``
+high (``kasro/ringdeck.py``). Without that start no band reached 8 GHz on the ring with filtered
+lines. At tt this gives band 6 at 0.358 V and 2.220 GHz/V, where the summary of the ring note
+(Ring oscillator) gives band 6 at 0.355 V and 2.25 GHz/V.
 
 The circuit
 ~~~~~~~~~~~
@@ -47,8 +50,12 @@ The circuit
 A 250 MHz sine from a 50 ohm source drives ``refiq`` at 0.2 and at 0.7 V peak to peak. The bias
 block supplies the detector tails, the transconductor and the envelope detector, and ``ibr`` is
 sunk through 300 ohm. The transconductor drives the filter through a 0 V source that reads its
-current, and ``vt`` carries copies of the ring's tuning device (64 fins with its 7 kohm source
-resistor) and of the centring path's input device.
+current, and ``vt`` carries copies of the ring's tuning path (``Nvn`` with 384 slvt fins,
+``Rvn`` of 1.17 kohm and the 96-fin switch ``Nvsw``) and of the centring path's input device.
+In the ripple run the envelope detector is replaced by copies of its input coupling (40 fF into
+the gate of an 8-fin input device) and of its bias leg (the 4-fin switch and diode), since the
+replays read the detector itself. With the detector in that deck every step cost about half as
+much again, and its switching made the solver give up at 10 ps (see Cost).
 
 The divider phases come from PWL sources with 25 ps edges into a copy of the retimer's output
 stage (4 fins to ``divi``, 3 fins to ``divq``, and 2-fin inverters from those to ``divib`` and
@@ -59,8 +66,8 @@ falls, so the phase moves when the trim does.
 Lock phase
 ~~~~~~~~~~
 
-The bench runs each seed at 0.2 V and then at 0.7 V peak to peak, so that the seed's envelope
-replay runs on from one amplitude to the next (see The reading).
+The bench runs each seed at 0.2 V and then at 0.7 V peak to peak, so that the second amplitude
+starts from the first one's lock phases, ``refiq`` warm-up and replays.
 
 For the first seed at each amplitude, two short runs hold ``vc`` at the lock point with a source
 and step the trim through its five codes, 1.5 reference cycles a code after 3 cycles at
@@ -72,9 +79,9 @@ keeps its sign and the line crosses more than 10 degrees outside the two phases,
 bench holds once more along the line or 40 degrees further toward the crossing, at most three
 times, and takes the pair of held phases that brackets the rising crossing.
 
-Every later seed holds once, at the mean lock phase of the seed before at the same amplitude,
-and takes each code's lock phase from its current there over that seed's slope
-(``guessed_phases``). Where a slope falls, or a code's lock lies more than 10 degrees from the
+Every later case holds once, at the mean lock phase of the same seed at 0.2 V, or for a new seed
+of the seed before at the same amplitude, and takes each code's lock phase from its current
+there over that case's slope (``guessed_phases``). Where a slope falls, or a code's lock lies more than 10 degrees from the
 held phase, the bench holds again 20 degrees later and searches as above. The ripple run prints
 the current that is left at each lock (``sch_lock_phase_residual_max_deg``), which bounds the
 error of either way.
@@ -104,9 +111,12 @@ refiq's warm-up
 
 The duty-corrected ``refiq`` settles its integrators with a time constant of up to about 10
 reference cycles. A run of ``refiq`` alone, loaded with the detector's switch gates, therefore
-settles them once per seed and amplitude on a sine that rises with a 4 ns time constant over 40
-cycles and ends on a whole period. Every held run and the first stretch of the ripple run start
-from an operating point with ``refiq``'s nodes held where the warm-up left them.
+settles them once per seed on a sine that rises with a 4 ns time constant over 40 cycles and
+ends on a whole period. At 0.7 V the warm-up runs on from every node where the 0.2 V warm-up of
+the same seed ended, for 16 cycles, while the sine's amplitude moves from 0.2 to 0.7 V with the
+same time constant. At tt the settled integrator nodes of one seed lay within 0.6 mV of each
+other at the two amplitudes. Every held run and the first stretch of the ripple run start from
+an operating point with ``refiq``'s nodes held where the warm-up left them.
 
 The reading
 ~~~~~~~~~~~
@@ -114,21 +124,30 @@ The reading
 Each code's last period of ``vc``, with its drift taken out, is replayed into ``envdet`` in a run
 of its own. The replay starts on a whole reference period, and the divider phases drive the
 synchronous detector's ``divi`` and ``divq`` with that code's delay, so the switching keeps its
-place against the ripple. The detector's bias is the current that the bias block delivered in the
-ripple run, through a PMOS mirror. The first code of a seed starts from the operating point and
-runs 72 ns. Every later code, and the seed's first code at 0.7 V, starts where the replay before
-left every node, with ``vc`` at the new period's first point, and runs 56 ns.
+place against the ripple. The four phases also carry FinFET gate loads with the fins that the
+detector's switches put on each of them, read from ``rcpd``'s netlist, since without them
+``divib`` and ``divqb`` carried no load at all. The detector's bias is the current that the
+bias block delivered in the ripple run, through a PMOS mirror.
 
-``ved`` settles with a slow pole of about 25 ns at tt, so each code is read from four means of
-``ved`` over 4 ns, 8 ns apart, the last ending where the replay ends. The exponential through the
-last three gives the level at which ``ved`` settles (``kasro/settling.py``), and the first must lie
-on the same exponential within 2 mV, which refuses a wave whose faster poles are still moving.
-Successive changes may shrink by a ratio of up to 0.95, because the second envelope detector's
-slowest tail at ff_cold shrank by 0.895 every 8 ns on a clean exponential. Changes that do not
-shrink count as settled only where even that ratio would leave under 2 mV to come. A code that fails either test runs on for 16 ns, at most three times, and then stops
-the bench, so every code is settled before it is read. Each replay is tried with the trapezoidal
-rule at 10 ps and falls back to 5 and 2.5 ps on its own, and the next replay of the case starts
-at the step that last converged.
+The first code at 0.2 V starts from the operating point and runs 72 ns. Every later code at
+0.2 V starts where the replay before left every node, with ``vc`` at the new period's first
+point, and runs 32 ns. At 0.7 V each code starts where the same code's replay at 0.2 V ended,
+so ``ved`` moves only by the change of amplitude, and runs 24 ns.
+
+Each code is read from four means of ``ved`` over 4 ns, 6 ns apart, the last ending where the
+replay ends. The exponential through the last three gives the level at which ``ved`` settles
+(``kasro/settling.py``), and the first must lie on the same exponential within 2 mV, which
+refuses a wave whose faster poles are still moving. At tt ``ved`` settled with a time constant
+of about 7 ns after a code change, so a 32 ns replay leaves 10 ns to the fast sections before the
+first mean. Successive changes may shrink by a ratio of up to 0.95, because the second envelope
+detector's slowest tail at ff_cold shrank by 0.895 every 8 ns (0.92 every 6 ns) on a clean
+exponential. Changes that do not shrink count as settled only where even that ratio would leave
+under 2 mV to come. A code that fails either test runs on for 12 ns, at most five times, and
+then stops the bench, so every code is settled before it is read.
+
+Each replay is tried with the trapezoidal rule at 10 ps and falls back to 5 ps, Gear's rule at
+5 ps, both rules at 2.5 ps and the trapezoidal rule at 1 ps, and the next replay of the case
+starts at the attempt that last converged.
 
 The quantizer then runs on each code's level in a short run of its own at 5 ps (2.5 ps where
 the solver gives up). The trial bit is set half a period before each strobe, and the answer is
@@ -792,3 +811,27 @@ Design failures
    * - The quantizer run stopped at its first strobe at 20 ps, and at ff_cold at 5 ps.
      - Trapezoidal steps through the comparator's regeneration.
      - The quantizer reads in a short run of its own at 5 ps, and at 2.5 ps where that gives up.
+   * - No band reached 8 GHz in the ring-gain search on the ring with filtered bias lines.
+     - The held ring runs started the lines from the shutdown clamps at their operating point,
+       and the lines settle over microseconds.
+     - The held runs start the lines at the operating point of the ring decks' one-step run with
+       ``en`` high.
+   * - The ripple run gave up at 10 ps within its first stretch (seed 101 at tt, 0.2 V, at 9.5 ns),
+       and each of its steps cost about half as much again as without the envelope detector.
+     - The detector's phase gates and chopper drive switch at every divider edge.
+     - The ripple run carries copies of the detector's input coupling and bias leg in its place,
+       and the replays read the detector. The same stretch then ran through at 10 ps in 3.63 s,
+       where it had stalled after 5.55 s.
+   * - Replays stalled at 10 and 20 ps with either rule, 35 to 90 ps after a divider source's edge,
+       and the ff_cold replay of code ``1111`` (seed 101, 0.2 V) at 10, 5 and 2.5 ps with the
+       trapezoidal rule.
+     - ngspice's OSDI loader evaluates each FinFET at the last Newton iterate and has no
+       predicted start, so the retry after a rejected step begins from the failed iterate, and
+       every shorter step fails as well (the log reports a singular matrix at each retry). The first failure falls where the detector's phase gates, AOI and chopper drive
+       switch on their wire load alone: with 1 fF on each of those 19 nodes, in a hand copy of
+       the block, the tt replay ran 72 ns at 20 ps with Gear's rule where it had stalled at
+       0.55 ns, and 1 fF on any smaller group only moved the stall. The replay also left
+       ``divib`` and ``divqb`` without any load.
+     - A finding for ``envdet``, not changed here. The replay loads the four phases with the
+       detector's switch gates, and tries Gear's rule and 1 ps after the trapezoidal rule's 10,
+       5 and 2.5 ps. In a hand run the ff_cold deck that had stalled ran past that edge at 1 ps.

@@ -85,8 +85,10 @@ READ_MEAN = 4e-9
 READ_TOLERANCE = 2e-3
 # A code whose samples do not lie on one exponential runs on for EXTRA_WAIT, at most EXTRA_COUNT
 # times. It is a whole number of periods and of READ_SPACING, so the means stay equally spaced.
+# The first code of seed 303 at tt still drifted by 0.15 mV every 8 ns 120 ns after the
+# operating point, so the count allows 132 ns in all.
 EXTRA_WAIT = 12e-9
-EXTRA_COUNT = 3
+EXTRA_COUNT = 5
 # The synchronous envelope detector's switching stalled the solver at 20 ps with either rule, and
 # with Gear's at 10 ps and 8 ps at tt. The trapezoidal rule at 10 ps ran about 200 ns before it
 # stalled, so a code's run falls back to 5 ps alone. At ff_cold one replay stalled at 10, 5 and
