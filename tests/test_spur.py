@@ -330,7 +330,7 @@ def test_replay_reads_equally_spaced_means_up_to_its_end():
     assert np.diff([end for _, end in times]) == pytest.approx([spur_bench.READ_SPACING] * (len(times) - 1))
     print("a short run on from an unsettled code gives only the means that fit")
     short = [when for pair in spur_bench.read_times(spur_bench.EXTRA_WAIT) for when in pair]
-    assert short == pytest.approx([2e-9, 6e-9, 8e-9, 12e-9])
+    assert short == pytest.approx([4e-9, 8e-9, 12e-9, 16e-9])
     values = {f"ved_{index}_v": 0.1 + 0.01 * index for index in range(4)}
     assert spur_bench.replay_samples(values, 56e-9, "replay") == pytest.approx([0.1, 0.11, 0.12, 0.13])
     del values["ved_2_v"]

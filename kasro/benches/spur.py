@@ -73,21 +73,22 @@ RAMP_LEAST = 150e-9
 REPLAY_POINTS = 32
 # ved's end is read from the last three of four means spaced READ_SPACING apart. At tt, 72 ns
 # after the operating point gave every code within 2.3 mV of a 120 ns wait. After a code change
-# ved settled with about 7 ns at tt, so CODE_WAIT leaves the fast sections 10 ns before the first
+# ved settled with about 7 ns at tt, so CODE_WAIT leaves the fast sections 12 ns before the first
 # mean. A replay that starts where the same code left it at the other amplitude moves only by the
-# change of amplitude, a few tenths of a millivolt at tt.
+# change of amplitude, a few tenths of a millivolt at tt. Means 6 ns apart failed a slow tail that
+# shrank by 0.95 to 1.04 every 6 ns (tt, seed 404 at 0.7 V), about 0.94 every 8 ns.
 FIRST_WAIT = 72e-9
-CODE_WAIT = 32e-9
-SAME_CODE_WAIT = 24e-9
-READ_SPACING = 6e-9
+CODE_WAIT = 40e-9
+SAME_CODE_WAIT = 32e-9
+READ_SPACING = 8e-9
 READ_SAMPLES = 4
 READ_MEAN = 4e-9
 READ_TOLERANCE = 2e-3
 # A code whose samples do not lie on one exponential runs on for EXTRA_WAIT, at most EXTRA_COUNT
 # times. It is a whole number of periods and of READ_SPACING, so the means stay equally spaced.
 # The first code of seed 303 at tt still drifted by 0.15 mV every 8 ns 120 ns after the
-# operating point, so the count allows 132 ns in all.
-EXTRA_WAIT = 12e-9
+# operating point, so the count allows 152 ns in all.
+EXTRA_WAIT = 16e-9
 EXTRA_COUNT = 5
 # The synchronous envelope detector's switching stalled the solver at 20 ps with either rule, and
 # with Gear's at 10 ps and 8 ps at tt. The trapezoidal rule at 10 ps ran about 200 ns before it
