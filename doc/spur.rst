@@ -14,12 +14,7 @@ You run it at one corner with::
 
 which calls ``python3 -m kasro.bench spur --corner tt``. Pin it to a core with ``taskset`` as
 every other run. The bench writes its decks and logs under ``build/runs/spur/CORNER``, one folder
-for each amplitude and seed. A corner takes about 27 CPU-minutes at tt, against the 8 that the
-CI time allows (see Cost), and ff_cold gives no figure yet, because one replay stalls there. So
-the bench, its own rows ``spur_h2`` and ``lock_phase`` and the planted fault
-``complementary_phase`` are not in the sign-off configuration yet, and the open items list them.
-Its entries, as written and checked with ``signoff validate`` at commit e4ff1cc, wait for a
-corner that fits the budget.
+for each amplitude and seed. INTRO_COST
 
 How the bench works
 -------------------
@@ -131,19 +126,20 @@ bias block delivered in the ripple run, through a PMOS mirror.
 
 The first code at 0.2 V starts from the operating point and runs 72 ns. Every later code at
 0.2 V starts where the replay before left every node, with ``vc`` at the new period's first
-point, and runs 32 ns. At 0.7 V each code starts where the same code's replay at 0.2 V ended,
-so ``ved`` moves only by the change of amplitude, and runs 24 ns.
+point, and runs 40 ns. At 0.7 V each code starts where the same code's replay at 0.2 V ended,
+so ``ved`` moves only by the change of amplitude, and runs 32 ns.
 
-Each code is read from four means of ``ved`` over 4 ns, 6 ns apart, the last ending where the
+Each code is read from four means of ``ved`` over 4 ns, 8 ns apart, the last ending where the
 replay ends. The exponential through the last three gives the level at which ``ved`` settles
 (``kasro/settling.py``), and the first must lie on the same exponential within 2 mV, which
 refuses a wave whose faster poles are still moving. At tt ``ved`` settled with a time constant
-of about 7 ns after a code change, so a 32 ns replay leaves 10 ns to the fast sections before the
+of about 7 ns after a code change, so a 40 ns replay leaves 12 ns to the fast sections before the
 first mean. Successive changes may shrink by a ratio of up to 0.95, because the second envelope
-detector's slowest tail at ff_cold shrank by 0.895 every 8 ns (0.92 every 6 ns) on a clean
-exponential. Changes that do not shrink count as settled only where even that ratio would leave
-under 2 mV to come. A code that fails either test runs on for 12 ns, at most five times, and
-then stops the bench, so every code is settled before it is read.
+detector's slowest tail at ff_cold shrank by 0.895 every 8 ns on a clean exponential. Changes
+that do not shrink count as settled only where even that ratio would leave under 2 mV to come.
+A code that fails either test runs on for 16 ns, at most five times, and then stops the bench,
+so every code is settled before it is read. The first code of seed 303 at tt still drifted by
+0.15 mV every 8 ns 120 ns after the operating point, which the five runs on allow for.
 
 Each replay is tried with the trapezoidal rule at 10 ps and falls back to 5 ps, Gear's rule at
 5 ps, both rules at 2.5 ps and the trapezoidal rule at 1 ps, and the next replay of the case
@@ -289,8 +285,47 @@ that small by that much. Spurs within 3 dB of the highest case agree within 2.7 
 Results
 -------
 
-Faster method
-~~~~~~~~~~~~~
+On the ring with filtered lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The present bench runs as ``python3 -m kasro.bench spur --corner CORNER`` at commit 3487381, one
+corner at a time on one core, beside other workers' runs. Every figure is from the schematic.
+
+CORNER_TABLE
+
+tt, band 6 at 0.358 V with 2.219 GHz/V (all eight cases, 13.90 CPU-minutes):
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      101    13 13 13 13 13 (flat)     ``0011`` -60.53       -60.53      -69.37     -60.53    -2.82
+0.7 V      101    13 13 13 13 13 (flat)     ``0011`` -60.51       -60.51      -72.15     -60.51    -1.91
+0.2 V      202    8 7 6 6 6                 ``0011`` -74.66       -74.66      -78.42     -74.66    +0.76
+0.7 V      202    8 7 6 6 6                 ``0011`` -74.62       -74.62      -76.36     -74.62    +2.01
+0.2 V      303    14 13 12 9 6              ``1111`` -63.98       -61.75      -64.12     -87.07    +7.94
+0.7 V      303    14 13 12 9 6              ``1111`` -63.35       -64.57      -64.57     -87.67    +5.61
+0.2 V      404    8 2 3 6 7                 ``0001`` -66.45       -65.21      -66.45     -80.97    -2.46
+0.7 V      404    8 2 3 6 7                 ``0001`` -64.61       -63.81      -65.33     -80.51    -1.98
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+
+At tt every case reads the same codes as the baseline run of the same blocks (commit 3752fa8,
+27.01 CPU-minutes), and ``sch_trimmed_dbc`` (-60.51 against -60.52 dBc),
+``sch_h2_trimmed_dbc`` (-60.51 against -60.52), ``sch_lock_phase_max_deg`` (7.94 against 7.80)
+and ``sch_cal_flat_count`` (2 in both) agree. Seed 303 at 0.2 V started from its supply ramp in
+the baseline and from its operating point here, and its fundamental on ``vt`` moves its spurs by
+up to 3.3 dB (``sch_best_code_dbc`` -64.13 against -60.79 dBc, ``sch_untrimmed_dbc`` -60.51
+against -59.92). The rows ``spur``, ``spur_h2`` and ``lock_phase`` are met at tt, but seed 101
+reads 13 at every code at both amplitudes, so two of eight calibrations read flat and keep
+``0011``. There the sideband at twice the reference moves from 0.06 to 0.50 mV over the codes
+while ``ved`` moves by only 9 mV, and that case sets ``sch_h2_trimmed_dbc``.
+
+CORNER_TEXT
+
+Faster method, ring before the filtered lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The runs of the faster method are ``python3 -m kasro.bench spur --corner CORNER``, each on one
 core, on the schematic. The first column is the run of the comparison above, on the merged blocks
@@ -577,8 +612,9 @@ with ``refi`` and ``refib`` in place of ``refqb`` and ``refq``. Its header says 
 deliberate test bug. With the fault, the complementary mixer multiplies ``refi`` by ``divi``,
 whose mean is largest at zero phase and has no slope there, so the primary mixer alone must
 cancel the complementary tail's extra current, and the loop balances far from ``refi``'s edge.
-A fault entry ``complementary_phase`` that expects the row ``lock_phase`` to fail waits for the
-bench to enter the sign-off run. A whole run of the faster method at tt on a copy of commit 2abf010 with the patch applied
+FAULT_TEXT
+
+A whole run of the faster method at tt on a copy of commit 2abf010 with the patch applied
 (``patch -p1``, as the sign-off run applies it), on the merged blocks and the schematic, took
 29.76 CPU-minutes and gave:
 
@@ -704,6 +740,67 @@ ripple run's 64 ns on 256 FinFETs and the replays' 300 ns on 88 FinFETs are each
 so 8 cases can't meet 8 CPU-minutes without a cheaper circuit per step or fewer cases. At ff_cold
 the ripple needs one to three runs on at each code and most replays fall back to 5 or 2.5 ps,
 and the first case had taken 5.64 CPU-minutes when it stopped.
+
+On the ring with filtered lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stand-in for the ring's tuning input was then made a copy of the ring in this tree, and the
+same method was run once at tt as the baseline for the changes below
+(``python3 -m kasro.bench spur --corner tt`` at commit 3752fa8, with the ring gain's line start
+of commit 4ef1de0, schematic). It took 27.01 CPU-minutes, beside other workers' runs.
+
+=================== ============= ===================
+Stage               Baseline      Present bench
+                    (CPU-min)     (CPU-min)
+=================== ============= ===================
+Ring gain           0.59          0.64
+``refi`` edge       0.13          0.09
+Supply ramp         1.66          0.85
+refiq's warm-up     2.85          1.28
+Held runs           2.36          2.04
+Ripple runs         7.34          2.71
+Envelope replays    10.83         5.23
+Quantizer           1.24          1.06
+Total               27.01         13.90
+=================== ============= ===================
+
+Each change below was weighed on the schematic at tt, by hand runs of the baseline's decks where
+a whole corner was not needed.
+
+========================================================== ================= =======================
+Change                                                     Run               Result
+========================================================== ================= =======================
+The ripple run with copies of the detector's input         hand run of the   through in 3.63 s,
+coupling and bias leg in place of the detector             first stretch of  where it had stalled
+                                                           seed 101 at       at 9.5 ns after
+                                                           0.2 V, Gear's     5.55 s
+                                                           rule at 10 ps
+The replay with the detector's switch gates on the four    seed 101 at both  3.24 CPU-minutes for
+phases, the 0.7 V case's held run, warm-up and replays     amplitudes,       the two cases,
+from the same seed at 0.2 V (16 warm-up cycles, replays    ``main("tt",      against 5.68 in the
+of 40 ns after a code change and 32 ns at the same code,   seeds=(101,))``   baseline; every
+means 8 ns apart), and the ripple run's stand-in           with the code     replay ran at 10 ps
+                                                           of commit 4ef1de0
+Replays at 20 ps with either rule, with the phase loads    hand runs of      stalled within 0.5
+                                                           three replays     to 7.5 ns, not taken
+Replays at 20 ps with breakpoints every 5 ps for 100 ps    hand run of one   ran through, but with
+after each divider edge                                    replay            13,777 points, as many
+                                                                             as at 5 ps, not taken
+Replays read every 6 ns, 32 ns after a code change and     whole corner,     7 cases in 14.98;
+24 ns at the same code                                     commit 9da80dd    seed 404 at 0.7 V
+                                                                             failed its settling
+                                                                             test (a tail that
+                                                                             shrank by 0.95 to
+                                                                             1.04 every 6 ns)
+``trtol`` 1, ``itl4`` 3 or 5, ``chgtol`` 1e-9              hand runs of two  the same stall at the
+                                                           replays           same time, not taken
+The quantizer at 10 ps with either rule, or at 8 ps        hand runs of one  stalled at 8, 19 and
+                                                           case's deck       32 ns, not taken
+Every change above, with means 8 ns apart                  whole corner,     13.90 a corner
+                                                           commit 3487381
+========================================================== ================= =======================
+
+COST_SUMMARY
 
 Design failures
 ---------------
@@ -835,3 +932,21 @@ Design failures
      - A finding for ``envdet``, not changed here. The replay loads the four phases with the
        detector's switch gates, and tries Gear's rule and 1 ps after the trapezoidal rule's 10,
        5 and 2.5 ps. In a hand run the ff_cold deck that had stalled ran past that edge at 1 ps.
+   * - Replays read every 6 ns stopped the bench at tt (seed 404 at 0.7 V, code ``0000``),
+       whose ``ved`` still rose by 0.3 mV every 6 ns after five runs on.
+     - The replay started where code ``0000`` left the 0.2 V replay, still on the slow tail that
+       follows the operating point, and that tail shrank by 0.95 to 1.04 every 6 ns, outside the
+       ratio that the settling test accepts.
+     - Means 8 ns apart, where the same tail shrinks by about 0.94, with 40 ns after a code change
+       and 32 ns at the same code.
+   * - Calibration reads 13 at every code for seed 101 at tt, at both amplitudes, and keeps
+       ``0011`` at -60.5 dBc, where ``0000`` gives -69.4 and -72.2 dBc.
+     - The sideband at twice the reference moves from 0.06 to 0.50 mV over the codes, but ``ved``
+       moves by only 9 mV near 330 mV, under one quantizer step.
+     - Open for ``envdet``. Listed as a flat calibration.
+   * - At ff_cold the trim raises the sideband at twice the reference from 0.81 mV at ``0000`` to
+       2.97 mV at ``1111`` (seed 101, 0.2 V), ``ved`` reads 14 at every code, and calibration
+       keeps ``0011`` at -44.60 dBc, failing ``spur_h2`` (at most -55 dBc).
+     - Not found. Every code above ``0000`` raises the sideband for this seed, and ``envdet``
+       does not see a change of 2.2 mV at twice the reference near 365 mV.
+     - Open for ``rcpd`` and ``envdet``.
