@@ -14,7 +14,12 @@ You run it at one corner with::
 
 which calls ``python3 -m kasro.bench spur --corner tt``. Pin it to a core with ``taskset`` as
 every other run. The bench writes its decks and logs under ``build/runs/spur/CORNER``, one folder
-for each amplitude and seed. INTRO_COST
+for each amplitude and seed. A corner took 13.90 CPU-minutes at tt and 26.96 at
+ff_cold (see Cost), against the 8 that the CI time allows, and ff_cold fails the row
+``spur_h2``. With a corner above 15 CPU-minutes, the bench, its own rows ``spur_h2`` and
+``lock_phase`` and the planted fault ``complementary_phase`` stay out of the sign-off
+configuration, and the open items list them. Their entries pass ``signoff validate`` on a copy
+of the configuration at commit 5105190 and wait for a corner that fits.
 
 How the bench works
 -------------------
@@ -291,7 +296,18 @@ On the ring with filtered lines
 The present bench runs as ``python3 -m kasro.bench spur --corner CORNER`` at commit 3487381, one
 corner at a time on one core, beside other workers' runs. Every figure is from the schematic.
 
-CORNER_TABLE
+==================================== ========= =========
+Figure                               tt        ff_cold
+==================================== ========= =========
+``sch_trimmed_dbc``                  -60.51    -44.60
+``sch_untrimmed_dbc``                -60.51    -44.60
+``sch_best_code_dbc``                -64.12    -54.74
+``sch_h2_trimmed_dbc``               -60.51    -44.60
+``sch_lock_phase_max_deg``           7.94      7.12
+``sch_lock_phase_residual_max_deg``  4.69      6.13
+``sch_cal_flat_count``               2         2
+``sch_cpu_minutes``                  13.90     26.96
+==================================== ========= =========
 
 tt, band 6 at 0.358 V with 2.219 GHz/V (all eight cases, 13.90 CPU-minutes):
 
@@ -316,13 +332,44 @@ At tt every case reads the same codes as the baseline run of the same blocks (co
 ``sch_h2_trimmed_dbc`` (-60.51 against -60.52), ``sch_lock_phase_max_deg`` (7.94 against 7.80)
 and ``sch_cal_flat_count`` (2 in both) agree. Seed 303 at 0.2 V started from its supply ramp in
 the baseline and from its operating point here, and its fundamental on ``vt`` moves its spurs by
-up to 3.3 dB (``sch_best_code_dbc`` -64.13 against -60.79 dBc, ``sch_untrimmed_dbc`` -60.51
+up to 3.3 dB (``sch_best_code_dbc`` -64.12 against -60.79 dBc, ``sch_untrimmed_dbc`` -60.51
 against -59.92). The rows ``spur``, ``spur_h2`` and ``lock_phase`` are met at tt, but seed 101
 reads 13 at every code at both amplitudes, so two of eight calibrations read flat and keep
 ``0011``. There the sideband at twice the reference moves from 0.06 to 0.50 mV over the codes
 while ``ved`` moves by only 9 mV, and that case sets ``sch_h2_trimmed_dbc``.
 
-CORNER_TEXT
+ff_cold, band 7 at 0.301 V with 2.265 GHz/V (all eight cases, 26.96 CPU-minutes):
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      101    14 14 14 14 14 (flat)     ``0011`` -44.60       -44.60      -54.74     -44.60    -3.23
+0.7 V      101    14 14 14 14 14 (flat)     ``0011`` -44.61       -44.61      -55.00     -44.61    -1.75
+0.2 V      202    8 8 7 7 7                 ``0011`` -65.31       -65.31      -77.20     -65.31    -0.92
+0.7 V      202    8 8 7 7 7                 ``0011`` -65.16       -65.16      -77.77     -65.16    +2.58
+0.2 V      303    15 15 13 9 12             ``0111`` -57.87       -57.01      -57.87     -60.24    +7.12
+0.7 V      303    15 15 13 11 13            ``0111`` -55.27       -54.61      -55.33     -60.42    +4.51
+0.2 V      404    7 5 7 7 7                 ``0001`` -58.25       -57.38      -58.25     -67.67    -2.81
+0.7 V      404    7 6 7 7 7                 ``0001`` -57.43       -57.40      -57.43     -69.65    -2.78
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+
+At ff_cold the rows ``spur`` (-44.60 against -35 dBc) and ``lock_phase`` (7.12 against 25
+degrees) are met, and ``spur_h2`` fails. Seed 101 reads 14 at every code at both amplitudes and
+keeps ``0011`` at -44.60 dBc, all of it at twice the reference, where its best code, ``0000``,
+gives -54.74 dBc, itself just outside the row. For that seed the sideband at twice the
+reference rises from 0.81 mV at ``0000`` to 2.97 mV at ``1111``. Seed 202 reads 8 8 7 7 7 and
+keeps ``0011`` at -65.31 dBc, 12 dB above its best code. Seeds 303 and 404 keep a code within
+0.1 dB of their best.
+
+The corner took 26.96 CPU-minutes. 59 runs gave up at a coarser step and ran again (in the first
+case every held run, ripple stretch and replay fell to 5 ps, and the quantizer to 2.5 ps), and
+ripple stretches and replays ran on 43 times before they had settled. Seeds 303 at 0.2 V and 404
+at 0.7 V had no operating point and started from their supply ramps.
+
+RERUN_TEXT
 
 Faster method, ring before the filtered lines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -674,7 +721,7 @@ under the fault as well. The unfaulted run of the same commit is in the results.
 Cost
 ----
 
-The CPU table gives the bench 8 CPU-minutes a corner. It does not meet that.
+The CPU table gives the bench 8 CPU-minutes a corner. It does not meet that at any corner run.
 
 Where the time went
 ~~~~~~~~~~~~~~~~~~~
@@ -800,7 +847,17 @@ Every change above, with means 8 ns apart                  whole corner,     13.
                                                            commit 3487381
 ========================================================== ================= =======================
 
-COST_SUMMARY
+The present bench halves the cost at tt, from 27.01 to 13.90 CPU-minutes, with the same
+readings in every case. Most of the saving comes from the replays (10.83 to 5.23) and the ripple
+runs (7.34 to 2.71). It still takes 1.7 times the 8 budgeted at tt, and 26.96 at ff_cold, where
+ngspice gave up at 10 and 8 ps in nearly every run and the ripple and replays ran on 43 times.
+By stage ff_cold spent 0.72 on the ring gain, 0.11 on the ``refi`` edges, 1.64 on two supply
+ramps, 1.79 on warm-ups, 3.95 on held runs, 7.63 on the ripple, 8.77 on the replays and 2.34 on
+the quantizer. What is left at tt is spread over every stage. The held and ripple runs carry
+about 165 FinFETs of ``refiq``, ``bias``, ``rcpd`` and ``tia`` at 10 ps, the quantizer needs
+5 ps at its strobes, and the replays run 392 ns a seed on about 100 FinFETs. Reaching 8 at every
+corner needs the solver to hold 10 ps or more through the switching of the detectors'
+wire-loaded nodes (see Design failures), which is a change to the blocks, not to the bench.
 
 Design failures
 ---------------
