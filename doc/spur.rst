@@ -69,7 +69,7 @@ Lock phase
 The bench runs each seed at 0.2 V and then at 0.7 V peak to peak, so that the second amplitude
 starts from the first one's lock phases, ``refiq`` warm-up and replays.
 
-For the first seed at each amplitude, two short runs hold ``vc`` at the lock point with a source
+For the first case, seed 101 at 0.2 V, two short runs hold ``vc`` at the lock point with a source
 and step the trim through its five codes, 1.5 reference cycles a code after 3 cycles at
 ``0000``, with the divider delayed 0 and 20 degrees after ``refi``'s rising edge. The
 transconductor's mean current over the last cycle of each code is read. The loop holds where
@@ -81,10 +81,10 @@ times, and takes the pair of held phases that brackets the rising crossing.
 
 Every later case holds once, at the mean lock phase of the same seed at 0.2 V, or for a new seed
 of the seed before at the same amplitude, and takes each code's lock phase from its current
-there over that case's slope (``guessed_phases``). Where a slope falls, or a code's lock lies more than 10 degrees from the
-held phase, the bench holds again 20 degrees later and searches as above. The ripple run prints
-the current that is left at each lock (``sch_lock_phase_residual_max_deg``), which bounds the
-error of either way.
+there over that case's slope (``guessed_phases``). Where a slope falls, or a code's lock lies
+more than 10 degrees from the held phase, the bench holds again toward the lock and searches as
+above. The ripple run prints the current that is left at each lock
+(``sch_lock_phase_residual_max_deg``), which bounds the error of either way.
 
 The ripple run
 ~~~~~~~~~~~~~~
