@@ -789,7 +789,7 @@ the ripple needs one to three runs on at each code and most replays fall back to
 and the first case had taken 5.64 CPU-minutes when it stopped.
 
 On the ring with filtered lines
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The stand-in for the ring's tuning input was then made a copy of the ring in this tree, and the
 same method was run once at tt as the baseline for the changes below
@@ -823,11 +823,10 @@ coupling and bias leg in place of the detector             first stretch of  whe
                                                            0.2 V, Gear's     5.55 s
                                                            rule at 10 ps
 The replay with the detector's switch gates on the four    seed 101 at both  3.24 CPU-minutes for
-phases, the 0.7 V case's held run, warm-up and replays     amplitudes,       the two cases,
-from the same seed at 0.2 V (16 warm-up cycles, replays    ``main("tt",      against 5.68 in the
-of 40 ns after a code change and 32 ns at the same code,   seeds=(101,))``   baseline; every
-means 8 ns apart), and the ripple run's stand-in           with the code     replay ran at 10 ps
-                                                           of commit 4ef1de0
+phases, the 0.7 V case's held run, warm-up and replays     amplitudes        the two cases,
+from the same seed at 0.2 V (16 warm-up cycles, replays    (``main()`` with  against 5.68 in the
+of 40 ns after a code change and 32 ns at the same code,   one seed), code   baseline; every
+means 8 ns apart), and the ripple run's stand-in           of commit 4ef1de0 replay ran at 10 ps
 Replays at 20 ps with either rule, with the phase loads    hand runs of      stalled within 0.5
                                                            three replays     to 7.5 ns, not taken
 Replays at 20 ps with breakpoints every 5 ps for 100 ps    hand run of one   ran through, but with
