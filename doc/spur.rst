@@ -663,7 +663,19 @@ with ``refi`` and ``refib`` in place of ``refqb`` and ``refq``. Its header says 
 deliberate test bug. With the fault, the complementary mixer multiplies ``refi`` by ``divi``,
 whose mean is largest at zero phase and has no slope there, so the primary mixer alone must
 cancel the complementary tail's extra current, and the loop balances far from ``refi``'s edge.
-FAULT_TEXT
+The bench is not in the sign-off run yet, so the fault has no entry there; its entry, which
+expects the row ``lock_phase`` to fail, is written and waits with the bench's. On the present
+bench and blocks the fault ran once at tt on a copy of commit 5105190 with the patch applied
+(``patch -p1``, as the sign-off run applies it), for seed 101 at 0.2 V alone
+(``kasro.benches.spur.main("tt", seeds=(101,), amplitudes=["200mv"])``, schematic, 3.22
+CPU-minutes). The held currents kept their sign at 0 and 20 degrees (+22.3 and +22.3 uA at
+``0000``), so the bench held at -40 and -79.2 degrees and took the crossing between them.
+``divi``'s edge then follows ``refi``'s by -49.95 degrees at ``0000`` to -56.03 degrees at
+``1111``, so ``sch_lock_phase_max_deg`` reads 56.03 degrees and ``lock_phase`` (at most 25)
+fails, where the unfaulted run gives 2.82 degrees for the same case and 7.94 over all cases.
+The sideband at twice the reference reads 1.86 to 2.04 mV at every code, and
+``sch_h2_trimmed_dbc`` reads -46.96 dBc, failing ``spur_h2`` as well. A whole run has the same
+or a larger largest lock phase, since the figure is the largest over the cases.
 
 A whole run of the faster method at tt on a copy of commit 2abf010 with the patch applied
 (``patch -p1``, as the sign-off run applies it), on the merged blocks and the schematic, took
