@@ -14,9 +14,9 @@ You run it at one corner with::
 
 which calls ``python3 -m kasro.bench spur --corner tt``. Pin it to a core with ``taskset`` as
 every other run. The bench writes its decks and logs under ``build/runs/spur/CORNER``, one folder
-for each amplitude and seed. A corner took 13.90 CPU-minutes at tt and 26.96 at
-ff_cold (see Cost), against the 8 that the CI time allows, and ff_cold fails the row
-``spur_h2``. With a corner above 15 CPU-minutes, the bench, its own rows ``spur_h2`` and
+for each amplitude and seed. A corner took 13.90 CPU-minutes at tt, 15.29 at ss_cold and
+26.96 at ff_cold (see Cost), against the 8 that the CI time allows, and ff_cold fails the row
+``spur_h2``. ss_hot and ff_hot were not run on the present bench. With a corner above 15 CPU-minutes, the bench, its own rows ``spur_h2`` and
 ``lock_phase`` and the planted fault ``complementary_phase`` stay out of the sign-off
 configuration, and the open items list them. Their entries pass ``signoff validate`` on a copy
 of the configuration at commit 5105190 and wait for a corner that fits.
@@ -293,21 +293,22 @@ Results
 On the ring with filtered lines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The present bench runs as ``python3 -m kasro.bench spur --corner CORNER`` at commit 3487381, one
-corner at a time on one core, beside other workers' runs. Every figure is from the schematic.
+The present bench runs as ``python3 -m kasro.bench spur --corner CORNER``, one corner at a time
+on one core, beside other workers' runs: tt and ff_cold at commit 3487381, ss_cold at commit
+5105190, which adds only the envelope detector's own bench. Every figure is from the schematic.
 
-==================================== ========= =========
-Figure                               tt        ff_cold
-==================================== ========= =========
-``sch_trimmed_dbc``                  -60.51    -44.60
-``sch_untrimmed_dbc``                -60.51    -44.60
-``sch_best_code_dbc``                -64.12    -54.74
-``sch_h2_trimmed_dbc``               -60.51    -44.60
-``sch_lock_phase_max_deg``           7.94      7.12
-``sch_lock_phase_residual_max_deg``  4.69      6.13
-``sch_cal_flat_count``               2         2
-``sch_cpu_minutes``                  13.90     26.96
-==================================== ========= =========
+==================================== ========= ========= =========
+Figure                               tt        ff_cold   ss_cold
+==================================== ========= ========= =========
+``sch_trimmed_dbc``                  -60.51    -44.60    -57.99
+``sch_untrimmed_dbc``                -60.51    -44.60    -57.99
+``sch_best_code_dbc``                -64.12    -54.74    -60.52
+``sch_h2_trimmed_dbc``               -60.51    -44.60    -63.69
+``sch_lock_phase_max_deg``           7.94      7.12      7.08
+``sch_lock_phase_residual_max_deg``  4.69      6.13      2.56
+``sch_cal_flat_count``               2         2         4
+``sch_cpu_minutes``                  13.90     26.96     15.29
+==================================== ========= ========= =========
 
 tt, band 6 at 0.358 V with 2.219 GHz/V (all eight cases, 13.90 CPU-minutes):
 
@@ -368,6 +369,32 @@ The corner took 26.96 CPU-minutes. 59 runs gave up at a coarser step and ran aga
 case every held run, ripple stretch and replay fell to 5 ps, and the quantizer to 2.5 ps), and
 ripple stretches and replays ran on 43 times before they had settled. Seeds 303 at 0.2 V and 404
 at 0.7 V had no operating point and started from their supply ramps.
+
+ss_cold, band 8 at 0.313 V with 2.638 GHz/V (all eight cases, 15.29 CPU-minutes, at commit
+5105190):
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      101    13 12 12 12 12            ``0001`` -83.58       -72.30      -83.58     -83.58    -5.14
+0.7 V      101    12 12 12 12 13            ``0000`` -70.57       -72.40      -82.52     -70.57    -4.05
+0.2 V      202    15 15 15 15 15 (flat)     ``0011`` -69.56       -69.56      -70.80     -73.44    -0.86
+0.7 V      202    15 15 15 15 15 (flat)     ``0011`` -69.68       -69.68      -70.59     -73.29    +1.15
+0.2 V      303    15 15 15 15 15 (flat)     ``0011`` -57.99       -57.99      -60.67     -63.69    +7.08
+0.7 V      303    15 15 15 15 15 (flat)     ``0011`` -59.09       -59.09      -60.51     -63.77    +5.72
+0.2 V      404    7 6 5 4 1                 ``1111`` -58.55       -60.85      -62.62     -83.07    -2.86
+0.7 V      404    7 6 5 4 1                 ``1111`` -58.92       -59.57      -62.87     -81.27    -2.89
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+
+At ss_cold the rows ``spur`` (-57.99 dBc), ``spur_h2`` (-63.69 dBc) and ``lock_phase`` (7.08
+degrees) are met. Seeds 202 and 303 read 15, the top of the ladder, at every code at both
+amplitudes, so four of eight calibrations read flat and keep ``0011``, up to 2.7 dB above the
+best code. The corner took 15.29 CPU-minutes, of which 6.85 went to the replays.
+
+ss_hot and ff_hot were not run on the present bench before the deadline.
 
 After the merge of the envelope detector's bench (tag ``envdet3-ready``, which leaves
 ``blocks/envdet.sp`` as it was), tt ran again at commit 5105190. Every case and every figure
@@ -864,7 +891,8 @@ Every change above, with means 8 ns apart                  whole corner,     13.
 
 The present bench halves the cost at tt, from 27.01 to 13.90 CPU-minutes, with the same
 readings in every case. Most of the saving comes from the replays (10.83 to 5.23) and the ripple
-runs (7.34 to 2.71). It still takes 1.7 times the 8 budgeted at tt, and 26.96 at ff_cold, where
+runs (7.34 to 2.71). It still takes 1.7 times the 8 budgeted at tt, 15.29 at ss_cold, and 26.96
+at ff_cold, where
 ngspice gave up at 10 and 8 ps in nearly every run and the ripple and replays ran on 43 times.
 By stage ff_cold spent 0.72 on the ring gain, 0.11 on the ``refi`` edges, 1.64 on two supply
 ramps, 1.79 on warm-ups, 3.95 on held runs, 7.63 on the ripple, 8.77 on the replays and 2.34 on
