@@ -891,9 +891,9 @@ Every change above, with means 8 ns apart                  whole corner,     13.
 
 The present bench halves the cost at tt, from 27.01 to 13.90 CPU-minutes, with the same
 readings in every case. Most of the saving comes from the replays (10.83 to 5.23) and the ripple
-runs (7.34 to 2.71). It still takes 1.7 times the 8 budgeted at tt, 15.29 at ss_cold, and 26.96
-at ff_cold, where
-ngspice gave up at 10 and 8 ps in nearly every run and the ripple and replays ran on 43 times.
+runs (7.34 to 2.71). It still takes 1.7 times the 8 budgeted at tt, 15.29 at ss_cold, and
+26.96 at ff_cold, where ngspice gave up at 10 and 8 ps in nearly every run and the ripple and
+replays ran on 43 times.
 By stage ff_cold spent 0.72 on the ring gain, 0.11 on the ``refi`` edges, 1.64 on two supply
 ramps, 1.79 on warm-ups, 3.95 on held runs, 7.63 on the ripple, 8.77 on the replays and 2.34 on
 the quantizer. What is left at tt is spread over every stage. The held and ripple runs carry
