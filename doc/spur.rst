@@ -14,9 +14,9 @@ You run it at one corner with::
 
 which calls ``python3 -m kasro.bench spur --corner tt``. Pin it to a core with ``taskset`` as
 every other run. The bench writes its decks and logs under ``build/runs/spur/CORNER``, one folder
-for each amplitude and seed. A corner took 13.90 CPU-minutes at tt, 15.29 at ss_cold and
-26.96 at ff_cold (see Cost), against the 8 that the CI time allows, and ff_cold fails the row
-``spur_h2``. ss_hot and ff_hot were not run on the present bench. With a corner above 15 CPU-minutes, the bench, its own rows ``spur_h2`` and
+for each amplitude and seed. A corner took 13.90 CPU-minutes at tt, 10.50 at ss_hot, 15.29 at
+ss_cold and 26.96 at ff_cold (see Cost), against the 8 that the CI time allows, and ff_cold
+fails the row ``spur_h2``. ff_hot was not run on the present bench. With a corner above 15 CPU-minutes, the bench, its own rows ``spur_h2`` and
 ``lock_phase`` and the planted fault ``complementary_phase`` stay out of the sign-off
 configuration, and the open items list them. Their entries pass ``signoff validate`` on a copy
 of the configuration at commit 5105190 and wait for a corner that fits.
@@ -294,21 +294,21 @@ On the ring with filtered lines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The present bench runs as ``python3 -m kasro.bench spur --corner CORNER``, one corner at a time
-on one core, beside other workers' runs: tt and ff_cold at commit 3487381, ss_cold at commit
-5105190, which adds only the envelope detector's own bench. Every figure is from the schematic.
+on one core, beside other workers' runs: tt and ff_cold at commit 3487381, ss_cold and ss_hot at
+commit 5105190, which adds only the envelope detector's own bench. Every figure is from the schematic.
 
-==================================== ========= ========= =========
-Figure                               tt        ff_cold   ss_cold
-==================================== ========= ========= =========
-``sch_trimmed_dbc``                  -60.51    -44.60    -57.99
-``sch_untrimmed_dbc``                -60.51    -44.60    -57.99
-``sch_best_code_dbc``                -64.12    -54.74    -60.52
-``sch_h2_trimmed_dbc``               -60.51    -44.60    -63.69
-``sch_lock_phase_max_deg``           7.94      7.12      7.08
-``sch_lock_phase_residual_max_deg``  4.69      6.13      2.56
-``sch_cal_flat_count``               2         2         4
-``sch_cpu_minutes``                  13.90     26.96     15.29
-==================================== ========= ========= =========
+==================================== ========= ========= ========= =========
+Figure                               tt        ff_cold   ss_cold   ss_hot
+==================================== ========= ========= ========= =========
+``sch_trimmed_dbc``                  -60.51    -44.60    -57.99    -68.78
+``sch_untrimmed_dbc``                -60.51    -44.60    -57.99    -67.43
+``sch_best_code_dbc``                -64.12    -54.74    -60.52    -70.04
+``sch_h2_trimmed_dbc``               -60.51    -44.60    -63.69    -75.07
+``sch_lock_phase_max_deg``           7.94      7.12      7.08      7.91
+``sch_lock_phase_residual_max_deg``  4.69      6.13      2.56      4.05
+``sch_cal_flat_count``               2         2         4         2
+``sch_cpu_minutes``                  13.90     26.96     15.29     10.50
+==================================== ========= ========= ========= =========
 
 tt, band 6 at 0.358 V with 2.219 GHz/V (all eight cases, 13.90 CPU-minutes):
 
@@ -394,7 +394,26 @@ degrees) are met. Seeds 202 and 303 read 15, the top of the ladder, at every cod
 amplitudes, so four of eight calibrations read flat and keep ``0011``, up to 2.7 dB above the
 best code. The corner took 15.29 CPU-minutes, of which 6.85 went to the replays.
 
-ss_hot and ff_hot were not run on the present bench before the deadline.
+ss_hot, band 4 with 1.979 GHz/V (all eight cases, 10.50 CPU-minutes, at commit 5105190):
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      101    8 4 3 5 6                 ``0011`` -78.40       -78.40      -80.36     -86.10    -6.75
+0.7 V      101    8 4 3 5 6                 ``0011`` -80.73       -80.73      -83.03     -86.45    -6.73
+0.2 V      202    6 6 6 6 6 (flat)          ``0011`` -79.03       -79.03      -80.32     -84.15    +1.24
+0.7 V      202    6 6 6 6 6 (flat)          ``0011`` -80.47       -80.47      -80.84     -84.10    +3.23
+0.2 V      303    9 8 8 8 8                 ``0001`` -68.78       -67.43      -70.04     -75.07    +7.91
+0.7 V      303    9 8 8 8 8                 ``0001`` -69.85       -69.01      -70.70     -75.30    +5.91
+0.2 V      404    2 1 1 1 1                 ``0001`` -77.59       -76.95      -77.59     -78.49    -3.31
+0.7 V      404    2 1 1 1 1                 ``0001`` -77.32       -76.23      -77.32     -78.66    -3.34
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+
+At ss_hot every row of the bench is met, with two flat calibrations. ff_hot was not run on the
+present bench before the deadline.
 
 After the merge of the envelope detector's bench (tag ``envdet3-ready``, which leaves
 ``blocks/envdet.sp`` as it was), tt ran again at commit 5105190. Every case and every figure
