@@ -14,12 +14,12 @@ You run it at one corner with::
 
 which calls ``python3 -m kasro.bench spur --corner tt``. Pin it to a core with ``taskset`` as
 every other run. The bench writes its decks and logs under ``build/runs/spur/CORNER``, one folder
-for each amplitude and seed. A corner takes about 27 CPU-minutes at tt, against the 8 that the
-CI time allows (see Cost), and ff_cold gives no figure yet, because one replay stalls there. So
-the bench, its own rows ``spur_h2`` and ``lock_phase`` and the planted fault
-``complementary_phase`` are not in the sign-off configuration yet, and the open items list them.
-Its entries, as written and checked with ``signoff validate`` at commit e4ff1cc, wait for a
-corner that fits the budget.
+for each amplitude and seed. A corner took 13.90 CPU-minutes at tt, 10.50 at ss_hot, 15.29 at
+ss_cold and 26.96 at ff_cold (see Cost), against the 8 that the CI time allows, and ff_cold
+fails the row ``spur_h2``. ff_hot was not run on the present bench. With a corner above 15 CPU-minutes, the bench, its own rows ``spur_h2`` and
+``lock_phase`` and the planted fault ``complementary_phase`` stay out of the sign-off
+configuration, and the open items list them. Their entries pass ``signoff validate`` on a copy
+of the configuration at commit 5105190 and wait for a corner that fits.
 
 How the bench works
 -------------------
@@ -38,8 +38,11 @@ of the ring bench's ramp sweeps, each band is held at a few tuning voltages
 (``kasro/ringgain.py``): the search reads each band it tries at 0.35 V, the two bands around
 8 GHz are read at 0.25 and 0.45 V as well, and the gain is a central difference of two held runs
 20 mV either side of the lock point. The ring runs with the whole bias block and its divider,
-buffer and retimer loads. At tt this gives band 6 at 0.349 V and 2.202 GHz/V, where the ring
-bench's sweeps give band 6 at 0.345 V and 2.198 GHz/V.
+buffer and retimer loads. Its filtered bias lines settle over microseconds, so every held run
+starts them at the operating point that the ring decks take from a one-step run with ``en``
+high (``kasro/ringdeck.py``). Without that start no band reached 8 GHz on the ring with filtered
+lines. At tt this gives band 6 at 0.358 V and 2.220 GHz/V, where the summary of the ring note
+(Ring oscillator) gives band 6 at 0.355 V and 2.25 GHz/V.
 
 The circuit
 ~~~~~~~~~~~
@@ -47,8 +50,12 @@ The circuit
 A 250 MHz sine from a 50 ohm source drives ``refiq`` at 0.2 and at 0.7 V peak to peak. The bias
 block supplies the detector tails, the transconductor and the envelope detector, and ``ibr`` is
 sunk through 300 ohm. The transconductor drives the filter through a 0 V source that reads its
-current, and ``vt`` carries copies of the ring's tuning device (64 fins with its 7 kohm source
-resistor) and of the centring path's input device.
+current, and ``vt`` carries copies of the ring's tuning path (``Nvn`` with 384 slvt fins,
+``Rvn`` of 1.17 kohm and the 96-fin switch ``Nvsw``) and of the centring path's input device.
+In the ripple run the envelope detector is replaced by copies of its input coupling (40 fF into
+the gate of an 8-fin input device) and of its bias leg (the 4-fin switch and diode), since the
+replays read the detector itself. With the detector in that deck every step cost about half as
+much again, and its switching made the solver give up at 10 ps (see Cost).
 
 The divider phases come from PWL sources with 25 ps edges into a copy of the retimer's output
 stage (4 fins to ``divi``, 3 fins to ``divq``, and 2-fin inverters from those to ``divib`` and
@@ -59,10 +66,10 @@ falls, so the phase moves when the trim does.
 Lock phase
 ~~~~~~~~~~
 
-The bench runs each seed at 0.2 V and then at 0.7 V peak to peak, so that the seed's envelope
-replay runs on from one amplitude to the next (see The reading).
+The bench runs each seed at 0.2 V and then at 0.7 V peak to peak, so that the second amplitude
+starts from the first one's lock phases, ``refiq`` warm-up and replays.
 
-For the first seed at each amplitude, two short runs hold ``vc`` at the lock point with a source
+For the first case, seed 101 at 0.2 V, two short runs hold ``vc`` at the lock point with a source
 and step the trim through its five codes, 1.5 reference cycles a code after 3 cycles at
 ``0000``, with the divider delayed 0 and 20 degrees after ``refi``'s rising edge. The
 transconductor's mean current over the last cycle of each code is read. The loop holds where
@@ -72,12 +79,12 @@ keeps its sign and the line crosses more than 10 degrees outside the two phases,
 bench holds once more along the line or 40 degrees further toward the crossing, at most three
 times, and takes the pair of held phases that brackets the rising crossing.
 
-Every later seed holds once, at the mean lock phase of the seed before at the same amplitude,
-and takes each code's lock phase from its current there over that seed's slope
-(``guessed_phases``). Where a slope falls, or a code's lock lies more than 10 degrees from the
-held phase, the bench holds again 20 degrees later and searches as above. The ripple run prints
-the current that is left at each lock (``sch_lock_phase_residual_max_deg``), which bounds the
-error of either way.
+Every later case holds once, at the mean lock phase of the same seed at 0.2 V, or for a new seed
+of the seed before at the same amplitude, and takes each code's lock phase from its current
+there over that case's slope (``guessed_phases``). Where a slope falls, or a code's lock lies
+more than 10 degrees from the held phase, the bench holds again toward the lock and searches as
+above. The ripple run prints the current that is left at each lock
+(``sch_lock_phase_residual_max_deg``), which bounds the error of either way.
 
 The ripple run
 ~~~~~~~~~~~~~~
@@ -104,9 +111,12 @@ refiq's warm-up
 
 The duty-corrected ``refiq`` settles its integrators with a time constant of up to about 10
 reference cycles. A run of ``refiq`` alone, loaded with the detector's switch gates, therefore
-settles them once per seed and amplitude on a sine that rises with a 4 ns time constant over 40
-cycles and ends on a whole period. Every held run and the first stretch of the ripple run start
-from an operating point with ``refiq``'s nodes held where the warm-up left them.
+settles them once per seed on a sine that rises with a 4 ns time constant over 40 cycles and
+ends on a whole period. At 0.7 V the warm-up runs on from every node where the 0.2 V warm-up of
+the same seed ended, for 16 cycles, while the sine's amplitude moves from 0.2 to 0.7 V with the
+same time constant. At tt the settled integrator nodes of one seed lay within 0.6 mV of each
+other at the two amplitudes. Every held run and the first stretch of the ripple run start from
+an operating point with ``refiq``'s nodes held where the warm-up left them.
 
 The reading
 ~~~~~~~~~~~
@@ -114,21 +124,31 @@ The reading
 Each code's last period of ``vc``, with its drift taken out, is replayed into ``envdet`` in a run
 of its own. The replay starts on a whole reference period, and the divider phases drive the
 synchronous detector's ``divi`` and ``divq`` with that code's delay, so the switching keeps its
-place against the ripple. The detector's bias is the current that the bias block delivered in the
-ripple run, through a PMOS mirror. The first code of a seed starts from the operating point and
-runs 72 ns. Every later code, and the seed's first code at 0.7 V, starts where the replay before
-left every node, with ``vc`` at the new period's first point, and runs 56 ns.
+place against the ripple. The four phases also carry FinFET gate loads with the fins that the
+detector's switches put on each of them, read from ``rcpd``'s netlist, since without them
+``divib`` and ``divqb`` carried no load at all. The detector's bias is the current that the
+bias block delivered in the ripple run, through a PMOS mirror.
 
-``ved`` settles with a slow pole of about 25 ns at tt, so each code is read from four means of
-``ved`` over 4 ns, 8 ns apart, the last ending where the replay ends. The exponential through the
-last three gives the level at which ``ved`` settles (``kasro/settling.py``), and the first must lie
-on the same exponential within 2 mV, which refuses a wave whose faster poles are still moving.
-Successive changes may shrink by a ratio of up to 0.95, because the second envelope detector's
-slowest tail at ff_cold shrank by 0.895 every 8 ns on a clean exponential. Changes that do not
-shrink count as settled only where even that ratio would leave under 2 mV to come. A code that fails either test runs on for 16 ns, at most three times, and then stops
-the bench, so every code is settled before it is read. Each replay is tried with the trapezoidal
-rule at 10 ps and falls back to 5 and 2.5 ps on its own, and the next replay of the case starts
-at the step that last converged.
+The first code at 0.2 V starts from the operating point and runs 72 ns. Every later code at
+0.2 V starts where the replay before left every node, with ``vc`` at the new period's first
+point, and runs 40 ns. At 0.7 V each code starts where the same code's replay at 0.2 V ended,
+so ``ved`` moves only by the change of amplitude, and runs 32 ns.
+
+Each code is read from four means of ``ved`` over 4 ns, 8 ns apart, the last ending where the
+replay ends. The exponential through the last three gives the level at which ``ved`` settles
+(``kasro/settling.py``), and the first must lie on the same exponential within 2 mV, which
+refuses a wave whose faster poles are still moving. At tt ``ved`` settled with a time constant
+of about 7 ns after a code change, so a 40 ns replay leaves 12 ns to the fast sections before the
+first mean. Successive changes may shrink by a ratio of up to 0.95, because the second envelope
+detector's slowest tail at ff_cold shrank by 0.895 every 8 ns on a clean exponential. Changes
+that do not shrink count as settled only where even that ratio would leave under 2 mV to come.
+A code that fails either test runs on for 16 ns, at most five times, and then stops the bench,
+so every code is settled before it is read. The first code of seed 303 at tt still drifted by
+0.15 mV every 8 ns 120 ns after the operating point, which the five runs on allow for.
+
+Each replay is tried with the trapezoidal rule at 10 ps and falls back to 5 ps, Gear's rule at
+5 ps, both rules at 2.5 ps and the trapezoidal rule at 1 ps, and the next replay of the case
+starts at the attempt that last converged.
 
 The quantizer then runs on each code's level in a short run of its own at 5 ps (2.5 ps where
 the solver gives up). The trial bit is set half a period before each strobe, and the answer is
@@ -270,8 +290,139 @@ that small by that much. Spurs within 3 dB of the highest case agree within 2.7 
 Results
 -------
 
-Faster method
-~~~~~~~~~~~~~
+On the ring with filtered lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The present bench runs as ``python3 -m kasro.bench spur --corner CORNER``, one corner at a time
+on one core, beside other workers' runs: tt and ff_cold at commit 3487381, ss_cold and ss_hot at
+commit 5105190, which adds only the envelope detector's own bench. Every figure is from the schematic.
+
+==================================== ========= ========= ========= =========
+Figure                               tt        ff_cold   ss_cold   ss_hot
+==================================== ========= ========= ========= =========
+``sch_trimmed_dbc``                  -60.51    -44.60    -57.99    -68.78
+``sch_untrimmed_dbc``                -60.51    -44.60    -57.99    -67.43
+``sch_best_code_dbc``                -64.12    -54.74    -60.52    -70.04
+``sch_h2_trimmed_dbc``               -60.51    -44.60    -63.69    -75.07
+``sch_lock_phase_max_deg``           7.94      7.12      7.08      7.91
+``sch_lock_phase_residual_max_deg``  4.69      6.13      2.56      4.05
+``sch_cal_flat_count``               2         2         4         2
+``sch_cpu_minutes``                  13.90     26.96     15.29     10.50
+==================================== ========= ========= ========= =========
+
+tt, band 6 at 0.358 V with 2.219 GHz/V (all eight cases, 13.90 CPU-minutes):
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      101    13 13 13 13 13 (flat)     ``0011`` -60.53       -60.53      -69.37     -60.53    -2.82
+0.7 V      101    13 13 13 13 13 (flat)     ``0011`` -60.51       -60.51      -72.15     -60.51    -1.91
+0.2 V      202    8 7 6 6 6                 ``0011`` -74.66       -74.66      -78.42     -74.66    +0.76
+0.7 V      202    8 7 6 6 6                 ``0011`` -74.62       -74.62      -76.36     -74.62    +2.01
+0.2 V      303    14 13 12 9 6              ``1111`` -63.98       -61.75      -64.12     -87.07    +7.94
+0.7 V      303    14 13 12 9 6              ``1111`` -63.35       -64.57      -64.57     -87.67    +5.61
+0.2 V      404    8 2 3 6 7                 ``0001`` -66.45       -65.21      -66.45     -80.97    -2.46
+0.7 V      404    8 2 3 6 7                 ``0001`` -64.61       -63.81      -65.33     -80.51    -1.98
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+
+At tt every case reads the same codes as the baseline run of the same blocks (commit 3752fa8,
+27.01 CPU-minutes), and ``sch_trimmed_dbc`` (-60.51 against -60.52 dBc),
+``sch_h2_trimmed_dbc`` (-60.51 against -60.52), ``sch_lock_phase_max_deg`` (7.94 against 7.80)
+and ``sch_cal_flat_count`` (2 in both) agree. Seed 303 at 0.2 V started from its supply ramp in
+the baseline and from its operating point here, and its fundamental on ``vt`` moves its spurs by
+up to 3.3 dB (``sch_best_code_dbc`` -64.12 against -60.79 dBc, ``sch_untrimmed_dbc`` -60.51
+against -59.92). The rows ``spur``, ``spur_h2`` and ``lock_phase`` are met at tt, but seed 101
+reads 13 at every code at both amplitudes, so two of eight calibrations read flat and keep
+``0011``. There the sideband at twice the reference moves from 0.06 to 0.50 mV over the codes
+while ``ved`` moves by only 9 mV, and that case sets ``sch_h2_trimmed_dbc``.
+
+ff_cold, band 7 at 0.301 V with 2.265 GHz/V (all eight cases, 26.96 CPU-minutes):
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      101    14 14 14 14 14 (flat)     ``0011`` -44.60       -44.60      -54.74     -44.60    -3.23
+0.7 V      101    14 14 14 14 14 (flat)     ``0011`` -44.61       -44.61      -55.00     -44.61    -1.75
+0.2 V      202    8 8 7 7 7                 ``0011`` -65.31       -65.31      -77.20     -65.31    -0.92
+0.7 V      202    8 8 7 7 7                 ``0011`` -65.16       -65.16      -77.77     -65.16    +2.58
+0.2 V      303    15 15 13 9 12             ``0111`` -57.87       -57.01      -57.87     -60.24    +7.12
+0.7 V      303    15 15 13 11 13            ``0111`` -55.27       -54.61      -55.33     -60.42    +4.51
+0.2 V      404    7 5 7 7 7                 ``0001`` -58.25       -57.38      -58.25     -67.67    -2.81
+0.7 V      404    7 6 7 7 7                 ``0001`` -57.43       -57.40      -57.43     -69.65    -2.78
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+
+At ff_cold the rows ``spur`` (-44.60 against -35 dBc) and ``lock_phase`` (7.12 against 25
+degrees) are met, and ``spur_h2`` fails. Seed 101 reads 14 at every code at both amplitudes and
+keeps ``0011`` at -44.60 dBc, all of it at twice the reference, where its best code, ``0000``,
+gives -54.74 dBc, itself just outside the row. For that seed the sideband at twice the
+reference rises from 0.81 mV at ``0000`` to 2.97 mV at ``1111``. Seed 202 reads 8 8 7 7 7 and
+keeps ``0011`` at -65.31 dBc, 12 dB above its best code. Seeds 303 and 404 keep a code within
+0.1 dB of their best.
+
+The corner took 26.96 CPU-minutes. 59 runs gave up at a coarser step and ran again (in the first
+case every held run, ripple stretch and replay fell to 5 ps, and the quantizer to 2.5 ps), and
+ripple stretches and replays ran on 43 times before they had settled. Seeds 303 at 0.2 V and 404
+at 0.7 V had no operating point and started from their supply ramps.
+
+ss_cold, band 8 at 0.313 V with 2.638 GHz/V (all eight cases, 15.29 CPU-minutes, at commit
+5105190):
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      101    13 12 12 12 12            ``0001`` -83.58       -72.30      -83.58     -83.58    -5.14
+0.7 V      101    12 12 12 12 13            ``0000`` -70.57       -72.40      -82.52     -70.57    -4.05
+0.2 V      202    15 15 15 15 15 (flat)     ``0011`` -69.56       -69.56      -70.80     -73.44    -0.86
+0.7 V      202    15 15 15 15 15 (flat)     ``0011`` -69.68       -69.68      -70.59     -73.29    +1.15
+0.2 V      303    15 15 15 15 15 (flat)     ``0011`` -57.99       -57.99      -60.67     -63.69    +7.08
+0.7 V      303    15 15 15 15 15 (flat)     ``0011`` -59.09       -59.09      -60.51     -63.77    +5.72
+0.2 V      404    7 6 5 4 1                 ``1111`` -58.55       -60.85      -62.62     -83.07    -2.86
+0.7 V      404    7 6 5 4 1                 ``1111`` -58.92       -59.57      -62.87     -81.27    -2.89
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+
+At ss_cold the rows ``spur`` (-57.99 dBc), ``spur_h2`` (-63.69 dBc) and ``lock_phase`` (7.08
+degrees) are met. Seeds 202 and 303 read 15, the top of the ladder, at every code at both
+amplitudes, so four of eight calibrations read flat and keep ``0011``, up to 2.7 dB above the
+best code. The corner took 15.29 CPU-minutes, of which 6.85 went to the replays.
+
+ss_hot, band 4 with 1.979 GHz/V (all eight cases, 10.50 CPU-minutes, at commit 5105190):
+
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept Spur at     Best code  2 fref at Lock
+                  ``1111``                  code     code (dBc)   ``0011``    (dBc)      kept code phase
+                                                                  (dBc)                  (dBc)     (deg)
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+0.2 V      101    8 4 3 5 6                 ``0011`` -78.40       -78.40      -80.36     -86.10    -6.75
+0.7 V      101    8 4 3 5 6                 ``0011`` -80.73       -80.73      -83.03     -86.45    -6.73
+0.2 V      202    6 6 6 6 6 (flat)          ``0011`` -79.03       -79.03      -80.32     -84.15    +1.24
+0.7 V      202    6 6 6 6 6 (flat)          ``0011`` -80.47       -80.47      -80.84     -84.10    +3.23
+0.2 V      303    9 8 8 8 8                 ``0001`` -68.78       -67.43      -70.04     -75.07    +7.91
+0.7 V      303    9 8 8 8 8                 ``0001`` -69.85       -69.01      -70.70     -75.30    +5.91
+0.2 V      404    2 1 1 1 1                 ``0001`` -77.59       -76.95      -77.59     -78.49    -3.31
+0.7 V      404    2 1 1 1 1                 ``0001`` -77.32       -76.23      -77.32     -78.66    -3.34
+========== ====== ========================= ======== ============ =========== ========== ========= =========
+
+
+At ss_hot every row of the bench is met, with two flat calibrations. ff_hot was not run on the
+present bench before the deadline.
+
+After the merge of the envelope detector's bench (tag ``envdet3-ready``, which leaves
+``blocks/envdet.sp`` as it was), tt ran again at commit 5105190. Every case and every figure
+repeated to the last printed digit, in 13.94 CPU-minutes (0.49 on the ring gain, 1.31 on
+warm-ups, 2.02 on held runs, 2.91 on the ripple, 5.24 on the replays, 1.10 on the quantizer and
+0.77 on a supply ramp).
+
+Faster method, ring before the filtered lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The runs of the faster method are ``python3 -m kasro.bench spur --corner CORNER``, each on one
 core, on the schematic. The first column is the run of the comparison above, on the merged blocks
@@ -558,8 +709,21 @@ with ``refi`` and ``refib`` in place of ``refqb`` and ``refq``. Its header says 
 deliberate test bug. With the fault, the complementary mixer multiplies ``refi`` by ``divi``,
 whose mean is largest at zero phase and has no slope there, so the primary mixer alone must
 cancel the complementary tail's extra current, and the loop balances far from ``refi``'s edge.
-A fault entry ``complementary_phase`` that expects the row ``lock_phase`` to fail waits for the
-bench to enter the sign-off run. A whole run of the faster method at tt on a copy of commit 2abf010 with the patch applied
+The bench is not in the sign-off run yet, so the fault has no entry there; its entry, which
+expects the row ``lock_phase`` to fail, is written and waits with the bench's. On the present
+bench and blocks the fault ran once at tt on a copy of commit 5105190 with the patch applied
+(``patch -p1``, as the sign-off run applies it), for seed 101 at 0.2 V alone
+(``kasro.benches.spur.main("tt", seeds=(101,), amplitudes=["200mv"])``, schematic, 3.22
+CPU-minutes). The held currents kept their sign at 0 and 20 degrees (+22.3 and +22.3 uA at
+``0000``), so the bench held at -40 and -79.2 degrees and took the crossing between them.
+``divi``'s edge then follows ``refi``'s by -49.95 degrees at ``0000`` to -56.03 degrees at
+``1111``, so ``sch_lock_phase_max_deg`` reads 56.03 degrees and ``lock_phase`` (at most 25)
+fails, where the unfaulted run gives 2.82 degrees for the same case and 7.94 over all cases.
+The sideband at twice the reference reads 1.86 to 2.04 mV at every code, and
+``sch_h2_trimmed_dbc`` reads -46.96 dBc, failing ``spur_h2`` as well. A whole run has the same
+or a larger largest lock phase, since the figure is the largest over the cases.
+
+A whole run of the faster method at tt on a copy of commit 2abf010 with the patch applied
 (``patch -p1``, as the sign-off run applies it), on the merged blocks and the schematic, took
 29.76 CPU-minutes and gave:
 
@@ -619,7 +783,7 @@ under the fault as well. The unfaulted run of the same commit is in the results.
 Cost
 ----
 
-The CPU table gives the bench 8 CPU-minutes a corner. It does not meet that.
+The CPU table gives the bench 8 CPU-minutes a corner. It does not meet that at any corner run.
 
 Where the time went
 ~~~~~~~~~~~~~~~~~~~
@@ -685,6 +849,77 @@ ripple run's 64 ns on 256 FinFETs and the replays' 300 ns on 88 FinFETs are each
 so 8 cases can't meet 8 CPU-minutes without a cheaper circuit per step or fewer cases. At ff_cold
 the ripple needs one to three runs on at each code and most replays fall back to 5 or 2.5 ps,
 and the first case had taken 5.64 CPU-minutes when it stopped.
+
+On the ring with filtered lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stand-in for the ring's tuning input was then made a copy of the ring in this tree, and the
+same method was run once at tt as the baseline for the changes below
+(``python3 -m kasro.bench spur --corner tt`` at commit 3752fa8, with the ring gain's line start
+of commit 4ef1de0, schematic). It took 27.01 CPU-minutes, beside other workers' runs.
+
+=================== ============= ===================
+Stage               Baseline      Present bench
+                    (CPU-min)     (CPU-min)
+=================== ============= ===================
+Ring gain           0.59          0.64
+``refi`` edge       0.13          0.09
+Supply ramp         1.66          0.85
+refiq's warm-up     2.85          1.28
+Held runs           2.36          2.04
+Ripple runs         7.34          2.71
+Envelope replays    10.83         5.23
+Quantizer           1.24          1.06
+Total               27.01         13.90
+=================== ============= ===================
+
+Each change below was weighed on the schematic at tt, by hand runs of the baseline's decks where
+a whole corner was not needed.
+
+========================================================== ================= =======================
+Change                                                     Run               Result
+========================================================== ================= =======================
+The ripple run with copies of the detector's input         hand run of the   through in 3.63 s,
+coupling and bias leg in place of the detector             first stretch of  where it had stalled
+                                                           seed 101 at       at 9.5 ns after
+                                                           0.2 V, Gear's     5.55 s
+                                                           rule at 10 ps
+The replay with the detector's switch gates on the four    seed 101 at both  3.24 CPU-minutes for
+phases, the 0.7 V case's held run, warm-up and replays     amplitudes        the two cases,
+from the same seed at 0.2 V (16 warm-up cycles, replays    (``main()`` with  against 5.68 in the
+of 40 ns after a code change and 32 ns at the same code,   one seed), code   baseline; every
+means 8 ns apart), and the ripple run's stand-in           of commit 4ef1de0 replay ran at 10 ps
+Replays at 20 ps with either rule, with the phase loads    hand runs of      stalled within 0.5
+                                                           three replays     to 7.5 ns, not taken
+Replays at 20 ps with breakpoints every 5 ps for 100 ps    hand run of one   ran through, but with
+after each divider edge                                    replay            13,777 points, as many
+                                                                             as at 5 ps, not taken
+Replays read every 6 ns, 32 ns after a code change and     whole corner,     7 cases in 14.98;
+24 ns at the same code                                     commit 9da80dd    seed 404 at 0.7 V
+                                                                             failed its settling
+                                                                             test (a tail that
+                                                                             shrank by 0.95 to
+                                                                             1.04 every 6 ns)
+``trtol`` 1, ``itl4`` 3 or 5, ``chgtol`` 1e-9              hand runs of two  the same stall at the
+                                                           replays           same time, not taken
+The quantizer at 10 ps with either rule, or at 8 ps        hand runs of one  stalled at 8, 19 and
+                                                           case's deck       32 ns, not taken
+Every change above, with means 8 ns apart                  whole corner,     13.90 a corner
+                                                           commit 3487381
+========================================================== ================= =======================
+
+The present bench halves the cost at tt, from 27.01 to 13.90 CPU-minutes, with the same
+readings in every case. Most of the saving comes from the replays (10.83 to 5.23) and the ripple
+runs (7.34 to 2.71). It still takes 1.7 times the 8 budgeted at tt, 15.29 at ss_cold, and
+26.96 at ff_cold, where ngspice gave up at 10 and 8 ps in nearly every run and the ripple and
+replays ran on 43 times.
+By stage ff_cold spent 0.72 on the ring gain, 0.11 on the ``refi`` edges, 1.64 on two supply
+ramps, 1.79 on warm-ups, 3.95 on held runs, 7.63 on the ripple, 8.77 on the replays and 2.34 on
+the quantizer. What is left at tt is spread over every stage. The held and ripple runs carry
+about 165 FinFETs of ``refiq``, ``bias``, ``rcpd`` and ``tia`` at 10 ps, the quantizer needs
+5 ps at its strobes, and the replays run 392 ns a seed on about 100 FinFETs. Reaching 8 at every
+corner needs the solver to hold 10 ps or more through the switching of the detectors'
+wire-loaded nodes (see Design failures), which is a change to the blocks, not to the bench.
 
 Design failures
 ---------------
@@ -792,3 +1027,45 @@ Design failures
    * - The quantizer run stopped at its first strobe at 20 ps, and at ff_cold at 5 ps.
      - Trapezoidal steps through the comparator's regeneration.
      - The quantizer reads in a short run of its own at 5 ps, and at 2.5 ps where that gives up.
+   * - No band reached 8 GHz in the ring-gain search on the ring with filtered bias lines.
+     - The held ring runs started the lines from the shutdown clamps at their operating point,
+       and the lines settle over microseconds.
+     - The held runs start the lines at the operating point of the ring decks' one-step run with
+       ``en`` high.
+   * - The ripple run gave up at 10 ps within its first stretch (seed 101 at tt, 0.2 V, at 9.5 ns),
+       and each of its steps cost about half as much again as without the envelope detector.
+     - The detector's phase gates and chopper drive switch at every divider edge.
+     - The ripple run carries copies of the detector's input coupling and bias leg in its place,
+       and the replays read the detector. The same stretch then ran through at 10 ps in 3.63 s,
+       where it had stalled after 5.55 s.
+   * - Replays stalled at 10 and 20 ps with either rule, 35 to 90 ps after a divider source's edge,
+       and the ff_cold replay of code ``1111`` (seed 101, 0.2 V) at 10, 5 and 2.5 ps with the
+       trapezoidal rule.
+     - ngspice's OSDI loader evaluates each FinFET at the last Newton iterate and has no
+       predicted start, so the retry after a rejected step begins from the failed iterate, and
+       every shorter step fails as well (the log reports a singular matrix at each retry). The first failure falls where the detector's phase gates, AOI and chopper drive
+       switch on their wire load alone: with 1 fF on each of those 19 nodes, in a hand copy of
+       the block, the tt replay ran 72 ns at 20 ps with Gear's rule where it had stalled at
+       0.55 ns, and 1 fF on any smaller group only moved the stall. The replay also left
+       ``divib`` and ``divqb`` without any load.
+     - A finding for ``envdet``, not changed here. The replay loads the four phases with the
+       detector's switch gates, and tries Gear's rule and 1 ps after the trapezoidal rule's 10,
+       5 and 2.5 ps. In a hand run the ff_cold deck that had stalled ran past that edge at 1 ps.
+   * - Replays read every 6 ns stopped the bench at tt (seed 404 at 0.7 V, code ``0000``),
+       whose ``ved`` still rose by 0.3 mV every 6 ns after five runs on.
+     - The replay started where code ``0000`` left the 0.2 V replay, still on the slow tail that
+       follows the operating point, and that tail shrank by 0.95 to 1.04 every 6 ns, outside the
+       ratio that the settling test accepts.
+     - Means 8 ns apart, where the same tail shrinks by about 0.94, with 40 ns after a code change
+       and 32 ns at the same code.
+   * - Calibration reads 13 at every code for seed 101 at tt, at both amplitudes, and keeps
+       ``0011`` at -60.5 dBc, where ``0000`` gives -69.4 and -72.2 dBc.
+     - The sideband at twice the reference moves from 0.06 to 0.50 mV over the codes, but ``ved``
+       moves by only 9 mV near 330 mV, under one quantizer step.
+     - Open for ``envdet``. Listed as a flat calibration.
+   * - At ff_cold the trim raises the sideband at twice the reference from 0.81 mV at ``0000`` to
+       2.97 mV at ``1111`` (seed 101, 0.2 V), ``ved`` reads 14 at every code, and calibration
+       keeps ``0011`` at -44.60 dBc, failing ``spur_h2`` (at most -55 dBc).
+     - Not found. Every code above ``0000`` raises the sideband for this seed, and ``envdet``
+       does not see a change of 2.2 mV at twice the reference near 365 mV.
+     - Open for ``rcpd`` and ``envdet``.
