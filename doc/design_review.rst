@@ -332,10 +332,10 @@ names the test or run that covers the finding, and says so plainly where none do
      - high
      - The whole transistor deck at every corner, with C1 preset on the closed-loop lock
        point.
-     - Partly covered: the whole-deck bench of the ``loop`` branch (commit 49c8142) ran at
-       ss_cold, ff_cold, ss_hot and tt and cut the drift to 0.104 to 0.212° (doc/loop.rst), but
-       fails the drift test at every corner, so the bench in this tree still runs the
-       substitute.
+     - The ``loop`` bench runs the whole deck at every corner in the sign-off run. By hand on the
+       repaired ring it locked at ss_hot and ss_cold with 26 spare cycles (drift 0.030 and
+       0.054°, commit 121d946) and at tt, ff_cold and ff_hot with 46 (drift -0.047, 0.053 and
+       -0.064°, commit f9e45c3), as the loop note records.
    * - R7-1
      - A line filter sized by its corner adds its resistor's noise, and ``bias``'s 500 kΩ with
        1 pF on ``ibr``'s gate is the largest single source.

@@ -319,7 +319,49 @@ Against review finding R6-7's whole-deck runs with the substitute switched off (
 now pass with a third and a ninth of that drift. At tt and ff_hot the error still fell along the
 R1-C1 tail at the end, about 0.006 degree a cycle, decaying over about 28 cycles at tt and 34 at
 ff_hot, against a model that had settled. A longer run outlasts it, and the bench now runs 46
-spare cycles (next table).
+spare cycles. With them tt, ff_cold and ff_hot ran again on commit f9e45c3 (schematic), each
+with 81 to 86 cycles after the release. ss_hot and ss_cold, which passed with 26, were not run
+by hand with 46; the sign-off run gives their figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_cold
+     - ff_hot
+   * - Run length after the release (reference cycles)
+     - 81
+     - 86
+     - 86
+   * - Start and final error (degrees)
+     - -10.06, 0.05
+     - 10.75, -0.68
+     - 10.24, 0.14
+   * - Fitted drift over the last 20 cycles, with 26 spare cycles and with 46 (degrees)
+     - -0.116, -0.047
+     - 0.098, 0.053
+     - -0.119, -0.064
+   * - ``locked``
+     - 1
+     - 1
+     - 1
+   * - ``step_error_pct``
+     - 5.57
+     - 11.88
+     - 7.95
+   * - Supply power (mW)
+     - 2.79
+     - 3.70
+     - 3.72
+   * - CPU-minutes of the bench
+     - 39.3
+     - 49.7
+     - 41.8
+
+At ff_cold the start run now finds no operating point with the ring's levels set, so it starts
+the ring with the kick, and the last preset read a gap of -7.03 mV where the run with
+``ck`` started low read -5.39 mV.
 
 C1 set at the release
 ~~~~~~~~~~~~~~~~~~~~~
@@ -873,4 +915,4 @@ the way is listed below with its cause and fix.
        as ``vtr`` settled to ``track``'s mid-point, and the bypassed PMOS line reached the
        release 0.18 mV short of it. The NMOS line then rose 0.02 mV over the run on its 5.8 µs
        filter, and the ring is about 20 times as sensitive to it as to ``vt``.
-     - The settling run lasts 46 cycles beyond the model's estimate.
+     - The settling run lasts 46 cycles beyond the model's estimate (commit f9e45c3), and tt, ff_cold and ff_hot lock (Results).
