@@ -13,11 +13,10 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import spice
+from . import spice, wires
 
 RECORDS = spice.ROOT / "build" / "crossings"
 DOC = spice.ROOT / "doc" / "crossings.rst"
-CONFIG = spice.ROOT / "signoff" / "kasro.toml"
 
 # longest first, so that two cores finish together
 BENCHES = ("envdet", "refiq", "divider", "ring", "tb_bias", "tb_rcpd", "track", "refclk")
@@ -131,12 +130,10 @@ def run_all(benches, names, cores, folder, again=False):
 
 def read_rows():
     """The limits' and own rows whose figures the crossing benches print."""
-    found = []
-    for path in (spice.LIMITS, CONFIG):
-        try:
-            found += tomllib.loads(path.read_text()).get("spec", [])
-        except (OSError, ValueError) as error:
-            raise CrossingError(f"can't read the rows of {path}: {error}") from None
+    try:
+        found = wires.read_rows()
+    except wires.WireError as error:
+        raise CrossingError(str(error)) from None
     rows = []
     for entry in found:
         bench, _, figure = str(entry.get("figure", "")).partition(".")
@@ -147,14 +144,9 @@ def read_rows():
 
 def judge(value, row):
     """(passed, margin) of a figure against its row's min and max; the margin is the smaller distance."""
-    margins = []
-    if "min" in row:
-        margins.append(value - float(row["min"]))
-    if "max" in row:
-        margins.append(float(row["max"]) - value)
-    if not margins:
+    margin = wires.margin(value, row)
+    if margin is None:
         raise CrossingError(f"row {row['name']} has neither min nor max")
-    margin = min(margins)
     return margin >= 0, margin
 
 

@@ -350,24 +350,29 @@ OWN_START = ("xdut.refi", "xdut.refib", "xdut.refq", "xdut.refqb", "xdut.vc", "x
 LOOP_OUTPUTS = ("divi", "ckp", "ckn", "beat", "qout")
 
 
+def state_entry(line):
+    """The node, its voltage as written and as a number, of one .ic line of a saved state."""
+    match = re.fullmatch(r"\.ic v\(([^)]+)\)=(\S+)", line.strip())
+    if not match:
+        raise spice.SpiceError(f"can't read the state line {line!r}")
+    try:
+        level = float(match[2])
+    except ValueError:
+        level = math.nan
+    if not math.isfinite(level):
+        raise spice.SpiceError(f"the state line {line!r} holds no voltage")
+    return match[1].lower(), match[2], level
+
+
 def start_lines(state):
     """The .ic lines of a run's end state that start the loop's blocks, less those set in each run."""
     found = []
     for line in state:
-        match = re.fullmatch(r"\.ic v\(([^)]+)\)=(\S+)", line.strip())
-        if not match:
-            raise spice.SpiceError(f"can't read the state line {line!r}")
-        node = match[1].lower()
+        node, written, _ = state_entry(line)
         if node in OWN_START or node.startswith("xdut.xrefiq."):
             continue
         if node.startswith("xdut.") or node in LOOP_OUTPUTS:
-            try:
-                level = float(match[2])
-            except ValueError:
-                level = math.nan
-            if not math.isfinite(level):
-                raise spice.SpiceError(f"the state line {line!r} holds no voltage")
-            found.append(f".ic v({node})={match[2]}")
+            found.append(f".ic v({node})={written}")
     if not found:
         raise spice.SpiceError("the start run left no node of the loop to start from")
     return found
@@ -381,16 +386,7 @@ def resume_lines(state, vc1):
     """The .ic lines of every node at the release but the sources', with C1 set to vc1."""
     found, seen = [], False
     for line in state:
-        match = re.fullmatch(r"\.ic v\(([^)]+)\)=(\S+)", line.strip())
-        if not match:
-            raise spice.SpiceError(f"can't read the state line {line!r}")
-        node = match[1].lower()
-        try:
-            level = float(match[2])
-        except ValueError:
-            level = math.nan
-        if not math.isfinite(level):
-            raise spice.SpiceError(f"the state line {line!r} holds no voltage")
+        node, _, level = state_entry(line)
         if SOURCE_NODE.fullmatch(node):
             continue
         if node == "xdut.xlpf.vc1":
