@@ -32,11 +32,10 @@ class CrossingError(RuntimeError):
 
 
 def commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=spice.ROOT,
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise CrossingError(f"git describe failed: {done.stderr.strip()}")
-    return done.stdout.strip()
+    try:
+        return wires.commit()
+    except wires.WireError as error:
+        raise CrossingError(str(error)) from None
 
 
 def record_path(folder, crossing, bench):
