@@ -188,14 +188,6 @@ def verdicts(records, rows, names):
     return table
 
 
-def rst_table(header, lines):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
-    rule = " ".join("=" * width for width in widths)
-    text = [rule, " ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    text += [" ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
-    return "\n".join(text + [rule]) + "\n"
-
-
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -230,7 +222,7 @@ def write(folder, out, benches, names):
     text += ["Crossings", "---------", "",
              "The crossings are defined in ``signoff/crossings.toml``, in the limits' corner format. You can run "
              "any bench at one by name, for example ``python3 -m kasro.bench ring --corner ss_cold_high_vdd``.", ""]
-    text.append(rst_table(["Crossing", "Process", "vdd (V)", "temp (C)", "rfac", "cfac", "cw (fF)"],
+    text.append(wires.rst_table(["Crossing", "Process", "vdd (V)", "temp (C)", "rfac", "cfac", "cw (fF)"],
                           [[f"``{name}``", known[name].process, f"{known[name].vdd:g}", f"{known[name].temp:g}",
                             f"{known[name].params['rfac']:g}", f"{known[name].params['cfac']:g}",
                             f"{known[name].params['cw'] * 1e15:g}"] for name in names]))
@@ -251,7 +243,7 @@ def write(folder, out, benches, names):
             line.append(f"{record['cpu_min']:.2f}" if not record["failure"] else f"failed ({record['cpu_min']:.2f})")
         lines.append(line)
     text += ["CPU-minutes of each run:", ""]
-    text.append(rst_table(["Bench", "Block", *names], lines))
+    text.append(wires.rst_table(["Bench", "Block", *names], lines))
 
     # rows
     text += ["Rows", "----", "",
@@ -272,7 +264,7 @@ def write(folder, out, benches, names):
                 line.append(f"{value:.4g} ({margin:+.3g}){verdict}{note}")
         lines.append(line)
     text += ["Figures and margins by crossing (schematic):", ""]
-    text.append(rst_table(["Row", "Figure", "Limit", *names], lines))
+    text.append(wires.rst_table(["Row", "Figure", "Limit", *names], lines))
 
     # failures
     text += ["Failures and misses", "-------------------", ""]
@@ -305,7 +297,7 @@ def write(folder, out, benches, names):
             continue
         lines = [[key, *(f"{records[name, bench]['figures'][key]:.5g}" if key in records[name, bench]["figures"]
                          else "-" for name in names)] for key in keys]
-        text.append(rst_table(["Figure", *names], lines))
+        text.append(wires.rst_table(["Figure", *names], lines))
     # wrap prose, and leave tables, titles and comments as they are
     wrapped = [textwrap.fill(line, 100, break_long_words=False, break_on_hyphens=False,
                              subsequent_indent="  " if line.startswith("* ") else "")
