@@ -75,21 +75,21 @@ Continuous integration
 ----------------------
 
 ``.ci/run`` installs what it needs, runs ``make test`` and prints the whole run's time. The
-whole CI run of commit 94a1906, on a clean clone with an empty HOME and an otherwise idle
-machine of eight cores, took 55.5 minutes and ended SIGNOFF OPEN: 25 of 31 specification items
+whole CI run of commit 76906d6, on a clean clone with an empty HOME and an otherwise idle
+machine of eight cores, took 75.4 minutes and ended SIGNOFF OPEN: 29 of 31 specification items
 passed, every failing item is in ``signoff/pending``, and the three planted faults of the
-configuration were caught in 13.4 minutes after the benches. The CPU-minutes a corner of each
-bench in that run were these:
+configuration were caught in 17.5 minutes after the benches. The five whole-deck loop runs set
+its length. The CPU-minutes a corner of each bench in that run were these:
 
 =========== ====== ====== ======= ======= ======
 Bench       tt     ss_hot ss_cold ff_cold ff_hot
 =========== ====== ====== ======= ======= ======
-``loop``    27.5   29.9   31.9    35.8    31.7
-``model``   3.97   4.12   4.06    4.05    3.94
-``ring``    2.72   2.33   2.31    2.39    2.25
-``divider`` 3.27   2.87   3.05    4.64    3.45
-``refiq``   3.60   3.41   3.45    7.10    3.77
-``envdet``  5.01   4.89   4.61    4.93    4.80
+``loop``    38.3   39.9   41.0    52.0    40.4
+``model``   4.19   4.24   4.20    4.29    4.67
+``ring``    2.76   2.40   2.53    2.60    2.43
+``divider`` 2.68   2.36   2.56    3.92    2.82
+``refiq``   3.02   3.01   3.04    5.67    3.02
+``envdet``  4.65   4.54   4.17    4.42    4.30
 =========== ====== ====== ======= ======= ======
 
-The flow bench took 6.76 CPU-minutes and the logic bench about 1.1, each once.
+The flow bench took 6.22 CPU-minutes and the logic bench 1.10, each once.

@@ -12,7 +12,7 @@ at 0.7 V.
 Every figure on this page names its source: the sampled loop model with inputs measured on the
 schematic at that corner (model), a schematic simulation (schematic), or a simulation with the
 ring and dividers on behavioural views fitted at that corner (behavioural). Unless a row says
-otherwise, the figures come from the whole CI run of commit 94a1906 (``signoff run`` at the
+otherwise, the figures come from the whole CI run of commit 76906d6 (``signoff run`` at the
 five corners of the limits file).
 
 Operating conditions
@@ -119,91 +119,91 @@ high, ff_cold both low, ff_hot resistors high and capacitors low).
      - Source
    * - Lowest frequency, band 31 (GHz)
      - at most 6.0
-     - 4.52
+     - 4.47
      - 4.37
-     - 4.96
-     - 4.61
-     - 4.21
+     - 4.86
+     - 4.55
+     - 4.20
      - schematic
    * - Highest frequency, band 0 (GHz)
      - at least 8.0
-     - 9.97
-     - 9.15
-     - 10.60
-     - 10.65
-     - 9.43
+     - 9.96
+     - 9.27
+     - 10.59
+     - 10.57
+     - 9.46
      - schematic
    * - Smallest overlap of adjacent bands (%)
      - at least 10
+     - 61.1
+     - 59.2
+     - 68.6
      - 58.8
-     - 52.7
-     - 64.0
-     - 58.5
-     - 47.6
+     - 49.0
      - schematic
    * - Closed-loop bandwidth, lowest (MHz)
      - at least 8
-     - 12.64
-     - 8.64
-     - 10.48
-     - 13.96
-     - 11.91
+     - 13.95
+     - 10.34
+     - 12.16
+     - 15.02
+     - 12.76
      - model
    * - Closed-loop bandwidth, highest (MHz)
      - at most 20
-     - 14.73
-     - 10.00
-     - 12.95
-     - 16.88
-     - 13.41
+     - 14.93
+     - 11.82
+     - 14.64
+     - 16.18
+     - 13.38
      - model
    * - Peaking (dB)
      - at most 2
-     - 1.01
      - 0.96
-     - 1.14
-     - 1.31
-     - 1.08
+     - 0.87
+     - 1.05
+     - 1.27
+     - 1.05
      - model
    * - Integrated jitter, 10 kHz to 100 MHz at 8 GHz (ps rms)
      - at most 4
-     - 7.40
-     - 7.67
-     - 7.20
-     - 7.46
-     - 7.81
-     - model estimate, not met
+     - 1.20
+     - 1.45
+     - 1.09
+     - 1.08
+     - 1.30
+     - model estimate
    * - Lock from enable, calibration included (µs)
      - at most 30
-     - 20.26
-     - 18.72
-     - 18.72
-     - 20.26
-     - 18.72
+     - 24.87
+     - 23.33
+     - 23.33
+     - 23.33
+     - 23.33
      - model with the RTL
    * - Locks at 8 GHz from a 10 degree phase step
      - yes
      - yes
      - yes
      - yes
-     - no
      - yes
-     - schematic at tt, behavioural and ten transistor cycles elsewhere
+     - yes
+     - schematic, whole deck
    * - Model against the loop, phase step (% of the step)
      - at most 20
-     - 6.24
-     - 2.84
-     - 5.47
-     - 9.47
-     - 4.34
-     - schematic at tt, behavioural elsewhere
+     - 5.57
+     - 3.50
+     - 4.88
+     - 11.88
+     - 7.95
+     - schematic, whole deck
    * - Supply power, locked at 8 GHz (mW)
      - at most 20 at tt
-     - 2.61
-     - 2.03
-     - 2.15
-     - 3.63
-     - 3.53
+     - 2.79
+     - 2.19
+     - 2.33
+     - 3.70
+     - 3.72
      - schematic
    * - Divider I/Q error, untrimmed, mean plus 3 sigma over 32 seeds (degrees)
      - at most 2
@@ -231,10 +231,9 @@ high, ff_cold both low, ff_hot resistors high and capacitors low).
      - schematic
 
 The bandwidth and peaking are the extremes over N = 24, 28 and 32, the band chosen for each,
-and lock points across the middle 60 % of the band. The settling runs drift 0.011 degree at tt
-(schematic) and -0.037 to 0.039 degree at the other corners (behavioural) over their last 20
-cycles, against 0.1. The ten transistor cycles count 32 at every corner, but at ff_cold they
-start at -0.61 degree where -4 was aimed and end at -1.48, so lock at ff_cold is not shown yet. The logic's flow closes with 1.141 ns of
+and lock points across the middle 60 % of the band. The whole transistor deck locks at every
+corner from the phase step. Its error drifts -0.064 to 0.053 degree over the last 20 reference
+cycles, against 0.1, and the ring counts 32 in each of them. The logic's flow closes with 1.141 ns of
 setup slack and 0.018 ns of hold slack at the worse of the kit's slow and fast library corners
 with a 5 % derate, and no routing violation.
 
@@ -242,34 +241,33 @@ with a 5 % derate, and no routing violation.
 shaded, and ``plots/lock_tt.png`` the phase error of the tt transistor run after the step,
 with the model's response from the same start.
 
-Figures not characterised yet
------------------------------
+Estimates and figures outside the sign-off run
+----------------------------------------------
 
 The rms jitter (at most 4 ps, 10 kHz to 100 MHz at 8 GHz) is a model estimate from the ring's
 impulse sensitivity and the ``.noise`` of each block, shaped by the loop at each corner
-(``doc/jitter.rst``). With the ring of this release it is 7.2 to 7.8 ps, because the ring's
-starvers take their gates from unfiltered mirror lines and ``bias`` filters ``ibr`` with a
-500 kΩ resistor whose noise reaches the output between about 0.2 and 3 MHz. A repaired ring
-with filtered lines estimates 1.08 to 1.45 ps at every corner and is not released yet, because
-the whole transistor loop does not yet settle on it within the drift allowed at tt. Treat the
-jitter figure of this release as open. ``plots/phase_noise_ff_hot.png`` shows the phase noise
-by source at the worst corner of this ring, and ``plots/phase_noise_ss_hot_repaired.png`` that of
-the repaired ring.
+(``doc/jitter.rst``). It is 1.08 to 1.45 ps, worst at ss_hot, where the loop is slowest.
+``refiq`` and the divider enter it from their budget lines, not from simulation.
+``plots/phase_noise_ss_hot_repaired.png`` shows the phase noise by source at ss_hot, and
+``plots/phase_noise_ff_hot.png`` that of the ring before its bias lines were filtered, which
+gave 7.2 to 7.8 ps.
 
 The reference spur after the ripple trim (at most -35 dBc) is simulated by hand, not in the
-sign-off run: -63.90 dBc at tt and -66.27 dBc at ss_hot over four mismatch seeds at 0.2 and
-0.7 V (schematic, ``spur`` bench, commits bce4587 and 4ec7812). ss_cold, ff_cold and ff_hot
-have no whole run yet. The reference is taken as noiseless in the jitter estimate, and a square
+sign-off run: -60.51 dBc at tt, -68.78 at ss_hot, -57.99 at ss_cold and -44.60 at ff_cold over
+four mismatch seeds at 0.2 and 0.7 V (schematic, ``spur`` bench, commits 3487381 and 5105190).
+ff_hot has no run on this ring yet. At ff_cold one seed's calibration reads every code equal and
+keeps the untrimmed code, so the sideband at twice the reference misses the project's own -55
+dBc there. The reference is taken as noiseless in the jitter estimate, and a square
 reference clock needs an external low-pass filter to give the sine that ``refiq`` expects.
 ``signoff/pending`` lists every open item with its reason.
 
 Loop gain over the corners
 --------------------------
 
-The loop gain Kpd·gm·R1·Kvco/N stays within 0.89 to 1.14 of the value that the filter was
-placed for at four corners, and falls to 0.711 at ss_hot, where the detector's tail current and
-the ring's gain are both at their lowest. The bandwidth still holds there (8.64 MHz against
-8). ``doc/model.rst`` gives every factor at every corner.
+The loop gain Kpd·gm·R1·Kvco/N stays within 0.82 to 1.14 of the value that the filter was
+placed for at every corner. It is lowest at ss_hot, where the detector's tail current and the
+ring's gain are both at their lowest, and the bandwidth there is 10.34 MHz against 8.
+``doc/model.rst`` gives every factor at every corner.
 
 Changes from the published design
 ---------------------------------

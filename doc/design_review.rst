@@ -332,7 +332,8 @@ names the test or run that covers the finding, and says so plainly where none do
      - high
      - The whole transistor deck at every corner, with C1 preset on the closed-loop lock
        point.
-     - The ``loop`` bench runs the whole deck at every corner in the sign-off run. By hand on the
+     - The ``loop`` bench runs the whole deck at every corner in the sign-off run, and in the CI
+       run of commit 76906d6 it locked at every corner (drift -0.064 to 0.053°). By hand on the
        repaired ring it locked at ss_hot and ss_cold with 26 spare cycles (drift 0.030 and
        0.054°, commit 121d946) and at tt, ff_cold and ff_hot with 46 (drift -0.047, 0.053 and
        -0.064°, commit f9e45c3), as the loop note records.

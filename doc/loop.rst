@@ -359,6 +359,11 @@ by hand with 46; the sign-off run gives their figures.
      - 49.7
      - 41.8
 
+In the whole CI run of commit 76906d6 every corner locked with 46 spare cycles. The error
+drifted -0.047 degree at tt, 0.028 at ss_hot, 0.029 at ss_cold, 0.053 at ff_cold and -0.064 at
+ff_hot over the last 20 cycles, ``step_error_pct`` read 3.50 to 11.88, and the bench took 38.3
+to 52.0 CPU-minutes a corner (schematic).
+
 At ff_cold the start run now finds no operating point with the ring's levels set, so it starts
 the ring with the kick, and the last preset read a gap of -7.03 mV where the run with
 ``ck`` started low read -5.39 mV.

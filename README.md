@@ -44,40 +44,40 @@ command bench per corner, unless the run column says otherwise.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency, band 31 (GHz) | at most 6.0 | 4.52 | 4.37 | 4.96 | 4.61 | 4.21 | schematic, `ring` |
-| Highest frequency, band 0 (GHz) | at least 8.0 | 9.97 | 9.15 | 10.60 | 10.65 | 9.43 | schematic, `ring` |
-| Smallest overlap of 31 band pairs (%) | at least 10 | 58.8 | 52.7 | 64.0 | 58.5 | 47.6 | schematic, `ring` |
-| Ring gain at 8 GHz (GHz/V) | | 2.20 | 1.71 | 2.46 | 2.35 | 1.75 | schematic, `ring` |
-| Drift over the temperature and supply box, band and `vtr` frozen (%) | | 8.14 | 7.00 | 2.18 | 8.25 | 11.52 | schematic, `ring` |
-| Supply gain over `vt` gain, `sch_kvdd_ratio` | printed | -1.40 | -0.84 | -0.29 | -1.90 | -3.12 | schematic, `ring` |
-| Tracking range left, `sch_track_margin_pct` (%) | own, at least 0 | 44.8 | 26.4 | 30.1 | 59.7 | 57.9 | schematic, `ring` |
-| Ring power at 8 GHz (mW) | | 2.07 | 1.56 | 1.66 | 2.98 | 2.89 | schematic, `ring` |
+| Lowest frequency, band 31 (GHz) | at most 6.0 | 4.47 | 4.37 | 4.86 | 4.55 | 4.20 | schematic, `ring` |
+| Highest frequency, band 0 (GHz) | at least 8.0 | 9.96 | 9.27 | 10.59 | 10.57 | 9.46 | schematic, `ring` |
+| Smallest overlap of 31 band pairs (%) | at least 10 | 61.1 | 59.2 | 68.6 | 58.8 | 49.0 | schematic, `ring` |
+| Ring gain at 8 GHz (GHz/V) | | 2.25 | 2.01 | 2.63 | 2.34 | 1.79 | schematic, `ring` |
+| Drift over the temperature and supply box, band and `vtr` frozen (%) | | 9.56 | 8.74 | 3.78 | 10.29 | 12.38 | schematic, `ring` |
+| Supply gain over `vt` gain, `sch_kvdd_ratio` | printed | -1.41 | -0.99 | -0.34 | -1.83 | -3.20 | schematic, `ring` |
+| Tracking range left, `sch_track_margin_pct` (%) | own, at least 0 | 43.8 | 26.2 | 29.2 | 60.5 | 58.1 | schematic, `ring` |
+| Ring power at 8 GHz (mW) | | 2.24 | 1.71 | 1.84 | 3.05 | 3.08 | schematic, `ring` |
 | Logic clock with `en` low, 0.2 V sine (MHz) | own, 249 to 251 | 250.08 | 250.09 | 250.08 | 250.06 | 250.08 | schematic, `refclk` |
 | Its duty (%) | own, 45 to 55 | 49.8 | 49.8 | 49.8 | 49.8 | 49.6 | schematic, `refclk` |
 | Kpd (V/rad) | | 0.167 | 0.148 | 0.142 | 0.178 | 0.187 | schematic, `model` |
-| gm·R1 | | 0.738 | 0.742 | 0.702 | 0.745 | 0.764 | schematic, `model` |
-| `loop_gain_ratio`, Kpd·gm·R1·Kvco/N over 8.5 MHz | own, 0.75 to 1.33 | 1.001 | **0.711** | 0.886 | 1.144 | 0.938 | model, schematic inputs |
-| `bw_min_mhz`, over N, lock points and amplitudes | at least 8 | 12.64 | 8.64 | 10.48 | 13.96 | 11.91 | model, schematic inputs |
-| `bw_max_mhz` | at most 20 | 14.73 | 10.00 | 12.95 | 16.88 | 13.41 | model, schematic inputs |
-| `peaking_db` | at most 2 | 1.01 | 0.96 | 1.14 | 1.31 | 1.08 | model, schematic inputs |
-| `calwait_tau_ratio` | own, at least 10 | 16.9 | 11.7 | 18.1 | 28.3 | 18.0 | model, schematic inputs |
+| gm·R1 | | 0.738 | 0.743 | 0.702 | 0.745 | 0.764 | schematic, `model` |
+| `loop_gain_ratio`, Kpd·gm·R1·Kvco/N over 8.5 MHz | own, 0.75 to 1.33 | 1.024 | 0.818 | 1.004 | 1.138 | 0.945 | model, schematic inputs |
+| `bw_min_mhz`, over N, lock points and amplitudes | at least 8 | 13.95 | 10.34 | 12.16 | 15.02 | 12.76 | model, schematic inputs |
+| `bw_max_mhz` | at most 20 | 14.93 | 11.82 | 14.64 | 16.18 | 13.38 | model, schematic inputs |
+| `peaking_db` | at most 2 | 0.96 | 0.87 | 1.05 | 1.27 | 1.05 | model, schematic inputs |
+| `calwait_tau_ratio` | own, at least 10 | 16.8 | 11.4 | 17.7 | 28.6 | 18.0 | model, schematic inputs |
 | `track_offset_mv` | own, at most 40 | 2.7 | 4.6 | 1.3 | 2.2 | 8.0 | model, schematic inputs |
-| `jitter_est_ps`, 10 kHz to 100 MHz at 8 GHz (ps) | at most 4 | **7.40** | **7.67** | **7.20** | **7.46** | **7.81** | model estimate from the ring's impulse sensitivity and `.noise`, `model` |
-| `ring_fom_db`, 10 MHz from 8 GHz (dB) | own, at most -156 | **-145.7** | **-148.4** | **-148.1** | **-143.2** | **-143.9** | model estimate, `model` |
-| Ring L(1 MHz), L(10 MHz) (dBc/Hz) | | -56.5, -90.8 | -60.6, -92.3 | -57.6, -92.2 | -53.7, -89.9 | -56.3, -90.5 | model estimate, `model` |
+| `track`'s loop through the ring's line filters: phase margin (degrees), crossover (kHz) | printed | 56.6, 12.6 | 60.5, 7.9 | 68.7, 8.0 | 52.7, 21.9 | 45.8, 19.3 | model, AC run of the ring's rate against `vtr` |
+| `jitter_est_ps`, 10 kHz to 100 MHz at 8 GHz (ps) | at most 4 | 1.20 | 1.45 | 1.09 | 1.08 | 1.30 | model estimate from the ring's impulse sensitivity and `.noise`, `model` |
+| `ring_fom_db`, 10 MHz from 8 GHz (dB) | own, at most -156 | -160.5 | -160.4 | -162.5 | -160.8 | -158.5 | model estimate, `model` |
+| Ring L(1 MHz), L(10 MHz) (dBc/Hz) | | -84.7, -106.0 | -84.1, -104.7 | -85.7, -107.1 | -84.7, -107.6 | -83.9, -105.3 | model estimate, `model` |
 | `track`'s C/gm, `sch_track_tau_us` (µs) | own, at least 39 | 77.7 | 102.9 | 89.5 | 52.2 | 61.5 | schematic, `track` |
 | `track`'s gm, `sch_track_gm_ns` (nS) | own, at most 1000 | 386 | 350 | 402 | 460 | 390 | schematic, `track` |
-| `lock_time_us`, enable to lock after calibration | at most 30 | 20.26 | 18.72 | 18.72 | 20.26 | 18.72 | RTL in Icarus around the plant, schematic inputs, `model` |
+| `lock_time_us`, enable to lock after calibration | at most 30 | 24.87 | 23.33 | 23.33 | 23.33 | 23.33 | RTL in Icarus around the plant, schematic inputs, `model` |
 | `logic`: failed cases, lint, synthesis and reset test | 0 | 0 | | | | | RTL, `logic` (20 cocotb cases) |
-| `loop`: locked at 8 GHz, `lock_typical` (1 = yes) | 1 at tt | 1 | | | | | schematic, whole deck (602 FinFETs) |
-| `loop`: locked, `lock_corners` (1 = yes) | 1 | 1 | 1 | 1 | **0** | 1 | tt: schematic; others: behavioural settling run and ten transistor cycles |
-| Filter start from the lock point, model and landed (mV) | | -3.20, -3.23 | 3.44, 3.44 | 3.18, 3.18 | 5.01, 5.00 | -4.94, -4.93 | model, then the run |
-| Settling run: start, final (degrees) | | 9.99, 0.02 | -9.99, -0.62 | -9.95, 0.17 | -9.99, -0.17 | 9.98, 0.87 | tt: schematic; others: behavioural |
-| Settling run: fitted drift over the last 20 cycles (degrees) | at most 0.1 | 0.011 | 0.039 | 0.006 | -0.007 | -0.037 | tt: schematic; others: behavioural |
-| Ten transistor cycles: start, end (degrees) | | | -4.17, -0.69 | -4.06, -0.98 | **-0.61, -1.48** | 3.51, 0.60 | schematic |
-| `step_error_pct` against the model | at most 20 | 6.24 | 2.84 | 5.47 | 9.47 | 4.34 | tt: schematic; others: behavioural, against the model |
-| Supply power, locked at 8 GHz (mW) | at most 20 at tt | 2.61 | 2.03 | 2.15 | 3.63 | 3.53 | schematic |
-| Loop bench, CPU-minutes on one core | | 27.5 | 29.9 | 31.9 | 35.8 | 31.7 | whole bench |
+| `loop`: locked at 8 GHz, `lock_typical` (1 = yes) | 1 at tt | 1 | | | | | schematic, whole deck (617 FinFETs) |
+| `loop`: locked, `lock_corners` (1 = yes) | 1 | 1 | 1 | 1 | 1 | 1 | schematic, whole deck at every corner |
+| Filter start from the lock point, model and landed (mV) | | 3.12, 3.12 | 2.56, 2.56 | 3.05, 3.05 | -5.73, -5.73 | -4.92, -4.92 | model, then the run |
+| Settling run: start, final (degrees) | | -10.06, 0.05 | -10.02, -1.02 | -10.10, -0.26 | 10.75, -0.68 | 10.24, 0.14 | schematic, whole deck |
+| Settling run: fitted drift over the last 20 cycles (degrees) | at most 0.1 | -0.047 | 0.028 | 0.029 | 0.053 | -0.064 | schematic, whole deck |
+| `step_error_pct` against the model | at most 20 | 5.57 | 3.50 | 4.88 | 11.88 | 7.95 | schematic, whole deck, against the model |
+| Supply power, locked at 8 GHz (mW) | at most 20 at tt | 2.79 | 2.19 | 2.33 | 3.70 | 3.72 | schematic |
+| Loop bench, CPU-minutes on one core | | 38.3 | 39.9 | 41.0 | 52.0 | 40.4 | whole bench |
 | Logic flow: setup and hold slack, worse of the slow and fast library corners, 5 % derate (ns) | at least 0 | 1.141, 0.018 | | | | | layout of the logic, `flow` |
 | Logic flow: routing and antenna violations | 0 | 0 | | | | | layout of the logic, `flow` |
 | Divider I/Q error, `sch_iq_err_3sigma_deg` (degrees) | at most 2 | 0.439 | 0.620 | 0.540 | 0.314 | 0.383 | schematic, `divider` (32 seeds) |
@@ -87,13 +87,15 @@ command bench per corner, unless the run column says otherwise.
 | Envelope detector's rejection of the fundamental, `sch_ed_fund_rejection_db` (dB) | own, at least 20 | 42.2 | 54.5 | 39.2 | 23.4 | 27.0 | schematic, `envdet` |
 | Its worst mismatch seed, `sch_ed_fund_rejection_seeds_min_db` (dB) | printed | 20.7 | 30.0 | 11.6 | 20.5 | 17.9 | schematic, `envdet` (4 seeds) |
 | Quantizer steps for the smallest code step, `sch_ed_steps_per_code_step` | printed, at least 3 | 9.10 | 3.63 | 7.27 | 8.61 | 6.42 | schematic, `envdet` |
-| Reference spur after trim, `sch_trimmed_dbc` (dBc) | at most -35 | -63.90 | -66.27 | | | | schematic, `spur` by hand (commits bce4587 and 4ec7812), not in CI |
-| Sideband at twice the reference after trim, `sch_h2_trimmed_dbc` (dBc) | own, at most -55 | -68.44 | -80.75 | | | | schematic, `spur` by hand, not in CI |
-| Largest lock phase, `sch_lock_phase_max_deg` (degrees) | own, at most 25 | 6.82 | 9.40 | | | | schematic, `spur` by hand, not in CI |
+| Reference spur after trim, `sch_trimmed_dbc` (dBc) | at most -35 | -60.51 | -68.78 | -57.99 | -44.60 | | schematic, `spur` by hand (commits 3487381 and 5105190), not in CI |
+| Sideband at twice the reference after trim, `sch_h2_trimmed_dbc` (dBc) | own, at most -55 | -60.51 | -75.07 | -63.69 | **-44.60** | | schematic, `spur` by hand, not in CI |
+| Largest lock phase, `sch_lock_phase_max_deg` (degrees) | own, at most 25 | 7.94 | 7.91 | 7.08 | 7.12 | | schematic, `spur` by hand, not in CI |
 
 Figures in bold miss their limit. Every figure without a run named in its last column comes
-from the whole CI run of commit 94a1906 (`.ci/run` on a clean clone with an empty HOME, 55.5
-minutes, SIGNOFF OPEN, with the three planted faults of the configuration caught). The open items, with the best figure of every row not met, are in
+from the whole CI run of commit 76906d6 (`.ci/run` on a clean clone with an empty HOME,
+75.4 minutes, SIGNOFF OPEN, with the three planted faults of the configuration caught).
+The ring draws 2.24 mW at 8 GHz at tt with its filtered bias lines, against 2.07 mW before that
+repair (ring bench in the CI run of commit 94a1906). The open items, with the best figure of every row not met, are in
 `signoff/pending`, which the test command prints. Each block's note in `doc/` gives its design,
 its runs and its design failures with cause and fix, and `doc/datasheet.rst` is the user guide.
 
