@@ -238,7 +238,7 @@ setup slack and 0.018 ns of hold slack at the worse of the kit's slow and fast l
 with a 5 % derate, and no routing violation.
 
 ``plots/ring_tuning_tt.png`` shows the 32 bands at tt against ``vt``, with the control window
-shaded, and ``plots/lock_tt.png`` the phase error of the tt transistor run after the step,
+shaded, and ``plots/lock_tt.png`` the phase error of the tt whole-deck run after the step,
 with the model's response from the same start.
 
 Estimates and figures outside the sign-off run

@@ -698,7 +698,7 @@ The plain testbench ``python3 -m kasro.bench tb_ring --corner tt`` steps band 6 
 bias block (commit f6b8954, schematic), against 8.01 GHz, 2.25 GHz/V and 2.07 mW before the
 repair. It starts with ``en`` high and the third stage held high by ``.ic``, so its lines start
 settled.
-``doc/plots/ring_tuning_tt.png`` shows the 32 bands of the tt run before the repair.
+``doc/plots/ring_tuning_tt.png`` shows the 32 bands of the tt run in the CI run of commit 76906d6, written by ``python3 -m kasro.plots``.
 
 Loop figures
 ~~~~~~~~~~~~
