@@ -218,7 +218,7 @@ lock point, because the hold leaves C2 and C3 up to 29 mV from the lock point (s
 is preset, and ``track`` is driven from that lock point. The bench also writes
 ``phase_error.csv`` and ``step_response.csv`` into its run folder.
 
-The loop bench no longer runs the behavioural views in ``behav/``, and it refuses ``--behav``.
+The loop bench no longer runs the behavioural views in ``behav/``, and the bench entry has no ``--behav`` option.
 
 Step sweep
 ----------
