@@ -295,20 +295,24 @@ On the ring with filtered lines
 
 The present bench runs as ``python3 -m kasro.bench spur --corner CORNER``, one corner at a time
 on one core, beside other workers' runs: tt and ff_cold at commit 3487381, ss_cold and ss_hot at
-commit 5105190, which adds only the envelope detector's own bench. Every figure is from the schematic.
+commit 5105190, which adds only the envelope detector's own bench, and ff_hot at commit 6c43c19. Every figure is from the schematic.
 
-==================================== ========= ========= ========= =========
-Figure                               tt        ff_cold   ss_cold   ss_hot
-==================================== ========= ========= ========= =========
-``sch_trimmed_dbc``                  -60.51    -44.60    -57.99    -68.78
-``sch_untrimmed_dbc``                -60.51    -44.60    -57.99    -67.43
-``sch_best_code_dbc``                -64.12    -54.74    -60.52    -70.04
-``sch_h2_trimmed_dbc``               -60.51    -44.60    -63.69    -75.07
-``sch_lock_phase_max_deg``           7.94      7.12      7.08      7.91
-``sch_lock_phase_residual_max_deg``  4.69      6.13      2.56      4.05
-``sch_cal_flat_count``               2         2         4         2
-``sch_cpu_minutes``                  13.90     26.96     15.29     10.50
-==================================== ========= ========= ========= =========
+==================================== ========= ========= ========= ========= =========
+Figure                               tt        ff_cold   ss_cold   ss_hot    ff_hot
+==================================== ========= ========= ========= ========= =========
+``sch_trimmed_dbc``                  -60.51    -44.60    -57.99    -68.78    -57.81
+``sch_untrimmed_dbc``                -60.51    -44.60    -57.99    -67.43    -57.81
+``sch_best_code_dbc``                -64.12    -54.74    -60.52    -70.04    -64.91
+``sch_h2_trimmed_dbc``               -60.51    -44.60    -63.69    -75.07    -57.81
+``sch_lock_phase_max_deg``           7.94      7.12      7.08      7.91      7.79
+``sch_lock_phase_residual_max_deg``  4.69      6.13      2.56      4.05      5.09
+``sch_cal_flat_count``               2         2         4         2         5
+``sch_cpu_minutes``                  13.90     26.96     15.29     10.50     12.14
+==================================== ========= ========= ========= ========= =========
+
+ff_hot ran at commit 6c43c19, on the same blocks and bench. Five of its eight calibrations
+read every code equal, because the envelope detector's reading of the larger ripples sits at
+the quantizer's top there (see the envelope detector's note).
 
 tt, band 6 at 0.358 V with 2.219 GHz/V (all eight cases, 13.90 CPU-minutes):
 
