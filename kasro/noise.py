@@ -379,13 +379,19 @@ def line_gains(folder, corner, band, voltage, sink, levels, lines, netlist_text)
     return gains
 
 
-def run_line_noise(folder, corner, band, voltage, lines, outputs, gains):
-    """Frequency noise of every device that reaches the lines, with the whole bias block, at the operating point."""
+def rate_deck(band, voltage, lines, outputs, gains):
+    """The ring held at its operating point, stage nodes at vdd/2, with its rate through the lines as fm."""
     body, _ = ringdeck.deck(band, voltage, None)
     body = re.sub(r"(?m)^\.tran .*$", "", body).replace("Ven en 0 pwl(0 0 20p {vdd})", "Ven en 0 {vdd}")
     expression = " + ".join(f"({gains[net]:.6e})*v({node(net)})" for net in lines)
     extra = [f"Vforce{index} {node(net)} 0 {{vdd/2}}" for index, net in enumerate(outputs)]
-    extra += [f"Bfm fm 0 v={{{expression}}}", "Vnoise noise_in 0 dc 0 ac 1", "Rnoise noise_in 0 1k"]
+    return body, extra + [f"Bfm fm 0 v={{{expression}}}"]
+
+
+def run_line_noise(folder, corner, band, voltage, lines, outputs, gains):
+    """Frequency noise of every device that reaches the lines, with the whole bias block, at the operating point."""
+    body, extra = rate_deck(band, voltage, lines, outputs, gains)
+    extra += ["Vnoise noise_in 0 dc 0 ac 1", "Rnoise noise_in 0 1k"]
     run_plain(folder, "line_noise", "\n".join([body] + extra), spectrum_control("v(fm)", "line_noise.dat"), corner)
     return read_spectra(Path(folder) / "line_noise.dat")
 
@@ -396,14 +402,10 @@ def track_response(folder, corner, band, voltage, lines, outputs, gains):
     The same deck and line gains as the line noise give the ring's rate as fm. vtr's share
     passes both line filters, so their poles sit inside track's loop.
     """
-    body, _ = ringdeck.deck(band, voltage, None)
-    body = re.sub(r"(?m)^\.tran .*$", "", body).replace("Ven en 0 pwl(0 0 20p {vdd})", "Ven en 0 {vdd}")
+    body, extra = rate_deck(band, voltage, lines, outputs, gains)
     body, count = re.subn(r"(?m)^Vtr vtr 0 (\S+)$", r"Vtr vtr 0 dc \1 ac 1", body)
     if count != 1:
         raise NoiseRunError("the ring bench's deck holds no single vtr source")
-    expression = " + ".join(f"({gains[net]:.6e})*v({node(net)})" for net in lines)
-    extra = [f"Vforce{index} {node(net)} 0 {{vdd/2}}" for index, net in enumerate(outputs)]
-    extra += [f"Bfm fm 0 v={{{expression}}}"]
     low, high, per_decade = TRACK_GRID
     control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames", f"ac dec {per_decade} {low:g} {high:g}",
                          "let fm_re = real(v(fm))", "let fm_im = imag(v(fm))", "wrdata track_ac.dat fm_re fm_im",

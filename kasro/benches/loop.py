@@ -315,9 +315,9 @@ def ring_start(folder, corner, band, vc1, start_low, includes):
     forced = [f".ic v(xdut.xring.n1)=0 v(xdut.xring.n2)={vdd:g} v(xdut.xring.n3)=0"]
     kicked = [f".nodeset v(xdut.xring.n1)={vdd / 2:g} v(xdut.xring.n2)={vdd / 2:g} v(xdut.xring.n3)={vdd / 2:g}",
               f"Ikick xdut.xring.n1 0 pwl(0 0 5p {KICK_A:g} 20p {KICK_A:g} 25p 0)"]
-    run = None
+    run, starts = None, (("set levels", forced), ("kick", kicked))
     for step in TIME_STEPS:
-        for name, start in (("set levels", forced), ("kick", kicked)):
+        for name, start in starts:
             try:
                 run = spice.simulate(stimulus(corner, band, 0.0, vc1, START_STOP, step, start_low, vdd / 2, start=start),
                                      folder, "loop_start", START_STOP, save=PROBES, corner_name=corner.name,
@@ -329,8 +329,10 @@ def ring_start(folder, corner, band, vc1, start_low, includes):
                 if "timestep too small" not in message or (step == TIME_STEPS[-1] and not no_point):
                     raise
                 if no_point:
+                    # drop the set levels at shorter steps too, since the operating point doesn't depend on the step
                     print("the start run found no operating point with the ring's levels set; starting the ring "
                           "from its balance point with a kick", flush=True)
+                    starts = (("kick", kicked),)
                     continue
                 print(f"the start run stopped at a {step * 1e12:g} ps largest step; running it again with a shorter one",
                       flush=True)
