@@ -85,7 +85,7 @@ While ``hold`` is set or ``en`` is low, an slvt switch of 48 fins shorts each li
 The NMOS line then settles on its diode's 1/gm with a time constant of about 300 ns at tt, where
 it needs about 6 µs with the resistor in, so the band search and every relock count a settled
 ring. The bypassed and filtered lines sit within 0.11 mV of each other at ss_hot (operating
-points of the ring deck, schematic), so the ring keeps its rate when ``hold`` is released.
+points of the ring deck by hand, schematic, commit 121d946), so the ring keeps its rate when ``hold`` is released.
 
 When ``en`` is low, PMOS clamps pull the mirror node and the tuning diode to ``vdd``, NMOS
 clamps, driven through a small inverter, pull both NMOS diodes to ``vss``, and the switches
@@ -1128,10 +1128,19 @@ files.
        67 mV above it at ff_hot, and the loop's lock point kept moving after the release.
      - The boost copy's 160 slvt fins, off in the filtered state, leaked into ``nb`` at hot, so
        the NMOS line sat 2.4 mV higher filtered than bypassed at ss_hot (0.3415 against
-       0.3391 V, operating points of the ring deck). The ring's rate changed by 1.2 % over the
+       0.3391 V, operating points of the ring deck by hand, schematic, on the ring of commit
+       c335eee). The ring's rate changed by 1.2 % over the
        line's time constant after each hold, and the sweeps, run filtered, saw the leak.
-     - The boost copy and its four switches are gone. The two states now differ by 0.11 mV at
-       ss_hot, and the sweep's 8 GHz point there moved from 0.3066 to 0.3588 V.
+     - The boost copy and its four switches are gone (commit 121d946). The two states now
+       differ by 0.11 mV at ss_hot, and the sweep's 8 GHz point there moved from 0.3066 to
+       0.3588 V (ring bench at ss_hot on commit 121d946).
+   * - Without the copy, the NMOS line stood 97 mV short of its level at ss_hot 0.78 µs after
+       ``en``, where the logic's first count fell (run of the lines alone with ``hold`` set,
+       schematic, on the ring of commit 121d946).
+     - The line charges from ``vss`` on the mirror's current alone (about 57 µA into 300 pF at tt)
+       until the diode takes over.
+     - The logic's bias wait is 1280 reference cycles (5.12 µs), after which the line is within
+       0.11 mV at ss_hot and closer elsewhere (Time constants, above).
    * - After each enable the lines start from the clamps' rails and need microseconds to
        settle, longer than any bench run.
      - The line capacitors hold a few hundred pF behind 20 kΩ.
