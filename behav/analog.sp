@@ -1,7 +1,7 @@
 * Behavioural detector path, bias and calibration blocks
 * Same ports as the transistor blocks, for loop runs that swap one block at a time
 
-.param behav_kpd=0.12 behav_gm=150u behav_rout=1meg behav_pd_pole=200meg behav_fd_ua=30u
+.param behav_kpd=0.18 behav_gm=190u behav_rout=1meg behav_pd_pole=200meg behav_fd_ua=30u
 
 * logic level to +1 or -1, with a soft edge for the solver
 .func sgn_logic(x) {tanh(12*(x/vdd - 0.5))}

@@ -61,21 +61,21 @@ Npg pga pg vdd vdd pmos_lvt l=40n nfin=4
 Npgc ga pg pga vdd pmos_lvt l=40n nfin=24
 Rga ga gb {1.34k*rfac}
 Rgb gb vss {33k*rfac}
-Nra ra ga rt vss nmos_slvt l=20n nfin=6
-Nrb rb gb rt vss nmos_slvt l=20n nfin=6
-Npa ra ra vdd vdd pmos_lvt l=40n nfin=2
-Npb rb rb vdd vdd pmos_lvt l=40n nfin=2
+Nra ra ga rt vss nmos_slvt l=20n nfin=16
+Nrb rb gb rt vss nmos_slvt l=20n nfin=16
+Npa ra ra vdd vdd pmos_slvt l=40n nfin=2
+Npb rb rb vdd vdd pmos_slvt l=40n nfin=2
 
 * Replica outputs
-Npxa pxa ra vdd vdd pmos_lvt l=40n nfin=2
-Npxac xo ra pxa vdd pmos_lvt l=40n nfin=12
-Npma rma rb vdd vdd pmos_lvt l=40n nfin=2
+Npxa pxa ra vdd vdd pmos_slvt l=40n nfin=2
+Npxac xo ra pxa vdd pmos_slvt l=40n nfin=12
+Npma rma rb vdd vdd pmos_slvt l=40n nfin=2
 Nnma rma rma vss vss nmos_lvt l=40n nfin=1
 Nnxa nxa rma vss vss nmos_lvt l=40n nfin=1
 Nnxac xo rma nxa vss nmos_lvt l=40n nfin=6
-Npxb pxb rb vdd vdd pmos_lvt l=40n nfin=2
-Npxbc y rb pxb vdd pmos_lvt l=40n nfin=12
-Npmb rmb ra vdd vdd pmos_lvt l=40n nfin=2
+Npxb pxb rb vdd vdd pmos_slvt l=40n nfin=2
+Npxbc y rb pxb vdd pmos_slvt l=40n nfin=12
+Npmb rmb ra vdd vdd pmos_slvt l=40n nfin=2
 Nnmb rmb rmb vss vss nmos_lvt l=40n nfin=1
 Nnxb nxb rmb vss vss nmos_lvt l=40n nfin=1
 Nnxbc y rmb nxb vss nmos_lvt l=40n nfin=6

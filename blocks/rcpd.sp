@@ -2,19 +2,22 @@
 .subckt rcpd refi refib refq refqb divi divib divq divqb trim0 trim1 trim2 trim3 ibn ibp v0 v0b vdd vss
 
 * NMOS bias mirror
-* 8 fins: input of 1/8-fin trim units and a 2x primary tail
+* 8 fins: input of 1/8-fin trim units and a 1.25x primary tail
 Nbn ibn ibn vss vss nmos_lvt l=40n nfin=8
-* 16 fins: 20 uA primary tail
-Ntn tailn ibn vss vss nmos_lvt l=40n nfin=16
+* 10 fins: 12.5 uA primary tail
+* Both tails are kept small and the load large, because the tails follow 1/rfac. At slow, hot,
+* 0.665 V with the resistors 20 % low, 20 uA tails fell out of saturation and lost a fifth of Kpd.
+Ntn tailn ibn vss vss nmos_lvt l=40n nfin=10
 
 * Primary mixer, refi x divq
-* 2 fins: switch drop under 30 mV at 20 uA
-Nri ni refi tailn vss nmos_lvt l=20n nfin=2
-Nrib nib refib tailn vss nmos_lvt l=20n nfin=2
-Nqa v0 divq ni vss nmos_lvt l=20n nfin=2
-Nqb v0b divqb ni vss nmos_lvt l=20n nfin=2
-Nqc v0b divq nib vss nmos_lvt l=20n nfin=2
-Nqd v0 divqb nib vss nmos_lvt l=20n nfin=2
+* 2 fins slvt: switch drop under 30 mV at 12.5 uA, and more tail headroom than lvt at slow and hot
+* for the same gate load on refiq and the divider
+Nri ni refi tailn vss nmos_slvt l=20n nfin=2
+Nrib nib refib tailn vss nmos_slvt l=20n nfin=2
+Nqa v0 divq ni vss nmos_slvt l=20n nfin=2
+Nqb v0b divqb ni vss nmos_slvt l=20n nfin=2
+Nqc v0b divq nib vss nmos_slvt l=20n nfin=2
+Nqd v0 divqb nib vss nmos_slvt l=20n nfin=2
 
 * Trimmed PMOS bias
 * The trim units add current to the PMOS diode, so every trim bit drives an NMOS switch
@@ -28,40 +31,39 @@ Ns0 ibp trim0 tu0 vss nmos_lvt l=20n nfin=1
 Ns1 ibp trim1 tu1 vss nmos_lvt l=20n nfin=1
 Ns2 ibp trim2 tu2 vss nmos_lvt l=20n nfin=1
 Ns3 ibp trim3 tu3 vss nmos_lvt l=20n nfin=1
-* 4 to 7 fins: 12.5 uA in the diode at 0011 gives a 21.9 uA tail
-* The complementary tail runs 9 % above the primary one because the ripple minimum
-* sat between codes 0011 and 0111 with equal tails.
-Nbp ibp ibp vdd vdd pmos_lvt l=40n nfin=4
-Ntp tailp ibp vdd vdd pmos_lvt l=40n nfin=7
+* 8 fins: 12.5 uA in the diode at 0011 gives a 12.5 uA tail, equal to the primary one,
+* which puts the smallest ripple at code 0011 at tt
+Nbp ibp ibp vdd vdd pmos_lvt l=40n nfin=8
+Ntp tailp ibp vdd vdd pmos_lvt l=40n nfin=8
 
 * Complementary mixer, refq x divi
-* 3 fins: the PMOS switches match the NMOS drop
-Npq pq refqb tailp vdd pmos_lvt l=20n nfin=3
-Npqb pqb refq tailp vdd pmos_lvt l=20n nfin=3
-Npa v0 divib pq vdd pmos_lvt l=20n nfin=3
-Npb v0b divi pq vdd pmos_lvt l=20n nfin=3
-Npc v0b divib pqb vdd pmos_lvt l=20n nfin=3
-Npd v0 divi pqb vdd pmos_lvt l=20n nfin=3
+* 3 fins slvt: the PMOS switches match the NMOS drop
+Npq pq refqb tailp vdd pmos_slvt l=20n nfin=3
+Npqb pqb refq tailp vdd pmos_slvt l=20n nfin=3
+Npa v0 divib pq vdd pmos_slvt l=20n nfin=3
+Npb v0b divi pq vdd pmos_slvt l=20n nfin=3
+Npc v0b divib pqb vdd pmos_slvt l=20n nfin=3
+Npd v0 divi pqb vdd pmos_slvt l=20n nfin=3
 
 * Load and output pole
-* 7 kOhm sets Kpd near 0.16 V/rad, and 80 fF puts the pole near 250 MHz
-Rl0 v0 cm {7k*rfac}
-Rl1 v0b cm {7k*rfac}
-Co0 v0 vss {80f*cfac}
-Co1 v0b vss {80f*cfac}
+* 11.5 kOhm sets Kpd near 0.18 V/rad, and 50 fF puts the pole near 250 MHz
+Rl0 v0 cm {11.5k*rfac}
+Rl1 v0b cm {11.5k*rfac}
+Co0 v0 vss {50f*cfac}
+Co1 v0b vss {50f*cfac}
 
 * Common-mode feedback
 * vref is half the supply, so the output common mode follows vdd/2
-* About 12.5 uA is fed into cm, and the pair side at cm sinks it plus the P-N tail
-* difference, which stays between 7.5 and 21 uA of the 30 uA tail over the trim range.
+* About 7.8 uA is fed into cm, and the pair side at cm sinks it plus the P-N tail
+* difference, which stays between 5 and 13 uA of the 18.75 uA tail over the trim range.
 Rr0 vdd vref {350k*rfac}
 Rr1 vref vss {350k*rfac}
-Nxp cm ibp vdd vdd pmos_lvt l=40n nfin=4
-* 8 fins slvt: weak inversion at 15 uA keeps the pair's source near 0.15 V
+Nxp cm ibp vdd vdd pmos_lvt l=40n nfin=5
+* 8 fins slvt: weak inversion at 9 uA keeps the pair's source near 0.15 V
 Nca cm cm tailc vss nmos_slvt l=40n nfin=8
 Ncb vdd vref tailc vss nmos_slvt l=40n nfin=8
-* 24 fins: 30 uA
-Ntc tailc ibn vss vss nmos_lvt l=40n nfin=24
+* 15 fins: 18.75 uA
+Ntc tailc ibn vss vss nmos_lvt l=40n nfin=15
 
 * Wire load
 Cw_tailn tailn vss {cw}

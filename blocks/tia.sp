@@ -11,21 +11,24 @@ Ntail tail ib vss vss nmos_lvt l=40n nfin=8
 
 * Input pair
 * slvt keeps the tail above 0.1 V with the input near 0.31 V
-Nina da v0 tail vss nmos_slvt l=20n nfin=12
-Ninb db v0b tail vss nmos_slvt l=20n nfin=12
+* 32 fins: weak inversion, so the bias servo reaches its gm at slow, hot, 0.665 V with the
+* resistors 20 % low, where 12 fins needed twice the current and the stack ran out of headroom
+Nina da v0 tail vss nmos_slvt l=20n nfin=32
+Ninb db v0b tail vss nmos_slvt l=20n nfin=32
 
 * Diode loads and mirrors
 * 4 PMOS fins at 10 uA, 2 NMOS fins on the 1:1 mirror to the sink
-Nla da da vdd vdd pmos_lvt l=40n nfin=4
-Nlb db db vdd vdd pmos_lvt l=40n nfin=4
-Nmb nd db vdd vdd pmos_lvt l=40n nfin=4
+* slvt loads hold the pair's drains about 70 mV higher than lvt, for the same reason
+Nla da da vdd vdd pmos_slvt l=40n nfin=4
+Nlb db db vdd vdd pmos_slvt l=40n nfin=4
+Nmb nd db vdd vdd pmos_slvt l=40n nfin=4
 Nnd nd nd vss vss nmos_lvt l=40n nfin=2
 
 * Output stage
 * Each output is a self-cascode, a device six times wider on the mirror device's gate.
 * The lower device then sits near 0.1 V and needs no cascode bias, which leaves vc 0.2 to 0.5 V.
-Npo1 px da vdd vdd pmos_lvt l=40n nfin=4
-Npo2 vc da px vdd pmos_lvt l=40n nfin=24
+Npo1 px da vdd vdd pmos_slvt l=40n nfin=4
+Npo2 vc da px vdd pmos_slvt l=40n nfin=24
 Nno1 nx nd vss vss nmos_lvt l=40n nfin=2
 Nno2 vc nd nx vss nmos_lvt l=40n nfin=12
 

@@ -19,9 +19,10 @@ RECORDS = spice.ROOT / "build" / "crossings"
 DOC = spice.ROOT / "doc" / "crossings.rst"
 
 # longest first, so that two cores finish together
-BENCHES = ("envdet", "refiq", "divider", "ring", "tb_bias", "tb_rcpd", "track", "refclk")
-BLOCKS = {"envdet": "envdet", "refiq": "refiq", "divider": "divider and retimer", "ring": "ring and bias",
-          "tb_bias": "bias", "tb_rcpd": "detector (rcpd)", "track": "track", "refclk": "refiq, clock with en low"}
+BENCHES = ("model", "envdet", "refiq", "divider", "ring", "tb_bias", "tb_rcpd", "track", "refclk")
+BLOCKS = {"model": "loop model on the detector, transconductor, ring and track", "envdet": "envdet", "refiq": "refiq",
+          "divider": "divider and retimer", "ring": "ring and bias", "tb_bias": "bias", "tb_rcpd": "detector (rcpd)",
+          "track": "track", "refclk": "refiq, clock with en low"}
 
 # A hung simulator fails its bench rather than holding a core for good.
 TIMEOUT_S = 45 * 60
