@@ -46,8 +46,8 @@ defined in ``signoff/crossings.toml`` in the limits' corner format, and every be
 by name, for example ``python3 -m kasro.bench ring --corner ss_cold_high_vdd``. signoff does
 not read that file, and a crossing may not reuse a name of the limits.
 
-``make crossings`` runs ``envdet``, ``refiq``, ``divider``, ``ring``, ``tb_bias``, ``tb_rcpd``,
-``track`` and ``refclk`` once at each crossing, one bench a core at a time on the cores that
+``make crossings`` runs ``model``, ``envdet``, ``refiq``, ``divider``, ``ring``, ``tb_bias``,
+``tb_rcpd``, ``track`` and ``refclk`` once at each crossing, one bench a core at a time on the cores that
 ``CORES`` names (default ``1,2``). It keeps each run's record and output under
 ``build/crossings``, and then writes ``doc/crossings.rst`` with every printed figure and each
 row's figure and margin. The run of commit 9b36dcf took 63.8 CPU-minutes at the four crossings,

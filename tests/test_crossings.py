@@ -113,7 +113,8 @@ def test_rows_come_from_both_files():
     names = {row["name"]: row for row in crossings.read_rows()}
     assert names["range_low"]["bench"] == "ring" and names["range_low"]["figure_name"] == "sch_fmin_ghz"
     assert names["track_time_constant"]["bench"] == "track"
-    assert "jitter" not in names
+    assert names["bandwidth_low"]["bench"] == "model" and names["peaking"]["figure_name"] == "peaking_db"
+    assert "logic_bench" not in names and "logic_setup" not in names
 
 
 # records and the document
