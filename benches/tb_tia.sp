@@ -17,14 +17,14 @@ Vlo vlo 0 {lo}
 Vmid vmid 0 {mid}
 Vhi vhi 0 {hi}
 
-* Input from the detector's 7 kOhm outputs
+* Input from the detector's 11.5 kOhm outputs
 Vcm cm 0 0.35
 Vdiff dp cm PWL(0 0 30n 0 31n 10m 50n 10m 51n -10m 70n -10m 71n 0 190n 0 191n 150m 230n 150m 231n -150m
 + 270n -150m 271n 150m 290n 150m 291n -150m 310n -150m 311n 0)
 Ep v0s cm dp cm 0.5
 En v0bs cm dp cm -0.5
-Rp v0s v0 7k
-Rn v0bs v0b 7k
+Rp v0s v0 11.5k
+Rn v0bs v0b 11.5k
 
 * Transconductance, output resistance and range with vc forced
 Vforce vc 0 PWL(0 0.35 70n 0.35 71n 0.2 90n 0.2 91n 0.25 110n 0.25 111n 0.3 130n 0.3 131n 0.4 150n 0.4
@@ -60,8 +60,8 @@ Vcm cm vss {cm}
 Vdiff dp cm PWL(0 0 20n 0 21n 10m 40n 10m 41n -10m 60n -10m 61n 0)
 Ep v0s cm dp cm 0.5
 En v0bs cm dp cm -0.5
-Rp v0s v0 7k
-Rn v0bs v0b 7k
+Rp v0s v0 11.5k
+Rn v0bs v0b 11.5k
 Iib vdd ib 10u
 Xt v0 v0b vss vlo vmid vhi vss vss ib iout vdd vss tia
 .ends
