@@ -376,3 +376,9 @@ names the test or run that covers the finding, and says so plainly where none do
      - The FoM row is taken at 10 MHz, with L(1 MHz) and the 1/f³ corner printed.
      - The ``model`` bench's ``ring_fom_db`` at 10 MHz, ``ring_l1m_dbc`` and
        ``ring_flicker_corner_hz`` at every corner, and the own row ``ring_fom``.
+   * - R8-1
+     - At ``ss_hot_rc_low`` bandwidth fell to 5.1 MHz with 2.4 dB peaking, as currents
+       following 1/rfac exhausted headroom.
+     - high
+     - Wider slvt-loaded transconductor pair, slvt detector switches, smaller tails.
+     - The ``model`` bench at the crossings.

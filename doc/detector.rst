@@ -17,17 +17,22 @@ Every figure below comes from the benches in ``benches/`` run by hand. The heade
 ``.spiceinit`` were written by ``python3 -m kasro.spice FOLDER --corner C``, ``cells.spice``
 held the three block files, and the bench was run with a control block that prints the end
 time, on one core (``taskset -c 4 ngspice -b``). Each run reached its stop time. The
-figures of ``tb_bias``, ``tb_rcpd`` and the common-mode rows of ``tb_tia`` come from the
-current benches, run with ``python3 -m kasro.bench NAME --corner C`` on one core, and
-``cells.spice`` held every leaf block. The other ``tb_tia`` rows are from the first bench.
+figures of ``tb_bias``, ``tb_rcpd`` and ``tb_tia`` come from the current benches, run with
+``python3 -m kasro.bench NAME --corner C`` on one core on commit 5ec886a (``tb_tia`` on commit
+f6cf31a, whose bench feeds the detector's 11.5 kOhm load), and ``cells.spice`` held every leaf
+block. Figures named as model figures come from ``python3 -m kasro.bench model --corner C`` on
+commit 5ec886a.
 
 Phase detector
 --------------
 
-Both mixers switch fully, because every clock input is rail to rail. The switches therefore
-drop only a few tens of millivolts, and the 0.7 V stack (tail, two switch levels, the
-opposite mixer's two switch levels and its tail) leaves each tail more than 0.1 V. Two
-7 kOhm resistors from ``v0`` and ``v0b`` to a centre node ``cm`` set the differential gain.
+Both mixers switch fully, because every clock input is rail to rail. The slvt switches
+therefore drop only a few tens of millivolts, and the 0.7 V stack (tail, two switch levels,
+the opposite mixer's two switch levels and its tail) leaves each tail more than 0.1 V. The
+tails follow 1/``rfac`` like every bias current, so they are kept at 12.5 uA and the load is
+made large: at slow, hot, 0.665 V with the resistors 20 % low, 20 uA tails left saturation
+(see the failures below). Two 11.5 kOhm resistors from ``v0`` and ``v0b`` to a centre node
+``cm`` set the differential gain.
 The common-mode feedback is a source-coupled pair whose ``cm`` side is diode-connected to
 ``cm`` and whose other gate sits at ``vdd/2``. A fixed PMOS current is fed into ``cm`` so
 that the pair side at ``cm`` stays inside its tail current over the whole trim range.
@@ -43,22 +48,24 @@ ground and need no inverse.
      - Size
      - Reason
    * - Primary tail
-     - nmos_lvt 16 fins, 40 nm, 2:1 on the 8-fin ``ibn`` diode
-     - 20 uA
+     - nmos_lvt 10 fins, 40 nm, 1.25:1 on the 8-fin ``ibn`` diode
+     - 12.5 uA
    * - Complementary tail
-     - pmos_lvt 7 fins on a 4-fin diode
-     - 21.9 uA at ``0011``, 9 % above the primary tail (see the failures below)
+     - pmos_lvt 8 fins on an 8-fin diode
+     - 12.5 uA at ``0011``, equal to the primary tail, which puts the smallest ripple at
+       ``0011`` at tt
    * - Switches
-     - nmos_lvt 2 fins, pmos_lvt 3 fins, 20 nm
-     - under 30 mV drop at 20 uA
+     - nmos_slvt 2 fins, pmos_slvt 3 fins, 20 nm
+     - under 30 mV drop at 12.5 uA, and the same gate load on ``refiq`` and the divider as
+       lvt
    * - Trim units
      - nmos_lvt 1 fin, 40 nm, with a 1-fin switch
      - 1/8 of ``ibn``
    * - Load
-     - 2 x 7 kOhm and 2 x 80 fF
-     - Kpd near 0.16 V/rad, output pole near 250 MHz
+     - 2 x 11.5 kOhm and 2 x 50 fF
+     - Kpd near 0.18 V/rad, output pole near 250 MHz
    * - Common-mode loop
-     - nmos_slvt 8 fins pair on a 30 uA tail, 12.5 uA fed into ``cm``
+     - nmos_slvt 8 fins pair on an 18.75 uA tail, 7.8 uA fed into ``cm``
      - keeps ``cm`` within about 45 mV of ``vdd/2`` over the trim range
 
 The bench ``tb_rcpd`` drives the reference and divider phases from pulse sources through
@@ -76,65 +83,77 @@ block. Figures are averages over the last two of six reference cycles. A positiv
      - ss_cold
      - ff_cold
      - ff_hot
+     - ss_hot_rc_low
    * - ``kpd_v_per_rad``
-     - 0.168
-     - 0.149
-     - 0.143
-     - 0.179
-     - 0.187
+     - 0.180
+     - 0.174
+     - 0.167
+     - 0.184
+     - 0.196
+     - 0.155
    * - ``vpd_0_mv``
-     - -1.02
+     - -1.18
+     - -1.31
+     - -0.94
+     - -1.05
+     - -1.54
      - -1.03
-     - -0.80
-     - -0.89
-     - -1.21
    * - ``vcm_v``
-     - 0.352
-     - 0.324
-     - 0.329
-     - 0.376
-     - 0.383
-   * - ``vcm_0000_v``
-     - 0.310
-     - 0.290
-     - 0.299
+     - 0.351
+     - 0.334
      - 0.331
-     - 0.332
+     - 0.368
+     - 0.378
+     - 0.328
+   * - ``vcm_0000_v``
+     - 0.304
+     - 0.286
+     - 0.290
+     - 0.325
+     - 0.326
+     - 0.287
    * - ``ripple_mv``
-     - 5.3
-     - 7.3
-     - 12.0
-     - 16.4
-     - 19.2
+     - 3.9
+     - 2.1
+     - 6.5
+     - 6.1
+     - 14.2
+     - 10.0
    * - ``ripple_0000_mv``
-     - 23.1
-     - 17.3
-     - 26.9
-     - 27.7
-     - 16.5
+     - 31.9
+     - 21.6
+     - 35.2
+     - 41.7
+     - 26.8
+     - 32.7
    * - ``power_uw``
-     - 43.5
-     - 33.4
-     - 44.6
-     - 58.4
+     - 31.8
+     - 25.0
+     - 34.2
      - 42.2
+     - 30.4
+     - 34.7
 
-A hand run at tt with five detectors at 0 degrees (one per trim code, 1 fF loads) gave
-23.3, 9.7, 5.2, 15.4 and 23.6 mV of ripple for ``0000`` to ``1111``. The output common mode
-moved from 0.307 to 0.386 V over the same codes. The same run gave 82.7 and -85.6 mV at +30
-and -30 degrees, the same 0.161 V/rad as at +/-10 degrees, so the characteristic is linear
-well beyond +/-20 degrees. A small-signal run at tt with the switches held in one state put
-the differential output pole at 290 MHz (13.4 kOhm differential).
+A hand run of five ``tb_rcpd`` detectors at 0 degrees, one per trim code, gave 31.5, 15.0,
+3.4, 18.4 and 32.4 mV of ripple for ``0000`` to ``1111`` at tt. The smallest ripple is at
+``0011`` at tt and ss_hot (1.7 mV) and at ``0001`` at ff_hot (7.9 mV), so the trim reaches the
+balance from both sides at every corner run. The model bench puts the differential output
+pole at 274 MHz at tt and 196 to 431 MHz over the corners and ``ss_hot_rc_low``. On the
+earlier detector (7 kOhm, 20 uA tails) the output was linear to beyond +/-30 degrees; that
+run was not repeated.
 
 Transconductor
 --------------
 
-An NMOS slvt pair on a 20 uA tail drives two PMOS diodes. One diode is copied to the output
-PMOS, the other reaches the output NMOS through a PMOS-to-NMOS mirror, so the output current
-is ``gm (v0 - v0b)``. Each output device is a self-cascode: a device six times wider sits on
+An NMOS slvt pair of 32 fins a side, on a tail of twice ``ib_tia`` (16 uA at tt), drives two
+pmos_slvt diodes. The pair runs in weak inversion and the slvt loads hold its drains about
+70 mV above lvt loads, so the stack keeps its headroom where the servo asks for the most
+current. One diode is copied to the output PMOS, the other reaches the output NMOS through a
+PMOS-to-NMOS mirror, so the output current is ``gm (v0 - v0b)``. Each output device is a self-cascode: a device six times wider sits on
 the mirror device's gate, which holds the lower device near 0.1 V without a cascode bias.
-The output resistance stays above 385 kOhm from ``vc`` = 0.2 to 0.5 V at the corners
-run, which is 30 times an R1 of 12.8 kOhm.
+The output resistance stays above 350 kOhm from ``vc`` = 0.2 to 0.5 V at every corner but
+ss_hot, where it is 289 kOhm at 0.2 to 0.25 V and 110 kOhm at 0.45 to 0.5 V, still 23 times
+R1 there (4.68 kOhm).
 
 When ``hold`` is high, an NMOS shorts the ``ib`` mirror input, which turns the whole
 transconductor off, and a switch tree ties ``vc`` to ``vlo``, ``vmid`` or ``vhi``. Two
@@ -161,7 +180,7 @@ through PMOS, and ``vmid`` through either. The root is a transmission gate.
      - 10
      - ``vhi``
 
-The bench ``tb_tia`` feeds the inputs through 7 kOhm, like the detector's outputs, forces
+The bench ``tb_tia`` feeds the inputs through 11.5 kOhm, like the detector's outputs, forces
 ``vc`` with a voltage source for the current figures, and drives a second copy into 10 pF
 for the hold steps. Its levels scale with the supply as the bias ladder's do. ``gm_us`` is
 taken from +/-10 mV steps at ``vc`` = 0.35 V, ``rout_kohm`` from ``vc`` = 0.3 and 0.4 V,
@@ -172,49 +191,69 @@ after a 0.15 V step.
    :header-rows: 1
 
    * - Figure
-     - ss_cold
      - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
      - ff_hot
    * - ``gm_us``
-     - 197
-     - 185
-     - 167
+     - 227
+     - 165
+     - 256
+     - 288
+     - 196
    * - ``rout_kohm`` (0.3 to 0.4 V)
-     - 1605
-     - 1423
-     - 1140
+     - 1354
+     - 707
+     - 1527
+     - 1437
+     - 1071
    * - ``rout_lo_kohm`` (0.20 to 0.25 V)
-     - 1003
-     - 708
-     - 385
+     - 656
+     - 289
+     - 933
+     - 956
+     - 351
    * - ``rout_hi_kohm`` (0.45 to 0.50 V)
-     - 670
-     - 766
-     - 675
+     - 726
+     - 110
+     - 630
+     - 1380
+     - 633
    * - ``offset_na`` at zero input
-     - 104
-     - -22
-     - -213
+     - -20
+     - 178
+     - 112
+     - -48
+     - -217
    * - Output current range at ``vc`` = 0.15 to 0.55 V, uA
-     - -12.0 to 11.5
-     - -12.6 to 12.9
-     - -12.8 to 13.7
+     - -14.5 to 14.9
+     - -12.8 to 14.6
+     - -13.5 to 14.3
+     - -14.8 to 14.8
+     - -15.7 to 15.6
    * - ``rsw_lo_ohm``, ``rsw_mid_ohm``, ``rsw_hi_ohm``
-     - 340, 909, 507
      - 291, 697, 417
+     - 410, 1027, 638
+     - 340, 909, 507
+     - 215, 464, 282
      - 260, 554, 350
    * - Settling into 10 pF (lo, mid, hi, mid), ns
-     - 17, 28, 25, 42
      - 15, 22, 21, 33
+     - 21, 32, 32, 49
+     - 17, 28, 25, 42
+     - 11, 16, 14, 23
      - 13, 19, 18, 28
    * - ``power_uw``
-     - 28.5
-     - 31.4
-     - 34.8
+     - 32.3
+     - 31.0
+     - 29.4
+     - 33.7
+     - 35.8
 
 The output current range is the current at +/-150 mV of input, the least of the values
-at ``vc`` = 0.15 and 0.55 V. A DC sweep at tt gave 5.39 uA at 30 mV of input, 3 % below
-the small-signal gm.
+at ``vc`` = 0.15 and 0.55 V. These runs put 10 uA on ``ib``, so they show the transconductor
+alone. In the loop the servo sets ``ib`` for a gm of ``1/(4*Rga)`` (see ``tb_bias`` below).
 
 The detector's output common mode runs from 0.29 V (``0000`` at ss_hot) to about 0.38 V
 (``0011`` at ff_hot), and higher trim codes raise it further. ``tb_tia`` therefore also
@@ -232,58 +271,56 @@ and ``rout_cmNN_kohm`` from ``vc`` = 0.3 and 0.4 V.
      - ff_cold
      - ff_hot
    * - ``gm_cm30_us``
-     - 178.8
-     - 132.4
-     - 185.5
-     - 228.5
-     - 163.9
+     - 220.3
+     - 164.9
+     - 243.2
+     - 278.5
+     - 193.0
    * - ``gm_cm33_us``
-     - 183.6
-     - 132.9
-     - 194.8
-     - 235.1
-     - 166.1
+     - 224.9
+     - 166.0
+     - 252.0
+     - 284.8
+     - 195.2
    * - ``gm_cm36_us``
-     - 185.6
-     - 129.0
-     - 198.1
-     - 238.8
-     - 167.1
+     - 227.6
+     - 164.4
+     - 256.7
+     - 289.1
+     - 196.5
    * - ``gm_cm39_us``
-     - 185.1
-     - 118.1
-     - 196.3
-     - 240.8
-     - 166.8
+     - 228.9
+     - 158.1
+     - 258.7
+     - 292.3
+     - 197.0
    * - ``rout_cm30_kohm``
-     - 1527
-     - 859
-     - 1817
-     - 1573
-     - 1190
+     - 1418
+     - 754
+     - 1646
+     - 1492
+     - 1103
    * - ``rout_cm33_kohm``
+     - 1375
+     - 723
+     - 1562
      - 1455
-     - 800
-     - 1663
-     - 1515
-     - 1156
+     - 1082
    * - ``rout_cm36_kohm``
-     - 1410
-     - 762
-     - 1583
-     - 1479
-     - 1132
+     - 1346
+     - 700
+     - 1512
+     - 1430
+     - 1065
    * - ``rout_cm39_kohm``
-     - 1379
-     - 736
-     - 1534
-     - 1454
-     - 1114
+     - 1323
+     - 684
+     - 1479
+     - 1410
+     - 1052
 
-From 0.30 to 0.36 V the gm moves by at most 7 % at every corner run, and ``tia`` was left
-unchanged. At 0.39 V and 0.665 V it falls by 11 % at ss_hot, where the detector reaches
-0.39 V only at the highest trim codes. With the servo's larger ``ib_tia`` at ss_hot (15 uA)
-the tail has less headroom, and a hand run gave 23 % less gm at 0.39 V than at 0.33 V.
+From 0.30 to 0.39 V the gm moves by at most 7 % at every corner run. At ss_hot it falls by
+5 % from 0.33 to 0.39 V, against 11 % with the earlier 12-fin pair and lvt loads.
 
 Bias
 ----
@@ -338,26 +375,17 @@ followed the supply by 3 to 5 % over 0.665 to 0.735 V. The start-up inverter and
 Ring share
 ~~~~~~~~~~
 
-A copy of the reference current feeds an nmos_lvt diode of 8 fins (``ibd``). Its gate
-voltage reaches the output device ``Nro`` (nmos_lvt, 40 nm) through ``Rf`` = 500 kOhm and
-``Cf`` = 1 pF, both scaled by the corner. The filtered gate node is ``ibrg``, so a deck
-presets it as ``.ic v(xbias.ibrg)=...``. The filter's corner is 318 kHz at tt and at most
-497 kHz (ff_cold). The output current is set by the ``nfin`` of ``Nro`` alone, about 1.36 uA a
-fin. It was first 235 fins for 320 uA at tt, and is now 132 fins for the 180 uA that the ring
-takes. ``Nro`` works with its drain at 0.25 V or more at ss_cold.
-
-The filter's time constant is 0.5 us at tt and up to 0.72 us, so on its own it would take
-about 2.3 to 3.3 us to bring ``ibr`` within 1 % after ``en`` rises (calculated, not run).
-Two series NMOS switches therefore short ``Rf`` from the rise of ``en`` until an RC delay
-(``Rd`` = 500 kOhm, ``Cd`` = 0.5 pF) crosses an inverter's threshold, about 170 ns at tt
-and 110 to 250 ns over the corners. While ``en`` is low, an rvt device of 200 nm discharges
-``ibrg``. A short device leaked 1 nA there, which through ``Rf`` put ``ibr`` 0.9 % low.
+A copy of the reference current feeds an nmos_lvt diode of 8 fins (``ibq``) of its own, so
+the ring's start does not kick ``ibp`` and the servo through ``ibd``. Its gate drives the
+output device ``Nro`` (nmos_lvt, 132 fins at 40 nm) directly, for the 180 uA that the ring
+takes at tt. The share has no filter of its own, because the ring's PMOS line filter takes
+out its noise together with that of the ring's mirror diode (``doc/ring.rst``).
 
 Transconductor servo
 ~~~~~~~~~~~~~~~~~~~~
 
-The servo contains a half-size replica of the transconductor: the input pair (nmos_slvt, 6
-fins a side), the two PMOS diodes and both output paths (PMOS self-cascode from one diode,
+The servo contains a half-size replica of the transconductor: the input pair (nmos_slvt, 16
+fins a side), the two pmos_slvt diodes and both output paths (PMOS self-cascode from one diode,
 PMOS-to-NMOS mirror and NMOS self-cascode from the other). A second set of output paths
 takes the two drain currents the other way round. The replica's gates sit on ``ga`` and
 ``gb``, where a copy of the reference current ``I`` flows through ``Rga`` = 1.34 kOhm and
@@ -390,15 +418,12 @@ Results
 ~~~~~~~
 
 ``tb_bias`` raises ``en`` at 20 ns from a 100 Ohm source and loads every current output
-with a diode like its receiver's. ``ibr`` drives a pmos_slvt diode of 288 fins at 40 nm to
-``vdd``, which stands in for the ring's mirror diode, and an unfiltered copy of ``Nro`` in
-the bench, whose gate is on ``ibd``, shows when the filter has caught up. ``ib_tia`` feeds
-a ``tia`` whose inputs sit at ``vdd/2``, and ``gm_us`` is taken from +/-10 mV steps with
-``vc`` held at ``vdd/2``. ``gm_r`` is that gm times R1 = 5.02 kOhm times ``rfac``. The corner columns come from
-``python3 -m kasro.bench tb_bias --corner C``, and the two temperature columns from the same
-bench at tt process with the header's ``.temp`` set to -40 and 125. These runs were made with
-``Nro`` at 235 fins (320 uA at tt). With the 132 fins of the final block, ``ibr_ua`` scales by
-132/235 and the other figures are unchanged, because ``Nro`` loads nothing but its own gate.
+with a diode like its receiver's. ``ibr`` drives a pmos_slvt diode of 80 fins at 40 nm to
+``vdd``, which stands in for the ring's mirror diode. ``ib_tia`` feeds a ``tia`` whose inputs
+sit at ``vdd/2``, and ``gm_us`` is taken from +/-10 mV steps with ``vc`` held at ``vdd/2``.
+``gm_r`` is that gm times 5.02 kOhm times ``rfac``, which is 0.937 where gm meets the servo's
+target of ``1/(4*Rga)``. The columns come from ``python3 -m kasro.bench tb_bias --corner C`` on
+commit 5ec886a.
 
 .. list-table:: ``tb_bias``
    :header-rows: 1
@@ -409,135 +434,88 @@ bench at tt process with the header's ``.temp`` set to -40 and 125. These runs w
      - ss_cold
      - ff_cold
      - ff_hot
-     - tt, -40 C
-     - tt, 125 C
+     - ss_hot_rc_low
    * - ``ibn_ua``
      - 10.51
      - 8.74
      - 12.77
      - 13.22
      - 9.08
-     - 10.58
-     - 10.57
+     - 12.58
    * - ``ibp_ua``
      - 10.68
      - 8.91
-     - 12.49
+     - 12.50
      - 13.47
      - 9.63
-     - 10.64
-     - 10.93
+     - 12.60
    * - ``ib_fd_ua``
-     - 10.49
+     - 10.50
      - 8.71
      - 12.74
      - 13.20
      - 9.06
-     - 10.57
-     - 10.55
+     - 12.51
    * - ``ib_tia_ua``
-     - 10.32
-     - 15.15
-     - 13.27
-     - 9.93
-     - 9.69
-     - 7.90
-     - 15.08
+     - 8.02
+     - 9.31
+     - 8.74
+     - 7.96
+     - 8.04
+     - 18.58
    * - ``ibr_ua``
-     - 321.4
-     - 269.2
-     - 374.7
-     - 404.1
-     - 288.4
-     - 320.2
-     - 329.3
+     - 179.5
+     - 149.9
+     - 211.1
+     - 226.4
+     - 161.2
+     - 212.7
    * - ``ibr_drain_v``
-     - 0.460
-     - 0.465
-     - 0.381
-     - 0.469
-     - 0.560
+     - 0.418
+     - 0.411
+     - 0.338
      - 0.434
-     - 0.502
-   * - ``ibr_ratio``
-     - 0.9960
-     - 0.9974
-     - 0.9861
-     - 0.9942
-     - 0.9962
-     - 0.9951
-     - 0.9969
-   * - ``ibr_err50n_pct``
-     - -20.40
-     - -51.87
-     - -54.20
-     - -1.00
-     - -4.70
-     - -21.67
-     - -17.46
-   * - ``ibr_err100n_pct``
-     - -0.17
-     - -7.16
-     - -7.72
-     - 0.53
-     - 0.33
-     - -0.01
-     - -0.29
-   * - ``ibr_err200n_pct``
-     - 0.24
-     - 0.09
-     - -0.23
-     - 0.26
-     - 0.24
-     - 0.30
-     - 0.19
+     - 0.513
+     - 0.377
    * - ``gm_us``
-     - 189.0
-     - 154.5
-     - 225.8
-     - 238.3
-     - 163.5
-     - 187.3
-     - 190.0
+     - 190.1
+     - 158.5
+     - 228.6
+     - 239.9
+     - 164.3
+     - 221.4
    * - ``gm_r``
-     - 0.949
-     - 0.931
-     - 0.907
-     - 0.957
-     - 0.985
-     - 0.940
      - 0.954
+     - 0.955
+     - 0.918
+     - 0.963
+     - 0.990
+     - 0.889
    * - ``power_uw``
-     - 122.0
-     - 113.5
-     - 138.3
-     - 153.1
-     - 117.6
-     - 114.3
-     - 137.9
+     - 122.7
+     - 103.8
+     - 135.4
+     - 156.8
+     - 118.9
+     - 162.0
    * - ``ioff_na``
      - 196
-     - 1865
-     - 69
-     - 83
-     - 3106
-     - 75
-     - 2500
+     - 1948
+     - 66
+     - 80
+     - 3233
+     - 2032
 
-``ibr_errNNn_pct`` is the error of ``ibr`` NN ns after ``en`` rises, against its value
-360 to 400 ns after. ``ibr`` is within 1 % of its settled value 100 ns after ``en`` at tt,
-at the ff corners and at -40 and 125 C. At ss_hot and ss_cold it is about 7 % low at 100 ns
-and within 0.3 % at 200 ns. It therefore settles well inside the 0.5 us that the logic
-waits, and while the bypass is still on.
-The bench also prints ``ibr_settle_ns``, the last time ``ibr`` is 1 % away from its
-unfiltered copy: 87 ns at tt, 139 ns at ss_hot and 51 and 60 ns at ff_cold and ff_hot.
-``ibr_ratio`` is ``ibr`` against that copy after settling. Leakage into ``ibrg`` through
-``Rf`` (including the simulator's 1 GOhm shunts) sets it, and at ss_cold it reaches 1.4 %,
-which leaves ``ibr_settle_ns`` meaningless there (3.6 ns).
+``ibr`` settles with the core, within 0.001 % of its final value 50 ns after ``en`` rises at
+every corner run. The servo sets ``ib_tia`` to 8 to 9.3 uA at the five corners and to 18.6 uA
+at ``ss_hot_rc_low``, where the resistors are small and the transistors slow, and gm there is
+5 % under the servo's target. Before the transconductor's pair was widened, the servo asked
+for 30 uA at that crossing and gm stopped at 0.69 of the target (see the failures below).
 
-The supply pushing was taken from a DC sweep of the block alone (``en`` tied to ``vdd``,
-``ibr`` into the same 288-fin diode, ``ibn`` into an 8-fin diode) at each corner's models,
-temperature and ``rfac``, with the supply at 0.665, 0.700 and 0.735 V.
+The supply pushing below was taken on an earlier block, with ``Nro`` at 235 fins (320 uA at
+tt) and ``ibr`` filtered, and was not repeated. It came from a DC sweep of the block alone
+(``en`` tied to ``vdd``, ``ibr`` into a 288-fin diode, ``ibn`` into an 8-fin diode) at each
+corner's models, temperature and ``rfac``, with the supply at 0.665, 0.700 and 0.735 V.
 
 .. list-table:: ``ibr`` and ``ibn`` against supply (DC sweep)
    :header-rows: 1
@@ -570,13 +548,16 @@ temperature and ``rfac``, with the supply at 0.665, 0.700 and 0.735 V.
 Loop gain over corners
 ----------------------
 
-The spread that the plan allows Kpd·gm·R1 over the corners is 1.10. With the new bias, gm·R1
-holds within 1.09, but Kpd spreads 1.31, so the product spreads 1.42 (0.81 to 1.16 of tt).
-The first bias spread it by about 3. Kpd in ``tb_rcpd`` now includes the bias: each detector
-has its own ``bias`` block, supplied from the shared driver supply so that ``power_uw``
-stays the detector's.
+The detector's tails and the transconductor's gm both follow a resistor of the filter's kind, so
+Kpd·gm·R1 would hold over the spread of the passives if every device kept its headroom. The
+table gives the model bench's figures, which measure Kpd with ``refiq`` from a 50 Ohm sine and
+gm in place at the detector's common mode. ``ss_hot_rc_low`` is the range crossing with slow,
+hot transistors at 0.665 V and both passives at 0.8, where the currents are highest for the
+least headroom. There Kpd falls by 11 % against ss_hot and gm by 4 % against its servo's
+target, and the bandwidth is lowest (8.75 MHz) and the peaking highest (1.68 dB) of every
+corner and crossing run.
 
-.. list-table:: Loop-gain factors (``tb_rcpd`` and ``tb_bias``)
+.. list-table:: Loop-gain factors (model bench, commit 5ec886a, schematic inputs)
    :header-rows: 1
 
    * - Figure
@@ -585,66 +566,65 @@ stays the detector's.
      - ss_cold
      - ff_cold
      - ff_hot
-     - tt, -40 C
-     - tt, 125 C
+     - ss_hot_rc_low
    * - Kpd (V/rad)
-     - 0.168
-     - 0.149
-     - 0.143
-     - 0.179
-     - 0.187
-     - 0.174
-     - 0.161
-   * - gm (uS)
-     - 189.0
-     - 154.5
-     - 225.8
-     - 238.3
-     - 163.5
-     - 187.3
-     - 190.0
+     - 0.180
+     - 0.173
+     - 0.166
+     - 0.184
+     - 0.196
+     - 0.154
+   * - gm at ``vdd/2`` in place (uS)
+     - 190.2
+     - 158.5
+     - 228.5
+     - 240.0
+     - 164.6
+     - 222.9
    * - gm·R1
-     - 0.949
-     - 0.931
-     - 0.907
-     - 0.957
-     - 0.985
-     - 0.940
-     - 0.954
+     - 0.742
+     - 0.742
+     - 0.713
+     - 0.749
+     - 0.770
+     - 0.695
    * - Kpd·gm·R1 (V/rad)
-     - 0.1594
-     - 0.1388
-     - 0.1298
-     - 0.1708
-     - 0.1845
-     - 0.1637
-     - 0.1533
-   * - Kpd·gm·R1 over tt
-     - 1.000
-     - 0.870
-     - 0.814
-     - 1.071
-     - 1.157
-     - 1.027
-     - 0.961
-   * - ``ibn`` times 7 kOhm times ``rfac`` (mV)
-     - 73.6
-     - 73.4
-     - 71.5
-     - 74.0
-     - 76.2
-     - 74.0
-     - 74.0
+     - 0.1335
+     - 0.1285
+     - 0.1184
+     - 0.1375
+     - 0.1507
+     - 0.1072
+   * - ``loop_gain_ratio``
+     - 1.106
+     - 0.955
+     - 1.193
+     - 1.177
+     - 0.996
+     - 0.779
+   * - ``bw_min_mhz``
+     - 15.45
+     - 12.68
+     - 15.19
+     - 15.69
+     - 13.69
+     - 8.75
+   * - ``bw_max_mhz``
+     - 16.53
+     - 14.40
+     - 18.27
+     - 16.93
+     - 14.37
+     - 10.41
+   * - ``peaking_db``
+     - 0.92
+     - 0.80
+     - 0.95
+     - 1.24
+     - 1.01
+     - 1.68
 
-The tail current times the load resistor (``ibn`` times 7 kOhm times ``rfac``) holds within
-1.07 over the corners, so the rest of Kpd's spread is the detector's own. Per unit of
-that product the detector gives 2.00 and 2.03 /rad at ss_cold and ss_hot, 2.28 at tt, and
-2.41 and 2.46 at ff_cold and ff_hot. With the ideal 10 uA of the first bench it gave 2.21
-at ss_cold, where ``I*R`` was 56 mV in place of 72 mV, so the detector compresses at
-0.665 V on the slow corners as its tails rise. At tt process Kpd also falls from 0.174 to
-0.161 V/rad between -40 and 125 C while ``ibn`` stays within 0.7 %. That belongs to the detector and is not corrected in the bias.
-
-When you place the loop filter, use Kpd = 0.168 V/rad and gm = 189 uS at tt.
+When you place the loop filter, use Kpd = 0.180 V/rad and gm = 190 uS at tt.
 
 Design failures
 ---------------
@@ -655,6 +635,18 @@ Design failures
    * - Failure
      - Cause
      - Fix
+   * - At ``ss_hot_rc_low`` (ss, 0.665 V, 125 °C, resistors and capacitors 20 % low) the
+       model bench gave a bandwidth of 5.12 MHz, 2.43 dB of peaking and a
+       ``loop_gain_ratio`` of 0.438 (commit 7ca613c).
+     - Every bias current follows 1/``rfac``. The servo asked the transconductor for 233 uS
+       on 30 uA of ``ib_tia``, but its 12-fin pair's drains sat at 0.24 V and its tail at
+       0.11 V, so gm stopped at 158 uS. The detector's 20 uA tails left saturation and lost
+       a fifth of Kpd (0.119 V/rad against 0.148 at ss_hot).
+     - The transconductor's pair went to 32 fins with pmos_slvt loads and output mirrors,
+       and the servo's replica followed. The detector's switches went to slvt, its tails to
+       12.5 uA with equal N and P tails, and its load to 11.5 kOhm. The model bench now
+       gives 8.75 MHz, 1.68 dB and 0.779 there (commit 5ec886a). A first attempt with a
+       24-fin pair and 15 uA tails on 9.33 kOhm gave 8.00 MHz, 1.78 dB and 0.714.
    * - With equal tails, the ripple minimum sat between ``0011`` and ``0111`` (8.0 and
        3.9 mV).
      - The PMOS and NMOS mixers do not inject equal ripple at equal current.
@@ -729,24 +721,15 @@ Design failures
 Open problems
 -------------
 
-- Kpd·gm·R1 spreads 1.42 over the corners against the 1.10 allowed, because Kpd
-  spreads 1.31. The tails hold their current times the load resistor within 1.07, and
-  the rest is the detector's own gain falling at 0.665 V on the slow corners. The detector
-  needs more headroom at ss, or the plan's gain select takes the remainder.
-- gm·R1 still spreads 1.09. The replica's inputs sit at a fixed 0.33 V while the
-  transconductor's follow the detector's common mode (0.29 to 0.38 V), and at ss_hot the
-  transconductor's gm falls by 23 % from 0.33 to 0.39 V of input common mode.
-- ``ibr`` follows the supply by 2.7 % over 0.665 to 0.735 V, against about 2 %.
-- ``ibr`` and its unfiltered copy differ by up to 1.4 % (ss_cold) after settling.
-- The bias draws 153 uW at ff_cold, just over 0.15 mW, because the reference current rises
-  to 13.2 uA with ``rfac`` at 0.8.
-- ``bias`` has 60 FinFETs, 28 of them in the servo.
-- ``ibp`` runs 2 % under ``ibn`` at ss_cold and 6 % over it at ff_hot, which moves the trim's
-  minimum. At 0011 the ripple is now 12 to 19 mV at the corners, against 5 mV at tt.
-- ``tia`` has 23 FinFETs against about 20.
-- At ss_hot, ``tb_tia`` gives an output resistance of only 120 kOhm at ``vc`` = 0.45 to
-  0.50 V (20 times R1 there), against 773 kOhm at 0.3 to 0.4 V.
+- Kpd·gm·R1 spreads 1.27 over the five corners and 1.41 with ``ss_hot_rc_low``, against the
+  1.10 that the plan allows. Kpd still falls by 11 % at ``ss_hot_rc_low`` against ss_hot,
+  and gm by 4 % against its target, because the tails there run at 1.5 times their ss_hot
+  current. Every bandwidth and peaking row holds with it (``doc/crossings.rst``).
+- ``ibr`` and its receiving diode have no supply-pushing figure on the present block.
+- The bias draws 157 uW at ff_cold and 162 uW at ``ss_hot_rc_low``, because the reference
+  current rises with ``rfac`` at 0.8.
+- ``bias`` has 56 FinFETs, 29 of them in the servo, and ``tia`` 23.
+- At ss_hot, ``tb_tia`` gives an output resistance of only 110 kOhm at ``vc`` = 0.45 to
+  0.50 V, against 707 kOhm at 0.3 to 0.4 V.
 - The ladder's source resistance is 2.9 to 3.5 kOhm at tt, which adds about 35 ns of time
   constant to a 10 pF hold step beyond the figures above (the bench uses ideal levels).
-- A closed-loop deck may need the same convergence options as the benches.
-- ``blocks/kasro.sp`` still instantiates ``bias`` without ``ibr``.
