@@ -35,6 +35,8 @@ Vben ben 0 {vdd}
 Xbias ben ibn ibp ib_tia ib_fd ib_ed ibr vlo vmid vhi vbias 0 bias"""
 BIAS_NETS = {"en": "ben", "ibr": "ibr", "vdd": "vbias", "vss": "0"}
 _sinks = {}
+# the core and its mirrors settle within tens of nanoseconds from a supply ramp
+BIAS_SETTLE = 100e-9
 _levels = {}
 
 
@@ -84,6 +86,22 @@ def output_stage(netlist_text):
     return lines, edge
 
 
+def edge_lines(edge, when):
+    return "\n".join(f".meas tran edge_{index} find v(xbias.{node}) at={when:g}" for index, node in enumerate(edge))
+
+
+def ramped(body):
+    """The bias's supply and enable ramped from zero over 1 ns, and the ring's enable held low."""
+    changes = [(r"(?m)^Vbias vbias 0 \{vdd\}$", "Vbias vbias 0 pwl(0 0 1n {vdd})"),
+               (r"(?m)^Vben ben 0 \{vdd\}$", "Vben ben 0 pwl(0 0 1n {vdd})"),
+               (r"(?m)^Ven en 0 .*$", "Ven en 0 0")]
+    for pattern, line in changes:
+        body, count = re.subn(pattern, line, body)
+        if count != 1:
+            raise spice.SpiceError(f"the ring's bias deck has no single line for {line.split()[0]}")
+    return body
+
+
 def sink_equivalent(folder, corner_name, temp=None, vdd=None):
     """The bias block's ibr stage, with the nodes at its edge held at their operating point.
 
@@ -98,10 +116,19 @@ def sink_equivalent(folder, corner_name, temp=None, vdd=None):
     if key not in _sinks:
         lines, edge = output_stage(text)
         body, _ = deck(0, 0.3, vtr=None, temp=temp, vdd=vdd)
-        body = body[:body.index(".tran")] + ".tran 1p 1p\n"
-        body += "\n".join(f".meas tran edge_{index} find v(xbias.{node}) at=1p" for index, node in enumerate(edge))
+        body = body[:body.index(".tran")]
         name = "ring_bias_op" if temp is None and vdd is None else f"ring_bias_op_{temp:g}c_{(vdd or 0) * 1e3:.0f}mv"
-        run = spice.simulate(body, folder, name, 1e-12, corner_name=corner_name)
+        try:
+            run = spice.simulate(body + ".tran 1p 1p\n" + edge_lines(edge, 1e-12), folder, name, 1e-12,
+                                 corner_name=corner_name)
+        except spice.SpiceError as error:
+            # Settle the bias from its supply ramp, with the ring held off, where the solver finds
+            # no operating point for the two together (seen at ff, -40 C and 0.735 V).
+            if "operating point" not in str(error) and "timestep too small" not in str(error).lower():
+                raise
+            print(f"{name}: no operating point, settling the bias from a supply ramp", flush=True)
+            run = spice.simulate(ramped(body) + f".tran 10p {BIAS_SETTLE:g} uic\n" + edge_lines(edge, BIAS_SETTLE),
+                                 folder, f"{name}_ramp", BIAS_SETTLE, corner_name=corner_name)
         missing = [node for index, node in enumerate(edge) if f"edge_{index}" not in run.values]
         if missing:
             raise spice.SpiceError(f"the bias operating point printed no voltage for {', '.join(missing)}")

@@ -174,7 +174,8 @@ def simulate(body, folder, name, stop, save=(), corner_name=None, includes=(), s
     end = values.get("run_end_s")
     if end is None or not np.isfinite(end):
         raise SpiceError(f"{name}: the run printed no end time, so it did not finish")
-    if end < stop * (1 - 1e-6):
+    # echo prints six significant digits, and one time step is 1e-3 of a run or more
+    if end < stop * (1 - 1e-5):
         raise SpiceError(f"{name}: the run stopped at {end:.4g} s, short of its end time {stop:.4g} s")
     waves = read_waves(folder / f"{name}.dat", save) if save else {}
     found = []

@@ -72,6 +72,15 @@ def test_the_deck_places_its_overrides_and_one_ibr_stand_in():
 
 
 
+def test_the_ramped_bias_deck_starts_the_bias_from_zero_with_the_ring_off():
+    body, _ = ringdeck.deck(0, 0.3, vtr=None)
+    found = ringdeck.ramped(body)
+    assert "Vbias vbias 0 pwl(0 0 1n {vdd})" in found and "Vben ben 0 pwl(0 0 1n {vdd})" in found
+    assert "Ven en 0 0\n" in found and "Ven en 0 pwl" not in found
+    with pytest.raises(spice.SpiceError, match="Vben"):
+        ringdeck.ramped(body.replace("Vben ben 0 {vdd}", ""))
+
+
 LINE_RING = """.subckt ring vt vtr en hold ibr b0 ck vdd vss
 Rpl ibr pb {20k*rfac}
 Cpl pb vdd {150p*cfac}

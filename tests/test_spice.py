@@ -33,6 +33,11 @@ def test_a_run_that_stops_short_fails(tmp_path):
         spice.simulate(body("rc_step.sp"), tmp_path, "rc", 400e-12)
 
 
+def test_a_stop_time_finer_than_the_printed_end_passes(tmp_path):
+    result = spice.simulate(body("rc_step.sp"), tmp_path, "rc", 200.0009e-12)
+    assert result.end == pytest.approx(200e-12)
+
+
 def test_an_unknown_corner_fails():
     with pytest.raises(spice.SpiceError):
         spice.corner("nokit_tt")
