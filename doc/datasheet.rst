@@ -11,9 +11,13 @@ at 0.7 V.
 
 Every figure on this page names its source: the sampled loop model with inputs measured on the
 schematic at that corner (model), a schematic simulation (schematic), or a simulation with the
-ring and dividers on behavioural views fitted at that corner (behavioural). Unless a row says
-otherwise, the figures come from the whole CI run of commit 76906d6 (``signoff run`` at the
-five corners of the limits file).
+ring and dividers on behavioural views fitted at that corner (behavioural). The model rows,
+the whole-deck loop rows and the divider rows come from hand runs of those benches at each
+corner on commit 5ec886a (the divider at ss_cold and ff_cold on commit f82371c, the same
+circuits), which carries the present detector and transconductor. Unless a row
+says otherwise, the other figures come from the whole CI run of commit 76906d6 (``signoff
+run`` at the five corners of the limits file), on blocks that those benches share with the
+present design.
 
 Operating conditions
 --------------------
@@ -143,35 +147,35 @@ high, ff_cold both low, ff_hot resistors high and capacitors low).
      - schematic
    * - Closed-loop bandwidth, lowest (MHz)
      - at least 8
-     - 13.95
-     - 10.34
-     - 12.16
-     - 15.02
-     - 12.76
+     - 15.45
+     - 12.68
+     - 15.19
+     - 15.69
+     - 13.69
      - model
    * - Closed-loop bandwidth, highest (MHz)
      - at most 20
-     - 14.93
-     - 11.82
-     - 14.64
-     - 16.18
-     - 13.38
+     - 16.53
+     - 14.40
+     - 18.27
+     - 16.93
+     - 14.37
      - model
    * - Peaking (dB)
      - at most 2
-     - 0.96
-     - 0.87
-     - 1.05
-     - 1.27
-     - 1.05
+     - 0.92
+     - 0.80
+     - 0.95
+     - 1.24
+     - 1.01
      - model
    * - Integrated jitter, 10 kHz to 100 MHz at 8 GHz (ps rms)
      - at most 4
-     - 1.20
-     - 1.45
-     - 1.09
-     - 1.08
-     - 1.30
+     - 1.26
+     - 1.41
+     - 1.14
+     - 1.13
+     - 1.36
      - model estimate
    * - Lock from enable, calibration included (µs)
      - at most 30
@@ -191,27 +195,27 @@ high, ff_cold both low, ff_hot resistors high and capacitors low).
      - schematic, whole deck
    * - Model against the loop, phase step (% of the step)
      - at most 20
-     - 5.57
-     - 3.50
-     - 4.88
-     - 11.88
-     - 7.95
+     - 7.50
+     - 4.79
+     - 7.90
+     - 14.81
+     - 8.42
      - schematic, whole deck
    * - Supply power, locked at 8 GHz (mW)
      - at most 20 at tt
-     - 2.79
-     - 2.19
-     - 2.33
+     - 2.76
+     - 2.15
+     - 2.30
+     - 3.67
      - 3.70
-     - 3.72
      - schematic
    * - Divider I/Q error, untrimmed, mean plus 3 sigma over 32 seeds (degrees)
      - at most 2
-     - 0.439
-     - 0.620
-     - 0.540
-     - 0.314
-     - 0.383
+     - 0.451
+     - 0.637
+     - 0.553
+     - 0.323
+     - 0.390
      - schematic
    * - Retimer setup and hold margin, N = 24, 28 and 32 (ps)
      - at least 20
@@ -232,7 +236,7 @@ high, ff_cold both low, ff_hot resistors high and capacitors low).
 
 The bandwidth and peaking are the extremes over N = 24, 28 and 32, the band chosen for each,
 and lock points across the middle 60 % of the band. The whole transistor deck locks at every
-corner from the phase step. Its error drifts -0.064 to 0.053 degree over the last 20 reference
+corner from the phase step. Its error drifts -0.063 to 0.051 degree over the last 20 reference
 cycles, against 0.1, and the ring counts 32 in each of them. The logic's flow closes with 1.141 ns of
 setup slack and 0.018 ns of hold slack at the worse of the kit's slow and fast library corners
 with a 5 % derate, and no routing violation.
@@ -246,7 +250,7 @@ Estimates and figures outside the sign-off run
 
 The rms jitter (at most 4 ps, 10 kHz to 100 MHz at 8 GHz) is a model estimate from the ring's
 impulse sensitivity and the ``.noise`` of each block, shaped by the loop at each corner
-(``doc/jitter.rst``). It is 1.08 to 1.45 ps, worst at ss_hot, where the loop is slowest.
+(``doc/jitter.rst``). It is 1.13 to 1.41 ps, worst at ss_hot, where the loop is slowest.
 ``refiq`` and the divider enter it from their budget lines, not from simulation.
 ``plots/phase_noise_ss_hot_repaired.png`` shows the phase noise by source at ss_hot, and
 ``plots/phase_noise_ff_hot.png`` that of the ring before its bias lines were filtered, which
@@ -264,10 +268,13 @@ reference clock needs an external low-pass filter to give the sine that ``refiq`
 Loop gain over the corners
 --------------------------
 
-The loop gain Kpd·gm·R1·Kvco/N stays within 0.82 to 1.14 of the value that the filter was
-placed for at every corner. It is lowest at ss_hot, where the detector's tail current and the
-ring's gain are both at their lowest, and the bandwidth there is 10.34 MHz against 8.
-``doc/model.rst`` gives every factor at every corner.
+The loop gain Kpd·gm·R1·Kvco/N stays within 0.96 to 1.19 of the value that the filter was
+placed for at the five corners. The resistors and capacitors may also sit 20 % low with slow,
+hot transistors at 0.665 V, a pairing that the five corners leave out. There the detector's
+tails and the transconductor run at their highest currents for the least headroom, the loop
+gain falls to 0.78, and the bandwidth is 8.75 MHz against 8 with 1.68 dB of peaking against 2
+(model bench at the range crossing ``ss_hot_rc_low``, commit 5ec886a). ``doc/crossings.rst``
+gives every row at the four range crossings, and ``doc/detector.rst`` every factor.
 
 Changes from the published design
 ---------------------------------

@@ -235,6 +235,97 @@ Every figure here is from the schematic. Each comes from the ``loop`` bench run 
 review finding R6-7, from hand runs of commit 9826596 on the whole deck with the two-run substitute
 switched off. The CPU-minutes were taken with other benches running on the machine.
 
+Every corner on the mended detector and transconductor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs are on commit 5ec886a, whose detector runs 12.5 uA tails on 11.5 kOhm with slvt
+switches and whose transconductor has a 32-fin pair with slvt loads (``doc/detector.rst``), with
+46 spare cycles. The five corners ran at the same time, beside three other simulations, so the
+CPU-minutes are higher than in a run alone. Every corner locked, and ``step_error_pct`` is
+within the 20 of the row at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Band, lock point from the sweep (V)
+     - 6, 0.3579
+     - 4, 0.3588
+     - 9, 0.3840
+     - 7, 0.3002
+     - 4, 0.3305
+   * - Gap read in closed loop by the last preset run (mV)
+     - +0.879
+     - +0.395
+     - +0.833
+     - -5.383
+     - -3.546
+   * - Filter start from the aim, model and landed (mV)
+     - 3.079, 3.079
+     - 2.509, 2.509
+     - 2.974, 2.974
+     - -5.687, -5.687
+     - -4.882, -4.882
+   * - Model's settling from the quiet start, and the run, in cycles after the release
+     - 30, 83
+     - 39, 87
+     - 30, 83
+     - 34, 85
+     - 34, 83
+   * - Start and final error (degrees)
+     - -10.06, 0.14
+     - -10.02, 0.32
+     - -10.10, -0.09
+     - 10.76, -0.53
+     - 10.24, 0.28
+   * - Fitted drift over the last 20 cycles (degrees, at most 0.1)
+     - -0.063
+     - 0.001
+     - 0.025
+     - 0.051
+     - -0.030
+   * - Closed loop's lock point from the aim, first 8 and last 20 cycles (mV)
+     - 0.04, 0.07
+     - 0.01, 0.19
+     - -0.01, -0.03
+     - -0.32, -2.37
+     - -0.16, -2.49
+   * - ``locked``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``step_error_pct``
+     - 7.50
+     - 4.79
+     - 7.90
+     - 14.81
+     - 8.42
+   * - Supply power (mW)
+     - 2.76
+     - 2.15
+     - 2.30
+     - 3.67
+     - 3.70
+   * - CPU-minutes of the bench
+     - 62.8
+     - 63.6
+     - 62.6
+     - 75.7
+     - 63.4
+   * - Largest step (ps)
+     - 2.5
+     - 2.5
+     - 2.5
+     - 2
+     - 2.5
+
 Every corner on the repaired ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

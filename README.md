@@ -14,7 +14,9 @@ temperature and independent of the supply, and a slow centring path (`track`) tr
 until the tuning voltage sits at mid-range again, so a band chosen at one end of the
 temperature and supply box still holds at the other. The detector's tail current and the
 transconductor's gm are both referred to a resistor of the filter's kind, so the loop gain holds
-over the spread of the passives.
+over the spread of the passives. It is lowest at the range crossing `ss_hot_rc_low` (slow, hot
+transistors at 0.665 V with both passives 20 % low), 0.78 of its placement, where the bandwidth
+is 8.75 MHz and the peaking 1.68 dB (model bench, commit 5ec886a, `doc/crossings.rst`).
 
 The control logic in `rtl/` runs on the reference clock. After `en` is written it lets the bias
 settle, searches the band by counting the feedback clock against the reference, checks that the
@@ -54,34 +56,34 @@ command bench per corner, unless the run column says otherwise.
 | Ring power at 8 GHz (mW) | | 2.24 | 1.71 | 1.84 | 3.05 | 3.08 | schematic, `ring` |
 | Logic clock with `en` low, 0.2 V sine (MHz) | own, 249 to 251 | 250.08 | 250.09 | 250.08 | 250.06 | 250.08 | schematic, `refclk` |
 | Its duty (%) | own, 45 to 55 | 49.8 | 49.8 | 49.8 | 49.8 | 49.6 | schematic, `refclk` |
-| Kpd (V/rad) | | 0.167 | 0.148 | 0.142 | 0.178 | 0.187 | schematic, `model` |
-| gm·R1 | | 0.738 | 0.743 | 0.702 | 0.745 | 0.764 | schematic, `model` |
-| `loop_gain_ratio`, Kpd·gm·R1·Kvco/N over 8.5 MHz | own, 0.75 to 1.33 | 1.024 | 0.818 | 1.004 | 1.138 | 0.945 | model, schematic inputs |
-| `bw_min_mhz`, over N, lock points and amplitudes | at least 8 | 13.95 | 10.34 | 12.16 | 15.02 | 12.76 | model, schematic inputs |
-| `bw_max_mhz` | at most 20 | 14.93 | 11.82 | 14.64 | 16.18 | 13.38 | model, schematic inputs |
-| `peaking_db` | at most 2 | 0.96 | 0.87 | 1.05 | 1.27 | 1.05 | model, schematic inputs |
-| `calwait_tau_ratio` | own, at least 10 | 16.8 | 11.4 | 17.7 | 28.6 | 18.0 | model, schematic inputs |
+| Kpd (V/rad) | | 0.180 | 0.173 | 0.166 | 0.184 | 0.196 | schematic, `model`, commit 5ec886a |
+| gm·R1 | | 0.742 | 0.742 | 0.713 | 0.749 | 0.770 | schematic, `model`, commit 5ec886a |
+| `loop_gain_ratio`, Kpd·gm·R1·Kvco/N over 8.5 MHz | own, 0.75 to 1.33 | 1.106 | 0.955 | 1.193 | 1.177 | 0.996 | model, schematic inputs, commit 5ec886a |
+| `bw_min_mhz`, over N, lock points and amplitudes | at least 8 | 15.45 | 12.68 | 15.19 | 15.69 | 13.69 | model, schematic inputs, commit 5ec886a |
+| `bw_max_mhz` | at most 20 | 16.53 | 14.40 | 18.27 | 16.93 | 14.37 | model, schematic inputs, commit 5ec886a |
+| `peaking_db` | at most 2 | 0.92 | 0.80 | 0.95 | 1.24 | 1.01 | model, schematic inputs, commit 5ec886a |
+| `calwait_tau_ratio` | own, at least 10 | 16.6 | 11.2 | 17.2 | 28.3 | 17.8 | model, schematic inputs, commit 5ec886a |
 | `track_offset_mv` | own, at most 40 | 2.7 | 4.6 | 1.3 | 2.2 | 8.0 | model, schematic inputs |
 | `track`'s loop through the ring's line filters: phase margin (degrees), crossover (kHz) | printed | 56.6, 12.6 | 60.5, 7.9 | 68.7, 8.0 | 52.7, 21.9 | 45.8, 19.3 | model, AC run of the ring's rate against `vtr` |
-| `jitter_est_ps`, 10 kHz to 100 MHz at 8 GHz (ps) | at most 4 | 1.20 | 1.45 | 1.09 | 1.08 | 1.30 | model estimate from the ring's impulse sensitivity and `.noise`, `model` |
+| `jitter_est_ps`, 10 kHz to 100 MHz at 8 GHz (ps) | at most 4 | 1.26 | 1.41 | 1.14 | 1.13 | 1.36 | model estimate from the ring's impulse sensitivity and `.noise`, `model`, commit 5ec886a |
 | `ring_fom_db`, 10 MHz from 8 GHz (dB) | own, at most -156 | -160.5 | -160.4 | -162.5 | -160.8 | -158.5 | model estimate, `model` |
 | Ring L(1 MHz), L(10 MHz) (dBc/Hz) | | -84.7, -106.0 | -84.1, -104.7 | -85.7, -107.1 | -84.7, -107.6 | -83.9, -105.3 | model estimate, `model` |
 | `track`'s C/gm, `sch_track_tau_us` (µs) | own, at least 39 | 77.7 | 102.9 | 89.5 | 52.2 | 61.5 | schematic, `track` |
 | `track`'s gm, `sch_track_gm_ns` (nS) | own, at most 1000 | 386 | 350 | 402 | 460 | 390 | schematic, `track` |
 | `lock_time_us`, enable to lock after calibration | at most 30 | 24.87 | 23.33 | 23.33 | 23.33 | 23.33 | RTL in Icarus around the plant, schematic inputs, `model` |
 | `logic`: failed cases, lint, synthesis and reset test | 0 | 0 | | | | | RTL, `logic` (20 cocotb cases) |
-| `loop`: locked at 8 GHz, `lock_typical` (1 = yes) | 1 at tt | 1 | | | | | schematic, whole deck (617 FinFETs) |
-| `loop`: locked, `lock_corners` (1 = yes) | 1 | 1 | 1 | 1 | 1 | 1 | schematic, whole deck at every corner |
-| Filter start from the lock point, model and landed (mV) | | 3.12, 3.12 | 2.56, 2.56 | 3.05, 3.05 | -5.73, -5.73 | -4.92, -4.92 | model, then the run |
-| Settling run: start, final (degrees) | | -10.06, 0.05 | -10.02, -1.02 | -10.10, -0.26 | 10.75, -0.68 | 10.24, 0.14 | schematic, whole deck |
-| Settling run: fitted drift over the last 20 cycles (degrees) | at most 0.1 | -0.047 | 0.028 | 0.029 | 0.053 | -0.064 | schematic, whole deck |
-| `step_error_pct` against the model | at most 20 | 5.57 | 3.50 | 4.88 | 11.88 | 7.95 | schematic, whole deck, against the model |
-| Supply power, locked at 8 GHz (mW) | at most 20 at tt | 2.79 | 2.19 | 2.33 | 3.70 | 3.72 | schematic |
-| Loop bench, CPU-minutes on one core | | 38.3 | 39.9 | 41.0 | 52.0 | 40.4 | whole bench |
+| `loop`: locked at 8 GHz, `lock_typical` (1 = yes) | 1 at tt | 1 | | | | | schematic, whole deck (617 FinFETs), commit 5ec886a |
+| `loop`: locked, `lock_corners` (1 = yes) | 1 | 1 | 1 | 1 | 1 | 1 | schematic, whole deck at every corner, commit 5ec886a |
+| Filter start from the lock point, model and landed (mV) | | 3.08, 3.08 | 2.51, 2.51 | 2.97, 2.97 | -5.69, -5.69 | -4.88, -4.88 | model, then the run, commit 5ec886a |
+| Settling run: start, final (degrees) | | -10.06, 0.14 | -10.02, 0.32 | -10.10, -0.09 | 10.76, -0.53 | 10.24, 0.28 | schematic, whole deck, commit 5ec886a |
+| Settling run: fitted drift over the last 20 cycles (degrees) | at most 0.1 | -0.063 | 0.001 | 0.025 | 0.051 | -0.030 | schematic, whole deck, commit 5ec886a |
+| `step_error_pct` against the model | at most 20 | 7.50 | 4.79 | 7.90 | 14.81 | 8.42 | schematic, whole deck, against the model, commit 5ec886a |
+| Supply power, locked at 8 GHz (mW) | at most 20 at tt | 2.76 | 2.15 | 2.30 | 3.67 | 3.70 | schematic, commit 5ec886a |
+| Loop bench, CPU-minutes on one core | | 62.8 | 63.6 | 62.6 | 75.7 | 63.4 | whole bench, commit 5ec886a, five corners at a time beside other runs |
 | Logic flow: setup and hold slack, worse of the slow and fast library corners, 5 % derate (ns) | at least 0 | 1.141, 0.018 | | | | | layout of the logic, `flow` |
 | Logic flow: routing and antenna violations | 0 | 0 | | | | | layout of the logic, `flow` |
-| Divider I/Q error, `sch_iq_err_3sigma_deg` (degrees) | at most 2 | 0.439 | 0.620 | 0.540 | 0.314 | 0.383 | schematic, `divider` (32 seeds) |
-| Retimer margin, `sch_retimer_margin_ps` (ps) | own, at least 20 | 34.1 | 43.2 | 38.5 | 26.4 | 31.4 | schematic, `divider` |
+| Divider I/Q error, `sch_iq_err_3sigma_deg` (degrees) | at most 2 | 0.451 | 0.637 | 0.553 | 0.323 | 0.390 | schematic, `divider` (32 seeds), commit 5ec886a (ss_cold and ff_cold on f82371c, the same circuits) |
+| Retimer margin, `sch_retimer_margin_ps` (ps) | own, at least 20 | 34.1 | 43.2 | 38.5 | 26.4 | 31.4 | schematic, `divider`, commits 5ec886a and f82371c as above |
 | `refiq` duty error with mismatch, `sch_duty_err_3sigma_pct` (%) | own, at most 2 | 0.59 | 0.72 | 0.59 | 0.51 | 0.55 | schematic, `refiq` (6 seeds, 0.2 and 0.7 V) |
 | `refiq` I/Q error with mismatch, `sch_iq_err_3sigma_deg` (degrees) | own, at most 1 | 0.965 | **1.590** | **1.113** | **2.275** | 0.917 | schematic, `refiq` |
 | Envelope detector's rejection of the fundamental, `sch_ed_fund_rejection_db` (dB) | own, at least 20 | 42.2 | 54.5 | 39.2 | 23.4 | 27.0 | schematic, `envdet` |
@@ -91,12 +93,17 @@ command bench per corner, unless the run column says otherwise.
 | Sideband at twice the reference after trim, `sch_h2_trimmed_dbc` (dBc) | own, at most -55 | -60.51 | -75.07 | -63.69 | **-44.60** | -57.81 | schematic, `spur` by hand, not in CI |
 | Largest lock phase, `sch_lock_phase_max_deg` (degrees) | own, at most 25 | 7.94 | 7.91 | 7.08 | 7.12 | 7.79 | schematic, `spur` by hand, not in CI |
 
-Figures in bold miss their limit. Every figure without a run named in its last column comes
-from the whole CI run of commit 76906d6 (`.ci/run` on a clean clone with an empty HOME,
-75.4 minutes, SIGNOFF OPEN, with the three planted faults of the configuration caught).
-The ring draws 2.24 mW at 8 GHz at tt with its filtered bias lines, against 2.07 mW before that
-repair (ring bench in the CI run of commit 94a1906). The open items, with the best figure of every row not met, are in
-`signoff/pending`, which the test command prints. Each block's note in `doc/` gives its design,
+Figures in bold miss their limit. A figure whose last column names commit 5ec886a comes from a
+hand run of that bench at each corner on that commit (`python3 -m kasro.bench NAME --corner C`,
+one core each), which carries the detector and transconductor mended for the range crossings.
+Every other figure comes from the whole CI run of commit 76906d6 (`.ci/run` on a clean clone
+with an empty HOME, 75.4 minutes, SIGNOFF OPEN, with the three planted faults of the
+configuration caught), on blocks that those benches share with the present tree. The ring bench
+ran again at every corner on commit 5ec886a (ff_hot on commit f82371c, whose bench settles the
+bias from a supply ramp where the solver finds no operating point) and repeated each ring
+figure above to its printed digits. The ring draws 2.24 mW at 8 GHz at tt with its filtered bias lines, against 2.07 mW
+before that repair (ring bench in the CI run of commit 94a1906). The open items, with the best
+figure of every row not met, are in `signoff/pending`, which the test command prints. Each block's note in `doc/` gives its design,
 its runs and its design failures with cause and fix, and `doc/datasheet.rst` is the user guide.
 
 ## Running it
