@@ -257,11 +257,12 @@ impulse sensitivity and the ``.noise`` of each block, shaped by the loop at each
 gave 7.2 to 7.8 ps.
 
 The reference spur after the ripple trim (at most -35 dBc) is simulated by hand, not in the
-sign-off run: -60.51 dBc at tt, -68.78 at ss_hot, -57.99 at ss_cold, -44.60 at ff_cold and
--57.81 at ff_hot over four mismatch seeds at 0.2 and 0.7 V (schematic, ``spur`` bench, commits
-3487381, 5105190 and 6c43c19). At ff_cold one seed's calibration reads every code equal and
-keeps the untrimmed code, so the sideband at twice the reference misses the project's own -55
-dBc there. The reference is taken as noiseless in the jitter estimate, and a square
+sign-off run: -59.57 dBc at tt, -66.50 at ss_hot, -56.47 at ss_cold and -45.24 at ff_cold
+over four mismatch seeds at 0.2 and 0.7 V, and -60.21 at ff_hot over the six cases before the
+bench stopped in seed 404, whose envelope reading did not settle (schematic, ``spur`` bench,
+commit 5ec886a, ff_hot on commit f82371c). At ff_cold one seed's calibration reads every code
+equal and keeps the untrimmed code, so the sideband at twice the reference misses the
+project's own -55 dBc there. The reference is taken as noiseless in the jitter estimate, and a square
 reference clock needs an external low-pass filter to give the sine that ``refiq`` expects.
 ``signoff/pending`` lists every open item with its reason.
 

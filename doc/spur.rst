@@ -290,6 +290,50 @@ that small by that much. Spurs within 3 dB of the highest case agree within 2.7 
 Results
 -------
 
+On the mended detector and transconductor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs are ``python3 -m kasro.bench spur --corner CORNER``, one corner to a core beside
+other runs, on the detector and transconductor mended for the range crossing
+``ss_hot_rc_low`` (``doc/detector.rst``): tt, ss_hot, ss_cold and ff_cold at commit 5ec886a,
+ff_hot at commit f82371c, whose changes do not touch the spur bench's decks. Every figure is
+from the schematic. Of these runs only the bench's printed figures were kept, and the case
+tables of ff_hot below.
+
+==================================== ========= ========= ========= ========= ==================
+Figure                               tt        ff_cold   ss_cold   ss_hot    ff_hot, 6 of 8
+                                                                             cases
+==================================== ========= ========= ========= ========= ==================
+``sch_trimmed_dbc``                  -59.57    -45.24    -56.47    -66.50    -60.21
+``sch_h2_trimmed_dbc``               -69.59    -45.24    -61.08    -82.81    -75.14
+``sch_lock_phase_max_deg``           9.11      4.15      8.40      6.60      5.61
+``sch_cal_flat_count``               0         2         3         2         4
+``sch_cpu_minutes``                  21.32     35.94     23.04     17.00     9.22 to that point
+==================================== ========= ========= ========= ========= ==================
+
+The row ``spur`` (at most -35 dBc) holds at every corner. ``spur_h2`` (own, at most -55 dBc)
+fails at ff_cold, where seed 101 reads 14 at every code at both amplitudes and keeps ``0011``,
+as on the earlier detector (-44.60 dBc). At ff_hot the bench stopped in its seventh case, seed
+404 at 0.2 V: envdet's reading of code ``0001`` fell by a steady 0.12 mV a sample and had not
+settled after 14 samples (a steady fall of the kind that the envelope detector's note records
+as its pulse creep; its cause in this case was not traced), so ff_hot has no figure for seed
+404 and its column is the six cases before it:
+
+========== ====== ========================= ======== ============ ========= =========
+Amplitude  Seed   Readings, ``0000`` to     Kept     Spur at kept 2 fref at Largest
+                  ``1111``                  code     code (dBc)   kept code lock phase
+                                                                  (dBc)     (deg)
+========== ====== ========================= ======== ============ ========= =========
+0.2 V      101    12 14 14 14 14            ``0000`` -79.24       -79.24    5.61
+0.7 V      101    12 14 14 14 14            ``0000`` -70.91       -80.59    3.65
+0.2 V      202    8 8 8 8 8 (flat)          ``0011`` -75.21       -75.21    3.22
+0.7 V      202    8 8 8 8 8 (flat)          ``0011`` -75.14       -75.14    1.24
+0.2 V      303    8 8 8 8 8 (flat)          ``0011`` -61.10       -76.28    4.25
+0.7 V      303    8 8 8 8 8 (flat)          ``0011`` -60.21       -76.71    2.12
+0.2 V      404    stopped at ``0001``
+0.7 V      404    not run
+========== ====== ========================= ======== ============ ========= =========
+
 On the ring with filtered lines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

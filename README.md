@@ -89,9 +89,9 @@ command bench per corner, unless the run column says otherwise.
 | Envelope detector's rejection of the fundamental, `sch_ed_fund_rejection_db` (dB) | own, at least 20 | 42.2 | 54.5 | 39.2 | 23.4 | 27.0 | schematic, `envdet` |
 | Its worst mismatch seed, `sch_ed_fund_rejection_seeds_min_db` (dB) | printed | 20.7 | 30.0 | 11.6 | 20.5 | 17.9 | schematic, `envdet` (4 seeds) |
 | Quantizer steps for the smallest code step, `sch_ed_steps_per_code_step` | printed, at least 3 | 9.10 | 3.63 | 7.27 | 8.61 | 6.42 | schematic, `envdet` |
-| Reference spur after trim, `sch_trimmed_dbc` (dBc) | at most -35 | -60.51 | -68.78 | -57.99 | -44.60 | -57.81 | schematic, `spur` by hand (commits 3487381, 5105190 and 6c43c19), not in CI |
-| Sideband at twice the reference after trim, `sch_h2_trimmed_dbc` (dBc) | own, at most -55 | -60.51 | -75.07 | -63.69 | **-44.60** | -57.81 | schematic, `spur` by hand, not in CI |
-| Largest lock phase, `sch_lock_phase_max_deg` (degrees) | own, at most 25 | 7.94 | 7.91 | 7.08 | 7.12 | 7.79 | schematic, `spur` by hand, not in CI |
+| Reference spur after trim, `sch_trimmed_dbc` (dBc) | at most -35 | -59.57 | -66.50 | -56.47 | -45.24 | -60.21 (6 of 8 cases) | schematic, `spur` by hand (commit 5ec886a, ff_hot on f82371c), not in CI |
+| Sideband at twice the reference after trim, `sch_h2_trimmed_dbc` (dBc) | own, at most -55 | -69.59 | -82.81 | -61.08 | **-45.24** | -75.14 (6 of 8 cases) | schematic, `spur` by hand as above, not in CI |
+| Largest lock phase, `sch_lock_phase_max_deg` (degrees) | own, at most 25 | 9.11 | 6.60 | 8.40 | 4.15 | 5.61 (6 of 8 cases) | schematic, `spur` by hand as above, not in CI |
 
 Figures in bold miss their limit. A figure whose last column names commit 5ec886a comes from a
 hand run of that bench at each corner on that commit (`python3 -m kasro.bench NAME --corner C`,
