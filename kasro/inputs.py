@@ -128,7 +128,16 @@ def held_levels(folder, name, body, suffixes, netlist_text, corner, outputs=STAG
     probes = [(suffix, node) for suffix in suffixes for node in edge]
     body += "\n".join(f".meas tran hold_{index} find v(xbias_{suffix}.{node}) at=1p"
                       for index, (suffix, node) in enumerate(probes))
-    run = spice.simulate(body, folder, f"{name}_op", 1e-12, corner_name=corner.name)
+    try:
+        run = spice.simulate(body, folder, f"{name}_op", 1e-12, corner_name=corner.name)
+    except spice.SpiceError as error:
+        # At ff, -40 C, 0.735 V with both passives at 1.2 the solver finds an operating point for
+        # refiq alone and for the detectors and bias blocks alone, but none for the two together.
+        # The bias stages' levels are then read with refiq's outputs held at their start levels.
+        if "operating point" not in str(error) and "timestep too small" not in str(error).lower():
+            raise
+        print(f"{name}_op: no operating point with refiq, reading the bias levels with its outputs held", flush=True)
+        run = spice.simulate(phases_held(body), folder, f"{name}_op_held", 1e-12, corner_name=corner.name)
     lost = [f"{suffix}.{node}" for index, (suffix, node) in enumerate(probes) if f"hold_{index}" not in run.values]
     if lost:
         raise spice.SpiceError(f"the {name} operating point printed no voltage for {', '.join(lost)}")
@@ -136,6 +145,16 @@ def held_levels(folder, name, body, suffixes, netlist_text, corner, outputs=STAG
     for index, (suffix, node) in enumerate(probes):
         levels[suffix][node] = run.values[f"hold_{index}"]
     return levels
+
+
+def phases_held(body):
+    """The deck with refiq's instance replaced by sources at its outputs' start levels (refi and refq low)."""
+    held = ["Vhold_refi refi 0 0", "Vhold_refib refib 0 {vdd}", "Vhold_refq refq 0 0", "Vhold_refqb refqb 0 {vdd}"]
+    lines = body.splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == ["Xrefiq"]]
+    if len(found) != 1:
+        raise spice.SpiceError("the deck has no single refiq instance to hold")
+    return "\n".join(lines[:found[0]] + held + lines[found[0] + 1:])
 
 
 # detector gain
@@ -424,8 +443,16 @@ class Bands:
     def anchor(self, band):
         """Run the band's up ramp alone, and keep its period at the window's centre for the search's guesses."""
         if band not in self.rises:
-            found = ringdeck.rise(self.folder, band, self.corner_name)
-            found.calibrate(ringdeck.SWEEP, (ringdeck.PROVISIONAL_LAG, ringdeck.PROVISIONAL_LAG))
+            try:
+                found = ringdeck.rise(self.folder, band, self.corner_name)
+                found.calibrate(ringdeck.SWEEP, (ringdeck.PROVISIONAL_LAG, ringdeck.PROVISIONAL_LAG))
+            except measure.MeasureError as error:
+                # The slowest band's up ramp alone can hold too few cycles to fit (11 against 12 at
+                # ff, -40 C with the capacitors 20 % high); its sweep up and down then serves.
+                if "cycles on the up ramp" not in str(error):
+                    raise
+                print(f"{error}; sweeping it up and down instead", flush=True)
+                found = self(band)
             self.rises[band] = found
             self.anchors[band] = 1.0 / float(found.frequency(0.5 * sum(WINDOW)))
         return self.rises[band]

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from kasro import bands, inputs, model, spice
+from kasro import bands, inputs, measure, model, spice
 from kasro.bands import WINDOW, choose_band, vt_at
 from kasro.benches import model as bench
 from kasro.loopfilter import Filter, Loop
@@ -690,3 +690,44 @@ def test_detector_refuses_an_unknown_amplitude(tmp_path):
     for labels in (["500mv"], []):
         with pytest.raises(inputs.measure.MeasureError):
             inputs.measure_detector(tmp_path, "", corner, labels)
+
+
+def test_the_held_phases_deck_replaces_refiq_by_its_start_levels():
+    body, _ = inputs.detector_deck(".subckt refiq ref en refi refib refq refqb clk vdd vss\n.ends refiq\n"
+                                   ".subckt bias en ibn ibp ib_tia ib_fd ib_ed ibr vlo vmid vhi vdd vss\n.ends bias\n"
+                                   ".subckt rcpd refi refib refq refqb divi divib divq divqb trim0 trim1 trim2 trim3 "
+                                   "ibn ibp v0 v0b vdd vss\n.ends rcpd\n"
+                                   ".subckt tia v0 v0b hold vlo vmid vhi hsel0 hsel1 ib vc vdd vss\n.ends tia\n",
+                                   0.1, 1e-9, 2e-12)
+    found = inputs.phases_held(body)
+    assert "Xrefiq" not in found and "Xrefiq" in body
+    for line in ("Vhold_refi refi 0 0", "Vhold_refib refib 0 {vdd}", "Vhold_refq refq 0 0",
+                 "Vhold_refqb refqb 0 {vdd}"):
+        assert line in found.splitlines()
+    with pytest.raises(spice.SpiceError, match="refiq"):
+        inputs.phases_held(found)
+
+
+class FlatSweep:
+    def frequency(self, voltage):
+        return 4e9 + 0 * voltage
+
+
+def test_an_anchor_whose_up_ramp_is_too_short_comes_from_its_sweep(monkeypatch, tmp_path):
+    def short(folder, band, corner_name):
+        raise measure.MeasureError(f"band {band}: only 11 cycles on the up ramp")
+
+    monkeypatch.setattr(inputs.ringdeck, "rise", short)
+    monkeypatch.setattr(inputs.ringdeck, "sweep", lambda folder, band, corner_name: FlatSweep())
+    found = inputs.Bands(tmp_path, "tt")
+    assert isinstance(found.anchor(31), FlatSweep)
+    assert found.anchors[31] == pytest.approx(0.25e-9) and 31 in found.seen
+
+
+def test_other_anchor_failures_still_stop_the_model_bench(monkeypatch, tmp_path):
+    def broken(folder, band, corner_name):
+        raise measure.MeasureError(f"band {band}: the up ramp's fit does not rise steadily")
+
+    monkeypatch.setattr(inputs.ringdeck, "rise", broken)
+    with pytest.raises(measure.MeasureError, match="does not rise steadily"):
+        inputs.Bands(tmp_path, "tt").anchor(31)

@@ -143,6 +143,22 @@ def write_behav_params(curves_path, params_path, order=3):
     return 100 * worst
 
 
+def up_ramp_or_sweep(folder, band, corner_name, rises, full):
+    """The band's up ramp alone into rises, or its sweep up and down into full where the up ramp
+    alone holds too few cycles to fit; returns the one made."""
+    try:
+        rises[band] = rise(folder, band, corner_name)
+    except measure.MeasureError as error:
+        # At ff, -40 C with the capacitors 20 % high the slowest band gave 11 two-cycle spans on
+        # its up ramp alone, one short of the fit's 12; its sweep up and down has both ramps.
+        if "cycles on the up ramp" not in str(error):
+            raise
+        print(f"{error}; sweeping it up and down instead", flush=True)
+        full[band] = sweep(folder, band, corner_name)
+        return full[band]
+    return rises[band]
+
+
 def main(corner_name=None):
     found = spice.corner(corner_name)
     folder = run_folder("ring", found.name)
@@ -157,17 +173,18 @@ def main(corner_name=None):
 
     # run the up ramp alone in every other band, and in the last
     rises = {}
+    full = {}
     for band in sorted(set(range(0, BANDS, 2)) | {BANDS - 1}):
-        rises[band] = rise(folder, band, found.name)
-        rises[band].calibrate(SWEEP, (PROVISIONAL_LAG, PROVISIONAL_LAG))
-        print(f"band {band:2d}: up ramp fitted to {rises[band].residual_pct:.3f} % rms", flush=True)
+        if up_ramp_or_sweep(folder, band, found.name, rises, full) is rises.get(band):
+            rises[band].calibrate(SWEEP, (PROVISIONAL_LAG, PROVISIONAL_LAG))
+            print(f"band {band:2d}: up ramp fitted to {rises[band].residual_pct:.3f} % rms", flush=True)
 
     # sweep the bands that hold 6, 7 and 8 GHz up and down, and read the others through their lag
-    full = {}
 
     def targets_swept():
         for _ in range(BANDS):
-            sweeps = [full.get(band) or rises.get(band) or Between(band, rises[band - 1], rises[band + 1])
+            sweeps = [full.get(band) or rises.get(band)
+                      or Between(band, full.get(band - 1) or rises[band - 1], full.get(band + 1) or rises[band + 1])
                       for band in range(BANDS)]
             missing = {eight_gigahertz(sweeps, target)[0].band for target in TARGETS_HZ} - set(full)
             if not missing:
@@ -182,8 +199,8 @@ def main(corner_name=None):
     # run the up ramp alone in the bands still missing
     for band in range(BANDS):
         if band not in rises and band not in full:
-            rises[band] = rise(folder, band, found.name)
-            print(f"band {band:2d}: up ramp fitted to {rises[band].residual_pct:.3f} % rms", flush=True)
+            if up_ramp_or_sweep(folder, band, found.name, rises, full) is rises.get(band):
+                print(f"band {band:2d}: up ramp fitted to {rises[band].residual_pct:.3f} % rms", flush=True)
     lag_voltages, lag_volts = calibrate(full, rises)
     sweeps = targets_swept()
     lag_voltages, lag_volts = calibrate(full, rises)
