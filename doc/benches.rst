@@ -50,8 +50,11 @@ not read that file, and a crossing may not reuse a name of the limits.
 ``tb_rcpd``, ``track`` and ``refclk`` once at each crossing, one bench a core at a time on the cores that
 ``CORES`` names (default ``1,2``). It keeps each run's record and output under
 ``build/crossings``, and then writes ``doc/crossings.rst`` with every printed figure and each
-row's figure and margin. The run of commit 9b36dcf took 63.8 CPU-minutes at the four crossings,
-about 35 minutes on two cores, with three benches stopping early. ``python3 -m kasro.crossings
+row's figure and margin. The run of commit f82371c took about 11 minutes on six cores, and 13
+on a seventh for the model bench; refiq and envdet stop early at ``ff_cold_rc_high``, and the
+model and ring benches ran there again on commit fcae71b, whose benches get past that
+crossing's missing operating point and short up ramp. The 36 runs in the note took 81.1
+CPU-minutes. ``python3 -m kasro.crossings
 run --again`` runs only the pairs that have no record or whose run was killed, and ``python3 -m
 kasro.crossings doc`` writes the document again from the records.
 

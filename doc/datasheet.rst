@@ -274,7 +274,7 @@ placed for at the five corners. The resistors and capacitors may also sit 20 % l
 hot transistors at 0.665 V, a pairing that the five corners leave out. There the detector's
 tails and the transconductor run at their highest currents for the least headroom, the loop
 gain falls to 0.78, and the bandwidth is 8.75 MHz against 8 with 1.68 dB of peaking against 2
-(model bench at the range crossing ``ss_hot_rc_low``, commit 5ec886a). ``doc/crossings.rst``
+(model bench at the range crossing ``ss_hot_rc_low`` in ``make crossings``, commit f82371c). ``doc/crossings.rst``
 gives every row at the four range crossings, and ``doc/detector.rst`` every factor.
 
 Changes from the published design

@@ -34,8 +34,8 @@ names the test or run that covers the finding, and says so plainly where none do
      - The bank is made of switched FinFET capacitors. The tt range is sized from the ss and
        ff ring runs with 5 % margin, and the ring bench reports any ideal capacitance left
        in the ring.
-     - The ``ring`` bench at every corner (``ideal_cap_ff``, range rows). The crossings run
-       is not built yet.
+     - The ``ring`` bench at every corner (``ideal_cap_ff``, range rows), and at the four
+       range crossings in ``make crossings``.
    * - DR-3
      - A binary bank steps 4 % between the fastest bands, more than a 3.7 % band span, so
        the top pairs do not overlap at all.
@@ -376,9 +376,9 @@ names the test or run that covers the finding, and says so plainly where none do
      - The FoM row is taken at 10 MHz, with L(1 MHz) and the 1/f³ corner printed.
      - The ``model`` bench's ``ring_fom_db`` at 10 MHz, ``ring_l1m_dbc`` and
        ``ring_flicker_corner_hz`` at every corner, and the own row ``ring_fom``.
-   * - R8-1
-     - At ``ss_hot_rc_low`` bandwidth fell to 5.1 MHz with 2.4 dB peaking, as currents
-       following 1/rfac exhausted headroom.
+   * - RC-1
+     - Found on the built design: at ``ss_hot_rc_low`` bandwidth fell to 5.1 MHz with 2.4 dB
+       peaking, as currents following 1/rfac exhausted headroom.
      - high
      - Wider slvt-loaded transconductor pair, slvt detector switches, smaller tails.
      - The ``model`` bench at the crossings.

@@ -16,7 +16,7 @@ temperature and supply box still holds at the other. The detector's tail current
 transconductor's gm are both referred to a resistor of the filter's kind, so the loop gain holds
 over the spread of the passives. It is lowest at the range crossing `ss_hot_rc_low` (slow, hot
 transistors at 0.665 V with both passives 20 % low), 0.78 of its placement, where the bandwidth
-is 8.75 MHz and the peaking 1.68 dB (model bench, commit 5ec886a, `doc/crossings.rst`).
+is 8.75 MHz and the peaking 1.68 dB (model bench in `make crossings`, commit f82371c, `doc/crossings.rst`).
 
 The control logic in `rtl/` runs on the reference clock. After `en` is written it lets the bias
 settle, searches the band by counting the feedback clock against the reference, checks that the
