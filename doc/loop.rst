@@ -242,7 +242,9 @@ These runs are on commit 5ec886a, whose detector runs 12.5 uA tails on 11.5 kOhm
 switches and whose transconductor has a 32-fin pair with slvt loads (``doc/detector.rst``), with
 46 spare cycles. The five corners ran at the same time, beside three other simulations, so the
 CPU-minutes are higher than in a run alone. Every corner locked, and ``step_error_pct`` is
-within the 20 of the row at every corner.
+within the 20 of the row at every corner. In the CI run of commit 2d51ab2 the same bench took
+33.7, 35.3, 34.5, 42.8 and 34.2 CPU-minutes at tt, ss_hot, ss_cold, ff_cold and ff_hot, and
+repeated ``locked``, the drift, ``step_error_pct`` and the power below to their printed digits.
 
 .. list-table::
    :header-rows: 1

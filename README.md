@@ -79,7 +79,7 @@ command bench per corner, unless the run column says otherwise.
 | Settling run: fitted drift over the last 20 cycles (degrees) | at most 0.1 | -0.063 | 0.001 | 0.025 | 0.051 | -0.030 | schematic, whole deck, commit 5ec886a |
 | `step_error_pct` against the model | at most 20 | 7.50 | 4.79 | 7.90 | 14.81 | 8.42 | schematic, whole deck, against the model, commit 5ec886a |
 | Supply power, locked at 8 GHz (mW) | at most 20 at tt | 2.76 | 2.15 | 2.30 | 3.67 | 3.70 | schematic, commit 5ec886a |
-| Loop bench, CPU-minutes on one core | | 62.8 | 63.6 | 62.6 | 75.7 | 63.4 | whole bench, commit 5ec886a, five corners at a time beside other runs |
+| Loop bench, CPU-minutes on one core | | 33.7 | 35.3 | 34.5 | 42.8 | 34.2 | whole bench, CI run of commit 2d51ab2 |
 | Logic flow: setup and hold slack, worse of the slow and fast library corners, 5 % derate (ns) | at least 0 | 1.141, 0.018 | | | | | layout of the logic, `flow` |
 | Logic flow: routing and antenna violations | 0 | 0 | | | | | layout of the logic, `flow` |
 | Divider I/Q error, `sch_iq_err_3sigma_deg` (degrees) | at most 2 | 0.451 | 0.637 | 0.553 | 0.323 | 0.390 | schematic, `divider` (32 seeds), commit 5ec886a (ss_cold and ff_cold on f82371c, the same circuits) |
@@ -101,7 +101,9 @@ with an empty HOME, 75.4 minutes, SIGNOFF OPEN, with the three planted faults of
 configuration caught), on blocks that those benches share with the present tree. The ring bench
 ran again at every corner on commit 5ec886a (ff_hot on commit f82371c, whose bench settles the
 bias from a supply ramp where the solver finds no operating point) and repeated each ring
-figure above to its printed digits. The ring draws 2.24 mW at 8 GHz at tt with its filtered bias lines, against 2.07 mW
+figure above to its printed digits. The whole CI run of commit 2d51ab2 took 59 min 56 s and
+ended SIGNOFF OPEN with the three planted faults caught; its model, whole-deck loop and
+divider figures repeat the hand runs of commit 5ec886a to their printed digits. The ring draws 2.24 mW at 8 GHz at tt with its filtered bias lines, against 2.07 mW
 before that repair (ring bench in the CI run of commit 94a1906). The open items, with the best
 figure of every row not met, are in `signoff/pending`, which the test command prints. Each block's note in `doc/` gives its design,
 its runs and its design failures with cause and fix, and `doc/datasheet.rst` is the user guide.
