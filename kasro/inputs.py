@@ -134,7 +134,7 @@ def held_levels(folder, name, body, suffixes, netlist_text, corner, outputs=STAG
         # At ff, -40 C, 0.735 V with both passives at 1.2 the solver finds an operating point for
         # refiq alone and for the detectors and bias blocks alone, but none for the two together.
         # The bias stages' levels are then read with refiq's outputs held at their start levels.
-        if "operating point" not in str(error) and "timestep too small" not in str(error).lower():
+        if not spice.no_operating_point(error):
             raise
         print(f"{name}_op: no operating point with refiq, reading the bias levels with its outputs held", flush=True)
         run = spice.simulate(phases_held(body), folder, f"{name}_op_held", 1e-12, corner_name=corner.name)
@@ -443,26 +443,24 @@ class Bands:
     def anchor(self, band):
         """Run the band's up ramp alone, and keep its period at the window's centre for the search's guesses."""
         if band not in self.rises:
-            try:
-                found = ringdeck.rise(self.folder, band, self.corner_name)
+            found = ringdeck.rise_or_sweep(self.folder, band, self.corner_name)
+            if isinstance(found, ringdeck.Rise):
                 found.calibrate(ringdeck.SWEEP, (ringdeck.PROVISIONAL_LAG, ringdeck.PROVISIONAL_LAG))
-            except measure.MeasureError as error:
-                # The slowest band's up ramp alone can hold too few cycles to fit (11 against 12 at
-                # ff, -40 C with the capacitors 20 % high); its sweep up and down then serves.
-                if "cycles on the up ramp" not in str(error):
-                    raise
-                print(f"{error}; sweeping it up and down instead", flush=True)
-                found = self(band)
+            else:
+                self.keep(band, found)
             self.rises[band] = found
             self.anchors[band] = 1.0 / float(found.frequency(0.5 * sum(WINDOW)))
         return self.rises[band]
 
     def __call__(self, band):
         if band not in self.seen:
-            self.seen[band] = ringdeck.sweep(self.folder, band, self.corner_name)
-            low, high = self.seen[band].frequency(np.array(WINDOW))
-            print(f"ring band {band}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz across the window", flush=True)
+            self.keep(band, ringdeck.sweep(self.folder, band, self.corner_name))
         return self.seen[band]
+
+    def keep(self, band, sweep):
+        self.seen[band] = sweep
+        low, high = sweep.frequency(np.array(WINDOW))
+        print(f"ring band {band}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz across the window", flush=True)
 
 
 def vtr_gain(folder, band, voltage, corner):

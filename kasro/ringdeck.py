@@ -124,7 +124,7 @@ def sink_equivalent(folder, corner_name, temp=None, vdd=None):
         except spice.SpiceError as error:
             # Settle the bias from its supply ramp, with the ring held off, where the solver finds
             # no operating point for the two together (seen at ff, -40 C and 0.735 V).
-            if "operating point" not in str(error) and "timestep too small" not in str(error).lower():
+            if not spice.no_operating_point(error):
                 raise
             print(f"{name}: no operating point, settling the bias from a supply ramp", flush=True)
             run = spice.simulate(ramped(body) + f".tran 10p {BIAS_SETTLE:g} uic\n" + edge_lines(edge, BIAS_SETTLE),
@@ -350,6 +350,10 @@ def central_gain(frequency, voltage, step=1e-4):
     return (frequency(voltage + step) - frequency(voltage - step)) / (2 * step)
 
 
+class ShortRamp(measure.MeasureError):
+    """An up ramp alone with too few cycles to fit."""
+
+
 class Rise:
     """One band's up ramp alone, read through the lag that a full sweep of another band measured."""
 
@@ -360,7 +364,7 @@ class Rise:
         first, last, rate, voltage = two_cycle_rates(waves, level)
         up = (first >= START) & (last <= rise_stop()) & (voltage >= RISE_BOTTOM)
         if up.sum() < 3 * FIT_ORDER:
-            raise measure.MeasureError(f"band {band}: only {up.sum()} cycles on the up ramp")
+            raise ShortRamp(f"band {band}: only {up.sum()} cycles on the up ramp")
         self.rise = np.polynomial.Polynomial.fit(voltage[up], rate[up], FIT_ORDER)
         self.residual_pct = 100 * float(np.sqrt(np.mean((rate[up] - self.rise(voltage[up])) ** 2)) / np.mean(rate[up]))
         self.lag = None
@@ -438,6 +442,18 @@ def rise(folder, band, corner_name=None):
     found = spice.corner(corner_name)
     result = simulate(folder, f"ring_rise{band:02d}", band, None, found.name, rise=True)
     return Rise(band, result.waves, found.vdd / 2, len(result.waves["time"]))
+
+
+def rise_or_sweep(folder, band, corner_name=None):
+    """The band's up ramp alone (a Rise), or its sweep up and down (a Sweep) where the up ramp
+    alone holds too few cycles to fit."""
+    try:
+        return rise(folder, band, corner_name)
+    except ShortRamp as error:
+        # At ff, -40 C with the capacitors 20 % high the slowest band gave 11 two-cycle spans on
+        # its up ramp alone, one short of the fit's 12; its sweep up and down has both ramps.
+        print(f"{error}; sweeping it up and down instead", flush=True)
+        return sweep(folder, band, corner_name)
 
 
 def held_frequency(folder, band, voltage, corner_name=None, name=None, vtr=None, temp=None, vdd=None):

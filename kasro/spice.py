@@ -29,6 +29,11 @@ class SpiceError(RuntimeError):
     """A simulation that failed, stopped short or printed no figure."""
 
 
+def no_operating_point(error):
+    """Whether a failed run's message says that the solver found no operating point or gave up at its start."""
+    return "operating point" in str(error) or "timestep too small" in str(error).lower()
+
+
 @dataclasses.dataclass
 class Corner:
     name: str

@@ -715,7 +715,7 @@ class FlatSweep:
 
 def test_an_anchor_whose_up_ramp_is_too_short_comes_from_its_sweep(monkeypatch, tmp_path):
     def short(folder, band, corner_name):
-        raise measure.MeasureError(f"band {band}: only 11 cycles on the up ramp")
+        raise inputs.ringdeck.ShortRamp(f"band {band}: only 11 cycles on the up ramp")
 
     monkeypatch.setattr(inputs.ringdeck, "rise", short)
     monkeypatch.setattr(inputs.ringdeck, "sweep", lambda folder, band, corner_name: FlatSweep())

@@ -309,10 +309,10 @@ def test_line_time_constant_refuses_a_ring_without_a_filtered_line():
 
 def test_a_band_whose_up_ramp_is_too_short_is_swept_up_and_down(monkeypatch):
     def short(folder, band, corner_name):
-        raise measure.MeasureError(f"band {band}: only 11 cycles on the up ramp")
+        raise ringdeck.ShortRamp(f"band {band}: only 11 cycles on the up ramp")
 
-    monkeypatch.setattr(ring, "rise", short)
-    monkeypatch.setattr(ring, "sweep", lambda folder, band, corner_name: ("swept", band))
+    monkeypatch.setattr(ringdeck, "rise", short)
+    monkeypatch.setattr(ringdeck, "sweep", lambda folder, band, corner_name: ("swept", band))
     rises, full = {}, {}
     assert ring.up_ramp_or_sweep("folder", 31, "tt", rises, full) == ("swept", 31)
     assert rises == {} and full == {31: ("swept", 31)}
@@ -322,7 +322,7 @@ def test_other_up_ramp_failures_still_stop_the_ring_bench(monkeypatch):
     def broken(folder, band, corner_name):
         raise measure.MeasureError(f"band {band}: the up ramp's fit does not rise steadily")
 
-    monkeypatch.setattr(ring, "rise", broken)
-    monkeypatch.setattr(ring, "sweep", lambda folder, band, corner_name: pytest.fail("no sweep for this failure"))
+    monkeypatch.setattr(ringdeck, "rise", broken)
+    monkeypatch.setattr(ringdeck, "sweep", lambda folder, band, corner_name: pytest.fail("no sweep for this failure"))
     with pytest.raises(measure.MeasureError, match="does not rise steadily"):
         ring.up_ramp_or_sweep("folder", 31, "tt", {}, {})

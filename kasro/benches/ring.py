@@ -10,7 +10,8 @@ import numpy as np
 from .. import measure, spice
 from ..bands import BANDS, TARGET_HZ, WINDOW
 from ..bench import run_folder
-from ..ringdeck import PROVISIONAL_LAG, SWEEP, Between, calibrate, count_parts, held_frequency, rise, sweep
+from ..ringdeck import (PROVISIONAL_LAG, SWEEP, Between, Rise, calibrate, count_parts, held_frequency, rise_or_sweep,
+                        sweep)
 
 LAG_LIMIT_PCT = 0.2
 GRID = np.round(np.arange(SWEEP[0], SWEEP[1] + 1e-9, 0.01), 3)
@@ -146,17 +147,9 @@ def write_behav_params(curves_path, params_path, order=3):
 def up_ramp_or_sweep(folder, band, corner_name, rises, full):
     """The band's up ramp alone into rises, or its sweep up and down into full where the up ramp
     alone holds too few cycles to fit; returns the one made."""
-    try:
-        rises[band] = rise(folder, band, corner_name)
-    except measure.MeasureError as error:
-        # At ff, -40 C with the capacitors 20 % high the slowest band gave 11 two-cycle spans on
-        # its up ramp alone, one short of the fit's 12; its sweep up and down has both ramps.
-        if "cycles on the up ramp" not in str(error):
-            raise
-        print(f"{error}; sweeping it up and down instead", flush=True)
-        full[band] = sweep(folder, band, corner_name)
-        return full[band]
-    return rises[band]
+    found = rise_or_sweep(folder, band, corner_name)
+    (rises if isinstance(found, Rise) else full)[band] = found
+    return found
 
 
 def main(corner_name=None):
@@ -175,7 +168,8 @@ def main(corner_name=None):
     rises = {}
     full = {}
     for band in sorted(set(range(0, BANDS, 2)) | {BANDS - 1}):
-        if up_ramp_or_sweep(folder, band, found.name, rises, full) is rises.get(band):
+        up_ramp_or_sweep(folder, band, found.name, rises, full)
+        if band in rises:
             rises[band].calibrate(SWEEP, (PROVISIONAL_LAG, PROVISIONAL_LAG))
             print(f"band {band:2d}: up ramp fitted to {rises[band].residual_pct:.3f} % rms", flush=True)
 
@@ -199,7 +193,8 @@ def main(corner_name=None):
     # run the up ramp alone in the bands still missing
     for band in range(BANDS):
         if band not in rises and band not in full:
-            if up_ramp_or_sweep(folder, band, found.name, rises, full) is rises.get(band):
+            up_ramp_or_sweep(folder, band, found.name, rises, full)
+            if band in rises:
                 print(f"band {band:2d}: up ramp fitted to {rises[band].residual_pct:.3f} % rms", flush=True)
     lag_voltages, lag_volts = calibrate(full, rises)
     sweeps = targets_swept()
